@@ -1,0 +1,1 @@
+"""cinch-quad benches, measurements and loop model."""

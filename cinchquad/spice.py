@@ -1,0 +1,122 @@
+"""Running ngspice decks and reading what they write."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(Exception):
+    pass
+
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SPICEINIT = """set ngbehavior=hsa
+set num_threads=1
+set skywaterpdk=false
+osdi {osdi}
+"""
+
+
+def osdi_path():
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return f"{pdk}/asap7/models/osdi/bsimcmg.osdi"
+
+
+def corner_header():
+    """Lines that load models and corner parameters for a deck.
+
+    Under signoff the header and cell netlist come from SIGNOFF_HEADER and
+    SIGNOFF_NETLIST. Outside it we fall back to the typical corner and the
+    netlists in build/netlist, so a bench can also be run by hand.
+    """
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    lines = []
+    if header:
+        lines.append(f'.include "{header}"')
+    else:
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        lines += [f".include {pdk}/asap7/models/ngspice/7nm_TT.pm", ".temp 25",
+                  ".param vdd=0.7", ".param rscale=1.0", ".param cscale=1.0"]
+    if netlist:
+        lines.append(f'.include "{netlist}"')
+    return "\n".join(lines)
+
+
+def levels(*names):
+    """Include lines for hand-written levels above the leaf cells."""
+    return "\n".join(f'.include "{ROOT}/build/netlist/{name}.sp"' for name in names)
+
+
+def leaf_cells(*names):
+    """Include lines for leaf cells when no signoff netlist is given."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return ""
+    return "\n".join(f'.include "{ROOT}/build/netlist/{name}.sp"' for name in names)
+
+
+def corner_value(name, default):
+    return float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
+
+
+def workdir(default_name):
+    path = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / default_name))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def run(deck, directory, name, timeout=None):
+    """Run one deck in batch mode and return its log text.
+
+    ASAP7 runs can stop early and still exit 0, so callers must check that
+    every measure they need is present (see measures()).
+    """
+    directory = Path(directory)
+    (directory / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi_path()))
+    deck_path = directory / f"{name}.sp"
+    deck_path.write_text(deck)
+    log_path = directory / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory,
+                            capture_output=True, text=True, timeout=timeout)
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    for pattern in ("Timestep too small", "doAnalyses: TRAN:", "simulation(s) aborted",
+                    "Error:", "singular matrix"):
+        if pattern.lower() in log.lower():
+            raise SimulationError(f"{name}: ngspice reported '{pattern}', see {log_path}")
+    return log
+
+
+MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def measures(log, names):
+    """Values of the named measures in a log; a missing one is an error."""
+    found = {}
+    for key, value in MEASURE.findall(log):
+        found[key.lower()] = float(value)
+    missing = [n for n in names if n.lower() not in found]
+    if missing:
+        raise SimulationError(f"measures missing from the log: {', '.join(missing)}")
+    return {n: found[n.lower()] for n in names}
+
+
+def read_wrdata(path, count):
+    """Read an ngspice wrdata file of `count` vectors as (time, [values])."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * count:
+        raise SimulationError(f"{path}: expected {2 * count} columns, found {data.shape[1]}")
+    time = data[:, 0]
+    return time, [data[:, 2 * i + 1] for i in range(count)]

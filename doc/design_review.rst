@@ -1,0 +1,87 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They
+worked concrete cases through it by reading and arithmetic, without simulation, and reported only faults they
+could show with a failing case. The plan was then fixed. A second reading of the plan later added four more
+cases (R1 to R4 below), each of which was then checked by the shortest simulation that shows it, or put on the
+pending list where its part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - Swapping the comparator inputs on alternate decisions does not cancel its offset. The input pair alone
+       has about 21 mV sigma against 7.4 mV a degree from XOR minus XNOR at 0.665 V, so the search can stop
+       anywhere inside 2.9 degrees.
+     - blocks quadrature_after_trim
+     - A 5-bit comparator offset trim, nulled first with the inputs shorted. Each phase search then runs once
+       direct and once swapped and keeps the mean code.
+     - qdet cell (offset trim built). The quadrature bench and the logic case with a 3-sigma comparator offset
+       come with the correction loop and are pending.
+   * - 2
+     - The last spacing collects the residuals of the other three when each phase is trimmed against the one
+       before it (3 x 0.93, 2.8 degrees).
+     - blocks quadrature_after_trim
+     - clk90 and clk270 are trimmed against clk0, and clk180 is centred between the (90, 180) and (180, 270)
+       pairs.
+     - qdet's pair-to-pair mode (see R4). The quadrature bench printing all four spacings is pending.
+   * - 3
+     - Ring mismatch can exceed the trim range (4.1 degrees sigma against 3.8 degrees of range at 3 GHz).
+     - blocks quadrature_after_trim
+     - Matching devices are at least four repeated instances. The trims are sized from a 50-seed spread of
+       ring and buffers, to cover 4 sigma at 3 GHz in steps of 0.25 ps or less.
+     - Repeated starve devices in ring_stage and replica_bias. The 50-seed make target is pending.
+   * - 4
+     - The band search can end on a band that cannot reach the channel, because a 32-cycle count resolves
+       3.1 % where codes 3 and 4 are 5.9 % apart near 4 GHz.
+     - blocks lock_time
+     - The chosen code and its neighbour are counted over 64 cycles and the nearer is kept. Each band spans at
+       least 5 % either side of its middle. No lock within 2 us steps the band once, then search failed is
+       reported.
+     - Band span and overlap on the ring bench (band_overlap row). Logic cases and model lock time are
+       pending.
+   * - 5
+     - The lock detector passes a loop that slips a cycle every 320 ns, because four 32-cycle windows agreeing
+       within one count pass any error below 3.1 %.
+     - blocks lock_time
+     - Lock is qualified on phase by the lock_sampler cell (64 cycles with no PFD pulse over 250 ps). Every
+       accepted write of N restarts the sequence.
+     - lock_sampler cell. The logic case with a 3 % frequency error is pending.
+   * - 6
+     - loop.locked had no definition, and the loop bench overran 30 minutes.
+     - blocks lock_typical, lock_corners
+     - loop.locked is defined on the last 32 reference cycles. The bench runs 300 ns from a 60 ps error. The
+       two-run method stands in where a corner's run would exceed 30 minutes.
+     - loop bench and its lock measurement tests. Run times are in the README.
+   * - 7
+     - The agreement rows measured the preset's frequency error, which adds about 12 ps near the response
+       peak against an 18 ps overshoot.
+     - blocks agreement_peak
+     - The model starts from the run's own phase error and frequency offset, and both errors are relative to
+       the transistor value.
+     - The loop bench prints its trajectory, initial phase error and frequency offset. The comparison with
+       the model is pending.
+   * - 8
+     - Bench times assumed 50 steps a cycle, where ASAP7 holds the step near 1 ps while a ring node switches.
+     - blocks the range rows at the likely device count
+     - Every bench is planned from its device count at 1 ps steps, and measured minutes replace the
+       estimates.
+     - README table of measured run times.
+   * - 9
+     - The quadrature bench was three to five times over its time.
+     - blocks quadrature_after_trim
+     - The averager is preset by .ic, trims are characterised together, CI runs 4 seeds at each of 3.0 and
+       4.0 GHz, and 50 seeds are a make target.
+     - Pending with the quadrature bench.
+   * - 10
+     - CI missed its aim once fault reruns were counted.
+     - blocks CI
+     - Faults aim at the model, ring or power bench, and CI is planned from measured bench times.
+     - .ci/run time in the README. The faults are pending.
