@@ -86,8 +86,10 @@ def run(deck, directory, name, timeout=None):
     log_path.write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    # a singular-matrix warning during gmin stepping is not fatal (a MOS capacitor's
+    # inner drain has no DC path); a run that then fails says so below
     for pattern in ("Timestep too small", "doAnalyses: TRAN:", "simulation(s) aborted",
-                    "Error:", "singular matrix"):
+                    "Error:", "gmin stepping failed\nWarning: source stepping failed"):
         if pattern.lower() in log.lower():
             raise SimulationError(f"{name}: ngspice reported '{pattern}', see {log_path}")
     return log

@@ -85,3 +85,42 @@ pending list where its part is not built yet.
      - blocks CI
      - Faults aim at the model, ring or power bench, and CI is planned from measured bench times.
      - .ci/run time in the README. The faults are pending.
+   * - R1
+     - The replica bias holds the starve current and not the delay, so with vctrl fixed from vss the
+       frequency would go as 1/vdd and the normalised supply sensitivity would be near -1, about 22 ps of
+       added TIE against 6 ps.
+     - blocks supply_tie (claimed)
+     - The mechanism does not hold on the ring. In a strongly starved stage the next stage switches a
+       threshold away from the rail its input edge starts from, so the swing does not enter the period.
+       Measured on the ring with the bias held, the static sensitivity is positive and small, and it falls as
+       the stage is starved harder. The ring was sized for that (switches four times a starve group, small
+       starve groups, ratio 8 in the reference). At tt the in-phase sensitivity is within 0.03 of zero over
+       the window and the supply bench adds 2.8 ps of TIE. At ss_hot the reference's drift with vdd doubles and
+       the bench adds 6.9 ps, which stays open.
+     - supply bench at every corner (supply_tie row), ring-supply-rejection design note
+   * - R2
+     - The XOR detector cannot see a rising-edge error caused by a duty-cycle difference between two clocks
+       (a 1 % duty difference leaves 1.8 degrees after calibration), and the budget has no duty term.
+     - blocks quadrature_after_trim
+     - Each quadrature buffer has a 3-bit duty trim (about +-2 % of a 4 GHz period at tt). The calibration
+       must null each clock's duty first, against its complement, and the remaining duty difference and the
+       extra searches go into the quadrature and lock-time budgets.
+     - qbuf cell and its characterisation script. The duty search and budget come with the calibration
+       logic and the quadrature bench, which are pending.
+   * - R3
+     - The model takes one Kvco for each band, but the control curve bends over the window, so a channel
+       locked near one end of its band can cross over well outside the mean-Kvco figure (4.6 MHz where 7 MHz
+       is reported).
+     - blocks bandwidth_low, bandwidth_high, phase_margin
+     - The model must take each channel's bandwidth and margin from the local slope at its locked vctrl, and
+       the worst over every vctrl the search can leave. On this ring the slope within one band runs from about
+       4 to 8 GHz/V at tt, so the case matters more than the plan assumed.
+     - Pending with the model. The loop bench already prints the local slope at its preset.
+   * - R4
+     - The detector gives the XOR and XNOR of one selected pair only, so it cannot compare the (90, 180)
+       pair with the (180, 270) pair, and a residual e leaves the last spacing at 90 - 3e.
+     - blocks quadrature_after_trim
+     - qdet has a pair-to-pair mode (sel1 sel0 = 10) that puts XOR(90, 180) on one averager and XOR(180, 270)
+       on the other. Its gain and decision sign were characterised on transistors at tt, ss_hot and ff_cold
+       (about 8 mV a degree, right sign at +-2 degrees).
+     - qdet characterisation script. The quadrature bench that uses the mode is pending.

@@ -1,0 +1,247 @@
+#!/usr/bin/env python3
+"""Gain, decision sign, settling and offset trim of the quadrature detector."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from cinchquad import spice  # noqa: E402
+from qbuf_char import CORNERS, header  # noqa: E402
+
+PHASES = (0, 90, 180, 270)
+OFFSET_MID = 16
+ERROR_DEG = 2.0
+SETTLE_STEP_DEG = 12.8
+
+# the moved clock, the sign of its effect on XOR minus XNOR, and the select bits
+MODES = {
+    "00": (90, +1, (0, 0)),
+    "01": (270, -1, (1, 0)),
+    "10": (180, +1, (0, 1)),
+}
+
+
+def bits(value, count):
+    return [(value >> k) & 1 for k in range(count)]
+
+
+def level(bit):
+    return "hi" if bit else "lo"
+
+
+def fractions(mode, error):
+    """Expected high fractions of the two gate outputs."""
+    if mode == "00":
+        first = (90 + error) / 180
+        return first, 1 - first
+    if mode == "01":
+        first = (90 - error) / 180
+        return first, 1 - first
+    return (90 + error) / 180, (90 - error) / 180
+
+
+class Deck:
+    def __init__(self, corner, frequency):
+        self.corner = corner
+        self.vdd = CORNERS[corner][1]
+        self.period = 1 / frequency
+        self.lines = ["* qdet characterisation", header(corner),
+                      spice.leaf_cells("qdet", "tap_buffer"),
+                      "Vsupply vdd 0 {vdd}", "Vhigh hi 0 {vdd}", "Vlow lo 0 0"]
+        self.presets = []
+        self.saves = []
+        self.count = 0
+
+    def clocks(self, name, moved=None, error=0.0, running=True):
+        nets = []
+        for phase in PHASES:
+            shift = phase + (error if phase == moved else 0.0)
+            delay = shift / 360 * self.period + 20e-12
+            source = f"{name}_source{phase}"
+            if running:
+                self.lines.append(f"V{source} {source} 0 pulse(0 {{vdd}} {delay:.6g} 15p 15p "
+                                  f"{self.period / 2 - 15e-12:.6g} {self.period:.6g})")
+            else:
+                self.lines.append(f"V{source} {source} 0 0")
+            self.lines.append(f"X{source} {source} {name}_clk{phase} vdd 0 tap_buffer")
+            nets.append(f"{name}_clk{phase}")
+        return nets
+
+    def detector(self, clocks, select, short, swap, code, decide, first, second):
+        i = self.count
+        self.count += 1
+        self.lines.append(f"Vstrobe{i} strobe{i} 0 pulse(0 {{vdd}} {decide - 10e-12:.6g} 15p 15p 1.5n 4n)")
+        self.lines.append(f"Xstrobe{i} strobe{i} det_clk{i} vdd 0 tap_buffer")
+        controls = [level(select[0]), level(select[1]), level(short), level(swap)]
+        controls += [level(b) for b in bits(code, 5)]
+        self.lines.append(f"Xdetector{i} {' '.join(clocks)} {' '.join(controls)} det_clk{i} "
+                          f"det_out{i} vdd 0 qdet")
+        self.lines.append(f"Cout{i} det_out{i} 0 1f")
+        for node, value in (("filter1", first), ("average1", first),
+                            ("filter2", second), ("average2", second)):
+            self.presets.append(f"v(xdetector{i}.{node})={value:.6g}")
+        self.saves += [f"v(xdetector{i}.average1)", f"v(xdetector{i}.average2)", f"v(det_out{i})"]
+        return i
+
+    def text(self, stop, step="1p"):
+        lines = self.lines + [f".ic {' '.join(self.presets)}",
+                              ".option method=trap",
+                              f".save {' '.join(self.saves)}",
+                              f".tran {step} {stop:.6g} 0 2p uic",
+                              ".control", "run",
+                              f"wrdata waves.txt {' '.join(self.saves)}",
+                              ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+
+def simulate(deck, stop, name, step="1p"):
+    directory = spice.workdir("qdet_char")
+    spice.run(deck.text(stop, step), directory, name)
+    time, waves = spice.read_wrdata(directory / "waves.txt", 3 * deck.count)
+    return directory, time, waves
+
+
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise spice.SimulationError("too few points in the averaging window")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def value_at(time, value, when):
+    return float(np.interp(when, time, value))
+
+
+def gain_and_sign(corner, frequency, mode, decide):
+    moved, sign, select = MODES[mode]
+    deck = Deck(corner, frequency)
+    cases = []
+    for error in (-ERROR_DEG, ERROR_DEG):
+        clocks = deck.clocks(f"e{len(cases)}", moved, error)
+        first, second = fractions(mode, error)
+        for swap in (0, 1):
+            index = deck.detector(clocks, select, 0, swap, OFFSET_MID, decide,
+                                  first * deck.vdd, second * deck.vdd)
+            cases.append((error, swap, index))
+    stop = decide + 0.4e-9
+    _, time, waves = simulate(deck, stop, f"qdet_{corner}_mode{mode}")
+    result = {}
+    for error, swap, index in cases:
+        difference = waves[3 * index] - waves[3 * index + 1]
+        mean = window_mean(time, difference, decide - 1e-9, decide - 50e-12)
+        decision = value_at(time, waves[3 * index + 2], decide + 0.35e-9) > deck.vdd / 2
+        result[(error, swap)] = (mean, int(decision))
+    return result
+
+
+def settling(corner, frequency, decide):
+    """Residual after a full-range trim step, from averagers preset to the old phase."""
+    deck = Deck(corner, frequency)
+    clocks = deck.clocks("step", 90, 0.0)
+    first, second = fractions("00", SETTLE_STEP_DEG)
+    deck.detector(clocks, MODES["00"][2], 0, 0, OFFSET_MID, decide,
+                  first * deck.vdd, second * deck.vdd)
+    clocks = deck.clocks("hold", 90, 0.0)
+    first, second = fractions("00", 0.0)
+    deck.detector(clocks, MODES["00"][2], 0, 0, OFFSET_MID, decide,
+                  first * deck.vdd, second * deck.vdd)
+    _, time, waves = simulate(deck, decide + 0.1e-9, f"qdet_{corner}_settle")
+    stepped = waves[0] - waves[1]
+    held = waves[3] - waves[4]
+    start = decide - deck.period
+    return window_mean(time, stepped, start, decide) - window_mean(time, held, start, decide)
+
+
+def offset_decision(corner, code, difference, name):
+    """Decision with the averagers preset apart and every clock held low."""
+    deck = Deck(corner, 4e9)
+    clocks = deck.clocks("static", running=False)
+    centre = deck.vdd / 2
+    decide = 0.3e-9
+    deck.detector(clocks, MODES["10"][2], 0, 0, code, decide,
+                  centre + difference / 2, centre - difference / 2)
+    _, time, waves = simulate(deck, decide + 0.4e-9, name)
+    seen = value_at(time, waves[0] - waves[1], decide)
+    decision = value_at(time, waves[2], decide + 0.35e-9) > deck.vdd / 2
+    return seen, decision
+
+
+def trip_point(corner, code, span=0.12, steps=8):
+    """Averager difference at which the decision flips, by bisection."""
+    low, high = -span, span
+    seen_low, decision_low = offset_decision(corner, code, low, "offset_low")
+    seen_high, decision_high = offset_decision(corner, code, high, "offset_high")
+    if decision_low == decision_high:
+        raise spice.SimulationError(f"offset code {code}: no trip point within {span} V")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        seen, decision = offset_decision(corner, code, middle, "offset_mid")
+        if decision == decision_high:
+            high, seen_high = middle, seen
+        else:
+            low, seen_low = middle, seen
+    return (seen_low + seen_high) / 2
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--frequency", type=float, default=4e9)
+    parser.add_argument("--decide", type=float, default=12e-9)
+    parser.add_argument("--skip", default="", help="comma list of gain, settle, offset")
+    args = parser.parse_args()
+    skip = set(filter(None, args.skip.split(",")))
+    failures = []
+
+    # gain and decision sign in every mode
+    if "gain" not in skip:
+        for mode, (moved, sign, _) in MODES.items():
+            result = gain_and_sign(args.corner, args.frequency, mode, args.decide)
+            low, high = result[(-ERROR_DEG, 0)][0], result[(ERROR_DEG, 0)][0]
+            gain = (high - low) / (2 * ERROR_DEG)
+            print(f"qdet.mode{mode}.gain_mv_per_deg = {gain * 1e3:.3f}")
+            print(f"qdet.mode{mode}.systematic_offset_deg = {-(high + low) / 2 / gain:.3f}")
+            for (error, swap), (mean, decision) in sorted(result.items()):
+                expected = int((error * sign > 0) != bool(swap))
+                print(f"qdet.mode{mode}.error{error:+.0f}_swap{swap}_decision = {decision}")
+                if decision != expected:
+                    failures.append(f"mode {mode}, {error:+.0f} degrees, swap {swap}")
+            if sign * gain <= 0:
+                failures.append(f"mode {mode}: gain of the wrong sign")
+
+    # settling after a full-range trim step
+    if "settle" not in skip:
+        decide = 8 * 4e-9
+        residual = settling(args.corner, args.frequency, decide)
+        gain_00 = 2 * CORNERS[args.corner][1] / 180
+        print(f"qdet.settle_residual_deg = {residual / gain_00:.4f}")
+
+    # offset trim, from the trip point of the comparator alone
+    if "offset" not in skip:
+        codes = [0, 8, 15, OFFSET_MID, 17, 24, 31]
+        trips = {code: trip_point(args.corner, code) for code in codes}
+        for code in codes:
+            print(f"qdet.offset_code{code}_mv = {trips[code] * 1e3:.2f}")
+        print(f"qdet.offset_step_mid_mv = {(trips[17] - trips[15]) / 2 * 1e3:.3f}")
+        print(f"qdet.offset_step_mean_mv = {(trips[31] - trips[0]) / 31 * 1e3:.3f}")
+        print(f"qdet.offset_range_mv = {(trips[31] - trips[0]) * 1e3:.2f}")
+        if not all(np.diff([trips[c] for c in codes]) > 0) and not all(np.diff([trips[c] for c in codes]) < 0):
+            failures.append("offset trim is not monotonic")
+
+    if failures:
+        for failure in failures:
+            print(f"qdet_char: failed: {failure}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"qdet_char: {error}", file=sys.stderr)
+        sys.exit(1)

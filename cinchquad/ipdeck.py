@@ -1,0 +1,144 @@
+"""Decks around the whole analog IP for the loop and power benches."""
+
+from cinchquad import spice
+
+REF_FREQUENCY = 250e6
+REF_PERIOD = 1 / REF_FREQUENCY
+LEAVES = ("pfd", "lock_sampler", "cp", "lpf", "ring_stage", "band_cell", "replica_bias",
+          "tspc_dff", "tspc_23", "aoi21", "swallow_decode", "qbuf", "tap_buffer", "qdet")
+LEVELS = ("ring", "divider", "cinch_quad")
+
+TRIM_MID = ["0"] * 6 + ["vdd"]
+DUTY_MID = ["0", "0", "vdd"]
+
+
+def bits(value, width):
+    """Tie nodes for an unsigned code, LSB first."""
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"code {value} does not fit in {width} bits")
+    return ["vdd" if (value >> i) & 1 else "0" for i in range(width)]
+
+
+def dut_line(band, ndiv, det_clk="0"):
+    ports = ["ref", "iref", "vctrl", "clk0", "clk90", "clk180", "clk270", "fb", "phase_ok", "det_out"]
+    ports += bits(band, 4) + bits(ndiv, 3)
+    ports += TRIM_MID * 3 + DUTY_MID * 4
+    ports += ["0", "0", "0", "0"] + bits(16, 5) + [det_clk]
+    ports += ["vdd", "0"]
+    return "xdut " + " ".join(ports) + " cinch_quad"
+
+
+def ip_deck(title, band, ndiv, ref_first_edge, tstop, tstep="1p", ic=None, saves=(),
+            measures="", data_file=None, ref_enabled=True, extra="", snapshot=False):
+    """Whole IP with the bench around it: supply, reference driver, iref and loads.
+
+    The bench circuitry runs from its own supply vbench, so the IP's power is the
+    current of vdd alone.
+    """
+    lines = [f"* {title}", spice.corner_header(), spice.leaf_cells(*LEAVES), spice.levels(*LEVELS)]
+    lines += [
+        "Vdd vdd 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
+        "Iref vdd iref 20u",
+    ]
+
+    # reference through a real inverter pair, 15 ps source edges
+    if ref_enabled:
+        lines.append(f"Vrefsrc refsrc 0 PULSE(0 {{vdd}} {ref_first_edge - 7.5e-12:.6e} 15p 15p "
+                     f"{REF_PERIOD / 2 - 15e-12:.6e} {REF_PERIOD:.6e})")
+    else:
+        lines.append("Vrefsrc refsrc 0 0")
+    lines += [
+        "Nrefp1 refb refsrc vbench vbench pmos_lvt L=20n nfin=4",
+        "Nrefn1 refb refsrc 0 0 nmos_lvt L=20n nfin=4",
+        "Nrefp2 ref refb vbench vbench pmos_lvt L=20n nfin=4",
+        "Nrefn2 ref refb 0 0 nmos_lvt L=20n nfin=4",
+    ]
+
+    # serializer loads, 20 fF and a next-stage inverter each
+    for clk in ("clk0", "clk90", "clk180", "clk270"):
+        lines += [
+            f"Cload_{clk} {clk} 0 {{20f*cscale}}",
+            f"Nload_{clk}_p {clk}_next {clk} vbench vbench pmos_lvt L=20n nfin=2",
+            f"Nload_{clk}_n {clk}_next {clk} 0 0 nmos_lvt L=20n nfin=2",
+        ]
+
+    lines.append(dut_line(band, ndiv))
+    if extra:
+        lines.append(extra)
+    if ic:
+        items = [f"v({node})={value:.9g}" for node, value in ic.items()]
+        for index in range(0, len(items), 8):
+            lines.append((".ic " if index == 0 else "+ ") + " ".join(items[index:index + 8]))
+    # The operating point of the whole IP does not converge reliably, so every run
+    # starts with uic from the given node voltages and every other node at zero.
+    lines.append(".option method=trap")
+    if snapshot:
+        # keep only the last few points, written whole for the next run's .ic; the
+        # maximum step is given because ngspice takes it from the saved span otherwise
+        lines.append(f".tran {tstep} {tstop:.6e} {tstop - 3e-12:.6e} {tstep} uic")
+    else:
+        lines.append(f".tran {tstep} {tstop:.6e} uic")
+    if saves:
+        lines.append(".save " + " ".join(saves))
+    lines += [".control", "run"]
+    if snapshot:
+        lines += ["set filetype=ascii", "write snapshot.raw"]
+    if measures:
+        lines.append(measures)
+    if data_file and saves:
+        lines.append(f"wrdata {data_file} " + " ".join(saves))
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Delay of the bench's reference inverter pair, used only to place the first
+# reference edge; the run measures its own initial phase error.
+REF_DRIVER_DELAY = 8e-12
+
+
+def start_state(vctrl=None):
+    """Start state: ring nodes just after ph0 rises, divider in a legal state.
+
+    The ring then starts in its wanted mode, and the operating point converges,
+    which it does not with the divider's dynamic nodes left free.
+    """
+    vdd = spice.corner_value("vdd", 0.7)
+    state = {f"xdut.ph{k}": (vdd if k in (0, 5, 6, 7) else 0.0) for k in range(8)}
+    divider = {"q0": 0, "q0b": 1, "q1": 0, "q1b": 1, "q2b": 1, "xpre.u": 0, "xpre.v": 1}
+    state.update({f"xdut.xdivider.{node}": level * vdd for node, level in divider.items()})
+    if vctrl is not None:
+        state["vctrl"] = vctrl
+        state["xdut.xfilter.c1_top"] = vctrl
+    return state
+
+
+def ring_deck(title, band, vctrl, tstop, data_file, tstep="1p"):
+    """The ring with the IP's buffers and loads on its eight phases, vctrl forced.
+
+    The ring sees exactly the loads it has in the IP, so its frequency is the
+    IP's, at under half the devices of the whole IP.
+    """
+    lines = [f"* {title}", spice.corner_header(),
+             spice.leaf_cells("ring_stage", "band_cell", "replica_bias", "qbuf", "tap_buffer"),
+             spice.levels("ring"), "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}",
+             f"Vforce vctrl 0 {vctrl:.6f}"]
+    band_bits = " ".join(bits(band, 4))
+    lines.append(f"xring vctrl {band_bits} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring")
+    for phase, clk in ((0, "clk0"), (2, "clk90"), (4, "clk180"), (6, "clk270")):
+        lines += [
+            f"xbuf{phase} ph{phase} {clk} " + " ".join(TRIM_MID + DUTY_MID) + " vdd 0 qbuf",
+            f"Cload_{clk} {clk} 0 {{20f*cscale}}",
+            f"Nload_{clk}_p {clk}_next {clk} vbench vbench pmos_lvt L=20n nfin=2",
+            f"Nload_{clk}_n {clk}_next {clk} 0 0 nmos_lvt L=20n nfin=2",
+        ]
+    for phase in (1, 3, 5, 7):
+        lines.append(f"xtap{phase} ph{phase} tap{phase} vdd 0 tap_buffer")
+    lines.append("Cdivider tap1 0 {1f*cscale}")
+    state = start_state()
+    items = [f"v({node.replace('xdut.', '')})={value:.6g}" for node, value in state.items()
+             if node.startswith("xdut.ph")]
+    lines += [".ic " + " ".join(items), ".option method=trap",
+              f".tran {tstep} {tstop:.6e} uic", ".save v(clk0)", ".control", "run",
+              f"wrdata {data_file} v(clk0)", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)

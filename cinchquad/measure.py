@@ -1,0 +1,334 @@
+"""Edge, period and timing measurements on simulated waveforms."""
+
+from collections import namedtuple
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+Spacing = namedtuple("Spacing", "signed absolute")
+StepMetrics = namedtuple("StepMetrics", "rise_time overshoot overshoot_pct initial final")
+
+
+def _edges(edges, name="edges", minimum=1):
+    """Edge times as a 1-D float array, checked finite and strictly increasing."""
+    try:
+        edges = np.asarray(edges, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not a list of times ({error})") from error
+    if edges.ndim != 1:
+        raise MeasureError(f"{name}: expected a flat list of times, got shape {edges.shape}")
+    if edges.size < minimum:
+        raise MeasureError(f"{name}: needs {minimum} edges or more, got {edges.size}")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name}: contains non-finite times")
+    if not np.all(np.diff(edges) > 0):
+        raise MeasureError(f"{name}: times are not strictly increasing")
+    return edges
+
+
+def _positive(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not a number") from error
+    if not np.isfinite(value) or value <= 0:
+        raise MeasureError(f"{name}: must be finite and positive, got {value}")
+    return value
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("waveform needs matching time and value arrays of two points or more")
+    if not np.all(np.isfinite(value)) or not np.all(np.diff(time) >= 0):
+        raise MeasureError("waveform has non-finite values or time running backwards")
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def rising_edges(time, value, level):
+    """Rising crossings of level; a waveform without one is an error."""
+    edges = crossings(time, value, level, rising=True)
+    if edges.size == 0:
+        raise MeasureError(f"no rising crossing of {level}")
+    return edges
+
+
+def falling_edges(time, value, level):
+    """Falling crossings of level; a waveform without one is an error."""
+    edges = crossings(time, value, level, rising=False)
+    if edges.size == 0:
+        raise MeasureError(f"no falling crossing of {level}")
+    return edges
+
+
+def periods(edges, skip=0):
+    """Intervals between successive edges, after dropping `skip` edges."""
+    edges = _edges(edges)[skip:]
+    if edges.size < 2:
+        raise MeasureError("periods need two edges or more after the skip")
+    return np.diff(edges)
+
+
+def frequency(edges, skip=0):
+    """Mean frequency from rising-edge times, after dropping `skip` edges."""
+    edges = _edges(edges)[skip:]
+    if edges.size < 2:
+        raise MeasureError("frequency needs two edges or more")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def tie_pp(edges_a, edges_b, skip_before, window):
+    """Peak-to-peak, detrended, of edges_b minus edges_a over [skip_before, skip_before + window).
+
+    An edge lying within the shift of a window end can fall inside in one run and
+    outside in the other, which is reported as a count mismatch; put the window
+    ends between edges.
+    """
+    edges_a = _edges(edges_a, "edges_a", 2)
+    edges_b = _edges(edges_b, "edges_b", 2)
+    window = _positive(window, "window")
+    start, stop = float(skip_before), float(skip_before) + window
+
+    # edges in the window
+    a = edges_a[(edges_a >= start) & (edges_a < stop)]
+    b = edges_b[(edges_b >= start) & (edges_b < stop)]
+    if a.size != b.size:
+        raise MeasureError(f"runs have {a.size} and {b.size} edges in the window")
+    if a.size < 3:
+        raise MeasureError("TIE needs three edges or more in the window")
+
+    # pairing check
+    half_period = 0.5 * np.median(np.diff(a))
+    difference = b - a
+    if np.any(np.abs(difference) >= half_period):
+        raise MeasureError("matching edges are half a period or more apart")
+
+    # linear trend removed
+    slope, offset = np.polyfit(a - a[0], difference, 1)
+    residual = difference - (offset + slope * (a - a[0]))
+    return float(residual.max() - residual.min())
+
+
+def overlap_min_pct(bands):
+    """Least shared span of adjacent bands, in percent of the narrower span."""
+    try:
+        bands = np.asarray(bands, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"bands: not a list of (f_min, f_max) ({error})") from error
+    if bands.ndim != 2 or bands.shape[1] != 2 or bands.shape[0] < 2:
+        raise MeasureError("bands must be two or more (f_min, f_max) pairs")
+    if not np.all(np.isfinite(bands)):
+        raise MeasureError("bands contain non-finite frequencies")
+    low, high = bands[:, 0], bands[:, 1]
+    if not np.all(high > low):
+        raise MeasureError("every band needs f_max above f_min")
+
+    shared = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    narrower = np.minimum(high[:-1] - low[:-1], high[1:] - low[1:])
+    return float(np.min(100.0 * shared / narrower))
+
+
+def _cycle_edges(reference, others):
+    """For each cycle of reference, the one edge of every other list inside it.
+
+    Returns (starts, periods, matrix) where matrix[i, k] is the edge of others[k]
+    in [reference[i], reference[i + 1]). A cycle holding no edge or two edges of
+    a list makes the result None, so the caller can decide.
+    """
+    starts = reference[:-1]
+    ends = reference[1:]
+    matrix = np.empty((starts.size, len(others)))
+    for k, edges in enumerate(others):
+        first = np.searchsorted(edges, starts, side="left")
+        last = np.searchsorted(edges, ends, side="left")
+        if np.any(last - first != 1):
+            return starts, ends - starts, None
+        matrix[:, k] = edges[first]
+    return starts, ends - starts, matrix
+
+
+def phase_order_ok(edge_lists, period, tolerance=0.4, period_tolerance=0.2):
+    """True when eight phases rise in list order, each an eighth of a period after the last.
+
+    Every cycle of phase 0 must hold exactly one edge of each other phase, in
+    order, with each gap (the last one wrapping to the next phase-0 edge) within
+    `tolerance` eighths of that cycle's own period, and the cycle must lie within
+    `period_tolerance` of `period`. Checking against the cycle's own period is
+    what rejects the third-harmonic mode, whose gaps in time equal the wanted
+    mode's.
+    """
+    if len(edge_lists) != 8:
+        raise MeasureError(f"phase order needs eight edge lists, got {len(edge_lists)}")
+    lists = [_edges(e, f"phase {k}", 1) for k, e in enumerate(edge_lists)]
+    if lists[0].size < 2:
+        raise MeasureError("phase 0 needs two edges or more")
+    period = _positive(period, "period")
+
+    starts, cycle, matrix = _cycle_edges(lists[0], lists[1:])
+    if matrix is None:
+        return False
+    if np.any(np.abs(cycle / period - 1.0) > period_tolerance):
+        return False
+
+    times = np.column_stack([starts, matrix, starts + cycle])
+    gaps = np.diff(times, axis=1) / (cycle[:, None] / 8.0)
+    return bool(np.all(np.abs(gaps - 1.0) <= tolerance))
+
+
+def spacing_errors_deg(edges0, edges90, edges180, edges270):
+    """Adjacent rising-edge spacings, averaged over the cycles of clk0, less 90 degrees.
+
+    Returns Spacing(signed, absolute), each four values for 0-90, 90-180,
+    180-270 and 270-0.
+    """
+    lists = [_edges(e, name, 1) for e, name in
+             ((edges0, "clk0"), (edges90, "clk90"), (edges180, "clk180"), (edges270, "clk270"))]
+    if lists[0].size < 2:
+        raise MeasureError("clk0 needs two edges or more")
+
+    starts, cycle, matrix = _cycle_edges(lists[0], lists[1:])
+    if matrix is None:
+        raise MeasureError("some clk0 cycle does not hold exactly one edge of each other phase")
+
+    times = np.column_stack([starts, matrix, starts + cycle])
+    spacing = 360.0 * np.diff(times, axis=1) / cycle[:, None]
+    signed = spacing.mean(axis=0) - 90.0
+    return Spacing(signed, np.abs(signed))
+
+
+def duty_pct(rising, falling):
+    """Total high time as a share of the total period, over every full cycle."""
+    rising = _edges(rising, "rising", 2)
+    falling = _edges(falling, "falling", 1)
+
+    starts, cycle, matrix = _cycle_edges(rising, [falling])
+    if matrix is None:
+        raise MeasureError("rising and falling edges do not alternate")
+    return float(100.0 * np.sum(matrix[:, 0] - starts) / np.sum(cycle))
+
+
+def phase_error_trajectory(ref_edges, fb_edges):
+    """(ref times, fb minus ref) for every reference edge, each paired with its nearest fb edge.
+
+    Reference edges beyond half a reference period outside the span of fb edges
+    are dropped, since their nearest fb edge belongs to another cycle.
+    """
+    ref = _edges(ref_edges, "ref_edges", 2)
+    fb = _edges(fb_edges, "fb_edges", 2)
+    half = 0.5 * np.median(np.diff(ref))
+    ref = ref[(ref > fb[0] - half) & (ref < fb[-1] + half)]
+    if ref.size == 0:
+        raise MeasureError("no reference edge lies within the span of fb edges")
+
+    after = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1)
+    before = after - 1
+    nearest = np.where(np.abs(fb[after] - ref) < np.abs(fb[before] - ref), after, before)
+    return ref, fb[nearest] - ref
+
+
+def static_phase_offset_ps(errors, count=32):
+    """Mean of the last `count` phase errors, in ps."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < count:
+        raise MeasureError(f"static phase offset needs {count} errors or more")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("phase errors contain non-finite values")
+    return float(1e12 * errors[-count:].mean())
+
+
+def settling_time(trajectory_times, errors, band_ps, count=32):
+    """Time of the first sample after which the error stays within band_ps of its final value.
+
+    The final value is the mean of the last `count` errors. An error that leaves
+    the band at its last sample has not settled, which is an error.
+    """
+    times = _edges(trajectory_times, "trajectory_times", 1)
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != times.shape:
+        raise MeasureError("times and errors differ in length")
+    band = _positive(band_ps, "band_ps") * 1e-12
+    final = static_phase_offset_ps(errors, count) * 1e-12
+
+    outside = np.nonzero(np.abs(errors - final) > band)[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == times.size - 1:
+        raise MeasureError("phase error has not settled within the band by the last sample")
+    return float(times[outside[-1] + 1])
+
+
+def locked(ref_edges, fb_edges, ring_edges, n, window=32, spread_ps=2):
+    """1 when the last `window` reference cycles are locked, else 0.
+
+    The cycles are bounded by the last window + 1 reference edges. Lock needs
+    the fb-to-ref time at those edges to spread by at most spread_ps, and exactly
+    n ring rising edges in each interval between the matching fb edges.
+    """
+    if int(n) != n or n < 1:
+        raise MeasureError(f"n must be a positive integer, got {n}")
+    if int(window) != window or window < 1:
+        raise MeasureError(f"window must be a positive integer, got {window}")
+    spread = _positive(spread_ps, "spread_ps") * 1e-12
+    ring = _edges(ring_edges, "ring_edges", 1)
+
+    ref, error = phase_error_trajectory(ref_edges, fb_edges)
+    if ref.size < window + 1:
+        raise MeasureError(f"lock needs {window + 1} paired reference edges, got {ref.size}")
+    ref, error = ref[-window - 1:], error[-window - 1:]
+    fb = ref + error
+    if ring[0] > fb[0] or ring[-1] < fb[-1]:
+        raise MeasureError("ring edges do not cover the fb edges of the lock window")
+
+    if error.max() - error.min() > spread:
+        return 0
+    counts = np.diff(np.searchsorted(ring, fb, side="right"))
+    return int(np.all(counts == n))
+
+
+def step_response_metrics(times, phase, tail=8):
+    """10-90 % rise time and peak overshoot of a step response.
+
+    The step runs from the first sample to the mean of the last `tail` samples,
+    in either direction. Overshoot is the peak excursion beyond the final value,
+    in the units of phase and in percent of the step.
+    """
+    times = _edges(times, "times", tail + 2)
+    phase = np.asarray(phase, dtype=float)
+    if phase.shape != times.shape:
+        raise MeasureError("times and phase differ in length")
+    if not np.all(np.isfinite(phase)):
+        raise MeasureError("phase contains non-finite values")
+
+    initial = phase[0]
+    final = phase[-tail:].mean()
+    step = final - initial
+    if abs(step) <= 1e-9 * max(abs(initial), abs(final), 1e-30):
+        raise MeasureError("response has no step")
+    normal = (phase - initial) / step
+
+    # interpolated first crossings of 10 % and 90 %
+    crossing = []
+    for level in (0.1, 0.9):
+        index = np.nonzero(normal >= level)[0]
+        if index.size == 0:
+            raise MeasureError(f"response never reaches {level:.0%} of its step")
+        i = index[0]
+        t0, t1, y0, y1 = times[i - 1], times[i], normal[i - 1], normal[i]
+        crossing.append(t0 + (level - y0) * (t1 - t0) / (y1 - y0))
+
+    peak = normal.max() - 1.0
+    return StepMetrics(float(crossing[1] - crossing[0]), float(peak * abs(step)),
+                       float(100.0 * peak), float(initial), float(final))

@@ -1,0 +1,54 @@
+# Quadrature detector
+
+Two identical exclusive-or gates each drive a two-pole RC averager, and a StrongARM comparator clocked by det_clk compares the two averages. In the single-pair modes the second gate has its b pair crossed, so it is an XNOR of the same pair and the difference of the averages is zero at exactly 90 degrees. In pair mode the crossing is undone at its input, so both gates are XORs, one of (clk90, clk180) and one of (clk180, clk270), and the difference is zero when clk180 sits midway. Either way the gain is about 2 vdd / 180 per degree, 8 mV a degree at tt.
+
+Every clock is split into true and complement by its own inverter pair for every mux input it can reach, and each transmission-gate mux output carries exactly three gate pairs. Each enabled path from a clock to a gate input then carries the same load in every mode. Each clock drives three splitter inputs, and clk0 and clk180 have a spare inverter to make up the third. The XOR is a static complementary gate of eight devices, nfin=2. The skew between a clock's true and complement shifts its two output pulses in opposite directions and cancels in the average.
+
+The detector has 183 transistors: 44 in the splitters, 20 in the decoder and control inverters, 48 in the muxes, 16 in the gates, 10 in the short and swap switches, 17 in the comparator, 10 in the offset banks, 10 in their inverters and 8 in the output latch.
+
+## Ports and codes
+
+`.subckt qdet clk0 clk90 clk180 clk270 sel0 sel1 short swap o0 o1 o2 o3 o4 det_clk det_out vdd vss`
+
+| sel1 sel0 | First averager | Second averager | det_out = 1 with swap = 0 means |
+|---|---|---|---|
+| 00 | XOR(clk0, clk90) | XNOR(clk0, clk90) | clk0 to clk90 is more than 90 degrees (clk90 late) |
+| 01 | XOR(clk0, clk270) | XNOR(clk0, clk270) | clk270 to clk0 is more than 90 degrees (clk270 early) |
+| 10 | XOR(clk90, clk180) | XOR(clk180, clk270) | clk180 is late, nearer clk270 than clk90 |
+| 11 | as 10 | as 10 | as 10. sel0 is ignored while sel1 is high |
+
+Code 11 is a spare. XOR(clk0, clk180) is flat at 180 degrees and gives no sign, so it is not offered. With swap = 1 the averagers reach the comparator the other way round and every decision inverts. short = 1 joins the two averager outputs through a transmission gate, so both comparator inputs see the same voltage near vdd / 2 for the offset search.
+
+The comparator evaluates while det_clk is high and precharges while it is low. A NAND set-reset latch holds det_out from one rising edge of det_clk to the next. det_out goes high when the comparator's plus input is above its minus input.
+
+## Offset trim
+
+o0..o4 (o4 the MSB) switch series capacitors onto the drain node of the plus input pair, and their complements switch an identical bank onto the minus side. The total load on the two nodes is therefore the same at every code, and the trim stays close to linear. The capacitors were sized like the qbuf delay trim to allow for the wire load on each trim node. A higher code raises the trip point, which is the first-minus-second difference at which det_out flips.
+
+## Averager and comparator
+
+Each averager is 50 kOhm, 15 fF, 20 kOhm, 40 fF. The first resistor must be large against the gate's output resistance (about 7 kOhm for two stacked fins). Otherwise the gate output does not swing rail to rail, each edge starts from a level set by the previous pulse, and the gain comes out 36 % high. The second capacitor absorbs the comparator's kickback. The slow pole is near 3 ns at tt and 4 ns at ss_hot, so a full-range trim step settles within 8 reference cycles at every corner. The input pair is 4 x nmos_lvt nfin=2, L=40n on each side, so each side averages four mismatch draws.
+
+## Figures
+
+Measured with `benches/blocks/qdet_char.py --corner CORNER` at 4 GHz. Clocks come from ideal 15 ps edges through tap_buffers, and det_clk also goes through a tap_buffer. The averagers are preset by .ic to the ideal mean and run 12 ns before the decision. Gain and systematic offset come from the averaged difference at -2 and +2 degrees of the moved clock. Settling starts with the averagers preset 12.8 degrees away (the full qbuf trim range at 4 GHz) and reads the residual after 32 ns. The offset trim is measured with the clocks held low and the averagers preset apart, bisecting the trip point to 1 mV.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Gain, modes 00 / 01 / 10 (mV per degree) | 8.05 / -8.03 / 8.02 | 7.90 / -7.88 / 7.88 | 8.22 / -8.24 / 8.14 |
+| Systematic offset, modes 00 / 01 / 10 (degrees) | 0.44 / 0.29 / -0.08 | 0.37 / 0.29 / -0.11 | 0.49 / 0.33 / -0.01 |
+| Decision sign at +-2 degrees, direct and swapped, all modes | correct | correct | correct |
+| Residual 32 ns after a 12.8 degree step (degrees) | 0.004 | 0.039 | 0.000 |
+| Offset trip point at code 0 / 15 / 16 / 31 (mV) | -72.6 / -1.4 / 3.2 / 74.4 | -85.2 / -1.4 / 4.1 / 88.0 | -60.5 / -1.3 / 2.2 / 62.3 |
+| Offset step at mid code / mean (mV) | 4.5 / 4.7 | 5.5 / 5.6 | 4.0 / 4.0 |
+
+A corner run takes about 100 s on one thread.
+
+The gain of mode 01 is negative because a late clk270 shortens the spacing that its XOR measures. The systematic offset is not removed by swapping, so it adds to the quadrature error after trim. It comes from the unequal pull-up and pull-down stacks of the gates and from the different loads of true and complement. The offset step of 4.7 mV is 0.6 degree, so the residual after nulling is up to 0.3 degree. The range of +-73 mV covers 3.5 sigma of the 21 mV input-pair offset from the design review.
+
+## Problems found and fixed
+
+- With 10 kOhm into the averagers and nfin=1 splitters, the gate outputs swung only 0.1 to 0.54 V and the gain was 10.6 mV a degree against 7.8 ideal. Raising the first resistor to 50 kOhm and strengthening the splitters brought it to 8.0.
+- One splitter per clock, shared by every mux, left clk180 carrying two enabled paths in pair mode while clk90 and clk270 carried one. clk180 arrived late at both gates, and mode 10 read -2.7 degrees at zero error. A splitter for every mux input brought this to -0.1 degree.
+- With 20 fF and 50 fF in the averager, the residual at ss_hot was 0.13 degree after 32 ns, because rscale and cscale of 1.15 stretch the time constants by a third. 15 fF and 40 fF brought it to 0.04 degree.
+- A single offset bank against a fixed replica at code 16 gave -41 to +19 mV with a 7 mV carry step. The complementary bank doubled the range and made it symmetric. Sizing the capacitors for the wire load evened out the carry steps.

@@ -1,0 +1,53 @@
+# Ring supply rejection
+
+The plan's first estimate held that a ring with its NMOS starve current fixed from vss has a normalised sensitivity S near -1, because its nodes swing rail to rail and one cycle takes about C times vdd over I. We checked this on the ring before sizing anything else, with vnb held by an ideal source from vss and vpb held a fixed Vsg below vdd, and the estimate does not hold. S came out positive, between +0.1 and +1, and it fell as the stage was starved harder. In a strongly starved stage the next stage switches when its input is about a threshold from the rail the edge started from, so the edge time is close to C times Vt over I and does not grow with vdd. Starved harder still, S turns slightly negative.
+
+The sizing steps below were made on a ring of one sixty-fourth of the final size. The final ring is that ring with every ring device and capacitor scaled by 64, which raises its power to about 2 mW for phase noise and leaves S much as it was. Static figures use vdd at 0.69 and 0.71 V, and figures at 100 MHz come from the supply testbench.
+
+## The ring
+
+The first ring (starve groups of 4 x nfin=4, switches nfin=4, latch nfin=1) gave a static S of +0.36 to +0.51 with the real bias. With ideal bias sources, two changes brought the ring itself to the slightly negative side.
+
+| Ring, ideal bias | S over the window, bands 0 and 15 |
+|---|---|
+| first sizing | +0.08 to +0.48 |
+| switches nfin=8 | -0.07 to +0.19 |
+| switches nfin=8, starve groups 4 x nfin=2, latch nfin=2 | -0.22 to +0.07 |
+| as above, starve devices at L=80n | +0.05 to +0.52 |
+
+The switches must carry several times the starve current, or they share control of the edge and their drive rises with vdd. The shared starve drains also hold charge at the rail between edges, which is dumped into the node at the start of each edge. Smaller starve devices keep that charge small, and longer ones make it worse.
+
+## The bias
+
+Most of what was then left came from vnb. The constant-gm reference moved vnb by 0.5 mV for 10 mV on vdd, because drain-induced barrier lowering in the degenerated device changes its current, and the reference's own loop magnifies that by 1/(I R). A ratio of 8 and 10 kOhm bring I R near 0.1 V and the drift to 0.32 mV per 10 mV at tt. That drift is a positive term of about +0.35. The strongly starved ring with its replica loop is a negative term of about -0.3, so the two nearly cancel at tt. The static S of the final ring at tt is:
+
+| vctrl | band 0 | band 2 | band 15 |
+|---|---|---|---|
+| 0.20 V | -0.009 | +0.013 | +0.109 |
+| 0.325 V | -0.018 | +0.000 | +0.086 |
+| 0.45 V | -0.008 | +0.010 | +0.091 |
+
+## At 100 MHz
+
+At 100 MHz the response splits into a part in phase with the frequency (S_in) and an edge shift that follows vdd itself. Before vnb had its own capacitor, we replaced the bias outputs by ideal sources one at a time in band 2 at 4.0 GHz.
+
+| vnb | vpb | S_in | ring edge shift, ps per mV |
+|---|---|---|---|
+| ideal | ideal | -0.244 | -0.013 |
+| real | ideal | -0.114 | -0.103 |
+| real | real | +0.004 | -0.256 |
+| ideal | real | -0.341 | -0.028 |
+
+The ring alone responds almost entirely in phase, and its node capacitance to vdd adds little. The edge shift came from vnb, whose response to the ripple was ahead of the replica loop's. A capacitor from vnb to vss sets that phase. With 1 pF the shift reversed to +0.22 ps per mV at vctrl 0.20 V, and 400 fF brings it within 0.02 ps per mV of zero over the window, with S_in within 0.02 of zero. The vctrl to vnb response stays flat to 230 MHz, with 2.5 degrees of lag at 10 MHz, so the loop sees no new pole. A 1 pF capacitor from pbias to vdd was also tried and not kept, because it took the reference's in-phase term away and left S_in at -0.16.
+
+What remains at clk0 is the quadrature buffers' own delay change, about -0.1 ps per mV.
+
+| Point at tt | tie_added_pp_ps | size of S | S_in | ring node tie pp ps |
+|---|---|---|---|---|
+| band 2, vctrl 0.20 V | 1.22 | 0.050 | +0.020 | 0.45 |
+| band 2 near 4.0 GHz (0.329 V) | 1.09 | 0.045 | -0.011 | 0.29 |
+| band 2, vctrl 0.45 V | 0.71 | 0.029 | -0.002 | 0.22 |
+
+## Over corners
+
+The two bias terms do not track over corners. At ss_hot the drift of vnb doubles to 0.65 mV per 10 mV, and at ff_cold the ring is starved harder, so S_in at 100 MHz moves to +0.17 at ss_hot and -0.10 at ff_cold. The added TIE is then 4.9 ps at ss_hot and 3.0 ps at ff_cold, inside the 6 ps limit but over the 4 ps goal at ss_hot. A reference with its two branch drains held equal by an amplifier, and cascoded mirror outputs into the master, would take the drift of vnb out at every corner. The ring's own negative term could then be set against an explicit resistor from vdd into the master, whose share does not move with temperature.

@@ -1,0 +1,66 @@
+# Ring oscillator and replica bias
+
+The oscillator is a ring of four pseudo-differential current-starved stages. Each stage has two inverters, one for each half, and a cross-coupled latch. All six devices sit between a shared PMOS starve group on vtop and a shared NMOS starve group on vbot. The wrap is crossed (stage 3 drives ph4 and ph0 back into stage 0), so the ring inverts once and the eight nodes sit 45 degrees apart. A 4-bit band bank hangs on every node, and a replica bias sets both starve gates from vctrl. vctrl is referenced to vss, and a higher vctrl gives a higher frequency.
+
+## Ports
+
+| Cell | .subckt line |
+|---|---|
+| ring_stage | `.subckt ring_stage inp inn outp outn vpb vnb vdd vss` |
+| band_cell | `.subckt band_cell node b0 b1 b2 b3 vdd vss` |
+| replica_bias | `.subckt replica_bias vctrl vnb vpb vdd vss` |
+| ring | `.subckt ring vctrl b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss` |
+
+In ring_stage, outn is the inverse of inp and outp the inverse of inn. phK lags ph0 by K times 45 degrees. b3 is the MSB, and a high bit adds capacitance, so code 0 is the fastest band. The ring has no loads of its own. In the IP every node drives one buffer input (pmos_lvt and nmos_lvt, nfin=2, L=20n), and the ring testbench loads every node with exactly that inverter.
+
+## Devices
+
+| Group | Devices | Why |
+|---|---|---|
+| starve, per stage | 4 x pmos_lvt and 4 x nmos_lvt, nfin=96, L=40n | matched groups, no bigger than needed, since charge left on vtop and vbot adds supply sensitivity |
+| switches, per stage | nfin=512, L=20n | with full gate drive they carry over ten times the starve current |
+| latch, per stage | nfin=128, L=20n | keeps outp and outn complementary, on the starved rails |
+| band bank, per node | 4, 8, 16, 32 fF behind nmos_lvt nfin=64, 128, 256, 512 | every bit has the same RC |
+| reference | constant-gm, 4 x nfin=1 against 4 x nfin=8, L=40n, 10 kOhm | a ratio of 8 puts about 0.1 V on the resistor |
+| control | 4 x nmos_lvt nfin=2 on vctrl with 5 kOhm degeneration, PMOS mirror 4 x nfin=2 | adds to 4 x nfin=4 from the reference into the master |
+| master | 4 x nmos_lvt nfin=4, L=40n, diode, 400 fF to vss | drives every NMOS starve gate |
+| replica | a half-stage at 1/32 of a stage (starve 4 x nfin=3, switches nfin=16), both switches on | same current density as the ring |
+| OTA | PMOS pair 4 x nfin=2 a side, tail 4 x nfin=4, NMOS mirror 4 x nfin=1, all L=40n | holds the replica node at nbias |
+| decoupling | 200 fF from vpb to vdd | dominant pole of the replica loop |
+
+The ring holds 164 transistors: 64 in the stages, 32 in the band banks and 68 in the bias.
+
+The OTA drives vpb until the replica's PMOS current equals its NMOS current with the replica node at nbias, an NMOS gate voltage above vss. The stage and its replica share that condition, so the rising and falling edges are matched. The ring devices are 64 times the size at which the ring was first sized, so that the ring and bias draw about 2 mW at 4 GHz. Phase noise falls with power, and the smaller ring drew only 0.12 mW.
+
+## Supply rejection
+
+The ring's frequency follows vdd far less than a bare ring does, for three reasons. Every edge is set by the starve current. The next stage switches a threshold away from the rail that the edge starts from, so the swing does not enter the period. The NMOS current is mirrored from vctrl and a reference, both referenced to vss. The remaining terms, and the 400 fF on vnb that removes the bias's edge shift at 100 MHz, are in doc/design-notes/ring-supply-rejection.md.
+
+## Results
+
+The ring testbench runs every band at vctrl 0.20, 0.325 and 0.45 V for 2 ns each, and a start-up from a 100 ps supply ramp in band 7, checked 6 ns later. The supply testbench picks the band by the same binary search as the sequencer, finds the vctrl that gives 4.0 GHz, and compares two 120 ns runs with and without 5 mV at 100 MHz on the ring and buffer supply.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| f_low_ghz | 2.322 | 2.778 | 2.065 |
+| f_high_ghz | 5.240 | 5.842 | 4.872 |
+| overlap_min_pct | 92.3 | 83.0 | 95.8 |
+| start_order_ok | 1 | 1 | 1 |
+| band, vctrl near 4.0 GHz | 2, 0.329 V | 7, 0.335 V | 0, 0.362 V |
+| tie_added_pp_ps | 1.09 | 4.92 | 2.99 |
+| supply_sensitivity (size at 100 MHz) | 0.045 | 0.178 | 0.131 |
+| in-phase part | -0.011 | +0.171 | -0.097 |
+| clk0 edge shift, ps per mV | -0.099 | +0.117 | -0.191 |
+| ring node alone, tie pp ps | 0.29 | 5.23 | 2.54 |
+| ring_power_mw | 1.94 | 1.94 | 2.28 |
+| ring testbench, seconds | 74 | 67 | 72 |
+| supply testbench, seconds | 195 | 204 | 214 |
+
+Kvco runs from 6.7 GHz/V in band 0 to 4.4 GHz/V in band 15 at tt. Each band spans about plus and minus 20 % of its middle, so adjacent bands overlap by far more than 10 %, and the loop must be designed for that gain. ss_hot is the fast corner of this ring and ff_cold the slow one, because the reference current rises with temperature and that outweighs the slower devices.
+
+## Open
+
+- At ss_hot the added TIE is 4.9 ps, inside the 6 ps limit but over the 4 ps goal. The in-phase part of S is +0.17 there, because the drift of vnb with vdd doubles at 125 C. ring-supply-rejection.md gives the fix we expect to need.
+- Kvco is high (4.4 to 6.7 GHz/V at tt, up to 7.8 GHz/V at ff_cold), because each band spans about plus and minus 20 %. A larger share of fixed reference current would narrow the bands, at the cost of more supply drift from the reference.
+- The start-up check uses one kick on ph0 (ring-start-kick.md). Starts from other node patterns were run once at tt and are not part of the testbench.
+- Phase noise, mismatch and the 50-seed spread have not been run on this ring.
