@@ -8,9 +8,17 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all netlists test clean
+.PHONY: all setup netlists test loop ring supply power blocks behavioural signoff clean
 
 all: netlists
+
+# python environment for benches, model and tests
+setup: .venv/stamp
+
+.venv/stamp: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS) build/netlist/wire_factor
 
@@ -30,8 +38,28 @@ build/netlist/%.sp: build/schematic/%.spice tools/wireload.py build/netlist/wire
 build/netlist/%.sp: spice/%.sp tools/wireload.py build/netlist/wire_factor
 	$(PYTHON) tools/wireload.py --factor $(WIRE) $< $@
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
+
+# closed loop on transistors at tt, with the lock transient plotted
+loop: setup netlists
+	@mkdir -p doc/plots
+	$(PYTHON) benches/loop.py --plot doc/plots/lock_transient_tt.png
+
+ring supply power: setup netlists
+	$(PYTHON) benches/$@.py
+
+# block characterisation at every corner, outside sign-off
+blocks: setup netlists
+	for script in benches/blocks/*_char.py; do $(PYTHON) $$script || exit 1; done
+
+behavioural: setup
+	$(PYTHON) benches/behavioural/loop.py
+
+signoff: setup netlists
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; \
+	done
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Power of the whole analog IP, started in lock at 4.0 GHz."""
+"""Power of the whole analog IP in lock at 4.0 GHz."""
 
 import sys
 import time
@@ -10,11 +10,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cinchquad import ipdeck, measure, spice  # noqa: E402
-from cinchquad.openloop import first_fb_edge, preset, settled_state  # noqa: E402
+from cinchquad.openloop import TIMING_STOP, closed_loop, preset  # noqa: E402
 
 NDIV = 16
 CYCLES = 10
 AVERAGED = 8
+
+
+def mean_power(t, current, vdd, start, stop):
+    """Mean supply power over [start, stop] from the supply source's current."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise measure.MeasureError("power window lies outside the run")
+    grid = np.linspace(start, stop, 20001)
+    return -vdd * float(np.mean(np.interp(grid, t, current)))
 
 
 def main():
@@ -23,24 +31,18 @@ def main():
     vdd = spice.corner_value("vdd", 0.7)
     point = preset(directory, NDIV * ipdeck.REF_FREQUENCY, NDIV)
     fb_edges = point.pop("fb_edges")
-    ic = settled_state(directory, point["band"], NDIV - 12, point["vctrl"], fb_edges)
-    t_fb = first_fb_edge(directory, point["band"], NDIV - 12, ic)
-    ref_edge = t_fb - ipdeck.REF_DRIVER_DELAY
 
-    stop = ref_edge + CYCLES * ipdeck.REF_PERIOD
-    deck = ipdeck.ip_deck("power in lock", point["band"], NDIV - 12, ref_edge, stop, ic=ic,
-                          saves=("i(vdd)", "v(clk0)"), data_file="power.dat")
-    spice.run(deck, directory, "power")
-    t, (current, clk0) = spice.read_wrdata(directory / "power.dat", 2)
-
-    # mean over the last eight reference cycles
+    # released into lock with no phase step, then the last eight of ten cycles
+    stop = TIMING_STOP + CYCLES * ipdeck.REF_PERIOD
+    t, (current, clk0), release, step = closed_loop(
+        directory, point, fb_edges, 0.0, stop, ("i(vdd)", "v(clk0)"), "power")
     start = stop - AVERAGED * ipdeck.REF_PERIOD
-    grid = np.linspace(start, stop, 20000)
-    supply = -np.interp(grid, t, current)
+    if start < step:
+        raise measure.MeasureError("the averaging window starts before the loop is closed")
     edges = measure.rising_edges(t, clk0, 0.5 * vdd)
     print(f"band = {point['band']}")
     print(f"f_clk0_ghz = {1e-9 * measure.frequency(edges[edges > start]):.4f}")
-    print(f"total_mw = {1e3 * vdd * supply.mean():.3f}")
+    print(f"total_mw = {1e3 * mean_power(t, current, vdd, start, stop):.3f}")
     print(f"power_minutes = {(time.time() - began) / 60:.2f}")
     return 0
 

@@ -4,12 +4,21 @@ from cinchquad import spice
 
 REF_FREQUENCY = 250e6
 REF_PERIOD = 1 / REF_FREQUENCY
+REF_EDGE = 15e-12
 LEAVES = ("pfd", "lock_sampler", "cp", "lpf", "ring_stage", "band_cell", "replica_bias",
           "tspc_dff", "tspc_23", "aoi21", "swallow_decode", "qbuf", "tap_buffer", "qdet")
 LEVELS = ("ring", "divider", "cinch_quad")
 
 TRIM_MID = ["0"] * 6 + ["vdd"]
 DUTY_MID = ["0", "0", "vdd"]
+
+# Delay of the bench's reference inverter pair, used only to place reference
+# edges; every run measures its own phase error at the IP's pins.
+REF_DRIVER_DELAY = 8e-12
+
+# Preset resistance from the bench's vctrl source, and its value once released
+PRESET_OHMS = 1.0
+RELEASED_OHMS = 1e12
 
 
 def bits(value, width):
@@ -28,24 +37,41 @@ def dut_line(band, ndiv, det_clk="0"):
     return "xdut " + " ".join(ports) + " cinch_quad"
 
 
-def ip_deck(title, band, ndiv, ref_first_edge, tstop, tstep="1p", ic=None, saves=(),
-            measures="", data_file=None, ref_enabled=True, extra="", snapshot=False):
+def reference_pwl(edges, vdd):
+    """PWL points of a clock with 15 ps edges rising at the given times, high half a period."""
+    if len(edges) == 0:
+        raise ValueError("the reference needs at least one edge")
+    points = [(0.0, 0.0)]
+    for index, edge in enumerate(edges):
+        fall = edge + REF_PERIOD / 2
+        following = edges[index + 1] if index + 1 < len(edges) else None
+        if edge - REF_EDGE / 2 <= points[-1][0]:
+            raise ValueError(f"reference edge at {edge:.4e} s leaves no room after the one before")
+        if following is not None and following - REF_EDGE <= fall + REF_EDGE / 2:
+            raise ValueError(f"reference edges at {edge:.4e} and {following:.4e} s are too close")
+        points += [(edge - REF_EDGE / 2, 0.0), (edge + REF_EDGE / 2, vdd),
+                   (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
+    return points
+
+
+def ip_deck(title, band, ndiv, tstop, ref_edges=(), vctrl=None, release=None, ic=None,
+            saves=(), data_file=None, tstep="1p"):
     """Whole IP with the bench around it: supply, reference driver, iref and loads.
 
-    The bench circuitry runs from its own supply vbench, so the IP's power is the
-    current of vdd alone.
+    With vctrl given, the bench presets the control node through PRESET_OHMS
+    from an ideal source, as the hold switch would, and opens that path at
+    `release`. The bench circuitry runs from its own supply vbench, so the IP's
+    power is the current of vdd alone.
     """
+    vdd = spice.corner_value("vdd", 0.7)
     lines = [f"* {title}", spice.corner_header(), spice.leaf_cells(*LEAVES), spice.levels(*LEVELS)]
-    lines += [
-        "Vdd vdd 0 {vdd}",
-        "Vbench vbench 0 {vdd}",
-        "Iref vdd iref 20u",
-    ]
+    lines += ["Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", "Iref vdd iref 20u"]
 
     # reference through a real inverter pair, 15 ps source edges
-    if ref_enabled:
-        lines.append(f"Vrefsrc refsrc 0 PULSE(0 {{vdd}} {ref_first_edge - 7.5e-12:.6e} 15p 15p "
-                     f"{REF_PERIOD / 2 - 15e-12:.6e} {REF_PERIOD:.6e})")
+    if len(ref_edges):
+        points = reference_pwl([edge - REF_DRIVER_DELAY for edge in ref_edges], vdd)
+        text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+        lines.append(f"Vrefsrc refsrc 0 PWL({text})")
     else:
         lines.append("Vrefsrc refsrc 0 0")
     lines += [
@@ -64,44 +90,33 @@ def ip_deck(title, band, ndiv, ref_first_edge, tstop, tstep="1p", ic=None, saves
         ]
 
     lines.append(dut_line(band, ndiv))
-    if extra:
-        lines.append(extra)
+    if vctrl is not None:
+        lines += [f"Vpreset preset 0 {vctrl:.6f}", f"Rpreset preset vctrl {PRESET_OHMS:g}"]
     if ic:
-        items = [f"v({node})={value:.9g}" for node, value in ic.items()]
-        for index in range(0, len(items), 8):
-            lines.append((".ic " if index == 0 else "+ ") + " ".join(items[index:index + 8]))
+        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in ic.items()))
+
     # The operating point of the whole IP does not converge reliably, so every run
     # starts with uic from the given node voltages and every other node at zero.
-    lines.append(".option method=trap")
-    if snapshot:
-        # keep only the last few points, written whole for the next run's .ic; the
-        # maximum step is given because ngspice takes it from the saved span otherwise
-        lines.append(f".tran {tstep} {tstop:.6e} {tstop - 3e-12:.6e} {tstep} uic")
-    else:
-        lines.append(f".tran {tstep} {tstop:.6e} uic")
+    lines += [".option method=trap", f".tran {tstep} {tstop:.6e} uic"]
     if saves:
         lines.append(".save " + " ".join(saves))
-    lines += [".control", "run"]
-    if snapshot:
-        lines += ["set filetype=ascii", "write snapshot.raw"]
-    if measures:
-        lines.append(measures)
+    lines.append(".control")
+    if release is not None:
+        lines += [f"stop when time > {release:.6e}", "run",
+                  f"alter rpreset = {RELEASED_OHMS:g}", "delete all", "resume"]
+    else:
+        lines.append("run")
     if data_file and saves:
         lines.append(f"wrdata {data_file} " + " ".join(saves))
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-# Delay of the bench's reference inverter pair, used only to place the first
-# reference edge; the run measures its own initial phase error.
-REF_DRIVER_DELAY = 8e-12
-
-
 def start_state(vctrl=None):
     """Start state: ring nodes just after ph0 rises, divider in a legal state.
 
-    The ring then starts in its wanted mode, and the operating point converges,
-    which it does not with the divider's dynamic nodes left free.
+    The ring then starts in its wanted mode from a uic start, and the divider
+    counts from its first cycle.
     """
     vdd = spice.corner_value("vdd", 0.7)
     state = {f"xdut.ph{k}": (vdd if k in (0, 5, 6, 7) else 0.0) for k in range(8)}
@@ -116,8 +131,8 @@ def start_state(vctrl=None):
 def ring_deck(title, band, vctrl, tstop, data_file, tstep="1p"):
     """The ring with the IP's buffers and loads on its eight phases, vctrl forced.
 
-    The ring sees exactly the loads it has in the IP, so its frequency is the
-    IP's, at under half the devices of the whole IP.
+    The ring sees the loads it has in the IP, so its frequency is within about
+    0.2 % of the IP's, at under half the devices of the whole IP.
     """
     lines = [f"* {title}", spice.corner_header(),
              spice.leaf_cells("ring_stage", "band_cell", "replica_bias", "qbuf", "tap_buffer"),
@@ -135,8 +150,7 @@ def ring_deck(title, band, vctrl, tstop, data_file, tstep="1p"):
     for phase in (1, 3, 5, 7):
         lines.append(f"xtap{phase} ph{phase} tap{phase} vdd 0 tap_buffer")
     lines.append("Cdivider tap1 0 {1f*cscale}")
-    state = start_state()
-    items = [f"v({node.replace('xdut.', '')})={value:.6g}" for node, value in state.items()
+    items = [f"v({node.replace('xdut.', '')})={value:.6g}" for node, value in start_state().items()
              if node.startswith("xdut.ph")]
     lines += [".ic " + " ".join(items), ".option method=trap",
               f".tran {tstep} {tstop:.6e} uic", ".save v(clk0)", ".control", "run",

@@ -332,3 +332,38 @@ def step_response_metrics(times, phase, tail=8):
     peak = normal.max() - 1.0
     return StepMetrics(float(crossing[1] - crossing[0]), float(peak * abs(step)),
                        float(100.0 * peak), float(initial), float(final))
+
+
+def _waveform(time, value):
+    """Time and value as float arrays, checked for matching length and forward time."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("waveform needs matching time and value arrays of two points or more")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise MeasureError("waveform has non-finite times or values")
+    if not np.all(np.diff(time) >= 0):
+        raise MeasureError("waveform has time running backwards")
+    return time, value
+
+
+def value_at(time, value, when):
+    """Linearly interpolated value at one time inside the waveform."""
+    time, value = _waveform(time, value)
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"time {when:.4e} lies outside the waveform ({time[0]:.4e} to {time[-1]:.4e})")
+    return float(np.interp(when, time, value))
+
+
+def window_mean(time, value, start, stop):
+    """Mean of the linearly interpolated waveform from start to stop."""
+    time, value = _waveform(time, value)
+    if not stop > start:
+        raise MeasureError(f"window {start:.4e} to {stop:.4e} is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.4e} to {stop:.4e} runs outside the waveform")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, value)], value[inside],
+                             [np.interp(stop, time, value)]])
+    return float(np.trapezoid(values, times) / (stop - start))

@@ -4,13 +4,11 @@ import numpy as np
 
 from cinchquad import ipdeck, measure, spice
 
-LEAD = 8e-9
+LEAD = 10e-9
 WINDOW = 2e-9
+TIMING_STOP = LEAD + 14e-9
+BEHIND = 100e-12
 WINDOW_LOW, WINDOW_HIGH = 0.20, 0.45
-
-
-def forced(vctrl):
-    return f"Vforce vctrl 0 {vctrl:.6f}"
 
 
 def free_frequency(directory, band, ndiv, vctrl, name):
@@ -29,9 +27,9 @@ def free_frequency(directory, band, ndiv, vctrl, name):
 
 def free_frequency_ip(directory, band, ndiv, vctrl, name):
     """clk0 frequency with vctrl forced, on the whole IP."""
-    deck = ipdeck.ip_deck(f"open loop band {band}", band, ndiv, 0.0, LEAD + WINDOW,
-                          ic=ipdeck.start_state(vctrl), ref_enabled=False,
-                          saves=("v(clk0)",), data_file=f"{name}.dat", extra=forced(vctrl))
+    deck = ipdeck.ip_deck(f"open loop band {band}", band, ndiv, LEAD + WINDOW, vctrl=vctrl,
+                          ic=ipdeck.start_state(vctrl), saves=("v(clk0)",),
+                          data_file=f"{name}.dat")
     spice.run(deck, directory, name)
     t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
     edges = measure.rising_edges(t, clk0, 0.5 * spice.corner_value("vdd", 0.7))
@@ -86,88 +84,57 @@ def preset(directory, target, ndiv):
     # 0.15 % away from the ring with its loads alone
     vctrl += (target - free_frequency_ip(directory, code, ndiv - 12, vctrl, "refine")) / slope
     final, fb_edges = timing_run(directory, code, ndiv - 12, vctrl)
-    return {"band": code, "vctrl": vctrl, "kvco_hz_per_v": slope, "free_frequency_hz": final,
-            "frequency_offset_hz": final - target, "fb_edges": fb_edges}
+    return {"band": code, "ndiv": ndiv, "vctrl": vctrl, "kvco_hz_per_v": slope,
+            "free_frequency_hz": final, "frequency_offset_hz": final - target,
+            "fb_edges": fb_edges}
 
 
 def timing_run(directory, band, ndiv, vctrl):
     """Frequency and fb edges at the preset, vctrl forced, reference held low."""
     vdd = spice.corner_value("vdd", 0.7)
-    deck = ipdeck.ip_deck("timing", band, ndiv, 0.0, LEAD + 16e-9, ic=ipdeck.start_state(vctrl),
-                          ref_enabled=False, saves=("v(clk0)", "v(fb)"), data_file="timing.dat",
-                          extra=forced(vctrl))
+    deck = ipdeck.ip_deck("timing", band, ndiv, TIMING_STOP, vctrl=vctrl,
+                          ic=ipdeck.start_state(vctrl), saves=("v(clk0)", "v(fb)"),
+                          data_file="timing.dat")
     spice.run(deck, directory, "timing")
     t, (clk0, fb) = spice.read_wrdata(directory / "timing.dat", 2)
     edges = measure.rising_edges(t, clk0, 0.5 * vdd)
     return measure.frequency(edges[edges > LEAD]), measure.rising_edges(t, fb, 0.5 * vdd)
 
 
-def read_ascii_raw(path):
-    """Last point of every node voltage in an ngspice ASCII raw file."""
-    lines = open(path).read().splitlines()
-    try:
-        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError) as error:
-        raise spice.SimulationError(f"{path}: not an ngspice ASCII raw file") from error
-    names = [lines[start + k].split()[1] for k in range(count)]
-    numbers = []
-    for line in lines[values_at:]:
-        fields = line.split()
-        if fields:
-            numbers.append(float(fields[-1]))
-    if len(numbers) < count or len(numbers) % count:
-        raise spice.SimulationError(f"{path}: {len(numbers)} values for {count} variables")
-    last = numbers[-count:]
-    return {name: value for name, value in zip(names, last)}
+def reference_edges(fb_edges, phase_error, stop):
+    """Reference edges for a closed-loop run, and the time the preset is released.
 
-
-def settled_state(directory, band, ndiv, vctrl, fb_edges):
-    """Every node voltage of the IP running at vctrl with the reference cycling.
-
-    The reference is driven 100 ps behind the fb edges of the timing run, so
-    the detector and pump cycle as they do near lock while the forced vctrl
-    keeps the ring where it is. The run stops 2.1 ns after a reference edge,
-    when the detector is reset, ref is low and the next event is an fb edge.
+    Until the release the reference follows each fb edge of the timing run by
+    BEHIND, so the detector and pump cycle as near lock while the preset holds
+    vctrl. The preset opens after the detector has reset, and the next
+    reference edge comes phase_error ahead of the next fb edge, a phase step of
+    BEHIND plus phase_error. From there the reference runs at 250 MHz.
     """
-    late = fb_edges[fb_edges > LEAD + 6e-9]
-    if late.size < 1:
-        raise spice.SimulationError("timing run: no fb edge after start-up")
-    fb_edge = late[0]
-
-    ref_edge = fb_edge + 100e-12
-    first = ref_edge - ipdeck.REF_DRIVER_DELAY
-    while first - ipdeck.REF_PERIOD > 0.2e-9:
-        first -= ipdeck.REF_PERIOD
-    snapshot = ref_edge + 2.1e-9
-    deck = ipdeck.ip_deck("snapshot", band, ndiv, first, snapshot, ic=ipdeck.start_state(vctrl),
-                          extra=forced(vctrl), snapshot=True)
-    spice.run(deck, directory, "snapshot")
-    voltages = read_ascii_raw(directory / "snapshot.raw")
-    state = {}
-    for name, value in voltages.items():
-        node = name[2:-1] if name.startswith("v(") else name
-        if "#" in node or node in ("time", "refsrc", "vdd", "vbench", "0") or "(" in node:
-            continue
-        state[node] = value
-    for node in ("vctrl", "ref", "fb"):
-        if node not in state:
-            raise spice.SimulationError(f"snapshot: node {node} missing from the raw file")
-    return state
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    before = fb_edges[(fb_edges > 2e-9) & (fb_edges < TIMING_STOP - 5e-9)]
+    if before.size < 3:
+        raise spice.SimulationError("timing run: too few fb edges to place the reference")
+    period = np.mean(np.diff(before[-3:]))
+    if abs(period - ipdeck.REF_PERIOD) > 0.01 * ipdeck.REF_PERIOD:
+        raise spice.SimulationError(
+            f"timing run: fb period {period * 1e9:.4f} ns is more than 1 % from the reference's")
+    edges = list(before + BEHIND)
+    release = edges[-1] + 0.5e-9
+    step = before[-1] + period - phase_error
+    edges += list(np.arange(step, stop - 0.5e-9, ipdeck.REF_PERIOD))
+    return edges, release, step
 
 
-def first_fb_edge(directory, band, ndiv, state):
-    """First fb rising edge from the settled state with the reference held low.
+def closed_loop(directory, point, fb_edges, phase_error, stop, saves, name):
+    """Run the IP from its preset, released into a reference phase step.
 
-    The closed-loop run is the same circuit from the same state, so up to its
-    first reference edge it follows this run exactly.
+    Returns the saved waveforms, the release time and the first edge after it.
     """
-    deck = ipdeck.ip_deck("pre-run", band, ndiv, 0.0, ipdeck.REF_PERIOD + 0.5e-9, ic=state,
-                          ref_enabled=False, saves=("v(fb)",), data_file="prerun.dat")
-    spice.run(deck, directory, "prerun")
-    t, (fb,) = spice.read_wrdata(directory / "prerun.dat", 1)
-    edges = measure.crossings(t, fb, 0.5 * spice.corner_value("vdd", 0.7))
-    if edges.size == 0:
-        raise spice.SimulationError("pre-run: the divider gave no fb edge")
-    return float(edges[0])
+    edges, release, step = reference_edges(fb_edges, phase_error, stop)
+    deck = ipdeck.ip_deck(name, point["band"], point["ndiv"] - 12, stop, ref_edges=edges,
+                          vctrl=point["vctrl"], release=release,
+                          ic=ipdeck.start_state(point["vctrl"]), saves=saves,
+                          data_file=f"{name}.dat")
+    spice.run(deck, directory, name)
+    t, waves = spice.read_wrdata(directory / f"{name}.dat", len(saves))
+    return t, waves, release, step

@@ -4,7 +4,8 @@ import pytest
 from cinchquad.measure import (MeasureError, crossings, duty_pct, falling_edges, frequency,
                                locked, overlap_min_pct, periods, phase_error_trajectory,
                                phase_order_ok, rising_edges, settling_time, spacing_errors_deg,
-                               static_phase_offset_ps, step_response_metrics, tie_pp)
+                               static_phase_offset_ps, step_response_metrics, tie_pp, value_at,
+                               window_mean)
 
 PS = 1e-12
 NS = 1e-9
@@ -465,3 +466,52 @@ def test_step_refuses_no_step_or_garbled_input():
     y[40] = np.nan
     with pytest.raises(MeasureError):
         step_response_metrics(t, y)
+
+
+# values and window means
+
+def test_value_at_interpolates():
+    t = np.array([0.0, 1.0, 3.0]) * NS
+    v = np.array([0.0, 0.7, -0.1])
+    assert value_at(t, v, 0.5 * NS) == pytest.approx(0.35)
+    assert value_at(t, v, 2.0 * NS) == pytest.approx(0.3)
+    assert value_at(t, v, 3.0 * NS) == pytest.approx(-0.1)
+
+
+def test_value_at_refuses_a_time_outside_or_garbled_input():
+    t = np.array([0.0, 1.0, 3.0]) * NS
+    v = np.array([0.0, 0.7, -0.1])
+    with pytest.raises(MeasureError):
+        value_at(t, v, 3.1 * NS)
+    with pytest.raises(MeasureError):
+        value_at(t, v, -0.1 * NS)
+    with pytest.raises(MeasureError):
+        value_at(t, v[:2], 0.5 * NS)
+    with pytest.raises(MeasureError):
+        value_at(t, np.array([0.0, np.nan, 0.1]), 0.5 * NS)
+
+
+def test_window_mean_of_a_ramp_between_samples():
+    t = np.linspace(0, 10 * NS, 11)
+    # the mean of t over 2.5 to 6.5 ns is 4.5 ns, with both ends between samples
+    assert window_mean(t, t / NS, 2.5 * NS, 6.5 * NS) == pytest.approx(4.5)
+    assert window_mean(t, -t / NS, 2.5 * NS, 6.5 * NS) == pytest.approx(-4.5)
+
+
+def test_window_mean_of_a_sine_over_whole_and_half_cycles():
+    t, v = sine(offset=0.25)
+    assert window_mean(t, v, 1 * NS, 3 * NS) == pytest.approx(0.25, abs=1e-5)
+    assert window_mean(t, v, 1 * NS, 1.5 * NS) == pytest.approx(0.25 + 2 / np.pi, abs=1e-4)
+    assert window_mean(t, v, 1.5 * NS, 2 * NS) == pytest.approx(0.25 - 2 / np.pi, abs=1e-4)
+
+
+def test_window_mean_refuses_bad_windows_or_garbled_input():
+    t = np.linspace(0, 10 * NS, 11)
+    with pytest.raises(MeasureError):
+        window_mean(t, t, 6 * NS, 2 * NS)
+    with pytest.raises(MeasureError):
+        window_mean(t, t, 2 * NS, 11 * NS)
+    with pytest.raises(MeasureError):
+        window_mean(t, t[:-1], 2 * NS, 6 * NS)
+    with pytest.raises(MeasureError):
+        window_mean(t[::-1], t, 2 * NS, 6 * NS)

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 
+from cinchquad.measure import MeasureError  # noqa: E402
 from cinchquad.spice import ROOT, SimulationError, measures, run, workdir  # noqa: E402
 
 CORNERS = {
@@ -112,14 +113,22 @@ def held_currents(corner, code, vctrl, directory):
     text = deck(f"cp held currents, code {code}, vctrl {vctrl}", corner, code, vctrl,
                 up, down, HELD_STOP, 1e-12, body)
     found = measures(run(text, directory, name), ["net", "sink", "dummy"])
+    return pump_currents(found["net"], found["sink"], found["dummy"], vctrl)
+
+
+def pump_currents(net, sink, dummy, vctrl):
+    """Up and down currents, their mismatch and the tracking error, from the held measures."""
     # i(Vctrl) is positive for current the pump pushes into vctrl
-    down_current = -found["sink"]
-    up_current = down_current + found["net"]
+    down_current = -sink
+    up_current = down_current + net
+    if not (up_current > 0 and down_current > 0):
+        raise MeasureError(f"pump currents up {up_current:.3g} A and down {down_current:.3g} A "
+                           "are not both positive")
     return {
         "up_ua": up_current * 1e6,
         "dn_ua": down_current * 1e6,
         "mismatch_pct": 200 * (up_current - down_current) / (up_current + down_current),
-        "track_mv": (found["dummy"] - vctrl) * 1e3,
+        "track_mv": (dummy - vctrl) * 1e3,
     }
 
 
@@ -155,37 +164,58 @@ def charge_curve(corner, code, vctrl, directory):
     return {p: found[f"q_{phase_label(p)}"] * 1e15 for p in PHASES_PS}
 
 
+def held_figures(corner, held):
+    """Figures of every held case, the worst mismatch and tracking error, and Icp at mid vctrl."""
+    if not held:
+        raise MeasureError("no held-current results")
+    figures = {}
+    for (code, vctrl), result in held.items():
+        key = f"{corner}.c{code}.v{round(vctrl * 1000)}"
+        for name in ("up_ua", "dn_ua", "mismatch_pct", "track_mv"):
+            figures[f"{key}.{name}"] = result[name]
+    figures[f"{corner}.mismatch_max_pct"] = max(abs(r["mismatch_pct"]) for r in held.values())
+    figures[f"{corner}.track_max_mv"] = max(abs(r["track_mv"]) for r in held.values())
+    for code in sorted({code for code, _ in held}):
+        if (code, 0.325) not in held:
+            raise MeasureError(f"code {code} has no result at vctrl 0.325 V")
+        mid = held[code, 0.325]
+        figures[f"{corner}.c{code}.icp_ua"] = (mid["up_ua"] + mid["dn_ua"]) / 2
+    return figures
+
+
+def charge_figures(charge):
+    """Gain in uA, charge at zero error, static offset and nonlinearity of charge (fC) against phase (ps)."""
+    phases = np.array(sorted(charge), dtype=float)
+    values = np.array([charge[p] for p in sorted(charge)], dtype=float)
+    if phases.size < 3 or 0 not in charge:
+        raise MeasureError("the charge curve needs three phases or more, zero among them")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("the charge curve holds non-finite values")
+    slope, offset = np.polyfit(phases, values, 1)
+    span = np.max(values) - np.min(values)
+    if slope == 0 or span == 0:
+        raise MeasureError("the charge does not change with phase")
+    residual = values - (slope * phases + offset)
+    return {
+        "charge_gain_ua": slope * 1e3,
+        "charge_zero_fc": charge[0],
+        "static_offset_ps": -charge[0] / slope,
+        "charge_nonlinearity_pct": 100 * np.max(np.abs(residual)) / span,
+    }
+
+
 def characterise(corner):
     directory = workdir("cp_char") / corner
     directory.mkdir(parents=True, exist_ok=True)
-    figures = {}
-
-    held = {}
-    for code in CODES:
-        for vctrl in VCTRL:
-            result = held_currents(corner, code, vctrl, directory)
-            held[code, vctrl] = result
-            key = f"{corner}.c{code}.v{round(vctrl * 1000)}"
-            for name in ("up_ua", "dn_ua", "mismatch_pct", "track_mv"):
-                figures[f"{key}.{name}"] = result[name]
-    figures[f"{corner}.mismatch_max_pct"] = max(abs(r["mismatch_pct"]) for r in held.values())
-    figures[f"{corner}.track_max_mv"] = max(abs(r["track_mv"]) for r in held.values())
-    for code in CODES:
-        mid = held[code, 0.325]
-        figures[f"{corner}.c{code}.icp_ua"] = (mid["up_ua"] + mid["dn_ua"]) / 2
+    held = {(code, vctrl): held_currents(corner, code, vctrl, directory)
+            for code in CODES for vctrl in VCTRL}
+    figures = held_figures(corner, held)
 
     charge = charge_curve(corner, 7, 0.325, directory)
-    phases = np.array(PHASES_PS, dtype=float)
-    values = np.array([charge[p] for p in PHASES_PS])
-    slope, offset = np.polyfit(phases, values, 1)
-    residual = values - (slope * phases + offset)
     for phase in PHASES_PS:
         figures[f"{corner}.c7.charge_fc.{phase_label(phase)}"] = charge[phase]
-    figures[f"{corner}.c7.charge_gain_ua"] = slope * 1e3
-    figures[f"{corner}.c7.charge_zero_fc"] = charge[0]
-    figures[f"{corner}.c7.static_offset_ps"] = -charge[0] / slope
-    figures[f"{corner}.c7.charge_nonlinearity_pct"] = (
-        100 * np.max(np.abs(residual)) / (np.max(values) - np.min(values)))
+    for name, value in charge_figures(charge).items():
+        figures[f"{corner}.c7.{name}"] = value
     return figures
 
 
@@ -197,7 +227,7 @@ def main(argv=None):
     for corner in args.corner:
         try:
             figures = characterise(corner)
-        except SimulationError as error:
+        except (SimulationError, MeasureError) as error:
             print(f"{corner}: {error}", file=sys.stderr)
             failed = True
             continue

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from cinchquad import spice  # noqa: E402
+from cinchquad.measure import MeasureError, rising_edges, window_mean  # noqa: E402
 
 CORNERS = {
     "tt": ("TT", 25, 0.70, 1.0),
@@ -107,14 +108,6 @@ wrdata edges.txt v(clk) v(fb) v(xdiv.pclk) i(vdiv)
 """
 
 
-def rising_edges(time_axis, wave, level):
-    above = wave >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    t0, t1 = time_axis[index], time_axis[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def analyse(time_axis, clk, fb, pclk, vdd, period):
     """Counts of clk rising edges per fb cycle, and clk-to-fb delays."""
     level = vdd / 2
@@ -122,7 +115,7 @@ def analyse(time_axis, clk, fb, pclk, vdd, period):
     fb_edges = rising_edges(time_axis, fb, level)
     pclk_edges = rising_edges(time_axis, pclk, level)
     if len(fb_edges) < 2:
-        raise spice.SimulationError("fb has fewer than two rising edges")
+        raise MeasureError("fb has fewer than two rising edges")
     counts = [int(np.count_nonzero((clk_edges > a) & (clk_edges <= b)))
               for a, b in zip(fb_edges[:-1], fb_edges[1:])]
 
@@ -136,14 +129,9 @@ def analyse(time_axis, clk, fb, pclk, vdd, period):
             delays.append(np.nan)
             continue
         if launch[-1] - source[-1] > 0.95 * period:
-            raise spice.SimulationError("clk-to-pclk delay is not below one clock period")
+            raise MeasureError("clk-to-pclk delay is not below one clock period")
         delays.append(edge - source[-1])
     return counts, np.array(delays), fb_edges
-
-
-def mean_between(time_axis, wave, start, stop):
-    window = (time_axis >= start) & (time_axis <= stop)
-    return np.trapezoid(wave[window], time_axis[window]) / (stop - start)
 
 
 def run_case(corner, ratio, frequency, start, directory, cycles=COUNTED_CYCLES,
@@ -161,8 +149,14 @@ def run_case(corner, ratio, frequency, start, directory, cycles=COUNTED_CYCLES,
     vdd = corner_vdd(corner)
     period = 1e-9 / frequency
     counts, delays, fb_edges = analyse(time_axis, clk, fb, pclk, vdd, period)
+    result = {"name": name, "seconds": seconds}
+    result.update(summarise(counts, delays, fb_edges, time_axis, current, ratio, period, vdd, cycles))
+    return result
 
-    result = {"name": name, "counts": counts, "seconds": seconds}
+
+def summarise(counts, delays, fb_edges, time_axis, current, ratio, period, vdd, cycles):
+    """Pass, start-up and, once enough fb cycles ran, period, delay and power figures."""
+    result = {"counts": counts}
     counted = counts[SETTLE_CYCLES:SETTLE_CYCLES + cycles]
     result["good"] = len(counted) == cycles and all(c == ratio for c in counted)
     result["counted"] = counted
@@ -171,8 +165,10 @@ def run_case(corner, ratio, frequency, start, directory, cycles=COUNTED_CYCLES,
     if len(fb_edges) > SETTLE_CYCLES + cycles:
         first, last = fb_edges[SETTLE_CYCLES], fb_edges[SETTLE_CYCLES + cycles]
         result["period_ratio"] = (last - first) / cycles / period
-        result["power_uw"] = -mean_between(time_axis, current, first, last) * vdd * 1e6
+        result["power_uw"] = -window_mean(time_axis, current, first, last) * vdd * 1e6
         steady = delays[SETTLE_CYCLES:SETTLE_CYCLES + cycles]
+        if not np.all(np.isfinite(steady)):
+            raise MeasureError("some counted fb edge has no launching clk edge")
         result["delay_ps"] = np.mean(steady) * 1e12
         result["delay_spread_ps"] = np.ptp(steady) * 1e12
     return result
@@ -228,7 +224,7 @@ def main(argv=None):
             try:
                 result = run_case(corner, ratio, frequency, start, directory, cycles,
                                   args.clock_load, args.netlists, tag)
-            except spice.SimulationError as error:
+            except (spice.SimulationError, MeasureError) as error:
                 print(f"# {corner} N={ratio} {frequency:g} GHz: {error}")
                 failures += 1
                 continue

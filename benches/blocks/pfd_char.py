@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from cinchquad import spice  # noqa: E402
-from cinchquad.measure import MeasureError, crossings  # noqa: E402
+from cinchquad.measure import MeasureError, crossings, value_at  # noqa: E402
 
 # model file, temperature, supply, rscale and cscale
 CORNERS = {
@@ -119,15 +119,12 @@ wrdata pfd_char.dat {" ".join(f"v({n})" for n in SAVED)}
 
 def pulse(time, value, level, start, stop):
     """Rise and fall times of the one pulse that starts inside a window."""
-    rises = crossings(time, value, level, rising=True)
-    rises = rises[(rises >= start) & (rises < stop)]
-    if rises.size != 1:
-        raise MeasureError(f"expected one rising edge in {start:.4e}..{stop:.4e}, found {rises.size}")
+    rise = only_edge(crossings(time, value, level), start, stop, "pulse start")
     falls = crossings(time, value, level, rising=False)
-    falls = falls[falls > rises[0]]
+    falls = falls[falls > rise]
     if falls.size == 0 or falls[0] >= stop:
-        raise MeasureError(f"pulse from {rises[0]:.4e} does not end inside its cycle")
-    return rises[0], falls[0]
+        raise MeasureError(f"pulse from {rise:.4e} does not end inside its cycle")
+    return rise, falls[0]
 
 
 def only_edge(edges, start, stop, what):
@@ -159,8 +156,11 @@ def analyse(time, waves, vdd):
         ref_late = only_edge(rising["xs.ref_late"], ref_edge, stop, "ref_late")
         fb_late = only_edge(rising["xs.fb_late"], fb_edge, stop, "fb_late")
 
-        # phase_ok read just before the next reference edge, long after both samples
-        probe = ref_edge + PERIOD - 0.3e-9
+        # phase_ok read just before the next reference edge, long after both samples;
+        # the record stops 2 ns after the last reference edge, so that cycle is read at the end
+        probe = min(ref_edge + PERIOD - 0.3e-9, time[-1])
+        if probe < max(ref_edge, fb_edge) + 1e-9:
+            raise MeasureError(f"the record ends before phase_ok settles after {ref_edge:.4e}")
         window = (time >= centre - 1e-9) & (time < centre + PERIOD - 1e-9)
         rows.append({
             "nominal": nominal * 1e-12,
@@ -170,12 +170,17 @@ def analyse(time, waves, vdd):
             "skew": max(abs(upb_on - up_on), abs(upb_off - up_off),
                         abs(dnb_on - dn_on), abs(dnb_off - dn_off)),
             "delays": (ref_late - ref_edge, fb_late - fb_edge),
-            "ok": bool(np.interp(probe, time, wave["phase_ok"]) > level),
+            "ok": value_at(time, wave["phase_ok"], probe) > level,
             "ok_min": float(np.min(wave["phase_ok"][window])),
         })
     edge_20 = crossings(time, wave["ref"], 0.2 * vdd)[-len(rows):]
     edge_80 = crossings(time, wave["ref"], 0.8 * vdd)[-len(rows):]
-    return rows, float(np.median(edge_80 - edge_20))
+    if not edge_20.size == edge_80.size == len(rows):
+        raise MeasureError("ref has too few crossings of 20 % or 80 % of vdd")
+    rise = edge_80 - edge_20
+    if np.any(rise <= 0) or np.any(rise >= PERIOD / 2):
+        raise MeasureError("ref crossings of 20 % and 80 % of vdd do not pair up")
+    return rows, float(np.median(rise))
 
 
 def figures(rows, input_edge, vdd, current):
@@ -192,6 +197,8 @@ def figures(rows, input_edge, vdd, current):
 
     # a dip only counts in a good cycle that follows a good one
     steady = [r["ok_min"] for r, before, now in zip(rows[1:], wide, wide[1:]) if not before and not now]
+    if not widths or not steady:
+        raise MeasureError("the cycles hold no zero-error case or no two good cycles in a row")
     return {
         "input_edge_ps": input_edge * 1e12,
         "reset_width_min_ps": min(widths) * 1e12,

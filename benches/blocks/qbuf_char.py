@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from cinchquad import spice  # noqa: E402
-from cinchquad.measure import crossings  # noqa: E402
+from cinchquad.measure import MeasureError, crossings  # noqa: E402
 
 CORNERS = {
     "tt": ("7nm_TT.pm", 0.70, 25, 1.0),
@@ -76,9 +76,36 @@ def edge_delays(time, source, output, level, start):
         ins = ins[ins > start]
         delays = [outs[outs > t][0] - t for t in ins if np.any(outs > t)]
         if len(delays) < 2:
-            raise spice.SimulationError("too few edges to measure a delay")
+            raise MeasureError("too few edges to measure a delay")
+        if max(delays) >= np.median(np.diff(ins)):
+            raise MeasureError("an output edge is missing, a delay reaches a whole period")
         result.append(float(np.mean(delays)))
     return result
+
+
+def failures(tag, rise, fall):
+    """Delay trim steps outside (0, STEP_LIMIT] and a duty trim that does not rise with its code."""
+    found = []
+    carries = [rise[(c, DUTY_MID)] - rise[(c - 1, DUTY_MID)] for c in (1, 2, 4, 8, 16, 32, 64)]
+    full = rise[(127, DUTY_MID)] - rise[(0, DUTY_MID)]
+    if max(carries) > STEP_LIMIT or min(carries) <= 0 or full <= 0:
+        found.append(f"{tag}: delay trim step outside (0, {STEP_LIMIT * 1e12:g}] ps")
+    duty_falls = [fall[(DELAY_MID, d)] for d in range(8)]
+    if not all(np.diff(duty_falls) > 0):
+        found.append(f"{tag}: duty trim is not monotonic")
+    return found
+
+
+def finish(name, main):
+    """Run main, report its failures and exit 1 on any failure or error."""
+    try:
+        found = main()
+    except (spice.SimulationError, MeasureError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    for failure in found:
+        print(f"{name}: failed: {failure}", file=sys.stderr)
+    sys.exit(1 if found else 0)
 
 
 def characterise(corner, frequency, codes, name):
@@ -103,7 +130,7 @@ def main():
     duty_codes = list(range(8))
     codes = [(d, DUTY_MID) for d in delay_codes] + [(DELAY_MID, d) for d in duty_codes if d != DUTY_MID]
 
-    failures = []
+    found = []
     for frequency in [float(f) for f in args.frequencies.split(",")]:
         tag = f"{frequency / 1e9:g}ghz"
         delays, power = characterise(args.corner, frequency, codes, f"qbuf_{args.corner}_{tag}")
@@ -135,30 +162,16 @@ def main():
         # duty trim, falling edge against rising edge
         for d in duty_codes:
             code = (DELAY_MID, d)
-            print(f"qbuf.{tag}.duty{d}_fall_shift_ps = {(fall[code] - fall[mid]) * 1e12:.3f}"
-                  f"  rise_shift_ps = {(rise[code] - rise[mid]) * 1e12:.3f}")
+            print(f"qbuf.{tag}.duty{d}_fall_shift_ps = {(fall[code] - fall[mid]) * 1e12:.3f}")
+            print(f"qbuf.{tag}.duty{d}_rise_shift_ps = {(rise[code] - rise[mid]) * 1e12:.3f}")
         low = (fall[(DELAY_MID, 0)] - rise[(DELAY_MID, 0)]) - (fall[mid] - rise[mid])
         high = (fall[(DELAY_MID, 7)] - rise[(DELAY_MID, 7)]) - (fall[mid] - rise[mid])
         print(f"qbuf.{tag}.duty_low_pct = {low / 250e-12 * 100:.3f}")
         print(f"qbuf.{tag}.duty_high_pct = {high / 250e-12 * 100:.3f}")
         print(f"qbuf.{tag}.power_uw = {power * 1e6:.2f}")
-
-        carries = [rise[(c, DUTY_MID)] - rise[(c - 1, DUTY_MID)] for c in (1, 2, 4, 8, 16, 32, 64)]
-        if max(carries) > STEP_LIMIT or min(carries) <= 0 or full <= 0:
-            failures.append(f"{tag}: delay trim step outside (0, {STEP_LIMIT * 1e12:g}] ps")
-        duty_shifts = [fall[(DELAY_MID, d)] for d in duty_codes]
-        if not all(np.diff(duty_shifts) > 0):
-            failures.append(f"{tag}: duty trim is not monotonic")
-
-    if failures:
-        for failure in failures:
-            print(f"qbuf_char: failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+        found += failures(tag, rise, fall)
+    return found
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"qbuf_char: {error}", file=sys.stderr)
-        sys.exit(1)
+    finish("qbuf_char", main)

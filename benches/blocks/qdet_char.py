@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from cinchquad import spice  # noqa: E402
-from qbuf_char import CORNERS, header  # noqa: E402
+from cinchquad.measure import MeasureError, value_at, window_mean  # noqa: E402
+from qbuf_char import CORNERS, finish, header  # noqa: E402
 
 PHASES = (0, 90, 180, 270)
 OFFSET_MID = 16
@@ -106,17 +107,6 @@ def simulate(deck, stop, name, step="1p"):
     return directory, time, waves
 
 
-def window_mean(time, value, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 3:
-        raise spice.SimulationError("too few points in the averaging window")
-    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-
-def value_at(time, value, when):
-    return float(np.interp(when, time, value))
-
-
 def gain_and_sign(corner, frequency, mode, decide):
     moved, sign, select = MODES[mode]
     deck = Deck(corner, frequency)
@@ -177,7 +167,7 @@ def trip_point(corner, code, span=0.12, steps=8):
     seen_low, decision_low = offset_decision(corner, code, low, "offset_low")
     seen_high, decision_high = offset_decision(corner, code, high, "offset_high")
     if decision_low == decision_high:
-        raise spice.SimulationError(f"offset code {code}: no trip point within {span} V")
+        raise MeasureError(f"offset code {code}: no trip point within {span} V")
     for _ in range(steps):
         middle = (low + high) / 2
         seen, decision = offset_decision(corner, code, middle, "offset_mid")
@@ -186,6 +176,23 @@ def trip_point(corner, code, span=0.12, steps=8):
         else:
             low, seen_low = middle, seen
     return (seen_low + seen_high) / 2
+
+
+def gain_and_offset(low, high):
+    """Gain per degree and systematic offset in degrees from the means at -ERROR_DEG and +ERROR_DEG."""
+    gain = (high - low) / (2 * ERROR_DEG)
+    if not np.isfinite(gain) or gain == 0:
+        raise MeasureError(f"no gain between means {low:.4g} and {high:.4g}")
+    return gain, -(high + low) / 2 / gain
+
+
+def expected_decision(error, sign, swap):
+    return int((error * sign > 0) != bool(swap))
+
+
+def monotonic(values):
+    step = np.diff(values)
+    return bool(np.all(step > 0) or np.all(step < 0))
 
 
 def main():
@@ -202,12 +209,11 @@ def main():
     if "gain" not in skip:
         for mode, (moved, sign, _) in MODES.items():
             result = gain_and_sign(args.corner, args.frequency, mode, args.decide)
-            low, high = result[(-ERROR_DEG, 0)][0], result[(ERROR_DEG, 0)][0]
-            gain = (high - low) / (2 * ERROR_DEG)
+            gain, offset = gain_and_offset(result[(-ERROR_DEG, 0)][0], result[(ERROR_DEG, 0)][0])
             print(f"qdet.mode{mode}.gain_mv_per_deg = {gain * 1e3:.3f}")
-            print(f"qdet.mode{mode}.systematic_offset_deg = {-(high + low) / 2 / gain:.3f}")
+            print(f"qdet.mode{mode}.systematic_offset_deg = {offset:.3f}")
             for (error, swap), (mean, decision) in sorted(result.items()):
-                expected = int((error * sign > 0) != bool(swap))
+                expected = expected_decision(error, sign, swap)
                 print(f"qdet.mode{mode}.error{error:+.0f}_swap{swap}_decision = {decision}")
                 if decision != expected:
                     failures.append(f"mode {mode}, {error:+.0f} degrees, swap {swap}")
@@ -230,18 +236,11 @@ def main():
         print(f"qdet.offset_step_mid_mv = {(trips[17] - trips[15]) / 2 * 1e3:.3f}")
         print(f"qdet.offset_step_mean_mv = {(trips[31] - trips[0]) / 31 * 1e3:.3f}")
         print(f"qdet.offset_range_mv = {(trips[31] - trips[0]) * 1e3:.2f}")
-        if not all(np.diff([trips[c] for c in codes]) > 0) and not all(np.diff([trips[c] for c in codes]) < 0):
+        if not monotonic([trips[c] for c in codes]):
             failures.append("offset trim is not monotonic")
 
-    if failures:
-        for failure in failures:
-            print(f"qdet_char: failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    return failures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"qdet_char: {error}", file=sys.stderr)
-        sys.exit(1)
+    finish("qdet_char", main)

@@ -1,0 +1,135 @@
+"""Known answers for the loop bench's own measurements and deck helpers."""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cinchquad import ipdeck, openloop
+from cinchquad.spice import SimulationError
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+loop = load("loop")
+F_REF = 250e6
+
+
+def ripple(amplitude, start=0.0, cycles=40, offset=0.33, phase=0.3):
+    t = np.linspace(start, start + cycles / F_REF, cycles * 500)
+    return t, offset + amplitude * np.cos(2 * np.pi * F_REF * t + phase)
+
+
+def test_spur_of_a_known_ripple():
+    # 1 mV at 250 MHz into 5 GHz/V: beta = 0.02, spur 20 log(0.01) = -40 dBc
+    t, v = ripple(1e-3)
+    assert loop.ref_spur_dbc(t, v, 0.0, 5e9) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_spur_follows_amplitude_and_gain():
+    t, v = ripple(2e-3)
+    assert loop.ref_spur_dbc(t, v, 0.0, 5e9) == pytest.approx(-40.0 + 20 * np.log10(2), abs=0.05)
+    assert loop.ref_spur_dbc(t, v, 0.0, 2.5e9) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_spur_ignores_dc_and_other_tones():
+    t = np.linspace(0, 40 / F_REF, 20000)
+    v = 0.33 + 1e-3 * np.cos(2 * np.pi * 2 * F_REF * t)
+    assert loop.ref_spur_dbc(t, v, 0.0, 5e9) < -100
+
+
+def test_spur_needs_a_window():
+    t, v = ripple(1e-3)
+    with pytest.raises(ValueError):
+        loop.ref_spur_dbc(t, v, t[-1], 5e9)
+
+
+def test_reference_pwl_edges_and_levels():
+    points = ipdeck.reference_pwl([1e-9, 5e-9], 0.7)
+    times = [p[0] for p in points]
+    assert times == sorted(times)
+    rising = [t for (t, v), (t2, v2) in zip(points, points[1:]) if v == 0 and v2 == 0.7]
+    falling = [t for (t, v), (t2, v2) in zip(points, points[1:]) if v == 0.7 and v2 == 0]
+    assert np.allclose(rising, [1e-9 - 7.5e-12, 5e-9 - 7.5e-12])
+    assert np.allclose(falling, [3e-9 - 7.5e-12, 7e-9 - 7.5e-12])
+
+
+@pytest.mark.parametrize("edges", [[], [0.0], [1e-9, 2.5e-9], [3e-9, 1e-9]])
+def test_reference_pwl_refuses_impossible_edges(edges):
+    with pytest.raises(ValueError):
+        ipdeck.reference_pwl(edges, 0.7)
+
+
+def fb_train(period=4e-9, first=0.5e-9, stop=24e-9):
+    return np.arange(first, stop, period)
+
+
+def test_reference_follows_fb_then_steps():
+    fb = fb_train()
+    edges, release, step = openloop.reference_edges(fb, 60e-12, 60e-9)
+    before = [e for e in edges if e < release]
+    after = [e for e in edges if e > release]
+    inside = fb[(fb > 2e-9) & (fb < openloop.TIMING_STOP - 5e-9)]
+    assert np.allclose(before, inside + openloop.BEHIND)
+    assert step == pytest.approx(inside[-1] + 4e-9 - 60e-12)
+    assert after[0] == pytest.approx(step)
+    assert np.allclose(np.diff(after), 4e-9)
+    assert before[-1] < release < step
+
+
+def test_reference_step_sign():
+    fb = fb_train()
+    _, _, late = openloop.reference_edges(fb, -60e-12, 60e-9)
+    _, _, early = openloop.reference_edges(fb, 60e-12, 60e-9)
+    assert late - early == pytest.approx(120e-12)
+
+
+def test_reference_refuses_a_wrong_fb_period():
+    with pytest.raises(SimulationError):
+        openloop.reference_edges(fb_train(period=4.1e-9), 60e-12, 60e-9)
+    with pytest.raises(SimulationError):
+        openloop.reference_edges(np.array([1e-9]), 60e-12, 60e-9)
+
+
+power = load("power")
+
+
+def test_mean_power_of_a_known_current():
+    t = np.linspace(0, 10e-9, 1001)
+    current = -1e-3 * (1 + 0.5 * np.sin(2 * np.pi * 1e9 * t))
+    assert power.mean_power(t, current, 0.7, 2e-9, 10e-9) == pytest.approx(0.7e-3, rel=1e-3)
+    assert power.mean_power(t, 2 * current, 0.7, 2e-9, 10e-9) == pytest.approx(1.4e-3, rel=1e-3)
+
+
+def test_mean_power_window_must_lie_in_the_run():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(Exception):
+        power.mean_power(t, -np.ones_like(t), 0.7, 5e-9, 12e-9)
+    with pytest.raises(Exception):
+        power.mean_power(t, -np.ones_like(t), 0.7, 6e-9, 5e-9)
+
+
+def test_code_bits_lsb_first_and_bounded():
+    assert ipdeck.bits(1, 4) == ["vdd", "0", "0", "0"]
+    assert ipdeck.bits(8, 4) == ["0", "0", "0", "vdd"]
+    assert ipdeck.bits(4, 3) == ["0", "0", "vdd"]
+    with pytest.raises(ValueError):
+        ipdeck.bits(16, 4)
+    with pytest.raises(ValueError):
+        ipdeck.bits(-1, 4)
+
+
+def test_dut_line_matches_the_top_ports():
+    ports = Path(__file__).resolve().parent.parent.joinpath("spice/cinch_quad.sp").read_text()
+    header = " ".join(line.lstrip("+ ") for line in ports.splitlines()
+                      if line.startswith((".subckt cinch_quad", "+")))
+    count = len(header.split()) - 2
+    assert len(ipdeck.dut_line(3, 4).split()) - 2 == count

@@ -46,15 +46,15 @@ The ring testbench runs every band at vctrl 0.20, 0.325 and 0.45 V for 2 ns each
 | f_high_ghz | 5.240 | 5.842 | 4.872 |
 | overlap_min_pct | 92.3 | 83.0 | 95.8 |
 | start_order_ok | 1 | 1 | 1 |
-| band, vctrl near 4.0 GHz | 2, 0.329 V | 7, 0.335 V | 0, 0.362 V |
-| tie_added_pp_ps | 1.09 | 4.92 | 2.99 |
-| supply_sensitivity (size at 100 MHz) | 0.045 | 0.178 | 0.131 |
-| in-phase part | -0.011 | +0.171 | -0.097 |
-| clk0 edge shift, ps per mV | -0.099 | +0.117 | -0.191 |
-| ring node alone, tie pp ps | 0.29 | 5.23 | 2.54 |
-| ring_power_mw | 1.94 | 1.94 | 2.28 |
+| band, vctrl near 4.0 GHz | 2, 0.329 V | 7, 0.324 V | 0, 0.362 V |
+| tie_added_pp_ps | 1.09 | 4.90 | 2.99 |
+| supply_sensitivity (size at 100 MHz) | 0.045 | 0.177 | 0.131 |
+| in-phase part | -0.011 | +0.170 | -0.097 |
+| clk0 edge shift, ps per mV | -0.099 | +0.120 | -0.191 |
+| ring node alone, tie pp ps | 0.29 | 5.20 | 2.54 |
+| ring_power_mw | 1.94 | 1.92 | 2.28 |
 | ring testbench, seconds | 74 | 67 | 72 |
-| supply testbench, seconds | 195 | 204 | 214 |
+| supply testbench, seconds | 195 | 199 | 214 |
 
 Kvco runs from 6.7 GHz/V in band 0 to 4.4 GHz/V in band 15 at tt. Each band spans about plus and minus 20 % of its middle, so adjacent bands overlap by far more than 10 %, and the loop must be designed for that gain. ss_hot is the fast corner of this ring and ff_cold the slow one, because the reference current rises with temperature and that outweighs the slower devices.
 
