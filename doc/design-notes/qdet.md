@@ -31,7 +31,7 @@ Each averager is 50 kOhm, 15 fF, 20 kOhm, 40 fF. The first resistor must be larg
 
 ## Figures
 
-Measured with `benches/blocks/qdet_char.py --corner CORNER` at 4 GHz. Clocks come from ideal 15 ps edges through tap_buffers, and det_clk also goes through a tap_buffer. The averagers are preset by .ic to the ideal mean and run 12 ns before the decision. Gain and systematic offset come from the averaged difference at -2 and +2 degrees of the moved clock. Settling starts with the averagers preset 12.8 degrees away (the full qbuf trim range at 4 GHz) and reads the residual after 32 ns. The offset trim is measured with the clocks held low and the averagers preset apart, bisecting the trip point to 1 mV.
+Measured with `benches/blocks/qdet_char.py --corner CORNER` at 4 GHz. Clocks come from ideal 15 ps edges through tap_buffers, and det_clk also goes through a tap_buffer. The averagers are preset by .ic to the ideal mean and run 12 ns before the decision. Gain and systematic offset come from the averaged difference at -2 and +2 degrees of the moved clock. Settling starts with the averagers preset 12.8 degrees away (the full qbuf trim range at 4 GHz) and reads the residual after 32 ns. The tt offset-trim figures are from a rerun on the final cells; the other corners are from the run before the averager was last resized, which the trim does not depend on. The offset trim is measured with the clocks held low and the averagers preset apart, bisecting the trip point to 1 mV.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -39,8 +39,8 @@ Measured with `benches/blocks/qdet_char.py --corner CORNER` at 4 GHz. Clocks com
 | Systematic offset, modes 00 / 01 / 10 (degrees) | 0.44 / 0.29 / -0.08 | 0.37 / 0.29 / -0.11 | 0.49 / 0.33 / -0.01 |
 | Decision sign at +-2 degrees, direct and swapped, all modes | correct | correct | correct |
 | Residual 32 ns after a 12.8 degree step (degrees) | 0.004 | 0.039 | 0.000 |
-| Offset trip point at code 0 / 15 / 16 / 31 (mV) | -72.6 / -1.4 / 3.2 / 74.4 | -85.2 / -1.4 / 4.1 / 88.0 | -60.5 / -1.3 / 2.2 / 62.3 |
-| Offset step at mid code / mean (mV) | 4.5 / 4.7 | 5.5 / 5.6 | 4.0 / 4.0 |
+| Offset trip point at code 0 / 15 / 16 / 31 (mV) | -71.5 / -1.3 / 3.1 / 72.4 | -85.2 / -1.4 / 4.1 / 88.0 | -60.5 / -1.3 / 2.2 / 62.3 |
+| Offset step at mid code / mean (mV) | 4.4 / 4.6 | 5.5 / 5.6 | 4.0 / 4.0 |
 
 A corner run takes about 100 s on one thread.
 

@@ -1,0 +1,169 @@
+# cinch-quad
+
+cinch-quad is a quadrature clock generator for the transmit side of a 16 Gb/s quarter-rate serial link. It is
+an integer-N charge-pump PLL that multiplies a 250 MHz reference by 12 to 16 into a four-stage
+pseudo-differential ring oscillator at 3.0 to 4.0 GHz, and buffers four of the ring's eight phases into the
+serializer clocks clk0, clk90, clk180 and clk270. An XOR-averaging detector with switched-load trims in the
+buffers corrects the quadrature error. It is a pre-layout design on the ASAP7 predictive FinFET models at
+0.7 V +-5 % and -40 to 125 C.
+
+The ring shares its supply with switching logic, so the design is built around supply rejection. Every edge
+of the ring is set by a starve current, and the next stage switches a threshold away from the rail that the
+edge started from, so the supply swing does not enter the period. A replica-feedback bias sets the NMOS
+starve gate from vctrl and a reference that are both referenced to vss, and holds a replica half-stage at its
+threshold with an amplifier on the PMOS starve gate, which is decoupled to vdd so that its gate-source
+voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.1 ps of time-interval error at clk0,
+where a bare ring would add about 23 ps.
+
+```
+ ref ─►┌─────┐ up/dn ┌──────────┐ vctrl ┌───────────────────────────┐  8 phases  ┌──────────┐ clk0..clk270
+       │ PFD ├──┬───►│ CP (band)├───┬──►│ replica bias ─► ring ×4    ├───────────►│ qbuf ×4  ├──►
+ fb ──►└─────┘  │    └──────────┘   │   │ (latches, band bank)      │            │ (trims)  │
+  ▲             ▼            R ─ C1 ┴ C2└──────────────┬────────────┘            └────┬─────┘
+  │      lock sampler                                  │ ph1 tap buffer               │
+  │      ┌───────────────────────┐                     │                     ┌────────▼────────┐
+  └──────┤ TSPC divider ÷12..16  │◄────────────────────┘                     │ XOR detector    │
+         └───────────────────────┘                                           │ averager, comp. │
+  control logic (SystemVerilog, not built yet) ◄─────────────────────────────└─────────────────┘
+```
+
+## Results
+
+Every figure below is from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
+layout), run by `signoff run signoff/cinch_quad.toml` through the bench named in the last column. The model,
+the logic, the quadrature correction bench and the flow are not built yet, so their rows are open.
+
+| Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
+|---|---|---|---|---|---|---|
+| range_low (lowest frequency of any band) | at most 3.0 GHz | 2.322 | 2.778 | 2.065 | schematic | ring |
+| range_high (highest frequency of any band) | at least 4.0 GHz | 5.240 | 5.842 | 4.872 | schematic | ring |
+| band_overlap (least overlap of adjacent bands) | at least 10 % | 92.3 | 83.0 | 95.8 | schematic | ring |
+| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.09 | 4.90 | 2.99 | schematic | supply |
+| supply_tie_stretch (goal) | at most 4 ps | 1.09 | 4.90, missed | 2.99 | schematic | supply |
+| power (whole IP, 4.0 GHz) | at most 20 mW | 2.30 | not run | not run | schematic | power |
+| lock_typical (closed loop on transistors) | 1 | 1 | | | schematic | loop |
+| lock_corners | 1 | 1 | 1 | 1 | schematic | loop |
+| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -92.5 | -86.2 | -90.7 | schematic estimate | loop |
+| bandwidth, phase margin, jitter, lock time | | open | open | open | model, not built | model |
+| agreement_rise, agreement_peak | at most 20 % | open | open | open | model against transistors | loop |
+| quadrature_after_trim | at most 2 deg | open | open | open | schematic, bench not built | quadrature |
+| kat_bandwidth, kat_phase_margin | 5 %, 3 deg | open | | | model, not built | model_kat |
+| logic and flow rows | | open | | | not built | logic, flow |
+
+The power figure is the analog IP alone; the logic's share comes with its flow. The loop bench also prints
+its trajectory, initial phase error, settling time and static phase offset:
+
+| Loop at 4.0 GHz (N = 16) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, preset vctrl | 2, 0.330 V | 7, 0.326 V | 0, 0.362 V |
+| local Kvco at the preset | 6.9 GHz/V | 4.4 GHz/V | 9.9 GHz/V |
+| free-running offset at the preset | +0.36 MHz | +1.28 MHz | -3.02 MHz |
+| phase error at the first reference edge | 60.9 ps | 59.5 ps | 61.7 ps |
+| settling to within 1 ps of the final error | 176 ns | 224 ns | 132 ns |
+| static phase offset (fb minus ref, last 32 cycles) | -3.3 ps | -4.8 ps | -2.5 ps |
+| spread of fb minus ref over the last 32 cycles (limit 2 ps) | 0.10 ps | 0.46 ps | 0.003 ps |
+
+![lock transient at tt](doc/plots/lock_transient_tt.png)
+
+The full list of open rows and parts, each with its reason, is signoff/pending, which CI prints.
+
+## Quick start
+
+From a fresh clone on a machine with ngspice, xschem, the ASAP7 kit under $PDK_ROOT and `signoff`:
+
+    make loop     # sets up .venv, builds the netlists, runs the closed loop at tt, writes doc/plots/lock_transient_tt.png
+    make test     # the project's tests
+
+`make ring`, `make supply` and `make power` run those benches at tt, `make blocks` runs every block's
+characterisation script at tt, ss_hot and ff_cold, and `make behavioural` runs the behavioural loop. `make
+netlists WIRE=2` rebuilds every netlist with the wire loads doubled.
+
+The sign-off is `signoff`, a tool this project needs and does not contain. `make signoff` (or `.ci/run`,
+which also sets up and tests) runs `signoff run` on each configuration in signoff/. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. While rows stay on the pending list the verdict is SIGNOFF OPEN.
+
+doc/plots/lock_transient_tt.png is written by `make loop` and committed as its output.
+
+## Blocks
+
+Leaf cells are xschem schematics in cells/, with the reason for each size beside the device. The levels above
+them (ring, divider and the IP's top, cinch_quad) are hand-written SPICE in spice/. `make netlists` netlists
+each leaf into build/schematic/ and adds the wire load of every local net at every level
+(tools/wireload.py) into build/netlist/. The first placement of devices and labels in several schematics was
+done by small scripts that are not kept, and the .sch files are the sources from then on.
+
+| Block | Cells | Transistors | Design note |
+|---|---|---|---|
+| Phase detector | pfd | 36 | doc/design-notes/pfd.md |
+| Lock sampler | lock_sampler | 34 | doc/design-notes/lock_sampler.md |
+| Charge pump and filter | cp, lpf | 69 | doc/design-notes/cp.md |
+| Ring, band bank, replica bias | ring_stage, band_cell, replica_bias (spice/ring.sp) | 164 | doc/design-notes/vco.md |
+| Divider | tspc_23, tspc_dff, aoi21, swallow_decode (spice/divider.sp) | 79 | doc/design-notes/divider.md |
+| Quadrature buffers and taps | qbuf, tap_buffer | 4 x 19 + 4 x 4 | doc/design-notes/qbuf.md |
+| Quadrature detector | qdet | 183 | doc/design-notes/qdet.md |
+
+The loop filter is R = 1.6 kOhm, C1 = 40 pF and C2 = 2 pF, sized for an open-loop crossover of about 8 to 14 MHz
+with 55 to 58 degrees of margin (continuous-time estimate with a half-period sampling delay) over the measured
+Kvco of 4.4 to 6.9 GHz/V and Icp of 70 to 145 uA.
+
+### Ports of cinch_quad
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 0.7 V +-5 %, shared with logic; vss is the quiet reference |
+| ref | in | 250 MHz reference |
+| iref | in | 20 uA bias current into the pin |
+| vctrl | inout | control voltage, an analog test point; the benches preset it here |
+| clk0, clk90, clk180, clk270 | out | quadrature clocks, each into 20 fF and the serializer's first gate |
+| fb, phase_ok, det_out | out | divided clock, lock sampler and detector decision, read by the logic |
+| b0..b3 | in | band code (b3 MSB); code 0 is the fastest band and the lowest pump current |
+| s0..s2 | in | N minus 12 |
+| t90_0..t90_6, t180_*, t270_* | in | delay trims of clk90, clk180, clk270 (mid code 64); clk0's stays at mid code |
+| d0_*, d90_*, d180_*, d270_* | in | duty trims of each buffer (mid code 4) |
+| sel0, sel1, short, swap, o0..o4, det_clk | in | detector pair select, input short and swap, offset trim, decision clock |
+
+## Benches
+
+Each bench is a short Python script under benches/ that writes plain ngspice decks from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, runs ngspice with one thread, and prints its figures as `name = number`. The measurements
+are in cinchquad/measure.py, tested in tests/.
+
+| Bench | What it runs |
+|---|---|
+| ring | every band at vctrl 0.20, 0.325 and 0.45 V, 2 ns each, and a start-up from a supply ramp that must give the eight phases in order |
+| supply | ring and buffers with vctrl held from vss at 4.0 GHz, 120 ns with and without 5 mV at 100 MHz on vdd |
+| power | whole IP released into lock at 4.0 GHz, mean vdd power over the last 8 of 10 reference cycles |
+| loop | open-loop runs for the band and vctrl preset, then the whole IP on transistors released from the preset into a 60 ps phase error, 400 ns |
+
+The loop bench chooses the band by the sequencer's binary search with the neighbour check, on the ring with its
+IP loads, solves vctrl on that band's curve, and refines it on the whole IP. The whole IP then starts from zero
+with vctrl preset through 1 Ohm (standing in for the hold switch) while the reference follows fb by 100 ps. Once
+the detector has reset, the preset is opened and the next reference edge comes 60 ps ahead of fb. Lock means that
+over the last 32 reference cycles the fb-to-ref time spreads by at most 2 ps and every cycle holds exactly N
+clk0 cycles. doc/design-notes/loop-bench-start.md says why it starts this way.
+
+## Run times
+
+Measured by `signoff run signoff/cinch_quad.toml` on this machine (8 cores), which runs up to eight bench
+runs at once, so each figure includes the slowdown of sharing the machine.
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ring | 1.3 min | 1.2 min | 1.3 min |
+| supply | 3.5 min | 3.6 min | 3.8 min |
+| power | 3.7 min | | |
+| loop | 14.3 min | 13.5 min | 14.4 min |
+| whole `signoff run` | 15.7 min | | |
+
+The closed-loop deck holds 669 transistors (657 in the IP, 12 in the bench) and runs 424 ns, 20 ns of preset
+and 400 ns closed, at a maximum step of 1 ps. The plan counted 14 us a device and time step, which would give
+about 66 minutes. Measured here, the closed run at tt took 736 s for 425,278 time points, or 2.6 us a device and
+time point with the machine shared, so the count at that rate is 12.3 minutes and the loop bench fits its 30
+minutes at every corner by count and by measurement. The rest of the loop bench (band search
+and preset on the ring alone, a refinement and a timing run on the whole IP) takes about 3 minutes.
+
+The whole of `.ci/run` on a clean clone is measured after each change of the benches; see the line below.
+
+## Design review
+
+doc/design_review.rst carries the findings of the plan's review and how each is covered.
