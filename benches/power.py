@@ -5,8 +5,6 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cinchquad import ipdeck, measure, spice  # noqa: E402
@@ -15,14 +13,6 @@ from cinchquad.openloop import TIMING_STOP, closed_loop, preset  # noqa: E402
 NDIV = 16
 CYCLES = 10
 AVERAGED = 8
-
-
-def mean_power(t, current, vdd, start, stop):
-    """Mean supply power over [start, stop] from the supply source's current."""
-    if not t[0] <= start < stop <= t[-1]:
-        raise measure.MeasureError("power window lies outside the run")
-    grid = np.linspace(start, stop, 20001)
-    return -vdd * float(np.mean(np.interp(grid, t, current)))
 
 
 def main():
@@ -42,7 +32,7 @@ def main():
     edges = measure.rising_edges(t, clk0, 0.5 * vdd)
     print(f"band = {point['band']}")
     print(f"f_clk0_ghz = {1e-9 * measure.frequency(edges[edges > start]):.4f}")
-    print(f"total_mw = {1e3 * mean_power(t, current, vdd, start, stop):.3f}")
+    print(f"total_mw = {1e3 * measure.mean_power(t, -current, vdd, start, stop):.3f}")
     print(f"power_minutes = {(time.time() - began) / 60:.2f}")
     return 0
 

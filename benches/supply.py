@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cinchquad.measure import MeasureError, rising_edges, tie_pp  # noqa: E402
+from cinchquad.measure import MeasureError, mean_power, rising_edges, tie_pp  # noqa: E402
 from cinchquad.spice import (SimulationError, corner_header, corner_value, leaf_cells,  # noqa: E402
                              levels, read_wrdata, run, workdir)
 
@@ -77,19 +77,6 @@ def clock_edges(directory, name, count=1):
     if count == 1:
         return clock
     return clock, rising_edges(time, waves[1] - waves[2], 0.0), (time, -waves[3])
-
-
-def mean_power(time, current, vdd, start, stop):
-    """Mean of current times vdd over [start, stop], by the trapezoid rule on the samples."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    inside = (time >= start) & (time <= stop)
-    if time.shape != current.shape or np.count_nonzero(inside) < 2 or stop <= start:
-        raise MeasureError("power needs samples inside a window of positive length")
-    if not np.all(np.isfinite(current[inside])):
-        raise MeasureError("supply current has non-finite samples")
-    t, i = time[inside], current[inside]
-    return vdd * float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0]))
 
 
 def search_frequency(directory, code, vctrl):

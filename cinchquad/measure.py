@@ -367,3 +367,16 @@ def window_mean(time, value, start, stop):
     values = np.concatenate([[np.interp(start, time, value)], value[inside],
                              [np.interp(stop, time, value)]])
     return float(np.trapezoid(values, times) / (stop - start))
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Mean of current times vdd over [start, stop], by the trapezoid rule on the samples."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if time.shape != current.shape or np.count_nonzero(inside) < 2 or stop <= start:
+        raise MeasureError("power needs samples inside a window of positive length")
+    if not np.all(np.isfinite(current[inside])):
+        raise MeasureError("supply current has non-finite samples")
+    t, i = time[inside], current[inside]
+    return vdd * float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0]))

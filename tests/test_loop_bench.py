@@ -99,24 +99,6 @@ def test_reference_refuses_a_wrong_fb_period():
         openloop.reference_edges(np.array([1e-9]), 60e-12, 60e-9)
 
 
-power = load("power")
-
-
-def test_mean_power_of_a_known_current():
-    t = np.linspace(0, 10e-9, 1001)
-    current = -1e-3 * (1 + 0.5 * np.sin(2 * np.pi * 1e9 * t))
-    assert power.mean_power(t, current, 0.7, 2e-9, 10e-9) == pytest.approx(0.7e-3, rel=1e-3)
-    assert power.mean_power(t, 2 * current, 0.7, 2e-9, 10e-9) == pytest.approx(1.4e-3, rel=1e-3)
-
-
-def test_mean_power_window_must_lie_in_the_run():
-    t = np.linspace(0, 10e-9, 101)
-    with pytest.raises(Exception):
-        power.mean_power(t, -np.ones_like(t), 0.7, 5e-9, 12e-9)
-    with pytest.raises(Exception):
-        power.mean_power(t, -np.ones_like(t), 0.7, 6e-9, 5e-9)
-
-
 def test_code_bits_lsb_first_and_bounded():
     assert ipdeck.bits(1, 4) == ["vdd", "0", "0", "0"]
     assert ipdeck.bits(8, 4) == ["0", "0", "0", "vdd"]

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cinchquad.measure import MeasureError
+from cinchquad.measure import MeasureError, mean_power
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
@@ -184,9 +184,9 @@ def test_sensitivity_magnitude_counts_delay():
 def test_mean_power_known_answer():
     time = np.linspace(0.0, 10e-9, 10001)
     current = 1e-3 + 0.5e-3 * np.sin(2 * np.pi * 1e9 * time)
-    assert supply.mean_power(time, current, 0.7, 0.0, 10e-9) == pytest.approx(0.7e-3, rel=1e-3)
-    assert supply.mean_power(time, 2 * current, 0.7, 0.0, 10e-9) == pytest.approx(1.4e-3, rel=1e-3)
+    assert mean_power(time, current, 0.7, 0.0, 10e-9) == pytest.approx(0.7e-3, rel=1e-3)
+    assert mean_power(time, 2 * current, 0.7, 0.0, 10e-9) == pytest.approx(1.4e-3, rel=1e-3)
     with pytest.raises(MeasureError):
-        supply.mean_power(time, current, 0.7, 20e-9, 30e-9)
+        mean_power(time, current, 0.7, 20e-9, 30e-9)
     with pytest.raises(MeasureError):
-        supply.mean_power(time, current[:-1], 0.7, 0.0, 10e-9)
+        mean_power(time, current[:-1], 0.7, 0.0, 10e-9)
