@@ -25,7 +25,7 @@ def main():
     # released into lock with no phase step, then the last eight of ten cycles
     stop = TIMING_STOP + CYCLES * ipdeck.REF_PERIOD
     t, (current, clk0), release, step = closed_loop(
-        directory, point, fb_edges, 0.0, stop, ("i(vdd)", "v(clk0)"), "power")
+        directory, point, fb_edges, 0.0, stop, ("i(vdd)", "v(clk0)"), "power", top="cinch_quad")
     start = stop - AVERAGED * ipdeck.REF_PERIOD
     if start < step:
         raise measure.MeasureError("the averaging window starts before the loop is closed")

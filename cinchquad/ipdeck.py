@@ -7,7 +7,15 @@ REF_PERIOD = 1 / REF_FREQUENCY
 REF_EDGE = 15e-12
 LEAVES = ("pfd", "lock_sampler", "cp", "lpf", "ring_stage", "band_cell", "replica_bias",
           "tspc_dff", "tspc_23", "aoi21", "swallow_decode", "qbuf", "tap_buffer", "qdet")
-LEVELS = ("ring", "divider", "cinch_quad")
+LEVELS = ("ring", "divider", "pll", "cinch_quad")
+
+# The loop runs on pll, the IP without its quadrature detector, which stays
+# idle in lock; the power bench runs the whole IP.
+PATHS = {"pll": "xdut.", "cinch_quad": "xdut.xpll."}
+
+# 2 ps holds a 4 GHz ring's frequency within 25 ppm of a 1 ps run at 1.7 times
+# the speed; at 3 ps the ring did not start
+STEP = "2p"
 
 TRIM_MID = ["0"] * 6 + ["vdd"]
 DUTY_MID = ["0", "0", "vdd"]
@@ -28,13 +36,18 @@ def bits(value, width):
     return ["vdd" if (value >> i) & 1 else "0" for i in range(width)]
 
 
-def dut_line(band, ndiv, det_clk="0"):
-    ports = ["ref", "iref", "vctrl", "clk0", "clk90", "clk180", "clk270", "fb", "phase_ok", "det_out"]
+def dut_line(band, ndiv, top="cinch_quad", det_clk="0"):
+    ports = ["ref", "iref", "vctrl", "clk0", "clk90", "clk180", "clk270", "fb", "phase_ok"]
+    if top == "cinch_quad":
+        ports.append("det_out")
     ports += bits(band, 4) + bits(ndiv, 3)
     ports += TRIM_MID * 3 + DUTY_MID * 4
-    ports += ["0", "0", "0", "0"] + bits(16, 5) + [det_clk]
+    if top == "cinch_quad":
+        ports += ["0", "0", "0", "0"] + bits(16, 5) + [det_clk]
+    elif top != "pll":
+        raise ValueError(f"no deck for top {top}")
     ports += ["vdd", "0"]
-    return "xdut " + " ".join(ports) + " cinch_quad"
+    return "xdut " + " ".join(ports) + " " + top
 
 
 def reference_pwl(edges, vdd):
@@ -55,7 +68,7 @@ def reference_pwl(edges, vdd):
 
 
 def ip_deck(title, band, ndiv, tstop, ref_edges=(), vctrl=None, release=None, ic=None,
-            saves=(), data_file=None, tstep="1p"):
+            saves=(), data_file=None, tstep=STEP, top="pll"):
     """Whole IP with the bench around it: supply, reference driver, iref and loads.
 
     With vctrl given, the bench presets the control node through PRESET_OHMS
@@ -89,7 +102,7 @@ def ip_deck(title, band, ndiv, tstop, ref_edges=(), vctrl=None, release=None, ic
             f"Nload_{clk}_n {clk}_next {clk} 0 0 nmos_lvt L=20n nfin=2",
         ]
 
-    lines.append(dut_line(band, ndiv))
+    lines.append(dut_line(band, ndiv, top))
     if vctrl is not None:
         lines += [f"Vpreset preset 0 {vctrl:.6f}", f"Rpreset preset vctrl {PRESET_OHMS:g}"]
     if ic:
@@ -112,23 +125,24 @@ def ip_deck(title, band, ndiv, tstop, ref_edges=(), vctrl=None, release=None, ic
     return "\n".join(lines)
 
 
-def start_state(vctrl=None):
+def start_state(vctrl=None, top="pll"):
     """Start state: ring nodes just after ph0 rises, divider in a legal state.
 
     The ring then starts in its wanted mode from a uic start, and the divider
     counts from its first cycle.
     """
     vdd = spice.corner_value("vdd", 0.7)
-    state = {f"xdut.ph{k}": (vdd if k in (0, 5, 6, 7) else 0.0) for k in range(8)}
+    path = PATHS[top]
+    state = {f"{path}ph{k}": (vdd if k in (0, 5, 6, 7) else 0.0) for k in range(8)}
     divider = {"q0": 0, "q0b": 1, "q1": 0, "q1b": 1, "q2b": 1, "xpre.u": 0, "xpre.v": 1}
-    state.update({f"xdut.xdivider.{node}": level * vdd for node, level in divider.items()})
+    state.update({f"{path}xdivider.{node}": level * vdd for node, level in divider.items()})
     if vctrl is not None:
         state["vctrl"] = vctrl
-        state["xdut.xfilter.c1_top"] = vctrl
+        state[f"{path}xfilter.c1_top"] = vctrl
     return state
 
 
-def ring_deck(title, band, vctrl, tstop, data_file, tstep="1p"):
+def ring_deck(title, band, vctrl, tstop, data_file, tstep=STEP):
     """The ring with the IP's buffers and loads on its eight phases, vctrl forced.
 
     The ring sees the loads it has in the IP, so its frequency is within about

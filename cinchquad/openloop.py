@@ -26,7 +26,7 @@ def free_frequency(directory, band, ndiv, vctrl, name):
 
 
 def free_frequency_ip(directory, band, ndiv, vctrl, name):
-    """clk0 frequency with vctrl forced, on the whole IP."""
+    """clk0 frequency with vctrl forced, on the loop with all its loads."""
     deck = ipdeck.ip_deck(f"open loop band {band}", band, ndiv, LEAD + WINDOW, vctrl=vctrl,
                           ic=ipdeck.start_state(vctrl), saves=("v(clk0)",),
                           data_file=f"{name}.dat")
@@ -125,16 +125,16 @@ def reference_edges(fb_edges, phase_error, stop):
     return edges, release, step
 
 
-def closed_loop(directory, point, fb_edges, phase_error, stop, saves, name):
-    """Run the IP from its preset, released into a reference phase step.
+def closed_loop(directory, point, fb_edges, phase_error, stop, saves, name, top="pll"):
+    """Run the loop (or the whole IP) from its preset, released into a reference phase step.
 
     Returns the saved waveforms, the release time and the first edge after it.
     """
     edges, release, step = reference_edges(fb_edges, phase_error, stop)
     deck = ipdeck.ip_deck(name, point["band"], point["ndiv"] - 12, stop, ref_edges=edges,
                           vctrl=point["vctrl"], release=release,
-                          ic=ipdeck.start_state(point["vctrl"]), saves=saves,
-                          data_file=f"{name}.dat")
+                          ic=ipdeck.start_state(point["vctrl"], top), saves=saves,
+                          data_file=f"{name}.dat", top=top)
     spice.run(deck, directory, name)
     t, waves = spice.read_wrdata(directory / f"{name}.dat", len(saves))
     return t, waves, release, step

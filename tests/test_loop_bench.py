@@ -109,9 +109,20 @@ def test_code_bits_lsb_first_and_bounded():
         ipdeck.bits(-1, 4)
 
 
-def test_dut_line_matches_the_top_ports():
-    ports = Path(__file__).resolve().parent.parent.joinpath("spice/cinch_quad.sp").read_text()
-    header = " ".join(line.lstrip("+ ") for line in ports.splitlines()
-                      if line.startswith((".subckt cinch_quad", "+")))
-    count = len(header.split()) - 2
-    assert len(ipdeck.dut_line(3, 4).split()) - 2 == count
+@pytest.mark.parametrize("top", ["cinch_quad", "pll"])
+def test_dut_line_matches_the_top_ports(top):
+    text = Path(__file__).resolve().parent.parent.joinpath(f"spice/{top}.sp").read_text()
+    header = []
+    for line in text.splitlines():
+        if line.startswith(f".subckt {top} "):
+            header = line.split()[2:]
+        elif header and line.startswith("+ ") and not line.startswith("+ vdd vss pll"):
+            header += line[2:].split()
+        elif header:
+            break
+    assert len(ipdeck.dut_line(3, 4, top).split()) - 2 == len(header)
+
+
+def test_dut_line_refuses_an_unknown_top():
+    with pytest.raises(ValueError):
+        ipdeck.dut_line(3, 4, "nokit_top")
