@@ -18,19 +18,36 @@ def free_frequency(directory, band, ndiv, vctrl, name):
     settle and as long again after a step of vctrl, so each run holds one vctrl
     and measures after LEAD.
     """
-    deck = ipdeck.ring_deck(f"open loop band {band}", band, vctrl, LEAD + WINDOW, f"{name}.dat")
+    deck = ipdeck.ring_deck(f"open loop band {band}", band, vctrl, LEAD + WINDOW, f"{name}.dat",
+                            tstep="1p")
     spice.run(deck, directory, name)
     t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
     edges = measure.rising_edges(t, clk0, 0.5 * spice.corner_value("vdd", 0.7))
     return measure.frequency(edges[edges > LEAD])
 
 
+def run_ip(directory, name, fallback=True, **deck):
+    """Run an IP deck at the 2 ps step, and again at 1 ps if ngspice's step collapses.
+
+    At ff_cold the replica bias's start-up stalls ngspice at 2 ps ("timestep too
+    small" at the reference node about 5 ns in), which the 1 ps step does not.
+    The closed-loop run takes no fallback, because at 1 ps it needs more than its
+    bench's time on the ngspice that CI runs; it fails instead.
+    """
+    try:
+        spice.run(ipdeck.ip_deck(**deck), directory, name)
+    except spice.SimulationError as error:
+        if not fallback or "Timestep too small" not in str(error):
+            raise
+        print(f"note: {name} stopped on a collapsed time step at {ipdeck.STEP}, rerun at 1 ps")
+        spice.run(ipdeck.ip_deck(tstep="1p", **deck), directory, name)
+
+
 def free_frequency_ip(directory, band, ndiv, vctrl, name):
     """clk0 frequency with vctrl forced, on the loop with all its loads."""
-    deck = ipdeck.ip_deck(f"open loop band {band}", band, ndiv, LEAD + WINDOW, vctrl=vctrl,
-                          ic=ipdeck.start_state(vctrl), saves=("v(clk0)",),
-                          data_file=f"{name}.dat")
-    spice.run(deck, directory, name)
+    run_ip(directory, name, title=f"open loop band {band}", band=band, ndiv=ndiv,
+           tstop=LEAD + WINDOW, vctrl=vctrl, ic=ipdeck.start_state(vctrl), saves=("v(clk0)",),
+           data_file=f"{name}.dat")
     t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
     edges = measure.rising_edges(t, clk0, 0.5 * spice.corner_value("vdd", 0.7))
     return measure.frequency(edges[edges > LEAD])
@@ -92,10 +109,9 @@ def preset(directory, target, ndiv):
 def timing_run(directory, band, ndiv, vctrl):
     """Frequency and fb edges at the preset, vctrl forced, reference held low."""
     vdd = spice.corner_value("vdd", 0.7)
-    deck = ipdeck.ip_deck("timing", band, ndiv, TIMING_STOP, vctrl=vctrl,
-                          ic=ipdeck.start_state(vctrl), saves=("v(clk0)", "v(fb)"),
-                          data_file="timing.dat")
-    spice.run(deck, directory, "timing")
+    run_ip(directory, "timing", title="timing", band=band, ndiv=ndiv, tstop=TIMING_STOP,
+           vctrl=vctrl, ic=ipdeck.start_state(vctrl), saves=("v(clk0)", "v(fb)"),
+           data_file="timing.dat")
     t, (clk0, fb) = spice.read_wrdata(directory / "timing.dat", 2)
     edges = measure.rising_edges(t, clk0, 0.5 * vdd)
     return measure.frequency(edges[edges > LEAD]), measure.rising_edges(t, fb, 0.5 * vdd)
@@ -131,10 +147,10 @@ def closed_loop(directory, point, fb_edges, phase_error, stop, saves, name, top=
     Returns the saved waveforms, the release time and the first edge after it.
     """
     edges, release, step = reference_edges(fb_edges, phase_error, stop)
-    deck = ipdeck.ip_deck(name, point["band"], point["ndiv"] - 12, stop, ref_edges=edges,
-                          vctrl=point["vctrl"], release=release,
-                          ic=ipdeck.start_state(point["vctrl"], top), saves=saves,
-                          data_file=f"{name}.dat", top=top)
-    spice.run(deck, directory, name)
+    run_ip(directory, name, fallback=False, title=name, band=point["band"],
+           ndiv=point["ndiv"] - 12, tstop=stop,
+           ref_edges=edges, vctrl=point["vctrl"], release=release,
+           ic=ipdeck.start_state(point["vctrl"], top), saves=saves, data_file=f"{name}.dat",
+           top=top)
     t, waves = spice.read_wrdata(directory / f"{name}.dat", len(saves))
     return t, waves, release, step

@@ -133,10 +133,15 @@ are in cinchquad/measure.py, tested in tests/.
 | ring | every band at vctrl 0.20, 0.325 and 0.45 V, 2 ns each, and a start-up from a supply ramp that must give the eight phases in order |
 | supply | ring and buffers with vctrl held from vss at 4.0 GHz, 120 ns with and without 5 mV at 100 MHz on vdd |
 | power | whole IP released into lock at 4.0 GHz, mean vdd power over the last 8 of 10 reference cycles |
-| loop | open-loop runs for the band and vctrl preset, then the whole IP on transistors released from the preset into a 60 ps phase error, 400 ns |
+| loop | open-loop runs for the band and vctrl preset, then the loop on transistors (pll: every block of the IP but the idle quadrature detector) released from the preset into a 60 ps phase error, 400 ns |
 
 The loop bench chooses the band by the sequencer's binary search with the neighbour check, on the ring with its
-IP loads, solves vctrl on that band's curve, and refines it on the whole IP. The whole IP then starts from zero
+IP loads, solves vctrl on that band's curve, and refines it on the loop. The loop deck is pll, the IP's top
+without its quadrature detector: phase detector, lock sampler, pump, filter, replica bias, ring, all four
+quadrature buffers into their 20 fF loads, the tap buffers and the divider, every one on transistors. The
+detector does nothing while no calibration runs, and leaving its 183 transistors out keeps the run inside its
+30 minutes on the ngspice that CI runs. Every IP deck runs at a maximum step of 2 ps, which held a 4 GHz ring's
+frequency within 25 ppm of a 1 ps run at 1.7 times the speed (at 3 ps the ring did not start). The whole IP then starts from zero
 with vctrl preset through 1 Ohm (standing in for the hold switch) while the reference follows fb by 100 ps. Once
 the detector has reset, the preset is opened and the next reference edge comes 60 ps ahead of fb. Lock means that
 over the last 32 reference cycles the fb-to-ref time spreads by at most 2 ps and every cycle holds exactly N
