@@ -159,16 +159,18 @@ clone with the stock build, where `signoff run` runs up to eight bench runs at o
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | ring | 6.3 min | 6.4 min | 6.6 min |
-| supply | 19.4 min | 19.4 min | not recorded |
+| supply | 20.0 min | 19.4 min | 21.0 min |
 | power | 14.2 min | | |
-| loop | not recorded | not recorded | 9.5 min, failed (see below) |
+| loop | over 37 min (see below) | over 31 min | 9.5 min, failed (see below) |
 | whole `.ci/run` | not recorded | | |
 
 The closed-loop deck holds 486 transistors (474 in pll, 12 in the bench) and runs 424 ns, 24 ns of preset
 and 400 ns closed, at a maximum step of 2 ps, about 212,000 time points. The plan counted 14 us a device and time
-step. The stock build measured about 12 us a device and time point with the machine shared, so the count is
-about 21 minutes for the closed run, and the whole loop bench fits its 30 minutes at tt and ss_hot by count and
-by measurement. At ff_cold the 2 ps step collapses during the bias start-up, and at 1 ps the closed run counts
+step. On the stock build with the machine shared, the band search and preset took 7 minutes and the
+closed run was still going after 29 minutes at tt, so the loop bench takes more than its planned 30 minutes
+in CI. Its time-out is set to 60 minutes so that CI stays whole, and the specification's two-run method, which
+stands in where a corner's run exceeds 30 minutes, is not built yet. These loop times were read while the run
+was still going, so the full figures are not recorded here. At ff_cold the 2 ps step collapses during the bias start-up, and at 1 ps the closed run counts
 about 41 minutes, so lock_corners stays open there until the specification's two-run method is built. An
 earlier sign-off run with the faster build, the whole IP (detector included) and a 1 ps step locked at all
 three corners (spreads of 0.10, 0.46 and 0.003 ps over the last 32 cycles, 14 minutes a corner).
