@@ -44,8 +44,8 @@ the logic, the quadrature correction bench and the flow are not built yet, so th
 | supply_tie_stretch (goal) | at most 4 ps | 1.09 | 4.90, missed | 2.99 | schematic | supply |
 | power (whole IP, 4.0 GHz) | at most 20 mW | 2.30 | not run | not run | schematic | power |
 | lock_typical (closed loop on transistors) | 1 | 1 | | | schematic | loop |
-| lock_corners | 1 | 1 (a) | 1 (a) | open at ff_cold | schematic | loop |
-| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -92.5 (a) | -86.2 (a) | -90.7 (a) | schematic estimate | loop |
+| lock_corners | 1 | 1 | 1 (a) | open at ff_cold, 1 (a) | schematic | loop |
+| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -92.1 | -86.2 (a) | -90.7 (a) | schematic estimate | loop |
 | bandwidth, phase margin, jitter, lock time | | open | open | open | model, not built | model |
 | agreement_rise, agreement_peak | at most 20 % | open | open | open | model against transistors | loop |
 | quadrature_after_trim | at most 2 deg | open | open | open | schematic, bench not built | quadrature |
@@ -161,16 +161,16 @@ clone with the stock build, where `signoff run` runs up to eight bench runs at o
 | ring | 6.3 min | 6.4 min | 6.6 min |
 | supply | 20.0 min | 19.4 min | 21.0 min |
 | power | 14.2 min | | |
-| loop | over 37 min (see below) | over 31 min | 9.5 min, failed (see below) |
+| loop | 37.1 min | over 31 min, not recorded | 9.5 min, failed (see below) |
 | whole `.ci/run` | not recorded | | |
 
 The closed-loop deck holds 486 transistors (474 in pll, 12 in the bench) and runs 424 ns, 24 ns of preset
 and 400 ns closed, at a maximum step of 2 ps, about 212,000 time points. The plan counted 14 us a device and time
 step. On the stock build with the machine shared, the band search and preset took 7 minutes and the
-closed run was still going after 29 minutes at tt, so the loop bench takes more than its planned 30 minutes
-in CI. Its time-out is set to 60 minutes so that CI stays whole, and the specification's two-run method, which
-stands in where a corner's run exceeds 30 minutes, is not built yet. These loop times were read while the run
-was still going, so the full figures are not recorded here. At ff_cold the 2 ps step collapses during the bias start-up, and at 1 ps the closed run counts
+whole loop bench 37.1 minutes at tt (locked, spread 0.096 ps, initial error 60.7 ps, settled to 1 ps in
+180 ns, static offset -3.4 ps), so the loop bench takes more than its planned 30 minutes in CI. Its time-out is set to 60 minutes so that CI stays whole, and the specification's two-run method, which
+stands in where a corner's run exceeds 30 minutes, is not built yet. The ss_hot loop was still running when these
+times were read, so its figure is not recorded here. At ff_cold the 2 ps step collapses during the bias start-up, and at 1 ps the closed run counts
 about 41 minutes, so lock_corners stays open there until the specification's two-run method is built. An
 earlier sign-off run with the faster build, the whole IP (detector included) and a 1 ps step locked at all
 three corners (spreads of 0.10, 0.46 and 0.003 ps over the last 32 cycles, 14 minutes a corner).
