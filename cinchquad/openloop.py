@@ -53,11 +53,6 @@ def free_frequency_ip(directory, band, ndiv, vctrl, name):
     return measure.frequency(edges[edges > LEAD])
 
 
-def free_frequencies(directory, band, ndiv, voltages, name):
-    return [free_frequency(directory, band, ndiv, value, f"{name}{index}")
-            for index, value in enumerate(voltages)]
-
-
 def preset(directory, target, ndiv):
     """Band and vctrl that put clk0 on target, as the band search would choose.
 
@@ -69,17 +64,17 @@ def preset(directory, target, ndiv):
     found = {}
     for bit in (8, 4, 2, 1):
         trial = code | bit
-        found[trial] = free_frequencies(directory, trial, ndiv - 12, [middle], f"search{trial}")[0]
+        found[trial] = free_frequency(directory, trial, ndiv - 12, middle, f"search{trial}")
         # a higher code adds capacitance and lowers the frequency
         if found[trial] > target:
             code = trial
     if code not in found:
-        found[code] = free_frequencies(directory, code, ndiv - 12, [middle], f"search{code}")[0]
+        found[code] = free_frequency(directory, code, ndiv - 12, middle, f"search{code}")
     neighbour = code + 1 if found[code] > target else code - 1
     if 0 <= neighbour <= 15:
         if neighbour not in found:
-            found[neighbour] = free_frequencies(directory, neighbour, ndiv - 12, [middle],
-                                                f"search{neighbour}")[0]
+            found[neighbour] = free_frequency(directory, neighbour, ndiv - 12, middle,
+                                              f"search{neighbour}")
         if abs(found[neighbour] - target) < abs(found[code] - target):
             code = neighbour
 
