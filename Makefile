@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test loop ring supply power blocks behavioural signoff clean
+.PHONY: all setup netlists test loop ring supply power blocks behavioural signoff clean lint synth logic
 
 all: netlists
 
@@ -55,6 +55,25 @@ blocks: setup netlists
 
 behavioural: setup
 	$(PYTHON) benches/behavioural/loop.py
+
+# logic: lint, synthesis without latches, cocotb cases and the reset test
+RTL := $(wildcard rtl/*.sv)
+
+lint:
+	verilator --lint-only -Wall --top-module cinch_quad_logic $(RTL)
+
+synth: build/logic/synth.json
+
+# a latch fails the target through select -assert-none
+SYNTH_SCRIPT = read_slang $(RTL) --top cinch_quad_logic; synth -top cinch_quad_logic; \
+    select -assert-none t:$$*latch* t:$$*LATCH*; tee -o build/logic/stat.txt stat; write_json $@
+
+build/logic/synth.json: $(RTL)
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -p '$(SYNTH_SCRIPT)'
+
+logic: setup lint synth
+	$(PYTHON) benches/logic.py
 
 signoff: setup netlists
 	for config in signoff/*.toml; do \

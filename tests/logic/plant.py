@@ -1,0 +1,269 @@
+"""Plant of the logic bench: banded ring, divider, loop acquisition, lock sampler and quadrature detector."""
+
+import bisect
+import math
+
+import numpy as np
+
+try:
+    from cinchquad.model import LoopParameters, acquire
+except ImportError:
+    from standin_model import LoopParameters, acquire
+
+ACQUIRE_BLOCK = 2048
+
+# Defaults of the plant, from the cell notes at tt and 4 GHz (quadrature buffer and detector) and from
+# the design review (21 mV comparator offset sigma). Spacing and duty errors are one fixed draw of
+# about one sigma of the planned spread.
+QUADRATURE_DEFAULTS = {
+    "spacing_error_ps": {"90": 1.2, "180": -0.9, "270": 0.7},
+    "duty_error_pct": {"0": 0.6, "90": -0.4, "180": 0.3, "270": -0.7},
+    "trim_step_ps": 0.070,
+    "duty_step_ps": 1.3,
+    "detector_gain_mv_per_deg": 8.05,
+    "duty_gain_mv_per_pct": 14.0,
+    "systematic_offset_deg": {"00": 0.44, "01": 0.29, "10": -0.08},
+    "comparator_offset_mv": 10.0,
+    "offset_step_mv": 4.6,
+    "comparator_noise_mv": 0.3,
+    "sampler_delay_s": 250e-12,
+    "vctrl_preset": 0.325,
+    "vctrl_limits": [0.0, 0.7],
+    "seed": 1,
+}
+
+PHASES = ("0", "90", "180", "270")
+
+
+def tt_figures():
+    """Plant at tt from the project's summary figures: bands 2.32 to 5.24 GHz, Kvco 6.9 to 4.4 GHz/V,
+    Icp (14 + band) x 5 uA, R 1.6 kOhm, C1 40 pF, C2 2 pF. Band middles follow a fit through band 0,
+    band 2 (4.0 GHz at 0.329 V) and band 15, and each band is a straight line over 0.20 to 0.45 V."""
+    bands = {}
+    for code in range(16):
+        middle = 4.3775e9 / (1 + 0.05307 * code - 0.001208 * code**2)
+        kvco = 6.9e9 - 2.5e9 * code / 15
+        bands[str(code)] = [[v, middle + kvco * (v - 0.325)] for v in (0.20, 0.325, 0.45)]
+    return {
+        "fref": 250e6,
+        "bands": bands,
+        "icp": {str(code): (14 + code) * 5e-6 for code in range(16)},
+        "r": 1.6e3,
+        "c1": 40e-12,
+        "c2": 2e-12,
+        "treset": 40e-12,
+        "tdiv": 0.0,
+    }
+
+
+def figure(figures, name):
+    return figures.get(name, QUADRATURE_DEFAULTS[name])
+
+
+class BandCurve:
+    """Ring frequency of one band against vctrl, straight beyond its end points, clipped to vctrl_limits."""
+
+    def __init__(self, points, limits):
+        points = sorted((float(v), float(f)) for v, f in points)
+        if len(points) < 2:
+            raise ValueError("a band needs at least two points")
+        self.v = np.array([p[0] for p in points])
+        self.f = np.array([p[1] for p in points])
+        self.limits = limits
+
+    def __call__(self, vctrl):
+        v = min(max(float(vctrl), self.limits[0]), self.limits[1])
+        if v <= self.v[0]:
+            slope = (self.f[1] - self.f[0]) / (self.v[1] - self.v[0])
+            f = self.f[0] + slope * (v - self.v[0])
+        elif v >= self.v[-1]:
+            slope = (self.f[-1] - self.f[-2]) / (self.v[-1] - self.v[-2])
+            f = self.f[-1] + slope * (v - self.v[-1])
+        else:
+            f = float(np.interp(v, self.v, self.f))
+        return max(f, 1e8)
+
+    def slope(self, vctrl, dv=1e-3):
+        return (self(vctrl + dv) - self(vctrl - dv)) / (2 * dv)
+
+
+def edge_times(inputs, figures, ring_hz):
+    """Rising and falling edge times (s) of the four clocks within one ring period, clk0 rising at 0."""
+    period = 1.0 / ring_hz
+    spacing = figure(figures, "spacing_error_ps")
+    duty = figure(figures, "duty_error_pct")
+    step = figure(figures, "trim_step_ps") * 1e-12
+    duty_step = figure(figures, "duty_step_ps") * 1e-12
+    times = {}
+    for index, name in enumerate(PHASES):
+        trim = 64 if name == "0" else inputs["trim_" + name]
+        rise = index * period / 4 + spacing.get(name, 0.0) * 1e-12 + (trim - 64) * step
+        fall = (rise + period / 2 + duty.get(name, 0.0) / 100 * period
+                + (inputs["duty_" + name] - 4) * duty_step)
+        times[name] = (rise, fall)
+    return times
+
+
+def quadrature_errors(inputs, figures, ring_hz):
+    """Spacing errors (deg) of the four adjacent spacings, each the mean of the rising and falling
+    spacings as the averaging detector sees it, and the duty errors (% of the period)."""
+    period = 1.0 / ring_hz
+    times = edge_times(inputs, figures, ring_hz)
+    spacings = {}
+    for name, after in zip(PHASES, PHASES[1:] + PHASES[:1]):
+        wrap = period if after == "0" else 0.0
+        rise = times[after][0] + wrap - times[name][0]
+        fall = times[after][1] + wrap - times[name][1]
+        spacings[f"{name}_{after}"] = ((rise + fall) / 2 / period * 360) - 90
+    duty = {name: ((times[name][1] - times[name][0]) / period - 0.5) * 100 for name in PHASES}
+    return {"spacing_deg": spacings, "duty_pct": duty}
+
+
+def detector_input_mv(inputs, figures, ring_hz):
+    """First-minus-second averager difference (mV) that the comparator sees before swap and offset."""
+    if inputs["det_short"]:
+        return 0.0
+    errors = quadrature_errors(inputs, figures, ring_hz)
+    gain = figure(figures, "detector_gain_mv_per_deg")
+    systematic = figure(figures, "systematic_offset_deg")
+    mode = inputs["det_sel"]
+    if mode == 0:
+        return gain * (errors["spacing_deg"]["0_90"] + systematic["00"])
+    if mode == 1:
+        return gain * (errors["spacing_deg"]["270_0"] + systematic["01"])
+    if mode == 2:
+        period = 1.0 / ring_hz
+        times = edge_times(inputs, figures, ring_hz)
+        centre = {name: (rise + fall) / 2 for name, (rise, fall) in times.items()}
+        displacement = centre["180"] - (centre["90"] + centre["270"]) / 2
+        return gain * (displacement / period * 360 + systematic["10"])
+    name = PHASES[inputs["duty_sel"]]
+    return figure(figures, "duty_gain_mv_per_pct") * errors["duty_pct"][name]
+
+
+class Plant:
+    """Analog side of the IP advanced one reference cycle at a time."""
+
+    def __init__(self, figures):
+        self.figures = figures
+        self.period = 1.0 / figures["fref"]
+        limits = figure(figures, "vctrl_limits")
+        self.curves = {int(code): BandCurve(points, limits) for code, points in figures["bands"].items()}
+        self.icp = {int(code): float(value) for code, value in figures["icp"].items()}
+        self.preset = figure(figures, "vctrl_preset")
+        self.rng = np.random.default_rng(figure(figures, "seed"))
+        self.disturb = figures.get("disturb")
+
+        self.cycle = 0
+        self.next_fb = 0.0
+        self.fb_high = 0.5 * self.period
+        self.loop = None
+        self.ring_hz = self.curves[8](self.preset)
+        self.vctrl = self.preset
+        self.error = 0.0
+
+    def parameters(self, inputs, vctrl):
+        band = inputs["band"]
+        curve = self.curves[band]
+        return LoopParameters(fref=self.figures["fref"], ndiv=inputs["ndiv"] + 12, icp=self.icp[band],
+                              kvco=curve.slope(vctrl), r=self.figures["r"], c1=self.figures["c1"],
+                              c2=self.figures["c2"], treset=self.figures.get("treset", 0.0),
+                              tdiv=self.figures.get("tdiv", 0.0))
+
+    def _release(self, inputs, first_edge, phase0, vctrl0):
+        """Runs the loop from a reference edge index with the given phase error and vctrl."""
+        curve = self.curves[inputs["band"]]
+        result = acquire(self.parameters(inputs, vctrl0), curve, vctrl0, phase0, ACQUIRE_BLOCK)
+        errors = np.asarray(result["error_s"], dtype=float)
+        vctrl = np.asarray(result["vctrl"], dtype=float)
+        frequency = np.asarray(result["frequency_hz"], dtype=float)
+        if len(errors) != ACQUIRE_BLOCK or not np.all(np.isfinite(errors)):
+            raise RuntimeError("acquire returned a short or non-finite run")
+
+        # fb edge j pairs with reference edge first_edge + j, so unwrap the detector's error
+        steps = np.diff(errors)
+        steps = steps - self.period * np.round(steps / self.period)
+        unwrapped = errors[0] + np.concatenate(([0.0], np.cumsum(steps)))
+        self.loop = {
+            "first": first_edge,
+            "errors": errors,
+            "vctrl": vctrl,
+            "frequency": frequency,
+            "edges": (first_edge + np.arange(ACQUIRE_BLOCK)) * self.period + unwrapped,
+            "inputs": dict(inputs),
+        }
+
+    def step(self, inputs):
+        """Advances one reference cycle. Returns the fb rising-edge times inside it (s) and phase_ok."""
+        start = self.cycle * self.period
+        stop = start + self.period
+        ndiv = inputs["ndiv"] + 12
+        rises = []
+
+        if inputs["hold"]:
+            if self.loop is not None:
+                self.next_fb = self._next_loop_edge(start)
+                self.loop = None
+            self.vctrl = self.preset
+            self.ring_hz = self.curves[inputs["band"]](self.preset)
+            fb_period = ndiv / self.ring_hz
+            while self.next_fb < stop:
+                if self.next_fb >= start:
+                    rises.append(self.next_fb)
+                self.next_fb += fb_period
+            self.fb_high = fb_period / 2
+            nearest = self.next_fb - fb_period if self.next_fb - start > fb_period / 2 else self.next_fb
+            self.error = nearest - start
+        else:
+            if self.loop is None:
+                offset = self.next_fb - start
+                if offset > self.period / 2:
+                    self._release(inputs, self.cycle + 1, offset - self.period, self.preset)
+                else:
+                    self._release(inputs, self.cycle, offset, self.preset)
+            index = self.cycle - self.loop["first"]
+
+            # vctrl hit for the loss-of-lock case
+            if self.disturb and self.cycle == self.disturb["cycle"] and index >= 0:
+                self._release(inputs, self.cycle, float(self.loop["errors"][index]),
+                              float(self.loop["vctrl"][index]) + self.disturb["vctrl_step"])
+                index = 0
+            if index >= ACQUIRE_BLOCK - 2:
+                last = ACQUIRE_BLOCK - 1
+                self._release(self.loop["inputs"], self.loop["first"] + last,
+                              float(self.loop["errors"][last]), float(self.loop["vctrl"][last]))
+                index = self.cycle - self.loop["first"]
+
+            edges = self.loop["edges"]
+            low = bisect.bisect_left(edges, start)
+            high = bisect.bisect_left(edges, stop)
+            rises = [float(t) for t in edges[low:high]]
+            if index >= 0:
+                self.error = float(self.loop["errors"][index])
+                self.vctrl = float(self.loop["vctrl"][index])
+                self.ring_hz = float(self.loop["frequency"][index])
+            self.fb_high = ndiv / self.ring_hz / 2
+
+        self.cycle += 1
+        pulse = abs(self.error) + self.figures.get("treset", 0.0)
+        return rises, pulse <= figure(self.figures, "sampler_delay_s")
+
+    def _next_loop_edge(self, start):
+        edges = self.loop["edges"]
+        index = bisect.bisect_left(edges, start)
+        if index < len(edges):
+            return float(edges[index])
+        return start
+
+    def decide(self, inputs):
+        """Comparator decision on a rising edge of det_clk."""
+        difference = detector_input_mv(inputs, self.figures, self.ring_hz)
+        if inputs["det_swap"]:
+            difference = -difference
+        trip = (inputs["det_offset"] - 15.5) * figure(self.figures, "offset_step_mv")
+        noise = self.rng.normal(0.0, figure(self.figures, "comparator_noise_mv"))
+        return difference + figure(self.figures, "comparator_offset_mv") + noise > trip
+
+    def locked_frequency_error(self, ndiv):
+        """Ring frequency against the channel, as a fraction."""
+        return self.ring_hz / (ndiv * self.figures["fref"]) - 1
