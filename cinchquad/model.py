@@ -1,0 +1,365 @@
+"""Sampled z-domain model of the charge-pump loop, linear and cycle by cycle."""
+
+from dataclasses import dataclass
+
+import control
+import numpy as np
+from scipy.optimize import brentq
+
+BOLTZMANN = 1.380649e-23
+
+
+@dataclass(frozen=True)
+class LoopParameters:
+    fref: float
+    ndiv: int
+    icp: float
+    kvco: float
+    r: float
+    c1: float
+    c2: float
+    treset: float = 0.0
+    tdiv: float = 0.0
+    temperature: float = 300.15
+
+    def __post_init__(self):
+        for name in ("fref", "icp", "kvco", "r", "c1", "c2", "temperature"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float, np.floating, np.integer)) or not np.isfinite(value) \
+                    or value <= 0:
+                raise ValueError(f"{name} must be a finite positive number, got {value!r}")
+        for name in ("treset", "tdiv"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float, np.floating, np.integer)) or not np.isfinite(value) \
+                    or value < 0:
+                raise ValueError(f"{name} must be a finite delay of zero or more, got {value!r}")
+        if isinstance(self.ndiv, bool) or int(self.ndiv) != self.ndiv or self.ndiv < 1:
+            raise ValueError(f"ndiv must be a positive integer, got {self.ndiv!r}")
+
+    @property
+    def period(self):
+        return 1.0 / self.fref
+
+    @property
+    def ctotal(self):
+        return self.c1 + self.c2
+
+    @property
+    def tau_zero(self):
+        return self.r * self.c1
+
+    @property
+    def tau_pole(self):
+        return self.r * self.c1 * self.c2 / self.ctotal
+
+    @property
+    def delay(self):
+        """Loop delay: divider edge delay plus the PFD's reset width."""
+        return self.treset + self.tdiv
+
+    @property
+    def fout(self):
+        return self.ndiv * self.fref
+
+
+# Filter and ring over one interval
+#
+# The state is (vm, d, theta): vm is the charge on C1 and C2 over their sum,
+# d is vctrl minus the C1 node, and theta is the shift of the fb edges from
+# their start, in seconds (fb minus ref grows with theta). vctrl is
+# vm + d * c1 / ctotal. All are deviations from the preset, where the ring
+# runs frequency_offset from N * fref.
+
+def _propagator(p, t):
+    """Exact response over a time t: x(t) = phi x(0) + gamma * i + delta * frequency_offset."""
+    a = np.exp(-t / p.tau_pole)
+    share = p.c1 / p.ctotal
+    slope = p.kvco / p.fout
+
+    # vctrl integrated over the interval, for each initial state and for the current
+    vm_area = t
+    d_area = share * p.tau_pole * (1.0 - a)
+    current_area = t * t / (2.0 * p.ctotal) + share * (p.tau_pole / p.c2) * (t - p.tau_pole * (1.0 - a))
+
+    phi = np.array([[1.0, 0.0, 0.0],
+                    [0.0, a, 0.0],
+                    [-slope * vm_area, -slope * d_area, 1.0]])
+    gamma = np.array([t / p.ctotal, p.tau_pole / p.c2 * (1.0 - a), -slope * current_area])
+    delta = np.array([0.0, 0.0, -t / p.fout])
+    return phi, gamma, delta
+
+
+def _charge_kick(p):
+    """State change per coulomb put onto vctrl at one instant (all of it lands on C2)."""
+    return np.array([1.0 / p.ctotal, 1.0 / p.c2, 0.0])
+
+
+def _period_map(p):
+    """One reference period of the linear loop.
+
+    The charge Icp * e[k] of reference edge k lands as an impulse `delay` after
+    the edge. A delay of m whole periods and a fraction f into the period gives
+    x[k+1] = phi x[k] + kick e[k-m] + offset * frequency_offset.
+    """
+    whole, fraction = divmod(p.delay, p.period)
+    before, _, before_offset = _propagator(p, fraction)
+    after, _, after_offset = _propagator(p, p.period - fraction)
+    phi = after @ before
+    kick = after @ _charge_kick(p) * p.icp
+    offset = after_offset + after @ before_offset
+    return phi, kick, offset, int(whole)
+
+
+def open_loop(p):
+    """G(z) from the phase error at the reference edges back to itself, as a sampled system.
+
+    The loop is e = disturbance - G e, so G is positive where a late fb edge
+    pumps up and pulls the next fb edge in.
+    """
+    phi, kick, _, whole = _period_map(p)
+    system = control.ss(phi, kick.reshape(3, 1), np.array([[0.0, 0.0, -1.0]]), 0.0, dt=p.period)
+    if whole:
+        system = system * control.tf([1.0], [1.0] + [0.0] * whole, dt=p.period)
+    return system
+
+
+def loop_gain(p, frequency):
+    """G(e^(j w T)) at each frequency in Hz."""
+    phi, kick, _, whole = _period_map(p)
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    z = np.exp(2j * np.pi * frequency * p.period)
+    eye = np.eye(3)
+    response = np.empty(z.shape, dtype=complex)
+    for index, zk in enumerate(z):
+        response[index] = -np.linalg.solve(zk * eye - phi, kick)[2] * zk ** (-whole)
+    return response
+
+
+def _crossing(magnitude_minus_one, low, high, points=400):
+    """Lowest frequency in (low, high) where |G| falls through 1."""
+    grid = np.geomspace(low, high, points)
+    values = magnitude_minus_one(grid)
+    below = np.nonzero(values <= 0)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the open loop has no unity-gain crossing in the searched band")
+    index = below[0]
+    return brentq(lambda f: magnitude_minus_one(np.array([f]))[0], grid[index - 1], grid[index],
+                  xtol=1e-9 * grid[index], rtol=1e-12)
+
+
+def crossover(p):
+    """Bandwidth (Hz) and phase margin (deg) of the sampled open loop at z = e^(j w T)."""
+    nyquist = 0.5 * p.fref
+    bandwidth = _crossing(lambda f: np.abs(loop_gain(p, f)) - 1.0, 1e-6 * p.fref, 0.999 * nyquist)
+    phase = np.degrees(np.angle(loop_gain(p, bandwidth)[0]))
+    return float(bandwidth), float(180.0 + phase)
+
+
+def continuous_loop(p):
+    """Continuous-time open loop without the delay: Icp Kvco Z(s) / (N s)."""
+    numerator = [p.icp * p.kvco * p.tau_zero, p.icp * p.kvco]
+    denominator = [p.ndiv * p.ctotal * p.tau_pole, p.ndiv * p.ctotal, 0.0, 0.0]
+    return control.tf(numerator, denominator)
+
+
+def continuous_crossover(p):
+    """Bandwidth (Hz) and phase margin (deg) of the continuous-time loop, delay as e^(-s delay)."""
+    system = continuous_loop(p)
+
+    def magnitude_minus_one(frequency):
+        return np.abs(system(2j * np.pi * frequency)) - 1.0
+
+    bandwidth = _crossing(magnitude_minus_one, 1e-6 * p.fref, 10.0 * p.fref)
+    response = system(2j * np.pi * bandwidth)
+    phase = np.degrees(np.angle(response)) - 360.0 * bandwidth * p.delay
+    return float(bandwidth), float(180.0 + phase)
+
+
+def phase_step_response(p, phase_error_s, frequency_offset_hz, cycles):
+    """fb minus ref (s) at each reference edge of the linear sampled loop after its release."""
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
+    for name, value in (("phase_error_s", phase_error_s), ("frequency_offset_hz", frequency_offset_hz)):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} must be finite")
+    phi, kick, offset, whole = _period_map(p)
+
+    state = np.zeros(3)
+    errors = np.empty(int(cycles))
+    pending = [0.0] * whole
+    for k in range(int(cycles)):
+        errors[k] = phase_error_s + state[2]
+        pending.append(errors[k])
+        state = phi @ state + kick * pending.pop(0) + offset * frequency_offset_hz
+    return errors
+
+
+# Cycle-by-cycle loop with the tri-state PFD
+#
+# The pump's net current steps at the PFD's edges, shifted by treset as in the
+# linear model. Between events the filter is solved exactly, and the ring's
+# phase is integrated from curve(vctrl) by Simpson's rule over steps of at
+# most one `steps`-th of the reference period.
+
+IDLE, UP, DOWN, RESET = "idle", "up", "down", "reset"
+
+
+class _Filter:
+    def __init__(self, p, vctrl):
+        self.p = p
+        self.share = p.c1 / p.ctotal
+        self.vm = vctrl
+        self.d = 0.0
+
+    def after(self, t, current):
+        """(vctrl, vm, d) after a time t at a constant pump current."""
+        vm = self.vm + current * t / self.p.ctotal
+        a = np.exp(-t / self.p.tau_pole)
+        d = self.d * a + current * self.p.tau_pole / self.p.c2 * (1.0 - a)
+        return vm + self.share * d, vm, d
+
+    def advance(self, t, current):
+        _, self.vm, self.d = self.after(t, current)
+
+    @property
+    def vctrl(self):
+        return self.vm + self.share * self.d
+
+
+class _Detector:
+    """Tri-state PFD. An edge that arrives during the reset pulse is lost."""
+
+    def __init__(self, icp, treset):
+        self.icp, self.treset = icp, treset
+        self.state, self.reset_end = IDLE, None
+
+    def release(self, t):
+        if self.state == RESET and self.reset_end <= t:
+            self.state, self.reset_end = IDLE, None
+
+    def edge(self, t, leading, trailing, current):
+        """Net pump current after an edge that drives `leading` and ends `trailing`, or None."""
+        self.release(t)
+        if self.state == trailing:
+            self.state, self.reset_end = RESET, t + self.treset
+            self.release(t)
+            return 0.0
+        if self.state == IDLE:
+            self.state = leading
+            return current
+        return None
+
+
+def acquire(p, curve, vctrl0, phase0_s, cycles, steps=32):
+    """Nonlinear acquisition from a held vctrl; curve(vctrl) gives the ring frequency in Hz.
+
+    Returns arrays over the reference edges k = 0 .. cycles-1: 'time_s',
+    'vctrl' and 'frequency_hz' at the edge, 'error_s' (the nearest fb edge
+    minus the reference edge) and 'pump_s' (net up minus down pump time in
+    the cycle that the edge starts).
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
+    if int(steps) != steps or steps < 2:
+        raise ValueError(f"steps must be an integer of 2 or more, got {steps!r}")
+    if not (np.isfinite(vctrl0) and np.isfinite(phase0_s)):
+        raise ValueError("vctrl0 and phase0_s must be finite")
+    cycles, period = int(cycles), p.period
+    if abs(phase0_s) >= period:
+        raise ValueError("phase0_s must lie within one reference period")
+
+    def ring(vctrl):
+        frequency = float(curve(vctrl))
+        if not np.isfinite(frequency) or frequency <= 0:
+            raise ValueError(f"curve({vctrl:.4g}) gave {frequency!r}, not a positive frequency")
+        return frequency
+
+    # held vctrl, and a divider phase that puts the first fb edge phase0_s after the reference edge at 0
+    filter_ = _Filter(p, float(vctrl0))
+    detector = _Detector(p.icp, p.treset)
+    divide = 1.0 / p.ndiv
+    frequency = ring(filter_.vctrl)
+    crossing = phase0_s - p.tdiv
+    t = min(0.0, crossing) - 0.25 * period
+    phase = -frequency * divide * (crossing - t)
+    count = 0.0
+
+    pending = []
+    next_ref, stop = 0, cycles * period
+    current = 0.0
+    fb_edges = []
+    pump_time = np.zeros(cycles)
+    vctrl_at = np.empty(cycles)
+    frequency_at = np.empty(cycles)
+
+    def schedule(time, kind, value=None):
+        pending.append((time, kind, value))
+        pending.sort(key=lambda event: event[0])
+
+    while t < stop:
+        # next stop: an edge, a current step, the end of the PFD reset or the step limit
+        target = min(next_ref * period, t + period / steps, stop)
+        if pending:
+            target = min(target, pending[0][0])
+        if detector.reset_end is not None:
+            target = min(target, detector.reset_end)
+        interval = target - t
+
+        if interval > 0:
+            # ring phase by Simpson's rule
+            middle, _, _ = filter_.after(0.5 * interval, current)
+            end, _, _ = filter_.after(interval, current)
+            f_middle, f_end = ring(middle), ring(end)
+            gained = divide * interval * (frequency + 4.0 * f_middle + f_end) / 6.0
+
+            # a divider edge inside the step, placed on the quadratic through the three points
+            if phase + gained >= count:
+                linear = (4.0 * f_middle - f_end - 3.0 * frequency) / interval
+                square = 2.0 * (f_end - 2.0 * f_middle + frequency) / interval ** 2
+                need = (count - phase) / divide
+                interval = brentq(lambda x: frequency * x + linear * x * x / 2 + square * x ** 3 / 3 - need,
+                                  0.0, interval, xtol=1e-9 * interval)
+                end, _, _ = filter_.after(interval, current)
+                f_end = ring(end)
+                gained = count - phase
+                schedule(t + interval + p.tdiv, "fb")
+                count += 1.0
+
+            # pump time and the exact filter step
+            cycle = int(np.floor((t + 0.5 * interval) / period))
+            if 0 <= cycle < cycles:
+                pump_time[cycle] += interval * current / p.icp
+            filter_.advance(interval, current)
+            phase += gained
+            frequency = f_end
+            t += interval
+
+        # edges and current steps due now
+        detector.release(t)
+        while True:
+            if next_ref <= cycles and next_ref * period <= t:
+                if next_ref < cycles:
+                    vctrl_at[next_ref], frequency_at[next_ref] = filter_.vctrl, frequency
+                next_ref += 1
+                step = detector.edge(t, UP, DOWN, p.icp)
+            elif pending and pending[0][0] <= t:
+                _, kind, value = pending.pop(0)
+                if kind == "current":
+                    current = value
+                    continue
+                fb_edges.append(t)
+                step = detector.edge(t, DOWN, UP, -p.icp)
+            else:
+                break
+            if step is not None:
+                schedule(t + p.treset, "current", step)
+
+    references = np.arange(cycles) * period
+    fb = np.asarray(fb_edges)
+    if fb.size == 0:
+        raise ValueError("no fb edge in the run")
+    after = np.clip(np.searchsorted(fb, references), 0, fb.size - 1)
+    before = np.clip(after - 1, 0, fb.size - 1)
+    nearest = np.where(np.abs(fb[after] - references) < np.abs(fb[before] - references), after, before)
+    return {"time_s": references, "vctrl": vctrl_at, "frequency_hz": frequency_at,
+            "error_s": fb[nearest] - references, "pump_s": pump_time}
