@@ -363,3 +363,58 @@ def acquire(p, curve, vctrl0, phase0_s, cycles, steps=32):
     nearest = np.where(np.abs(fb[after] - references) < np.abs(fb[before] - references), after, before)
     return {"time_s": references, "vctrl": vctrl_at, "frequency_hz": frequency_at,
             "error_s": fb[nearest] - references, "pump_s": pump_time}
+
+
+# Phase noise at clk0
+#
+# Each source reaches the output phase through its own open-loop path and then
+# the loop's sensitivity 1 / (1 + G), with G the sampled loop gain at
+# e^(j w T). The pump and resistor noise are continuous, and their aliasing by
+# the detector's sampling is left out.
+
+SOURCES = ("ring", "pump")
+
+
+def _spectrum(name, source, offsets):
+    if not callable(source):
+        raise ValueError(f"source {name} is not a callable of frequency")
+    values = np.asarray(source(offsets), dtype=float)
+    if values.shape == ():
+        values = np.full(offsets.shape, float(values))
+    if values.shape != offsets.shape or not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise ValueError(f"source {name} must give a finite, non-negative density at every offset")
+    return values
+
+
+def jitter(p, sources, f_low=100e3, f_high=125e6, points=2000):
+    """rms time jitter at clk0 over f_low..f_high, each source's share and its output phase noise."""
+    if not isinstance(sources, dict) or set(sources) != set(SOURCES):
+        raise ValueError(f"sources must hold exactly {', '.join(SOURCES)}")
+    if not (0 < f_low < f_high) or not np.isfinite(f_high):
+        raise ValueError(f"integration band {f_low!r} to {f_high!r} is not a band of positive frequencies")
+    if f_high > 0.5 * p.fref * (1 + 1e-9):
+        raise ValueError("the sampled loop gain holds only up to half the reference frequency")
+    offsets = np.geomspace(f_low, f_high, int(points))
+    s = 2j * np.pi * offsets
+
+    # loop sensitivity and the paths to the output phase
+    sensitivity = 1.0 / (1.0 + loop_gain(p, offsets))
+    vco = 2 * np.pi * p.kvco / s
+    impedance = (1 + s * p.tau_zero) / (s * p.ctotal * (1 + s * p.tau_pole))
+    divider = (p.c1 / p.ctotal) / (1 + s * p.tau_pole)
+    resistor = 4 * BOLTZMANN * p.temperature * p.r
+
+    phase_noise = {
+        "ring": np.abs(sensitivity) ** 2 * _spectrum("ring", sources["ring"], offsets),
+        "pump": np.abs(sensitivity * vco * impedance) ** 2 * _spectrum("pump", sources["pump"], offsets),
+        "resistor": np.abs(sensitivity * vco * divider) ** 2 * resistor,
+    }
+
+    # integrated phase variance
+    variance = {name: float(np.trapezoid(density, offsets)) for name, density in phase_noise.items()}
+    total = sum(variance.values())
+    if total <= 0:
+        raise ValueError("the sources give no phase noise")
+    return {"rms_s": float(np.sqrt(total) / (2 * np.pi * p.fout)),
+            "share": {name: value / total for name, value in variance.items()},
+            "offsets_hz": offsets, "phase_noise": phase_noise}
