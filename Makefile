@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test loop ring supply power blocks behavioural signoff clean
+.PHONY: all setup netlists test loop ring supply power blocks behavioural model_kat signoff clean
 
 all: netlists
 
@@ -55,6 +55,10 @@ blocks: setup netlists
 
 behavioural: setup
 	$(PYTHON) benches/behavioural/loop.py
+
+# known-answer loop of the model against the continuous-time analysis
+model_kat: setup
+	$(PYTHON) benches/model_kat.py
 
 signoff: setup netlists
 	for config in signoff/*.toml; do \

@@ -70,7 +70,7 @@ class LoopParameters:
 # vm + d * c1 / ctotal. All are deviations from the preset, where the ring
 # runs frequency_offset from N * fref.
 
-def _propagator(p, t):
+def filter_response(p, t):
     """Exact response over a time t: x(t) = phi x(0) + gamma * i + delta * frequency_offset."""
     a = np.exp(-t / p.tau_pole)
     share = p.c1 / p.ctotal
@@ -89,23 +89,28 @@ def _propagator(p, t):
     return phi, gamma, delta
 
 
-def _charge_kick(p):
+def pump_charge(p, error_s):
+    """Net charge of one reference cycle: Icp for the time between the ref and fb edges."""
+    return p.icp * error_s
+
+
+def charge_kick(p):
     """State change per coulomb put onto vctrl at one instant (all of it lands on C2)."""
     return np.array([1.0 / p.ctotal, 1.0 / p.c2, 0.0])
 
 
-def _period_map(p):
+def period_map(p):
     """One reference period of the linear loop.
 
-    The charge Icp * e[k] of reference edge k lands as an impulse `delay` after
-    the edge. A delay of m whole periods and a fraction f into the period gives
+    The charge of reference edge k lands as an impulse `delay` after the edge.
+    A delay of m whole periods and a fraction f of one gives
     x[k+1] = phi x[k] + kick e[k-m] + offset * frequency_offset.
     """
     whole, fraction = divmod(p.delay, p.period)
-    before, _, before_offset = _propagator(p, fraction)
-    after, _, after_offset = _propagator(p, p.period - fraction)
+    before, _, before_offset = filter_response(p, fraction)
+    after, _, after_offset = filter_response(p, p.period - fraction)
     phi = after @ before
-    kick = after @ _charge_kick(p) * p.icp
+    kick = after @ charge_kick(p) * pump_charge(p, 1.0)
     offset = after_offset + after @ before_offset
     return phi, kick, offset, int(whole)
 
@@ -116,7 +121,7 @@ def open_loop(p):
     The loop is e = disturbance - G e, so G is positive where a late fb edge
     pumps up and pulls the next fb edge in.
     """
-    phi, kick, _, whole = _period_map(p)
+    phi, kick, _, whole = period_map(p)
     system = control.ss(phi, kick.reshape(3, 1), np.array([[0.0, 0.0, -1.0]]), 0.0, dt=p.period)
     if whole:
         system = system * control.tf([1.0], [1.0] + [0.0] * whole, dt=p.period)
@@ -124,15 +129,13 @@ def open_loop(p):
 
 
 def loop_gain(p, frequency):
-    """G(e^(j w T)) at each frequency in Hz."""
-    phi, kick, _, whole = _period_map(p)
+    """G(e^(j w T)) at each frequency in Hz, from the same period map."""
+    phi, kick, _, whole = period_map(p)
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
     z = np.exp(2j * np.pi * frequency * p.period)
-    eye = np.eye(3)
-    response = np.empty(z.shape, dtype=complex)
-    for index, zk in enumerate(z):
-        response[index] = -np.linalg.solve(zk * eye - phi, kick)[2] * zk ** (-whole)
-    return response
+    resolvent = z[:, None, None] * np.eye(3) - phi
+    theta = np.linalg.solve(resolvent, np.broadcast_to(kick, (z.size, 3))[..., None])[:, 2, 0]
+    return -theta * z ** (-whole)
 
 
 def _crossing(magnitude_minus_one, low, high, points=400):
@@ -182,7 +185,7 @@ def phase_step_response(p, phase_error_s, frequency_offset_hz, cycles):
     for name, value in (("phase_error_s", phase_error_s), ("frequency_offset_hz", frequency_offset_hz)):
         if not np.isfinite(value):
             raise ValueError(f"{name} must be finite")
-    phi, kick, offset, whole = _period_map(p)
+    phi, kick, offset, whole = period_map(p)
 
     state = np.zeros(3)
     errors = np.empty(int(cycles))
@@ -229,8 +232,8 @@ class _Filter:
 class _Detector:
     """Tri-state PFD. An edge that arrives during the reset pulse is lost."""
 
-    def __init__(self, icp, treset):
-        self.icp, self.treset = icp, treset
+    def __init__(self, treset):
+        self.treset = treset
         self.state, self.reset_end = IDLE, None
 
     def release(self, t):
@@ -276,7 +279,7 @@ def acquire(p, curve, vctrl0, phase0_s, cycles, steps=32):
 
     # held vctrl, and a divider phase that puts the first fb edge phase0_s after the reference edge at 0
     filter_ = _Filter(p, float(vctrl0))
-    detector = _Detector(p.icp, p.treset)
+    detector = _Detector(p.treset)
     divide = 1.0 / p.ndiv
     frequency = ring(filter_.vctrl)
     crossing = phase0_s - p.tdiv
@@ -394,6 +397,8 @@ def jitter(p, sources, f_low=100e3, f_high=125e6, points=2000):
         raise ValueError(f"integration band {f_low!r} to {f_high!r} is not a band of positive frequencies")
     if f_high > 0.5 * p.fref * (1 + 1e-9):
         raise ValueError("the sampled loop gain holds only up to half the reference frequency")
+    if int(points) != points or points < 2:
+        raise ValueError(f"points must be an integer of 2 or more, got {points!r}")
     offsets = np.geomspace(f_low, f_high, int(points))
     s = 2j * np.pi * offsets
 

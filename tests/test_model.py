@@ -209,11 +209,12 @@ def test_step_metrics_on_analytic_second_order():
 
 # cycle-by-cycle acquisition
 
-def test_acquire_follows_the_linear_loop_for_a_small_step():
-    p = LoopParameters(**TYPICAL)
+@pytest.mark.parametrize("values", [TYPICAL, BEHAVIOURAL])
+def test_acquire_follows_the_linear_loop_for_a_small_step(values):
+    p = LoopParameters(**values)
     linear = phase_step_response(p, 60 * PS, 0.0, 80)
     run = acquire(p, line(p), 0.3, 60 * PS, 80)
-    assert np.max(np.abs(run["error_s"] - linear)) < 0.5 * PS
+    assert np.max(np.abs(run["error_s"] - linear)) < 0.1 * PS
     assert run["vctrl"][0] == 0.3
 
 
