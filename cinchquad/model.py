@@ -1,5 +1,6 @@
 """Sampled z-domain model of the charge-pump loop, linear and cycle by cycle."""
 
+import math
 from dataclasses import dataclass
 
 import control
@@ -217,7 +218,7 @@ class _Filter:
     def after(self, t, current):
         """(vctrl, vm, d) after a time t at a constant pump current."""
         vm = self.vm + current * t / self.p.ctotal
-        a = np.exp(-t / self.p.tau_pole)
+        a = math.exp(-t / self.p.tau_pole)
         d = self.d * a + current * self.p.tau_pole / self.p.c2 * (1.0 - a)
         return vm + self.share * d, vm, d
 
@@ -273,7 +274,7 @@ def acquire(p, curve, vctrl0, phase0_s, cycles, steps=32):
 
     def ring(vctrl):
         frequency = float(curve(vctrl))
-        if not np.isfinite(frequency) or frequency <= 0:
+        if not math.isfinite(frequency) or frequency <= 0:
             raise ValueError(f"curve({vctrl:.4g}) gave {frequency!r}, not a positive frequency")
         return frequency
 
@@ -329,7 +330,7 @@ def acquire(p, curve, vctrl0, phase0_s, cycles, steps=32):
                 count += 1.0
 
             # pump time and the exact filter step
-            cycle = int(np.floor((t + 0.5 * interval) / period))
+            cycle = math.floor((t + 0.5 * interval) / period)
             if 0 <= cycle < cycles:
                 pump_time[cycle] += interval * current / p.icp
             filter_.advance(interval, current)

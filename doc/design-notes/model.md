@@ -114,3 +114,7 @@ At 100 kHz against a 10 MHz reference the sampling barely shows, as it should.
 - The shape of the pump pulse in the linear model, which uses an impulse. `acquire` keeps the real pulse width.
 - Kvco's dependence on vctrl in the linear model, which uses the local slope. `acquire` takes the whole curve.
 - Aliasing of the pump and resistor noise by the detector's sampling, and noise of the reference, divider and supply.
+
+## Failure and fix: fb edges on a 2 ps grid
+
+The first version of `acquire` found each fb edge inside its step with scipy's brentq at its default tolerance, which is absolute and 2 ps. The edges came out on a grid of a few ps, so a 60 ps step read 40.000 ps and -1.000 ps at some edges instead of 40.1 and -0.57 ps from the linear model. The tolerance is now a billionth of the step, and the test that compares `acquire` with the linear loop holds them within 0.1 ps (0.03 ps seen).
