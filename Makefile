@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test loop ring supply power blocks behavioural signoff clean lint synth logic
+.PHONY: all setup netlists test loop ring supply power blocks behavioural model_kat signoff clean lint synth logic
 
 all: netlists
 
@@ -55,6 +55,10 @@ blocks: setup netlists
 
 behavioural: setup
 	$(PYTHON) benches/behavioural/loop.py
+
+# known-answer loop of the model against the continuous-time analysis
+model_kat: setup
+	$(PYTHON) benches/model_kat.py
 
 # logic: lint, synthesis without latches, cocotb cases and the reset test
 RTL := $(wildcard rtl/*.sv)
