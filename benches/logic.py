@@ -34,10 +34,12 @@ def main(workdir):
     if len(cases) != count or count == 0:
         raise LogicSimulationError(f"{count} cases counted, {len(cases)} listed")
     figures = {}
+    retries = 0
     if log.exists():
         for line in log.read_text().splitlines():
             entry = json.loads(line)
             figures[entry["case"]] = entry
+            retries += entry.get("model_retries", 0)
             for miss in entry["misses"]:
                 print(f"logic: {entry['case']}: {miss}", file=sys.stderr)
     for name, passed in cases:
@@ -47,6 +49,7 @@ def main(workdir):
             print(f"lock_time_{name[len('channel_'):]}_us = {lock_time:.3f}")
     print(f"cases = {count}")
     print(f"failures = {failures}")
+    print(f"model_retries = {retries}")
 
     # reset from an all-unknown start
     reset_file = workdir / "reset.json"

@@ -24,4 +24,5 @@ async def lock_time(dut):
     await bench.stop()
     lock_time = None if waited is None else (bench.plant.cycle - enabled) * CYCLE_US
     with open(os.environ["CINCHQUAD_RESULT"], "w") as result:
-        json.dump({"lock_time_us": lock_time, "misses": bench.misses}, result)
+        json.dump({"lock_time_us": lock_time, "misses": bench.misses,
+                   "model_retries": bench.plant.model_retries}, result)

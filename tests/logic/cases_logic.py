@@ -8,6 +8,7 @@ import cocotb
 
 from harness import (BAD_WRITE, CAL_DONE, CAL_FAILED, CONTROL, DIVIDER, LOCK, LOST, READY, RESET_VALUES,
                      SEARCH_FAILED, STATUS, TRIM_90, TRIM_180, TRIM_270, BAND, Bench, read)
+import plant
 from plant import tt_figures
 
 CYCLE_US = 0.004
@@ -23,7 +24,8 @@ def record(name, bench, **figures):
     path = os.environ.get("CINCHQUAD_LOGIC_LOG")
     if path:
         with open(path, "a") as log:
-            log.write(json.dumps({"case": name, "misses": bench.misses, **figures}) + "\n")
+            log.write(json.dumps({"case": name, "misses": bench.misses,
+                                  "model_retries": bench.plant.model_retries, **figures}) + "\n")
 
 
 async def begin(dut, figures):
@@ -58,9 +60,7 @@ def check_locked_channel(bench, ndiv, lock_time):
 
 
 def check_quadrature(bench):
-    errors = bench.quadrature()
-    worst = max(abs(value) for value in errors["spacing_deg"].values())
-    duty = max(abs(value) for value in errors["duty_pct"].values())
+    worst, duty = (abs(value) for value in plant.worst(bench.quadrature()))
     bench.check(worst <= QUADRATURE_LIMIT_DEG, f"quadrature error {worst:.2f} deg after trim")
     bench.check(duty <= DUTY_LIMIT_PCT, f"duty error {duty:.2f} % after trim")
     return worst, duty

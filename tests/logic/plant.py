@@ -10,7 +10,8 @@ try:
 except ImportError:
     from standin_model import LoopParameters, acquire
 
-ACQUIRE_BLOCK = 2048
+ACQUIRE_BLOCK = 512
+RETRY_SHIFT_S = 0.1e-12
 
 # Defaults of the plant, from the cell notes at tt and 4 GHz (quadrature buffer and detector) and from
 # the design review (21 mV comparator offset sigma). Spacing and duty errors are one fixed draw of
@@ -67,24 +68,21 @@ class BandCurve:
         points = sorted((float(v), float(f)) for v, f in points)
         if len(points) < 2:
             raise ValueError("a band needs at least two points")
-        self.v = np.array([p[0] for p in points])
-        self.f = np.array([p[1] for p in points])
+        self.v = [point[0] for point in points]
+        self.f = [point[1] for point in points]
         self.limits = limits
 
     def __call__(self, vctrl):
         v = min(max(float(vctrl), self.limits[0]), self.limits[1])
-        if v <= self.v[0]:
-            slope = (self.f[1] - self.f[0]) / (self.v[1] - self.v[0])
-            f = self.f[0] + slope * (v - self.v[0])
-        elif v >= self.v[-1]:
-            slope = (self.f[-1] - self.f[-2]) / (self.v[-1] - self.v[-2])
-            f = self.f[-1] + slope * (v - self.v[-1])
-        else:
-            f = float(np.interp(v, self.v, self.f))
-        return max(f, 1e8)
+        index = min(max(bisect.bisect_right(self.v, v), 1), len(self.v) - 1)
+        v0, v1 = self.v[index - 1], self.v[index]
+        f0, f1 = self.f[index - 1], self.f[index]
+        return max(f0 + (f1 - f0) * (v - v0) / (v1 - v0), 1e8)
 
     def slope(self, vctrl, dv=1e-3):
-        return (self(vctrl + dv) - self(vctrl - dv)) / (2 * dv)
+        """Local gain, or the band's mean gain where vctrl_limits flatten the curve."""
+        local = (self(vctrl + dv) - self(vctrl - dv)) / (2 * dv)
+        return local if local > 0 else (self.f[-1] - self.f[0]) / (self.v[-1] - self.v[0])
 
 
 def edge_times(inputs, figures, ring_hz):
@@ -117,6 +115,13 @@ def quadrature_errors(inputs, figures, ring_hz):
         spacings[f"{name}_{after}"] = ((rise + fall) / 2 / period * 360) - 90
     duty = {name: ((times[name][1] - times[name][0]) / period - 0.5) * 100 for name in PHASES}
     return {"spacing_deg": spacings, "duty_pct": duty}
+
+
+def worst(errors):
+    """Largest spacing error (deg) and largest duty error (%) by magnitude, signs kept."""
+    spacing = max(errors["spacing_deg"].values(), key=abs)
+    duty = max(errors["duty_pct"].values(), key=abs)
+    return spacing, duty
 
 
 def detector_input_mv(inputs, figures, ring_hz):
@@ -153,6 +158,7 @@ class Plant:
         self.preset = figure(figures, "vctrl_preset")
         self.rng = np.random.default_rng(figure(figures, "seed"))
         self.disturb = figures.get("disturb")
+        self.model_retries = 0
 
         self.cycle = 0
         self.next_fb = 0.0
@@ -173,7 +179,20 @@ class Plant:
     def _release(self, inputs, first_edge, phase0, vctrl0):
         """Runs the loop from a reference edge index with the given phase error and vctrl."""
         curve = self.curves[inputs["band"]]
-        result = acquire(self.parameters(inputs, vctrl0), curve, vctrl0, phase0, ACQUIRE_BLOCK)
+
+        # The model's edge search can miss its bracket on some starts (seen once the loop had settled).
+        # We retry such a block with the phase moved by 0.1 ps and count every retry.
+        for attempt in range(3):
+            try:
+                result = acquire(self.parameters(inputs, vctrl0), curve, vctrl0,
+                                 phase0 + attempt * RETRY_SHIFT_S, ACQUIRE_BLOCK)
+                break
+            except ValueError as error:
+                self.model_retries += 1
+                failure = error
+        else:
+            raise RuntimeError(f"acquire failed at band {inputs['band']}, N = {inputs['ndiv'] + 12}, "
+                               f"vctrl0 = {vctrl0!r}, phase0_s = {phase0!r}: {failure}")
         errors = np.asarray(result["error_s"], dtype=float)
         vctrl = np.asarray(result["vctrl"], dtype=float)
         frequency = np.asarray(result["frequency_hz"], dtype=float)
@@ -225,13 +244,17 @@ class Plant:
 
             # vctrl hit for the loss-of-lock case
             if self.disturb and self.cycle == self.disturb["cycle"] and index >= 0:
+                limits = figure(self.figures, "vctrl_limits")
+                vctrl = float(self.loop["vctrl"][index]) + self.disturb["vctrl_step"]
                 self._release(inputs, self.cycle, float(self.loop["errors"][index]),
-                              float(self.loop["vctrl"][index]) + self.disturb["vctrl_step"])
+                              min(max(vctrl, limits[0]), limits[1]))
                 index = 0
             if index >= ACQUIRE_BLOCK - 2:
                 last = ACQUIRE_BLOCK - 1
-                self._release(self.loop["inputs"], self.loop["first"] + last,
-                              float(self.loop["errors"][last]), float(self.loop["vctrl"][last]))
+                # an ideal pump takes vctrl past the rails when the loop cannot lock
+                limits = figure(self.figures, "vctrl_limits")
+                vctrl = min(max(float(self.loop["vctrl"][last]), limits[0]), limits[1])
+                self._release(self.loop["inputs"], self.loop["first"] + last, float(self.loop["errors"][last]), vctrl)
                 index = self.cycle - self.loop["first"]
 
             edges = self.loop["edges"]
