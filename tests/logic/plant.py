@@ -1,14 +1,10 @@
 """Plant of the logic bench: banded ring, divider, loop acquisition, lock sampler and quadrature detector."""
 
 import bisect
-import math
 
 import numpy as np
 
-try:
-    from cinchquad.model import LoopParameters, acquire
-except ImportError:
-    from standin_model import LoopParameters, acquire
+from cinchquad.model import LoopParameters, acquire
 
 ACQUIRE_BLOCK = 512
 RETRY_SHIFT_S = 0.1e-12

@@ -1,0 +1,142 @@
+# Control logic
+
+The control logic is SystemVerilog in rtl/, one module a file, and runs on ref at 250 MHz. After enable the sequencer waits for the bias, holds vctrl at the middle of its window, picks the band from fb counts, releases the loop and waits for lock. The calibration then nulls the comparator offset, the duty error of each buffer and the three phase errors, and ready rises when it is done. The register block holds N, the overrides and the status.
+
+| Module | What it does |
+|---|---|
+| cinch_quad_logic | top, wires the blocks below and forms ready |
+| reset_sync | rst_n asserted asynchronously, released on ref |
+| bit_sync | two-flop synchroniser (en, phase_ok, and the count window into fb) |
+| fb_counter | counts fb edges in fb's own domain while the window is open |
+| sequencer | bias wait, band search, neighbour check, release, lock wait, one band step, relock |
+| lock_detect | lock after 64 good cycles, loss after 4 bad ones |
+| quad_cal | offset, duty and phase searches with the detector |
+| registers | register port, N, overrides, sticky status bits |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| ref_clk | in | the IP's ref (`ref` is a SystemVerilog keyword) |
+| rst_n | in | asynchronous reset, synchronised inside |
+| en | in | enable, synchronised inside |
+| reg_addr[2:0], reg_wdata[7:0], reg_we, reg_rdata[7:0] | in, out | register port, written on ref, read combinationally |
+| lock, ready | out | locked, and locked and calibrated |
+| band[3:0], ndiv[2:0], hold | out | band code, N minus 12, vctrl preset switch (high holds) |
+| trim_90, trim_180, trim_270 [6:0] | out | delay trims, mid code 64 |
+| duty_0, duty_90, duty_180, duty_270 [2:0] | out | duty trims, mid code 4 |
+| det_sel[1:0], duty_sel[1:0], det_short, det_swap, det_offset[4:0], det_clk | out | detector mode, duty clock select, input short and swap, offset trim (mid code 16), decision clock |
+| fb, phase_ok, det_out | in | divided clock, lock sampler, detector decision |
+
+duty_sel is not yet a port of the IP, and the detector has no duty mode yet (see Duty search below).
+
+## Start-up sequence
+
+Times are in reference cycles of 4 ns.
+
+| Step | Cycles | hold | What happens |
+|---|---|---|---|
+| bias | 32 | 1 | the bias settles, band at 8 |
+| search | 4 x (4 + 32 + 6) | 1 | one step per band bit from the MSB: settle, count fb over 32 cycles, let the count stand still |
+| neighbour check | 2 x (4 + 64 + 6) | 1 | the chosen band and its neighbour towards the target, 64 cycles each |
+| acquisition | up to 500 | 0 | the loop acquires and lock_detect needs 64 good cycles in a row |
+| calibration | 71 x 9 | 0 | 5 offset, 24 duty and 42 phase decisions |
+
+At each search step the trial bit is kept when the count is above 32, because fb is then faster than ref and a higher code lowers the frequency. The search therefore ends on the highest code that still runs fast, and the neighbour checked is the code above it when its 64-cycle count is above 64 and the code below it otherwise. The nearer count wins, and a tie keeps the searched code. For example, at N = 16 on the typical plant band 1 runs at 4.16 GHz at the preset and band 2 at 3.975 GHz. The search ends on band 1, the neighbour check counts about 66.6 on band 1 against 63.6 on band 2, and band 2 is kept.
+
+fb is counted in its own domain. The window is a level from the sequencer that crosses into fb through one two-flop synchroniser, so its opening and closing are delayed by the same two fb cycles and the window is as long in fb as in ref. The count is read 6 reference cycles after the window closes, when it has stood still for at least two fb cycles at the slowest fb (145 MHz, N = 16 at 2.32 GHz), so no synchroniser is needed on the count itself.
+
+## Lock, loss of lock and failure
+
+phase_ok is synchronised by two flops, and lock_detect declares lock after 64 consecutive cycles with phase_ok high. Lock is lost after 4 consecutive low cycles. A loop that slips cycles never passes, because at a 3 % error the phase moves 120 ps a cycle and crosses the lock sampler's window in under 4 cycles.
+
+If lock does not come within 500 cycles (2 us) of the release, the sequencer counts fb for 32 cycles with the loop still released, which tells whether the railed loop runs fast or slow, steps the band once in that direction, presets vctrl for 32 cycles and releases again. A second timeout, or a step past band 0 or 15, ends in search failed with hold high, and the sequencer stops until it is restarted.
+
+Loss of lock sets the sticky bit. With auto-relock set the sequence restarts from the bias step, and otherwise the sequencer waits with the loop released until auto-relock is set. ready falls on every restart, since it is lock and calibration done (or trim override).
+
+## Calibration
+
+Each search is a successive approximation with one comparator decision per bit. A decision takes 9 cycles: the code is applied, the detector settles for 8 cycles (32 ns, the averager's settling in the detector's design note), det_clk is high for one cycle and det_out is read on the next edge together with the next code. The searches run in this order:
+
+| Search | det_sel | Other settings | Bits | Passes | det_out high (swap 0) means | Code moves |
+|---|---|---|---|---|---|---|
+| comparator offset | 00 | det_short | 5 | 1 | plus side above the trip point | up |
+| duty of clk0, clk90, clk180, clk270 | 11 | duty_sel 0 to 3 | 3 each | 2 | duty above 50 % | down |
+| clk90 against clk0 | 00 | | 7 | 2 | clk90 late | down |
+| clk270 against clk0 | 01 | | 7 | 2 | clk270 early | up |
+| clk180 between clk90 and clk270 | 10 | | 7 | 2 | clk180 late | down |
+
+The second pass runs with det_swap high, which inverts every decision, so the logic inverts it back. The rounded mean of the two passes is kept, which cancels what is left of the comparator offset after the offset search. The offset search runs once, since with the inputs shorted the swap changes nothing.
+
+A search whose every decision went up ends at its top code, and that code was itself the last trial, so the comparator is known to be one-sided there. A search that ends at code 0 has not tried 0, so one more decision is made there. Either case stops the calibration with calibration failed, keeps the range-end code and leaves lock asserted, and ready stays low.
+
+### Duty search
+
+The detector cell as built has no duty mode. Its code 11 is a spare that behaves as 10, and nothing selects one clock. The duty search needs a mode that compares one clock's average with its complement's, selected by det_sel = 11 and a two-bit clock select (duty_sel). Until the detector has that mode, the duty search on the real cell would walk each duty trim on pair-mode decisions, so the detector must gain the mode before the logic is used on transistors. The search costs 24 decisions, 0.86 us of the lock time.
+
+## Register map
+
+| Address | Name | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | control | 0 auto-relock, 1 band override, 2 trim override | 0x01 | read, write |
+| 1 | divider | N, 12 to 16 | 16 | read, write. Another value is refused, sets bad write and keeps N. An accepted write restarts the sequence in any state |
+| 2 | status | 0 lock, 1 loss of lock (sticky), 2 search failed, 3 calibration done, 4 calibration failed, 5 bad write (sticky), 6 ready | 0x00 | read. Writing 1 clears bits 1 and 5 |
+| 3 | band | band in use. A write sets the forced band | 8 | read, write |
+| 4, 5, 6 | trim_90, trim_180, trim_270 | trim in use. A write sets the forced trim | 64 | read, write |
+| 7 | offset | det_offset in use | 16 | read |
+
+With band override the search is skipped and the forced band is released directly, and a lock timeout then reports search failed. With trim override the forced delay trims drive the buffers, the calibration is skipped and ready follows lock. Search failed, calibration done and calibration failed clear when the sequence restarts.
+
+## Reset
+
+Every flop has an asynchronous reset. The fb-domain flops take the reset that is released on ref, which is safe because the count window is low for several cycles after release. Outputs after reset: hold 1, band 8, N 16 (ndiv 4), trims 64, duty 4, det_offset 16, and all else 0.
+
+## Lint and synthesis
+
+`make lint` runs `verilator --lint-only -Wall` and fails on any warning, and `make synth` runs yosys with read_slang and fails on any latch (select -assert-none on latch cells). On the committed RTL both are clean, and the generic synthesis has 1264 cells, 182 of them flip-flops and no latches.
+
+## Verification
+
+`make logic` runs lint, synthesis and benches/logic.py, which is also the logic bench of the sign-off. It runs the cocotb cases in tests/logic/ in Icarus against a plant built on the model's acquisition, then the reset test, and prints failures, cases and reset_unknown_outputs. The plant advances one reference cycle at a time. While hold is high the ring runs at its band's frequency at the preset vctrl. At release the model's acquire runs the loop, fb edges follow its fb-minus-ref error, and phase_ok is high when that error plus the PFD reset is within 250 ps. det_out comes from the quadrature errors, the detector gain, the comparator offset and its trim, and 0.3 mV of seeded comparator noise.
+
+The typical plant has bands from 2.32 to 5.24 GHz with Kvco from 6.9 GHz/V (band 0) to 4.4 GHz/V (band 15), each a straight line over 0.20 to 0.45 V through a fit of its middle frequency, Icp of (14 + band) x 5 uA, R 1.6 kOhm, C1 40 pF, C2 2 pF and a 40 ps PFD reset. Its quadrature defaults are:
+
+| Figure | Default | From |
+|---|---|---|
+| clk90, clk180, clk270 rising-edge errors | +1.2, -0.9, +0.7 ps | about one sigma of the planned 1.5 degree spread |
+| duty errors of clk0 to clk270 | +0.6, -0.4, +0.3, -0.7 % | a draw of the same size |
+| delay trim step | 0.070 ps | quadrature buffer note, tt |
+| duty trim step | 1.3 ps on the falling edge | quadrature buffer note, about 1.9 % over 4 codes |
+| detector gain | 8.05 mV a degree, 14 mV per % of duty | detector note, tt |
+| systematic offset, modes 00, 01, 10 | 0.44, 0.29, -0.08 degrees | detector note, tt |
+| comparator offset | 10 mV (63 mV in the 3 sigma cases) | design review, 21 mV sigma |
+| offset trim | 4.6 mV a code, trip point 0 between codes 15 and 16 | detector note, tt |
+
+Results of benches/logic.py on the logic branch with the model's acquire (RTL simulation, model plant):
+
+| Case | Result | Figures |
+|---|---|---|
+| channel N = 12, 13, 14, 15, 16 | pass | lock time 4.32, 4.26, 4.26, 4.32, 4.33 us, quadrature after trim 0.42 to 0.52 degree, duty 0.18 to 0.22 % |
+| target at a band edge (narrow bands, channel at the top of band 6) | pass | band 5 chosen, 4.57 us |
+| target outside every band | pass | search failed at 3.30 us, no lock, hold high |
+| 3 % frequency error | pass | no lock, search failed |
+| loss of lock and relock | pass | sticky bit set and cleared, relocked |
+| loss of lock without auto-relock | pass | no relock until auto-relock is set |
+| bad write (N = 11, 17, 0, 255) | pass | N kept, bad write set and cleared, no restart |
+| write of N during calibration | pass | restart, trims at mid, ready again on N = 13 |
+| comparator offset +63 mV and -63 mV | pass | offset codes 29 and 1 |
+| trim at its range end (clk90 7 ps late) | pass | calibration failed, trim_90 at 0, lock held, ready low |
+| reset in every state | pass | bias, search, count, read, acquisition, calibration, ready and search failed |
+| band and trim overrides | pass | |
+| band step after a lock timeout | pass | band 2 cannot reach 4.0 GHz, band 1 locks, 6.66 us |
+
+The lock time splits into 0.13 us of bias, 0.67 us of search, 0.59 us of neighbour check, about 0.38 us of acquisition and lock detect, and 2.56 us of calibration, so 0.67 us is left against the 5 us limit. Reset from an all-unknown start leaves no output unknown (16 of 19 outputs are unknown before reset). The bench takes about a minute, most of it Python start-up in the simulator.
+
+`cinchquad.logicsim.lock_time_us(plant, ndiv)` runs the same bench from enable to ready on one channel and returns the time in us. It fails when ready does not come within 5000 cycles (20 us). One call takes 20 to 30 s on a loaded machine.
+
+## Problems found and fixed
+
+- The first calibration spent 10 cycles a decision, with a spare strobe state between settling and det_clk. Against a small stand-in loop, used before the model's acquire existed, the lock time was 4.65 us at N = 16 and 5.07 us at the band edge. Raising det_clk straight after the 8 settling cycles brought these to 4.36 and 4.78 us on the same stand-in.
+- The first plant let vctrl run to the rail and extrapolated every band past 0.45 V, so the case meant to be outside every band (bands at 0.6 of the typical ones) locked at 0.67 V. The case now scales the bands to half, which no vctrl reaches.
+- The model's acquire lets vctrl run past the rails when the loop cannot lock. The plant clips vctrl to its limits (0 to 0.7 V) before it starts the next block of the run.
+- On one start (band 5, N = 14, 2048 cycles) the model's acquire stopped on a root search that lost its bracket after the loop had locked. The plant now runs the model in blocks of 512 cycles, and retries a failed block with the phase moved by 0.1 ps (counted as model_retries, 0 in the runs above).
