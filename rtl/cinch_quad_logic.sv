@@ -64,6 +64,7 @@ module cinch_quad_logic (
     logic [6:0] cal_trim_90;
     logic [6:0] cal_trim_180;
     logic [6:0] cal_trim_270;
+    logic       calibrated;
 
     // reset and inputs
     reset_sync reset_crossing (
@@ -182,6 +183,16 @@ module cinch_quad_logic (
     assign trim_90  = trim_override ? trim_90_forced  : cal_trim_90;
     assign trim_180 = trim_override ? trim_180_forced : cal_trim_180;
     assign trim_270 = trim_override ? trim_270_forced : cal_trim_270;
-    assign ready    = lock && (cal_done || trim_override);
+
+    // ready rises a cycle after lock and calibration but falls with lock, and the gate cannot glitch
+    // because both inputs are flops and lock never rises while calibrated is high
+    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            calibrated <= 1'b0;
+        else
+            calibrated <= lock && (cal_done || trim_override);
+    end
+
+    assign ready = lock && calibrated;
 
 endmodule

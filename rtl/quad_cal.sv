@@ -131,7 +131,6 @@ module quad_cal #(
     assign busy     = state == SETTLE || state == DECIDE;
     assign done     = state == FINISHED;
     assign failed   = state == STOPPED;
-    assign det_clk  = state == DECIDE;
 
     task automatic apply(input logic [2:0] target, input logic [6:0] value);
         case (target)
@@ -145,6 +144,14 @@ module quad_cal #(
             PHASE_180: trim_180   <= value;
         endcase
     endtask
+
+    // det_clk clocks the comparator, so it comes from a flop that is high exactly in DECIDE
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            det_clk <= 1'b0;
+        else
+            det_clk <= !abort && state == SETTLE && timer == 4'(SETTLE_CYCLES - 1);
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

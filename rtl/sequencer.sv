@@ -81,12 +81,23 @@ module sequencer #(
                                                                  : 8'(REFINE_WINDOW) - chosen_count;
     assign neighbour_distance = refine_fast ? count - 8'(REFINE_WINDOW) : 8'(REFINE_WINDOW) - count;
 
-    assign window        = state == COUNT;
-    assign hold          = !(state == ACQUIRE || state == LOCKED || state == LOST ||
-                             ((state == COUNT || state == READ) && purpose == RETRY));
     assign detect_enable = state == ACQUIRE || state == LOCKED;
-    assign lock          = state == LOCKED;
     assign search_failed = state == FAILED;
+
+    // window crosses into fb and hold and lock leave the logic, so each comes from its own flop
+    // to keep a change of several state bits from glitching it
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            window <= 1'b0;
+            hold   <= 1'b1;
+            lock   <= 1'b0;
+        end else begin
+            window <= state == COUNT;
+            hold   <= !(state == ACQUIRE || state == LOCKED || state == LOST ||
+                        ((state == COUNT || state == READ) && purpose == RETRY));
+            lock   <= state == LOCKED;
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -305,11 +305,19 @@ async def trim_range_end(dut):
 async def reset_in_every_state(dut):
     """Reset asserted in each sequencer state and during and after calibration."""
     bench = await begin(dut, tt_figures())
-    targets = [("bias", BIAS, 0), ("search settle", SETTLE, 0), ("count", COUNT, 0), ("read", READ, 0),
-               ("acquire", ACQUIRE, 0), ("calibration", LOCKED, 150), ("ready", LOCKED, None)]
-    for label, state, delay in targets:
+
+    # (label, state, cycles on from reaching it or None for ready, control word, vctrl hit once ready)
+    targets = [("bias", BIAS, 0, 1, False), ("search settle", SETTLE, 0, 1, False), ("count", COUNT, 0, 1, False),
+               ("read", READ, 0, 1, False), ("forced-band preset", PRESET, 0, 3, False),
+               ("acquire", ACQUIRE, 0, 1, False), ("calibration", LOCKED, 150, 1, False),
+               ("ready", LOCKED, None, 1, False), ("lost", LOST_STATE, 0, 0, True)]
+    for label, state, delay, control, hit in targets:
+        await bench.write(CONTROL, control)
         await bench.write(DIVIDER, 13)
         await bench.enable()
+        if hit:
+            bench.check(await bench.wait_for("ready", 1, 6000) is not None, f"{label}: no ready")
+            await lose_lock(bench)
         reached = None
         for count in range(6000):
             await bench.cycles(1)
@@ -330,7 +338,8 @@ async def reset_in_every_state(dut):
         dut.rst_n.value = 1
         await bench.cycles(2)
         n = await bench.read(DIVIDER)
-        bench.check(n == 16, f"{label}: N {n} after reset")
+        word = await bench.read(CONTROL)
+        bench.check(n == 16 and word == 1, f"{label}: N {n}, control {word:#04x} after reset")
 
     # the failed state, from a plant with no band in reach
     figures = tt_figures()

@@ -89,11 +89,11 @@ With band override the search is skipped and the forced band is released directl
 
 ## Reset
 
-Every flop has an asynchronous reset. The fb-domain flops take the reset that is released on ref, which is safe because the count window is low for several cycles after release. Outputs after reset: hold 1, band 8, N 16 (ndiv 4), trims 64, duty 4, det_offset 16, and all else 0.
+Every flop has an asynchronous reset. det_clk, hold, lock and the count window come straight from flops, because a decode of several state bits can glitch, and a glitch on det_clk makes a decision while one on the window reaches another clock domain. ready is the AND of lock and a flop that follows it, which cannot glitch either. The fb-domain flops take the reset that is released on ref, which is safe because the count window is low for several cycles after release. Outputs after reset: hold 1, band 8, N 16 (ndiv 4), trims 64, duty 4, det_offset 16, and all else 0.
 
 ## Lint and synthesis
 
-`make lint` runs `verilator --lint-only -Wall` and fails on any warning, and `make synth` runs yosys with read_slang and fails on any latch (select -assert-none on latch cells). On the committed RTL both are clean, and the generic synthesis has 1264 cells, 182 of them flip-flops and no latches.
+`make lint` runs `verilator --lint-only -Wall` and fails on any warning, and `make synth` runs yosys with read_slang and fails on any latch (select -assert-none on latch cells). On the committed RTL both are clean, and the generic synthesis has 1276 cells, 186 of them flip-flops and no latches.
 
 ## Verification
 
@@ -116,7 +116,7 @@ Results of benches/logic.py on the logic branch with the model's acquire (RTL si
 
 | Case | Result | Figures |
 |---|---|---|
-| channel N = 12, 13, 14, 15, 16 | pass | lock time 4.32, 4.26, 4.26, 4.32, 4.33 us, quadrature after trim 0.42 to 0.52 degree, duty 0.18 to 0.22 % |
+| channel N = 12, 13, 14, 15, 16 | pass | lock time 4.33, 4.27, 4.28, 4.33, 4.33 us, quadrature after trim 0.42 to 0.52 degree, duty 0.18 to 0.22 % |
 | target at a band edge (narrow bands, channel at the top of band 6) | pass | band 5 chosen, 4.57 us |
 | target outside every band | pass | search failed at 3.30 us, no lock, hold high |
 | 3 % frequency error | pass | no lock, search failed |
@@ -126,11 +126,11 @@ Results of benches/logic.py on the logic branch with the model's acquire (RTL si
 | write of N during calibration | pass | restart, trims at mid, ready again on N = 13 |
 | comparator offset +63 mV and -63 mV | pass | offset codes 29 and 1 |
 | trim at its range end (clk90 7 ps late) | pass | calibration failed, trim_90 at 0, lock held, ready low |
-| reset in every state | pass | bias, search, count, read, acquisition, calibration, ready and search failed |
+| reset in every state | pass | bias, search, count, read, forced-band preset, acquisition, calibration, ready, lost and search failed |
 | band and trim overrides | pass | |
-| band step after a lock timeout | pass | band 2 cannot reach 4.0 GHz, band 1 locks, 6.66 us |
+| band step after a lock timeout | pass | band 2 cannot reach 4.0 GHz, band 1 locks, 6.67 us |
 
-The lock time splits into 0.13 us of bias, 0.67 us of search, 0.59 us of neighbour check, about 0.38 us of acquisition and lock detect, and 2.56 us of calibration, so 0.67 us is left against the 5 us limit. Reset from an all-unknown start leaves no output unknown (16 of 19 outputs are unknown before reset). The bench takes about a minute, most of it Python start-up in the simulator.
+The lock time splits into 0.13 us of bias, 0.67 us of search, 0.59 us of neighbour check, about 0.38 us of acquisition and lock detect, and 2.56 us of calibration, so 0.67 us is left against the 5 us limit. Reset from an all-unknown start leaves no output unknown (16 of 19 outputs are unknown before reset). The bench took 44 s on a loaded machine (8 cores, load 8), most of it Python start-up in the simulator, where importing the model (with python-control and scipy) takes about 20 s.
 
 `cinchquad.logicsim.lock_time_us(plant, ndiv)` runs the same bench from enable to ready on one channel and returns the time in us. It fails when ready does not come within 5000 cycles (20 us). One call takes 20 to 30 s on a loaded machine.
 
