@@ -95,8 +95,8 @@ pending list where its part is not built yet.
        Measured on the ring with the bias held, the static sensitivity is positive and small, and it falls as
        the stage is starved harder. The ring was sized for that (switches four times a starve group, small
        starve groups, ratio 8 in the reference). At tt the in-phase sensitivity is within 0.03 of zero over
-       the window and the supply bench adds 2.8 ps of TIE. At ss_hot the reference's drift with vdd doubles and
-       the bench adds 6.9 ps, which stays open.
+       the window. In the sign-off run of the first landing the supply bench added 1.09, 4.90 and 2.99 ps of
+       TIE at tt, ss_hot and ff_cold, so supply_tie is met. The 4 ps stretch goal is still missed at ss_hot.
      - supply bench at every corner (supply_tie row), ring-supply-rejection design note
    * - R2
      - The XOR detector cannot see a rising-edge error caused by a duty-cycle difference between two clocks

@@ -28,7 +28,7 @@ The pump has 69 transistors.
 
 The servo pair uses slvt devices so that it still conducts at vctrl 0.2 V. There the tail has only 20 to 50 mV across it and runs below its nominal 5 uA, which lowers the gain but keeps the tracking error under 5 mV. The output node sits only on mirror drains, so it can go wherever the source gate needs (0.30 to 0.42 V over codes, corners and the window).
 
-The filter is R 6.2 kOhm, C1 16 pF and C2 0.8 pF, written as `{6.2k*rscale}`, `{16p*cscale}` and `{0.8p*cscale}` in cells/lpf.sch. These are the first-cut values and will be resized once Kvco is measured.
+The filter is R 1.6 kOhm, C1 40 pF and C2 2 pF, written as `{1.6k*rscale}`, `{40p*cscale}` and `{2p*cscale}` in cells/lpf.sch. They replaced the first cut (6.2 kOhm, 16 pF, 0.8 pF) once Kvco had been measured, and the loop model now judges them at every corner.
 
 ## Measurement
 
