@@ -201,10 +201,13 @@ def test_step_metrics_on_analytic_second_order():
     overshoot = np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
     t = np.linspace(0, 600 * NS, 60001)
     falling = step_response_metrics(t, 60 * PS * (1 - response(t)))
-    assert falling.rise_time == pytest.approx(rise, rel=1e-3)
-    assert falling.overshoot == pytest.approx(60 * PS * overshoot, rel=1e-3)
+    rising = step_response_metrics(t, -20 * PS + 60 * PS * response(t))
+    for metrics in (falling, rising):
+        assert metrics.rise_time == pytest.approx(rise, rel=1e-3)
+        assert metrics.overshoot == pytest.approx(60 * PS * overshoot, rel=1e-3)
     assert falling.initial == pytest.approx(60 * PS)
     assert falling.final == pytest.approx(0.0, abs=1e-3 * PS)
+    assert rising.final == pytest.approx(40 * PS, abs=1e-3 * PS)
 
 
 # cycle-by-cycle acquisition
