@@ -38,7 +38,7 @@ Bandwidth is the lowest frequency below fref/2 where |G(e^(jwT))| = 1, and the p
 
 ## Why the sampled margin is close to the continuous one
 
-A common estimate puts a half-period delay into the continuous loop to stand for the sampling. The exact sampled loop loses far less than that, because C2 makes the ring's phase continuous across each kick: the charge steps vctrl, not the phase, and the next edge already sees the full effect. Only an R-only filter, whose phase steps with the charge, shows the half-period lag. The first-order test loop (G = g/(z - 1)) does, and there a delay shorter than a period costs nothing at all.
+A common estimate puts a half-period delay into the continuous loop to stand for the sampling. The exact sampled loop loses far less than that. A kick steps vctrl, and the fb edge time, which integrates vctrl, starts from zero and bends away smoothly. Samples of a response that is continuous at the kick carry no half-period shift, so below about a tenth of fref the sampled loop follows the continuous one. Only an R-only filter makes the fb edge time jump at the kick, and then the samples lag by half a period. The first-order test loop (G = g/(z - 1)) is such a case, and there a delay shorter than a period costs nothing at all, because the jump is complete before the next edge.
 
 At the plan's band 7 (Icp 105 uA, N = 14, Kvco 4.4 GHz/V, 1.6 kOhm, 40 pF, 2 pF, treset 40 ps), the model gives the figures below. They come from `crossover` and `continuous_crossover` with those values.
 
