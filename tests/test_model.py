@@ -267,6 +267,20 @@ def test_jitter_of_the_resistor_alone():
     assert result["share"]["resistor"] == pytest.approx(1.0)
 
 
+def test_jitter_of_white_pump_noise_without_a_loop():
+    p = LoopParameters(**{**TYPICAL, "icp": 1e-15, "r": 1e-3, "c2": 1e-20})
+    density = 1e-24
+    result = jitter(p, {"ring": lambda f: 0 * f, "pump": lambda f: np.full(f.shape, density)},
+                    points=20000)
+
+    # Kvco / f times |Z| with Z = (1 + s R C1) / (s C1)
+    low, high = 100e3, 125e6
+    integral = (1 / low ** 3 - 1 / high ** 3) / (3 * 4 * np.pi ** 2) + p.tau_zero ** 2 * (1 / low - 1 / high)
+    variance = density * (p.kvco / p.ctotal) ** 2 * integral
+    assert result["rms_s"] == pytest.approx(np.sqrt(variance) / (2 * np.pi * p.fout), rel=1e-3)
+    assert result["share"]["pump"] == pytest.approx(1.0, abs=1e-3)
+
+
 def test_jitter_of_white_ring_noise_in_a_first_order_loop():
     gain, density = 0.5, 1e-9
     p = proportional(gain)
