@@ -201,10 +201,13 @@ def test_step_metrics_on_analytic_second_order():
     overshoot = np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
     t = np.linspace(0, 600 * NS, 60001)
     falling = step_response_metrics(t, 60 * PS * (1 - response(t)))
-    assert falling.rise_time == pytest.approx(rise, rel=1e-3)
-    assert falling.overshoot == pytest.approx(60 * PS * overshoot, rel=1e-3)
+    rising = step_response_metrics(t, -20 * PS + 60 * PS * response(t))
+    for metrics in (falling, rising):
+        assert metrics.rise_time == pytest.approx(rise, rel=1e-3)
+        assert metrics.overshoot == pytest.approx(60 * PS * overshoot, rel=1e-3)
     assert falling.initial == pytest.approx(60 * PS)
     assert falling.final == pytest.approx(0.0, abs=1e-3 * PS)
+    assert rising.final == pytest.approx(40 * PS, abs=1e-3 * PS)
 
 
 # cycle-by-cycle acquisition
@@ -262,6 +265,20 @@ def test_jitter_of_the_resistor_alone():
     variance = p.kvco ** 2 * 4 * BOLTZMANN * p.temperature * p.r * (1 / 100e3 - 1 / 125e6)
     assert result["rms_s"] == pytest.approx(np.sqrt(variance) / (2 * np.pi * p.fout), rel=2e-3)
     assert result["share"]["resistor"] == pytest.approx(1.0)
+
+
+def test_jitter_of_white_pump_noise_without_a_loop():
+    p = LoopParameters(**{**TYPICAL, "icp": 1e-15, "r": 1e-3, "c2": 1e-20})
+    density = 1e-24
+    result = jitter(p, {"ring": lambda f: 0 * f, "pump": lambda f: np.full(f.shape, density)},
+                    points=20000)
+
+    # Kvco / f times |Z| with Z = (1 + s R C1) / (s C1)
+    low, high = 100e3, 125e6
+    integral = (1 / low ** 3 - 1 / high ** 3) / (3 * 4 * np.pi ** 2) + p.tau_zero ** 2 * (1 / low - 1 / high)
+    variance = density * (p.kvco / p.ctotal) ** 2 * integral
+    assert result["rms_s"] == pytest.approx(np.sqrt(variance) / (2 * np.pi * p.fout), rel=1e-3)
+    assert result["share"]["pump"] == pytest.approx(1.0, abs=1e-3)
 
 
 def test_jitter_of_white_ring_noise_in_a_first_order_loop():
