@@ -1,9 +1,8 @@
-// Quadrature calibration. It first nulls the comparator offset with the detector inputs shorted,
-// then nulls the duty error of each buffer, then trims clk90 and clk270 against clk0 and centres
-// clk180 between them. Every search is a successive approximation with one comparator decision per
-// bit, run once direct and once with the inputs swapped, and the rounded mean of the two is kept.
-// A search that ends at a range end with the comparator still one-sided stops the calibration
-// with that end code kept and reports failed.
+// Quadrature calibration: the comparator offset with the detector inputs shorted, the duty of each
+// buffer, clk90 and clk270 against clk0, and clk180 between them. Each is a successive approximation
+// with one comparator decision per bit, and all but the offset run once direct and once swapped and
+// keep the rounded mean. A search that ends at a range end with the comparator still one-sided stops
+// the calibration with that end code kept and reports failed.
 module quad_cal #(
     parameter int SETTLE_CYCLES = 8
 ) (
