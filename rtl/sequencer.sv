@@ -7,7 +7,7 @@ module sequencer #(
     parameter int SETTLE_CYCLES  = 4,
     parameter int SEARCH_WINDOW  = 32,
     parameter int REFINE_WINDOW  = 64,
-    parameter int READ_CYCLES    = 6,
+    parameter int READ_CYCLES    = 8,
     parameter int PRESET_CYCLES  = 32,
     parameter int LOCK_TIMEOUT   = 500
 ) (

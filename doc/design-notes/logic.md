@@ -37,14 +37,14 @@ Times are in reference cycles of 4 ns.
 | Step | Cycles | hold | What happens |
 |---|---|---|---|
 | bias | 32 | 1 | the bias settles, band at 8 |
-| search | 4 x (4 + 32 + 6) | 1 | one step per band bit from the MSB: settle, count fb over 32 cycles, let the count stand still |
-| neighbour check | 2 x (4 + 64 + 6) | 1 | the chosen band and its neighbour towards the target, 64 cycles each |
+| search | 4 x (4 + 32 + 8) | 1 | one step per band bit from the MSB: settle, count fb over 32 cycles, let the count stand still |
+| neighbour check | 2 x (4 + 64 + 8) | 1 | the chosen band and its neighbour towards the target, 64 cycles each |
 | acquisition | up to 500 | 0 | the loop acquires and lock_detect needs 64 good cycles in a row |
 | calibration | 71 x 9 | 0 | 5 offset, 24 duty and 42 phase decisions |
 
 At each search step the trial bit is kept when the count is above 32, because fb is then faster than ref and a higher code lowers the frequency. The search therefore ends on the highest code that still runs fast, and the neighbour checked is the code above it when its 64-cycle count is above 64 and the code below it otherwise. The nearer count wins, and a tie keeps the searched code. For example, at N = 16 on the typical plant band 1 runs at 4.16 GHz at the preset and band 2 at 3.975 GHz. The search ends on band 1, the neighbour check counts about 66.6 on band 1 against 63.6 on band 2, and band 2 is kept.
 
-fb is counted in its own domain. The window is a level from the sequencer that crosses into fb through one two-flop synchroniser, so its opening and closing are delayed by the same two fb cycles and the window is as long in fb as in ref. The count is read 6 reference cycles after the window closes, when it has stood still for at least two fb cycles at the slowest fb (145 MHz, N = 16 at 2.32 GHz), so no synchroniser is needed on the count itself.
+fb is counted in its own domain. The window is a level from the sequencer that crosses into fb through one two-flop synchroniser, so its opening and closing are delayed by the same two fb cycles and the window is as long in fb as in ref. The count is read 7 reference cycles (28 ns) after the window closes in ref. By then it has stood still for fb down to 71 MHz (a ring at 1.14 GHz with N = 16), well below the slowest band even with vctrl at vss, so no synchroniser is needed on the count itself.
 
 ## Lock, loss of lock and failure
 
@@ -93,7 +93,7 @@ Every flop has an asynchronous reset. det_clk, hold, lock and the count window c
 
 ## Lint and synthesis
 
-`make lint` runs `verilator --lint-only -Wall` and fails on any warning, and `make synth` runs yosys with read_slang and fails on any latch (select -assert-none on latch cells). On the committed RTL both are clean, and the generic synthesis has 1276 cells, 186 of them flip-flops and no latches.
+`make lint` runs `verilator --lint-only -Wall` and fails on any warning, and `make synth` runs yosys with read_slang and fails on any latch (select -assert-none on latch cells). On the committed RTL both are clean, and the generic synthesis has 1284 cells, 186 of them flip-flops and no latches.
 
 ## Verification
 
@@ -116,9 +116,9 @@ Results of benches/logic.py on the logic branch with the model's acquire (RTL si
 
 | Case | Result | Figures |
 |---|---|---|
-| channel N = 12, 13, 14, 15, 16 | pass | lock time 4.33, 4.27, 4.28, 4.33, 4.33 us, quadrature after trim 0.42 to 0.52 degree, duty 0.18 to 0.22 % |
-| target at a band edge (narrow bands, channel at the top of band 6) | pass | band 5 chosen, 4.57 us |
-| target outside every band | pass | search failed at 3.30 us, no lock, hold high |
+| channel N = 12, 13, 14, 15, 16 | pass | lock time 4.34, 4.36, 4.32, 4.38, 4.32 us, quadrature after trim 0.42 to 0.52 degree, duty 0.18 to 0.22 % |
+| target at a band edge (narrow bands, channel at the top of band 6) | pass | band 5 chosen, 4.62 us |
+| target outside every band | pass | search failed read by 3.71 us (status polled every 0.4 us), no lock, hold high |
 | 3 % frequency error | pass | no lock, search failed |
 | loss of lock and relock | pass | sticky bit set and cleared, relocked |
 | loss of lock without auto-relock | pass | no relock until auto-relock is set |
@@ -128,9 +128,9 @@ Results of benches/logic.py on the logic branch with the model's acquire (RTL si
 | trim at its range end (clk90 7 ps late) | pass | calibration failed, trim_90 at 0, lock held, ready low |
 | reset in every state | pass | bias, search, count, read, forced-band preset, acquisition, calibration, ready, lost and search failed |
 | band and trim overrides | pass | |
-| band step after a lock timeout | pass | band 2 cannot reach 4.0 GHz, band 1 locks, 6.67 us |
+| band step after a lock timeout | pass | band 2 cannot reach 4.0 GHz, band 1 locks, 6.73 us |
 
-The lock time splits into 0.13 us of bias, 0.67 us of search, 0.59 us of neighbour check, about 0.38 us of acquisition and lock detect, and 2.56 us of calibration, so 0.67 us is left against the 5 us limit. Reset from an all-unknown start leaves no output unknown (16 of 19 outputs are unknown before reset). The bench took 44 s on a loaded machine (8 cores, load 8), most of it Python start-up in the simulator, where importing the model (with python-control and scipy) takes about 20 s.
+The lock time splits into 0.13 us of bias, 0.70 us of search, 0.61 us of neighbour check, 0.32 to 0.38 us of acquisition and lock detect, and 2.56 us of calibration, so at least 0.62 us is left against the 5 us limit. Reset from an all-unknown start leaves no output unknown (16 of 19 outputs are unknown before reset). The bench took 45 to 55 s on a loaded machine (8 cores, load 8), most of it Python start-up in the simulator, where importing the model (with python-control and scipy) takes about 20 s.
 
 `cinchquad.logicsim.lock_time_us(plant, ndiv)` runs the same bench from enable to ready on one channel and returns the time in us. It fails when ready does not come within 5000 cycles (20 us). One call takes 20 to 30 s on a loaded machine.
 
