@@ -3,7 +3,6 @@
 import math
 from dataclasses import dataclass
 
-import control
 import numpy as np
 from scipy.optimize import brentq
 
@@ -122,6 +121,9 @@ def open_loop(p):
     The loop is e = disturbance - G e, so G is positive where a late fb edge
     pumps up and pulls the next fb edge in.
     """
+    # imported here because it takes seconds to load, which every run of the logic bench would pay
+    import control
+
     phi, kick, _, whole = period_map(p)
     system = control.ss(phi, kick.reshape(3, 1), np.array([[0.0, 0.0, -1.0]]), 0.0, dt=p.period)
     if whole:
@@ -161,6 +163,8 @@ def crossover(p):
 
 def continuous_loop(p):
     """Continuous-time open loop without the delay: Icp Kvco Z(s) / (N s)."""
+    import control
+
     numerator = [p.icp * p.kvco * p.tau_zero, p.icp * p.kvco]
     denominator = [p.ndiv * p.ctotal * p.tau_pole, p.ndiv * p.ctotal, 0.0, 0.0]
     return control.tf(numerator, denominator)
@@ -321,8 +325,14 @@ def acquire(p, curve, vctrl0, phase0_s, cycles, steps=32):
                 linear = (4.0 * f_middle - f_end - 3.0 * frequency) / interval
                 square = 2.0 * (f_end - 2.0 * f_middle + frequency) / interval ** 2
                 need = (count - phase) / divide
-                interval = brentq(lambda x: frequency * x + linear * x * x / 2 + square * x ** 3 / 3 - need,
-                                  0.0, interval, xtol=1e-9 * interval)
+
+                def short(x):
+                    return frequency * x + linear * x * x / 2 + square * x ** 3 / 3 - need
+
+                # Simpson's sum and the cubic agree only to rounding, so an edge that lands on
+                # the end of the step can leave the cubic a hair short there
+                if short(interval) > 0:
+                    interval = brentq(short, 0.0, interval, xtol=1e-9 * interval)
                 end, _, _ = filter_.after(interval, current)
                 f_end = ring(end)
                 gained = count - phase
