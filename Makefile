@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test loop ring supply power blocks behavioural signoff clean
+.PHONY: all setup netlists test loop ring supply power model blocks behavioural signoff clean
 
 all: netlists
 
@@ -46,12 +46,18 @@ loop: setup netlists
 	@mkdir -p doc/plots
 	$(PYTHON) benches/loop.py --plot doc/plots/lock_transient_tt.png
 
-ring supply power: setup netlists
+ring supply power model: setup netlists
 	$(PYTHON) benches/$@.py
 
-# block characterisation at every corner, outside sign-off
+# block characterisation at every sign-off corner, outside sign-off
+BLOCK_CORNERS := tt ss_hot ff_cold
+
 blocks: setup netlists
-	for script in benches/blocks/*_char.py; do $(PYTHON) $$script || exit 1; done
+	for script in loop cp pfd divider; do $(PYTHON) benches/blocks/$${script}_char.py || exit 1; done
+	for corner in $(BLOCK_CORNERS); do \
+	    $(PYTHON) benches/blocks/qbuf_char.py --corner $$corner || exit 1; \
+	    $(PYTHON) benches/blocks/qdet_char.py --corner $$corner || exit 1; \
+	done
 
 behavioural: setup
 	$(PYTHON) benches/behavioural/loop.py

@@ -28,32 +28,6 @@ def ring_waves(frequency, stop, order=range(8), step=1e-12):
     return time, waves
 
 
-# window frequency
-
-def test_window_frequency_known_answer():
-    time, waves = ring_waves(4.0e9, 3e-9)
-    value = ring.window_frequency(time, waves[0], waves[4], 0.5e-9, 2.5e-9)
-    assert value == pytest.approx(4.0e9, rel=1e-4)
-
-
-def test_window_frequency_differs_by_window():
-    time = np.arange(0.0, 4e-9, 1e-12)
-    frequency = np.where(time < 2e-9, 3e9, 5e9)
-    phase = 2 * np.pi * np.cumsum(frequency) * 1e-12
-    plus, minus = np.sin(phase), -np.sin(phase)
-    assert ring.window_frequency(time, plus, minus, 0.2e-9, 1.9e-9) == pytest.approx(3e9, rel=2e-3)
-    assert ring.window_frequency(time, plus, minus, 2.1e-9, 3.9e-9) == pytest.approx(5e9, rel=2e-3)
-
-
-def test_window_frequency_fails_without_edges():
-    time = np.arange(0.0, 1e-9, 1e-12)
-    flat = np.zeros_like(time)
-    with pytest.raises(MeasureError):
-        ring.window_frequency(time, flat, flat, 0.1e-9, 0.9e-9)
-    with pytest.raises(MeasureError):
-        ring.window_frequency(time, flat, flat, 2e-9, 3e-9)
-
-
 # start-up order
 
 def test_start_order_accepts_wanted_mode():

@@ -2,7 +2,6 @@
 """Delay trim, duty trim and power of the quadrature buffer."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -10,14 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from cinchquad import spice  # noqa: E402
+from cinchquad import corners, spice  # noqa: E402
 from cinchquad.measure import MeasureError, crossings  # noqa: E402
 
-CORNERS = {
-    "tt": ("7nm_TT.pm", 0.70, 25, 1.0),
-    "ss_hot": ("7nm_SS.pm", 0.665, 125, 1.15),
-    "ff_cold": ("7nm_FF.pm", 0.735, -40, 0.85),
-}
 LOAD_FF = 20
 DELAY_MID = 64
 DUTY_MID = 4
@@ -27,12 +21,8 @@ SETTLE_CYCLES = 3
 
 
 def header(corner):
-    if os.environ.get("SIGNOFF_HEADER"):
-        return spice.corner_header()
-    model, vdd, temperature, scale = CORNERS[corner]
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return "\n".join([f".include {pdk}/asap7/models/ngspice/{model}", f".temp {temperature}",
-                      f".param vdd={vdd}", f".param rscale={scale}", f".param cscale={scale}"])
+    """Corner lines of a deck; the corner itself is set by corners.at_corner."""
+    return spice.corner_header()
 
 
 def code_pins(delay, duty):
@@ -113,7 +103,7 @@ def characterise(corner, frequency, codes, name):
     log = spice.run(deck(corner, frequency, codes), directory, name)
     current = spice.measures(log, ["supply_current"])["supply_current"]
     time, waves = spice.read_wrdata(directory / "waves.txt", 2 * len(codes))
-    vdd = CORNERS[corner][1]
+    vdd = spice.corner_value("vdd", 0.7)
     start = SETTLE_CYCLES / frequency
     delays = [edge_delays(time, waves[2 * i], waves[2 * i + 1], vdd / 2, start)
               for i in range(len(codes))]
@@ -122,9 +112,14 @@ def characterise(corner, frequency, codes, name):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--corner", choices=list(corners.corners()), default="tt")
     parser.add_argument("--frequencies", default="3e9,4e9")
     args = parser.parse_args()
+    with corners.at_corner(args.corner, spice.workdir("qbuf_char")):
+        return measure(args)
+
+
+def measure(args):
 
     delay_codes = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, DELAY_MID, 65, 96, 127]
     duty_codes = list(range(8))

@@ -10,9 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from cinchquad import spice  # noqa: E402
+from cinchquad import corners, spice  # noqa: E402
 from cinchquad.measure import MeasureError, value_at, window_mean  # noqa: E402
-from qbuf_char import CORNERS, finish, header  # noqa: E402
+from qbuf_char import finish, header  # noqa: E402
 
 PHASES = (0, 90, 180, 270)
 OFFSET_MID = 16
@@ -49,7 +49,7 @@ def fractions(mode, error):
 class Deck:
     def __init__(self, corner, frequency):
         self.corner = corner
-        self.vdd = CORNERS[corner][1]
+        self.vdd = spice.corner_value("vdd", 0.7)
         self.period = 1 / frequency
         self.lines = ["* qdet characterisation", header(corner),
                       spice.leaf_cells("qdet", "tap_buffer"),
@@ -197,11 +197,16 @@ def monotonic(values):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--corner", choices=list(corners.corners()), default="tt")
     parser.add_argument("--frequency", type=float, default=4e9)
     parser.add_argument("--decide", type=float, default=12e-9)
     parser.add_argument("--skip", default="", help="comma list of gain, settle, offset")
     args = parser.parse_args()
+    with corners.at_corner(args.corner, spice.workdir("qdet_char")):
+        return measure(args)
+
+
+def measure(args):
     skip = set(filter(None, args.skip.split(",")))
     failures = []
 
@@ -224,7 +229,7 @@ def main():
     if "settle" not in skip:
         decide = 8 * 4e-9
         residual = settling(args.corner, args.frequency, decide)
-        gain_00 = 2 * CORNERS[args.corner][1] / 180
+        gain_00 = 2 * spice.corner_value("vdd", 0.7) / 180
         print(f"qdet.settle_residual_deg = {residual / gain_00:.4f}")
 
     # offset trim, from the trip point of the comparator alone

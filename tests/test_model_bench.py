@@ -1,0 +1,133 @@
+"""The model bench on stand-in blocks and a stand-in loop model."""
+
+import importlib.util
+import json
+import math
+import sys
+import types
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from cinchquad import blocks
+from cinchquad.measure import MeasureError
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def load():
+    spec = importlib.util.spec_from_file_location("model_bench", BENCHES / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+model_bench = load()
+
+
+def ring(code, vctrl):
+    """Stand-in ring: 6 % a code, 1.6 times vctrl's relative change around mid-window."""
+    return 5.2e9 / 1.06 ** code * (1 + 1.6 * (vctrl - 0.325))
+
+
+@dataclass(frozen=True)
+class LoopParameters:
+    fref: float
+    ndiv: int
+    icp: float
+    kvco: float
+    r: float
+    c1: float
+    c2: float
+    treset: float = 0.0
+    tdiv: float = 0.0
+    temperature: float = 300.15
+
+
+def crossover(p):
+    """Stand-in: the classic type-II crossover estimate and a margin that falls with N."""
+    return p.icp * p.r * p.kvco / (2 * math.pi * p.ndiv), 70.0 - p.ndiv
+
+
+@pytest.fixture
+def stand_ins(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    model = types.ModuleType("cinchquad.model")
+    model.LoopParameters, model.crossover = LoopParameters, crossover
+    monkeypatch.setitem(sys.modules, "cinchquad.model", model)
+    runs = []
+
+    def ring_frequency(code, vctrl, directory, **options):
+        runs.append((code, vctrl))
+        return ring(code, vctrl)
+
+    monkeypatch.setattr(blocks, "ring_frequency", ring_frequency)
+    monkeypatch.setattr(blocks, "pump_icp", lambda codes, directory: {c: (14 + c) * 5e-6 for c in codes})
+    monkeypatch.setattr(blocks, "loop_filter", lambda: {"r": 1600.0, "c1": 40e-12, "c2": 2e-12})
+    monkeypatch.setattr(blocks, "pfd_reset_width", lambda directory: 39e-12)
+    monkeypatch.setattr(blocks, "divider_delay", lambda directory: 38e-12)
+    return tmp_path, runs
+
+
+def figures_of(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
+
+
+def test_model_bench_known_answer(stand_ins, capsys):
+    directory, runs = stand_ins
+    assert model_bench.main() == 0
+    figures = figures_of(capsys.readouterr().out)
+
+    # N = 16: 4.0 GHz lies between codes 4 (4.12 GHz) and 5 (3.89 GHz), within a count of both
+    assert figures["n16_band_count"] == 2
+    for code in (4, 5):
+        slope = 5.2e9 / 1.06 ** code * 1.6
+        vctrl = 0.325 + (4.0e9 / (5.2e9 / 1.06 ** code) - 1) / 1.6
+        assert figures[f"n16_b{code}_kvco_ghz_per_v"] == pytest.approx(slope / 1e9, rel=1e-6)
+        assert figures[f"n16_b{code}_vctrl_v"] == pytest.approx(vctrl, abs=1e-6)
+        assert figures[f"n16_b{code}_icp_ua"] == pytest.approx((14 + code) * 5)
+        bandwidth = (14 + code) * 5e-6 * 1600 * slope / (2 * math.pi * 16)
+        assert figures[f"n16_b{code}_bandwidth_mhz"] == pytest.approx(bandwidth / 1e6, rel=1e-6)
+
+    # worst over every channel and band
+    bandwidths = [v for k, v in figures.items() if k.endswith("_bandwidth_mhz") and k.startswith("n")]
+    assert figures["bandwidth_min_mhz"] == pytest.approx(min(bandwidths))
+    assert figures["bandwidth_max_mhz"] == pytest.approx(max(bandwidths))
+    assert figures["phase_margin_min_deg"] == pytest.approx(70.0 - 16)
+    assert figures["treset_ps"] == pytest.approx(39.0) and figures["c1_pf"] == pytest.approx(40.0)
+
+    # the plant holds the curves, the pairs and the block figures
+    record = json.loads((directory / "plant.json").read_text())
+    assert record["corner"] == "tt" and record["tdiv"] == pytest.approx(38e-12)
+    assert len(record["bands"]) == 16 and len(record["bands"]["4"]) > 3
+    assert record["icp"]["15"] == pytest.approx(145e-6)
+
+
+def test_model_bench_fails_on_a_block_failure(stand_ins, monkeypatch, capsys):
+    def unsettled(code, vctrl, directory, **options):
+        raise MeasureError("not settled")
+    monkeypatch.setattr(blocks, "ring_frequency", unsettled)
+    assert model_bench.main() == 1
+    assert "not settled" in capsys.readouterr().err
+
+
+def test_model_bench_fails_when_a_band_cannot_lock(stand_ins, monkeypatch):
+    # a ring ten times too fast leaves every channel below the window
+    monkeypatch.setattr(blocks, "ring_frequency", lambda code, vctrl, directory, **o: 10 * ring(code, vctrl))
+    assert model_bench.main() == 1
+
+
+def test_mid_window_needs_one_point_at_the_middle():
+    record = {"bands": {"0": [[0.2, 3e9], [0.45, 4e9]]}}
+    with pytest.raises(MeasureError):
+        model_bench.mid_window(record)
+    record = {"bands": {"0": [[0.2, 3e9], [0.325, 3.5e9], [0.45, 4e9]]}}
+    assert model_bench.mid_window(record) == {0: 3.5e9}
+
+
+def test_model_bench_fails_without_the_loop_model(stand_ins, monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "cinchquad.model", None)
+    assert model_bench.main() == 1
+    assert "cinchquad.model" in capsys.readouterr().err
