@@ -108,16 +108,25 @@ def main():
         record = measure_plant(directory)
         channels = locked_channels(record, directory)
         plant.write_plant(record, directory / "plant.json")
-        figures = plant_figures(record, channels)
+    except (SimulationError, MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    show(plant_figures(record, channels))
+
+    # loop figures
+    try:
         for step in (loop_figures,):
-            figures.update(step(record, channels))
+            show(step(record, channels))
     except (SimulationError, MeasureError, ImportError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    return 0
 
+
+def show(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    sys.stdout.flush()
 
 
 if __name__ == "__main__":
