@@ -35,14 +35,19 @@ def band_bits(code):
 def ring_deck(code, vctrl, stop, data_file, step=RING_STEP, ramp=False, phases=("ph0", "ph4")):
     """Ring with its band code and a held vctrl, each phase into one inverter.
 
-    Without ramp the run starts from the operating point, where the ring sits
-    balanced and would stay so in simulation, so a 0.3 fC kick into ph0 starts
-    it. With ramp, vdd rises from zero in 100 ps and the bias starts from
-    nothing.
+    Without ramp the run starts from an operating point solved with ph0 held
+    high and ph4 low. A balanced ring would stay balanced in simulation, and at
+    some points (band 6 at 0.322 V and ff_cold) the operating point without
+    them is a balanced state that a 0.3 fC kick does not leave. With ramp, vdd
+    rises from zero in 100 ps, the bias starts from nothing and a 0.3 fC kick
+    into ph0 starts the ring.
     """
     bits = "\n".join(f"Vb{k} b{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(band_bits(code)))
-    supply = "Vdd vdd 0 PWL(0 0 100p {vdd})" if ramp else "Vdd vdd 0 {vdd}"
-    kick = 150e-12 if ramp else 10e-12
+    if ramp:
+        supply = "Vdd vdd 0 PWL(0 0 100p {vdd})\nIkick 0 ph0 PULSE(0 20u 150p 5p 5p 10p)"
+    else:
+        high = spice.corner_value("vdd", 0.7)
+        supply = f"Vdd vdd 0 {{vdd}}\n.ic v(ph0)={high:g} v(ph4)=0"
     loads = "\n".join(f"Xload{k} ph{k} vdd 0 ring_load" for k in range(8))
     every = " ".join(f"ph{k}" for k in range(8))
     vectors = " ".join(f"v({name})" for name in phases)
@@ -53,7 +58,6 @@ def ring_deck(code, vctrl, stop, data_file, step=RING_STEP, ramp=False, phases=(
 {RING_LOAD}
 .option method=trap
 {supply}
-Ikick 0 ph0 PULSE(0 20u {kick:g} 5p 5p 10p)
 Vctrl vctrl 0 {vctrl:g}
 {bits}
 Xring vctrl b0 b1 b2 b3 {every} vdd 0 ring

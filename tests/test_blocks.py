@@ -75,6 +75,9 @@ def test_ring_deck_holds_code_and_vctrl():
     deck = blocks.ring_deck(5, 0.325, 5.5e-9, "x.txt")
     assert "Vb0 b0 0 {1*vdd}" in deck and "Vb1 b1 0 {0*vdd}" in deck and "Vb2 b2 0 {1*vdd}" in deck
     assert "Vctrl vctrl 0 0.325" in deck
+    assert ".ic v(ph0)=0.7 v(ph4)=0" in deck and "Ikick" not in deck
+    ramp = blocks.ring_deck(5, 0.325, 7e-9, "x.txt", ramp=True)
+    assert "Ikick 0 ph0" in ramp and ".ic" not in ramp
     assert f".tran {blocks.RING_STEP:g} 5.5e-09 0 {blocks.RING_STEP:g}" in deck
 
 

@@ -1,0 +1,33 @@
+# Model bench
+
+The model bench measures, at its corner, every block figure that the loop model needs, writes them to plant.json, and runs the model for every channel and every band that the band search can leave for it. The same measurement functions serve the ring testbench and `make blocks`.
+
+| Figure | How it is measured |
+|---|---|
+| Band curves | Settled ring frequency of every band at 0.20, 0.325 and 0.45 V, one run a point (see the note on the ring testbench's time step) |
+| Icp | Mean of the up and down currents of the pump into a held vctrl of 0.325 V, for every band code |
+| treset | Mean width of the up and dn pulses of the PFD at zero phase error, over three reference cycles |
+| tdiv | Delay from the divider's clock edge to fb at N = 12 and 4 GHz, over two counted cycles |
+| R, C1, C2 | Read from the lpf cell's netlist and scaled by the corner's rscale and cscale |
+
+## Band choice
+
+The sequencer counts fb against 32 reference cycles at each step of its binary search, so one count, about 3 % of the target, is the resolution of each comparison. The neighbour check counts 64 cycles for each band, and the difference of two counts carries up to two counts of error, so it resolves the same. The bench follows both outcomes of every comparison that lies within that resolution, and takes each channel's worst bandwidth and margin over every band it can end in. The bands at mid-window are 2 to 5 % apart, so a channel can end in up to four bands. For example, N = 12 (3.0 GHz) at tt can end in bands 10 to 13, locked between 0.303 and 0.342 V.
+
+## Local Kvco
+
+For each channel and band the bench solves the locked vctrl on the band's three points, then runs two more settled points 25 mV apart around it. Their slope is the local Kvco, and one step along it refines the locked vctrl. The two points join the plant's curve for that band. The extra runs are needed because the curves have a knee. At tt, band 2 rises at 4.9 GHz/V from 0.20 to 0.32 V and at 7.6 to 7.9 GHz/V around 0.33 V, where a parabola through the three points gives about 6.9 GHz/V.
+
+## Results
+
+The figures below are from the schematic, measured by the model bench through `signoff sim` at tt. The loop model's bandwidth and margin are not in this table, because the model was not part of that run.
+
+| N | Band | Locked vctrl | Local Kvco | Icp |
+|---|---|---|---|---|
+| 12 | 10, 11, 12, 13 | 0.303, 0.316, 0.330, 0.342 V | 5.50, 5.73, 5.86, 5.92 GHz/V | 118, 123, 128, 133 uA |
+| 13 | 7, 8, 9, 10 | 0.301, 0.317, 0.331, 0.345 V | 5.92, 6.22, 6.36, 6.43 GHz/V | 104, 109, 114, 118 uA |
+| 14 | 5, 6, 7, 8 | 0.310, 0.326, 0.340, 0.355 V | 6.57, 6.80, 6.93, 6.91 GHz/V | 94, 99, 104, 109 uA |
+| 15 | 3, 4, 5 | 0.313, 0.330, 0.346 V | 7.08, 7.32, 7.41 GHz/V | 85, 89, 94 uA |
+| 16 | 1, 2 | 0.311, 0.329 V | 7.51, 7.80 GHz/V | 75, 80 uA |
+
+At tt, treset is 39.1 ps, tdiv 37.6 ps, and Icp runs from 69.9 uA (code 0) to 142.2 uA (code 15). The local Kvco of 5.5 to 7.8 GHz/V lies above the 4.4 to 6.9 GHz/V that the filter was sized for, which came from the unsettled ring testbench.
