@@ -20,9 +20,9 @@ For each channel and band the bench solves the locked vctrl on the band's three 
 
 ## Results
 
-The figures below are from the schematic, measured by the model bench through `signoff sim` at tt. The loop model's bandwidth and margin are not in this table, because the model was not part of that run.
+The figures below are from the schematic, measured by the model bench through `signoff sim` at each corner. The loop model's bandwidth and margin are not in these tables, because the model was not part of these runs. The ss_hot run started its ring runs by the earlier kick from the plain operating point (see the note on the ring testbench's start), and the tt and ff_cold runs by the present start.
 
-| N | Band | Locked vctrl | Local Kvco | Icp |
+| N | tt: bands | locked vctrl | local Kvco | Icp |
 |---|---|---|---|---|
 | 12 | 10, 11, 12, 13 | 0.303, 0.316, 0.330, 0.342 V | 5.50, 5.73, 5.86, 5.92 GHz/V | 118, 123, 128, 133 uA |
 | 13 | 7, 8, 9, 10 | 0.301, 0.317, 0.331, 0.345 V | 5.92, 6.22, 6.36, 6.43 GHz/V | 104, 109, 114, 118 uA |
@@ -30,4 +30,26 @@ The figures below are from the schematic, measured by the model bench through `s
 | 15 | 3, 4, 5 | 0.313, 0.330, 0.346 V | 7.08, 7.32, 7.41 GHz/V | 85, 89, 94 uA |
 | 16 | 1, 2 | 0.311, 0.329 V | 7.51, 7.80 GHz/V | 75, 80 uA |
 
-At tt, treset is 39.1 ps, tdiv 37.6 ps, and Icp runs from 69.9 uA (code 0) to 142.2 uA (code 15). The local Kvco of 5.5 to 7.8 GHz/V lies above the 4.4 to 6.9 GHz/V that the filter was sized for, which came from the unsettled ring testbench.
+| N | ss_hot: bands | locked vctrl | local Kvco | Icp |
+|---|---|---|---|---|
+| 12 | 15 | 0.283 V | 3.31 GHz/V | 139 uA |
+| 13 | 12, 13, 14, 15 | 0.282, 0.306, 0.329, 0.350 V | 3.58, 3.84, 3.96, 3.98 GHz/V | 126, 130, 135, 139 uA |
+| 14 | 10, 11, 12, 13 | 0.295, 0.319, 0.344, 0.367 V | 4.02, 4.23, 4.30, 4.24 GHz/V | 117, 121, 126, 130 uA |
+| 15 | 8, 9, 10 | 0.300, 0.326, 0.352 V | 4.37, 4.56, 4.59 GHz/V | 108, 112, 117 uA |
+| 16 | 7 | 0.324 V | 4.85 GHz/V | 103 uA |
+
+| N | ff_cold: bands | locked vctrl | local Kvco | Icp |
+|---|---|---|---|---|
+| 12 | 6, 7, 8, 9 | 0.312, 0.321, 0.330, 0.338 V | 7.79, 8.00, 8.12, 8.17 GHz/V | 100, 105, 110, 114 uA |
+| 13 | 2, 3, 4, 5, 6 | 0.304, 0.314, 0.324, 0.333, 0.342 V | 8.13, 8.47, 8.68, 8.80, 8.86 GHz/V | 80, 85, 90, 95, 100 uA |
+| 14 | 0, 1, 2, 3 | 0.312, 0.322, 0.333, 0.342 V | 9.02, 9.29, 9.51, 9.52 GHz/V | 70, 75, 80, 85 uA |
+| 15 | 0 | 0.338 V | 10.16 GHz/V | 70 uA |
+| 16 | 0 | 0.362 V | 10.68 GHz/V | 70 uA |
+
+| Corner | treset | tdiv | R | C1 | C2 | Icp, code 0 to 15 |
+|---|---|---|---|---|---|---|
+| tt | 39.1 ps | 37.6 ps | 1600 Ohm | 40.0 pF | 2.00 pF | 69.9 to 142.2 uA |
+| ss_hot | 47.0 ps | 53.8 ps | 1840 Ohm | 46.0 pF | 2.30 pF | 69.6 to 139.3 uA |
+| ff_cold | 33.3 ps | 27.5 ps | 1360 Ohm | 34.0 pF | 1.70 pF | 70.2 to 143.6 uA |
+
+The local Kvco runs from 3.3 GHz/V (ss_hot, N = 12) to 10.7 GHz/V (ff_cold, N = 16), against the 4.4 to 6.9 GHz/V that the filter was sized for, which came from the unsettled ring testbench. At ff_cold the channels of N = 15 and 16 lie above every band's mid-window frequency, so the search ends in band 0 and the loop locks at 0.34 and 0.36 V.

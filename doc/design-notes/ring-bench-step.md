@@ -1,12 +1,12 @@
 # Ring testbench time step
 
-The ring testbench and the model bench run every settled point of a band curve as its own transient of the ring with its band code and a held vctrl, started from the operating point with the usual 0.3 fC kick (see the note on the ring start). Each run is 6 ns long: 3.5 ns for the bias to settle after the ring starts and a 2.5 ns measuring window. The runs use trap integration with a maximum step of 2.5 ps, which is the coarsest step that holds the fastest band within 0.1 % of a 1 ps run at every sign-off corner.
+The ring testbench and the model bench run every settled point of a band curve as its own transient of the ring with its band code and a held vctrl, started from an operating point solved with ph0 held high and ph4 low (see the note on the ring testbench's start). Each run is 6 ns long: 3.5 ns for the bias to settle after the ring starts and a 2.5 ns measuring window. The runs use trap integration with a maximum step of 2.5 ps, which is the coarsest step that holds the fastest band within 0.1 % of a 1 ps run at every sign-off corner.
 
 ## Step against a 1 ps run
 
 The field's rule of 50 steps a cycle gives about 3.3 ps at the fastest band, but the fastest band runs at 6.08 GHz at ss_hot, and there 3 ps already moves the frequency by more than 0.1 %. The error does not fall smoothly with the step. At tt, 3 ps is within 0.006 % and 4 ps jumps to 0.09 %.
 
-Every figure below is from the schematic. Each run is the bench's ring deck, band 0 at vctrl 0.45 V, 8 ns from the operating point, and the frequency is the mean of ph0 minus ph4 from 5 to 8 ns. The tt runs at 2, 3, 4 and 5 ps (S3 to S6) used the ring deck of the earlier ring bench, which is the same circuit and start with a 12 ns stop, read over the same window. CPU seconds are for one ngspice process on a loaded machine and are only a guide.
+Every figure below is from the schematic. Each run is the bench's ring deck, band 0 at vctrl 0.45 V, 8 ns from the operating point, and the frequency is the mean of ph0 minus ph4 from 5 to 8 ns. These runs were made before the change of start and leave the balanced operating point by the 0.3 fC kick into ph0. The tt runs at 2, 3, 4 and 5 ps (S3 to S6) used the ring deck of the earlier ring bench, which is the same circuit and start with a 12 ns stop, read over the same window. CPU seconds are for one ngspice process on a loaded machine and are only a guide.
 
 | Run | Corner | Step | Frequency | From 1 ps | CPU |
 |---|---|---|---|---|---|
