@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test loop ring supply power blocks behavioural signoff clean
+.PHONY: all setup netlists test loop ring supply power blocks behavioural noise signoff clean
 
 all: netlists
 
@@ -52,6 +52,10 @@ ring supply power: setup netlists
 # block characterisation at every corner, outside sign-off
 blocks: setup netlists
 	for script in benches/blocks/*_char.py; do $(PYTHON) $$script || exit 1; done
+
+# ring ISF and phase noise, pump noise, at tt, ss_hot and ff_cold
+noise: setup netlists
+	$(PYTHON) benches/noise_char.py
 
 behavioural: setup
 	$(PYTHON) benches/behavioural/loop.py

@@ -1,0 +1,359 @@
+"""Known answers for the ISF extraction and the phase-noise arithmetic."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cinchquad import noise
+from cinchquad.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+BOLTZMANN = 1.380649e-23
+PERIOD = 250e-12
+
+
+def ideal_edges(kick_times, steps, offsets=(3e-12, 40e-12, 170e-12), stop=40e-9, recovery=0.0):
+    """Edge lists of an ideal oscillator whose edges move by steps[k] after kick k.
+
+    With recovery set, the first edge after every kick lands off by that much,
+    as a ring's edge does while it recovers.
+    """
+    series = []
+    for offset in offsets:
+        edges = offset + PERIOD * np.arange(int(stop / PERIOD))
+        shifted = edges.copy()
+        for time, step in zip(kick_times, steps):
+            later = edges > time
+            shifted[later] += step
+            first = np.nonzero(later)[0]
+            if first.size:
+                shifted[first[0]] += recovery
+        series.append(shifted)
+    return series
+
+
+def schedule(count=12):
+    return noise.kick_schedule(PERIOD, count)[0]
+
+
+# edge fit
+
+def test_fit_recovers_known_steps():
+    kicks = schedule()
+    steps = 1e-13 * np.sin(np.arange(kicks.size)) + 2e-14
+    fit = noise.fit_phase_steps(ideal_edges(kicks, steps, recovery=5e-13), kicks, PERIOD)
+    assert fit["period"] == pytest.approx(PERIOD, rel=1e-9)
+    assert np.allclose(fit["steps"], steps, atol=1e-18)
+    assert fit["residual_rms"] < 1e-18
+
+
+def test_fit_keeps_the_sign_of_a_step():
+    kicks = schedule(6)
+    steps = np.array([1e-13, -1e-13, 2e-13, -2e-13, 5e-14, -5e-14])
+    fit = noise.fit_phase_steps(ideal_edges(kicks, steps), kicks, PERIOD)
+    assert np.allclose(fit["steps"], steps, atol=1e-18)
+
+
+def test_fit_without_guard_sees_the_recovery():
+    kicks = schedule(6)
+    steps = np.full(6, 1e-13)
+    series = ideal_edges(kicks, steps, recovery=5e-13)
+    fit = noise.fit_phase_steps(series, kicks, PERIOD, guard_cycles=0.1)
+    assert fit["residual_rms"] > 1e-14
+
+
+def test_fit_rejects_a_missing_edge():
+    kicks = schedule(6)
+    series = ideal_edges(kicks, np.full(6, 1e-13))
+    series[1] = np.delete(series[1], 60)
+    with pytest.raises(MeasureError, match="skips"):
+        noise.fit_phase_steps(series, kicks, PERIOD)
+
+
+def test_fit_rejects_kicks_too_close():
+    kicks = 10e-9 + PERIOD * np.array([0.5, 1.5, 6.5])
+    with pytest.raises(MeasureError, match="too few settled"):
+        noise.fit_phase_steps(ideal_edges(kicks, np.full(3, 1e-13)), kicks, PERIOD)
+
+
+@pytest.mark.parametrize("kicks", [[], [2e-9, 1e-9], [[1e-9]]])
+def test_fit_rejects_garbled_kicks(kicks):
+    series = ideal_edges([], [])
+    with pytest.raises(MeasureError):
+        noise.fit_phase_steps(series, kicks, PERIOD)
+
+
+def test_fit_rejects_garbled_edges():
+    kicks = schedule(4)
+    series = ideal_edges(kicks, np.full(4, 1e-13))
+    series[0] = series[0][::-1]
+    with pytest.raises(MeasureError):
+        noise.fit_phase_steps(series, kicks, PERIOD)
+
+
+# kick phases and ISF
+
+def test_kick_phases_known_answer():
+    kicks = 10e-9 + np.array([0.25, 5.5, 9.9]) * PERIOD
+    steps = np.array([20e-12, -30e-12, 10e-12])
+    # the reference node's unkicked edges sit at 0.1 of a period
+    reference, *series = ideal_edges(kicks, steps, offsets=(0.1 * PERIOD, 0.3 * PERIOD, 0.6 * PERIOD))
+    fit = noise.fit_phase_steps(series, kicks, PERIOD, guard_cycles=1.5)
+    phases = noise.kick_phases(fit, reference, kicks) / (2 * np.pi)
+    expected = np.array([0.15, (5.4 - 20e-12 / PERIOD) % 1, (9.8 - (20e-12 - 30e-12) / PERIOD) % 1])
+    assert np.allclose(phases, expected, atol=1e-9)
+
+
+def test_kick_phases_ignore_the_reference_after_the_kicks():
+    kicks = 10e-9 + np.array([0.25, 5.5]) * PERIOD
+    reference, *series = ideal_edges(kicks, [1e-12, 1e-12], offsets=(0.1 * PERIOD, 0.3 * PERIOD))
+    reference[reference > kicks[0]] += 7e-12
+    fit = noise.fit_phase_steps(series, kicks, PERIOD, guard_cycles=1.5)
+    assert noise.kick_phases(fit, reference, kicks)[0] / (2 * np.pi) == pytest.approx(0.15)
+
+
+def test_kick_phases_need_reference_edges_before_the_kicks():
+    kicks = 10e-9 + np.array([0.25, 5.5]) * PERIOD
+    reference, *series = ideal_edges(kicks, [1e-12, 1e-12], offsets=(0.1 * PERIOD, 0.3 * PERIOD))
+    fit = noise.fit_phase_steps(series, kicks, PERIOD, guard_cycles=1.5)
+    with pytest.raises(MeasureError):
+        noise.kick_phases(fit, reference[reference > kicks[0]], kicks)
+
+
+def test_schedule_pairs_share_a_phase():
+    times, charges = noise.kick_schedule(PERIOD, 8)
+    cycles = (times - times[0]) / PERIOD
+    def fraction(x):
+        return np.mod(x + 0.5, 1.0) - 0.5
+
+    assert np.allclose(fraction(cycles[1::2] - cycles[0::2]), 0.0)
+    assert np.allclose(fraction(cycles[2::2] - cycles[0:-2:2] - noise.GOLDEN), 0.0)
+    assert list(charges[:2]) == list(noise.KICK_CHARGES)
+
+
+def test_linearity_known_answer():
+    small = np.array([0.5, -0.3, 0.1, 0.8])
+    gammas = np.ravel(np.column_stack([small, 1.1 * small]))
+    charges = np.tile(noise.KICK_CHARGES, 4)
+    assert noise.linearity(gammas, charges) == pytest.approx(0.1)
+    gammas = np.ravel(np.column_stack([1.1 * small, small]))
+    assert noise.linearity(gammas, charges) == pytest.approx(1 / 1.1 - 1)
+
+
+def test_linearity_needs_pairs():
+    with pytest.raises(MeasureError):
+        noise.linearity([0.5, 0.5, 0.4], [1e-15, 2e-15, 1e-15])
+    with pytest.raises(MeasureError):
+        noise.linearity([0.0, 0.5, 0.0, 0.4], np.tile(noise.KICK_CHARGES, 2))
+
+
+def test_isf_sign_and_scale():
+    # a kick of qmax/100 that makes edges 1 % of a period later is Gamma = -2 pi
+    gamma = noise.isf_samples([0.01 * PERIOD], PERIOD, [1e-15], 100e-15)
+    assert gamma[0] == pytest.approx(-2 * np.pi)
+
+
+def test_isf_rejects_zero_charge():
+    with pytest.raises(MeasureError):
+        noise.isf_samples([1e-13, 1e-13], PERIOD, [1e-15, 0.0], 50e-15)
+
+
+def test_isf_figures_of_a_known_shape():
+    phases = 2 * np.pi * np.mod(0.618 * np.arange(40), 1.0)
+    gammas = 0.2 + 0.5 * np.sin(phases)
+    gamma_rms, gamma_dc = noise.isf_figures(phases, gammas)
+    assert gamma_dc == pytest.approx(0.2, abs=0.01)
+    assert gamma_rms == pytest.approx(math.sqrt(0.04 + 0.125), rel=0.02)
+
+
+def test_isf_needs_samples():
+    with pytest.raises(MeasureError):
+        noise.isf_figures([0.1, 0.2, 0.3], [1.0, 1.0, 1.0])
+    with pytest.raises(MeasureError):
+        noise.isf_figures([0.1, 0.2, 0.3, np.nan], [1.0, 1.0, 1.0, 1.0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_gap_in_either_order(order):
+    phases = np.array([0.1, 0.5, 2.5, 3.0, 4.5, 6.0])[::order]
+    assert noise.largest_phase_gap(phases) == pytest.approx(2.0)
+
+
+# settling
+
+def test_settled_period_known_answer():
+    edges = PERIOD * np.arange(60)
+    assert noise.settled_period(edges, 12e-9) == pytest.approx(PERIOD, rel=1e-9)
+
+
+def test_settled_period_fails_on_drift():
+    periods = PERIOD * (1 + 1e-2 * np.linspace(1, 0, 80))
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    with pytest.raises(MeasureError, match="not settled"):
+        noise.settled_period(edges, 14e-9)
+
+
+# noise plots
+
+def test_noise_plot_known_answer():
+    # one nmos_lvt (nfin 96) and 1 MOhm in a subcircuit, short-circuit current at 25 C
+    frequency, vectors = noise.read_noise_raw(CASES / "noise_plot.txt")
+    assert list(frequency) == [1e3, 1e4]
+    devices = noise.device_noise(vectors)
+    assert sorted(devices) == ["n.x1.n1", "r.x1.r1"]
+    flicker, rest = devices["r.x1.r1"]
+    assert rest == pytest.approx(4 * BOLTZMANN * 298.15 / 1e6, rel=1e-4)
+    assert not np.any(flicker)
+    flicker, rest = devices["n.x1.n1"]
+    assert flicker[0] / flicker[1] == pytest.approx(10, rel=1e-6)
+    assert rest[0] == pytest.approx(rest[1], rel=1e-3)
+
+
+def test_noise_plot_split_adds_up():
+    _, vectors = noise.read_noise_raw(CASES / "noise_plot.txt")
+    flicker, rest = noise.split(noise.device_noise(vectors))
+    assert flicker + rest == pytest.approx(vectors["onoise_spectrum"], rel=1e-3)
+    flicker, rest = noise.split(noise.device_noise(vectors), ["r.x1.r1"])
+    assert rest[0] == pytest.approx(1.6466e-26, rel=1e-3)
+    with pytest.raises(MeasureError):
+        noise.split(noise.device_noise(vectors), ["n.x9.n1"])
+
+
+def test_noise_plot_that_does_not_add_up():
+    _, vectors = noise.read_noise_raw(CASES / "noise_plot.txt")
+    vectors["onoise_spectrum"] = 2 * vectors["onoise_spectrum"]
+    with pytest.raises(MeasureError, match="add up"):
+        noise.device_noise(vectors)
+
+
+def test_noise_plot_truncated_or_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        noise.read_noise_raw(CASES / "noise_plot_truncated.txt")
+    with pytest.raises(Exception, match="was not written"):
+        noise.read_noise_raw(tmp_path / "absent.raw")
+
+
+def test_spectrum_interpolates_and_extends_flicker():
+    spectrum = noise.Spectrum([1e3, 1e5], [1e-24, 3e-24], [1e-20, 1e-22])
+    assert spectrum(1e3) == pytest.approx(1e-24 + 1e-20)
+    assert spectrum(1e4) == pytest.approx(2e-24 + 1e-21)
+    assert spectrum(1e2) == pytest.approx(1e-24 + 1e-19)
+    assert spectrum(1e7) == pytest.approx(3e-24 + 1e-24)
+    with pytest.raises(ValueError):
+        spectrum(0.0)
+    with pytest.raises(MeasureError):
+        noise.Spectrum([1e5, 1e3], [1e-24, 1e-24], [0, 0])
+    with pytest.raises(MeasureError):
+        noise.Spectrum([1e3, 1e5], [1e-24, -1e-24], [0, 0])
+
+
+# phase-noise arithmetic
+
+def test_white_phase_noise_known_answer():
+    # h = 1e13 rad/C at every point, 1e-22 A^2/Hz white on each of 8 nodes:
+    # S_phi(1 MHz) = 8 * 1e26 * 1e-22 / (2 pi 1e6)^2
+    h = np.full(16, 1e13)
+    cw, cf = noise.phase_noise_coefficients(h, np.full(16, 1e-22), np.zeros(16))
+    assert cf == 0
+    s_phi = noise.PhaseNoise(cw, cf)(1e6)
+    assert s_phi == pytest.approx(8e4 / (2 * np.pi * 1e6) ** 2, rel=1e-12)
+
+
+def test_white_phase_noise_weights_the_cycle():
+    # noise only where the ISF is zero gives no phase noise, and vice versa
+    h = np.array([0.0, 0.0, 1e13, 1e13])
+    quiet = noise.phase_noise_coefficients(h, np.array([1e-22, 1e-22, 0, 0]), np.zeros(4))[0]
+    loud = noise.phase_noise_coefficients(h, np.array([0, 0, 1e-22, 1e-22]), np.zeros(4))[0]
+    assert quiet == 0
+    assert loud == pytest.approx(8 * 0.5 * 1e26 * 1e-22)
+
+
+def test_flicker_goes_through_the_mean_of_the_isf():
+    # an ISF of zero mean under stationary flicker upconverts nothing
+    h = 1e13 * np.sin(2 * np.pi * np.arange(16) / 16)
+    _, cf = noise.phase_noise_coefficients(h, np.zeros(16), np.full(16, 1e-17))
+    assert cf < 1e-12 * 8 * 1e26 * 1e-17
+    _, cf = noise.phase_noise_coefficients(h + 2e12, np.zeros(16), np.full(16, 1e-17))
+    assert cf == pytest.approx(8 * (2e12) ** 2 * 1e-17)
+    s_phi = noise.PhaseNoise(0.0, cf)
+    assert s_phi(1e5) / s_phi(1e6) == pytest.approx(1000)
+
+
+def test_flicker_of_separate_devices_adds_in_power():
+    # one device acts in the first half, another in the second, under an ISF of
+    # opposite signs: each upconverts on its own, and they do not cancel
+    h = np.array([1e13] * 4 + [-1e13] * 4)
+    rows = np.array([[1e-17] * 4 + [0] * 4, [0] * 4 + [1e-17] * 4])
+    _, separate = noise.phase_noise_coefficients(h, np.zeros(8), rows)
+    _, lumped = noise.phase_noise_coefficients(h, np.zeros(8), rows.sum(axis=0))
+    assert separate == pytest.approx(2 * 8 * (0.5e13) ** 2 * 1e-17)
+    assert lumped == pytest.approx(0, abs=1e-12 * separate)
+
+
+def test_bias_spectrum_adds_as_frequency_noise():
+    # 1e6 (rad/s)^2/Hz of white frequency noise is 1e6 / (2 pi f)^2 of phase
+    bias = noise.Spectrum([1e3, 1e9], [1e6, 1e6], [0, 0])
+    s_phi = noise.PhaseNoise(0.0, 0.0, bias)
+    assert s_phi(1e6) == pytest.approx(1e6 / (2 * np.pi * 1e6) ** 2)
+
+
+def test_phase_noise_rejects_garbage():
+    with pytest.raises(MeasureError):
+        noise.phase_noise_coefficients(np.ones(4), np.ones(3), np.ones(4))
+    with pytest.raises(MeasureError):
+        noise.phase_noise_coefficients(np.ones(4), -np.ones(4), np.ones(4))
+    with pytest.raises(ValueError):
+        noise.PhaseNoise(1.0, 1.0)(np.array([1e6, 0.0]))
+
+
+def test_dbc_and_figure_of_merit():
+    assert noise.dbc_per_hz(2e-12) == pytest.approx(-120.0)
+    # -100 dBc/Hz at 1 MHz from 4 GHz on 1 mW
+    assert noise.figure_of_merit(-100.0, 4e9, 1e6, 1e-3) == pytest.approx(-100 - 20 * math.log10(4000))
+
+
+# pump
+
+def test_gated_noise_scales_white_by_duty_and_flicker_by_its_square():
+    white, flicker = noise.gated_noise(1e-22, 1e-16, 0.01)
+    assert white == pytest.approx(1e-24)
+    assert flicker == pytest.approx(1e-20)
+    with pytest.raises(MeasureError):
+        noise.gated_noise(1e-22, 1e-16, 1.5)
+
+
+def test_current_noise_callable():
+    pump = noise.CurrentNoise([1e3, 1e9], [1e-24, 1e-24], [1e-21, 1e-27])
+    assert np.allclose(pump(np.array([1e6, 1e5])), [2e-24, 1.1e-23])
+
+
+def test_flatten_renames_inner_nodes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "noise_flatten.sp"))
+    lines = noise.flatten("cell", {"a": "top_a", "vss": "0"}, "c_")
+    assert lines == ["N1_c top_a c_inner 0 0 nmos_lvt L=20n nfin=2",
+                     "C1_c c_inner 0 {1f*cscale}"]
+
+
+def test_flatten_fails_on_wrong_ports_or_missing_cell(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "noise_flatten.sp"))
+    with pytest.raises(noise.NoiseError):
+        noise.flatten("cell", {"a": "top_a"}, "c_")
+    with pytest.raises(noise.NoiseError):
+        noise.flatten("other", {"a": "top_a", "vss": "0"}, "c_")
+
+
+def test_servo_devices_are_found_by_their_nodes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "noise_cp.sp"))
+    assert noise.ota_devices() == ["n5_cp", "n6_cp", "n7_cp"]
+
+
+def test_pump_deck_holds_the_gate_only_when_on(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "noise_cp.sp"))
+    on = noise.pump_deck(2, 0.33, "on", {"source_gate": 0.39, "dummy": 0.331})
+    off = noise.pump_deck(2, 0.33, "off")
+    assert "Vgate cp_source_gate 0 dc 0.390000" in on and "Vgate" not in off
+    assert "Vup up 0 {vdd}" in on and "Vup up 0 0" in off
+    assert "N4_cp cp_source cp_source_gate vdd vdd pmos_lvt" in on
+    assert ".option sparse" in on and ".option sparse" in off
