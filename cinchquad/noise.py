@@ -11,7 +11,7 @@ from cinchquad import ipdeck, measure, spice
 from cinchquad.measure import MeasureError
 
 # ring kick run
-SETTLE = 12e-9
+SETTLE = 16e-9
 SETTLE_WINDOW = 2e-9
 SETTLE_TOLERANCE = 1e-4
 KICKS = 40
@@ -21,12 +21,14 @@ KICK_FLAT = 2e-12
 SPACING_CYCLES = 5
 GOLDEN = 0.618
 GUARD_CYCLES = 3
+LEAD_CYCLES = 0.25
 FIT_RESIDUAL_LIMIT = 20e-15
 PHASE_GAP_LIMIT = 2 * np.pi / 6
 LINEARITY_LIMIT = 0.1
 NODES = 8
 # the kicks are breakpoints, so 2 ps costs the edge fit nothing (3.6 fs rms at tt)
 RING_STEP = "2p"
+RING_FALLBACK_STEP = "1p"
 
 # frozen bias points and their .noise sweep
 POINTS = 16
@@ -64,7 +66,8 @@ def fit_phase_steps(series, kick_times, period_guess, guard_cycles=GUARD_CYCLES,
 
     Every edge list is modelled as offset + n * period plus the sum of the
     shifts of the kicks before it. Edges within guard_cycles after a kick are
-    left out while the ring recovers, as are edges before `start`. Returns a
+    left out while the ring recovers, as are edges a quarter cycle or less
+    ahead of a kick, which its pulse can already reach, and edges before `start`. Returns a
     dict with period, offsets (one per list), steps (s, positive = later edges),
     cumulative shift before each kick and the residual rms.
     """
@@ -75,6 +78,7 @@ def fit_phase_steps(series, kick_times, period_guess, guard_cycles=GUARD_CYCLES,
     if start is None:
         start = kick_times[0] - 8 * period_guess
     guard = guard_cycles * period_guess
+    lead = LEAD_CYCLES * period_guess
 
     rows, times, segments = [], [], []
     count = len(series) + 1 + kick_times.size
@@ -89,6 +93,8 @@ def fit_phase_steps(series, kick_times, period_guess, guard_cycles=GUARD_CYCLES,
         before = np.searchsorted(kick_times, edges)
         for edge, cycle, kicks in zip(edges, cycles, before):
             if kicks > 0 and edge - kick_times[kicks - 1] < guard:
+                continue
+            if kicks < kick_times.size and kick_times[kicks] - edge < lead:
                 continue
             row = np.zeros(count)
             row[index] = 1.0
@@ -325,14 +331,14 @@ def kick_source(times, charges):
 RING_SAVES = tuple(f"v(ph{k})" for k in range(NODES)) + ("v(xring.vpb)", "v(xring.vnb)", "i(vring)")
 
 
-def kick_deck(band, vctrl, kick_times, charges, stop, data_file):
+def kick_deck(band, vctrl, kick_times, charges, stop, data_file, step=RING_STEP):
     lines = [f"* ring ISF kicks, band {band}, vctrl {vctrl:.4f}"] + ring_lines(band, vctrl)
     lines.append(kick_source(kick_times, charges))
     start = {node.replace("xdut.", ""): value for node, value in ipdeck.start_state().items()
              if node.startswith("xdut.ph")}
     saves = " ".join(RING_SAVES)
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()),
-              ".option method=trap", f".tran {RING_STEP} {stop:.6e} uic", f".save {saves}",
+              ".option method=trap", f".tran {step} {stop:.6e} uic", f".save {saves}",
               ".control", "run", f"wrdata {data_file} {saves}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -529,7 +535,15 @@ def ring_phase_noise(directory, band, vctrl, frequency_guess=4.0e9, kicks=KICKS,
     # kick run
     times, charges = kick_schedule(1 / frequency_guess, kicks)
     stop = times[-1] + (SPACING_CYCLES + 0.5) / frequency_guess
-    spice.run(kick_deck(band, vctrl, times, charges, stop, f"{name}.dat"), directory, name)
+    # At ff_cold the bias start-up stalls ngspice at 2 ps, as in the IP decks,
+    # and 1 ps runs through, at twice the time.
+    try:
+        spice.run(kick_deck(band, vctrl, times, charges, stop, f"{name}.dat"), directory, name)
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        spice.run(kick_deck(band, vctrl, times, charges, stop, f"{name}.dat", RING_FALLBACK_STEP),
+                  directory, name)
     t, waves = spice.read_wrdata(directory / f"{name}.dat", len(RING_SAVES))
     series = edge_series(t, waves[:NODES], vdd)
     period = settled_period(series[1], times[0] - 0.5 / frequency_guess)
@@ -590,8 +604,12 @@ def ring_phase_noise(directory, band, vctrl, frequency_guess=4.0e9, kicks=KICKS,
     bias = Spectrum(frequency, bias_rest * scale ** 2, bias_flicker * scale ** 2)
     # the same deck's gain from vctrl is the oscillator gain that the ISF predicts
     kvco = scale * math.sqrt(vectors["onoise_spectrum"][0] / vectors["inoise_spectrum"][0]) / (2 * np.pi)
-    bias_shares = {device: float((part + rest)[np.argmin(np.abs(np.log(frequency / 1e6)))])
-                   for device, (part, rest) in device_noise(vectors).items()}
+    # repeated instances (npb1 to npb4) are summed as one group
+    at = int(np.argmin(np.abs(np.log(frequency / 1e6))))
+    bias_shares = {}
+    for device, (part, rest) in device_noise(vectors).items():
+        group = re.sub(r"\d+$", "", device) if device.startswith("n.") else device
+        bias_shares[group] = bias_shares.get(group, 0.0) + float(part[at] + rest[at])
     bias_total = sum(bias_shares.values())
 
     shares = {device: phase_noise_coefficients(sensitivity, np.zeros(points), row[None, :])[1] / cf
@@ -621,8 +639,8 @@ def ring_phase_noise(directory, band, vctrl, frequency_guess=4.0e9, kicks=KICKS,
         "l_1mhz_bias_dbc": dbc_per_hz(float(bias(1e6)) / omega2),
         "l_100khz_dbc": dbc_per_hz(float(noise(1e5))),
         "bias_gain_hz_per_v": gains / (2 * np.pi), "kvco_from_isf_hz_per_v": kvco,
-        "bias_shares": dict(sorted(((device, value / bias_total) for device, value in bias_shares.items()),
-                                   key=lambda item: -item[1])[:6]),
+        "bias_shares": dict(sorted(((group, value / bias_total) for group, value in bias_shares.items()
+                                    if value >= 0.005 * bias_total), key=lambda item: -item[1])),
         "l_1mhz_stationary_dbc": dbc_per_hz(simple),
         "flicker_corner_phase_hz": cf / cw if cw > 0 else math.inf,
         "power_w": power, "fom_dbc": figure_of_merit(l_1mhz, carrier, 1e6, power),

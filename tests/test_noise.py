@@ -64,6 +64,19 @@ def test_fit_without_guard_sees_the_recovery():
     assert fit["residual_rms"] > 1e-14
 
 
+def test_fit_leaves_out_an_edge_that_the_kick_already_reaches():
+    kicks = schedule(6)
+    steps = np.full(6, 1e-13)
+    offset = np.mod(kicks[2] - 5e-12, PERIOD)
+    series = ideal_edges(kicks, steps, offsets=(3e-12, offset))
+    # the edge 5 ps ahead of the third kick, half moved by its pulse
+    ahead = np.argmin(np.abs(series[1] - (kicks[2] - 5e-12)))
+    series[1][ahead] += 5e-14
+    fit = noise.fit_phase_steps(series, kicks, PERIOD)
+    assert np.allclose(fit["steps"], steps, atol=1e-18)
+    assert fit["residual_rms"] < 1e-18
+
+
 def test_fit_rejects_a_missing_edge():
     kicks = schedule(6)
     series = ideal_edges(kicks, np.full(6, 1e-13))

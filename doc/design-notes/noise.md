@@ -1,0 +1,97 @@
+# Noise inputs of the jitter estimate
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the jitter row is a model
+estimate. cinchquad/noise.py gives the model two of its three sources at one corner: the free-running ring's
+phase noise S_phi(f) and the pump's current noise S_i(f) into vctrl. The model adds the filter resistor itself.
+Every figure here is an estimate from simulated sensitivities and device noise, on the schematic. The ASAP7
+model cards carry no noise parameters, so every noise figure comes from the BSIM-CMG default noise
+parameters (thermal and flicker), and none of them has been checked against silicon.
+
+| Function | Returns |
+|---|---|
+| `ring_phase_noise(directory, band, vctrl)` | callable S_phi(f), one-sided in rad^2/Hz at the ring's own frequency, with `.figures` |
+| `pump_current_noise(directory, code, vctrl, treset)` | callable S_i(f), one-sided in A^2/Hz into vctrl, already weighted by the pump's on-time, with `.figures` |
+
+We write one-sided S_phi throughout, and L(f) = S_phi(f)/2. The impulse-sensitivity formula as it is often
+quoted, Gamma_rms^2 i_n^2/df / (2 qmax^2 (2 pi f)^2), is L(f), so our S_phi is twice it.
+
+## Ring impulse sensitivity
+
+The ring runs with its IP loads (four quadrature buffers into their serializer loads, four tap buffers) and
+vctrl held from vss, on its own supply so that its power can be read. After 16 ns the replica bias has
+settled, and the run fails if the ring's frequency still moves by more than 1e-4 over the last 2 ns (12 ns was
+not enough at ss_hot). Then 40
+trapezoid current pulses of 3 ps go into ph0, in pairs of 1 fC and 2 fC at one phase, 5 cycles apart. The
+pairs step by 0.618 of a cycle, which spreads 20 phases over the cycle whatever the true period is. The whole
+run is one transient at a 2 ps maximum step. At ff_cold the bias start-up stalls ngspice at 2 ps, as in the
+IP decks, and the run is repeated at 1 ps.
+
+The shift of every kick comes from one least-squares fit of the zero crossings of the four differential
+pairs (rising and falling), with a common period, one offset per edge list and one step per kick. Edges
+within 3 cycles after a kick are left out while the ring recovers, and so are edges a quarter cycle or
+less ahead of a kick, which its pulse can already reach (one such edge at tt moved by 0.4 ps and raised the
+fit's residual from 3 to 15 fs). We do not use ph0's own single-ended
+crossing in this fit, because it carries a common-mode part of the kick for many cycles (about 20 fs after 4
+cycles, against 3 fs on the differential crossings). ph0's crossing before the kicks sets the phase origin,
+so x = 0 is ph0 rising through vdd/2.
+
+Gamma(x) is the phase advance in radians times qmax over the kick's charge. qmax is the node's mean
+small-signal capacitance over the cycle (from the frozen points below) times ph0's swing. qmax only scales
+Gamma, because the noise arithmetic uses Gamma/qmax, which is the measured phase per coulomb. Linearity is
+checked in every run: the 2 fC kicks' Gamma against the 1 fC kicks' at the same phases must have a slope
+within 10 % of one, and the fit must leave less than 20 fs rms.
+
+## Device noise at frozen bias points
+
+The cycle before the first kick is cut into 16 instants. At each, a DC deck holds all eight ring nodes and
+both starve gates (vpb, vnb) at their transient voltages, with the four stages, the band banks and the loads
+on them. The starve nodes (vtop, vbot) stay free and settle at DC, so a starve device's noise reaches ph0
+through the switching device that is on. ph0 is held through a 0 V sense source, and .noise reads the
+short-circuit noise current into ph0, device by device, split into each device's flicker part and the rest.
+An .ac at 1 GHz gives ph0's capacitance at the same instant.
+
+The noise is cyclostationary, so the cycle average carries it into phase:
+
+- white: S_phi(f) = 8 mean over x of (Gamma(x)/qmax)^2 S_white(x) / (2 pi f)^2,
+- flicker: S_phi(f) = 8 sum over devices of (mean over x of (Gamma(x)/qmax) sqrt(B_d(x)))^2 / ((2 pi f)^2 f),
+
+where S_white(x) is the node's white PSD at instant x and B_d(x) is device d's 1/f coefficient there. The
+flicker of each device goes through Gamma_dc weighted by where that device is noisy, and devices add in
+power. Lumping the devices together would let the pull-up's noise in the rising half cancel the pull-down's
+in the falling half, since Gamma has opposite signs there. The factor 8 takes every node as ph0's twin, with
+independent noise.
+
+## Bias lines
+
+vnb and vpb are common to all four stages, so their noise moves every edge coherently. The frozen decks also
+run an .ac from each bias line into ph0, and 8 mean(Gamma/qmax times that current) is the ring's angular
+frequency per volt on that line. A last deck holds the replica bias on the starve gates of the four stages
+(ring nodes held), adds vnb and vpb with those gains in one controlled source and runs .noise on it. That is
+the noise of the ring's angular frequency, correlation between the lines included. The same deck's gain from
+vctrl is the oscillator gain that the ISF predicts, which is a check on the whole chain: at tt it gives 7.33
+GHz/V, where the loop bench measured 6.9 GHz/V on its three-point curve (README, run (a)).
+
+## Pump
+
+In lock, up and dn both pulse for the PFD's reset time every reference period, so the pump's sources are
+connected to vctrl for a share d = treset fref of the time. An off-state .noise (both switches into the dummy
+node, servo running) gives the servo's operating point and the leakage noise. The on-state .noise holds the
+up gate and the dummy node at those servo values with noiseless sources, as the pump's capacitors hold them
+through a 40 ps pulse, and reads the current noise into vctrl of the sources, mirrors and switches. The servo
+amplifier's own noise on the up gate (from the off-state deck, amplifier devices only) is added through the
+up source's gm. White noise is weighted by d and flicker by d^2, since gating at fref moves the rest of the
+flicker to multiples of fref. The servo would cancel the part of the source noise that it tracks, which this
+leaves in, so the on-state figure is an upper bound inside the servo's bandwidth.
+
+## Results
+
+RESULTS
+
+## What is left out
+
+- Correlation between ph_k and ph_k+4 through the starve devices that both halves of a stage share.
+- Differences between the nodes: the ISF and the noise are measured on ph0 alone, which drives a quadrature
+  buffer, and the odd nodes drive the smaller tap buffers.
+- The frozen points are quasi-static. The starve nodes settle at DC, and the noise transfer through the
+  node's capacitance at the noise frequency is not modelled, which is fine for offsets far below the carrier.
+- The vctrl source is noiseless here. The loop's own vctrl noise (pump and resistor) enters through the model.
