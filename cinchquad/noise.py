@@ -316,7 +316,7 @@ def load_lines():
 
 
 def kick_source(times, charges):
-    """PWL current into ph0, one trapezoid of the given charge centred on each time."""
+    """PWL current into ph0, one trapezoid of the given signed charge centred on each time."""
     width = KICK_EDGE + KICK_FLAT
     points = ["0 0"]
     for time, charge in zip(times, charges):
@@ -344,15 +344,19 @@ def kick_deck(band, vctrl, kick_times, charges, stop, data_file, step=RING_STEP)
 
 
 def kick_schedule(period_guess, kicks=KICKS):
-    """Kick times and charges, in pairs of both sizes at one phase.
+    """Kick times and signed charges, in pairs of both sizes at one phase.
 
     Pairs step by the golden fraction of a cycle, which spreads their phases
     evenly whatever the true period, and the two sizes at one phase give the
-    linearity check.
+    linearity check. The two kicks of a pair have opposite signs, and so do
+    successive pairs, so the kicks inject no net charge. Kicks of one sign
+    pushed about 1 uA into ph0 on average, which at ff_cold moved the ring's
+    mean period by 1e-4 and left trends of 100 fs in the edge fit.
     """
     index = np.arange(kicks)
     times = SETTLE + period_guess * (0.5 + SPACING_CYCLES * index + GOLDEN * (index // 2))
-    charges = np.array([KICK_CHARGES[k % 2] for k in index])
+    sign = np.where((index // 2) % 2 == 0, 1.0, -1.0) * np.where(index % 2 == 0, 1.0, -1.0)
+    charges = sign * np.array([KICK_CHARGES[k % 2] for k in index])
     return times, charges
 
 
@@ -360,8 +364,8 @@ def linearity(gammas, charges):
     """Slope less one of the large kicks' Gamma against the small kicks' at the same phase."""
     gammas = np.asarray(gammas, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    small = gammas[charges == KICK_CHARGES[0]]
-    large = gammas[charges == KICK_CHARGES[1]]
+    small = gammas[np.isclose(np.abs(charges), KICK_CHARGES[0], rtol=1e-6, atol=0)]
+    large = gammas[np.isclose(np.abs(charges), KICK_CHARGES[1], rtol=1e-6, atol=0)]
     if small.size != large.size or small.size < 2 or small.size + large.size != gammas.size:
         raise MeasureError("linearity needs pairs of a small and a large kick")
     if not np.any(small):
@@ -584,7 +588,7 @@ def ring_phase_noise(directory, band, vctrl, frequency_guess=4.0e9, kicks=KICKS,
     gamma_rms, gamma_dc = isf_figures(phases, gammas)
     sizes = {}
     for charge in KICK_CHARGES:
-        pick = charges == charge
+        pick = np.isclose(np.abs(charges), charge, rtol=1e-6, atol=0)
         sizes[charge] = isf_figures(phases[pick], gammas[pick])[0]
     nonlinearity = linearity(gammas, charges)
     if abs(nonlinearity) > LINEARITY_LIMIT:

@@ -143,13 +143,15 @@ def test_schedule_pairs_share_a_phase():
 
     assert np.allclose(fraction(cycles[1::2] - cycles[0::2]), 0.0)
     assert np.allclose(fraction(cycles[2::2] - cycles[0:-2:2] - noise.GOLDEN), 0.0)
-    assert list(charges[:2]) == list(noise.KICK_CHARGES)
+    assert list(charges[:4]) == [noise.KICK_CHARGES[0], -noise.KICK_CHARGES[1],
+                                 -noise.KICK_CHARGES[0], noise.KICK_CHARGES[1]]
+    assert np.sum(charges) == pytest.approx(0.0, abs=1e-30)
 
 
 def test_linearity_known_answer():
     small = np.array([0.5, -0.3, 0.1, 0.8])
     gammas = np.ravel(np.column_stack([small, 1.1 * small]))
-    charges = np.tile(noise.KICK_CHARGES, 4)
+    charges = noise.kick_schedule(PERIOD, 8)[1]
     assert noise.linearity(gammas, charges) == pytest.approx(0.1)
     gammas = np.ravel(np.column_stack([1.1 * small, small]))
     assert noise.linearity(gammas, charges) == pytest.approx(1 / 1.1 - 1)
@@ -166,6 +168,12 @@ def test_isf_sign_and_scale():
     # a kick of qmax/100 that makes edges 1 % of a period later is Gamma = -2 pi
     gamma = noise.isf_samples([0.01 * PERIOD], PERIOD, [1e-15], 100e-15)
     assert gamma[0] == pytest.approx(-2 * np.pi)
+
+
+def test_isf_of_a_negative_kick():
+    # taking charge out and seeing later edges is an advance for positive charge
+    gamma = noise.isf_samples([0.01 * PERIOD], PERIOD, [-1e-15], 100e-15)
+    assert gamma[0] == pytest.approx(2 * np.pi)
 
 
 def test_isf_rejects_zero_charge():

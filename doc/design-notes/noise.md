@@ -22,6 +22,9 @@ vctrl held from vss, on its own supply so that its power can be read. After 16 n
 settled, and the run fails if the ring's frequency still moves by more than 1e-4 over the last 2 ns (12 ns was
 not enough at ss_hot). Then 40
 trapezoid current pulses of 3 ps go into ph0, in pairs of 1 fC and 2 fC at one phase, 5 cycles apart. The
+two kicks of a pair have opposite signs, and so do successive pairs, so no net charge goes in. With kicks of
+one sign, the mean current of about 1 uA into ph0 moved the ring's mean period by 1e-4 at ff_cold and left
+trends of 100 fs in the fit. The
 pairs step by 0.618 of a cycle, which spreads 20 phases over the cycle whatever the true period is. The whole
 run is one transient at a 2 ps maximum step. At ff_cold the bias start-up stalls ngspice at 2 ps, as in the
 IP decks, and the run is repeated at 1 ps.
@@ -85,7 +88,47 @@ leaves in, so the on-state figure is an upper bound inside the servo's bandwidth
 
 ## Results
 
-RESULTS
+All figures below are from `make noise` (`benches/noise_char.py` at each corner in turn) on the schematic,
+with the BSIM-CMG default noise parameters, at the loop bench's preset band and vctrl for 4.0 GHz and the
+PFD's reset width from its design note. Times are wall-clock on one core of a machine shared with seven other
+simulations.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, vctrl | 2, 0.330 V | 7, 0.326 V | 0, 0.362 V |
+| ring frequency | 4.0046 GHz | 4.0076 GHz | FF_FREQ |
+| Gamma_rms, Gamma_dc | 0.498, -0.030 | 0.418, +0.002 | FF_GAMMA |
+| Gamma_rms from the 1 fC and the 2 fC kicks | 0.489, 0.495 | 0.413, 0.407 | FF_SIZES |
+| qmax (mean node capacitance times swing) | 73.4 fC (105.6 fF, 0.695 V) | 73.5 fC (115.1 fF, 0.638 V) | FF_QMAX |
+| edge fit residual | 2.7 fs | 2.1 fs | FF_RES |
+| noise current into ph0, white, cycle mean | 14.5 pA/rtHz | 15.0 pA/rtHz | FF_WHITE |
+| noise current into ph0, flicker at 1 MHz, cycle mean | 5.1 pA/rtHz | 5.5 pA/rtHz | FF_FLICKER |
+| L(1 MHz), ring devices alone | -90.3 dBc/Hz | -91.8 dBc/Hz | FF_LDEV |
+| L(1 MHz), bias lines | -62.6 dBc/Hz | -64.5 dBc/Hz | FF_LBIAS |
+| L(1 MHz), L(100 kHz), total | -62.6, -39.3 dBc/Hz | -64.5, -40.3 dBc/Hz | FF_LTOT |
+| ring power (ring and replica bias) | 1.94 mW | 1.92 mW | FF_POWER |
+| figure of merit at 1 MHz, total | -131.8 dBc/Hz | -133.7 dBc/Hz | FF_FOM |
+| figure of merit at 1 MHz, ring devices alone | -159.5 dBc/Hz | -161.0 dBc/Hz | FF_FOMDEV |
+| Kvco from the ISF (loop bench, README run (a)) | 7.72 (6.9) GHz/V | 4.74 (4.4) GHz/V | FF_KVCO |
+| pump code, treset, duty | 2, 39 ps, 0.98 % | 7, 47 ps, 1.18 % | FF_PUMPD |
+| pump on-state noise into vctrl at 1 MHz (flicker part) | 10.2 (3.3) pA/rtHz | 12.6 (4.4) pA/rtHz | FF_PUMPON |
+| servo amplifier through the up source at 1 MHz | 1.2 pA/rtHz | 3.3 pA/rtHz | FF_SERVO |
+| S_i into vctrl, duty-weighted, at 1 MHz and 10 MHz | 0.96, 1.00 pA/rtHz | 1.33, 1.38 pA/rtHz | FF_SI |
+| seconds, ring_phase_noise and pump_current_noise | 453 and 1.7 | 512 and 1.7 | FF_SEC |
+
+The devices-alone figure of merit is worked from the printed L(1 MHz), frequency and power. The devices'
+flicker corner in phase noise is 18 kHz at tt and 25 kHz at ss_hot, and at both corners the starve devices of
+the stage that drives ph0 carry most of it (the NMOS group about half, the PMOS group about 40 %). The stationary form of the ISF
+formula (Gamma_rms with the cycle-mean white noise) gives within 0.6 dB of the cyclostationary white figure.
+
+Two checks run with every call: the linearity of the kicks (Gamma_rms of the two sizes within 1.5 %) and the
+oscillator gain that the ISF predicts, which comes out 8 to 12 % above the loop bench's three-point slope.
+An earlier tt run with a 12 ns settling time, and so with the kicks at other phases, gave 7.33 GHz/V and
+Gamma_rms 0.495, so the 20 phases resolve these figures to about 5 %.
+
+The ring misses the plan's figure of merit by about 20 dB at every corner, because of its bias lines. The
+design note on the replica bias noise has the cause and the fix, which is not made yet. The pump is well
+inside its share: a continuous-time hand estimate puts it near 0.2 ps at tt.
 
 ## What is left out
 
