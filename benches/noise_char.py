@@ -37,9 +37,8 @@ def use_corner(corner, directory):
     os.environ["SIGNOFF_VDD"] = str(vdd)
 
 
-def report(corner, ring, ring_seconds, pump, pump_seconds):
-    r, p = ring.figures, pump.figures
-    lines = [
+def ring_lines(r, seconds):
+    return [
         ("band", r["band"]), ("vctrl_v", r["vctrl_v"]), ("ring_frequency_ghz", r["frequency_hz"] / 1e9),
         ("gamma_rms", r["gamma_rms"]), ("gamma_dc", r["gamma_dc"]),
         ("gamma_rms_1fc", r["gamma_rms_small"]), ("gamma_rms_2fc", r["gamma_rms_large"]),
@@ -59,7 +58,12 @@ def report(corner, ring, ring_seconds, pump, pump_seconds):
         ("kvco_from_isf_ghz_per_v", r["kvco_from_isf_hz_per_v"] / 1e9),
         ("ring_devices_flicker_corner_khz", r["flicker_corner_phase_hz"] / 1e3),
         ("ring_power_mw", r["power_w"] * 1e3), ("ring_fom_dbc", r["fom_dbc"]),
-        ("ring_seconds", ring_seconds),
+        ("ring_seconds", seconds),
+    ]
+
+
+def pump_lines(p, seconds):
+    return [
         ("pump_code", p["code"]), ("pump_treset_ps", p["treset_s"] * 1e12), ("pump_duty", p["duty"]),
         ("pump_on_net_ua", p["on_net_current_a"] * 1e6), ("pump_gm_up_ms", p["gm_up_s"] * 1e3),
         ("pump_on_1mhz_pa_rthz", math.sqrt(p["on_1mhz_a2_hz"]) * 1e12),
@@ -68,14 +72,22 @@ def report(corner, ring, ring_seconds, pump, pump_seconds):
         ("pump_off_1mhz_pa_rthz", math.sqrt(p["off_1mhz_a2_hz"]) * 1e12),
         ("pump_s_i_1mhz_pa_rthz", math.sqrt(p["s_i_1mhz"]) * 1e12),
         ("pump_s_i_10mhz_pa_rthz", math.sqrt(p["s_i_10mhz"]) * 1e12),
-        ("pump_seconds", pump_seconds),
+        ("pump_seconds", seconds),
     ]
+
+
+def report(corner, ring, ring_seconds, pump, pump_seconds):
+    lines = ring_lines(ring.figures, ring_seconds) if ring is not None else []
+    lines += pump_lines(pump.figures, pump_seconds)
     for name, value in lines:
         print(f"{corner}.{name} = {value:.5g}")
-    for label, shares in (("ring_flicker", r["flicker_shares"]), ("bias_1mhz", r["bias_shares"])):
+    sys.stdout.flush()
+    if ring is None:
+        return
+    for label, shares in (("ring_flicker", ring.figures["flicker_shares"]),
+                          ("bias_1mhz", ring.figures["bias_shares"])):
         for device, share in shares.items():
             print(f"note: {corner} {label} share {share:.3f} from {device}")
-    sys.stdout.flush()
 
 
 def main(argv=None):
@@ -83,6 +95,7 @@ def main(argv=None):
     parser.add_argument("--corner", nargs="+", choices=list(CORNERS), default=list(CORNERS))
     parser.add_argument("--band", type=int, help="band code, with --vctrl, at a single corner")
     parser.add_argument("--vctrl", type=float)
+    parser.add_argument("--pump-only", action="store_true", help="leave the ring out")
     args = parser.parse_args(argv)
     if (args.band is None) != (args.vctrl is None):
         parser.error("--band and --vctrl go together")
@@ -103,9 +116,11 @@ def main(argv=None):
         if args.band is not None:
             band, vctrl = args.band, args.vctrl
         try:
-            start = time.monotonic()
-            ring = noise.ring_phase_noise(directory, band, vctrl)
-            ring_seconds = time.monotonic() - start
+            ring, ring_seconds = None, 0.0
+            if not args.pump_only:
+                start = time.monotonic()
+                ring = noise.ring_phase_noise(directory, band, vctrl)
+                ring_seconds = time.monotonic() - start
             start = time.monotonic()
             pump = noise.pump_current_noise(directory, band, vctrl, treset)
             pump_seconds = time.monotonic() - start
