@@ -41,7 +41,7 @@ def ring_lines(r, seconds):
     return [
         ("band", r["band"]), ("vctrl_v", r["vctrl_v"]), ("ring_frequency_ghz", r["frequency_hz"] / 1e9),
         ("gamma_rms", r["gamma_rms"]), ("gamma_dc", r["gamma_dc"]),
-        ("gamma_rms_1fc", r["gamma_rms_small"]), ("gamma_rms_2fc", r["gamma_rms_large"]),
+        ("gamma_rms_small_kicks", r["gamma_rms_small"]), ("gamma_rms_large_kicks", r["gamma_rms_large"]),
         ("qmax_fc", r["qmax_c"] * 1e15), ("node_capacitance_ff", r["node_capacitance_f"] * 1e15),
         ("swing_v", r["swing_v"]), ("edge_fit_residual_fs", r["fit_residual_s"] * 1e15),
         ("node_white_mean_a_rthz", math.sqrt(r["white_mean_a2_hz"])),
@@ -96,6 +96,8 @@ def main(argv=None):
     parser.add_argument("--band", type=int, help="band code, with --vctrl, at a single corner")
     parser.add_argument("--vctrl", type=float)
     parser.add_argument("--pump-only", action="store_true", help="leave the ring out")
+    parser.add_argument("--kick-fc", type=float, nargs=2, default=[q * 1e15 for q in noise.KICK_CHARGES],
+                        help="the two kick sizes in fC")
     args = parser.parse_args(argv)
     if (args.band is None) != (args.vctrl is None):
         parser.error("--band and --vctrl go together")
@@ -119,7 +121,8 @@ def main(argv=None):
             ring, ring_seconds = None, 0.0
             if not args.pump_only:
                 start = time.monotonic()
-                ring = noise.ring_phase_noise(directory, band, vctrl)
+                ring = noise.ring_phase_noise(directory, band, vctrl,
+                                              sizes=tuple(q * 1e-15 for q in args.kick_fc))
                 ring_seconds = time.monotonic() - start
             start = time.monotonic()
             pump = noise.pump_current_noise(directory, band, vctrl, treset)

@@ -343,7 +343,7 @@ def kick_deck(band, vctrl, kick_times, charges, stop, data_file, step=RING_STEP)
     return "\n".join(lines)
 
 
-def kick_schedule(period_guess, kicks=KICKS):
+def kick_schedule(period_guess, kicks=KICKS, sizes=KICK_CHARGES):
     """Kick times and signed charges, in pairs of both sizes at one phase.
 
     Pairs step by the golden fraction of a cycle, which spreads their phases
@@ -356,16 +356,16 @@ def kick_schedule(period_guess, kicks=KICKS):
     index = np.arange(kicks)
     times = SETTLE + period_guess * (0.5 + SPACING_CYCLES * index + GOLDEN * (index // 2))
     sign = np.where((index // 2) % 2 == 0, 1.0, -1.0) * np.where(index % 2 == 0, 1.0, -1.0)
-    charges = sign * np.array([KICK_CHARGES[k % 2] for k in index])
+    charges = sign * np.array([sizes[k % 2] for k in index])
     return times, charges
 
 
-def linearity(gammas, charges):
+def linearity(gammas, charges, sizes=KICK_CHARGES):
     """Slope less one of the large kicks' Gamma against the small kicks' at the same phase."""
     gammas = np.asarray(gammas, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    small = gammas[np.isclose(np.abs(charges), KICK_CHARGES[0], rtol=1e-6, atol=0)]
-    large = gammas[np.isclose(np.abs(charges), KICK_CHARGES[1], rtol=1e-6, atol=0)]
+    small = gammas[np.isclose(np.abs(charges), sizes[0], rtol=1e-6, atol=0)]
+    large = gammas[np.isclose(np.abs(charges), sizes[1], rtol=1e-6, atol=0)]
     if small.size != large.size or small.size < 2 or small.size + large.size != gammas.size:
         raise MeasureError("linearity needs pairs of a small and a large kick")
     if not np.any(small):
@@ -520,7 +520,8 @@ def frozen_points(time, waves, start, period, points=POINTS):
 
 # ring phase noise
 
-def ring_phase_noise(directory, band, vctrl, frequency_guess=4.0e9, kicks=KICKS, points=POINTS):
+def ring_phase_noise(directory, band, vctrl, frequency_guess=4.0e9, kicks=KICKS, points=POINTS,
+                     sizes=KICK_CHARGES):
     """S_phi(f) of the free-running ring at one band and vctrl, from kicks and frozen .noise.
 
     One transient settles the ring with its IP loads and then kicks ph0 `kicks`
@@ -537,7 +538,7 @@ def ring_phase_noise(directory, band, vctrl, frequency_guess=4.0e9, kicks=KICKS,
     name = f"isf_b{band}_v{round(vctrl * 1000)}"
 
     # kick run
-    times, charges = kick_schedule(1 / frequency_guess, kicks)
+    times, charges = kick_schedule(1 / frequency_guess, kicks, sizes)
     stop = times[-1] + (SPACING_CYCLES + 0.5) / frequency_guess
     # At ff_cold the bias start-up stalls ngspice at 2 ps, as in the IP decks,
     # and 1 ps runs through, at twice the time.
@@ -586,11 +587,11 @@ def ring_phase_noise(directory, band, vctrl, frequency_guess=4.0e9, kicks=KICKS,
     qmax = float(capacitance.mean()) * swing
     gammas = isf_samples(fit["steps"], fit["period"], charges, qmax)
     gamma_rms, gamma_dc = isf_figures(phases, gammas)
-    sizes = {}
-    for charge in KICK_CHARGES:
+    by_size = {}
+    for charge in sizes:
         pick = np.isclose(np.abs(charges), charge, rtol=1e-6, atol=0)
-        sizes[charge] = isf_figures(phases[pick], gammas[pick])[0]
-    nonlinearity = linearity(gammas, charges)
+        by_size[charge] = isf_figures(phases[pick], gammas[pick])[0]
+    nonlinearity = linearity(gammas, charges, sizes)
     if abs(nonlinearity) > LINEARITY_LIMIT:
         raise MeasureError(f"Gamma moves by {nonlinearity:+.1%} from the small kicks to the large")
 
@@ -630,9 +631,9 @@ def ring_phase_noise(directory, band, vctrl, frequency_guess=4.0e9, kicks=KICKS,
     noise.figures = {
         "band": band, "vctrl_v": vctrl, "frequency_hz": carrier,
         "gamma_rms": gamma_rms, "gamma_dc": gamma_dc,
-        "gamma_rms_small": sizes[KICK_CHARGES[0]], "gamma_rms_large": sizes[KICK_CHARGES[1]],
+        "gamma_rms_small": by_size[sizes[0]], "gamma_rms_large": by_size[sizes[1]],
         "linearity": nonlinearity, "qmax_c": qmax, "node_capacitance_f": float(capacitance.mean()),
-        "swing_v": swing, "kick_charges_c": KICK_CHARGES, "fit_residual_s": fit["residual_rms"],
+        "swing_v": swing, "kick_charges_c": tuple(sizes), "fit_residual_s": fit["residual_rms"],
         "largest_gap_rad": largest_phase_gap(phases),
         "white_mean_a2_hz": float(np.mean(white)), "white_max_a2_hz": float(np.max(white)),
         "flicker_mean_a2": float(np.mean(flicker.sum(axis=0))),

@@ -378,3 +378,13 @@ def test_pump_deck_holds_the_gate_only_when_on(monkeypatch):
     assert "Vup up 0 {vdd}" in on and "Vup up 0 0" in off
     assert "N4_cp cp_source cp_source_gate vdd vdd pmos_lvt" in on
     assert ".option sparse" in on and ".option sparse" in off
+
+
+def test_schedule_and_linearity_with_other_sizes():
+    sizes = (0.25e-15, 0.5e-15)
+    _, charges = noise.kick_schedule(PERIOD, 8, sizes)
+    assert set(np.abs(charges)) == set(sizes)
+    gammas = np.ravel(np.column_stack([[0.5, -0.3, 0.1, 0.8], [0.45, -0.27, 0.09, 0.72]]))
+    assert noise.linearity(gammas, charges, sizes) == pytest.approx(-0.1)
+    with pytest.raises(MeasureError):
+        noise.linearity(gammas, charges)

@@ -112,7 +112,7 @@ simulations.
 | pump on-state noise into vctrl at 1 MHz (flicker part) | 10.2 (3.3) pA/rtHz | 12.6 (4.4) pA/rtHz | 9.2 (2.5) pA/rtHz |
 | servo amplifier through the up source at 1 MHz | 1.2 pA/rtHz | 3.3 pA/rtHz | 0.9 pA/rtHz |
 | S_i into vctrl, duty-weighted, at 1 MHz and 10 MHz | 0.96, 1.00 pA/rtHz | 1.33, 1.38 pA/rtHz | 0.81, 0.83 pA/rtHz |
-| seconds, ring_phase_noise and pump_current_noise | 375 and 1.5 | 381 and 1.7 | 13 minutes (failed) and 1.7 |
+| seconds, ring_phase_noise and pump_current_noise | 375 and 1.5 | 381 and 1.7 | about 13 minutes a run (failed) and 1.7 |
 
 The devices-alone figure of merit is worked from the printed L(1 MHz), frequency and power. The devices'
 flicker corner in phase noise is 19 kHz at tt and 26 kHz at ss_hot, and at both corners the starve devices of
@@ -127,14 +127,22 @@ whose kicks all had one sign and sat at other phases, gave 30.3 and 27.2 GHz/V o
 GHz/V on vpb, with Kvco at 7.72 and 7.33 GHz/V and L(1 MHz) at -62.6 and -63.1 dBc/Hz. The gains act where the
 ISF is steepest, near the crossings, and 20 phases resolve that region coarsely.
 
-At ff_cold (band 0, 0.362 V) the ring's figures are not obtained. The kicks near the crossings are far from
-linear there: at 0.97 of the cycle a +1 fC kick moved the edges by -0.28 ps and a -2 fC kick by +2.26 ps, and
-at 0.48 a -1 fC kick moved them by -0.07 ps and a +2 fC kick by +1.61 ps, where a linear ring moves the edges
-in proportion to the signed charge. The ring also takes more than 3 cycles to shed such a kick, so the edge
-fit leaves 27 fs rms against its 20 fs limit, and `ring_phase_noise` fails there, as it must. The run took 13
-minutes, since the 2 ps step stalls in the bias start-up and the 1 ps run follows. Smaller kicks (a few tenths
-of a fC) are the next step. The pump's figures at ff_cold come from `benches/noise_char.py --corner ff_cold
---pump-only`.
+At ff_cold (band 0, 0.362 V) the ring's figures are not obtained. With the 1 fC and 2 fC kicks the kicks near
+the crossings are far from linear: at 0.97 of the cycle a +1 fC kick moved the edges by -0.28 ps and a -2 fC
+kick by +2.26 ps, and at 0.48 a -1 fC kick moved them by -0.07 ps and a +2 fC kick by +1.61 ps, where a linear
+ring moves the edges in proportion to the signed charge. The ring also took more than 3 cycles to shed such a
+kick, so the edge fit left 27 fs rms against its 20 fs limit. A second run with 0.25 fC and 0.5 fC kicks
+(`--kick-fc 0.25 0.5`) brought the fit to 5.7 fs, but the two sizes still disagree by 17 % against the 10 %
+limit, and at a few phases the two kicks of a pair move the edges in the same direction. `ring_phase_noise`
+fails at ff_cold, as it must. Each run took about 13 minutes, since the 2 ps step stalls in the bias start-up
+and the 1 ps run follows.
+
+A likely cause is how sharp the ISF is at ff_cold in band 0, where the nodes carry no band capacitance. The
+two kicks of a pair are placed 5 periods of a 4.0 GHz guess apart, which is 0.7 ps off the same phase at
+ff_cold's 250.13 ps period, and near a crossing that is enough to change the response. The next step is to
+place the kicks with the period measured in the settling window (a short run first), and then to read the ISF
+near the crossings with more phases. The pump's figures at ff_cold come from `benches/noise_char.py --corner
+ff_cold --pump-only`.
 
 The ring misses the plan's figure of merit by about 20 dB at tt and ss_hot, because of its bias lines. The
 design note on the replica bias noise has the cause and the fix, which is not made yet. The pump is well
@@ -148,4 +156,3 @@ inside its share: a continuous-time hand estimate puts it near 0.2 ps at tt.
 - The frozen points are quasi-static. The starve nodes settle at DC, and the noise transfer through the
   node's capacitance at the noise frequency is not modelled, which is fine for offsets far below the carrier.
 - The vctrl source is noiseless here. The loop's own vctrl noise (pump and resistor) enters through the model.
-
