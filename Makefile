@@ -59,6 +59,10 @@ blocks: setup netlists
 	    $(PYTHON) benches/blocks/qdet_char.py --corner $$corner || exit 1; \
 	done
 
+# ring ISF and phase noise, pump noise, at tt, ss_hot and ff_cold
+noise: setup netlists
+	$(PYTHON) benches/noise_char.py
+
 behavioural: setup
 	$(PYTHON) benches/behavioural/loop.py
 
