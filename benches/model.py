@@ -87,6 +87,17 @@ def loop_figures(record, channels):
     return figures
 
 
+def lock_figures(record, channels):
+    """Time from enable to ready of the logic against this corner's plant, every channel."""
+    from cinchquad.logicsim import lock_time_us
+
+    figures = {}
+    for ndiv in plant.CHANNELS:
+        figures[f"n{ndiv}_lock_time_us"] = lock_time_us(record, ndiv)
+    figures["lock_time_us"] = max(figures.values())
+    return figures
+
+
 def plant_figures(record, channels):
     figures = {"r_ohm": record["r"], "c1_pf": record["c1"] * 1e12, "c2_pf": record["c2"] * 1e12,
                "treset_ps": record["treset"] * 1e12, "tdiv_ps": record["tdiv"] * 1e12}
@@ -115,9 +126,9 @@ def main():
 
     # loop figures
     try:
-        for step in (loop_figures,):
+        for step in (loop_figures, lock_figures):
             show(step(record, channels))
-    except (SimulationError, MeasureError, ImportError) as error:
+    except (SimulationError, MeasureError, ImportError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0
