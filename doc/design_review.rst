@@ -124,3 +124,42 @@ pending list where its part is not built yet.
        on the other. Its gain and decision sign were characterised on transistors at tt, ss_hot and ff_cold
        (about 8 mV a degree, right sign at +-2 degrees).
      - qdet characterisation script. The quadrature bench that uses the mode is pending.
+   * - R5
+     - The ring bench read its 0.325 V and 0.45 V points 0.5 ns after each vctrl step, before the replica
+       bias had settled. At tt band 2 read 4.874 GHz at 0.45 V against 5.017 GHz settled, and its slope
+       6.18 against 6.75 GHz/V.
+     - blocks range_low, range_high, band_overlap and the filter's sizing
+     - Every point is its own run from an operating point, read once settled, and the bench fails when a
+       window's two halves differ by more than 0.05 % in period. The model bench takes the settled local
+       Kvco at each channel's locked vctrl (3.3 to 10.7 GHz/V over the corners).
+     - ring bench at every corner (signoff sim, schematic), ring-bench-settling and ring-bench-step notes
+   * - R6
+     - The replica OTA's tail sits out of saturation, 74 mV at tt and 30 mV at the slow-cold crossing, where
+       its current falls from about 22 to 9.5 uA.
+     - slows the replica loop at the crossing
+     - A resized OTA (slvt input pair, smaller tail, larger mirror) gave 197 mV at tt and 123 mV at the
+       crossing on the schematic, with settling within 0.4 ns of before, but raised ss_hot supply TIE from
+       4.90 to 5.15 ps. It is not in the design yet.
+     - open, on the pending list (replica_ota_headroom)
+   * - R7
+     - The lock rows run on pll, the IP without its quadrature detector.
+     - lock_typical and lock_corners are judged on less than the whole IP
+     - A whole closed run on cinch_quad at 2 ps is estimated at 91 minutes at tt, so the two-run method is
+       needed. It was built and locked at tt and ff_cold, but its correction check misjudged ss_hot and it
+       is not in the loop bench yet.
+     - open, on the pending list (lock_rows_on_whole_ip, lock_corners)
+   * - R8
+     - Eight statements in README, pending and notes were not true of the code.
+     - misleads the reader
+     - Mended: the pump note's filter values, R1's supply figures, README's Kvco range and time-step
+       statement, the pending reasons of lock_corners and hold_switch, vco.md's and replica-ota-polarity.md's
+       figures.
+     - reading the files against the cells and runs
+   * - R9
+     - CI passes or fails with the machine's speed (75.6 minutes and two time-outs on a slower machine).
+     - blocks every met row that gives no value
+     - ngspice stops with "timestep too small" above 2 ps at tt and ss and above 1.5 ps at ff on the ring and
+       IP decks, so the plan's 4 ps step is out of reach. The ring bench moved to 2.5 ps with settled
+       points, and supply decks run about 1.7 times faster at 2 ps than at 1 ps. The loop bench still takes
+       about 37 minutes at tt, so the 45-minute CI aim is not met.
+     - open, on the pending list (ci_time)

@@ -24,33 +24,43 @@ where a bare ring would add about 23 ps.
   │      ┌───────────────────────┐                     │                     ┌────────▼────────┐
   └──────┤ TSPC divider ÷12..16  │◄────────────────────┘                     │ XOR detector    │
          └───────────────────────┘                                           │ averager, comp. │
-  control logic (SystemVerilog, not built yet) ◄─────────────────────────────└─────────────────┘
+  control logic (SystemVerilog, rtl/)         ◄─────────────────────────────└─────────────────┘
 ```
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
-layout), run by `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean clone, through the bench named in
-the last column. Figures marked (a) are from an earlier sign-off run of the same cells with the loop run on the
-whole IP at a 1 ps step with the faster ngspice build used while designing. The model,
-the logic, the quadrature correction bench and the flow are not built yet, so their rows are open.
+Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
+layout). Supply, power and loop figures come from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
+clone of the first landing. The ring figures come from `signoff sim ... ring` at each corner of the present ring
+bench (settled points, 2.5 ps step), and the model, known-answer and logic figures from `signoff sim` of their
+benches, all on one machine shared with other runs; no clean-clone CI run of this version was made. Figures
+marked (a) are from an earlier sign-off run of the same cells with the loop run on the whole IP at a 1 ps step
+with the faster ngspice build used while designing. The quadrature correction bench and the flow are not built
+yet, so their rows are open.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low (lowest frequency of any band) | at most 3.0 GHz | 2.322 | 2.778 | 2.065 | schematic | ring |
-| range_high (highest frequency of any band) | at least 4.0 GHz | 5.240 | 5.842 | 4.872 | schematic | ring |
-| band_overlap (least overlap of adjacent bands) | at least 10 % | 92.3 | 83.0 | 95.8 | schematic | ring |
+| range_low (lowest frequency of any band) | at most 3.0 GHz | 2.325 | 2.785 | 2.065 | schematic | ring |
+| range_high (highest frequency of any band) | at least 4.0 GHz | 5.380 | 6.073 | 4.971 | schematic | ring |
+| band_overlap (least overlap of adjacent bands) | at least 10 % | 92.9 | 85.6 | 96.0 | schematic | ring |
 | supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.09 | 4.90 | 2.99 | schematic | supply |
 | supply_tie_stretch (goal) | at most 4 ps | 1.09 | 4.90, missed | 2.99 | schematic | supply |
 | power (whole IP, 4.0 GHz) | at most 20 mW | 2.30 | not run | not run | schematic | power |
 | lock_typical (closed loop on transistors) | 1 | 1 | | | schematic | loop |
 | lock_corners | 1 | 1 | 1 (a) | open at ff_cold, 1 (a) | schematic | loop |
 | reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -92.1 | -86.2 (a) | -90.7 (a) | schematic estimate | loop |
-| bandwidth, phase margin, jitter, lock time | | open | open | open | model, not built | model |
-| agreement_rise, agreement_peak | at most 20 % | open | open | open | model against transistors | loop |
+| bandwidth_low (least crossover over channels) | at least 5 MHz | 8.80 | 8.74 | 9.92 | model | model |
+| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 15.65 | 11.65 | 16.39 | model | model |
+| phase_margin (least over channels) | at least 45 deg | 61.8 | 62.9 | 61.2 | model | model |
+| lock_time (enable to ready, worst channel) | at most 5 us | 4.38 | 4.39 | 4.31 | model with the logic in Icarus | model |
+| jitter (100 kHz to 125 MHz) | at most 4 ps | open | open | open | model, noise inputs not integrated | model |
+| agreement_rise, agreement_peak | at most 20 % | open | open | open | model against transistors, not built | loop |
 | quadrature_after_trim | at most 2 deg | open | open | open | schematic, bench not built | quadrature |
-| kat_bandwidth, kat_phase_margin | 5 %, 3 deg | open | | | model, not built | model_kat |
-| logic and flow rows | | open | | | not built | logic, flow |
+| kat_bandwidth (crossover against continuous time) | at most 5 % | 0.055 | | | model | model_kat |
+| kat_phase_margin | at most 3 deg | 0.066 | | | model | model_kat |
+| logic_failures, logic_cases | 0, at least 6 | 0 of 18 | | | RTL in Icarus against the model | logic |
+| logic_reset (unknown outputs after reset) | 0 | 0 | | | RTL in Icarus | logic |
+| flow rows | | open | | | not built | flow |
 
 The power figure is the analog IP alone; the logic's share comes with its flow. The loop bench also prints
 its trajectory, initial phase error, settling time and static phase offset:
@@ -76,8 +86,11 @@ From a fresh clone on a machine with ngspice, xschem, the ASAP7 kit under $PDK_R
     make loop     # sets up .venv, builds the netlists, runs the closed loop at tt, writes doc/plots/lock_transient_tt.png
     make test     # the project's tests
 
-`make ring`, `make supply` and `make power` run those benches at tt, `make blocks` runs every block's
-characterisation script at tt, ss_hot and ff_cold, and `make behavioural` runs the behavioural loop. `make
+`make ring`, `make supply`, `make power` and `make model` run those benches at tt, `make blocks` runs every
+block's characterisation script at tt, ss_hot and ff_cold, `make noise` prints the ring's and pump's noise
+inputs at the three corners, and `make behavioural` runs the behavioural loop. `make lint`, `make synth` and
+`make logic` lint the logic in Verilator, synthesise it in Yosys (failing on any latch) and run its cocotb
+bench in Icarus, and `make model_kat` runs the model's known-answer loop. `make
 netlists WIRE=2` rebuilds every netlist with the wire loads doubled.
 
 The sign-off is `signoff`, a tool this project needs and does not contain. `make signoff` (or `.ci/run`,
@@ -105,9 +118,11 @@ done by small scripts that are not kept, and the .sch files are the sources from
 | Quadrature buffers and taps | qbuf, tap_buffer | 4 x 19 + 4 x 4 | doc/design-notes/qbuf.md |
 | Quadrature detector | qdet | 183 | doc/design-notes/qdet.md |
 
-The loop filter is R = 1.6 kOhm, C1 = 40 pF and C2 = 2 pF, sized for an open-loop crossover of about 8 to 14 MHz
-with 55 to 58 degrees of margin (continuous-time estimate with a half-period sampling delay) over the measured
-Kvco of 4.4 to 6.9 GHz/V and Icp of 70 to 145 uA.
+The loop filter is R = 1.6 kOhm, C1 = 40 pF and C2 = 2 pF, first sized for an open-loop crossover of about 8 to 14 MHz
+with 55 to 58 degrees of margin (continuous-time estimate with a half-period sampling delay) over a Kvco of 4.4
+to 6.9 GHz/V and Icp of 70 to 145 uA. That Kvco came from ring points read before the replica bias had settled.
+The model bench now takes the settled local Kvco at every channel's locked vctrl, which spans 3.3 to 10.7 GHz/V
+over the three corners, and judges the filter with the sampled z-domain model (doc/design-notes/model.md).
 
 ### Ports of cinch_quad
 
@@ -133,7 +148,10 @@ are in cinchquad/measure.py, tested in tests/.
 
 | Bench | What it runs |
 |---|---|
-| ring | every band at vctrl 0.20, 0.325 and 0.45 V, 2 ns each, and a start-up from a supply ramp that must give the eight phases in order |
+| ring | every band at vctrl 0.20, 0.325 and 0.45 V, each point its own 6 ns run at a 2.5 ps step read once the bias has settled (the bench fails when a window's halves differ by more than 0.05 % in period), and a start-up from a supply ramp that must give the eight phases in order |
+| model | every band's settled curve, Icp of every band code, the PFD's reset width, the divider's delay and the filter, then for each channel N = 12 to 16 every band the search may leave, its locked vctrl and local Kvco, the z-domain loop's crossover and margin, and the logic's lock time against that plant in Icarus |
+| model_kat | the specification's 10 MHz known-answer loop through the z-domain model and a continuous-time analysis |
+| logic | 18 cocotb cases of the logic in Icarus against a plant built on the model, and a reset test |
 | supply | ring and buffers with vctrl held from vss at 4.0 GHz, 120 ns with and without 5 mV at 100 MHz on vdd |
 | power | whole IP released into lock at 4.0 GHz, mean vdd power over the last 8 of 10 reference cycles |
 | loop | open-loop runs for the band and vctrl preset, then the loop on transistors (pll: every block of the IP but the idle quadrature detector) released from the preset into a 60 ps phase error, 400 ns |
@@ -143,8 +161,11 @@ IP loads, solves vctrl on that band's curve, and refines it on the loop. The loo
 without its quadrature detector: phase detector, lock sampler, pump, filter, replica bias, ring, all four
 quadrature buffers into their 20 fF loads, the tap buffers and the divider, every one on transistors. The
 detector does nothing while no calibration runs, and leaving its 183 transistors out keeps the run inside its
-30 minutes on the ngspice that CI runs. Every IP deck runs at a maximum step of 2 ps, which held a 4 GHz ring's
-frequency within 25 ppm of a 1 ps run at 1.7 times the speed (at 3 ps the ring did not start). The whole IP then starts from zero
+30 minutes on the ngspice that CI runs. The closed loop runs at a maximum step of 2 ps, which held a 4 GHz ring's
+frequency within 25 ppm of a 1 ps run at 1.7 times the speed. The open-loop IP decks of the preset run at 2 ps
+too and fall back to 1 ps where ngspice's step collapses, as it does at ff_cold. Above 2 ps at tt and ss and
+above 1.5 ps at ff, ngspice stops with "timestep too small" at fast edges on the ring and IP decks whatever the
+start, so the plan's 4 ps step is out of reach (doc/design-notes/ring-bench-step.md). The whole IP then starts from zero
 with vctrl preset through 1 Ohm (standing in for the hold switch) while the reference follows fb by 100 ps. Once
 the detector has reset, the preset is opened and the next reference edge comes 60 ps ahead of fb. Lock means that
 over the last 32 reference cycles the fb-to-ref time spreads by at most 2 ps and every cycle holds exactly N
@@ -163,6 +184,9 @@ clone with the stock build, where `signoff run` runs up to eight bench runs at o
 | power | 14.2 min | | |
 | loop | 37.1 min | over 31 min, not recorded | 9.5 min, failed (see below) |
 | whole `.ci/run` | not recorded | | |
+| ring, present bench (signoff sim, machine shared) | 11.9 min | 11.3 min | 14.2 min |
+| model (signoff sim, machine shared, before the lock time was added) | 20.4 min | 16.5 min | 22.3 min |
+| model_kat, logic (signoff sim) | 5 s, 51 s | | |
 
 The closed-loop deck holds 486 transistors (474 in pll, 12 in the bench) and runs 424 ns, 24 ns of preset
 and 400 ns closed, at a maximum step of 2 ps, about 212,000 time points. The plan counted 14 us a device and time

@@ -56,7 +56,7 @@ The ring testbench runs every band at vctrl 0.20, 0.325 and 0.45 V for 2 ns each
 | ring testbench, seconds | 74 | 67 | 72 |
 | supply testbench, seconds | 195 | 199 | 214 |
 
-Kvco runs from 6.7 GHz/V in band 0 to 4.4 GHz/V in band 15 at tt. Each band spans about plus and minus 20 % of its middle, so adjacent bands overlap by far more than 10 %, and the loop must be designed for that gain. ss_hot is the fast corner of this ring and ff_cold the slow one, because the reference current rises with temperature and that outweighs the slower devices.
+The ring figures in the table above and the Kvco below came from the first ring bench, which read two of its three points before the replica bias had settled. The present bench reads settled points only: f_low, f_high and overlap are then 2.325, 5.380 GHz and 92.9 % at tt, and band 2's slope is 6.74 GHz/V rather than 6.18 (signoff sim of the ring bench, schematic). The first bench gave Kvco from 6.7 GHz/V in band 0 to 4.4 GHz/V in band 15 at tt. Each band spans about plus and minus 20 % of its middle, so adjacent bands overlap by far more than 10 %, and the loop must be designed for that gain. ss_hot is the fast corner of this ring and ff_cold the slow one, because the reference current rises with temperature and that outweighs the slower devices.
 
 ## Open
 
