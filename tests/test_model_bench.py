@@ -5,12 +5,12 @@ import json
 import math
 import sys
 import types
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
 from cinchquad import blocks
+from cinchquad import model as real_model
 from cinchquad.measure import MeasureError
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -31,20 +31,6 @@ def ring(code, vctrl):
     return 5.2e9 / 1.06 ** code * (1 + 1.6 * (vctrl - 0.325))
 
 
-@dataclass(frozen=True)
-class LoopParameters:
-    fref: float
-    ndiv: int
-    icp: float
-    kvco: float
-    r: float
-    c1: float
-    c2: float
-    treset: float = 0.0
-    tdiv: float = 0.0
-    temperature: float = 300.15
-
-
 def crossover(p):
     """Stand-in: the classic type-II crossover estimate and a margin that falls with N."""
     return p.icp * p.r * p.kvco / (2 * math.pi * p.ndiv), 70.0 - p.ndiv
@@ -55,7 +41,7 @@ def stand_ins(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     model = types.ModuleType("cinchquad.model")
-    model.LoopParameters, model.crossover = LoopParameters, crossover
+    model.LoopParameters, model.crossover = real_model.LoopParameters, crossover
     monkeypatch.setitem(sys.modules, "cinchquad.model", model)
     runs = []
 
