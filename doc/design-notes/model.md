@@ -118,3 +118,5 @@ At 100 kHz against a 10 MHz reference the sampling barely shows, as it should.
 ## Failure and fix: fb edges on a 2 ps grid
 
 The first version of `acquire` found each fb edge inside its step with scipy's brentq at its default tolerance, which is absolute and 2 ps. The edges came out on a grid of a few ps, so a 60 ps step read 40.000 ps and -1.000 ps at some edges instead of 40.1 and -0.57 ps from the linear model. The tolerance is now a billionth of the step, and the test that compares `acquire` with the linear loop holds them within 0.1 ps (0.03 ps seen).
+
+A 2048-cycle run of `acquire` in the logic bench's plant (band 5, N = 14) later stopped in brentq with "f(a) and f(b) must have different signs" after the loop had locked. Simpson's sum over a step and the cubic through the same three points agree only to rounding, so an fb edge that falls on the very end of a step could leave the cubic a hair short of the edge there. The root search now runs only when the cubic passes the edge inside the step, and otherwise takes the end of the step as the edge.
