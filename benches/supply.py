@@ -10,8 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cinchquad.measure import MeasureError, mean_power, rising_edges, tie_pp  # noqa: E402
-from cinchquad.spice import (SimulationError, corner_header, corner_value, leaf_cells,  # noqa: E402
-                             levels, read_wrdata, run, workdir)
+from cinchquad.spice import (SimulationError, corner_header, corner_value,  # noqa: E402
+                             corner_value_text, leaf_cells, levels, read_wrdata, run, workdir)
 
 TARGET = 4.0e9
 MIDDLE = 0.325
@@ -22,14 +22,20 @@ START = 20e-9
 PERIODS = 10
 SEARCH_SETTLE = 12.0e-9
 SEARCH_STOP = 13.5e-9
-STEP = 1e-12
+# 2 ps keeps TIE within 0.2 ps of a 1 ps run; ff decks stop above 1.5 ps
+STEP = 2e-12
+FF_STEP = 1.5e-12
 
 
 def band_bits(code):
     return [(code >> k) & 1 for k in range(4)]
 
 
-def supply_deck(name, code, vctrl, stop, ripple=0.0, save=("clk0",)):
+def default_step():
+    return FF_STEP if corner_value_text("process", "tt") == "ff" else STEP
+
+
+def supply_deck(name, code, vctrl, stop, ripple=0.0, save=("clk0",), step=None):
     """Ring, four quadrature buffers and four tap buffers on one supply."""
     vectors = " ".join(node if node.startswith("i(") else f"v({node})" for node in save)
     bits = "\n".join(f"Vb{k} b{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(band_bits(code)))
@@ -61,7 +67,7 @@ Ikick 0 ph0 PULSE(0 20u 150p 5p 5p 10p)
 Xring vctrl b0 b1 b2 b3 {phases} vring 0 ring
 {buffers}
 .save {vectors}
-.tran {STEP:g} {stop:g}
+.tran {step or default_step():g} {stop:g}
 .control
 run
 wrdata {name}.txt {vectors}
@@ -79,9 +85,9 @@ def clock_edges(directory, name, count=1):
     return clock, rising_edges(time, waves[1] - waves[2], 0.0), (time, -waves[3])
 
 
-def search_frequency(directory, code, vctrl):
+def search_frequency(directory, code, vctrl, step=None):
     name = "search"
-    run(supply_deck(name, code, vctrl, SEARCH_STOP), directory, name)
+    run(supply_deck(name, code, vctrl, SEARCH_STOP, step=step), directory, name)
     edges = clock_edges(directory, name)
     edges = edges[edges >= SEARCH_SETTLE]
     if edges.size < 3:
@@ -175,7 +181,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--band", type=int, help="band code, skipping the search (with --vctrl)")
     parser.add_argument("--vctrl", type=float, help="control voltage, skipping the search (with --band)")
+    parser.add_argument("--step-ps", type=float, help="maximum time step, for a check against 1 ps")
     args = parser.parse_args(argv)
+    step = args.step_ps * 1e-12 if args.step_ps else None
     if (args.band is None) != (args.vctrl is None):
         parser.error("--band and --vctrl go together")
 
@@ -183,8 +191,9 @@ def main(argv=None):
     vdd = corner_value("vdd", 0.7)
     try:
         if args.band is None:
-            code, f_middle = choose_band(lambda c: search_frequency(directory, c, MIDDLE))
-            vctrl, _ = solve_vctrl(lambda v: search_frequency(directory, code, v), MIDDLE, f_middle)
+            code, f_middle = choose_band(lambda c: search_frequency(directory, c, MIDDLE, step))
+            vctrl, _ = solve_vctrl(lambda v: search_frequency(directory, code, v, step), MIDDLE,
+                                   f_middle)
         else:
             code, vctrl = args.band, args.vctrl
 
@@ -193,7 +202,8 @@ def main(argv=None):
         ring_edges = {}
         ring_current = {}
         for label, ripple in (("quiet", 0.0), ("ripple", RIPPLE)):
-            deck = supply_deck(label, code, vctrl, stop, ripple, save=("clk0", "ph0", "ph4", "i(vring)"))
+            deck = supply_deck(label, code, vctrl, stop, ripple, save=("clk0", "ph0", "ph4", "i(vring)"),
+                               step=step)
             run(deck, directory, label)
             edges[label], ring_edges[label], ring_current[label] = clock_edges(directory, label, count=4)
 

@@ -63,6 +63,10 @@ def corner_value(name, default):
     return float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
 
 
+def corner_value_text(name, default):
+    return os.environ.get(f"SIGNOFF_{name.upper()}", default)
+
+
 def workdir(default_name):
     path = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / default_name))
     path.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,36 @@
+# Time steps of the supply and loop benches
+
+The ring bench's step is in ring-bench-step.md. This note covers the supply bench and the loop bench's
+decks. Every figure is from the schematic, in runs made by hand outside sign-off with
+`cinchquad.corners.at_corner` and the netlists in build/netlist, on this machine while other runs shared it.
+
+## Supply bench
+
+The supply bench moved from a 1 ps to a 2 ps maximum step, and to 1.5 ps on ff models, where the IP and
+ring decks stop with "timestep too small" at 2 ps. Each corner ran the whole bench at its new step, and then
+its quiet and ripple decks again at 1 ps with the band and vctrl that the search had chosen
+(`benches/supply.py --band B --vctrl V --step-ps 1`).
+
+| Corner | Band, vctrl | Step | TIE added | Ring TIE added | S | clk0 |
+|---|---|---|---|---|---|---|
+| tt | 2, 0.3292 V | 1 ps | 1.098 ps | 0.290 ps | 0.0448 | 3.9984 GHz |
+| tt | 2, 0.3292 V | 2 ps | 1.106 ps | 0.308 ps | 0.0448 | 3.9983 GHz |
+| ss_hot | 7, 0.3244 V | 1 ps | 4.905 ps | 5.197 ps | 0.1768 | 4.0005 GHz |
+| ss_hot | 7, 0.3244 V | 2 ps | 4.914 ps | 5.203 ps | 0.1771 | 3.9999 GHz |
+| ff_cold | 0, 0.3622 V | 1 ps | 2.994 ps | 2.538 ps | 0.1314 | 3.9997 GHz |
+| ff_cold | 0, 0.3622 V | 1.5 ps | 2.987 ps | 2.534 ps | 0.1314 | 4.0000 GHz |
+
+TIE added moves by at most 0.01 ps and clk0 by at most 0.015 %, inside the 0.2 ps and 0.1 % allowed.
+
+## Loop bench
+
+The open-loop ring decks of the preset stay at 1 ps. The IP decks (refinement, timing and the ten-cycle
+run) run at 2 ps, and at 1.5 ps on ff models. Before, ff decks were tried at 2 ps, stopped about 5 ns in
+during the replica bias's start-up, and were run again at 1 ps. The ten-cycle run's figures (a count and the
+sign of a correction) were not compared with a 1 ps run.
+
+The settling deck at tt ran at 2 ps and at 1 ps from the same preset. Over the 100 reference cycles after
+the step the fb-minus-ref errors of the two runs differ by at most 0.37 ps, both runs lock, and the mean
+error over the last 32 cycles is -1.43 ps at 2 ps and -1.46 ps at 1 ps. The 2 ps run took about 4.5 minutes
+and the 1 ps run about 9 minutes. At 5 ps ngspice stopped with "timestep too small" 4.5 ns in, during the
+pump's bias start-up from zero, and again after the release, so the settling deck stays at 2 ps.
