@@ -14,8 +14,14 @@ LEVELS = ("ring", "divider", "pll", "cinch_quad")
 PATHS = {"pll": "xdut.", "cinch_quad": "xdut.xpll."}
 
 # 2 ps holds a 4 GHz ring's frequency within 25 ppm of a 1 ps run at 1.7 times
-# the speed; at 3 ps the ring did not start
+# the speed; at 3 ps the ring did not start. On ff models the replica bias's
+# start-up collapses ngspice's step at 2 ps, and 1.5 ps is the coarsest that runs.
 STEP = "2p"
+FF_STEP = "1.5p"
+
+
+def default_step():
+    return FF_STEP if spice.corner_value_text("process", "tt") == "ff" else STEP
 
 TRIM_MID = ["0"] * 6 + ["vdd"]
 DUTY_MID = ["0", "0", "vdd"]
@@ -67,8 +73,24 @@ def reference_pwl(edges, vdd):
     return points
 
 
+def reference_driver(ref_edges, vdd):
+    """Reference through a real inverter pair from 15 ps source edges, held low without edges."""
+    if len(ref_edges):
+        points = reference_pwl([edge - REF_DRIVER_DELAY for edge in ref_edges], vdd)
+        text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+        lines = [f"Vrefsrc refsrc 0 PWL({text})"]
+    else:
+        lines = ["Vrefsrc refsrc 0 0"]
+    return lines + [
+        "Nrefp1 refb refsrc vbench vbench pmos_lvt L=20n nfin=4",
+        "Nrefn1 refb refsrc 0 0 nmos_lvt L=20n nfin=4",
+        "Nrefp2 ref refb vbench vbench pmos_lvt L=20n nfin=4",
+        "Nrefn2 ref refb 0 0 nmos_lvt L=20n nfin=4",
+    ]
+
+
 def ip_deck(title, band, ndiv, tstop, ref_edges=(), vctrl=None, release=None, ic=None,
-            saves=(), data_file=None, tstep=STEP, top="pll"):
+            saves=(), data_file=None, tstep=None, top="pll"):
     """Whole IP with the bench around it: supply, reference driver, iref and loads.
 
     With vctrl given, the bench presets the control node through PRESET_OHMS
@@ -80,19 +102,7 @@ def ip_deck(title, band, ndiv, tstop, ref_edges=(), vctrl=None, release=None, ic
     lines = [f"* {title}", spice.corner_header(), spice.leaf_cells(*LEAVES), spice.levels(*LEVELS)]
     lines += ["Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", "Iref vdd iref 20u"]
 
-    # reference through a real inverter pair, 15 ps source edges
-    if len(ref_edges):
-        points = reference_pwl([edge - REF_DRIVER_DELAY for edge in ref_edges], vdd)
-        text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
-        lines.append(f"Vrefsrc refsrc 0 PWL({text})")
-    else:
-        lines.append("Vrefsrc refsrc 0 0")
-    lines += [
-        "Nrefp1 refb refsrc vbench vbench pmos_lvt L=20n nfin=4",
-        "Nrefn1 refb refsrc 0 0 nmos_lvt L=20n nfin=4",
-        "Nrefp2 ref refb vbench vbench pmos_lvt L=20n nfin=4",
-        "Nrefn2 ref refb 0 0 nmos_lvt L=20n nfin=4",
-    ]
+    lines += reference_driver(ref_edges, vdd)
 
     # serializer loads, 20 fF and a next-stage inverter each
     for clk in ("clk0", "clk90", "clk180", "clk270"):
@@ -110,7 +120,7 @@ def ip_deck(title, band, ndiv, tstop, ref_edges=(), vctrl=None, release=None, ic
 
     # The operating point of the whole IP does not converge reliably, so every run
     # starts with uic from the given node voltages and every other node at zero.
-    lines += [".option method=trap", f".tran {tstep} {tstop:.6e} uic"]
+    lines += [".option method=trap", f".tran {tstep or default_step()} {tstop:.6e} uic"]
     if saves:
         lines.append(".save " + " ".join(saves))
     lines.append(".control")

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from cinchquad import ipdeck, measure, spice
+from cinchquad import blocks, ipdeck, measure, spice
 
 LEAD = 10e-9
 WINDOW = 2e-9
@@ -22,24 +22,30 @@ def free_frequency(directory, band, ndiv, vctrl, name):
                             tstep="1p")
     spice.run(deck, directory, name)
     t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
-    edges = measure.rising_edges(t, clk0, 0.5 * spice.corner_value("vdd", 0.7))
-    return measure.frequency(edges[edges > LEAD])
+    return settled(t, clk0)
+
+
+def settled(t, clk0, stop=LEAD + WINDOW):
+    """clk0 frequency from LEAD to stop, which fails unless the bias has settled."""
+    level = np.full_like(clk0, 0.5 * spice.corner_value("vdd", 0.7))
+    return blocks.settled_frequency(t, clk0, level, LEAD, stop)
 
 
 def run_ip(directory, name, fallback=True, **deck):
-    """Run an IP deck at the 2 ps step, and again at 1 ps if ngspice's step collapses.
+    """Run an IP deck at its corner's step, and again at 1 ps if ngspice's step collapses.
 
     At ff_cold the replica bias's start-up stalls ngspice at 2 ps ("timestep too
-    small" at the reference node about 5 ns in), which the 1 ps step does not.
-    The closed-loop run takes no fallback, because at 1 ps it needs more than its
-    bench's time on the ngspice that CI runs; it fails instead.
+    small" at the reference node about 5 ns in), so ff decks run at 1.5 ps. A
+    long closed-loop run takes no fallback, because at 1 ps it needs more than
+    its bench's time on the ngspice that CI runs; it fails instead.
     """
     try:
         spice.run(ipdeck.ip_deck(**deck), directory, name)
     except spice.SimulationError as error:
         if not fallback or "Timestep too small" not in str(error):
             raise
-        print(f"note: {name} stopped on a collapsed time step at {ipdeck.STEP}, rerun at 1 ps")
+        print(f"note: {name} stopped on a collapsed time step at {ipdeck.default_step()}, "
+              "rerun at 1 ps")
         spice.run(ipdeck.ip_deck(tstep="1p", **deck), directory, name)
 
 
@@ -49,8 +55,7 @@ def free_frequency_ip(directory, band, ndiv, vctrl, name):
            tstop=LEAD + WINDOW, vctrl=vctrl, ic=ipdeck.start_state(vctrl), saves=("v(clk0)",),
            data_file=f"{name}.dat")
     t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
-    edges = measure.rising_edges(t, clk0, 0.5 * spice.corner_value("vdd", 0.7))
-    return measure.frequency(edges[edges > LEAD])
+    return settled(t, clk0)
 
 
 def preset(directory, target, ndiv):
@@ -95,21 +100,33 @@ def preset(directory, target, ndiv):
     # one step on the whole IP with the local slope: the IP's ring runs about
     # 0.15 % away from the ring with its loads alone
     vctrl += (target - free_frequency_ip(directory, code, ndiv - 12, vctrl, "refine")) / slope
-    final, fb_edges = timing_run(directory, code, ndiv - 12, vctrl)
+    final, fb_edges, clk0_edges = timing_run(directory, code, ndiv - 12, vctrl)
     return {"band": code, "ndiv": ndiv, "vctrl": vctrl, "kvco_hz_per_v": slope,
+            "curvature_hz_per_v2": fit[0],
             "free_frequency_hz": final, "frequency_offset_hz": final - target,
-            "fb_edges": fb_edges}
+            "fb_delay_s": fb_delay(clk0_edges, fb_edges), "fb_edges": fb_edges}
+
+
+def fb_delay(clk0_edges, fb_edges):
+    """Median time from each fb edge's last clk0 rising edge to that fb edge, after LEAD."""
+    clk0 = np.asarray(clk0_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    fb = fb[(fb > LEAD) & (fb > clk0[0])] if clk0.size else fb[:0]
+    if fb.size == 0:
+        raise measure.MeasureError("no fb edge after LEAD follows a clk0 edge")
+    before = clk0[np.searchsorted(clk0, fb) - 1]
+    return float(np.median(fb - before))
 
 
 def timing_run(directory, band, ndiv, vctrl):
-    """Frequency and fb edges at the preset, vctrl forced, reference held low."""
+    """Frequency, fb edges and clk0 edges at the preset, vctrl forced, reference held low."""
     vdd = spice.corner_value("vdd", 0.7)
     run_ip(directory, "timing", title="timing", band=band, ndiv=ndiv, tstop=TIMING_STOP,
            vctrl=vctrl, ic=ipdeck.start_state(vctrl), saves=("v(clk0)", "v(fb)"),
            data_file="timing.dat")
     t, (clk0, fb) = spice.read_wrdata(directory / "timing.dat", 2)
     edges = measure.rising_edges(t, clk0, 0.5 * vdd)
-    return measure.frequency(edges[edges > LEAD]), measure.rising_edges(t, fb, 0.5 * vdd)
+    return settled(t, clk0, TIMING_STOP), measure.rising_edges(t, fb, 0.5 * vdd), edges
 
 
 def reference_edges(fb_edges, phase_error, stop):
@@ -136,13 +153,14 @@ def reference_edges(fb_edges, phase_error, stop):
     return edges, release, step
 
 
-def closed_loop(directory, point, fb_edges, phase_error, stop, saves, name, top="pll"):
+def closed_loop(directory, point, fb_edges, phase_error, stop, saves, name, top="pll",
+                fallback=False):
     """Run the loop (or the whole IP) from its preset, released into a reference phase step.
 
     Returns the saved waveforms, the release time and the first edge after it.
     """
     edges, release, step = reference_edges(fb_edges, phase_error, stop)
-    run_ip(directory, name, fallback=False, title=name, band=point["band"],
+    run_ip(directory, name, fallback=fallback, title=name, band=point["band"],
            ndiv=point["ndiv"] - 12, tstop=stop,
            ref_edges=edges, vctrl=point["vctrl"], release=release,
            ic=ipdeck.start_state(point["vctrl"], top), saves=saves, data_file=f"{name}.dat",
