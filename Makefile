@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test loop ring supply power model blocks noise behavioural model_kat signoff clean lint synth logic
+.PHONY: all setup netlists test loop loop-whole ring supply power model blocks noise behavioural model_kat signoff clean lint synth logic
 
 all: netlists
 
@@ -41,10 +41,14 @@ build/netlist/%.sp: spice/%.sp tools/wireload.py build/netlist/wire_factor
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# closed loop on transistors at tt, with the lock transient plotted
+# closed loop at tt by the two-run method, as sign-off runs it
 loop: setup netlists
+	$(PYTHON) benches/loop.py
+
+# the whole loop on transistors for 400 ns at tt, with the lock transient plotted
+loop-whole: setup netlists
 	@mkdir -p doc/plots
-	$(PYTHON) benches/loop.py --plot doc/plots/lock_transient_tt.png
+	$(PYTHON) benches/loop.py --whole --plot doc/plots/lock_transient_tt.png
 
 ring supply power model: setup netlists
 	$(PYTHON) benches/$@.py

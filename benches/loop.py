@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors: from preset band, N and vctrl with a 60 ps phase error."""
+"""Closed loop from preset band, N and vctrl with a 60 ps phase error: two runs, or the whole loop."""
 
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
@@ -10,11 +11,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cinchquad import ipdeck, measure, openloop, spice  # noqa: E402
+from cinchquad import ipdeck, measure, openloop, spice, tworun  # noqa: E402
 from cinchquad.openloop import closed_loop, preset  # noqa: E402
 
 REF_FREQUENCY = ipdeck.REF_FREQUENCY
 PHASE_ERROR = 60e-12
+SETTLING_NS = 400.0
+CYCLES = 10
 
 
 def step_stop(stop_ns):
@@ -37,12 +40,95 @@ def ref_spur_dbc(t, vctrl, start, kvco):
     return 20 * np.log10(max(beta / 2, 1e-12))
 
 
+def settled_figures(prefix, t, ref, fb, ring, vctrl, release, ndiv, kvco, vdd):
+    """Lock, settling and spur of a long closed run; returns lock and the trajectory."""
+    ref_edges = measure.rising_edges(t, ref, 0.5 * vdd)
+    fb_edges = measure.rising_edges(t, fb, 0.5 * vdd)
+    ring_edges = measure.rising_edges(t, ring, 0.5 * vdd)
+    times, errors = measure.phase_error_trajectory(ref_edges[ref_edges > release], fb_edges)
+    is_locked = measure.locked(ref_edges, fb_edges, ring_edges, ndiv)
+    window = errors[-32:]
+    print(f"{prefix}locked = {is_locked}")
+    print(f"{prefix}initial_phase_error_ps = {1e12 * errors[0]:.3f}")
+    print(f"{prefix}static_phase_offset_ps = {measure.static_phase_offset_ps(errors):.3f}")
+    print(f"{prefix}lock_spread_ps = {1e12 * (window.max() - window.min()):.3f}")
+    try:
+        settle = measure.settling_time(times, errors, 1.0)
+        print(f"{prefix}settling_1ps_ns = {1e9 * (settle - times[0]):.2f}")
+    except measure.MeasureError as error:
+        print(f"note: {prefix}settling within 1 ps not reached: {error}")
+    print(f"{prefix}frequency_final_ghz = {1e-9 * measure.frequency(ring_edges[-32 * ndiv:]):.6f}")
+    print(f"ref_spur_dbc = {ref_spur_dbc(t, vctrl, times[-33], kvco):.2f}")
+    return is_locked, times, errors
+
+
+def print_trajectory(label, times, errors):
+    for cycle, (edge, error) in enumerate(zip(times, errors)):
+        print(f"trajectory {label} cycle {cycle} ref {1e9 * (edge - times[0]):.4f} ns "
+              f"error {1e12 * error:.3f} ps")
+
+
+def whole(directory, point, fb_edges, args, vdd):
+    """The loop on transistors alone for the whole settling time."""
+    saves = ("v(ref)", "v(fb)", "v(clk0)", "v(vctrl)")
+    t, (ref, fb, clk0, vctrl), release, step = closed_loop(
+        directory, point, fb_edges, PHASE_ERROR, step_stop(args.stop_ns), saves, "loop",
+        top="cinch_quad")
+    print(f"release_ns = {1e9 * release:.3f}")
+    is_locked, times, errors = settled_figures(
+        "", t, ref, fb, clk0, vctrl, release, args.ndiv, point["kvco_hz_per_v"], vdd)
+    print_trajectory("whole", times, errors)
+    if args.plot:
+        from cinchquad.plots import lock_transient
+        shown = t > release - 2e-9
+        lock_transient(args.plot, t[shown] - times[0], vctrl[shown], times - times[0], errors)
+    return is_locked
+
+
+def two_runs(directory, point, fb_edges, args, vdd):
+    """Settling run with behavioural ring and divider, then ten cycles on transistors."""
+    t, (ref, fb, ring, vctrl), release, step, delay = tworun.settling_run(
+        directory, point, PHASE_ERROR, step_stop(args.stop_ns))
+    print(f"settling_fb_delay_ps = {1e12 * delay:.3f}")
+    settled, times, errors = settled_figures(
+        "settling_", t, ref, fb, ring, vctrl, release, args.ndiv, point["kvco_hz_per_v"], vdd)
+    print_trajectory("settling", times, errors)
+
+    # ten reference cycles of the whole IP from the same preset and step
+    stop = openloop.TIMING_STOP + (CYCLES + 0.25) * ipdeck.REF_PERIOD
+    saves = ("v(ref)", "v(fb)", "v(clk0)")
+    t, (ref, fb, clk0), release, step = closed_loop(
+        directory, point, fb_edges, PHASE_ERROR, stop, saves, "cycles", top="cinch_quad",
+        fallback=True)
+    ref_edges = measure.rising_edges(t, ref, 0.5 * vdd)
+    fb_edges = measure.rising_edges(t, fb, 0.5 * vdd)
+    clk0_edges = measure.rising_edges(t, clk0, 0.5 * vdd)
+    cycle_times, cycle_errors = measure.phase_error_trajectory(ref_edges[ref_edges > release],
+                                                               fb_edges)
+    count_ok = measure.cycle_counts_ok(cycle_times + cycle_errors, clk0_edges, args.ndiv)
+    correcting = measure.corrects(cycle_errors, CYCLES)
+    print(f"cycles_count_ok = {count_ok}")
+    print(f"cycles_correction_ok = {correcting}")
+    print(f"cycles_initial_phase_error_ps = {1e12 * cycle_errors[0]:.3f}")
+    print(f"cycles_final_phase_error_ps = {1e12 * cycle_errors[CYCLES]:.3f}")
+    shared = min(cycle_errors.size, errors.size, CYCLES + 1)
+    difference = np.max(np.abs(cycle_errors[:shared] - errors[:shared]))
+    print(f"cycles_against_settling_max_ps = {1e12 * difference:.3f}")
+    print_trajectory("cycles", cycle_times, cycle_errors)
+    return int(settled and count_ok and correcting)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ndiv", type=int, default=16, help="N, from 12 to 16")
-    parser.add_argument("--stop-ns", type=float, default=400.0)
-    parser.add_argument("--plot", help="write a PNG of the lock transient")
+    parser.add_argument("--stop-ns", type=float, default=SETTLING_NS)
+    parser.add_argument("--whole", action="store_true",
+                        help="run the whole loop on transistors for the settling time instead")
+    parser.add_argument("--preset", help="read the preset from this JSON file, or write it there")
+    parser.add_argument("--plot", help="write a PNG of the lock transient (with --whole)")
     args = parser.parse_args(argv)
+    if args.plot and not args.whole:
+        parser.error("--plot goes with --whole")
     began = time.time()
 
     directory = spice.workdir("loop")
@@ -50,50 +136,25 @@ def main(argv=None):
     target = args.ndiv * REF_FREQUENCY
 
     # open-loop block runs: band and vctrl for the channel
-    point = preset(directory, target, args.ndiv)
-    fb_edges = point.pop("fb_edges")
+    saved = Path(args.preset) if args.preset else None
+    if saved and saved.exists():
+        point = json.loads(saved.read_text())
+        print(f"note: preset read from {saved.name}")
+    else:
+        point = preset(directory, target, args.ndiv)
+        if saved:
+            saved.write_text(json.dumps(point, default=list))
+    fb_edges = np.asarray(point.pop("fb_edges"))
     for key, value in point.items():
         print(f"preset_{key} = {value:.6g}")
+    print(f"preset_minutes = {(time.time() - began) / 60:.2f}")
 
-    # released from the preset into a phase step: the first reference edge
-    # after the release comes 60 ps ahead of the next fb edge
-    saves = ("v(ref)", "v(fb)", "v(clk0)", "v(vctrl)")
-    t, (ref, fb, clk0, vctrl), release, step = closed_loop(
-        directory, point, fb_edges, PHASE_ERROR, step_stop(args.stop_ns), saves, "loop")
-    print(f"release_ns = {1e9 * release:.3f}")
-    print(f"step_ns = {1e9 * step:.3f}")
-
-    # lock and phase-error trajectory
-    level = 0.5 * vdd
-    ref_edges = measure.rising_edges(t, ref, level)
-    fb_edges = measure.rising_edges(t, fb, level)
-    ring_edges = measure.rising_edges(t, clk0, level)
-    times, errors = measure.phase_error_trajectory(ref_edges[ref_edges > release], fb_edges)
-    is_locked = measure.locked(ref_edges, fb_edges, ring_edges, args.ndiv)
-    window = errors[-32:]
-    np.savetxt(directory / "trajectory.csv", np.column_stack([times, errors]), delimiter=",",
-               header="ref_edge_s,fb_minus_ref_s", comments="")
-
+    if args.whole:
+        is_locked = whole(directory, point, fb_edges, args, vdd)
+    else:
+        is_locked = two_runs(directory, point, fb_edges, args, vdd)
     print(f"locked = {is_locked}")
-    print(f"initial_phase_error_ps = {1e12 * errors[0]:.3f}")
-    print(f"static_phase_offset_ps = {measure.static_phase_offset_ps(errors):.3f}")
-    print(f"lock_spread_ps = {1e12 * (window.max() - window.min()):.3f}")
-    try:
-        settle = measure.settling_time(times, errors, 1.0)
-        print(f"settling_1ps_ns = {1e9 * (settle - times[0]):.2f}")
-    except measure.MeasureError as error:
-        print(f"note: settling within 1 ps not reached: {error}")
-    print(f"frequency_final_ghz = {1e-9 * measure.frequency(ring_edges[-32 * args.ndiv:]):.6f}")
-    print(f"ref_spur_dbc = {ref_spur_dbc(t, vctrl, times[-33], point['kvco_hz_per_v']):.2f}")
-    for cycle, (edge, error) in enumerate(zip(times, errors)):
-        print(f"trajectory cycle {cycle} ref {1e9 * (edge - times[0]):.4f} ns "
-              f"error {1e12 * error:.3f} ps")
     print(f"loop_minutes = {(time.time() - began) / 60:.2f}")
-
-    if args.plot:
-        from cinchquad.plots import lock_transient
-        shown = t > release - 2e-9
-        lock_transient(args.plot, t[shown] - times[0], vctrl[shown], times - times[0], errors)
     return 0
 
 

@@ -298,6 +298,40 @@ def locked(ref_edges, fb_edges, ring_edges, n, window=32, spread_ps=2):
     return int(np.all(counts == n))
 
 
+def cycle_counts_ok(fb_edges, ring_edges, n):
+    """1 when every interval between successive fb edges holds exactly n ring rising edges."""
+    if int(n) != n or n < 1:
+        raise MeasureError(f"n must be a positive integer, got {n}")
+    fb = _edges(fb_edges, "fb_edges", 2)
+    ring = _edges(ring_edges, "ring_edges", 1)
+    if ring[0] > fb[0] or ring[-1] < fb[-1]:
+        raise MeasureError("ring edges do not cover the fb edges")
+    counts = np.diff(np.searchsorted(ring, fb, side="right"))
+    return int(np.all(counts == n))
+
+
+def corrects(errors, cycles, minimum_ps=10.0, fraction=0.5):
+    """1 when a phase error is corrected with the right sign within `cycles` reference cycles.
+
+    The first step must move the error towards zero, and the mean of the errors
+    at cycles - 2 to cycles must be within fraction of the initial error on
+    either side of zero.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if int(cycles) != cycles or cycles < 3:
+        raise MeasureError(f"cycles must be an integer of 3 or more, got {cycles}")
+    if errors.ndim != 1 or errors.size < cycles + 1:
+        raise MeasureError(f"a correction check needs {cycles + 1} errors, got {errors.size}")
+    if not np.all(np.isfinite(errors[:cycles + 1])):
+        raise MeasureError("phase errors contain non-finite values")
+    initial = errors[0]
+    if abs(initial) < minimum_ps * 1e-12:
+        raise MeasureError(f"initial error {1e12 * initial:.3f} ps is below {minimum_ps} ps")
+    first_towards_zero = np.sign(initial - errors[1]) == np.sign(initial)
+    late = errors[cycles - 2:cycles + 1].mean()
+    return int(bool(first_towards_zero) and abs(late) < fraction * abs(initial))
+
+
 def step_response_metrics(times, phase, tail=8):
     """10-90 % rise time and peak overshoot of a step response.
 

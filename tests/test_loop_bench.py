@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cinchquad import ipdeck, openloop
+from cinchquad import ipdeck, openloop, tworun
+from cinchquad.measure import MeasureError
 from cinchquad.spice import SimulationError
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -126,3 +127,57 @@ def test_dut_line_matches_the_top_ports(top):
 def test_dut_line_refuses_an_unknown_top():
     with pytest.raises(ValueError):
         ipdeck.dut_line(3, 4, "nokit_top")
+
+
+# two-run method: divider delay and the behavioural VCO's table
+
+def test_fb_delay_from_the_last_clk0_edge():
+    clk0 = np.arange(0.0, 30e-9, 250e-12)
+    fb = np.arange(1e-9, 30e-9, 4e-9) + 140e-12
+    assert openloop.fb_delay(clk0, fb) == pytest.approx(140e-12)
+    # edges before LEAD are left out
+    early = np.concatenate([[2e-9 + 30e-12], fb])
+    assert openloop.fb_delay(clk0, early) == pytest.approx(140e-12)
+
+
+def test_fb_delay_refuses_missing_edges():
+    with pytest.raises(MeasureError):
+        openloop.fb_delay(np.arange(0.0, 30e-9, 250e-12), np.array([1e-9, 5e-9]))
+    with pytest.raises(MeasureError):
+        openloop.fb_delay(np.array([]), np.arange(11e-9, 30e-9, 4e-9))
+
+
+def preset_point(**changes):
+    point = {"band": 2, "ndiv": 16, "vctrl": 0.33, "kvco_hz_per_v": 6.9e9,
+             "curvature_hz_per_v2": 1.3e10, "free_frequency_hz": 4.0004e9,
+             "fb_delay_s": 150e-12}
+    point.update(changes)
+    return point
+
+
+def test_vco_table_passes_through_the_preset():
+    voltages, frequencies = tworun.vco_table(preset_point())
+    assert 0.33 in voltages
+    assert frequencies[list(voltages).index(0.33)] == pytest.approx(4.0004e9)
+    assert voltages[0] == pytest.approx(openloop.WINDOW_LOW)
+    assert voltages[-1] == pytest.approx(openloop.WINDOW_HIGH)
+    slope = np.gradient(frequencies, voltages)[list(voltages).index(0.33)]
+    assert slope == pytest.approx(6.9e9, rel=0.05)
+
+
+def test_vco_table_refuses_a_falling_band():
+    with pytest.raises(SimulationError):
+        tworun.vco_table(preset_point(curvature_hz_per_v2=1e11))
+    with pytest.raises(SimulationError):
+        tworun.vco_table(preset_point(kvco_hz_per_v=-6.9e9, curvature_hz_per_v2=0.0))
+
+
+def test_settling_deck_holds_the_preset_and_releases_it():
+    text = tworun.settling_deck(preset_point(), "settling", 100e-9, ref_edges=[5e-9, 9e-9],
+                                release=6e-9, data_file="s.dat", saves=("v(fb)",))
+    assert "Rpreset preset vctrl 1" in text
+    assert "alter rpreset = 1e+12" in text
+    assert "div_factor=16" in text
+    assert "xpump up upb dn dnb 0 vdd 0 0 iref vctrl vdd 0 cp" in text
+    with pytest.raises(SimulationError):
+        tworun.settling_deck(preset_point(fb_delay_s=5e-12), "settling", 100e-9)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from cinchquad.measure import (MeasureError, crossings, duty_pct, falling_edges, frequency,
-                               locked, overlap_min_pct, periods, phase_error_trajectory,
+from cinchquad.measure import (MeasureError, corrects, crossings, cycle_counts_ok, duty_pct,
+                               falling_edges, frequency, locked, overlap_min_pct, periods, phase_error_trajectory,
                                phase_order_ok, rising_edges, settling_time, spacing_errors_deg,
                                static_phase_offset_ps, step_response_metrics, tie_pp, value_at,
                                window_mean)
@@ -515,3 +515,61 @@ def test_window_mean_refuses_bad_windows_or_garbled_input():
         window_mean(t, t[:-1], 2 * NS, 6 * NS)
     with pytest.raises(MeasureError):
         window_mean(t[::-1], t, 2 * NS, 6 * NS)
+
+
+# two-run checks: ring count and the sign of the correction
+
+def test_cycle_counts_of_a_steady_loop():
+    ref, fb, ring = loop_edges()
+    assert cycle_counts_ok(fb[:11], ring, 14) == 1
+    assert cycle_counts_ok(fb[:11], ring, 13) == 0
+    assert cycle_counts_ok(fb[:11], ring, 15) == 0
+
+
+def test_cycle_counts_catch_one_extra_edge():
+    extra = loop_edges()[2][14 * 5 + 3] + 1 * PS
+    ref, fb, ring = loop_edges(extra_ring=[extra])
+    assert cycle_counts_ok(fb[:11], ring, 14) == 0
+
+
+def test_cycle_counts_refuse_garbled_input():
+    ref, fb, ring = loop_edges()
+    with pytest.raises(MeasureError):
+        cycle_counts_ok(fb[:11], ring[14 * 3:], 14)
+    with pytest.raises(MeasureError):
+        cycle_counts_ok(fb[:1], ring, 14)
+    with pytest.raises(MeasureError):
+        cycle_counts_ok(fb[:11], ring, 2.5)
+
+
+def test_corrects_a_decaying_error_of_either_sign():
+    decay = 60 * PS * np.exp(-np.arange(11) / 3.0)
+    assert corrects(decay, 10) == 1
+    assert corrects(-decay, 10) == 1
+
+
+def test_corrects_refuses_the_wrong_sign():
+    growing = 60 * PS * (1 + 0.1 * np.arange(11))
+    assert corrects(growing, 10) == 0
+    assert corrects(-growing, 10) == 0
+
+
+def test_corrects_needs_more_than_a_start_towards_zero():
+    # moves towards zero, then stalls at 40 ps: two thirds of the step remain
+    stalled = 60 * PS - 20 * PS * (1 - np.exp(-np.arange(11)))
+    assert corrects(stalled, 10) == 0
+    # overshoot through zero to -20 ps is within half the step either side
+    overshoot = 60 * PS * np.cos(np.arange(11) * np.pi / 10) * np.exp(-np.arange(11) / 8.0)
+    overshoot[8:] = -20 * PS
+    assert corrects(overshoot, 10) == 1
+
+
+def test_corrects_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        corrects(np.full(11, 1 * PS), 10)
+    with pytest.raises(MeasureError):
+        corrects(60 * PS * np.ones(5), 10)
+    bad = 60 * PS * np.ones(11)
+    bad[4] = np.nan
+    with pytest.raises(MeasureError):
+        corrects(bad, 10)
