@@ -144,10 +144,13 @@ pending list where its part is not built yet.
    * - R7
      - The lock rows run on pll, the IP without its quadrature detector.
      - lock_typical and lock_corners are judged on less than the whole IP
-     - A whole closed run on cinch_quad at 2 ps is estimated at 91 minutes at tt, so the two-run method is
-       needed. It was built and locked at tt and ff_cold, but its correction check misjudged ss_hot and it
-       is not in the loop bench yet.
-     - open, on the pending list (lock_rows_on_whole_ip, lock_corners)
+     - A whole closed run on cinch_quad is estimated at 91 minutes at tt, so the lock rows take the
+       specification's two runs. The settling run has the detector, sampler, pump and filter on transistors
+       with a behavioural ring and divider fitted at the corner, and ten reference cycles of cinch_quad from
+       the same preset and step must show the right count and a correction of the right sign. The first
+       correction check compared vctrl at the end with its start, which a phase step returns to, and so
+       misjudged ss_hot. The check now follows the phase error.
+     - loop bench at every corner, two-run-loop design note
    * - R8
      - Eight statements in README, pending and notes were not true of the code.
      - misleads the reader
@@ -160,6 +163,7 @@ pending list where its part is not built yet.
      - blocks every met row that gives no value
      - ngspice stops with "timestep too small" above 2 ps at tt and ss and above 1.5 ps at ff on the ring and
        IP decks, so the plan's 4 ps step is out of reach. The ring bench moved to 2.5 ps with settled
-       points, and supply decks run about 1.7 times faster at 2 ps than at 1 ps. The loop bench still takes
-       about 37 minutes at tt, so the 45-minute CI aim is not met.
-     - open, on the pending list (ci_time)
+       points, the supply bench from 1 ps to 2 ps (1.5 ps on ff models), IP decks on ff models run at
+       1.5 ps instead of failing at 2 ps and falling back to 1 ps, and the loop bench takes the two-run
+       method in place of 400 ns of the whole loop.
+     - .ci/run on a clean clone, README's table of minutes, time-step design note

@@ -83,7 +83,7 @@ The full list of open rows and parts, each with its reason, is signoff/pending, 
 
 From a fresh clone on a machine with ngspice, xschem, the ASAP7 kit under $PDK_ROOT and `signoff`:
 
-    make loop     # sets up .venv, builds the netlists, runs the closed loop at tt, writes doc/plots/lock_transient_tt.png
+    make loop     # sets up .venv, builds the netlists, runs the loop bench's two runs at tt
     make test     # the project's tests
 
 `make ring`, `make supply`, `make power` and `make model` run those benches at tt, `make blocks` runs every
@@ -97,8 +97,8 @@ The sign-off is `signoff`, a tool this project needs and does not contain. `make
 which also sets up and tests) runs `signoff run` on each configuration in signoff/. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. While rows stay on the pending list the verdict is SIGNOFF OPEN.
 
-doc/plots/lock_transient_tt.png is written by `make loop` and committed as its output. The committed plot was made
-before the loop bench moved to pll at a 2 ps step, on the whole IP at 1 ps (run (a) below).
+doc/plots/lock_transient_tt.png is written by `make loop-whole` and committed as its output. The committed plot was
+made by an earlier version of that target, on the whole IP at a 1 ps step (run (a) above).
 
 ## Blocks
 
@@ -152,24 +152,31 @@ are in cinchquad/measure.py, tested in tests/.
 | model | every band's settled curve, Icp of every band code, the PFD's reset width, the divider's delay and the filter, then for each channel N = 12 to 16 every band the search may leave, its locked vctrl and local Kvco, the z-domain loop's crossover and margin, and the logic's lock time against that plant in Icarus |
 | model_kat | the specification's 10 MHz known-answer loop through the z-domain model and a continuous-time analysis |
 | logic | 18 cocotb cases of the logic in Icarus against a plant built on the model, and a reset test |
-| supply | ring and buffers with vctrl held from vss at 4.0 GHz, 120 ns with and without 5 mV at 100 MHz on vdd |
+| supply | ring and buffers with vctrl held from vss at 4.0 GHz, 120 ns with and without 5 mV at 100 MHz on vdd, at a 2 ps step (1.5 ps on ff models) |
 | power | whole IP released into lock at 4.0 GHz, mean vdd power over the last 8 of 10 reference cycles |
-| loop | open-loop runs for the band and vctrl preset, then the loop on transistors (pll: every block of the IP but the idle quadrature detector) released from the preset into a 60 ps phase error, 400 ns |
+| loop | open-loop runs for the band and vctrl preset, then two runs released from the preset into a 60 ps phase error: 400 ns of the loop with behavioural ring and divider, and ten reference cycles of the whole IP on transistors |
 
 The loop bench chooses the band by the sequencer's binary search with the neighbour check, on the ring with its
-IP loads, solves vctrl on that band's curve, and refines it on the loop. The loop deck is pll, the IP's top
-without its quadrature detector: phase detector, lock sampler, pump, filter, replica bias, ring, all four
-quadrature buffers into their 20 fF loads, the tap buffers and the divider, every one on transistors. The
-detector does nothing while no calibration runs, and leaving its 183 transistors out keeps the run inside its
-30 minutes on the ngspice that CI runs. The closed loop runs at a maximum step of 2 ps, which held a 4 GHz ring's
-frequency within 25 ppm of a 1 ps run at 1.7 times the speed. The open-loop IP decks of the preset run at 2 ps
-too and fall back to 1 ps where ngspice's step collapses, as it does at ff_cold. Above 2 ps at tt and ss and
-above 1.5 ps at ff, ngspice stops with "timestep too small" at fast edges on the ring and IP decks whatever the
-start, so the plan's 4 ps step is out of reach (doc/design-notes/ring-bench-step.md). The whole IP then starts from zero
-with vctrl preset through 1 Ohm (standing in for the hold switch) while the reference follows fb by 100 ps. Once
-the detector has reset, the preset is opened and the next reference edge comes 60 ps ahead of fb. Lock means that
-over the last 32 reference cycles the fb-to-ref time spreads by at most 2 ps and every cycle holds exactly N
-clk0 cycles. doc/design-notes/loop-bench-start.md says why it starts this way.
+IP loads, solves vctrl on that band's curve, and refines it on the IP. The whole IP then starts from zero with
+vctrl preset through 1 Ohm (standing in for the hold switch) while the reference follows fb by 100 ps. Once
+the detector has reset, the preset is opened and the next reference edge comes 60 ps ahead of fb
+(doc/design-notes/loop-bench-start.md says why it starts this way).
+
+A whole closed run of 400 ns takes about 37 minutes at tt on the ngspice that CI runs, so the lock rows come
+from the specification's two runs (doc/design-notes/two-run-loop.md). The settling run has the phase
+detector, lock sampler, pump and filter on transistors, with a behavioural ring and divider fitted at that
+corner to the band's curve, the IP's frequency at the preset and the IP's divider delay. It runs 400 ns, and
+lock means that over its last 32 reference cycles the fb-to-ref time spreads by at most 2 ps and every cycle
+holds exactly N ring cycles. Ten reference cycles of cinch_quad, the whole IP with its idle quadrature
+detector, from the same preset and step, must then hold exactly N clk0 cycles in every fb cycle and correct
+the 60 ps error with the right sign. loop.locked is 1 when both runs pass. `make loop-whole` runs the whole
+loop on transistors for 400 ns instead and plots its lock transient.
+
+IP decks run at a maximum step of 2 ps, and at 1.5 ps on ff models, where the replica bias's start-up
+collapses ngspice's step at 2 ps. Above those steps ngspice stops with "timestep too small" at fast edges on
+the ring and IP decks whatever the start, so the plan's 4 ps step is out of reach
+(doc/design-notes/ring-bench-step.md and time-step.md). The open-loop ring decks of the preset run at 1 ps, and the settling
+deck at 2 ps, where 5 ps stopped during the pump's start-up.
 
 ## Run times
 
