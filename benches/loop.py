@@ -11,13 +11,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cinchquad import ipdeck, measure, openloop, spice, tworun  # noqa: E402
+from cinchquad import blocks, ipdeck, measure, openloop, spice, tworun  # noqa: E402
 from cinchquad.openloop import closed_loop, preset  # noqa: E402
 
 REF_FREQUENCY = ipdeck.REF_FREQUENCY
 PHASE_ERROR = 60e-12
 SETTLING_NS = 400.0
 CYCLES = 10
+# the transistor run goes on past the overshoot's peak, about cycle 12 to 15
+RESPONSE_CYCLES = 20
 
 
 def step_stop(stop_ns):
@@ -86,7 +88,11 @@ def whole(directory, point, fb_edges, args, vdd):
 
 
 def two_runs(directory, point, fb_edges, args, vdd):
-    """Settling run with behavioural ring and divider, then ten cycles on transistors."""
+    """Settling run with behavioural ring and divider, then the whole IP on transistors.
+
+    The transistor run's count and correction are judged over its first ten
+    cycles, and it runs on to RESPONSE_CYCLES for the step response's peak.
+    """
     t, (ref, fb, ring, vctrl), release, step, delay = tworun.settling_run(
         directory, point, PHASE_ERROR, step_stop(args.stop_ns))
     print(f"settling_fb_delay_ps = {1e12 * delay:.3f}")
@@ -94,8 +100,8 @@ def two_runs(directory, point, fb_edges, args, vdd):
         "settling_", t, ref, fb, ring, vctrl, release, args.ndiv, point["kvco_hz_per_v"], vdd)
     print_trajectory("settling", times, errors)
 
-    # ten reference cycles of the whole IP from the same preset and step
-    stop = openloop.TIMING_STOP + (CYCLES + 0.25) * ipdeck.REF_PERIOD
+    # reference cycles of the whole IP from the same preset and step
+    stop = openloop.TIMING_STOP + (RESPONSE_CYCLES + 0.25) * ipdeck.REF_PERIOD
     saves = ("v(ref)", "v(fb)", "v(clk0)")
     t, (ref, fb, clk0), release, step = closed_loop(
         directory, point, fb_edges, PHASE_ERROR, stop, saves, "cycles", top="cinch_quad",
@@ -110,12 +116,58 @@ def two_runs(directory, point, fb_edges, args, vdd):
     print(f"cycles_count_ok = {count_ok}")
     print(f"cycles_correction_ok = {correcting}")
     print(f"cycles_initial_phase_error_ps = {1e12 * cycle_errors[0]:.3f}")
-    print(f"cycles_final_phase_error_ps = {1e12 * cycle_errors[CYCLES]:.3f}")
+    print(f"cycles_error_at_cycle_{CYCLES}_ps = {1e12 * cycle_errors[CYCLES]:.3f}")
     shared = min(cycle_errors.size, errors.size, CYCLES + 1)
     difference = np.max(np.abs(cycle_errors[:shared] - errors[:shared]))
     print(f"cycles_against_settling_max_ps = {1e12 * difference:.3f}")
     print_trajectory("cycles", cycle_times, cycle_errors)
+    # the agreement rows fail on their own when this cannot run; lock is judged above
+    final = 1e-12 * measure.static_phase_offset_ps(errors)
+    try:
+        agreement(directory, point, cycle_times, cycle_errors, final)
+    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"note: no agreement figures: {error}")
     return int(settled and count_ok and correcting)
+
+
+def agreement(directory, point, times, errors, final):
+    """Rise and overshoot of the transistor run against the z-domain model from the same start.
+
+    The model takes this corner's pump, detector, divider and filter from their
+    block runs, the preset's local Kvco, and the run's own initial error and
+    frequency offset. The transistor response steps to the settling run's
+    locked error, since the ring and divider leave the static offset to the
+    detector and pump; the model's steps to zero.
+    """
+    from cinchquad.model import LoopParameters, phase_step_response
+
+    band = int(point["band"])
+    filter_values = blocks.loop_filter()
+    parameters = LoopParameters(
+        fref=REF_FREQUENCY, ndiv=int(point["ndiv"]), icp=blocks.pump_icp([band], directory)[band],
+        kvco=point["kvco_hz_per_v"], r=filter_values["r"], c1=filter_values["c1"],
+        c2=filter_values["c2"], treset=blocks.pfd_reset_width(directory),
+        tdiv=blocks.divider_delay(directory),
+        temperature=spice.corner_value("temp", 25.0) + 273.15)
+    count = RESPONSE_CYCLES + 1
+    if errors.size < count:
+        raise measure.MeasureError(f"the transistor run holds {errors.size} cycles, not {count}")
+    modelled = phase_step_response(parameters, errors[0], point["frequency_offset_hz"], count)
+    model_times = times[0] + np.arange(count) * ipdeck.REF_PERIOD
+    transistor = measure.step_response_metrics(times[:count], errors[:count], final=final)
+    model = measure.step_response_metrics(model_times, modelled, final=0.0)
+
+    print(f"model_icp_ua = {1e6 * parameters.icp:.3f}")
+    print(f"model_treset_ps = {1e12 * parameters.treset:.3f}")
+    print(f"model_tdiv_ps = {1e12 * parameters.tdiv:.3f}")
+    print(f"transistor_final_ps = {1e12 * final:.3f}")
+    print(f"transistor_rise_ns = {1e9 * transistor.rise_time:.3f}")
+    print(f"model_rise_ns = {1e9 * model.rise_time:.3f}")
+    print(f"transistor_overshoot_ps = {1e12 * transistor.overshoot:.3f}")
+    print(f"model_overshoot_ps = {1e12 * model.overshoot:.3f}")
+    print(f"rise_error_pct = {100 * abs(model.rise_time / transistor.rise_time - 1):.2f}")
+    print(f"peak_error_pct = {100 * abs(model.overshoot / transistor.overshoot - 1):.2f}")
+    print_trajectory("model", model_times, modelled)
 
 
 def main(argv=None):

@@ -121,8 +121,12 @@ def ip_deck(title, band, ndiv, tstop, ref_edges=(), vctrl=None, release=None, ic
     # The operating point of the whole IP does not converge reliably, so every run
     # starts with uic from the given node voltages and every other node at zero.
     lines += [".option method=trap", f".tran {tstep or default_step()} {tstop:.6e} uic"]
-    if saves:
-        lines.append(".save " + " ".join(saves))
+    return "\n".join(lines + run_control(saves, release, data_file))
+
+
+def run_control(saves, release, data_file):
+    """Save, run (opening the preset at release) and write the saved vectors."""
+    lines = [".save " + " ".join(saves)] if saves else []
     lines.append(".control")
     if release is not None:
         lines += [f"stop when time > {release:.6e}", "run",
@@ -131,8 +135,7 @@ def ip_deck(title, band, ndiv, tstop, ref_edges=(), vctrl=None, release=None, ic
         lines.append("run")
     if data_file and saves:
         lines.append(f"wrdata {data_file} " + " ".join(saves))
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines + ["quit", ".endc", ".end", ""]
 
 
 def start_state(vctrl=None, top="pll"):

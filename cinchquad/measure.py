@@ -332,12 +332,14 @@ def corrects(errors, cycles, minimum_ps=10.0, fraction=0.5):
     return int(bool(first_towards_zero) and abs(late) < fraction * abs(initial))
 
 
-def step_response_metrics(times, phase, tail=8):
+def step_response_metrics(times, phase, tail=8, final=None):
     """10-90 % rise time and peak overshoot of a step response.
 
     The step runs from the first sample to the mean of the last `tail` samples,
-    in either direction. Overshoot is the peak excursion beyond the final value,
-    in the units of phase and in percent of the step.
+    in either direction, or to `final` where the response is cut before it
+    settles. Overshoot is the peak excursion beyond the final value, in the
+    units of phase and in percent of the step. With `final` given the peak must
+    lie before the last sample.
     """
     times = _edges(times, "times", tail + 2)
     phase = np.asarray(phase, dtype=float)
@@ -347,7 +349,10 @@ def step_response_metrics(times, phase, tail=8):
         raise MeasureError("phase contains non-finite values")
 
     initial = phase[0]
-    final = phase[-tail:].mean()
+    cut = final is not None
+    if cut and not np.isfinite(final):
+        raise MeasureError("final value is not finite")
+    final = float(final) if cut else phase[-tail:].mean()
     step = final - initial
     if abs(step) <= 1e-9 * max(abs(initial), abs(final), 1e-30):
         raise MeasureError("response has no step")
@@ -364,6 +369,8 @@ def step_response_metrics(times, phase, tail=8):
         crossing.append(t0 + (level - y0) * (t1 - t0) / (y1 - y0))
 
     peak = normal.max() - 1.0
+    if cut and int(np.argmax(normal)) == normal.size - 1:
+        raise MeasureError("the response is cut before its peak")
     return StepMetrics(float(crossing[1] - crossing[0]), float(peak * abs(step)),
                        float(100.0 * peak), float(initial), float(final))
 

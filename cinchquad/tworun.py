@@ -79,18 +79,7 @@ def settling_deck(point, title, stop, ref_edges=(), release=None, data_file=None
               f"Rpreset preset vctrl {ipdeck.PRESET_OHMS:g}",
               f".ic v(vctrl)={point['vctrl']:.6g} v(xfilter.c1_top)={point['vctrl']:.6g}",
               ".option method=trap", f".tran {tstep} {stop:.6e} uic"]
-    if saves:
-        lines.append(".save " + " ".join(saves))
-    lines.append(".control")
-    if release is not None:
-        lines += [f"stop when time > {release:.6e}", "run",
-                  f"alter rpreset = {ipdeck.RELEASED_OHMS:g}", "delete all", "resume"]
-    else:
-        lines.append("run")
-    if data_file and saves:
-        lines.append(f"wrdata {data_file} " + " ".join(saves))
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + ipdeck.run_control(saves, release, data_file))
 
 
 def _run(directory, name, **deck):

@@ -573,3 +573,28 @@ def test_corrects_refuses_garbled_input():
     bad[4] = np.nan
     with pytest.raises(MeasureError):
         corrects(bad, 10)
+
+
+def test_step_cut_before_settling_with_a_given_final():
+    zeta = 0.5
+    t, y = second_order(zeta)
+    expected = 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
+    whole = step_response_metrics(t, 60 * PS * (1 - y))
+    # cut just after the first peak, where the tail's mean would be far from zero
+    peak_time = np.pi / (2 * np.pi * 10e6 * np.sqrt(1 - zeta ** 2))
+    keep = t <= 1.3 * peak_time
+    cut = step_response_metrics(t[keep], 60 * PS * (1 - y[keep]), final=0.0)
+    assert cut.overshoot_pct == pytest.approx(expected, rel=1e-3)
+    assert cut.rise_time == pytest.approx(whole.rise_time, rel=1e-9)
+    # an offset final moves the overshoot by the offset
+    offset = step_response_metrics(t[keep], 60 * PS * (1 - y[keep]), final=-2 * PS)
+    assert offset.overshoot == pytest.approx(cut.overshoot - 2 * PS, rel=1e-3)
+
+
+def test_step_cut_before_its_peak_is_refused():
+    t, y = second_order(0.5)
+    keep = t <= 0.8 * np.pi / (2 * np.pi * 10e6 * np.sqrt(0.75))
+    with pytest.raises(MeasureError):
+        step_response_metrics(t[keep], 60 * PS * (1 - y[keep]), final=0.0)
+    with pytest.raises(MeasureError):
+        step_response_metrics(t, 60 * PS * (1 - y), final=np.nan)
