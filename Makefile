@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test loop loop-whole ring supply power model blocks noise behavioural model_kat signoff clean lint synth logic
+.PHONY: all setup netlists test bias loop loop-whole ring supply power model blocks noise behavioural model_kat signoff clean lint synth logic
 
 all: netlists
 
@@ -62,6 +62,10 @@ blocks: setup netlists
 	    $(PYTHON) benches/blocks/qbuf_char.py --corner $$corner || exit 1; \
 	    $(PYTHON) benches/blocks/qdet_char.py --corner $$corner || exit 1; \
 	done
+
+# replica OTA tail headroom at the sign-off corners and the slow-cold crossing
+bias: setup netlists
+	$(PYTHON) benches/blocks/bias_char.py
 
 # ring ISF and phase noise, pump noise, at tt, ss_hot and ff_cold
 noise: setup netlists

@@ -268,107 +268,107 @@ C {lab_pin.sym} 580 500 0 0 {name=l198 lab=vdd}
 C {lab_pin.sym} 620 530 0 0 {name=l199 lab=rbot}
 C {lab_pin.sym} 620 500 0 0 {name=l200 lab=vss}
 T {replica half-stage at 1/32 of a stage, same current density, both switches on} 0 220 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 800 0 0 {name=NPT1 model=pmos_lvt L=40n nfin=4}
+C {asap7/pfet.sym} 0 800 0 0 {name=NPT1 model=pmos_lvt L=40n nfin=3}
 C {lab_pin.sym} 20 770 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l202 lab=pbias}
 C {lab_pin.sym} 20 830 0 0 {name=l203 lab=tail}
 C {lab_pin.sym} 20 800 0 0 {name=l204 lab=vdd}
-C {asap7/pfet.sym} 0 950 0 0 {name=NPI1 model=pmos_lvt L=40n nfin=2}
+C {asap7/pfet.sym} 0 950 0 0 {name=NPI1 model=pmos_slvt L=40n nfin=8}
 C {lab_pin.sym} 20 920 0 0 {name=l205 lab=tail}
 C {lab_pin.sym} -20 950 0 0 {name=l206 lab=replica}
 C {lab_pin.sym} 20 980 0 0 {name=l207 lab=oa}
 C {lab_pin.sym} 20 950 0 0 {name=l208 lab=vdd}
-C {asap7/pfet.sym} 600 950 0 0 {name=NPJ1 model=pmos_lvt L=40n nfin=2}
+C {asap7/pfet.sym} 600 950 0 0 {name=NPJ1 model=pmos_slvt L=40n nfin=8}
 C {lab_pin.sym} 620 920 0 0 {name=l209 lab=tail}
 C {lab_pin.sym} 580 950 0 0 {name=l210 lab=nbias}
 C {lab_pin.sym} 620 980 0 0 {name=l211 lab=vpb}
 C {lab_pin.sym} 620 950 0 0 {name=l212 lab=vdd}
-C {asap7/nfet.sym} 0 1100 0 0 {name=NNL1 model=nmos_lvt L=40n nfin=1}
+C {asap7/nfet.sym} 0 1100 0 0 {name=NNL1 model=nmos_lvt L=40n nfin=2}
 C {lab_pin.sym} 20 1070 0 0 {name=l213 lab=oa}
 C {lab_pin.sym} -20 1100 0 0 {name=l214 lab=oa}
 C {lab_pin.sym} 20 1130 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 20 1100 0 0 {name=l216 lab=vss}
-C {asap7/nfet.sym} 600 1100 0 0 {name=NNM1 model=nmos_lvt L=40n nfin=1}
+C {asap7/nfet.sym} 600 1100 0 0 {name=NNM1 model=nmos_lvt L=40n nfin=2}
 C {lab_pin.sym} 620 1070 0 0 {name=l217 lab=vpb}
 C {lab_pin.sym} 580 1100 0 0 {name=l218 lab=oa}
 C {lab_pin.sym} 620 1130 0 0 {name=l219 lab=vss}
 C {lab_pin.sym} 620 1100 0 0 {name=l220 lab=vss}
-C {asap7/pfet.sym} 120 800 0 0 {name=NPT2 model=pmos_lvt L=40n nfin=4}
+C {asap7/pfet.sym} 120 800 0 0 {name=NPT2 model=pmos_lvt L=40n nfin=3}
 C {lab_pin.sym} 140 770 0 0 {name=l221 lab=vdd}
 C {lab_pin.sym} 100 800 0 0 {name=l222 lab=pbias}
 C {lab_pin.sym} 140 830 0 0 {name=l223 lab=tail}
 C {lab_pin.sym} 140 800 0 0 {name=l224 lab=vdd}
-C {asap7/pfet.sym} 120 950 0 0 {name=NPI2 model=pmos_lvt L=40n nfin=2}
+C {asap7/pfet.sym} 120 950 0 0 {name=NPI2 model=pmos_slvt L=40n nfin=8}
 C {lab_pin.sym} 140 920 0 0 {name=l225 lab=tail}
 C {lab_pin.sym} 100 950 0 0 {name=l226 lab=replica}
 C {lab_pin.sym} 140 980 0 0 {name=l227 lab=oa}
 C {lab_pin.sym} 140 950 0 0 {name=l228 lab=vdd}
-C {asap7/pfet.sym} 720 950 0 0 {name=NPJ2 model=pmos_lvt L=40n nfin=2}
+C {asap7/pfet.sym} 720 950 0 0 {name=NPJ2 model=pmos_slvt L=40n nfin=8}
 C {lab_pin.sym} 740 920 0 0 {name=l229 lab=tail}
 C {lab_pin.sym} 700 950 0 0 {name=l230 lab=nbias}
 C {lab_pin.sym} 740 980 0 0 {name=l231 lab=vpb}
 C {lab_pin.sym} 740 950 0 0 {name=l232 lab=vdd}
-C {asap7/nfet.sym} 120 1100 0 0 {name=NNL2 model=nmos_lvt L=40n nfin=1}
+C {asap7/nfet.sym} 120 1100 0 0 {name=NNL2 model=nmos_lvt L=40n nfin=2}
 C {lab_pin.sym} 140 1070 0 0 {name=l233 lab=oa}
 C {lab_pin.sym} 100 1100 0 0 {name=l234 lab=oa}
 C {lab_pin.sym} 140 1130 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 140 1100 0 0 {name=l236 lab=vss}
-C {asap7/nfet.sym} 720 1100 0 0 {name=NNM2 model=nmos_lvt L=40n nfin=1}
+C {asap7/nfet.sym} 720 1100 0 0 {name=NNM2 model=nmos_lvt L=40n nfin=2}
 C {lab_pin.sym} 740 1070 0 0 {name=l237 lab=vpb}
 C {lab_pin.sym} 700 1100 0 0 {name=l238 lab=oa}
 C {lab_pin.sym} 740 1130 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} 740 1100 0 0 {name=l240 lab=vss}
-C {asap7/pfet.sym} 240 800 0 0 {name=NPT3 model=pmos_lvt L=40n nfin=4}
+C {asap7/pfet.sym} 240 800 0 0 {name=NPT3 model=pmos_lvt L=40n nfin=3}
 C {lab_pin.sym} 260 770 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} 220 800 0 0 {name=l242 lab=pbias}
 C {lab_pin.sym} 260 830 0 0 {name=l243 lab=tail}
 C {lab_pin.sym} 260 800 0 0 {name=l244 lab=vdd}
-C {asap7/pfet.sym} 240 950 0 0 {name=NPI3 model=pmos_lvt L=40n nfin=2}
+C {asap7/pfet.sym} 240 950 0 0 {name=NPI3 model=pmos_slvt L=40n nfin=8}
 C {lab_pin.sym} 260 920 0 0 {name=l245 lab=tail}
 C {lab_pin.sym} 220 950 0 0 {name=l246 lab=replica}
 C {lab_pin.sym} 260 980 0 0 {name=l247 lab=oa}
 C {lab_pin.sym} 260 950 0 0 {name=l248 lab=vdd}
-C {asap7/pfet.sym} 840 950 0 0 {name=NPJ3 model=pmos_lvt L=40n nfin=2}
+C {asap7/pfet.sym} 840 950 0 0 {name=NPJ3 model=pmos_slvt L=40n nfin=8}
 C {lab_pin.sym} 860 920 0 0 {name=l249 lab=tail}
 C {lab_pin.sym} 820 950 0 0 {name=l250 lab=nbias}
 C {lab_pin.sym} 860 980 0 0 {name=l251 lab=vpb}
 C {lab_pin.sym} 860 950 0 0 {name=l252 lab=vdd}
-C {asap7/nfet.sym} 240 1100 0 0 {name=NNL3 model=nmos_lvt L=40n nfin=1}
+C {asap7/nfet.sym} 240 1100 0 0 {name=NNL3 model=nmos_lvt L=40n nfin=2}
 C {lab_pin.sym} 260 1070 0 0 {name=l253 lab=oa}
 C {lab_pin.sym} 220 1100 0 0 {name=l254 lab=oa}
 C {lab_pin.sym} 260 1130 0 0 {name=l255 lab=vss}
 C {lab_pin.sym} 260 1100 0 0 {name=l256 lab=vss}
-C {asap7/nfet.sym} 840 1100 0 0 {name=NNM3 model=nmos_lvt L=40n nfin=1}
+C {asap7/nfet.sym} 840 1100 0 0 {name=NNM3 model=nmos_lvt L=40n nfin=2}
 C {lab_pin.sym} 860 1070 0 0 {name=l257 lab=vpb}
 C {lab_pin.sym} 820 1100 0 0 {name=l258 lab=oa}
 C {lab_pin.sym} 860 1130 0 0 {name=l259 lab=vss}
 C {lab_pin.sym} 860 1100 0 0 {name=l260 lab=vss}
-C {asap7/pfet.sym} 360 800 0 0 {name=NPT4 model=pmos_lvt L=40n nfin=4}
+C {asap7/pfet.sym} 360 800 0 0 {name=NPT4 model=pmos_lvt L=40n nfin=3}
 C {lab_pin.sym} 380 770 0 0 {name=l261 lab=vdd}
 C {lab_pin.sym} 340 800 0 0 {name=l262 lab=pbias}
 C {lab_pin.sym} 380 830 0 0 {name=l263 lab=tail}
 C {lab_pin.sym} 380 800 0 0 {name=l264 lab=vdd}
-C {asap7/pfet.sym} 360 950 0 0 {name=NPI4 model=pmos_lvt L=40n nfin=2}
+C {asap7/pfet.sym} 360 950 0 0 {name=NPI4 model=pmos_slvt L=40n nfin=8}
 C {lab_pin.sym} 380 920 0 0 {name=l265 lab=tail}
 C {lab_pin.sym} 340 950 0 0 {name=l266 lab=replica}
 C {lab_pin.sym} 380 980 0 0 {name=l267 lab=oa}
 C {lab_pin.sym} 380 950 0 0 {name=l268 lab=vdd}
-C {asap7/pfet.sym} 960 950 0 0 {name=NPJ4 model=pmos_lvt L=40n nfin=2}
+C {asap7/pfet.sym} 960 950 0 0 {name=NPJ4 model=pmos_slvt L=40n nfin=8}
 C {lab_pin.sym} 980 920 0 0 {name=l269 lab=tail}
 C {lab_pin.sym} 940 950 0 0 {name=l270 lab=nbias}
 C {lab_pin.sym} 980 980 0 0 {name=l271 lab=vpb}
 C {lab_pin.sym} 980 950 0 0 {name=l272 lab=vdd}
-C {asap7/nfet.sym} 360 1100 0 0 {name=NNL4 model=nmos_lvt L=40n nfin=1}
+C {asap7/nfet.sym} 360 1100 0 0 {name=NNL4 model=nmos_lvt L=40n nfin=2}
 C {lab_pin.sym} 380 1070 0 0 {name=l273 lab=oa}
 C {lab_pin.sym} 340 1100 0 0 {name=l274 lab=oa}
 C {lab_pin.sym} 380 1130 0 0 {name=l275 lab=vss}
 C {lab_pin.sym} 380 1100 0 0 {name=l276 lab=vss}
-C {asap7/nfet.sym} 960 1100 0 0 {name=NNM4 model=nmos_lvt L=40n nfin=1}
+C {asap7/nfet.sym} 960 1100 0 0 {name=NNM4 model=nmos_lvt L=40n nfin=2}
 C {lab_pin.sym} 980 1070 0 0 {name=l277 lab=vpb}
 C {lab_pin.sym} 940 1100 0 0 {name=l278 lab=oa}
 C {lab_pin.sym} 980 1130 0 0 {name=l279 lab=vss}
 C {lab_pin.sym} 980 1100 0 0 {name=l280 lab=vss}
-T {OTA holds the replica node at nbias, an NMOS threshold above vss} 0 720 0 0 0.2 0.2 {}
+T {OTA holds the replica node at nbias, an NMOS threshold above vss. slvt input pair 4 x nfin=8, so the tail sits low enough to keep its own drain-source headroom at the slow, cold, low supply crossing. Tail 4 x nfin=3, mirror 4 x nfin=2} 0 720 0 0 0.2 0.2 {}
 C {asap7/capa.sym} 1200 950 0 0 {name=C1 value="\{200f*cscale\}"}
 C {lab_pin.sym} 1200 920 0 0 {name=l281 lab=vdd}
 C {lab_pin.sym} 1200 980 0 0 {name=l282 lab=vpb}
