@@ -20,6 +20,8 @@ SETTLING_NS = 400.0
 CYCLES = 10
 # the transistor run goes on past the overshoot's peak, about cycle 12 to 15
 RESPONSE_CYCLES = 20
+# the model's slower response peaks near cycle 16
+MODEL_CYCLES = 40
 
 
 def step_stop(stop_ns):
@@ -152,8 +154,9 @@ def agreement(directory, point, times, errors, final):
     count = RESPONSE_CYCLES + 1
     if errors.size < count:
         raise measure.MeasureError(f"the transistor run holds {errors.size} cycles, not {count}")
-    modelled = phase_step_response(parameters, errors[0], point["frequency_offset_hz"], count)
-    model_times = times[0] + np.arange(count) * ipdeck.REF_PERIOD
+    modelled = phase_step_response(parameters, errors[0], point["frequency_offset_hz"],
+                                   MODEL_CYCLES)
+    model_times = times[0] + np.arange(MODEL_CYCLES) * ipdeck.REF_PERIOD
     transistor = measure.step_response_metrics(times[:count], errors[:count], final=final)
     model = measure.step_response_metrics(model_times, modelled, final=0.0)
 

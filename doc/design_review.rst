@@ -137,10 +137,11 @@ pending list where its part is not built yet.
      - The replica OTA's tail sits out of saturation, 74 mV at tt and 30 mV at the slow-cold crossing, where
        its current falls from about 22 to 9.5 uA.
      - slows the replica loop at the crossing
-     - A resized OTA (slvt input pair, smaller tail, larger mirror) gave 197 mV at tt and 123 mV at the
-       crossing on the schematic, with settling within 0.4 ns of before, but raised ss_hot supply TIE from
-       4.90 to 5.15 ps. It is not in the design yet.
-     - open, on the pending list (replica_ota_headroom)
+     - slvt input pair of 4 x nfin=8, tail of 4 x nfin=3 and mirror of 4 x nfin=2: the tail carries 197, 197
+       and 210 mV at tt, ss_hot and ff_cold and 123 mV at the crossing. The ring's range is unchanged and
+       ss_hot supply TIE rose from 4.91 to 5.16 ps, within its 6 ps. The step collapse at ff_cold at 2 ps
+       is not removed by it.
+     - bias characterisation script (make bias), replica-ota-headroom design note
    * - R7
      - The lock rows run on pll, the IP without its quadrature detector.
      - lock_typical and lock_corners are judged on less than the whole IP

@@ -25,3 +25,20 @@ from nbias. Figures from the schematic, run by hand on this machine.
 | ss_cold (crossing) | 30.3 mV | 122.9 mV | +0.14 to -0.55 mV |
 
 The smallest of three vctrl points is given, and each corner's three points lie within 2 mV of it.
+
+## What it costs
+
+The ring bench and the supply bench ran by hand at the three sign-off corners on the resized OTA. The ring's
+range and overlap moved by less than 0.01 GHz and 0.1 % (tt 2.326 to 5.382 GHz, 92.85 %; ss_hot 2.787 to
+6.076 GHz, 85.59 %; ff_cold 2.066 to 4.971 GHz, 96.01 %). TIE added by the supply ripple rose at every corner:
+
+| Corner | Before | Now | Limit |
+|---|---|---|---|
+| tt | 1.106 ps | 1.112 ps | 6 ps |
+| ss_hot | 4.914 ps | 5.163 ps | 6 ps |
+| ff_cold | 2.987 ps | 3.061 ps | 6 ps |
+
+The figures before are from the same bench at its 2 ps step on the earlier OTA. The slvt pair's larger
+transconductance widens the replica loop, and vpb then follows more of the 100 MHz ripple, which is our
+reading of the rise and was not run as a separate case. The supply_tie row keeps 0.84 ps of margin at
+ss_hot, and the stretch goal of 4 ps, already missed there, is further away.
