@@ -9,6 +9,7 @@ WINDOW = 2e-9
 TIMING_STOP = LEAD + 14e-9
 BEHIND = 100e-12
 WINDOW_LOW, WINDOW_HIGH = 0.20, 0.45
+PAIR_HALF_SPAN = 0.0125
 
 
 def free_frequency(directory, band, ndiv, vctrl, name):
@@ -18,9 +19,16 @@ def free_frequency(directory, band, ndiv, vctrl, name):
     settle and as long again after a step of vctrl, so each run holds one vctrl
     and measures after LEAD.
     """
-    deck = ipdeck.ring_deck(f"open loop band {band}", band, vctrl, LEAD + WINDOW, f"{name}.dat",
-                            tstep="1p")
-    spice.run(deck, directory, name)
+    title = f"open loop band {band}"
+    try:
+        spice.run(ipdeck.ring_deck(title, band, vctrl, LEAD + WINDOW, f"{name}.dat",
+                                   tstep=ipdeck.default_step()), directory, name)
+        t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
+        return settled(t, clk0)
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"note: {name} at {ipdeck.default_step()} failed ({error}), rerun at 1 ps")
+    spice.run(ipdeck.ring_deck(title, band, vctrl, LEAD + WINDOW, f"{name}.dat", tstep="1p"),
+              directory, name)
     t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
     return settled(t, clk0)
 
@@ -95,7 +103,12 @@ def preset(directory, target, ndiv):
     if not roots:
         raise spice.SimulationError("no vctrl in the window meets the target")
     vctrl = roots[0]
-    slope = np.polyval(np.polyder(fit), vctrl)
+
+    # local slope from two settled points 25 mV apart; the three-point
+    # quadratic's slope was 12 % low at tt, band 2, 0.33 V
+    pair = [free_frequency(directory, code, ndiv - 12, vctrl + sign * PAIR_HALF_SPAN, f"pair{k}")
+            for k, sign in enumerate((-1, 1))]
+    slope = (pair[1] - pair[0]) / (2 * PAIR_HALF_SPAN)
 
     # one step on the whole IP with the local slope: the IP's ring runs about
     # 0.15 % away from the ring with its loads alone

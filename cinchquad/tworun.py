@@ -19,9 +19,9 @@ STEP = "2p"
 def vco_table(point):
     """Control voltages and frequencies of the fitted band, through the preset exactly.
 
-    The band's quadratic from the open-loop ring runs keeps its slope and
-    curvature, and is moved to pass through the frequency the whole IP ran at
-    in the timing run, at the preset vctrl.
+    A quadratic with the preset's local slope and the band fit's curvature
+    passes through the frequency the whole IP ran at in the timing run, at the
+    preset vctrl.
     """
     vctrl = point["vctrl"]
     window = np.linspace(openloop.WINDOW_LOW, openloop.WINDOW_HIGH, TABLE_POINTS)

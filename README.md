@@ -175,8 +175,8 @@ loop on transistors for 400 ns instead and plots its lock transient.
 IP decks run at a maximum step of 2 ps, and at 1.5 ps on ff models, where the replica bias's start-up
 collapses ngspice's step at 2 ps. Above those steps ngspice stops with "timestep too small" at fast edges on
 the ring and IP decks whatever the start, so the plan's 4 ps step is out of reach
-(doc/design-notes/ring-bench-step.md and time-step.md). The open-loop ring decks of the preset run at 1 ps, and the settling
-deck at 2 ps, where 5 ps stopped during the pump's start-up.
+(doc/design-notes/ring-bench-step.md and time-step.md). The open-loop ring decks of the preset run at the
+same steps, and the settling deck at 2 ps, where 5 ps stopped during the pump's start-up.
 
 ## Run times
 

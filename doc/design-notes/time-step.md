@@ -24,10 +24,23 @@ TIE added moves by at most 0.01 ps and clk0 by at most 0.015 %, inside the 0.2 p
 
 ## Loop bench
 
-The open-loop ring decks of the preset stay at 1 ps. The IP decks (refinement, timing and the ten-cycle
-run) run at 2 ps, and at 1.5 ps on ff models. Before, ff decks were tried at 2 ps, stopped about 5 ns in
-during the replica bias's start-up, and were run again at 1 ps. The ten-cycle run's figures (a count and the
-sign of a correction) were not compared with a 1 ps run.
+Every deck of the loop bench on transistors runs at 2 ps, and at 1.5 ps on ff models. Before, ff decks were
+tried at 2 ps, stopped about 5 ns in during the replica bias's start-up, and were run again at 1 ps. A ring
+deck of the preset that stops or does not oscillate at its step is run again at 1 ps, with a note.
+
+The preset's open-loop ring decks moved from 1 ps to these steps. The whole preset ran once each way at
+every corner, on the resized replica OTA:
+
+| Corner | Step | Band | vctrl | Local Kvco | IP frequency at the preset |
+|---|---|---|---|---|---|
+| tt | 1 ps | 2 | 0.330115 V | 7.7945 GHz/V | 4.00010 GHz |
+| tt | 2 ps | 2 | 0.330112 V | 7.7954 GHz/V | 4.00008 GHz |
+| ss_hot | 1 ps | 7 | 0.325331 V | 4.8616 GHz/V | 4.00053 GHz |
+| ss_hot | 2 ps | 7 | 0.325331 V | 4.8612 GHz/V | 4.00053 GHz |
+| ff_cold | 1 ps | 0 | 0.362648 V | 10.6809 GHz/V | 3.99997 GHz |
+| ff_cold | 1.5 ps | 0 | 0.362653 V | 10.6800 GHz/V | 4.00003 GHz |
+
+The transistor run's count, correction and step response were not compared with a 1 ps run.
 
 The settling deck at tt ran at 2 ps and at 1 ps from the same preset. Over the 100 reference cycles after
 the step the fb-minus-ref errors of the two runs differ by at most 0.37 ps, both runs lock, and the mean
