@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test bias loop loop-whole ring supply power model blocks noise behavioural model_kat signoff clean lint synth logic
+.PHONY: all setup netlists test bias loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic
 
 all: netlists
 
@@ -70,6 +70,11 @@ bias: setup netlists
 # ring ISF and phase noise, pump noise, at tt, ss_hot and ff_cold
 noise: setup netlists
 	$(PYTHON) benches/noise_char.py
+
+# the model bench at tt, with the worst channel's phase noise by source plotted
+phase-noise-plot: setup netlists
+	@mkdir -p doc/plots
+	$(PYTHON) benches/model.py --plot doc/plots/phase_noise_tt.png
 
 behavioural: setup
 	$(PYTHON) benches/behavioural/loop.py

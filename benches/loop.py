@@ -135,22 +135,24 @@ def two_runs(directory, point, fb_edges, args, vdd):
 def agreement(directory, point, times, errors, final):
     """Rise and overshoot of the transistor run against the z-domain model from the same start.
 
-    The model takes this corner's pump, detector, divider and filter from their
-    block runs, the preset's local Kvco, and the run's own initial error and
-    frequency offset. The transistor response steps to the settling run's
-    locked error, since the ring and divider leave the static offset to the
-    detector and pump; the model's steps to zero.
+    The model takes this corner's detector and pump charge against phase error,
+    divider and filter from their block runs, the preset's local Kvco, and the
+    run's own initial error and frequency offset. The transistor response steps
+    to the settling run's locked error, and the model's to the static offset
+    that the pump's charge at zero error sets.
     """
     from cinchquad.model import LoopParameters, phase_step_response
 
     band = int(point["band"])
     filter_values = blocks.loop_filter()
+    held = blocks.pump_icp([band], directory, vctrl=point["vctrl"])[band]
+    charge = blocks.pump_charge_gain(band, point["vctrl"], directory)
     parameters = LoopParameters(
-        fref=REF_FREQUENCY, ndiv=int(point["ndiv"]), icp=blocks.pump_icp([band], directory)[band],
+        fref=REF_FREQUENCY, ndiv=int(point["ndiv"]), icp=charge["gain"],
         kvco=point["kvco_hz_per_v"], r=filter_values["r"], c1=filter_values["c1"],
         c2=filter_values["c2"], treset=blocks.pfd_reset_width(directory),
         tdiv=blocks.divider_delay(directory),
-        temperature=spice.corner_value("temp", 25.0) + 273.15)
+        temperature=spice.corner_value("temp", 25.0) + 273.15, offset_charge=charge["offset"])
     count = RESPONSE_CYCLES + 1
     if errors.size < count:
         raise measure.MeasureError(f"the transistor run holds {errors.size} cycles, not {count}")
@@ -158,12 +160,16 @@ def agreement(directory, point, times, errors, final):
                                    MODEL_CYCLES)
     model_times = times[0] + np.arange(MODEL_CYCLES) * ipdeck.REF_PERIOD
     transistor = measure.step_response_metrics(times[:count], errors[:count], final=final)
-    model = measure.step_response_metrics(model_times, modelled, final=0.0)
+    model = measure.step_response_metrics(model_times, modelled, final=parameters.static_offset)
 
+    print(f"model_held_icp_ua = {1e6 * held:.3f}")
     print(f"model_icp_ua = {1e6 * parameters.icp:.3f}")
+    print(f"model_offset_charge_fc = {1e15 * parameters.offset_charge:.4f}")
+    print(f"model_charge_fit_worst_fc = {1e15 * charge['worst']:.4f}")
     print(f"model_treset_ps = {1e12 * parameters.treset:.3f}")
     print(f"model_tdiv_ps = {1e12 * parameters.tdiv:.3f}")
     print(f"transistor_final_ps = {1e12 * final:.3f}")
+    print(f"model_final_ps = {1e12 * parameters.static_offset:.3f}")
     print(f"transistor_rise_ns = {1e9 * transistor.rise_time:.3f}")
     print(f"model_rise_ns = {1e9 * model.rise_time:.3f}")
     print(f"transistor_overshoot_ps = {1e12 * transistor.overshoot:.3f}")

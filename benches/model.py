@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Model bench: block parameters at the corner, the plant, and the loop of every channel."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cinchquad import blocks, plant  # noqa: E402
+from cinchquad import blocks, noise, plant  # noqa: E402
 from cinchquad.measure import MeasureError  # noqa: E402
 from cinchquad.spice import SimulationError, corner_value, workdir  # noqa: E402
 
@@ -64,17 +65,30 @@ def locked_channels(record, directory):
     return channels
 
 
+def charge_gain_ratio(channels, directory):
+    """Ratio of the loop's Icp (charge against phase error) to the held Icp, at one channel.
+
+    The PFD and pump run together on transistors at the top channel's locked
+    band and vctrl. The ratio, measured there, scales every channel's held Icp.
+    """
+    point = ring_point(channels)
+    held = blocks.pump_icp([point["band"]], directory, vctrl=point["vctrl"])[point["band"]]
+    charge = blocks.pump_charge_gain(point["band"], point["vctrl"], directory)
+    ratio = charge["gain"] / held
+    for channel in channels:
+        channel["icp"] *= ratio
+    return {"charge_gain_band": point["band"], "charge_gain_ua": charge["gain"] * 1e6,
+            "charge_held_icp_ua": held * 1e6, "charge_gain_ratio": ratio,
+            "charge_offset_fc": charge["offset"] * 1e15,
+            "static_phase_offset_ps": -charge["offset"] / charge["gain"] * 1e12}
+
+
 def loop_figures(record, channels):
     """Bandwidth and phase margin of every channel's loop, and the worst of them."""
-    from cinchquad.model import LoopParameters, crossover
+    from cinchquad.model import crossover
 
-    temperature = corner_value("temp", 25.0) + 273.15
     figures, results = {}, []
-    for channel in channels:
-        parameters = LoopParameters(fref=record["fref"], ndiv=channel["ndiv"], icp=channel["icp"],
-                                    kvco=channel["kvco"], r=record["r"], c1=record["c1"],
-                                    c2=record["c2"], treset=record["treset"],
-                                    tdiv=record["tdiv"], temperature=temperature)
+    for channel, parameters in zip(channels, loop_parameters(record, channels)):
         bandwidth, margin = crossover(parameters)
         results.append((bandwidth, margin))
         key = f"n{channel['ndiv']}_b{channel['band']}"
@@ -98,6 +112,77 @@ def lock_figures(record, channels):
     return figures
 
 
+def ring_point(channels):
+    """The top channel's band and vctrl at which the ring's phase noise is measured.
+
+    Of the bands its search may leave, the one locked nearest mid-window.
+    """
+    top = [c for c in channels if c["ndiv"] == max(plant.CHANNELS)]
+    if not top:
+        raise MeasureError("the top channel has no band to measure the ring's noise at")
+    return min(top, key=lambda c: abs(c["vctrl"] - blocks.WINDOW_MID))
+
+
+def scaled(source, factor):
+    return lambda frequency: factor * source(frequency)
+
+
+def jitter_figures(record, channels, directory, plot=None):
+    """rms jitter of every channel's loop from the ring's and the pump's noise at this corner.
+
+    The ring's phase noise is measured once, at the top channel. Other channels
+    take it scaled by the square of their frequency, which holds the ring's
+    fractional frequency noise.
+    """
+    from cinchquad.model import jitter
+
+    point = ring_point(channels)
+    carrier = point["ndiv"] * record["fref"]
+    ring = noise.ring_phase_noise(directory / "noise", point["band"], point["vctrl"],
+                                  frequency_guess=carrier)
+    measured = ring.figures["frequency_hz"]
+    figures = {"ring_noise_band": point["band"], "ring_noise_vctrl_v": point["vctrl"],
+               "ring_noise_frequency_ghz": measured / 1e9,
+               "ring_l_1mhz_dbc": ring.figures["l_1mhz_dbc"],
+               "ring_l_1mhz_bias_dbc": ring.figures["l_1mhz_bias_dbc"],
+               "ring_l_1mhz_devices_dbc": ring.figures["l_1mhz_devices_dbc"],
+               "ring_fom_dbc": ring.figures["fom_dbc"]}
+
+    pumps, worst = {}, None
+    for channel, parameters in zip(channels, loop_parameters(record, channels)):
+        key = (channel["band"], round(channel["vctrl"], 4))
+        if key not in pumps:
+            pumps[key] = noise.pump_current_noise(directory / "noise", channel["band"], channel["vctrl"],
+                                                  record["treset"], record["fref"])
+        ratio = (parameters.fout / measured) ** 2
+        result = jitter(parameters, {"ring": scaled(ring, ratio), "pump": pumps[key]})
+        name = f"n{channel['ndiv']}_b{channel['band']}"
+        figures[f"{name}_jitter_ps"] = result["rms_s"] * 1e12
+        if worst is None or result["rms_s"] > worst[1]["rms_s"]:
+            worst = (name, result)
+
+    name, result = worst
+    figures["jitter_rms_ps"] = result["rms_s"] * 1e12
+    for source, share in result["share"].items():
+        figures[f"jitter_{source}_share"] = share
+    if plot:
+        from cinchquad.plots import phase_noise_by_source
+
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        phase_noise_by_source(plot, result, title=f"loop model, {corner}, {name}")
+    return figures
+
+
+def loop_parameters(record, channels):
+    from cinchquad.model import LoopParameters
+
+    temperature = corner_value("temp", 25.0) + 273.15
+    return [LoopParameters(fref=record["fref"], ndiv=channel["ndiv"], icp=channel["icp"],
+                           kvco=channel["kvco"], r=record["r"], c1=record["c1"], c2=record["c2"],
+                           treset=record["treset"], tdiv=record["tdiv"], temperature=temperature)
+            for channel in channels]
+
+
 def plant_figures(record, channels):
     figures = {"r_ohm": record["r"], "c1_pf": record["c1"] * 1e12, "c2_pf": record["c2"] * 1e12,
                "treset_ps": record["treset"] * 1e12, "tdiv_ps": record["tdiv"] * 1e12}
@@ -113,25 +198,36 @@ def plant_figures(record, channels):
     return figures
 
 
-def main():
+def main(argv=()):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", help="write the worst channel's phase noise by source to this PNG")
+    options = parser.parse_args(argv)
     directory = workdir("model")
     try:
         record = measure_plant(directory)
         channels = locked_channels(record, directory)
         plant.write_plant(record, directory / "plant.json")
+        charge = charge_gain_ratio(channels, directory)
     except (SimulationError, MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    show(charge)
     show(plant_figures(record, channels))
 
-    # loop figures
+    # loop figures, then jitter, whose ring run may fail on its own checks
+    failed = 0
     try:
         for step in (loop_figures, lock_figures):
             show(step(record, channels))
     except (SimulationError, MeasureError, ImportError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    return 0
+    try:
+        show(jitter_figures(record, channels, directory, options.plot))
+    except (SimulationError, MeasureError, ValueError) as error:
+        print(f"model: jitter: {error}", file=sys.stderr)
+        failed = 1
+    return failed
 
 
 def show(figures):
@@ -141,4 +237,4 @@ def show(figures):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

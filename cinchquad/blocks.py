@@ -374,6 +374,103 @@ def pfd_reset_width(directory):
     return reset_width(rows)
 
 
+# detector and pump together: charge against phase error
+CHARGE_SETTLE_CYCLES = 6
+CHARGE_ERRORS_PS = (0, 20, -20, 40, -40, 60, 0, -60, 30, -30)
+CHARGE_FIT_LIMIT = 0.03
+
+
+def charge_deck(code, vctrl, errors_ps):
+    """PFD, lock sampler and pump into a held vctrl, fb - ref set to each error in turn.
+
+    The first cycles run at zero error while the pump's servo settles from the
+    ramped supplies. The charge of each cycle is the integral of the held
+    source's current from 1 ns before the reference edge to 3 ns after it.
+    """
+    delays = [0.0] * CHARGE_SETTLE_CYCLES + [e * 1e-12 for e in errors_ps]
+    stop = PFD_FIRST_EDGE + (len(delays) - 0.25) * REF_PERIOD
+    bits = "\n".join(f"Vb{k} b{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(band_bits(code)))
+    measures = []
+    for index in range(len(errors_ps)):
+        edge = PFD_FIRST_EDGE + (CHARGE_SETTLE_CYCLES + index) * REF_PERIOD
+        measures.append(f".meas tran q{index} integ i(Vctrl) from={edge - 1e-9:.6e} to={edge + 3e-9:.6e}")
+    return f"""* pfd and pump, charge against phase error, code {code}
+{spice.corner_header()}
+{spice.leaf_cells('pfd', 'lock_sampler', 'cp')}
+.option method=trap rshunt=1e12
+
+* supplies ramp from zero, as in the PFD's own bench
+vdd vdd 0 pwl(0 0 100p {{vdd}})
+vbench vbench 0 pwl(0 0 100p {{vdd}})
+Iref vdd iref 20u
+Vctrl vctrl 0 {vctrl:.6f}
+{bits}
+bref ref_source 0 v={clock_source([0.0] * len(delays))}
+bfb fb_source 0 v={clock_source(delays)}
+
+* reference and feedback through a real inverter pair
+Nref1p ref_mid ref_source vbench vbench pmos_lvt L=20n nfin=2
+Nref1n ref_mid ref_source 0 0 nmos_lvt L=20n nfin=2
+Nref2p ref ref_mid vbench vbench pmos_lvt L=20n nfin=2
+Nref2n ref ref_mid 0 0 nmos_lvt L=20n nfin=2
+Nfb1p fb_mid fb_source vbench vbench pmos_lvt L=20n nfin=2
+Nfb1n fb_mid fb_source 0 0 nmos_lvt L=20n nfin=2
+Nfb2p fb fb_mid vbench vbench pmos_lvt L=20n nfin=2
+Nfb2n fb fb_mid 0 0 nmos_lvt L=20n nfin=2
+cref ref 0 {{{PFD_ROUTE_FF}f*cscale}}
+cfb fb 0 {{{PFD_ROUTE_FF}f*cscale}}
+
+xp ref fb up upb dn dnb vdd 0 pfd
+xs ref fb up dn phase_ok vdd 0 lock_sampler
+xcp up upb dn dnb b0 b1 b2 b3 iref vctrl vdd 0 cp
+cok phase_ok 0 {{0.5f*cscale}}
+
+.save i(Vctrl)
+.tran 0.5p {stop:.6e} 0 2p uic
+{chr(10).join(measures)}
+.end
+"""
+
+
+def charge_fit(errors_s, charges):
+    """Least-squares gain (A) and offset (C) of the charge of a cycle against its error.
+
+    Fails when a point leaves the line by more than CHARGE_FIT_LIMIT of the
+    largest charge, where the pump would no longer be linear over the errors
+    that the loop's phase step covers.
+    """
+    errors_s = np.asarray(errors_s, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors_s.shape != charges.shape or errors_s.size < 3 or np.ptp(errors_s) <= 0:
+        raise MeasureError("a charge fit needs three cycles or more at two errors or more")
+    if not np.all(np.isfinite(charges)):
+        raise MeasureError("a cycle's charge is not finite")
+    gain, offset = np.polyfit(errors_s, charges, 1)
+    if not gain > 0:
+        raise MeasureError(f"the pump's charge falls with phase error (gain {gain:.3g} A)")
+    worst = float(np.max(np.abs(charges - (gain * errors_s + offset))))
+    scale = float(np.max(np.abs(charges)))
+    if worst > CHARGE_FIT_LIMIT * scale:
+        raise MeasureError(f"charge leaves its line by {worst * 1e15:.3f} fC, over "
+                           f"{CHARGE_FIT_LIMIT:.0%} of {scale * 1e15:.3f} fC")
+    return {"gain": float(gain), "offset": float(offset), "worst": worst}
+
+
+def pump_charge_gain(code, vctrl, directory, errors_ps=CHARGE_ERRORS_PS):
+    """Charge per reference cycle against phase error of the PFD and pump on transistors.
+
+    The gain is the Icp that the loop sees. It comes out above the held
+    currents, because the pump's current is not yet flat when the up pulse
+    outlasts the down pulse. The offset is the net charge at zero error, which
+    sets the loop's static phase offset.
+    """
+    name = f"charge_c{code}_v{round(vctrl * 1000)}"
+    log = spice.run(charge_deck(code, vctrl, errors_ps), directory, name)
+    found = spice.measures(log, [f"q{index}" for index in range(len(errors_ps))])
+    charges = [found[f"q{index}"] for index in range(len(errors_ps))]
+    return charge_fit([e * 1e-12 for e in errors_ps], charges)
+
+
 # divider runs
 DIVIDER_CELLS = ("tspc_dff", "tspc_23", "aoi21", "swallow_decode")
 SETTLE_CYCLES = 2

@@ -21,6 +21,7 @@ class LoopParameters:
     treset: float = 0.0
     tdiv: float = 0.0
     temperature: float = 300.15
+    offset_charge: float = 0.0
 
     def __post_init__(self):
         for name in ("fref", "icp", "kvco", "r", "c1", "c2", "temperature"):
@@ -33,6 +34,9 @@ class LoopParameters:
             if not isinstance(value, (int, float, np.floating, np.integer)) or not np.isfinite(value) \
                     or value < 0:
                 raise ValueError(f"{name} must be a finite delay of zero or more, got {value!r}")
+        if not isinstance(self.offset_charge, (int, float, np.floating, np.integer)) \
+                or not np.isfinite(self.offset_charge):
+            raise ValueError(f"offset_charge must be a finite charge, got {self.offset_charge!r}")
         if isinstance(self.ndiv, bool) or int(self.ndiv) != self.ndiv or self.ndiv < 1:
             raise ValueError(f"ndiv must be a positive integer, got {self.ndiv!r}")
 
@@ -60,6 +64,11 @@ class LoopParameters:
     @property
     def fout(self):
         return self.ndiv * self.fref
+
+    @property
+    def static_offset(self):
+        """fb minus ref in lock, where the pump's net charge at zero error is cancelled."""
+        return -self.offset_charge / self.icp
 
 
 # Filter and ring over one interval
@@ -184,7 +193,11 @@ def continuous_crossover(p):
 
 
 def phase_step_response(p, phase_error_s, frequency_offset_hz, cycles):
-    """fb minus ref (s) at each reference edge of the linear sampled loop after its release."""
+    """fb minus ref (s) at each reference edge of the linear sampled loop after its release.
+
+    The pump's offset charge lands with every cycle's charge, so the response
+    settles at the static offset.
+    """
     if int(cycles) != cycles or cycles < 1:
         raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
     for name, value in (("phase_error_s", phase_error_s), ("frequency_offset_hz", frequency_offset_hz)):
@@ -198,7 +211,8 @@ def phase_step_response(p, phase_error_s, frequency_offset_hz, cycles):
     for k in range(int(cycles)):
         errors[k] = phase_error_s + state[2]
         pending.append(errors[k])
-        state = phi @ state + kick * pending.pop(0) + offset * frequency_offset_hz
+        charge = pending.pop(0) - p.static_offset
+        state = phi @ state + kick * charge + offset * frequency_offset_hz
     return errors
 
 

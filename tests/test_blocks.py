@@ -245,3 +245,41 @@ def test_spice_numbers():
     for text in ("1.6q", "k", "", "1.6kk"):
         with pytest.raises(MeasureError):
             blocks.spice_number(text)
+
+
+# detector and pump charge against phase error
+
+def test_charge_fit_known_line():
+    errors = np.array([0, 20, -20, 40, -40, 60]) * 1e-12
+    fit = blocks.charge_fit(errors, 84e-6 * errors + 0.14e-15)
+    assert fit["gain"] == pytest.approx(84e-6)
+    assert fit["offset"] == pytest.approx(0.14e-15)
+    assert fit["worst"] < 1e-25
+
+
+def test_charge_fit_refuses_a_bent_line():
+    errors = np.array([0, 20, -20, 40, -40, 60]) * 1e-12
+    charges = 84e-6 * errors
+    charges[-1] *= 1.2
+    with pytest.raises(MeasureError, match="leaves its line"):
+        blocks.charge_fit(errors, charges)
+
+
+@pytest.mark.parametrize("errors, charges", [
+    ([0.0, 1e-11], [0.0, 1e-15]),
+    ([1e-11, 1e-11, 1e-11], [1e-15, 1e-15, 1e-15]),
+    ([0.0, 1e-11, 2e-11], [0.0, -1e-15, -2e-15]),
+    ([0.0, 1e-11, 2e-11], [0.0, float("nan"), 2e-15]),
+])
+def test_charge_fit_refuses_what_it_cannot_fit(errors, charges):
+    with pytest.raises(MeasureError):
+        blocks.charge_fit(errors, charges)
+
+
+def test_charge_deck_measures_every_cycle_after_the_settling():
+    deck = blocks.charge_deck(2, 0.33, (0, 20, -20))
+    measures = [line for line in deck.splitlines() if line.startswith(".meas")]
+    assert len(measures) == 3
+    first = blocks.PFD_FIRST_EDGE + blocks.CHARGE_SETTLE_CYCLES * blocks.REF_PERIOD
+    assert f"from={first - 1e-9:.6e}" in measures[0]
+    assert "Vctrl vctrl 0 0.330000" in deck and "xcp up upb dn dnb b0 b1 b2 b3 iref vctrl" in deck

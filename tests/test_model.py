@@ -176,6 +176,27 @@ def test_phase_step_against_the_behavioural_loop():
     assert settling_time(times, errors, 1.0) == pytest.approx(172 * NS, abs=p.period)
 
 
+def test_offset_charge_moves_the_response_by_the_static_offset():
+    # the loop is linear, so the offset charge adds its own response, which
+    # settles at -q0 / Icp
+    charge = 0.2e-15
+    p = LoopParameters(**TYPICAL, offset_charge=charge)
+    plain = phase_step_response(LoopParameters(**TYPICAL), 60 * PS, 0.0, 400)
+    offset = phase_step_response(p, 60 * PS, 0.0, 400)
+    assert p.static_offset == pytest.approx(-charge / TYPICAL["icp"])
+    assert offset[-1] - plain[-1] == pytest.approx(p.static_offset, rel=1e-3)
+    # a positive offset charge raises vctrl, so the fb edges come earlier from the first period
+    assert offset[1] < plain[1]
+    # the small-signal loop is the same
+    assert crossover(p) == pytest.approx(crossover(LoopParameters(**TYPICAL)))
+
+
+@pytest.mark.parametrize("charge", [float("nan"), float("inf"), "0"])
+def test_offset_charge_must_be_a_finite_number(charge):
+    with pytest.raises(ValueError):
+        LoopParameters(**TYPICAL, offset_charge=charge)
+
+
 def test_phase_step_signs():
     p = LoopParameters(**TYPICAL)
     errors = phase_step_response(p, 60 * PS, 0.0, 3)

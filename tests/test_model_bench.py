@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from cinchquad import blocks
+from cinchquad import blocks, noise
 from cinchquad import model as real_model
 from cinchquad.measure import MeasureError
 
@@ -31,6 +31,11 @@ def ring(code, vctrl):
     return 5.2e9 / 1.06 ** code * (1 + 1.6 * (vctrl - 0.325))
 
 
+# white ring phase noise of -90 dBc/Hz at 1 MHz, and 1 pA/rtHz of pump noise
+RING_WHITE = 2 * 10 ** (-9.0) * (2 * math.pi * 1e6) ** 2
+PUMP_WHITE = 1e-24
+
+
 def crossover(p):
     """Stand-in: the classic type-II crossover estimate and a margin that falls with N."""
     return p.icp * p.r * p.kvco / (2 * math.pi * p.ndiv), 70.0 - p.ndiv
@@ -42,17 +47,37 @@ def stand_ins(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     model = types.ModuleType("cinchquad.model")
     model.LoopParameters, model.crossover = real_model.LoopParameters, crossover
+    model.jitter = real_model.jitter
     monkeypatch.setitem(sys.modules, "cinchquad.model", model)
     runs = []
+    noise_runs = []
+
+    def ring_phase_noise(directory, band, vctrl, frequency_guess=4e9, **options):
+        noise_runs.append(("ring", band, vctrl, frequency_guess))
+        figures = {"frequency_hz": frequency_guess, "l_1mhz_dbc": -90.0, "l_1mhz_bias_dbc": -95.0,
+                   "l_1mhz_devices_dbc": -92.0, "fom_dbc": -150.0}
+        return noise.PhaseNoise(RING_WHITE, 0.0, figures=figures)
+
+    def pump_current_noise(directory, code, vctrl, treset, fref=250e6):
+        noise_runs.append(("pump", code, vctrl))
+        return noise.Spectrum([1e3, 1e9], [PUMP_WHITE, PUMP_WHITE], [0.0, 0.0])
+
+    monkeypatch.setattr(noise, "ring_phase_noise", ring_phase_noise)
+    monkeypatch.setattr(noise, "pump_current_noise", pump_current_noise)
+    monkeypatch.setattr(model_bench, "NOISE_RUNS", noise_runs, raising=False)
 
     def ring_frequency(code, vctrl, directory, **options):
         runs.append((code, vctrl))
         return ring(code, vctrl)
 
     monkeypatch.setattr(blocks, "ring_frequency", ring_frequency)
-    monkeypatch.setattr(blocks, "pump_icp", lambda codes, directory: {c: (14 + c) * 5e-6 for c in codes})
+    monkeypatch.setattr(blocks, "pump_icp",
+                        lambda codes, directory, vctrl=0.325: {c: (14 + c) * 5e-6 for c in codes})
     monkeypatch.setattr(blocks, "loop_filter", lambda: {"r": 1600.0, "c1": 40e-12, "c2": 2e-12})
     monkeypatch.setattr(blocks, "pfd_reset_width", lambda directory: 39e-12)
+    monkeypatch.setattr(blocks, "pump_charge_gain",
+                        lambda code, vctrl, directory: {"gain": 1.05 * (14 + code) * 5e-6,
+                                                        "offset": 0.1e-15, "worst": 0.0})
     monkeypatch.setattr(blocks, "divider_delay", lambda directory: 38e-12)
     return tmp_path, runs
 
@@ -73,8 +98,8 @@ def test_model_bench_known_answer(stand_ins, capsys):
         vctrl = 0.325 + (4.0e9 / (5.2e9 / 1.06 ** code) - 1) / 1.6
         assert figures[f"n16_b{code}_kvco_ghz_per_v"] == pytest.approx(slope / 1e9, rel=1e-6)
         assert figures[f"n16_b{code}_vctrl_v"] == pytest.approx(vctrl, abs=1e-6)
-        assert figures[f"n16_b{code}_icp_ua"] == pytest.approx((14 + code) * 5)
-        bandwidth = (14 + code) * 5e-6 * 1600 * slope / (2 * math.pi * 16)
+        assert figures[f"n16_b{code}_icp_ua"] == pytest.approx(1.05 * (14 + code) * 5)
+        bandwidth = 1.05 * (14 + code) * 5e-6 * 1600 * slope / (2 * math.pi * 16)
         assert figures[f"n16_b{code}_bandwidth_mhz"] == pytest.approx(bandwidth / 1e6, rel=1e-6)
 
     # worst over every channel and band
@@ -89,6 +114,8 @@ def test_model_bench_known_answer(stand_ins, capsys):
     assert record["corner"] == "tt" and record["tdiv"] == pytest.approx(38e-12)
     assert len(record["bands"]) == 16 and len(record["bands"]["4"]) > 3
     assert record["icp"]["15"] == pytest.approx(145e-6)
+    assert figures["charge_gain_ratio"] == pytest.approx(1.05)
+    assert figures["static_phase_offset_ps"] == pytest.approx(-0.1e-15 / (1.05 * (14 + figures["charge_gain_band"]) * 5e-6) * 1e12)
 
 
 def test_model_bench_fails_on_a_block_failure(stand_ins, monkeypatch, capsys):
@@ -117,3 +144,44 @@ def test_model_bench_fails_without_the_loop_model(stand_ins, monkeypatch, capsys
     monkeypatch.setitem(sys.modules, "cinchquad.model", None)
     assert model_bench.main() == 1
     assert "cinchquad.model" in capsys.readouterr().err
+
+
+def test_model_bench_jitter_of_every_channel(stand_ins, capsys):
+    assert model_bench.main() == 0
+    figures = figures_of(capsys.readouterr().out)
+    runs = model_bench.NOISE_RUNS
+
+    # one ring run at the top channel, nearest mid-window, at its own frequency
+    rings = [run for run in runs if run[0] == "ring"]
+    assert len(rings) == 1 and rings[0][3] == pytest.approx(4.0e9)
+    assert figures["ring_noise_band"] in (4, 5)
+    assert figures["ring_noise_frequency_ghz"] == pytest.approx(4.0)
+
+    # the worst channel's figure, and shares that add up
+    jitters = [v for k, v in figures.items() if k.endswith("_jitter_ps") and k.startswith("n")]
+    assert figures["jitter_rms_ps"] == pytest.approx(max(jitters))
+    shares = [figures[f"jitter_{name}_share"] for name in ("ring", "pump", "resistor")]
+    assert sum(shares) == pytest.approx(1.0)
+    assert 0 < figures["jitter_rms_ps"] < 10
+
+
+def test_ring_noise_scales_with_the_square_of_the_carrier():
+    source = model_bench.scaled(lambda f: 2.0 / f, 0.25)
+    assert source(4.0) == pytest.approx(0.125)
+
+
+def test_model_bench_reports_a_failed_ring_noise_run(stand_ins, monkeypatch, capsys):
+    def nonlinear(*args, **options):
+        raise MeasureError("Gamma moves by +17.0% from the small kicks to the large")
+    monkeypatch.setattr(noise, "ring_phase_noise", nonlinear)
+    assert model_bench.main() == 1
+    captured = capsys.readouterr()
+    assert "jitter: Gamma moves" in captured.err
+    figures = figures_of(captured.out)
+    assert "jitter_rms_ps" not in figures and "phase_margin_min_deg" in figures
+
+
+def test_model_bench_writes_the_phase_noise_plot(stand_ins, tmp_path, capsys):
+    path = tmp_path / "phase_noise.png"
+    assert model_bench.main(["--plot", str(path)]) == 0
+    assert path.stat().st_size > 1000
