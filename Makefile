@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test bias loop loop-whole ring supply power model blocks noise behavioural model_kat signoff clean lint synth logic
+.PHONY: all setup netlists test bias hold loop loop-whole ring supply power model blocks noise behavioural model_kat signoff clean lint synth logic
 
 all: netlists
 
@@ -57,7 +57,7 @@ ring supply power model: setup netlists
 BLOCK_CORNERS := tt ss_hot ff_cold
 
 blocks: setup netlists
-	for script in loop cp pfd divider; do $(PYTHON) benches/blocks/$${script}_char.py || exit 1; done
+	for script in loop cp pfd divider hold; do $(PYTHON) benches/blocks/$${script}_char.py || exit 1; done
 	for corner in $(BLOCK_CORNERS); do \
 	    $(PYTHON) benches/blocks/qbuf_char.py --corner $$corner || exit 1; \
 	    $(PYTHON) benches/blocks/qdet_char.py --corner $$corner || exit 1; \
@@ -66,6 +66,10 @@ blocks: setup netlists
 # replica OTA tail headroom at the sign-off corners and the slow-cold crossing
 bias: setup netlists
 	$(PYTHON) benches/blocks/bias_char.py
+
+# vctrl hold switch at tt, ss_hot and ff_cold
+hold: setup netlists
+	$(PYTHON) benches/blocks/hold_char.py
 
 # ring ISF and phase noise, pump noise, at tt, ss_hot and ff_cold
 noise: setup netlists

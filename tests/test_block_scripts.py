@@ -27,6 +27,7 @@ divider = script("divider_char")
 pfd = script("pfd_char")
 qbuf = script("qbuf_char")
 qdet = script("qdet_char")
+hold = script("hold_char")
 
 
 def logic(time, edges, start=0.0, ramp=10 * PS):
@@ -474,3 +475,68 @@ def test_trip_point_refuses_a_comparator_that_never_flips(monkeypatch):
     with pytest.raises(MeasureError):
         qdet.trip_point("tt", 16)
 
+
+
+# hold switch
+
+NS = 1e-9
+
+
+def test_settle_figures_known_answer():
+    # vctrl decays onto the held value with 20 ns from 100 mV, C1 is 50 mV off throughout
+    time = np.arange(0.0, 300 * NS, 0.01 * NS)
+    held = 0.325
+    vctrl = held + 0.1 * np.exp(-time / (20 * NS))
+    result = hold.settle_figures(time, vctrl, np.full_like(time, held + 0.05), held, edge=0.0)
+    assert result["settle_mv"] == pytest.approx(100 * np.exp(-144 / 20), rel=1e-6)
+    assert result["c1_mv"] == pytest.approx(50.0)
+    expected = 100 * 20 * (np.exp(-144 / 20) - np.exp(-272 / 20)) / 128
+    assert result["count_mv"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_settle_figures_refuse_a_run_short_of_the_count():
+    time = np.arange(0.0, 200 * NS, 0.1 * NS)
+    with pytest.raises(MeasureError):
+        hold.settle_figures(time, np.zeros_like(time), np.zeros_like(time), 0.0, edge=0.0)
+
+
+def test_release_figures_known_answer_both_signs():
+    time = np.arange(0.0, 50 * NS, 0.01 * NS)
+    for sign in (+1, -1):
+        after = time > 5 * NS
+        kick = np.where(after, sign * 0.008 * np.exp(-(time - 5 * NS) / (2 * NS)), 0.0)
+        vctrl = 0.3 + kick + np.where(after, sign * 0.0005, 0.0)
+        result = hold.release_figures(time, vctrl, release=5 * NS)
+        assert result["release_step_mv"] == pytest.approx(sign * 0.5, abs=1e-6)
+        assert result["release_peak_mv"] == pytest.approx(sign * 8.5, abs=0.05)
+
+
+def test_release_figures_refuse_a_run_that_ends_early():
+    time = np.arange(0.0, 20 * NS, 0.01 * NS)
+    with pytest.raises(MeasureError):
+        hold.release_figures(time, np.full_like(time, 0.3), release=5 * NS)
+
+
+def hold_case(settle_low=-1.0, settle_high=1.5, held=0.31):
+    return {"held_v": held, "settle_from_low_mv": settle_low, "settle_from_high_mv": settle_high}
+
+
+def test_hold_failures():
+    assert hold.failures(hold_case()) == []
+    assert len(hold.failures(hold_case(settle_low=-2.1))) == 1
+    assert len(hold.failures(hold_case(settle_high=2.1))) == 1
+    assert len(hold.failures(hold_case(held=0.46))) == 1
+    assert len(hold.failures(hold_case(held=0.19))) == 1
+
+
+def test_hold_main_prints_figures_and_fails(monkeypatch, capsys):
+    monkeypatch.setattr(hold, "characterise", lambda corner: hold_case())
+    assert hold.main(["--corner", "tt"]) == 0
+    assert "tt.settle_from_high_mv = 1.5\n" in capsys.readouterr().out
+    monkeypatch.setattr(hold, "characterise", lambda corner: hold_case(settle_high=2.5))
+    assert hold.main(["--corner", "tt"]) == 1
+
+    def missing(corner):
+        raise SimulationError("measures missing from the log: held_v")
+    monkeypatch.setattr(hold, "characterise", missing)
+    assert hold.main(["--corner", "tt"]) == 1
