@@ -5,8 +5,9 @@ from cinchquad import spice
 REF_FREQUENCY = 250e6
 REF_PERIOD = 1 / REF_FREQUENCY
 REF_EDGE = 15e-12
-LEAVES = ("pfd", "lock_sampler", "cp", "lpf", "ring_stage", "band_cell", "replica_bias",
-          "tspc_dff", "tspc_23", "aoi21", "swallow_decode", "qbuf", "tap_buffer", "qdet")
+LEAVES = ("pfd", "lock_sampler", "cp", "lpf", "hold_switch", "ring_stage", "band_cell",
+          "replica_bias", "tspc_dff", "tspc_23", "aoi21", "swallow_decode", "qbuf", "tap_buffer",
+          "qdet")
 LEVELS = ("ring", "divider", "pll", "cinch_quad")
 
 # The loop runs on pll, the IP without its quadrature detector, which stays
@@ -43,7 +44,8 @@ def bits(value, width):
 
 
 def dut_line(band, ndiv, top="cinch_quad", det_clk="0"):
-    ports = ["ref", "iref", "vctrl", "clk0", "clk90", "clk180", "clk270", "fb", "phase_ok"]
+    """Instance line of the IP with hold tied low, since every deck presets vctrl itself."""
+    ports = ["ref", "iref", "0", "vctrl", "clk0", "clk90", "clk180", "clk270", "fb", "phase_ok"]
     if top == "cinch_quad":
         ports.append("det_out")
     ports += bits(band, 4) + bits(ndiv, 3)

@@ -1,6 +1,6 @@
 * pll: the loop and its quadrature buffers, everything of the IP but the detector
 
-.subckt pll ref iref vctrl clk0 clk90 clk180 clk270 fb phase_ok
+.subckt pll ref iref hold vctrl clk0 clk90 clk180 clk270 fb phase_ok
 + b0 b1 b2 b3 s0 s1 s2
 + t90_0 t90_1 t90_2 t90_3 t90_4 t90_5 t90_6
 + t180_0 t180_1 t180_2 t180_3 t180_4 t180_5 t180_6
@@ -8,11 +8,12 @@
 + d0_0 d0_1 d0_2 d90_0 d90_1 d90_2 d180_0 d180_1 d180_2 d270_0 d270_1 d270_2
 + vdd vss
 
-* phase detector, lock sampler, pump, filter
+* phase detector, lock sampler, pump, filter, hold switch
 xpfd ref fb up upb dn dnb vdd vss pfd
 xsampler ref fb up dn phase_ok vdd vss lock_sampler
 xpump up upb dn dnb b0 b1 b2 b3 iref vctrl vdd vss cp
 xfilter vctrl vss lpf
+xhold hold vctrl vdd vss hold_switch
 
 * oscillator
 xring vctrl b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring

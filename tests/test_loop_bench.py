@@ -110,8 +110,7 @@ def test_code_bits_lsb_first_and_bounded():
         ipdeck.bits(-1, 4)
 
 
-@pytest.mark.parametrize("top", ["cinch_quad", "pll"])
-def test_dut_line_matches_the_top_ports(top):
+def top_ports(top):
     text = Path(__file__).resolve().parent.parent.joinpath(f"spice/{top}.sp").read_text()
     header = []
     for line in text.splitlines():
@@ -121,7 +120,21 @@ def test_dut_line_matches_the_top_ports(top):
             header += line[2:].split()
         elif header:
             break
-    assert len(ipdeck.dut_line(3, 4, top).split()) - 2 == len(header)
+    return header
+
+
+@pytest.mark.parametrize("top", ["cinch_quad", "pll"])
+def test_dut_line_matches_the_top_ports(top):
+    assert len(ipdeck.dut_line(3, 4, top).split()) - 2 == len(top_ports(top))
+
+
+@pytest.mark.parametrize("top", ["cinch_quad", "pll"])
+def test_dut_line_ties_hold_low(top):
+    ports = top_ports(top)
+    nodes = dict(zip(ports, ipdeck.dut_line(3, 4, top).split()[1:-1]))
+    assert nodes["hold"] == "0"
+    assert nodes["vctrl"] == "vctrl"
+    assert nodes["vdd"] == "vdd"
 
 
 def test_dut_line_refuses_an_unknown_top():

@@ -113,6 +113,7 @@ done by small scripts that are not kept, and the .sch files are the sources from
 | Phase detector | pfd | 36 | doc/design-notes/pfd.md |
 | Lock sampler | lock_sampler | 34 | doc/design-notes/lock_sampler.md |
 | Charge pump and filter | cp, lpf | 69 | doc/design-notes/cp.md |
+| vctrl hold switch | hold_switch | 12 | doc/design-notes/hold-switch.md |
 | Ring, band bank, replica bias | ring_stage, band_cell, replica_bias (spice/ring.sp) | 164 | doc/design-notes/vco.md |
 | Divider | tspc_23, tspc_dff, aoi21, swallow_decode (spice/divider.sp) | 79 | doc/design-notes/divider.md |
 | Quadrature buffers and taps | qbuf, tap_buffer | 4 x 19 + 4 x 4 | doc/design-notes/qbuf.md |
@@ -131,6 +132,7 @@ over the three corners, and judges the filter with the sampled z-domain model (d
 | vdd, vss | supply | 0.7 V +-5 %, shared with logic; vss is the quiet reference |
 | ref | in | 250 MHz reference |
 | iref | in | 20 uA bias current into the pin |
+| hold | in | high holds vctrl at the middle of its window through the hold switch, driven by the sequencer and tied low in the benches |
 | vctrl | inout | control voltage, an analog test point; the benches preset it here |
 | clk0, clk90, clk180, clk270 | out | quadrature clocks, each into 20 fF and the serializer's first gate |
 | fb, phase_ok, det_out | out | divided clock, lock sampler and detector decision, read by the logic |
