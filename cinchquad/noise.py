@@ -659,13 +659,29 @@ def ring_phase_noise(directory, band, vctrl, frequency_guess=4.0e9, kicks=KICKS,
 
 # pump
 
+def netlist_text(path, depth=0):
+    """A netlist's text with its .include lines replaced by the files they name."""
+    path = Path(path)
+    if not path.exists():
+        raise NoiseError(f"{path} does not exist")
+    if depth > 8:
+        raise NoiseError(f"{path}: includes nest deeper than 8")
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].lower() == ".include" and len(words) == 2:
+            target = Path(words[1].strip().strip('"').strip("'"))
+            lines.append(netlist_text(target if target.is_absolute() else path.parent / target, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def subcircuit(name):
     """Lines of one subcircuit from the signoff netlist, or from build/netlist outside signoff."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
     path = Path(netlist) if netlist else spice.ROOT / "build" / "netlist" / f"{name}.sp"
-    if not path.exists():
-        raise NoiseError(f"{path} does not exist")
-    text = path.read_text().replace("\n+", " ")
+    text = netlist_text(path).replace("\n+", " ")
     match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not match:
         raise NoiseError(f"no subcircuit {name} in {path}")

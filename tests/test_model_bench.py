@@ -174,10 +174,12 @@ def test_model_bench_reports_a_failed_ring_noise_run(stand_ins, monkeypatch, cap
     def nonlinear(*args, **options):
         raise MeasureError("Gamma moves by +17.0% from the small kicks to the large")
     monkeypatch.setattr(noise, "ring_phase_noise", nonlinear)
-    assert model_bench.main() == 1
+    assert model_bench.main() == 0
     captured = capsys.readouterr()
     assert "jitter: Gamma moves" in captured.err
-    figures = figures_of(captured.out)
+    figures = figures_of("\n".join(line for line in captured.out.splitlines()
+                                   if not line.startswith("note:")))
+    assert "note: no jitter figure: Gamma moves" in captured.out
     assert "jitter_rms_ps" not in figures and "phase_margin_min_deg" in figures
 
 

@@ -388,3 +388,19 @@ def test_schedule_and_linearity_with_other_sizes():
     assert noise.linearity(gammas, charges, sizes) == pytest.approx(-0.1)
     with pytest.raises(MeasureError):
         noise.linearity(gammas, charges)
+
+
+def test_subcircuit_follows_the_includes_of_a_signoff_netlist(tmp_path, monkeypatch):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "pump.sp").write_text(".subckt pump a b\nR1 a b 1k\n.ends\n")
+    (tmp_path / "other.sp").write_text(".subckt other a\n.ends\n")
+    top = tmp_path / "cells.spice"
+    top.write_text(f'* cells\n.include "{tmp_path / "other.sp"}"\n.include cells/pump.sp\n')
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(top))
+    ports, body = noise.subcircuit("pump")
+    assert ports == ["a", "b"] and body == ["R1 a b 1k"]
+    with pytest.raises(noise.NoiseError, match="no subcircuit"):
+        noise.subcircuit("missing")
+    top.write_text('.include "nowhere.sp"\n')
+    with pytest.raises(noise.NoiseError, match="does not exist"):
+        noise.subcircuit("pump")
