@@ -15,35 +15,40 @@ from cinchquad.measure import MeasureError  # noqa: E402
 from cinchquad.spice import SimulationError, workdir  # noqa: E402
 
 CORNERS = {
-    "tt": ("7nm_TT.pm", 25, 0.70, 1.0),
-    "ss_hot": ("7nm_SS.pm", 125, 0.665, 1.15),
-    "ff_cold": ("7nm_FF.pm", -40, 0.735, 0.85),
+    "tt": ("tt", 25, 0.70, 1.0),
+    "ss_hot": ("ss", 125, 0.665, 1.15),
+    "ff_cold": ("ff", -40, 0.735, 0.85),
 }
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 # band and vctrl near 4.0 GHz from the loop bench's preset, and the PFD's
 # reset width from its characterisation, at each corner
+FREQUENCY = 4.0e9
 POINTS = {"tt": (2, 0.330, 39.0e-12), "ss_hot": (7, 0.326, 47.0e-12), "ff_cold": (0, 0.362, 33.3e-12)}
 
 
 def use_corner(corner, directory):
     """Point the decks at one corner's models, as signoff's header would."""
-    model, temp, vdd, scale = CORNERS[corner]
+    process, temp, vdd, scale = CORNERS[corner]
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     header = directory / "corner.inc"
-    header.write_text("\n".join([f".include {pdk}/asap7/models/ngspice/{model}", f".temp {temp}",
+    header.write_text("\n".join([f".include {pdk}/asap7/models/ngspice/{MODELS[process]}", f".temp {temp}",
                                  f".param vdd={vdd}", f".param rscale={scale}",
                                  f".param cscale={scale}", ""]))
     os.environ["SIGNOFF_HEADER"] = str(header)
     os.environ["SIGNOFF_VDD"] = str(vdd)
+    os.environ["SIGNOFF_PROCESS"] = process
 
 
 def ring_lines(r, seconds):
     return [
         ("band", r["band"]), ("vctrl_v", r["vctrl_v"]), ("ring_frequency_ghz", r["frequency_hz"] / 1e9),
         ("gamma_rms", r["gamma_rms"]), ("gamma_dc", r["gamma_dc"]),
-        ("gamma_rms_small_kicks", r["gamma_rms_small"]), ("gamma_rms_large_kicks", r["gamma_rms_large"]),
+        ("linearity", r["linearity"]), ("even_share", r["even_share"]),
         ("qmax_fc", r["qmax_c"] * 1e15), ("node_capacitance_ff", r["node_capacitance_f"] * 1e15),
         ("swing_v", r["swing_v"]), ("edge_fit_residual_fs", r["fit_residual_s"] * 1e15),
+        ("largest_phase_gap_deg", math.degrees(r["largest_gap_rad"])), ("kicks", r["kick_count"]),
+        ("step_ps", float(r["step"].rstrip("p"))),
         ("node_white_mean_a_rthz", math.sqrt(r["white_mean_a2_hz"])),
         ("node_white_peak_a_rthz", math.sqrt(r["white_max_a2_hz"])),
         ("node_flicker_mean_at_1mhz_a_rthz", math.sqrt(r["flicker_mean_a2"] / 1e6)),
@@ -84,6 +89,11 @@ def report(corner, ring, ring_seconds, pump, pump_seconds):
     sys.stdout.flush()
     if ring is None:
         return
+    figures = ring.figures
+    for phase, small, large in zip(figures["check_phases_rad"], figures["check_gammas_small"],
+                                   figures["check_gammas_large"]):
+        print(f"note: {corner} Gamma at {phase / (2 * math.pi):.3f} of the cycle, "
+              f"{small:+.4f} from the small kicks and {large:+.4f} from the large")
     for label, shares in (("ring_flicker", ring.figures["flicker_shares"]),
                           ("bias_1mhz", ring.figures["bias_shares"])):
         for device, share in shares.items():
@@ -98,6 +108,8 @@ def main(argv=None):
     parser.add_argument("--pump-only", action="store_true", help="leave the ring out")
     parser.add_argument("--kick-fc", type=float, nargs=2, default=[q * 1e15 for q in noise.KICK_CHARGES],
                         help="the two kick sizes in fC")
+    parser.add_argument("--step-ps", type=float,
+                        help="maximum step of the ring runs, by default the corner's IP step")
     args = parser.parse_args(argv)
     if (args.band is None) != (args.vctrl is None):
         parser.error("--band and --vctrl go together")
@@ -115,14 +127,16 @@ def main(argv=None):
         if not given:
             use_corner(corner, directory)
         band, vctrl, treset = POINTS[corner]
+        guess = FREQUENCY
         if args.band is not None:
-            band, vctrl = args.band, args.vctrl
+            band, vctrl, guess = args.band, args.vctrl, None
         try:
             ring, ring_seconds = None, 0.0
             if not args.pump_only:
                 start = time.monotonic()
-                ring = noise.ring_phase_noise(directory, band, vctrl,
-                                              sizes=tuple(q * 1e-15 for q in args.kick_fc))
+                step = f"{args.step_ps:g}p" if args.step_ps else None
+                ring = noise.ring_phase_noise(directory, band, vctrl, frequency_guess=guess,
+                                              sizes=tuple(q * 1e-15 for q in args.kick_fc), step=step)
                 ring_seconds = time.monotonic() - start
             start = time.monotonic()
             pump = noise.pump_current_noise(directory, band, vctrl, treset)

@@ -11,11 +11,13 @@ from cinchquad import ipdeck, measure, spice
 from cinchquad.measure import MeasureError
 
 # ring kick run
-SETTLE = 16e-9
+SETTLE = 7e-9
 SETTLE_WINDOW = 2e-9
 SETTLE_TOLERANCE = 1e-4
-KICKS = 40
-KICK_CHARGES = (1e-15, 2e-15)
+FREQUENCY_TOLERANCE = 0.01
+KICKS = 16
+KICK_CHARGES = (0.25e-15, 0.5e-15)
+CHECK_PHASES = (7 / 16, 15 / 16)
 KICK_EDGE = 1e-12
 KICK_FLAT = 2e-12
 SPACING_CYCLES = 5
@@ -26,8 +28,6 @@ FIT_RESIDUAL_LIMIT = 20e-15
 PHASE_GAP_LIMIT = 2 * np.pi / 6
 LINEARITY_LIMIT = 0.1
 NODES = 8
-# the kicks are breakpoints, so 2 ps costs the edge fit nothing (3.6 fs rms at tt)
-RING_STEP = "2p"
 RING_FALLBACK_STEP = "1p"
 
 # frozen bias points and their .noise sweep
@@ -331,43 +331,108 @@ def kick_source(times, charges):
 RING_SAVES = tuple(f"v(ph{k})" for k in range(NODES)) + ("v(xring.vpb)", "v(xring.vnb)", "i(vring)")
 
 
-def kick_deck(band, vctrl, kick_times, charges, stop, data_file, step=RING_STEP):
+def kick_deck(band, vctrl, kick_times, charges, stop, data_file, step=ipdeck.STEP):
+    """The ring from an operating point with ph0 held high and ph4 low, kicked into ph0.
+
+    The operating point puts the replica bias near its running level, so the
+    ring settles in a few nanoseconds and the bias start-up from zero, which
+    stalls ngspice on ff models, is never simulated.
+    """
+    vdd = spice.corner_value("vdd", 0.7)
     lines = [f"* ring ISF kicks, band {band}, vctrl {vctrl:.4f}"] + ring_lines(band, vctrl)
-    lines.append(kick_source(kick_times, charges))
-    start = {node.replace("xdut.", ""): value for node, value in ipdeck.start_state().items()
-             if node.startswith("xdut.ph")}
+    if len(kick_times):
+        lines.append(kick_source(kick_times, charges))
     saves = " ".join(RING_SAVES)
-    lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()),
-              ".option method=trap", f".tran {step} {stop:.6e} uic", f".save {saves}",
-              ".control", "run", f"wrdata {data_file} {saves}", "quit", ".endc", ".end", ""]
+    lines += [f".ic v(ph0)={vdd:g} v(ph4)=0", ".option method=trap", f".tran {step} {stop:.6e}",
+              f".save {saves}", ".control", "run", f"wrdata {data_file} {saves}", "quit", ".endc",
+              ".end", ""]
     return "\n".join(lines)
 
 
-def kick_schedule(period_guess, kicks=KICKS, sizes=KICK_CHARGES):
-    """Kick times and signed charges, in pairs of both sizes at one phase.
+def phase_order(count):
+    """Grid indices in the order they are kicked, a stride near the golden fraction apart.
 
-    Pairs step by the golden fraction of a cycle, which spreads their phases
-    evenly whatever the true period, and the two sizes at one phase give the
-    linearity check. The two kicks of a pair have opposite signs, and so do
-    successive pairs, so the kicks inject no net charge. Kicks of one sign
-    pushed about 1 uA into ph0 on average, which at ff_cold moved the ring's
-    mean period by 1e-4 and left trends of 100 fs in the edge fit.
+    Successive kicks then sit far apart in phase, so a slow drift of the ring
+    does not turn into a slope of the ISF.
     """
-    index = np.arange(kicks)
-    times = SETTLE + period_guess * (0.5 + SPACING_CYCLES * index + GOLDEN * (index // 2))
-    sign = np.where((index // 2) % 2 == 0, 1.0, -1.0) * np.where(index % 2 == 0, 1.0, -1.0)
-    charges = sign * np.array([sizes[k % 2] for k in index])
-    return times, charges
+    stride = int(np.ceil((1 - GOLDEN) * count))
+    while math.gcd(stride, count) != 1:
+        stride += 1
+    return [(k * stride) % count for k in range(count)]
 
 
-def linearity(gammas, charges, sizes=KICK_CHARGES):
-    """Slope less one of the large kicks' Gamma against the small kicks' at the same phase."""
-    gammas = np.asarray(gammas, dtype=float)
+def kick_schedule(period, origin, after, phases=KICKS, sizes=KICK_CHARGES, checks=CHECK_PHASES):
+    """Kick times, signed charges and grid index of every kick.
+
+    Grid phase k is k/phases of a cycle after ph0's rising crossing, and the
+    crossings are origin + n period. Every grid phase gets a kick of +sizes[0]
+    and one of -sizes[0], and the check phases also get +sizes[1] and -sizes[1].
+    The ISF comes from half the difference of the two shifts at one phase,
+    which cancels the delay that a kick of either sign causes (up to 15 % of
+    the largest shift at 0.25 fC, and more at larger kicks), and the kicks
+    inject no net charge. Kicks are SPACING_CYCLES apart and the first comes
+    after `after`.
+    """
+    period = measure._positive(period, "period")
+    if phases < 4:
+        raise MeasureError("the ISF needs four kick phases or more")
+    if len(sizes) != 2 or not 0 < sizes[0] < sizes[1]:
+        raise MeasureError("kick sizes must be two charges, the smaller first")
+    checked = {round(fraction * phases) % phases for fraction in checks}
+    cycle = math.floor((after - origin) / period) + 1
+    times, charges, index = [], [], []
+    for k in phase_order(phases):
+        for size in sizes if k in checked else sizes[:1]:
+            for sign in (1.0, -1.0):
+                times.append(origin + period * (cycle + k / phases))
+                charges.append(sign * size)
+                index.append(k)
+                cycle += SPACING_CYCLES
+    return np.array(times), np.array(charges), np.array(index)
+
+
+def pair_parts(steps, charges, index, size):
+    """Odd and even part of the edge shift at every grid index kicked with +size and -size.
+
+    Returns the grid indices, the odd part (half the difference of the two
+    shifts) and the even part (their mean), and the positions of the two kicks.
+    """
+    steps = np.asarray(steps, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    small = gammas[np.isclose(np.abs(charges), sizes[0], rtol=1e-6, atol=0)]
-    large = gammas[np.isclose(np.abs(charges), sizes[1], rtol=1e-6, atol=0)]
-    if small.size != large.size or small.size < 2 or small.size + large.size != gammas.size:
-        raise MeasureError("linearity needs pairs of a small and a large kick")
+    index = np.asarray(index)
+    if not steps.shape == charges.shape == index.shape:
+        raise MeasureError("steps, charges and grid indices differ in shape")
+    found, odd, even, positions = [], [], [], []
+    for k in sorted(set(index.tolist())):
+        plus = np.nonzero((index == k) & np.isclose(charges, size, rtol=1e-6, atol=0))[0]
+        minus = np.nonzero((index == k) & np.isclose(charges, -size, rtol=1e-6, atol=0))[0]
+        if plus.size == 0 and minus.size == 0:
+            continue
+        if plus.size != 1 or minus.size != 1:
+            raise MeasureError(f"grid phase {k} needs one kick of each sign at {size * 1e15:g} fC")
+        found.append(k)
+        odd.append(0.5 * (steps[plus[0]] - steps[minus[0]]))
+        even.append(0.5 * (steps[plus[0]] + steps[minus[0]]))
+        positions.append((plus[0], minus[0]))
+    if not found:
+        raise MeasureError(f"no pair of kicks at {size * 1e15:g} fC")
+    return np.array(found), np.array(odd), np.array(even), np.array(positions)
+
+
+def pair_phases(phases, positions):
+    """Mean phase of the two kicks of every pair, in rad."""
+    phases = np.asarray(phases, dtype=float)
+    first, second = phases[positions[:, 0]], phases[positions[:, 1]]
+    apart = np.mod(second - first + np.pi, 2 * np.pi) - np.pi
+    return np.mod(first + 0.5 * apart, 2 * np.pi)
+
+
+def linearity(small, large):
+    """Slope less one of the large kicks' Gamma against the small kicks' at the same phases."""
+    small = np.asarray(small, dtype=float)
+    large = np.asarray(large, dtype=float)
+    if small.shape != large.shape or small.ndim != 1 or small.size < 1:
+        raise MeasureError("linearity needs Gamma of both sizes at the same phases")
     if not np.any(small):
         raise MeasureError("the small kicks moved no phase")
     return float(np.dot(small, large) / np.dot(small, small) - 1)
@@ -520,15 +585,52 @@ def frozen_points(time, waves, start, period, points=POINTS):
 
 # ring phase noise
 
-def ring_phase_noise(directory, band, vctrl, frequency_guess=4.0e9, kicks=KICKS, points=POINTS,
-                     sizes=KICK_CHARGES):
+def check_frequency(period, frequency_guess):
+    """Fail unless the ring's period is within FREQUENCY_TOLERANCE of the expected frequency, if any."""
+    if frequency_guess is not None and abs(frequency_guess * period - 1) > FREQUENCY_TOLERANCE:
+        raise MeasureError(f"the ring runs at {1e-9 / period:.4f} GHz, more than "
+                           f"{FREQUENCY_TOLERANCE:.0%} from the expected {frequency_guess * 1e-9:.4f} GHz")
+
+
+def ring_runs(directory, name, band, vctrl, frequency_guess, kicks, sizes, step):
+    """Settling run, then the kick run from the same start with the kicks placed by its period.
+
+    The two runs share their start and step, so up to the first kick the kick
+    run repeats the settling run, and the kicks land at the planned phases of
+    the ring's own period. Returns the kick run's time and waves, the kicks and
+    the settled period.
+    """
+    vdd = spice.corner_value("vdd", 0.7)
+    spice.run(kick_deck(band, vctrl, [], [], SETTLE, f"{name}_settle.dat", step), directory,
+              f"{name}_settle")
+    t, waves = spice.read_wrdata(directory / f"{name}_settle.dat", len(RING_SAVES))
+    series = edge_series(t, waves[:NODES], vdd)
+    period = settled_period(series[1], SETTLE)
+    check_frequency(period, frequency_guess)
+    rising = series[0][series[0] > SETTLE - SETTLE_WINDOW]
+    origin = float(np.mean(rising - period * np.arange(rising.size)))
+
+    times, charges, index = kick_schedule(period, origin, SETTLE + 0.5 * period, kicks, sizes)
+    stop = times[-1] + (SPACING_CYCLES + 0.5) * period
+    spice.run(kick_deck(band, vctrl, times, charges, stop, f"{name}.dat", step), directory, name)
+    t, waves = spice.read_wrdata(directory / f"{name}.dat", len(RING_SAVES))
+    return t, waves, times, charges, index, period
+
+
+def ring_phase_noise(directory, band, vctrl, frequency_guess=None, kicks=KICKS, points=POINTS,
+                     sizes=KICK_CHARGES, step=None):
     """S_phi(f) of the free-running ring at one band and vctrl, from kicks and frozen .noise.
 
-    One transient settles the ring with its IP loads and then kicks ph0 `kicks`
-    times. The cycle before the first kick gives the frozen bias points, where
+    A settling run of the ring with its IP loads gives its period, and a second
+    run from the same start kicks ph0 at `kicks` phases of that period with
+    both signs of sizes[0], and at the check phases with both signs of sizes[1]
+    as well. The cycle before the first kick gives the frozen bias points, where
     a .noise finds the noise current into ph0, and .ac runs the node capacitance
     and the current that each bias line pushes into ph0. A last .noise on the
     replica bias weighs vnb and vpb by those currents and the ISF.
+    frequency_guess, if given, is the frequency the caller expects (the locked
+    frequency, for example), and the ring must run within FREQUENCY_TOLERANCE
+    of it. The runs use the corner's IP step unless `step` is given.
     The ASAP7 cards carry no noise parameters, so every noise figure comes from
     the BSIM-CMG defaults.
     """
@@ -537,28 +639,36 @@ def ring_phase_noise(directory, band, vctrl, frequency_guess=4.0e9, kicks=KICKS,
     vdd = spice.corner_value("vdd", 0.7)
     name = f"isf_b{band}_v{round(vctrl * 1000)}"
 
-    # kick run
-    times, charges = kick_schedule(1 / frequency_guess, kicks, sizes)
-    stop = times[-1] + (SPACING_CYCLES + 0.5) / frequency_guess
-    # At ff_cold the bias start-up stalls ngspice at 2 ps, as in the IP decks,
-    # and 1 ps runs through, at twice the time.
+    # settling and kick runs, again at 1 ps if ngspice's step collapses
+    step = step or ipdeck.default_step()
     try:
-        spice.run(kick_deck(band, vctrl, times, charges, stop, f"{name}.dat"), directory, name)
+        t, waves, times, charges, index, period = ring_runs(directory, name, band, vctrl, frequency_guess,
+                                                            kicks, sizes, step)
     except spice.SimulationError as error:
-        if "Timestep too small" not in str(error):
+        if "Timestep too small" not in str(error) or step == RING_FALLBACK_STEP:
             raise
-        spice.run(kick_deck(band, vctrl, times, charges, stop, f"{name}.dat", RING_FALLBACK_STEP),
-                  directory, name)
-    t, waves = spice.read_wrdata(directory / f"{name}.dat", len(RING_SAVES))
+        step = RING_FALLBACK_STEP
+        t, waves, times, charges, index, period = ring_runs(directory, name, band, vctrl, frequency_guess,
+                                                            kicks, sizes, step)
     series = edge_series(t, waves[:NODES], vdd)
-    period = settled_period(series[1], times[0] - 0.5 / frequency_guess)
+    period = settled_period(series[1], times[0] - 0.5 * period)
     fit = fit_phase_steps(series[1:], times, period)
     if fit["residual_rms"] > FIT_RESIDUAL_LIMIT:
         raise MeasureError(f"edge fit leaves {fit['residual_rms'] * 1e15:.1f} fs rms, "
                            f"over {FIT_RESIDUAL_LIMIT * 1e15:g} fs")
     phases = kick_phases(fit, series[0][series[0] > times[0] - 8 * period], times)
-    if largest_phase_gap(phases) > PHASE_GAP_LIMIT:
-        raise MeasureError(f"kicks leave a phase gap of {np.degrees(largest_phase_gap(phases)):.0f} deg")
+
+    # odd part of each pair for the ISF, both sizes at the check phases
+    grid, odd, even, positions = pair_parts(fit["steps"], charges, index, sizes[0])
+    sample_phases = pair_phases(phases, positions)
+    gap = largest_phase_gap(sample_phases)
+    if gap > PHASE_GAP_LIMIT:
+        raise MeasureError(f"kicks leave a phase gap of {np.degrees(gap):.0f} deg")
+    check_grid, check_odd, check_even, _ = pair_parts(fit["steps"], charges, index, sizes[1])
+    small_at_check = odd[np.searchsorted(grid, check_grid)] / sizes[0]
+    nonlinearity = linearity(small_at_check, check_odd / sizes[1])
+    if abs(nonlinearity) > LINEARITY_LIMIT:
+        raise MeasureError(f"Gamma moves by {nonlinearity:+.1%} from the small kicks to the large")
 
     # frozen bias points over the cycle before the kicks
     reference = series[0][series[0] < times[0] - 1.5 * period][-1]
@@ -585,17 +695,12 @@ def ring_phase_noise(directory, band, vctrl, frequency_guess=4.0e9, kicks=KICKS,
     inside = (t >= reference) & (t <= reference + period)
     swing = float(waves[0][inside].max() - waves[0][inside].min())
     qmax = float(capacitance.mean()) * swing
-    gammas = isf_samples(fit["steps"], fit["period"], charges, qmax)
-    gamma_rms, gamma_dc = isf_figures(phases, gammas)
-    by_size = {}
-    for charge in sizes:
-        pick = np.isclose(np.abs(charges), charge, rtol=1e-6, atol=0)
-        by_size[charge] = isf_figures(phases[pick], gammas[pick])[0]
-    nonlinearity = linearity(gammas, charges, sizes)
-    if abs(nonlinearity) > LINEARITY_LIMIT:
-        raise MeasureError(f"Gamma moves by {nonlinearity:+.1%} from the small kicks to the large")
+    gammas = isf_samples(odd, fit["period"], np.full(odd.size, sizes[0]), qmax)
+    gamma_rms, gamma_dc = isf_figures(sample_phases, gammas)
+    check_gammas = [isf_samples(values, fit["period"], np.full(values.size, size), qmax)
+                    for values, size in ((small_at_check * sizes[0], sizes[0]), (check_odd, sizes[1]))]
 
-    sensitivity = isf_on_grid(phases, gammas, 2 * np.pi * (instants - reference) / period) / qmax
+    sensitivity = isf_on_grid(sample_phases, gammas, 2 * np.pi * (instants - reference) / period) / qmax
     cw, cf = phase_noise_coefficients(sensitivity, white, flicker)
     # bias lines, common to every node
     gains = np.array([NODES * float(np.mean(sensitivity * bias_current[line])) for line in ("vnb", "vpb")])
@@ -631,10 +736,13 @@ def ring_phase_noise(directory, band, vctrl, frequency_guess=4.0e9, kicks=KICKS,
     noise.figures = {
         "band": band, "vctrl_v": vctrl, "frequency_hz": carrier,
         "gamma_rms": gamma_rms, "gamma_dc": gamma_dc,
-        "gamma_rms_small": by_size[sizes[0]], "gamma_rms_large": by_size[sizes[1]],
+        "check_phases_rad": sample_phases[np.searchsorted(grid, check_grid)],
+        "check_gammas_small": check_gammas[0], "check_gammas_large": check_gammas[1],
         "linearity": nonlinearity, "qmax_c": qmax, "node_capacitance_f": float(capacitance.mean()),
-        "swing_v": swing, "kick_charges_c": tuple(sizes), "fit_residual_s": fit["residual_rms"],
-        "largest_gap_rad": largest_phase_gap(phases),
+        "swing_v": swing, "kick_charges_c": tuple(sizes), "kick_count": times.size, "step": step,
+        "fit_residual_s": fit["residual_rms"], "largest_gap_rad": gap,
+        "odd_steps_s": odd, "even_steps_s": even, "check_even_steps_s": check_even,
+        "even_share": float(np.max(np.abs(even)) / np.max(np.abs(odd))),
         "white_mean_a2_hz": float(np.mean(white)), "white_max_a2_hz": float(np.max(white)),
         "flicker_mean_a2": float(np.mean(flicker.sum(axis=0))),
         "flicker_corner_hz": float(np.mean(flicker.sum(axis=0)) / np.mean(white)),
@@ -649,7 +757,7 @@ def ring_phase_noise(directory, band, vctrl, frequency_guess=4.0e9, kicks=KICKS,
         "l_1mhz_stationary_dbc": dbc_per_hz(simple),
         "flicker_corner_phase_hz": cf / cw if cw > 0 else math.inf,
         "power_w": power, "fom_dbc": figure_of_merit(l_1mhz, carrier, 1e6, power),
-        "phases_rad": phases, "gammas": gammas, "charges_c": charges,
+        "phases_rad": sample_phases, "gammas": gammas, "kick_phases_rad": phases, "charges_c": charges,
         "instants_s": instants - reference, "white_a2_hz": white, "flicker_a2": flicker.sum(axis=0),
         "flicker_shares": dict(sorted(shares.items(), key=lambda item: -item[1])[:6]),
         "capacitance_f": capacitance,

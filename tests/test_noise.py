@@ -1,15 +1,17 @@
 """Known answers for the ISF extraction and the phase-noise arithmetic."""
 
+import importlib.util
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cinchquad import noise
+from cinchquad import ipdeck, noise
 from cinchquad.measure import MeasureError
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 BOLTZMANN = 1.380649e-23
 PERIOD = 250e-12
 
@@ -35,7 +37,7 @@ def ideal_edges(kick_times, steps, offsets=(3e-12, 40e-12, 170e-12), stop=40e-9,
 
 
 def schedule(count=12):
-    return noise.kick_schedule(PERIOD, count)[0]
+    return noise.kick_schedule(PERIOD, 3e-12, 10e-9)[0][:count]
 
 
 # edge fit
@@ -135,33 +137,99 @@ def test_kick_phases_need_reference_edges_before_the_kicks():
         noise.kick_phases(fit, reference[reference > kicks[0]], kicks)
 
 
-def test_schedule_pairs_share_a_phase():
-    times, charges = noise.kick_schedule(PERIOD, 8)
-    cycles = (times - times[0]) / PERIOD
-    def fraction(x):
-        return np.mod(x + 0.5, 1.0) - 0.5
-
-    assert np.allclose(fraction(cycles[1::2] - cycles[0::2]), 0.0)
-    assert np.allclose(fraction(cycles[2::2] - cycles[0:-2:2] - noise.GOLDEN), 0.0)
-    assert list(charges[:4]) == [noise.KICK_CHARGES[0], -noise.KICK_CHARGES[1],
-                                 -noise.KICK_CHARGES[0], noise.KICK_CHARGES[1]]
+def test_schedule_places_both_signs_at_every_grid_phase():
+    origin = 3e-12
+    times, charges, index = noise.kick_schedule(PERIOD, origin, 10e-9, 16)
+    assert times[0] > 10e-9 and np.all(np.diff(times) > 0)
+    phases = np.mod((times - origin) / PERIOD, 1.0)
+    assert np.allclose(phases, index / 16, atol=1e-9)
+    small, large = noise.KICK_CHARGES
+    for k in range(16):
+        mine = charges[index == k]
+        expected = [small, -small, large, -large] if k in (7, 15) else [small, -small]
+        assert list(mine) == expected
+    assert times.size == 2 * 16 + 4
     assert np.sum(charges) == pytest.approx(0.0, abs=1e-30)
+
+
+def test_schedule_spacing_and_order():
+    times, _, index = noise.kick_schedule(PERIOD, 0.0, 5e-9, 16)
+    gaps = np.diff(times) / PERIOD
+    assert np.min(gaps) > noise.SPACING_CYCLES - 1
+    # successive phases of the grid are kicked far apart in time
+    first = [list(index).index(k) for k in range(16)]
+    assert min(abs(a - b) for a, b in zip(first, first[1:])) >= 2
+
+
+@pytest.mark.parametrize("count", [12, 16, 20, 24])
+def test_phase_order_is_a_permutation(count):
+    order = noise.phase_order(count)
+    assert sorted(order) == list(range(count))
+    steps = np.mod(np.diff(order), count)
+    assert np.all((steps > 1) & (steps < count - 1))
+
+
+def test_schedule_rejects_bad_sizes_or_phases():
+    with pytest.raises(MeasureError):
+        noise.kick_schedule(PERIOD, 0.0, 5e-9, 16, (0.5e-15, 0.25e-15))
+    with pytest.raises(MeasureError):
+        noise.kick_schedule(PERIOD, 0.0, 5e-9, 3)
+
+
+def test_pair_parts_split_odd_and_even():
+    _, charges, index = noise.kick_schedule(PERIOD, 0.0, 5e-9, 8, checks=(7 / 8,))
+    slope = 1e-13 / 1e-15 * np.sin(2 * np.pi * index / 8)
+    # a delay of either sign grows with the charge's size, as at ff_cold
+    steps = slope * charges + 4e-14 * np.abs(charges) / 1e-15
+    grid, odd, even, positions = noise.pair_parts(steps, charges, index, noise.KICK_CHARGES[0])
+    assert list(grid) == list(range(8))
+    assert np.allclose(odd, slope[positions[:, 0]] * noise.KICK_CHARGES[0], atol=1e-20)
+    assert np.allclose(even, 1e-14, rtol=1e-9)
+    grid, odd, _, _ = noise.pair_parts(steps, charges, index, noise.KICK_CHARGES[1])
+    assert list(grid) == [7]
+
+
+def test_pair_parts_need_both_signs():
+    charges = np.array([0.25e-15, 0.25e-15, -0.25e-15])
+    with pytest.raises(MeasureError, match="each sign"):
+        noise.pair_parts([1e-13, 1e-13, 1e-13], charges, [0, 1, 1], 0.25e-15)
+    with pytest.raises(MeasureError, match="no pair"):
+        noise.pair_parts([1e-13, 1e-13, 1e-13], charges, [0, 1, 1], 0.5e-15)
+
+
+def test_pair_phases_across_the_cycle_start():
+    phases = np.array([2 * np.pi - 0.01, 0.03, 1.0, 1.02])
+    mean = noise.pair_phases(phases, np.array([[0, 1], [2, 3]]))
+    assert mean == pytest.approx([0.01, 1.01])
 
 
 def test_linearity_known_answer():
     small = np.array([0.5, -0.3, 0.1, 0.8])
-    gammas = np.ravel(np.column_stack([small, 1.1 * small]))
-    charges = noise.kick_schedule(PERIOD, 8)[1]
-    assert noise.linearity(gammas, charges) == pytest.approx(0.1)
-    gammas = np.ravel(np.column_stack([1.1 * small, small]))
-    assert noise.linearity(gammas, charges) == pytest.approx(1 / 1.1 - 1)
+    assert noise.linearity(small, 1.1 * small) == pytest.approx(0.1)
+    assert noise.linearity(1.1 * small, small) == pytest.approx(1 / 1.1 - 1)
 
 
-def test_linearity_needs_pairs():
+def test_linearity_needs_matching_samples():
     with pytest.raises(MeasureError):
-        noise.linearity([0.5, 0.5, 0.4], [1e-15, 2e-15, 1e-15])
+        noise.linearity([0.5, 0.5], [0.4])
     with pytest.raises(MeasureError):
-        noise.linearity([0.0, 0.5, 0.0, 0.4], np.tile(noise.KICK_CHARGES, 2))
+        noise.linearity([0.0, 0.0], [0.1, 0.2])
+
+
+def test_isf_from_pairs_of_a_ring_with_a_delay_of_either_sign():
+    # the edge fit and the pairs recover the odd part when every kick also delays
+    kicks, charges, index = noise.kick_schedule(PERIOD, 3e-12, 10e-9, 8, checks=(7 / 8,))
+    slope = 2e-13 / 1e-15 * np.cos(2 * np.pi * index / 8)
+    steps = slope * charges + 3e-14 * (np.abs(charges) / 1e-15) ** 2
+    reference, *series = ideal_edges(kicks, steps, offsets=(3e-12, 40e-12, 170e-12),
+                                     stop=kicks[-1] + 10 * PERIOD)
+    fit = noise.fit_phase_steps(series, kicks, PERIOD)
+    grid, odd, _, positions = noise.pair_parts(fit["steps"], charges, index, noise.KICK_CHARGES[0])
+    gammas = noise.isf_samples(odd, PERIOD, np.full(odd.size, noise.KICK_CHARGES[0]), 50e-15)
+    expected = -2 * np.pi * 2e-13 / PERIOD * 50e-15 / 1e-15 * np.cos(2 * np.pi * grid / 8)
+    assert gammas == pytest.approx(expected, abs=1e-6)
+    phases = noise.pair_phases(noise.kick_phases(fit, reference, kicks), positions)
+    assert np.allclose(np.mod(phases - 2 * np.pi * grid / 8 + np.pi, 2 * np.pi) - np.pi, 0, atol=0.01)
 
 
 def test_isf_sign_and_scale():
@@ -380,11 +448,37 @@ def test_pump_deck_holds_the_gate_only_when_on(monkeypatch):
     assert ".option sparse" in on and ".option sparse" in off
 
 
-def test_schedule_and_linearity_with_other_sizes():
-    sizes = (0.25e-15, 0.5e-15)
-    _, charges = noise.kick_schedule(PERIOD, 8, sizes)
+def test_schedule_with_other_sizes():
+    sizes = (0.5e-15, 1e-15)
+    _, charges, _ = noise.kick_schedule(PERIOD, 0.0, 5e-9, 16, sizes)
     assert set(np.abs(charges)) == set(sizes)
-    gammas = np.ravel(np.column_stack([[0.5, -0.3, 0.1, 0.8], [0.45, -0.27, 0.09, 0.72]]))
-    assert noise.linearity(gammas, charges, sizes) == pytest.approx(-0.1)
-    with pytest.raises(MeasureError):
-        noise.linearity(gammas, charges)
+
+
+# ring decks
+
+def test_kick_deck_starts_from_an_operating_point():
+    deck = noise.kick_deck(2, 0.33, [8e-9], [0.25e-15], 9e-9, "run.dat", "1.5p")
+    assert ".ic v(ph0)=0.7 v(ph4)=0" in deck
+    assert ".tran 1.5p 9.000000e-09\n" in deck and "uic" not in deck
+    assert "Ikick 0 ph0 PWL(" in deck
+    assert "Ikick" not in noise.kick_deck(2, 0.33, [], [], 7e-9, "run.dat")
+
+
+def test_settling_run_frequency_against_the_guess():
+    noise.check_frequency(250e-12, 3.98e9)
+    noise.check_frequency(250e-12, None)
+    with pytest.raises(MeasureError, match="expected"):
+        noise.check_frequency(250e-12, 3.9e9)
+
+
+def test_bench_corner_gives_the_ff_step(monkeypatch, tmp_path):
+    spec = importlib.util.spec_from_file_location("noise_char", ROOT / "benches" / "noise_char.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    for key in ("HEADER", "VDD", "PROCESS"):
+        monkeypatch.setenv(f"SIGNOFF_{key}", "")
+    bench.use_corner("ff_cold", tmp_path)
+    assert ipdeck.default_step() == "1.5p"
+    assert "7nm_FF.pm" in (tmp_path / "corner.inc").read_text()
+    bench.use_corner("tt", tmp_path)
+    assert ipdeck.default_step() == "2p"

@@ -9,7 +9,7 @@ parameters (thermal and flicker), and none of them has been checked against sili
 
 | Function | Returns |
 |---|---|
-| `ring_phase_noise(directory, band, vctrl)` | callable S_phi(f), one-sided in rad^2/Hz at the ring's own frequency, with `.figures` |
+| `ring_phase_noise(directory, band, vctrl, frequency_guess=None)` | callable S_phi(f), one-sided in rad^2/Hz at the ring's own frequency, with `.figures` |
 | `pump_current_noise(directory, code, vctrl, treset)` | callable S_i(f), one-sided in A^2/Hz into vctrl, already weighted by the pump's on-time, with `.figures` |
 
 We write one-sided S_phi throughout, and L(f) = S_phi(f)/2. The impulse-sensitivity formula as it is often
@@ -18,32 +18,47 @@ quoted, Gamma_rms^2 i_n^2/df / (2 qmax^2 (2 pi f)^2), is L(f), so our S_phi is t
 ## Ring impulse sensitivity
 
 The ring runs with its IP loads (four quadrature buffers into their serializer loads, four tap buffers) and
-vctrl held from vss, on its own supply so that its power can be read. After 16 ns the replica bias has
-settled, and the run fails if the ring's frequency still moves by more than 1e-4 over the last 2 ns (12 ns was
-not enough at ss_hot). Then 40 trapezoid current pulses of 3 ps go into ph0, in pairs of 1 fC and 2 fC at one
-phase, 5 cycles apart. The pairs step by 0.618 of a cycle, which spreads 20 phases over the cycle whatever the
-true period is. The two kicks of a pair have opposite signs, and so do successive pairs, so no net charge goes
-in. With kicks of one sign, the mean current of about 1 uA into ph0 moved the ring's mean period by 1e-4 at
-ff_cold and left trends of 100 fs in the fit. The whole run is one transient at a 2 ps maximum step. At
-ff_cold the bias start-up stalls ngspice at 2 ps, as in the IP decks, and the run is repeated at 1 ps.
+vctrl held from vss, on its own supply so that its power can be read. It starts from an operating point solved
+with ph0 held high and ph4 low, as in the ring testbench, so the replica bias starts near its running level.
+Two transients are run from that start. The settling run stops after 7 ns and fails if the ring's frequency
+moves by more than 1e-4 between the halves of its last 2 ns (in a settling run by hand at ss_hot, the
+slowest corner, it moved by 3.5e-5). It gives
+the ring's period and the times of ph0's rising crossings. When the caller passes the frequency it expects
+(`frequency_guess`, the locked frequency for the model bench), the ring must run within 1 % of it, which
+catches a band and vctrl that do not belong together.
+
+The kick run repeats the settling run and then puts trapezoid current pulses of 3 ps into ph0, placed by the
+measured period. The kicks sit on a grid of 16 phases, k/16 of a cycle after ph0's rising crossing, which are
+also the instants of the frozen bias points below. Every grid phase gets a kick of +0.25 fC and one of -0.25
+fC, and the two check phases, 7/16 and 15/16 (just before each crossing of ph0, where the ISF is largest),
+also get +0.5 fC and -0.5 fC. That makes 36 kicks, 5 cycles apart, with the grid visited in strides of 7 so
+that neighbouring phases are far apart in time. Both runs use the IP decks' maximum step (2 ps, 1.5 ps on ff
+models) and are repeated at 1 ps if ngspice's step collapses. The two kicks of a pair land within 0.2 ps of
+one phase (0.35 ps for the 0.5 fC pairs), since only the first kick's own shift lies between them, and every
+kick lands within 1.5 ps of its grid phase.
 
 The shift of every kick comes from one least-squares fit of the zero crossings of the four differential pairs
 (rising and falling), with a common period, one offset per edge list and one step per kick. Edges within 3
 cycles after a kick are left out while the ring recovers, and so are edges a quarter cycle or less ahead of a
-kick, which its pulse can already reach (one such edge at tt moved by 0.4 ps and raised the fit's residual
-from 3 to 15 fs). We do not use ph0's own single-ended crossing in this fit, because it carries a common-mode
-part of the kick for many cycles (about 20 fs after 4 cycles, against 3 fs on the differential crossings).
-ph0's crossing before the kicks sets the phase origin, so x = 0 is ph0 rising through vdd/2.
+kick, which its pulse can already reach. We do not use ph0's own single-ended crossing in this fit, because
+it carries a common-mode part of the kick for many cycles. ph0's crossing before the kicks sets the phase
+origin, so x = 0 is ph0 rising through vdd/2.
 
-Gamma(x) is the phase advance in radians times qmax over the kick's charge. qmax is the node's mean
-small-signal capacitance over the cycle (from the frozen points below) times ph0's swing. qmax only scales
-Gamma, because the noise arithmetic uses Gamma/qmax, which is the measured phase per coulomb. Linearity is
-checked in every run: the 2 fC kicks' Gamma against the 1 fC kicks' at the same phases must have a slope
-within 10 % of one, and the fit must leave less than 20 fs rms.
+A kick of either sign also delays the ring. Half the difference of the two shifts at one phase (the odd part)
+is the ring's linear response, and their mean (the even part) is that delay, which would otherwise enter
+Gamma with the sign of the charge. At 0.25 fC the largest even part is 15 % of the largest odd part at tt and
+17 % at ff_cold. Gamma(x) is the odd part as a phase advance in radians, times qmax over 0.25 fC. qmax is the
+node's mean small-signal capacitance over the cycle (from the frozen points below) times ph0's swing. qmax
+only scales Gamma, because the noise arithmetic uses Gamma/qmax, which is the measured phase per coulomb.
+
+Three checks run with every call. At the two check phases, Gamma from the 0.5 fC pairs against Gamma from the
+0.25 fC pairs must have a slope within 10 % of one. The slope weighs each phase by the square of its Gamma,
+so the phases where Gamma is largest decide it, and those are the phases we check. The fit must leave less
+than 20 fs rms, and no two neighbouring kick phases may be more than 60 degrees apart.
 
 ## Device noise at frozen bias points
 
-The cycle before the first kick is cut into 16 instants. At each, a DC deck holds all eight ring nodes and
+The cycle before the first kick is cut into 16 instants, at the phases of the kick grid. At each, a DC deck holds all eight ring nodes and
 both starve gates (vpb, vnb) at their transient voltages, with the four stages, the band banks and the loads
 on them. The starve nodes (vtop, vbot) stay free and settle at DC, so a starve device's noise reaches ph0
 through the switching device that is on. ph0 is held through a 0 V sense source, and .noise reads the
@@ -68,8 +83,9 @@ run an .ac from each bias line into ph0, and 8 mean(Gamma/qmax times that curren
 frequency per volt on that line. A last deck holds the replica bias on the starve gates of the four stages
 (ring nodes held), adds vnb and vpb with those gains in one controlled source and runs .noise on it. That is
 the noise of the ring's angular frequency, correlation between the lines included. The same deck's gain from
-vctrl is the oscillator gain that the ISF predicts, which is a check on the whole chain. At tt it gives 6.98
-GHz/V, where the loop bench measured 6.9 GHz/V on its three-point curve (the README's loop table, run (a)).
+vctrl is the oscillator gain that the ISF predicts, which is a check on the whole chain. At every corner it
+lies within 2 % of the local Kvco that the loop bench's preset measures from two settled points 25 mV apart
+(the loop table of the design note on time steps), as the results below show.
 
 ## Pump
 
@@ -85,68 +101,113 @@ leaves in, so the on-state figure is an upper bound inside the servo's bandwidth
 
 ## Results
 
-All figures below are from `make noise` (`benches/noise_char.py` at each corner in turn) on the schematic,
-with the BSIM-CMG default noise parameters, at the loop bench's preset band and vctrl for 4.0 GHz and the
-PFD's reset width from its design note. Times are wall-clock on one core of a machine shared with seven other
-simulations.
+All figures below are from the schematic, with the BSIM-CMG default noise parameters, at the loop bench's
+preset band and vctrl for 4.0 GHz and the PFD's reset width from its design note. Each column is one run of
+`benches/noise_char.py --corner CORNER`, one corner at a time (`make noise` runs the three in turn).
+Times are wall-clock on one core of a machine shared with other simulations.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band, vctrl | 2, 0.330 V | 7, 0.326 V | 0, 0.362 V |
-| ring frequency | 4.0046 GHz | 4.0076 GHz | failed, see below |
-| Gamma_rms, Gamma_dc | 0.516, +0.050 | 0.412, +0.004 | |
-| Gamma_rms from the 1 fC and the 2 fC kicks | 0.485, 0.521 | 0.410, 0.405 | |
-| qmax (mean node capacitance times swing) | 73.4 fC (105.6 fF, 0.695 V) | 73.5 fC (115.1 fF, 0.638 V) | |
-| edge fit residual | 3.0 fs | 2.1 fs | 27.3 fs, over the limit |
-| noise current into ph0, white, cycle mean | 14.5 pA/rtHz | 15.0 pA/rtHz | |
-| noise current into ph0, flicker at 1 MHz, cycle mean | 5.1 pA/rtHz | 5.5 pA/rtHz | |
-| L(1 MHz), ring devices alone | -90.9 dBc/Hz | -91.9 dBc/Hz | |
-| L(1 MHz), bias lines | -63.3 dBc/Hz | -64.5 dBc/Hz | |
-| L(1 MHz), L(100 kHz), total | -63.3, -39.8 dBc/Hz | -64.5, -40.3 dBc/Hz | |
-| ring power (ring and replica bias) | 1.94 mW | 1.92 mW | |
-| figure of merit at 1 MHz, total | -132.4 dBc/Hz | -133.7 dBc/Hz | |
-| figure of merit at 1 MHz, ring devices alone | -160.1 dBc/Hz | -161.1 dBc/Hz | |
-| ring gain from vnb, vpb | 13.7, -28.3 GHz/V | 17.2, -12.4 GHz/V | |
-| Kvco from the ISF (loop bench, run (a)) | 6.98 (6.9) GHz/V | 4.76 (4.4) GHz/V | |
+| maximum step of the ring runs | 2 ps | 2 ps | 1.5 ps |
+| ring frequency | 4.0057 GHz | 4.0101 GHz | 3.9988 GHz |
+| Gamma_rms, Gamma_dc | 0.498, +0.072 | 0.407, +0.027 | 0.594, +0.096 |
+| Gamma at 7/16 and 15/16 of the cycle, 0.25 fC pairs | -0.815, +1.163 | -0.757, +0.870 | -1.001, +1.425 |
+| Gamma at 7/16 and 15/16 of the cycle, 0.5 fC pairs | -0.819, +1.164 | -0.751, +0.871 | -1.029, +1.397 |
+| slope of the 0.5 fC Gamma against the 0.25 fC Gamma, less one | +0.2 % | -0.2 % | -0.4 % |
+| largest even part over largest odd part, 0.25 fC pairs | 15 % | 15 % | 17 % |
+| qmax (mean node capacitance times swing) | 73.4 fC (105.6 fF, 0.695 V) | 73.5 fC (115.1 fF, 0.638 V) | 84.6 fC (114.6 fF, 0.738 V) |
+| edge fit residual | 1.8 fs | 2.7 fs | 6.2 fs |
+| noise current into ph0, white, cycle mean | 14.5 pA/rtHz | 15.0 pA/rtHz | 15.0 pA/rtHz |
+| noise current into ph0, flicker at 1 MHz, cycle mean | 5.1 pA/rtHz | 5.5 pA/rtHz | 4.9 pA/rtHz |
+| L(1 MHz), ring devices alone | -90.3 dBc/Hz | -91.8 dBc/Hz | -89.7 dBc/Hz |
+| L(1 MHz), bias lines | -62.3 dBc/Hz | -64.1 dBc/Hz | -62.6 dBc/Hz |
+| L(1 MHz), L(100 kHz), total | -62.3, -38.9 dBc/Hz | -64.1, -39.9 dBc/Hz | -62.6, -39.9 dBc/Hz |
+| ring power (ring and replica bias) | 1.94 mW | 1.93 mW | 2.27 mW |
+| figure of merit at 1 MHz, total | -131.5 dBc/Hz | -133.3 dBc/Hz | -131.0 dBc/Hz |
+| figure of merit at 1 MHz, ring devices alone | -159.5 dBc/Hz | -161.0 dBc/Hz | -158.1 dBc/Hz |
+| ring gain from vnb, vpb | 18.6, -29.4 GHz/V | 15.7, -14.4 GHz/V | 22.7, -42.5 GHz/V |
+| Kvco from the ISF (loop preset's local Kvco) | 7.85 (7.80) GHz/V | 4.95 (4.86) GHz/V | 10.77 (10.68) GHz/V |
 | pump code, treset, duty | 2, 39 ps, 0.98 % | 7, 47 ps, 1.18 % | 0, 33.3 ps, 0.83 % |
 | pump on-state noise into vctrl at 1 MHz (flicker part) | 10.2 (3.3) pA/rtHz | 12.6 (4.4) pA/rtHz | 9.2 (2.5) pA/rtHz |
 | servo amplifier through the up source at 1 MHz | 1.2 pA/rtHz | 3.3 pA/rtHz | 0.9 pA/rtHz |
 | S_i into vctrl, duty-weighted, at 1 MHz and 10 MHz | 0.96, 1.00 pA/rtHz | 1.33, 1.38 pA/rtHz | 0.81, 0.83 pA/rtHz |
-| seconds, ring_phase_noise and pump_current_noise | 375 and 1.5 | 381 and 1.7 | about 13 minutes a run (failed) and 1.7 |
+| time, ring_phase_noise and pump_current_noise | 2.9 min and 0.5 s | 2.3 min and 0.6 s | 3.5 min and 0.6 s |
 
-The devices-alone figure of merit is worked from the printed L(1 MHz), frequency and power. The devices'
-flicker corner in phase noise is 19 kHz at tt and 26 kHz at ss_hot, and at both corners the starve devices of
-the stage that drives ph0 carry most of it (at tt the PMOS group 78 % and the NMOS group 12 %, at ss_hot about
-44 % and 42 %). The stationary form of the ISF formula (Gamma_rms with the cycle-mean white noise) gives
-within 1.2 dB of the cyclostationary white figure.
+The local Kvco in brackets is the loop bench's preset at the same band (the loop table of the design note on
+time steps), and the devices-alone figure of merit is worked from the printed L(1 MHz), frequency and power.
+The devices' flicker corner in phase noise is 19 kHz at tt, 27 kHz at ss_hot and 13 kHz at ff_cold. At tt and
+ff_cold the PMOS starve devices of the stage that drives ph0 carry about three quarters of it (75 % and 78 %).
+The stationary form of the ISF formula (Gamma_rms with the cycle-mean white noise) gives within 0.4 dB of the
+cyclostationary white figure at every corner.
 
-Two checks run with every call: the linearity of the kicks (Gamma_rms of the two sizes within 7 %) and the
-oscillator gain that the ISF predicts, which comes out 1 % above the loop bench's three-point slope at tt and
-8 % above it at ss_hot. The split between vnb and vpb is less certain than their sum. Two earlier tt runs,
-whose kicks all had one sign and sat at other phases, gave 30.3 and 27.2 GHz/V on vnb and -19.7 and -19.9
-GHz/V on vpb, with Kvco at 7.72 and 7.33 GHz/V and L(1 MHz) at -62.6 and -63.1 dBc/Hz. The gains act where the
-ISF is steepest, near the crossings, and 20 phases resolve that region coarsely.
-
-At ff_cold (band 0, 0.362 V) the ring's figures are not obtained. With the 1 fC and 2 fC kicks the kicks near
-the crossings are far from linear: at 0.97 of the cycle a +1 fC kick moved the edges by -0.28 ps and a -2 fC
-kick by +2.26 ps, and at 0.48 a -1 fC kick moved them by -0.07 ps and a +2 fC kick by +1.61 ps, where a linear
-ring moves the edges in proportion to the signed charge. The ring also took more than 3 cycles to shed such a
-kick, so the edge fit left 27 fs rms against its 20 fs limit. A second run with 0.25 fC and 0.5 fC kicks
-(`--kick-fc 0.25 0.5`) brought the fit to 5.7 fs, but the two sizes still disagree by 17 % against the 10 %
-limit, and at a few phases the two kicks of a pair move the edges in the same direction. `ring_phase_noise`
-fails at ff_cold, as it must. Each run took about 13 minutes, since the 2 ps step stalls in the bias start-up
-and the 1 ps run follows.
-
-A likely cause is how sharp the ISF is at ff_cold in band 0, where the nodes carry no band capacitance. The
-two kicks of a pair are placed 5 periods of a 4.0 GHz guess apart, which is 0.7 ps off the same phase at
-ff_cold's 250.13 ps period, and near a crossing that is enough to change the response. The next step is to
-place the kicks with the period measured in the settling window (a short run first), and then to read the ISF
-near the crossings with more phases. The pump's figures at ff_cold come from `benches/noise_char.py --corner
-ff_cold --pump-only`.
-
-The ring misses the plan's figure of merit by about 20 dB at tt and ss_hot, because of its bias lines. The
+The ring misses the plan's figure of merit by about 20 dB at every corner, because of its bias lines. The
 design note on the replica bias noise has the cause and the fix, which is not made yet. The pump is well
 inside its share: a continuous-time hand estimate puts it near 0.2 ps at tt.
+
+### Against the earlier kicks
+
+The earlier version of `ring_phase_noise` kicked ph0 40 times with single kicks of 1 fC and 2 fC, in pairs of
+opposite sign, placed by a 4.0 GHz guess from a start with every node given and the bias starting from zero.
+Its table was made before the replica OTA was resized. We ran it once more by hand at tt and ss_hot on the
+present cells, to separate the change of cells from the change of method.
+
+| Figure | tt, earlier table | tt, earlier kicks, present cells | tt, now | ss_hot, earlier table | ss_hot, earlier kicks, present cells | ss_hot, now |
+|---|---|---|---|---|---|---|
+| Gamma_rms, Gamma_dc | 0.516, +0.050 | 0.508, +0.055 | 0.498, +0.072 | 0.412, +0.004 | 0.419, +0.020 | 0.407, +0.027 |
+| L(1 MHz), total | -63.3 dBc/Hz | -63.6 dBc/Hz | -62.3 dBc/Hz | -64.5 dBc/Hz | -64.5 dBc/Hz | -64.1 dBc/Hz |
+| L(1 MHz), ring devices alone | -90.9 dBc/Hz | -91.8 dBc/Hz | -90.3 dBc/Hz | -91.9 dBc/Hz | -92.1 dBc/Hz | -91.8 dBc/Hz |
+| Kvco from the ISF | 6.98 GHz/V | 6.74 GHz/V | 7.85 GHz/V | 4.76 GHz/V | 4.71 GHz/V | 4.95 GHz/V |
+| time of the ring's runs | 6.3 min | 2.9 min | 2.9 min | 6.4 min | 3.1 min | 2.3 min |
+
+Against the earlier kicks on the present cells, Gamma_rms moves by 2 to 3 %. The bias lines' figures move
+more, by 1.3 dB at tt and 0.4 dB at ss_hot, because the gains from vnb and vpb weigh Gamma by the current
+that each line pushes into ph0, which is largest near the crossings, and that is where a single kick's even
+part is largest. With the earlier kicks the ISF predicted a Kvco 14 % below
+the preset's local Kvco at tt and 3 % below it at ss_hot, and the odd parts bring it to within 1 % at tt and
+ff_cold and 2 % at ss_hot, so we take the new figures as the better ones. The earlier table's times were taken
+on a more heavily loaded machine. On the same machine the new runs save little at tt (2.9 min either way), a
+quarter at ss_hot and about three quarters at ff_cold, where each earlier run took about 13 minutes.
+
+### Time step
+
+The ring's runs take the IP decks' maximum step. At tt we ran the same bench with `--step-ps 1`
+(`benches/noise_char.py --corner tt --step-ps 1`) against the run above.
+
+| Figure | 2 ps | 1 ps |
+|---|---|---|
+| ring frequency | 4.00568 GHz | 4.00562 GHz |
+| Gamma_rms, Gamma_dc | 0.4976, +0.0724 | 0.4993, +0.0730 |
+| edge fit residual | 1.8 fs | 1.7 fs |
+| L(1 MHz), total | -62.30 dBc/Hz | -62.30 dBc/Hz |
+| L(1 MHz), ring devices alone | -90.33 dBc/Hz | -90.30 dBc/Hz |
+| Kvco from the ISF | 7.851 GHz/V | 7.852 GHz/V |
+| time of the ring's runs | 2.9 min | 4.2 min |
+
+Gamma_rms moves by 0.3 % and L(1 MHz) by less than 0.05 dB. ff_cold was not run against 1 ps here.
+
+### ff_cold
+
+The earlier kicks failed at ff_cold: the edge fit left 27 fs rms against its 20 fs limit, and with 0.25 fC
+and 0.5 fC kicks the two sizes disagreed by 17 % against the 10 % limit. The likely cause named then (the
+two kicks of a pair placed 0.7 ps apart by the 4.0 GHz guess) was not the main one. With kicks placed by the
+measured period, within 0.2 ps of one phase, a kick run by hand (`cinchquad.noise.kick_deck` at ff_cold,
+kicks 6 cycles apart) still moved the edges by -0.23 ps for +1 fC and by +0.85 ps for -1 fC at 0.93 of the
+cycle, and by -0.15 ps and +0.14 ps for +0.25 fC and -0.25 fC. A kick of either sign delays the ring, and a
+single kick reads that delay as part of Gamma, with the sign of its charge. The delay is larger at ff_cold
+than at tt, and it falls more slowly than the square of the charge (at tt and 7/16 of the cycle, 17 fs at
+0.25 fC and 38 fs at 0.5 fC), so smaller kicks alone did not remove it. We have not traced it to a device.
+
+The fix is the pair of opposite kicks at one phase described above, whose odd part cancels the delay. At
+ff_cold the 0.25 fC and 0.5 fC pairs then agree within 0.4 %, and the fit leaves 6.2 fs. The earlier runs
+were also slow there, because the bias start-up from zero stalls ngspice at 2 ps on ff models and every run
+was repeated at 1 ps. The operating-point start never simulates that start-up, and the runs go through at
+1.5 ps.
+
+At ff_cold the ring also recovers slowly from a positive kick near the rising crossing. In a run by hand
+with kicks 30 cycles apart, +0.25 fC at 0.92 of the cycle moved the edges by -0.09 ps three to five cycles
+later and by -0.07 ps after 25 cycles, while the -0.25 fC kick's shift stayed at +0.15 ps. The odd part read
+3 to 5 cycles after the kick, as the fit reads it, is therefore about 5 % larger there than the settled one.
 
 ## What is left out
 
@@ -156,3 +217,5 @@ inside its share: a continuous-time hand estimate puts it near 0.2 ps at tt.
 - The frozen points are quasi-static. The starve nodes settle at DC, and the noise transfer through the
   node's capacitance at the noise frequency is not modelled, which is fine for offsets far below the carrier.
 - The vctrl source is noiseless here. The loop's own vctrl noise (pump and resistor) enters through the model.
+- The ISF and the frozen points share one grid of 16 phases, so the noise integrals sample the steep parts of
+  the ISF near the crossings at 1/16 of a cycle.

@@ -12,8 +12,9 @@ phase noise comes almost entirely from its bias lines, not from its own devices.
 
 The plan's jitter budget gives the ring 2.5 ps, which needs a figure of merit near -152 dBc/Hz. The ring's own
 devices (-160.1 dBc/Hz) would meet it, and the bias misses it by about 20 dB. ss_hot gives the same picture
-(-133.7 dBc/Hz total, -161.1 dBc/Hz from the devices), and ff_cold has no ring figures yet (see the design
-note on the noise inputs).
+(-133.7 dBc/Hz total, -161.1 dBc/Hz from the devices), and so does ff_cold (-131.0 dBc/Hz total, -158.1
+dBc/Hz from the devices, `benches/noise_char.py --corner ff_cold` on the schematic). The design note on the
+noise inputs has the present figures at all three corners, from its newer kicks.
 
 ## Cause
 
