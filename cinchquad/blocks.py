@@ -232,21 +232,9 @@ def clock_source(delays):
     return "{vdd/2}*(\n+ " + "\n+ +".join(terms) + ")"
 
 
-def pfd_deck(errors_ps, data_file):
-    """PFD and lock sampler with fb - ref set to each error in turn, one per reference cycle."""
-    stop = PFD_FIRST_EDGE + (len(errors_ps) - 0.5) * REF_PERIOD
-    fb_delays = [e * 1e-12 for e in errors_ps]
-    vectors = " ".join(f"v({n})" for n in PFD_SAVED)
-    return f"""* pfd and lock sampler
-{spice.corner_header()}
-{spice.leaf_cells('pfd', 'lock_sampler')}
-.option method=trap
-
-* skip the operating point and ramp the supplies from zero, because its gmin
-* stepping reports a singular matrix on the MOS capacitors
-vdd vdd 0 pwl(0 0 100p {{vdd}})
-vbench vbench 0 pwl(0 0 100p {{vdd}})
-bref ref_source 0 v={clock_source([0.0] * len(errors_ps))}
+def detector_inputs(ref_delays, fb_delays):
+    """ref and fb from tanh clocks through inverter pairs on vbench, with their routing."""
+    return f"""bref ref_source 0 v={clock_source(ref_delays)}
 bfb fb_source 0 v={clock_source(fb_delays)}
 
 * reference and feedback through a real inverter pair
@@ -261,7 +249,24 @@ Nfb2n fb fb_mid 0 0 nmos_lvt L=20n nfin=2
 
 * routing from the reference buffer and the divider
 cref ref 0 {{{PFD_ROUTE_FF}f*cscale}}
-cfb fb 0 {{{PFD_ROUTE_FF}f*cscale}}
+cfb fb 0 {{{PFD_ROUTE_FF}f*cscale}}"""
+
+
+def pfd_deck(errors_ps, data_file):
+    """PFD and lock sampler with fb - ref set to each error in turn, one per reference cycle."""
+    stop = PFD_FIRST_EDGE + (len(errors_ps) - 0.5) * REF_PERIOD
+    fb_delays = [e * 1e-12 for e in errors_ps]
+    vectors = " ".join(f"v({n})" for n in PFD_SAVED)
+    return f"""* pfd and lock sampler
+{spice.corner_header()}
+{spice.leaf_cells('pfd', 'lock_sampler')}
+.option method=trap
+
+* skip the operating point and ramp the supplies from zero, because its gmin
+* stepping reports a singular matrix on the MOS capacitors
+vdd vdd 0 pwl(0 0 100p {{vdd}})
+vbench vbench 0 pwl(0 0 100p {{vdd}})
+{detector_inputs([0.0] * len(errors_ps), fb_delays)}
 
 xp ref fb up upb dn dnb vdd 0 pfd
 xs ref fb up dn phase_ok vdd 0 lock_sampler
@@ -405,20 +410,7 @@ vbench vbench 0 pwl(0 0 100p {{vdd}})
 Iref vdd iref 20u
 Vctrl vctrl 0 {vctrl:.6f}
 {bits}
-bref ref_source 0 v={clock_source([0.0] * len(delays))}
-bfb fb_source 0 v={clock_source(delays)}
-
-* reference and feedback through a real inverter pair
-Nref1p ref_mid ref_source vbench vbench pmos_lvt L=20n nfin=2
-Nref1n ref_mid ref_source 0 0 nmos_lvt L=20n nfin=2
-Nref2p ref ref_mid vbench vbench pmos_lvt L=20n nfin=2
-Nref2n ref ref_mid 0 0 nmos_lvt L=20n nfin=2
-Nfb1p fb_mid fb_source vbench vbench pmos_lvt L=20n nfin=2
-Nfb1n fb_mid fb_source 0 0 nmos_lvt L=20n nfin=2
-Nfb2p fb fb_mid vbench vbench pmos_lvt L=20n nfin=2
-Nfb2n fb fb_mid 0 0 nmos_lvt L=20n nfin=2
-cref ref 0 {{{PFD_ROUTE_FF}f*cscale}}
-cfb fb 0 {{{PFD_ROUTE_FF}f*cscale}}
+{detector_inputs([0.0] * len(delays), delays)}
 
 xp ref fb up upb dn dnb vdd 0 pfd
 xs ref fb up dn phase_ok vdd 0 lock_sampler

@@ -70,3 +70,36 @@ def at_corner(name, directory):
                 os.environ.pop(f"SIGNOFF_{key}", None)
             else:
                 os.environ[f"SIGNOFF_{key}"] = value
+
+
+def run_each(description, characterise, argv=None, checks=None, label=True):
+    """Command line of a block script: characterise each chosen corner and print its figures.
+
+    checks(corner, figures) returns the texts of the figures that fail. The
+    exit status is 1 when a corner fails to run or a check fails.
+    """
+    import argparse
+    import sys
+
+    from cinchquad.measure import MeasureError
+    from cinchquad.spice import SimulationError
+
+    every = list(corners())
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", nargs="+", choices=every, default=every)
+    args = parser.parse_args(argv)
+    failed = False
+    for corner in args.corner:
+        try:
+            figures = characterise(corner)
+        except (SimulationError, MeasureError) as error:
+            print(f"{corner}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        for name, value in figures.items():
+            print(f"{corner + '.' if label else ''}{name} = {value:.4g}")
+        for text in (checks(corner, figures) if checks else []):
+            print(f"{corner}: {text}", file=sys.stderr)
+            failed = True
+        sys.stdout.flush()
+    return 1 if failed else 0

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Charge pump characterisation: held currents, charge against phase error, servo tracking."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 from cinchquad import blocks, corners  # noqa: E402
 from cinchquad.blocks import PUMP_STEP, Wave, pump_deck  # noqa: E402
 from cinchquad.measure import MeasureError  # noqa: E402
-from cinchquad.spice import SimulationError, measures, run, workdir  # noqa: E402
+from cinchquad.spice import measures, run, workdir  # noqa: E402
 
 CODES = (0, 7, 15)
 VCTRL = (0.20, 0.325, 0.45)
@@ -125,27 +124,14 @@ def characterise(corner):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    every = list(corners.corners())
-    parser.add_argument("--corner", nargs="+", choices=every, default=every)
-    args = parser.parse_args(argv)
-    failed = False
-    for corner in args.corner:
-        try:
-            figures = characterise(corner)
-        except (SimulationError, MeasureError) as error:
-            print(f"{corner}: {error}", file=sys.stderr)
-            failed = True
-            continue
-        for name, value in figures.items():
-            print(f"{name} = {value:.4g}")
-        if figures[f"{corner}.mismatch_max_pct"] >= MISMATCH_LIMIT_PCT:
-            print(f"{corner}: up/down mismatch above {MISMATCH_LIMIT_PCT} %", file=sys.stderr)
-            failed = True
-        sys.stdout.flush()
-    return 1 if failed else 0
+def mismatch(corner, figures):
+    if figures[f"{corner}.mismatch_max_pct"] >= MISMATCH_LIMIT_PCT:
+        return [f"up/down mismatch above {MISMATCH_LIMIT_PCT} %"]
+    return []
 
+
+def main(argv=None):
+    return corners.run_each(__doc__, characterise, argv, mismatch, label=False)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Hold switch: settling onto the loop filter, held value, release step, leakage and currents."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -172,26 +171,7 @@ def characterise(corner):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    every = list(corners.corners())
-    parser.add_argument("--corner", nargs="+", choices=every, default=every)
-    args = parser.parse_args(argv)
-    failed = False
-    for corner in args.corner:
-        try:
-            figures = characterise(corner)
-        except (spice.SimulationError, MeasureError) as error:
-            print(f"{corner}: {error}", file=sys.stderr)
-            failed = True
-            continue
-        for name, value in figures.items():
-            print(f"{corner}.{name} = {value:.4g}")
-        for text in failures(figures):
-            print(f"{corner}: {text}", file=sys.stderr)
-            failed = True
-        sys.stdout.flush()
-    return 1 if failed else 0
-
+    return corners.run_each(__doc__, characterise, argv, lambda corner, figures: failures(figures))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
 """Loop parameters of the blocks (pump current, reset pulse, divider delay, filter) at each corner."""
 
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from cinchquad import blocks, corners, spice  # noqa: E402
-from cinchquad.measure import MeasureError  # noqa: E402
 
 
 def characterise(corner):
@@ -23,23 +21,7 @@ def characterise(corner):
 
 
 def main(argv=None):
-    every = list(corners.corners())
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", nargs="+", choices=every, default=every)
-    args = parser.parse_args(argv)
-    failed = False
-    for corner in args.corner:
-        try:
-            figures = characterise(corner)
-        except (spice.SimulationError, MeasureError) as error:
-            print(f"{corner}: {error}", file=sys.stderr)
-            failed = True
-            continue
-        for name, value in figures.items():
-            print(f"{corner}.{name} = {value:.4g}")
-        sys.stdout.flush()
-    return 1 if failed else 0
-
+    return corners.run_each(__doc__, characterise, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -18,6 +18,40 @@ The sequencer counts fb against 32 reference cycles at each step of its binary s
 
 For each channel and band the bench solves the locked vctrl on the band's three points, then runs two more settled points 25 mV apart around it. Their slope is the local Kvco, and one step along it refines the locked vctrl. The two points join the plant's curve for that band. The extra runs are needed because the curves have a knee. At tt, band 2 rises at 4.9 GHz/V from 0.20 to 0.32 V and at 7.6 to 7.9 GHz/V around 0.33 V, where a parabola through the three points gives about 6.9 GHz/V.
 
+## Icp as the loop sees it
+
+The loop model charges the filter with Icp times the phase error each reference cycle. The held currents of
+the pump (Icp in the table below) are measured with both switches held on, and in a closed loop the pump
+delivers about 5 % more charge per picosecond of error than that. `blocks.pump_charge_gain` runs the PFD,
+lock sampler and pump together on transistors into a held vctrl, steps fb minus ref through 0, +-20, +-40,
++-60 and +-30 ps one cycle at a time after six settling cycles, integrates the current into vctrl over each
+cycle and fits a line. Its slope is the charge gain and its value at zero error is the pump's offset charge,
+which sets the static phase offset. The fit must stay within 3 % of the largest charge at every point, so a
+pump that bends over the loop's range of errors fails the run.
+
+The bench measures the charge gain once, at the top channel's band and locked vctrl, and scales every
+channel's held Icp by its ratio to the held Icp there. At tt (band 2, 0.329 V, `signoff sim` of the model
+bench, schematic) the charge gain is 83.5 uA against 79.7 uA held, a ratio of 1.047, and the offset charge
+is 0.137 fC, a static offset of -1.64 ps. The ideal-pulse figure of the pump's own note (109.0 against
+103.9 uA at code 7) is the same 5 %. The model's bandwidths move up by the same ratio at every channel.
+
+## Jitter at every channel
+
+The bench measures the ring's phase noise once, at the top channel's band and locked vctrl (of the bands the
+search may leave there, the one locked nearest mid-window), with `noise.ring_phase_noise`, and the pump's
+current noise with `noise.pump_current_noise` at every band and locked vctrl that a channel may end in. Every
+channel's loop then integrates these through `model.jitter`, and the worst channel gives model.jitter_rms_ps.
+Other channels take the ring's spectrum scaled by the square of their carrier over the measured one, which
+holds the ring's fractional frequency noise. The ring's noise is almost all from its bias lines (see the note
+on the replica bias noise), which move the frequency in proportion to the starve current and so to the
+frequency itself. The shares of the worst channel (ring, pump and resistor) are printed, and `make
+phase-noise-plot` runs the bench at tt and draws the worst channel's phase noise by source in
+doc/plots/phase_noise_tt.png.
+
+The ASAP7 model cards carry no noise parameters, so every noise figure rests on the BSIM-CMG defaults
+(thermal and flicker). A jitter run that fails prints no jitter figure and a note, and the bench's other
+figures stand.
+
 ## Results
 
 The figures below are from the schematic, measured by the model bench through `signoff sim` at each corner. The loop model's bandwidth and margin are not in these tables, because the model was not part of these runs. The ss_hot run started its ring runs by the earlier kick from the plain operating point (see the note on the ring testbench's start), and the tt and ff_cold runs by the present start.

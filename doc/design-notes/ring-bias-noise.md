@@ -32,12 +32,36 @@ S_omega / (4 pi^2 fc). A continuous-time hand estimate with the loop filter of t
 GHz/V and N = 16 (crossover 8.6 MHz) gives about 17 ps rms at tt from 100 kHz to 125 MHz, 0.7 ps of it from
 the ring's own devices. It is no substitute for the model's jitter row, which binds.
 
-## Fix
+## Attempts
 
-The fix is not made yet. The reference does not need any bandwidth, so a low-pass on its path into the master
-(for example a series resistor and a capacitor on the NPC gates, with its corner below 100 kHz) removes most
-of it. Taking the reference's 84 % out of the same tt run leaves L(1 MHz) near -71.1 dBc/Hz, still well short
-(about 6.7 ps by the same hand estimate), because the master diode (NND) and the control path then set the
-noise. The remaining steps are more current in the bias's own branches (its noise falls as the square root of
-the current) and less gain from vnb and vpb into the ring's frequency, for example by degenerating the starve
-devices, while Kvco stays where the loop needs it.
+The reference does not need any bandwidth, so a low-pass on its path into the master removes most of its
+noise. Taking the reference's 84 % out of the tt run leaves L(1 MHz) near -71.7 dBc/Hz, still well short
+(about 6.7 ps by the hand estimate), because the master diode (NND) and the control path then set the noise.
+The remaining steps are more current in the bias's own branches (its noise falls as the square root of the
+current) and less gain from vnb and vpb into the ring's frequency, for example by degenerating the starve
+devices, while Kvco stays where the loop needs it. None of this is in the design yet, and the jitter row
+stays open.
+
+### First attempt: a filter on the NPC gates
+
+R4 (1 MOhm) fed pbias to the NPC gates, which sat on 8 pF, so the corner was near 20 kHz and the reference's
+noise at 1 MHz 34 dB down. NPT and the start-up stayed on the unfiltered pbias. The capacitor was split
+between the rails to keep the ring's supply rejection: at 100 MHz the unfiltered reference leaves 2.5 % of
+the vdd ripple on NPC's source-gate voltage at tt, 23 degrees ahead of the ripple, and the ring's
+cancellation at 100 MHz counts on that term (see the design note on the ring's supply rejection). C3 (200 fF
+to vss) against C4 (7.8 pF to vdd) gave the same share, and R5 (86 Ohm) in series with C4 the same lead. An
+.ac from vdd on the replica bias alone at vctrl 0.33 V (by hand, schematic) gave vnb per volt of vdd at 100
+MHz of 0.0318 - 0.0036j against 0.0320 - 0.0034j at tt, and moved ss_hot (0.0585 - 0.0195j to 0.0444 -
+0.0121j) and ff_cold (0.0237 + 0.0008j to 0.0287 - 0.0013j) towards tt.
+
+It failed at start-up. The filter's time constant is 8 us, so the benches that start the bias from nothing
+had to hold the filter at its operating point for their first 2 ns, with a check that the reference ended
+within 30 uV of the hold. The ring bench's start-up check, which stands for the IP's own start and has no
+hold, failed: the supply ramp carried the NPC gates up through C4 to 0.682 V, 18 mV below vdd, NPC was off,
+vnb sat at 0.258 V instead of 0.325 V, and the ring swung fully only about 15 ns after the ramp, at 0.957 GHz
+instead of 3.398 GHz (start deck at tt, band 7, 0.325 V, by hand to 30 ns). The filter needs about 70 us to
+settle from there. `signoff sim signoff/cinch_quad.toml ring --corner tt` failed in that check before it
+measured any band, and the attempt stopped there, so its noise, range and supply figures were not measured.
+The cell and the benches were returned to the design without the filter.
+
+SECOND_ATTEMPT

@@ -38,26 +38,47 @@ vctrl alone would be wrong here, because after a phase step vctrl returns to its
 loop.locked is 1 only when the settling run is locked and the ten cycles pass both checks. The bench also
 prints the largest difference between the two runs' errors over the first ten cycles.
 
-## Runs by hand at the sign-off corners
+## Figures
 
-These runs used `cinchquad.corners.at_corner` outside sign-off, with the schematic netlists in build/netlist,
-on this machine while other runs shared it.
+The figures below are from the clean-clone CI run of this version (`.ci/run`, `signoff run`), on the
+schematic.
 
-| | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| band, preset vctrl | 2, 0.330 V | 7, 0.326 V | 0, 0.362 V |
-| settling run: locked, spread over the last 32 cycles | 1, 0.21 ps | 1, 0.46 ps | 1, 0.30 ps |
-| settling run: settling to 1 ps | 188 ns | 232 ns | 128 ns |
-| settling run: mean fb minus ref, last 32 cycles | -1.4 ps | -1.7 ps | -1.4 ps |
-| ten cycles: count, correction | 1, 1 | 1, 1 | 1, 1 |
-| ten cycles: error at cycle 0 and cycle 10 | 61.3, -14.7 ps | 59.4, -18.8 ps | 60.7, -7.8 ps |
-| largest difference from the settling run, cycles 0 to 10 | 5.1 ps | 7.0 ps | 4.3 ps |
+FIGURES_TABLE
 
-The bench's minutes at each corner are in the README, from the clean-clone CI run.
+The transistor loop corrects faster than the settling run in the first cycles and undershoots further, which
+the next section takes up.
 
-The transistor loop corrects faster than the settling run (at tt it crosses zero half a cycle sooner), which
-the settling run's missing replica bias and vctrl load may explain. The whole loop on transistors settled to
-1 ps in 176 ns at tt and 224 ns at ss_hot in an earlier sign-off run, against 188 and 232 ns here.
+## Agreement with the model
+
+The bench compares the transistor run's phase-step response with the z-domain model's, started from the
+transistor run's first error and the preset's frequency offset. The model's pump is the PFD and pump's charge
+against phase error on transistors (see the model bench's note), with its offset charge, so the model steps
+to its own static offset. The transistor response is taken to step to the settling run's static offset,
+because ten or twenty cycles do not show it. loop.rise_error_pct and loop.peak_error_pct compare the 10-90 %
+rise and the overshoot past that final value.
+
+With the held Icp in the model, the model rose 16 to 22 % slower than the transistors (the CI run before this
+change). Fitting the linear loop to the runs' trajectories (a check by hand, not part of the bench) showed
+where the difference lies:
+
+- The settling run, with the pump on transistors and a behavioural ring, is matched to 0.1 ps rms by the model
+  with the charge gain about 1.05 times the held Icp, the measured offset charge and a Kvco 5 % above the
+  preset's. The charge gain is now measured and used, and that moved the rise error at tt from 16.1 to 11.1 %
+  in a run by hand.
+- The whole IP is not matched that way. It needs either a frequency offset of about 1.2 to 2.6 MHz from the
+  release on, or a current of 60 to 170 nA into vctrl, which the preset runs do not show (its frequency in
+  the 7 ns before the release is within 0.2 MHz of the timing run's). A zero-step run of the whole IP at tt
+  (by hand, same preset) moved by +1.2, +0.3, -0.9, ..., -4.9 ps over 15 cycles, and vctrl, sampled at the
+  reference edges, sat 0.03 mV above what the pump's charge explains in the first cycles. The same run with
+  the reference on the fb edges before the release (no 100 ps lead) gave the same trajectory, so the pump's
+  state before the release is not the cause. The PFD, pump and filter alone, released the same way with
+  vctrl free, follow the measured charge per cycle.
+- So the whole IP adds about 1 to 2.5 fC at the first edges after the release that neither the model nor
+  the settling run has, and its error passes 3 ps further below zero. Its source is not found yet. The ring's
+  DC current from vctrl is 0.2 pA, and its frequency after a 5 mV vctrl step settles within 2 to 4 ns with
+  no slower tail (ring with its IP loads, tt, band 2, by hand).
+
+agreement_peak therefore stays open where it misses, with these figures.
 
 ## Time step
 
