@@ -30,31 +30,28 @@ where a bare ring would add about 23 ps.
 ## Results
 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
-layout). Supply, power and loop figures come from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
-clone of the first landing. The ring figures come from `signoff sim ... ring` at each corner of the present ring
-bench (settled points, 2.5 ps step), and the model, known-answer and logic figures from `signoff sim` of their
-benches, all on one machine shared with other runs; no clean-clone CI run of this version was made. Figures
-marked (a) are from an earlier sign-off run of the same cells with the loop run on the whole IP at a 1 ps step
-with the faster ngspice build used while designing. The quadrature correction bench and the flow are not built
-yet, so their rows are open.
+layout). Every figure in this table comes from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
+clone of this version, on 8 cores with other simulations sharing the machine. Model rows come from the
+z-domain model with its parameters measured by the model bench at that corner. The quadrature correction
+bench and the flow are not built yet, so their rows are open.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low (lowest frequency of any band) | at most 3.0 GHz | 2.325 | 2.785 | 2.065 | schematic | ring |
-| range_high (highest frequency of any band) | at least 4.0 GHz | 5.380 | 6.073 | 4.971 | schematic | ring |
-| band_overlap (least overlap of adjacent bands) | at least 10 % | 92.9 | 85.6 | 96.0 | schematic | ring |
-| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.09 | 4.90 | 2.99 | schematic | supply |
-| supply_tie_stretch (goal) | at most 4 ps | 1.09 | 4.90, missed | 2.99 | schematic | supply |
-| power (whole IP, 4.0 GHz) | at most 20 mW | 2.30 | not run | not run | schematic | power |
-| lock_typical (closed loop on transistors) | 1 | 1 | | | schematic | loop |
-| lock_corners | 1 | 1 | 1 (a) | open at ff_cold, 1 (a) | schematic | loop |
-| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -92.1 | -86.2 (a) | -90.7 (a) | schematic estimate | loop |
-| bandwidth_low (least crossover over channels) | at least 5 MHz | 8.80 | 8.74 | 9.92 | model | model |
-| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 15.65 | 11.65 | 16.39 | model | model |
-| phase_margin (least over channels) | at least 45 deg | 61.8 | 62.9 | 61.2 | model | model |
-| lock_time (enable to ready, worst channel) | at most 5 us | 4.38 | 4.39 | 4.31 | model with the logic in Icarus | model |
-| jitter (100 kHz to 125 MHz) | at most 4 ps | open | open | open | model, noise inputs not integrated | model |
-| agreement_rise, agreement_peak | at most 20 % | open | open | open | model against transistors, not built | loop |
+| range_low (lowest frequency of any band) | at most 3.0 GHz | 2.326 | 2.787 | 2.066 | schematic | ring |
+| range_high (highest frequency of any band) | at least 4.0 GHz | 5.382 | 6.076 | 4.971 | schematic | ring |
+| band_overlap (least overlap of adjacent bands) | at least 10 % | 92.85 | 85.59 | 96.01 | schematic | ring |
+| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.112 | 5.163 | 3.061 | schematic | supply |
+| supply_tie_stretch (goal) | at most 4 ps | 1.112 | 5.163, missed | 3.061 | schematic | supply |
+| power (whole IP, 4.0 GHz) | at most 20 mW | 2.299 | | | schematic | power |
+| lock_typical, lock_corners (two runs, see below) | 1 | 1 | 1 | 1 | schematic, settling run with behavioural ring and divider | loop |
+| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -91.62 | -86.11 | -89.90 | schematic estimate | loop |
+| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 11.05 | 17.73 | 5.52 | model against schematic | loop |
+| agreement_peak (overshoot, model against transistors) | at most 20 % | 22.38, missed | 32.33, missed | 15.91 | model against schematic | loop |
+| bandwidth_low (least crossover over channels) | at least 5 MHz | 9.18 | 9.09 | 10.45 | model | model |
+| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 16.33 | 12.13 | 17.28 | model | model |
+| phase_margin (least over channels) | at least 45 deg | 61.4 | 62.5 | 61.6 | model | model |
+| lock_time (enable to ready, worst channel) | at most 5 us | 4.364 | 4.392 | 4.312 | model with the logic in Icarus | model |
+| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 18.85, missed | 15.21, missed | 17.35, missed | model from ISF and .noise, BSIM-CMG default noise | model |
 | quadrature_after_trim | at most 2 deg | open | open | open | schematic, bench not built | quadrature |
 | kat_bandwidth (crossover against continuous time) | at most 5 % | 0.055 | | | model | model_kat |
 | kat_phase_margin | at most 3 deg | 0.066 | | | model | model_kat |
@@ -62,18 +59,26 @@ yet, so their rows are open.
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | RTL in Icarus | logic |
 | flow rows | | open | | | not built | flow |
 
-The power figure is the analog IP alone; the logic's share comes with its flow. The loop bench also prints
-its trajectory, initial phase error, settling time and static phase offset:
+The power figure is the analog IP alone; the logic's share comes with its flow. The ASAP7 model cards carry
+no noise parameters, so the jitter figures rest on the BSIM-CMG default noise parameters. 99.8 % of the
+jitter comes from the ring, whose phase noise is set by the replica bias's reference
+(doc/design-notes/ring-bias-noise.md, with two attempts at a fix that were not taken in).
 
-| Loop at 4.0 GHz (N = 16), run (a) | tt | ss_hot | ff_cold |
+The loop bench's two runs, from the same CI run:
+
+| Loop at 4.0 GHz (N = 16) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, preset vctrl | 2, 0.330 V | 7, 0.326 V | 0, 0.362 V |
-| local Kvco at the preset | 6.9 GHz/V | 4.4 GHz/V | 9.9 GHz/V |
-| free-running offset at the preset | +0.36 MHz | +1.28 MHz | -3.02 MHz |
-| phase error at the first reference edge | 60.9 ps | 59.5 ps | 61.7 ps |
-| settling to within 1 ps of the final error | 176 ns | 224 ns | 132 ns |
-| static phase offset (fb minus ref, last 32 cycles) | -3.3 ps | -4.8 ps | -2.5 ps |
-| spread of fb minus ref over the last 32 cycles (limit 2 ps) | 0.10 ps | 0.46 ps | 0.003 ps |
+| band, preset vctrl | 2, 0.330 V | 7, 0.325 V | 0, 0.363 V |
+| local Kvco at the preset (two settled points 25 mV apart) | 7.80 GHz/V | 4.86 GHz/V | 10.68 GHz/V |
+| free-running offset at the preset | +0.08 MHz | +0.53 MHz | +0.03 MHz |
+| settling run: settling to within 1 ps of the final error | 176 ns | 220 ns | 132 ns |
+| settling run: static offset and spread over the last 32 cycles (limit 2 ps) | -1.50, 0.13 ps | -1.65, 0.35 ps | -1.41, 0.14 ps |
+| whole IP: error at the first edge and at cycle 10 | 61.2, -13.9 ps | 59.3, -15.7 ps | 61.8, -15.1 ps |
+| whole IP: N clk0 cycles in every fb cycle, correction of the right sign | 1, 1 | 1, 1 | 1, 1 |
+| largest difference from the settling run over cycles 0 to 10 | 3.1 ps | 5.3 ps | 2.7 ps |
+| Icp held and as the loop sees it (charge against phase error) | 79.7, 83.5 uA | 102.8, 107.4 uA | 70.8, 75.0 uA |
+| 10-90 % rise, whole IP and model | 17.1, 19.0 ns | 17.2, 20.3 ns | 16.3, 17.2 ns |
+| overshoot past the final error, whole IP and model | 13.5, 10.5 ps | 15.6, 10.6 ps | 14.4, 12.1 ps |
 
 ![lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -87,11 +92,14 @@ From a fresh clone on a machine with ngspice, xschem, the ASAP7 kit under $PDK_R
     make test     # the project's tests
 
 `make ring`, `make supply`, `make power` and `make model` run those benches at tt, `make blocks` runs every
-block's characterisation script at tt, ss_hot and ff_cold, `make noise` prints the ring's and pump's noise
-inputs at the three corners, and `make behavioural` runs the behavioural loop. `make lint`, `make synth` and
-`make logic` lint the logic in Verilator, synthesise it in Yosys (failing on any latch) and run its cocotb
-bench in Icarus, and `make model_kat` runs the model's known-answer loop. `make
-netlists WIRE=2` rebuilds every netlist with the wire loads doubled.
+block's characterisation script at tt, ss_hot and ff_cold, `make bias` prints the replica OTA's tail headroom
+at each corner, `make hold` characterises the vctrl hold switch, `make noise` prints the ring's and pump's
+noise inputs at the three corners, `make phase-noise-plot` runs the model bench at tt and plots the worst
+channel's phase noise by source, `make loop-whole` runs the whole loop on transistors for 400 ns with its lock
+transient plotted, and `make behavioural` runs the behavioural loop. `make lint`, `make synth` and `make logic`
+lint the logic in Verilator, synthesise it in Yosys (failing on any latch) and run its cocotb bench in
+Icarus, and `make model_kat` runs the model's known-answer loop. `make netlists WIRE=2` rebuilds every netlist
+with the wire loads doubled.
 
 The sign-off is `signoff`, a tool this project needs and does not contain. `make signoff` (or `.ci/run`,
 which also sets up and tests) runs `signoff run` on each configuration in signoff/. Its last line is the
@@ -151,16 +159,16 @@ are in cinchquad/measure.py, tested in tests/.
 | Bench | What it runs |
 |---|---|
 | ring | every band at vctrl 0.20, 0.325 and 0.45 V, each point its own 6 ns run at a 2.5 ps step read once the bias has settled (the bench fails when a window's halves differ by more than 0.05 % in period), and a start-up from a supply ramp that must give the eight phases in order |
-| model | every band's settled curve, Icp of every band code, the PFD's reset width, the divider's delay and the filter, then for each channel N = 12 to 16 every band the search may leave, its locked vctrl and local Kvco, the z-domain loop's crossover and margin, and the logic's lock time against that plant in Icarus |
+| model | every band's settled curve, Icp of every band code and the PFD and pump's charge against phase error, the PFD's reset width, the divider's delay and the filter, then for each channel N = 12 to 16 every band the search may leave, its locked vctrl and local Kvco, the z-domain loop's crossover and margin, the logic's lock time against that plant in Icarus, and the jitter of every channel from the ring's ISF and device noise and the pump's noise |
 | model_kat | the specification's 10 MHz known-answer loop through the z-domain model and a continuous-time analysis |
 | logic | 18 cocotb cases of the logic in Icarus against a plant built on the model, and a reset test |
 | supply | ring and buffers with vctrl held from vss at 4.0 GHz, 120 ns with and without 5 mV at 100 MHz on vdd, at a 2 ps step (1.5 ps on ff models) |
 | power | whole IP released into lock at 4.0 GHz, mean vdd power over the last 8 of 10 reference cycles |
-| loop | open-loop runs for the band and vctrl preset, then two runs released from the preset into a 60 ps phase error: 400 ns of the loop with behavioural ring and divider, and ten reference cycles of the whole IP on transistors |
+| loop | open-loop runs for the band and vctrl preset, then two runs released from the preset into a 60 ps phase error: 400 ns of the loop with behavioural ring and divider, and twenty reference cycles of the whole IP on transistors, whose first ten judge lock and whose response is compared with the z-domain model's from the same start |
 
 The loop bench chooses the band by the sequencer's binary search with the neighbour check, on the ring with its
 IP loads, solves vctrl on that band's curve, and refines it on the IP. The whole IP then starts from zero with
-vctrl preset through 1 Ohm (standing in for the hold switch) while the reference follows fb by 100 ps. Once
+vctrl preset through 1 Ohm and the IP's hold switch released, while the reference follows fb by 100 ps. Once
 the detector has reset, the preset is opened and the next reference edge comes 60 ps ahead of fb
 (doc/design-notes/loop-bench-start.md says why it starts this way).
 

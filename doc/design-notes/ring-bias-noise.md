@@ -64,4 +64,36 @@ settle from there. `signoff sim signoff/cinch_quad.toml ring --corner tt` failed
 measured any band, and the attempt stopped there, so its noise, range and supply figures were not measured.
 The cell and the benches were returned to the design without the filter.
 
-SECOND_ATTEMPT
+### Second attempt: the filter with a start inside the cell
+
+The second attempt kept a filter of the same kind, with half the capacitance (R4 2 MOhm, C4 3.9 pF through
+R5 172 Ohm to vdd, C3 100 fF to vss, corner near 20 kHz, the same 2.5 % share and lead of the vdd ripple),
+and started it inside the replica bias with no new port. RC timers on the supply drove three steps: an sram
+NMOS (nfin=48) pulled the filter down for the first 2 ns, a copy of the reference's B branch at 16 times its
+current (NPF 4 x nfin=16, NNF 4 x nfin=128, R6 = R1/16, so it sits at pbias with no trim) held the filter
+through a T switch until about 51 ns, and its current stopped at 66 ns. Open, the T switch's middle node sat
+on pbias, which left the filter 0.6 uV from pbias at the operating point. It is not in the design.
+
+| At tt, schematic | without the filter | second attempt |
+|---|---|---|
+| start-up check (phases in order from 6 to 7 ns) | passes | passes |
+| ring within 0.05 % of its final frequency after the ramp | | from 17.5 ns |
+| filter node from its final value at 10, 20 and 50 ns | | -160.8, -46.7 and -1.0 uV |
+| L(1 MHz), total and ring devices alone | -62.3 and -90.3 dBc/Hz | -69.8 and -90.3 dBc/Hz |
+| figure of merit at 1 MHz | -131.5 dBc/Hz | -139.0 dBc/Hz at 1.94 mW |
+| supply_tie | 1.112 ps | no value, the bench's two runs ended with 399 and 400 edges |
+
+The start figures are from the ring bench's start-up deck (band 7, 0.325 V, vdd from zero in 100 ps) run by
+hand to 120 ns, and the noise figures from `benches/noise_char.py --corner tt`. The reference left the bias
+shares at 1 MHz, which are then NND 26.5 %, NNR 17.6 %, NPC 16.8 %, NPR 13.8 % and R4 8.5 %. Scaling the hand
+estimate by the 7.5 dB gives about 7 ps rms, still above the 4 ps limit.
+
+It failed in the supply bench (`signoff sim signoff/cinch_quad.toml supply --corner tt`), which also starts
+from a supply ramp. While the copy held the filter the ripple and quiet runs agreed within 1 ps, but once the
+switches opened near 51 ns the ripple run ran 0.040 % fast, about 80 uV on the filter, 26 ps ahead by 120 ns.
+The switches leave on C4 whatever the supply ripple and the copy put there at the instant they open, and R4
+takes about 8 us to remove it. The ring bench, the other corners and the IP decks were not run on this
+circuit. What is left: a release that does not sample the supply (or ends before any window that compares
+runs), a start that also works on a slow supply ramp (the timers fire only on a fast one), and then more
+current in NND, NNR, NPC and NPR or less gain from vnb and vpb into the ring, since the filter alone leaves
+about 7 ps.
