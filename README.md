@@ -190,31 +190,24 @@ same steps, and the settling deck at 2 ps, where 5 ps stopped during the pump's 
 
 ## Run times
 
-CI runs the stock ngspice build, which is about 4.5 times slower on these decks than the build used while
-designing (one 12 ns ring deck took 33.6 s against 7.5 s). The times below are from `.ci/run` on a clean
-clone with the stock build, where `signoff run` runs up to eight bench runs at once on 8 cores.
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of this version, where
+`signoff run` runs up to eight bench runs at once on 8 cores, with two other simulations sharing the machine.
+Each bench's time-out in signoff/cinch_quad.toml is at least 2.5 times its longest corner here, because
+machines of this kind differ that much in speed.
 
-| Bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| ring | 6.3 min | 6.4 min | 6.6 min |
-| supply | 20.0 min | 19.4 min | 21.0 min |
-| power | 14.2 min | | |
-| loop | 37.1 min | over 31 min, not recorded | 9.5 min, failed (see below) |
-| whole `.ci/run` | not recorded | | |
-| ring, present bench (signoff sim, machine shared) | 11.9 min | 11.3 min | 14.2 min |
-| model (signoff sim, machine shared, before the lock time was added) | 20.4 min | 16.5 min | 22.3 min |
-| model_kat, logic (signoff sim) | 5 s, 51 s | | |
+| Bench | tt | ss_hot | ff_cold | time-out |
+|---|---|---|---|---|
+| ring | 6.5 min | 6.2 min | 6.7 min | 40 min |
+| supply | 12.2 min | 11.6 min | 15.8 min | 45 min |
+| power | 13.5 min | | | 45 min |
+| loop | 24.1 min | 22.9 min | 28.4 min | 80 min |
+| model | 16.7 min | 14.9 min | 18.0 min | 60 min |
+| model_kat, logic | 0.1 min, 0.4 min | | | 2 min, 3 min |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 42 min | | | |
 
-The closed-loop deck holds 486 transistors (474 in pll, 12 in the bench) and runs 424 ns, 24 ns of preset
-and 400 ns closed, at a maximum step of 2 ps, about 212,000 time points. The plan counted 14 us a device and time
-step. On the stock build with the machine shared, the band search and preset took 7 minutes and the
-whole loop bench 37.1 minutes at tt (locked, spread 0.096 ps, initial error 60.7 ps, settled to 1 ps in
-180 ns, static offset -3.4 ps), so the loop bench takes more than its planned 30 minutes in CI. Its time-out is set to 60 minutes so that CI stays whole, and the specification's two-run method, which
-stands in where a corner's run exceeds 30 minutes, is not built yet. The ss_hot loop was still running when these
-times were read, so its figure is not recorded here. At ff_cold the 2 ps step collapses during the bias start-up, and at 1 ps the closed run counts
-about 41 minutes, so lock_corners stays open there until the specification's two-run method is built. An
-earlier sign-off run with the faster build, the whole IP (detector included) and a 1 ps step locked at all
-three corners (spreads of 0.10, 0.46 and 0.003 ps over the last 32 cycles, 14 minutes a corner).
+The loop bench's preset takes 6 to 8.5 minutes of its time, and the settling run, the twenty cycles of the
+whole IP and the pump's charge run the rest. The aim of 20 minutes a corner for the closed loop is not met
+(signoff/pending, ci_time).
 
 ## Design review
 

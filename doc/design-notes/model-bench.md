@@ -30,10 +30,9 @@ which sets the static phase offset. The fit must stay within 3 % of the largest 
 pump that bends over the loop's range of errors fails the run.
 
 The bench measures the charge gain once, at the top channel's band and locked vctrl, and scales every
-channel's held Icp by its ratio to the held Icp there. At tt (band 2, 0.329 V, `signoff sim` of the model
-bench, schematic) the charge gain is 83.5 uA against 79.7 uA held, a ratio of 1.047, and the offset charge
-is 0.137 fC, a static offset of -1.64 ps. The ideal-pulse figure of the pump's own note (109.0 against
-103.9 uA at code 7) is the same 5 %. The model's bandwidths move up by the same ratio at every channel.
+channel's held Icp by its ratio to the held Icp there. At tt (band 2, 0.329 V, the clean-clone CI run of this version, schematic) the charge gain is 83.5 uA
+against 79.7 uA held, a ratio of 1.047, and the offset charge is 0.137 fC, a static offset of -1.64 ps. The
+ideal-pulse figure of the pump's own note (109.0 against 103.9 uA at code 7) is the same 5 %. The model's bandwidths move up by the same ratio at every channel.
 
 ## Jitter at every channel
 
@@ -47,6 +46,18 @@ on the replica bias noise), which move the frequency in proportion to the starve
 frequency itself. The shares of the worst channel (ring, pump and resistor) are printed, and `make
 phase-noise-plot` runs the bench at tt and draws the worst channel's phase noise by source in
 doc/plots/phase_noise_tt.png.
+
+From the clean-clone CI run of this version (model bench at each corner, schematic):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ring noise point: band, vctrl, frequency | 2, 0.329 V, 3.998 GHz | 7, 0.324 V, 3.999 GHz | 0, 0.362 V, 3.999 GHz |
+| ring L(1 MHz): total, bias lines, ring devices alone | -62.3, -62.3, -90.3 dBc/Hz | -64.0, -64.0, -91.8 dBc/Hz | -62.6, -62.6, -89.7 dBc/Hz |
+| ring figure of merit at 1 MHz | -131.4 dBc/Hz | -133.2 dBc/Hz | -131.1 dBc/Hz |
+| charge gain over held Icp, offset charge | 1.047, 0.137 fC | 1.045, 0.200 fC | 1.059, 0.098 fC |
+| jitter, worst channel | 18.85 ps (N = 16, band 1) | 15.21 ps (N = 16, band 7) | 17.35 ps (N = 14, band 0) |
+| shares of ring, pump and resistor | 99.87, 0.01, 0.11 % | 99.87, 0.02, 0.11 % | 99.83, 0.02, 0.15 % |
+| bench minutes | 16.7 | 14.9 | 18.0 |
 
 The ASAP7 model cards carry no noise parameters, so every noise figure rests on the BSIM-CMG defaults
 (thermal and flicker). A jitter run that fails prints no jitter figure and a note, and the bench's other

@@ -43,7 +43,20 @@ prints the largest difference between the two runs' errors over the first ten cy
 The figures below are from the clean-clone CI run of this version (`.ci/run`, `signoff run`), on the
 schematic.
 
-FIGURES_TABLE
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, preset vctrl | 2, 0.330 V | 7, 0.325 V | 0, 0.363 V |
+| settling run: locked, spread over the last 32 cycles | 1, 0.13 ps | 1, 0.35 ps | 1, 0.14 ps |
+| settling run: settling to 1 ps | 176 ns | 220 ns | 132 ns |
+| settling run: mean fb minus ref, last 32 cycles | -1.50 ps | -1.65 ps | -1.41 ps |
+| whole IP: count, correction | 1, 1 | 1, 1 | 1, 1 |
+| whole IP: error at cycle 0 and cycle 10 | 61.2, -13.9 ps | 59.3, -15.7 ps | 61.8, -15.1 ps |
+| largest difference from the settling run, cycles 0 to 10 | 3.1 ps | 5.3 ps | 2.7 ps |
+| Icp held, and charge gain of the PFD and pump | 79.7, 83.5 uA | 102.8, 107.4 uA | 70.8, 75.0 uA |
+| offset charge, and the model's static offset | 0.136 fC, -1.63 ps | 0.201 fC, -1.87 ps | 0.098 fC, -1.31 ps |
+| 10-90 % rise, whole IP and model (rise_error_pct) | 17.1, 19.0 ns (11.1 %) | 17.2, 20.3 ns (17.7 %) | 16.3, 17.2 ns (5.5 %) |
+| overshoot, whole IP and model (peak_error_pct) | 13.5, 10.5 ps (22.4 %) | 15.6, 10.6 ps (32.3 %) | 14.4, 12.1 ps (15.9 %) |
+| loop bench, minutes | 24.1 | 22.9 | 28.4 |
 
 The transistor loop corrects faster than the settling run in the first cycles and undershoots further, which
 the next section takes up.
