@@ -51,7 +51,8 @@ def dut_line(band, ndiv, top="cinch_quad", det_clk="0"):
     ports += bits(band, 4) + bits(ndiv, 3)
     ports += TRIM_MID * 3 + DUTY_MID * 4
     if top == "cinch_quad":
-        ports += ["0", "0", "0", "0"] + bits(16, 5) + [det_clk]
+        # detector idle: sel0, sel1, duty0, duty1, short and swap low
+        ports += ["0"] * 6 + bits(16, 5) + [det_clk]
     elif top != "pll":
         raise ValueError(f"no deck for top {top}")
     ports += ["vdd", "0"]

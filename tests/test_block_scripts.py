@@ -443,6 +443,25 @@ def test_gain_and_offset_known_answer_both_signs():
         qdet.gain_and_offset(np.nan, 0.01)
 
 
+def test_duty_gain_and_offset_known_answer():
+    gain, offset = 14e-3, 0.3
+    low = (48.1, gain * (48.1 - 50.0 - offset))
+    high = (51.9, gain * (51.9 - 50.0 - offset))
+    found, found_offset = qdet.duty_gain_and_offset(low, high)
+    assert found == pytest.approx(gain)
+    assert found_offset == pytest.approx(offset)
+    with pytest.raises(MeasureError):
+        qdet.duty_gain_and_offset((48.0, 0.03), (52.0, -0.03))
+    with pytest.raises(MeasureError):
+        qdet.duty_gain_and_offset((48.0, 0.01), (52.0, 0.01))
+
+
+def test_duty_select_reaches_each_clock_once():
+    assert sorted(qdet.DUTY_CLOCKS) == list(qdet.PHASES)
+    assert sorted(qdet.DUTY_CLOCKS.values()) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    assert qdet.DUTY_CLOCKS[90] == (1, 0)
+
+
 def test_expected_decision_follows_error_sign_and_swap():
     assert qdet.expected_decision(2.0, +1, 0) == 1
     assert qdet.expected_decision(-2.0, +1, 0) == 0

@@ -137,6 +137,12 @@ def test_dut_line_ties_hold_low(top):
     assert nodes["vdd"] == "vdd"
 
 
+def test_dut_line_leaves_the_detector_idle():
+    nodes = dict(zip(top_ports("cinch_quad"), ipdeck.dut_line(3, 4).split()[1:-1]))
+    for port in ("sel0", "sel1", "duty0", "duty1", "short", "swap"):
+        assert nodes[port] == "0"
+
+
 def test_dut_line_refuses_an_unknown_top():
     with pytest.raises(ValueError):
         ipdeck.dut_line(3, 4, "nokit_top")

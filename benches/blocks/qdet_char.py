@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gain, decision sign, settling and offset trim of the quadrature detector."""
+"""Gain, decision sign, settling and offset trim of the quadrature detector, and its duty mode."""
 
 import argparse
 import sys
@@ -11,12 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from cinchquad import corners, spice  # noqa: E402
-from cinchquad.measure import MeasureError, value_at, window_mean  # noqa: E402
+from cinchquad.measure import (MeasureError, duty_pct, falling_edges, rising_edges,  # noqa: E402
+                               value_at, window_mean)
 from qbuf_char import finish, header  # noqa: E402
 
 PHASES = (0, 90, 180, 270)
 OFFSET_MID = 16
 ERROR_DEG = 2.0
+DUTY_ERROR_PCT = 2.0
 SETTLE_STEP_DEG = 12.8
 
 # the moved clock, the sign of its effect on XOR minus XNOR, and the select bits
@@ -25,6 +27,11 @@ MODES = {
     "01": (270, -1, (1, 0)),
     "10": (180, +1, (0, 1)),
 }
+
+
+# duty mode: sel1 sel0 = 11, and duty1 duty0 picks the clock
+DUTY_SELECT = (1, 1)
+DUTY_CLOCKS = {0: (0, 0), 90: (1, 0), 180: (0, 1), 270: (1, 1)}
 
 
 def bits(value, count):
@@ -56,29 +63,32 @@ class Deck:
                       "Vsupply vdd 0 {vdd}", "Vhigh hi 0 {vdd}", "Vlow lo 0 0"]
         self.presets = []
         self.saves = []
+        self.columns = []
         self.count = 0
 
-    def clocks(self, name, moved=None, error=0.0, running=True):
+    def clocks(self, name, moved=None, error=0.0, running=True, stretched=None, duty_pct=50.0):
         nets = []
         for phase in PHASES:
             shift = phase + (error if phase == moved else 0.0)
             delay = shift / 360 * self.period + 20e-12
+            share = duty_pct if phase == stretched else 50.0
             source = f"{name}_source{phase}"
             if running:
                 self.lines.append(f"V{source} {source} 0 pulse(0 {{vdd}} {delay:.6g} 15p 15p "
-                                  f"{self.period / 2 - 15e-12:.6g} {self.period:.6g})")
+                                  f"{share / 100 * self.period - 15e-12:.6g} {self.period:.6g})")
             else:
                 self.lines.append(f"V{source} {source} 0 0")
             self.lines.append(f"X{source} {source} {name}_clk{phase} vdd 0 tap_buffer")
             nets.append(f"{name}_clk{phase}")
         return nets
 
-    def detector(self, clocks, select, short, swap, code, decide, first, second):
+    def detector(self, clocks, select, short, swap, code, decide, first, second, duty=(0, 0)):
         i = self.count
         self.count += 1
         self.lines.append(f"Vstrobe{i} strobe{i} 0 pulse(0 {{vdd}} {decide - 10e-12:.6g} 15p 15p 1.5n 4n)")
         self.lines.append(f"Xstrobe{i} strobe{i} det_clk{i} vdd 0 tap_buffer")
-        controls = [level(select[0]), level(select[1]), level(short), level(swap)]
+        controls = [level(select[0]), level(select[1]), level(duty[0]), level(duty[1]),
+                    level(short), level(swap)]
         controls += [level(b) for b in bits(code, 5)]
         self.lines.append(f"Xdetector{i} {' '.join(clocks)} {' '.join(controls)} det_clk{i} "
                           f"det_out{i} vdd 0 qdet")
@@ -86,8 +96,13 @@ class Deck:
         for node, value in (("filter1", first), ("average1", first),
                             ("filter2", second), ("average2", second)):
             self.presets.append(f"v(xdetector{i}.{node})={value:.6g}")
+        self.columns.append(len(self.saves))
         self.saves += [f"v(xdetector{i}.average1)", f"v(xdetector{i}.average2)", f"v(det_out{i})"]
         return i
+
+    def save(self, node):
+        self.saves.append(f"v({node})")
+        return len(self.saves) - 1
 
     def text(self, stop, step="1p"):
         lines = self.lines + [f".ic {' '.join(self.presets)}",
@@ -103,7 +118,7 @@ class Deck:
 def simulate(deck, stop, name, step="1p"):
     directory = spice.workdir("qdet_char")
     spice.run(deck.text(stop, step), directory, name)
-    time, waves = spice.read_wrdata(directory / "waves.txt", 3 * deck.count)
+    time, waves = spice.read_wrdata(directory / "waves.txt", len(deck.saves))
     return directory, time, waves
 
 
@@ -127,6 +142,48 @@ def gain_and_sign(corner, frequency, mode, decide):
         decision = value_at(time, waves[3 * index + 2], decide + 0.35e-9) > deck.vdd / 2
         result[(error, swap)] = (mean, int(decision))
     return result
+
+
+def duty_gain_and_sign(corner, frequency, clock, decide):
+    """Averaged difference and decision with one clock's duty at 50 % -+ DUTY_ERROR_PCT.
+
+    The duty is read at the detector's pin, after the tap_buffer that drives it, so the
+    offset is the detector's own."""
+    deck = Deck(corner, frequency)
+    cases = []
+    pins = {}
+    for error in (-DUTY_ERROR_PCT, DUTY_ERROR_PCT):
+        name = f"d{len(pins)}"
+        clocks = deck.clocks(name, stretched=clock, duty_pct=50.0 + error)
+        pins[error] = deck.save(f"{name}_clk{clock}")
+        share = (50.0 + error) / 100
+        for swap in (0, 1):
+            index = deck.detector(clocks, DUTY_SELECT, 0, swap, OFFSET_MID, decide,
+                                  share * deck.vdd, (1 - share) * deck.vdd, DUTY_CLOCKS[clock])
+            cases.append((error, swap, index))
+    _, time, waves = simulate(deck, decide + 0.4e-9, f"qdet_{corner}_duty{clock}")
+    window = time >= decide - 8 / frequency
+    result = {}
+    for error, swap, index in cases:
+        pin = waves[pins[error]]
+        high = deck.vdd / 2
+        seen = duty_pct(rising_edges(time[window], pin[window], high),
+                        falling_edges(time[window], pin[window], high))
+        column = deck.columns[index]
+        difference = waves[column] - waves[column + 1]
+        mean = window_mean(time, difference, decide - 1e-9, decide - 50e-12)
+        decision = value_at(time, waves[column + 2], decide + 0.35e-9) > deck.vdd / 2
+        result[(error, swap)] = (seen, mean, int(decision))
+    return result
+
+
+def duty_gain_and_offset(low, high):
+    """Gain per % and the pin duty minus 50 % at which the averaged difference is zero,
+    from (duty %, mean) at the two duty points."""
+    gain = (high[1] - low[1]) / (high[0] - low[0])
+    if not np.isfinite(gain) or gain <= 0:
+        raise MeasureError(f"no duty gain between means {low[1]:.4g} and {high[1]:.4g}")
+    return gain, low[0] - low[1] / gain - 50.0
 
 
 def settling(corner, frequency, decide):
@@ -200,7 +257,7 @@ def main():
     parser.add_argument("--corner", choices=list(corners.corners()), default="tt")
     parser.add_argument("--frequency", type=float, default=4e9)
     parser.add_argument("--decide", type=float, default=12e-9)
-    parser.add_argument("--skip", default="", help="comma list of gain, settle, offset")
+    parser.add_argument("--skip", default="", help="comma list of gain, duty, settle, offset")
     args = parser.parse_args()
     with corners.at_corner(args.corner, spice.workdir("qdet_char")):
         return measure(args)
@@ -224,6 +281,22 @@ def measure(args):
                     failures.append(f"mode {mode}, {error:+.0f} degrees, swap {swap}")
             if sign * gain <= 0:
                 failures.append(f"mode {mode}: gain of the wrong sign")
+
+    # duty mode, one clock at a time
+    if "duty" not in skip:
+        for clock in PHASES:
+            result = duty_gain_and_sign(args.corner, args.frequency, clock, args.decide)
+            low, high = (result[(e, 0)][:2] for e in (-DUTY_ERROR_PCT, DUTY_ERROR_PCT))
+            gain, offset = duty_gain_and_offset(low, high)
+            print(f"qdet.duty{clock}.pin_duty_low_pct = {low[0]:.3f}")
+            print(f"qdet.duty{clock}.pin_duty_high_pct = {high[0]:.3f}")
+            print(f"qdet.duty{clock}.gain_mv_per_pct = {gain * 1e3:.3f}")
+            print(f"qdet.duty{clock}.systematic_offset_pct = {offset:.3f}")
+            for (error, swap), (_, _, decision) in sorted(result.items()):
+                expected = expected_decision(error, +1, swap)
+                print(f"qdet.duty{clock}.error{error:+.0f}_swap{swap}_decision = {decision}")
+                if decision != expected:
+                    failures.append(f"duty of clk{clock}, {error:+.0f} %, swap {swap}")
 
     # settling after a full-range trim step
     if "settle" not in skip:
