@@ -117,7 +117,7 @@ done by small scripts that are not kept, and the .sch files are the sources from
 | Ring, band bank, replica bias | ring_stage, band_cell, replica_bias (spice/ring.sp) | 164 | doc/design-notes/vco.md |
 | Divider | tspc_23, tspc_dff, aoi21, swallow_decode (spice/divider.sp) | 79 | doc/design-notes/divider.md |
 | Quadrature buffers and taps | qbuf, tap_buffer | 4 x 19 + 4 x 4 | doc/design-notes/qbuf.md |
-| Quadrature detector | qdet | 183 | doc/design-notes/qdet.md |
+| Quadrature detector | qdet | 291 | doc/design-notes/qdet.md |
 
 The loop filter is R = 1.6 kOhm, C1 = 40 pF and C2 = 2 pF, first sized for an open-loop crossover of about 8 to 14 MHz
 with 55 to 58 degrees of margin (continuous-time estimate with a half-period sampling delay) over a Kvco of 4.4
@@ -140,7 +140,7 @@ over the three corners, and judges the filter with the sampled z-domain model (d
 | s0..s2 | in | N minus 12 |
 | t90_0..t90_6, t180_*, t270_* | in | delay trims of clk90, clk180, clk270 (mid code 64); clk0's stays at mid code |
 | d0_*, d90_*, d180_*, d270_* | in | duty trims of each buffer (mid code 4) |
-| sel0, sel1, short, swap, o0..o4, det_clk | in | detector pair select, input short and swap, offset trim, decision clock |
+| sel0, sel1, duty0, duty1, short, swap, o0..o4, det_clk | in | detector mode (det_sel), duty clock select (duty_sel), input short and swap, offset trim, decision clock |
 
 ## Benches
 

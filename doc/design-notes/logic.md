@@ -28,7 +28,7 @@ The control logic is SystemVerilog in rtl/, one module a file, and runs on ref a
 | det_sel[1:0], duty_sel[1:0], det_short, det_swap, det_offset[4:0], det_clk | out | detector mode, duty clock select, input short and swap, offset trim (mid code 16), decision clock |
 | fb, phase_ok, det_out | in | divided clock, lock sampler, detector decision |
 
-duty_sel is not yet a port of the IP, and the detector has no duty mode yet (see Duty search below).
+det_sel[1:0] and duty_sel[1:0] drive the IP's sel1 sel0 and duty1 duty0 pins bit for bit.
 
 ## Start-up sequence
 
@@ -72,7 +72,7 @@ A search whose every decision went up ends at its top code, and that code was it
 
 ### Duty search
 
-The detector cell as built has no duty mode. Its code 11 is a spare that behaves as 10, and nothing selects one clock. The duty search needs a mode that compares one clock's average with its complement's, selected by det_sel = 11 and a two-bit clock select (duty_sel). Until the detector has that mode, the duty search on the real cell would walk each duty trim on pair-mode decisions, so the detector must gain the mode before the logic is used on transistors. The search costs 24 decisions, 0.86 us of the lock time.
+With det_sel = 11 the detector compares the average of the clock picked by duty_sel with the average of its complement (the detector's design note gives the encoding and the figures). The search costs 24 decisions, 0.86 us of the lock time.
 
 ## Register map
 
