@@ -49,9 +49,9 @@ Each column was made by a different run, named in its first row. Run A is the wh
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Run (command and corner) | A: `--corner tt` | B: `--corner ss_hot --skip gain,settle,offset`, D: `--corner ss_hot` | C: `--corner ff_cold --skip gain,settle,offset`, E: `--corner ff_cold` |
-| Duty gain, clk0 / clk90 / clk180 / clk270 (mV per %) | 14.28 / 14.29 / 14.26 / 14.28 | not run | not run |
-| Duty systematic offset, clk0 / clk90 / clk180 / clk270 (% of duty) | 0.13 / 0.09 / 0.01 / -0.02 | not run | not run |
-| Duty decision sign at +-2 %, direct and swapped, every clock | correct | not run | not run |
+| Duty gain, clk0 / clk90 / clk180 / clk270 (mV per %) | 14.28 / 14.29 / 14.26 / 14.28 | 13.71 / 13.71 / 13.67 / 13.69 | not run |
+| Duty systematic offset, clk0 / clk90 / clk180 / clk270 (% of duty) | 0.13 / 0.09 / 0.01 / -0.02 | 0.26 / 0.16 / 0.11 / 0.02 | not run |
+| Duty decision sign at +-2 %, direct and swapped, every clock | correct | correct | not run |
 | Gain, modes 00 / 01 / 10 (mV per degree) | 8.05 / -8.04 / 8.03 | 7.90 / -7.88 / 7.88 (D) | 8.22 / -8.24 / 8.14 (E) |
 | Systematic offset, modes 00 / 01 / 10 (degrees) | 0.34 / 0.17 / -0.03 | 0.37 / 0.29 / -0.11 (D) | 0.49 / 0.33 / -0.01 (E) |
 | Decision sign at +-2 degrees, direct and swapped, modes 00 / 01 / 10 | correct | correct (D) | correct (E) |
@@ -59,11 +59,11 @@ Each column was made by a different run, named in its first row. Run A is the wh
 | Offset trip point at code 0 / 15 / 16 / 31 (mV) | -71.2 / -1.1 / 3.4 / 72.6 | -85.2 / -1.4 / 4.1 / 88.0 (D) | -60.5 / -1.3 / 2.2 / 62.3 (E) |
 | Offset step at mid code / mean (mV) | 4.4 / 4.6 | 5.5 / 5.6 (D) | 4.0 / 4.0 (E) |
 
-The cell before the duty mode read 8.05 / -8.03 / 8.02 mV a degree and 0.44 / 0.29 / -0.08 degrees at tt. The fourth pair on each mux output left the gains within 0.01 mV a degree and moved the offsets by 0.12 degree at most, each toward zero. A whole corner run now takes about 24 minutes on one thread on a shared machine, most of it in the seven decks with four detectors.
+The cell before the duty mode read 8.05 / -8.03 / 8.02 mV a degree and 0.44 / 0.29 / -0.08 degrees at tt. The fourth pair on each mux output left the gains within 0.01 mV a degree and moved the offsets by 0.12 degree at most, each toward zero. With the detector idle, `signoff sim signoff/cinch_quad.toml power --corner tt` read 2.299 mW for the whole IP on the present cell, the same as before the duty mode. A whole corner run of the script now takes about 24 minutes on one thread on a shared machine, most of it in the seven decks with four detectors.
 
 The gain of mode 01 is negative because a late clk270 shortens the spacing that its XOR measures. The systematic offset is not removed by swapping, so it adds to the quadrature error after trim. It comes from the unequal pull-up and pull-down stacks of the gates and from the different loads of true and complement. The offset step of 4.7 mV is 0.6 degree, so the residual after nulling is up to 0.3 degree. The range of +-73 mV covers 3.5 sigma of the 21 mV input-pair offset from the design review.
 
-The duty gain is close to the ideal 2 vdd / 100. The duty offset has a cause of its own. The first gate's output follows the clock through one splitter inverter and the second gate's through two, so the rise-fall imbalance of one inverter stays in the difference. The offset also differs between clocks, because clk0 uses the a inputs of both gates, clk270 both b inputs, and the rail-side and output-side devices of the XOR stacks are not alike. At tt every clock's offset is below a quarter of the 0.5 % duty trim step, so the duty search lands on the right code.
+The duty gain is close to the ideal 2 vdd / 100. The duty offset has a cause of its own. The first gate's output follows the clock through one splitter inverter and the second gate's through two, so the rise-fall imbalance of one inverter stays in the difference. The offset also differs between clocks, because clk0 uses the a inputs of both gates, clk270 both b inputs, and the rail-side and output-side devices of the XOR stacks are not alike. The duty trim step is about 0.55 % at tt and 0.84 % at ss_hot (the quadrature buffer's duty range over seven steps). The largest offset measured, 0.26 % for clk0 at ss_hot, is under a third of that corner's step, so it moves the duty search by one code at most.
 
 ## Problems found and fixed
 
