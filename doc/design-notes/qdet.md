@@ -44,14 +44,14 @@ Each averager is 50 kOhm, 15 fF, 20 kOhm, 40 fF. The first resistor must be larg
 
 All figures are from the schematic, measured with `benches/blocks/qdet_char.py --corner CORNER` at 4 GHz. Clocks come from ideal 15 ps edges through tap_buffers, and det_clk also goes through a tap_buffer. The averagers are preset by .ic to the ideal mean and run 12 ns before the decision. Gain and systematic offset come from the averaged difference at -2 and +2 degrees of the moved clock. In duty mode the selected clock's source is set to 48 % and 52 % duty, and the duty is read at the detector's pin over the last eight periods, so the tap_buffer's own duty error does not enter the offset. Settling starts with the averagers preset 12.8 degrees away (the full qbuf trim range at 4 GHz) and reads the residual after 32 ns. The offset trim is measured with the clocks held low and the averagers preset apart, bisecting the trip point to 1 mV.
 
-Each column was made by a different run, named in its first row. Run A is the whole script on the present cell. Runs B and C are `--skip gain,settle,offset` on the present cell, so they give the duty mode alone. Run C was stopped after clk0, clk90, clk180 for lack of time, so the other clocks are not run at ff_cold. Runs D and E are the whole script on the cell before the duty mode, with three pairs on each mux output (the offset trim in D and E dates from before the averager was last resized, which the trim does not depend on). The comparator, the averagers and the offset banks did not change with the duty mode, so the settling and offset-trim figures of D and E still stand for them. Modes 00, 01 and 10 were rerun on the present cell at tt only.
+Each column was made by a different run, named in its first row. Run A is the whole script on the present cell. Runs B and C are `--skip gain,settle,offset` on the present cell, so they give the duty mode alone. Runs D and E are the whole script on the cell before the duty mode, with three pairs on each mux output (the offset trim in D and E dates from before the averager was last resized, which the trim does not depend on). The comparator, the averagers and the offset banks did not change with the duty mode, so the settling and offset-trim figures of D and E still stand for them. Modes 00, 01 and 10 were rerun on the present cell at tt only.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Run (command and corner) | A: `--corner tt` | B: `--corner ss_hot --skip gain,settle,offset`, D: `--corner ss_hot` | C: `--corner ff_cold --skip gain,settle,offset`, E: `--corner ff_cold` |
-| Duty gain, clk0 / clk90 / clk180 / clk270 (mV per %) | 14.28 / 14.29 / 14.26 / 14.28 | 13.71 / 13.71 / 13.67 / 13.69 | 14.89 / 14.91 / 14.88 / not run |
-| Duty systematic offset, clk0 / clk90 / clk180 / clk270 (% of duty) | 0.13 / 0.09 / 0.01 / -0.02 | 0.26 / 0.16 / 0.11 / 0.02 | 0.10 / 0.10 / -0.05 / not run |
-| Duty decision sign at +-2 %, direct and swapped, every clock | correct | correct | correct (clk0, clk90, clk180) |
+| Duty gain, clk0 / clk90 / clk180 / clk270 (mV per %) | 14.28 / 14.29 / 14.26 / 14.28 | 13.71 / 13.71 / 13.67 / 13.69 | 14.89 / 14.91 / 14.88 / 14.89 |
+| Duty systematic offset, clk0 / clk90 / clk180 / clk270 (% of duty) | 0.13 / 0.09 / 0.01 / -0.02 | 0.26 / 0.16 / 0.11 / 0.02 | 0.10 / 0.10 / -0.05 / -0.01 |
+| Duty decision sign at +-2 %, direct and swapped, every clock | correct | correct | correct |
 | Gain, modes 00 / 01 / 10 (mV per degree) | 8.05 / -8.04 / 8.03 | 7.90 / -7.88 / 7.88 (D) | 8.22 / -8.24 / 8.14 (E) |
 | Systematic offset, modes 00 / 01 / 10 (degrees) | 0.34 / 0.17 / -0.03 | 0.37 / 0.29 / -0.11 (D) | 0.49 / 0.33 / -0.01 (E) |
 | Decision sign at +-2 degrees, direct and swapped, modes 00 / 01 / 10 | correct | correct (D) | correct (E) |
