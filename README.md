@@ -31,7 +31,8 @@ where a bare ring would add about 23 ps.
 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
 layout). Every figure in this table comes from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
-clone of this version, on 8 cores with other simulations sharing the machine. Model rows come from the
+clone of this version (39.7 minutes, SIGNOFF OPEN), on 8 cores with one other simulation sharing the
+machine for part of the run. Model rows come from the
 z-domain model with its parameters measured by the model bench at that corner. The quadrature correction
 bench and the flow are not built yet, so their rows are open.
 
@@ -45,8 +46,8 @@ bench and the flow are not built yet, so their rows are open.
 | power (whole IP, 4.0 GHz) | at most 20 mW | 2.299 | | | schematic | power |
 | lock_typical, lock_corners (two runs, see below) | 1 | 1 | 1 | 1 | schematic, settling run with behavioural ring and divider | loop |
 | reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -91.62 | -86.11 | -89.90 | schematic estimate | loop |
-| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 11.05 | 17.73 | 5.52 | model against schematic | loop |
-| agreement_peak (overshoot, model against transistors) | at most 20 % | 22.38, missed | 32.33, missed | 15.91 | model against schematic | loop |
+| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 11.04 | 17.72 | 5.51 | model against schematic | loop |
+| agreement_peak (overshoot, model against transistors) | at most 20 % | 22.37, missed | 32.29, missed | 15.88 | model against schematic | loop |
 | bandwidth_low (least crossover over channels) | at least 5 MHz | 9.18 | 9.09 | 10.45 | model | model |
 | bandwidth_high (greatest crossover over channels) | at most 20 MHz | 16.33 | 12.13 | 17.28 | model | model |
 | phase_margin (least over channels) | at least 45 deg | 61.4 | 62.5 | 61.6 | model | model |
@@ -81,6 +82,12 @@ The loop bench's two runs, from the same CI run:
 | overshoot past the final error, whole IP and model | 13.5, 10.5 ps | 15.6, 10.6 ps | 14.4, 12.1 ps |
 
 ![lock transient at tt](doc/plots/lock_transient_tt.png)
+
+![phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+doc/plots/phase_noise_tt.png is written by `make phase-noise-plot` (the model bench at tt, run by hand on this
+version) and committed as its output. It shows the worst channel (N = 16, band 1, 18.85 ps), where the ring's
+curve lies under the total.
 
 The full list of open rows and parts, each with its reason, is signoff/pending, which CI prints.
 
@@ -191,21 +198,22 @@ same steps, and the settling deck at 2 ps, where 5 ps stopped during the pump's 
 ## Run times
 
 CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of this version, where
-`signoff run` runs up to eight bench runs at once on 8 cores, with two other simulations sharing the machine.
+`signoff run` runs up to eight bench runs at once on 8 cores, with one other simulation sharing the machine
+for part of the run.
 Each bench's time-out in signoff/cinch_quad.toml is at least 2.5 times its longest corner here, because
 machines of this kind differ that much in speed.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 6.5 min | 6.2 min | 6.7 min | 40 min |
-| supply | 12.2 min | 11.6 min | 15.8 min | 45 min |
-| power | 13.5 min | | | 45 min |
-| loop | 24.1 min | 22.9 min | 28.4 min | 80 min |
-| model | 16.7 min | 14.9 min | 18.0 min | 60 min |
-| model_kat, logic | 0.1 min, 0.4 min | | | 2 min, 3 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 42 min | | | |
+| ring | 5.7 min | 5.3 min | 6.0 min | 40 min |
+| supply | 10.1 min | 9.4 min | 12.8 min | 45 min |
+| power | 11.8 min | | | 45 min |
+| loop | 22.6 min | 22.2 min | 28.1 min | 80 min |
+| model | 13.4 min | 12.2 min | 14.4 min | 60 min |
+| model_kat, logic | 0.0 min, 0.2 min | | | 2 min, 3 min |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 39.7 min | | | |
 
-The loop bench's preset takes 6 to 8.5 minutes of its time, and the settling run, the twenty cycles of the
+The loop bench's preset takes 5 to 7 minutes of its time, and the settling run, the twenty cycles of the
 whole IP and the pump's charge run the rest. The aim of 20 minutes a corner for the closed loop is not met
 (signoff/pending, ci_time).
 

@@ -57,7 +57,7 @@ From the clean-clone CI run of this version (model bench at each corner, schemat
 | charge gain over held Icp, offset charge | 1.047, 0.137 fC | 1.045, 0.200 fC | 1.059, 0.098 fC |
 | jitter, worst channel | 18.85 ps (N = 16, band 1) | 15.21 ps (N = 16, band 7) | 17.35 ps (N = 14, band 0) |
 | shares of ring, pump and resistor | 99.87, 0.01, 0.11 % | 99.87, 0.02, 0.11 % | 99.83, 0.02, 0.15 % |
-| bench minutes | 16.7 | 14.9 | 18.0 |
+| bench minutes | 13.4 | 12.2 | 14.4 |
 
 The ASAP7 model cards carry no noise parameters, so every noise figure rests on the BSIM-CMG defaults
 (thermal and flicker). A jitter run that fails prints no jitter figure and a note, and the bench's other

@@ -54,9 +54,9 @@ schematic.
 | largest difference from the settling run, cycles 0 to 10 | 3.1 ps | 5.3 ps | 2.7 ps |
 | Icp held, and charge gain of the PFD and pump | 79.7, 83.5 uA | 102.8, 107.4 uA | 70.8, 75.0 uA |
 | offset charge, and the model's static offset | 0.136 fC, -1.63 ps | 0.201 fC, -1.87 ps | 0.098 fC, -1.31 ps |
-| 10-90 % rise, whole IP and model (rise_error_pct) | 17.1, 19.0 ns (11.1 %) | 17.2, 20.3 ns (17.7 %) | 16.3, 17.2 ns (5.5 %) |
+| 10-90 % rise, whole IP and model (rise_error_pct) | 17.1, 19.0 ns (11.0 %) | 17.2, 20.3 ns (17.7 %) | 16.3, 17.2 ns (5.5 %) |
 | overshoot, whole IP and model (peak_error_pct) | 13.5, 10.5 ps (22.4 %) | 15.6, 10.6 ps (32.3 %) | 14.4, 12.1 ps (15.9 %) |
-| loop bench, minutes | 24.1 | 22.9 | 28.4 |
+| loop bench, minutes | 22.6 | 22.2 | 28.1 |
 
 The transistor loop corrects faster than the settling run in the first cycles and undershoots further, which
 the next section takes up.
