@@ -211,8 +211,9 @@ def phase_step_response(p, phase_error_s, frequency_offset_hz, cycles):
     for k in range(int(cycles)):
         errors[k] = phase_error_s + state[2]
         pending.append(errors[k])
-        charge = pending.pop(0) - p.static_offset
-        state = phi @ state + kick * charge + offset * frequency_offset_hz
+        # kick is per second of error, so the offset charge enters as minus the static offset
+        error = pending.pop(0) - p.static_offset
+        state = phi @ state + kick * error + offset * frequency_offset_hz
     return errors
 
 
