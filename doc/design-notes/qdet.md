@@ -44,24 +44,24 @@ Each averager is 50 kOhm, 15 fF, 20 kOhm, 40 fF. The first resistor must be larg
 
 All figures are from the schematic, measured with `benches/blocks/qdet_char.py --corner CORNER` at 4 GHz. Clocks come from ideal 15 ps edges through tap_buffers, and det_clk also goes through a tap_buffer. The averagers are preset by .ic to the ideal mean and run 12 ns before the decision. Gain and systematic offset come from the averaged difference at -2 and +2 degrees of the moved clock. In duty mode the selected clock's source is set to 48 % and 52 % duty, and the duty is read at the detector's pin over the last eight periods, so the tap_buffer's own duty error does not enter the offset. Settling starts with the averagers preset 12.8 degrees away (the full qbuf trim range at 4 GHz) and reads the residual after 32 ns. The offset trim is measured with the clocks held low and the averagers preset apart, bisecting the trip point to 1 mV.
 
-Each column was made by a different run, named in its first row. Run A is the whole script on the present cell. Runs B and C are `--skip gain,settle,offset` on the present cell, so they give the duty mode alone. Runs D and E are the whole script on the cell before the duty mode, with three pairs on each mux output (the offset trim in D and E dates from before the averager was last resized, which the trim does not depend on). The comparator, the averagers and the offset banks did not change with the duty mode, so the settling and offset-trim figures of D and E still stand for them. Modes 00, 01 and 10 were rerun on the present cell at tt only.
+Each column was made by one run of the whole script on the present cell, named in its first row. The ss_hot and ff_cold runs were made after the duty mode was added, one beside the other on a shared machine.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Run (command and corner) | A: `--corner tt` | B: `--corner ss_hot --skip gain,settle,offset`, D: `--corner ss_hot` | C: `--corner ff_cold --skip gain,settle,offset`, E: `--corner ff_cold` |
+| Run (command and corner) | `--corner tt` | `--corner ss_hot` | `--corner ff_cold` |
 | Duty gain, clk0 / clk90 / clk180 / clk270 (mV per %) | 14.28 / 14.29 / 14.26 / 14.28 | 13.71 / 13.71 / 13.67 / 13.69 | 14.89 / 14.91 / 14.88 / 14.89 |
-| Duty systematic offset, clk0 / clk90 / clk180 / clk270 (% of duty) | 0.13 / 0.09 / 0.01 / -0.02 | 0.26 / 0.16 / 0.11 / 0.02 | 0.10 / 0.10 / -0.05 / -0.01 |
+| Duty systematic offset, clk0 / clk90 / clk180 / clk270 (% of duty) | 0.13 / 0.09 / 0.01 / -0.02 | 0.26 / 0.16 / 0.11 / 0.02 | 0.10 / 0.10 / -0.05 / -0.02 |
 | Duty decision sign at +-2 %, direct and swapped, every clock | correct | correct | correct |
-| Gain, modes 00 / 01 / 10 (mV per degree) | 8.05 / -8.04 / 8.03 | 7.90 / -7.88 / 7.88 (D) | 8.22 / -8.24 / 8.14 (E) |
-| Systematic offset, modes 00 / 01 / 10 (degrees) | 0.34 / 0.17 / -0.03 | 0.37 / 0.29 / -0.11 (D) | 0.49 / 0.33 / -0.01 (E) |
-| Decision sign at +-2 degrees, direct and swapped, modes 00 / 01 / 10 | correct | correct (D) | correct (E) |
-| Residual 32 ns after a 12.8 degree step (degrees) | 0.004 | 0.039 (D) | 0.000 (E) |
-| Offset trip point at code 0 / 15 / 16 / 31 (mV) | -71.2 / -1.1 / 3.4 / 72.6 | -85.2 / -1.4 / 4.1 / 88.0 (D) | -60.5 / -1.3 / 2.2 / 62.3 (E) |
-| Offset step at mid code / mean (mV) | 4.4 / 4.6 | 5.5 / 5.6 (D) | 4.0 / 4.0 (E) |
+| Gain, modes 00 / 01 / 10 (mV per degree) | 8.05 / -8.04 / 8.03 | 7.91 / -7.90 / 7.90 | 8.22 / -8.26 / 8.19 |
+| Systematic offset, modes 00 / 01 / 10 (degrees) | 0.34 / 0.17 / -0.03 | 0.30 / 0.15 / -0.03 | 0.37 / 0.22 / 0.02 |
+| Decision sign at +-2 degrees, direct and swapped, modes 00 / 01 / 10 | correct | correct | correct |
+| Residual 32 ns after a 12.8 degree step (degrees) | 0.004 | 0.039 | 0.000 |
+| Offset trip point at code 0 / 15 / 16 / 31 (mV) | -71.2 / -1.1 / 3.4 / 72.6 | -84.6 / -1.7 / 3.7 / 87.5 | -58.3 / -1.3 / 3.0 / 59.9 |
+| Offset step at mid code / mean (mV) | 4.4 / 4.6 | 5.4 / 5.6 | 3.9 / 3.8 |
 
 The cell before the duty mode read 8.05 / -8.03 / 8.02 mV a degree and 0.44 / 0.29 / -0.08 degrees at tt. The fourth pair on each mux output left the gains within 0.01 mV a degree and moved the offsets by 0.12 degree at most, each toward zero. With the detector idle, `signoff sim signoff/cinch_quad.toml power --corner tt` read 2.299 mW for the whole IP on the present cell, the same as before the duty mode. A whole corner run of the script now takes about 24 minutes on one thread on a shared machine, most of it in the seven decks with four detectors.
 
-The gain of mode 01 is negative because a late clk270 shortens the spacing that its XOR measures. The systematic offset is not removed by swapping, so it adds to the quadrature error after trim. It comes from the unequal pull-up and pull-down stacks of the gates and from the different loads of true and complement. The offset step of 4.7 mV is 0.6 degree, so the residual after nulling is up to 0.3 degree. The range of +-73 mV covers 3.5 sigma of the 21 mV input-pair offset from the design review.
+The gain of mode 01 is negative because a late clk270 shortens the spacing that its XOR measures. The systematic offset is not removed by swapping, so it adds to the quadrature error after trim. It comes from the unequal pull-up and pull-down stacks of the gates and from the different loads of true and complement. The offset step of 4.7 mV is 0.6 degree, so the residual after nulling is up to 0.3 degree. The range of +-73 mV at tt covers 3.5 sigma of the 21 mV input-pair offset from the design review. At ff_cold the range is -58 to +60 mV, only 2.8 sigma, so a comparator at the logic's 3 sigma case would end the offset search at a range end there. This is still open.
 
 The duty gain is close to the ideal 2 vdd / 100. The duty offset has a cause of its own. The first gate's output follows the clock through one splitter inverter and the second gate's through two, so the rise-fall imbalance of one inverter stays in the difference. The offset also differs between clocks, because clk0 uses the a inputs of both gates, clk270 both b inputs, and the rail-side and output-side devices of the XOR stacks are not alike. The duty trim step is about 0.55 % at tt and 0.84 % at ss_hot (the quadrature buffer's duty range over seven steps). The largest offset measured, 0.26 % for clk0 at ss_hot, is under a third of that corner's step, so it moves the duty search by one code at most.
 
