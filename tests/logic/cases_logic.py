@@ -265,8 +265,9 @@ async def offset_case(dut, name, offset_mv):
     lock_time = await bring_up(bench, 16)
     worst, duty = check_quadrature(bench)
     code = await bench.read(7)
-    nulled = offset_mv - (code - 15.5) * 4.6
-    bench.check(abs(nulled) <= 4.6, f"offset {nulled:.1f} mV left at code {code}")
+    step = plant.figure(figures, "offset_step_mv")
+    nulled = offset_mv - (code - 15.5) * step
+    bench.check(abs(nulled) <= step, f"offset {nulled:.1f} mV left at code {code}")
     await finish(name, bench, lock_time_us=lock_time, offset_code=code, quadrature_deg=worst, duty_pct=duty)
 
 

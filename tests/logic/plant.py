@@ -21,7 +21,7 @@ QUADRATURE_DEFAULTS = {
     "duty_gain_mv_per_pct": 14.0,
     "systematic_offset_deg": {"00": 0.44, "01": 0.29, "10": -0.08},
     "comparator_offset_mv": 10.0,
-    "offset_step_mv": 4.6,
+    "offset_step_mv": 5.2,
     "comparator_noise_mv": 0.3,
     "sampler_delay_s": 250e-12,
     "vctrl_preset": 0.325,

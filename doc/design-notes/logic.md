@@ -110,13 +110,13 @@ The typical plant has bands from 2.32 to 5.24 GHz with Kvco from 6.9 GHz/V (band
 | detector gain | 8.05 mV a degree, 14 mV per % of duty | detector note, tt |
 | systematic offset, modes 00, 01, 10 | 0.44, 0.29, -0.08 degrees | detector note, tt |
 | comparator offset | 10 mV (63 mV in the 3 sigma cases) | design review, 21 mV sigma |
-| offset trim | 4.6 mV a code, trip point 0 between codes 15 and 16 | detector note, tt |
+| offset trim | 5.2 mV a code (mean over the range), trip point 0 between codes 15 and 16 | detector note, tt |
 
-Results of benches/logic.py on the logic branch with the model's acquire (RTL simulation, model plant):
+Results of benches/logic.py with the model's acquire (RTL simulation, model plant), rerun after the detector's offset trim was widened:
 
 | Case | Result | Figures |
 |---|---|---|
-| channel N = 12, 13, 14, 15, 16 | pass | lock time 4.34, 4.36, 4.32, 4.38, 4.32 us, quadrature after trim 0.42 to 0.52 degree, duty 0.18 to 0.22 % |
+| channel N = 12, 13, 14, 15, 16 | pass | lock time 4.34, 4.36, 4.32, 4.38, 4.32 us, quadrature after trim 0.46 to 0.52 degree, duty 0.18 to 0.25 % |
 | target at a band edge (narrow bands, channel at the top of band 6) | pass | band 5 chosen, 4.62 us |
 | target outside every band | pass | search failed read by 3.71 us (status polled every 0.4 us), no lock, hold high |
 | 3 % frequency error | pass | no lock, search failed |
@@ -124,7 +124,7 @@ Results of benches/logic.py on the logic branch with the model's acquire (RTL si
 | loss of lock without auto-relock | pass | no relock until auto-relock is set |
 | bad write (N = 11, 17, 0, 255) | pass | N kept, bad write set and cleared, no restart |
 | write of N during calibration | pass | restart, trims at mid, ready again on N = 13 |
-| comparator offset +63 mV and -63 mV | pass | offset codes 29 and 1 |
+| comparator offset +63 mV and -63 mV | pass | offset codes 27 and 3 |
 | trim at its range end (clk90 7 ps late) | pass | calibration failed, trim_90 at 0, lock held, ready low |
 | reset in every state | pass | bias, search, count, read, forced-band preset, acquisition, calibration, ready, lost and search failed |
 | band and trim overrides | pass | |

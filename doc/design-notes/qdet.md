@@ -44,7 +44,7 @@ Each averager is 50 kOhm, 15 fF, 20 kOhm, 40 fF. The first resistor must be larg
 
 All figures are from the schematic, measured with `benches/blocks/qdet_char.py --corner CORNER` at 4 GHz. Clocks come from ideal 15 ps edges through tap_buffers, and det_clk also goes through a tap_buffer. The averagers are preset by .ic to the ideal mean and run 12 ns before the decision. Gain and systematic offset come from the averaged difference at -2 and +2 degrees of the moved clock. In duty mode the selected clock's source is set to 48 % and 52 % duty, and the duty is read at the detector's pin over the last eight periods, so the tap_buffer's own duty error does not enter the offset. Settling starts with the averagers preset 12.8 degrees away (the full qbuf trim range at 4 GHz) and reads the residual after 32 ns. The offset trim is measured with the clocks held low and the averagers preset apart, bisecting the trip point to 1 mV.
 
-Each column was made by one run of the whole script on the present cell, named in its first row. The ss_hot and ff_cold runs were made after the duty mode was added, one beside the other on a shared machine.
+Each column was made by one run of the whole script on the present cell, after the offset bank was widened (see the last item under the problems below), the three corners side by side on a shared machine.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -56,12 +56,12 @@ Each column was made by one run of the whole script on the present cell, named i
 | Systematic offset, modes 00 / 01 / 10 (degrees) | 0.34 / 0.17 / -0.03 | 0.30 / 0.15 / -0.03 | 0.37 / 0.22 / 0.02 |
 | Decision sign at +-2 degrees, direct and swapped, modes 00 / 01 / 10 | correct | correct | correct |
 | Residual 32 ns after a 12.8 degree step (degrees) | 0.004 | 0.039 | 0.000 |
-| Offset trip point at code 0 / 15 / 16 / 31 (mV) | -71.2 / -1.1 / 3.4 / 72.6 | -84.6 / -1.7 / 3.7 / 87.5 | -58.3 / -1.3 / 3.0 / 59.9 |
-| Offset step at mid code / mean (mV) | 4.4 / 4.6 | 5.4 / 5.6 | 3.9 / 3.8 |
+| Offset trip point at code 0 / 15 / 16 / 31 (mV) | -80.1 / -1.1 / 2.5 / 81.5 | -90.0 / 0.1 / 3.7 / 92.0 | -66.0 / -0.5 / 2.1 / 67.7 |
+| Offset step at mid code / mean (mV) | 4.0 / 5.2 | 4.5 / 5.9 | 3.5 / 4.3 |
 
 The cell before the duty mode read 8.05 / -8.03 / 8.02 mV a degree and 0.44 / 0.29 / -0.08 degrees at tt. The fourth pair on each mux output left the gains within 0.01 mV a degree and moved the offsets by 0.12 degree at most, each toward zero. With the detector idle, `signoff sim signoff/cinch_quad.toml power --corner tt` read 2.299 mW for the whole IP on the present cell, the same as before the duty mode. A whole corner run of the script now takes about 24 minutes on one thread on a shared machine, most of it in the seven decks with four detectors.
 
-The gain of mode 01 is negative because a late clk270 shortens the spacing that its XOR measures. The systematic offset is not removed by swapping, so it adds to the quadrature error after trim. It comes from the unequal pull-up and pull-down stacks of the gates and from the different loads of true and complement. The offset step of 4.7 mV is 0.6 degree, so the residual after nulling is up to 0.3 degree. The range of +-73 mV at tt covers 3.5 sigma of the 21 mV input-pair offset from the design review. At ff_cold the range is -58 to +60 mV, only 2.8 sigma, so a comparator at the logic's 3 sigma case would end the offset search at a range end there. This is still open.
+The gain of mode 01 is negative because a late clk270 shortens the spacing that its XOR measures. The systematic offset is not removed by swapping, so it adds to the quadrature error after trim. It comes from the unequal pull-up and pull-down stacks of the gates and from the different loads of true and complement. The mean offset step of 5.2 mV at tt is 0.65 degree, so half a step, the residual after nulling, is about 0.3 degree, and 0.37 degree at ss_hot (5.9 mV against 7.9 mV a degree). The range covers 3.8 sigma of the 21 mV input-pair offset from the design review at tt, 4.3 sigma at ss_hot and 3.1 sigma at ff_cold, so the logic's 3 sigma case stays inside it at every corner, with less than one step to spare at ff_cold.
 
 The duty gain is close to the ideal 2 vdd / 100. The duty offset has a cause of its own. The first gate's output follows the clock through one splitter inverter and the second gate's through two, so the rise-fall imbalance of one inverter stays in the difference. The offset also differs between clocks, because clk0 uses the a inputs of both gates, clk270 both b inputs, and the rail-side and output-side devices of the XOR stacks are not alike. The duty trim step is about 0.55 % at tt and 0.84 % at ss_hot (the quadrature buffer's duty range over seven steps). The largest offset measured, 0.26 % for clk0 at ss_hot, is under a third of that corner's step, so it moves the duty search by one code at most.
 
@@ -71,4 +71,5 @@ The duty gain is close to the ideal 2 vdd / 100. The duty offset has a cause of 
 - One splitter per clock, shared by every mux, left clk180 carrying two enabled paths in pair mode while clk90 and clk270 carried one. clk180 arrived late at both gates, and mode 10 read -2.7 degrees at zero error. A splitter for every mux input brought this to -0.1 degree.
 - With 20 fF and 50 fF in the averager, the residual at ss_hot was 0.13 degree after 32 ns, because rscale and cscale of 1.15 stretch the time constants by a third. 15 fF and 40 fF brought it to 0.04 degree.
 - A single offset bank against a fixed replica at code 16 gave -41 to +19 mV with a 7 mV carry step. The complementary bank doubled the range and made it symmetric. Sizing the capacitors for the wire load evened out the carry steps.
+- The offset bank of 0.239 to 2.39 fF spanned only -58 to +60 mV at ff_cold, 2.8 sigma. Each bank capacitor sits in series with its switch's node, so the range grows more slowly than the capacitance. Raising every capacitor by 1.3 times (0.311 to 3.11 fF) brought ff_cold to -66 to +68 mV. 1.6 times gave -72 to +74 mV at ff_cold (offset trim alone), but its larger steps at ss_hot would have left the residual near the 0.5 degree budget, so 1.3 was kept. The gain, duty and settling figures did not move.
 - After duty0 and duty1 were added, the first power run on the whole IP stopped with "Too many parameters for subcircuit type cinch_quad". The cell's netlist had been rebuilt but the top's had not, and the sign-off tool reads the built netlists without rebuilding them. `make netlists` after every edit of the SPICE levels fixed it.
