@@ -10,96 +10,96 @@ C {opin.sym} -400 80 0 0 {name=p2 lab=vnb}
 C {opin.sym} -400 120 0 0 {name=p3 lab=vpb}
 C {iopin.sym} -400 160 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p5 lab=vss}
-C {asap7/pfet.sym} 0 -600 0 0 {name=NPA1 model=pmos_lvt L=40n nfin=1}
+C {asap7/pfet.sym} 0 -600 0 0 {name=NPA1 model=pmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 -570 0 0 {name=l3 lab=nbias}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=vdd}
-C {asap7/pfet.sym} 600 -600 0 0 {name=NPB1 model=pmos_lvt L=40n nfin=1}
+C {asap7/pfet.sym} 600 -600 0 0 {name=NPB1 model=pmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 620 -630 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 580 -600 0 0 {name=l6 lab=pbias}
 C {lab_pin.sym} 620 -570 0 0 {name=l7 lab=pbias}
 C {lab_pin.sym} 620 -600 0 0 {name=l8 lab=vdd}
-C {asap7/nfet.sym} 0 -450 0 0 {name=NNA1 model=nmos_lvt L=40n nfin=1}
+C {asap7/nfet.sym} 0 -450 0 0 {name=NNA1 model=nmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 20 -480 0 0 {name=l9 lab=nbias}
 C {lab_pin.sym} -20 -450 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 20 -420 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -450 0 0 {name=l12 lab=vss}
-C {asap7/nfet.sym} 600 -450 0 0 {name=NNB1 model=nmos_lvt L=40n nfin=8}
+C {asap7/nfet.sym} 600 -450 0 0 {name=NNB1 model=nmos_lvt L=40n nfin=256}
 C {lab_pin.sym} 620 -480 0 0 {name=l13 lab=pbias}
 C {lab_pin.sym} 580 -450 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 620 -420 0 0 {name=l15 lab=rs}
 C {lab_pin.sym} 620 -450 0 0 {name=l16 lab=vss}
-C {asap7/pfet.sym} 120 -600 0 0 {name=NPA2 model=pmos_lvt L=40n nfin=1}
+C {asap7/pfet.sym} 120 -600 0 0 {name=NPA2 model=pmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 140 -630 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 100 -600 0 0 {name=l18 lab=pbias}
 C {lab_pin.sym} 140 -570 0 0 {name=l19 lab=nbias}
 C {lab_pin.sym} 140 -600 0 0 {name=l20 lab=vdd}
-C {asap7/pfet.sym} 720 -600 0 0 {name=NPB2 model=pmos_lvt L=40n nfin=1}
+C {asap7/pfet.sym} 720 -600 0 0 {name=NPB2 model=pmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 740 -630 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 700 -600 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} 740 -570 0 0 {name=l23 lab=pbias}
 C {lab_pin.sym} 740 -600 0 0 {name=l24 lab=vdd}
-C {asap7/nfet.sym} 120 -450 0 0 {name=NNA2 model=nmos_lvt L=40n nfin=1}
+C {asap7/nfet.sym} 120 -450 0 0 {name=NNA2 model=nmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 140 -480 0 0 {name=l25 lab=nbias}
 C {lab_pin.sym} 100 -450 0 0 {name=l26 lab=nbias}
 C {lab_pin.sym} 140 -420 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 140 -450 0 0 {name=l28 lab=vss}
-C {asap7/nfet.sym} 720 -450 0 0 {name=NNB2 model=nmos_lvt L=40n nfin=8}
+C {asap7/nfet.sym} 720 -450 0 0 {name=NNB2 model=nmos_lvt L=40n nfin=256}
 C {lab_pin.sym} 740 -480 0 0 {name=l29 lab=pbias}
 C {lab_pin.sym} 700 -450 0 0 {name=l30 lab=nbias}
 C {lab_pin.sym} 740 -420 0 0 {name=l31 lab=rs}
 C {lab_pin.sym} 740 -450 0 0 {name=l32 lab=vss}
-C {asap7/pfet.sym} 240 -600 0 0 {name=NPA3 model=pmos_lvt L=40n nfin=1}
+C {asap7/pfet.sym} 240 -600 0 0 {name=NPA3 model=pmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 260 -630 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 220 -600 0 0 {name=l34 lab=pbias}
 C {lab_pin.sym} 260 -570 0 0 {name=l35 lab=nbias}
 C {lab_pin.sym} 260 -600 0 0 {name=l36 lab=vdd}
-C {asap7/pfet.sym} 840 -600 0 0 {name=NPB3 model=pmos_lvt L=40n nfin=1}
+C {asap7/pfet.sym} 840 -600 0 0 {name=NPB3 model=pmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 860 -630 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 820 -600 0 0 {name=l38 lab=pbias}
 C {lab_pin.sym} 860 -570 0 0 {name=l39 lab=pbias}
 C {lab_pin.sym} 860 -600 0 0 {name=l40 lab=vdd}
-C {asap7/nfet.sym} 240 -450 0 0 {name=NNA3 model=nmos_lvt L=40n nfin=1}
+C {asap7/nfet.sym} 240 -450 0 0 {name=NNA3 model=nmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 260 -480 0 0 {name=l41 lab=nbias}
 C {lab_pin.sym} 220 -450 0 0 {name=l42 lab=nbias}
 C {lab_pin.sym} 260 -420 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 260 -450 0 0 {name=l44 lab=vss}
-C {asap7/nfet.sym} 840 -450 0 0 {name=NNB3 model=nmos_lvt L=40n nfin=8}
+C {asap7/nfet.sym} 840 -450 0 0 {name=NNB3 model=nmos_lvt L=40n nfin=256}
 C {lab_pin.sym} 860 -480 0 0 {name=l45 lab=pbias}
 C {lab_pin.sym} 820 -450 0 0 {name=l46 lab=nbias}
 C {lab_pin.sym} 860 -420 0 0 {name=l47 lab=rs}
 C {lab_pin.sym} 860 -450 0 0 {name=l48 lab=vss}
-C {asap7/pfet.sym} 360 -600 0 0 {name=NPA4 model=pmos_lvt L=40n nfin=1}
+C {asap7/pfet.sym} 360 -600 0 0 {name=NPA4 model=pmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 380 -630 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 340 -600 0 0 {name=l50 lab=pbias}
 C {lab_pin.sym} 380 -570 0 0 {name=l51 lab=nbias}
 C {lab_pin.sym} 380 -600 0 0 {name=l52 lab=vdd}
-C {asap7/pfet.sym} 960 -600 0 0 {name=NPB4 model=pmos_lvt L=40n nfin=1}
+C {asap7/pfet.sym} 960 -600 0 0 {name=NPB4 model=pmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 980 -630 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 940 -600 0 0 {name=l54 lab=pbias}
 C {lab_pin.sym} 980 -570 0 0 {name=l55 lab=pbias}
 C {lab_pin.sym} 980 -600 0 0 {name=l56 lab=vdd}
-C {asap7/nfet.sym} 360 -450 0 0 {name=NNA4 model=nmos_lvt L=40n nfin=1}
+C {asap7/nfet.sym} 360 -450 0 0 {name=NNA4 model=nmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 380 -480 0 0 {name=l57 lab=nbias}
 C {lab_pin.sym} 340 -450 0 0 {name=l58 lab=nbias}
 C {lab_pin.sym} 380 -420 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 380 -450 0 0 {name=l60 lab=vss}
-C {asap7/nfet.sym} 960 -450 0 0 {name=NNB4 model=nmos_lvt L=40n nfin=8}
+C {asap7/nfet.sym} 960 -450 0 0 {name=NNB4 model=nmos_lvt L=40n nfin=256}
 C {lab_pin.sym} 980 -480 0 0 {name=l61 lab=pbias}
 C {lab_pin.sym} 940 -450 0 0 {name=l62 lab=nbias}
 C {lab_pin.sym} 980 -420 0 0 {name=l63 lab=rs}
 C {lab_pin.sym} 980 -450 0 0 {name=l64 lab=vss}
-C {asap7/res.sym} 1200 -350 0 0 {name=R1 value="\{10k*rscale\}"}
+C {asap7/res.sym} 1200 -350 0 0 {name=R1 value="\{312.5*rscale\}"}
 C {lab_pin.sym} 1200 -380 0 0 {name=l65 lab=rs}
 C {lab_pin.sym} 1200 -320 0 0 {name=l66 lab=vss}
-T {constant-gm reference, 4 x nfin=1 against 4 x nfin=8, L=40n. A ratio of 8 puts about 0.1 V on R1, so DIBL moves the current little with vdd} 0 -680 0 0 0.2 0.2 {}
+T {constant-gm reference, 4 x nfin=32 against 4 x nfin=256, L=40n. A ratio of 8 puts about 0.1 V on R1, so DIBL moves the current little with vdd. Every branch of the cell runs at 32 times its first current, so the bias noise on vnb and vpb is 15 dB lower} 0 -680 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1400 -450 0 0 {name=NS1 model=nmos_lvt L=40n nfin=4}
 C {lab_pin.sym} 1420 -480 0 0 {name=l67 lab=start}
 C {lab_pin.sym} 1380 -450 0 0 {name=l68 lab=nbias}
 C {lab_pin.sym} 1420 -420 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 1420 -450 0 0 {name=l70 lab=vss}
-C {asap7/nfet.sym} 1600 -450 0 0 {name=NS2 model=nmos_lvt L=20n nfin=1}
+C {asap7/nfet.sym} 1600 -450 0 0 {name=NS2 model=nmos_lvt L=20n nfin=4}
 C {lab_pin.sym} 1620 -480 0 0 {name=l71 lab=pbias}
 C {lab_pin.sym} 1580 -450 0 0 {name=l72 lab=start}
 C {lab_pin.sym} 1620 -420 0 0 {name=l73 lab=nbias}
@@ -107,269 +107,279 @@ C {lab_pin.sym} 1620 -450 0 0 {name=l74 lab=vss}
 C {asap7/res.sym} 1400 -600 0 0 {name=R2 value="\{100k*rscale\}"}
 C {lab_pin.sym} 1400 -630 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 1400 -570 0 0 {name=l76 lab=start}
-T {start-up, off once nbias is up} 1400 -680 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 -200 0 0 {name=NPC1 model=pmos_lvt L=40n nfin=4}
+T {start-up, off once nbias is up. NS2 has 4 fins, because at 32 the operating point of the ring decks failed at ff_cold, and at tt a supply ramp starts the ring as fast with 4} 1400 -680 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 -200 0 0 {name=NPC1 model=pmos_lvt L=40n nfin=128}
 C {lab_pin.sym} 20 -230 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l78 lab=pbias}
 C {lab_pin.sym} 20 -170 0 0 {name=l79 lab=vnb}
 C {lab_pin.sym} 20 -200 0 0 {name=l80 lab=vdd}
-C {asap7/pfet.sym} 600 -200 0 0 {name=NPD1 model=pmos_lvt L=40n nfin=2}
+C {asap7/pfet.sym} 600 -200 0 0 {name=NPD1 model=pmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 620 -230 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l82 lab=pc}
 C {lab_pin.sym} 620 -170 0 0 {name=l83 lab=pc}
 C {lab_pin.sym} 620 -200 0 0 {name=l84 lab=vdd}
-C {asap7/pfet.sym} 1200 -200 0 0 {name=NPE1 model=pmos_lvt L=40n nfin=2}
+C {asap7/pfet.sym} 1200 -200 0 0 {name=NPE1 model=pmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 1220 -230 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1180 -200 0 0 {name=l86 lab=pc}
 C {lab_pin.sym} 1220 -170 0 0 {name=l87 lab=vnb}
 C {lab_pin.sym} 1220 -200 0 0 {name=l88 lab=vdd}
-C {asap7/nfet.sym} 600 -50 0 0 {name=NNC1 model=nmos_lvt L=40n nfin=2}
+C {asap7/nfet.sym} 600 -50 0 0 {name=NNC1 model=nmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 620 -80 0 0 {name=l89 lab=pc}
 C {lab_pin.sym} 580 -50 0 0 {name=l90 lab=vctrl}
 C {lab_pin.sym} 620 -20 0 0 {name=l91 lab=rc}
 C {lab_pin.sym} 620 -50 0 0 {name=l92 lab=vss}
-C {asap7/nfet.sym} 0 100 0 0 {name=NND1 model=nmos_lvt L=40n nfin=4}
+C {asap7/nfet.sym} 0 100 0 0 {name=NND1 model=nmos_lvt L=40n nfin=128}
 C {lab_pin.sym} 20 70 0 0 {name=l93 lab=vnb}
 C {lab_pin.sym} -20 100 0 0 {name=l94 lab=vnb}
 C {lab_pin.sym} 20 130 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l96 lab=vss}
-C {asap7/pfet.sym} 120 -200 0 0 {name=NPC2 model=pmos_lvt L=40n nfin=4}
+C {asap7/pfet.sym} 120 -200 0 0 {name=NPC2 model=pmos_lvt L=40n nfin=128}
 C {lab_pin.sym} 140 -230 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 100 -200 0 0 {name=l98 lab=pbias}
 C {lab_pin.sym} 140 -170 0 0 {name=l99 lab=vnb}
 C {lab_pin.sym} 140 -200 0 0 {name=l100 lab=vdd}
-C {asap7/pfet.sym} 720 -200 0 0 {name=NPD2 model=pmos_lvt L=40n nfin=2}
+C {asap7/pfet.sym} 720 -200 0 0 {name=NPD2 model=pmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 740 -230 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 700 -200 0 0 {name=l102 lab=pc}
 C {lab_pin.sym} 740 -170 0 0 {name=l103 lab=pc}
 C {lab_pin.sym} 740 -200 0 0 {name=l104 lab=vdd}
-C {asap7/pfet.sym} 1320 -200 0 0 {name=NPE2 model=pmos_lvt L=40n nfin=2}
+C {asap7/pfet.sym} 1320 -200 0 0 {name=NPE2 model=pmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 1340 -230 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 1300 -200 0 0 {name=l106 lab=pc}
 C {lab_pin.sym} 1340 -170 0 0 {name=l107 lab=vnb}
 C {lab_pin.sym} 1340 -200 0 0 {name=l108 lab=vdd}
-C {asap7/nfet.sym} 720 -50 0 0 {name=NNC2 model=nmos_lvt L=40n nfin=2}
+C {asap7/nfet.sym} 720 -50 0 0 {name=NNC2 model=nmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 740 -80 0 0 {name=l109 lab=pc}
 C {lab_pin.sym} 700 -50 0 0 {name=l110 lab=vctrl}
 C {lab_pin.sym} 740 -20 0 0 {name=l111 lab=rc}
 C {lab_pin.sym} 740 -50 0 0 {name=l112 lab=vss}
-C {asap7/nfet.sym} 120 100 0 0 {name=NND2 model=nmos_lvt L=40n nfin=4}
+C {asap7/nfet.sym} 120 100 0 0 {name=NND2 model=nmos_lvt L=40n nfin=128}
 C {lab_pin.sym} 140 70 0 0 {name=l113 lab=vnb}
 C {lab_pin.sym} 100 100 0 0 {name=l114 lab=vnb}
 C {lab_pin.sym} 140 130 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 140 100 0 0 {name=l116 lab=vss}
-C {asap7/pfet.sym} 240 -200 0 0 {name=NPC3 model=pmos_lvt L=40n nfin=4}
+C {asap7/pfet.sym} 240 -200 0 0 {name=NPC3 model=pmos_lvt L=40n nfin=128}
 C {lab_pin.sym} 260 -230 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 220 -200 0 0 {name=l118 lab=pbias}
 C {lab_pin.sym} 260 -170 0 0 {name=l119 lab=vnb}
 C {lab_pin.sym} 260 -200 0 0 {name=l120 lab=vdd}
-C {asap7/pfet.sym} 840 -200 0 0 {name=NPD3 model=pmos_lvt L=40n nfin=2}
+C {asap7/pfet.sym} 840 -200 0 0 {name=NPD3 model=pmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 860 -230 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 820 -200 0 0 {name=l122 lab=pc}
 C {lab_pin.sym} 860 -170 0 0 {name=l123 lab=pc}
 C {lab_pin.sym} 860 -200 0 0 {name=l124 lab=vdd}
-C {asap7/pfet.sym} 1440 -200 0 0 {name=NPE3 model=pmos_lvt L=40n nfin=2}
+C {asap7/pfet.sym} 1440 -200 0 0 {name=NPE3 model=pmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 1460 -230 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 1420 -200 0 0 {name=l126 lab=pc}
 C {lab_pin.sym} 1460 -170 0 0 {name=l127 lab=vnb}
 C {lab_pin.sym} 1460 -200 0 0 {name=l128 lab=vdd}
-C {asap7/nfet.sym} 840 -50 0 0 {name=NNC3 model=nmos_lvt L=40n nfin=2}
+C {asap7/nfet.sym} 840 -50 0 0 {name=NNC3 model=nmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 860 -80 0 0 {name=l129 lab=pc}
 C {lab_pin.sym} 820 -50 0 0 {name=l130 lab=vctrl}
 C {lab_pin.sym} 860 -20 0 0 {name=l131 lab=rc}
 C {lab_pin.sym} 860 -50 0 0 {name=l132 lab=vss}
-C {asap7/nfet.sym} 240 100 0 0 {name=NND3 model=nmos_lvt L=40n nfin=4}
+C {asap7/nfet.sym} 240 100 0 0 {name=NND3 model=nmos_lvt L=40n nfin=128}
 C {lab_pin.sym} 260 70 0 0 {name=l133 lab=vnb}
 C {lab_pin.sym} 220 100 0 0 {name=l134 lab=vnb}
 C {lab_pin.sym} 260 130 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 260 100 0 0 {name=l136 lab=vss}
-C {asap7/pfet.sym} 360 -200 0 0 {name=NPC4 model=pmos_lvt L=40n nfin=4}
+C {asap7/pfet.sym} 360 -200 0 0 {name=NPC4 model=pmos_lvt L=40n nfin=128}
 C {lab_pin.sym} 380 -230 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 340 -200 0 0 {name=l138 lab=pbias}
 C {lab_pin.sym} 380 -170 0 0 {name=l139 lab=vnb}
 C {lab_pin.sym} 380 -200 0 0 {name=l140 lab=vdd}
-C {asap7/pfet.sym} 960 -200 0 0 {name=NPD4 model=pmos_lvt L=40n nfin=2}
+C {asap7/pfet.sym} 960 -200 0 0 {name=NPD4 model=pmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 980 -230 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 940 -200 0 0 {name=l142 lab=pc}
 C {lab_pin.sym} 980 -170 0 0 {name=l143 lab=pc}
 C {lab_pin.sym} 980 -200 0 0 {name=l144 lab=vdd}
-C {asap7/pfet.sym} 1560 -200 0 0 {name=NPE4 model=pmos_lvt L=40n nfin=2}
+C {asap7/pfet.sym} 1560 -200 0 0 {name=NPE4 model=pmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 1580 -230 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 1540 -200 0 0 {name=l146 lab=pc}
 C {lab_pin.sym} 1580 -170 0 0 {name=l147 lab=vnb}
 C {lab_pin.sym} 1580 -200 0 0 {name=l148 lab=vdd}
-C {asap7/nfet.sym} 960 -50 0 0 {name=NNC4 model=nmos_lvt L=40n nfin=2}
+C {asap7/nfet.sym} 960 -50 0 0 {name=NNC4 model=nmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 980 -80 0 0 {name=l149 lab=pc}
 C {lab_pin.sym} 940 -50 0 0 {name=l150 lab=vctrl}
 C {lab_pin.sym} 980 -20 0 0 {name=l151 lab=rc}
 C {lab_pin.sym} 980 -50 0 0 {name=l152 lab=vss}
-C {asap7/nfet.sym} 360 100 0 0 {name=NND4 model=nmos_lvt L=40n nfin=4}
+C {asap7/nfet.sym} 360 100 0 0 {name=NND4 model=nmos_lvt L=40n nfin=128}
 C {lab_pin.sym} 380 70 0 0 {name=l153 lab=vnb}
 C {lab_pin.sym} 340 100 0 0 {name=l154 lab=vnb}
 C {lab_pin.sym} 380 130 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 380 100 0 0 {name=l156 lab=vss}
-C {asap7/res.sym} 800 50 0 0 {name=R3 value="\{5k*rscale\}"}
+C {asap7/res.sym} 800 50 0 0 {name=R3 value="\{156.25*rscale\}"}
 C {lab_pin.sym} 800 20 0 0 {name=l157 lab=rc}
 C {lab_pin.sym} 800 80 0 0 {name=l158 lab=vss}
 T {reference current plus a degenerated vctrl current into the master, which sets the band span} 0 -280 0 0 0.2 0.2 {}
-T {master 4 x nfin=4, L=40n: mirrors into every starve NMOS} 0 160 0 0 0.2 0.2 {}
-C {asap7/capa.sym} 700 130 0 0 {name=C2 value="\{400f*cscale\}"}
+T {master 4 x nfin=128, L=40n: mirrors into every starve NMOS} 0 160 0 0 0.2 0.2 {}
+C {asap7/capa.sym} 700 130 0 0 {name=C2 value="\{15.8p*cscale\}"}
 C {lab_pin.sym} 700 100 0 0 {name=l159 lab=vnb}
 C {lab_pin.sym} 700 160 0 0 {name=l160 lab=vss}
-T {400f on vnb: brings the bias response to 100 MHz supply ripple into phase. vctrl to vnb stays flat to 230 MHz} 700 200 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 300 0 0 {name=NPR1 model=pmos_lvt L=40n nfin=3}
+T {15.8p on vnb: 32 times the 400f that brought the bias response to 100 MHz supply ripple into phase, plus 31 times the ring's own gate load. vctrl to vnb stays flat to 230 MHz} 700 200 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 300 0 0 {name=NPR1 model=pmos_lvt L=40n nfin=96}
 C {lab_pin.sym} 20 270 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l162 lab=vpb}
 C {lab_pin.sym} 20 330 0 0 {name=l163 lab=rtop}
 C {lab_pin.sym} 20 300 0 0 {name=l164 lab=vdd}
-C {asap7/nfet.sym} 0 600 0 0 {name=NNR1 model=nmos_lvt L=40n nfin=3}
+C {asap7/nfet.sym} 0 600 0 0 {name=NNR1 model=nmos_lvt L=40n nfin=96}
 C {lab_pin.sym} 20 570 0 0 {name=l165 lab=rbot}
 C {lab_pin.sym} -20 600 0 0 {name=l166 lab=vnb}
 C {lab_pin.sym} 20 630 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l168 lab=vss}
-C {asap7/pfet.sym} 120 300 0 0 {name=NPR2 model=pmos_lvt L=40n nfin=3}
+C {asap7/pfet.sym} 120 300 0 0 {name=NPR2 model=pmos_lvt L=40n nfin=96}
 C {lab_pin.sym} 140 270 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 100 300 0 0 {name=l170 lab=vpb}
 C {lab_pin.sym} 140 330 0 0 {name=l171 lab=rtop}
 C {lab_pin.sym} 140 300 0 0 {name=l172 lab=vdd}
-C {asap7/nfet.sym} 120 600 0 0 {name=NNR2 model=nmos_lvt L=40n nfin=3}
+C {asap7/nfet.sym} 120 600 0 0 {name=NNR2 model=nmos_lvt L=40n nfin=96}
 C {lab_pin.sym} 140 570 0 0 {name=l173 lab=rbot}
 C {lab_pin.sym} 100 600 0 0 {name=l174 lab=vnb}
 C {lab_pin.sym} 140 630 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 140 600 0 0 {name=l176 lab=vss}
-C {asap7/pfet.sym} 240 300 0 0 {name=NPR3 model=pmos_lvt L=40n nfin=3}
+C {asap7/pfet.sym} 240 300 0 0 {name=NPR3 model=pmos_lvt L=40n nfin=96}
 C {lab_pin.sym} 260 270 0 0 {name=l177 lab=vdd}
 C {lab_pin.sym} 220 300 0 0 {name=l178 lab=vpb}
 C {lab_pin.sym} 260 330 0 0 {name=l179 lab=rtop}
 C {lab_pin.sym} 260 300 0 0 {name=l180 lab=vdd}
-C {asap7/nfet.sym} 240 600 0 0 {name=NNR3 model=nmos_lvt L=40n nfin=3}
+C {asap7/nfet.sym} 240 600 0 0 {name=NNR3 model=nmos_lvt L=40n nfin=96}
 C {lab_pin.sym} 260 570 0 0 {name=l181 lab=rbot}
 C {lab_pin.sym} 220 600 0 0 {name=l182 lab=vnb}
 C {lab_pin.sym} 260 630 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 260 600 0 0 {name=l184 lab=vss}
-C {asap7/pfet.sym} 360 300 0 0 {name=NPR4 model=pmos_lvt L=40n nfin=3}
+C {asap7/pfet.sym} 360 300 0 0 {name=NPR4 model=pmos_lvt L=40n nfin=96}
 C {lab_pin.sym} 380 270 0 0 {name=l185 lab=vdd}
 C {lab_pin.sym} 340 300 0 0 {name=l186 lab=vpb}
 C {lab_pin.sym} 380 330 0 0 {name=l187 lab=rtop}
 C {lab_pin.sym} 380 300 0 0 {name=l188 lab=vdd}
-C {asap7/nfet.sym} 360 600 0 0 {name=NNR4 model=nmos_lvt L=40n nfin=3}
+C {asap7/nfet.sym} 360 600 0 0 {name=NNR4 model=nmos_lvt L=40n nfin=96}
 C {lab_pin.sym} 380 570 0 0 {name=l189 lab=rbot}
 C {lab_pin.sym} 340 600 0 0 {name=l190 lab=vnb}
 C {lab_pin.sym} 380 630 0 0 {name=l191 lab=vss}
 C {lab_pin.sym} 380 600 0 0 {name=l192 lab=vss}
-C {asap7/pfet.sym} 600 400 0 0 {name=NPR5 model=pmos_lvt L=20n nfin=16}
+C {asap7/pfet.sym} 600 400 0 0 {name=NPR5 model=pmos_lvt L=20n nfin=512}
 C {lab_pin.sym} 620 370 0 0 {name=l193 lab=rtop}
 C {lab_pin.sym} 580 400 0 0 {name=l194 lab=vss}
 C {lab_pin.sym} 620 430 0 0 {name=l195 lab=replica}
 C {lab_pin.sym} 620 400 0 0 {name=l196 lab=vdd}
-C {asap7/nfet.sym} 600 500 0 0 {name=NNR5 model=nmos_lvt L=20n nfin=16}
+C {asap7/nfet.sym} 600 500 0 0 {name=NNR5 model=nmos_lvt L=20n nfin=512}
 C {lab_pin.sym} 620 470 0 0 {name=l197 lab=replica}
 C {lab_pin.sym} 580 500 0 0 {name=l198 lab=vdd}
 C {lab_pin.sym} 620 530 0 0 {name=l199 lab=rbot}
 C {lab_pin.sym} 620 500 0 0 {name=l200 lab=vss}
-T {replica half-stage at 1/32 of a stage, same current density, both switches on} 0 220 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 800 0 0 {name=NPT1 model=pmos_lvt L=40n nfin=3}
+T {replica half-stage with a stage's starve groups and switch size, same current density, both switches on} 0 220 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 800 0 0 {name=NPT1 model=pmos_lvt L=40n nfin=96}
 C {lab_pin.sym} 20 770 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l202 lab=pbias}
 C {lab_pin.sym} 20 830 0 0 {name=l203 lab=tail}
 C {lab_pin.sym} 20 800 0 0 {name=l204 lab=vdd}
-C {asap7/pfet.sym} 0 950 0 0 {name=NPI1 model=pmos_slvt L=40n nfin=8}
+C {asap7/pfet.sym} 0 950 0 0 {name=NPI1 model=pmos_slvt L=40n nfin=256}
 C {lab_pin.sym} 20 920 0 0 {name=l205 lab=tail}
 C {lab_pin.sym} -20 950 0 0 {name=l206 lab=replica}
 C {lab_pin.sym} 20 980 0 0 {name=l207 lab=oa}
 C {lab_pin.sym} 20 950 0 0 {name=l208 lab=vdd}
-C {asap7/pfet.sym} 600 950 0 0 {name=NPJ1 model=pmos_slvt L=40n nfin=8}
+C {asap7/pfet.sym} 600 950 0 0 {name=NPJ1 model=pmos_slvt L=40n nfin=256}
 C {lab_pin.sym} 620 920 0 0 {name=l209 lab=tail}
 C {lab_pin.sym} 580 950 0 0 {name=l210 lab=nbias}
 C {lab_pin.sym} 620 980 0 0 {name=l211 lab=vpb}
 C {lab_pin.sym} 620 950 0 0 {name=l212 lab=vdd}
-C {asap7/nfet.sym} 0 1100 0 0 {name=NNL1 model=nmos_lvt L=40n nfin=2}
+C {asap7/nfet.sym} 0 1100 0 0 {name=NNL1 model=nmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 20 1070 0 0 {name=l213 lab=oa}
 C {lab_pin.sym} -20 1100 0 0 {name=l214 lab=oa}
 C {lab_pin.sym} 20 1130 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 20 1100 0 0 {name=l216 lab=vss}
-C {asap7/nfet.sym} 600 1100 0 0 {name=NNM1 model=nmos_lvt L=40n nfin=2}
+C {asap7/nfet.sym} 600 1100 0 0 {name=NNM1 model=nmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 620 1070 0 0 {name=l217 lab=vpb}
 C {lab_pin.sym} 580 1100 0 0 {name=l218 lab=oa}
 C {lab_pin.sym} 620 1130 0 0 {name=l219 lab=vss}
 C {lab_pin.sym} 620 1100 0 0 {name=l220 lab=vss}
-C {asap7/pfet.sym} 120 800 0 0 {name=NPT2 model=pmos_lvt L=40n nfin=3}
+C {asap7/pfet.sym} 120 800 0 0 {name=NPT2 model=pmos_lvt L=40n nfin=96}
 C {lab_pin.sym} 140 770 0 0 {name=l221 lab=vdd}
 C {lab_pin.sym} 100 800 0 0 {name=l222 lab=pbias}
 C {lab_pin.sym} 140 830 0 0 {name=l223 lab=tail}
 C {lab_pin.sym} 140 800 0 0 {name=l224 lab=vdd}
-C {asap7/pfet.sym} 120 950 0 0 {name=NPI2 model=pmos_slvt L=40n nfin=8}
+C {asap7/pfet.sym} 120 950 0 0 {name=NPI2 model=pmos_slvt L=40n nfin=256}
 C {lab_pin.sym} 140 920 0 0 {name=l225 lab=tail}
 C {lab_pin.sym} 100 950 0 0 {name=l226 lab=replica}
 C {lab_pin.sym} 140 980 0 0 {name=l227 lab=oa}
 C {lab_pin.sym} 140 950 0 0 {name=l228 lab=vdd}
-C {asap7/pfet.sym} 720 950 0 0 {name=NPJ2 model=pmos_slvt L=40n nfin=8}
+C {asap7/pfet.sym} 720 950 0 0 {name=NPJ2 model=pmos_slvt L=40n nfin=256}
 C {lab_pin.sym} 740 920 0 0 {name=l229 lab=tail}
 C {lab_pin.sym} 700 950 0 0 {name=l230 lab=nbias}
 C {lab_pin.sym} 740 980 0 0 {name=l231 lab=vpb}
 C {lab_pin.sym} 740 950 0 0 {name=l232 lab=vdd}
-C {asap7/nfet.sym} 120 1100 0 0 {name=NNL2 model=nmos_lvt L=40n nfin=2}
+C {asap7/nfet.sym} 120 1100 0 0 {name=NNL2 model=nmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 140 1070 0 0 {name=l233 lab=oa}
 C {lab_pin.sym} 100 1100 0 0 {name=l234 lab=oa}
 C {lab_pin.sym} 140 1130 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 140 1100 0 0 {name=l236 lab=vss}
-C {asap7/nfet.sym} 720 1100 0 0 {name=NNM2 model=nmos_lvt L=40n nfin=2}
+C {asap7/nfet.sym} 720 1100 0 0 {name=NNM2 model=nmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 740 1070 0 0 {name=l237 lab=vpb}
 C {lab_pin.sym} 700 1100 0 0 {name=l238 lab=oa}
 C {lab_pin.sym} 740 1130 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} 740 1100 0 0 {name=l240 lab=vss}
-C {asap7/pfet.sym} 240 800 0 0 {name=NPT3 model=pmos_lvt L=40n nfin=3}
+C {asap7/pfet.sym} 240 800 0 0 {name=NPT3 model=pmos_lvt L=40n nfin=96}
 C {lab_pin.sym} 260 770 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} 220 800 0 0 {name=l242 lab=pbias}
 C {lab_pin.sym} 260 830 0 0 {name=l243 lab=tail}
 C {lab_pin.sym} 260 800 0 0 {name=l244 lab=vdd}
-C {asap7/pfet.sym} 240 950 0 0 {name=NPI3 model=pmos_slvt L=40n nfin=8}
+C {asap7/pfet.sym} 240 950 0 0 {name=NPI3 model=pmos_slvt L=40n nfin=256}
 C {lab_pin.sym} 260 920 0 0 {name=l245 lab=tail}
 C {lab_pin.sym} 220 950 0 0 {name=l246 lab=replica}
 C {lab_pin.sym} 260 980 0 0 {name=l247 lab=oa}
 C {lab_pin.sym} 260 950 0 0 {name=l248 lab=vdd}
-C {asap7/pfet.sym} 840 950 0 0 {name=NPJ3 model=pmos_slvt L=40n nfin=8}
+C {asap7/pfet.sym} 840 950 0 0 {name=NPJ3 model=pmos_slvt L=40n nfin=256}
 C {lab_pin.sym} 860 920 0 0 {name=l249 lab=tail}
 C {lab_pin.sym} 820 950 0 0 {name=l250 lab=nbias}
 C {lab_pin.sym} 860 980 0 0 {name=l251 lab=vpb}
 C {lab_pin.sym} 860 950 0 0 {name=l252 lab=vdd}
-C {asap7/nfet.sym} 240 1100 0 0 {name=NNL3 model=nmos_lvt L=40n nfin=2}
+C {asap7/nfet.sym} 240 1100 0 0 {name=NNL3 model=nmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 260 1070 0 0 {name=l253 lab=oa}
 C {lab_pin.sym} 220 1100 0 0 {name=l254 lab=oa}
 C {lab_pin.sym} 260 1130 0 0 {name=l255 lab=vss}
 C {lab_pin.sym} 260 1100 0 0 {name=l256 lab=vss}
-C {asap7/nfet.sym} 840 1100 0 0 {name=NNM3 model=nmos_lvt L=40n nfin=2}
+C {asap7/nfet.sym} 840 1100 0 0 {name=NNM3 model=nmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 860 1070 0 0 {name=l257 lab=vpb}
 C {lab_pin.sym} 820 1100 0 0 {name=l258 lab=oa}
 C {lab_pin.sym} 860 1130 0 0 {name=l259 lab=vss}
 C {lab_pin.sym} 860 1100 0 0 {name=l260 lab=vss}
-C {asap7/pfet.sym} 360 800 0 0 {name=NPT4 model=pmos_lvt L=40n nfin=3}
+C {asap7/pfet.sym} 360 800 0 0 {name=NPT4 model=pmos_lvt L=40n nfin=96}
 C {lab_pin.sym} 380 770 0 0 {name=l261 lab=vdd}
 C {lab_pin.sym} 340 800 0 0 {name=l262 lab=pbias}
 C {lab_pin.sym} 380 830 0 0 {name=l263 lab=tail}
 C {lab_pin.sym} 380 800 0 0 {name=l264 lab=vdd}
-C {asap7/pfet.sym} 360 950 0 0 {name=NPI4 model=pmos_slvt L=40n nfin=8}
+C {asap7/pfet.sym} 360 950 0 0 {name=NPI4 model=pmos_slvt L=40n nfin=256}
 C {lab_pin.sym} 380 920 0 0 {name=l265 lab=tail}
 C {lab_pin.sym} 340 950 0 0 {name=l266 lab=replica}
 C {lab_pin.sym} 380 980 0 0 {name=l267 lab=oa}
 C {lab_pin.sym} 380 950 0 0 {name=l268 lab=vdd}
-C {asap7/pfet.sym} 960 950 0 0 {name=NPJ4 model=pmos_slvt L=40n nfin=8}
+C {asap7/pfet.sym} 960 950 0 0 {name=NPJ4 model=pmos_slvt L=40n nfin=256}
 C {lab_pin.sym} 980 920 0 0 {name=l269 lab=tail}
 C {lab_pin.sym} 940 950 0 0 {name=l270 lab=nbias}
 C {lab_pin.sym} 980 980 0 0 {name=l271 lab=vpb}
 C {lab_pin.sym} 980 950 0 0 {name=l272 lab=vdd}
-C {asap7/nfet.sym} 360 1100 0 0 {name=NNL4 model=nmos_lvt L=40n nfin=2}
+C {asap7/nfet.sym} 360 1100 0 0 {name=NNL4 model=nmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 380 1070 0 0 {name=l273 lab=oa}
 C {lab_pin.sym} 340 1100 0 0 {name=l274 lab=oa}
 C {lab_pin.sym} 380 1130 0 0 {name=l275 lab=vss}
 C {lab_pin.sym} 380 1100 0 0 {name=l276 lab=vss}
-C {asap7/nfet.sym} 960 1100 0 0 {name=NNM4 model=nmos_lvt L=40n nfin=2}
+C {asap7/nfet.sym} 960 1100 0 0 {name=NNM4 model=nmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 980 1070 0 0 {name=l277 lab=vpb}
 C {lab_pin.sym} 940 1100 0 0 {name=l278 lab=oa}
 C {lab_pin.sym} 980 1130 0 0 {name=l279 lab=vss}
 C {lab_pin.sym} 980 1100 0 0 {name=l280 lab=vss}
-T {OTA holds the replica node at nbias, an NMOS threshold above vss. slvt input pair 4 x nfin=8, so the tail sits low enough to keep its own drain-source headroom at the slow, cold, low supply crossing. Tail 4 x nfin=3, mirror 4 x nfin=2} 0 720 0 0 0.2 0.2 {}
-C {asap7/capa.sym} 1200 950 0 0 {name=C1 value="\{200f*cscale\}"}
+T {OTA holds the replica node at nbias, an NMOS threshold above vss. slvt input pair 4 x nfin=256, so the tail sits low enough to keep its own drain-source headroom at the slow, cold, low supply crossing. Tail 4 x nfin=96, mirror 4 x nfin=64} 0 720 0 0 0.2 0.2 {}
+C {asap7/capa.sym} 1200 950 0 0 {name=C1 value="\{8.3p*cscale\}"}
 C {lab_pin.sym} 1200 920 0 0 {name=l281 lab=vdd}
 C {lab_pin.sym} 1200 980 0 0 {name=l282 lab=vpb}
-T {vpb decoupled to vdd, dominant pole of the replica loop} 1200 880 0 0 0.2 0.2 {}
+T {vpb decoupled to vdd, dominant pole of the replica loop. C1 and C3 also carry 31 times the ring's gate load on vpb, split as its gate-source and gate-drain parts, so vpb follows supply ripple as it did at 1/32 of the current} 1200 880 0 0 0.2 0.2 {}
+C {asap7/capa.sym} 1400 950 0 0 {name=C3 value="\{1.23p*cscale\}"}
+C {lab_pin.sym} 1400 920 0 0 {name=l283 lab=vpb}
+C {lab_pin.sym} 1400 980 0 0 {name=l284 lab=vss}
+C {asap7/capa.sym} 1600 -350 0 0 {name=C4 value="\{4.7f*cscale\}"}
+C {lab_pin.sym} 1600 -380 0 0 {name=l285 lab=pbias}
+C {lab_pin.sym} 1600 -320 0 0 {name=l286 lab=vss}
+C {asap7/capa.sym} 1200 -50 0 0 {name=C5 value="\{4.7f*cscale\}"}
+C {lab_pin.sym} 1200 -80 0 0 {name=l287 lab=pc}
+C {lab_pin.sym} 1200 -20 0 0 {name=l288 lab=vss}
+T {C4 and C5 keep the lag of pbias and pc behind supply ripple that their 0.15 fF of wiring gave at 1/32 of the current. The ring's cancellation at 100 MHz counts on that lag} 1200 -150 0 0 0.2 0.2 {}

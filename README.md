@@ -61,9 +61,29 @@ bench and the flow are not built yet, so their rows are open.
 | flow rows | | open | | | not built | flow |
 
 The power figure is the analog IP alone; the logic's share comes with its flow. The ASAP7 model cards carry
-no noise parameters, so the jitter figures rest on the BSIM-CMG default noise parameters. 99.8 % of the
-jitter comes from the ring, whose phase noise is set by the replica bias's reference
-(doc/design-notes/ring-bias-noise.md, with two attempts at a fix that were not taken in).
+no noise parameters, so the jitter figures rest on the BSIM-CMG default noise parameters. In that run 99.8 %
+of the jitter came from the ring, whose phase noise is set by the replica bias's reference
+(doc/design-notes/ring-bias-noise.md).
+
+Since that run every branch of the replica bias carries 32 times its current, which lowers the ring's phase
+noise by 15 dB. The rows of the ring, supply, power and model benches in the table are therefore stale until
+the next clean-clone run. Runs by hand of `signoff sim signoff/cinch_quad.toml BENCH --corner CORNER` on the
+new cell (schematic) give:
+
+| Row | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|
+| range_low, range_high | 2.325, 5.381 | 2.786, 6.075 | 2.065, 4.970 | ring |
+| band_overlap | 92.85 | 85.62 | 96.02 | ring |
+| supply_tie | 0.83 | 4.863, stretch missed | 2.84 | supply |
+| power | 4.926 | | 5.548 | power |
+| bandwidth_low, bandwidth_high | 9.18, 16.34 | 9.09, 12.15 | 10.45, 17.27 | model |
+| phase_margin | 61.4 | 62.5 | 61.6 | model |
+| lock_time | 4.368 | 4.380 | 4.312 | model |
+| jitter | 3.456, met | 2.740, met | 3.217, met | model |
+
+The loop bench at tt still locks, but its agreement_rise (12.18 %) and agreement_peak (24.65 %) are worse
+than in the table (see the third attempt in the design note on the replica bias noise). The plot of phase noise by source below is from `make phase-noise-plot` on
+the new cell.
 
 The loop bench's two runs, from the same CI run:
 
@@ -86,7 +106,7 @@ The loop bench's two runs, from the same CI run:
 ![phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 doc/plots/phase_noise_tt.png is written by `make phase-noise-plot` (the model bench at tt, run by hand on this
-version) and committed as its output. It shows the worst channel (N = 16, band 1, 18.85 ps), where the ring's
+version) and committed as its output. It shows the worst channel (N = 16, band 1, 3.46 ps), where the ring's
 curve lies under the total.
 
 The full list of open rows and parts, each with its reason, is signoff/pending, which CI prints.

@@ -59,6 +59,19 @@ From the clean-clone CI run of this version (model bench at each corner, schemat
 | shares of ring, pump and resistor | 99.87, 0.01, 0.11 % | 99.87, 0.02, 0.11 % | 99.83, 0.02, 0.15 % |
 | bench minutes | 13.4 | 12.2 | 14.4 |
 
+The table is for the replica bias at its first current. With every branch of the bias at 32 times that
+current (see the design note on the replica bias noise), `signoff sim signoff/cinch_quad.toml model --corner
+CORNER` on the schematic gives:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ring noise point: band, vctrl, frequency | 2, 0.329 V, 3.998 GHz | 7, 0.324 V, 4.000 GHz | 0, 0.362 V, 3.999 GHz |
+| ring L(1 MHz): total, bias lines, ring devices alone | -77.2, -77.4, -90.4 dBc/Hz | -79.1, -79.3, -91.8 dBc/Hz | -77.5, -77.7, -89.8 dBc/Hz |
+| ring figure of merit at 1 MHz | -142.6 dBc/Hz | -144.4 dBc/Hz | -142.4 dBc/Hz |
+| jitter, worst channel | 3.456 ps (N = 16, band 1) | 2.740 ps (N = 16, band 7) | 3.217 ps (N = 14, band 0) |
+| shares of ring, pump and resistor | 96.2, 0.4, 3.4 % | 96.0, 0.6, 3.4 % | 95.1, 0.4, 4.5 % |
+| bench minutes | 13.6 | 12.2 | 14.3 |
+
 The ASAP7 model cards carry no noise parameters, so every noise figure rests on the BSIM-CMG defaults
 (thermal and flicker). A jitter run that fails prints no jitter figure and a note, and the bench's other
 figures stand.

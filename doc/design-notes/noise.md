@@ -46,8 +46,8 @@ origin, so x = 0 is ph0 rising through vdd/2.
 
 A kick of either sign also delays the ring. Half the difference of the two shifts at one phase (the odd part)
 is the ring's linear response, and their mean (the even part) is that delay, which would otherwise enter
-Gamma with the sign of the charge. At 0.25 fC the largest even part is 15 % of the largest odd part at tt and
-17 % at ff_cold. Gamma(x) is the odd part as a phase advance in radians, times qmax over 0.25 fC. qmax is the
+Gamma with the sign of the charge. At 0.25 fC the largest even part is 14 % of the largest odd part at tt and
+16 % at ff_cold. Gamma(x) is the odd part as a phase advance in radians, times qmax over 0.25 fC. qmax is the
 node's mean small-signal capacitance over the cycle (from the frozen points below) times ph0's swing. qmax
 only scales Gamma, because the noise arithmetic uses Gamma/qmax, which is the measured phase per coulomb.
 
@@ -110,42 +110,46 @@ Times are wall-clock on one core of a machine shared with other simulations.
 |---|---|---|---|
 | band, vctrl | 2, 0.330 V | 7, 0.326 V | 0, 0.362 V |
 | maximum step of the ring runs | 2 ps | 2 ps | 1.5 ps |
-| ring frequency | 4.0057 GHz | 4.0101 GHz | 3.9988 GHz |
-| Gamma_rms, Gamma_dc | 0.498, +0.072 | 0.407, +0.027 | 0.594, +0.096 |
-| Gamma at 7/16 and 15/16 of the cycle, 0.25 fC pairs | -0.815, +1.163 | -0.757, +0.870 | -1.001, +1.425 |
-| Gamma at 7/16 and 15/16 of the cycle, 0.5 fC pairs | -0.819, +1.164 | -0.751, +0.871 | -1.029, +1.397 |
-| slope of the 0.5 fC Gamma against the 0.25 fC Gamma, less one | +0.2 % | -0.2 % | -0.4 % |
-| largest even part over largest odd part, 0.25 fC pairs | 15 % | 15 % | 17 % |
+| ring frequency | 4.0056 GHz | 4.0100 GHz | 3.9982 GHz |
+| Gamma_rms, Gamma_dc | 0.490, +0.047 | 0.402, +0.009 | 0.584, +0.059 |
+| Gamma at 7/16 and 15/16 of the cycle, 0.25 fC pairs | -0.839, +1.122 | -0.773, +0.899 | -1.014, +1.375 |
+| Gamma at 7/16 and 15/16 of the cycle, 0.5 fC pairs | -0.836, +1.124 | -0.771, +0.903 | -1.007, +1.381 |
+| slope of the 0.5 fC Gamma against the 0.25 fC Gamma, less one | -0.03 % | +0.14 % | +0.05 % |
+| largest even part over largest odd part, 0.25 fC pairs | 14 % | 9 % | 16 % |
 | qmax (mean node capacitance times swing) | 73.4 fC (105.6 fF, 0.695 V) | 73.5 fC (115.1 fF, 0.638 V) | 84.6 fC (114.6 fF, 0.738 V) |
-| edge fit residual | 1.8 fs | 2.7 fs | 6.2 fs |
+| edge fit residual | 1.5 fs | 1.8 fs | 3.1 fs |
 | noise current into ph0, white, cycle mean | 14.5 pA/rtHz | 15.0 pA/rtHz | 15.0 pA/rtHz |
 | noise current into ph0, flicker at 1 MHz, cycle mean | 5.1 pA/rtHz | 5.5 pA/rtHz | 4.9 pA/rtHz |
-| L(1 MHz), ring devices alone | -90.3 dBc/Hz | -91.8 dBc/Hz | -89.7 dBc/Hz |
-| L(1 MHz), bias lines | -62.3 dBc/Hz | -64.1 dBc/Hz | -62.6 dBc/Hz |
-| L(1 MHz), L(100 kHz), total | -62.3, -38.9 dBc/Hz | -64.1, -39.9 dBc/Hz | -62.6, -39.9 dBc/Hz |
-| ring power (ring and replica bias) | 1.94 mW | 1.93 mW | 2.27 mW |
-| figure of merit at 1 MHz, total | -131.5 dBc/Hz | -133.3 dBc/Hz | -131.0 dBc/Hz |
-| figure of merit at 1 MHz, ring devices alone | -159.5 dBc/Hz | -161.0 dBc/Hz | -158.1 dBc/Hz |
-| ring gain from vnb, vpb | 18.6, -29.4 GHz/V | 15.7, -14.4 GHz/V | 22.7, -42.5 GHz/V |
-| Kvco from the ISF (loop preset's local Kvco) | 7.85 (7.80) GHz/V | 4.95 (4.86) GHz/V | 10.77 (10.68) GHz/V |
+| L(1 MHz), ring devices alone | -90.4 dBc/Hz | -91.8 dBc/Hz | -89.8 dBc/Hz |
+| L(1 MHz), bias lines | -77.4 dBc/Hz | -79.4 dBc/Hz | -77.7 dBc/Hz |
+| L(1 MHz), L(100 kHz), total | -77.2, -53.9 dBc/Hz | -79.1, -55.1 dBc/Hz | -77.4, -54.9 dBc/Hz |
+| ring power (ring and replica bias) | 4.57 mW | 4.71 mW | 5.17 mW |
+| figure of merit at 1 MHz, total | -142.6 dBc/Hz | -144.5 dBc/Hz | -142.3 dBc/Hz |
+| figure of merit at 1 MHz, ring devices alone | -155.9 dBc/Hz | -157.1 dBc/Hz | -154.7 dBc/Hz |
+| ring gain from vnb, vpb | 21.1, -27.5 GHz/V | 16.5, -13.3 GHz/V | 27.2, -38.7 GHz/V |
+| Kvco from the ISF (loop preset's local Kvco) | 7.85 (7.80) GHz/V | 4.84 (4.86) GHz/V | 10.76 (10.68) GHz/V |
 | pump code, treset, duty | 2, 39 ps, 0.98 % | 7, 47 ps, 1.18 % | 0, 33.3 ps, 0.83 % |
 | pump on-state noise into vctrl at 1 MHz (flicker part) | 10.2 (3.3) pA/rtHz | 12.6 (4.4) pA/rtHz | 9.2 (2.5) pA/rtHz |
 | servo amplifier through the up source at 1 MHz | 1.2 pA/rtHz | 3.3 pA/rtHz | 0.9 pA/rtHz |
 | S_i into vctrl, duty-weighted, at 1 MHz and 10 MHz | 0.96, 1.00 pA/rtHz | 1.33, 1.38 pA/rtHz | 0.81, 0.83 pA/rtHz |
-| time, ring_phase_noise and pump_current_noise | 2.9 min and 0.5 s | 2.3 min and 0.6 s | 3.5 min and 0.6 s |
+| time, ring_phase_noise and pump_current_noise | 2.6 min and 0.5 s | 2.7 min and 0.6 s | 4.1 min and 0.5 s |
 
 The local Kvco in brackets is the loop bench's preset at the same band (the loop table of the design note on
 time steps), and the devices-alone figure of merit is worked from the printed L(1 MHz), frequency and power.
-The devices' flicker corner in phase noise is 19 kHz at tt, 27 kHz at ss_hot and 13 kHz at ff_cold. At tt and
-ff_cold the PMOS starve devices of the stage that drives ph0 carry about three quarters of it (75 % and 78 %).
+The devices' flicker corner in phase noise is 19 kHz at tt, 25 kHz at ss_hot and 13 kHz at ff_cold. At tt and
+ff_cold the PMOS starve devices of the stage that drives ph0 carry about two thirds of it (67 % and 69 %).
 The stationary form of the ISF formula (Gamma_rms with the cycle-mean white noise) gives within 0.4 dB of the
 cyclostationary white figure at every corner.
 
-The ring misses the plan's figure of merit by about 20 dB at every corner, because of its bias lines. The
-design note on the replica bias noise has the cause and the fix, which is not made yet. The pump is well
-inside its share: a continuous-time hand estimate puts it near 0.2 ps at tt.
+The bias lines still set the ring's phase noise, 13 dB above the ring's own devices at every corner. With
+the bias at 32 times its first current they are 15 dB lower than before (the design note on the replica bias
+noise has the cause and the change), and the total figure of merit is 8 to 10 dB short of the plan's -152
+dBc/Hz. The ring's own devices now count the bias's power too, which is why their figure of merit is lower
+than it was. The pump is well inside its share: a continuous-time hand estimate puts it near 0.2 ps at tt.
 
 ### Against the earlier kicks
+
+The runs of this section and the next were made with the replica bias at 1/32 of its present current.
 
 The earlier version of `ring_phase_noise` kicked ph0 40 times with single kicks of 1 fC and 2 fC, in pairs of
 opposite sign, placed by a 4.0 GHz guess from a start with every node given and the bias starting from zero.

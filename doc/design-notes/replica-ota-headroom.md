@@ -9,7 +9,9 @@ well under its typical rate after every change of vctrl.
 The input pair is now slvt, 4 x nfin=8, which lowers the tail node by the threshold difference and by the
 lower current density. The tail is 4 x nfin=3 instead of 4 x nfin=4, so its own overdrive falls, and the NMOS
 mirror load is 4 x nfin=2 instead of 4 x nfin=1, so the mirror's drain stays near the output's level.
-vnb and vpb are unchanged to within 0.2 mV, because the loop still holds the replica node at nbias.
+vnb and vpb are unchanged to within 0.2 mV, because the loop still holds the replica node at nbias. Every
+device of the bias now has 32 times these fins, at the same current density (see the design note on the
+replica bias noise), and the operating points below are the same to 0.1 mV when rerun on that cell.
 
 ## Operating points
 
@@ -40,5 +42,6 @@ range and overlap moved by less than 0.01 GHz and 0.1 % (tt 2.326 to 5.382 GHz, 
 
 The figures before are from the same bench at its 2 ps step on the earlier OTA. The slvt pair's larger
 transconductance widens the replica loop, and vpb then follows more of the 100 MHz ripple, which is our
-reading of the rise and was not run as a separate case. The supply_tie row keeps 0.84 ps of margin at
-ss_hot, and the stretch goal of 4 ps, already missed there, is further away.
+reading of the rise and was not run as a separate case. The supply_tie row kept 0.84 ps of margin at
+ss_hot, and the stretch goal of 4 ps, already missed there, was further away. With the bias at 32 times its
+current the margin at ss_hot is 1.14 ps (see the design note on the ring's supply rejection).

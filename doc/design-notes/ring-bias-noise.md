@@ -1,5 +1,10 @@
 # Replica bias noise sets the ring's phase noise
 
+The ring's phase noise comes from its bias lines, not from its own devices. Every branch of the replica bias
+now runs at 32 times the current it was first sized for, which lowers that noise by 15 dB and brings the
+jitter row under its 4 ps limit at the corners run so far (see the third attempt below). The figures up to the
+third attempt are for the bias at its first current.
+
 The noise estimate (see the design note on the noise inputs of the jitter estimate) finds that the ring's
 phase noise comes almost entirely from its bias lines, not from its own devices. At tt, band 2, vctrl 0.33 V
 (4.0046 GHz), from `benches/noise_char.py` on the schematic with the BSIM-CMG default noise parameters:
@@ -41,8 +46,8 @@ noise. Taking the reference's 84 % out of the tt run leaves L(1 MHz) near -71.7 
 (about 6.7 ps by the hand estimate), because the master diode (NND) and the control path then set the noise.
 The remaining steps are more current in the bias's own branches (its noise falls as the square root of the
 current) and less gain from vnb and vpb into the ring's frequency, for example by degenerating the starve
-devices, while Kvco stays where the loop needs it. None of this is in the design yet, and the jitter row
-stays open.
+devices, while Kvco stays where the loop needs it. The third attempt takes the first of these, with more
+current in every branch, and is in the design.
 
 ### First attempt: a filter on the NPC gates
 
@@ -99,3 +104,101 @@ circuit. What is left: a release that does not sample the supply (or ends before
 runs), a start that also works on a slow supply ramp (the timers fire only on a fast one), and then more
 current in NND, NNR, NPC and NPR or less gain from vnb and vpb into the ring, since the filter alone leaves
 about 7 ps.
+
+### Third attempt: 32 times the current in every branch
+
+Every device of the replica bias keeps its four instances and its length and has 32 times its fins, and R1
+and R3 are 1/32 of their first value (312.5 and 156.25 Ohm). The current density is unchanged, so every node
+keeps its operating point. `benches/blocks/bias_char.py` (schematic, tt, ss_hot, ff_cold and the slow-cold
+crossing) gives the same tail headroom, replica offset, vnb and vpb as the design note on the replica OTA's
+headroom, to 0.1 mV. Each device's noise current grows with its current, and the impedance of every node falls
+by the same factor, so the bias noise on vnb and vpb falls by 15 dB and the shares stay where they were (at
+tt and 1 MHz NPB 39 %, R1 23 %, NNA 10 %, NPA 8 %, NND 5 %, NNB 4 %, NPC 3 %, NNR 3 % and NPR 2 %). The bias
+draws 3.9 mA at tt instead of 0.13 mA (operating point by hand, vctrl 0.33 V). The start branch (R2 and NS1) is unchanged, and NS2 has 4 fins (see
+below).
+
+We scaled the OTA too, although its share is under 1 %, because the reference's nodes drive the gates of NPC,
+NPT and NPJ, and the lag of pbias behind the supply ripple is one of the terms that the ring's cancellation at
+100 MHz counts on (see the design note on the ring's supply rejection). A cheaper split that we tried first by
+hand, the reference at 64 times, the master and the replica at 16 times and the OTA as it was, would have
+saved about 1 mW. It left those gates relatively smaller, the reference followed the ripple faster, and vnb
+per volt of vdd at 100 MHz moved from 0.0308 - 0.0055j to 0.0295 - 0.0084j at tt. The same check found that
+the 0.15 fF of wiring on pbias alone accounts for 0.0007j of that figure, and the netlist's wire load does not
+grow with the devices. C4 and C5 (4.7 fF, 31 times the wire load) from pbias and pc to vss keep that lag.
+
+The capacitors keep the poles of vnb and vpb. The ring's starve gates are not scaled, so each bias node gets
+32 times its first capacitance plus 31 times the ring's gate load on it. An .ac on 1536 fins of each type at
+the operating point (tt) gives 96 fF on vnb and 117 fF on vpb, of which 61 fF is gate-source and 56 fF
+gate-drain. C2 on vnb is 15.8 pF. On vpb, C1 (8.3 pF to vdd) and C3 (to vss) follow the same split, and C3
+was trimmed from 1.74 to 1.23 pF until vpb's response at 100 MHz matched the first bias. The check was an
+.ac from vdd and from vctrl on the replica bias alone, with 1536 fins of each starve type as a fixed load and
+vctrl at 0.33 V, run by hand on the schematic at each corner:
+
+| Per volt of vdd at 100 MHz | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vnb, first bias | 0.0308 - 0.0055j | 0.0549 - 0.0227j | 0.0232 - 0.0008j |
+| vnb, 32 times | 0.0308 - 0.0055j | 0.0539 - 0.0235j | 0.0233 - 0.0005j |
+| vpb, first bias | 0.9805 + 0.0051j | 0.9816 + 0.0215j | 0.9838 + 0.0012j |
+| vpb, 32 times | 0.9805 + 0.0051j | 0.9832 + 0.0239j | 0.9837 + 0.0004j |
+
+The gain from vctrl to vnb moved by 1 % or less in size up to 100 MHz at every corner (0.1270 against
+0.1269 at tt). The corners drift a little from the first bias, because the gate load was split at tt only.
+
+NS2, the start device, first had 32 fins like the reference. The operating point of the ring's settling deck
+in `benches/noise_char.py --corner ff_cold` (band 0, 0.362 V) then failed with "timestep too small" at nbias,
+and it converged with 1 to 16 fins. With 4 fins the ring bench's start deck (band 7, 0.325 V, vdd from zero in
+100 ps, run by hand to 30 ns) gave at tt the same waveforms as with 32 fins. The ring starts a little later
+than with the first bias, well inside the start-up check's window from 6 to 7 ns:
+
+| Start from a supply ramp, schematic | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| first rising edge of ph0, first bias | 2.94 ns | 2.43 ns | 3.06 ns |
+| first rising edge of ph0, 32 times | 3.28 ns | 2.83 ns | 3.39 ns |
+| frequency within 0.05 % of its final value, first bias | from 7.96 ns | from 9.60 ns | from 6.36 ns |
+| frequency within 0.05 % of its final value, 32 times | from 8.59 ns | from 10.26 ns | from 6.95 ns |
+
+### Results of the third attempt
+
+Every figure below is from the schematic. The figures before are those of the design note on the noise inputs
+(L(1 MHz), power, figure of merit) and of the clean-clone CI run (the rows). Each figure after is from one run
+of `benches/noise_char.py --corner CORNER` (noise rows) or `signoff sim signoff/cinch_quad.toml BENCH --corner
+CORNER` (the bench named in the row), on the cell as it is now.
+
+| Figure | tt, before and now | ss_hot, before and now | ff_cold, before and now |
+|---|---|---|---|
+| L(1 MHz), total (noise) | -62.3, -77.2 dBc/Hz | -64.1, -79.1 dBc/Hz | -62.6, -77.4 dBc/Hz |
+| L(1 MHz), ring devices alone (noise) | -90.3, -90.4 dBc/Hz | -91.8, -91.8 dBc/Hz | -89.7, -89.8 dBc/Hz |
+| ring and bias power (noise) | 1.94, 4.57 mW | 1.93, 4.71 mW | 2.27, 5.17 mW |
+| figure of merit at 1 MHz, total (noise) | -131.5, -142.6 dBc/Hz | -133.3, -144.5 dBc/Hz | -131.0, -142.3 dBc/Hz |
+| range_low, range_high (ring) | 2.326, 5.382 GHz; 2.325, 5.381 GHz | 2.787, 6.076 GHz; 2.786, 6.075 GHz | 2.066, 4.971 GHz; 2.065, 4.970 GHz |
+| band_overlap (ring) | 92.85, 92.85 % | 85.59, 85.62 % | 96.01, 96.02 % |
+| start-up check (ring) | passes, passes | passes, passes | passes, passes |
+| supply_tie (supply) | 1.112, 0.83 ps | 5.163, 4.863 ps | 3.061, 2.84 ps |
+| power, whole IP (power) | 2.299, 4.926 mW | not run | not in the CI run, 5.548 mW |
+| jitter, worst channel (model) | 18.85, 3.456 ps | 15.21, 2.740 ps | 17.35, 3.217 ps |
+| bandwidth_low, bandwidth_high (model) | 9.18, 16.33 MHz; 9.18, 16.34 MHz | 9.09, 12.13 MHz; 9.09, 12.15 MHz | 10.45, 17.28 MHz; 10.45, 17.27 MHz |
+| phase_margin (model) | 61.4, 61.4 deg | 62.5, 62.5 deg | 61.6, 61.6 deg |
+| lock_time (model) | 4.364, 4.368 us | 4.392, 4.380 us | 4.312, 4.312 us |
+
+The worst channel is N = 16 in band 1 at tt and in band 7 at ss_hot, and N = 14 in band 0 at ff_cold. At
+tt the ring gives 96.2 % of the jitter, the filter resistor 3.4 % and the pump 0.4 %. The band curves, Kvco
+and the loop model's bandwidths and margins did not move. The hand estimate of the cause above, scaled by the
+15 dB, gives 3.4 ps at tt, close to the model bench. The supply bench at ss_hot gives S_in +0.156 and 0.157 ps
+per mV of edge shift at clk0, and at tt -0.036 and -0.010 ps per mV.
+
+The loop bench at tt still locks (lock_typical and lock_corners 1, static offset -1.50 ps with 0.13 ps
+spread, reference_spur -91.62 dBc), but both agreement figures are worse than in the clean-clone CI run.
+agreement_rise goes from 11.04 to 12.18 % and agreement_peak from 22.37 to 24.65 %, already over its 20 %
+limit. The whole IP on transistors rises in 16.86 ns instead of 17.1 ns and overshoots by 13.96 ps instead of
+13.5 ps, against the model's 18.92 ns and 10.52 ps, and it leaves the settling run by up to 3.4 ps over
+cycles 0 to 10 instead of 3.1 ps. We have not found which part of the change moves the whole IP. One
+candidate is vctrl's load, since the gates of NNC now put about 16 fF on vctrl beside the filter's 2 pF, and
+the model does not carry them.
+
+Not run on this cell: the power bench at ss_hot, the loop bench at ss_hot and ff_cold, the crossings, the
+wire loads doubled, the 50-seed mismatch spread, and a start from a slow supply ramp. The ring and bias draw
+5.17 mW at ff_cold, above the plan's 5 mW budget for them, and the whole IP 5.548 mW there, well inside the
+power row's 20 mW. The ring's figure of merit is still 8 to 10 dB short of the plan's -152 dBc/Hz, and
+the ring takes 3.4 ps at tt against its 2.5 ps share of the plan's budget. The row is met because the pump
+and the filter resistor take far less than their shares, with 0.54 ps to spare at tt. Less gain from vnb and
+vpb into the ring, or a filter on the reference, would widen that margin.

@@ -51,3 +51,15 @@ What remains at clk0 is the quadrature buffers' own delay change, about -0.1 ps 
 ## Over corners
 
 The two bias terms do not track over corners. At ss_hot the drift of vnb doubles to 0.65 mV per 10 mV, and at ff_cold the ring is starved harder, so S_in at 100 MHz moves to +0.17 at ss_hot and -0.10 at ff_cold. The added TIE is then 4.9 ps at ss_hot and 3.0 ps at ff_cold, inside the 6 ps limit but over the 4 ps goal at ss_hot. A reference with its two branch drains held equal by an amplifier, and cascoded mirror outputs into the master, would take the drift of vnb out at every corner. The ring's own negative term could then be set against an explicit resistor from vdd into the master, whose share does not move with temperature.
+
+## The bias at 32 times its current
+
+The steps above were made with the bias at its first current. Every branch of the bias now carries 32 times that current, for noise (see the design note on the replica bias noise). The 400 fF on vnb became 15.8 pF, and the 200 fF on vpb became 8.3 pF to vdd and 1.23 pF to vss, so each bias node has 32 times its first capacitance with the ring's gate load counted in. 4.7 fF from pbias and from pc to vss keep the reference's lag on the ripple, which the wire load gave at the first current. The supply bench (`signoff sim signoff/cinch_quad.toml supply --corner CORNER`, schematic) gives:
+
+| Corner | tie_added_pp_ps, first bias | tie_added_pp_ps now | S_in now | edge shift at clk0 now, ps per mV |
+|---|---|---|---|---|
+| tt | 1.112 | 0.83 | -0.036 | -0.010 |
+| ss_hot | 5.163 | 4.863 | +0.156 | +0.157 |
+| ff_cold | 3.061 | 2.84 | -0.121 | -0.086 |
+
+The first-bias figures are from the clean-clone CI run with the present OTA. The stretch goal of 4 ps is still missed at ss_hot.

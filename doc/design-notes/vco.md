@@ -21,20 +21,21 @@ In ring_stage, outn is the inverse of inp and outp the inverse of inn. phK lags 
 | switches, per stage | nfin=512, L=20n | with full gate drive they carry over ten times the starve current |
 | latch, per stage | nfin=128, L=20n | keeps outp and outn complementary, on the starved rails |
 | band bank, per node | 4, 8, 16, 32 fF behind nmos_lvt nfin=64, 128, 256, 512 | every bit has the same RC |
-| reference | constant-gm, 4 x nfin=1 against 4 x nfin=8, L=40n, 10 kOhm | a ratio of 8 puts about 0.1 V on the resistor |
-| control | 4 x nmos_lvt nfin=2 on vctrl with 5 kOhm degeneration, PMOS mirror 4 x nfin=2 | adds to 4 x nfin=4 from the reference into the master |
-| master | 4 x nmos_lvt nfin=4, L=40n, diode, 400 fF to vss | drives every NMOS starve gate |
-| replica | a half-stage at 1/32 of a stage (starve 4 x nfin=3, switches nfin=16), both switches on | same current density as the ring |
-| OTA | PMOS pair 4 x nfin=2 a side, tail 4 x nfin=4, NMOS mirror 4 x nfin=1, all L=40n | holds the replica node at nbias |
-| decoupling | 200 fF from vpb to vdd | dominant pole of the replica loop |
+| reference | constant-gm, 4 x nfin=32 against 4 x nfin=256, L=40n, 312.5 Ohm | a ratio of 8 puts about 0.1 V on the resistor |
+| control | 4 x nmos_lvt nfin=64 on vctrl with 156.25 Ohm degeneration, PMOS mirror 4 x nfin=64 | adds to 4 x nfin=128 from the reference into the master |
+| master | 4 x nmos_lvt nfin=128, L=40n, diode, 15.8 pF to vss | drives every NMOS starve gate |
+| replica | a half-stage as large as one half of a stage (starve 4 x nfin=96, switches nfin=512), both switches on | same current density as the ring |
+| OTA | pmos_slvt pair 4 x nfin=256 a side, tail 4 x nfin=96, NMOS mirror 4 x nfin=64, all L=40n | holds the replica node at nbias |
+| decoupling | 8.3 pF from vpb to vdd, 1.23 pF from vpb to vss | dominant pole of the replica loop |
+| ripple phase | 4.7 fF from pbias and from pc to vss | holds the reference's lag on supply ripple |
 
 The ring holds 164 transistors: 64 in the stages, 32 in the band banks and 68 in the bias.
 
-The OTA drives vpb until the replica's PMOS current equals its NMOS current with the replica node at nbias, an NMOS gate voltage above vss. The stage and its replica share that condition, so the rising and falling edges are matched. The ring devices are 64 times the size at which the ring was first sized, so that the ring and bias draw about 2 mW at 4 GHz. Phase noise falls with power, and the smaller ring drew only 0.12 mW.
+The OTA drives vpb until the replica's PMOS current equals its NMOS current with the replica node at nbias, an NMOS gate voltage above vss. The stage and its replica share that condition, so the rising and falling edges are matched. The ring devices are 64 times the size at which the ring was first sized, so that the ring and bias draw about 2 mW at 4 GHz. Phase noise falls with power, and the smaller ring drew only 0.12 mW. The bias noise on vnb and vpb set the ring's phase noise even then, so every branch of the bias now runs at 32 times its first current, and the ring and bias draw about 4.6 mW (see the design note on the replica bias noise).
 
 ## Supply rejection
 
-The ring's frequency follows vdd far less than a bare ring does, for three reasons. Every edge is set by the starve current. The next stage switches a threshold away from the rail that the edge starts from, so the swing does not enter the period. The NMOS current is mirrored from vctrl and a reference, both referenced to vss. The remaining terms, and the 400 fF on vnb that removes the bias's edge shift at 100 MHz, are in doc/design-notes/ring-supply-rejection.md.
+The ring's frequency follows vdd far less than a bare ring does, for three reasons. Every edge is set by the starve current. The next stage switches a threshold away from the rail that the edge starts from, so the swing does not enter the period. The NMOS current is mirrored from vctrl and a reference, both referenced to vss. The remaining terms, and the capacitor on vnb that removes the bias's edge shift at 100 MHz, are in doc/design-notes/ring-supply-rejection.md.
 
 ## Results
 
@@ -57,6 +58,8 @@ The ring testbench runs every band at vctrl 0.20, 0.325 and 0.45 V for 2 ns each
 | supply testbench, seconds | 195 | 199 | 214 |
 
 The ring figures in the table above and the Kvco below came from the first ring bench, which read two of its three points before the replica bias had settled. The present bench reads settled points only: f_low, f_high and overlap are then 2.325, 5.380 GHz and 92.9 % at tt, and band 2's slope is 6.74 GHz/V rather than 6.18 (signoff sim of the ring bench, schematic). The first bench gave Kvco from 6.7 GHz/V in band 0 to 4.4 GHz/V in band 15 at tt. Each band spans about plus and minus 20 % of its middle, so adjacent bands overlap by far more than 10 %, and the loop must be designed for that gain. ss_hot is the fast corner of this ring and ff_cold the slow one, because the reference current rises with temperature and that outweighs the slower devices.
+
+With the bias at 32 times its current, the ring bench gives 2.325 to 5.381 GHz and 92.85 % at tt, 2.786 to 6.075 GHz and 85.62 % at ss_hot, and 2.065 to 4.970 GHz and 96.02 % at ff_cold, with the start-up check passing at each. The supply bench gives 0.83, 4.863 and 2.84 ps of added TIE, with the ring and bias drawing 4.56, 4.69 and 5.18 mW (signoff sim of each bench at each corner, schematic).
 
 ## Open
 
