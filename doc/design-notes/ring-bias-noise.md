@@ -191,9 +191,18 @@ spread, reference_spur -91.62 dBc), but both agreement figures are worse than in
 agreement_rise goes from 11.04 to 12.18 % and agreement_peak from 22.37 to 24.65 %, already over its 20 %
 limit. The whole IP on transistors rises in 16.86 ns instead of 17.1 ns and overshoots by 13.96 ps instead of
 13.5 ps, against the model's 18.92 ns and 10.52 ps, and it leaves the settling run by up to 3.4 ps over
-cycles 0 to 10 instead of 3.1 ps. We have not found which part of the change moves the whole IP. One
-candidate is vctrl's load, since the gates of NNC now put about 16 fF on vctrl beside the filter's 2 pF, and
-the model does not carry them.
+cycles 0 to 10 instead of 3.1 ps. The same bench run on the first bias in a clean copy of the design gives
+the CI run's figures again (11.04 and 22.37 %), so the change is ours. Against that run the error of the
+whole IP is 0.58 ps lower at the first edge after the release, stays 0.5 to 0.7 ps lower up to cycle 12 and
+has fallen to 0.26 ps lower by cycle 20, which reads as a small frequency offset rather than a different loop.
+Before the release, with vctrl held at the preset through 1 Ohm, clk0 runs at 4.00045 GHz from 12 to 20 ns
+against 4.00025 GHz with the first bias, while the preset's own free-running figures are 4.00013 and 4.00008
+GHz. The likely cause is the bias's slower settling after a cold start. The preset reads the free-running
+frequency from 10 to 12 ns after a start from zero, and at 10 ns the start deck above is 74 ppm below its
+final frequency with the scaled bias against 35 ppm with the first bias (tt, band 7). In the whole IP clk0
+rises by 62 ppm from 10 to 12 ns with the scaled bias and by 35 ppm with the first one. A preset read later,
+or a faster start, should then bring the agreement back, which we have not run. Neither C3 nor C4 and C5
+slows the start (start deck at tt without them, by hand).
 
 Not run on this cell: the power bench at ss_hot, the loop bench at ss_hot and ff_cold, the crossings, the
 wire loads doubled, the 50-seed mismatch spread, and a start from a slow supply ramp. The ring and bias draw
