@@ -111,11 +111,12 @@ Every device of the replica bias keeps its four instances and its length and has
 and R3 are 1/32 of their first value (312.5 and 156.25 Ohm). The current density is unchanged, so every node
 keeps its operating point. `benches/blocks/bias_char.py` (schematic, tt, ss_hot, ff_cold and the slow-cold
 crossing) gives the same tail headroom, replica offset, vnb and vpb as the design note on the replica OTA's
-headroom, to 0.1 mV. Each device's noise current grows with its current, and the impedance of every node falls
-by the same factor, so the bias noise on vnb and vpb falls by 15 dB and the shares stay where they were (at
-tt and 1 MHz NPB 39 %, R1 23 %, NNA 10 %, NPA 8 %, NND 5 %, NNB 4 %, NPC 3 %, NNR 3 % and NPR 2 %). The bias
-draws 3.9 mA at tt instead of 0.13 mA (operating point by hand, vctrl 0.33 V). The start branch (R2 and NS1) is unchanged, and NS2 has 4 fins (see
-below).
+headroom, to 0.1 mV. Each device's noise current density (in A^2/Hz) grows with its current, and the
+impedance of every node falls by the same factor, so the noise power on vnb and vpb falls by 32 times (15 dB)
+and the shares stay where they were. At tt and 1 MHz they are NPB 39 %, R1 23 %, NNA 10 %, NPA 8 %, NND 5 %,
+NNB 4 %, NPC 3 %, NNR 3 % and NPR 2 % (`benches/noise_char.py --corner tt`). The bias draws 3.9 mA at tt
+instead of 0.13 mA (operating point by hand, vctrl 0.33 V). The start branch (R2 and NS1) is unchanged, and
+NS2 has 4 fins (see below).
 
 We scaled the OTA too, although its share is under 1 %, because the reference's nodes drive the gates of NPC,
 NPT and NPJ, and the lag of pbias behind the supply ripple is one of the terms that the ring's cancellation at
@@ -148,7 +149,7 @@ NS2, the start device, first had 32 fins like the reference. The operating point
 in `benches/noise_char.py --corner ff_cold` (band 0, 0.362 V) then failed with "timestep too small" at nbias,
 and it converged with 1 to 16 fins. With 4 fins the ring bench's start deck (band 7, 0.325 V, vdd from zero in
 100 ps, run by hand to 30 ns) gave at tt the same waveforms as with 32 fins. The ring starts a little later
-than with the first bias, well inside the start-up check's window from 6 to 7 ns:
+than with the first bias, and its first edge stays well ahead of the start-up check's window from 6 to 7 ns:
 
 | Start from a supply ramp, schematic | tt | ss_hot | ff_cold |
 |---|---|---|---|
