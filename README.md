@@ -82,8 +82,9 @@ new cell (schematic) give:
 | jitter | 3.456, met | 2.740, met | 3.217, met | model |
 
 The loop bench at tt still locks, but its agreement_rise (12.18 %) and agreement_peak (24.65 %) are worse
-than in the table, which a run by hand of the first bias reproduces (see the third attempt in the design note
-on the replica bias noise). The plot of phase noise by source below is from `make phase-noise-plot` on
+than in the table, which a run by hand of the first bias reproduces, and at ss_hot the loop and power benches
+fail in their preset, because the scaled bias settles too slowly after a start from zero (see the third
+attempt in the design note on the replica bias noise). The plot of phase noise by source below is from `make phase-noise-plot` on
 the new cell.
 
 The loop bench's two runs, from the same CI run:

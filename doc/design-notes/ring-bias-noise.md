@@ -1,10 +1,5 @@
 # Replica bias noise sets the ring's phase noise
 
-The ring's phase noise comes from its bias lines, not from its own devices. Every branch of the replica bias
-now runs at 32 times the current it was first sized for, which lowers that noise by 15 dB and brings the
-jitter row under its 4 ps limit at the corners run so far (see the third attempt below). The figures up to the
-third attempt are for the bias at its first current.
-
 The noise estimate (see the design note on the noise inputs of the jitter estimate) finds that the ring's
 phase noise comes almost entirely from its bias lines, not from its own devices. At tt, band 2, vctrl 0.33 V
 (4.0046 GHz), from `benches/noise_char.py` on the schematic with the BSIM-CMG default noise parameters:
@@ -46,8 +41,8 @@ noise. Taking the reference's 84 % out of the tt run leaves L(1 MHz) near -71.7 
 (about 6.7 ps by the hand estimate), because the master diode (NND) and the control path then set the noise.
 The remaining steps are more current in the bias's own branches (its noise falls as the square root of the
 current) and less gain from vnb and vpb into the ring's frequency, for example by degenerating the starve
-devices, while Kvco stays where the loop needs it. The third attempt takes the first of these, with more
-current in every branch, and is in the design.
+devices, while Kvco stays where the loop needs it. The third attempt below tries the first of these, with
+more current in every branch, and this branch carries it.
 
 ### First attempt: a filter on the NPC gates
 
@@ -107,6 +102,10 @@ about 7 ps.
 
 ### Third attempt: 32 times the current in every branch
 
+The third attempt met the jitter row at all three corners, but its bias settles more slowly after a start from
+zero, and the loop and power benches at ss_hot then fail in their preset before they run (see its results
+below). It is not taken into the main design.
+
 Every device of the replica bias keeps its four instances and its length and has 32 times its fins, and R1
 and R3 are 1/32 of their first value (312.5 and 156.25 Ohm). The current density is unchanged, so every node
 keeps its operating point. `benches/blocks/bias_char.py` (schematic, tt, ss_hot, ff_cold and the slow-cold
@@ -163,7 +162,7 @@ than with the first bias, and its first edge stays well ahead of the start-up ch
 Every figure below is from the schematic. The figures before are those of the design note on the noise inputs
 (L(1 MHz), power, figure of merit) and of the clean-clone CI run (the rows). Each figure after is from one run
 of `benches/noise_char.py --corner CORNER` (noise rows) or `signoff sim signoff/cinch_quad.toml BENCH --corner
-CORNER` (the bench named in the row), on the cell as it is now.
+CORNER` (the bench named in the row), on the scaled cell.
 
 | Figure | tt, before and now | ss_hot, before and now | ff_cold, before and now |
 |---|---|---|---|
@@ -175,7 +174,7 @@ CORNER` (the bench named in the row), on the cell as it is now.
 | band_overlap (ring) | 92.85, 92.85 % | 85.59, 85.62 % | 96.01, 96.02 % |
 | start-up check (ring) | passes, passes | passes, passes | passes, passes |
 | supply_tie (supply) | 1.112, 0.83 ps | 5.163, 4.863 ps | 3.061, 2.84 ps |
-| power, whole IP (power) | 2.299, 4.926 mW | not run | not in the CI run, 5.548 mW |
+| power, whole IP (power) | 2.299, 4.926 mW | 2.292 mW by hand, no value | not in the CI run, 5.548 mW |
 | jitter, worst channel (model) | 18.85, 3.456 ps | 15.21, 2.740 ps | 17.35, 3.217 ps |
 | bandwidth_low, bandwidth_high (model) | 9.18, 16.33 MHz; 9.18, 16.34 MHz | 9.09, 12.13 MHz; 9.09, 12.15 MHz | 10.45, 17.28 MHz; 10.45, 17.27 MHz |
 | phase_margin (model) | 61.4, 61.4 deg | 62.5, 62.5 deg | 61.6, 61.6 deg |
@@ -205,8 +204,21 @@ rises by 62 ppm from 10 to 12 ns with the scaled bias and by 35 ppm with the fir
 or a faster start, should then bring the agreement back, which we have not run. Neither C3 nor C4 and C5
 slows the start (start deck at tt without them, by hand).
 
-Not run on this cell: the power bench at ss_hot, the loop bench at ss_hot and ff_cold, the crossings, the
-wire loads doubled, the 50-seed mismatch spread, and a start from a slow supply ramp. The ring and bias draw
+The slower settling also breaks the benches at ss_hot. The preset shared by the loop and power benches reads
+each point of the band's curve from 10 to 12 ns after a start from zero (the ring with its IP loads, vctrl
+forced) and fails unless the two halves of that window agree. At ss_hot, in band 7 at vctrl 0.20 V, the
+scaled bias leaves the halves at 3.5342 and 3.5367 GHz (0.07 % apart), also on the rerun at 1 ps, so `signoff sim
+signoff/cinch_quad.toml loop --corner ss_hot` gives no value for lock_typical, lock_corners and the agreement
+rows, and the power bench at ss_hot gives none either. The power bench on the first bias at ss_hot, run by
+hand in a clean copy of the design, passes (2.292 mW). The start deck above shows the cause: at ss_hot and 10
+ns the ring is 944 ppm below its final frequency with the scaled bias, against 393 ppm with the first one
+(and 74 against 35 ppm at tt). The ring bench's start-up check looks only at the order of the phases, so it
+does not see this. A start that settles as fast as the first bias did, or a preset read later, must come
+before this change can be taken in. We did not find what slows the start: NS2 (4 or 32 fins), C3, and C4
+with C5 made no difference at tt.
+
+Not run on this cell: the loop bench at ff_cold, the crossings, the wire loads doubled, the 50-seed mismatch
+spread, and a start from a slow supply ramp. The ring and bias draw
 5.17 mW at ff_cold, above the plan's 5 mW budget for them, and the whole IP 5.548 mW there, well inside the
 power row's 20 mW. The ring's figure of merit is still 8 to 10 dB short of the plan's -152 dBc/Hz, and
 the ring takes 3.4 ps at tt against its 2.5 ps share of the plan's budget. The row is met because the pump
