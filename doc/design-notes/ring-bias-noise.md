@@ -197,12 +197,12 @@ whole IP is 0.58 ps lower at the first edge after the release, stays 0.5 to 0.7 
 has fallen to 0.26 ps lower by cycle 20, which reads as a small frequency offset rather than a different loop.
 Before the release, with vctrl held at the preset through 1 Ohm, clk0 runs at 4.00045 GHz from 12 to 20 ns
 against 4.00025 GHz with the first bias, while the preset's own free-running figures are 4.00013 and 4.00008
-GHz. The likely cause is the bias's slower settling after a cold start. The preset reads the free-running
-frequency from 10 to 12 ns after a start from zero, and at 10 ns the start deck above is 74 ppm below its
-final frequency with the scaled bias against 35 ppm with the first bias (tt, band 7). In the whole IP clk0
-rises by 62 ppm from 10 to 12 ns with the scaled bias and by 35 ppm with the first one. A preset read later,
-or a faster start, should then bring the agreement back, which we have not run. Neither C3 nor C4 and C5
-slows the start (start deck at tt without them, by hand).
+GHz. The bias settles more slowly after a start from zero (at 10 ns the start deck above is 74 ppm below its
+final frequency with the scaled bias, against 35 ppm with the first one, tt, band 7), and the preset reads
+the free-running frequency from 10 to 12 ns. That is not the cause at tt, though. With the preset read from 20
+to 22 ns instead (the bench changed by hand in a copy of each design, not kept), the loop bench at tt gives
+11.07 and 22.89 % on the first bias and 12.45 and 25.42 % on the scaled one, the same gap. We have not found
+what moves the whole IP's response.
 
 The slower settling also breaks the benches at ss_hot. The preset shared by the loop and power benches reads
 each point of the band's curve from 10 to 12 ns after a start from zero (the ring with its IP loads, vctrl
