@@ -210,17 +210,16 @@ forced) and fails unless the two halves of that window agree. At ss_hot, in band
 scaled bias leaves the halves at 3.5342 and 3.5367 GHz (0.07 % apart), also on the rerun at 1 ps, so `signoff sim
 signoff/cinch_quad.toml loop --corner ss_hot` gives no value for lock_typical, lock_corners and the agreement
 rows, and the power bench at ss_hot gives none either. The power bench on the first bias at ss_hot, run by
-hand in a clean copy of the design, passes (2.292 mW). The start deck above shows the cause: at ss_hot and 10
-ns the ring is 944 ppm below its final frequency with the scaled bias, against 393 ppm with the first one
-(and 74 against 35 ppm at tt). The ring bench's start-up check looks only at the order of the phases, so it
+hand in a clean copy of the design, passes (2.292 mW). The start deck above points the same way, in band 7
+at 0.325 V: at ss_hot and 10 ns the ring is 944 ppm below its final frequency with the scaled bias, against
+393 ppm with the first one (and 74 against 35 ppm at tt). The ring bench's start-up check looks only at the order of the phases, so it
 does not see this. A start that settles as fast as the first bias did, or a preset read later, must come
 before this change can be taken in. We did not find what slows the start: NS2 (4 or 32 fins), C3, and C4
 with C5 made no difference at tt.
 
 Not run on this cell: the loop bench at ff_cold, the crossings, the wire loads doubled, the 50-seed mismatch
-spread, and a start from a slow supply ramp. The ring and bias draw
-5.17 mW at ff_cold, above the plan's 5 mW budget for them, and the whole IP 5.548 mW there, well inside the
-power row's 20 mW. The ring's figure of merit is still 8 to 10 dB short of the plan's -152 dBc/Hz, and
-the ring takes 3.4 ps at tt against its 2.5 ps share of the plan's budget. The row is met because the pump
-and the filter resistor take far less than their shares, with 0.54 ps to spare at tt. Less gain from vnb and
+spread, and a start from a slow supply ramp. The ring and bias draw 5.17 mW at ff_cold, above the plan's 5 mW
+budget for them, and the whole IP 5.548 mW there, well inside the power row's 20 mW. The ring's figure of merit is still 8 to 10 dB short of the plan's -152 dBc/Hz, and
+the ring takes 3.4 ps at tt against its 2.5 ps share of the plan's budget. The jitter row is met only
+because the pump and the filter resistor take far less than their shares, with 0.54 ps to spare at tt. Less gain from vnb and
 vpb into the ring, or a filter on the reference, would widen that margin.
