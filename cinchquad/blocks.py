@@ -464,7 +464,7 @@ def pump_charge_gain(code, vctrl, directory, errors_ps=CHARGE_ERRORS_PS):
 
 
 # divider runs
-DIVIDER_CELLS = ("tspc_dff", "tspc_23", "aoi21", "swallow_decode")
+DIVIDER_CELLS = ("tspc_dff", "tspc_23", "aoi21", "swallow_decode", "tap_buffer")
 SETTLE_CYCLES = 2
 DELAY_CYCLES = 2
 DELAY_RATIO = 12
@@ -490,7 +490,7 @@ def divider_deck(ratio, clock, start, cycles, data_file, clock_load=0.0, netlist
     stop = (SETTLE_CYCLES + cycles + 1.5) * ratio * period
     q0, q1, q2, u, v = start
     initial = {"xdiv.q0": q0, "xdiv.q0b": 1 - q0, "xdiv.q1": q1, "xdiv.q1b": 1 - q1,
-               "fb": q2, "xdiv.q2b": 1 - q2, "xdiv.xpre.u": u, "xdiv.xpre.v": v}
+               "xdiv.q2": q2, "xdiv.xfb.inner": 1 - q2, "fb": q2, "xdiv.q2b": 1 - q2, "xdiv.xpre.u": u, "xdiv.xpre.v": v}
     ic = " ".join(f"v({node})={value * vdd:g}" for node, value in initial.items())
     return f"""divider count at N = {ratio}, {clock / 1e9:g} GHz
 {spice.corner_header()}

@@ -150,7 +150,7 @@ def start_state(vctrl=None, top="pll"):
     vdd = spice.corner_value("vdd", 0.7)
     path = PATHS[top]
     state = {f"{path}ph{k}": (vdd if k in (0, 5, 6, 7) else 0.0) for k in range(8)}
-    divider = {"q0": 0, "q0b": 1, "q1": 0, "q1b": 1, "q2b": 1, "xpre.u": 0, "xpre.v": 1}
+    divider = {"q0": 0, "q0b": 1, "q1": 0, "q1b": 1, "q2": 0, "xfb.inner": 1, "q2b": 1, "xpre.u": 0, "xpre.v": 1}
     state.update({f"{path}xdivider.{node}": level * vdd for node, level in divider.items()})
     if vctrl is not None:
         state["vctrl"] = vctrl
