@@ -86,12 +86,98 @@ where the difference lies:
   the reference on the fb edges before the release (no 100 ps lead) gave the same trajectory, so the pump's
   state before the release is not the cause. The PFD, pump and filter alone, released the same way with
   vctrl free, follow the measured charge per cycle.
-- So the whole IP adds about 1 to 2.5 fC at the first edges after the release that neither the model nor
-  the settling run has, and its error passes 3 ps further below zero. Its source is not found yet. The ring's
-  DC current from vctrl is 0.2 pA, and its frequency after a 5 mV vctrl step settles within 2 to 4 ns with
-  no slower tail (ring with its IP loads, tt, band 2, by hand).
+- So the whole IP adds about 1 to 2.5 fC at the first edges after the release that neither the model nor the
+  settling run has, and its error passes 3 ps further below zero. The ring's DC current from vctrl is 0.2 pA,
+  and its frequency after a 5 mV vctrl step settles within 2 to 4 ns with no slower tail (ring with its IP
+  loads, tt, band 2, by hand). The next section finds the source.
 
-agreement_peak therefore stays open where it misses, with these figures.
+### Where the extra charge comes from
+
+The extra charge comes from the divider's fb edge, not from the ring. All figures in this section are from the
+schematic.
+
+**Pump pulses on vctrl.** We first tested whether the replica bias rectifies the pump's pulses on vctrl into a
+shift of the ring's mean frequency. `benches/vctrl_ripple.py --corner tt` (and `--corner ss_hot`) places the
+ring with its IP loads, as the open-loop ring deck does, with the lpf cell on vctrl, at the loop bench's band
+and preset (band 2 at 0.330 V at tt, band 7 at 0.325 V at ss_hot). The bench's 1 Ohm preset opens at 10 ns.
+From 10.5 ns a bench current source puts a pulse of the loop's charge gain (83.5 uA at tt, 107.4 uA at ss_hot)
+onto vctrl every 4 ns, 20, 40, 60 or 120 ps long, and a DC sink takes the same charge out, so the run differs
+from a clean vctrl only by its ripple (2.4 mV peak on C2 for 60 ps at tt). Two more runs drive vctrl from the
+real PFD, lock sampler and pump on clocks 0 and 60 ps apart, with a sink of the pump's charge at that error.
+The 0 ps run carries the pump's static up and down overlap of about 40 ps. Each run's clk0 frequency over
+reference cycles 4 to 10 after the release is compared with the frequency at a clean vctrl of the same mean,
+from DC runs at the preset and 1 mV either side. The shift is also given as the charge per cycle whose step
+through R would give the same mean frequency (shift times 4 ns over R Kvco).
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| local Kvco, DC runs 1 mV apart | 7.805 GHz/V | 4.865 GHz/V |
+| 20 ps pulses: shift, as charge | +4.0 kHz, 0.001 fC | +6.5 kHz, 0.003 fC |
+| 40 ps pulses | +11.3 kHz, 0.004 fC | +9.2 kHz, 0.004 fC |
+| 60 ps pulses | +14.6 kHz, 0.005 fC | +14.8 kHz, 0.007 fC |
+| 120 ps pulses | +36.3 kHz, 0.012 fC | +33.1 kHz, 0.015 fC |
+| pump at 0 ps (overlap only) | -4.3 kHz, -0.001 fC | +4.7 kHz, 0.002 fC |
+| pump at 60 ps | -0.9 kHz, 0.000 fC | +21.9 kHz, 0.010 fC |
+| mean delay of clk0's frequency after a 5 mV step of vctrl, up and down | 0.77, 0.77 ns | 1.06, 1.06 ns |
+
+The shift is at most 36 kHz, against the 1.2 to 2.6 MHz that the fits asked for, and the equivalent charge is
+a hundredth of the 1 to 2.5 fC. The pulses on vctrl are therefore not the cause, at either corner, and no
+extra pole between the filter and the bias is needed for them. The steps show that the ring follows vctrl with
+a mean delay of about 0.8 ns at tt and 1.1 ns at ss_hot (as a single pole, about 200 and 150 MHz), which the
+settling run's behavioural ring does not have.
+
+**The whole IP's own charge.** A 60-cycle run of the whole IP at tt (by hand, the loop bench's preset and 60
+ps step, with vctrl and C1's node saved) gives the charge that went into the filter in each reference cycle:
+C1 times the change of C1's node plus C2 times the change of vctrl, between points 0.2 ns before successive
+reference edges. Against the model's charge for that cycle's error (83.5 uA times the error plus 0.136 fC),
+the whole IP puts in 0.24, 0.25, 0.19 and 0.17 fC more in cycles 0 to 3, and 0.140 to 0.150 fC more in every
+cycle from 4 to 29. The settling run, treated the same way with C1's node integrated from vctrl, stays within
+0.02 fC of the model from cycle 4 on (0.14, 0.13, 0.06 and 0.03 fC in cycles 0 to 3). The whole IP's clk0
+frequency in each cycle lies within 0.05 MHz of the ring's curve at the mean vctrl of the cycle taken 0.77 ns
+earlier, from cycle 1 on, so the ring turns vctrl into frequency as the model assumes. A settling run by hand
+with the ring and its IP loads in place of d_osc (divider still behavioural) put in within 0.03 fC of the
+model's charge in every cycle from 2 on. The difference is a steady second offset charge of 0.15 fC per cycle
+(36 nA), about as large as the pump's own, which moves the whole IP's static offset from -1.5 to about -3.5
+ps. The 60-cycle run is at -3.52 ps after cycle 60 and still settling.
+
+**The fb edge.** In the whole IP fb comes from the divider's last TSPC flop, while the settling run and the
+charge bench drive it from an inverter pair. All of them cross vdd/2 quickly, but the divider's fb then slows
+down near the rail. It reaches 0.55 V 2.9 ps and 0.60 V 4.2 ps after its 0.35 V crossing, where the reference
+takes 1.1 and 1.4 ps (whole IP at tt). The PFD's dn side therefore starts later than the error read at vdd/2
+suggests. A charge run by hand, with the PFD, lock sampler and pump into a held vctrl at the preset, ref from
+the loop bench's reference driver and fb from the divider clocked at 4 GHz through an inverter pair, then with
+fb from an inverter pair like the settling run's, fits the charge of ten cycles at errors of about -60 to +70
+ps:
+
+| fb from | charge gain | offset charge | static offset |
+|---|---|---|---|
+| divider, tt | 83.8 uA | 0.301 fC | -3.59 ps |
+| inverter pair, tt | 83.5 uA | 0.145 fC | -1.73 ps |
+| divider, ss_hot | 107.9 uA | 0.528 fC | -4.90 ps |
+| inverter pair, ss_hot | 107.3 uA | 0.203 fC | -1.89 ps |
+
+At tt the divider adds 0.156 fC per cycle, which is the whole IP's extra charge. At ss_hot it adds 0.325 fC,
+which moves the static offset by 3.0 ps. The offset also depends on the reference's edge. With the charge
+bench's reference (an nfin=2 inverter pair with 1.5 fF of routing) the same divider fb gave -0.155 fC, so the
+charge bench's 0.136 fC matches the settling run only because both of its inputs come through the same kind of
+pair.
+
+With the divider's offset charge in the model, and the static offset it gives taken as the transistor run's
+final value, the model meets the 60-cycle run closely (tt, the trajectory of the 60-cycle run, the model by
+hand from the loop bench's other figures):
+
+| Model | final value | rise error | peak error | rms over 60 cycles |
+|---|---|---|---|---|
+| as in the loop bench (charge bench's offset, settling run's final) | -1.50 ps | 11.0 % | 22.4 % | 2.12 ps |
+| offset charge with the divider's fb | -3.59 ps | 4.9 % | 5.5 % | 0.50 ps |
+| the same, and the ring's 0.77 ns added to the loop delay | -3.59 ps | 3.0 % | 1.6 % | 0.34 ps |
+
+The loop bench was not changed. For agreement_peak to compare like with like, the charge gain and offset
+should come from a charge run with fb from the divider and ref from the loop bench's driver, and the
+transistor run's final value from that offset. The ring's delay could join the model's loop delay. At tt it
+takes the model's phase margin from 63.7 to 62.0 degrees. The ss_hot miss (32.3 %) was not rerun against a
+whole-IP trajectory at ss_hot. The design was not changed either. A stronger fb driver at the divider's output
+would bring the whole IP's static offset back towards the pump's own.
 
 ## Time step
 
