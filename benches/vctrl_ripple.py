@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cinchquad import corners, ipdeck, measure, spice  # noqa: E402
+from cinchquad import blocks, corners, ipdeck, measure, spice  # noqa: E402
 
 PERIOD = ipdeck.REF_PERIOD
 RELEASE = 10e-9
@@ -125,13 +125,13 @@ def characterise(band, vctrl, icp, offset_charge):
     kvco = (high - low) / (2 * KVCO_HALF_SPAN)
     curvature = (high + low - 2 * base) / KVCO_HALF_SPAN ** 2
     figures.update(kvco_ghz_per_v=kvco / 1e9, curvature_ghz_per_v2=curvature / 2e9)
+    r = blocks.loop_filter()["r"]
 
     def shift(label, value, mean):
         # frequency above the clean vctrl of the same mean, and the charge a period
         # that gives the same mean frequency through R
         offset = mean - vctrl
         extra = value - (base + kvco * offset + curvature / 2 * offset ** 2)
-        r = spice.corner_value("rscale", 1.0) * 1.6e3
         figures[f"{label}_mean_mv"] = 1e3 * offset
         figures[f"{label}_shift_khz"] = extra / 1e3
         figures[f"{label}_charge_fc"] = 1e15 * extra * PERIOD / (r * kvco)

@@ -163,21 +163,22 @@ charge bench's 0.136 fC matches the settling run only because both of its inputs
 pair.
 
 With the divider's offset charge in the model, and the static offset it gives taken as the transistor run's
-final value, the model meets the 60-cycle run closely (tt, the trajectory of the 60-cycle run, the model by
-hand from the loop bench's other figures):
+final value, the model meets the whole IP closely. The tt trajectory is the 60-cycle run's, and the ss_hot one
+is the 20 cycles of the loop bench's own run at ss_hot (benches/loop.py with the ss_hot corner, by hand). The
+model was run by hand from the loop bench's other figures at each corner.
 
-| Model | final value | rise error | peak error | rms over 60 cycles |
-|---|---|---|---|---|
-| as in the loop bench (charge bench's offset, settling run's final) | -1.50 ps | 11.0 % | 22.4 % | 2.12 ps |
-| offset charge with the divider's fb | -3.59 ps | 4.9 % | 5.5 % | 0.50 ps |
-| the same, and the ring's 0.77 ns added to the loop delay | -3.59 ps | 3.0 % | 1.6 % | 0.34 ps |
+| Model | tt: final value, rise error, peak error | ss_hot: final value, rise error, peak error | rms difference, tt (60 cycles), ss_hot (21 cycles) |
+|---|---|---|---|
+| as in the loop bench (charge bench's offset, settling run's final) | -1.50 ps, 11.0 %, 22.4 % | -1.65 ps, 17.7 %, 32.3 % | 2.12, 4.29 ps |
+| offset charge with the divider's fb | -3.59 ps, 4.9 %, 5.5 % | -4.90 ps, 8.3 %, 11.1 % | 0.50, 1.54 ps |
+| the same, and the ring's delay (0.77 and 1.06 ns) added to the loop delay | -3.59 ps, 3.0 %, 1.6 % | -4.90 ps, 4.8 %, 6.0 % | 0.34, 1.11 ps |
 
 The loop bench was not changed. For agreement_peak to compare like with like, the charge gain and offset
 should come from a charge run with fb from the divider and ref from the loop bench's driver, and the
 transistor run's final value from that offset. The ring's delay could join the model's loop delay. At tt it
-takes the model's phase margin from 63.7 to 62.0 degrees. The ss_hot miss (32.3 %) was not rerun against a
-whole-IP trajectory at ss_hot. The design was not changed either. A stronger fb driver at the divider's output
-would bring the whole IP's static offset back towards the pump's own.
+takes the model's phase margin from 63.7 to 62.0 degrees. ff_cold was not rerun. The design was not changed
+either. A stronger fb driver at the divider's output would bring the whole IP's static offset back towards the
+pump's own, for a reference edge like the bench's.
 
 ## Time step
 

@@ -4,8 +4,8 @@
 vctrl at the loop bench's band and preset vctrl, and compares its clk0 frequency with pump pulses on vctrl
 against a clean vctrl of the same mean. It also steps the preset by 5 mV up and down and gives the mean delay
 of the ring's frequency behind vctrl. The runs and the figures at tt and ss_hot are described in the note on
-closing the loop in two runs, under "Agreement with the model". A corner takes about 25 minutes, one
-ngspice run at a time.
+closing the loop in two runs, under "Agreement with the model". It has not been run at ff_cold. A corner
+takes about 25 minutes, one ngspice run at a time.
 
 | Printed figure | Meaning |
 |---|---|
