@@ -4,7 +4,7 @@ import numpy as np
 
 from cinchquad import blocks, ipdeck, measure, spice
 
-LEAD = 10e-9
+LEAD = 14e-9
 WINDOW = 2e-9
 TIMING_STOP = LEAD + 14e-9
 BEHIND = 100e-12
@@ -15,9 +15,9 @@ PAIR_HALF_SPAN = 0.0125
 def free_frequency(directory, band, ndiv, vctrl, name):
     """clk0 frequency with vctrl forced, on the ring with its IP loads.
 
-    Every run starts from zero (uic), and the replica bias needs about 7 ns to
-    settle and as long again after a step of vctrl, so each run holds one vctrl
-    and measures after LEAD.
+    Every run starts from zero (uic), and the replica bias needs about 10 ns to
+    settle at ss_hot and as long again after a step of vctrl, so each run holds
+    one vctrl and measures after LEAD.
     """
     title = f"open loop band {band}"
     try:

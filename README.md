@@ -81,11 +81,7 @@ new cell (schematic) give:
 | lock_time | 4.368 | 4.380 | 4.312 | model |
 | jitter | 3.456, met | 2.740, met | 3.217, met | model |
 
-The loop bench at tt still locks, but its agreement_rise (12.18 %) and agreement_peak (24.65 %) are worse
-than in the table, which a run by hand of the first bias reproduces, and at ss_hot the loop and power benches
-fail in their preset, because the scaled bias settles too slowly after a start from zero (see the third
-attempt in the design note on the replica bias noise). The plot of phase noise by source below is from `make phase-noise-plot` on
-the new cell.
+The preset of the loop and power benches now reads each open-loop point 14 ns after the start instead of 10 ns, because the scaled bias settles more slowly, and the divider drives fb through an inverter pair (see the design note on closing the loop in two runs). With both, the power bench at ss_hot gives 5.069 mW and the loop bench locks at tt and ss_hot, with agreement_rise 8.23 and 11.01 % and agreement_peak 13.63 and 18.62 % (runs by hand, schematic). The plot of phase noise by source below is from `make phase-noise-plot` on the new cell.
 
 The loop bench's two runs, from the same CI run:
 
@@ -152,7 +148,7 @@ done by small scripts that are not kept, and the .sch files are the sources from
 | Charge pump and filter | cp, lpf | 69 | doc/design-notes/cp.md |
 | vctrl hold switch | hold_switch | 12 | doc/design-notes/hold-switch.md |
 | Ring, band bank, replica bias | ring_stage, band_cell, replica_bias (spice/ring.sp) | 164 | doc/design-notes/vco.md |
-| Divider | tspc_23, tspc_dff, aoi21, swallow_decode (spice/divider.sp) | 79 | doc/design-notes/divider.md |
+| Divider | tspc_23, tspc_dff, aoi21, swallow_decode, tap_buffer (spice/divider.sp) | 83 | doc/design-notes/divider.md |
 | Quadrature buffers and taps | qbuf, tap_buffer | 4 x 19 + 4 x 4 | doc/design-notes/qbuf.md |
 | Quadrature detector | qdet | 291 | doc/design-notes/qdet.md |
 

@@ -12,7 +12,7 @@ u is never high for two cycles in a row. A TSPC output that stays high across a 
 
 The counter is three tspc_dff flops on out, with d1 = q0, d2 = q1 and d0 = not(q0b q1 + q2) from aoi21. Its states (q0 q1 q2) run 000, 100, 110, 111, 011, 001. The q0b q1 term sends the two states off the cycle back into it (010 goes to 001, and 101 goes to 010 and then 001). A counter of bare inverting TSPC stages cannot be made self-starting this way, because an antitone next-state map always keeps a fixed point or a two-state loop. This is why tspc_dff carries its q buffer.
 
-fb is q2, driven by the q buffer of the last flop, and rises once per cycle (from 110 to 111). Its rising edge is the one that the PFD uses, and its duty cycle is 50 % of the prescaler cycles, not of the clock cycles.
+fb follows q2, the q buffer of the last flop, through a tap_buffer, and rises once per cycle (from 110 to 111). Its rising edge is the one that the PFD uses, and its duty cycle is 50 % of the prescaler cycles, not of the clock cycles.
 
 ## Mode decode
 
@@ -42,15 +42,17 @@ s0 to s2 are static, with s2 as the MSB of S = N - 12. Every device is lvt at L=
 
 `benches/blocks/divider_char.py` drives clk through an inverter pair (nfin 2 and 4) from a 10 ps-edge pulse, loads fb with 2 fF, and starts each run with the counter in an illegal state (010 or 101) and both prescaler flops set. It counts clk rising edges between fb rising edges, discards two fb cycles and requires the next eight to equal N. The clk-to-fb delay runs from the clk edge that launches the prescaler output edge to the fb edge that follows. Power is the mean current of the divider's own supply over the eight cycles.
 
-`.venv/bin/python benches/blocks/divider_char.py` (tt, ss_hot and ff_cold) gives:
+`.venv/bin/python benches/blocks/divider_char.py --corner CORNER` on the divider with its fb buffer gives:
 
 | Corner | Counts, N = 12 to 16 at 4 GHz, 16 at 6 GHz, 12 at 1.5 GHz | Start-up | clk-to-fb delay | Power at 4 GHz |
 |---|---|---|---|---|
-| tt | all eight cycles equal N in every case | at most 1 fb cycle | 37.6 ps | 5.9 to 6.4 uW |
-| ss_hot | all equal N | at most 1 | 53.8 ps | 5.5 to 6.0 uW |
-| ff_cold | all equal N | at most 1 | 27.5 ps | 6.6 to 7.2 uW |
+| tt | all eight cycles equal N in every case | at most 1 fb cycle | 42.3 ps | 6.0 to 6.5 uW |
+| ss_hot | all equal N | at most 1 | 59.3 ps | 5.7 to 6.1 uW |
+| ff_cold | all equal N | at most 1 | 31.6 ps | 6.8 to 7.4 uW |
 
 The delay changes by less than 0.4 ps with N and frequency, and by under 1 fs from cycle to cycle. The counted fb period is exactly N clock periods in every case. A run takes 4 to 17 s here, and the three corners take about 4 minutes.
+
+fb leaves through a tap_buffer (inverter pair, nfin 2 and 3) from the last flop's output q2, which also closes the counter's loop. Without it, fb rose slowly near the rail, and the PFD read that as a few ps of extra phase (see the design note on closing the loop in two runs). The buffer added 4 to 5.5 ps to the delay. The further runs below were made before the buffer was added, and their delays are from the divider without it.
 
 Further runs of the same script:
 

@@ -4,7 +4,7 @@ The loop bench must start the whole IP from a preset band, N and vctrl with a kn
 
 ## The operating point of the whole IP does not converge
 
-With every block in one deck, ngspice's operating point ended in "timestep too small" after gmin and source stepping, at some band codes and control voltages and not at others. Each block converges alone. The divider's dynamic nodes were the first cause (a legal counter state set by `.ic` fixed that alone), but the result stayed fragile as cells changed. Every IP deck therefore starts with `uic` from zero, with the ring nodes set to a snapshot just after ph0 rises (so it starts in its wanted mode), the divider in a legal state, and vctrl and the filter capacitor at the preset. The replica bias then needs about 8 ns to settle (the period is within 0.05 % of its final value at 10 ns), so every open-loop measurement starts 10 ns in.
+With every block in one deck, ngspice's operating point ended in "timestep too small" after gmin and source stepping, at some band codes and control voltages and not at others. Each block converges alone. The divider's dynamic nodes were the first cause (a legal counter state set by `.ic` fixed that alone), but the result stayed fragile as cells changed. Every IP deck therefore starts with `uic` from zero, with the ring nodes set to a snapshot just after ph0 rises (so it starts in its wanted mode), the divider in a legal state, and vctrl and the filter capacitor at the preset. The replica bias then needs about 8 ns to settle (the period is within 0.05 % of its final value at 10 ns), so every open-loop measurement started 10 ns in. Since the bias carries 32 times its first current it settles more slowly after a start from zero (944 ppm from its final frequency at 10 ns at ss_hot, against 393 ppm before), and the preset's window at ss_hot failed its settling check, so every open-loop measurement now starts 14 ns in.
 
 ## Holding the reference low until the first fb edge
 

@@ -173,12 +173,11 @@ model was run by hand from the loop bench's other figures at each corner.
 | offset charge with the divider's fb | -3.59 ps, 4.9 %, 5.5 % | -4.90 ps, 8.3 %, 11.1 % | 0.50, 1.54 ps |
 | the same, and the ring's delay (0.77 and 1.06 ns) added to the loop delay | -3.59 ps, 3.0 %, 1.6 % | -4.90 ps, 4.8 %, 6.0 % | 0.34, 1.11 ps |
 
-The loop bench was not changed. For agreement_peak to compare like with like, the charge gain and offset
-should come from a charge run with fb from the divider and ref from the loop bench's driver, and the
-transistor run's final value from that offset. The ring's delay could join the model's loop delay. At tt it
-takes the model's phase margin from 63.7 to 62.0 degrees. ff_cold was not rerun. The design was not changed
-either. A stronger fb driver at the divider's output would bring the whole IP's static offset back towards the
-pump's own, for a reference edge like the bench's.
+### The fix: an fb buffer
+
+We changed the design rather than the bench. The divider now drives fb through a tap_buffer (inverter pair, nfin 2 and 3) from its last flop, whose own output q2 stays on the counter's feedback. fb then has an edge like the reference's and like the charge bench's, so the charge bench's offset charge is again the one the whole IP has, and the settling run's static offset is again the whole IP's. The buffer adds about 5 ps to the divider's delay (see the divider's note), which the loop bench's timing run and the model bench measure.
+
+`signoff sim signoff/cinch_quad.toml loop --corner tt` on the schematic with the buffer and the first replica bias gave agreement_rise 6.96 % and agreement_peak 10.48 % (the whole IP overshoots 11.72 ps against the model's 10.49 ps, and rises in 17.78 ns against 19.02 ns), against 11.04 and 22.37 % without it. The whole IP now leaves the settling run by at most 2.11 ps over cycles 0 to 10, against 3.1 ps. The figures at every corner, with the replica bias as it is now, are those of the clean-clone CI run in the README. The ring's 0.8 to 1.1 ns delay is not in the model's loop delay.
 
 ## Time step
 
