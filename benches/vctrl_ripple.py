@@ -40,17 +40,7 @@ def ring_lines(band, preset):
              f"xring vctrl {' '.join(ipdeck.bits(band, 4))} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring",
              "xfilter vctrl 0 lpf", f"Vpreset preset 0 {preset}",
              f"Rpreset preset vctrl {ipdeck.PRESET_OHMS:g}"]
-    for phase, clk in ((0, "clk0"), (2, "clk90"), (4, "clk180"), (6, "clk270")):
-        lines += [
-            f"xbuf{phase} ph{phase} {clk} " + " ".join(ipdeck.TRIM_MID + ipdeck.DUTY_MID)
-            + " vdd 0 qbuf",
-            f"Cload_{clk} {clk} 0 {{20f*cscale}}",
-            f"Nload_{clk}_p {clk}_next {clk} vbench vbench pmos_lvt L=20n nfin=2",
-            f"Nload_{clk}_n {clk}_next {clk} 0 0 nmos_lvt L=20n nfin=2",
-        ]
-    for phase in (1, 3, 5, 7):
-        lines.append(f"xtap{phase} ph{phase} tap{phase} vdd 0 tap_buffer")
-    lines.append("Cdivider tap1 0 {1f*cscale}")
+    lines += ipdeck.ring_loads()
     return lines
 
 

@@ -170,6 +170,18 @@ def ring_deck(title, band, vctrl, tstop, data_file, tstep=STEP):
              f"Vforce vctrl 0 {vctrl:.6f}"]
     band_bits = " ".join(bits(band, 4))
     lines.append(f"xring vctrl {band_bits} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring")
+    lines += ring_loads()
+    items = [f"v({node.replace('xdut.', '')})={value:.6g}" for node, value in start_state().items()
+             if node.startswith("xdut.ph")]
+    lines += [".ic " + " ".join(items), ".option method=trap",
+              f".tran {tstep} {tstop:.6e} uic", ".save v(clk0)", ".control", "run",
+              f"wrdata {data_file} v(clk0)", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ring_loads():
+    """The ring's loads in the IP: a qbuf at mid trim on every even phase, a tap buffer on every odd one."""
+    lines = []
     for phase, clk in ((0, "clk0"), (2, "clk90"), (4, "clk180"), (6, "clk270")):
         lines += [
             f"xbuf{phase} ph{phase} {clk} " + " ".join(TRIM_MID + DUTY_MID) + " vdd 0 qbuf",
@@ -180,9 +192,4 @@ def ring_deck(title, band, vctrl, tstop, data_file, tstep=STEP):
     for phase in (1, 3, 5, 7):
         lines.append(f"xtap{phase} ph{phase} tap{phase} vdd 0 tap_buffer")
     lines.append("Cdivider tap1 0 {1f*cscale}")
-    items = [f"v({node.replace('xdut.', '')})={value:.6g}" for node, value in start_state().items()
-             if node.startswith("xdut.ph")]
-    lines += [".ic " + " ".join(items), ".option method=trap",
-              f".tran {tstep} {tstop:.6e} uic", ".save v(clk0)", ".control", "run",
-              f"wrdata {data_file} v(clk0)", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines

@@ -296,22 +296,7 @@ def ring_lines(band, vctrl):
              "Vbench vbench 0 {vdd}", f"Vforce vctrl 0 {vctrl:.6f}",
              f"xring vctrl {' '.join(ipdeck.bits(band, 4))} "
              + " ".join(f"ph{k}" for k in range(NODES)) + " vring 0 ring"]
-    lines += load_lines()
-    return lines
-
-
-def load_lines():
-    lines = []
-    for phase, clk in ((0, "clk0"), (2, "clk90"), (4, "clk180"), (6, "clk270")):
-        lines += [
-            f"xbuf{phase} ph{phase} {clk} " + " ".join(ipdeck.TRIM_MID + ipdeck.DUTY_MID) + " vdd 0 qbuf",
-            f"Cload_{clk} {clk} 0 {{20f*cscale}}",
-            f"Nload_{clk}_p {clk}_next {clk} vbench vbench pmos_lvt L=20n nfin=2",
-            f"Nload_{clk}_n {clk}_next {clk} 0 0 nmos_lvt L=20n nfin=2",
-        ]
-    for phase in (1, 3, 5, 7):
-        lines.append(f"xtap{phase} ph{phase} tap{phase} vdd 0 tap_buffer")
-    lines.append("Cdivider tap1 0 {1f*cscale}")
+    lines += ipdeck.ring_loads()
     return lines
 
 
@@ -479,7 +464,7 @@ def frozen_deck(band, voltages, data_stem):
         lines.append(f"Xs{stage} ph{a} ph{b} ph{c} ph{d} vpb vnb vdd 0 ring_stage")
     for k in range(NODES):
         lines.append(f"Xband{k} ph{k} b0 b1 b2 b3 vdd 0 band_cell")
-    lines += load_lines()
+    lines += ipdeck.ring_loads()
     # KLU breaks .noise in this ngspice, so the sparse solver is asked for
     lines += [".option sparse rshunt=1e12", ".control", "set filetype=ascii"]
     low, high, per_decade = RING_SWEEP
