@@ -31,28 +31,28 @@ where a bare ring would add about 23 ps.
 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
 layout). Every figure in this table comes from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
-clone of this version (39.7 minutes, SIGNOFF OPEN), on 8 cores with one other simulation sharing the
-machine for part of the run. Model rows come from the
-z-domain model with its parameters measured by the model bench at that corner. The quadrature correction
-bench and the flow are not built yet, so their rows are open.
+clone of the version before the last (160486d, 52.0 minutes, SIGNOFF OPEN, exit 0), on 8 cores with nothing
+else running. The last version changes only this README, signoff/pending and the loop bench's time-out. Model
+rows come from the z-domain model with its parameters measured by the model bench at that corner. The
+quadrature correction bench and the flow are not built yet, so their rows are open.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low (lowest frequency of any band) | at most 3.0 GHz | 2.326 | 2.787 | 2.066 | schematic | ring |
-| range_high (highest frequency of any band) | at least 4.0 GHz | 5.382 | 6.076 | 4.971 | schematic | ring |
-| band_overlap (least overlap of adjacent bands) | at least 10 % | 92.85 | 85.59 | 96.01 | schematic | ring |
-| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.112 | 5.163 | 3.061 | schematic | supply |
-| supply_tie_stretch (goal) | at most 4 ps | 1.112 | 5.163, missed | 3.061 | schematic | supply |
-| power (whole IP, 4.0 GHz) | at most 20 mW | 2.299 | | | schematic | power |
+| range_low (lowest frequency of any band) | at most 3.0 GHz | 2.325 | 2.786 | 2.065 | schematic | ring |
+| range_high (highest frequency of any band) | at least 4.0 GHz | 5.381 | 6.075 | 4.970 | schematic | ring |
+| band_overlap (least overlap of adjacent bands) | at least 10 % | 92.85 | 85.62 | 96.02 | schematic | ring |
+| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 0.83 | 4.863 | 2.84 | schematic | supply |
+| supply_tie_stretch (goal) | at most 4 ps | 0.83 | 4.863, missed | 2.84 | schematic | supply |
+| power (whole IP, 4.0 GHz) | at most 20 mW | 4.926 | | | schematic | power |
 | lock_typical, lock_corners (two runs, see below) | 1 | 1 | 1 | 1 | schematic, settling run with behavioural ring and divider | loop |
-| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -91.62 | -86.11 | -89.90 | schematic estimate | loop |
-| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 11.04 | 17.72 | 5.51 | model against schematic | loop |
-| agreement_peak (overshoot, model against transistors) | at most 20 % | 22.37, missed | 32.29, missed | 15.88 | model against schematic | loop |
+| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -91.65 | -86.41 | -90.49 | schematic estimate | loop |
+| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 8.23 | 11.01 | 4.11 | model against schematic | loop |
+| agreement_peak (overshoot, model against transistors) | at most 20 % | 13.63 | 18.62 | 10.18 | model against schematic | loop |
 | bandwidth_low (least crossover over channels) | at least 5 MHz | 9.18 | 9.09 | 10.45 | model | model |
-| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 16.33 | 12.13 | 17.28 | model | model |
+| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 16.34 | 12.15 | 17.27 | model | model |
 | phase_margin (least over channels) | at least 45 deg | 61.4 | 62.5 | 61.6 | model | model |
-| lock_time (enable to ready, worst channel) | at most 5 us | 4.364 | 4.392 | 4.312 | model with the logic in Icarus | model |
-| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 18.85, missed | 15.21, missed | 17.35, missed | model from ISF and .noise, BSIM-CMG default noise | model |
+| lock_time (enable to ready, worst channel) | at most 5 us | 4.368 | 4.380 | 4.312 | model with the logic in Icarus | model |
+| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 3.456 | 2.740 | 3.217 | model from ISF and .noise, BSIM-CMG default noise | model |
 | quadrature_after_trim | at most 2 deg | open | open | open | schematic, bench not built | quadrature |
 | kat_bandwidth (crossover against continuous time) | at most 5 % | 0.055 | | | model | model_kat |
 | kat_phase_margin | at most 3 deg | 0.066 | | | model | model_kat |
@@ -61,50 +61,38 @@ bench and the flow are not built yet, so their rows are open.
 | flow rows | | open | | | not built | flow |
 
 The power figure is the analog IP alone; the logic's share comes with its flow. The ASAP7 model cards carry
-no noise parameters, so the jitter figures rest on the BSIM-CMG default noise parameters. In that run 99.8 %
-of the jitter came from the ring, whose phase noise is set by the replica bias's reference
-(doc/design-notes/ring-bias-noise.md).
-
-Since that run every branch of the replica bias carries 32 times its current, which lowers the ring's phase
-noise by 15 dB. The rows of the ring, supply, power and model benches in the table are therefore stale until
-the next clean-clone run. Runs by hand of `signoff sim signoff/cinch_quad.toml BENCH --corner CORNER` on the
-new cell (schematic) give:
-
-| Row | tt | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|
-| range_low, range_high | 2.325, 5.381 | 2.786, 6.075 | 2.065, 4.970 | ring |
-| band_overlap | 92.85 | 85.62 | 96.02 | ring |
-| supply_tie | 0.83 | 4.863, stretch missed | 2.84 | supply |
-| power | 4.926 | | 5.548 | power |
-| bandwidth_low, bandwidth_high | 9.18, 16.34 | 9.09, 12.15 | 10.45, 17.27 | model |
-| phase_margin | 61.4 | 62.5 | 61.6 | model |
-| lock_time | 4.368 | 4.380 | 4.312 | model |
-| jitter | 3.456, met | 2.740, met | 3.217, met | model |
-
-The preset of the loop and power benches now reads each open-loop point 14 ns after the start instead of 10 ns, because the scaled bias settles more slowly, and the divider drives fb through an inverter pair (see the design note on closing the loop in two runs). With both, the power bench at ss_hot gives 5.069 mW and the loop bench locks at tt and ss_hot, with agreement_rise 8.23 and 11.01 % and agreement_peak 13.63 and 18.62 % (runs by hand, schematic). The plot of phase noise by source below is from `make phase-noise-plot` on the new cell.
+no noise parameters, so the jitter figures rest on the BSIM-CMG default noise parameters. 95 to 96 % of the
+jitter comes from the ring, whose phase noise is set by the replica bias (doc/design-notes/ring-bias-noise.md).
+Every branch of the bias carries 32 times the current it was first sized for, which lowered the ring's phase
+noise by 15 dB (L(1 MHz) -77.2 dBc/Hz at tt in this run) and the jitter from 18.85 to 3.46 ps at tt. The ring
+and bias draw 4.56 mW at tt and 5.18 mW at ff_cold (supply bench). The divider now drives fb through an
+inverter pair, which brought agreement_peak under its limit (see the design note on closing the loop in two
+runs).
 
 The loop bench's two runs, from the same CI run:
 
 | Loop at 4.0 GHz (N = 16) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band, preset vctrl | 2, 0.330 V | 7, 0.325 V | 0, 0.363 V |
-| local Kvco at the preset (two settled points 25 mV apart) | 7.80 GHz/V | 4.86 GHz/V | 10.68 GHz/V |
-| free-running offset at the preset | +0.08 MHz | +0.53 MHz | +0.03 MHz |
-| settling run: settling to within 1 ps of the final error | 176 ns | 220 ns | 132 ns |
-| settling run: static offset and spread over the last 32 cycles (limit 2 ps) | -1.50, 0.13 ps | -1.65, 0.35 ps | -1.41, 0.14 ps |
-| whole IP: error at the first edge and at cycle 10 | 61.2, -13.9 ps | 59.3, -15.7 ps | 61.8, -15.1 ps |
+| local Kvco at the preset (two settled points 25 mV apart) | 7.79 GHz/V | 4.85 GHz/V | 10.69 GHz/V |
+| free-running offset at the preset | +0.11 MHz | +0.11 MHz | +0.23 MHz |
+| settling run: settling to within 1 ps of the final error | 180 ns | 212 ns | 136 ns |
+| settling run: static offset and spread over the last 32 cycles (limit 2 ps) | -1.50, 0.13 ps | -1.63, 0.31 ps | -1.06, 0.00 ps |
+| whole IP: error at the first edge and at cycle 10 | 60.5, -12.6 ps | 59.6, -11.4 ps | 61.3, -14.4 ps |
 | whole IP: N clk0 cycles in every fb cycle, correction of the right sign | 1, 1 | 1, 1 | 1, 1 |
-| largest difference from the settling run over cycles 0 to 10 | 3.1 ps | 5.3 ps | 2.7 ps |
+| largest difference from the settling run over cycles 0 to 10 | 1.8 ps | 2.6 ps | 1.7 ps |
 | Icp held and as the loop sees it (charge against phase error) | 79.7, 83.5 uA | 102.8, 107.4 uA | 70.8, 75.0 uA |
-| 10-90 % rise, whole IP and model | 17.1, 19.0 ns | 17.2, 20.3 ns | 16.3, 17.2 ns |
-| overshoot past the final error, whole IP and model | 13.5, 10.5 ps | 15.6, 10.6 ps | 14.4, 12.1 ps |
+| 10-90 % rise, whole IP and model | 17.5, 19.0 ns | 19.1, 21.2 ns | 16.3, 17.0 ns |
+| overshoot past the final error, whole IP and model | 12.1, 10.4 ps | 11.5, 9.3 ps | 13.9, 12.5 ps |
 
 ![lock transient at tt](doc/plots/lock_transient_tt.png)
 
 ![phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-doc/plots/phase_noise_tt.png is written by `make phase-noise-plot` (the model bench at tt, run by hand on this
-version) and committed as its output. It shows the worst channel (N = 16, band 1, 3.46 ps), where the ring's
+doc/plots/lock_transient_tt.png was written by `make loop-whole` on an earlier version, with the replica bias
+at its first current and fb straight from the divider's last flop, and has not been redrawn since.
+doc/plots/phase_noise_tt.png is written by `make phase-noise-plot` (the model bench at tt, run by hand on the
+scaled bias before the fb buffer, which does not enter the noise) and committed as its output. It shows the worst channel (N = 16, band 1, 3.46 ps), where the ring's
 curve lies under the total.
 
 The full list of open rows and parts, each with its reason, is signoff/pending, which CI prints.
@@ -215,25 +203,25 @@ same steps, and the settling deck at 2 ps, where 5 ps stopped during the pump's 
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of this version, where
-`signoff run` runs up to eight bench runs at once on 8 cores, with one other simulation sharing the machine
-for part of the run.
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 160486d, where
+`signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running.
 Each bench's time-out in signoff/cinch_quad.toml is at least 2.5 times its longest corner here, because
 machines of this kind differ that much in speed.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 5.7 min | 5.3 min | 6.0 min | 40 min |
-| supply | 10.1 min | 9.4 min | 12.8 min | 45 min |
-| power | 11.8 min | | | 45 min |
-| loop | 22.6 min | 22.2 min | 28.1 min | 80 min |
-| model | 13.4 min | 12.2 min | 14.4 min | 60 min |
+| ring | 4.7 min | 4.7 min | 5.1 min | 40 min |
+| supply | 8.8 min | 8.4 min | 12.9 min | 45 min |
+| power | 14.1 min | | | 45 min |
+| loop | 25.4 min | 25.3 min | 41.8 min | 105 min |
+| model | 12.7 min | 11.3 min | 13.9 min | 60 min |
 | model_kat, logic | 0.0 min, 0.2 min | | | 2 min, 3 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 39.7 min | | | |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 52.0 min | | | |
 
-The loop bench's preset takes 5 to 7 minutes of its time, and the settling run, the twenty cycles of the
-whole IP and the pump's charge run the rest. The aim of 20 minutes a corner for the closed loop is not met
-(signoff/pending, ci_time).
+The loop bench's preset takes 6 to 10 minutes of its time, and the settling run, the twenty cycles of the
+whole IP and the pump's charge run the rest. At ff_cold the settling run stopped on a collapsed time step at
+2 ps and was run again at 1 ps, which cost about 10 minutes. The aim of 20 minutes a corner for the closed
+loop and of 45 minutes for the whole run are not met (signoff/pending, ci_time).
 
 ## Design review
 
