@@ -166,7 +166,8 @@ pending list where its part is not built yet.
        IP decks, so the plan's 4 ps step is out of reach. The ring bench moved to 2.5 ps with settled
        points, the supply bench from 1 ps to 2 ps (1.5 ps on ff models), IP decks on ff models run at
        1.5 ps instead of failing at 2 ps and falling back to 1 ps, and the loop bench takes the two-run
-       method in place of 400 ns of the whole loop. The clean-clone run of this version took 40 minutes,
-       and every bench's time-out is at least 2.5 times its longest corner there. The loop bench still
-       takes 22 to 28 minutes a corner against the 20 aimed at (pending, ci_time).
+       method in place of 400 ns of the whole loop. Every bench's time-out is at least 2.5 times its
+       longest corner in the latest clean-clone run (README, run times). That run took 52.0 minutes,
+       and the loop bench 25 to 42 minutes a corner, against the 45 and 20 aimed at, so R9 is open
+       again (pending, ci_time).
      - .ci/run on a clean clone, README's table of minutes, time-step design note
