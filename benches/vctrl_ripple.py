@@ -77,7 +77,7 @@ def run(name, band, vctrl, drive=(), release=RELEASE, step=0.0):
     if step:
         preset = (f"PWL(0 {vctrl:.6f} {FIRST_PULSE:.6e} {vctrl:.6f} {FIRST_PULSE + EDGE:.6e} "
                   f"{vctrl + step:.6f})")
-    state = {f"ph{k}": (vdd if k in (0, 5, 6, 7) else 0.0) for k in range(8)}
+    state = ipdeck.ring_start(vdd)
     state.update({"vctrl": vctrl, "xfilter.c1_top": vctrl})
     lines = [f"* vctrl ripple {name}"] + ring_lines(band, preset) + list(drive)
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items()),

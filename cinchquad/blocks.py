@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cinchquad import spice
+from cinchquad import ipdeck, spice
 from cinchquad.measure import MeasureError, crossings, frequency, rising_edges
 
 WINDOW_LOW, WINDOW_HIGH = 0.20, 0.45
@@ -489,8 +489,8 @@ def divider_deck(ratio, clock, start, cycles, data_file, clock_load=0.0, netlist
     bits = [((ratio - 12) >> i) & 1 for i in range(3)]
     stop = (SETTLE_CYCLES + cycles + 1.5) * ratio * period
     q0, q1, q2, u, v = start
-    initial = {"xdiv.q0": q0, "xdiv.q0b": 1 - q0, "xdiv.q1": q1, "xdiv.q1b": 1 - q1,
-               "xdiv.q2": q2, "xdiv.xfb.inner": 1 - q2, "fb": q2, "xdiv.q2b": 1 - q2, "xdiv.xpre.u": u, "xdiv.xpre.v": v}
+    initial = {f"xdiv.{node}": level for node, level in ipdeck.divider_levels(q0, q1, q2, u, v).items()}
+    initial["fb"] = q2
     ic = " ".join(f"v({node})={value * vdd:g}" for node, value in initial.items())
     return f"""divider count at N = {ratio}, {clock / 1e9:g} GHz
 {spice.corner_header()}

@@ -141,6 +141,17 @@ def run_control(saves, release, data_file):
     return lines + ["quit", ".endc", ".end", ""]
 
 
+def ring_start(vdd):
+    """Ring node voltages just after ph0 rises, from which it starts in its wanted mode."""
+    return {f"ph{k}": (vdd if k in (0, 5, 6, 7) else 0.0) for k in range(8)}
+
+
+def divider_levels(q0, q1, q2, u, v):
+    """Logic level of every state node of the divider for counter state (q0 q1 q2) and prescaler (u v)."""
+    return {"q0": q0, "q0b": 1 - q0, "q1": q1, "q1b": 1 - q1, "q2": q2, "xfb.inner": 1 - q2,
+            "q2b": 1 - q2, "xpre.u": u, "xpre.v": v}
+
+
 def start_state(vctrl=None, top="pll"):
     """Start state: ring nodes just after ph0 rises, divider in a legal state.
 
@@ -149,8 +160,8 @@ def start_state(vctrl=None, top="pll"):
     """
     vdd = spice.corner_value("vdd", 0.7)
     path = PATHS[top]
-    state = {f"{path}ph{k}": (vdd if k in (0, 5, 6, 7) else 0.0) for k in range(8)}
-    divider = {"q0": 0, "q0b": 1, "q1": 0, "q1b": 1, "q2": 0, "xfb.inner": 1, "q2b": 1, "xpre.u": 0, "xpre.v": 1}
+    state = {f"{path}{node}": value for node, value in ring_start(vdd).items()}
+    divider = divider_levels(0, 0, 0, 0, 1)
     state.update({f"{path}xdivider.{node}": level * vdd for node, level in divider.items()})
     if vctrl is not None:
         state["vctrl"] = vctrl
@@ -171,8 +182,8 @@ def ring_deck(title, band, vctrl, tstop, data_file, tstep=STEP):
     band_bits = " ".join(bits(band, 4))
     lines.append(f"xring vctrl {band_bits} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring")
     lines += ring_loads()
-    items = [f"v({node.replace('xdut.', '')})={value:.6g}" for node, value in start_state().items()
-             if node.startswith("xdut.ph")]
+    vdd = spice.corner_value("vdd", 0.7)
+    items = [f"v({node})={value:.6g}" for node, value in ring_start(vdd).items()]
     lines += [".ic " + " ".join(items), ".option method=trap",
               f".tran {tstep} {tstop:.6e} uic", ".save v(clk0)", ".control", "run",
               f"wrdata {data_file} v(clk0)", "quit", ".endc", ".end", ""]
