@@ -47,3 +47,13 @@ the step the fb-minus-ref errors of the two runs differ by at most 0.37 ps, both
 error over the last 32 cycles is -1.43 ps at 2 ps and -1.46 ps at 1 ps. The 2 ps run took about 4.5 minutes
 and the 1 ps run about 9 minutes. At 5 ps ngspice stopped with "timestep too small" 4.5 ns in, during the
 pump's bias start-up from zero, and again after the release, so the settling deck stays at 2 ps.
+
+## Settling deck at ff_cold after the bias was scaled
+
+In the clean-clone CI run of 160486d (schematic, replica bias at 32 times its first current, fb buffer in the
+divider), the loop bench's settling deck at ff_cold stopped with "timestep too small" at 2 ps and the bench
+reran it at 1 ps, as its fallback does. The run locked and every loop row was met, but the rerun cost about 10
+minutes and the loop bench took 41.8 minutes there. The cause was not looked into. The deck had run at 2 ps
+at ff_cold before the change. The bias's slower start from zero, or the larger capacitors on vnb and vpb, are
+the first suspects. Until a start that holds at 2 ps is found, the bench keeps the 1 ps fallback and its
+time-out allows for it (signoff/pending, ci_time).
