@@ -32,7 +32,7 @@ where a bare ring would add about 23 ps.
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
 layout). Every figure in this table comes from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
 clone of the version before the last (160486d, 52.0 minutes, SIGNOFF OPEN, exit 0), on 8 cores with nothing
-else running. The last version changes only this README, signoff/pending and the loop bench's time-out. Model
+else running. The versions after it change this README, signoff/pending, the design notes, the loop bench's time-out and, in one commit, where the decks take the ring's start snapshot and the divider's start state from, which reorders one .ic line and leaves every deck otherwise the same. Model
 rows come from the z-domain model with its parameters measured by the model bench at that corner. The
 quadrature correction bench and the flow are not built yet, so their rows are open.
 
