@@ -5,6 +5,7 @@ import argparse
 import json
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -94,20 +95,33 @@ def two_runs(directory, point, fb_edges, args, vdd):
 
     The transistor run's count and correction are judged over its first ten
     cycles, and it runs on to RESPONSE_CYCLES for the step response's peak.
+    The whole IP's run shares nothing with the settling run and the block runs
+    of the model, so it runs beside them as a second ngspice process.
     """
-    t, (ref, fb, ring, vctrl), release, step, delay = tworun.settling_run(
-        directory, point, PHASE_ERROR, step_stop(args.stop_ns))
+    # reference cycles of the whole IP from the same preset and step
+    stop = openloop.TIMING_STOP + (RESPONSE_CYCLES + 0.25) * ipdeck.REF_PERIOD
+    saves = ("v(ref)", "v(fb)", "v(clk0)")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        whole_ip = pool.submit(closed_loop, directory, point, fb_edges, PHASE_ERROR, stop, saves,
+                               "cycles", top="cinch_quad", fallback=True)
+        try:
+            t, (ref, fb, ring, vctrl), release, step, delay = tworun.settling_run(
+                directory, point, PHASE_ERROR, step_stop(args.stop_ns))
+            # the agreement rows fail on their own when the model's block runs fail
+            try:
+                parameters = model_parameters(directory, point)
+            except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+                parameters = error
+        finally:
+            # the whole IP's run is waited for even when the settling run fails
+            cycles = whole_ip.result()
+
     print(f"settling_fb_delay_ps = {1e12 * delay:.3f}")
     settled, times, errors = settled_figures(
         "settling_", t, ref, fb, ring, vctrl, release, args.ndiv, point["kvco_hz_per_v"], vdd)
     print_trajectory("settling", times, errors)
 
-    # reference cycles of the whole IP from the same preset and step
-    stop = openloop.TIMING_STOP + (RESPONSE_CYCLES + 0.25) * ipdeck.REF_PERIOD
-    saves = ("v(ref)", "v(fb)", "v(clk0)")
-    t, (ref, fb, clk0), release, step = closed_loop(
-        directory, point, fb_edges, PHASE_ERROR, stop, saves, "cycles", top="cinch_quad",
-        fallback=True)
+    t, (ref, fb, clk0), release, step = cycles
     ref_edges = measure.rising_edges(t, ref, 0.5 * vdd)
     fb_edges = measure.rising_edges(t, fb, 0.5 * vdd)
     clk0_edges = measure.rising_edges(t, clk0, 0.5 * vdd)
@@ -126,22 +140,22 @@ def two_runs(directory, point, fb_edges, args, vdd):
     # the agreement rows fail on their own when this cannot run; lock is judged above
     final = 1e-12 * measure.static_phase_offset_ps(errors)
     try:
-        agreement(directory, point, cycle_times, cycle_errors, final)
+        if isinstance(parameters, Exception):
+            raise parameters
+        agreement(parameters, point, cycle_times, cycle_errors, final)
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         print(f"note: no agreement figures: {error}")
     return int(settled and count_ok and correcting)
 
 
-def agreement(directory, point, times, errors, final):
-    """Rise and overshoot of the transistor run against the z-domain model from the same start.
+def model_parameters(directory, point):
+    """The z-domain model's parameters from this corner's block runs and the preset.
 
     The model takes this corner's detector and pump charge against phase error,
-    divider and filter from their block runs, the preset's local Kvco, and the
-    run's own initial error and frequency offset. The transistor response steps
-    to the settling run's locked error, and the model's to the static offset
-    that the pump's charge at zero error sets.
+    divider and filter from their block runs, and the preset's local Kvco.
+    Returns the parameters, the pump's held current and the charge fit.
     """
-    from cinchquad.model import LoopParameters, phase_step_response
+    from cinchquad.model import LoopParameters
 
     band = int(point["band"])
     filter_values = blocks.loop_filter()
@@ -153,6 +167,20 @@ def agreement(directory, point, times, errors, final):
         c2=filter_values["c2"], treset=blocks.pfd_reset_width(directory),
         tdiv=blocks.divider_delay(directory),
         temperature=spice.corner_value("temp", 25.0) + 273.15, offset_charge=charge["offset"])
+    return parameters, held, charge
+
+
+def agreement(measured, point, times, errors, final):
+    """Rise and overshoot of the transistor run against the z-domain model from the same start.
+
+    The model (model_parameters) starts from the run's own initial error and
+    frequency offset. The transistor response steps to the settling run's
+    locked error, and the model's to the static offset that the pump's charge
+    at zero error sets.
+    """
+    from cinchquad.model import phase_step_response
+
+    parameters, held, charge = measured
     count = RESPONSE_CYCLES + 1
     if errors.size < count:
         raise measure.MeasureError(f"the transistor run holds {errors.size} cycles, not {count}")

@@ -1,5 +1,7 @@
 """Decks around the whole analog IP for the loop and power benches."""
 
+import re
+
 from cinchquad import spice
 
 REF_FREQUENCY = 250e6
@@ -92,6 +94,21 @@ def reference_driver(ref_edges, vdd):
     ]
 
 
+def net_loads(wires=(), inputs=()):
+    """Capacitance on the deck's own nets that drive nothing, which the netlists' wire loads do not reach.
+
+    A wire is 0.15 fF, as tools/wireload.py gives every net inside a cell; an
+    input is the 0.5 fF of the next gate's pin (the logic's, or the stage after
+    a serializer load). At ff, -40 C an inverter output with nothing on it stops
+    ngspice's trap step ("timestep too small") at 2 ps and above.
+    """
+    lines = [f"Cwire_{net} {net} 0 {{0.15f*cscale}}" for net in wires]
+    return lines + [f"Cpin_{net} {net} 0 {{0.5f*cscale}}" for net in inputs]
+
+
+CLOCKS = ("clk0", "clk90", "clk180", "clk270")
+
+
 def ip_deck(title, band, ndiv, tstop, ref_edges=(), vctrl=None, release=None, ic=None,
             saves=(), data_file=None, tstep=None, top="pll"):
     """Whole IP with the bench around it: supply, reference driver, iref and loads.
@@ -116,13 +133,18 @@ def ip_deck(title, band, ndiv, tstop, ref_edges=(), vctrl=None, release=None, ic
         ]
 
     lines.append(dut_line(band, ndiv, top))
+    # fb, ref and iref drive gates in the IP already, and fb's edge sets the
+    # detector's offset, so they are left as they were
+    outputs = ["phase_ok"] + (["det_out"] if top == "cinch_quad" else [])
+    lines += net_loads(inputs=outputs + [f"{clk}_next" for clk in CLOCKS])
     if vctrl is not None:
         lines += [f"Vpreset preset 0 {vctrl:.6f}", f"Rpreset preset vctrl {PRESET_OHMS:g}"]
     if ic:
         lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in ic.items()))
 
-    # The operating point of the whole IP does not converge reliably, so every run
-    # starts with uic from the given node voltages and every other node at zero.
+    # The operating point of the whole IP does not converge (at ff, -40 C it
+    # gives NaN), so every run starts with uic from the given node voltages,
+    # supply and bias included (start_state), and every other node at zero.
     lines += [".option method=trap", f".tran {tstep or default_step()} {tstop:.6e} uic"]
     return "\n".join(lines + run_control(saves, release, data_file))
 
@@ -152,15 +174,49 @@ def divider_levels(q0, q1, q2, u, v):
             "q2b": 1 - q2, "xpre.u": u, "xpre.v": v}
 
 
-def start_state(vctrl=None, top="pll"):
-    """Start state: ring nodes just after ph0 rises, divider in a legal state.
+BIAS_NODE = re.compile(r"^\s*(?:v\()?(xbias\.\w+|vnb|vpb)\)?\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def bias_state(directory, vctrl, name="bias_op"):
+    """Operating point of the replica bias alone at this corner and vctrl, by node.
+
+    The bias's nodes only drive gates in the ring, so its operating point is the
+    one it settles to in the IP. Names are relative to the ring instance
+    (vnb, vpb, xbias.<node>). A uic start from these voltages, with the supply's,
+    skips the bias's start-up from zero (10 ns and more on the scaled bias) and
+    the kick that C1 (vpb to vdd) gives vpb when vdd starts at zero.
+    """
+    deck = "\n".join([f"* replica bias operating point at vctrl {vctrl:.6f}",
+                      spice.corner_header(), spice.leaf_cells("replica_bias"),
+                      "Vdd vdd 0 {vdd}", f"Vforce vctrl 0 {vctrl:.6f}",
+                      "xbias vctrl vnb vpb vdd 0 replica_bias",
+                      ".control", "op", "print all", "quit", ".endc", ".end", ""])
+    log = spice.run(deck, directory, name)
+    state = {name: float(value) for name, value in BIAS_NODE.findall(log)}
+    if "vnb" not in state or "vpb" not in state or len(state) < 3:
+        raise spice.SimulationError(f"{name}: the bias's node voltages are not in its log")
+    return state
+
+
+def supply_state(vdd):
+    """The supplies at their value from the first point, so no capacitor to vdd starts charged."""
+    return {"vdd": vdd, "vbench": vdd}
+
+
+def start_state(vctrl=None, top="pll", bias=None):
+    """Start state: supply, bias at its operating point, ring nodes just after ph0 rises,
+    divider in a legal state.
 
     The ring then starts in its wanted mode from a uic start, and the divider
-    counts from its first cycle.
+    counts from its first cycle. bias is bias_state()'s result, or None to
+    start the bias from zero.
     """
     vdd = spice.corner_value("vdd", 0.7)
     path = PATHS[top]
-    state = {f"{path}{node}": value for node, value in ring_start(vdd).items()}
+    state = supply_state(vdd)
+    state.update({f"{path}{node}": value for node, value in ring_start(vdd).items()})
+    if bias is not None:
+        state.update({f"{path}xring.{node}": value for node, value in bias.items()})
     divider = divider_levels(0, 0, 0, 0, 1)
     state.update({f"{path}xdivider.{node}": level * vdd for node, level in divider.items()})
     if vctrl is not None:
@@ -169,11 +225,12 @@ def start_state(vctrl=None, top="pll"):
     return state
 
 
-def ring_deck(title, band, vctrl, tstop, data_file, tstep=STEP):
+def ring_deck(title, band, vctrl, tstop, data_file, tstep=STEP, bias=None):
     """The ring with the IP's buffers and loads on its eight phases, vctrl forced.
 
     The ring sees the loads it has in the IP, so its frequency is within about
-    0.2 % of the IP's, at under half the devices of the whole IP.
+    0.2 % of the IP's, at under half the devices of the whole IP. bias is
+    bias_state()'s result, or None to start the bias from zero.
     """
     lines = [f"* {title}", spice.corner_header(),
              spice.leaf_cells("ring_stage", "band_cell", "replica_bias", "qbuf", "tap_buffer"),
@@ -182,8 +239,14 @@ def ring_deck(title, band, vctrl, tstop, data_file, tstep=STEP):
     band_bits = " ".join(bits(band, 4))
     lines.append(f"xring vctrl {band_bits} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring")
     lines += ring_loads()
+    # the spare taps' outputs carry their wire load in the IP
+    lines += net_loads(wires=("tap3", "tap5", "tap7"), inputs=[f"{clk}_next" for clk in CLOCKS])
     vdd = spice.corner_value("vdd", 0.7)
-    items = [f"v({node})={value:.6g}" for node, value in ring_start(vdd).items()]
+    state = supply_state(vdd)
+    state.update(ring_start(vdd))
+    if bias is not None:
+        state.update({f"xring.{node}": value for node, value in bias.items()})
+    items = [f"v({node})={value:.6g}" for node, value in state.items()]
     lines += [".ic " + " ".join(items), ".option method=trap",
               f".tran {tstep} {tstop:.6e} uic", ".save v(clk0)", ".control", "run",
               f"wrdata {data_file} v(clk0)", "quit", ".endc", ".end", ""]

@@ -4,10 +4,16 @@ import numpy as np
 
 from cinchquad import blocks, ipdeck, measure, spice
 
-LEAD = 14e-9
+# Every run starts with the replica bias at its operating point (ipdeck.bias_state)
+# and the ring reaches its settled frequency within about 4 ns (ss_hot) of the
+# start; the settled check on the window fails the run where it has not.
+LEAD = 6e-9
 WINDOW = 2e-9
 TIMING_STOP = LEAD + 14e-9
 BEHIND = 100e-12
+# 2 ps at every corner: with the supply and the bias in the start state and every
+# net of the deck loaded (ipdeck.net_loads), ff decks no longer stop at 2 ps
+STEP = ipdeck.STEP
 WINDOW_LOW, WINDOW_HIGH = 0.20, 0.45
 PAIR_HALF_SPAN = 0.0125
 
@@ -15,20 +21,21 @@ PAIR_HALF_SPAN = 0.0125
 def free_frequency(directory, band, ndiv, vctrl, name):
     """clk0 frequency with vctrl forced, on the ring with its IP loads.
 
-    Every run starts from zero (uic), and the replica bias needs about 10 ns to
-    settle at ss_hot and as long again after a step of vctrl, so each run holds
-    one vctrl and measures after LEAD.
+    Every run starts (uic) from the bias's operating point at this vctrl, and
+    the replica bias would need as long as from zero to settle after a step of
+    vctrl, so each run holds one vctrl and measures after LEAD.
     """
     title = f"open loop band {band}"
+    bias = ipdeck.bias_state(directory, vctrl, f"{name}_bias")
     try:
         spice.run(ipdeck.ring_deck(title, band, vctrl, LEAD + WINDOW, f"{name}.dat",
-                                   tstep=ipdeck.default_step()), directory, name)
+                                   tstep=STEP, bias=bias), directory, name)
         t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
         return settled(t, clk0)
     except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"note: {name} at {ipdeck.default_step()} failed ({error}), rerun at 1 ps")
-    spice.run(ipdeck.ring_deck(title, band, vctrl, LEAD + WINDOW, f"{name}.dat", tstep="1p"),
-              directory, name)
+        print(f"note: {name} at {STEP} failed ({error}), rerun at 1 ps")
+    spice.run(ipdeck.ring_deck(title, band, vctrl, LEAD + WINDOW, f"{name}.dat", tstep="1p",
+                               bias=bias), directory, name)
     t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
     return settled(t, clk0)
 
@@ -42,17 +49,15 @@ def settled(t, clk0, stop=LEAD + WINDOW):
 def run_ip(directory, name, fallback=True, **deck):
     """Run an IP deck at its corner's step, and again at 1 ps if ngspice's step collapses.
 
-    At ff_cold the replica bias's start-up stalls ngspice at 2 ps ("timestep too
-    small" at the reference node about 5 ns in), so ff decks run at 1.5 ps. A
-    long closed-loop run takes no fallback, because at 1 ps it needs more than
+    A long closed-loop run takes no fallback, because at 1 ps it needs more than
     its bench's time on the ngspice that CI runs; it fails instead.
     """
     try:
-        spice.run(ipdeck.ip_deck(**deck), directory, name)
+        spice.run(ipdeck.ip_deck(tstep=STEP, **deck), directory, name)
     except spice.SimulationError as error:
         if not fallback or "Timestep too small" not in str(error):
             raise
-        print(f"note: {name} stopped on a collapsed time step at {ipdeck.default_step()}, "
+        print(f"note: {name} stopped on a collapsed time step at {STEP}, "
               "rerun at 1 ps")
         spice.run(ipdeck.ip_deck(tstep="1p", **deck), directory, name)
 
@@ -60,7 +65,9 @@ def run_ip(directory, name, fallback=True, **deck):
 def free_frequency_ip(directory, band, ndiv, vctrl, name):
     """clk0 frequency with vctrl forced, on the loop with all its loads."""
     run_ip(directory, name, title=f"open loop band {band}", band=band, ndiv=ndiv,
-           tstop=LEAD + WINDOW, vctrl=vctrl, ic=ipdeck.start_state(vctrl), saves=("v(clk0)",),
+           tstop=LEAD + WINDOW, vctrl=vctrl,
+           ic=ipdeck.start_state(vctrl, bias=ipdeck.bias_state(directory, vctrl, f"{name}_bias")),
+           saves=("v(clk0)",),
            data_file=f"{name}.dat")
     t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
     return settled(t, clk0)
@@ -135,7 +142,9 @@ def timing_run(directory, band, ndiv, vctrl):
     """Frequency, fb edges and clk0 edges at the preset, vctrl forced, reference held low."""
     vdd = spice.corner_value("vdd", 0.7)
     run_ip(directory, "timing", title="timing", band=band, ndiv=ndiv, tstop=TIMING_STOP,
-           vctrl=vctrl, ic=ipdeck.start_state(vctrl), saves=("v(clk0)", "v(fb)"),
+           vctrl=vctrl,
+           ic=ipdeck.start_state(vctrl, bias=ipdeck.bias_state(directory, vctrl, "timing_bias")),
+           saves=("v(clk0)", "v(fb)"),
            data_file="timing.dat")
     t, (clk0, fb) = spice.read_wrdata(directory / "timing.dat", 2)
     edges = measure.rising_edges(t, clk0, 0.5 * vdd)
@@ -176,7 +185,9 @@ def closed_loop(directory, point, fb_edges, phase_error, stop, saves, name, top=
     run_ip(directory, name, fallback=fallback, title=name, band=point["band"],
            ndiv=point["ndiv"] - 12, tstop=stop,
            ref_edges=edges, vctrl=point["vctrl"], release=release,
-           ic=ipdeck.start_state(point["vctrl"], top), saves=saves, data_file=f"{name}.dat",
+           ic=ipdeck.start_state(point["vctrl"], top,
+                                 ipdeck.bias_state(directory, point["vctrl"], f"{name}_bias")),
+           saves=saves, data_file=f"{name}.dat",
            top=top)
     t, waves = spice.read_wrdata(directory / f"{name}.dat", len(saves))
     return t, waves, release, step

@@ -74,10 +74,15 @@ def settling_deck(point, title, stop, ref_edges=(), release=None, data_file=None
         "Nfbn2 fb fbb 0 0 nmos_lvt L=20n nfin=4",
     ]
 
+    # the lock sampler's output drives nothing here, and is loaded as in the whole IP's deck
+    lines += ipdeck.net_loads(inputs=("phase_ok",))
+
     # preset through 1 Ohm, as in the transistor loop
+    state = ipdeck.supply_state(vdd)
+    state.update({"vctrl": point["vctrl"], "xfilter.c1_top": point["vctrl"]})
     lines += [f"Vpreset preset 0 {point['vctrl']:.6f}",
               f"Rpreset preset vctrl {ipdeck.PRESET_OHMS:g}",
-              f".ic v(vctrl)={point['vctrl']:.6g} v(xfilter.c1_top)={point['vctrl']:.6g}",
+              ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items()),
               ".option method=trap", f".tran {tstep} {stop:.6e} uic"]
     return "\n".join(lines + ipdeck.run_control(saves, release, data_file))
 

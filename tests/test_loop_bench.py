@@ -200,3 +200,47 @@ def test_settling_deck_holds_the_preset_and_releases_it():
     assert "xpump up upb dn dnb 0 vdd 0 0 iref vctrl vdd 0 cp" in text
     with pytest.raises(SimulationError):
         tworun.settling_deck(preset_point(fb_delay_s=5e-12), "settling", 100e-9)
+
+
+def test_every_net_of_the_ip_deck_is_loaded():
+    text = ipdeck.ip_deck("t", 2, 4, 10e-9, vctrl=0.33, top="cinch_quad")
+    for net in ("phase_ok", "det_out", "clk0_next", "clk270_next"):
+        assert f"Cpin_{net} {net} 0 {{0.5f*cscale}}" in text
+    # fb's edge sets the detector's offset and fb already drives gates
+    assert "Cpin_fb" not in text and "Cwire_fb" not in text
+    assert "Cpin_det_out" not in ipdeck.ip_deck("t", 2, 4, 10e-9, top="pll")
+
+
+def test_start_state_holds_supply_and_bias():
+    bias = {"vnb": 0.32, "vpb": 0.37, "xbias.nbias": 0.31}
+    state = ipdeck.start_state(0.33, "cinch_quad", bias)
+    assert state["vdd"] == state["vbench"] == 0.7
+    assert state["xdut.xpll.xring.vnb"] == 0.32
+    assert state["xdut.xpll.xring.xbias.nbias"] == 0.31
+    assert state["vctrl"] == 0.33
+    assert "xdut.xring.vnb" not in ipdeck.start_state(0.33, "pll")
+
+
+def test_ring_deck_starts_from_the_bias_and_loads_the_spare_taps():
+    text = ipdeck.ring_deck("t", 2, 0.33, 8e-9, "r.dat", bias={"vnb": 0.32, "vpb": 0.37})
+    assert "v(vdd)=0.7" in text and "v(xring.vnb)=0.32" in text and "v(xring.vpb)=0.37" in text
+    for net in ("tap3", "tap5", "tap7"):
+        assert f"Cwire_{net} {net} 0" in text
+
+
+def test_bias_state_reads_the_operating_point(monkeypatch, tmp_path):
+    log = "vnb = 3.235e-01\nvpb = 3.753e-01\nxbias.nbias = 3.07e-01\nvforce#branch = 0\n"
+    monkeypatch.setattr(ipdeck.spice, "run", lambda deck, directory, name: log)
+    assert ipdeck.bias_state(tmp_path, 0.36) == {"vnb": 0.3235, "vpb": 0.3753, "xbias.nbias": 0.307}
+
+
+def test_bias_state_refuses_a_log_without_the_bias(monkeypatch, tmp_path):
+    monkeypatch.setattr(ipdeck.spice, "run", lambda deck, directory, name: "no operating point\n")
+    with pytest.raises(SimulationError):
+        ipdeck.bias_state(tmp_path, 0.36)
+
+
+def test_settling_deck_starts_with_the_supply_and_loads_its_nets():
+    text = tworun.settling_deck(preset_point(), "settling", 100e-9)
+    assert "v(vdd)=0.7" in text and "v(vbench)=0.7" in text
+    assert "Cpin_phase_ok phase_ok 0" in text and "Cpin_fb" not in text

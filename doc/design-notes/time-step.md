@@ -24,11 +24,12 @@ TIE added moves by at most 0.01 ps and clk0 by at most 0.015 %, inside the 0.2 p
 
 ## Loop bench
 
-Every deck of the loop bench on transistors runs at 2 ps, and at 1.5 ps on ff models. Before, ff decks were
-tried at 2 ps, stopped about 5 ns in during the replica bias's start-up, and were run again at 1 ps. A ring
-deck of the preset that stops or does not oscillate at its step is run again at 1 ps, with a note.
+Every deck of the loop and power benches on transistors now runs at 2 ps at every corner (see "Why the ff
+decks stopped at 2 ps" below). Until then they ran at 2 ps, and at 1.5 ps on ff models; before that, ff decks
+were tried at 2 ps, stopped about 5 ns in during the replica bias's start-up, and were run again at 1 ps. A
+ring deck of the preset that stops or does not oscillate at its step is run again at 1 ps, with a note.
 
-The preset's open-loop ring decks moved from 1 ps to these steps. The whole preset ran once each way at
+The preset's open-loop ring decks moved from 1 ps to the earlier steps. The whole preset ran once each way at
 every corner, on the resized replica OTA:
 
 | Corner | Step | Band | vctrl | Local Kvco | IP frequency at the preset |
@@ -57,3 +58,30 @@ minutes and the loop bench took 41.8 minutes there. The cause was not looked int
 at ff_cold before the change. The bias's slower start from zero, or the larger capacitors on vnb and vpb, are
 the first suspects. Until a start that holds at 2 ps is found, the bench keeps the 1 ps fallback and its
 time-out allows for it (signoff/pending, ci_time).
+
+## Why the ff decks stopped at 2 ps
+
+The node that ngspice names in "timestep too small ... trouble with node" is the first free node of its list
+that fails the convergence test, not the cause. In the ring deck it was the bias's nbias, and with the bias
+replaced by two fixed sources (a trial deck, not a bench) the same stop came at the first ring node. Cutting
+the deck down found the cause, in runs by hand at ff_cold on the schematic (band 0, vctrl 0.3626 V):
+
+- The ring deck stopped at 2 ps. Without the serializer load's next-stage inverters it ran; with them and
+  1 fF on each of their outputs, which carried nothing, it ran too.
+- At 3 ps it stopped again; without the spare tap buffers, whose outputs carried nothing in the ring deck
+  (the IP gives them their 0.15 fF wire load), it ran at 3 and 4 ps.
+- One tap buffer alone, driven at 4 GHz with 15 ps edges, stopped at 3 ps with nothing on its output (at 2 and
+  5 ps it ran) and ran with 0.15 fF there, and ran with nothing there under gear or under trap with xmu = 0.3. It ran at tt.
+
+So an inverter output with no capacitance of its own, at ff and -40 C under trap, is what stops the step.
+Every net of the benches' own decks that drives nothing now carries a load (ipdeck.net_loads): 0.15 fF of
+wire on the ring deck's spare taps, as in the IP, and 0.5 fF of input pin on phase_ok and det_out (read by the
+logic) and on each serializer load's output (the next gate). A first version also put the pin on fb and wire
+on the reference driver's nets and iref, which drive gates already. The pin on fb moved the settling run's
+static offset from -1.63 to -2.68 ps at ss_hot (`signoff sim ... loop --corner ss_hot`), because fb's edge
+sets the detector's offset, and agreement_peak went to 20.9 %, over its 20 %, so those nets are left as they
+were. With these and the supply and bias in the start state (loop-bench-start design note) the
+whole IP's deck ran at 2 ps at ff_cold, within 0.002 % of a 1 ps run over 2 to 11 ns (3.99898 against
+3.99892 GHz), where it had stopped before. It still stopped at 3, 4 and 5 ps at ff_cold (also with xmu 0.4
+and 0.45, and under gear), at a cause not found; at tt the same deck ran at 4 ps, 0.035 % from a 1 ps run,
+which the benches do not use yet.
