@@ -38,7 +38,7 @@ build/netlist/%.sp: build/schematic/%.spice tools/wireload.py build/netlist/wire
 build/netlist/%.sp: spice/%.sp tools/wireload.py build/netlist/wire_factor
 	$(PYTHON) tools/wireload.py --factor $(WIRE) $< $@
 
-test: setup
+test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
 # closed loop at tt by the two-run method, as sign-off runs it

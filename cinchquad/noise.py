@@ -821,8 +821,10 @@ def pump_deck(code, vctrl, state, bias=None, data_stem="pump"):
     inverse = "0" if on else "{vdd}"
     connections = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "b0": "b0", "b1": "b1",
                    "b2": "b2", "b3": "b3", "iref": "iref", "vctrl": "vctrl", "vdd": "vdd", "vss": "0"}
-    lines = [f"* pump noise, code {code}, {state}", spice.corner_header(), "Vdd vdd 0 {vdd}",
-             "Iref vdd iref 20u", f"Vup up 0 {level}", f"Vupb upb 0 {inverse}",
+    # Outside sign-off the cell netlist is included as well, for the mismatch_sigma
+    # default that the flattened devices use. Its subcircuit itself goes unused.
+    lines = [f"* pump noise, code {code}, {state}", spice.corner_header(), spice.leaf_cells("cp"),
+             "Vdd vdd 0 {vdd}", "Iref vdd iref 20u", f"Vup up 0 {level}", f"Vupb upb 0 {inverse}",
              f"Vdn dn 0 {level}", f"Vdnb dnb 0 {inverse}"]
     lines += [f"Vb{k} b{k} 0 {'{vdd}' if bit == 'vdd' else 0}" for k, bit in enumerate(ipdeck.bits(code, 4))]
     lines += [f"Vhold vctrl_force 0 dc {vctrl:.6f} ac 1", "Vsense vctrl vctrl_force 0",

@@ -59,6 +59,39 @@ def leaf_cells(*names):
     return "\n".join(f'.include "{ROOT}/build/netlist/{name}.sp"' for name in names)
 
 
+MISMATCH_SIGMA = 15e-3
+
+
+def with_mismatch(deck, seed, sigma=MISMATCH_SIGMA):
+    """The deck with a threshold shift of the given sigma drawn for every leaf device from seed.
+
+    ngspice keeps the first .option seed and the last .param of a name. The seed
+    therefore goes straight under the title, ahead of the sign-off header's own
+    seed, and the sigma goes under the last .include, after every netlist's zero.
+    """
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise ValueError(f"seed must be a positive integer, not {seed!r}")
+    if not 0 <= sigma < 0.1:
+        raise ValueError(f"sigma {sigma!r} V is outside 0 to 100 mV")
+    lines = deck.splitlines()
+    includes = []
+    for index, line in enumerate(lines[1:], 1):
+        words = line.lower().split() or [""]
+        if words[0] == ".control":
+            break
+        if words[0] == ".include":
+            includes.append(index)
+        if words[0] == ".option" and any(word.startswith("seed") for word in words[1:]):
+            raise ValueError("the deck sets its own seed")
+        if words[0] == ".param" and "mismatch_sigma" in line.lower():
+            raise ValueError("the deck sets its own mismatch_sigma")
+    if not includes:
+        raise ValueError("the deck includes no netlist")
+    lines.insert(includes[-1] + 1, f".param mismatch_sigma={sigma:.6g}")
+    lines.insert(1, f".option seed={seed}")
+    return "\n".join(lines) + ("\n" if deck.endswith("\n") else "")
+
+
 def corner_value(name, default):
     return float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
 

@@ -1,6 +1,6 @@
 import pytest
 
-from tools.wireload import NetlistError, add_wire_loads, parse_subcircuits
+from tools.wireload import NetlistError, add_mismatch_default, add_wire_loads, parse_subcircuits
 
 CELL = """** two stages
 .subckt pair a y vdd vss
@@ -73,3 +73,24 @@ def test_second_pass_refused():
     once = add_wire_loads(CELL, 1)
     with pytest.raises(NetlistError):
         add_wire_loads(once, 1)
+
+
+SHIFTED = """** one device
+.subckt one a vss
+N1 a a vss vss nmos_lvt L=20n nfin=2 delvtrand={mismatch_sigma*agauss(0,1,1)}
+.ends
+"""
+
+
+def test_mismatch_default_precedes_the_first_subcircuit():
+    lines = add_mismatch_default(SHIFTED).splitlines()
+    assert lines[:3] == ["** one device", ".param mismatch_sigma=0", ".subckt one a vss"]
+
+
+def test_no_mismatch_default_without_a_shifted_device():
+    assert add_mismatch_default(CELL) == CELL
+
+
+def test_mismatch_default_set_twice_fails():
+    with pytest.raises(NetlistError):
+        add_mismatch_default(add_mismatch_default(SHIFTED))

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Add an estimated wire capacitance to every local net of every subcircuit."""
+"""Add an estimated wire capacitance to every local net of every subcircuit, and the mismatch default."""
 
 import argparse
 import re
@@ -7,6 +7,7 @@ import sys
 
 WIRE_CAP_FF = 0.15
 PREFIX = "Cwire_"
+MISMATCH = "mismatch_sigma"
 TWO_NODE = set("RCLVIDBF H".replace(" ", ""))
 FOUR_NODE = set("EG")
 
@@ -127,6 +128,19 @@ def add_wire_loads(text, factor):
     return "\n".join(out) + "\n"
 
 
+def add_mismatch_default(text):
+    """Give mismatch_sigma a default of zero where the devices use it."""
+    if not re.search(rf"\b{MISMATCH}\b", text):
+        return text
+    if re.search(rf"^\.param\s+{MISMATCH}\b", text, re.M | re.I):
+        raise NetlistError(f"netlist already sets {MISMATCH}")
+    lines = text.splitlines()
+    first = next(i for i, line in enumerate(lines) if strip_comment(line).lower().startswith(".subckt"))
+    # the last .param of a name wins, so a bench sets its sigma after every include
+    lines.insert(first, f".param {MISMATCH}=0")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist")
@@ -136,7 +150,7 @@ def main(argv=None):
     try:
         with open(args.netlist) as handle:
             text = handle.read()
-        result = add_wire_loads(text, args.factor)
+        result = add_mismatch_default(add_wire_loads(text, args.factor))
     except (OSError, NetlistError) as error:
         print(f"wireload: {args.netlist}: {error}", file=sys.stderr)
         return 1

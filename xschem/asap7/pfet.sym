@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=pmos
-format="@spiceprefix@name @pinlist @model L=@L nfin=@nfin"
+format="@spiceprefix@name @pinlist @model L=@L nfin=@nfin delvtrand=\{mismatch_sigma*agauss(0,1,1)\}"
 template="name=N1 model=pmos_lvt L=20n nfin=2 spiceprefix="
 spice_ignore=false}
 V {}

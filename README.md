@@ -126,8 +126,10 @@ made by an earlier version of that target, on the whole IP at a 1 ps step (run (
 Leaf cells are xschem schematics in cells/, with the reason for each size beside the device. The levels above
 them (ring, divider and the IP's top, cinch_quad) are hand-written SPICE in spice/. `make netlists` netlists
 each leaf into build/schematic/ and adds the wire load of every local net at every level
-(tools/wireload.py) into build/netlist/. The first placement of devices and labels in several schematics was
-done by small scripts that are not kept, and the .sch files are the sources from then on.
+(tools/wireload.py) into build/netlist/. Every leaf device carries a threshold shift (delvtrand) of
+mismatch_sigma times a Gaussian draw, and the netlists set mismatch_sigma to 0, so the shifts stay zero until a
+deck asks for a seed (see the design note on device mismatch). The first placement of devices and labels in
+several schematics was done by small scripts that are not kept, and the .sch files are the sources from then on.
 
 | Block | Cells | Transistors | Design note |
 |---|---|---|---|
@@ -167,7 +169,8 @@ over the three corners, and judges the filter with the sampled z-domain model (d
 
 Each bench is a short Python script under benches/ that writes plain ngspice decks from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, runs ngspice with one thread, and prints its figures as `name = number`. The measurements
-are in cinchquad/measure.py, tested in tests/.
+are in cinchquad/measure.py, tested in tests/. A bench turns on mismatch by passing its deck through
+`cinchquad.spice.with_mismatch(deck, seed)`, which no bench does yet.
 
 | Bench | What it runs |
 |---|---|
