@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test bias hold loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic
+.PHONY: all setup netlists test bias hold loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic crossings signoff-wire2
 
 all: netlists
 
@@ -110,6 +110,17 @@ signoff: setup netlists
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; \
 	done
+
+# the crossings' own corners, outside CI (tools/crossings_config.py)
+crossings: setup netlists
+	$(PYTHON) tools/crossings_config.py build/crossings/cinch_quad_crossings.toml
+	signoff run build/crossings/cinch_quad_crossings.toml --out build/signoff/crossings
+
+# every wire load doubled, outside CI; the netlists go back to WIRE=1 after the run
+signoff-wire2: setup
+	$(MAKE) netlists WIRE=2
+	signoff run signoff/cinch_quad.toml --out build/signoff/wire2; status=$$?; \
+	    $(MAKE) netlists WIRE=1; exit $$status
 
 clean:
 	rm -rf build
