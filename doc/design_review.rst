@@ -162,12 +162,15 @@ pending list where its part is not built yet.
    * - R9
      - CI passes or fails with the machine's speed (75.6 minutes and two time-outs on a slower machine).
      - blocks every met row that gives no value
-     - ngspice stops with "timestep too small" above 2 ps at tt and ss and above 1.5 ps at ff on the ring and
-       IP decks, so the plan's 4 ps step is out of reach. The ring bench moved to 2.5 ps with settled
-       points, the supply bench from 1 ps to 2 ps (1.5 ps on ff models), IP decks on ff models run at
-       1.5 ps instead of failing at 2 ps and falling back to 1 ps, and the loop bench takes the two-run
-       method in place of 400 ns of the whole loop. Every bench's time-out is at least 2.5 times its
-       longest corner in the latest clean-clone run (README, run times). That run took 52.0 minutes,
-       and the loop bench 25 to 42 minutes a corner, against the 45 and 20 aimed at, so R9 is open
-       again (pending, ci_time).
-     - .ci/run on a clean clone, README's table of minutes, time-step design note
+     - The ring bench moved to 2.5 ps with settled points, the supply bench from 1 ps to 2 ps (1.5 ps on
+       ff models), and the loop bench takes the two-run method in place of 400 ns of the whole loop. The
+       loop and power decks start with the supply and the replica bias at its operating point, so the
+       open-loop window starts at 6 ns instead of 14, and every deck net that drives nothing carries a
+       load, which lets ff decks run at 2 ps (an inverter output with nothing on it had stopped trap at
+       ff, -40 C). The whole IP's twenty cycles run beside the settling run. The whole IP's deck at
+       ff_cold still stops at 3 ps, so the plan's 4 ps step is out of reach there. The clean-clone run of
+       36ad9f6 took 32.0 minutes, and the loop bench 18.5 to 19.8 minutes a corner, inside the 45 and 20
+       aimed at, and every bench's time-out is at least 2.5 times its longest corner there (README, run
+       times).
+     - .ci/run on a clean clone of 36ad9f6, README's table of minutes, the design notes on time steps and on
+       starting the closed loop

@@ -31,8 +31,10 @@ where a bare ring would add about 23 ps.
 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
 layout). Every figure in this table comes from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
-clone of the version before the last (160486d, 52.0 minutes, SIGNOFF OPEN, exit 0), on 8 cores with nothing
-else running. The versions after it change this README, signoff/pending, the design notes, the loop bench's time-out and, in one commit, where the decks take the ring's start snapshot and the divider's start state from, which reorders one .ic line and leaves every deck otherwise the same. Model
+clone of 36ad9f6 (32.0 minutes, SIGNOFF OPEN, exit 0), on 8 cores with nothing else running. The versions
+after it add the per-device mismatch parameter, which is zero unless a bench gives a seed (the design note on
+mismatch), the crossings' configuration and the doubled-wire-load target, and change this README, the
+design notes, signoff/pending, the design review and the loop bench's time-out. Model
 rows come from the z-domain model with its parameters measured by the model bench at that corner. The
 quadrature correction bench and the flow are not built yet, so their rows are open.
 
@@ -45,9 +47,9 @@ quadrature correction bench and the flow are not built yet, so their rows are op
 | supply_tie_stretch (goal) | at most 4 ps | 0.83 | 4.863, missed | 2.84 | schematic | supply |
 | power (whole IP, 4.0 GHz) | at most 20 mW | 4.926 | | | schematic | power |
 | lock_typical, lock_corners (two runs, see below) | 1 | 1 | 1 | 1 | schematic, settling run with behavioural ring and divider | loop |
-| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -91.65 | -86.41 | -90.49 | schematic estimate | loop |
-| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 8.23 | 11.01 | 4.11 | model against schematic | loop |
-| agreement_peak (overshoot, model against transistors) | at most 20 % | 13.63 | 18.62 | 10.18 | model against schematic | loop |
+| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -91.58 | -86.30 | -89.88 | schematic estimate | loop |
+| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 2.99 | 4.95 | 2.41 | model against schematic | loop |
+| agreement_peak (overshoot, model against transistors) | at most 20 % | 11.36 | 16.77 | 6.52 | model against schematic | loop |
 | bandwidth_low (least crossover over channels) | at least 5 MHz | 9.18 | 9.09 | 10.45 | model | model |
 | bandwidth_high (greatest crossover over channels) | at most 20 MHz | 16.34 | 12.15 | 17.27 | model | model |
 | phase_margin (least over channels) | at least 45 deg | 61.4 | 62.5 | 61.6 | model | model |
@@ -67,7 +69,9 @@ Every branch of the bias carries 32 times the current it was first sized for, wh
 noise by 15 dB (L(1 MHz) -77.2 dBc/Hz at tt in this run) and the jitter from 18.85 to 3.46 ps at tt. The ring
 and bias draw 4.56 mW at tt and 5.18 mW at ff_cold (supply bench). The divider now drives fb through an
 inverter pair, which brought agreement_peak under its limit (see the design note on closing the loop in two
-runs).
+runs). The loop bench's decks now start with the supply and the replica bias at its operating point, which
+moved the agreement figures (8.23, 11.01, 4.11 % rise and 13.63, 18.62, 10.18 % peak in the run of 160486d)
+to those above (the design note on starting the closed loop).
 
 The loop bench's two runs, from the same CI run:
 
@@ -75,15 +79,15 @@ The loop bench's two runs, from the same CI run:
 |---|---|---|---|
 | band, preset vctrl | 2, 0.330 V | 7, 0.325 V | 0, 0.363 V |
 | local Kvco at the preset (two settled points 25 mV apart) | 7.79 GHz/V | 4.85 GHz/V | 10.69 GHz/V |
-| free-running offset at the preset | +0.11 MHz | +0.11 MHz | +0.23 MHz |
+| free-running offset at the preset | +0.14 MHz | +0.14 MHz | +0.45 MHz |
 | settling run: settling to within 1 ps of the final error | 180 ns | 212 ns | 136 ns |
-| settling run: static offset and spread over the last 32 cycles (limit 2 ps) | -1.50, 0.13 ps | -1.63, 0.31 ps | -1.06, 0.00 ps |
-| whole IP: error at the first edge and at cycle 10 | 60.5, -12.6 ps | 59.6, -11.4 ps | 61.3, -14.4 ps |
+| settling run: static offset and spread over the last 32 cycles (limit 2 ps) | -1.50, 0.13 ps | -1.64, 0.33 ps | -1.42, 0.01 ps |
+| whole IP: error at the first edge and at cycle 10 | 61.2, -11.7 ps | 60.1, -10.7 ps | 62.0, -14.3 ps |
 | whole IP: N clk0 cycles in every fb cycle, correction of the right sign | 1, 1 | 1, 1 | 1, 1 |
-| largest difference from the settling run over cycles 0 to 10 | 1.8 ps | 2.6 ps | 1.7 ps |
+| largest difference from the settling run over cycles 0 to 10 | 1.9 ps | 2.5 ps | 1.9 ps |
 | Icp held and as the loop sees it (charge against phase error) | 79.7, 83.5 uA | 102.8, 107.4 uA | 70.8, 75.0 uA |
-| 10-90 % rise, whole IP and model | 17.5, 19.0 ns | 19.1, 21.2 ns | 16.3, 17.0 ns |
-| overshoot past the final error, whole IP and model | 12.1, 10.4 ps | 11.5, 9.3 ps | 13.9, 12.5 ps |
+| 10-90 % rise, whole IP and model | 19.5, 18.9 ns | 20.1, 21.1 ns | 17.1, 16.7 ns |
+| overshoot past the final error, whole IP and model | 12.0, 10.6 ps | 11.4, 9.5 ps | 14.0, 13.1 ps |
 
 ![lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -183,7 +187,9 @@ are in cinchquad/measure.py, tested in tests/. A bench turns on mismatch by pass
 | loop | open-loop runs for the band and vctrl preset, then two runs released from the preset into a 60 ps phase error: 400 ns of the loop with behavioural ring and divider, and twenty reference cycles of the whole IP on transistors, whose first ten judge lock and whose response is compared with the z-domain model's from the same start |
 
 The loop bench chooses the band by the sequencer's binary search with the neighbour check, on the ring with its
-IP loads, solves vctrl on that band's curve, and refines it on the IP. The whole IP then starts from zero with
+IP loads, solves vctrl on that band's curve, and refines it on the IP. Every open-loop run starts with the
+supply at its value and the replica bias at its own operating point for that vctrl, and reads its frequency
+from 6 ns on, failing where the window has not settled. The whole IP then starts the same way with
 vctrl preset through 1 Ohm and the IP's hold switch released, while the reference follows fb by 100 ps. Once
 the detector has reset, the preset is opened and the next reference edge comes 60 ps ahead of fb
 (doc/design-notes/loop-bench-start.md says why it starts this way).
@@ -198,33 +204,37 @@ detector, from the same preset and step, must then hold exactly N clk0 cycles in
 the 60 ps error with the right sign. loop.locked is 1 when both runs pass. `make loop-whole` runs the whole
 loop on transistors for 400 ns instead and plots its lock transient.
 
-IP decks run at a maximum step of 2 ps, and at 1.5 ps on ff models, where the replica bias's start-up
-collapses ngspice's step at 2 ps. Above those steps ngspice stops with "timestep too small" at fast edges on
-the ring and IP decks whatever the start, so the plan's 4 ps step is out of reach
-(doc/design-notes/ring-bench-step.md and time-step.md). The open-loop ring decks of the preset run at the
-same steps, and the settling deck at 2 ps, where 5 ps stopped during the pump's start-up.
+The loop and power benches' decks run at a maximum step of 2 ps at every corner. On ff models they had
+stopped at 2 ps, because an inverter output in the bench's deck that drove nothing stops ngspice's trap step
+at ff and -40 C; every such net now carries a wire or pin load, and the whole IP's deck at ff_cold still
+stops at 3 ps and above, so the plan's 4 ps step is out of reach there (the time-step design note). The
+supply bench and the model bench's noise runs of the ring still take 1.5 ps on ff models. The whole IP's twenty cycles
+run as a second ngspice process beside the settling run and the model's block runs, so the loop bench uses
+two cores for most of its time.
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 160486d, where
-`signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running.
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 36ad9f6, where
+`signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running (the loop bench runs
+two ngspice processes for most of its time, so up to eleven ran at once).
 Each bench's time-out in signoff/cinch_quad.toml is at least 2.5 times its longest corner here, because
 machines of this kind differ that much in speed.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 4.7 min | 4.7 min | 5.1 min | 40 min |
-| supply | 8.8 min | 8.4 min | 12.9 min | 45 min |
-| power | 14.1 min | | | 45 min |
-| loop | 25.4 min | 25.3 min | 41.8 min | 105 min |
-| model | 12.7 min | 11.3 min | 13.9 min | 60 min |
-| model_kat, logic | 0.0 min, 0.2 min | | | 2 min, 3 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 52.0 min | | | |
+| ring | 5.9 min | 5.8 min | 6.2 min | 40 min |
+| supply | 10.7 min | 9.9 min | 16.5 min | 45 min |
+| power | 13.7 min | | | 45 min |
+| loop | 19.3 min | 18.5 min | 19.8 min | 50 min |
+| model | 15.7 min | 14.0 min | 17.4 min | 60 min |
+| model_kat, logic | 0.0 min, 0.3 min | | | 2 min, 3 min |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 32.0 min | | | |
 
-The loop bench's preset takes 6 to 10 minutes of its time, and the settling run, the twenty cycles of the
-whole IP and the pump's charge run the rest. At ff_cold the settling run stopped on a collapsed time step at
-2 ps and was run again at 1 ps, which cost about 10 minutes. The aim of 20 minutes a corner for the closed
-loop and of 45 minutes for the whole run are not met (signoff/pending, ci_time).
+The loop bench's preset took 4.0 to 5.6 minutes of its time, and the twenty cycles of the whole IP most of
+the rest, with the settling run and the model's block runs beside them. In the run of 160486d the loop bench
+took 25.4, 25.3 and 41.8 minutes and the whole run 52.0 minutes. The other benches ran slower here than
+there (ring 4.7 to 5.1, supply 8.4 to 12.9 minutes). The loop bench's second process, which shared the 8 cores
+with them, is the likely cause; that was not checked.
 
 ## Design review
 
