@@ -174,3 +174,14 @@ pending list where its part is not built yet.
        times).
      - .ci/run on a clean clone of 36ad9f6, README's table of minutes, the design notes on time steps and on
        starting the closed loop
+   * - R10
+     - At the crossings of the corner ranges the tuning range misses 3.0 to 4.0 GHz: the slowest band starts
+       at 4.046 GHz at ff_hot_low and 4.064 GHz at ss_hot_fast_rc, and the fastest band ends at 3.859 GHz at
+       ff_cold_slow_rc. The ring's frequency goes roughly as 1/(RC) of the passives, which the locked corners
+       never pair against the silicon's own shift.
+     - blocks lock at three crossings
+     - Open. The passives' spread must come out of the ring's frequency (current from iref instead of an
+       on-chip resistor, band capacitors from devices) or the bands must span past it. The benches' windows
+       must also hold a set number of cycles, since below about 2 GHz they stop with too few edges.
+     - make crossings, run of 3967121 (design note on the corners' crossings); pending crossings_range_low,
+       crossings_range_high and crossings

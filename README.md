@@ -99,6 +99,20 @@ doc/plots/phase_noise_tt.png is written by `make phase-noise-plot` (the model be
 scaled bias before the fb buffer, which does not enter the noise) and committed as its output. It shows the worst channel (N = 16, band 1, 3.46 ps), where the ring's
 curve lies under the total.
 
+### At the crossings
+
+`make crossings` runs the locked rows at the four crossings of the corner ranges, outside CI (the design note
+on the corners' crossings). Its one run, on the schematic at 3967121, ended SIGNOFF FAIL: the tuning range
+misses the band from 3.0 to 4.0 GHz at three crossings, and most benches gave no value there.
+
+| Row | Limit | ss_cold | ff_hot_low | ss_hot_fast_rc | ff_cold_slow_rc |
+|---|---|---|---|---|---|
+| range_low | at most 3.0 GHz | no value | 4.046, missed | 4.064, missed | no value |
+| range_high | at least 4.0 GHz | no value | 7.493 | 7.445 | no value (band 0 reached 3.859) |
+| band_overlap | at least 10 % | no value | 92.17 | 86.89 | no value |
+| supply_tie | at most 6 ps | 1.345 | no value | no value | no value |
+| loop and model rows | | no value | no value | no value | no value |
+
 The full list of open rows and parts, each with its reason, is signoff/pending, which CI prints.
 
 ## Quick start

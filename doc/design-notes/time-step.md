@@ -85,3 +85,7 @@ whole IP's deck ran at 2 ps at ff_cold, within 0.002 % of a 1 ps run over 2 to 1
 3.99892 GHz), where it had stopped before. It still stopped at 3, 4 and 5 ps at ff_cold (also with xmu 0.4
 and 0.45, and under gear), at a cause not found; at tt the same deck ran at 4 ps, 0.035 % from a 1 ps run,
 which the benches do not use yet.
+
+The preset at ff_cold then ran once at 2 ps and once at 1 ps on the new start, by hand on the schematic
+(openloop.preset with its step set, 36ad9f6): band 0 both times, vctrl 0.362742 and 0.362741 V, local Kvco
+10.6896 and 10.6881 GHz/V, and the whole IP at the preset 4.000449 and 4.000400 GHz, 0.0012 % apart.
