@@ -99,6 +99,68 @@ doc/plots/phase_noise_tt.png is written by `make phase-noise-plot` (the model be
 scaled bias before the fb buffer, which does not enter the noise) and committed as its output. It shows the worst channel (N = 16, band 1, 3.46 ps), where the ring's
 curve lies under the total.
 
+### With every wire load doubled
+
+`make signoff-wire2` rebuilds the netlists with every wire load at twice its estimate (0.3 fF a net) and runs
+the whole sign-off on them, outside CI. Its one run, on the schematic at 3967121 (SIGNOFF OPEN, the same four
+open rows as at 1x, supply_tie_stretch missed at ss_hot again), is set against the clean-clone CI run of
+36ad9f6 at 1x below. The two versions differ only in the mismatch parameter, which is zero in both runs, and
+in tools and documents. Every row met at 1x is met at 2x. The ring's wire loads are small beside its scaled
+devices, so the range moves by at most 0.6 %. The table was written by `tools/row_table.py compare` from the
+two runs' spec/values.csv.
+
+| Row | Limit | Corner | 1x figure | 1x margin | 2x figure | 2x margin | change of margin |
+|---|---|---|---|---|---|---|---|
+| range_low | at most 3 GHz | tt | 2.325 | 0.675 | 2.325 | 0.6745 | -0.0005 |
+| range_low | at most 3 GHz | ss_hot | 2.786 | 0.2137 | 2.787 | 0.2133 | -0.0004 |
+| range_low | at most 3 GHz | ff_cold | 2.065 | 0.9351 | 2.065 | 0.9347 | -0.0004 |
+| range_high | at least 4 GHz | tt | 5.38 | 1.38 | 5.359 | 1.359 | -0.022 |
+| range_high | at least 4 GHz | ss_hot | 6.075 | 2.075 | 6.043 | 2.043 | -0.0327 |
+| range_high | at least 4 GHz | ff_cold | 4.97 | 0.97 | 4.955 | 0.9554 | -0.0146 |
+| band_overlap | at least 10 % | tt | 92.85 | 82.85 | 92.97 | 82.97 | 0.12 |
+| band_overlap | at least 10 % | ss_hot | 85.62 | 75.62 | 85.94 | 75.94 | 0.32 |
+| band_overlap | at least 10 % | ff_cold | 96.02 | 86.02 | 96.06 | 86.06 | 0.04 |
+| bandwidth_low | at least 5 MHz | tt | 9.175 | 4.175 | 9.224 | 4.224 | 0.04922 |
+| bandwidth_low | at least 5 MHz | ss_hot | 9.094 | 4.094 | 9.112 | 4.112 | 0.01751 |
+| bandwidth_low | at least 5 MHz | ff_cold | 10.45 | 5.446 | 10.53 | 5.527 | 0.0819 |
+| bandwidth_high | at most 20 MHz | tt | 16.34 | 3.664 | 16.36 | 3.642 | -0.022 |
+| bandwidth_high | at most 20 MHz | ss_hot | 12.15 | 7.854 | 12.16 | 7.837 | -0.0168 |
+| bandwidth_high | at most 20 MHz | ff_cold | 17.27 | 2.727 | 17.35 | 2.652 | -0.0753 |
+| phase_margin | at least 45 deg | tt | 61.4 | 16.4 | 61.34 | 16.34 | -0.0634 |
+| phase_margin | at least 45 deg | ss_hot | 62.5 | 17.5 | 62.41 | 17.41 | -0.0822 |
+| phase_margin | at least 45 deg | ff_cold | 61.58 | 16.58 | 61.61 | 16.61 | 0.0341 |
+| jitter | at most 4 ps | tt | 3.456 | 0.5438 | 3.44 | 0.5604 | 0.01664 |
+| jitter | at most 4 ps | ss_hot | 2.74 | 1.26 | 2.738 | 1.262 | 0.00202 |
+| jitter | at most 4 ps | ff_cold | 3.217 | 0.7826 | 3.187 | 0.8133 | 0.03074 |
+| lock_time | at most 5 us | tt | 4.368 | 0.632 | 4.384 | 0.616 | -0.016 |
+| lock_time | at most 5 us | ss_hot | 4.38 | 0.62 | 4.376 | 0.624 | 0.004 |
+| lock_time | at most 5 us | ff_cold | 4.312 | 0.688 | 4.312 | 0.688 | 0 |
+| supply_tie | at most 6 ps | tt | 0.83 | 5.17 | 0.819 | 5.181 | 0.011 |
+| supply_tie | at most 6 ps | ss_hot | 4.863 | 1.137 | 4.846 | 1.154 | 0.017 |
+| supply_tie | at most 6 ps | ff_cold | 2.84 | 3.16 | 2.825 | 3.175 | 0.015 |
+| supply_tie_stretch | at most 4 ps (goal) | tt | 0.83 | 3.17 | 0.819 | 3.181 | 0.011 |
+| supply_tie_stretch | at most 4 ps (goal) | ss_hot | 4.863 | -0.863 | 4.846 | -0.846 | 0.017 |
+| supply_tie_stretch | at most 4 ps (goal) | ff_cold | 2.84 | 1.16 | 2.825 | 1.175 | 0.015 |
+| power | at most 20 mW | tt | 4.926 | 15.07 | 4.967 | 15.03 | -0.041 |
+| lock_typical | at least 1 | tt | 1 | 0 | 1 | 0 | 0 |
+| lock_corners | at least 1 | tt | 1 | 0 | 1 | 0 | 0 |
+| lock_corners | at least 1 | ss_hot | 1 | 0 | 1 | 0 | 0 |
+| lock_corners | at least 1 | ff_cold | 1 | 0 | 1 | 0 | 0 |
+| agreement_rise | at most 20 % | tt | 2.99 | 17.01 | 4.12 | 15.88 | -1.13 |
+| agreement_rise | at most 20 % | ss_hot | 4.95 | 15.05 | 4.3 | 15.7 | 0.65 |
+| agreement_rise | at most 20 % | ff_cold | 2.41 | 17.59 | 2.85 | 17.15 | -0.44 |
+| agreement_peak | at most 20 % | tt | 11.36 | 8.64 | 7.17 | 12.83 | 4.19 |
+| agreement_peak | at most 20 % | ss_hot | 16.77 | 3.23 | 16.07 | 3.93 | 0.7 |
+| agreement_peak | at most 20 % | ff_cold | 6.52 | 13.48 | 8.42 | 11.58 | -1.9 |
+| reference_spur | at most -35 dBc (goal) | tt | -91.58 | 56.58 | -88.52 | 53.52 | -3.06 |
+| reference_spur | at most -35 dBc (goal) | ss_hot | -86.3 | 51.3 | -84.21 | 49.21 | -2.09 |
+| reference_spur | at most -35 dBc (goal) | ff_cold | -89.88 | 54.88 | -88.93 | 53.93 | -0.95 |
+| kat_bandwidth | at most 5 % | tt | 0.0553 | 4.945 | 0.0553 | 4.945 | 0 |
+| kat_phase_margin | at most 3 deg | tt | 0.0661 | 2.934 | 0.0661 | 2.934 | 0 |
+| logic_failures | at most 0 | tt | 0 | 0 | 0 | 0 | 0 |
+| logic_cases | at least 6 | tt | 18 | 12 | 18 | 12 | 0 |
+| logic_reset | at most 0 | tt | 0 | 0 | 0 | 0 | 0 |
+
 ### At the crossings
 
 `make crossings` runs the locked rows at the four crossings of the corner ranges, outside CI (the design note
