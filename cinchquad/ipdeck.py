@@ -225,12 +225,13 @@ def start_state(vctrl=None, top="pll", bias=None):
     return state
 
 
-def ring_deck(title, band, vctrl, tstop, data_file, tstep=STEP, bias=None):
+def ring_deck(title, band, vctrl, tstop, data_file, tstep=STEP, bias=None, saves=("v(clk0)",)):
     """The ring with the IP's buffers and loads on its eight phases, vctrl forced.
 
     The ring sees the loads it has in the IP, so its frequency is within about
     0.2 % of the IP's, at under half the devices of the whole IP. bias is
-    bias_state()'s result, or None to start the bias from zero.
+    bias_state()'s result, or None to start the bias from zero. The saved
+    vectors are written to data_file in the order given.
     """
     lines = [f"* {title}", spice.corner_header(),
              spice.leaf_cells("ring_stage", "band_cell", "replica_bias", "qbuf", "tap_buffer"),
@@ -247,9 +248,10 @@ def ring_deck(title, band, vctrl, tstop, data_file, tstep=STEP, bias=None):
     if bias is not None:
         state.update({f"xring.{node}": value for node, value in bias.items()})
     items = [f"v({node})={value:.6g}" for node, value in state.items()]
+    vectors = " ".join(saves)
     lines += [".ic " + " ".join(items), ".option method=trap",
-              f".tran {tstep} {tstop:.6e} uic", ".save v(clk0)", ".control", "run",
-              f"wrdata {data_file} v(clk0)", "quit", ".endc", ".end", ""]
+              f".tran {tstep} {tstop:.6e} uic", f".save {vectors}", ".control", "run",
+              f"wrdata {data_file} {vectors}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

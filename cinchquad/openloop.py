@@ -18,7 +18,7 @@ WINDOW_LOW, WINDOW_HIGH = 0.20, 0.45
 PAIR_HALF_SPAN = 0.0125
 
 
-def free_frequency(directory, band, ndiv, vctrl, name):
+def free_frequency(directory, band, vctrl, name):
     """clk0 frequency with vctrl forced, on the ring with its IP loads.
 
     Every run starts (uic) from the bias's operating point at this vctrl, and
@@ -73,33 +73,34 @@ def free_frequency_ip(directory, band, ndiv, vctrl, name):
     return settled(t, clk0)
 
 
-def preset(directory, target, ndiv):
-    """Band and vctrl that put clk0 on target, as the band search would choose.
+def ring_preset(directory, target, prefix=""):
+    """Band and vctrl that put the ring with its IP loads on target, as the band search would.
 
     A binary search at mid-window picks the band, the nearer of it and its
-    neighbour is kept, and vctrl is solved on that band's curve.
+    neighbour is kept, and vctrl is solved on that band's three-point curve.
+    Returns the band, vctrl and the band's quadratic fit.
     """
     middle = 0.5 * (WINDOW_LOW + WINDOW_HIGH)
     code = 0
     found = {}
     for bit in (8, 4, 2, 1):
         trial = code | bit
-        found[trial] = free_frequency(directory, trial, ndiv - 12, middle, f"search{trial}")
+        found[trial] = free_frequency(directory, trial, middle, f"{prefix}search{trial}")
         # a higher code adds capacitance and lowers the frequency
         if found[trial] > target:
             code = trial
     if code not in found:
-        found[code] = free_frequency(directory, code, ndiv - 12, middle, f"search{code}")
+        found[code] = free_frequency(directory, code, middle, f"{prefix}search{code}")
     neighbour = code + 1 if found[code] > target else code - 1
     if 0 <= neighbour <= 15:
         if neighbour not in found:
-            found[neighbour] = free_frequency(directory, neighbour, ndiv - 12, middle,
-                                              f"search{neighbour}")
+            found[neighbour] = free_frequency(directory, neighbour, middle,
+                                              f"{prefix}search{neighbour}")
         if abs(found[neighbour] - target) < abs(found[code] - target):
             code = neighbour
 
-    curve = [free_frequency(directory, code, ndiv - 12, WINDOW_LOW, "curve_low"), found[code],
-             free_frequency(directory, code, ndiv - 12, WINDOW_HIGH, "curve_high")]
+    curve = [free_frequency(directory, code, WINDOW_LOW, f"{prefix}curve_low"), found[code],
+             free_frequency(directory, code, WINDOW_HIGH, f"{prefix}curve_high")]
     if not curve[0] <= target <= curve[-1]:
         raise spice.SimulationError(
             f"band {code} spans {curve[0] / 1e9:.3f} to {curve[-1] / 1e9:.3f} GHz, "
@@ -109,11 +110,21 @@ def preset(directory, target, ndiv):
     roots = [r.real for r in roots if abs(r.imag) < 1e-12 and WINDOW_LOW <= r.real <= WINDOW_HIGH]
     if not roots:
         raise spice.SimulationError("no vctrl in the window meets the target")
-    vctrl = roots[0]
+    return {"band": code, "vctrl": roots[0], "fit": fit}
+
+
+def preset(directory, target, ndiv):
+    """Band and vctrl that put clk0 on target, as the band search would choose.
+
+    The ring with its loads gives the band and a first vctrl (ring_preset),
+    and one step on the whole IP refines vctrl.
+    """
+    chosen = ring_preset(directory, target)
+    code, vctrl, fit = chosen["band"], chosen["vctrl"], chosen["fit"]
 
     # local slope from two settled points 25 mV apart; the three-point
     # quadratic's slope was 12 % low at tt, band 2, 0.33 V
-    pair = [free_frequency(directory, code, ndiv - 12, vctrl + sign * PAIR_HALF_SPAN, f"pair{k}")
+    pair = [free_frequency(directory, code, vctrl + sign * PAIR_HALF_SPAN, f"pair{k}")
             for k, sign in enumerate((-1, 1))]
     slope = (pair[1] - pair[0]) / (2 * PAIR_HALF_SPAN)
 
