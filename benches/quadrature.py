@@ -25,6 +25,10 @@ STEP = openloop.STEP
 # well past the open-loop lead before it measures.
 LEAD = 10e-9
 
+# The search's window is 10 cycles of its target, so the low end of a band's
+# curve at 3 GHz (2.1 GHz at ff_cold) still gives five edges; at 2 ns it did not.
+SEARCH_CYCLES = 10
+
 # Mismatch moves the ring's frequency at a fixed band and vctrl by tens of
 # percent (seed 1 at tt runs 4.0 GHz's point at 2.89 GHz), so every run is long
 # enough for CYCLES cycles at this fraction of its target.
@@ -100,7 +104,8 @@ def operating_point(directory, target, band=None, vctrl=None):
     """Band and vctrl for target from the ring deck without mismatch, and the bias start state."""
     tag = label(target)
     if band is None:
-        chosen = openloop.ring_preset(directory, target, prefix=f"{tag}_")
+        window = max(openloop.WINDOW, SEARCH_CYCLES / target)
+        chosen = openloop.ring_preset(directory, target, prefix=f"{tag}_", window=window)
         band, vctrl = chosen["band"], chosen["vctrl"]
     bias = ipdeck.bias_state(directory, vctrl, f"{tag}_bias")
     return {"target": target, "band": band, "vctrl": vctrl, "bias": bias}

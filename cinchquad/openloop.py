@@ -18,26 +18,26 @@ WINDOW_LOW, WINDOW_HIGH = 0.20, 0.45
 PAIR_HALF_SPAN = 0.0125
 
 
-def free_frequency(directory, band, vctrl, name):
+def free_frequency(directory, band, vctrl, name, window=WINDOW):
     """clk0 frequency with vctrl forced, on the ring with its IP loads.
 
     Every run starts (uic) from the bias's operating point at this vctrl, and
     the replica bias would need as long as from zero to settle after a step of
-    vctrl, so each run holds one vctrl and measures after LEAD.
+    vctrl, so each run holds one vctrl and measures for window after LEAD.
     """
     title = f"open loop band {band}"
     bias = ipdeck.bias_state(directory, vctrl, f"{name}_bias")
     try:
-        spice.run(ipdeck.ring_deck(title, band, vctrl, LEAD + WINDOW, f"{name}.dat",
+        spice.run(ipdeck.ring_deck(title, band, vctrl, LEAD + window, f"{name}.dat",
                                    tstep=STEP, bias=bias), directory, name)
         t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
-        return settled(t, clk0)
+        return settled(t, clk0, LEAD + window)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"note: {name} at {STEP} failed ({error}), rerun at 1 ps")
-    spice.run(ipdeck.ring_deck(title, band, vctrl, LEAD + WINDOW, f"{name}.dat", tstep="1p",
+    spice.run(ipdeck.ring_deck(title, band, vctrl, LEAD + window, f"{name}.dat", tstep="1p",
                                bias=bias), directory, name)
     t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
-    return settled(t, clk0)
+    return settled(t, clk0, LEAD + window)
 
 
 def settled(t, clk0, stop=LEAD + WINDOW):
@@ -73,34 +73,35 @@ def free_frequency_ip(directory, band, ndiv, vctrl, name):
     return settled(t, clk0)
 
 
-def ring_preset(directory, target, prefix=""):
+def ring_preset(directory, target, prefix="", window=WINDOW):
     """Band and vctrl that put the ring with its IP loads on target, as the band search would.
 
     A binary search at mid-window picks the band, the nearer of it and its
     neighbour is kept, and vctrl is solved on that band's three-point curve.
-    Returns the band, vctrl and the band's quadratic fit.
+    Returns the band, vctrl and the band's quadratic fit. Below 4 GHz the low
+    end of a band's curve needs a longer window than WINDOW for its five edges.
     """
     middle = 0.5 * (WINDOW_LOW + WINDOW_HIGH)
     code = 0
     found = {}
     for bit in (8, 4, 2, 1):
         trial = code | bit
-        found[trial] = free_frequency(directory, trial, middle, f"{prefix}search{trial}")
+        found[trial] = free_frequency(directory, trial, middle, f"{prefix}search{trial}", window)
         # a higher code adds capacitance and lowers the frequency
         if found[trial] > target:
             code = trial
     if code not in found:
-        found[code] = free_frequency(directory, code, middle, f"{prefix}search{code}")
+        found[code] = free_frequency(directory, code, middle, f"{prefix}search{code}", window)
     neighbour = code + 1 if found[code] > target else code - 1
     if 0 <= neighbour <= 15:
         if neighbour not in found:
             found[neighbour] = free_frequency(directory, neighbour, middle,
-                                              f"{prefix}search{neighbour}")
+                                              f"{prefix}search{neighbour}", window)
         if abs(found[neighbour] - target) < abs(found[code] - target):
             code = neighbour
 
-    curve = [free_frequency(directory, code, WINDOW_LOW, f"{prefix}curve_low"), found[code],
-             free_frequency(directory, code, WINDOW_HIGH, f"{prefix}curve_high")]
+    curve = [free_frequency(directory, code, WINDOW_LOW, f"{prefix}curve_low", window), found[code],
+             free_frequency(directory, code, WINDOW_HIGH, f"{prefix}curve_high", window)]
     if not curve[0] <= target <= curve[-1]:
         raise spice.SimulationError(
             f"band {code} spans {curve[0] / 1e9:.3f} to {curve[-1] / 1e9:.3f} GHz, "
