@@ -26,11 +26,11 @@ STEP = openloop.STEP
 LEAD = 10e-9
 
 # The search's window is 10 cycles of its target, so the low end of a band's
-# curve at 3 GHz (2.1 GHz at ff_cold) still gives five edges; at 2 ns it did not.
+# curve for 3 GHz (2.44 GHz at ff_cold) still gives five edges, which 2 ns did not.
 SEARCH_CYCLES = 10
 
 # Mismatch moves the ring's frequency at a fixed band and vctrl by tens of
-# percent (seed 1 at tt runs 4.0 GHz's point at 2.89 GHz), so every run is long
+# percent (seed 1 runs 3.0 GHz's point at 1.91 GHz at ff_cold), so every run is long
 # enough for CYCLES cycles at this fraction of its target.
 SLOWEST = 0.6
 
@@ -39,7 +39,7 @@ def label(target):
     return f"{target / 1e9:g}ghz".replace(".", "g")
 
 
-def phase_figures(time, waves, level, start, cycles=CYCLES):
+def phase_figures(times, waves, level, start, cycles=CYCLES):
     """Spacings, duties and clk0 frequency over `cycles` clk0 cycles from the first clk0 edge after start.
 
     waves are clk0, clk90, clk180 and clk270. The spacings (degrees) run
@@ -49,8 +49,8 @@ def phase_figures(time, waves, level, start, cycles=CYCLES):
     """
     if len(waves) != len(CLOCKS):
         raise measure.MeasureError(f"expected {len(CLOCKS)} clocks, got {len(waves)}")
-    rising = [measure.rising_edges(time, wave, level) for wave in waves]
-    falling = [measure.falling_edges(time, wave, level) for wave in waves]
+    rising = [measure.rising_edges(times, wave, level) for wave in waves]
+    falling = [measure.falling_edges(times, wave, level) for wave in waves]
 
     windows = []
     for clock, edges in zip(CLOCKS, rising):

@@ -31,7 +31,8 @@ pending list where its part is not built yet.
      - blocks quadrature_after_trim
      - clk90 and clk270 are trimmed against clk0, and clk180 is centred between the (90, 180) and (180, 270)
        pairs.
-     - qdet's pair-to-pair mode (see R4). The quadrature bench printing all four spacings is pending.
+     - qdet's pair-to-pair mode (see R4). The quadrature bench prints all four spacings before trim. Its
+       calibration part, which judges them after trim, is pending.
    * - 3
      - Ring mismatch can exceed the trim range (4.1 degrees sigma against 3.8 degrees of range at 3 GHz).
      - blocks quadrature_after_trim

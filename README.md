@@ -36,7 +36,8 @@ after it add the per-device mismatch parameter, which is zero unless a bench giv
 mismatch), the crossings' configuration and the doubled-wire-load target, and change this README, the
 design notes, signoff/pending, the design review and the loop bench's time-out. Model
 rows come from the z-domain model with its parameters measured by the model bench at that corner. The
-quadrature correction bench and the flow are not built yet, so their rows are open.
+quadrature bench's calibration part and the flow are not built yet, so their rows are open. The quadrature
+bench's before-trim figures came later and are given below the table.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -55,12 +56,27 @@ quadrature correction bench and the flow are not built yet, so their rows are op
 | phase_margin (least over channels) | at least 45 deg | 61.4 | 62.5 | 61.6 | model | model |
 | lock_time (enable to ready, worst channel) | at most 5 us | 4.368 | 4.380 | 4.312 | model with the logic in Icarus | model |
 | jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 3.456 | 2.740 | 3.217 | model from ISF and .noise, BSIM-CMG default noise | model |
-| quadrature_after_trim | at most 2 deg | open | open | open | schematic, bench not built | quadrature |
+| quadrature_after_trim | at most 2 deg | open | open | open | schematic, calibration part of the bench not built | quadrature |
 | kat_bandwidth (crossover against continuous time) | at most 5 % | 0.055 | | | model | model_kat |
 | kat_phase_margin | at most 3 deg | 0.066 | | | model | model_kat |
 | logic_failures, logic_cases | 0, at least 6 | 0 of 18 | | | RTL in Icarus against the model | logic |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | RTL in Icarus | logic |
 | flow rows | | open | | | not built | flow |
+
+The quadrature bench's before-trim part came after that run. Its figures are from the schematic, from
+`signoff sim signoff/cinch_quad.toml quadrature --corner C` at each corner on a machine shared with other
+runs, with 15 mV mismatch at seeds 1 to 4 and every trim at mid code:
+
+| Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
+|---|---|---|---|---|---|---|
+| quadrature_before_trim (worst spacing from 90 deg) | none, reported | 17.690 | 13.737 | 23.017 | schematic | quadrature |
+| duty_low (least duty of the four clocks) | none, reported | 42.152 | 44.025 | 40.235 | schematic | quadrature |
+| duty_high (greatest duty of the four clocks) | none, reported | 62.574 | 57.557 | 64.844 | schematic | quadrature |
+
+These errors are more than the delay trim can correct, whose whole range is 9.6 degrees at 3 GHz at tt. Mismatch
+also moves the ring's frequency at a fixed band and vctrl by up to 36 % (1.911 GHz at the 3.0 GHz point, ff_cold,
+seed 1), and the bench measures every seed at its own frequency without retuning (the design note on the
+quadrature bench).
 
 The power figure is the analog IP alone; the logic's share comes with its flow. The ASAP7 model cards carry
 no noise parameters, so the jitter figures rest on the BSIM-CMG default noise parameters. 95 to 96 % of the
@@ -174,7 +190,7 @@ over the three corners, and judges the filter with the sampled z-domain model (d
 Each bench is a short Python script under benches/ that writes plain ngspice decks from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, runs ngspice with one thread, and prints its figures as `name = number`. The measurements
 are in cinchquad/measure.py, tested in tests/. A bench turns on mismatch by passing its deck through
-`cinchquad.spice.with_mismatch(deck, seed)`, which no bench does yet.
+`cinchquad.spice.with_mismatch(deck, seed)`, as the quadrature bench does.
 
 | Bench | What it runs |
 |---|---|
@@ -182,6 +198,7 @@ are in cinchquad/measure.py, tested in tests/. A bench turns on mismatch by pass
 | model | every band's settled curve, Icp of every band code and the PFD and pump's charge against phase error, the PFD's reset width, the divider's delay and the filter, then for each channel N = 12 to 16 every band the search may leave, its locked vctrl and local Kvco, the z-domain loop's crossover and margin, the logic's lock time against that plant in Icarus, and the jitter of every channel from the ring's ISF and device noise and the pump's noise |
 | model_kat | the specification's 10 MHz known-answer loop through the z-domain model and a continuous-time analysis |
 | logic | 18 cocotb cases of the logic in Icarus against a plant built on the model, and a reset test |
+| quadrature | before trim: the band and vctrl for 3.0 and 4.0 GHz by the sequencer's search on the ring with its IP loads, without mismatch, then that deck without mismatch and with seeds 1 to 4 at 15 mV, trims at mid code, each run 10 ns from the bias's operating point at a 2 ps step and read over the next 8 clk0 cycles: the four rising-edge spacings clk0 to clk90 to clk180 to clk270 to clk0 and each clock's duty at half supply. The calibration part is not built |
 | supply | ring and buffers with vctrl held from vss at 4.0 GHz, 120 ns with and without 5 mV at 100 MHz on vdd, at a 2 ps step (1.5 ps on ff models) |
 | power | whole IP released into lock at 4.0 GHz, mean vdd power over the last 8 of 10 reference cycles |
 | loop | open-loop runs for the band and vctrl preset, then two runs released from the preset into a 60 ps phase error: 400 ns of the loop with behavioural ring and divider, and twenty reference cycles of the whole IP on transistors, whose first ten judge lock and whose response is compared with the z-domain model's from the same start |
@@ -229,6 +246,9 @@ machines of this kind differ that much in speed.
 | model | 15.7 min | 14.0 min | 17.4 min | 60 min |
 | model_kat, logic | 0.0 min, 0.3 min | | | 2 min, 3 min |
 | whole `.ci/run` (setup, netlists, tests and `signoff run`) | 32.0 min | | | |
+
+The quadrature bench is not in that run. In `signoff sim` on a shared machine it took 8.7, 7.3 and 9.4 minutes
+at tt, ss_hot and ff_cold by its own timer (quadrature_minutes), and its time-out is 30 minutes.
 
 The loop bench's preset took 4.0 to 5.6 minutes of its time, and the twenty cycles of the whole IP most of
 the rest, with the settling run and the model's block runs beside them. In the run of 160486d the loop bench

@@ -15,7 +15,7 @@ A bench passes its finished deck through `cinchquad.spice.with_mismatch(deck, se
 
 The function refuses a seed that is not a positive integer, a deck that sets its own seed or sigma, and a deck with no `.include`. A seed names one set of offsets for one deck only. The draws are made in the order ngspice expands the instances, so an instance added ahead of another moves the other's draw. The corner does not enter, and a deck gets the same offsets at tt, ss_hot and ff_cold from the same seed.
 
-No bench uses a seed yet, so no sign-off row and no figure in the README has mismatch in it. The quadrature bench will be the first to loop over seeds.
+The quadrature bench is the only bench that uses a seed. It runs seeds 1 to 4 at its two points, and only its rows (quadrature_before_trim, duty_low and duty_high) have mismatch in them.
 
 ## Sign of the shift
 
