@@ -121,3 +121,23 @@ def test_ring_deck_saves_clk0_alone_by_default():
 def test_labels():
     assert quadrature.label(3.0e9) == "3ghz"
     assert quadrature.label(3.5e9) == "3g5ghz"
+
+
+def band_curve(band, vctrl):
+    """Bands 0.25 GHz apart at mid window, 8 GHz/V, higher codes slower."""
+    return 5.0e9 - 0.25e9 * band + 8e9 * (vctrl - 0.325)
+
+
+def test_ring_preset_finds_band_and_vctrl(monkeypatch):
+    from cinchquad import openloop
+    seen = []
+
+    def fake(directory, band, vctrl, name, window=openloop.WINDOW):
+        seen.append((name, window))
+        return band_curve(band, vctrl)
+
+    monkeypatch.setattr(openloop, "free_frequency", fake)
+    chosen = openloop.ring_preset(Path("."), 3.0e9, prefix="3ghz_", window=4e-9)
+    assert chosen["band"] == 8
+    assert band_curve(chosen["band"], chosen["vctrl"]) == pytest.approx(3.0e9, rel=1e-9)
+    assert all(name.startswith("3ghz_") and window == 4e-9 for name, window in seen)

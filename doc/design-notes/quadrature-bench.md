@@ -71,7 +71,7 @@ The errors are far larger than the plan's 1.5 degree sigma and than the delay tr
 
 ## Time step
 
-The seed runs use the open-loop runs' 2 ps. One deck (tt, 4.0 GHz point, band 2 at 0.329873 V, seed 2) was run by the bench at 0.5, 2 and 3 ps with `.venv/bin/python benches/quadrature.py --target-ghz 4 --band 2 --vctrl 0.329873 --seed 2 --step-ps S`, outside sign-off.
+The seed runs use the open-loop runs' 2 ps. One deck (tt, 4.0 GHz point, band 2 at 0.329873 V, seed 2) was run by the bench at 0.5, 2 and 3 ps with `.venv/bin/python benches/quadrature.py --target-ghz 4 --band 2 --vctrl 0.329873 --seed 2 --step-ps S`, outside sign-off. These runs skip the search, so the later change of its window does not enter them.
 
 | Step | clk0 without mismatch | Seed 2: clk0 | Spacings (deg) | Duties (%) | Wall time |
 |---|---|---|---|---|---|
