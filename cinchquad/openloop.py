@@ -18,26 +18,26 @@ WINDOW_LOW, WINDOW_HIGH = 0.20, 0.45
 PAIR_HALF_SPAN = 0.0125
 
 
-def free_frequency(directory, band, ndiv, vctrl, name):
+def free_frequency(directory, band, vctrl, name, window=WINDOW):
     """clk0 frequency with vctrl forced, on the ring with its IP loads.
 
     Every run starts (uic) from the bias's operating point at this vctrl, and
     the replica bias would need as long as from zero to settle after a step of
-    vctrl, so each run holds one vctrl and measures after LEAD.
+    vctrl, so each run holds one vctrl and measures for window after LEAD.
     """
     title = f"open loop band {band}"
     bias = ipdeck.bias_state(directory, vctrl, f"{name}_bias")
     try:
-        spice.run(ipdeck.ring_deck(title, band, vctrl, LEAD + WINDOW, f"{name}.dat",
+        spice.run(ipdeck.ring_deck(title, band, vctrl, LEAD + window, f"{name}.dat",
                                    tstep=STEP, bias=bias), directory, name)
         t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
-        return settled(t, clk0)
+        return settled(t, clk0, LEAD + window)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"note: {name} at {STEP} failed ({error}), rerun at 1 ps")
-    spice.run(ipdeck.ring_deck(title, band, vctrl, LEAD + WINDOW, f"{name}.dat", tstep="1p",
+    spice.run(ipdeck.ring_deck(title, band, vctrl, LEAD + window, f"{name}.dat", tstep="1p",
                                bias=bias), directory, name)
     t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
-    return settled(t, clk0)
+    return settled(t, clk0, LEAD + window)
 
 
 def settled(t, clk0, stop=LEAD + WINDOW):
@@ -73,33 +73,35 @@ def free_frequency_ip(directory, band, ndiv, vctrl, name):
     return settled(t, clk0)
 
 
-def preset(directory, target, ndiv):
-    """Band and vctrl that put clk0 on target, as the band search would choose.
+def ring_preset(directory, target, prefix="", window=WINDOW):
+    """Band and vctrl that put the ring with its IP loads on target, as the band search would.
 
     A binary search at mid-window picks the band, the nearer of it and its
-    neighbour is kept, and vctrl is solved on that band's curve.
+    neighbour is kept, and vctrl is solved on that band's three-point curve.
+    Returns the band, vctrl and the band's quadratic fit. Below 4 GHz the low
+    end of a band's curve needs a longer window than WINDOW for its five edges.
     """
     middle = 0.5 * (WINDOW_LOW + WINDOW_HIGH)
     code = 0
     found = {}
     for bit in (8, 4, 2, 1):
         trial = code | bit
-        found[trial] = free_frequency(directory, trial, ndiv - 12, middle, f"search{trial}")
+        found[trial] = free_frequency(directory, trial, middle, f"{prefix}search{trial}", window)
         # a higher code adds capacitance and lowers the frequency
         if found[trial] > target:
             code = trial
     if code not in found:
-        found[code] = free_frequency(directory, code, ndiv - 12, middle, f"search{code}")
+        found[code] = free_frequency(directory, code, middle, f"{prefix}search{code}", window)
     neighbour = code + 1 if found[code] > target else code - 1
     if 0 <= neighbour <= 15:
         if neighbour not in found:
-            found[neighbour] = free_frequency(directory, neighbour, ndiv - 12, middle,
-                                              f"search{neighbour}")
+            found[neighbour] = free_frequency(directory, neighbour, middle,
+                                              f"{prefix}search{neighbour}", window)
         if abs(found[neighbour] - target) < abs(found[code] - target):
             code = neighbour
 
-    curve = [free_frequency(directory, code, ndiv - 12, WINDOW_LOW, "curve_low"), found[code],
-             free_frequency(directory, code, ndiv - 12, WINDOW_HIGH, "curve_high")]
+    curve = [free_frequency(directory, code, WINDOW_LOW, f"{prefix}curve_low", window), found[code],
+             free_frequency(directory, code, WINDOW_HIGH, f"{prefix}curve_high", window)]
     if not curve[0] <= target <= curve[-1]:
         raise spice.SimulationError(
             f"band {code} spans {curve[0] / 1e9:.3f} to {curve[-1] / 1e9:.3f} GHz, "
@@ -109,11 +111,21 @@ def preset(directory, target, ndiv):
     roots = [r.real for r in roots if abs(r.imag) < 1e-12 and WINDOW_LOW <= r.real <= WINDOW_HIGH]
     if not roots:
         raise spice.SimulationError("no vctrl in the window meets the target")
-    vctrl = roots[0]
+    return {"band": code, "vctrl": roots[0], "fit": fit}
+
+
+def preset(directory, target, ndiv):
+    """Band and vctrl that put clk0 on target, as the band search would choose.
+
+    The ring with its loads gives the band and a first vctrl (ring_preset),
+    and one step on the whole IP refines vctrl.
+    """
+    chosen = ring_preset(directory, target)
+    code, vctrl, fit = chosen["band"], chosen["vctrl"], chosen["fit"]
 
     # local slope from two settled points 25 mV apart; the three-point
     # quadratic's slope was 12 % low at tt, band 2, 0.33 V
-    pair = [free_frequency(directory, code, ndiv - 12, vctrl + sign * PAIR_HALF_SPAN, f"pair{k}")
+    pair = [free_frequency(directory, code, vctrl + sign * PAIR_HALF_SPAN, f"pair{k}")
             for k, sign in enumerate((-1, 1))]
     slope = (pair[1] - pair[0]) / (2 * PAIR_HALF_SPAN)
 
