@@ -88,4 +88,10 @@ which the benches do not use yet.
 
 The preset at ff_cold then ran once at 2 ps and once at 1 ps on the new start, by hand on the schematic
 (openloop.preset with its step set, 36ad9f6): band 0 both times, vctrl 0.362742 and 0.362741 V, local Kvco
-10.6896 and 10.6881 GHz/V, and the whole IP at the preset 4.000449 and 4.000400 GHz, 0.0012 % apart.
+10.6896 and 10.6881 GHz/V, and the whole IP at the preset 4.000449 and 4.000400 GHz, 0.0012 % apart. From the 2 ps preset, the whole IP's
+twenty cycles (cinch_quad) and the settling deck each ran at 2 ps and at 1 ps. Over the 21 cycles of the whole
+IP the fb-minus-ref errors differ by at most 0.32 ps (61.98 and 61.84 ps at the first edge). Over the 101
+cycles of the settling run they differ by at most 0.44 ps, both runs lock, and the mean error over the last
+32 cycles is -1.42 ps at 2 ps and -1.06 ps at 1 ps, which is the -1.06 ps that the clean-clone run of 160486d
+gave when its settling deck had fallen back to 1 ps. Both stay inside the 0.5 ps allowed; the static offset
+at ff_cold moves with the step by about 0.36 ps.
