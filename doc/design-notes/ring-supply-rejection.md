@@ -63,3 +63,31 @@ The steps above were made with the bias at its first current. Every branch of th
 | ff_cold | 3.061 | 2.84 | -0.121 | -0.086 |
 
 The first-bias figures are from the clean-clone CI run with the present OTA. The stretch goal of 4 ps is still missed at ss_hot.
+
+## Holding the reference's drains
+
+The drift of vnb comes from the reference, not from the mirrors after it. On the bias alone at vctrl 0.325 V (a DC sweep of vdd by 20 mV around the corner's supply, and an .ac from vdd at 100 MHz, by hand, schematic), nbias moves with vdd by as much as vnb does:
+
+| Corner | dvnb/dvdd | dnbias/dvdd | vnb per volt of vdd at 100 MHz |
+|---|---|---|---|
+| tt | 0.0329 | 0.0323 | 0.0307 - 0.0055j |
+| ss_hot | 0.0672 | 0.0660 | 0.0538 - 0.0234j |
+| ff_cold | 0.0228 | 0.0228 | 0.0233 - 0.0005j |
+
+Set against the supply bench's S_in (-0.036, +0.156, -0.121), these say that the ring with its replica loop, less the reference, sits near -0.3 to -0.4 at all three corners. A reference that does not move with vdd, plus a supply term that moves little over corners, should therefore hold S_in near zero everywhere.
+
+### Longer reference devices
+
+We first tried L=80n and L=160n on NPA, NPB, NNA and NNB (and L=160n on NPA and NNB alone), to cut DIBL and output conductance. Every variant made the drift worse, for example 0.061, 0.161 and 0.031 at tt, ss_hot and ff_cold with L=80n on all four. The longer devices need more gate drive, so pbias falls by about 60 mV and NNB loses the drain headroom it had. This was judged on the bias alone and went no further.
+
+### An amplifier on the reference, and R7 from vdd
+
+NPB is no longer a diode. Its drain and NNB's drain (x) are held at nbias by a small amplifier that drives pbias (tail 4 x nfin=16 from pbias, slvt pair 4 x nfin=48, mirror 4 x nfin=12), so the two PMOS devices see the same drain voltage, and NNB's drain-source voltage no longer follows vdd. The start-up is unchanged. On the bias alone, dnbias/dvdd falls to 0.0014, 0.0061 and 0.0007 at tt, ss_hot and ff_cold.
+
+R7 (1.3 kOhm) from vdd into the master then carries about a fifth of the master's current. Its share follows vdd and is the same at every temperature. NPC went from 4 x nfin=128 to 4 x nfin=90, which keeps vnb within 2 mV of its old value at tt (0.3234 V against 0.3254 V). At ss_hot vnb is 7 mV lower than before and at ff_cold 2 mV higher, because R7's share follows vdd and rscale. R7 was sized on the bias alone for vnb per volt of vdd near 0.033 to 0.036 at 100 MHz at every corner. The cell then gives 0.0327 - 0.0119j, 0.0355 - 0.0181j and 0.0315 - 0.0075j at tt, ss_hot and ff_cold. From a 100 ps supply ramp, vnb settles as fast as before at every corner, to within 7 mV of its final value at 6 ns and with no ringing on pbias.
+
+The supply bench (`benches/supply.py` under the corner environment of cinchquad.corners.at_corner, the same deck that `signoff sim signoff/cinch_quad.toml supply` runs, schematic) gives:
+
+| Corner | band, vctrl | tie_added_pp_ps | S_in | edge shift at clk0, ps per mV | ring node tie pp ps | ring_power_mw |
+|---|---|---|---|---|---|---|
+| ss_hot | 5, 0.3219 V | 1.480 | +0.021 | +0.073 | 2.252 | 4.504 |
