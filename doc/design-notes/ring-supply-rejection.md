@@ -84,10 +84,14 @@ We first tried L=80n and L=160n on NPA, NPB, NNA and NNB (and L=160n on NPA and 
 
 NPB is no longer a diode. Its drain and NNB's drain (x) are held at nbias by a small amplifier that drives pbias (tail 4 x nfin=16 from pbias, slvt pair 4 x nfin=48, mirror 4 x nfin=12), so the two PMOS devices see the same drain voltage, and NNB's drain-source voltage no longer follows vdd. The start-up is unchanged. On the bias alone, dnbias/dvdd falls to 0.0014, 0.0061 and 0.0007 at tt, ss_hot and ff_cold.
 
-R7 (1.3 kOhm) from vdd into the master then carries about a fifth of the master's current. Its share follows vdd and is the same at every temperature. NPC went from 4 x nfin=128 to 4 x nfin=90, which keeps vnb within 2 mV of its old value at tt (0.3234 V against 0.3254 V). At ss_hot vnb is 7 mV lower than before and at ff_cold 2 mV higher, because R7's share follows vdd and rscale. R7 was sized on the bias alone for vnb per volt of vdd near 0.033 to 0.036 at 100 MHz at every corner. The cell then gives 0.0327 - 0.0119j, 0.0355 - 0.0181j and 0.0315 - 0.0075j at tt, ss_hot and ff_cold. From a 100 ps supply ramp, vnb settles as fast as before at every corner, to within 7 mV of its final value at 6 ns and with no ringing on pbias.
+R7 (1.3 kOhm) from vdd into the master then carries about a fifth of the master's current. Its share follows vdd and is the same at every temperature. NPC went from 4 x nfin=128 to 4 x nfin=90, which keeps vnb within 2 mV of its old value at tt (0.3234 V against 0.3254 V). At ss_hot vnb is 7 mV lower than before and at ff_cold 2 mV higher, because R7's share follows vdd and rscale. R7 was sized on the bias alone for vnb per volt of vdd near 0.033 to 0.036 at 100 MHz at every corner. The cell then gives 0.0327 - 0.0119j, 0.0355 - 0.0181j and 0.0315 - 0.0075j at tt, ss_hot and ff_cold. From a 100 ps supply ramp, vnb settles as fast as before at every corner, to within 6 mV of its final value at 6 ns, and pbias is flat from 10 ns on.
 
 The supply bench (`benches/supply.py` under the corner environment of cinchquad.corners.at_corner, the same deck that `signoff sim signoff/cinch_quad.toml supply` runs, schematic) gives:
 
 | Corner | band, vctrl | tie_added_pp_ps | S_in | edge shift at clk0, ps per mV | ring node tie pp ps | ring_power_mw |
 |---|---|---|---|---|---|---|
 | ss_hot | 5, 0.3219 V | 1.480 | +0.021 | +0.073 | 2.252 | 4.504 |
+| tt | 1, 0.3260 V | 1.742 | -0.030 | +0.144 | 2.680 | 4.489 |
+| ff_cold | 0, 0.3517 V | 1.353 | -0.021 | +0.116 | 2.075 | 5.179 |
+
+S_in is now within 0.03 of zero at every corner. What is left is mostly the edge shift, which is now positive at every corner, because the ripple reaches vnb through R7 and the master's pole, about 20 degrees behind vdd. At tt the added TIE is twice what it was (1.742 ps against 0.83 ps), and it is under 1.8 ps at all three corners.
