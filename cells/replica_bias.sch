@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=vdd}
 C {asap7/pfet.sym} 600 -600 0 0 {name=NPB1 model=pmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 620 -630 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 580 -600 0 0 {name=l6 lab=pbias}
-C {lab_pin.sym} 620 -570 0 0 {name=l7 lab=pbias}
+C {lab_pin.sym} 620 -570 0 0 {name=l7 lab=x}
 C {lab_pin.sym} 620 -600 0 0 {name=l8 lab=vdd}
 C {asap7/nfet.sym} 0 -450 0 0 {name=NNA1 model=nmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 20 -480 0 0 {name=l9 lab=nbias}
@@ -26,7 +26,7 @@ C {lab_pin.sym} -20 -450 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 20 -420 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -450 0 0 {name=l12 lab=vss}
 C {asap7/nfet.sym} 600 -450 0 0 {name=NNB1 model=nmos_lvt L=40n nfin=256}
-C {lab_pin.sym} 620 -480 0 0 {name=l13 lab=pbias}
+C {lab_pin.sym} 620 -480 0 0 {name=l13 lab=x}
 C {lab_pin.sym} 580 -450 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 620 -420 0 0 {name=l15 lab=rs}
 C {lab_pin.sym} 620 -450 0 0 {name=l16 lab=vss}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 140 -600 0 0 {name=l20 lab=vdd}
 C {asap7/pfet.sym} 720 -600 0 0 {name=NPB2 model=pmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 740 -630 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 700 -600 0 0 {name=l22 lab=pbias}
-C {lab_pin.sym} 740 -570 0 0 {name=l23 lab=pbias}
+C {lab_pin.sym} 740 -570 0 0 {name=l23 lab=x}
 C {lab_pin.sym} 740 -600 0 0 {name=l24 lab=vdd}
 C {asap7/nfet.sym} 120 -450 0 0 {name=NNA2 model=nmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 140 -480 0 0 {name=l25 lab=nbias}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 100 -450 0 0 {name=l26 lab=nbias}
 C {lab_pin.sym} 140 -420 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 140 -450 0 0 {name=l28 lab=vss}
 C {asap7/nfet.sym} 720 -450 0 0 {name=NNB2 model=nmos_lvt L=40n nfin=256}
-C {lab_pin.sym} 740 -480 0 0 {name=l29 lab=pbias}
+C {lab_pin.sym} 740 -480 0 0 {name=l29 lab=x}
 C {lab_pin.sym} 700 -450 0 0 {name=l30 lab=nbias}
 C {lab_pin.sym} 740 -420 0 0 {name=l31 lab=rs}
 C {lab_pin.sym} 740 -450 0 0 {name=l32 lab=vss}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 260 -600 0 0 {name=l36 lab=vdd}
 C {asap7/pfet.sym} 840 -600 0 0 {name=NPB3 model=pmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 860 -630 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 820 -600 0 0 {name=l38 lab=pbias}
-C {lab_pin.sym} 860 -570 0 0 {name=l39 lab=pbias}
+C {lab_pin.sym} 860 -570 0 0 {name=l39 lab=x}
 C {lab_pin.sym} 860 -600 0 0 {name=l40 lab=vdd}
 C {asap7/nfet.sym} 240 -450 0 0 {name=NNA3 model=nmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 260 -480 0 0 {name=l41 lab=nbias}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 220 -450 0 0 {name=l42 lab=nbias}
 C {lab_pin.sym} 260 -420 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 260 -450 0 0 {name=l44 lab=vss}
 C {asap7/nfet.sym} 840 -450 0 0 {name=NNB3 model=nmos_lvt L=40n nfin=256}
-C {lab_pin.sym} 860 -480 0 0 {name=l45 lab=pbias}
+C {lab_pin.sym} 860 -480 0 0 {name=l45 lab=x}
 C {lab_pin.sym} 820 -450 0 0 {name=l46 lab=nbias}
 C {lab_pin.sym} 860 -420 0 0 {name=l47 lab=rs}
 C {lab_pin.sym} 860 -450 0 0 {name=l48 lab=vss}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 380 -600 0 0 {name=l52 lab=vdd}
 C {asap7/pfet.sym} 960 -600 0 0 {name=NPB4 model=pmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 980 -630 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 940 -600 0 0 {name=l54 lab=pbias}
-C {lab_pin.sym} 980 -570 0 0 {name=l55 lab=pbias}
+C {lab_pin.sym} 980 -570 0 0 {name=l55 lab=x}
 C {lab_pin.sym} 980 -600 0 0 {name=l56 lab=vdd}
 C {asap7/nfet.sym} 360 -450 0 0 {name=NNA4 model=nmos_lvt L=40n nfin=32}
 C {lab_pin.sym} 380 -480 0 0 {name=l57 lab=nbias}
@@ -86,14 +86,14 @@ C {lab_pin.sym} 340 -450 0 0 {name=l58 lab=nbias}
 C {lab_pin.sym} 380 -420 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 380 -450 0 0 {name=l60 lab=vss}
 C {asap7/nfet.sym} 960 -450 0 0 {name=NNB4 model=nmos_lvt L=40n nfin=256}
-C {lab_pin.sym} 980 -480 0 0 {name=l61 lab=pbias}
+C {lab_pin.sym} 980 -480 0 0 {name=l61 lab=x}
 C {lab_pin.sym} 940 -450 0 0 {name=l62 lab=nbias}
 C {lab_pin.sym} 980 -420 0 0 {name=l63 lab=rs}
 C {lab_pin.sym} 980 -450 0 0 {name=l64 lab=vss}
 C {asap7/res.sym} 1200 -350 0 0 {name=R1 value="\{312.5*rscale\}"}
 C {lab_pin.sym} 1200 -380 0 0 {name=l65 lab=rs}
 C {lab_pin.sym} 1200 -320 0 0 {name=l66 lab=vss}
-T {constant-gm reference, 4 x nfin=32 against 4 x nfin=256, L=40n. A ratio of 8 puts about 0.1 V on R1, so DIBL moves the current little with vdd. Every branch of the cell runs at 32 times its first current, so the bias noise on vnb and vpb is 15 dB lower} 0 -680 0 0 0.2 0.2 {}
+T {constant-gm reference, 4 x nfin=32 against 4 x nfin=256, L=40n, about 0.1 V on R1. The amplifier below holds the drain of NNB (x) at nbias, so neither NNB's DIBL nor the PMOS output resistance moves the current with vdd. Every branch of the cell runs at 32 times its first current, so the bias noise on vnb and vpb is 15 dB lower} 0 -680 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1400 -450 0 0 {name=NS1 model=nmos_lvt L=40n nfin=4}
 C {lab_pin.sym} 1420 -480 0 0 {name=l67 lab=start}
 C {lab_pin.sym} 1380 -450 0 0 {name=l68 lab=nbias}
@@ -108,7 +108,7 @@ C {asap7/res.sym} 1400 -600 0 0 {name=R2 value="\{100k*rscale\}"}
 C {lab_pin.sym} 1400 -630 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 1400 -570 0 0 {name=l76 lab=start}
 T {start-up, off once nbias is up. NS2 has 4 fins, because at 32 the operating point of the ring decks failed at ff_cold, and at tt a supply ramp starts the ring as fast with 4} 1400 -680 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 -200 0 0 {name=NPC1 model=pmos_lvt L=40n nfin=128}
+C {asap7/pfet.sym} 0 -200 0 0 {name=NPC1 model=pmos_lvt L=40n nfin=90}
 C {lab_pin.sym} 20 -230 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l78 lab=pbias}
 C {lab_pin.sym} 20 -170 0 0 {name=l79 lab=vnb}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 20 70 0 0 {name=l93 lab=vnb}
 C {lab_pin.sym} -20 100 0 0 {name=l94 lab=vnb}
 C {lab_pin.sym} 20 130 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l96 lab=vss}
-C {asap7/pfet.sym} 120 -200 0 0 {name=NPC2 model=pmos_lvt L=40n nfin=128}
+C {asap7/pfet.sym} 120 -200 0 0 {name=NPC2 model=pmos_lvt L=40n nfin=90}
 C {lab_pin.sym} 140 -230 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 100 -200 0 0 {name=l98 lab=pbias}
 C {lab_pin.sym} 140 -170 0 0 {name=l99 lab=vnb}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 140 70 0 0 {name=l113 lab=vnb}
 C {lab_pin.sym} 100 100 0 0 {name=l114 lab=vnb}
 C {lab_pin.sym} 140 130 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 140 100 0 0 {name=l116 lab=vss}
-C {asap7/pfet.sym} 240 -200 0 0 {name=NPC3 model=pmos_lvt L=40n nfin=128}
+C {asap7/pfet.sym} 240 -200 0 0 {name=NPC3 model=pmos_lvt L=40n nfin=90}
 C {lab_pin.sym} 260 -230 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 220 -200 0 0 {name=l118 lab=pbias}
 C {lab_pin.sym} 260 -170 0 0 {name=l119 lab=vnb}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 260 70 0 0 {name=l133 lab=vnb}
 C {lab_pin.sym} 220 100 0 0 {name=l134 lab=vnb}
 C {lab_pin.sym} 260 130 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 260 100 0 0 {name=l136 lab=vss}
-C {asap7/pfet.sym} 360 -200 0 0 {name=NPC4 model=pmos_lvt L=40n nfin=128}
+C {asap7/pfet.sym} 360 -200 0 0 {name=NPC4 model=pmos_lvt L=40n nfin=90}
 C {lab_pin.sym} 380 -230 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 340 -200 0 0 {name=l138 lab=pbias}
 C {lab_pin.sym} 380 -170 0 0 {name=l139 lab=vnb}
@@ -212,7 +212,7 @@ C {asap7/res.sym} 800 50 0 0 {name=R3 value="\{156.25*rscale\}"}
 C {lab_pin.sym} 800 20 0 0 {name=l157 lab=rc}
 C {lab_pin.sym} 800 80 0 0 {name=l158 lab=vss}
 T {reference current plus a degenerated vctrl current into the master, which sets the band span} 0 -280 0 0 0.2 0.2 {}
-T {master 4 x nfin=128, L=40n: mirrors into every starve NMOS} 0 160 0 0 0.2 0.2 {}
+T {master 4 x nfin=128, L=40n: mirrors into every starve NMOS. NPC 4 x nfin=90 gives the master the current that R7 takes from the reference} 0 160 0 0 0.2 0.2 {}
 C {asap7/capa.sym} 700 130 0 0 {name=C2 value="\{15.8p*cscale\}"}
 C {lab_pin.sym} 700 100 0 0 {name=l159 lab=vnb}
 C {lab_pin.sym} 700 160 0 0 {name=l160 lab=vss}
@@ -383,3 +383,112 @@ C {asap7/capa.sym} 1200 -50 0 0 {name=C5 value="\{4.7f*cscale\}"}
 C {lab_pin.sym} 1200 -80 0 0 {name=l287 lab=pc}
 C {lab_pin.sym} 1200 -20 0 0 {name=l288 lab=vss}
 T {C4 and C5 keep the lag of pbias and pc behind supply ripple that their 0.15 fF of wiring gave at 1/32 of the current. The ring's cancellation at 100 MHz counts on that lag} 1200 -150 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1800 -600 0 0 {name=NPU1 model=pmos_lvt L=40n nfin=16}
+C {lab_pin.sym} 1820 -630 0 0 {name=l289 lab=vdd}
+C {lab_pin.sym} 1780 -600 0 0 {name=l290 lab=pbias}
+C {lab_pin.sym} 1820 -570 0 0 {name=l291 lab=ta}
+C {lab_pin.sym} 1820 -600 0 0 {name=l292 lab=vdd}
+C {asap7/pfet.sym} 1800 -450 0 0 {name=NPK1 model=pmos_slvt L=40n nfin=48}
+C {lab_pin.sym} 1820 -480 0 0 {name=l293 lab=ta}
+C {lab_pin.sym} 1780 -450 0 0 {name=l294 lab=x}
+C {lab_pin.sym} 1820 -420 0 0 {name=l295 lab=ob}
+C {lab_pin.sym} 1820 -450 0 0 {name=l296 lab=vdd}
+C {asap7/nfet.sym} 1800 -300 0 0 {name=NNK1 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 1820 -330 0 0 {name=l297 lab=ob}
+C {lab_pin.sym} 1780 -300 0 0 {name=l298 lab=ob}
+C {lab_pin.sym} 1820 -270 0 0 {name=l299 lab=vss}
+C {lab_pin.sym} 1820 -300 0 0 {name=l300 lab=vss}
+C {asap7/pfet.sym} 2400 -450 0 0 {name=NPL1 model=pmos_slvt L=40n nfin=48}
+C {lab_pin.sym} 2420 -480 0 0 {name=l301 lab=ta}
+C {lab_pin.sym} 2380 -450 0 0 {name=l302 lab=nbias}
+C {lab_pin.sym} 2420 -420 0 0 {name=l303 lab=pbias}
+C {lab_pin.sym} 2420 -450 0 0 {name=l304 lab=vdd}
+C {asap7/nfet.sym} 2400 -300 0 0 {name=NNN1 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 2420 -330 0 0 {name=l305 lab=pbias}
+C {lab_pin.sym} 2380 -300 0 0 {name=l306 lab=ob}
+C {lab_pin.sym} 2420 -270 0 0 {name=l307 lab=vss}
+C {lab_pin.sym} 2420 -300 0 0 {name=l308 lab=vss}
+C {asap7/pfet.sym} 1920 -600 0 0 {name=NPU2 model=pmos_lvt L=40n nfin=16}
+C {lab_pin.sym} 1940 -630 0 0 {name=l309 lab=vdd}
+C {lab_pin.sym} 1900 -600 0 0 {name=l310 lab=pbias}
+C {lab_pin.sym} 1940 -570 0 0 {name=l311 lab=ta}
+C {lab_pin.sym} 1940 -600 0 0 {name=l312 lab=vdd}
+C {asap7/pfet.sym} 1920 -450 0 0 {name=NPK2 model=pmos_slvt L=40n nfin=48}
+C {lab_pin.sym} 1940 -480 0 0 {name=l313 lab=ta}
+C {lab_pin.sym} 1900 -450 0 0 {name=l314 lab=x}
+C {lab_pin.sym} 1940 -420 0 0 {name=l315 lab=ob}
+C {lab_pin.sym} 1940 -450 0 0 {name=l316 lab=vdd}
+C {asap7/nfet.sym} 1920 -300 0 0 {name=NNK2 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 1940 -330 0 0 {name=l317 lab=ob}
+C {lab_pin.sym} 1900 -300 0 0 {name=l318 lab=ob}
+C {lab_pin.sym} 1940 -270 0 0 {name=l319 lab=vss}
+C {lab_pin.sym} 1940 -300 0 0 {name=l320 lab=vss}
+C {asap7/pfet.sym} 2520 -450 0 0 {name=NPL2 model=pmos_slvt L=40n nfin=48}
+C {lab_pin.sym} 2540 -480 0 0 {name=l321 lab=ta}
+C {lab_pin.sym} 2500 -450 0 0 {name=l322 lab=nbias}
+C {lab_pin.sym} 2540 -420 0 0 {name=l323 lab=pbias}
+C {lab_pin.sym} 2540 -450 0 0 {name=l324 lab=vdd}
+C {asap7/nfet.sym} 2520 -300 0 0 {name=NNN2 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 2540 -330 0 0 {name=l325 lab=pbias}
+C {lab_pin.sym} 2500 -300 0 0 {name=l326 lab=ob}
+C {lab_pin.sym} 2540 -270 0 0 {name=l327 lab=vss}
+C {lab_pin.sym} 2540 -300 0 0 {name=l328 lab=vss}
+C {asap7/pfet.sym} 2040 -600 0 0 {name=NPU3 model=pmos_lvt L=40n nfin=16}
+C {lab_pin.sym} 2060 -630 0 0 {name=l329 lab=vdd}
+C {lab_pin.sym} 2020 -600 0 0 {name=l330 lab=pbias}
+C {lab_pin.sym} 2060 -570 0 0 {name=l331 lab=ta}
+C {lab_pin.sym} 2060 -600 0 0 {name=l332 lab=vdd}
+C {asap7/pfet.sym} 2040 -450 0 0 {name=NPK3 model=pmos_slvt L=40n nfin=48}
+C {lab_pin.sym} 2060 -480 0 0 {name=l333 lab=ta}
+C {lab_pin.sym} 2020 -450 0 0 {name=l334 lab=x}
+C {lab_pin.sym} 2060 -420 0 0 {name=l335 lab=ob}
+C {lab_pin.sym} 2060 -450 0 0 {name=l336 lab=vdd}
+C {asap7/nfet.sym} 2040 -300 0 0 {name=NNK3 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 2060 -330 0 0 {name=l337 lab=ob}
+C {lab_pin.sym} 2020 -300 0 0 {name=l338 lab=ob}
+C {lab_pin.sym} 2060 -270 0 0 {name=l339 lab=vss}
+C {lab_pin.sym} 2060 -300 0 0 {name=l340 lab=vss}
+C {asap7/pfet.sym} 2640 -450 0 0 {name=NPL3 model=pmos_slvt L=40n nfin=48}
+C {lab_pin.sym} 2660 -480 0 0 {name=l341 lab=ta}
+C {lab_pin.sym} 2620 -450 0 0 {name=l342 lab=nbias}
+C {lab_pin.sym} 2660 -420 0 0 {name=l343 lab=pbias}
+C {lab_pin.sym} 2660 -450 0 0 {name=l344 lab=vdd}
+C {asap7/nfet.sym} 2640 -300 0 0 {name=NNN3 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 2660 -330 0 0 {name=l345 lab=pbias}
+C {lab_pin.sym} 2620 -300 0 0 {name=l346 lab=ob}
+C {lab_pin.sym} 2660 -270 0 0 {name=l347 lab=vss}
+C {lab_pin.sym} 2660 -300 0 0 {name=l348 lab=vss}
+C {asap7/pfet.sym} 2160 -600 0 0 {name=NPU4 model=pmos_lvt L=40n nfin=16}
+C {lab_pin.sym} 2180 -630 0 0 {name=l349 lab=vdd}
+C {lab_pin.sym} 2140 -600 0 0 {name=l350 lab=pbias}
+C {lab_pin.sym} 2180 -570 0 0 {name=l351 lab=ta}
+C {lab_pin.sym} 2180 -600 0 0 {name=l352 lab=vdd}
+C {asap7/pfet.sym} 2160 -450 0 0 {name=NPK4 model=pmos_slvt L=40n nfin=48}
+C {lab_pin.sym} 2180 -480 0 0 {name=l353 lab=ta}
+C {lab_pin.sym} 2140 -450 0 0 {name=l354 lab=x}
+C {lab_pin.sym} 2180 -420 0 0 {name=l355 lab=ob}
+C {lab_pin.sym} 2180 -450 0 0 {name=l356 lab=vdd}
+C {asap7/nfet.sym} 2160 -300 0 0 {name=NNK4 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 2180 -330 0 0 {name=l357 lab=ob}
+C {lab_pin.sym} 2140 -300 0 0 {name=l358 lab=ob}
+C {lab_pin.sym} 2180 -270 0 0 {name=l359 lab=vss}
+C {lab_pin.sym} 2180 -300 0 0 {name=l360 lab=vss}
+C {asap7/pfet.sym} 2760 -450 0 0 {name=NPL4 model=pmos_slvt L=40n nfin=48}
+C {lab_pin.sym} 2780 -480 0 0 {name=l361 lab=ta}
+C {lab_pin.sym} 2740 -450 0 0 {name=l362 lab=nbias}
+C {lab_pin.sym} 2780 -420 0 0 {name=l363 lab=pbias}
+C {lab_pin.sym} 2780 -450 0 0 {name=l364 lab=vdd}
+C {asap7/nfet.sym} 2760 -300 0 0 {name=NNN4 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 2780 -330 0 0 {name=l365 lab=pbias}
+C {lab_pin.sym} 2740 -300 0 0 {name=l366 lab=ob}
+C {lab_pin.sym} 2780 -270 0 0 {name=l367 lab=vss}
+C {lab_pin.sym} 2780 -300 0 0 {name=l368 lab=vss}
+T {amplifier that holds x at nbias and drives pbias. Tail 4 x nfin=16, half a reference branch's current. slvt pair 4 x nfin=48 for the same headroom as the replica OTA at its common mode, mirror 4 x nfin=12} 1800 -720 0 0 0.2 0.2 {}
+C {asap7/res.sym} 1400 100 0 0 {name=R7 value="\{1.3k*rscale\}"}
+C {lab_pin.sym} 1400 70 0 0 {name=l369 lab=vdd}
+C {lab_pin.sym} 1400 130 0 0 {name=l370 lab=vnb}
+T {R7 from vdd into the master, about a fifth of its current. It sets a supply term that does not move with temperature against the strongly starved ring's own negative one} 1400 180 0 0 0.2 0.2 {}
+C {asap7/res.sym} 1600 100 0 0 {name=R8 value="\{100k*rscale\}"}
+C {lab_pin.sym} 1600 70 0 0 {name=l371 lab=x}
+C {lab_pin.sym} 1600 130 0 0 {name=l372 lab=pbias}
+T {R8 gives x a DC path to pbias. Without it the operating point of a ring deck at ff_cold failed for one band, and it moves the reference current by less than 0.3 %} 1600 180 0 0 0.2 0.2 {}

@@ -94,10 +94,17 @@ The supply bench (`benches/supply.py` under the corner environment of cinchquad.
 | tt | 1, 0.3260 V | 1.742 | -0.030 | +0.144 | 2.680 | 4.489 |
 | ff_cold | 0, 0.3517 V | 1.353 | -0.021 | +0.116 | 2.075 | 5.179 |
 
-S_in is now within 0.03 of zero at every corner. What is left is mostly the edge shift, which is now positive at every corner, because the ripple reaches vnb through R7 and the master's pole, about 20 degrees behind vdd. At tt the added TIE is twice what it was (1.742 ps against 0.83 ps), and it is under 1.8 ps at all three corners.
+S_in is now within 0.03 of zero at every corner. What is left is mostly the edge shift, which is now positive at every corner, because the ripple reaches vnb through R7 and the master's pole, 13 to 27 degrees behind vdd. At tt the added TIE is twice what it was (1.742 ps against 0.83 ps), and it is under 1.8 ps at all three corners.
 
 The ring bench (`benches/ring.py` under the same corner environment, schematic) gave f_low 2.2562 GHz, f_high 5.2413 GHz and an overlap of 92.93 % at tt, and 2.5781 GHz, 5.7488 GHz and 86.86 % at ss_hot, with the start-up order correct at both. At ff_cold it stopped at band 11, vctrl 0.325 V, where the operating point failed (see the design note on the reference amplifier's operating point), so no ff_cold ring figures were measured for this version.
 
 ### R8 on the amplifier's input
 
 R8 (100 kOhm) from x to pbias gives x a DC path, and with it the operating point of every ring deck (16 bands at 0.20, 0.325 and 0.45 V) converges at tt, ss_hot and ff_cold. On the bias alone, R8 moves nbias by 0.2 mV at tt, and vnb per volt of vdd at 100 MHz becomes 0.0310 - 0.0111j, 0.0341 - 0.0172j and 0.0298 - 0.0070j at tt, ss_hot and ff_cold.
+
+With R8 in the cell, the supply bench (run as above, schematic) gives:
+
+| Corner | band, vctrl | tie_added_pp_ps | S_in | edge shift at clk0, ps per mV | ring node tie pp ps | ring_power_mw |
+|---|---|---|---|---|---|---|
+| ss_hot | 5, 0.3221 V | 1.195 | +0.012 | +0.057 | 2.041 | 4.504 |
+| tt | 1, 0.3268 V | 1.774 | -0.048 | +0.124 | 2.634 | 4.487 |
