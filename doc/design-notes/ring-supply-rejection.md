@@ -102,6 +102,8 @@ The ring bench (`benches/ring.py` under the same corner environment, schematic) 
 
 R8 (100 kOhm) from x to pbias gives x a DC path, and with it the operating point of every ring deck (16 bands at 0.20, 0.325 and 0.45 V) converges at tt, ss_hot and ff_cold. On the bias alone, R8 moves nbias by 0.2 mV at tt, and vnb per volt of vdd at 100 MHz becomes 0.0310 - 0.0111j, 0.0341 - 0.0172j and 0.0298 - 0.0070j at tt, ss_hot and ff_cold.
 
+The amplifier's tail keeps a drain-source voltage of 204, 202 and 217 mV at tt, ss_hot and ff_cold, and 126 mV at the slow-cold crossing, close to the replica OTA's own tail, and x sits 3.0 to 3.2 mV above nbias (0.15 to 0.21 mV at the crossing). These are operating points of the bias alone at vctrl 0.20 and 0.45 V with R8 in the cell, run by hand, schematic.
+
 With R8 in the cell, the supply bench (run as above, schematic) gives:
 
 | Corner | band, vctrl | tie_added_pp_ps | S_in | edge shift at clk0, ps per mV | ring node tie pp ps | ring_power_mw |
