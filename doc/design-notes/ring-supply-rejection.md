@@ -110,3 +110,6 @@ With R8 in the cell, the supply bench (run as above, schematic) gives:
 |---|---|---|---|---|---|---|
 | ss_hot | 5, 0.3221 V | 1.195 | +0.012 | +0.057 | 2.041 | 4.504 |
 | tt | 1, 0.3268 V | 1.774 | -0.048 | +0.124 | 2.634 | 4.487 |
+| ff_cold | 0, 0.3529 V | 1.459 | -0.044 | +0.100 | 2.099 | 5.176 |
+
+The ring bench (run as above, schematic) gives f_low 2.1598 GHz, f_high 5.0364 GHz and an overlap of 95.70 % at ff_cold, with the start-up order correct.
