@@ -112,4 +112,4 @@ With R8 in the cell, the supply bench (run as above, schematic) gives:
 | tt | 1, 0.3268 V | 1.774 | -0.048 | +0.124 | 2.634 | 4.487 |
 | ff_cold | 0, 0.3529 V | 1.459 | -0.044 | +0.100 | 2.099 | 5.176 |
 
-The ring bench (run as above, schematic) gives f_low 2.1598 GHz, f_high 5.0364 GHz and an overlap of 95.70 % at ff_cold, with the start-up order correct.
+The ring bench (run as above, schematic) gives f_low 2.1598 GHz, f_high 5.0364 GHz and an overlap of 95.70 % at ff_cold, with the start-up order correct. At ss_hot it gives 2.5776 GHz, 5.7482 GHz and 86.86 %, also with the start-up order correct.
