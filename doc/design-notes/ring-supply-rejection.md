@@ -113,3 +113,15 @@ With R8 in the cell, the supply bench (run as above, schematic) gives:
 | ff_cold | 0, 0.3529 V | 1.459 | -0.044 | +0.100 | 2.099 | 5.176 |
 
 The ring bench (run as above, schematic) gives f_low 2.1598 GHz, f_high 5.0364 GHz and an overlap of 95.70 % at ff_cold, with the start-up order correct. At ss_hot it gives 2.5776 GHz, 5.7482 GHz and 86.86 %, also with the start-up order correct.
+
+### Where it stands
+
+The cell now carries the amplifier, R7, R8 and NPC at 4 x nfin=90. Every figure below is from the schematic, with the supply and ring benches run as above.
+
+| Corner | tie_added_pp_ps before | tie_added_pp_ps now | f_low / f_high GHz now | overlap now | ring_power_mw now |
+|---|---|---|---|---|---|
+| tt | 0.83 | 1.774 | 2.2516 / 5.2351 | 92.94 % | 4.487 |
+| ss_hot | 4.863 | 1.195 | 2.5776 / 5.7482 | 86.86 % | 4.504 |
+| ff_cold | 2.84 | 1.459 | 2.1598 / 5.0364 | 95.70 % | 5.176 |
+
+The stretch goal of 4 ps is met at all three corners, and the worst corner is now tt. Ring and bias power is unchanged to within 0.01 mW at ff_cold. The loop, power and crossing benches were not run on this cell.
