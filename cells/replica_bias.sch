@@ -212,7 +212,7 @@ C {asap7/res.sym} 800 50 0 0 {name=R3 value="\{156.25*rscale\}"}
 C {lab_pin.sym} 800 20 0 0 {name=l157 lab=rc}
 C {lab_pin.sym} 800 80 0 0 {name=l158 lab=vss}
 T {reference current plus a degenerated vctrl current into the master, which sets the band span} 0 -280 0 0 0.2 0.2 {}
-T {master 4 x nfin=128, L=40n: mirrors into every starve NMOS. NPC 4 x nfin=90 gives the master the current that R7 takes from the reference} 0 160 0 0 0.2 0.2 {}
+T {master 4 x nfin=128, L=40n: mirrors into every starve NMOS. NPC is 4 x nfin=90, so with R7's current the master carries what it did with 4 x nfin=128 at tt} 0 160 0 0 0.2 0.2 {}
 C {asap7/capa.sym} 700 130 0 0 {name=C2 value="\{15.8p*cscale\}"}
 C {lab_pin.sym} 700 100 0 0 {name=l159 lab=vnb}
 C {lab_pin.sym} 700 160 0 0 {name=l160 lab=vss}
@@ -491,4 +491,4 @@ T {R7 from vdd into the master, about a fifth of its current. It sets a supply t
 C {asap7/res.sym} 1600 100 0 0 {name=R8 value="\{100k*rscale\}"}
 C {lab_pin.sym} 1600 70 0 0 {name=l371 lab=x}
 C {lab_pin.sym} 1600 130 0 0 {name=l372 lab=pbias}
-T {R8 gives x a DC path to pbias. Without it the operating point of a ring deck at ff_cold failed for one band, and it moves the reference current by less than 0.3 %} 1600 180 0 0 0.2 0.2 {}
+T {R8 gives x a DC path to pbias. Without it the operating point of a ring deck at ff_cold failed for one band, and it moves nbias by only 0.2 mV at tt} 1600 180 0 0 0.2 0.2 {}
