@@ -116,7 +116,7 @@ The ring bench (run as above, schematic) gives f_low 2.1598 GHz, f_high 5.0364 G
 
 ### Where it stands
 
-The cell now carries the amplifier, R7, R8 and NPC at 4 x nfin=90. Every figure below is from the schematic, with the supply and ring benches run as above.
+The cell now carries the amplifier, R7, R8 and NPC at 4 x nfin=90. Every figure below is from the schematic. The figures before are from the clean-clone CI run of the cell without the amplifier, and the figures now are from the supply and ring benches run as above.
 
 | Corner | tie_added_pp_ps before | tie_added_pp_ps now | f_low / f_high GHz now | overlap now | ring_power_mw now |
 |---|---|---|---|---|---|
@@ -124,4 +124,4 @@ The cell now carries the amplifier, R7, R8 and NPC at 4 x nfin=90. Every figure 
 | ss_hot | 4.863 | 1.195 | 2.5776 / 5.7482 | 86.86 % | 4.504 |
 | ff_cold | 2.84 | 1.459 | 2.1598 / 5.0364 | 95.70 % | 5.176 |
 
-The stretch goal of 4 ps is met at all three corners, and the worst corner is now tt. Ring and bias power is unchanged to within 0.01 mW at ff_cold. The loop, power and crossing benches were not run on this cell.
+The stretch goal of 4 ps is met at all three corners, and the worst corner is now tt. Ring and bias power is 0.07 mW lower than before at tt and unchanged to within 0.01 mW at ff_cold. The loop, power and crossing benches were not run on this cell.
