@@ -124,4 +124,4 @@ The cell now carries the amplifier, R7, R8 and NPC at 4 x nfin=90. Every figure 
 | ss_hot | 4.863 | 1.195 | 2.5776 / 5.7482 | 86.86 % | 4.504 |
 | ff_cold | 2.84 | 1.459 | 2.1598 / 5.0364 | 95.70 % | 5.176 |
 
-The stretch goal of 4 ps is met at all three corners, and the worst corner is now tt. Ring and bias power is 0.07 mW lower than before at tt and unchanged to within 0.01 mW at ff_cold. The loop, power and crossing benches were not run on this cell.
+The stretch goal of 4 ps is met at all three corners, and the worst corner is now tt. Ring and bias power is 0.07 mW lower than before at tt and unchanged to within 0.01 mW at ff_cold. The loop, power and crossing benches were not run on this cell, and neither was the model bench at ss_hot or ff_cold. The model bench at tt (`benches/model.py` under the corner environment, schematic) gave a least crossover of 8.62 MHz and a least phase margin of 61.65 degrees, and then stopped in its lock step, because the copy of the design it ran in held the benches and netlists but not the RTL that the lock step simulates. The jitter row was therefore not measured on this cell, and `signoff sim signoff/cinch_quad.toml model --corner C` at each corner is still to be run.
