@@ -63,3 +63,65 @@ The steps above were made with the bias at its first current. Every branch of th
 | ff_cold | 3.061 | 2.84 | -0.121 | -0.086 |
 
 The first-bias figures are from the clean-clone CI run with the present OTA. The stretch goal of 4 ps is still missed at ss_hot.
+
+## Holding the reference's drains
+
+The drift of vnb comes from the reference, not from the mirrors after it. On the bias alone at vctrl 0.325 V (a DC sweep of vdd by 20 mV around the corner's supply, and an .ac from vdd at 100 MHz, by hand, schematic), nbias moves with vdd by as much as vnb does:
+
+| Corner | dvnb/dvdd | dnbias/dvdd | vnb per volt of vdd at 100 MHz |
+|---|---|---|---|
+| tt | 0.0329 | 0.0323 | 0.0307 - 0.0055j |
+| ss_hot | 0.0672 | 0.0660 | 0.0538 - 0.0234j |
+| ff_cold | 0.0228 | 0.0228 | 0.0233 - 0.0005j |
+
+Set against the supply bench's S_in (-0.036, +0.156, -0.121), these say that the ring with its replica loop, less the reference, sits near -0.3 to -0.4 at all three corners. A reference that does not move with vdd, plus a supply term that moves little over corners, should therefore hold S_in near zero everywhere.
+
+### Longer reference devices
+
+We first tried L=80n and L=160n on NPA, NPB, NNA and NNB (and L=160n on NPA and NNB alone), to cut DIBL and output conductance. Every variant made the drift worse, for example 0.061, 0.161 and 0.031 at tt, ss_hot and ff_cold with L=80n on all four. The longer devices need more gate drive, so pbias falls by about 60 mV and NNB loses the drain headroom it had. This was judged on the bias alone and went no further.
+
+### An amplifier on the reference, and R7 from vdd
+
+NPB is no longer a diode. Its drain and NNB's drain (x) are held at nbias by a small amplifier that drives pbias (tail 4 x nfin=16 from pbias, slvt pair 4 x nfin=48, mirror 4 x nfin=12), so the two PMOS devices see the same drain voltage, and NNB's drain-source voltage no longer follows vdd. The start-up is unchanged. On the bias alone, dnbias/dvdd falls to 0.0014, 0.0061 and 0.0007 at tt, ss_hot and ff_cold.
+
+R7 (1.3 kOhm) from vdd into the master then carries about a fifth of the master's current. Its share follows vdd and is the same at every temperature. NPC went from 4 x nfin=128 to 4 x nfin=90, which keeps vnb within 2 mV of its old value at tt (0.3234 V against 0.3254 V). At ss_hot vnb is 7 mV lower than before and at ff_cold 2 mV higher, because R7's share follows vdd and rscale. R7 was sized on the bias alone for vnb per volt of vdd near 0.033 to 0.036 at 100 MHz at every corner. The cell then gives 0.0327 - 0.0119j, 0.0355 - 0.0181j and 0.0315 - 0.0075j at tt, ss_hot and ff_cold. From a 100 ps supply ramp, vnb settles as fast as before at every corner, to within 6 mV of its final value at 6 ns, and pbias is flat from 10 ns on.
+
+The supply bench (`benches/supply.py` under the corner environment of cinchquad.corners.at_corner, the same deck that `signoff sim signoff/cinch_quad.toml supply` runs, schematic) gives:
+
+| Corner | band, vctrl | tie_added_pp_ps | S_in | edge shift at clk0, ps per mV | ring node tie pp ps | ring_power_mw |
+|---|---|---|---|---|---|---|
+| ss_hot | 5, 0.3219 V | 1.480 | +0.021 | +0.073 | 2.252 | 4.504 |
+| tt | 1, 0.3260 V | 1.742 | -0.030 | +0.144 | 2.680 | 4.489 |
+| ff_cold | 0, 0.3517 V | 1.353 | -0.021 | +0.116 | 2.075 | 5.179 |
+
+S_in is now within 0.03 of zero at every corner. What is left is mostly the edge shift, which is now positive at every corner, because the ripple reaches vnb through R7 and the master's pole, 13 to 27 degrees behind vdd. At tt the added TIE is twice what it was (1.742 ps against 0.83 ps), and it is under 1.8 ps at all three corners.
+
+The ring bench (`benches/ring.py` under the same corner environment, schematic) gave f_low 2.2562 GHz, f_high 5.2413 GHz and an overlap of 92.93 % at tt, and 2.5781 GHz, 5.7488 GHz and 86.86 % at ss_hot, with the start-up order correct at both. At ff_cold it stopped at band 11, vctrl 0.325 V, where the operating point failed (see the design note on the reference amplifier's operating point), so no ff_cold ring figures were measured for this version.
+
+### R8 on the amplifier's input
+
+R8 (100 kOhm) from x to pbias gives x a DC path, and with it the operating point of every ring deck (16 bands at 0.20, 0.325 and 0.45 V) converges at tt, ss_hot and ff_cold. On the bias alone, R8 moves nbias by 0.2 mV at tt, and vnb per volt of vdd at 100 MHz becomes 0.0310 - 0.0111j, 0.0341 - 0.0172j and 0.0298 - 0.0070j at tt, ss_hot and ff_cold.
+
+The amplifier's tail keeps a drain-source voltage of 204, 202 and 217 mV at tt, ss_hot and ff_cold, and 126 mV at the slow-cold crossing, close to the replica OTA's own tail, and x sits 3.0 to 3.2 mV above nbias (0.15 to 0.21 mV at the crossing). These are operating points of the bias alone at vctrl 0.20 and 0.45 V with R8 in the cell, run by hand, schematic.
+
+With R8 in the cell, the supply bench (run as above, schematic) gives:
+
+| Corner | band, vctrl | tie_added_pp_ps | S_in | edge shift at clk0, ps per mV | ring node tie pp ps | ring_power_mw |
+|---|---|---|---|---|---|---|
+| ss_hot | 5, 0.3221 V | 1.195 | +0.012 | +0.057 | 2.041 | 4.504 |
+| tt | 1, 0.3268 V | 1.774 | -0.048 | +0.124 | 2.634 | 4.487 |
+| ff_cold | 0, 0.3529 V | 1.459 | -0.044 | +0.100 | 2.099 | 5.176 |
+
+The ring bench (run as above, schematic) gives f_low 2.1598 GHz, f_high 5.0364 GHz and an overlap of 95.70 % at ff_cold, with the start-up order correct. At ss_hot it gives 2.5776 GHz, 5.7482 GHz and 86.86 %, also with the start-up order correct.
+
+### Where it stands
+
+The cell now carries the amplifier, R7, R8 and NPC at 4 x nfin=90. Every figure below is from the schematic. The figures before are from the clean-clone CI run of the cell without the amplifier, and the figures now are from the supply and ring benches run as above.
+
+| Corner | tie_added_pp_ps before | tie_added_pp_ps now | f_low / f_high GHz now | overlap now | ring_power_mw now |
+|---|---|---|---|---|---|
+| tt | 0.83 | 1.774 | 2.2516 / 5.2351 | 92.94 % | 4.487 |
+| ss_hot | 4.863 | 1.195 | 2.5776 / 5.7482 | 86.86 % | 4.504 |
+| ff_cold | 2.84 | 1.459 | 2.1598 / 5.0364 | 95.70 % | 5.176 |
+
+The stretch goal of 4 ps is met at all three corners, and the worst corner is now tt. Ring and bias power is 0.07 mW lower than before at tt and unchanged to within 0.01 mW at ff_cold. The loop, power and crossing benches were not run on this cell, and neither was the model bench at ss_hot or ff_cold. The model bench at tt (`benches/model.py` under the corner environment, schematic) gave a least crossover of 8.62 MHz and a least phase margin of 61.65 degrees, and then stopped in its lock step, because the copy of the design it ran in held the benches and netlists but not the RTL that the lock step simulates. The jitter row was therefore not measured on this cell, and `signoff sim signoff/cinch_quad.toml model --corner C` at each corner is still to be run.
