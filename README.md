@@ -31,31 +31,28 @@ where a bare ring would add about 23 ps.
 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
 layout). Every figure in this table comes from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
-clone of 36ad9f6 (32.0 minutes, SIGNOFF OPEN, exit 0), on 8 cores with nothing else running. The versions
-after it add the per-device mismatch parameter, which is zero unless a bench gives a seed (the design note on
-mismatch), the crossings' configuration and the doubled-wire-load target, and change this README, the
-design notes, signoff/pending, the design review and the loop bench's time-out. Model
-rows come from the z-domain model with its parameters measured by the model bench at that corner. The
-quadrature bench's calibration part and the flow are not built yet, so their rows are open. The quadrature
-bench's before-trim figures came later and are given below the table.
+clone of b071d3a (28.8 minutes, SIGNOFF OPEN, exit 0), on 8 cores with nothing else running. The versions
+after it change only this README, signoff/pending and the design review. Model rows come from the z-domain
+model with its parameters measured by the model bench at that corner. The quadrature bench's calibration
+part and the flow are not built yet, so their rows are open.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low (lowest frequency of any band) | at most 3.0 GHz | 2.325 | 2.786 | 2.065 | schematic | ring |
-| range_high (highest frequency of any band) | at least 4.0 GHz | 5.381 | 6.075 | 4.970 | schematic | ring |
-| band_overlap (least overlap of adjacent bands) | at least 10 % | 92.85 | 85.62 | 96.02 | schematic | ring |
-| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 0.83 | 4.863 | 2.84 | schematic | supply |
-| supply_tie_stretch (goal) | at most 4 ps | 0.83 | 4.863, missed | 2.84 | schematic | supply |
-| power (whole IP, 4.0 GHz) | at most 20 mW | 4.926 | | | schematic | power |
+| range_low (lowest frequency of any band) | at most 3.0 GHz | 2.252 | 2.578 | 2.160 | schematic | ring |
+| range_high (highest frequency of any band) | at least 4.0 GHz | 5.235 | 5.748 | 5.036 | schematic | ring |
+| band_overlap (least overlap of adjacent bands) | at least 10 % | 92.94 | 86.86 | 95.70 | schematic | ring |
+| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.774 | 1.195 | 1.459 | schematic | supply |
+| supply_tie_stretch (goal) | at most 4 ps | 1.774 | 1.195 | 1.459 | schematic | supply |
+| power (whole IP, 4.0 GHz) | at most 20 mW | 4.848 | | | schematic | power |
 | lock_typical, lock_corners (two runs, see below) | 1 | 1 | 1 | 1 | schematic, settling run with behavioural ring and divider | loop |
-| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -91.58 | -86.30 | -89.88 | schematic estimate | loop |
-| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 2.99 | 4.95 | 2.41 | model against schematic | loop |
-| agreement_peak (overshoot, model against transistors) | at most 20 % | 11.36 | 16.77 | 6.52 | model against schematic | loop |
-| bandwidth_low (least crossover over channels) | at least 5 MHz | 9.18 | 9.09 | 10.45 | model | model |
-| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 16.34 | 12.15 | 17.27 | model | model |
-| phase_margin (least over channels) | at least 45 deg | 61.4 | 62.5 | 61.6 | model | model |
-| lock_time (enable to ready, worst channel) | at most 5 us | 4.368 | 4.380 | 4.312 | model with the logic in Icarus | model |
-| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 3.456 | 2.740 | 3.217 | model from ISF and .noise, BSIM-CMG default noise | model |
+| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -92.29 | -86.28 | -91.40 | schematic estimate | loop |
+| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 2.82 | 2.66 | 3.78 | model against schematic | loop |
+| agreement_peak (overshoot, model against transistors) | at most 20 % | 11.20 | 15.70 | 6.67 | model against schematic | loop |
+| bandwidth_low (least crossover over channels) | at least 5 MHz | 8.62 | 8.92 | 10.20 | model | model |
+| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 15.94 | 13.00 | 17.68 | model | model |
+| phase_margin (least over channels) | at least 45 deg | 61.7 | 61.8 | 61.4 | model | model |
+| lock_time (enable to ready, worst channel) | at most 5 us | 4.372 | 4.396 | 4.340 | model with the logic in Icarus | model |
+| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 2.981 | 2.654 | 2.603 | model from ISF and .noise, BSIM-CMG default noise | model |
 | quadrature_after_trim | at most 2 deg | open | open | open | schematic, calibration part of the bench not built | quadrature |
 | kat_bandwidth (crossover against continuous time) | at most 5 % | 0.055 | | | model | model_kat |
 | kat_phase_margin | at most 3 deg | 0.066 | | | model | model_kat |
@@ -63,47 +60,47 @@ bench's before-trim figures came later and are given below the table.
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | RTL in Icarus | logic |
 | flow rows | | open | | | not built | flow |
 
-The quadrature bench's before-trim part came after that run. Its figures are from the schematic, from
-`signoff sim signoff/cinch_quad.toml quadrature --corner C` at each corner on a machine shared with other
-runs, with 15 mV mismatch at seeds 1 to 4 and every trim at mid code:
+The quadrature bench's before-trim part, from the same run, with 15 mV mismatch at seeds 1 to 4 and every
+trim at mid code:
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| quadrature_before_trim (worst spacing from 90 deg) | none, reported | 17.690 | 13.737 | 23.017 | schematic | quadrature |
-| duty_low (least duty of the four clocks) | none, reported | 42.152 | 44.025 | 40.235 | schematic | quadrature |
-| duty_high (greatest duty of the four clocks) | none, reported | 62.574 | 57.557 | 64.844 | schematic | quadrature |
+| quadrature_before_trim (worst spacing from 90 deg) | none, reported | 29.415 | 19.449 | 35.083 | schematic | quadrature |
+| duty_low (least duty of the four clocks) | none, reported | 38.908 | 44.069 | 36.252 | schematic | quadrature |
+| duty_high (greatest duty of the four clocks) | none, reported | 63.466 | 60.861 | 63.139 | schematic | quadrature |
 
 These errors are more than the delay trim can correct, whose whole range is 9.6 degrees at 3 GHz at tt. Mismatch
-also moves the ring's frequency at a fixed band and vctrl by up to 36 % (1.911 GHz at the 3.0 GHz point, ff_cold,
-seed 1), and the bench measures every seed at its own frequency without retuning (the design note on the
+also moves the ring's frequency at a fixed band and vctrl, by up to 36 % (1.911 GHz at the 3.0 GHz point, ff_cold,
+seed 1) in runs by hand on the bias before its reference amplifier, and the bench measures every seed at its own frequency without retuning (the design note on the
 quadrature bench).
 
 The power figure is the analog IP alone; the logic's share comes with its flow. The ASAP7 model cards carry
-no noise parameters, so the jitter figures rest on the BSIM-CMG default noise parameters. 95 to 96 % of the
+no noise parameters, so the jitter figures rest on the BSIM-CMG default noise parameters. 93 to 95 % of the
 jitter comes from the ring, whose phase noise is set by the replica bias (doc/design-notes/ring-bias-noise.md).
-Every branch of the bias carries 32 times the current it was first sized for, which lowered the ring's phase
-noise by 15 dB (L(1 MHz) -77.2 dBc/Hz at tt in this run) and the jitter from 18.85 to 3.46 ps at tt. The ring
-and bias draw 4.56 mW at tt and 5.18 mW at ff_cold (supply bench). The divider now drives fb through an
-inverter pair, which brought agreement_peak under its limit (see the design note on closing the loop in two
-runs). The loop bench's decks now start with the supply and the replica bias at its operating point, which
-moved the agreement figures (8.23, 11.01, 4.11 % rise and 13.63, 18.62, 10.18 % peak in the run of 160486d)
-to those above (the design note on starting the closed loop).
+Every branch of the bias carries 32 times the current it was first sized for (L(1 MHz) -78.8 dBc/Hz at tt in
+this run). The bias's reference now holds its two drains equal with a small amplifier, and R7 from vdd into
+the master sets the ring's own supply term against a share that does not move with temperature, which
+brought the supply TIE from 0.83, 4.863 and 2.84 ps to 1.774, 1.195 and 1.459 ps (the design note on ring
+supply rejection, section "Holding the reference's drains"). The ring and bias draw 4.49 mW at tt and 5.18 mW
+at ff_cold (supply bench). The divider drives fb through an inverter pair, which brought agreement_peak under
+its limit (see the design note on closing the loop in two runs), and the loop bench's decks start with the
+supply and the replica bias at its operating point (the design note on starting the closed loop).
 
 The loop bench's two runs, from the same CI run:
 
 | Loop at 4.0 GHz (N = 16) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, preset vctrl | 2, 0.330 V | 7, 0.325 V | 0, 0.363 V |
-| local Kvco at the preset (two settled points 25 mV apart) | 7.79 GHz/V | 4.85 GHz/V | 10.69 GHz/V |
-| free-running offset at the preset | +0.14 MHz | +0.14 MHz | +0.45 MHz |
-| settling run: settling to within 1 ps of the final error | 180 ns | 212 ns | 136 ns |
-| settling run: static offset and spread over the last 32 cycles (limit 2 ps) | -1.50, 0.13 ps | -1.64, 0.33 ps | -1.42, 0.01 ps |
-| whole IP: error at the first edge and at cycle 10 | 61.2, -11.7 ps | 60.1, -10.7 ps | 62.0, -14.3 ps |
+| band, preset vctrl | 1, 0.328 V | 5, 0.323 V | 0, 0.354 V |
+| local Kvco at the preset (two settled points 25 mV apart) | 7.85 GHz/V | 5.24 GHz/V | 10.18 GHz/V |
+| free-running offset at the preset | +0.15 MHz | +0.16 MHz | +0.30 MHz |
+| settling run: settling to within 1 ps of the final error | 184 ns | 220 ns | 136 ns |
+| settling run: static offset and spread over the last 32 cycles (limit 2 ps) | -1.47, 0.12 ps | -1.67, 0.35 ps | -1.44, 0.01 ps |
+| whole IP: error at the first edge and at cycle 10 | 61.3, -10.8 ps | 60.1, -10.1 ps | 62.0, -13.9 ps |
 | whole IP: N clk0 cycles in every fb cycle, correction of the right sign | 1, 1 | 1, 1 | 1, 1 |
-| largest difference from the settling run over cycles 0 to 10 | 1.9 ps | 2.5 ps | 1.9 ps |
-| Icp held and as the loop sees it (charge against phase error) | 79.7, 83.5 uA | 102.8, 107.4 uA | 70.8, 75.0 uA |
-| 10-90 % rise, whole IP and model | 19.5, 18.9 ns | 20.1, 21.1 ns | 17.1, 16.7 ns |
-| overshoot past the final error, whole IP and model | 12.0, 10.6 ps | 11.4, 9.5 ps | 14.0, 13.1 ps |
+| largest difference from the settling run over cycles 0 to 10 | 1.7 ps | 2.9 ps | 1.5 ps |
+| Icp held and as the loop sees it (charge against phase error) | 74.8, 78.2 uA | 93.4, 97.4 uA | 70.7, 74.8 uA |
+| 10-90 % rise, whole IP and model | 20.5, 20.0 ns | 20.9, 21.4 ns | 18.3, 17.6 ns |
+| overshoot past the final error, whole IP and model | 12.4, 11.0 ps | 11.5, 9.7 ps | 14.0, 13.1 ps |
 
 ![lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -123,7 +120,8 @@ open rows as at 1x, supply_tie_stretch missed at ss_hot again), is set against t
 36ad9f6 at 1x below. The two versions differ only in the mismatch parameter, which is zero in both runs, and
 in tools and documents. Every row met at 1x is met at 2x. The ring's wire loads are small beside its scaled
 devices, so the range moves by at most 0.6 %. The table was written by `tools/row_table.py compare` from the
-two runs' spec/values.csv.
+two runs' spec/values.csv. Both runs are of the replica bias before its reference amplifier and R7 (b071d3a), so the
+table is not yet of the present cell; the rerun at 2x on it is open (signoff/pending, wire_load_doubled).
 
 | Row | Limit | Corner | 1x figure | 1x margin | 2x figure | 2x margin | change of margin |
 |---|---|---|---|---|---|---|---|
@@ -181,7 +179,8 @@ two runs' spec/values.csv.
 
 `make crossings` runs the locked rows at the four crossings of the corner ranges, outside CI (the design note
 on the corners' crossings). Its one run, on the schematic at 3967121, ended SIGNOFF FAIL: the tuning range
-misses the band from 3.0 to 4.0 GHz at three crossings, and most benches gave no value there.
+misses the band from 3.0 to 4.0 GHz at three crossings, and most benches gave no value there. The run is of the
+replica bias before its reference amplifier and R7 (b071d3a), and has not been repeated on the present cell.
 
 | Row | Limit | ss_cold | ff_hot_low | ss_hot_fast_rc | ff_cold_slow_rc |
 |---|---|---|---|---|---|
@@ -307,7 +306,7 @@ two cores for most of its time.
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 36ad9f6, where
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of b071d3a, where
 `signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running (the loop bench runs
 two ngspice processes for most of its time, so up to eleven ran at once).
 Each bench's time-out in signoff/cinch_quad.toml is at least 2.5 times its longest corner here, because
@@ -315,22 +314,18 @@ machines of this kind differ that much in speed.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 5.9 min | 5.8 min | 6.2 min | 40 min |
-| supply | 10.7 min | 9.9 min | 16.5 min | 45 min |
-| power | 13.7 min | | | 45 min |
-| loop | 19.3 min | 18.5 min | 19.8 min | 50 min |
-| model | 15.7 min | 14.0 min | 17.4 min | 60 min |
-| model_kat, logic | 0.0 min, 0.3 min | | | 2 min, 3 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 32.0 min | | | |
+| ring | 5.5 min | 5.3 min | 6.6 min | 40 min |
+| supply | 10.1 min | 9.2 min | 12.7 min | 45 min |
+| quadrature | 7.8 min | 7.3 min | 8.0 min | 30 min |
+| power | 9.9 min | | | 45 min |
+| loop | 13.9 min | 12.9 min | 14.0 min | 50 min |
+| model | 13.0 min | 12.2 min | 16.0 min | 60 min |
+| model_kat, logic | 0.0 min, 0.2 min | | | 2 min, 3 min |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 28.8 min | | | |
 
-The quadrature bench is not in that run. In `signoff sim` on a shared machine it took 8.7, 7.3 and 9.4 minutes
-at tt, ss_hot and ff_cold by its own timer (quadrature_minutes), and its time-out is 30 minutes.
-
-The loop bench's preset took 4.0 to 5.6 minutes of its time, and the twenty cycles of the whole IP most of
-the rest, with the settling run and the model's block runs beside them. In the run of 160486d the loop bench
-took 25.4, 25.3 and 41.8 minutes and the whole run 52.0 minutes. The other benches ran slower here than
-there (ring 4.7 to 5.1, supply 8.4 to 12.9 minutes). The loop bench's second process, which shared the 8 cores
-with them, is the likely cause; that was not checked.
+The loop bench's preset takes 3 to 4 minutes of its time, and the twenty cycles of the whole IP most of the
+rest, with the settling run and the model's block runs beside them. In the run of 160486d, before the bias's
+start state and the second process, the loop bench took 25.4, 25.3 and 41.8 minutes and the whole run 52.0.
 
 ## Design review
 
