@@ -97,7 +97,11 @@ pending list where its part is not built yet.
        the stage is starved harder. The ring was sized for that (switches four times a starve group, small
        starve groups, ratio 8 in the reference). At tt the in-phase sensitivity is within 0.03 of zero over
        the window. In the sign-off run of the first landing the supply bench added 1.09, 4.90 and 2.99 ps of
-       TIE at tt, ss_hot and ff_cold, so supply_tie is met. The 4 ps stretch goal is still missed at ss_hot.
+       TIE at tt, ss_hot and ff_cold, so supply_tie is met. The reference's drift of vnb with vdd did not
+       track the ring's own term over corners, so the reference's two drains are now held equal by a small
+       amplifier and R7 from vdd into the master sets the ring's term against a share that does not move with
+       temperature. The clean-clone CI run of b071d3a gives 1.774, 1.195 and 1.459 ps, so the 4 ps stretch
+       goal is met at every corner too.
      - supply bench at every corner (supply_tie row), ring-supply-rejection design note
    * - R2
      - The XOR detector cannot see a rising-edge error caused by a duty-cycle difference between two clocks
