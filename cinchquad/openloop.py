@@ -5,8 +5,8 @@ import numpy as np
 from cinchquad import blocks, ipdeck, measure, spice
 
 # Every run starts with the replica bias at its operating point (ipdeck.bias_state)
-# and the ring reaches its settled frequency within about 4 ns (ss_hot) of the
-# start; the settled check on the window fails the run where it has not.
+# and the ring is within 0.01 % of its final frequency about 6 ns after the start
+# at ss_hot; the settled check on the window fails the run where it has not.
 LEAD = 6e-9
 WINDOW = 2e-9
 TIMING_STOP = LEAD + 14e-9

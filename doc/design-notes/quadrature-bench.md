@@ -48,6 +48,8 @@ Every figure here is from the schematic, from `signoff sim signoff/cinch_quad.to
 | duty_max_pct | 62.574 | 57.557 | 64.844 |
 | quadrature_minutes (the bench's own timer) | 8.71 | 7.33 | 9.38 |
 
+These figures are from the replica bias before its reference amplifier and R7. On the present cell the clean-clone CI run of b071d3a (schematic) gave error_before_deg 29.415, 19.449 and 35.083 degrees and duties from 38.908 to 63.466 % at tt, from 44.069 to 60.861 % at ss_hot and from 36.252 to 63.139 % at ff_cold, in 7.8, 7.3 and 8.0 minutes.
+
 Without mismatch every spacing is within 0.03 degrees of 90 and the four duties agree within 0.01 %, at 49.3 to 50.7 %. The vctrl solved on the three-point curve puts the run without mismatch within 1.3 % of its target (4.050 GHz at ff_cold), since the bench takes no refining step as the loop bench does on the whole IP.
 
 The spacings and duties at tt, from the same run:
