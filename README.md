@@ -306,22 +306,23 @@ two cores for most of its time.
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of b071d3a, where
-`signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running (the loop bench runs
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 2a1d81f (exit 0,
+SIGNOFF OPEN, every figure the same as in the run of b071d3a that the results table gives), where
+`signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running but reading files (the loop bench runs
 two ngspice processes for most of its time, so up to eleven ran at once).
 Each bench's time-out in signoff/cinch_quad.toml is at least 2.5 times its longest corner here, because
 machines of this kind differ that much in speed.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 5.5 min | 5.3 min | 6.6 min | 40 min |
-| supply | 10.1 min | 9.2 min | 12.7 min | 45 min |
-| quadrature | 7.8 min | 7.3 min | 8.0 min | 30 min |
-| power | 9.9 min | | | 45 min |
-| loop | 13.9 min | 12.9 min | 14.0 min | 50 min |
-| model | 13.0 min | 12.2 min | 16.0 min | 60 min |
+| ring | 5.3 min | 5.1 min | 6.3 min | 40 min |
+| supply | 10.0 min | 9.0 min | 13.2 min | 45 min |
+| quadrature | 8.4 min | 7.8 min | 8.4 min | 30 min |
+| power | 10.5 min | | | 45 min |
+| loop | 15.1 min | 14.0 min | 15.2 min | 50 min |
+| model | 13.3 min | 12.4 min | 16.3 min | 60 min |
 | model_kat, logic | 0.0 min, 0.2 min | | | 2 min, 3 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 28.8 min | | | |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 30.3 min | | | |
 
 The loop bench's preset takes 3 to 4 minutes of its time, and the twenty cycles of the whole IP most of the
 rest, with the settling run and the model's block runs beside them. In the run of 160486d, before the bias's
