@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test bias hold loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic crossings signoff-wire2
+.PHONY: all setup netlists test bias hold loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic crossings signoff-wire2 seeds
 
 all: netlists
 
@@ -110,6 +110,12 @@ signoff: setup netlists
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; \
 	done
+
+# the seed benches at 50 seeds and every corner, outside CI; figures in build/runs/seeds
+SEEDS ?= 50
+
+seeds: setup netlists
+	$(PYTHON) benches/seeds_sweep.py --seeds $(SEEDS)
 
 # the crossings' own corners, outside CI (tools/crossings_config.py)
 crossings: setup netlists

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cinchquad import blocks, noise, plant  # noqa: E402
 from cinchquad.measure import MeasureError  # noqa: E402
-from cinchquad.spice import SimulationError, corner_value, workdir  # noqa: E402
+from cinchquad.spice import SimulationError, workdir  # noqa: E402
 
 CURVE_VOLTAGES = (blocks.WINDOW_LOW, blocks.WINDOW_MID, blocks.WINDOW_HIGH)
 
@@ -88,7 +88,7 @@ def loop_figures(record, channels):
     from cinchquad.model import crossover
 
     figures, results = {}, []
-    for channel, parameters in zip(channels, loop_parameters(record, channels)):
+    for channel, parameters in zip(channels, plant.loop_parameters(record, channels)):
         bandwidth, margin = crossover(parameters)
         results.append((bandwidth, margin))
         key = f"n{channel['ndiv']}_b{channel['band']}"
@@ -149,7 +149,7 @@ def jitter_figures(record, channels, directory, plot=None):
                "ring_fom_dbc": ring.figures["fom_dbc"]}
 
     pumps, worst = {}, None
-    for channel, parameters in zip(channels, loop_parameters(record, channels)):
+    for channel, parameters in zip(channels, plant.loop_parameters(record, channels)):
         key = (channel["band"], round(channel["vctrl"], 4))
         if key not in pumps:
             pumps[key] = noise.pump_current_noise(directory / "noise", channel["band"], channel["vctrl"],
@@ -171,16 +171,6 @@ def jitter_figures(record, channels, directory, plot=None):
         corner = os.environ.get("SIGNOFF_CORNER", "tt")
         phase_noise_by_source(plot, result, title=f"loop model, {corner}, {name}")
     return figures
-
-
-def loop_parameters(record, channels):
-    from cinchquad.model import LoopParameters
-
-    temperature = corner_value("temp", 25.0) + 273.15
-    return [LoopParameters(fref=record["fref"], ndiv=channel["ndiv"], icp=channel["icp"],
-                           kvco=channel["kvco"], r=record["r"], c1=record["c1"], c2=record["c2"],
-                           treset=record["treset"], tdiv=record["tdiv"], temperature=temperature)
-            for channel in channels]
 
 
 def plant_figures(record, channels):

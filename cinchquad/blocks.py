@@ -94,11 +94,15 @@ def settled_frequency(time, plus, minus, start, stop, limit=HALVES_LIMIT):
 
 
 def ring_frequency(code, vctrl, directory, step=RING_STEP, settle=RING_SETTLE,
-                   window=RING_WINDOW):
-    """Settled ring frequency (ph0 - ph4) of one band at one held vctrl."""
-    name = f"ring_b{code}_v{round(vctrl * 1e4):04d}"
+                   window=RING_WINDOW, seed=None):
+    """Settled ring frequency (ph0 - ph4) of one band at one held vctrl.
+
+    With a seed every device of the deck carries that seed's threshold shifts.
+    """
+    name = f"ring_b{code}_v{round(vctrl * 1e4):04d}" + ("" if seed is None else f"_s{seed}")
     stop = settle + window
-    spice.run(ring_deck(code, vctrl, stop, f"{name}.txt", step), directory, name)
+    deck = ring_deck(code, vctrl, stop, f"{name}.txt", step)
+    spice.run(deck if seed is None else spice.with_mismatch(deck, seed), directory, name)
     time, (plus, minus) = spice.read_wrdata(Path(directory) / f"{name}.txt", 2)
     return settled_frequency(time, plus, minus, settle, stop)
 

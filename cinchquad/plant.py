@@ -32,20 +32,31 @@ def search_bands(middle, target, resolution=COUNT_RESOLUTION):
 
     middle maps each code to its ring frequency at mid-window. A comparison of
     a count with the target goes either way when the two lie within resolution
-    of the target, so every such branch is followed.
+    of the target, so every such branch is followed. A dict is checked whole,
+    while any other mapping is read only at the codes that the search visits,
+    so a mapping that runs each band when it is read runs no more than needed.
     """
     target = _finite(target, "target")
     if target <= 0 or not 0 <= resolution < 1:
         raise MeasureError("the target must be positive and the resolution within 0 to 1")
-    frequencies = {}
-    for code, value in dict(middle).items():
-        frequencies[int(code)] = _finite(value, f"band {code}")
-    if sorted(frequencies) != list(range(16)):
+    if sorted(int(code) for code in middle.keys()) != list(range(16)):
         raise MeasureError("the search needs the mid-window frequency of all 16 codes")
+    known = {int(code): code for code in middle.keys()}
+    read = {}
+
+    def frequency(code):
+        if code not in read:
+            read[code] = _finite(middle[known[code]], f"band {code}")
+        return read[code]
+
+    # a table is checked whole, a mapping that runs each band is read where the search goes
+    if isinstance(middle, dict):
+        for code in known:
+            frequency(code)
     margin = resolution * target
 
     def faster(code):
-        gap = frequencies[code] - target
+        gap = frequency(code) - target
         if gap > margin:
             return (True,)
         if gap < -margin:
@@ -60,7 +71,7 @@ def search_bands(middle, target, resolution=COUNT_RESOLUTION):
             if not 0 <= neighbour <= 15:
                 left.add(code)
                 continue
-            gap = abs(frequencies[neighbour] - target) - abs(frequencies[code] - target)
+            gap = abs(frequency(neighbour) - target) - abs(frequency(code) - target)
             if gap < -margin:
                 left.add(neighbour)
             elif gap > margin:
@@ -115,6 +126,16 @@ def locked_vctrl(points, target, low=WINDOW_LOW, high=WINDOW_HIGH):
     return float(min(roots, key=lambda r: abs(r - 0.5 * (low + high))))
 
 
+def curve_slope(points, vctrl):
+    """Slope (Hz/V) at vctrl of the polynomial that locked_vctrl fits to a band's points."""
+    voltages, frequencies = curve_array(points)
+    fit = np.polyfit(voltages, frequencies, min(2, voltages.size - 1))
+    slope = float(np.polyval(np.polyder(fit), _finite(vctrl, "vctrl")))
+    if slope <= 0:
+        raise MeasureError(f"the fitted curve falls with vctrl at {vctrl:.3f} V")
+    return slope
+
+
 def slope_pair(lower, upper):
     """Local slope (Hz/V) and centre (vctrl, Hz) of two settled points."""
     (v0, f0), (v1, f1) = ((_finite(v, "vctrl"), _finite(f, "frequency")) for v, f in (lower, upper))
@@ -165,3 +186,15 @@ def write_plant(record, path):
     with open(path, "w") as handle:
         json.dump(record, handle, indent=1)
         handle.write("\n")
+
+
+def loop_parameters(record, channels):
+    """The z-domain loop of each channel from the plant record and the channel's own Kvco and Icp."""
+    from cinchquad.model import LoopParameters
+    from cinchquad.spice import corner_value
+
+    temperature = corner_value("temp", 25.0) + 273.15
+    return [LoopParameters(fref=record["fref"], ndiv=channel["ndiv"], icp=channel["icp"],
+                           kvco=channel["kvco"], r=record["r"], c1=record["c1"], c2=record["c2"],
+                           treset=record["treset"], tdiv=record["tdiv"], temperature=temperature)
+            for channel in channels]

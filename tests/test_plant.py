@@ -152,3 +152,23 @@ def test_plant_record_refuses_garbled_figures():
         plant.plant_record("tt", bands, {0: 70e-6}, {"r": 1600.0, "c1": 40e-12}, 39e-12, 38e-12)
     with pytest.raises(MeasureError):
         plant.plant_record("tt", bands, {0: 70e-6}, filter_values, "wide", 38e-12)
+
+
+def test_curve_slope_of_a_quadratic():
+    # f = 4 GHz + 8 GHz/V (v - 0.325) - 10 GHz/V^2 (v - 0.325)^2
+    def f(v):
+        return 4e9 + 8e9 * (v - 0.325) - 10e9 * (v - 0.325) ** 2
+
+    points = [[v, f(v)] for v in (0.45, 0.2, 0.325)]
+    assert plant.curve_slope(points, 0.325) == pytest.approx(8e9, rel=1e-9)
+    assert plant.curve_slope(points, 0.4) == pytest.approx(8e9 - 20e9 * 0.075, rel=1e-9)
+    # the locked point of the same fit lies where the slope is taken
+    vctrl = plant.locked_vctrl(points, f(0.3))
+    assert vctrl == pytest.approx(0.3, abs=1e-9)
+
+
+def test_curve_slope_refuses_a_falling_or_garbled_curve():
+    with pytest.raises(MeasureError):
+        plant.curve_slope([[0.2, 5e9], [0.45, 4e9]], 0.3)
+    with pytest.raises(MeasureError):
+        plant.curve_slope([[0.2, 4e9], [0.45, float("nan")]], 0.3)

@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""The loop of every channel on mismatched parts, each retuned by the band search and vctrl."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from cinchquad import blocks, plant, seeds  # noqa: E402
+from cinchquad.measure import MeasureError  # noqa: E402
+from cinchquad.spice import SimulationError, workdir  # noqa: E402
+
+
+# The loop sees the pump's charge against phase error, a few percent above its
+# held current. Their ratio is measured on the nominal part at one point and
+# scales every seed's held Icp, as the model bench scales the nominal part's.
+CHARGE_POINT = (7, blocks.WINDOW_MID)
+
+
+def part_plant(part):
+    """The part's locked channels and its pump's Icp of every code at mid-window."""
+    icp = {code: seeds.pump_rest(part, code, blocks.WINDOW_MID)["icp"] for code in blocks.CODES}
+    channels = [] if part.seed is None else seeds.retune(part)
+    return {"channels": channels, "icp": icp}
+
+
+def charge_gain_ratio(directory):
+    held = seeds.pump_rest(seeds.Part(None, directory), *CHARGE_POINT)["icp"]
+    return blocks.pump_charge_gain(*CHARGE_POINT, directory)["gain"] / held
+
+
+def main(argv=()):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--seeds", type=int, default=len(seeds.SEEDS), help="seeds 1 to N")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
+    options = parser.parse_args(argv)
+    directory = workdir("loop_seeds")
+    try:
+        parts = seeds.each_part(part_plant, range(1, options.seeds + 1), directory,
+                                options.workers, "loop_seeds")
+        ratio = charge_gain_ratio(directory)
+        record = {"fref": plant.FREF, "treset": blocks.pfd_reset_width(directory),
+                  "tdiv": blocks.divider_delay(directory), **blocks.loop_filter()}
+        figures = seeds.loop_spread(parts, record, ratio)
+    except (SimulationError, MeasureError) as error:
+        print(f"loop_seeds: {error}", file=sys.stderr)
+        return 1
+    print(f"charge_gain_ratio = {ratio:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
