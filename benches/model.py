@@ -50,7 +50,11 @@ def locked_channels(record, directory):
         target = ndiv * record["fref"]
         for code in plant.search_bands(middle, target):
             points = record["bands"][str(code)]
-            guess = plant.locked_vctrl(points, target)
+            try:
+                guess = plant.locked_vctrl(points, target)
+            except MeasureError as error:
+                raise MeasureError(f"no band reaches {target / 1e9:.3f} GHz at "
+                                   f"{record['corner']}: band {code}: {error}") from error
             pair = [[v, blocks.ring_frequency(code, v, directory)]
                     for v in plant.pair_voltages(guess, PAIR_HALF_SPAN)]
             slope, (centre, frequency) = plant.slope_pair(*pair)

@@ -35,6 +35,7 @@ def use_corner(corner, directory):
     header.write_text("\n".join([f".include {pdk}/asap7/models/ngspice/{MODELS[process]}", f".temp {temp}",
                                  f".param vdd={vdd}", f".param rscale={scale}",
                                  f".param cscale={scale}", ""]))
+    os.environ["SIGNOFF_CORNER"] = corner
     os.environ["SIGNOFF_HEADER"] = str(header)
     os.environ["SIGNOFF_VDD"] = str(vdd)
     os.environ["SIGNOFF_PROCESS"] = process

@@ -91,7 +91,8 @@ def run_seed(directory, point, seed, step, name):
             raise
         print(f"note: {name} stopped on a collapsed time step at {step}, rerun at 1 ps")
         spice.run(seed_deck(point, seed, "1p", name), directory, name)
-    t, waves = spice.read_wrdata(directory / f"{name}.dat", len(SAVES))
+    t, waves = spice.read_wrdata(directory / f"{name}.dat", len(SAVES),
+                                stop_time(point["target"]))
 
     spacing, duty, frequency = phase_figures(t, waves, 0.5 * vdd, LEAD)
     # the settled check covers the measured cycles and a quarter period past them

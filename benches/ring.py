@@ -68,7 +68,7 @@ def measure_start(directory):
     deck = blocks.ring_deck(START_CODE, POINTS[1][1], START_STOP, f"{name}.txt", ramp=True,
                             phases=phases)
     run(deck, directory, name)
-    time, waves = read_wrdata(directory / f"{name}.txt", 8)
+    time, waves = read_wrdata(directory / f"{name}.txt", 8, START_STOP)
     return start_order_ok(time, waves, START_STOP - START_WINDOW)
 
 

@@ -9,7 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cinchquad.measure import MeasureError, mean_power, rising_edges, tie_pp  # noqa: E402
+from cinchquad.measure import (MeasureError, cycles_window, mean_power, rising_edges,  # noqa: E402
+                               tie_pp)
 from cinchquad.spice import (SimulationError, corner_header, corner_value,  # noqa: E402
                              corner_value_text, leaf_cells, levels, read_wrdata, run, workdir)
 
@@ -76,9 +77,9 @@ wrdata {name}.txt {vectors}
 """
 
 
-def clock_edges(directory, name, count=1):
+def clock_edges(directory, name, stop, count=1):
     """Rising clk0 edges, and with count=4 also the ring's own ph0 - ph4 edges and current."""
-    time, waves = read_wrdata(directory / f"{name}.txt", count)
+    time, waves = read_wrdata(directory / f"{name}.txt", count, stop)
     clock = rising_edges(time, waves[0], 0.5 * corner_value("vdd", 0.7))
     if count == 1:
         return clock
@@ -87,8 +88,16 @@ def clock_edges(directory, name, count=1):
 
 def search_frequency(directory, code, vctrl, step=None):
     name = "search"
+    window = SEARCH_STOP - SEARCH_SETTLE
     run(supply_deck(name, code, vctrl, SEARCH_STOP, step=step), directory, name)
-    edges = clock_edges(directory, name)
+    edges = clock_edges(directory, name, SEARCH_STOP)
+
+    # a slow band is run again for enough cycles
+    stretched = cycles_window(edges, SEARCH_SETTLE, window, 2)
+    if stretched > window:
+        stop = SEARCH_SETTLE + stretched
+        run(supply_deck(name, code, vctrl, stop, step=step), directory, name)
+        edges = clock_edges(directory, name, stop)
     edges = edges[edges >= SEARCH_SETTLE]
     if edges.size < 3:
         raise MeasureError(f"band {code} at {vctrl:.3f} V gives fewer than three clk0 edges")
@@ -135,7 +144,8 @@ def solve_vctrl(measure, first, f_first, iterations=8, tolerance=2e6):
         low, f_low = high, f_high
         high, f_high = guess, measure(guess)
     if abs(f_high - TARGET) > 0.01 * TARGET:
-        raise MeasureError(f"no vctrl in the window gives {TARGET / 1e9:g} GHz")
+        raise MeasureError(f"no band reaches {TARGET / 1e9:g} GHz at "
+                           f"{corner_value_text('corner', 'tt')}: no vctrl in the window gives it")
     return high, f_high
 
 
@@ -205,7 +215,7 @@ def main(argv=None):
             deck = supply_deck(label, code, vctrl, stop, ripple, save=("clk0", "ph0", "ph4", "i(vring)"),
                                step=step)
             run(deck, directory, label)
-            edges[label], ring_edges[label], ring_current[label] = clock_edges(directory, label, count=4)
+            edges[label], ring_edges[label], ring_current[label] = clock_edges(directory, label, stop, count=4)
 
         # window ends half a period after an edge, so no edge sits on an end
         quiet = edges["quiet"]

@@ -85,7 +85,7 @@ def run(name, band, vctrl, drive=(), release=RELEASE, step=0.0):
     directory = spice.workdir("vctrl_ripple")
     spice.run("\n".join(lines + ipdeck.run_control(SAVES, release, f"{name}.dat")), directory,
               name)
-    t, (clk0, vctrl_wave) = spice.read_wrdata(directory / f"{name}.dat", 2)
+    t, (clk0, vctrl_wave) = spice.read_wrdata(directory / f"{name}.dat", 2, STOP)
     edges = measure.rising_edges(t, clk0, 0.5 * vdd)
     return frequency(edges, *WINDOW), measure.window_mean(t, vctrl_wave, *WINDOW), edges
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from cinchquad import measure
-from cinchquad.spice import read_wrdata, run
+from cinchquad.spice import read_wrdata, run, tran_stop
 
 DEFAULTS = {
     "fref": 250e6,
@@ -148,7 +148,7 @@ def simulate(directory, name="loop", **options):
     directory = Path(directory)
     text, p = deck(name=name, **options)
     run(text, directory, name)
-    time, values = read_wrdata(directory / f"{name}.dat", len(SIGNALS))
+    time, values = read_wrdata(directory / f"{name}.dat", len(SIGNALS), tran_stop(text))
     wave = dict(zip(SIGNALS, values))
 
     # dac_bridge ramps start on the event, so the half-way crossings sit half

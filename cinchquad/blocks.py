@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from cinchquad import ipdeck, spice
-from cinchquad.measure import MeasureError, crossings, frequency, rising_edges
+from cinchquad.measure import MeasureError, crossings, cycles_window, frequency, rising_edges
 
 WINDOW_LOW, WINDOW_HIGH = 0.20, 0.45
 WINDOW_MID = 0.5 * (WINDOW_LOW + WINDOW_HIGH)
@@ -17,6 +17,7 @@ CODES = range(16)
 RING_STEP = 2.5e-12
 RING_SETTLE = 3.5e-9
 RING_WINDOW = 2.5e-9
+RING_CYCLES = 4
 HALVES_LIMIT = 5e-4
 
 RING_LOAD = """.subckt ring_load a vdd vss
@@ -94,13 +95,25 @@ def settled_frequency(time, plus, minus, start, stop, limit=HALVES_LIMIT):
 
 
 def ring_frequency(code, vctrl, directory, step=RING_STEP, settle=RING_SETTLE,
-                   window=RING_WINDOW):
-    """Settled ring frequency (ph0 - ph4) of one band at one held vctrl."""
+                   window=RING_WINDOW, cycles=RING_CYCLES):
+    """Settled ring frequency (ph0 - ph4) of one band at one held vctrl.
+
+    A band too slow to give `cycles` periods in the window is run again with
+    the window stretched to hold them, at the period of the first run.
+    """
     name = f"ring_b{code}_v{round(vctrl * 1e4):04d}"
-    stop = settle + window
-    spice.run(ring_deck(code, vctrl, stop, f"{name}.txt", step), directory, name)
-    time, (plus, minus) = spice.read_wrdata(Path(directory) / f"{name}.txt", 2)
-    return settled_frequency(time, plus, minus, settle, stop)
+
+    def simulate(stop):
+        spice.run(ring_deck(code, vctrl, stop, f"{name}.txt", step), directory, name)
+        time, (plus, minus) = spice.read_wrdata(Path(directory) / f"{name}.txt", 2, stop)
+        return time, plus, minus
+
+    time, plus, minus = simulate(settle + window)
+    stretched = cycles_window(crossings(time, plus - minus, 0.0), settle, window, cycles)
+    if stretched > window:
+        window = stretched
+        time, plus, minus = simulate(settle + window)
+    return settled_frequency(time, plus, minus, settle, settle + window)
 
 
 def band_curve(code, voltages, directory, **options):
@@ -355,9 +368,10 @@ def pfd_rows(time, waves, vdd, errors_ps):
 def pfd_cycles(errors_ps, directory, name="pfd"):
     """Run the PFD through the given errors; returns (rows, saved waves, supply current)."""
     directory = Path(directory)
-    log = spice.run(pfd_deck(errors_ps, f"{name}.dat"), directory, name)
+    deck = pfd_deck(errors_ps, f"{name}.dat")
+    log = spice.run(deck, directory, name)
     current = spice.measures(log, ["supply_current"])["supply_current"]
-    time, waves = spice.read_wrdata(directory / f"{name}.dat", len(PFD_SAVED))
+    time, waves = spice.read_wrdata(directory / f"{name}.dat", len(PFD_SAVED), spice.tran_stop(deck))
     vdd = spice.corner_value("vdd", 0.7)
     return pfd_rows(time, waves, vdd, errors_ps), (time, waves), current
 
@@ -570,7 +584,7 @@ def divider_run(ratio, clock, start, cycles, directory, name, clock_load=0.0, ne
     directory = Path(directory)
     deck = divider_deck(ratio, clock, start, cycles, f"{name}.txt", clock_load, netlists)
     spice.run(deck, directory, name)
-    time, waves = spice.read_wrdata(directory / f"{name}.txt", 4)
+    time, waves = spice.read_wrdata(directory / f"{name}.txt", 4, spice.tran_stop(deck))
     return (time, *waves)
 
 

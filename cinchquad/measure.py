@@ -90,6 +90,25 @@ def frequency(edges, skip=0):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def cycles_window(edges, start, window, cycles):
+    """Length of a window from start that holds `cycles` whole periods, never less than window.
+
+    A window that already holds them is returned as it is. Otherwise the period
+    is the median spacing of the edges after start, or of every edge where
+    fewer than two lie after it, and the window is stretched to cycles + 2 of
+    them to cover its phase against the edges and a drift of the estimate.
+    """
+    edges = _edges(edges, "edges for the period", 2)
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+        raise MeasureError(f"cycles must be a positive whole number, not {cycles!r}")
+    window = _positive(window, "window")
+    inside = edges[edges >= start]
+    if np.count_nonzero(inside <= start + window) >= cycles + 1:
+        return window
+    basis = inside if inside.size >= 2 else edges
+    return max(window, (cycles + 2) * float(np.median(np.diff(basis))))
+
+
 def tie_pp(edges_a, edges_b, skip_before, window):
     """Peak-to-peak, detrended, of edges_b minus edges_a over [skip_before, skip_before + window).
 

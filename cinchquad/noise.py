@@ -588,7 +588,7 @@ def ring_runs(directory, name, band, vctrl, frequency_guess, kicks, sizes, step)
     vdd = spice.corner_value("vdd", 0.7)
     spice.run(kick_deck(band, vctrl, [], [], SETTLE, f"{name}_settle.dat", step), directory,
               f"{name}_settle")
-    t, waves = spice.read_wrdata(directory / f"{name}_settle.dat", len(RING_SAVES))
+    t, waves = spice.read_wrdata(directory / f"{name}_settle.dat", len(RING_SAVES), SETTLE)
     series = edge_series(t, waves[:NODES], vdd)
     period = settled_period(series[1], SETTLE)
     check_frequency(period, frequency_guess)
@@ -598,7 +598,7 @@ def ring_runs(directory, name, band, vctrl, frequency_guess, kicks, sizes, step)
     times, charges, index = kick_schedule(period, origin, SETTLE + 0.5 * period, kicks, sizes)
     stop = times[-1] + (SPACING_CYCLES + 0.5) * period
     spice.run(kick_deck(band, vctrl, times, charges, stop, f"{name}.dat", step), directory, name)
-    t, waves = spice.read_wrdata(directory / f"{name}.dat", len(RING_SAVES))
+    t, waves = spice.read_wrdata(directory / f"{name}.dat", len(RING_SAVES), stop)
     return t, waves, times, charges, index, period
 
 

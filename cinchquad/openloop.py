@@ -1,5 +1,7 @@
 """Open-loop runs of the whole IP with vctrl forced: band choice and vctrl preset."""
 
+import sys
+
 import numpy as np
 
 from cinchquad import blocks, ipdeck, measure, spice
@@ -9,6 +11,8 @@ from cinchquad import blocks, ipdeck, measure, spice
 # at ss_hot; the settled check on the window fails the run where it has not.
 LEAD = 6e-9
 WINDOW = 2e-9
+# a window holds at least this many periods, stretched from WINDOW on a slow band
+WINDOW_CYCLES = 4
 TIMING_STOP = LEAD + 14e-9
 BEHIND = 100e-12
 # 2 ps at every corner: with the supply and the bias in the start state and every
@@ -27,16 +31,32 @@ def free_frequency(directory, band, vctrl, name, window=WINDOW):
     """
     title = f"open loop band {band}"
     bias = ipdeck.bias_state(directory, vctrl, f"{name}_bias")
+
+    def simulate(stop, step=STEP):
+        spice.run(ipdeck.ring_deck(title, band, vctrl, stop, f"{name}.dat", tstep=step, bias=bias),
+                  directory, name)
+        t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1, stop)
+        return t, clk0
+
     try:
-        spice.run(ipdeck.ring_deck(title, band, vctrl, LEAD + window, f"{name}.dat",
-                                   tstep=STEP, bias=bias), directory, name)
-        t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
-        return settled(t, clk0, LEAD + window)
+        return settled_run(simulate, window)
     except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"note: {name} at {STEP} failed ({error}), rerun at 1 ps")
-    spice.run(ipdeck.ring_deck(title, band, vctrl, LEAD + window, f"{name}.dat", tstep="1p",
-                               bias=bias), directory, name)
-    t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
+        print(f"note: {name} at {STEP} failed ({error}), rerun at 1 ps", file=sys.stderr)
+    return settled_run(lambda stop: simulate(stop, "1p"), window)
+
+
+def settled_run(simulate, window):
+    """Settled clk0 frequency from simulate(stop), which returns the run's time and clk0.
+
+    A band too slow to give WINDOW_CYCLES periods in the window is run again
+    with the window stretched to hold them, at the period of the first run.
+    """
+    t, clk0 = simulate(LEAD + window)
+    edges = measure.crossings(t, clk0, 0.5 * spice.corner_value("vdd", 0.7))
+    stretched = measure.cycles_window(edges, LEAD, window, WINDOW_CYCLES)
+    if stretched > window:
+        window = stretched
+        t, clk0 = simulate(LEAD + window)
     return settled(t, clk0, LEAD + window)
 
 
@@ -58,19 +78,21 @@ def run_ip(directory, name, fallback=True, **deck):
         if not fallback or "Timestep too small" not in str(error):
             raise
         print(f"note: {name} stopped on a collapsed time step at {STEP}, "
-              "rerun at 1 ps")
+              "rerun at 1 ps", file=sys.stderr)
         spice.run(ipdeck.ip_deck(tstep="1p", **deck), directory, name)
 
 
 def free_frequency_ip(directory, band, ndiv, vctrl, name):
     """clk0 frequency with vctrl forced, on the loop with all its loads."""
-    run_ip(directory, name, title=f"open loop band {band}", band=band, ndiv=ndiv,
-           tstop=LEAD + WINDOW, vctrl=vctrl,
-           ic=ipdeck.start_state(vctrl, bias=ipdeck.bias_state(directory, vctrl, f"{name}_bias")),
-           saves=("v(clk0)",),
-           data_file=f"{name}.dat")
-    t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1)
-    return settled(t, clk0)
+    start = ipdeck.start_state(vctrl, bias=ipdeck.bias_state(directory, vctrl, f"{name}_bias"))
+
+    def simulate(stop):
+        run_ip(directory, name, title=f"open loop band {band}", band=band, ndiv=ndiv, tstop=stop,
+               vctrl=vctrl, ic=start, saves=("v(clk0)",), data_file=f"{name}.dat")
+        t, (clk0,) = spice.read_wrdata(directory / f"{name}.dat", 1, stop)
+        return t, clk0
+
+    return settled_run(simulate, WINDOW)
 
 
 def ring_preset(directory, target, prefix="", window=WINDOW):
@@ -78,8 +100,8 @@ def ring_preset(directory, target, prefix="", window=WINDOW):
 
     A binary search at mid-window picks the band, the nearer of it and its
     neighbour is kept, and vctrl is solved on that band's three-point curve.
-    Returns the band, vctrl and the band's quadratic fit. Below 4 GHz the low
-    end of a band's curve needs a longer window than WINDOW for its five edges.
+    Returns the band, vctrl and the band's quadratic fit. A target that no
+    band reaches is reported with the corner's name.
     """
     middle = 0.5 * (WINDOW_LOW + WINDOW_HIGH)
     code = 0
@@ -102,15 +124,17 @@ def ring_preset(directory, target, prefix="", window=WINDOW):
 
     curve = [free_frequency(directory, code, WINDOW_LOW, f"{prefix}curve_low", window), found[code],
              free_frequency(directory, code, WINDOW_HIGH, f"{prefix}curve_high", window)]
+    missed = f"no band reaches {target / 1e9:.3f} GHz at {spice.corner_name()}"
     if not curve[0] <= target <= curve[-1]:
         raise spice.SimulationError(
-            f"band {code} spans {curve[0] / 1e9:.3f} to {curve[-1] / 1e9:.3f} GHz, "
-            f"which misses {target / 1e9:.3f} GHz")
+            f"{missed}: the nearest, band {code}, spans {curve[0] / 1e9:.3f} to "
+            f"{curve[-1] / 1e9:.3f} GHz")
     fit = np.polyfit([WINDOW_LOW, middle, WINDOW_HIGH], curve, 2)
     roots = np.roots(fit - np.array([0, 0, target]))
     roots = [r.real for r in roots if abs(r.imag) < 1e-12 and WINDOW_LOW <= r.real <= WINDOW_HIGH]
     if not roots:
-        raise spice.SimulationError("no vctrl in the window meets the target")
+        raise spice.SimulationError(f"{missed}: band {code}'s fit meets it at no vctrl "
+                                    f"from {WINDOW_LOW} to {WINDOW_HIGH} V")
     return {"band": code, "vctrl": roots[0], "fit": fit}
 
 
@@ -158,7 +182,7 @@ def timing_run(directory, band, ndiv, vctrl):
            ic=ipdeck.start_state(vctrl, bias=ipdeck.bias_state(directory, vctrl, "timing_bias")),
            saves=("v(clk0)", "v(fb)"),
            data_file="timing.dat")
-    t, (clk0, fb) = spice.read_wrdata(directory / "timing.dat", 2)
+    t, (clk0, fb) = spice.read_wrdata(directory / "timing.dat", 2, TIMING_STOP)
     edges = measure.rising_edges(t, clk0, 0.5 * vdd)
     return settled(t, clk0, TIMING_STOP), measure.rising_edges(t, fb, 0.5 * vdd), edges
 
@@ -201,5 +225,5 @@ def closed_loop(directory, point, fb_edges, phase_error, stop, saves, name, top=
                                  ipdeck.bias_state(directory, point["vctrl"], f"{name}_bias")),
            saves=saves, data_file=f"{name}.dat",
            top=top)
-    t, waves = spice.read_wrdata(directory / f"{name}.dat", len(saves))
+    t, waves = spice.read_wrdata(directory / f"{name}.dat", len(saves), stop)
     return t, waves, release, step

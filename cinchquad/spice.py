@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -106,19 +108,51 @@ def workdir(default_name):
     return path
 
 
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def stale_outputs(deck, directory, name):
+    """Files that a run of deck as name writes: its log, raw file and every wrdata file."""
+    directory = Path(directory)
+    paths = [directory / f"{name}.log", directory / f"{name}.raw"]
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in ("wrdata", "write"):
+            if "/" not in words[1] and "$" not in words[1]:
+                paths.append(directory / words[1])
+    return paths
+
+
 def run(deck, directory, name, timeout=None):
     """Run one deck in batch mode and return its log text.
 
     ASAP7 runs can stop early and still exit 0, so callers must check that
-    every measure they need is present (see measures()).
+    every measure they need is present (see measures()) and read waveforms
+    through read_wrdata, which checks the stop time.
     """
     directory = Path(directory)
+    for path in stale_outputs(deck, directory, name):
+        path.unlink(missing_ok=True)
     (directory / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi_path()))
     deck_path = directory / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = directory / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory,
-                            capture_output=True, text=True, timeout=timeout)
+
+    # progress on stderr, since stdout carries only the bench's figures
+    corner = corner_name()
+    print(f"ngspice {name} at {corner}: started", file=sys.stderr, flush=True)
+    begin = time.monotonic()
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        print(f"ngspice {name} at {corner}: timed out after {time.monotonic() - begin:.1f} s",
+              file=sys.stderr, flush=True)
+        raise
+    print(f"ngspice {name} at {corner}: ended after {time.monotonic() - begin:.1f} s",
+          file=sys.stderr, flush=True)
+
     log = result.stdout + result.stderr
     log_path.write_text(log)
     if result.returncode != 0:
@@ -146,11 +180,42 @@ def measures(log, names):
     return {n: found[n.lower()] for n in names}
 
 
-def read_wrdata(path, count):
-    """Read an ngspice wrdata file of `count` vectors as (time, [values])."""
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
+
+
+def tran_stop(deck):
+    """Stop time of the deck's transient, from its .tran line (or tran in .control)."""
+    found = []
+    for line in deck.splitlines():
+        words = line.lower().split()
+        if len(words) >= 3 and words[0] in (".tran", "tran"):
+            match = NUMBER.match(words[2])
+            if not match:
+                raise SimulationError(f"cannot read the stop time in '{line.strip()}'")
+            found.append(float(match.group(1)) * SCALE.get(match.group(2), 1.0))
+    if len(found) != 1:
+        raise SimulationError(f"the deck has {len(found)} transients, not one")
+    return found[0]
+
+
+# ngspice ends a transient on its stop time, and wrdata writes six digits, and wrdata writes six digits
+STOP_TOLERANCE = 1e-4
+
+
+def read_wrdata(path, count, stop):
+    """Read an ngspice wrdata file of `count` vectors as (time, [values]).
+
+    A run that ends early can still exit 0 and leave a readable file, so the
+    last time point must reach stop (the transient's stop time) within
+    STOP_TOLERANCE of it.
+    """
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"{path} was not written")
+    if not stop > 0:
+        raise SimulationError(f"{path}: stop time {stop!r} is not positive")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
@@ -158,4 +223,7 @@ def read_wrdata(path, count):
     if data.shape[0] < 2 or data.shape[1] != 2 * count:
         raise SimulationError(f"{path}: expected {2 * count} columns, found {data.shape[1]}")
     time = data[:, 0]
+    if time[-1] < stop * (1 - STOP_TOLERANCE):
+        raise SimulationError(f"{path}: the record ends at {time[-1]:.6g} s, short of its stop "
+                              f"time {stop:.6g} s")
     return time, [data[:, 2 * i + 1] for i in range(count)]

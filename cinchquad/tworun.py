@@ -1,5 +1,7 @@
 """Settling run of the two-run method: pump, detector and filter on transistors, ring and divider behavioural."""
 
+import sys
+
 import numpy as np
 
 from cinchquad import ipdeck, measure, openloop, spice
@@ -94,7 +96,8 @@ def _run(directory, name, **deck):
     except spice.SimulationError as error:
         if "Timestep too small" not in str(error):
             raise
-        print(f"note: {name} stopped on a collapsed time step at {STEP}, rerun at 1 ps")
+        print(f"note: {name} stopped on a collapsed time step at {STEP}, rerun at 1 ps",
+              file=sys.stderr)
         spice.run(settling_deck(tstep="1p", **deck), directory, name)
 
 
@@ -110,7 +113,8 @@ def settling_run(directory, point, phase_error, stop, name="settling"):
         _run(directory, f"{name}_timing", point=point, title="settling timing",
              stop=openloop.TIMING_STOP, data_file=f"{name}_timing.dat",
              saves=("v(fb)", "v(ring)"), driver_delay=driver_delay)
-        t, (fb, ring) = spice.read_wrdata(directory / f"{name}_timing.dat", 2)
+        t, (fb, ring) = spice.read_wrdata(directory / f"{name}_timing.dat", 2,
+                                          openloop.TIMING_STOP)
         fb_edges = measure.rising_edges(t, fb, 0.5 * vdd)
         delay = openloop.fb_delay(measure.rising_edges(t, ring, 0.5 * vdd), fb_edges)
         if abs(delay - point["fb_delay_s"]) <= DELAY_TOLERANCE:
@@ -121,5 +125,5 @@ def settling_run(directory, point, phase_error, stop, name="settling"):
     saves = ("v(ref)", "v(fb)", "v(ring)", "v(vctrl)")
     _run(directory, name, point=point, title="settling", stop=stop, ref_edges=edges,
          release=release, data_file=f"{name}.dat", saves=saves, driver_delay=driver_delay)
-    t, waves = spice.read_wrdata(directory / f"{name}.dat", len(saves))
+    t, waves = spice.read_wrdata(directory / f"{name}.dat", len(saves), stop)
     return t, waves, release, step, delay

@@ -63,6 +63,36 @@ def test_settled_frequency_refuses_missing_edges_and_samples():
         blocks.settled_frequency(time, garbled, minus, 3.5e-9, 6.5e-9)
 
 
+def fake_ring(monkeypatch, frequency, runs):
+    """ring_frequency's runs replaced by a sine pair that ends on each deck's stop."""
+    def run(deck, directory, name):
+        runs.append(blocks.spice.tran_stop(deck))
+        return ""
+
+    def read(path, count, stop):
+        time, plus, minus = pair(lambda t: np.full_like(t, frequency), stop + PS)
+        return time, [plus, minus]
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    monkeypatch.setattr(blocks.spice, "read_wrdata", read)
+
+
+def test_ring_frequency_keeps_a_window_that_holds_its_cycles(monkeypatch):
+    runs = []
+    fake_ring(monkeypatch, 2.3e9, runs)
+    assert blocks.ring_frequency(3, 0.2, Path(".")) == pytest.approx(2.3e9, rel=1e-4)
+    assert runs == [pytest.approx(blocks.RING_SETTLE + blocks.RING_WINDOW)]
+
+
+def test_ring_frequency_stretches_the_window_of_a_slow_band(monkeypatch):
+    # 1.4 GHz gives three or four rising edges in 2.5 ns
+    runs = []
+    fake_ring(monkeypatch, 1.4e9, runs)
+    assert blocks.ring_frequency(5, 0.2, Path(".")) == pytest.approx(1.4e9, rel=1e-4)
+    assert len(runs) == 2
+    assert runs[1] == pytest.approx(blocks.RING_SETTLE + (blocks.RING_CYCLES + 2) / 1.4e9, rel=1e-3)
+
+
 def test_band_bits_and_codes():
     assert blocks.band_bits(0) == [0, 0, 0, 0]
     assert blocks.band_bits(11) == [1, 1, 0, 1]

@@ -244,3 +244,50 @@ def test_settling_deck_starts_with_the_supply_and_loads_its_nets():
     text = tworun.settling_deck(preset_point(), "settling", 100e-9)
     assert "v(vdd)=0.7" in text and "v(vbench)=0.7" in text
     assert "Cpin_phase_ok phase_ok 0" in text and "Cpin_fb" not in text
+
+
+# open-loop windows in cycles
+
+def clock(frequency, stop, step=1e-12):
+    time = np.arange(0.0, stop + step, step)
+    return time, 0.35 + 0.3 * np.sin(2 * np.pi * frequency * time)
+
+
+def fake_open_loop(monkeypatch, frequency, stops):
+    def run(deck, directory, name):
+        stops.append(openloop.spice.tran_stop(deck))
+        return ""
+
+    def read(path, count, stop):
+        time, clk0 = clock(frequency, stop)
+        return time, [clk0]
+
+    monkeypatch.setattr(openloop.ipdeck, "bias_state", lambda directory, vctrl, name: {})
+    monkeypatch.setattr(openloop.spice, "run", run)
+    monkeypatch.setattr(openloop.spice, "read_wrdata", read)
+
+
+def test_free_frequency_keeps_a_window_that_holds_its_cycles(monkeypatch, tmp_path):
+    stops = []
+    fake_open_loop(monkeypatch, 3.1e9, stops)
+    assert openloop.free_frequency(tmp_path, 8, 0.325, "search8") == pytest.approx(3.1e9, rel=1e-4)
+    assert stops == [pytest.approx(openloop.LEAD + openloop.WINDOW)]
+
+
+def test_free_frequency_stretches_the_window_of_a_slow_band(monkeypatch, tmp_path):
+    # 1.6 GHz gives three or four rising edges in 2 ns
+    stops = []
+    fake_open_loop(monkeypatch, 1.6e9, stops)
+    assert openloop.free_frequency(tmp_path, 15, 0.2, "curve_low") == pytest.approx(1.6e9, rel=1e-4)
+    assert len(stops) == 2
+    assert stops[1] == pytest.approx(openloop.LEAD + (openloop.WINDOW_CYCLES + 2) / 1.6e9, rel=1e-3)
+
+
+def test_ring_preset_names_the_target_and_corner_it_misses(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_cold_slow_rc")
+    # every band below 4 GHz: band 0 spans 3.46 to 3.86 GHz
+    monkeypatch.setattr(openloop, "free_frequency",
+                        lambda directory, band, vctrl, name, window=openloop.WINDOW:
+                        3.66e9 - 0.1e9 * band + 1.6e9 * (vctrl - 0.325))
+    with pytest.raises(SimulationError, match="no band reaches 4.000 GHz at ff_cold_slow_rc"):
+        openloop.ring_preset(Path("."), 4.0e9)

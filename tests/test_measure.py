@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cinchquad.measure import (MeasureError, corrects, crossings, cycle_counts_ok, duty_pct,
+from cinchquad.measure import (MeasureError, corrects, crossings, cycle_counts_ok, cycles_window, duty_pct,
                                falling_edges, frequency, locked, overlap_min_pct, periods, phase_error_trajectory,
                                phase_order_ok, rising_edges, settling_time, spacing_errors_deg,
                                static_phase_offset_ps, step_response_metrics, tie_pp, value_at,
@@ -598,3 +598,30 @@ def test_step_cut_before_its_peak_is_refused():
         step_response_metrics(t[keep], 60 * PS * (1 - y[keep]), final=0.0)
     with pytest.raises(MeasureError):
         step_response_metrics(t, 60 * PS * (1 - y), final=np.nan)
+
+
+# windows in cycles
+
+def test_cycles_window_keeps_a_window_that_holds_the_cycles():
+    edges = np.arange(0.1, 12.0, 0.4) * NS
+    assert cycles_window(edges, 6 * NS, 2 * NS, 4) == 2 * NS
+
+
+def test_cycles_window_stretches_from_the_period_after_start():
+    # 0.6 ns after 6 ns: three edges in 2 ns, so six periods are asked for
+    edges = np.r_[np.arange(0.1, 6.0, 0.5), np.arange(6.1, 8.0, 0.6)] * NS
+    assert cycles_window(edges, 6 * NS, 2 * NS, 4) == pytest.approx(3.6 * NS)
+
+
+def test_cycles_window_falls_back_to_every_edge():
+    edges = np.array([1.0, 2.5, 4.0, 5.5, 7.0]) * NS
+    assert cycles_window(edges, 6.5 * NS, 2 * NS, 4) == pytest.approx(9 * NS)
+
+
+def test_cycles_window_refuses_a_dead_ring_or_a_garbled_count():
+    with pytest.raises(MeasureError, match="needs 2 edges"):
+        cycles_window(np.array([3 * NS]), 6 * NS, 2 * NS, 4)
+    with pytest.raises(MeasureError, match="cycles"):
+        cycles_window(np.arange(10) * NS, 6 * NS, 2 * NS, 0)
+    with pytest.raises(MeasureError, match="window"):
+        cycles_window(np.arange(10) * NS, 6 * NS, -2 * NS, 4)

@@ -152,13 +152,15 @@ def characterise(corner):
                    "source_ohm": (point["loaded_v"] - held) / TEST_CURRENT}
 
         spice.run(settle_deck("settle.txt"), directory, "settle")
-        time, (low, low_c1, high, high_c1) = spice.read_wrdata(directory / "settle.txt", 4)
+        time, (low, low_c1, high, high_c1) = spice.read_wrdata(directory / "settle.txt", 4,
+                                                                 HOLD_EDGE + FIRST_COUNT + COUNT_WINDOW)
         for start, vctrl, c1 in (("low", low, low_c1), ("high", high, high_c1)):
             for name, value in settle_figures(time, vctrl, c1, held).items():
                 figures[name.replace("_mv", f"_from_{start}_mv")] = value
 
         spice.run(release_deck("release.txt"), directory, "release")
-        time, (vctrl,) = spice.read_wrdata(directory / "release.txt", 1)
+        time, (vctrl,) = spice.read_wrdata(directory / "release.txt", 1,
+                                             RELEASE + RELEASE_SETTLED[1])
         figures.update(release_figures(time, vctrl))
 
     for index, vctrl in enumerate(LEAK_VCTRL):

@@ -100,9 +100,10 @@ def finish(name, main):
 
 def characterise(corner, frequency, codes, name):
     directory = spice.workdir("qbuf_char")
-    log = spice.run(deck(corner, frequency, codes), directory, name)
+    text = deck(corner, frequency, codes)
+    log = spice.run(text, directory, name)
     current = spice.measures(log, ["supply_current"])["supply_current"]
-    time, waves = spice.read_wrdata(directory / "waves.txt", 2 * len(codes))
+    time, waves = spice.read_wrdata(directory / "waves.txt", 2 * len(codes), spice.tran_stop(text))
     vdd = spice.corner_value("vdd", 0.7)
     start = SETTLE_CYCLES / frequency
     delays = [edge_delays(time, waves[2 * i], waves[2 * i + 1], vdd / 2, start)

@@ -117,8 +117,9 @@ class Deck:
 
 def simulate(deck, stop, name, step="1p"):
     directory = spice.workdir("qdet_char")
-    spice.run(deck.text(stop, step), directory, name)
-    time, waves = spice.read_wrdata(directory / "waves.txt", len(deck.saves))
+    text = deck.text(stop, step)
+    spice.run(text, directory, name)
+    time, waves = spice.read_wrdata(directory / "waves.txt", len(deck.saves), spice.tran_stop(text))
     return directory, time, waves
 
 
