@@ -133,9 +133,10 @@ async def band_edge(dut):
 async def outside_bands(dut):
     """Every band below the target: search failed, no lock, no ready."""
     figures = tt_figures()
+    # the plant's band 0 runs on straight to 8.4 GHz at the rail, so 0.45 keeps it under 4 GHz there
     for points in figures["bands"].values():
         for point in points:
-            point[1] *= 0.5
+            point[1] *= 0.45
     bench = await begin(dut, figures)
     await bench.enable(16)
     failed = None
@@ -342,11 +343,11 @@ async def reset_in_every_state(dut):
         word = await bench.read(CONTROL)
         bench.check(n == 16 and word == 1, f"{label}: N {n}, control {word:#04x} after reset")
 
-    # the failed state, from a plant with no band in reach
+    # the failed state, from a plant with no band in reach up to the rail
     figures = tt_figures()
     for points in figures["bands"].values():
         for point in points:
-            point[1] *= 0.5
+            point[1] *= 0.45
     await bench.stop()
     failing = Bench(dut, figures)
     cocotb.start_soon(failing.run())

@@ -33,13 +33,17 @@ PHASES = ("0", "90", "180", "270")
 
 
 def tt_figures():
-    """Plant at tt from the project's summary figures: bands 2.32 to 5.24 GHz, Kvco 6.9 to 4.4 GHz/V,
-    Icp (14 + band) x 5 uA, R 1.6 kOhm, C1 40 pF, C2 2 pF. Band middles follow a fit through band 0,
-    band 2 (4.0 GHz at 0.329 V) and band 15, and each band is a straight line over 0.20 to 0.45 V."""
+    """Plant at tt from the project's summary figures: Icp (14 + band) x 5 uA, R 1.6 kOhm, C1 40 pF,
+    C2 2 pF. Band middles follow a fit through band 0, band 2 (4.0 GHz at 0.329 V) and band 15, and each
+    band is a straight line over 0.20 to 0.45 V, which spans 2.38 to 5.72 GHz in all.
+
+    Kvco runs from 10.7 GHz/V at band 0 to 3.3 GHz/V at band 15, the ends of the local Kvco that the
+    model bench measures over the three corners (ff_cold at band 0 and 70 uA, ss_hot at band 15 and
+    139 uA), so the cases see the steepest and the flattest loop that the bench has found."""
     bands = {}
     for code in range(16):
         middle = 4.3775e9 / (1 + 0.05307 * code - 0.001208 * code**2)
-        kvco = 6.9e9 - 2.5e9 * code / 15
+        kvco = 10.7e9 - 7.4e9 * code / 15
         bands[str(code)] = [[v, middle + kvco * (v - 0.325)] for v in (0.20, 0.325, 0.45)]
     return {
         "fref": 250e6,
