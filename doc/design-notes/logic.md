@@ -99,7 +99,7 @@ Every flop has an asynchronous reset. det_clk, hold, lock and the count window c
 
 `make logic` runs lint, synthesis and benches/logic.py, which is also the logic bench of the sign-off. It runs the cocotb cases in tests/logic/ in Icarus against a plant built on the model's acquisition, then the reset test, and prints failures, cases and reset_unknown_outputs. The plant advances one reference cycle at a time. While hold is high the ring runs at its band's frequency at the preset vctrl. At release the model's acquire runs the loop, fb edges follow its fb-minus-ref error, and phase_ok is high when that error plus the PFD reset is within 250 ps. det_out comes from the quadrature errors, the detector gain, the comparator offset and its trim, and 0.3 mV of seeded comparator noise.
 
-The typical plant has bands from 2.32 to 5.24 GHz with Kvco from 6.9 GHz/V (band 0) to 4.4 GHz/V (band 15), each a straight line over 0.20 to 0.45 V through a fit of its middle frequency, Icp of (14 + band) x 5 uA, R 1.6 kOhm, C1 40 pF, C2 2 pF and a 40 ps PFD reset. Its quadrature defaults are:
+The typical plant has bands from 2.38 to 5.72 GHz with Kvco from 10.7 GHz/V (band 0) to 3.3 GHz/V (band 15), the ends of the local Kvco that the model bench measures over the three corners (ff_cold at band 0, ss_hot at band 15). Each band is a straight line over 0.20 to 0.45 V through a fit of its middle frequency, and the plant has Icp of (14 + band) x 5 uA, R 1.6 kOhm, C1 40 pF, C2 2 pF and a 40 ps PFD reset. Its quadrature defaults are:
 
 | Figure | Default | From |
 |---|---|---|
@@ -112,11 +112,11 @@ The typical plant has bands from 2.32 to 5.24 GHz with Kvco from 6.9 GHz/V (band
 | comparator offset | 10 mV (63 mV in the 3 sigma cases) | design review, 21 mV sigma |
 | offset trim | 5.2 mV a code (mean over the range), trip point 0 between codes 15 and 16 | detector note, tt |
 
-Results of benches/logic.py with the model's acquire (RTL simulation, model plant), rerun after the detector's offset trim was widened:
+Results of `make logic` at d6abcfc (RTL simulation, model plant), with the plant's Kvco at the model bench's measured range:
 
 | Case | Result | Figures |
 |---|---|---|
-| channel N = 12, 13, 14, 15, 16 | pass | lock time 4.34, 4.36, 4.32, 4.38, 4.32 us, quadrature after trim 0.46 to 0.52 degree, duty 0.18 to 0.25 % |
+| channel N = 12, 13, 14, 15, 16 | pass | lock time 4.33, 4.31, 4.32, 4.35, 4.31 us, quadrature after trim 0.46 to 0.52 degree, duty 0.18 to 0.25 % |
 | target at a band edge (narrow bands, channel at the top of band 6) | pass | band 5 chosen, 4.62 us |
 | target outside every band | pass | search failed read by 3.71 us (status polled every 0.4 us), no lock, hold high |
 | 3 % frequency error | pass | no lock, search failed |
@@ -128,15 +128,15 @@ Results of benches/logic.py with the model's acquire (RTL simulation, model plan
 | trim at its range end (clk90 7 ps late) | pass | calibration failed, trim_90 at 0, lock held, ready low |
 | reset in every state | pass | bias, search, count, read, forced-band preset, acquisition, calibration, ready, lost and search failed |
 | band and trim overrides | pass | |
-| band step after a lock timeout | pass | band 2 cannot reach 4.0 GHz, band 1 locks, 6.73 us |
+| band step after a lock timeout | pass | band 2 cannot reach 4.0 GHz, band 1 locks, 6.70 us |
 
-The lock time splits into 0.13 us of bias, 0.70 us of search, 0.61 us of neighbour check, 0.32 to 0.38 us of acquisition and lock detect, and 2.56 us of calibration, so at least 0.62 us is left against the 5 us limit. Reset from an all-unknown start leaves no output unknown (16 of 19 outputs are unknown before reset). The bench took 45 to 55 s on a loaded machine (8 cores, load 8), most of it Python start-up in the simulator, where importing the model (with python-control and scipy) takes about 20 s.
+The lock time splits into 0.13 us of bias, 0.70 us of search, 0.61 us of neighbour check, 0.31 to 0.35 us of acquisition and lock detect, and 2.56 us of calibration, so at least 0.65 us is left against the 5 us limit. With the plant's earlier Kvco of 6.9 to 4.4 GHz/V the channels took 4.32 to 4.38 us. Reset from an all-unknown start leaves no output unknown (16 of 19 outputs are unknown before reset). The bench took 45 to 55 s on a loaded machine (8 cores, load 8), most of it Python start-up in the simulator, where importing the model (with python-control and scipy) takes about 20 s.
 
 `cinchquad.logicsim.lock_time_us(plant, ndiv)` runs the same bench from enable to ready on one channel and returns the time in us. It fails when ready does not come within 5000 cycles (20 us). One call takes 20 to 30 s on a loaded machine.
 
 ## Problems found and fixed
 
 - The first calibration spent 10 cycles a decision, with a spare strobe state between settling and det_clk. Against a small stand-in loop, used before the model's acquire existed, the lock time was 4.65 us at N = 16 and 5.07 us at the band edge. Raising det_clk straight after the 8 settling cycles brought these to 4.36 and 4.78 us on the same stand-in.
-- The first plant let vctrl run to the rail and extrapolated every band past 0.45 V, so the case meant to be outside every band (bands at 0.6 of the typical ones) locked at 0.67 V. The case now scales the bands to half, which no vctrl reaches.
+- The first plant let vctrl run to the rail and extrapolated every band past 0.45 V, so the case meant to be outside every band (bands at 0.6 of the typical ones) locked at 0.67 V. The case scaled the bands to half, which no vctrl reached until the plant took the measured Kvco. Band 0 at 10.7 GHz/V runs on to 8.4 GHz at the rail, so the case now scales the bands to 0.45, which leaves band 0 at 3.78 GHz there.
 - The model's acquire lets vctrl run past the rails when the loop cannot lock. The plant clips vctrl to its limits (0 to 0.7 V) before it starts the next block of the run.
 - On one start (band 5, N = 14, 2048 cycles) the model's acquire stopped on a root search that lost its bracket after the loop had locked. The plant now runs the model in blocks of 512 cycles, and retries a failed block with the phase moved by 0.1 ps (counted as model_retries, 0 in the runs above).
