@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the requi
 worked concrete cases through it by reading and arithmetic, without simulation, and reported only faults they
 could show with a failing case. The plan was then fixed. A second reading of the plan later added four more
 cases (R1 to R4 below), each of which was then checked by the shortest simulation that shows it, or put on the
-pending list where its part is not built yet.
+pending list where its part is not built yet. Reviews of the landed design added R5 to R10, and the review of
+the third landing (f312fa0, with a clean-clone CI run and runs of the ring and pump under mismatch) added R11
+to R20. A row whose fix is not built says open.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +25,8 @@ pending list where its part is not built yet.
      - blocks quadrature_after_trim
      - A 5-bit comparator offset trim, nulled first with the inputs shorted. Each phase search then runs once
        direct and once swapped and keeps the mean code.
-     - qdet cell (offset trim built). The quadrature bench and the logic case with a 3-sigma comparator offset
-       come with the correction loop and are pending.
+     - qdet cell (offset trim built), and the logic cases with a 3-sigma comparator offset either way (make
+       logic). The quadrature bench's calibration part is open.
    * - 2
      - The last spacing collects the residuals of the other three when each phase is trimmed against the one
        before it (3 x 0.93, 2.8 degrees).
@@ -46,15 +48,17 @@ pending list where its part is not built yet.
      - The chosen code and its neighbour are counted over 64 cycles and the nearer is kept. Each band spans at
        least 5 % either side of its middle. No lock within 2 us steps the band once, then search failed is
        reported.
-     - Band span and overlap on the ring bench (band_overlap row). Logic cases and model lock time are
-       pending.
+     - Band span and overlap on the ring bench (band_overlap row), the logic cases band_edge and
+       retry_next_band, and the model bench's lock time of every channel (lock_time row, 4.372, 4.396 and
+       4.340 us in the clean-clone CI run of b071d3a).
    * - 5
      - The lock detector passes a loop that slips a cycle every 320 ns, because four 32-cycle windows agreeing
        within one count pass any error below 3.1 %.
      - blocks lock_time
      - Lock is qualified on phase by the lock_sampler cell (64 cycles with no PFD pulse over 250 ps). Every
        accepted write of N restarts the sequence.
-     - lock_sampler cell. The logic case with a 3 % frequency error is pending.
+     - lock_sampler cell, and the logic case frequency_error_3pct (no lock and search failed at a 3 %
+       frequency error, make logic).
    * - 6
      - loop.locked had no definition, and the loop bench overran 30 minutes.
      - blocks lock_typical, lock_corners
@@ -67,8 +71,9 @@ pending list where its part is not built yet.
      - blocks agreement_peak
      - The model starts from the run's own phase error and frequency offset, and both errors are relative to
        the transistor value.
-     - The loop bench prints its trajectory, initial phase error and frequency offset. The comparison with
-       the model is pending.
+     - The loop bench compares the whole IP's phase-step response with the model's, started from the run's
+       own error and offset (agreement_rise and agreement_peak rows, met at every corner in the clean-clone
+       CI run of b071d3a).
    * - 8
      - Bench times assumed 50 steps a cycle, where ASAP7 holds the step near 1 ps while a ring node switches.
      - blocks the range rows at the likely device count
@@ -80,7 +85,8 @@ pending list where its part is not built yet.
      - blocks quadrature_after_trim
      - The averager is preset by .ic, trims are characterised together, CI runs 4 seeds at each of 3.0 and
        4.0 GHz, and 50 seeds are a make target.
-     - Pending with the quadrature bench.
+     - The quadrature bench's before-trim part runs 4 seeds at each of 3.0 and 4.0 GHz in CI (8.4 minutes at
+       tt in the clean-clone CI run of 2a1d81f). Its calibration part and the 50-seed target are open.
    * - 10
      - CI missed its aim once fault reruns were counted.
      - blocks CI
@@ -120,7 +126,9 @@ pending list where its part is not built yet.
      - The model must take each channel's bandwidth and margin from the local slope at its locked vctrl, and
        the worst over every vctrl the search can leave. On this ring the slope within one band runs from about
        4 to 8 GHz/V at tt, so the case matters more than the plan assumed.
-     - Pending with the model. The loop bench already prints the local slope at its preset.
+     - The model bench takes each channel's local Kvco from two settled points 25 mV apart at its locked
+       vctrl, and the worst bandwidth and margin over every band the search can leave (bandwidth_low,
+       bandwidth_high and phase_margin rows). The search there is taken at 0.325 V, see R13.
    * - R4
      - The detector gives the XOR and XNOR of one selected pair only, so it cannot compare the (90, 180)
        pair with the (180, 270) pair, and a residual e leaves the last spacing at 90 - 3e.
@@ -150,9 +158,10 @@ pending list where its part is not built yet.
    * - R7
      - The lock rows run on pll, the IP without its quadrature detector.
      - lock_typical and lock_corners are judged on less than the whole IP
-     - A whole closed run on cinch_quad is estimated at 91 minutes at tt, so the lock rows take the
-       specification's two runs. The settling run has the detector, sampler, pump and filter on transistors
-       with a behavioural ring and divider fitted at the corner, and ten reference cycles of cinch_quad from
+     - A whole closed run on cinch_quad was estimated at 91 minutes at tt (the same run on pll took 37.1
+       minutes in the first landing's loop bench), so the lock rows take the specification's two runs. The
+       settling run has the detector, sampler, pump and filter on transistors with a behavioural ring and
+       divider fitted at the corner, and ten reference cycles of cinch_quad from
        the same preset and step must show the right count and a correction of the right sign. The first
        correction check compared vctrl at the end with its start, which a phase step returns to, and so
        misjudged ss_hot. The check now follows the phase error.
@@ -190,3 +199,89 @@ pending list where its part is not built yet.
        must also hold a set number of cycles, since below about 2 GHz they stop with too few edges.
      - make crossings, run of 3967121 (design note on the corners' crossings); pending crossings_range_low,
        crossings_range_high and crossings
+   * - R11
+     - Mismatch moves the ring's frequency at a band and vctrl by about 12 % one sigma, so some parts cannot
+       reach 4.0 GHz inside the control window. Band 0 at 0.45 V gives 5.235 GHz nominal at tt and 3.889
+       GHz at seed 1, and at ff_cold seeds 1 and 4 give 3.280 and 3.966 GHz against 5.037 GHz. At ss_hot
+       seed 5 gives 2.986 GHz for 3.0.
+     - blocks range_low and range_high for a mismatched part, and lock on its channel
+     - Open. The ring's frequency at a band and vctrl must be held within the plan's mismatch budget, and
+       the range rows met at every seed.
+     - Open.
+   * - R12
+     - The pump's current spreads 20 to 26 % one sigma under mismatch (0.72 to 1.34 of nominal at tt, 0.66
+       to 1.45 at ff_cold, 12 seeds, code 7, 0.325 V). At ff_cold and N = 12, 5 of 12 seeds put the
+       crossover above 20 MHz.
+     - blocks bandwidth_low, bandwidth_high and phase_margin for a mismatched part
+     - Open. Mirrors at low gm/I or degenerated by resistors, which carry no mismatch here, with the
+       bandwidth and margin rows held at every seed.
+     - Open.
+   * - R13
+     - The benches and the model search bands at 0.325 V, but the hold switch holds vctrl at 0.46 vdd (0.302
+       V at ss_hot, 0.345 V at ff_cold), so the model can miss bands that the search leaves in 8 of the 15
+       channel cases at those corners.
+     - bandwidth, margin and lock time judged on other bands than the search leaves
+     - Open. The search at the held value measured at that corner, or a held value that tracks the window's
+       middle.
+     - Open.
+   * - R14
+     - Hold is high in reset, IDLE and FAILED, and the IP has no power-down, so the hold switch's divider
+       draws 3.9 to 6.8 mA for as long as the IP is disabled or has failed, more than the locked IP's 4.85
+       mW, and the pump runs against it.
+     - power of a disabled or failed IP
+     - Open. Hold only from the bias wait to the release, the pump idle while holding, and a power-down that
+       stops the ring, bias, pump and hold current.
+     - Open. The hold switch's design note says how long the current is drawn.
+   * - R15
+     - The lock time's calibration share rests on fixed typical figures, because the model bench's plant has
+       no quadrature keys. With the measured 19 to 35 degree errors before trim the calibration would end in
+       failed and ready would never rise.
+     - lock_time rests on assumed calibration inputs
+     - Open. The calibration's inputs measured at that corner in the same bench, or the figure's reason says
+       what it assumes.
+     - Open.
+   * - R16
+     - The ring has a second stable state. At ff_cold, band 6, 0.322 V, the operating point has even nodes at
+       0.487 V and odd at 0.180 V, and a 0.3 fC kick dies away.
+     - start-up of the ring at some band, vctrl and corner
+     - Open. No stable state but oscillation at any band, vctrl, corner and seed, shown from that state.
+     - Open.
+   * - R17
+     - The ring's frequency goes as 1/(R squared C) of the passives, so at the crossings of transistor and
+       passive corners the slowest band starts above 4 GHz (4.064 at ss_hot_fast_rc, 4.046 at ff_hot_low)
+       and band 0 tops out at 3.859 GHz (ff_cold_slow_rc).
+     - blocks lock at three crossings (R10)
+     - Open. The passives' spread taken out of the frequency or covered by the bands, and the crossings met.
+       The benches' windows now hold four periods on a slow band, so the crossings give figures where they
+       had stopped for too few edges (the design note on measurement windows).
+     - Open.
+   * - R18
+     - Lock on transistors is never shown settled. The whole IP runs 20 cycles from a 60 ps step and is still
+       10 to 15 ps off in its undershoot, loop.locked joins that run's count and sign with the behavioural
+       settling run, and the lock plot is of an older design.
+     - lock_typical and lock_corners rest on the settling run
+     - Open. Each figure under its own run's name, and once outside CI the whole IP at tt to settled lock,
+       with the plot redrawn from it.
+     - Open.
+   * - R19
+     - A truncated simulation output could pass as whole. read_wrdata checked that the file existed and its
+       columns, not that the record reached its stop time, and old outputs were not removed before a rerun.
+     - any waveform figure of a run that stopped early
+     - cinchquad.spice.read_wrdata takes the run's stop time and fails a record that ends more than 0.01 %
+       of it short. spice.run removes the run's log, raw file and every file the deck's wrdata or write
+       names before it starts ngspice, and reports each run's start and end on stderr.
+     - tests/test_spice_outputs.py: a truncated record fails, a whole one passes, an ngspice run stopped
+       early by the deck fails its read, and a stale output is gone before the next run.
+   * - R20
+     - Eleven statements were untrue: the README's supply TIE, the ring's and bias's device counts, the hold
+       current's duration, rows 4, 5, 7 and R3 here, R7's minutes against the README's, the pump note's
+       spread (ss_hot only), the oscillator note's start-up check at 6 ns against the bench's 7 ns, the
+       two-run and model bench notes' tables called this version, and the logic plant's Kvco.
+     - misleads the reader
+     - Mended: the README's TIE (1.774 ps) and device count (184, from build/netlist), the hold switch note,
+       rows 1, 4, 5, 7, 9 and R3, the minutes of R7 and the README (37.1 on pll, 91 estimated on
+       cinch_quad), the two notes' tables named by their run (clean-clone CI of 4c1ef5e), and the logic
+       plant at 10.7 to 3.3 GHz/V. The pump note's spread and the oscillator note's 6 ns and 68 bias devices
+       are mended with those notes' rewrite, and are open here.
+     - reading the files against build/netlist and the runs, and make logic at d6abcfc (18 cases, 0
+       failures)

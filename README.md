@@ -12,8 +12,8 @@ of the ring is set by a starve current, and the next stage switches a threshold 
 edge started from, so the supply swing does not enter the period. A replica-feedback bias sets the NMOS
 starve gate from vctrl and a reference that are both referenced to vss, and holds a replica half-stage at its
 threshold with an amplifier on the PMOS starve gate, which is decoupled to vdd so that its gate-source
-voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.1 ps of time-interval error at clk0,
-where a bare ring would add about 23 ps.
+voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.774 ps of time-interval error at clk0
+(supply bench, schematic, the clean-clone CI run of b071d3a), where a bare ring would add about 23 ps.
 
 ```
  ref ─►┌─────┐ up/dn ┌──────────┐ vctrl ┌───────────────────────────┐  8 phases  ┌──────────┐ clk0..clk270
@@ -213,9 +213,6 @@ The sign-off is `signoff`, a tool this project needs and does not contain. `make
 which also sets up and tests) runs `signoff run` on each configuration in signoff/. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. While rows stay on the pending list the verdict is SIGNOFF OPEN.
 
-doc/plots/lock_transient_tt.png is written by `make loop-whole` and committed as its output. The committed plot was
-made by an earlier version of that target, on the whole IP at a 1 ps step (run (a) above).
-
 ## Blocks
 
 Leaf cells are xschem schematics in cells/, with the reason for each size beside the device. The levels above
@@ -232,7 +229,7 @@ several schematics was done by small scripts that are not kept, and the .sch fil
 | Lock sampler | lock_sampler | 34 | doc/design-notes/lock_sampler.md |
 | Charge pump and filter | cp, lpf | 69 | doc/design-notes/cp.md |
 | vctrl hold switch | hold_switch | 12 | doc/design-notes/hold-switch.md |
-| Ring, band bank, replica bias | ring_stage, band_cell, replica_bias (spice/ring.sp) | 164 | doc/design-notes/vco.md |
+| Ring, band bank, replica bias | ring_stage, band_cell, replica_bias (spice/ring.sp) | 184 | doc/design-notes/vco.md |
 | Divider | tspc_23, tspc_dff, aoi21, swallow_decode, tap_buffer (spice/divider.sp) | 83 | doc/design-notes/divider.md |
 | Quadrature buffers and taps | qbuf, tap_buffer | 4 x 19 + 4 x 4 | doc/design-notes/qbuf.md |
 | Quadrature detector | qdet | 291 | doc/design-notes/qdet.md |
@@ -263,13 +260,15 @@ over the three corners, and judges the filter with the sampled z-domain model (d
 ## Benches
 
 Each bench is a short Python script under benches/ that writes plain ngspice decks from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, runs ngspice with one thread, and prints its figures as `name = number`. The measurements
+$SIGNOFF_NETLIST, runs ngspice with one thread, and prints its figures as `name = number`. Every ngspice run
+reports its start and its end, with the run's name, corner and seconds, on stderr, and a waveform is read only
+when its record reaches the run's stop time (see the design note on measurement windows). The measurements
 are in cinchquad/measure.py, tested in tests/. A bench turns on mismatch by passing its deck through
 `cinchquad.spice.with_mismatch(deck, seed)`, as the quadrature bench does.
 
 | Bench | What it runs |
 |---|---|
-| ring | every band at vctrl 0.20, 0.325 and 0.45 V, each point its own 6 ns run at a 2.5 ps step read once the bias has settled (the bench fails when a window's halves differ by more than 0.05 % in period), and a start-up from a supply ramp that must give the eight phases in order |
+| ring | every band at vctrl 0.20, 0.325 and 0.45 V, each point its own 6 ns run at a 2.5 ps step read once the bias has settled (the bench fails when a window's halves differ by more than 0.05 % in period), run again with a longer window where a slow band gives fewer than four periods in 2.5 ns, and a start-up from a supply ramp that must give the eight phases in order |
 | model | every band's settled curve, Icp of every band code and the PFD and pump's charge against phase error, the PFD's reset width, the divider's delay and the filter, then for each channel N = 12 to 16 every band the search may leave, its locked vctrl and local Kvco, the z-domain loop's crossover and margin, the logic's lock time against that plant in Icarus, and the jitter of every channel from the ring's ISF and device noise and the pump's noise |
 | model_kat | the specification's 10 MHz known-answer loop through the z-domain model and a continuous-time analysis |
 | logic | 18 cocotb cases of the logic in Icarus against a plant built on the model, and a reset test |
@@ -286,8 +285,10 @@ vctrl preset through 1 Ohm and the IP's hold switch released, while the referenc
 the detector has reset, the preset is opened and the next reference edge comes 60 ps ahead of fb
 (doc/design-notes/loop-bench-start.md says why it starts this way).
 
-A whole closed run of 400 ns takes about 37 minutes at tt on the ngspice that CI runs, so the lock rows come
-from the specification's two runs (doc/design-notes/two-run-loop.md). The settling run has the phase
+A whole closed run of 400 ns took 37.1 minutes at tt on the ngspice that CI runs, on pll (the IP without its
+quadrature detector) in the first landing's loop bench. On cinch_quad, which `make loop-whole` runs, it was
+estimated at 91 minutes and has not been timed on that ngspice. The lock rows therefore come from the
+specification's two runs (doc/design-notes/two-run-loop.md). The settling run has the phase
 detector, lock sampler, pump and filter on transistors, with a behavioural ring and divider fitted at that
 corner to the band's curve, the IP's frequency at the preset and the IP's divider delay. It runs 400 ns, and
 lock means that over its last 32 reference cycles the fb-to-ref time spreads by at most 2 ps and every cycle

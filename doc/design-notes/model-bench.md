@@ -30,7 +30,7 @@ which sets the static phase offset. The fit must stay within 3 % of the largest 
 pump that bends over the loop's range of errors fails the run.
 
 The bench measures the charge gain once, at the top channel's band and locked vctrl, and scales every
-channel's held Icp by its ratio to the held Icp there. At tt (band 2, 0.329 V, the clean-clone CI run of this version, schematic) the charge gain is 83.5 uA
+channel's held Icp by its ratio to the held Icp there. At tt (band 2, 0.329 V, the clean-clone CI run of 4c1ef5e, schematic) the charge gain is 83.5 uA
 against 79.7 uA held, a ratio of 1.047, and the offset charge is 0.137 fC, a static offset of -1.64 ps. The
 ideal-pulse figure of the pump's own note (109.0 against 103.9 uA at code 7) is the same 5 %. The model's bandwidths move up by the same ratio at every channel.
 
@@ -47,7 +47,8 @@ frequency itself. The shares of the worst channel (ring, pump and resistor) are 
 phase-noise-plot` runs the bench at tt and draws the worst channel's phase noise by source in
 doc/plots/phase_noise_tt.png.
 
-From the clean-clone CI run of this version (model bench at each corner, schematic):
+From the clean-clone CI run of 4c1ef5e (model bench at each corner, schematic), with the replica bias at its
+first current, where the jitter missed its 4 ps limit at every corner:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -59,9 +60,10 @@ From the clean-clone CI run of this version (model bench at each corner, schemat
 | shares of ring, pump and resistor | 99.87, 0.01, 0.11 % | 99.87, 0.02, 0.11 % | 99.83, 0.02, 0.15 % |
 | bench minutes | 13.4 | 12.2 | 14.4 |
 
-The table is for the replica bias at its first current. With every branch of the bias at 32 times that
-current (see the design note on the replica bias noise), `signoff sim signoff/cinch_quad.toml model --corner
-CORNER` on the schematic gives:
+With every branch of the bias at 32 times that current (see the design note on the replica bias noise),
+`signoff sim signoff/cinch_quad.toml model --corner CORNER` on the schematic gave the table below. The
+present design's jitter, with the reference amplifier and R7 in the bias, is in the README (2.981, 2.654 and
+2.603 ps in the clean-clone CI run of b071d3a).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|

@@ -1,7 +1,8 @@
 # Closing the loop in two runs
 
-The whole IP closed on transistors for 400 ns takes about 37 minutes at tt on the ngspice that CI runs, and
-on cinch_quad, with the quadrature detector in, it would take longer still. The lock rows therefore come from
+The loop closed on transistors for 400 ns took 37.1 minutes at tt on the ngspice that CI runs, on pll (the IP
+without its quadrature detector) in the first landing's loop bench, and on cinch_quad, with the quadrature
+detector in, it would take longer still. The lock rows therefore come from
 the two runs that the specification allows where a corner's whole run exceeds 30 minutes. Both start from the
 same preset and the same reference phase step, so their trajectories can be laid over each other.
 
@@ -40,8 +41,10 @@ prints the largest difference between the two runs' errors over the first ten cy
 
 ## Figures
 
-The figures below are from the clean-clone CI run of this version (`.ci/run`, `signoff run`), on the
-schematic.
+The figures below are from the clean-clone CI run of 4c1ef5e (`.ci/run`, `signoff run`), on the schematic.
+That version had the replica bias at its first current and fb straight from the divider's last flop, and its
+overshoot missed agreement_peak's 20 % at tt and ss_hot. The sections below find the cause and the fix. The
+present design's figures are in the README's table of the loop bench's two runs.
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
