@@ -113,7 +113,7 @@ def corner_name():
 
 
 def stale_outputs(deck, directory, name):
-    """Files that a run of deck as name writes: its log, raw file and every wrdata file."""
+    """The run's log and raw file, and every file that the deck's wrdata or write lines name."""
     directory = Path(directory)
     paths = [directory / f"{name}.log", directory / f"{name}.raw"]
     for line in deck.splitlines():
@@ -200,7 +200,8 @@ def tran_stop(deck):
     return found[0]
 
 
-# ngspice ends a transient on its stop time, and wrdata writes six digits, and wrdata writes six digits
+# A transient ends exactly on its stop time and wrdata writes nine digits, so the
+# tolerance only covers the rounding of the stop time in the deck's text.
 STOP_TOLERANCE = 1e-4
 
 
@@ -222,8 +223,8 @@ def read_wrdata(path, count, stop):
         raise SimulationError(f"{path}: {error}") from error
     if data.shape[0] < 2 or data.shape[1] != 2 * count:
         raise SimulationError(f"{path}: expected {2 * count} columns, found {data.shape[1]}")
-    time = data[:, 0]
-    if time[-1] < stop * (1 - STOP_TOLERANCE):
-        raise SimulationError(f"{path}: the record ends at {time[-1]:.6g} s, short of its stop "
+    times = data[:, 0]
+    if times[-1] < stop * (1 - STOP_TOLERANCE):
+        raise SimulationError(f"{path}: the record ends at {times[-1]:.6g} s, short of its stop "
                               f"time {stop:.6g} s")
-    return time, [data[:, 2 * i + 1] for i in range(count)]
+    return times, [data[:, 2 * i + 1] for i in range(count)]

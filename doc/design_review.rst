@@ -252,8 +252,9 @@ to R20. A row whose fix is not built says open.
        and band 0 tops out at 3.859 GHz (ff_cold_slow_rc).
      - blocks lock at three crossings (R10)
      - Open. The passives' spread taken out of the frequency or covered by the bands, and the crossings met.
-       The benches' windows now hold four periods on a slow band, so the crossings give figures where they
-       had stopped for too few edges (the design note on measurement windows).
+       The benches' windows now stretch to four periods on a slow band, so such a band is measured instead
+       of stopping its bench (the design note on measurement windows), which has not been run at the
+       crossings yet.
      - Open.
    * - R18
      - Lock on transistors is never shown settled. The whole IP runs 20 cycles from a 60 ps step and is still

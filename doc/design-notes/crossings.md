@@ -52,5 +52,6 @@ with both at 1.15 and cold fast silicon band 0 topped out at 3.86 GHz. The locke
 passives with hot silicon or slow passives with cold, which is why they pass with margin. A fix must take
 the passives' spread out of the frequency (for example a ring current set from the iref pin instead of an
 on-chip resistor, and band capacitors from devices rather than ideal capacitors) or widen the bands' span
-past it, and the benches' frequency windows must be set by cycle count so that slow bands are measured
-instead of failing. Neither is done yet; the rows stand on the pending list as project rows.
+past it. That is not done yet, and the rows stand on the pending list as project rows. The benches'
+frequency windows now stretch to four periods on a slow band, so slow bands are measured instead of failing
+(the design note on measurement windows), but `make crossings` has not been run since.
