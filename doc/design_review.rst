@@ -158,8 +158,8 @@ to R20. A row whose fix is not built says open.
    * - R7
      - The lock rows run on pll, the IP without its quadrature detector.
      - lock_typical and lock_corners are judged on less than the whole IP
-     - A whole closed run on cinch_quad was estimated at 91 minutes at tt (the same run on pll took 37.1
-       minutes in the first landing's loop bench), so the lock rows take the specification's two runs. The
+     - A whole closed run on cinch_quad was estimated at 91 minutes at tt (the first landing's loop bench,
+       whose closed run was on pll, took 37.1 minutes with its preset), so the lock rows take the specification's two runs. The
        settling run has the detector, sampler, pump and filter on transistors with a behavioural ring and
        divider fitted at the corner, and ten reference cycles of cinch_quad from
        the same preset and step must show the right count and a correction of the right sign. The first
@@ -280,8 +280,8 @@ to R20. A row whose fix is not built says open.
        two-run and model bench notes' tables called this version, and the logic plant's Kvco.
      - misleads the reader
      - Mended: the README's TIE (1.774 ps) and device count (184, from build/netlist), the hold switch note,
-       rows 1, 4, 5, 7, 9 and R3, the minutes of R7 and the README (37.1 on pll, 91 estimated on
-       cinch_quad), the two notes' tables named by their run (clean-clone CI of 4c1ef5e), and the logic
+       rows 1, 4, 5, 7, 9 and R3, the minutes of R7 and the README (37.1 for the first landing's bench
+       on pll, 91 estimated for a closed run on cinch_quad), the two notes' tables named by their run (clean-clone CI of 4c1ef5e), and the logic
        plant at 10.7 to 3.3 GHz/V. The pump note's spread and the oscillator note's 6 ns and 68 bias devices
        are mended with those notes' rewrite, and are open here.
      - reading the files against build/netlist and the runs, and make logic at d6abcfc (18 cases, 0

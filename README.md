@@ -285,9 +285,9 @@ vctrl preset through 1 Ohm and the IP's hold switch released, while the referenc
 the detector has reset, the preset is opened and the next reference edge comes 60 ps ahead of fb
 (doc/design-notes/loop-bench-start.md says why it starts this way).
 
-A whole closed run of 400 ns took 37.1 minutes at tt on the ngspice that CI runs, on pll (the IP without its
-quadrature detector) in the first landing's loop bench. On cinch_quad, which `make loop-whole` runs, it was
-estimated at 91 minutes and has not been timed on that ngspice. The lock rows therefore come from the
+The first landing's loop bench, a whole closed run of 400 ns on pll (the IP without its quadrature detector)
+after a 7-minute preset, took 37.1 minutes at tt on the ngspice that CI runs. On cinch_quad, which `make
+loop-whole` runs, the closed run was estimated at 91 minutes and has not been timed on that ngspice. The lock rows therefore come from the
 specification's two runs (doc/design-notes/two-run-loop.md). The settling run has the phase
 detector, lock sampler, pump and filter on transistors, with a behavioural ring and divider fitted at that
 corner to the band's curve, the IP's frequency at the preset and the IP's divider delay. It runs 400 ns, and

@@ -1,8 +1,8 @@
 # Closing the loop in two runs
 
-The loop closed on transistors for 400 ns took 37.1 minutes at tt on the ngspice that CI runs, on pll (the IP
-without its quadrature detector) in the first landing's loop bench, and on cinch_quad, with the quadrature
-detector in, it would take longer still. The lock rows therefore come from
+The first landing's loop bench, which closed pll (the IP without its quadrature detector) on transistors for
+400 ns after a 7-minute preset, took 37.1 minutes at tt on the ngspice that CI runs, and on cinch_quad, with
+the quadrature detector in, the closed run would take longer still. The lock rows therefore come from
 the two runs that the specification allows where a corner's whole run exceeds 30 minutes. Both start from the
 same preset and the same reference phase step, so their trajectories can be laid over each other.
 
