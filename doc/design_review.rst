@@ -159,9 +159,9 @@ to R20. A row whose fix is not built says open.
      - The lock rows run on pll, the IP without its quadrature detector.
      - lock_typical and lock_corners are judged on less than the whole IP
      - A whole closed run on cinch_quad was estimated at 91 minutes at tt (the first landing's loop bench,
-       whose closed run was on pll, took 37.1 minutes with its preset), so the lock rows take the specification's two runs. The
-       settling run has the detector, sampler, pump and filter on transistors with a behavioural ring and
-       divider fitted at the corner, and ten reference cycles of cinch_quad from
+       whose closed run was on pll, took 37.1 minutes with its preset), so the lock rows take the
+       specification's two runs. The settling run has the detector, sampler, pump and filter on transistors
+       with a behavioural ring and divider fitted at the corner, and ten reference cycles of cinch_quad from
        the same preset and step must show the right count and a correction of the right sign. The first
        correction check compared vctrl at the end with its start, which a phase step returns to, and so
        misjudged ss_hot. The check now follows the phase error.
