@@ -215,7 +215,8 @@ def main(argv=None):
             deck = supply_deck(label, code, vctrl, stop, ripple, save=("clk0", "ph0", "ph4", "i(vring)"),
                                step=step)
             run(deck, directory, label)
-            edges[label], ring_edges[label], ring_current[label] = clock_edges(directory, label, stop, count=4)
+            edges[label], ring_edges[label], ring_current[label] = clock_edges(directory, label, stop,
+                                                                              count=4)
 
         # window ends half a period after an edge, so no edge sits on an end
         quiet = edges["quiet"]

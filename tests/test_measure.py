@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from cinchquad.measure import (MeasureError, corrects, crossings, cycle_counts_ok, cycles_window, duty_pct,
-                               falling_edges, frequency, locked, overlap_min_pct, periods, phase_error_trajectory,
+from cinchquad.measure import (MeasureError, corrects, crossings, cycle_counts_ok, cycles_window,
+                               duty_pct, falling_edges, frequency, locked, overlap_min_pct, periods,
+                               phase_error_trajectory,
                                phase_order_ok, rising_edges, settling_time, spacing_errors_deg,
                                static_phase_offset_ps, step_response_metrics, tie_pp, value_at,
                                window_mean)
