@@ -50,7 +50,7 @@ A run that passed before had five edges in its window already, so it is not repe
 move. The ring bench at tt (`signoff sim signoff/cinch_quad.toml ring --corner tt`, schematic) gave the same
 range and overlap as the clean-clone CI run of b071d3a, and no point ran twice:
 
-| Figure | CI run of b071d3a | signoff sim at RING_COMMIT |
+| Figure | CI run of b071d3a | signoff sim at ce4e1b4 |
 |---|---|---|
 | range_low | 2.252 GHz | 2.2516 GHz |
 | range_high | 5.235 GHz | 5.2351 GHz |
