@@ -73,6 +73,10 @@ wrdata {data_file} {vectors}
 """
 
 
+class NotSettled(MeasureError):
+    """A window whose halves run at different frequencies."""
+
+
 def settled_frequency(time, plus, minus, start, stop, limit=HALVES_LIMIT):
     """Mean frequency of plus - minus over [start, stop], which must have settled.
 
@@ -89,8 +93,8 @@ def settled_frequency(time, plus, minus, start, stop, limit=HALVES_LIMIT):
     middle = edges.size // 2
     first, second = frequency(edges[:middle + 1]), frequency(edges[middle:])
     if abs(first / second - 1.0) > limit:
-        raise MeasureError(f"not settled: the window's halves run at {first / 1e9:.5f} and "
-                           f"{second / 1e9:.5f} GHz")
+        raise NotSettled(f"not settled: the window's halves run at {first / 1e9:.5f} and "
+                         f"{second / 1e9:.5f} GHz")
     return frequency(edges)
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from cinchquad import blocks, plant, spice
 from cinchquad.measure import MeasureError
+from cinchquad.blocks import NotSettled
 
 SEEDS = tuple(range(1, 9))
 SLOW_END = (15, blocks.WINDOW_LOW)
@@ -24,6 +25,10 @@ SLOW_WINDOW = 6.25e-9
 CURVE_VOLTAGES = (blocks.WINDOW_LOW, blocks.WINDOW_MID, blocks.WINDOW_HIGH)
 
 
+# seed 6 at tt, band 3 at 0.20 V, was still 0.3 % slow 3.5 ns after its start
+LONG_SETTLE = 10e-9
+
+
 class Part:
     """One part: a seed (None for the nominal part) and its ring runs, each made once."""
 
@@ -34,10 +39,21 @@ class Part:
         self.runs = {}
 
     def frequency(self, code, vctrl, window=blocks.RING_WINDOW):
+        """Settled frequency of one band at one vctrl.
+
+        The bias of a mismatched part can still be drifting at the window, most
+        at the bottom of the window, so a point that has not settled is run
+        again with LONG_SETTLE before the window, and fails if it still drifts.
+        """
         key = (int(code), round(float(vctrl), 6), window)
         if key not in self.runs:
-            self.runs[key] = blocks.ring_frequency(key[0], key[1], self.directory, seed=self.seed,
-                                                   window=window)
+            try:
+                found = blocks.ring_frequency(key[0], key[1], self.directory, seed=self.seed,
+                                              window=window)
+            except NotSettled:
+                found = blocks.ring_frequency(key[0], key[1], self.directory, seed=self.seed,
+                                              window=window, settle=LONG_SETTLE)
+            self.runs[key] = found
         return self.runs[key]
 
 

@@ -132,3 +132,27 @@ def test_pump_rest_deck_carries_the_seed_under_its_title():
     assert lines[1] == ".option seed=3"
     assert any(line.startswith(".param mismatch_sigma=0.015") for line in lines)
     assert ".option seed" not in seeds.pump_rest_deck(7, 0.325)
+
+
+def test_part_waits_longer_for_a_drifting_bias_and_then_fails(monkeypatch, tmp_path):
+    calls = []
+
+    def drifting(code, vctrl, directory, seed=None, window=None, settle=blocks.RING_SETTLE):
+        calls.append(settle)
+        if settle < seeds.LONG_SETTLE:
+            raise blocks.NotSettled("not settled")
+        return 3.0e9
+
+    monkeypatch.setattr(blocks, "ring_frequency", drifting)
+    part = seeds.Part(6, tmp_path)
+    assert part.frequency(3, 0.2) == 3.0e9
+    assert calls == [blocks.RING_SETTLE, seeds.LONG_SETTLE]
+    # a run made once is not made again
+    assert part.frequency(3, 0.2) == 3.0e9 and len(calls) == 2
+
+    def never(code, vctrl, directory, seed=None, window=None, settle=blocks.RING_SETTLE):
+        raise blocks.NotSettled("not settled")
+
+    monkeypatch.setattr(blocks, "ring_frequency", never)
+    with pytest.raises(MeasureError):
+        seeds.Part(6, tmp_path).frequency(3, 0.2)
