@@ -1,7 +1,9 @@
 // Start-up sequencer. After enable it waits for the bias, presets vctrl with hold and finds the band
 // by a binary search on fb counts, then counts the chosen band and its neighbour towards the target
 // and keeps the nearer. It releases hold and waits for the lock detector. A lock that does not come
-// in time steps the band once towards the target, and a second miss reports search failed.
+// in time steps the band once towards the target, and a second miss reports search failed. The analog
+// is powered down while the IP is disabled or has failed, and hold is high only from the bias wait
+// to the release.
 module sequencer #(
     parameter int BIAS_CYCLES    = 32,
     parameter int SETTLE_CYCLES  = 4,
@@ -31,6 +33,7 @@ module sequencer #(
     output logic       detect_enable,
     output logic [3:0] band,
     output logic       hold,
+    output logic       power_down,
 
     // calibration
     output logic       cal_start,
@@ -84,18 +87,20 @@ module sequencer #(
     assign detect_enable = state == ACQUIRE || state == LOCKED;
     assign search_failed = state == FAILED;
 
-    // window crosses into fb and hold and lock leave the logic, so each comes from its own flop
-    // to keep a change of several state bits from glitching it
+    // window crosses into fb and hold, power_down and lock leave the logic, so each comes from its
+    // own flop to keep a change of several state bits from glitching it
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            window <= 1'b0;
-            hold   <= 1'b1;
-            lock   <= 1'b0;
+            window     <= 1'b0;
+            hold       <= 1'b0;
+            power_down <= 1'b1;
+            lock       <= 1'b0;
         end else begin
-            window <= state == COUNT;
-            hold   <= !(state == ACQUIRE || state == LOCKED || state == LOST ||
-                        ((state == COUNT || state == READ) && purpose == RETRY));
-            lock   <= state == LOCKED;
+            window     <= state == COUNT;
+            hold       <= state == BIAS || state == SETTLE || state == PRESET ||
+                          ((state == COUNT || state == READ) && purpose != RETRY);
+            power_down <= state == IDLE || state == FAILED;
+            lock       <= state == LOCKED;
         end
     end
 

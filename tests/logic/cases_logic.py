@@ -70,6 +70,42 @@ async def status(bench):
     return await bench.read(STATUS)
 
 
+async def first_release(bench, limit=1000):
+    """Cycles until the first release, or None. hold is low before the bias wait too, so the
+    release is the first fall of hold after it has risen."""
+    rose = await bench.wait_for("hold", 1, limit)
+    if rose is None:
+        return None
+    fell = await bench.wait_for("hold", 0, limit)
+    return None if fell is None else rose + fell + 1
+
+
+async def trace(bench, limit, stop=None):
+    """(state, hold, power_down, band) at each cycle, up to `limit` cycles or the first row where
+    `stop(row)` is true. hold and power_down come from flops, so each row's outputs follow the
+    state of the row before."""
+    rows = []
+    for _ in range(limit):
+        await bench.cycles(1)
+        row = (read(bench.dut.control.state), bench.inputs["hold"], bench.inputs["power_down"],
+               bench.inputs["band"])
+        rows.append(row)
+        if stop is not None and stop(row):
+            break
+    return rows
+
+
+def runs(rows, column):
+    """(value, length) of each run of equal values in one column of a trace."""
+    found = []
+    for row in rows:
+        if found and found[-1][0] == row[column]:
+            found[-1][1] += 1
+        else:
+            found.append([row[column], 1])
+    return [tuple(run) for run in found]
+
+
 def narrow_bands(figures, target_hz):
     """Bands of +-6 % about their middles, 10 % apart, with target_hz at the top of band 6."""
     middle6 = target_hz / 1.06
@@ -148,7 +184,8 @@ async def outside_bands(dut):
     bench.check(failed is not None, "search failed was never reported")
     bench.check(not bench.lock_seen, "lock was reported")
     bench.check(not bench.ready_seen, "ready was reported")
-    bench.check(bench.inputs["hold"] == 1, "hold is not back on after the failure")
+    bench.check(bench.inputs["hold"] == 0 and bench.inputs["power_down"] == 1,
+                "hold still on or the analog not powered down after the failure")
     await finish("outside_bands", bench, failed_at_us=failed and failed * CYCLE_US)
 
 
@@ -161,7 +198,7 @@ async def frequency_error_3pct(dut):
     figures["vctrl_limits"] = [0.0, 0.45]
     bench = await begin(dut, figures)
     await bench.enable(16)
-    released = await bench.wait_for("hold", 0, 1000)
+    released = await first_release(bench)
     bench.check(released is not None, "hold never released")
     await bench.cycles(400)
     error = bench.plant.locked_frequency_error(16)
@@ -401,7 +438,7 @@ async def retry_next_band(dut):
     figures["bands"]["2"] = [[0.20, 0.95 * target], [0.325, 0.99375 * target], [0.45, 0.995 * target]]
     bench = await begin(dut, figures)
     enabled = await bench.enable(16)
-    released = await bench.wait_for("hold", 0, 1000)
+    released = await first_release(bench)
     bench.check(released is not None and bench.inputs["band"] == 2, f"band {bench.inputs['band']} chosen, 2 expected")
     ready = await bench.wait_for("ready", 1, 6000)
     bench.check(ready is not None, "no ready after the band step")
@@ -410,3 +447,92 @@ async def retry_next_band(dut):
     word = await status(bench)
     bench.check(word == LOCK | CAL_DONE | READY, f"status {word:#04x}")
     await finish("retry_next_band", bench, lock_time_us=(bench.plant.cycle - enabled) * CYCLE_US)
+
+
+@cocotb.test()
+async def hold_through_bring_up(dut):
+    """hold low in reset and IDLE and high only from the bias wait to the release; power_down high
+    only in reset and IDLE, and both back at their IDLE values once en falls."""
+    bench = await begin(dut, tt_figures())
+    bench.check(bench.inputs["hold"] == 0 and bench.inputs["power_down"] == 1,
+                "hold on or the analog powered up after reset")
+    idle = await trace(bench, 20)
+    bench.check(all(state == IDLE and hold == 0 and down == 1 for state, hold, down, _ in idle),
+                "hold on, the analog powered up or the state left IDLE with en low")
+
+    await bench.enable(16)
+    rows = await trace(bench, 6000, lambda row: row[0] == LOCKED)
+    states = [row[0] for row in rows]
+    if not bench.check(LOCKED in states and BIAS in states, "no lock from enable"):
+        await finish("hold_through_bring_up", bench)
+        return
+    bias = states.index(BIAS)
+    release = states.index(ACQUIRE)
+    for index in range(1, len(rows)):
+        before, (_, hold, down, _) = states[index - 1], rows[index]
+        held = bias <= index - 1 < release
+        bench.check(hold == int(held), f"cycle {index}: hold {hold} after state {before}")
+        bench.check(down == int(before == IDLE), f"cycle {index}: power_down {down} after state {before}")
+    held = runs(rows, 1)
+    bench.check([value for value, _ in held] == [0, 1, 0] and held[1][1] == release - bias,
+                f"hold is not one run of {release - bias} cycles: {held}")
+
+    bench.dut.en.value = 0
+    after = await trace(bench, 10)
+    bench.check(all(hold == 0 for _, hold, _, _ in after), "hold on after en fell")
+    bench.check(after[-1][0] == IDLE and after[-1][2] == 1, "not powered down in IDLE after en fell")
+    await finish("hold_through_bring_up", bench, held_cycles=release - bias)
+
+
+@cocotb.test()
+async def hold_after_failure(dut):
+    """Every band below the target: hold low and the analog powered down in FAILED, and a restart
+    powers up and holds again."""
+    figures = tt_figures()
+    for points in figures["bands"].values():
+        for point in points:
+            point[1] *= 0.5
+    bench = await begin(dut, figures)
+    await bench.enable(16)
+    rows = await trace(bench, 6000, lambda row: row[0] == FAILED)
+    if not bench.check(rows[-1][0] == FAILED, "failed state never reached"):
+        await finish("hold_after_failure", bench)
+        return
+    failed = await trace(bench, 100)
+    bench.check(all(state == FAILED for state, _, _, _ in failed), "left the failed state on its own")
+    bench.check(all(hold == 0 and down == 1 for _, hold, down, _ in failed),
+                "hold on or the analog powered up in the failed state")
+
+    await bench.write(DIVIDER, 15)
+    restart = await trace(bench, 40, lambda row: row[1] == 1)
+    bench.check(restart[-1][1] == 1 and restart[-1][2] == 0,
+                "a restart from failed did not power up and hold")
+    await finish("hold_after_failure", bench)
+
+
+@cocotb.test()
+async def retry_holds_for_preset(dut):
+    """The band step after a lock timeout: hold stays low over the timeout and the retry count, then
+    holds for exactly the preset on the new band, then releases again, with the analog powered up."""
+    figures = tt_figures()
+    target = 16 * 250e6
+    figures["bands"]["2"] = [[0.20, 0.95 * target], [0.325, 0.99375 * target], [0.45, 0.995 * target]]
+    bench = await begin(dut, figures)
+    await bench.enable(16)
+    released = await first_release(bench)
+    bench.check(released is not None and bench.inputs["band"] == 2,
+                f"band {bench.inputs['band']} chosen, 2 expected")
+
+    rows = await trace(bench, 1000, lambda row: row[0] == ACQUIRE and row[1] == 0 and row[3] != 2)
+    held = runs(rows, 1)
+    bench.check([value for value, _ in held] == [0, 1, 0], f"hold after the first release: {held}")
+    if len(held) == 3:
+        timeout, preset = held[0][1] + 1, held[1][1]
+        bench.check(timeout >= 500 + 32 + 8, f"hold came back {timeout} cycles after the release")
+        bench.check(preset == 32, f"hold high for {preset} cycles before the second release, 32 expected")
+        bands = {band for _, hold, _, band in rows if hold}
+        bench.check(bands == {1}, f"band {sorted(bands)} while holding again, 1 expected")
+    bench.check(all(down == 0 for _, _, down, _ in rows), "powered down during the retry")
+    locked = await bench.wait_for("lock", 1, 2000)
+    bench.check(locked is not None, "no lock on band 1 after the retry")
+    await finish("retry_holds_for_preset", bench)

@@ -215,7 +215,11 @@ class Plant:
         ndiv = inputs["ndiv"] + 12
         rises = []
 
-        if inputs["hold"]:
+        # powered down, the ring stands still and starts again at an arbitrary phase
+        if inputs["power_down"]:
+            self.loop = None
+            self.next_fb = stop
+        elif inputs["hold"]:
             if self.loop is not None:
                 self.next_fb = self._next_loop_edge(start)
                 self.loop = None
