@@ -61,7 +61,7 @@ def pump_drive(band, lead, charge):
     lines = ipdeck.reference_driver(edges, vdd)
     lines += [line.replace("ref", "fb") for line in ipdeck.reference_driver(edges + lead, vdd)]
     lines += ["Iref vdd iref 20u",
-              "xpfd ref fb up upb dn dnb vdd 0 pfd",
+              "xpfd ref fb 0 up upb dn dnb vdd 0 pfd",
               "xsampler ref fb up dn phase_ok vdd 0 lock_sampler",
               f"xpump up upb dn dnb {' '.join(ipdeck.bits(band, 4))} iref vctrl vdd 0 cp"]
     return lines + sink(charge / PERIOD, RELEASE)

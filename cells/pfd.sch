@@ -13,8 +13,12 @@ T {output inverters nfin=2: about 1 fF of pump switch gates each} 500 -220 0 0 0
 T {reset nand nfin=4: keeps the gate part of the reset short} 0 600 0 0 0.2 0.2 {}
 T {R1 into the input and Miller capacitance of the reset inverter (nfin=4, L=20n)} 300 600 0 0 0.2 0.2 {}
 T {gives about 20 ps that hardly moves over corners, so the pulse stays within 30 to 50 ps} 300 620 0 0 0.2 0.2 {}
+T {reset inverter made a nand with clear_b: clear high holds reset high and both flip-flops cleared} 300 640 0 0 0.2 0.2 {}
+T {foot nfin=8 in series with N36 only slows the fall of reset, which ends no pulse; the pull-up nfin=2 adds little to reset} 300 660 0 0 0.2 0.2 {}
+T {clear inverter nfin=2: static, a light load on hold} 900 640 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -60 0 0 {name=p1 lab=ref}
 C {ipin.sym} -300 340 0 0 {name=p2 lab=fb}
+C {ipin.sym} -300 380 0 0 {name=p9 lab=clear}
 C {opin.sym} 1500 -100 0 0 {name=p3 lab=up}
 C {opin.sym} 1500 -60 0 0 {name=p4 lab=upb}
 C {opin.sym} 1500 300 0 0 {name=p5 lab=dn}
@@ -202,5 +206,25 @@ C {lab_pin.sym} 520 700 0 0 {name=l142 lab=vdd}
 C {asap7/nfet.sym} 500 800 0 0 {name=N36 model=nmos_lvt L=20n nfin=4}
 C {lab_pin.sym} 520 770 0 0 {name=l143 lab=reset}
 C {lab_pin.sym} 480 800 0 0 {name=l144 lab=reset_rc}
-C {lab_pin.sym} 520 830 0 0 {name=l145 lab=vss}
+C {lab_pin.sym} 520 830 0 0 {name=l145 lab=reset_foot}
 C {lab_pin.sym} 520 800 0 0 {name=l146 lab=vss}
+C {asap7/nfet.sym} 500 900 0 0 {name=N37 model=nmos_lvt L=20n nfin=8}
+C {lab_pin.sym} 520 870 0 0 {name=l147 lab=reset_foot}
+C {lab_pin.sym} 480 900 0 0 {name=l148 lab=clear_b}
+C {lab_pin.sym} 520 930 0 0 {name=l149 lab=vss}
+C {lab_pin.sym} 520 900 0 0 {name=l150 lab=vss}
+C {asap7/pfet.sym} 650 700 0 0 {name=N38 model=pmos_lvt L=20n nfin=2}
+C {lab_pin.sym} 670 670 0 0 {name=l151 lab=vdd}
+C {lab_pin.sym} 630 700 0 0 {name=l152 lab=clear_b}
+C {lab_pin.sym} 670 730 0 0 {name=l153 lab=reset}
+C {lab_pin.sym} 670 700 0 0 {name=l154 lab=vdd}
+C {asap7/pfet.sym} 900 700 0 0 {name=N39 model=pmos_lvt L=20n nfin=2}
+C {lab_pin.sym} 920 670 0 0 {name=l155 lab=vdd}
+C {lab_pin.sym} 880 700 0 0 {name=l156 lab=clear}
+C {lab_pin.sym} 920 730 0 0 {name=l157 lab=clear_b}
+C {lab_pin.sym} 920 700 0 0 {name=l158 lab=vdd}
+C {asap7/nfet.sym} 900 800 0 0 {name=N40 model=nmos_lvt L=20n nfin=2}
+C {lab_pin.sym} 920 770 0 0 {name=l159 lab=clear_b}
+C {lab_pin.sym} 880 800 0 0 {name=l160 lab=clear}
+C {lab_pin.sym} 920 830 0 0 {name=l161 lab=vss}
+C {lab_pin.sym} 920 800 0 0 {name=l162 lab=vss}

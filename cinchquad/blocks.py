@@ -268,7 +268,7 @@ vdd vdd 0 pwl(0 0 100p {{vdd}})
 vbench vbench 0 pwl(0 0 100p {{vdd}})
 {detector_inputs([0.0] * len(errors_ps), fb_delays)}
 
-xp ref fb up upb dn dnb vdd 0 pfd
+xp ref fb 0 up upb dn dnb vdd 0 pfd
 xs ref fb up dn phase_ok vdd 0 lock_sampler
 
 * pump switch gates and the logic input
@@ -412,7 +412,7 @@ Vctrl vctrl 0 {vctrl:.6f}
 {bits}
 {detector_inputs([0.0] * len(delays), delays)}
 
-xp ref fb up upb dn dnb vdd 0 pfd
+xp ref fb 0 up upb dn dnb vdd 0 pfd
 xs ref fb up dn phase_ok vdd 0 lock_sampler
 xcp up upb dn dnb b0 b1 b2 b3 iref vctrl vdd 0 cp
 cok phase_ok 0 {{0.5f*cscale}}

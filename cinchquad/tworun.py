@@ -51,7 +51,7 @@ def settling_deck(point, title, stop, ref_edges=(), release=None, data_file=None
     lines += ipdeck.reference_driver(ref_edges, vdd)
 
     # detector, lock sampler, pump and filter on transistors
-    lines += ["xpfd ref fb up upb dn dnb vdd 0 pfd",
+    lines += ["xpfd ref fb 0 up upb dn dnb vdd 0 pfd",
               "xsampler ref fb up dn phase_ok vdd 0 lock_sampler",
               f"xpump up upb dn dnb {band} iref vctrl vdd 0 cp",
               "xfilter vctrl 0 lpf"]

@@ -8,8 +8,8 @@
 + d0_0 d0_1 d0_2 d90_0 d90_1 d90_2 d180_0 d180_1 d180_2 d270_0 d270_1 d270_2
 + vdd vss
 
-* phase detector, lock sampler, pump, filter, hold switch
-xpfd ref fb up upb dn dnb vdd vss pfd
+* phase detector (cleared while hold is high), lock sampler, pump, filter, hold switch
+xpfd ref fb hold up upb dn dnb vdd vss pfd
 xsampler ref fb up dn phase_ok vdd vss lock_sampler
 xpump up upb dn dnb b0 b1 b2 b3 iref vctrl vdd vss cp
 xfilter vctrl vss lpf

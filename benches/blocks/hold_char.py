@@ -19,6 +19,7 @@ REF_PERIOD = 4e-9
 FIRST_COUNT = 36 * REF_PERIOD
 COUNT_WINDOW = 32 * REF_PERIOD
 SETTLE_LIMIT_MV = 2.0
+CLEARED_LIMIT_PCT = 10
 
 HOLD_EDGE = 1e-9
 RELEASE = 5e-9
@@ -26,6 +27,12 @@ RELEASE_PEAK = 10e-9
 RELEASE_SETTLED = (30e-9, 40e-9)
 EDGE = 15e-12
 STEP = "2p"
+
+# the PFD, cleared by hold, and the pump at its largest code sit on vctrl in the settling deck, with
+# fb 5 % fast of ref as in a band search, so any pump current would show in the settling figures
+PUMP_CODE = 15
+FB_PERIOD = 0.95 * REF_PERIOD
+CLOCKS_START = 2e-9
 
 LEAK_VCTRL = (0.20, 0.325, 0.45)
 TEST_CURRENT = 20e-6
@@ -44,9 +51,28 @@ def hold_driver(points):
             "Ndriver2n hold hold_middle 0 0 nmos_lvt L=20n nfin=4"]
 
 
-def head(title):
-    return [f"* {title}", spice.corner_header(), spice.leaf_cells("hold_switch", "lpf"),
+def head(title, cells=("hold_switch", "lpf")):
+    return [f"* {title}", spice.corner_header(), spice.leaf_cells(*cells),
             "Vsupply vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
+
+
+def clocks():
+    """ref and fb through inverter pairs on the bench supply, both starting after hold has risen.
+
+    Each source is a tanh of a sine, switched on in its low phase, because the breakpoints of a
+    PULSE source stop the run with a time step too small.
+    """
+    lines = []
+    for name, period in (("ref", REF_PERIOD), ("fb", FB_PERIOD)):
+        sharpness = 1.386 * period / (2 * np.pi * 20e-12)
+        lines += [f"B{name} {name}_source 0 v={{vdd/2}}*(1+tanh({sharpness:.4g}*sin(6.283185307*"
+                  f"(time-{CLOCKS_START:.6e})/{period:.6e})))*0.5*(1+tanh((time-"
+                  f"{CLOCKS_START - period / 4:.6e})/{EDGE:g}))",
+                  f"N{name}1p {name}_middle {name}_source vbench vbench pmos_lvt L=20n nfin=2",
+                  f"N{name}1n {name}_middle {name}_source 0 0 nmos_lvt L=20n nfin=2",
+                  f"N{name}2p {name} {name}_middle vbench vbench pmos_lvt L=20n nfin=2",
+                  f"N{name}2n {name} {name}_middle 0 0 nmos_lvt L=20n nfin=2"]
+    return lines
 
 
 def op_deck():
@@ -85,14 +111,23 @@ def settle_deck(data_file):
     """Two copies held from t = HOLD_EDGE, one starting with vctrl and C1 at vss, one at vdd."""
     vdd = spice.corner_value("vdd", 0.7)
     stop = HOLD_EDGE + FIRST_COUNT + COUNT_WINDOW
-    lines = head("hold switch settling onto the loop filter")
+    lines = head("hold switch settling onto the loop filter, pump cleared",
+                 ("hold_switch", "lpf", "pfd", "cp"))
     lines += hold_driver([(0.0, 0), (HOLD_EDGE - EDGE / 2, 0), (HOLD_EDGE + EDGE / 2, 1)])
+    lines += clocks()
+    lines += [f"Vb{bit} b{bit} 0 {{{(PUMP_CODE >> bit) & 1}*vdd}}" for bit in range(4)]
     start = {"hold": 0.0, "hold_middle": vdd}
     for name, level in (("low", 0.0), ("high", vdd)):
-        lines += [f"X{name} hold {name} vdd 0 hold_switch", f"Xfilter_{name} {name} 0 lpf"]
+        lines += [f"X{name} hold {name} vdd 0 hold_switch", f"Xfilter_{name} {name} 0 lpf",
+                  f"Xpfd_{name} ref fb hold up_{name} upb_{name} dn_{name} dnb_{name} vdd 0 pfd",
+                  f"Iref_{name} vdd iref_{name} 20u",
+                  f"Xpump_{name} up_{name} upb_{name} dn_{name} dnb_{name} b0 b1 b2 b3 iref_{name} "
+                  f"pump_{name} vdd 0 cp",
+                  f"Vpump_{name} pump_{name} {name} 0"]
         start.update({name: level, f"xfilter_{name}.c1_top": level})
         start.update({f"x{name}.{node}": value * vdd for node, value in RELEASED_NODES.items()})
-    vectors = "v(low) v(xfilter_low.c1_top) v(high) v(xfilter_high.c1_top)"
+    vectors = ("v(low) v(xfilter_low.c1_top) v(high) v(xfilter_high.c1_top) "
+               "i(Vpump_low) i(Vpump_high) v(up_low) v(dn_low)")
     lines += [".ic " + " ".join(f"v({node})={value:g}" for node, value in start.items()),
               ".option method=trap", f".tran {STEP} {stop:.6e} 0 {STEP} uic", f".save {vectors}",
               ".control", "run", f"wrdata {data_file} {vectors}", "quit", ".endc", ".end", ""]
@@ -119,6 +154,22 @@ def settle_figures(time, vctrl, c1, held, edge=HOLD_EDGE):
             "count_mv": 1e3 * (window_mean(time, vctrl, opening, closing) - held)}
 
 
+def pump_figures(time, currents, up, down, vdd, edge=HOLD_EDGE):
+    """Pump current into vctrl over the first count, and the highest up and dn while held.
+
+    currents are the meters' readings, positive from the pump into vctrl.
+    """
+    opening = edge + FIRST_COUNT
+    closing = opening + COUNT_WINDOW
+    held = (time >= CLOCKS_START) & (time <= closing)
+    if not np.any(held):
+        raise MeasureError("no samples while the clocks run")
+    means = [window_mean(time, current, opening, closing) for current in currents]
+    return {"pump_mean_na": 1e9 * max(means, key=abs),
+            "pump_peak_ua": 1e6 * max(float(np.max(np.abs(current[held]))) for current in currents),
+            "cleared_up_dn_max_pct": 100 * max(float(np.max(up[held])), float(np.max(down[held]))) / vdd}
+
+
 def release_figures(time, vctrl, release=RELEASE):
     """Settled step of vctrl after release and its largest excursion within RELEASE_PEAK."""
     before = window_mean(time, vctrl, release - 1e-9, release)
@@ -137,6 +188,8 @@ def failures(figures):
         if abs(figures[f"settle_from_{start}_mv"]) > SETTLE_LIMIT_MV:
             found.append(f"vctrl from the {start} start is more than {SETTLE_LIMIT_MV:g} mV off "
                          f"when the first count opens")
+    if figures["cleared_up_dn_max_pct"] > CLEARED_LIMIT_PCT:
+        found.append("up or dn rises while hold clears the PFD")
     if not WINDOW_LOW < figures["held_v"] < WINDOW_HIGH:
         found.append("the held value lies outside the control window")
     return found
@@ -152,10 +205,12 @@ def characterise(corner):
                    "source_ohm": (point["loaded_v"] - held) / TEST_CURRENT}
 
         spice.run(settle_deck("settle.txt"), directory, "settle")
-        time, (low, low_c1, high, high_c1) = spice.read_wrdata(directory / "settle.txt", 4)
+        time, (low, low_c1, high, high_c1, pump_low, pump_high, up, down) = \
+            spice.read_wrdata(directory / "settle.txt", 8)
         for start, vctrl, c1 in (("low", low, low_c1), ("high", high, high_c1)):
             for name, value in settle_figures(time, vctrl, c1, held).items():
                 figures[name.replace("_mv", f"_from_{start}_mv")] = value
+        figures.update(pump_figures(time, [pump_low, pump_high], up, down, spice.corner_value("vdd", 0.7)))
 
         spice.run(release_deck("release.txt"), directory, "release")
         time, (vctrl,) = spice.read_wrdata(directory / "release.txt", 1)

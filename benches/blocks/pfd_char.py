@@ -22,6 +22,14 @@ SWEEP_PS = [-100, -75, -50, -25, -10, -5, -2, 0, 2, 5, 10, 25, 50, 75, 100]
 SAMPLER_PS = [300, 0, -300, 100, 0, -100]
 ERRORS_PS = [0] + SWEEP_PS + SAMPLER_PS
 
+# clear high over the first cycles, whatever the phase, then low from the middle of a low phase
+CLEAR_ERRORS_PS = [0, 300, -300, 100, -100, 0, 0, 50, -50, 0]
+CLEAR_CYCLES = 5
+CLEAR_FALL = FIRST_EDGE + (CLEAR_CYCLES - 1) * PERIOD + 0.75 * PERIOD
+CLEAR_SAVED = ["ref", "fb", "clear", "up", "upb", "dn", "dnb"]
+CLEAR_EDGE = 15e-12
+CLEAR_LEAK_PCT = 10
+
 LIMITS = {
     "reset_width_ps": (30, 50),
     "sampler_delay_ps": (200, 300),
@@ -110,6 +118,89 @@ def failures(values):
     return found
 
 
+def clear_deck(data_file):
+    """The PFD's own deck with clear from a PWL source through an inverter pair, high until CLEAR_FALL."""
+    deck = blocks.pfd_deck(CLEAR_ERRORS_PS, data_file)
+    deck = deck.replace("xp ref fb 0 up upb dn dnb vdd 0 pfd", "xp ref fb clear up upb dn dnb vdd 0 pfd")
+    driver = "\n".join([
+        f"Vclear clear_source 0 PWL(0 {{vdd}} {CLEAR_FALL - CLEAR_EDGE / 2:.6e} {{vdd}} "
+        f"{CLEAR_FALL + CLEAR_EDGE / 2:.6e} 0)",
+        "Nclear1p clear_middle clear_source vbench vbench pmos_lvt L=20n nfin=2",
+        "Nclear1n clear_middle clear_source 0 0 nmos_lvt L=20n nfin=2",
+        "Nclear2p clear clear_middle vbench vbench pmos_lvt L=20n nfin=2",
+        "Nclear2n clear clear_middle 0 0 nmos_lvt L=20n nfin=2"])
+    vectors = " ".join(f"v({name})" for name in CLEAR_SAVED)
+    deck = deck.replace("\nxp ref fb clear", f"\n{driver}\nxp ref fb clear", 1)
+    deck = deck.replace("wrdata " + data_file + " " + " ".join(f"v({n})" for n in SAVED),
+                        f"wrdata {data_file} {vectors}")
+    return deck.replace(".save " + " ".join(f"v({n})" for n in SAVED), f".save {vectors}")
+
+
+def clear_figures(time, waves, vdd, errors_ps=CLEAR_ERRORS_PS, cycles=CLEAR_CYCLES, fall=CLEAR_FALL):
+    """Outputs while clear is high, and the pulses of the cycles after it falls.
+
+    While clear holds both flip-flops, up and dn must stay low and upb and dnb high. After the fall,
+    each cycle's up and dn pulses are measured as in the sweep.
+    """
+    if len(waves) != len(CLEAR_SAVED):
+        raise MeasureError(f"expected {len(CLEAR_SAVED)} waves, got {len(waves)}")
+    wave = dict(zip(CLEAR_SAVED, waves))
+    level = vdd / 2
+    clear_falls = crossings(time, wave["clear"], level, rising=False)
+    if clear_falls.size != 1 or abs(clear_falls[0] - fall) > 0.2e-9:
+        raise MeasureError(f"clear falls {clear_falls.size} times, once near {fall:.4e} s expected")
+    held = (time >= FIRST_EDGE - 1e-9) & (time < clear_falls[0])
+    if time[-1] < FIRST_EDGE + (len(errors_ps) - 1) * PERIOD + 1e-9 or not np.any(held):
+        raise MeasureError("the record does not cover every cycle")
+    figures = {
+        "cleared_up_max_pct": 100 * float(np.max(wave["up"][held])) / vdd,
+        "cleared_dn_max_pct": 100 * float(np.max(wave["dn"][held])) / vdd,
+        "cleared_upb_min_pct": 100 * float(np.min(wave["upb"][held])) / vdd,
+        "cleared_dnb_min_pct": 100 * float(np.min(wave["dnb"][held])) / vdd,
+    }
+
+    widths, residuals = [], []
+    rising_ref = crossings(time, wave["ref"], level)
+    rising_fb = crossings(time, wave["fb"], level)
+    for cycle in range(cycles, len(errors_ps)):
+        centre = FIRST_EDGE + cycle * PERIOD
+        start, stop = centre - 1.2e-9, centre + 1.8e-9
+        error = (only_edge(rising_fb, start, stop, "fb") - only_edge(rising_ref, start, stop, "ref"))
+        up_on, up_off = pulse(time, wave["up"], level, start, stop)
+        dn_on, dn_off = pulse(time, wave["dn"], level, start, stop)
+        if errors_ps[cycle] == 0:
+            widths += [up_off - up_on, dn_off - dn_on]
+        residuals.append((up_off - up_on) - (dn_off - dn_on) - error)
+    if not widths:
+        raise MeasureError("no zero-error cycle after clear falls")
+    figures["released_width_min_ps"] = 1e12 * min(widths)
+    figures["released_width_max_ps"] = 1e12 * max(widths)
+    figures["released_error_max_ps"] = 1e12 * max(abs(r) for r in residuals)
+    return figures
+
+
+def clear_failures(values):
+    found = []
+    if max(values["cleared_up_max_pct"], values["cleared_dn_max_pct"]) > CLEAR_LEAK_PCT:
+        found.append("up or dn rises while clear is high")
+    if min(values["cleared_upb_min_pct"], values["cleared_dnb_min_pct"]) < 100 - CLEAR_LEAK_PCT:
+        found.append("upb or dnb falls while clear is high")
+    low, high = LIMITS["reset_width_ps"]
+    if values["released_width_min_ps"] < low or values["released_width_max_ps"] > high:
+        found.append(f"reset width after clear falls outside {low} to {high} ps")
+    if values["released_error_max_ps"] > LIMITS["nonlinearity_ps"]:
+        found.append("up-minus-dn off the phase error after clear falls")
+    return found
+
+
+def run_clear(corner, directory):
+    with corners.at_corner(corner, directory) as path:
+        spice.run(clear_deck("pfd_clear.dat"), path, "pfd_clear")
+        time, waves = spice.read_wrdata(Path(path) / "pfd_clear.dat", len(CLEAR_SAVED))
+        vdd = spice.corner_value("vdd", 0.7)
+    return clear_figures(time, waves, vdd)
+
+
 def run_corner(corner, directory):
     with corners.at_corner(corner, directory) as path:
         rows, (time, waves), current = blocks.pfd_cycles(ERRORS_PS, path, "pfd_char")
@@ -150,6 +241,16 @@ def main(argv=None):
         for key, value in values.items():
             print(f"{corner}.{key} = {value:.4g}")
         failed += [f"{corner}: {text}" for text in failures(values)]
+
+        try:
+            cleared = run_clear(corner, directory)
+        except (spice.SimulationError, MeasureError) as error:
+            print(f"{corner}: clear: {error}", file=sys.stderr)
+            failed.append(f"{corner}: no result with clear")
+            continue
+        for key, value in cleared.items():
+            print(f"{corner}.{key} = {value:.4g}")
+        failed += [f"{corner}: {text}" for text in clear_failures(cleared)]
 
     for text in failed:
         print(f"fail: {text}", file=sys.stderr)
