@@ -536,8 +536,9 @@ def test_release_figures_refuse_a_run_that_ends_early():
         hold.release_figures(time, np.full_like(time, 0.3), release=5 * NS)
 
 
-def hold_case(settle_low=-1.0, settle_high=1.5, held=0.31):
-    return {"held_v": held, "settle_from_low_mv": settle_low, "settle_from_high_mv": settle_high}
+def hold_case(settle_low=-1.0, settle_high=1.5, held=0.31, cleared=0.1):
+    return {"held_v": held, "settle_from_low_mv": settle_low, "settle_from_high_mv": settle_high,
+            "cleared_up_dn_max_pct": cleared}
 
 
 def test_hold_failures():
@@ -546,6 +547,7 @@ def test_hold_failures():
     assert len(hold.failures(hold_case(settle_high=2.1))) == 1
     assert len(hold.failures(hold_case(held=0.46))) == 1
     assert len(hold.failures(hold_case(held=0.19))) == 1
+    assert len(hold.failures(hold_case(cleared=10.5))) == 1
 
 
 def test_hold_main_prints_figures_and_fails(monkeypatch, capsys):
