@@ -1,6 +1,6 @@
 # Control logic
 
-The control logic is SystemVerilog in rtl/, one module a file, and runs on ref at 250 MHz. After enable the sequencer waits for the bias, holds vctrl at the middle of its window, picks the band from fb counts, releases the loop and waits for lock. The calibration then nulls the comparator offset, the duty error of each buffer and the three phase errors, and ready rises when it is done. The register block holds N, the overrides and the status.
+The control logic is SystemVerilog in rtl/, one module a file, and runs on ref at 250 MHz. After enable the sequencer powers up the analog, waits for the bias, holds vctrl at the middle of its window, picks the band from fb counts, releases the loop and waits for lock. The calibration then nulls the comparator offset, the duty error of each buffer and the three phase errors, and ready rises when it is done. The register block holds N, the overrides and the status.
 
 | Module | What it does |
 |---|---|
@@ -8,7 +8,7 @@ The control logic is SystemVerilog in rtl/, one module a file, and runs on ref a
 | reset_sync | rst_n asserted asynchronously, released on ref |
 | bit_sync | two-flop synchroniser (en, phase_ok, and the count window into fb) |
 | fb_counter | counts fb edges in fb's own domain while the window is open |
-| sequencer | bias wait, band search, neighbour check, release, lock wait, one band step, relock |
+| sequencer | power-down, bias wait, band search, neighbour check, release, lock wait, one band step, relock |
 | lock_detect | lock after 64 good cycles, loss after 4 bad ones |
 | quad_cal | offset, duty and phase searches with the detector |
 | registers | register port, N, overrides, sticky status bits |
@@ -22,7 +22,8 @@ The control logic is SystemVerilog in rtl/, one module a file, and runs on ref a
 | en | in | enable, synchronised inside |
 | reg_addr[2:0], reg_wdata[7:0], reg_we, reg_rdata[7:0] | in, out | register port, written on ref, read combinationally |
 | lock, ready | out | locked, and locked and calibrated |
-| band[3:0], ndiv[2:0], hold | out | band code, N minus 12, vctrl preset switch (high holds) |
+| band[3:0], ndiv[2:0], hold | out | band code, N minus 12, vctrl preset switch (high holds vctrl and clears the PFD) |
+| power_down | out | high stops the analog (ring, bias, pump and hold switch), see Power-down |
 | trim_90, trim_180, trim_270 [6:0] | out | delay trims, mid code 64 |
 | duty_0, duty_90, duty_180, duty_270 [2:0] | out | duty trims, mid code 4 |
 | det_sel[1:0], duty_sel[1:0], det_short, det_swap, det_offset[4:0], det_clk | out | detector mode, duty clock select, input short and swap, offset trim (mid code 16), decision clock |
@@ -34,13 +35,16 @@ det_sel[1:0] and duty_sel[1:0] drive the IP's sel1 sel0 and duty1 duty0 pins bit
 
 Times are in reference cycles of 4 ns.
 
-| Step | Cycles | hold | What happens |
-|---|---|---|---|
-| bias | 32 | 1 | the bias settles, band at 8 |
-| search | 4 x (4 + 32 + 8) | 1 | one step per band bit from the MSB: settle, count fb over 32 cycles, let the count stand still |
-| neighbour check | 2 x (4 + 64 + 8) | 1 | the chosen band and its neighbour towards the target, 64 cycles each |
-| acquisition | up to 500 | 0 | the loop acquires and lock_detect needs 64 good cycles in a row |
-| calibration | 71 x 9 | 0 | 5 offset, 24 duty and 42 phase decisions |
+| Step | Cycles | hold | power_down | What happens |
+|---|---|---|---|---|
+| disabled (IDLE) | | 0 | 1 | en low, or in reset |
+| bias | 32 | 1 | 0 | the analog powers up and the bias settles, band at 8 |
+| search | 4 x (4 + 32 + 8) | 1 | 0 | one step per band bit from the MSB: settle, count fb over 32 cycles, let the count stand still |
+| neighbour check | 2 x (4 + 64 + 8) | 1 | 0 | the chosen band and its neighbour towards the target, 64 cycles each |
+| acquisition | up to 500 | 0 | 0 | the loop acquires and lock_detect needs 64 good cycles in a row |
+| calibration | 71 x 9 | 0 | 0 | 5 offset, 24 duty and 42 phase decisions |
+
+hold and power_down come from flops on the state, so each follows the state by one cycle. hold is high for exactly the 360 cycles from the bias step to the release at N = 16 on the typical plant (284 when the chosen band has no neighbour to count, and 64 with the band forced). In the IP hold also clears the PFD (its clear input), so the pump is idle while the hold switch sets vctrl.
 
 At each search step the trial bit is kept when the count is above 32, because fb is then faster than ref and a higher code lowers the frequency. The search therefore ends on the highest code that still runs fast, and the neighbour checked is the code above it when its 64-cycle count is above 64 and the code below it otherwise. The nearer count wins, and a tie keeps the searched code. For example, at N = 16 on the typical plant band 1 runs at 4.16 GHz at the preset and band 2 at 3.975 GHz. The search ends on band 1, the neighbour check counts about 66.6 on band 1 against 63.6 on band 2, and band 2 is kept.
 
@@ -50,9 +54,15 @@ fb is counted in its own domain. The window is a level from the sequencer that c
 
 phase_ok is synchronised by two flops, and lock_detect declares lock after 64 consecutive cycles with phase_ok high. Lock is lost after 4 consecutive low cycles. A loop that slips cycles never passes, because at a 3 % error the phase moves 120 ps a cycle and crosses the lock sampler's window in under 4 cycles.
 
-If lock does not come within 500 cycles (2 us) of the release, the sequencer counts fb for 32 cycles with the loop still released, which tells whether the railed loop runs fast or slow, steps the band once in that direction, presets vctrl for 32 cycles and releases again. A second timeout, or a step past band 0 or 15, ends in search failed with hold high, and the sequencer stops until it is restarted.
+If lock does not come within 500 cycles (2 us) of the release, the sequencer counts fb for 32 cycles with the loop still released, which tells whether the railed loop runs fast or slow, steps the band once in that direction, holds vctrl for the 32-cycle preset and releases again. A second timeout, or a step past band 0 or 15, ends in search failed with hold low and the analog powered down, and the sequencer stops until it is restarted (en low and high again, or a write of N).
 
 Loss of lock sets the sticky bit. With auto-relock set the sequence restarts from the bias step, and otherwise the sequencer waits with the loop released until auto-relock is set. ready falls on every restart, since it is lock and calibration done (or trim override).
+
+## Power-down
+
+power_down is high in reset, in IDLE (en low) and in search failed, and low in every other state. It is active high so that a tie to vss in a testbench, or a logic output held low, leaves the analog running, while reset powers it down. It falls one cycle after the sequencer enters the bias step, so the analog has the 32 cycles (128 ns) of the bias wait to start before the first count. During the wait hold is already high, so vctrl is set while the ring and the bias come up. The sequencer does not power down on a loss of lock. Without auto-relock the loop stays released and running.
+
+With power_down high the analog blocks must draw no static current: the replica bias and its reference, the ring's starve devices, the pump's mirrors and servo, and the hold switch's divider (hold is low then, so its legs are already open). The ring stands still and fb has no edges, which the sequencer ignores in these states. The devices that do this belong to each cell and are not in the IP yet, so the output is not yet wired in the SPICE levels.
 
 ## Calibration
 
@@ -89,15 +99,15 @@ With band override the search is skipped and the forced band is released directl
 
 ## Reset
 
-Every flop has an asynchronous reset. det_clk, hold, lock and the count window come straight from flops, because a decode of several state bits can glitch, and a glitch on det_clk makes a decision while one on the window reaches another clock domain. ready is the AND of lock and a flop that follows it, which cannot glitch either. The fb-domain flops take the reset that is released on ref, which is safe because the count window is low for several cycles after release. Outputs after reset: hold 1, band 8, N 16 (ndiv 4), trims 64, duty 4, det_offset 16, and all else 0.
+Every flop has an asynchronous reset. det_clk, hold, power_down, lock and the count window come straight from flops, because a decode of several state bits can glitch, and a glitch on det_clk makes a decision while one on the window reaches another clock domain. ready is the AND of lock and a flop that follows it, which cannot glitch either. The fb-domain flops take the reset that is released on ref, which is safe because the count window is low for several cycles after release. Outputs after reset: hold 0, power_down 1, band 8, N 16 (ndiv 4), trims 64, duty 4, det_offset 16, and all else 0.
 
 ## Lint and synthesis
 
-`make lint` runs `verilator --lint-only -Wall` and fails on any warning, and `make synth` runs yosys with read_slang and fails on any latch (select -assert-none on latch cells). On the committed RTL both are clean, and the generic synthesis has 1284 cells, 186 of them flip-flops and no latches.
+`make lint` runs `verilator --lint-only -Wall` and fails on any warning, and `make synth` runs yosys with read_slang and fails on any latch (select -assert-none on latch cells). On the RTL of 76cce0c both are clean, and the generic synthesis has 1278 cells, 187 of them flip-flops and no latches.
 
 ## Verification
 
-`make logic` runs lint, synthesis and benches/logic.py, which is also the logic bench of the sign-off. It runs the cocotb cases in tests/logic/ in Icarus against a plant built on the model's acquisition, then the reset test, and prints failures, cases and reset_unknown_outputs. The plant advances one reference cycle at a time. While hold is high the ring runs at its band's frequency at the preset vctrl. At release the model's acquire runs the loop, fb edges follow its fb-minus-ref error, and phase_ok is high when that error plus the PFD reset is within 250 ps. det_out comes from the quadrature errors, the detector gain, the comparator offset and its trim, and 0.3 mV of seeded comparator noise.
+`make logic` runs lint, synthesis and benches/logic.py, which is also the logic bench of the sign-off. It runs the cocotb cases in tests/logic/ in Icarus against a plant built on the model's acquisition, then the reset test, and prints failures, cases and reset_unknown_outputs. The plant advances one reference cycle at a time. While power_down is high the ring stands still, so fb has no edges, and it starts again at an arbitrary phase. While hold is high the ring runs at its band's frequency at the preset vctrl. At release the model's acquire runs the loop, fb edges follow its fb-minus-ref error, and phase_ok is high when that error plus the PFD reset is within 250 ps. det_out comes from the quadrature errors, the detector gain, the comparator offset and its trim, and 0.3 mV of seeded comparator noise.
 
 The typical plant has bands from 2.32 to 5.24 GHz with Kvco from 6.9 GHz/V (band 0) to 4.4 GHz/V (band 15), each a straight line over 0.20 to 0.45 V through a fit of its middle frequency, Icp of (14 + band) x 5 uA, R 1.6 kOhm, C1 40 pF, C2 2 pF and a 40 ps PFD reset. Its quadrature defaults are:
 
@@ -112,13 +122,13 @@ The typical plant has bands from 2.32 to 5.24 GHz with Kvco from 6.9 GHz/V (band
 | comparator offset | 10 mV (63 mV in the 3 sigma cases) | design review, 21 mV sigma |
 | offset trim | 5.2 mV a code (mean over the range), trip point 0 between codes 15 and 16 | detector note, tt |
 
-Results of benches/logic.py with the model's acquire (RTL simulation, model plant), rerun after the detector's offset trim was widened:
+Results of `make lint synth logic` and of `signoff sim signoff/cinch_quad.toml logic` on 76cce0c (RTL simulation, model plant), both 21 of 21:
 
 | Case | Result | Figures |
 |---|---|---|
-| channel N = 12, 13, 14, 15, 16 | pass | lock time 4.34, 4.36, 4.32, 4.38, 4.32 us, quadrature after trim 0.46 to 0.52 degree, duty 0.18 to 0.25 % |
-| target at a band edge (narrow bands, channel at the top of band 6) | pass | band 5 chosen, 4.62 us |
-| target outside every band | pass | search failed read by 3.71 us (status polled every 0.4 us), no lock, hold high |
+| channel N = 12, 13, 14, 15, 16 | pass | lock time 4.312, 4.348, 4.280, 4.344, 4.392 us, quadrature after trim 0.46 to 0.52 degree, duty 0.18 to 0.25 % |
+| target at a band edge (narrow bands, channel at the top of band 6) | pass | band 5 chosen, 4.46 us |
+| target outside every band | pass | search failed read by 3.71 us (status polled every 0.4 us), no lock, hold low and power_down high |
 | 3 % frequency error | pass | no lock, search failed |
 | loss of lock and relock | pass | sticky bit set and cleared, relocked |
 | loss of lock without auto-relock | pass | no relock until auto-relock is set |
@@ -128,13 +138,19 @@ Results of benches/logic.py with the model's acquire (RTL simulation, model plan
 | trim at its range end (clk90 7 ps late) | pass | calibration failed, trim_90 at 0, lock held, ready low |
 | reset in every state | pass | bias, search, count, read, forced-band preset, acquisition, calibration, ready, lost and search failed |
 | band and trim overrides | pass | |
-| band step after a lock timeout | pass | band 2 cannot reach 4.0 GHz, band 1 locks, 6.73 us |
+| band step after a lock timeout | pass | band 2 cannot reach 4.0 GHz, band 1 locks, 6.72 us |
+| hold through bring-up | pass | hold and power_down at 0 and 1 in reset and IDLE, hold high for exactly the 360 cycles from the bias step to the release, both checked against the state every cycle, and back at 0 and 1 once en falls |
+| hold after a failure | pass | hold low and power_down high over 100 cycles in search failed, and a write of N powers up and holds again |
+| hold on a retry | pass | hold low for 540 cycles from the release (timeout and retry count), high for exactly the 32-cycle preset on band 1, then released, with power_down low throughout, and lock on band 1 |
 
-The lock time splits into 0.13 us of bias, 0.70 us of search, 0.61 us of neighbour check, 0.32 to 0.38 us of acquisition and lock detect, and 2.56 us of calibration, so at least 0.62 us is left against the 5 us limit. Reset from an all-unknown start leaves no output unknown (16 of 19 outputs are unknown before reset). The bench took 45 to 55 s on a loaded machine (8 cores, load 8), most of it Python start-up in the simulator, where importing the model (with python-control and scipy) takes about 20 s.
+The lock time splits into 0.13 us of bias, 0.70 us of search, 0.61 us of neighbour check, 0.28 to 0.40 us of acquisition and lock detect, and 2.56 us of calibration, so at least 0.60 us is left against the 5 us limit. The lock times differ from the earlier run by up to 0.07 us because the plant's ring now stands still until the bias step, so fb starts from another phase at the release. Reset from an all-unknown start leaves no output unknown. The bench took 14 s on this run and 45 to 55 s before on a loaded machine (8 cores, load 8), most of it Python start-up in the simulator.
 
 `cinchquad.logicsim.lock_time_us(plant, ndiv)` runs the same bench from enable to ready on one channel and returns the time in us. It fails when ready does not come within 5000 cycles (20 us). One call takes 20 to 30 s on a loaded machine.
 
 ## Problems found and fixed
+
+- hold was high in reset, IDLE and search failed, and the IP had no power-down. The hold switch's divider then drew 3.9 to 6.8 mA for as long as the IP was disabled or had failed, and the PFD kept the pump running against it. hold is now high only from the bias step to the release, it clears the PFD, and power_down marks the states in which the analog can stop.
+- With hold low before the bias step, the cases that waited for hold to fall as the sign of the release returned at once (the band-step case then saw band 8 instead of 2). They now wait for hold to rise and then fall.
 
 - The first calibration spent 10 cycles a decision, with a spare strobe state between settling and det_clk. Against a small stand-in loop, used before the model's acquire existed, the lock time was 4.65 us at N = 16 and 5.07 us at the band edge. Raising det_clk straight after the 8 settling cycles brought these to 4.36 and 4.78 us on the same stand-in.
 - The first plant let vctrl run to the rail and extrapolated every band past 0.45 V, so the case meant to be outside every band (bands at 0.6 of the typical ones) locked at 0.67 V. The case now scales the bands to half, which no vctrl reaches.
