@@ -126,3 +126,44 @@ def test_pump_figures_short_record():
     short = time < hold.HOLD_EDGE + hold.FIRST_COUNT
     with pytest.raises(MeasureError):
         hold.pump_figures(time[short], [c[short] for c in currents], up[short], down[short], VDD)
+
+
+def beat_waves(fast_sign=-1.0, slow_sign=1.0, samples=40001):
+    """up and dn of two detectors over a beat: the favoured output's duty ramps from 0 to 1."""
+    time = np.linspace(0.0, pfd.BEAT_START + pfd.BEAT + pfd.PERIOD, samples)
+    phase = np.clip((time - pfd.BEAT_START) / pfd.BEAT, 0.0, 1.0)
+    within = ((time - pfd.BEAT_START) % pfd.PERIOD) / pfd.PERIOD
+    on = np.where(within < phase, VDD, 0.0)
+    off = np.zeros_like(time)
+    waves = []
+    for sign in (fast_sign, slow_sign):
+        waves += [on, off] if sign > 0 else [off, on]
+    return time, waves
+
+
+def test_beat_known_answer_both_orders():
+    figures = pfd.beat_figures(*beat_waves(), VDD)
+    assert figures["beat_fb_fast_mean"] == pytest.approx(-0.5, abs=0.01)
+    assert figures["beat_fb_slow_mean"] == pytest.approx(0.5, abs=0.01)
+    assert not pfd.beat_failures(figures)
+    figures = pfd.beat_figures(*beat_waves(1.0, -1.0), VDD)
+    assert figures["beat_fb_fast_mean"] == pytest.approx(0.5, abs=0.01)
+    assert len(pfd.beat_failures(figures)) == 2
+
+
+def test_beat_wrapping_detector_fails():
+    time, waves = beat_waves()
+    half = time > pfd.BEAT_START + pfd.BEAT / 2
+    waves[0], waves[1] = np.where(half, waves[1], waves[0]), np.where(half, waves[0], waves[1])
+    figures = pfd.beat_figures(time, waves, VDD)
+    assert abs(figures["beat_fb_fast_mean"]) < 0.3
+    assert "fb fast does not give mostly dn over a beat" in pfd.beat_failures(figures)
+
+
+def test_beat_missing_or_short():
+    time, waves = beat_waves()
+    with pytest.raises(MeasureError):
+        pfd.beat_figures(time, waves[:3], VDD)
+    short = time < pfd.BEAT_START + pfd.BEAT / 2
+    with pytest.raises(MeasureError):
+        pfd.beat_figures(time[short], [w[short] for w in waves], VDD)

@@ -103,13 +103,24 @@ def test_plant_needs_its_bands():
 
 def test_held_ring_gives_fb_at_its_own_rate():
     model = plant.Plant(plant.tt_figures())
-    inputs = dict(MID, hold=1, band=2, ndiv=4)
+    inputs = dict(MID, hold=1, power_down=0, band=2, ndiv=4)
     edges = []
     for _ in range(64):
         rises, _ = model.step(inputs)
         edges += rises
     ring = model.curves[2](0.325)
     assert len(edges) == pytest.approx(64 * 4e-9 * ring / 16, abs=1)
+
+
+def test_powered_down_ring_gives_no_fb_and_restarts_held():
+    model = plant.Plant(plant.tt_figures())
+    for hold in (0, 1):
+        inputs = dict(MID, hold=hold, power_down=1, band=2, ndiv=4)
+        assert all(not model.step(inputs)[0] for _ in range(16))
+    inputs = dict(MID, hold=1, power_down=0, band=2, ndiv=4)
+    edges = [edge for _ in range(64) for edge in model.step(inputs)[0]]
+    assert edges[0] >= 32 * 4e-9
+    assert len(edges) == pytest.approx(64 * 4e-9 * model.curves[2](0.325) / 16, abs=1)
 
 
 def test_lock_time_rejects_a_channel_outside_12_to_16():

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from cinchquad import blocks, corners, spice  # noqa: E402
 from cinchquad.blocks import only_edge, pulse  # noqa: E402,F401
-from cinchquad.measure import MeasureError, crossings  # noqa: E402
+from cinchquad.measure import MeasureError, crossings, window_mean  # noqa: E402
 
 PERIOD = blocks.REF_PERIOD
 FIRST_EDGE = blocks.PFD_FIRST_EDGE
@@ -29,6 +29,13 @@ CLEAR_FALL = FIRST_EDGE + (CLEAR_CYCLES - 1) * PERIOD + 0.75 * PERIOD
 CLEAR_SAVED = ["ref", "fb", "clear", "up", "upb", "dn", "dnb"]
 CLEAR_EDGE = 15e-12
 CLEAR_LEAK_PCT = 10
+
+# fb 5 % fast on one copy and 5 % slow on the other, over one beat of 20 reference cycles
+OFFSET = 0.05
+BEAT_START = 2e-9
+BEAT = PERIOD / OFFSET
+BEAT_SAVED = ["up_fast", "dn_fast", "up_slow", "dn_slow"]
+BEAT_LIMIT = 0.25
 
 LIMITS = {
     "reset_width_ps": (30, 50),
@@ -201,6 +208,74 @@ def run_clear(corner, directory):
     return clear_figures(time, waves, vdd)
 
 
+def sine_clock(name, period):
+    """A clock from the tanh of a sine through an inverter pair, low before BEAT_START.
+
+    A sine sets no breakpoints, and a clock of its own period needs no term a cycle.
+    """
+    sharpness = 1.386 * period / (2 * np.pi * 20e-12)
+    return [f"B{name} {name}_source 0 v={{vdd/2}}*(1+tanh({sharpness:.4g}*sin(6.283185307*"
+            f"(time-{BEAT_START:.6e})/{period:.6e})))*0.5*(1+tanh((time-"
+            f"{BEAT_START - period / 4:.6e})/10p))",
+            f"N{name}1p {name}_middle {name}_source vbench vbench pmos_lvt L=20n nfin=2",
+            f"N{name}1n {name}_middle {name}_source 0 0 nmos_lvt L=20n nfin=2",
+            f"N{name}2p {name} {name}_middle vbench vbench pmos_lvt L=20n nfin=2",
+            f"N{name}2n {name} {name}_middle 0 0 nmos_lvt L=20n nfin=2",
+            f"c{name} {name} 0 {{{blocks.PFD_ROUTE_FF}f*cscale}}"]
+
+
+def beat_deck(data_file):
+    """Two PFDs on one ref, one with fb 5 % fast and one with fb 5 % slow, over a whole beat."""
+    stop = BEAT_START + BEAT + PERIOD
+    lines = ["* pfd over a beat of ref and a fb 5 % off", spice.corner_header(), spice.leaf_cells("pfd"),
+             ".option method=trap",
+             "vdd vdd 0 pwl(0 0 100p {vdd})", "vbench vbench 0 pwl(0 0 100p {vdd})"]
+    lines += sine_clock("ref", PERIOD) + sine_clock("fast", PERIOD * (1 - OFFSET))
+    lines += sine_clock("slow", PERIOD * (1 + OFFSET))
+    for name in ("fast", "slow"):
+        lines += [f"xp_{name} ref {name} 0 up_{name} upb_{name} dn_{name} dnb_{name} vdd 0 pfd"]
+        lines += [f"c{node}_{name} {node}_{name} 0 {{{blocks.PFD_LOAD_FF}f*cscale}}"
+                  for node in ("up", "upb", "dn", "dnb")]
+    vectors = " ".join(f"v({name})" for name in BEAT_SAVED)
+    lines += [f".save {vectors}", f".tran 0.5p {stop:.6e} 0 2p uic", ".control", "run",
+              f"wrdata {data_file} {vectors}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def beat_figures(time, waves, vdd, start=BEAT_START, beat=BEAT):
+    """Mean of up minus dn, as a fraction of the time, over one beat for fb fast and for fb slow.
+
+    A detector that tells frequency keeps dn on longer and longer while fb gains on ref, so the mean
+    is near -0.5 with fb fast and +0.5 with fb slow. A phase detector that wraps every half period
+    gives a mean near zero.
+    """
+    if len(waves) != len(BEAT_SAVED):
+        raise MeasureError(f"expected {len(BEAT_SAVED)} waves, got {len(waves)}")
+    wave = dict(zip(BEAT_SAVED, waves))
+    figures = {}
+    for name in ("fast", "slow"):
+        difference = (wave[f"up_{name}"] > vdd / 2).astype(float) - (wave[f"dn_{name}"] > vdd / 2)
+        figures[f"beat_fb_{name}_mean"] = window_mean(time, difference, start, start + beat)
+    return figures
+
+
+def beat_failures(values):
+    found = []
+    if values["beat_fb_fast_mean"] > -BEAT_LIMIT:
+        found.append("fb fast does not give mostly dn over a beat")
+    if values["beat_fb_slow_mean"] < BEAT_LIMIT:
+        found.append("fb slow does not give mostly up over a beat")
+    return found
+
+
+def run_beat(corner, directory):
+    with corners.at_corner(corner, directory) as path:
+        spice.run(beat_deck("pfd_beat.dat"), path, "pfd_beat")
+        time, waves = spice.read_wrdata(Path(path) / "pfd_beat.dat", len(BEAT_SAVED))
+        vdd = spice.corner_value("vdd", 0.7)
+    return beat_figures(time, waves, vdd)
+
+
 def run_corner(corner, directory):
     with corners.at_corner(corner, directory) as path:
         rows, (time, waves), current = blocks.pfd_cycles(ERRORS_PS, path, "pfd_char")
@@ -251,6 +326,16 @@ def main(argv=None):
         for key, value in cleared.items():
             print(f"{corner}.{key} = {value:.4g}")
         failed += [f"{corner}: {text}" for text in clear_failures(cleared)]
+
+        try:
+            beat = run_beat(corner, directory)
+        except (spice.SimulationError, MeasureError) as error:
+            print(f"{corner}: beat: {error}", file=sys.stderr)
+            failed.append(f"{corner}: no result over a beat")
+            continue
+        for key, value in beat.items():
+            print(f"{corner}.{key} = {value:.4g}")
+        failed += [f"{corner}: {text}" for text in beat_failures(beat)]
 
     for text in failed:
         print(f"fail: {text}", file=sys.stderr)
