@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {tri-state phase-frequency detector} 0 -160 0 0 0.3 0.3 {}
-T {flip-flop with D=1: precharge node, cleared by reset, and a nand with the clock} 0 -260 0 0 0.2 0.2 {}
+T {flip-flop with D=1: precharge node, cleared by reset, then a clocked stage that stays low after the clock falls} 0 -260 0 0 0.2 0.2 {}
+T {no pull-up on the clock there, so an output held past the clock's high phase keeps the detector's range at a whole period} 0 -280 0 0 0.2 0.2 {}
 T {clear device and pull-up from the precharge node nfin=4: short reset path} 0 -240 0 0 0.2 0.2 {}
 T {first inverter nfin=4: drives the reset nand and the complement inverter} 500 -260 0 0 0.2 0.2 {}
 T {pass gate nfin=2 matches that inverter, so up and upb (dn and dnb) switch together} 500 -240 0 0 0.2 0.2 {}
@@ -40,11 +41,6 @@ C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=up_pre}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=reset}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
-C {asap7/pfet.sym} 200 -160 0 0 {name=N4 model=pmos_lvt L=20n nfin=2}
-C {lab_pin.sym} 220 -190 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 180 -160 0 0 {name=l14 lab=ref}
-C {lab_pin.sym} 220 -130 0 0 {name=l15 lab=up_nand}
-C {lab_pin.sym} 220 -160 0 0 {name=l16 lab=vdd}
 C {asap7/pfet.sym} 320 -160 0 0 {name=N5 model=pmos_lvt L=20n nfin=4}
 C {lab_pin.sym} 340 -190 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 300 -160 0 0 {name=l18 lab=up_pre}
@@ -115,11 +111,6 @@ C {lab_pin.sym} 20 370 0 0 {name=l69 lab=dn_pre}
 C {lab_pin.sym} -20 400 0 0 {name=l70 lab=reset}
 C {lab_pin.sym} 20 430 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l72 lab=vss}
-C {asap7/pfet.sym} 200 240 0 0 {name=N19 model=pmos_lvt L=20n nfin=2}
-C {lab_pin.sym} 220 210 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 180 240 0 0 {name=l74 lab=fb}
-C {lab_pin.sym} 220 270 0 0 {name=l75 lab=dn_nand}
-C {lab_pin.sym} 220 240 0 0 {name=l76 lab=vdd}
 C {asap7/pfet.sym} 320 240 0 0 {name=N20 model=pmos_lvt L=20n nfin=4}
 C {lab_pin.sym} 340 210 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 300 240 0 0 {name=l78 lab=dn_pre}
