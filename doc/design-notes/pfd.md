@@ -39,7 +39,7 @@ From `python benches/blocks/pfd_char.py --crossings` on ba2fdc3 (schematic, 13.8
 
 Before the clear input and the change to the clocked stage the reset widths were 39.0, 47.0, 33.3, 45.0, 36.5, 39.2 and 41.8 ps in the same order, so they moved by at most 0.2 ps. The input edge is up to 1.3 ps faster, because the PMOS on the clock is gone from each input's load. The PFD and the lock sampler together draw 3.8 uW at tt.
 
-Two more decks of the same script check the clear input and frequency detection. The first holds clear high over five cycles, with fb at 0, +300, -300, +100 and -100 ps from ref, and drops it in the middle of a low phase. The cycles after it run at 0, 0, +50, -50 and 0 ps. The second runs one detector with fb 5 % fast and one with fb 5 % slow over a whole beat (20 reference cycles) and takes the mean of up minus dn, as a fraction of the time. The script fails when up or dn rises above 10 % of vdd while clear is high, when upb or dnb falls below 90 %, when a pulse after the release leaves 30 to 50 ps, when up minus dn after the release is more than 3 ps off the phase error, or when the beat's mean is not below -0.25 with fb fast and above +0.25 with fb slow. An ideal detector gives -0.5 and +0.5.
+Two more decks of the same script check the clear input and frequency detection. The first holds clear high over five cycles, with fb at 0, +300, -300, +100 and -100 ps from ref, and drops it in the middle of a low phase. The cycles after it run at 0, 0, +50, -50 and 0 ps. The second runs one detector with fb 5 % fast and one with fb 5 % slow over 20 reference cycles, about one beat, and takes the mean of up minus dn, as a fraction of the time. The script fails when up or dn rises above 10 % of vdd while clear is high, when upb or dnb falls below 90 %, when a pulse after the release leaves 30 to 50 ps, when up minus dn after the release is more than 3 ps off the phase error, or when the beat's mean is not below -0.25 with fb fast and above +0.25 with fb slow. An ideal detector gives -0.5 and +0.5.
 
 | Corner | up, dn highest while cleared (of vdd) | upb, dnb lowest while cleared | Pulse width after the release (ps) | up minus dn against the error after the release (ps) | Beat mean, fb fast | Beat mean, fb slow |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Two more decks of the same script check the clear input and frequency detection.
 | ss_hot, R and C at 0.85 | 0.36 % | 100 % | 39.28 to 39.30 | 0.49 | -0.477 | +0.474 |
 | ff_cold, R and C at 1.15 | 0.39 % | 100 % | 41.70 to 41.78 | 0.07 | -0.477 | +0.474 |
 
-The beat's mean falls short of 0.5 by the pulses that the reset width and the blind time around each reset take from it.
+The means fall short of 0.5 mostly because the window is 80 ns (20 reference cycles), while the beat is 76 ns with fb fast and 84 ns with fb slow.
 
 ## Design failures
 
