@@ -30,7 +30,7 @@ CLEAR_SAVED = ["ref", "fb", "clear", "up", "upb", "dn", "dnb"]
 CLEAR_EDGE = 15e-12
 CLEAR_LEAK_PCT = 10
 
-# fb 5 % fast on one copy and 5 % slow on the other, over one beat of 20 reference cycles
+# fb 5 % fast on one copy and 5 % slow on the other, over 20 reference cycles (about one beat)
 OFFSET = 0.05
 BEAT_START = 2e-9
 BEAT = PERIOD / OFFSET
