@@ -122,7 +122,7 @@ The typical plant has bands from 2.32 to 5.24 GHz with Kvco from 6.9 GHz/V (band
 | comparator offset | 10 mV (63 mV in the 3 sigma cases) | design review, 21 mV sigma |
 | offset trim | 5.2 mV a code (mean over the range), trip point 0 between codes 15 and 16 | detector note, tt |
 
-Results of `make lint synth logic` and of `signoff sim signoff/cinch_quad.toml logic` on 76cce0c (RTL simulation, model plant), both 21 of 21:
+Results of `make lint synth logic` and of `signoff sim signoff/cinch_quad.toml logic` on 76cce0c, rerun on b514876 with the same figures (RTL simulation, model plant, 21 of 21 cases, 14 s each):
 
 | Case | Result | Figures |
 |---|---|---|
