@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {tri-state phase-frequency detector} 0 -160 0 0 0.3 0.3 {}
-T {flip-flop with D=1: precharge node, cleared by reset, and a nand with the clock} 0 -260 0 0 0.2 0.2 {}
+T {flip-flop with D=1: precharge node, cleared by reset, then a clocked stage that stays low after the clock falls} 0 -260 0 0 0.2 0.2 {}
+T {no pull-up on the clock there, so an output held past the clock's high phase keeps the detector's range at a whole period} 0 -280 0 0 0.2 0.2 {}
 T {clear device and pull-up from the precharge node nfin=4: short reset path} 0 -240 0 0 0.2 0.2 {}
 T {first inverter nfin=4: drives the reset nand and the complement inverter} 500 -260 0 0 0.2 0.2 {}
 T {pass gate nfin=2 matches that inverter, so up and upb (dn and dnb) switch together} 500 -240 0 0 0.2 0.2 {}
@@ -13,8 +14,12 @@ T {output inverters nfin=2: about 1 fF of pump switch gates each} 500 -220 0 0 0
 T {reset nand nfin=4: keeps the gate part of the reset short} 0 600 0 0 0.2 0.2 {}
 T {R1 into the input and Miller capacitance of the reset inverter (nfin=4, L=20n)} 300 600 0 0 0.2 0.2 {}
 T {gives about 20 ps that hardly moves over corners, so the pulse stays within 30 to 50 ps} 300 620 0 0 0.2 0.2 {}
+T {reset inverter made a nand with clear_b: clear high holds reset high and both flip-flops cleared} 300 640 0 0 0.2 0.2 {}
+T {foot nfin=8 in series with N36 only slows the fall of reset, which ends no pulse; the pull-up nfin=2 adds little to reset} 300 660 0 0 0.2 0.2 {}
+T {clear inverter nfin=2: static, a light load on hold} 900 640 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -60 0 0 {name=p1 lab=ref}
 C {ipin.sym} -300 340 0 0 {name=p2 lab=fb}
+C {ipin.sym} -300 380 0 0 {name=p9 lab=clear}
 C {opin.sym} 1500 -100 0 0 {name=p3 lab=up}
 C {opin.sym} 1500 -60 0 0 {name=p4 lab=upb}
 C {opin.sym} 1500 300 0 0 {name=p5 lab=dn}
@@ -36,11 +41,6 @@ C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=up_pre}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=reset}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
-C {asap7/pfet.sym} 200 -160 0 0 {name=N4 model=pmos_lvt L=20n nfin=2}
-C {lab_pin.sym} 220 -190 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 180 -160 0 0 {name=l14 lab=ref}
-C {lab_pin.sym} 220 -130 0 0 {name=l15 lab=up_nand}
-C {lab_pin.sym} 220 -160 0 0 {name=l16 lab=vdd}
 C {asap7/pfet.sym} 320 -160 0 0 {name=N5 model=pmos_lvt L=20n nfin=4}
 C {lab_pin.sym} 340 -190 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 300 -160 0 0 {name=l18 lab=up_pre}
@@ -111,11 +111,6 @@ C {lab_pin.sym} 20 370 0 0 {name=l69 lab=dn_pre}
 C {lab_pin.sym} -20 400 0 0 {name=l70 lab=reset}
 C {lab_pin.sym} 20 430 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l72 lab=vss}
-C {asap7/pfet.sym} 200 240 0 0 {name=N19 model=pmos_lvt L=20n nfin=2}
-C {lab_pin.sym} 220 210 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 180 240 0 0 {name=l74 lab=fb}
-C {lab_pin.sym} 220 270 0 0 {name=l75 lab=dn_nand}
-C {lab_pin.sym} 220 240 0 0 {name=l76 lab=vdd}
 C {asap7/pfet.sym} 320 240 0 0 {name=N20 model=pmos_lvt L=20n nfin=4}
 C {lab_pin.sym} 340 210 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 300 240 0 0 {name=l78 lab=dn_pre}
@@ -202,5 +197,25 @@ C {lab_pin.sym} 520 700 0 0 {name=l142 lab=vdd}
 C {asap7/nfet.sym} 500 800 0 0 {name=N36 model=nmos_lvt L=20n nfin=4}
 C {lab_pin.sym} 520 770 0 0 {name=l143 lab=reset}
 C {lab_pin.sym} 480 800 0 0 {name=l144 lab=reset_rc}
-C {lab_pin.sym} 520 830 0 0 {name=l145 lab=vss}
+C {lab_pin.sym} 520 830 0 0 {name=l145 lab=reset_foot}
 C {lab_pin.sym} 520 800 0 0 {name=l146 lab=vss}
+C {asap7/nfet.sym} 500 900 0 0 {name=N37 model=nmos_lvt L=20n nfin=8}
+C {lab_pin.sym} 520 870 0 0 {name=l147 lab=reset_foot}
+C {lab_pin.sym} 480 900 0 0 {name=l148 lab=clear_b}
+C {lab_pin.sym} 520 930 0 0 {name=l149 lab=vss}
+C {lab_pin.sym} 520 900 0 0 {name=l150 lab=vss}
+C {asap7/pfet.sym} 650 700 0 0 {name=N38 model=pmos_lvt L=20n nfin=2}
+C {lab_pin.sym} 670 670 0 0 {name=l151 lab=vdd}
+C {lab_pin.sym} 630 700 0 0 {name=l152 lab=clear_b}
+C {lab_pin.sym} 670 730 0 0 {name=l153 lab=reset}
+C {lab_pin.sym} 670 700 0 0 {name=l154 lab=vdd}
+C {asap7/pfet.sym} 900 700 0 0 {name=N39 model=pmos_lvt L=20n nfin=2}
+C {lab_pin.sym} 920 670 0 0 {name=l155 lab=vdd}
+C {lab_pin.sym} 880 700 0 0 {name=l156 lab=clear}
+C {lab_pin.sym} 920 730 0 0 {name=l157 lab=clear_b}
+C {lab_pin.sym} 920 700 0 0 {name=l158 lab=vdd}
+C {asap7/nfet.sym} 900 800 0 0 {name=N40 model=nmos_lvt L=20n nfin=2}
+C {lab_pin.sym} 920 770 0 0 {name=l159 lab=clear_b}
+C {lab_pin.sym} 880 800 0 0 {name=l160 lab=clear}
+C {lab_pin.sym} 920 830 0 0 {name=l161 lab=vss}
+C {lab_pin.sym} 920 800 0 0 {name=l162 lab=vss}
