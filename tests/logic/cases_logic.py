@@ -490,9 +490,10 @@ async def hold_after_failure(dut):
     """Every band below the target: hold low and the analog powered down in FAILED, and a restart
     powers up and holds again."""
     figures = tt_figures()
+    # as in outside_bands, 0.45 keeps band 0 under 4 GHz at the rail
     for points in figures["bands"].values():
         for point in points:
-            point[1] *= 0.5
+            point[1] *= 0.45
     bench = await begin(dut, figures)
     await bench.enable(16)
     rows = await trace(bench, 6000, lambda row: row[0] == FAILED)

@@ -122,11 +122,11 @@ The typical plant has bands from 2.38 to 5.72 GHz with Kvco from 10.7 GHz/V (ban
 | comparator offset | 10 mV (63 mV in the 3 sigma cases) | design review, 21 mV sigma |
 | offset trim | 5.2 mV a code (mean over the range), trip point 0 between codes 15 and 16 | detector note, tt |
 
-Results of `make lint synth logic` and of `signoff sim signoff/cinch_quad.toml logic` on 76cce0c, rerun on b514876 with the same figures (RTL simulation, model plant, 21 of 21 cases, 14 s each):
+Results of `make lint synth logic` with the plant's Kvco at the model bench's measured range and the hold cases, on the merge of both (RTL simulation, model plant, 21 of 21 cases, 14 s). The outside-bands and hold-after-failure cases scale every band by 0.45, because with that plant band 0 runs on to 8.4 GHz at the rail and half of it still reaches 4 GHz:
 
 | Case | Result | Figures |
 |---|---|---|
-| channel N = 12, 13, 14, 15, 16 | pass | lock time 4.312, 4.348, 4.280, 4.344, 4.392 us, quadrature after trim 0.46 to 0.52 degree, duty 0.18 to 0.25 % |
+| channel N = 12, 13, 14, 15, 16 | pass | lock time 4.312, 4.312, 4.280, 4.284, 4.356 us, quadrature after trim 0.46 to 0.52 degree, duty 0.18 to 0.25 % |
 | target at a band edge (narrow bands, channel at the top of band 6) | pass | band 5 chosen, 4.46 us |
 | target outside every band | pass | search failed read by 3.71 us (status polled every 0.4 us), no lock, hold low and power_down high |
 | 3 % frequency error | pass | no lock, search failed |
@@ -143,7 +143,7 @@ Results of `make lint synth logic` and of `signoff sim signoff/cinch_quad.toml l
 | hold after a failure | pass | hold low and power_down high over 100 cycles in search failed, and a write of N powers up and holds again |
 | hold on a retry | pass | hold low for 540 cycles from the release (timeout and retry count), high for exactly the 32-cycle preset on band 1, then released, with power_down low throughout, and lock on band 1 |
 
-The lock time splits into 0.13 us of bias, 0.70 us of search, 0.61 us of neighbour check, 0.28 to 0.40 us of acquisition and lock detect, and 2.56 us of calibration, so at least 0.60 us is left against the 5 us limit. The lock times differ from the earlier run by up to 0.07 us because the plant's ring now stands still until the bias step, so fb starts from another phase at the release. Reset from an all-unknown start leaves no output unknown. The bench took 14 s on this run and 45 to 55 s before on a loaded machine (8 cores, load 8), most of it Python start-up in the simulator.
+The lock time splits into 0.13 us of bias, 0.70 us of search, 0.61 us of neighbour check, 0.28 to 0.36 us of acquisition and lock detect, and 2.56 us of calibration, so at least 0.64 us is left against the 5 us limit. The lock times differ from the earlier run by up to 0.07 us because the plant's ring now stands still until the bias step, so fb starts from another phase at the release. Reset from an all-unknown start leaves no output unknown. The bench took 14 s on this run and 45 to 55 s before on a loaded machine (8 cores, load 8), most of it Python start-up in the simulator.
 
 `cinchquad.logicsim.lock_time_us(plant, ndiv)` runs the same bench from enable to ready on one channel and returns the time in us. It fails when ready does not come within 5000 cycles (20 us). One call takes 20 to 30 s on a loaded machine.
 
