@@ -52,7 +52,7 @@ Every transient runs with trap integration at a 2 ps maximum step. ref and fb ar
 
 ## Results
 
-From the schematic with `make hold` on 3dbf6cf (13.7 minutes). Leakage and pump current are positive into vctrl, and the settling figures are vctrl (or C1) minus the held value.
+From the schematic with `make hold` on ba2fdc3 (13.5 minutes). Leakage and pump current are positive into vctrl, and the settling figures are vctrl (or C1) minus the held value.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -61,9 +61,9 @@ From the schematic with `make hold` on 3dbf6cf (13.7 minutes). Leakage and pump 
 | vctrl when the first count opens, start at vss / vdd | -0.76 / +0.87 mV | -1.36 / +1.62 mV | -0.32 / +0.36 mV |
 | C1 at the same time, start at vss / vdd | -36.0 / +41.6 mV | -57.6 / +69.1 mV | -16.4 / +18.5 mV |
 | vctrl's mean over the first count, start at vss / vdd | -0.33 / +0.38 mV | -0.71 / +0.85 mV | -0.11 / +0.13 mV |
-| pump current into vctrl, mean over the first count (worse copy) | -0.007 nA | +0.077 nA | -0.012 nA |
-| pump current into vctrl, largest instant while held | 0.65 uA | 0.36 uA | 1.60 uA |
-| up or dn of the cleared PFD, highest while held | 0.09 % of vdd | 0.08 % | 0.09 % |
+| pump current into vctrl, mean over the first count (worse copy) | -0.008 nA | +0.077 nA | -0.011 nA |
+| pump current into vctrl, largest instant while held | 0.52 uA | 0.23 uA | 0.85 uA |
+| up or dn of the cleared PFD, highest while held | 0.09 % of vdd | 0.08 % | 0.10 % |
 | step of vctrl at release, settled | +0.08 mV | +0.48 mV | -0.37 mV |
 | peak of vctrl at release | -3.3 mV | +9.8 mV | -8.5 mV |
 | leakage into vctrl at 0.20 / 0.325 / 0.45 V | +0.02 / -0.18 / -0.70 nA | +3.9 / -0.26 / -8.6 nA | -0.02 / -0.25 / -0.94 nA |
@@ -73,7 +73,7 @@ From the schematic with `make hold` on 3dbf6cf (13.7 minutes). Leakage and pump 
 | load on vctrl, released | 14.7 fF | 13.9 fF | 15.6 fF |
 | load on hold | 1.9 fF | 1.6 fF | 2.3 fF |
 
-The settling, release, leakage and load figures are those of the run before the PFD and pump were added, to the last digit shown. The cleared pump's mean current over the count is below 0.1 nA, and its largest instant values are the edges of ref and fb coupling through the pump's switches, which average out over a cycle. The held value stays at least 102 mV inside the 0.20 to 0.45 V window at every corner. The peak at release is on C2 alone and decays into C1 with R C2, about 3 ns, so the loop starts from the settled step. The worst leakage, 8.6 nA at ss_hot and 0.45 V, is about 1/8000 of the smallest pump current (70 uA), which by our estimate would shift the locked phase by about 0.5 ps. The released cell adds 0.7 % to C2.
+The settling, release, leakage and load figures are those of the run before the PFD and pump were added, to the last digit shown, and a run on 3dbf6cf, with the PFD before its clocked stage was corrected, gave the same figures but for the pump's instant peaks (0.65, 0.36 and 1.60 uA). The cleared pump's mean current over the count is below 0.1 nA, and its largest instant values are the edges of ref and fb coupling through the pump's switches, which average out over a cycle. The held value stays at least 102 mV inside the 0.20 to 0.45 V window at every corner. The peak at release is on C2 alone and decays into C1 with R C2, about 3 ns, so the loop starts from the settled step. The worst leakage, 8.6 nA at ss_hot and 0.45 V, is about 1/8000 of the smallest pump current (70 uA), which by our estimate would shift the locked phase by about 0.5 ps. The released cell adds 0.7 % to C2.
 
 `signoff sim signoff/cinch_quad.toml power --corner tt` gave power.total_mw = 2.298 before the cell was placed in the IP and 2.299 after, with hold tied low (band 2, clk0 at 4.0003 GHz in both runs).
 
