@@ -19,10 +19,10 @@ from cinchquad.spice import SimulationError, workdir  # noqa: E402
 CHARGE_POINT = (7, blocks.WINDOW_MID)
 
 
-def part_plant(part):
-    """The part's locked channels and its pump's Icp of every code at mid-window."""
+def part_plant(part, held):
+    """The part's locked channels, searched at the held vctrl, and its pump's Icp of every code."""
     icp = {code: seeds.pump_rest(part, code, blocks.WINDOW_MID)["icp"] for code in blocks.CODES}
-    channels = [] if part.seed is None else seeds.retune(part)
+    channels = [] if part.seed is None else seeds.retune(part, held)
     return {"channels": channels, "icp": icp}
 
 
@@ -38,8 +38,9 @@ def main(argv=()):
     options = parser.parse_args(argv)
     directory = workdir("loop_seeds")
     try:
-        parts = seeds.each_part(part_plant, range(1, options.seeds + 1), directory,
-                                options.workers, "loop_seeds")
+        held = blocks.held_vctrl(directory)
+        parts = seeds.each_part(lambda part: part_plant(part, held), range(1, options.seeds + 1),
+                                directory, options.workers, "loop_seeds")
         ratio = charge_gain_ratio(directory)
         record = {"fref": plant.FREF, "treset": blocks.pfd_reset_width(directory),
                   "tdiv": blocks.divider_delay(directory), **blocks.loop_filter()}
@@ -47,6 +48,7 @@ def main(argv=()):
     except (SimulationError, MeasureError) as error:
         print(f"loop_seeds: {error}", file=sys.stderr)
         return 1
+    print(f"held_vctrl_v = {held:.4f}")
     print(f"charge_gain_ratio = {ratio:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -12,29 +12,36 @@ from cinchquad import blocks, noise, plant  # noqa: E402
 from cinchquad.measure import MeasureError  # noqa: E402
 from cinchquad.spice import SimulationError, workdir  # noqa: E402
 
-CURVE_VOLTAGES = (blocks.WINDOW_LOW, blocks.WINDOW_MID, blocks.WINDOW_HIGH)
-
 # Local Kvco from two settled points 25 mV apart around the locked vctrl.
 # The 2.5 ps step moves both points alike, so it barely touches the slope.
 PAIR_HALF_SPAN = 0.0125
 
 
 def measure_plant(directory):
-    """Every block figure that the plant needs, measured at this corner."""
-    bands = {code: blocks.band_curve(code, CURVE_VOLTAGES, directory) for code in blocks.CODES}
+    """Every block figure that the plant needs, measured at this corner.
+
+    Each band's curve runs through the vctrl that the hold switch holds, where
+    the band search counts, and the window's ends.
+    """
+    held = blocks.held_vctrl(directory)
+    voltages = (blocks.WINDOW_LOW, held, blocks.WINDOW_HIGH)
+    bands = {code: blocks.band_curve(code, voltages, directory) for code in blocks.CODES}
     icp = blocks.pump_icp(blocks.CODES, directory)
-    return plant.plant_record(os.environ.get("SIGNOFF_CORNER", "tt"), bands, icp,
-                              blocks.loop_filter(), blocks.pfd_reset_width(directory),
-                              blocks.divider_delay(directory))
+    record = plant.plant_record(os.environ.get("SIGNOFF_CORNER", "tt"), bands, icp,
+                                blocks.loop_filter(), blocks.pfd_reset_width(directory),
+                                blocks.divider_delay(directory))
+    record["vctrl_preset"] = held
+    return record
 
 
-def mid_window(record):
-    """Each band's frequency at the middle of the window, where the search counts."""
+def search_frequencies(record):
+    """Each band's frequency at the held vctrl, where the search counts."""
+    held = record["vctrl_preset"]
     middle = {}
     for code, points in record["bands"].items():
-        found = [f for v, f in points if abs(v - blocks.WINDOW_MID) < 1e-9]
+        found = [f for v, f in points if abs(v - held) < 1e-9]
         if len(found) != 1:
-            raise MeasureError(f"band {code} has no single point at {blocks.WINDOW_MID} V")
+            raise MeasureError(f"band {code} has no single point at the held {held:.4f} V")
         middle[int(code)] = found[0]
     return middle
 
@@ -44,7 +51,7 @@ def locked_channels(record, directory):
 
     The two settled points around each locked vctrl join the plant's curve.
     """
-    middle = mid_window(record)
+    middle = search_frequencies(record)
     channels = []
     for ndiv in plant.CHANNELS:
         target = ndiv * record["fref"]
@@ -179,7 +186,8 @@ def jitter_figures(record, channels, directory, plot=None):
 
 def plant_figures(record, channels):
     figures = {"r_ohm": record["r"], "c1_pf": record["c1"] * 1e12, "c2_pf": record["c2"] * 1e12,
-               "treset_ps": record["treset"] * 1e12, "tdiv_ps": record["tdiv"] * 1e12}
+               "treset_ps": record["treset"] * 1e12, "tdiv_ps": record["tdiv"] * 1e12,
+               "held_vctrl_v": record["vctrl_preset"]}
     for code, current in record["icp"].items():
         figures[f"icp_b{code}_ua"] = current * 1e6
     for ndiv in plant.CHANNELS:

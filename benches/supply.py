@@ -9,13 +9,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from cinchquad import blocks  # noqa: E402
 from cinchquad.measure import (MeasureError, cycles_window, mean_power, rising_edges,  # noqa: E402
                                tie_pp)
 from cinchquad.spice import (SimulationError, corner_header, corner_value,  # noqa: E402
                              corner_value_text, leaf_cells, levels, read_wrdata, run, workdir)
 
 TARGET = 4.0e9
-MIDDLE = 0.325
 WINDOW_LOW, WINDOW_HIGH = 0.20, 0.45
 RIPPLE = 5e-3
 RIPPLE_FREQUENCY = 100e6
@@ -201,8 +201,10 @@ def main(argv=None):
     vdd = corner_value("vdd", 0.7)
     try:
         if args.band is None:
-            code, f_middle = choose_band(lambda c: search_frequency(directory, c, MIDDLE, step))
-            vctrl, _ = solve_vctrl(lambda v: search_frequency(directory, code, v, step), MIDDLE,
+            held = blocks.held_vctrl(directory)
+            print(f"held_vctrl_v = {held:.4f}")
+            code, f_middle = choose_band(lambda c: search_frequency(directory, c, held, step))
+            vctrl, _ = solve_vctrl(lambda v: search_frequency(directory, code, v, step), held,
                                    f_middle)
         else:
             code, vctrl = args.band, args.vctrl

@@ -680,3 +680,35 @@ def loop_filter():
     scales = {"rscale": spice.corner_value("rscale", 1.0),
               "cscale": spice.corner_value("cscale", 1.0)}
     return filter_values(path.read_text(), scales, path.parent)
+
+
+# vctrl held by the hold switch
+def held_deck():
+    """The hold switch held high into the filter, one operating point.
+
+    Nothing else draws DC current from vctrl while the switch holds it (the PFD
+    is cleared and the pump's currents meet at its dummy node), so the divider
+    alone sets the held value.
+    """
+    return f"""hold switch, held vctrl
+{spice.corner_header()}
+{spice.leaf_cells('hold_switch', 'lpf')}
+Vdd vdd 0 {{vdd}}
+Vhold hold 0 {{vdd}}
+Xhold hold vctrl vdd 0 hold_switch
+Xfilter vctrl 0 lpf
+.control
+op
+let held = v(vctrl)
+print held
+.endc
+.end
+"""
+
+
+def held_vctrl(directory):
+    """vctrl as the hold switch holds it at this corner, where the band search counts."""
+    held = spice.measures(spice.run(held_deck(), directory, "held_vctrl"), ["held"])["held"]
+    if not WINDOW_LOW < held < WINDOW_HIGH:
+        raise MeasureError(f"the hold switch holds vctrl at {held:.4f} V, outside the window")
+    return held

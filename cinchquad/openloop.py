@@ -98,12 +98,13 @@ def free_frequency_ip(directory, band, ndiv, vctrl, name):
 def ring_preset(directory, target, prefix="", window=WINDOW):
     """Band and vctrl that put the ring with its IP loads on target, as the band search would.
 
-    A binary search at mid-window picks the band, the nearer of it and its
-    neighbour is kept, and vctrl is solved on that band's three-point curve.
+    A binary search at the vctrl that the hold switch holds at this corner
+    picks the band, the nearer of it and its neighbour is kept, and vctrl is
+    solved on that band's curve through the held point and the window's ends.
     Returns the band, vctrl and the band's quadratic fit. A target that no
     band reaches is reported with the corner's name.
     """
-    middle = 0.5 * (WINDOW_LOW + WINDOW_HIGH)
+    middle = blocks.held_vctrl(directory)
     code = 0
     found = {}
     for bit in (8, 4, 2, 1):

@@ -19,10 +19,9 @@ FAST_END = (0, blocks.WINDOW_HIGH)
 # settled check needs five edges or more, so its window holds ten cycles at 1.6 GHz.
 SLOW_WINDOW = 6.25e-9
 
-# Each band the search leaves is run at the window's ends and middle, as the
-# ring bench runs it, and its locked vctrl and local Kvco come from the
-# quadratic through those three points.
-CURVE_VOLTAGES = (blocks.WINDOW_LOW, blocks.WINDOW_MID, blocks.WINDOW_HIGH)
+# The search counts at the vctrl that the hold switch holds. Each band it
+# leaves is also run at the window's ends, and its locked vctrl and local Kvco
+# come from the quadratic through those three points.
 
 
 # seed 6 at tt, band 3 at 0.20 V, was still 0.3 % slow 3.5 ns after its start
@@ -58,15 +57,16 @@ class Part:
 
 
 class LazyMiddle(Mapping):
-    """Mid-window frequency of every band, each run only when the search asks for it."""
+    """Frequency of every band at the held vctrl, each run only when the search asks for it."""
 
-    def __init__(self, part):
+    def __init__(self, part, held):
         self.part = part
+        self.held = held
 
     def __getitem__(self, code):
         if code not in blocks.CODES:
             raise KeyError(code)
-        return self.part.frequency(code, blocks.WINDOW_MID)
+        return self.part.frequency(code, self.held)
 
     def __iter__(self):
         return iter(blocks.CODES)
@@ -75,9 +75,9 @@ class LazyMiddle(Mapping):
         return len(blocks.CODES)
 
 
-def lock_point(part, code, target):
+def lock_point(part, code, target, held=blocks.WINDOW_MID):
     """Locked vctrl and local Kvco of one band of a part, or None where the window misses the target."""
-    points = [[v, part.frequency(code, v)] for v in CURVE_VOLTAGES]
+    points = [[v, part.frequency(code, v)] for v in (blocks.WINDOW_LOW, held, blocks.WINDOW_HIGH)]
     _, frequencies = plant.curve_array(points)
     if not frequencies[0] <= target <= frequencies[-1]:
         return None
@@ -85,18 +85,19 @@ def lock_point(part, code, target):
     return {"vctrl": vctrl, "kvco": plant.curve_slope(points, vctrl)}
 
 
-def retune(part, fref=plant.FREF):
+def retune(part, held, fref=plant.FREF):
     """Every channel's bands that the search can leave on this part, each with its locked point.
 
-    A band that cannot reach its channel inside the control window is kept
-    with vctrl None, so the caller can count it.
+    The search counts at held, the vctrl that the hold switch holds. A band
+    that cannot reach its channel inside the control window is kept with
+    vctrl None, so the caller can count it.
     """
-    middle = LazyMiddle(part)
+    middle = LazyMiddle(part, held)
     channels = []
     for ndiv in plant.CHANNELS:
         target = ndiv * fref
         for code in plant.search_bands(middle, target):
-            point = lock_point(part, code, target)
+            point = lock_point(part, code, target, held)
             channels.append({"ndiv": ndiv, "band": code,
                              "vctrl": None if point is None else point["vctrl"],
                              "kvco": None if point is None else point["kvco"]})

@@ -289,5 +289,6 @@ def test_ring_preset_names_the_target_and_corner_it_misses(monkeypatch):
     monkeypatch.setattr(openloop, "free_frequency",
                         lambda directory, band, vctrl, name, window=openloop.WINDOW:
                         3.66e9 - 0.1e9 * band + 1.6e9 * (vctrl - 0.325))
+    monkeypatch.setattr(openloop.blocks, "held_vctrl", lambda directory: 0.325)
     with pytest.raises(SimulationError, match="no band reaches 4.000 GHz at ff_cold_slow_rc"):
         openloop.ring_preset(Path("."), 4.0e9)

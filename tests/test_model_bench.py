@@ -132,12 +132,12 @@ def test_model_bench_fails_when_a_band_cannot_lock(stand_ins, monkeypatch):
     assert model_bench.main() == 1
 
 
-def test_mid_window_needs_one_point_at_the_middle():
-    record = {"bands": {"0": [[0.2, 3e9], [0.45, 4e9]]}}
+def test_search_frequencies_need_one_point_at_the_held_vctrl():
+    record = {"vctrl_preset": 0.3024, "bands": {"0": [[0.2, 3e9], [0.325, 3.5e9], [0.45, 4e9]]}}
     with pytest.raises(MeasureError):
-        model_bench.mid_window(record)
-    record = {"bands": {"0": [[0.2, 3e9], [0.325, 3.5e9], [0.45, 4e9]]}}
-    assert model_bench.mid_window(record) == {0: 3.5e9}
+        model_bench.search_frequencies(record)
+    record["bands"]["0"].append([0.3024, 3.4e9])
+    assert model_bench.search_frequencies(record) == {0: 3.4e9}
 
 
 def test_model_bench_fails_without_the_loop_model(stand_ins, monkeypatch, capsys):

@@ -137,7 +137,25 @@ def test_ring_preset_finds_band_and_vctrl(monkeypatch):
         return band_curve(band, vctrl)
 
     monkeypatch.setattr(openloop, "free_frequency", fake)
+    monkeypatch.setattr(openloop.blocks, "held_vctrl", lambda directory: 0.325)
     chosen = openloop.ring_preset(Path("."), 3.0e9, prefix="3ghz_", window=4e-9)
     assert chosen["band"] == 8
     assert band_curve(chosen["band"], chosen["vctrl"]) == pytest.approx(3.0e9, rel=1e-9)
     assert all(name.startswith("3ghz_") and window == 4e-9 for name, window in seen)
+
+
+def test_ring_preset_searches_at_the_held_vctrl(monkeypatch):
+    from cinchquad import openloop
+    searched = set()
+
+    def fake(directory, band, vctrl, name, window=openloop.WINDOW):
+        if "search" in name:
+            searched.add(round(vctrl, 6))
+        return band_curve(band, vctrl)
+
+    monkeypatch.setattr(openloop, "free_frequency", fake)
+    monkeypatch.setattr(openloop.blocks, "held_vctrl", lambda directory: 0.3024)
+    chosen = openloop.ring_preset(Path("."), 3.0e9)
+    assert searched == {0.3024}
+    # the curve through the held point and the window's ends still meets the target
+    assert band_curve(chosen["band"], chosen["vctrl"]) == pytest.approx(3.0e9, rel=1e-9)

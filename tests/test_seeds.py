@@ -69,7 +69,7 @@ def test_lock_point_reports_a_band_that_misses_the_window():
 
 def test_retune_runs_only_the_bands_the_search_visits():
     part = CurvePart()
-    channels = seeds.retune(part)
+    channels = seeds.retune(part, blocks.WINDOW_MID)
     assert {c["ndiv"] for c in channels} == set(plant.CHANNELS)
     middles = {code for code, vctrl in part.read if vctrl == round(blocks.WINDOW_MID, 6)}
     assert len(middles) < 16
@@ -81,8 +81,8 @@ def test_retune_runs_only_the_bands_the_search_visits():
 
 
 def test_retune_follows_a_slow_part_to_faster_bands():
-    nominal = seeds.retune(CurvePart())
-    slow = seeds.retune(CurvePart(scale=0.85))
+    nominal = seeds.retune(CurvePart(), blocks.WINDOW_MID)
+    slow = seeds.retune(CurvePart(scale=0.85), blocks.WINDOW_MID)
     top = max(plant.CHANNELS)
     assert min(c["band"] for c in slow if c["ndiv"] == top) < \
         min(c["band"] for c in nominal if c["ndiv"] == top)
@@ -94,7 +94,7 @@ def parts_with(icp_scales, kvco_scales):
     parts = {}
     for seed, (icp_scale, kvco_scale) in enumerate(zip(icp_scales, kvco_scales)):
         key = None if seed == 0 else seed
-        channels = seeds.retune(CurvePart(kvco=8e9 * kvco_scale))
+        channels = seeds.retune(CurvePart(kvco=8e9 * kvco_scale), blocks.WINDOW_MID)
         icp = {code: icp_scale * (14 + code) * 5e-6 for code in blocks.CODES}
         parts[key] = {"channels": channels, "icp": icp}
     return parts
@@ -156,3 +156,10 @@ def test_part_waits_longer_for_a_drifting_bias_and_then_fails(monkeypatch, tmp_p
     monkeypatch.setattr(blocks, "ring_frequency", never)
     with pytest.raises(MeasureError):
         seeds.Part(6, tmp_path).frequency(3, 0.2)
+
+
+def test_retune_counts_at_the_held_vctrl():
+    part = CurvePart()
+    seeds.retune(part, 0.3024)
+    counted = {vctrl for _, vctrl in part.read} - {blocks.WINDOW_LOW, blocks.WINDOW_HIGH}
+    assert counted == {0.3024}
