@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Charge pump characterisation: held currents, charge against phase error, servo tracking."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 
-from cinchquad import blocks, corners  # noqa: E402
+from cinchquad import blocks, corners, pump  # noqa: E402
 from cinchquad.blocks import PUMP_STEP, Wave, pump_deck  # noqa: E402
 from cinchquad.measure import MeasureError  # noqa: E402
 from cinchquad.spice import measures, run, workdir  # noqa: E402
@@ -17,6 +18,7 @@ CODES = (0, 7, 15)
 VCTRL = (0.20, 0.325, 0.45)
 PHASES_PS = (-50, -40, -30, -20, -10, -5, 0, 5, 10, 20, 30, 40, 50)
 MISMATCH_LIMIT_PCT = 3.0
+SPREAD_LIMIT_PCT = 4.0
 
 PULSE = 40e-12
 PERIOD = 4e-9
@@ -124,14 +126,63 @@ def characterise(corner):
     return figures
 
 
+def spread_rows(corner, table):
+    """Lines of the spread table, one a code and vctrl."""
+    rows = [f"{'corner':8} {'code':>4} {'vctrl':>6} {'Icp uA':>8} {'mean':>8} {'sigma %':>8} "
+            f"{'worst %':>8} {'track sd mV':>12} {'up/dn sd %':>11} {'up/dn worst %':>14}"]
+    for (code, vctrl), entry in table.items():
+        icp, track, updown = entry["icp"], entry["track_mv"], entry["mismatch_pct"]
+        rows.append(f"{corner:8} {code:4d} {vctrl:6.3f} {icp['nominal'] * 1e6:8.2f} "
+                    f"{icp['mean'] * 1e6:8.2f} {icp['sigma_pct']:8.2f} {icp['worst_pct']:+8.2f} "
+                    f"{track['sigma']:12.2f} {updown['sigma']:11.2f} {updown['worst']:+14.2f}")
+    return rows
+
+
+def spread_figures(corner, table):
+    figures = {}
+    for name, (figure, key) in {"icp_sigma_max_pct": ("icp", "sigma_pct"),
+                                "icp_worst_pct": ("icp", "worst_pct"),
+                                "track_sigma_max_mv": ("track_mv", "sigma"),
+                                "updown_sigma_max_pct": ("mismatch_pct", "sigma"),
+                                "updown_worst_pct": ("mismatch_pct", "worst")}.items():
+        figures[f"{corner}.seeds.{name}"] = pump.worst(table, figure, key)[1]
+    return figures
+
+
+def with_spread(seeds):
+    """characterise, followed by the spread over seeds 1 to seeds at every code."""
+    def run(corner):
+        figures = characterise(corner)
+        with corners.at_corner(corner, workdir("cp_char")) as directory:
+            table = pump.spread(directory, range(1, seeds + 1))
+        print("\n".join(spread_rows(corner, table)))
+        figures[f"{corner}.seeds.count"] = seeds
+        figures.update(spread_figures(corner, table))
+        return figures
+    return run
+
+
 def mismatch(corner, figures):
+    failed = []
     if figures[f"{corner}.mismatch_max_pct"] >= MISMATCH_LIMIT_PCT:
-        return [f"up/down mismatch above {MISMATCH_LIMIT_PCT} %"]
-    return []
+        failed.append(f"up/down mismatch above {MISMATCH_LIMIT_PCT} %")
+    if figures.get(f"{corner}.seeds.icp_sigma_max_pct", 0) > SPREAD_LIMIT_PCT:
+        failed.append(f"Icp spread above {SPREAD_LIMIT_PCT} % one sigma")
+    if figures.get(f"{corner}.seeds.updown_sigma_max_pct", 0) >= MISMATCH_LIMIT_PCT:
+        failed.append(f"up/down mismatch above {MISMATCH_LIMIT_PCT} % one sigma over seeds")
+    return failed
 
 
 def main(argv=None):
-    return corners.run_each(__doc__, characterise, argv, mismatch, label=False)
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--seeds", type=int, default=0)
+    args, rest = parser.parse_known_args(argv)
+    if args.seeds == 1 or args.seeds < 0:
+        parser.error("--seeds needs two seeds or more")
+    run = with_spread(args.seeds) if args.seeds else characterise
+    return corners.run_each(__doc__ + " Add --seeds N for the spread over seeds 1 to N.", run, rest,
+                            mismatch, label=False)
+
 
 if __name__ == "__main__":
     sys.exit(main())
