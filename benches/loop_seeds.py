@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cinchquad import blocks, plant, seeds  # noqa: E402
+from cinchquad import blocks, plant, pump, seeds  # noqa: E402
 from cinchquad.measure import MeasureError  # noqa: E402
 from cinchquad.spice import SimulationError, workdir  # noqa: E402
 
@@ -21,13 +21,15 @@ CHARGE_POINT = (7, blocks.WINDOW_MID)
 
 def part_plant(part, held):
     """The part's locked channels, searched at the held vctrl, and its pump's Icp of every code."""
-    icp = {code: seeds.pump_rest(part, code, blocks.WINDOW_MID)["icp"] for code in blocks.CODES}
+    rest = pump.rest_points(part.directory, [(code, blocks.WINDOW_MID) for code in blocks.CODES],
+                            part.seed)
+    icp = {code: rest[code, blocks.WINDOW_MID]["icp"] for code in blocks.CODES}
     channels = [] if part.seed is None else seeds.retune(part, held)
     return {"channels": channels, "icp": icp}
 
 
 def charge_gain_ratio(directory):
-    held = seeds.pump_rest(seeds.Part(None, directory), *CHARGE_POINT)["icp"]
+    held = pump.rest(directory, *CHARGE_POINT)["icp"]
     return blocks.pump_charge_gain(*CHARGE_POINT, directory)["gain"] / held
 
 

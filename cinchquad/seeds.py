@@ -7,7 +7,7 @@ from collections.abc import Mapping
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from cinchquad import blocks, plant, spice
+from cinchquad import blocks, plant
 from cinchquad.measure import MeasureError
 from cinchquad.blocks import NotSettled
 
@@ -140,54 +140,6 @@ def each_part(work, seeds, directory, workers, name):
     parts = (None,) + tuple(seeds)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return dict(zip(parts, pool.map(one, parts)))
-
-
-def pump_rest_deck(code, vctrl, seed=None):
-    """Two operating points of the pump into a held vctrl: at rest, then with dn held on.
-
-    At rest both currents meet at the dummy node, where the servo balances
-    them, so the dummy node less vctrl is the servo's tracking error. With dn
-    on, the sink draws its current from vctrl, which is the pump's Icp.
-    """
-    high = spice.corner_value("vdd", 0.7)
-    bits = "\n".join(f"Vb{k} b{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(blocks.band_bits(code)))
-    deck = f"""cp at rest and with dn on, code {code}, vctrl {vctrl}
-{spice.corner_header()}
-{spice.leaf_cells('cp')}
-.option rshunt=1e12
-.nodeset v(iref)=0.3 v(xcp.dummy)={vctrl} v(xcp.source_gate)=0.38 v(xcp.tail)=0.1
-Vdd vdd 0 {{vdd}}
-Iref vdd iref 20u
-Vctrl vctrl 0 {vctrl}
-{bits}
-Vup up 0 0
-Vupb upb 0 {{vdd}}
-Vdn dn 0 0
-Vdnb dnb 0 {{vdd}}
-Xcp up upb dn dnb b0 b1 b2 b3 iref vctrl vdd 0 cp
-.control
-op
-let track = v(xcp.dummy) - {vctrl}
-print track
-alter Vdn dc = {high:g}
-alter Vdnb dc = 0
-op
-let icp = -i(Vctrl)
-print icp
-.endc
-.end
-"""
-    return deck if seed is None else spice.with_mismatch(deck, seed)
-
-
-def pump_rest(part, code, vctrl):
-    """Icp and the servo's tracking error of one code of the part's pump."""
-    name = f"cp_rest_c{code}_v{round(vctrl * 1e4):04d}"
-    log = spice.run(pump_rest_deck(code, vctrl, part.seed), part.directory, name)
-    found = spice.measures(log, ["icp", "track"])
-    if not found["icp"] > 0:
-        raise MeasureError(f"{name}: the pump sinks {found['icp']:.3g} A from vctrl")
-    return {"icp": found["icp"], "track_v": found["track"]}
 
 
 def loop_spread(parts, record, charge_ratio):

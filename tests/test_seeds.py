@@ -126,14 +126,6 @@ def test_loop_spread_needs_seeds():
         seeds.loop_spread(parts, RECORD, 1.0)
 
 
-def test_pump_rest_deck_carries_the_seed_under_its_title():
-    deck = seeds.pump_rest_deck(7, 0.325, seed=3)
-    lines = deck.splitlines()
-    assert lines[1] == ".option seed=3"
-    assert any(line.startswith(".param mismatch_sigma=0.015") for line in lines)
-    assert ".option seed" not in seeds.pump_rest_deck(7, 0.325)
-
-
 def test_part_waits_longer_for_a_drifting_bias_and_then_fails(monkeypatch, tmp_path):
     calls = []
 
