@@ -29,7 +29,7 @@ In ring_stage, outn is the inverse of inp and outp the inverse of inn. phK lags 
 | decoupling | 8.3 pF from vpb to vdd, 1.23 pF from vpb to vss | dominant pole of the replica loop |
 | ripple phase | 4.7 fF from pbias and from pc to vss | holds the reference's lag on supply ripple |
 
-The ring holds 164 transistors: 64 in the stages, 32 in the band banks and 68 in the bias.
+The ring holds 184 transistors: 64 in the stages, 32 in the band banks and 88 in the bias (counted in build/netlist).
 
 The OTA drives vpb until the replica's PMOS current equals its NMOS current with the replica node at nbias, an NMOS gate voltage above vss. The stage and its replica share that condition, so the rising and falling edges are matched. The ring devices are 64 times the size at which the ring was first sized, so that the ring and bias draw about 2 mW at 4 GHz. Phase noise falls with power, and the smaller ring drew only 0.12 mW. The bias noise on vnb and vpb set the ring's phase noise even then, so every branch of the bias now runs at 32 times its first current, and the ring and bias draw about 4.6 mW (see the design note on the replica bias noise).
 
@@ -39,7 +39,7 @@ The ring's frequency follows vdd far less than a bare ring does, for three reaso
 
 ## Results
 
-The ring testbench runs every band at vctrl 0.20, 0.325 and 0.45 V for 2 ns each, and a start-up from a 100 ps supply ramp in band 7, checked 6 ns later. The supply testbench picks the band by the same binary search as the sequencer, finds the vctrl that gives 4.0 GHz, and compares two 120 ns runs with and without 5 mV at 100 MHz on the ring and buffer supply.
+The ring testbench runs every band at vctrl 0.20, 0.325 and 0.45 V, each point its own 6 ns run read over its last 2.5 ns (longer for a band too slow to give four periods there), and a start-up from a 100 ps supply ramp in band 7, a 7 ns run checked from 6 to 7 ns. The supply testbench picks the band by the same binary search as the sequencer, counting at the vctrl that the hold switch holds, finds the vctrl that gives 4.0 GHz, and compares two 120 ns runs with and without 5 mV at 100 MHz on the ring and buffer supply.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -64,6 +64,6 @@ With the bias at 32 times its current, the ring bench gives 2.325 to 5.381 GHz a
 ## Open
 
 - At ss_hot the added TIE is 4.9 ps, inside the 6 ps limit but over the 4 ps goal. The in-phase part of S is +0.17 there, because the drift of vnb with vdd doubles at 125 C. ring-supply-rejection.md gives the fix we expect to need.
-- Kvco is high (4.4 to 6.7 GHz/V at tt, up to 7.8 GHz/V at ff_cold), because each band spans about plus and minus 20 %. A larger share of fixed reference current would narrow the bands, at the cost of more supply drift from the reference.
+- Kvco is high (the model bench's local Kvco at the locked points runs from 3.3 to 10.7 GHz/V over the three corners, in the clean-clone CI run of b071d3a), because each band spans about plus and minus 20 %. A larger share of fixed reference current would narrow the bands, at the cost of more supply drift from the reference.
 - The start-up check uses one kick on ph0 (ring-start-kick.md). Starts from other node patterns were run once at tt and are not part of the testbench.
-- Phase noise, mismatch and the 50-seed spread have not been run on this ring.
+- Mismatch moves this ring's frequency by 8.7 to 17 % one sigma (the design note on the ring under mismatch), four times the plan's budget. The 50-seed spread has not been run.

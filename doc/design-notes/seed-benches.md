@@ -1,0 +1,51 @@
+# Seed benches
+
+Every part must reach every channel, so the range and the loop's rows are also judged on mismatched parts. Two benches do this with 15 mV of threshold mismatch on every device (cinchquad.spice.with_mismatch) and fixed seeds 1 to 8, at tt, ss_hot and ff_cold. Each seed is retuned as the loop would retune it: the band search and vctrl find its channel, so its figures are at 3.0 to 4.0 GHz and not at the nominal part's settings. The shared code is in cinchquad/seeds.py.
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| ring_seeds | the ring bench's deck at band 15 and 0.20 V and at band 0 and 0.45 V, nominal and each seed | seed_range_low, seed_range_high, seed_ring_spread (stretch) |
+| loop_seeds | each seed's band search and locked points, its pump's Icp of every code, and the z-domain loop of every channel | seed_channels, seed_bandwidth_low, seed_bandwidth_high, seed_phase_margin, seed_pump_spread (stretch) |
+
+The spread rows are stretch rows because the plan's budgets (4 % one sigma of ring frequency and of pump current) are set over 50 seeds, and 8 seeds only estimate a sigma. `make seeds` runs both benches at 50 seeds and every corner outside CI, with figures in build/runs/seeds.
+
+## How a seed is retuned
+
+A seed names one draw for one deck. The ring deck is the same at every band and vctrl except for the values of its sources, so one seed is one ring, and the pump's deck gives that seed's pump. The two draws are independent, which is what two blocks of one part would be.
+
+The search runs the sequencer's binary search with the neighbour check (plant.search_bands) at the vctrl that the hold switch holds at that corner, measured by an operating point of the hold switch in the same bench (0.3250, 0.3024 and 0.3450 V at tt, ss_hot and ff_cold). A count within one count of the target can go either way, so every band that the search can leave is followed. The bands are run only where the search reads them. Every band that the search can leave for a channel is run at 0.20 V and 0.45 V as well, and the quadratic through the three points gives its locked vctrl and its local Kvco there. A band whose curve does not reach the channel inside the window is counted in `unreachable`, and the seed_channels row holds that count at zero.
+
+Each seed's Icp is the pump's current at rest at mid-window (cinchquad.pump), scaled by the ratio of the charge gain to the held current that the nominal PFD and pump give at band 7 and 0.325 V. The model and loop benches measure that ratio at the top channel's locked point instead. At tt it is 1.068 here and 1.053 at the loop bench's preset (78.5 against 74.6 uA, band 1 at 0.328 V, run of 3840db1). The filter, the PFD's reset width and the divider's delay are the nominal part's, measured in the bench. The loop of every locked channel then goes through the model's crossover and margin, and the bench prints the worst over channels for each seed and over all seeds.
+
+A mismatched bias can still be drifting 3.5 ns after the start, most at the bottom of the window: at tt, seed 6 in band 3 at 0.20 V was 0.3 % slow across its window. Such a point is run again with 10 ns before its window, and fails if it still drifts.
+
+## Results
+
+All figures are from the schematic, each from `signoff sim signoff/cinch_quad.toml BENCH --corner C` on the commit named.
+
+The ring seed bench on the ring as it stands (ring cells unchanged since b071d3a):
+
+| Corner | slow_end_max_ghz | fast_end_min_ghz | slow sigma | fast sigma |
+|---|---|---|---|---|
+| tt | 2.726 | 3.588 | 17.0 % | 11.5 % |
+| ss_hot | 2.986 | 4.683 | 11.7 % | 8.7 % |
+| ff_cold | no value | no value | | |
+
+At ff_cold seed 8 did not settle in band 15 at 0.20 V (the design note on the ring under mismatch). Seed 5 at ss_hot passes range_low by 14 MHz.
+
+The loop seed bench at tt, before and after the pump's redesign (the design note on the charge pump), on the ring as it stands:
+
+| Figure | pump before (2805a6e) | pump now (3840db1) |
+|---|---|---|
+| unreachable (bands that miss their channel) | 3 | 3 |
+| bandwidth_min_mhz | 4.501 | 5.269 |
+| bandwidth_max_mhz | 17.82 | 15.36 |
+| phase_margin_min_deg | 55.57 | 58.25 |
+| icp_sigma_max_pct | 24.03 | 2.25 |
+| icp_worst_pct | 35.67 | -4.58 |
+
+The three unreachable bands are seed 1's band 0 (3.891 GHz at the top of the window) and two of seed 8's, so those parts cannot make 4.0 GHz. That is the ring's spread, and the rows stay open until the ring's redesign lands. With the pump's new spread every seed that reaches its channels keeps its crossover inside 5 to 20 MHz at tt, with 0.27 MHz to spare at the low end (seed 6). ss_hot and ff_cold were not run by hand. Their figures are in the CI run.
+
+## Run time
+
+A ring run costs about 7 s, and a seed reads 11 to 45 of them, as many as its search leaves bands. The loop seed bench took 18.8 minutes at tt with two ngspice runs at once (32 minutes of processor time), and the ring seed bench 1.3 minutes.
