@@ -207,7 +207,8 @@ channel's phase noise by source, `make loop-whole` runs the whole loop on transi
 transient plotted, and `make behavioural` runs the behavioural loop. `make lint`, `make synth` and `make logic`
 lint the logic in Verilator, synthesise it in Yosys (failing on any latch) and run its cocotb bench in
 Icarus, and `make model_kat` runs the model's known-answer loop. `make netlists WIRE=2` rebuilds every netlist
-with the wire loads doubled.
+with the wire loads doubled. `make seeds` runs the two seed benches at 50 seeds and every corner (SEEDS sets
+the count), with figures in build/runs/seeds.
 
 The sign-off is `signoff`, a tool this project needs and does not contain. `make signoff` (or `.ci/run`,
 which also sets up and tests) runs `signoff run` on each configuration in signoff/. Its last line is the
@@ -225,9 +226,9 @@ several schematics was done by small scripts that are not kept, and the .sch fil
 
 | Block | Cells | Transistors | Design note |
 |---|---|---|---|
-| Phase detector | pfd | 36 | doc/design-notes/pfd.md |
+| Phase detector | pfd | 38 | doc/design-notes/pfd.md |
 | Lock sampler | lock_sampler | 34 | doc/design-notes/lock_sampler.md |
-| Charge pump and filter | cp, lpf | 69 | doc/design-notes/cp.md |
+| Charge pump and filter | cp, lpf | 372 | doc/design-notes/cp.md |
 | vctrl hold switch | hold_switch | 12 | doc/design-notes/hold-switch.md |
 | Ring, band bank, replica bias | ring_stage, band_cell, replica_bias (spice/ring.sp) | 184 | doc/design-notes/vco.md |
 | Divider | tspc_23, tspc_dff, aoi21, swallow_decode, tap_buffer (spice/divider.sp) | 83 | doc/design-notes/divider.md |
@@ -247,7 +248,7 @@ over the three corners, and judges the filter with the sampled z-domain model (d
 | vdd, vss | supply | 0.7 V +-5 %, shared with logic; vss is the quiet reference |
 | ref | in | 250 MHz reference |
 | iref | in | 20 uA bias current into the pin |
-| hold | in | high holds vctrl at the middle of its window through the hold switch, driven by the sequencer and tied low in the benches |
+| hold | in | high holds vctrl at 0.46 vdd through the hold switch and clears the PFD, so the pump is idle; driven by the sequencer only from the bias wait to the release, and tied low in the benches |
 | vctrl | inout | control voltage, an analog test point; the benches preset it here |
 | clk0, clk90, clk180, clk270 | out | quadrature clocks, each into 20 fF and the serializer's first gate |
 | fb, phase_ok, det_out | out | divided clock, lock sampler and detector decision, read by the logic |
@@ -264,7 +265,10 @@ $SIGNOFF_NETLIST, runs ngspice with one thread, and prints its figures as `name 
 reports its start and its end, with the run's name, corner and seconds, on stderr, and a waveform is read only
 when its record reaches the run's stop time (see the design note on measurement windows). The measurements
 are in cinchquad/measure.py, tested in tests/. A bench turns on mismatch by passing its deck through
-`cinchquad.spice.with_mismatch(deck, seed)`, as the quadrature bench does.
+`cinchquad.spice.with_mismatch(deck, seed)`, as the quadrature and seed benches do. Every band search, in
+the model, supply, quadrature, loop and seed benches, counts at the vctrl that the hold switch holds at that
+corner (0.3250, 0.3024 and 0.3450 V at tt, ss_hot and ff_cold), read from an operating point of the hold
+switch in the same bench.
 
 | Bench | What it runs |
 |---|---|
@@ -275,6 +279,8 @@ are in cinchquad/measure.py, tested in tests/. A bench turns on mismatch by pass
 | quadrature | before trim: the band and vctrl for 3.0 and 4.0 GHz by the sequencer's search on the ring with its IP loads, without mismatch, then that deck without mismatch and with seeds 1 to 4 at 15 mV, trims at mid code, each run 10 ns from the bias's operating point at a 2 ps step and read over the next 8 clk0 cycles: the four rising-edge spacings clk0 to clk90 to clk180 to clk270 to clk0 and each clock's duty at half supply. The calibration part is not built |
 | supply | ring and buffers with vctrl held from vss at 4.0 GHz, 120 ns with and without 5 mV at 100 MHz on vdd, at a 2 ps step (1.5 ps on ff models) |
 | power | whole IP released into lock at 4.0 GHz, mean vdd power over the last 8 of 10 reference cycles |
+| ring_seeds | the ring bench's deck at band 15 and 0.20 V and at band 0 and 0.45 V, nominal and with seeds 1 to 8 at 15 mV: the highest slow end and the lowest fast end over seeds, and their spread |
+| loop_seeds | seeds 1 to 8, each retuned as the loop would retune it: the band search at the held vctrl, every band it can leave run at 0.20 V and 0.45 V for its locked vctrl and local Kvco, the pump's Icp of every code at rest, and the z-domain loop of every channel; the worst crossover and margin over channels and seeds, the bands that miss their channel, and the pump's spread (doc/design-notes/seed-benches.md) |
 | loop | open-loop runs for the band and vctrl preset, then two runs released from the preset into a 60 ps phase error: 400 ns of the loop with behavioural ring and divider, and twenty reference cycles of the whole IP on transistors, whose first ten judge lock and whose response is compared with the z-domain model's from the same start |
 
 The loop bench chooses the band by the sequencer's binary search with the neighbour check, on the ring with its
