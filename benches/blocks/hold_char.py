@@ -205,13 +205,8 @@ def characterise(corner):
                    "source_ohm": (point["loaded_v"] - held) / TEST_CURRENT}
 
         spice.run(settle_deck("settle.txt"), directory, "settle")
-<<<<<<< HEAD
-        time, (low, low_c1, high, high_c1) = spice.read_wrdata(directory / "settle.txt", 4,
-                                                                 HOLD_EDGE + FIRST_COUNT + COUNT_WINDOW)
-=======
-        time, (low, low_c1, high, high_c1, pump_low, pump_high, up, down) = \
-            spice.read_wrdata(directory / "settle.txt", 8)
->>>>>>> logichold
+        time, (low, low_c1, high, high_c1, pump_low, pump_high, up, down) = spice.read_wrdata(
+            directory / "settle.txt", 8, HOLD_EDGE + FIRST_COUNT + COUNT_WINDOW)
         for start, vctrl, c1 in (("low", low, low_c1), ("high", high, high_c1)):
             for name, value in settle_figures(time, vctrl, c1, held).items():
                 figures[name.replace("_mv", f"_from_{start}_mv")] = value

@@ -34,11 +34,7 @@ The release edge sets the sizes of the gate drivers. The two legs each carry the
 
 The requirement is that vctrl comes within 2 mV of its held value 36 reference cycles (144 ns) after hold rises, from any start between vss and vdd, with the filter on vctrl and the pump idle. vctrl is C2 and the top of R, and C1 sits behind R. Whatever source holds vctrl, C1 charges through R with a time constant of at least R C1, which is 64 ns at tt and 85 ns at ss_hot. After 144 ns C1 is therefore still tens of mV from the held value, and its current through R flows through the switch. vctrl is off by that current times the switch's source resistance. A hand estimate of the two-capacitor network from a full start at ss_hot puts the limit near 50 Ohm, so the divider was sized for about 44 Ohm there.
 
-<<<<<<< HEAD
-That resistance fixes the holding current, because a divider of source resistance Rs at a tap of 0.46 vdd draws about vdd / (4 Rs). This is 3.9 to 6.8 mA over the corners, drawn whenever hold is high. In a start-up that is up to 1.44 us of bias, search and neighbour check, but the sequencer also holds in reset, IDLE and FAILED, so a disabled or failed IP draws it for as long as it stays there (finding R14 of the design review, open). A buffered reference could hold vctrl as firmly on far less current, but it brings an amplifier with its own offset and a loop that has to stay stable into C2 and the R-C1 branch at every corner. We kept the passive divider, which meets the requirement with no loop of its own.
-=======
 That resistance fixes the holding current, because a divider of source resistance Rs at a tap of 0.46 vdd draws about vdd / (4 Rs). This is 3.9 to 6.8 mA over the corners, drawn for the 1.44 us of bias, search and neighbour check at each start, and for 128 ns more after a lock timeout. A buffered reference could hold vctrl as firmly on far less current, but it brings an amplifier with its own offset and a loop that has to stay stable into C2 and the R-C1 branch at every corner. We kept the passive divider, which meets the requirement with no loop of its own.
->>>>>>> logichold
 
 ## What the first count sees
 
