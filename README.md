@@ -31,8 +31,9 @@ voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.774 ps of 
 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
 layout). Every figure in this table comes from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
-clone of b071d3a (28.8 minutes, SIGNOFF OPEN, exit 0), on 8 cores with nothing else running. The versions
-after it change only this README, signoff/pending and the design review. Model rows come from the z-domain
+clone of 0964f47 (50.3 minutes, SIGNOFF OPEN), on 8 cores with nothing else running. That version has the
+redesigned pump, the PFD with its clear input and the band searches at the held vctrl; the ring is unchanged.
+The versions after it change only this README, the notes and the bench time-outs. Model rows come from the z-domain
 model with its parameters measured by the model bench at that corner. The quadrature bench's calibration
 part and the flow are not built yet, so their rows are open.
 
@@ -41,22 +42,22 @@ part and the flow are not built yet, so their rows are open.
 | range_low (lowest frequency of any band) | at most 3.0 GHz | 2.252 | 2.578 | 2.160 | schematic | ring |
 | range_high (highest frequency of any band) | at least 4.0 GHz | 5.235 | 5.748 | 5.036 | schematic | ring |
 | band_overlap (least overlap of adjacent bands) | at least 10 % | 92.94 | 86.86 | 95.70 | schematic | ring |
-| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.774 | 1.195 | 1.459 | schematic | supply |
-| supply_tie_stretch (goal) | at most 4 ps | 1.774 | 1.195 | 1.459 | schematic | supply |
+| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.776 | 1.093 | 1.475 | schematic | supply |
+| supply_tie_stretch (goal) | at most 4 ps | 1.776 | 1.093 | 1.475 | schematic | supply |
 | power (whole IP, 4.0 GHz) | at most 20 mW | 4.848 | | | schematic | power |
 | lock_typical, lock_corners (two runs, see below) | 1 | 1 | 1 | 1 | schematic, settling run with behavioural ring and divider | loop |
-| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -92.29 | -86.28 | -91.40 | schematic estimate | loop |
-| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 2.82 | 2.66 | 3.78 | model against schematic | loop |
-| agreement_peak (overshoot, model against transistors) | at most 20 % | 11.20 | 15.70 | 6.67 | model against schematic | loop |
-| bandwidth_low (least crossover over channels) | at least 5 MHz | 8.62 | 8.92 | 10.20 | model | model |
-| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 15.94 | 13.00 | 17.68 | model | model |
-| phase_margin (least over channels) | at least 45 deg | 61.7 | 61.8 | 61.4 | model | model |
-| lock_time (enable to ready, worst channel) | at most 5 us | 4.372 | 4.396 | 4.340 | model with the logic in Icarus | model |
-| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 2.981 | 2.654 | 2.603 | model from ISF and .noise, BSIM-CMG default noise | model |
+| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -89.80 | -87.09 | -91.57 | schematic estimate | loop |
+| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 5.82 | 9.96 | 3.96 | model against schematic | loop |
+| agreement_peak (overshoot, model against transistors) | at most 20 % | 13.61 | 17.68 | 11.13 | model against schematic | loop |
+| bandwidth_low (least crossover over channels) | at least 5 MHz | 8.65 | 8.32 | 10.06 | model | model |
+| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 16.17 | 13.49 | 18.92 | model | model |
+| phase_margin (least over channels) | at least 45 deg | 61.5 | 61.4 | 61.2 | model | model |
+| lock_time (enable to ready, worst channel) | at most 5 us | 4.404 | 4.380 | 4.388 | model with the logic in Icarus | model |
+| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 2.973 | 2.733 | 2.604 | model from ISF and .noise, BSIM-CMG default noise | model |
 | quadrature_after_trim | at most 2 deg | open | open | open | schematic, calibration part of the bench not built | quadrature |
 | kat_bandwidth (crossover against continuous time) | at most 5 % | 0.055 | | | model | model_kat |
 | kat_phase_margin | at most 3 deg | 0.066 | | | model | model_kat |
-| logic_failures, logic_cases | 0, at least 6 | 0 of 18 | | | RTL in Icarus against the model | logic |
+| logic_failures, logic_cases | 0, at least 6 | 0 of 21 | | | RTL in Icarus against the model | logic |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | RTL in Icarus | logic |
 | flow rows | | open | | | not built | flow |
 
@@ -313,23 +314,26 @@ two cores for most of its time.
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 2a1d81f (exit 0,
-SIGNOFF OPEN, every figure the same as in the run of b071d3a that the results table gives), where
-`signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running but reading files (the loop bench runs
-two ngspice processes for most of its time, so up to eleven ran at once).
-Each bench's time-out in signoff/cinch_quad.toml is at least 2.5 times its longest corner here, because
-machines of this kind differ that much in speed.
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 0964f47 (SIGNOFF OPEN,
+exit 0, 50.3 minutes), where `signoff run` runs up to eight bench runs at once on 8 cores, with nothing else
+running but reading files (the loop and loop seed benches run two ngspice processes for most of their time).
+Each bench's time-out in signoff/cinch_quad.toml is at least 2.5 times its longest corner here. The time-outs
+of loop, loop_seeds and model were raised to that after this run (from 75, 60 and 60 minutes), and no run
+followed. The pump's 372 transistors doubled the loop and power benches' time (15 and 10.5 minutes in the run
+of 2a1d81f), and the two seed benches are new, so CI is over the 45 minutes aimed at (pending ci_time).
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 5.3 min | 5.1 min | 6.3 min | 40 min |
-| supply | 10.0 min | 9.0 min | 13.2 min | 45 min |
-| quadrature | 8.4 min | 7.8 min | 8.4 min | 30 min |
-| power | 10.5 min | | | 45 min |
-| loop | 15.1 min | 14.0 min | 15.2 min | 50 min |
-| model | 13.3 min | 12.4 min | 16.3 min | 60 min |
+| ring | 5.9 min | 5.6 min | 6.6 min | 40 min |
+| supply | 11.1 min | 10.3 min | 13.3 min | 45 min |
+| quadrature | 8.3 min | 7.8 min | 8.1 min | 30 min |
+| power | 18.7 min | | | 60 min |
+| loop | 31.7 min | 31.8 min | 32.4 min | 85 min |
+| model | 17.9 min | 16.9 min | 24.9 min | 65 min |
+| ring_seeds | 1.8 min | 1.8 min | 2.4 min | 20 min |
+| loop_seeds | 23.6 min | 25.0 min | 17.5 min (stopped on seed 6) | 65 min |
 | model_kat, logic | 0.0 min, 0.2 min | | | 2 min, 3 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 30.3 min | | | |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 50.3 min | | | |
 
 The loop bench's preset takes 3 to 4 minutes of its time, and the twenty cycles of the whole IP most of the
 rest, with the settling run and the model's block runs beside them. In the run of 160486d, before the bias's
