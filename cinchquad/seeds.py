@@ -19,11 +19,6 @@ FAST_END = (0, blocks.WINDOW_HIGH)
 # settled check needs five edges or more, so its window holds ten cycles at 1.6 GHz.
 SLOW_WINDOW = 6.25e-9
 
-# The search counts at the vctrl that the hold switch holds. Each band it
-# leaves is also run at the window's ends, and its locked vctrl and local Kvco
-# come from the quadratic through those three points.
-
-
 # seed 6 at tt, band 3 at 0.20 V, was still 0.3 % slow 3.5 ns after its start
 LONG_SETTLE = 10e-9
 

@@ -165,14 +165,22 @@ async def band_edge(dut):
     await finish("band_edge", bench, lock_time_us=lock_time, band=bench.inputs["band"])
 
 
-@cocotb.test()
-async def outside_bands(dut):
-    """Every band below the target: search failed, no lock, no ready."""
+def bands_below_target():
+    """The typical plant with every band below 4 GHz.
+
+    The plant's band 0 runs on straight to 8.4 GHz at the rail, so 0.45 keeps it under 4 GHz there.
+    """
     figures = tt_figures()
-    # the plant's band 0 runs on straight to 8.4 GHz at the rail, so 0.45 keeps it under 4 GHz there
     for points in figures["bands"].values():
         for point in points:
             point[1] *= 0.45
+    return figures
+
+
+@cocotb.test()
+async def outside_bands(dut):
+    """Every band below the target: search failed, no lock, no ready."""
+    figures = bands_below_target()
     bench = await begin(dut, figures)
     await bench.enable(16)
     failed = None
@@ -489,11 +497,7 @@ async def hold_through_bring_up(dut):
 async def hold_after_failure(dut):
     """Every band below the target: hold low and the analog powered down in FAILED, and a restart
     powers up and holds again."""
-    figures = tt_figures()
-    # as in outside_bands, 0.45 keeps band 0 under 4 GHz at the rail
-    for points in figures["bands"].values():
-        for point in points:
-            point[1] *= 0.45
+    figures = bands_below_target()
     bench = await begin(dut, figures)
     await bench.enable(16)
     rows = await trace(bench, 6000, lambda row: row[0] == FAILED)
