@@ -40,6 +40,15 @@ def simulate(module, workdir, testcase=None, env=None):
     return cases, failures, results
 
 
+def assumed_inputs(plant):
+    """Names of the plant's calibration inputs that `plant` leaves at the logic bench's defaults."""
+    if str(CASES) not in sys.path:
+        sys.path.insert(0, str(CASES))
+    from plant import QUADRATURE_DEFAULTS
+
+    return sorted(name for name in QUADRATURE_DEFAULTS if name not in plant)
+
+
 def lock_time_us(plant, ndiv):
     """Time from enable to ready (us) of the logic against `plant` on channel N = ndiv."""
     if not 12 <= int(ndiv) <= 16:

@@ -246,9 +246,10 @@ to R20. A row whose fix is not built says open.
        no quadrature keys. With the measured 19 to 35 degree errors before trim the calibration would end in
        failed and ready would never rise.
      - lock_time rests on assumed calibration inputs
-     - Open. The calibration's inputs measured at that corner in the same bench, or the figure's reason says
-       what it assumes.
-     - Open.
+     - The model bench prints lock_time_assumed_inputs, the number of the plant's calibration inputs it takes
+       from the logic bench's typical figures, and names them on stderr. The README says beside the lock_time
+       row what the figure assumes.
+     - Stated, not measured. The calibration's inputs are not yet measured at each corner.
    * - R16
      - The ring has a second stable state. At ff_cold, band 6, 0.322 V, the operating point has even nodes at
        0.487 V and odd at 0.180 V, and a 0.3 fC kick dies away.

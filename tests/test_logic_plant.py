@@ -130,3 +130,11 @@ def test_lock_time_rejects_a_channel_outside_12_to_16():
 
 def test_lock_time_at_tt():
     assert 3.0 < lock_time_us(plant.tt_figures(), 16) < 5.0
+
+
+def test_assumed_inputs_are_the_defaults_the_plant_lacks():
+    from cinchquad.logicsim import assumed_inputs
+
+    names = assumed_inputs({"trim_step_ps": 0.08, "vctrl_preset": 0.3})
+    assert "trim_step_ps" not in names and "vctrl_preset" not in names
+    assert "spacing_error_ps" in names and "detector_gain_mv_per_deg" in names

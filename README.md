@@ -52,7 +52,7 @@ part and the flow are not built yet, so their rows are open.
 | bandwidth_low (least crossover over channels) | at least 5 MHz | 8.65 | 8.32 | 10.06 | model | model |
 | bandwidth_high (greatest crossover over channels) | at most 20 MHz | 16.17 | 13.49 | 18.92 | model | model |
 | phase_margin (least over channels) | at least 45 deg | 61.5 | 61.4 | 61.2 | model | model |
-| lock_time (enable to ready, worst channel) | at most 5 us | 4.404 | 4.380 | 4.388 | model with the logic in Icarus | model |
+| lock_time (enable to ready, worst channel) | at most 5 us | 4.404 | 4.380 | 4.388 | model with the logic in Icarus; calibration on assumed figures (below) | model |
 | jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 2.973 | 2.733 | 2.604 | model from ISF and .noise, BSIM-CMG default noise | model |
 | quadrature_after_trim | at most 2 deg | open | open | open | schematic, calibration part of the bench not built | quadrature |
 | kat_bandwidth (crossover against continuous time) | at most 5 % | 0.055 | | | model | model_kat |
@@ -60,6 +60,14 @@ part and the flow are not built yet, so their rows are open.
 | logic_failures, logic_cases | 0, at least 6 | 0 of 21 | | | RTL in Icarus against the model | logic |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | RTL in Icarus | logic |
 | flow rows | | open | | | not built | flow |
+
+The lock time's calibration share does not yet run on figures measured at its corner. The model bench measures the
+loop's own inputs (bands, Kvco, Icp, filter, held vctrl) at each corner, but the quadrature detector's gain, offsets
+and noise, the trim steps, the spacing and duty errors and the sampler's delay are the logic bench's typical figures
+at tt, with spacing errors of about 1 ps. The bench prints how many inputs it assumes
+(model.lock_time_assumed_inputs) and names them on stderr. With the spacing
+errors measured before trim (below) the calibration would not finish, so the lock time holds only for a part
+whose spacings lie inside the trim range.
 
 The quadrature bench's before-trim part, from the same run, with 15 mV mismatch at seeds 1 to 4 and every
 trim at mid code:
