@@ -114,15 +114,16 @@ def loop_figures(record, channels):
 
 def lock_figures(record, channels):
     """Time from enable to ready of the logic against this corner's plant, every channel."""
-    from cinchquad.logicsim import assumed_inputs, lock_time_us
+    from cinchquad.logicsim import lock_run
 
-    figures = {}
+    figures, assumed = {}, set()
     for ndiv in plant.CHANNELS:
-        figures[f"n{ndiv}_lock_time_us"] = lock_time_us(record, ndiv)
+        figures[f"n{ndiv}_lock_time_us"], names = lock_run(record, ndiv)
+        assumed.update(names)
     figures["lock_time_us"] = max(figures.values())
 
     # The calibration's share runs on the logic bench's typical quadrature figures, not on this corner's
-    assumed = assumed_inputs(record)
+    assumed = sorted(assumed)
     figures["lock_time_assumed_inputs"] = len(assumed)
     print(f"model: lock_time assumes the logic bench's defaults for {', '.join(assumed)}", file=sys.stderr)
     return figures

@@ -40,17 +40,9 @@ def simulate(module, workdir, testcase=None, env=None):
     return cases, failures, results
 
 
-def assumed_inputs(plant):
-    """Names of the plant's calibration inputs that `plant` leaves at the logic bench's defaults."""
-    if str(CASES) not in sys.path:
-        sys.path.insert(0, str(CASES))
-    from plant import QUADRATURE_DEFAULTS
-
-    return sorted(name for name in QUADRATURE_DEFAULTS if name not in plant)
-
-
-def lock_time_us(plant, ndiv):
-    """Time from enable to ready (us) of the logic against `plant` on channel N = ndiv."""
+def lock_run(plant, ndiv):
+    """Lock time from enable to ready (us) of the logic against `plant` on channel N = ndiv, and the names
+    of the plant's calibration inputs that `plant` left at the logic bench's defaults."""
     if not 12 <= int(ndiv) <= 16:
         raise ValueError(f"N = {ndiv} is outside 12 to 16")
     with tempfile.TemporaryDirectory(prefix="logicsim") as workdir:
@@ -66,4 +58,9 @@ def lock_time_us(plant, ndiv):
     if result["lock_time_us"] is None:
         raise LogicSimulationError(f"N = {ndiv}: no ready within {LOCK_TIME_CYCLES} reference cycles "
                                    f"({'; '.join(result['misses'])})")
-    return float(result["lock_time_us"])
+    return float(result["lock_time_us"]), result["assumed"]
+
+
+def lock_time_us(plant, ndiv):
+    """Time from enable to ready (us) of the logic against `plant` on channel N = ndiv."""
+    return lock_run(plant, ndiv)[0]

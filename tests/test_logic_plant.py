@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import plant  # noqa: E402
-from cinchquad.logicsim import lock_time_us  # noqa: E402
+from cinchquad.logicsim import lock_run, lock_time_us  # noqa: E402
 
 RING_HZ = 4e9
 MID = {"trim_90": 64, "trim_180": 64, "trim_270": 64, "duty_0": 4, "duty_90": 4, "duty_180": 4,
@@ -132,9 +132,8 @@ def test_lock_time_at_tt():
     assert 3.0 < lock_time_us(plant.tt_figures(), 16) < 5.0
 
 
-def test_assumed_inputs_are_the_defaults_the_plant_lacks():
-    from cinchquad.logicsim import assumed_inputs
+def test_lock_run_names_the_calibration_inputs_left_at_their_defaults():
+    figures = dict(plant.tt_figures(), trim_step_ps=0.08)
+    _, assumed = lock_run(figures, 16)
+    assert "trim_step_ps" not in assumed and "spacing_error_ps" in assumed
 
-    names = assumed_inputs({"trim_step_ps": 0.08, "vctrl_preset": 0.3})
-    assert "trim_step_ps" not in names and "vctrl_preset" not in names
-    assert "spacing_error_ps" in names and "detector_gain_mv_per_deg" in names

@@ -6,6 +6,7 @@ import os
 import cocotb
 
 from harness import Bench
+from plant import QUADRATURE_DEFAULTS
 
 CYCLE_US = 0.004
 
@@ -25,4 +26,5 @@ async def lock_time(dut):
     lock_time = None if waited is None else (bench.plant.cycle - enabled) * CYCLE_US
     with open(os.environ["CINCHQUAD_RESULT"], "w") as result:
         json.dump({"lock_time_us": lock_time, "misses": bench.misses,
-                   "model_retries": bench.plant.model_retries}, result)
+                   "model_retries": bench.plant.model_retries,
+                   "assumed": sorted(name for name in QUADRATURE_DEFAULTS if name not in figures)}, result)
