@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test bias hold loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic crossings signoff-wire2 seeds
+.PHONY: all setup netlists test bias hold hold-release loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic crossings signoff-wire2 seeds
 
 all: netlists
 
@@ -70,6 +70,10 @@ bias: setup netlists
 # vctrl hold switch at tt, ss_hot and ff_cold
 hold: setup netlists
 	$(PYTHON) benches/blocks/hold_char.py
+
+# hold released from the searched band into lock, against the model, at tt, ss_hot and ff_cold in turn
+hold-release: setup netlists
+	$(PYTHON) benches/hold_release.py
 
 # ring ISF and phase noise, pump noise, at tt, ss_hot and ff_cold
 noise: setup netlists
