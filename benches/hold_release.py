@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Hold released from the searched band and held value into lock, against the model's acquisition."""
 
+import argparse
 import dataclasses
 import json
 import sys
@@ -13,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from cinchquad import blocks, corners, ipdeck, measure, openloop, spice, tworun  # noqa: E402
+from cinchquad.model import LoopParameters  # noqa: E402
 from loop import model_parameters  # noqa: E402
 
 NDIV = 16
@@ -73,8 +75,8 @@ def wrapped(errors, period=PERIOD):
     return errors - period * np.round(errors / period)
 
 
-def unwrapped(first, errors, period=PERIOD):
-    """fb minus ref in order from `first`, from errors each paired with their nearest fb edge.
+def unwrapped(errors, period=PERIOD):
+    """Errors each paired with their nearest fb edge, made continuous from the first.
 
     The error moves by far less than half a period per cycle, so each step is
     taken modulo the period.
@@ -83,7 +85,23 @@ def unwrapped(first, errors, period=PERIOD):
     if errors.ndim != 1 or errors.size < 1 or not np.all(np.isfinite(errors)):
         raise measure.MeasureError("errors must be a finite sequence")
     steps = wrapped(np.diff(errors), period)
-    return first + np.concatenate(([0.0], np.cumsum(steps)))
+    return errors[0] + np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def model_ordered(phase, nearest, period=PERIOD):
+    """fb minus ref paired in order, from the model's errors to the nearest fb edge.
+
+    The model places its first fb edge at phase. Where the second fb edge lies
+    nearer the first reference edge, every nearest error belongs to the next
+    fb edge, a period on.
+    """
+    continuous = unwrapped(nearest, period)
+    if abs(continuous[0] - phase) < 1e-15:
+        return continuous
+    if abs(continuous[0] - period - phase) >= 0.5 * period:
+        raise measure.MeasureError(f"the model's first error {continuous[0]:.4e} s fits no fb edge "
+                                   f"after the one placed at {phase:.4e} s")
+    return np.concatenate(([phase], continuous[:-1] - period))
 
 
 def ordered_errors(ref_edges, fb_edges, release, cycles):
@@ -150,7 +168,7 @@ def model_run(parameters, curve, held, phase, cycles=CYCLES):
     from cinchquad.model import acquire
 
     run = acquire(parameters, curve, held, phase, cycles)
-    return run["time_s"], unwrapped(phase, run["error_s"]), run["frequency_hz"]
+    return run["time_s"], model_ordered(phase, run["error_s"]), run["frequency_hz"]
 
 
 def transistor_figures(t, waves, first, vdd):
@@ -182,41 +200,66 @@ def transistor_figures(t, waves, first, vdd):
             "locked": measure.locked(ref_edges, fb_edges, ring_edges, NDIV)}
 
 
-def characterise(corner):
+def locked_vctrl(point, target=TARGET):
+    """vctrl at which the point's quadratic meets the target, inside the window."""
+    curvature, slope, base = point["curvature_hz_per_v2"], point["kvco_hz_per_v"], point["free_frequency_hz"]
+    roots = np.roots([curvature, slope, base - target]) + point["vctrl"]
+    inside = [r.real for r in roots if abs(r.imag) < 1e-12
+              and openloop.WINDOW_LOW <= r.real <= openloop.WINDOW_HIGH]
+    if not inside:
+        raise measure.MeasureError(f"band {point['band']} meets {target / 1e9:.3f} GHz at no vctrl "
+                                   "inside the window")
+    return min(inside, key=lambda r: abs(r - point["vctrl"]))
+
+
+def block_runs(directory, figures):
+    """Held value, band, fit and the model's parameters at this corner, as the loop bench takes them."""
+    held = blocks.held_vctrl(directory)
+    chosen = openloop.ring_preset(directory, TARGET)
+    kvco = fit_slope(chosen["fit"], chosen["vctrl"])
+    parameters, held_icp, _ = model_parameters(
+        directory, {"band": chosen["band"], "ndiv": NDIV, "vctrl": chosen["vctrl"],
+                    "kvco_hz_per_v": kvco})
+    point = held_point(chosen, held, parameters.tdiv)
+
+    # the model's own acquisition first, so a run too short for it is not started
+    _, guess, _ = model_run(parameters, table_curve(point), held, PHASE)
+    index = acquisition_index(guess)
+    figures["model_planned_acquisition_ns"] = 1e9 * index * PERIOD
+    print(f"{spice.corner_name()}: the model acquires in {index} cycles from {PHASE * 1e9:g} ns, "
+          f"run of {CYCLES} cycles", file=sys.stderr, flush=True)
+    return point, parameters, held_icp
+
+
+def characterise(corner, from_run=False):
     began = time.time()
     figures = {}
     with corners.at_corner(corner, spice.workdir("hold_release")) as directory:
         vdd = spice.corner_value("vdd", 0.7)
-        held = blocks.held_vctrl(directory)
-        chosen = openloop.ring_preset(directory, TARGET)
-        locked_vctrl = float(chosen["vctrl"])
-        kvco = fit_slope(chosen["fit"], locked_vctrl)
-        parameters, held_icp, charge = model_parameters(
-            directory, {"band": chosen["band"], "ndiv": NDIV, "vctrl": locked_vctrl,
-                        "kvco_hz_per_v": kvco})
-        point = held_point(chosen, held, parameters.tdiv)
-        curve = table_curve(point)
-        figures.update({"band": point["band"], "held_vctrl_v": held, "locked_vctrl_v": locked_vctrl,
-                        "held_frequency_error_mhz": 1e-6 * (curve(held) - TARGET),
-                        "kvco_locked_ghz_per_v": 1e-9 * kvco,
-                        "model_icp_ua": 1e6 * parameters.icp, "model_held_icp_ua": 1e6 * held_icp,
-                        "model_treset_ps": 1e12 * parameters.treset,
-                        "model_tdiv_ps": 1e12 * parameters.tdiv})
-
-        # the model's own acquisition first, so a run too short for it is not started
-        _, guess, _ = model_run(parameters, curve, held, PHASE)
-        index = acquisition_index(guess)
-        figures["model_planned_acquisition_ns"] = 1e9 * index * PERIOD
-        print(f"{corner}: the model acquires in {index} cycles from {PHASE * 1e9:g} ns, "
-              f"run of {CYCLES} cycles", file=sys.stderr, flush=True)
-
-        # kept beside the run's waves, so its figures can be taken again without the block runs
-        (directory / "hold_release.json").write_text(json.dumps(
-            {"point": point, "parameters": dataclasses.asdict(parameters), "held_icp": held_icp},
-            indent=1) + "\n")
-        run_began = time.time()
-        t, waves, first, delay = tworun.hold_release_run(directory, point, PHASE, CYCLES)
-        figures["run_minutes"] = (time.time() - run_began) / 60
+        record = directory / "hold_release.json"
+        if from_run:
+            saved = json.loads(record.read_text())
+            point, held_icp = saved["point"], saved["held_icp"]
+            parameters = LoopParameters(**saved["parameters"])
+            t, waves, first, delay = tworun.hold_release_read(directory, PHASE, CYCLES)
+        else:
+            point, parameters, held_icp = block_runs(directory, figures)
+            # kept beside the run's waves, so its figures can be taken again without the runs
+            record.write_text(json.dumps({"point": point, "held_icp": held_icp,
+                                          "parameters": dataclasses.asdict(parameters)},
+                                         indent=1) + "\n")
+            run_began = time.time()
+            t, waves, first, delay = tworun.hold_release_run(directory, point, PHASE, CYCLES)
+            figures["run_minutes"] = (time.time() - run_began) / 60
+    held = point["vctrl"]
+    curve = table_curve(point)
+    figures.update({"band": point["band"], "held_vctrl_v": held,
+                    "locked_vctrl_v": locked_vctrl(point),
+                    "held_frequency_error_mhz": 1e-6 * (curve(held) - TARGET),
+                    "kvco_locked_ghz_per_v": 1e-9 * parameters.kvco,
+                    "model_icp_ua": 1e6 * parameters.icp, "model_held_icp_ua": 1e6 * held_icp,
+                    "model_treset_ps": 1e12 * parameters.treset,
+                    "model_tdiv_ps": 1e12 * parameters.tdiv, "fb_delay_ps": 1e12 * delay})
     measured = transistor_figures(t, waves, first, vdd)
 
     # the model from the run's own first error, the held value and the same band
@@ -227,23 +270,28 @@ def characterise(corner):
     acquired = acquisition_index(errors)
     model_acquired = acquisition_index(model_errors)
     figures.update({
-        "fb_delay_ps": 1e12 * delay,
         "run_held_vctrl_offset_mv": 1e3 * (measured["held_run_v"] - held),
         "run_held_frequency_error_mhz": 1e-6 * (measured["held_run_hz"] - TARGET),
         "initial_phase_error_ps": 1e12 * errors[0],
         "transistor_acquisition_ns": 1e9 * (times[acquired] - times[0]),
         "model_acquisition_ns": 1e9 * (model_times[model_acquired] - model_times[0]),
         "transistor_phase_ok_ns": 1e9 * high_from(measured["ok"]) * PERIOD,
-        "transistor_settling_1ps_ns": settled_ns(times, errors),
-        "model_settling_1ps_ns": settled_ns(model_times, model_errors),
         "transistor_final_ps": measure.static_phase_offset_ps(wrapped(errors)),
         "model_final_ps": measure.static_phase_offset_ps(wrapped(model_errors)),
         "transistor_locked": measured["locked"],
     })
     figures["acquisition_error_pct"] = relative_pct(figures["model_acquisition_ns"],
                                                     figures["transistor_acquisition_ns"])
-    figures["settling_error_pct"] = relative_pct(figures["model_settling_1ps_ns"],
-                                                 figures["transistor_settling_1ps_ns"])
+
+    # a run that has not settled to 1 ps by its end gives no settling figure, and says so
+    try:
+        figures["transistor_settling_1ps_ns"] = settled_ns(times, errors)
+        figures["model_settling_1ps_ns"] = settled_ns(model_times, model_errors)
+        figures["settling_error_pct"] = relative_pct(figures["model_settling_1ps_ns"],
+                                                     figures["transistor_settling_1ps_ns"])
+    except measure.MeasureError as error:
+        print(f"note: {corner}: no settling figure: {error}")
+
     difference = errors - model_errors
     figures["phase_difference_max_ps"] = 1e12 * float(np.max(np.abs(difference)))
     figures["phase_difference_rms_ps"] = 1e12 * float(np.sqrt(np.mean(difference ** 2)))
@@ -267,7 +315,12 @@ def failures(corner, figures):
 
 
 def main(argv=None):
-    return corners.run_each(__doc__, characterise, argv, failures)
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--from-run", action="store_true",
+                        help="take the figures again from each corner's last run, without simulating")
+    options, rest = parser.parse_known_args(argv)
+    return corners.run_each(__doc__, lambda corner: characterise(corner, options.from_run), rest,
+                            failures)
 
 
 if __name__ == "__main__":

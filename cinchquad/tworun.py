@@ -212,18 +212,37 @@ def release_edges(fb_edges, phase, cycles, period=ipdeck.REF_PERIOD):
     return edges, fall, first
 
 
+def release_stop(first, cycles):
+    """Stop time of a release run: a quarter period after its last reference edge."""
+    return first + (cycles - 0.75) * ipdeck.REF_PERIOD
+
+
+HELD_SAVES = ("v(ref)", "v(fb)", "v(ring)", "v(vctrl)", "v(hold)", "v(phase_ok)")
+
+
 def hold_release_run(directory, point, phase, cycles, name="hold_release"):
     """Held timing run, then hold released at a reference edge into the loop.
 
     point["vctrl"] is the held value, where the run starts. Returns the time,
-    the saved waves (ref, fb, ring, vctrl, hold, phase_ok), the first reference
-    edge after the release as placed and the ring-to-fb delay.
+    the saved waves (HELD_SAVES), the first reference edge after the release
+    as placed and the ring-to-fb delay.
     """
     fb_edges, delay, driver_delay = timed_driver(directory, point, name, hold=math.inf)
     edges, fall, first = release_edges(fb_edges, phase, cycles)
-    stop = first + (cycles - 0.75) * ipdeck.REF_PERIOD
-    saves = ("v(ref)", "v(fb)", "v(ring)", "v(vctrl)", "v(hold)", "v(phase_ok)")
+    stop = release_stop(first, cycles)
     _run(directory, name, point=point, title="hold release", stop=stop, ref_edges=edges,
-         data_file=f"{name}.dat", saves=saves, driver_delay=driver_delay, hold=fall)
-    t, waves = spice.read_wrdata(directory / f"{name}.dat", len(saves), stop)
+         data_file=f"{name}.dat", saves=HELD_SAVES, driver_delay=driver_delay, hold=fall)
+    t, waves = spice.read_wrdata(directory / f"{name}.dat", len(HELD_SAVES), stop)
+    return t, waves, first, delay
+
+
+def hold_release_read(directory, phase, cycles, name="hold_release"):
+    """What hold_release_run returned, read again from the files of its last run."""
+    vdd = spice.corner_value("vdd", 0.7)
+    t, (fb, ring) = spice.read_wrdata(directory / f"{name}_timing.dat", 2, openloop.TIMING_STOP)
+    fb_edges = measure.rising_edges(t, fb, 0.5 * vdd)
+    delay = openloop.fb_delay(measure.rising_edges(t, ring, 0.5 * vdd), fb_edges)
+    _, _, first = release_edges(fb_edges, phase, cycles)
+    stop = release_stop(first, cycles)
+    t, waves = spice.read_wrdata(directory / f"{name}.dat", len(HELD_SAVES), stop)
     return t, waves, first, delay

@@ -161,11 +161,30 @@ def test_wrapped_moves_to_the_nearest_edge():
 
 
 def test_unwrapped_follows_a_drift_through_the_half_period():
-    ordered = -2e-9 - 0.3e-9 * np.arange(12)
-    nearest = bench.wrapped(ordered)
-    assert np.allclose(bench.unwrapped(-2e-9, nearest), ordered)
+    ordered = -1.5e-9 - 0.3e-9 * np.arange(12)
+    assert np.allclose(bench.unwrapped(bench.wrapped(ordered)), ordered)
     with pytest.raises(MeasureError):
-        bench.unwrapped(0.0, [0.0, np.nan])
+        bench.unwrapped([0.0, np.nan])
+
+
+def nearest_errors(ordered):
+    """Each reference edge's error to its nearest fb edge, for fb edges at ref + ordered."""
+    ref = np.arange(len(ordered)) * PERIOD
+    fb = ref + ordered
+    pick = np.argmin(np.abs(fb[None, :] - ref[:, None]), axis=1)
+    return fb[pick] - ref
+
+
+@pytest.mark.parametrize("phase, drift", [(-2e-9, 0.15e-9), (-1e-9, -0.1e-9), (-3.75e-9, 0.3e-9)])
+def test_model_ordered_pairs_the_model_in_turn(phase, drift):
+    ordered = phase + drift * np.arange(12) - 2e-12 * np.arange(12) ** 2
+    count = 10
+    assert np.allclose(bench.model_ordered(phase, nearest_errors(ordered)[:count]), ordered[:count])
+
+
+def test_model_ordered_refuses_a_first_error_that_fits_no_edge():
+    with pytest.raises(MeasureError):
+        bench.model_ordered(-2e-9, np.array([-0.5e-9, -0.4e-9]))
 
 
 def test_ordered_errors_pair_edges_in_turn_after_the_release():

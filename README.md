@@ -202,14 +202,15 @@ From a fresh clone on a machine with ngspice, xschem, the ASAP7 kit under $PDK_R
 
 `make ring`, `make supply`, `make power` and `make model` run those benches at tt, `make blocks` runs every
 block's characterisation script at tt, ss_hot and ff_cold, `make bias` prints the replica OTA's tail headroom
-at each corner, `make hold` characterises the vctrl hold switch, `make noise` prints the ring's and pump's
-noise inputs at the three corners, `make phase-noise-plot` runs the model bench at tt and plots the worst
-channel's phase noise by source, `make loop-whole` runs the whole loop on transistors for 400 ns with its lock
-transient plotted, and `make behavioural` runs the behavioural loop. `make lint`, `make synth` and `make logic`
-lint the logic in Verilator, synthesise it in Yosys (failing on any latch) and run its cocotb bench in
-Icarus, and `make model_kat` runs the model's known-answer loop. `make netlists WIRE=2` rebuilds every netlist
-with the wire loads doubled. `make seeds` runs the two seed benches at 50 seeds and every corner (SEEDS sets
-the count), with figures in build/runs/seeds.
+at each corner, `make hold` characterises the vctrl hold switch, `make hold-release` releases hold into lock
+at tt, ss_hot and ff_cold and compares the acquisition with the model's, `make noise` prints the ring's and
+pump's noise inputs at the three corners, `make phase-noise-plot` runs the model bench at tt and plots the
+worst channel's phase noise by source, `make loop-whole` runs the whole loop on transistors for 400 ns with
+its lock transient plotted, and `make behavioural` runs the behavioural loop. `make lint`, `make synth` and
+`make logic` lint the logic in Verilator, synthesise it in Yosys (failing on any latch) and run its cocotb
+bench in Icarus, and `make model_kat` runs the model's known-answer loop. `make netlists WIRE=2` rebuilds
+every netlist with the wire loads doubled. `make seeds` runs the two seed benches at 50 seeds and every corner
+(SEEDS sets the count), with figures in build/runs/seeds.
 
 The sign-off is `signoff`, a tool this project needs and does not contain. `make signoff` (or `.ci/run`,
 which also sets up and tests) runs `signoff run` on each configuration in signoff/. Its last line is the
