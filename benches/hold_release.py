@@ -145,13 +145,19 @@ def high_from(samples, count=LOCK_COUNT):
     return index
 
 
-def frequency_at(edges, ring_edges):
-    """Ring frequency of the ring cycle that holds each edge."""
-    ring = np.asarray(ring_edges, dtype=float)
-    index = np.searchsorted(ring, edges)
-    if np.any(index < 1) or np.any(index >= ring.size):
-        raise measure.MeasureError("ring edges do not cover the reference edges")
-    return 1.0 / (ring[index] - ring[index - 1])
+def cycle_frequency(errors, ndiv=NDIV, period=PERIOD):
+    """Mean ring frequency over each fb cycle, from fb minus ref paired in order.
+
+    fb edges lie N ring cycles apart, so cycle k runs at N over the time from
+    fb edge k to fb edge k + 1.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("a cycle's frequency needs two finite errors or more")
+    spans = period + np.diff(errors)
+    if np.any(spans <= 0):
+        raise measure.MeasureError("fb edges do not follow each other")
+    return ndiv / spans
 
 
 def settled_ns(times, errors):
@@ -166,11 +172,11 @@ def relative_pct(model, transistor):
 
 
 def model_run(parameters, curve, held, phase, cycles=CYCLES):
-    """The model's acquisition from the held vctrl; unwrapped errors and frequencies by cycle."""
+    """The model's acquisition from the held vctrl; reference edges and errors paired in order."""
     from cinchquad.model import acquire
 
     run = acquire(parameters, curve, held, phase, cycles)
-    return run["time_s"], model_ordered(phase, run["error_s"]), run["frequency_hz"]
+    return run["time_s"], model_ordered(phase, run["error_s"])
 
 
 def transistor_figures(t, waves, first, vdd):
@@ -195,7 +201,6 @@ def transistor_figures(t, waves, first, vdd):
         probes = probes[:-1]
     ok = np.interp(probes, t, phase_ok) > level
     return {"release": release, "times": times, "errors": errors, "ok": ok,
-            "frequency": frequency_at(times, ring_edges),
             "held_run_v": measure.window_mean(t, vctrl, release - 1e-9, release),
             "held_run_hz": measure.frequency(ring_edges[(ring_edges > release - 2e-9)
                                                         & (ring_edges < release)]),
@@ -225,7 +230,7 @@ def block_runs(directory, figures):
     point = held_point(chosen, held, parameters.tdiv)
 
     # the model's own acquisition first, so a run too short for it is not started
-    _, guess, _ = model_run(parameters, table_curve(point), held, PHASE)
+    _, guess = model_run(parameters, table_curve(point), held, PHASE)
     index = acquisition_index(guess)
     figures["model_planned_acquisition_ns"] = 1e9 * index * PERIOD
     print(f"{spice.corner_name()}: the model acquires in {index} cycles from {PHASE * 1e9:g} ns, "
@@ -266,8 +271,9 @@ def characterise(corner, from_run=False):
 
     # the model from the run's own first error, the held value and the same band
     times, errors = measured["times"], measured["errors"]
-    model_times, model_errors, model_frequency = model_run(parameters, curve, held, errors[0])
+    model_times, model_errors = model_run(parameters, curve, held, errors[0])
     model_times = model_times + times[0]
+    frequency, model_frequency = cycle_frequency(errors), cycle_frequency(model_errors)
 
     acquired = acquisition_index(errors)
     model_acquired = acquisition_index(model_errors)
@@ -297,14 +303,13 @@ def characterise(corner, from_run=False):
     difference = errors - model_errors
     figures["phase_difference_max_ps"] = 1e12 * float(np.max(np.abs(difference)))
     figures["phase_difference_rms_ps"] = 1e12 * float(np.sqrt(np.mean(difference ** 2)))
-    figures["frequency_difference_max_mhz"] = 1e-6 * float(
-        np.max(np.abs(measured["frequency"] - model_frequency)))
+    figures["frequency_difference_max_mhz"] = 1e-6 * float(np.max(np.abs(frequency - model_frequency)))
     figures["corner_minutes"] = (time.time() - began) / 60
 
-    for cycle in range(CYCLES):
+    # the frequency of cycle k runs from fb edge k to fb edge k + 1
+    for cycle in range(CYCLES - 1):
         print(f"{corner} trajectory cycle {cycle} ref {1e9 * (times[cycle] - times[0]):.3f} ns "
-              f"transistor {1e12 * errors[cycle]:.2f} ps "
-              f"{1e-6 * (measured['frequency'][cycle] - TARGET):.3f} MHz "
+              f"transistor {1e12 * errors[cycle]:.2f} ps {1e-6 * (frequency[cycle] - TARGET):.3f} MHz "
               f"model {1e12 * model_errors[cycle]:.2f} ps "
               f"{1e-6 * (model_frequency[cycle] - TARGET):.3f} MHz")
     return figures

@@ -220,11 +220,15 @@ def test_high_from_known_answer():
         bench.high_from(np.r_[np.ones(64, bool), [False]])
 
 
-def test_frequency_at_reads_the_ring_cycle_around_each_edge():
-    ring = np.r_[np.arange(0, 2e-9, 0.25e-9), 2e-9 + np.arange(1, 9) * 0.2e-9]
-    assert np.allclose(bench.frequency_at(np.array([1.1e-9, 2.5e-9]), ring), [4e9, 5e9])
+def test_cycle_frequency_known_answer():
+    # fb 10 ps later each cycle: 16 ring cycles in 4.01 ns
+    errors = -2e-9 + 10 * PS * np.arange(4)
+    assert np.allclose(bench.cycle_frequency(errors), 16 / 4.01e-9)
+    assert bench.cycle_frequency(errors[::-1])[0] == pytest.approx(16 / 3.99e-9)
     with pytest.raises(MeasureError):
-        bench.frequency_at(np.array([5e-9]), ring)
+        bench.cycle_frequency([0.0])
+    with pytest.raises(MeasureError):
+        bench.cycle_frequency([0.0, -5e-9])
 
 
 def test_relative_pct_both_ways_and_refuses_zero():
