@@ -300,6 +300,10 @@ def characterise(corner, from_run=False):
     except measure.MeasureError as error:
         print(f"note: {corner}: no settling figure: {error}")
 
+    # the run starts with fb early, so the overshoot is the latest fb gets
+    figures["transistor_overshoot_ps"] = 1e12 * float(np.max(errors))
+    figures["model_overshoot_ps"] = 1e12 * float(np.max(model_errors))
+
     difference = errors - model_errors
     figures["phase_difference_max_ps"] = 1e12 * float(np.max(np.abs(difference)))
     figures["phase_difference_rms_ps"] = 1e12 * float(np.sqrt(np.mean(difference ** 2)))
