@@ -253,3 +253,22 @@ def test_table_curve_extrapolates_the_end_segments():
     curve = bench.table_curve(point)
     assert curve(0.15) == pytest.approx(3.95e9 + 6.9e9 * (0.15 - 0.325))
     assert curve(0.5) == pytest.approx(3.95e9 + 6.9e9 * (0.5 - 0.325))
+
+
+def test_hold_release_read_places_the_release_as_the_run_did(monkeypatch, tmp_path):
+    stops = []
+
+    def read(path, count, stop):
+        stops.append((path.name, count, stop))
+        t = np.arange(0.0, stop, 1e-12)
+        ring = 0.35 + 0.3 * np.sin(2 * np.pi * 3.95e9 * t)
+        fb = 0.35 + 0.3 * np.sin(2 * np.pi * 3.95e9 / 16 * (t - 40e-12))
+        return t, [fb, ring] + [ring] * (count - 2)
+
+    monkeypatch.setattr(tworun.spice, "read_wrdata", read)
+    _, _, first, delay = tworun.hold_release_read(tmp_path, -2e-9, 10)
+    timing = read(Path("t"), 2, openloop.TIMING_STOP)
+    fb_edges = tworun.measure.rising_edges(timing[0], timing[1][0], 0.35)
+    assert first == pytest.approx(tworun.release_edges(fb_edges, -2e-9, 10)[2])
+    assert delay == pytest.approx(40e-12, abs=1e-12)
+    assert stops[1] == ("hold_release.dat", len(tworun.HELD_SAVES), tworun.release_stop(first, 10))
