@@ -29,7 +29,7 @@ fb minus ref is taken at every reference edge after the release, each fb edge pa
 
 | Figure | Definition |
 |---|---|
-| acquisition | time from the first reference edge after the release to the first edge from which fb minus ref stays within 250 ps, the lock sampler's window, to the end of the run. At least 64 cycles, the lock detector's count, must follow |
+| acquisition | time from the first reference edge after the release to the first edge from which fb minus ref stays within 250 ps, the lock sampler's nominal delay, to the end of the run. At least 64 cycles, the lock detector's count, must follow |
 | phase_ok | the same, from the lock sampler's own phase_ok read 0.3 ns before each next reference edge (transistor run only) |
 | settling to 1 ps | time to the first edge from which fb minus ref stays within 1 ps of its mean over the last 32 cycles |
 | locked | `measure.locked` over the last 32 cycles, as loop.locked judges the settling run |
