@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test bias hold loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic crossings signoff-wire2 seeds
+.PHONY: all setup netlists test bias hold loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic crossings signoff-wire2 seeds powerdown
 
 all: netlists
 
@@ -57,7 +57,7 @@ ring supply power model: setup netlists
 BLOCK_CORNERS := tt ss_hot ff_cold
 
 blocks: setup netlists
-	for script in loop cp pfd divider hold; do $(PYTHON) benches/blocks/$${script}_char.py || exit 1; done
+	for script in loop cp pfd divider hold powerdown; do $(PYTHON) benches/blocks/$${script}_char.py || exit 1; done
 	for corner in $(BLOCK_CORNERS); do \
 	    $(PYTHON) benches/blocks/qbuf_char.py --corner $$corner || exit 1; \
 	    $(PYTHON) benches/blocks/qdet_char.py --corner $$corner || exit 1; \
@@ -70,6 +70,10 @@ bias: setup netlists
 # vctrl hold switch at tt, ss_hot and ff_cold
 hold: setup netlists
 	$(PYTHON) benches/blocks/hold_char.py
+
+# pump and hold switch supply currents with pd low and high, at tt, ss_hot and ff_cold
+powerdown: setup netlists
+	$(PYTHON) benches/blocks/powerdown_char.py
 
 # ring ISF and phase noise, pump noise, at tt, ss_hot and ff_cold
 noise: setup netlists

@@ -63,7 +63,7 @@ def pump_drive(band, lead, charge):
     lines += ["Iref vdd iref 20u",
               "xpfd ref fb 0 up upb dn dnb vdd 0 pfd",
               "xsampler ref fb up dn phase_ok vdd 0 lock_sampler",
-              f"xpump up upb dn dnb {' '.join(ipdeck.bits(band, 4))} iref vctrl vdd 0 cp"]
+              f"xpump up upb dn dnb {' '.join(ipdeck.bits(band, 4))} iref 0 vctrl vdd 0 cp"]
     return lines + sink(charge / PERIOD, RELEASE)
 
 

@@ -172,7 +172,7 @@ Iref vdd iref 20u
 Vctrl vctrl 0 {vctrl}
 {bits}
 {switches}
-Xcp up upb dn dnb b0 b1 b2 b3 iref vctrl vdd 0 cp
+Xcp up upb dn dnb b0 b1 b2 b3 iref 0 vctrl vdd 0 cp
 .save i(Vctrl) v(xcp.dummy)
 .tran {step:g} {stop:g} 0 {step * 20:g}
 {body}
@@ -434,7 +434,7 @@ Vctrl vctrl 0 {vctrl:.6f}
 
 xp ref fb 0 up upb dn dnb vdd 0 pfd
 xs ref fb up dn phase_ok vdd 0 lock_sampler
-xcp up upb dn dnb b0 b1 b2 b3 iref vctrl vdd 0 cp
+xcp up upb dn dnb b0 b1 b2 b3 iref 0 vctrl vdd 0 cp
 cok phase_ok 0 {{0.5f*cscale}}
 
 .save i(Vctrl)
@@ -695,7 +695,7 @@ def held_deck():
 {spice.leaf_cells('hold_switch', 'lpf')}
 Vdd vdd 0 {{vdd}}
 Vhold hold 0 {{vdd}}
-Xhold hold vctrl vdd 0 hold_switch
+Xhold hold 0 vctrl vdd 0 hold_switch
 Xfilter vctrl 0 lpf
 .control
 op

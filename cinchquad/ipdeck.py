@@ -46,8 +46,8 @@ def bits(value, width):
 
 
 def dut_line(band, ndiv, top="cinch_quad", det_clk="0"):
-    """Instance line of the IP with hold tied low, since every deck presets vctrl itself."""
-    ports = ["ref", "iref", "0", "vctrl", "clk0", "clk90", "clk180", "clk270", "fb", "phase_ok"]
+    """Instance line of the IP running (pd low) with hold tied low, since every deck presets vctrl itself."""
+    ports = ["ref", "iref", "0", "0", "vctrl", "clk0", "clk90", "clk180", "clk270", "fb", "phase_ok"]
     if top == "cinch_quad":
         ports.append("det_out")
     ports += bits(band, 4) + bits(ndiv, 3)

@@ -820,7 +820,7 @@ def pump_deck(code, vctrl, state, bias=None, data_stem="pump"):
     level = "{vdd}" if on else "0"
     inverse = "0" if on else "{vdd}"
     connections = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "b0": "b0", "b1": "b1",
-                   "b2": "b2", "b3": "b3", "iref": "iref", "vctrl": "vctrl", "vdd": "vdd", "vss": "0"}
+                   "b2": "b2", "b3": "b3", "iref": "iref", "pd": "0", "vctrl": "vctrl", "vdd": "vdd", "vss": "0"}
     # Outside sign-off the cell netlist is included as well, for the mismatch_sigma
     # default that the flattened devices use. Its subcircuit itself goes unused.
     lines = [f"* pump noise, code {code}, {state}", spice.corner_header(), spice.leaf_cells("cp"),

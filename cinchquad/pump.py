@@ -72,7 +72,7 @@ Rgate gate_force xcp.source_gate {OPEN:g}
 Vdummy dummy_force 0 {first_vctrl:.6g}
 Rdummy dummy_force xcp.dummy {OPEN:g}
 {selects}
-Xcp up upb dn dnb b0 b1 b2 b3 iref vctrl vdd 0 cp
+Xcp up upb dn dnb b0 b1 b2 b3 iref 0 vctrl vdd 0 cp
 .control
 {chr(10).join(steps)}
 quit

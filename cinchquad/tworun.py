@@ -55,7 +55,7 @@ def settling_deck(point, title, stop, ref_edges=(), release=None, data_file=None
     # detector, lock sampler, pump and filter on transistors
     lines += ["xpfd ref fb 0 up upb dn dnb vdd 0 pfd",
               "xsampler ref fb up dn phase_ok vdd 0 lock_sampler",
-              f"xpump up upb dn dnb {band} iref vctrl vdd 0 cp",
+              f"xpump up upb dn dnb {band} iref 0 vctrl vdd 0 cp",
               "xfilter vctrl 0 lpf"]
 
     # behavioural ring and divider, fitted to this corner's runs

@@ -1,6 +1,6 @@
 * cinch_quad: the analog top of the IP
 
-.subckt cinch_quad ref iref hold vctrl clk0 clk90 clk180 clk270 fb phase_ok det_out
+.subckt cinch_quad ref iref hold pd vctrl clk0 clk90 clk180 clk270 fb phase_ok det_out
 + b0 b1 b2 b3 s0 s1 s2
 + t90_0 t90_1 t90_2 t90_3 t90_4 t90_5 t90_6
 + t180_0 t180_1 t180_2 t180_3 t180_4 t180_5 t180_6
@@ -9,7 +9,7 @@
 + sel0 sel1 duty0 duty1 short swap o0 o1 o2 o3 o4 det_clk
 + vdd vss
 
-xpll ref iref hold vctrl clk0 clk90 clk180 clk270 fb phase_ok
+xpll ref iref hold pd vctrl clk0 clk90 clk180 clk270 fb phase_ok
 + b0 b1 b2 b3 s0 s1 s2
 + t90_0 t90_1 t90_2 t90_3 t90_4 t90_5 t90_6
 + t180_0 t180_1 t180_2 t180_3 t180_4 t180_5 t180_6

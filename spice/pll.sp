@@ -1,6 +1,6 @@
 * pll: the loop and its quadrature buffers, everything of the IP but the detector
 
-.subckt pll ref iref hold vctrl clk0 clk90 clk180 clk270 fb phase_ok
+.subckt pll ref iref hold pd vctrl clk0 clk90 clk180 clk270 fb phase_ok
 + b0 b1 b2 b3 s0 s1 s2
 + t90_0 t90_1 t90_2 t90_3 t90_4 t90_5 t90_6
 + t180_0 t180_1 t180_2 t180_3 t180_4 t180_5 t180_6
@@ -11,9 +11,9 @@
 * phase detector (cleared while hold is high), lock sampler, pump, filter, hold switch
 xpfd ref fb hold up upb dn dnb vdd vss pfd
 xsampler ref fb up dn phase_ok vdd vss lock_sampler
-xpump up upb dn dnb b0 b1 b2 b3 iref vctrl vdd vss cp
+xpump up upb dn dnb b0 b1 b2 b3 iref pd vctrl vdd vss cp
 xfilter vctrl vss lpf
-xhold hold vctrl vdd vss hold_switch
+xhold hold pd vctrl vdd vss hold_switch
 
 * oscillator
 xring vctrl b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring

@@ -312,4 +312,4 @@ def test_charge_deck_measures_every_cycle_after_the_settling():
     assert len(measures) == 3
     first = blocks.PFD_FIRST_EDGE + blocks.CHARGE_SETTLE_CYCLES * blocks.REF_PERIOD
     assert f"from={first - 1e-9:.6e}" in measures[0]
-    assert "Vctrl vctrl 0 0.330000" in deck and "xcp up upb dn dnb b0 b1 b2 b3 iref vctrl" in deck
+    assert "Vctrl vctrl 0 0.330000" in deck and "xcp up upb dn dnb b0 b1 b2 b3 iref 0 vctrl" in deck

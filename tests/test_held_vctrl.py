@@ -27,7 +27,7 @@ def test_held_vctrl_fails_outside_the_window_or_without_its_figure(monkeypatch, 
 def test_held_deck_holds_the_switch_high_into_the_filter():
     deck = blocks.held_deck()
     assert "Vhold hold 0 {vdd}" in deck
-    assert "Xhold hold vctrl vdd 0 hold_switch" in deck and "Xfilter vctrl 0 lpf" in deck
+    assert "Xhold hold 0 vctrl vdd 0 hold_switch" in deck and "Xfilter vctrl 0 lpf" in deck
 
 
 def test_held_vctrl_at_tt_on_the_schematic(tmp_path):

@@ -129,10 +129,11 @@ def test_dut_line_matches_the_top_ports(top):
 
 
 @pytest.mark.parametrize("top", ["cinch_quad", "pll"])
-def test_dut_line_ties_hold_low(top):
+def test_dut_line_ties_hold_and_pd_low(top):
     ports = top_ports(top)
     nodes = dict(zip(ports, ipdeck.dut_line(3, 4, top).split()[1:-1]))
     assert nodes["hold"] == "0"
+    assert nodes["pd"] == "0"
     assert nodes["vctrl"] == "vctrl"
     assert nodes["vdd"] == "vdd"
 
@@ -197,7 +198,7 @@ def test_settling_deck_holds_the_preset_and_releases_it():
     assert "Rpreset preset vctrl 1" in text
     assert "alter rpreset = 1e+12" in text
     assert "div_factor=16" in text
-    assert "xpump up upb dn dnb 0 vdd 0 0 iref vctrl vdd 0 cp" in text
+    assert "xpump up upb dn dnb 0 vdd 0 0 iref 0 vctrl vdd 0 cp" in text
     with pytest.raises(SimulationError):
         tworun.settling_deck(preset_point(fb_delay_s=5e-12), "settling", 100e-9)
 

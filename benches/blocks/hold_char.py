@@ -38,7 +38,8 @@ LEAK_VCTRL = (0.20, 0.325, 0.45)
 TEST_CURRENT = 20e-6
 
 # released state of the cell's own nodes, for runs that start with uic
-RELEASED_NODES = {"release": 1, "p_gate": 1, "n_gate": 0, "p_middle": 0, "n_middle": 1}
+RELEASED_NODES = {"release": 1, "p_gate": 1, "n_gate": 0, "p_middle": 0, "n_middle": 1, "pd_b": 1,
+                  "n_tie": 1}
 
 
 def hold_driver(points):
@@ -80,19 +81,19 @@ def op_deck():
     lines = head("hold switch operating points") + [
         "Vhigh high 0 {vdd}",
         "Vmeter_held vdd vdd_held 0",
-        "Xheld high held vdd_held 0 hold_switch",
+        "Xheld high 0 held vdd_held 0 hold_switch",
         "Xfilter_held held 0 lpf",
-        "Xloaded high loaded vdd 0 hold_switch",
+        "Xloaded high 0 loaded vdd 0 hold_switch",
         "Xfilter_loaded loaded 0 lpf",
         f"Itest 0 loaded {TEST_CURRENT:g}",
     ]
     for index, vctrl in enumerate(LEAK_VCTRL):
         lines += [f"Vmeter{index} vdd vdd{index} 0",
-                  f"Xreleased{index} 0 forced{index} vdd{index} 0 hold_switch",
+                  f"Xreleased{index} 0 0 forced{index} vdd{index} 0 hold_switch",
                   f"Vforce{index} forced{index} 0 dc {vctrl:g} ac 1"]
 
     # input and released loads, from the charging current at 1 MHz
-    lines += ["Vinput input 0 dc 0 ac 1", "Xinput input forced_input vdd 0 hold_switch",
+    lines += ["Vinput input 0 dc 0 ac 1", "Xinput input 0 forced_input vdd 0 hold_switch",
               f"Vforce_input forced_input 0 {WINDOW_MID:g}"]
     names = {"held_v": "v(held)", "loaded_v": "v(loaded)", "holding_a": "i(Vmeter_held)"}
     for index in range(len(LEAK_VCTRL)):
@@ -118,10 +119,10 @@ def settle_deck(data_file):
     lines += [f"Vb{bit} b{bit} 0 {{{(PUMP_CODE >> bit) & 1}*vdd}}" for bit in range(4)]
     start = {"hold": 0.0, "hold_middle": vdd}
     for name, level in (("low", 0.0), ("high", vdd)):
-        lines += [f"X{name} hold {name} vdd 0 hold_switch", f"Xfilter_{name} {name} 0 lpf",
+        lines += [f"X{name} hold 0 {name} vdd 0 hold_switch", f"Xfilter_{name} {name} 0 lpf",
                   f"Xpfd_{name} ref fb hold up_{name} upb_{name} dn_{name} dnb_{name} vdd 0 pfd",
                   f"Iref_{name} vdd iref_{name} 20u",
-                  f"Xpump_{name} up_{name} upb_{name} dn_{name} dnb_{name} b0 b1 b2 b3 iref_{name} "
+                  f"Xpump_{name} up_{name} upb_{name} dn_{name} dnb_{name} b0 b1 b2 b3 iref_{name} 0 "
                   f"pump_{name} vdd 0 cp",
                   f"Vpump_{name} pump_{name} {name} 0"]
         start.update({name: level, f"xfilter_{name}.c1_top": level})
@@ -139,7 +140,7 @@ def release_deck(data_file):
     stop = RELEASE + RELEASE_SETTLED[1]
     lines = head("hold switch release")
     lines += hold_driver([(0.0, 1), (RELEASE - EDGE / 2, 1), (RELEASE + EDGE / 2, 0)])
-    lines += ["Xswitch hold vctrl vdd 0 hold_switch", "Xfilter vctrl 0 lpf",
+    lines += ["Xswitch hold 0 vctrl vdd 0 hold_switch", "Xfilter vctrl 0 lpf",
               ".option method=trap", f".tran {STEP} {stop:.6e} 0 {STEP}", ".save v(vctrl)",
               ".control", "run", f"wrdata {data_file} v(vctrl)", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
