@@ -1,6 +1,6 @@
 # vctrl hold switch
 
-While hold is high, hold_switch ties vctrl to a divider between vdd and vss whose tap is vctrl itself. The upper leg is two pmos_lvt switches in series with R1 (50 Ohm), and the lower leg is R2 (42 Ohm) with two nmos_lvt switches in series. The switches drop a quarter to a third of each leg, so the held value is set mostly by R1 and R2 and sits near 0.46 vdd, which is 0.325 V at tt. When hold falls, all four switches open and the divider draws no current. The cell has 12 transistors and two resistors, and the IP places it on vctrl in pll next to the loop filter.
+While hold is high, hold_switch ties vctrl to a divider between vdd and vss whose tap is vctrl itself. The upper leg is two pmos_lvt switches in series with R1 (50 Ohm), and the lower leg is R2 (42 Ohm) with two nmos_lvt switches in series. The switches drop a quarter to a third of each leg, so the held value is set mostly by R1 and R2 and sits near 0.46 vdd, which is 0.325 V at tt. When hold falls, all four switches open and the divider draws no current. The cell has 20 transistors and two resistors, and the IP places it on vctrl in pll next to the loop filter.
 
 The sequencer raises hold at the bias step after enable and drops it at the release, so the divider draws its current only during start-up (360 cycles, 1.44 us, at N = 16) and for the 32-cycle preset after a lock timeout. hold is low in reset, while the IP is disabled and after search failed. In pll hold also drives the PFD's clear input, which holds both PFD flip-flops in reset, so the pump is idle while the switch holds vctrl.
 
@@ -8,11 +8,14 @@ There is no separate transmission gate between a reference and vctrl. A switch a
 
 Each leg's two switches have a small tie on the node between them. Released, the tie pulls that node to the far rail (the upper middle to vss, the lower middle to vdd). The inner switch then has its gate reverse biased by the whole distance between vctrl and the far rail, and its leakage into vctrl drops to a few nA at ss_hot, where a single switch of this width at the rail would leak its full off current into vctrl. The outer switches leak from rail to rail through the ties, which is the cell's static current.
 
+pd, the IP's power-down, gates hold in both driver stages (each is a NAND of hold and the inverted pd), so pd high opens both legs whatever hold does. It also turns the ties off, and each leg then leaks through its two off switches in series, with vctrl left undriven. At ss_hot that brings the cell's current from 5.68 uA released to 1.70 uA powered down with vctrl forced, and to about 0.5 uA with vctrl free (the design note on power-down).
+
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | hold | in | high holds vctrl at the middle of the window, from the sequencer (vdd-high), and clears the PFD in pll |
+| pd | in | high opens both legs and the ties, from the logic's power_down; tied low in the benches |
 | vctrl | inout | control voltage |
 | vdd, vss | supply | |
 
@@ -20,13 +23,16 @@ Each leg's two switches have a small tie on the node between them. Released, the
 
 | Group | Devices | Reason |
 |---|---|---|
-| input inverter | pmos_lvt and nmos_lvt nfin=4 | makes release, the complement of hold, and loads hold lightly |
-| P-gate driver | pull-up nfin=20, pull-down nfin=8 | its rise turns the P switches off at release, sized to line up with the N-gate driver |
+| input NAND | pmos_lvt and nmos_lvt nfin=4 on hold | makes release, the complement of hold while pd is low, and loads hold lightly |
+| P-gate driver | NAND, pull-up nfin=20, pull-down nfin=8 on hold | its rise turns the P switches off at release, sized to line up with the N-gate driver |
 | N-gate driver | pull-up nfin=8, pull-down nfin=16 | one stage after the input inverter, its fall turns the N switches off |
 | P switches | 2 x pmos_lvt nfin=720 in series | small beside R1, so the tap follows R1 and R2 and the switches stay linear |
 | N switches | 2 x nmos_lvt nfin=560 in series | small beside R2, as for the P switches |
 | R1, R2 | 50 and 42 Ohm, scaled by rscale | set the tap and, with the switches, a source resistance of 34 to 44 Ohm |
 | ties | nmos_lvt and pmos_lvt nfin=2 | hold each middle node at the far rail against the outer switch's leakage |
+| pd inverter | pmos_lvt and nmos_lvt nfin=2 | makes pd_b |
+| NAND devices on pd_b | pull-ups nfin=2, pull-downs nfin=8 and 16 in series with those on hold | the pull-ups only hold release and p_gate high in power-down, and the series pull-downs are twice the hold devices so the drivers keep their strength |
+| tie gates | nmos_lvt and pmos_lvt nfin=2 in series with the ties | on while pd is low, off in power-down |
 
 The release edge sets the sizes of the gate drivers. The two legs each carry the holding current of about 5 mA, so if one leg opens before the other, the remaining leg moves vctrl by about 0.12 mV of settled step for every picosecond between them (5 mA for 1 ps over C1 + C2). The P-gate driver's pull-up and the N-gate driver's pull-down were sized so that the two legs open together at tt, and the step stays under 0.5 mV at the other corners.
 
@@ -109,6 +115,6 @@ After a retry the sequencer presets vctrl for only 32 cycles before the next rel
 
 The release also takes 4 to 7 mA off vdd at one edge. No bench covers that step on the supply yet, and every IP deck still ties hold low and presets vctrl from a source, so the PFD's clear is low in all of them.
 
-When the IP is powered down, hold is low and the PFD is not cleared. With fb stopped, up stays high after the next ref edge until hold clears it at the bias step. The pump's power-down must therefore keep its up source off on its own.
+When the IP is powered down, hold is low and the PFD is not cleared. With fb stopped, up stays high after the next ref edge until hold clears it at the bias step. The pump's power-down therefore keeps its up source off on its own, by a pull-up on its gate (the design note on power-down).
 
 Random mismatch between the two gate drivers moves the release step by about 0.12 mV a picosecond of skew. It has not been run with seeds.

@@ -1,0 +1,87 @@
+# Power-down of the pump and hold switch
+
+The logic's power_down output is high in reset, in IDLE and after search failed. In the IP it drives pd, an input of pll and cinch_quad that reaches the pump (cp) and the hold switch (hold_switch). pd high stops every static current of both cells and leaves vctrl undriven. Every bench ties pd to vss, so the cells run as before.
+
+The ring, the replica bias and its reference do not have the input yet, so in power-down they still draw their running current (4.49 mW at tt for ring and bias, from the supply bench in the README). They belong to another block. Their devices are listed in the design note on the logic, section Power-down.
+
+## Pump
+
+With pd high the pump is cut in three places:
+
+- A transmission gate between the iref pin and the diode opens, so the 20 uA from outside has nowhere to go and the pin rises to the source's compliance.
+- An NMOS clamp pulls the mirror gate (iref_gate) to vss. That one node is the gate of the diode, of every sink and of the servo's tail, so the sinks and the servo amplifier stop together.
+- A PMOS pull-up holds the up source's gate at vdd. This is needed because in power-down hold is low, so the PFD is not cleared, and with fb stopped up stays high after the next ref edge. Without the pull-up the servo's output would float and the up source could push into vctrl.
+
+None of these devices sets a current while pd is low. The transmission gate sits on the drain side of the diode, so its drop moves only the pin voltage (0.383 V at tt against the diode's own drain). The clamps are off and leak a few pA into nodes that carry 20 uA or sit on the servo's output. A switch in series with a degenerated group would have added its own 15 mV threshold shift to that group, which is why none was placed there.
+
+| Device | Size | Reason |
+|---|---|---|
+| pd inverter | pmos_lvt and nmos_lvt nfin=2, L=20n | makes pd_b for the gates below |
+| iref transmission gate | pmos_lvt and nmos_lvt nfin=8 a side, L=20n | the pin sits near 0.4 V, where a single device has little gate drive |
+| mirror gate clamp | nmos_rvt nfin=2, L=40n | the regular threshold keeps its leakage from the 20 uA small at ss_hot |
+| up gate pull-up | pmos_rvt nfin=2, L=40n | the same, on the servo's output |
+
+## Hold switch
+
+pd gates hold in both driver stages. The input inverter and the P-gate driver are now NANDs of hold and pd_b, so pd high opens both legs even if hold is high. pd also turns off the two ties. Released with pd low, the ties hold each leg's middle node at the far rail so that the inner switch leaks almost nothing into vctrl, and the outer switch leaks from rail to rail through the tie. In power-down vctrl does not matter, so the ties are opened and each leg leaks through its two off switches in series. The device table is in the design note on the hold switch.
+
+A hand run at ss_hot with the legs alone, before the cell was changed, showed what the ties cost: 5.66 uA from vdd with the ties on and vctrl at 0.325 V, and 0.51 uA with the ties off and vctrl left free, where it floated to 0.65 V.
+
+## Measurement
+
+`make powerdown` runs benches/blocks/powerdown_char.py at tt, ss_hot and ff_cold. It runs three operating-point decks a corner, each copy of a cell on its own supply meter:
+
+- the pump at code 15 running (pd low, up and dn low) with vctrl at 0.325 V;
+- three pumps powered down (pd high, up high, dn low) with vctrl forced to 0.20, 0.325 and 0.45 V;
+- the hold switch released, holding into the filter, powered down with vctrl forced to the same three values, and powered down with hold high.
+
+Each pump takes iref from a PMOS mirror on the bench supply fed by 20 uA, so an opened input sees a real source that stops at its rail. The pump's supply current is that of vdd, and its iref current is read at the pin. Powered-down figures are the worst over the forced values of vctrl, and the currents into vctrl are positive from the cell into the node. The script prints `corner.name = value` lines and exits with 1 on a simulation error or when power-down leaves either cell more than 1 % of its running current.
+
+The powered-down pumps' inner nodes (the dummy node, the sinks' drains, the servo's tail and mirrors) sit on leakage alone. Their operating point converges only through ngspice's transient start after gmin and source stepping fail (48 s at tt), and it would not converge at all in one deck with the running pump, so each group has its own deck. A larger rshunt makes the operating point converge at once but adds its own current: with 1e9 Ohm on every node the powered-down pump drew 150 nA at tt and with 1e10 Ohm 25 nA, against 11 nA at the project's 1e12 Ohm. The bench keeps 1e12 Ohm.
+
+## Results
+
+From the schematic with `make powerdown` on the files of e45ab97 (the run was made on the working tree that was committed as e45ab97 before this note). Supply currents are from vdd, iref is into the pin.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pump running, vdd | 153.2 uA | 151.1 uA | no value |
+| pump running, iref | 20.06 uA | 19.94 uA | no value |
+| pump running, iref pin voltage | 0.383 V | 0.390 V | no value |
+| pump powered down, vdd | 11.5 nA | 368 nA | no value |
+| pump powered down, iref | 2.6 nA | 67 nA | no value |
+| pump powered down, vdd and iref | 14.0 nA | 435 nA | no value |
+| pump powered down, into vctrl | 6.3 nA | 186 nA | no value |
+| hold switch released (pd low) | 0.216 uA | 5.68 uA | no value |
+| hold switch holding (pd low) | 5.25 mA | 3.93 mA | no value |
+| hold switch powered down | 40.8 nA | 1700 nA | no value |
+| hold switch powered down with hold high | 40.8 nA | 1671 nA | no value |
+| hold switch powered down, into vctrl | 14.9 nA | 1170 nA | no value |
+| both cells powered down | 54.8 nA | 2.14 uA | no value |
+
+At ff_cold the powered-down pumps' operating point did not converge (gmin and source stepping failed, then ngspice's transient start stopped with a time step too small), so the script exited with 1 there and printed nothing for that corner. Driving the pin from the bench supply instead of the mirror, a deck with one pump, and ngspice's optran settings did not help in the time we had. ff_cold is the corner of least leakage, but it has no figure.
+
+The hold switch's powered-down figures are with vctrl forced. With vctrl free (the hand run above) the legs draw about a third of the forced figure at ss_hot, because vctrl floats close to vdd and only the lower leg carries the whole supply. The holding and released currents match the design note on the hold switch (5.25 and 3.93 mA, 0.22 and 5.7 uA), so pd low leaves the divider as it was.
+
+### The pump with pd low
+
+`benches/blocks/cp_char.py --corner tt` on the files of 3c71c20 (before) and of e45ab97 (after), schematic, nominal part:
+
+| Figure | before | after |
+|---|---|---|
+| Icp at 0.325 V, codes 0, 7, 15 | 69.61, 104.2, 143.7 uA | 69.61, 104.2, 143.7 uA |
+| largest held up/down mismatch | 0.781 % | 0.794 % |
+| largest tracking error (vctrl 0.20 V, code 0) | 1.658 mV | 1.583 mV |
+| charge gain at code 7 | 110.1 uA | 110.0 uA |
+| static offset at code 7 | -0.194 ps | -0.186 ps |
+| charge nonlinearity | 0.509 % | 0.514 % |
+
+With `--seeds 16` on the files of e45ab97 the spread over seeds is Icp 2.75 % one sigma (worst seed +5.48 %), tracking 7.17 mV one sigma, up/down mismatch 0.69 % one sigma (worst seed +1.87 %), the same to the digits shown as the run in the pump's design note. The tracking error at 0.20 V moved by up to 0.075 mV at codes 0 and 7 and by +0.034 mV at code 15. We have not traced that to one device. It is a tenth of a millivolt on a figure that the servo's 7 mV offset spread dwarfs.
+
+## Open points
+
+- The ring, the replica bias and its reference are not powered down yet, and the IP in power-down still draws their running current.
+- No figure at ff_cold (see Results).
+- No transient of pd has been run. The pump is not used until the release, at least 284 reference cycles after pd falls, so its servo has over a microsecond to pull the up gate down from vdd. The hold switch must hold from the bias step, when pd falls and hold rises on the same cycle, and its pd_b inverter drives only a few fins. Neither has been measured.
+- The iref pin is opened in power-down, so the source outside the IP must stand an open load and settle again within the bias wait. Whatever feeds iref is outside the IP and not modelled beyond the bench's mirror.
+- In power-down vctrl is undriven, and the pump's and the hold switch's leakages meet on it with the filter. Where it settles and what the replica bias does with it have not been run.
