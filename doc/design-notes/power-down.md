@@ -63,6 +63,20 @@ At ff_cold the powered-down pumps' operating point did not converge (gmin and so
 
 The hold switch's powered-down figures are with vctrl forced. With vctrl free (the hand run above) the legs draw about a third of the forced figure at ss_hot, because vctrl floats close to vdd and only the lower leg carries the whole supply. The holding and released currents match the design note on the hold switch (5.25 and 3.93 mA, 0.22 and 5.7 uA), so pd low leaves the divider as it was.
 
+### The hold switch with pd low
+
+The NAND inputs add a little load to release and p_gate, which set the release timing. The operating-point and release decks of benches/blocks/hold_char.py were run at each corner on the files of e45ab97 (through its functions, by hand, because the script's settling deck with its two pumps had run 19 minutes at tt on a loaded machine without ending and was stopped). Against the hold switch's design note:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| step of vctrl at release, settled | +0.067 mV (+0.08) | +0.467 mV (+0.48) | -0.386 mV (-0.37) |
+| peak of vctrl at release | -3.41 mV (-3.3) | +9.52 mV (+9.8) | -8.85 mV (-8.5) |
+| held value | 0.3250 V (0.3250) | 0.3024 V (0.3024) | 0.3450 V (0.3450) |
+| leakage into vctrl at 0.45 V | -0.70 nA (-0.70) | -8.46 nA (-8.6) | -0.94 nA (-0.94) |
+| load on hold | 1.88 fF (1.9) | 1.59 fF (1.6) | 2.31 fF (2.3) |
+
+The settling figures (vctrl when the first count opens) were not rerun.
+
 ### The pump with pd low
 
 `benches/blocks/cp_char.py --corner tt` on the files of 3c71c20 (before) and of e45ab97 (after), schematic, nominal part:
@@ -82,6 +96,7 @@ With `--seeds 16` on the files of e45ab97 the spread over seeds is Icp 2.75 % on
 
 - The ring, the replica bias and its reference are not powered down yet, and the IP in power-down still draws their running current.
 - No figure at ff_cold (see Results).
+- The hold switch's settling deck was not rerun with the new cell.
 - No transient of pd has been run. The pump is not used until the release, at least 284 reference cycles after pd falls, so its servo has over a microsecond to pull the up gate down from vdd. The hold switch must hold from the bias step, when pd falls and hold rises on the same cycle, and its pd_b inverter drives only a few fins. Neither has been measured.
 - The iref pin is opened in power-down, so the source outside the IP must stand an open load and settle again within the bias wait. Whatever feeds iref is outside the IP and not modelled beyond the bench's mirror.
 - In power-down vctrl is undriven, and the pump's and the hold switch's leakages meet on it with the filter. Where it settles and what the replica bias does with it have not been run.
