@@ -69,7 +69,7 @@ def settling_deck(point, title, stop, ref_edges=(), release=None, data_file=None
     clear = "0" if hold is None else "hold"
     lines += [f"xpfd ref fb {clear} up upb dn dnb vdd 0 pfd",
               "xsampler ref fb up dn phase_ok vdd 0 lock_sampler",
-              f"xpump up upb dn dnb {band} iref vctrl vdd 0 cp",
+              f"xpump up upb dn dnb {band} iref 0 vctrl vdd 0 cp",
               "xfilter vctrl 0 lpf"]
 
     # behavioural ring and divider, fitted to this corner's runs
@@ -100,7 +100,7 @@ def settling_deck(point, title, stop, ref_edges=(), release=None, data_file=None
         lines += [f"Vpreset preset 0 {point['vctrl']:.6f}",
                   f"Rpreset preset vctrl {ipdeck.PRESET_OHMS:g}"]
     else:
-        lines += hold_driver(hold, vdd) + ["xhold hold vctrl vdd 0 hold_switch"]
+        lines += hold_driver(hold, vdd) + ["xhold hold 0 vctrl vdd 0 hold_switch"]
         state.update(held_state(vdd))
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items()),
               ".option method=trap", f".tran {tstep} {stop:.6e} uic"]

@@ -47,7 +47,7 @@ def test_held_deck_holds_vctrl_with_the_switch_and_clears_the_pfd():
     text = tworun.settling_deck(held_point(), "hold", 60e-9, ref_edges=[5e-9, 9e-9], hold=18e-9,
                                 data_file="h.dat", saves=("v(fb)",))
     assert "hold_switch.sp" in text
-    assert "xhold hold vctrl vdd 0 hold_switch" in text
+    assert "xhold hold 0 vctrl vdd 0 hold_switch" in text
     assert "xpfd ref fb hold up upb dn dnb vdd 0 pfd" in text
     assert "Rpreset" not in text and "Vpreset" not in text and "alter" not in text
 
