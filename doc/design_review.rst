@@ -271,9 +271,10 @@ to R20. A row whose fix is not built says open.
        10 to 15 ps off in its undershoot, loop.locked joins that run's count and sign with the behavioural
        settling run, and the lock plot is of an older design.
      - lock_typical and lock_corners rest on the settling run
-     - Open. Each figure under its own run's name, and once outside CI the whole IP at tt to settled lock,
-       with the plot redrawn from it.
-     - Open.
+     - The loop bench prints each figure under its run's name (settling\_ and cycles\_). `make loop-whole` ran
+       the whole IP at tt on transistors for 400 ns on commit cba30aa: settled to within 1 ps after 180 ns,
+       final error -0.715 ps, spread 0.057 ps, and doc/plots/lock_transient_tt.png is redrawn from it.
+     - Met at tt. The whole IP to settled lock was not run at ss_hot or ff_cold (90 minutes a corner).
    * - R19
      - A truncated simulation output could pass as whole. read_wrdata checked that the file existed and its
        columns, not that the record reached its stop time, and old outputs were not removed before a rerun.
