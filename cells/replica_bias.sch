@@ -11,89 +11,69 @@ C {opin.sym} -400 120 0 0 {name=p3 lab=vpb}
 C {iopin.sym} -400 160 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p5 lab=vss}
 C {asap7/pfet.sym} 0 -600 0 0 {name=NPA1 model=pmos_lvt L=40n nfin=32}
-C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=sa}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 -570 0 0 {name=l3 lab=nbias}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=vdd}
 C {asap7/pfet.sym} 600 -600 0 0 {name=NPB1 model=pmos_lvt L=40n nfin=32}
-C {lab_pin.sym} 620 -630 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 620 -630 0 0 {name=l5 lab=sb}
 C {lab_pin.sym} 580 -600 0 0 {name=l6 lab=pbias}
 C {lab_pin.sym} 620 -570 0 0 {name=l7 lab=x}
 C {lab_pin.sym} 620 -600 0 0 {name=l8 lab=vdd}
-C {asap7/nfet.sym} 0 -450 0 0 {name=NNA1 model=nmos_lvt L=40n nfin=32}
+C {asap7/nfet.sym} 0 -450 0 0 {name=NNA1 model=nmos_lvt L=40n nfin=16}
 C {lab_pin.sym} 20 -480 0 0 {name=l9 lab=nbias}
 C {lab_pin.sym} -20 -450 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 20 -420 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -450 0 0 {name=l12 lab=vss}
-C {asap7/nfet.sym} 600 -450 0 0 {name=NNB1 model=nmos_lvt L=40n nfin=256}
-C {lab_pin.sym} 620 -480 0 0 {name=l13 lab=x}
-C {lab_pin.sym} 580 -450 0 0 {name=l14 lab=nbias}
-C {lab_pin.sym} 620 -420 0 0 {name=l15 lab=rs}
-C {lab_pin.sym} 620 -450 0 0 {name=l16 lab=vss}
 C {asap7/pfet.sym} 120 -600 0 0 {name=NPA2 model=pmos_lvt L=40n nfin=32}
-C {lab_pin.sym} 140 -630 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 140 -630 0 0 {name=l17 lab=sa}
 C {lab_pin.sym} 100 -600 0 0 {name=l18 lab=pbias}
 C {lab_pin.sym} 140 -570 0 0 {name=l19 lab=nbias}
 C {lab_pin.sym} 140 -600 0 0 {name=l20 lab=vdd}
 C {asap7/pfet.sym} 720 -600 0 0 {name=NPB2 model=pmos_lvt L=40n nfin=32}
-C {lab_pin.sym} 740 -630 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 740 -630 0 0 {name=l21 lab=sb}
 C {lab_pin.sym} 700 -600 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} 740 -570 0 0 {name=l23 lab=x}
 C {lab_pin.sym} 740 -600 0 0 {name=l24 lab=vdd}
-C {asap7/nfet.sym} 120 -450 0 0 {name=NNA2 model=nmos_lvt L=40n nfin=32}
+C {asap7/nfet.sym} 120 -450 0 0 {name=NNA2 model=nmos_lvt L=40n nfin=16}
 C {lab_pin.sym} 140 -480 0 0 {name=l25 lab=nbias}
 C {lab_pin.sym} 100 -450 0 0 {name=l26 lab=nbias}
 C {lab_pin.sym} 140 -420 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 140 -450 0 0 {name=l28 lab=vss}
-C {asap7/nfet.sym} 720 -450 0 0 {name=NNB2 model=nmos_lvt L=40n nfin=256}
-C {lab_pin.sym} 740 -480 0 0 {name=l29 lab=x}
-C {lab_pin.sym} 700 -450 0 0 {name=l30 lab=nbias}
-C {lab_pin.sym} 740 -420 0 0 {name=l31 lab=rs}
-C {lab_pin.sym} 740 -450 0 0 {name=l32 lab=vss}
 C {asap7/pfet.sym} 240 -600 0 0 {name=NPA3 model=pmos_lvt L=40n nfin=32}
-C {lab_pin.sym} 260 -630 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 260 -630 0 0 {name=l33 lab=sa}
 C {lab_pin.sym} 220 -600 0 0 {name=l34 lab=pbias}
 C {lab_pin.sym} 260 -570 0 0 {name=l35 lab=nbias}
 C {lab_pin.sym} 260 -600 0 0 {name=l36 lab=vdd}
 C {asap7/pfet.sym} 840 -600 0 0 {name=NPB3 model=pmos_lvt L=40n nfin=32}
-C {lab_pin.sym} 860 -630 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 860 -630 0 0 {name=l37 lab=sb}
 C {lab_pin.sym} 820 -600 0 0 {name=l38 lab=pbias}
 C {lab_pin.sym} 860 -570 0 0 {name=l39 lab=x}
 C {lab_pin.sym} 860 -600 0 0 {name=l40 lab=vdd}
-C {asap7/nfet.sym} 240 -450 0 0 {name=NNA3 model=nmos_lvt L=40n nfin=32}
+C {asap7/nfet.sym} 240 -450 0 0 {name=NNA3 model=nmos_lvt L=40n nfin=16}
 C {lab_pin.sym} 260 -480 0 0 {name=l41 lab=nbias}
 C {lab_pin.sym} 220 -450 0 0 {name=l42 lab=nbias}
 C {lab_pin.sym} 260 -420 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 260 -450 0 0 {name=l44 lab=vss}
-C {asap7/nfet.sym} 840 -450 0 0 {name=NNB3 model=nmos_lvt L=40n nfin=256}
-C {lab_pin.sym} 860 -480 0 0 {name=l45 lab=x}
-C {lab_pin.sym} 820 -450 0 0 {name=l46 lab=nbias}
-C {lab_pin.sym} 860 -420 0 0 {name=l47 lab=rs}
-C {lab_pin.sym} 860 -450 0 0 {name=l48 lab=vss}
 C {asap7/pfet.sym} 360 -600 0 0 {name=NPA4 model=pmos_lvt L=40n nfin=32}
-C {lab_pin.sym} 380 -630 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 380 -630 0 0 {name=l49 lab=sa}
 C {lab_pin.sym} 340 -600 0 0 {name=l50 lab=pbias}
 C {lab_pin.sym} 380 -570 0 0 {name=l51 lab=nbias}
 C {lab_pin.sym} 380 -600 0 0 {name=l52 lab=vdd}
 C {asap7/pfet.sym} 960 -600 0 0 {name=NPB4 model=pmos_lvt L=40n nfin=32}
-C {lab_pin.sym} 980 -630 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 980 -630 0 0 {name=l53 lab=sb}
 C {lab_pin.sym} 940 -600 0 0 {name=l54 lab=pbias}
 C {lab_pin.sym} 980 -570 0 0 {name=l55 lab=x}
 C {lab_pin.sym} 980 -600 0 0 {name=l56 lab=vdd}
-C {asap7/nfet.sym} 360 -450 0 0 {name=NNA4 model=nmos_lvt L=40n nfin=32}
+C {asap7/nfet.sym} 360 -450 0 0 {name=NNA4 model=nmos_lvt L=40n nfin=16}
 C {lab_pin.sym} 380 -480 0 0 {name=l57 lab=nbias}
 C {lab_pin.sym} 340 -450 0 0 {name=l58 lab=nbias}
 C {lab_pin.sym} 380 -420 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 380 -450 0 0 {name=l60 lab=vss}
-C {asap7/nfet.sym} 960 -450 0 0 {name=NNB4 model=nmos_lvt L=40n nfin=256}
-C {lab_pin.sym} 980 -480 0 0 {name=l61 lab=x}
-C {lab_pin.sym} 940 -450 0 0 {name=l62 lab=nbias}
-C {lab_pin.sym} 980 -420 0 0 {name=l63 lab=rs}
-C {lab_pin.sym} 980 -450 0 0 {name=l64 lab=vss}
-C {asap7/res.sym} 1200 -350 0 0 {name=R1 value="\{312.5*rscale\}"}
-C {lab_pin.sym} 1200 -380 0 0 {name=l65 lab=rs}
+C {asap7/res.sym} 1200 -350 0 0 {name=R1 value="\{1.234k*rscale\}"}
+C {lab_pin.sym} 1200 -380 0 0 {name=l65 lab=x}
 C {lab_pin.sym} 1200 -320 0 0 {name=l66 lab=vss}
-T {constant-gm reference, 4 x nfin=32 against 4 x nfin=256, L=40n, about 0.1 V on R1. The amplifier below holds the drain of NNB (x) at nbias, so neither NNB's DIBL nor the PMOS output resistance moves the current with vdd. Every branch of the cell runs at 32 times its first current, so the bias noise on vnb and vpb is 15 dB lower} 0 -680 0 0 0.2 0.2 {}
+T {reference: the amplifier below holds x at nbias, so R1 carries Vgs(NNA)/R1, about 251 uA at tt. NNA is 8 x nfin=16, L=40n, and an offset moves the current by dVt over 0.31 V instead of over the 79 mV that the constant-gm cell put on R1. Every branch of the cell runs at 32 times its first current, so the bias noise on vnb and vpb is 15 dB lower} 0 -680 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1400 -450 0 0 {name=NS1 model=nmos_lvt L=40n nfin=4}
 C {lab_pin.sym} 1420 -480 0 0 {name=l67 lab=start}
 C {lab_pin.sym} 1380 -450 0 0 {name=l68 lab=nbias}
@@ -109,17 +89,17 @@ C {lab_pin.sym} 1400 -630 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 1400 -570 0 0 {name=l76 lab=start}
 T {start-up, off once nbias is up. NS2 has 4 fins, because at 32 the operating point of the ring decks failed at ff_cold, and at tt a supply ramp starts the ring as fast with 4} 1400 -680 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 -200 0 0 {name=NPC1 model=pmos_lvt L=40n nfin=90}
-C {lab_pin.sym} 20 -230 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 20 -230 0 0 {name=l77 lab=sc}
 C {lab_pin.sym} -20 -200 0 0 {name=l78 lab=pbias}
 C {lab_pin.sym} 20 -170 0 0 {name=l79 lab=vnb}
 C {lab_pin.sym} 20 -200 0 0 {name=l80 lab=vdd}
 C {asap7/pfet.sym} 600 -200 0 0 {name=NPD1 model=pmos_lvt L=40n nfin=64}
-C {lab_pin.sym} 620 -230 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 620 -230 0 0 {name=l81 lab=sd}
 C {lab_pin.sym} 580 -200 0 0 {name=l82 lab=pc}
 C {lab_pin.sym} 620 -170 0 0 {name=l83 lab=pc}
 C {lab_pin.sym} 620 -200 0 0 {name=l84 lab=vdd}
 C {asap7/pfet.sym} 1200 -200 0 0 {name=NPE1 model=pmos_lvt L=40n nfin=64}
-C {lab_pin.sym} 1220 -230 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 1220 -230 0 0 {name=l85 lab=se}
 C {lab_pin.sym} 1180 -200 0 0 {name=l86 lab=pc}
 C {lab_pin.sym} 1220 -170 0 0 {name=l87 lab=vnb}
 C {lab_pin.sym} 1220 -200 0 0 {name=l88 lab=vdd}
@@ -128,23 +108,23 @@ C {lab_pin.sym} 620 -80 0 0 {name=l89 lab=pc}
 C {lab_pin.sym} 580 -50 0 0 {name=l90 lab=vctrl}
 C {lab_pin.sym} 620 -20 0 0 {name=l91 lab=rc}
 C {lab_pin.sym} 620 -50 0 0 {name=l92 lab=vss}
-C {asap7/nfet.sym} 0 100 0 0 {name=NND1 model=nmos_lvt L=40n nfin=128}
+C {asap7/nfet.sym} 0 100 0 0 {name=NND1 model=nmos_lvt L=40n nfin=12}
 C {lab_pin.sym} 20 70 0 0 {name=l93 lab=vnb}
 C {lab_pin.sym} -20 100 0 0 {name=l94 lab=vnb}
 C {lab_pin.sym} 20 130 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l96 lab=vss}
 C {asap7/pfet.sym} 120 -200 0 0 {name=NPC2 model=pmos_lvt L=40n nfin=90}
-C {lab_pin.sym} 140 -230 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 140 -230 0 0 {name=l97 lab=sc}
 C {lab_pin.sym} 100 -200 0 0 {name=l98 lab=pbias}
 C {lab_pin.sym} 140 -170 0 0 {name=l99 lab=vnb}
 C {lab_pin.sym} 140 -200 0 0 {name=l100 lab=vdd}
 C {asap7/pfet.sym} 720 -200 0 0 {name=NPD2 model=pmos_lvt L=40n nfin=64}
-C {lab_pin.sym} 740 -230 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 740 -230 0 0 {name=l101 lab=sd}
 C {lab_pin.sym} 700 -200 0 0 {name=l102 lab=pc}
 C {lab_pin.sym} 740 -170 0 0 {name=l103 lab=pc}
 C {lab_pin.sym} 740 -200 0 0 {name=l104 lab=vdd}
 C {asap7/pfet.sym} 1320 -200 0 0 {name=NPE2 model=pmos_lvt L=40n nfin=64}
-C {lab_pin.sym} 1340 -230 0 0 {name=l105 lab=vdd}
+C {lab_pin.sym} 1340 -230 0 0 {name=l105 lab=se}
 C {lab_pin.sym} 1300 -200 0 0 {name=l106 lab=pc}
 C {lab_pin.sym} 1340 -170 0 0 {name=l107 lab=vnb}
 C {lab_pin.sym} 1340 -200 0 0 {name=l108 lab=vdd}
@@ -153,23 +133,23 @@ C {lab_pin.sym} 740 -80 0 0 {name=l109 lab=pc}
 C {lab_pin.sym} 700 -50 0 0 {name=l110 lab=vctrl}
 C {lab_pin.sym} 740 -20 0 0 {name=l111 lab=rc}
 C {lab_pin.sym} 740 -50 0 0 {name=l112 lab=vss}
-C {asap7/nfet.sym} 120 100 0 0 {name=NND2 model=nmos_lvt L=40n nfin=128}
+C {asap7/nfet.sym} 120 100 0 0 {name=NND2 model=nmos_lvt L=40n nfin=12}
 C {lab_pin.sym} 140 70 0 0 {name=l113 lab=vnb}
 C {lab_pin.sym} 100 100 0 0 {name=l114 lab=vnb}
 C {lab_pin.sym} 140 130 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 140 100 0 0 {name=l116 lab=vss}
 C {asap7/pfet.sym} 240 -200 0 0 {name=NPC3 model=pmos_lvt L=40n nfin=90}
-C {lab_pin.sym} 260 -230 0 0 {name=l117 lab=vdd}
+C {lab_pin.sym} 260 -230 0 0 {name=l117 lab=sc}
 C {lab_pin.sym} 220 -200 0 0 {name=l118 lab=pbias}
 C {lab_pin.sym} 260 -170 0 0 {name=l119 lab=vnb}
 C {lab_pin.sym} 260 -200 0 0 {name=l120 lab=vdd}
 C {asap7/pfet.sym} 840 -200 0 0 {name=NPD3 model=pmos_lvt L=40n nfin=64}
-C {lab_pin.sym} 860 -230 0 0 {name=l121 lab=vdd}
+C {lab_pin.sym} 860 -230 0 0 {name=l121 lab=sd}
 C {lab_pin.sym} 820 -200 0 0 {name=l122 lab=pc}
 C {lab_pin.sym} 860 -170 0 0 {name=l123 lab=pc}
 C {lab_pin.sym} 860 -200 0 0 {name=l124 lab=vdd}
 C {asap7/pfet.sym} 1440 -200 0 0 {name=NPE3 model=pmos_lvt L=40n nfin=64}
-C {lab_pin.sym} 1460 -230 0 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 1460 -230 0 0 {name=l125 lab=se}
 C {lab_pin.sym} 1420 -200 0 0 {name=l126 lab=pc}
 C {lab_pin.sym} 1460 -170 0 0 {name=l127 lab=vnb}
 C {lab_pin.sym} 1460 -200 0 0 {name=l128 lab=vdd}
@@ -178,23 +158,23 @@ C {lab_pin.sym} 860 -80 0 0 {name=l129 lab=pc}
 C {lab_pin.sym} 820 -50 0 0 {name=l130 lab=vctrl}
 C {lab_pin.sym} 860 -20 0 0 {name=l131 lab=rc}
 C {lab_pin.sym} 860 -50 0 0 {name=l132 lab=vss}
-C {asap7/nfet.sym} 240 100 0 0 {name=NND3 model=nmos_lvt L=40n nfin=128}
+C {asap7/nfet.sym} 240 100 0 0 {name=NND3 model=nmos_lvt L=40n nfin=12}
 C {lab_pin.sym} 260 70 0 0 {name=l133 lab=vnb}
 C {lab_pin.sym} 220 100 0 0 {name=l134 lab=vnb}
 C {lab_pin.sym} 260 130 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 260 100 0 0 {name=l136 lab=vss}
 C {asap7/pfet.sym} 360 -200 0 0 {name=NPC4 model=pmos_lvt L=40n nfin=90}
-C {lab_pin.sym} 380 -230 0 0 {name=l137 lab=vdd}
+C {lab_pin.sym} 380 -230 0 0 {name=l137 lab=sc}
 C {lab_pin.sym} 340 -200 0 0 {name=l138 lab=pbias}
 C {lab_pin.sym} 380 -170 0 0 {name=l139 lab=vnb}
 C {lab_pin.sym} 380 -200 0 0 {name=l140 lab=vdd}
 C {asap7/pfet.sym} 960 -200 0 0 {name=NPD4 model=pmos_lvt L=40n nfin=64}
-C {lab_pin.sym} 980 -230 0 0 {name=l141 lab=vdd}
+C {lab_pin.sym} 980 -230 0 0 {name=l141 lab=sd}
 C {lab_pin.sym} 940 -200 0 0 {name=l142 lab=pc}
 C {lab_pin.sym} 980 -170 0 0 {name=l143 lab=pc}
 C {lab_pin.sym} 980 -200 0 0 {name=l144 lab=vdd}
 C {asap7/pfet.sym} 1560 -200 0 0 {name=NPE4 model=pmos_lvt L=40n nfin=64}
-C {lab_pin.sym} 1580 -230 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} 1580 -230 0 0 {name=l145 lab=se}
 C {lab_pin.sym} 1540 -200 0 0 {name=l146 lab=pc}
 C {lab_pin.sym} 1580 -170 0 0 {name=l147 lab=vnb}
 C {lab_pin.sym} 1580 -200 0 0 {name=l148 lab=vdd}
@@ -203,7 +183,7 @@ C {lab_pin.sym} 980 -80 0 0 {name=l149 lab=pc}
 C {lab_pin.sym} 940 -50 0 0 {name=l150 lab=vctrl}
 C {lab_pin.sym} 980 -20 0 0 {name=l151 lab=rc}
 C {lab_pin.sym} 980 -50 0 0 {name=l152 lab=vss}
-C {asap7/nfet.sym} 360 100 0 0 {name=NND4 model=nmos_lvt L=40n nfin=128}
+C {asap7/nfet.sym} 360 100 0 0 {name=NND4 model=nmos_lvt L=40n nfin=12}
 C {lab_pin.sym} 380 70 0 0 {name=l153 lab=vnb}
 C {lab_pin.sym} 340 100 0 0 {name=l154 lab=vnb}
 C {lab_pin.sym} 380 130 0 0 {name=l155 lab=vss}
@@ -212,64 +192,64 @@ C {asap7/res.sym} 800 50 0 0 {name=R3 value="\{156.25*rscale\}"}
 C {lab_pin.sym} 800 20 0 0 {name=l157 lab=rc}
 C {lab_pin.sym} 800 80 0 0 {name=l158 lab=vss}
 T {reference current plus a degenerated vctrl current into the master, which sets the band span} 0 -280 0 0 0.2 0.2 {}
-T {master 4 x nfin=128, L=40n: mirrors into every starve NMOS. NPC is 4 x nfin=90, so with R7's current the master carries what it did with 4 x nfin=128 at tt} 0 160 0 0 0.2 0.2 {}
+T {master 16 x nfin=12, L=40n: mirrors into the ring starve groups, which run at the same density. Few fins for the current keep gm/Id low, so an offset on the master moves the ring current less} 0 160 0 0 0.2 0.2 {}
 C {asap7/capa.sym} 700 130 0 0 {name=C2 value="\{15.8p*cscale\}"}
 C {lab_pin.sym} 700 100 0 0 {name=l159 lab=vnb}
 C {lab_pin.sym} 700 160 0 0 {name=l160 lab=vss}
 T {15.8p on vnb: 32 times the 400f that brought the bias response to 100 MHz supply ripple into phase, plus 31 times the ring's own gate load. vctrl to vnb stays flat to 230 MHz} 700 200 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 300 0 0 {name=NPR1 model=pmos_lvt L=40n nfin=96}
+C {asap7/pfet.sym} 0 300 0 0 {name=NPR1 model=pmos_lvt L=40n nfin=18}
 C {lab_pin.sym} 20 270 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l162 lab=vpb}
 C {lab_pin.sym} 20 330 0 0 {name=l163 lab=rtop}
 C {lab_pin.sym} 20 300 0 0 {name=l164 lab=vdd}
-C {asap7/nfet.sym} 0 600 0 0 {name=NNR1 model=nmos_lvt L=40n nfin=96}
+C {asap7/nfet.sym} 0 600 0 0 {name=NNR1 model=nmos_lvt L=40n nfin=18}
 C {lab_pin.sym} 20 570 0 0 {name=l165 lab=rbot}
 C {lab_pin.sym} -20 600 0 0 {name=l166 lab=vnb}
 C {lab_pin.sym} 20 630 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l168 lab=vss}
-C {asap7/pfet.sym} 120 300 0 0 {name=NPR2 model=pmos_lvt L=40n nfin=96}
+C {asap7/pfet.sym} 120 300 0 0 {name=NPR2 model=pmos_lvt L=40n nfin=18}
 C {lab_pin.sym} 140 270 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 100 300 0 0 {name=l170 lab=vpb}
 C {lab_pin.sym} 140 330 0 0 {name=l171 lab=rtop}
 C {lab_pin.sym} 140 300 0 0 {name=l172 lab=vdd}
-C {asap7/nfet.sym} 120 600 0 0 {name=NNR2 model=nmos_lvt L=40n nfin=96}
+C {asap7/nfet.sym} 120 600 0 0 {name=NNR2 model=nmos_lvt L=40n nfin=18}
 C {lab_pin.sym} 140 570 0 0 {name=l173 lab=rbot}
 C {lab_pin.sym} 100 600 0 0 {name=l174 lab=vnb}
 C {lab_pin.sym} 140 630 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 140 600 0 0 {name=l176 lab=vss}
-C {asap7/pfet.sym} 240 300 0 0 {name=NPR3 model=pmos_lvt L=40n nfin=96}
+C {asap7/pfet.sym} 240 300 0 0 {name=NPR3 model=pmos_lvt L=40n nfin=18}
 C {lab_pin.sym} 260 270 0 0 {name=l177 lab=vdd}
 C {lab_pin.sym} 220 300 0 0 {name=l178 lab=vpb}
 C {lab_pin.sym} 260 330 0 0 {name=l179 lab=rtop}
 C {lab_pin.sym} 260 300 0 0 {name=l180 lab=vdd}
-C {asap7/nfet.sym} 240 600 0 0 {name=NNR3 model=nmos_lvt L=40n nfin=96}
+C {asap7/nfet.sym} 240 600 0 0 {name=NNR3 model=nmos_lvt L=40n nfin=18}
 C {lab_pin.sym} 260 570 0 0 {name=l181 lab=rbot}
 C {lab_pin.sym} 220 600 0 0 {name=l182 lab=vnb}
 C {lab_pin.sym} 260 630 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 260 600 0 0 {name=l184 lab=vss}
-C {asap7/pfet.sym} 360 300 0 0 {name=NPR4 model=pmos_lvt L=40n nfin=96}
+C {asap7/pfet.sym} 360 300 0 0 {name=NPR4 model=pmos_lvt L=40n nfin=18}
 C {lab_pin.sym} 380 270 0 0 {name=l185 lab=vdd}
 C {lab_pin.sym} 340 300 0 0 {name=l186 lab=vpb}
 C {lab_pin.sym} 380 330 0 0 {name=l187 lab=rtop}
 C {lab_pin.sym} 380 300 0 0 {name=l188 lab=vdd}
-C {asap7/nfet.sym} 360 600 0 0 {name=NNR4 model=nmos_lvt L=40n nfin=96}
+C {asap7/nfet.sym} 360 600 0 0 {name=NNR4 model=nmos_lvt L=40n nfin=18}
 C {lab_pin.sym} 380 570 0 0 {name=l189 lab=rbot}
 C {lab_pin.sym} 340 600 0 0 {name=l190 lab=vnb}
 C {lab_pin.sym} 380 630 0 0 {name=l191 lab=vss}
 C {lab_pin.sym} 380 600 0 0 {name=l192 lab=vss}
-C {asap7/pfet.sym} 600 400 0 0 {name=NPR5 model=pmos_lvt L=20n nfin=512}
+C {asap7/pfet.sym} 600 400 0 0 {name=NPX1 model=pmos_lvt L=20n nfin=512}
 C {lab_pin.sym} 620 370 0 0 {name=l193 lab=rtop}
 C {lab_pin.sym} 580 400 0 0 {name=l194 lab=vss}
 C {lab_pin.sym} 620 430 0 0 {name=l195 lab=replica}
 C {lab_pin.sym} 620 400 0 0 {name=l196 lab=vdd}
-C {asap7/nfet.sym} 600 500 0 0 {name=NNR5 model=nmos_lvt L=20n nfin=512}
+C {asap7/nfet.sym} 600 500 0 0 {name=NNX1 model=nmos_lvt L=20n nfin=512}
 C {lab_pin.sym} 620 470 0 0 {name=l197 lab=replica}
 C {lab_pin.sym} 580 500 0 0 {name=l198 lab=vdd}
 C {lab_pin.sym} 620 530 0 0 {name=l199 lab=rbot}
 C {lab_pin.sym} 620 500 0 0 {name=l200 lab=vss}
-T {replica half-stage with a stage's starve groups and switch size, same current density, both switches on} 0 220 0 0 0.2 0.2 {}
+T {replica half-stage, 8 x nfin=18 per starve group at the ring starve density, both switches on} 0 220 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 800 0 0 {name=NPT1 model=pmos_lvt L=40n nfin=96}
-C {lab_pin.sym} 20 770 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 20 770 0 0 {name=l201 lab=st}
 C {lab_pin.sym} -20 800 0 0 {name=l202 lab=pbias}
 C {lab_pin.sym} 20 830 0 0 {name=l203 lab=tail}
 C {lab_pin.sym} 20 800 0 0 {name=l204 lab=vdd}
@@ -294,7 +274,7 @@ C {lab_pin.sym} 580 1100 0 0 {name=l218 lab=oa}
 C {lab_pin.sym} 620 1130 0 0 {name=l219 lab=vss}
 C {lab_pin.sym} 620 1100 0 0 {name=l220 lab=vss}
 C {asap7/pfet.sym} 120 800 0 0 {name=NPT2 model=pmos_lvt L=40n nfin=96}
-C {lab_pin.sym} 140 770 0 0 {name=l221 lab=vdd}
+C {lab_pin.sym} 140 770 0 0 {name=l221 lab=st}
 C {lab_pin.sym} 100 800 0 0 {name=l222 lab=pbias}
 C {lab_pin.sym} 140 830 0 0 {name=l223 lab=tail}
 C {lab_pin.sym} 140 800 0 0 {name=l224 lab=vdd}
@@ -319,7 +299,7 @@ C {lab_pin.sym} 700 1100 0 0 {name=l238 lab=oa}
 C {lab_pin.sym} 740 1130 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} 740 1100 0 0 {name=l240 lab=vss}
 C {asap7/pfet.sym} 240 800 0 0 {name=NPT3 model=pmos_lvt L=40n nfin=96}
-C {lab_pin.sym} 260 770 0 0 {name=l241 lab=vdd}
+C {lab_pin.sym} 260 770 0 0 {name=l241 lab=st}
 C {lab_pin.sym} 220 800 0 0 {name=l242 lab=pbias}
 C {lab_pin.sym} 260 830 0 0 {name=l243 lab=tail}
 C {lab_pin.sym} 260 800 0 0 {name=l244 lab=vdd}
@@ -344,7 +324,7 @@ C {lab_pin.sym} 820 1100 0 0 {name=l258 lab=oa}
 C {lab_pin.sym} 860 1130 0 0 {name=l259 lab=vss}
 C {lab_pin.sym} 860 1100 0 0 {name=l260 lab=vss}
 C {asap7/pfet.sym} 360 800 0 0 {name=NPT4 model=pmos_lvt L=40n nfin=96}
-C {lab_pin.sym} 380 770 0 0 {name=l261 lab=vdd}
+C {lab_pin.sym} 380 770 0 0 {name=l261 lab=st}
 C {lab_pin.sym} 340 800 0 0 {name=l262 lab=pbias}
 C {lab_pin.sym} 380 830 0 0 {name=l263 lab=tail}
 C {lab_pin.sym} 380 800 0 0 {name=l264 lab=vdd}
@@ -384,7 +364,7 @@ C {lab_pin.sym} 1200 -80 0 0 {name=l287 lab=pc}
 C {lab_pin.sym} 1200 -20 0 0 {name=l288 lab=vss}
 T {C4 and C5 keep the lag of pbias and pc behind supply ripple that their 0.15 fF of wiring gave at 1/32 of the current. The ring's cancellation at 100 MHz counts on that lag} 1200 -150 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1800 -600 0 0 {name=NPU1 model=pmos_lvt L=40n nfin=16}
-C {lab_pin.sym} 1820 -630 0 0 {name=l289 lab=vdd}
+C {lab_pin.sym} 1820 -630 0 0 {name=l289 lab=su}
 C {lab_pin.sym} 1780 -600 0 0 {name=l290 lab=pbias}
 C {lab_pin.sym} 1820 -570 0 0 {name=l291 lab=ta}
 C {lab_pin.sym} 1820 -600 0 0 {name=l292 lab=vdd}
@@ -409,7 +389,7 @@ C {lab_pin.sym} 2380 -300 0 0 {name=l306 lab=ob}
 C {lab_pin.sym} 2420 -270 0 0 {name=l307 lab=vss}
 C {lab_pin.sym} 2420 -300 0 0 {name=l308 lab=vss}
 C {asap7/pfet.sym} 1920 -600 0 0 {name=NPU2 model=pmos_lvt L=40n nfin=16}
-C {lab_pin.sym} 1940 -630 0 0 {name=l309 lab=vdd}
+C {lab_pin.sym} 1940 -630 0 0 {name=l309 lab=su}
 C {lab_pin.sym} 1900 -600 0 0 {name=l310 lab=pbias}
 C {lab_pin.sym} 1940 -570 0 0 {name=l311 lab=ta}
 C {lab_pin.sym} 1940 -600 0 0 {name=l312 lab=vdd}
@@ -434,7 +414,7 @@ C {lab_pin.sym} 2500 -300 0 0 {name=l326 lab=ob}
 C {lab_pin.sym} 2540 -270 0 0 {name=l327 lab=vss}
 C {lab_pin.sym} 2540 -300 0 0 {name=l328 lab=vss}
 C {asap7/pfet.sym} 2040 -600 0 0 {name=NPU3 model=pmos_lvt L=40n nfin=16}
-C {lab_pin.sym} 2060 -630 0 0 {name=l329 lab=vdd}
+C {lab_pin.sym} 2060 -630 0 0 {name=l329 lab=su}
 C {lab_pin.sym} 2020 -600 0 0 {name=l330 lab=pbias}
 C {lab_pin.sym} 2060 -570 0 0 {name=l331 lab=ta}
 C {lab_pin.sym} 2060 -600 0 0 {name=l332 lab=vdd}
@@ -459,7 +439,7 @@ C {lab_pin.sym} 2620 -300 0 0 {name=l346 lab=ob}
 C {lab_pin.sym} 2660 -270 0 0 {name=l347 lab=vss}
 C {lab_pin.sym} 2660 -300 0 0 {name=l348 lab=vss}
 C {asap7/pfet.sym} 2160 -600 0 0 {name=NPU4 model=pmos_lvt L=40n nfin=16}
-C {lab_pin.sym} 2180 -630 0 0 {name=l349 lab=vdd}
+C {lab_pin.sym} 2180 -630 0 0 {name=l349 lab=su}
 C {lab_pin.sym} 2140 -600 0 0 {name=l350 lab=pbias}
 C {lab_pin.sym} 2180 -570 0 0 {name=l351 lab=ta}
 C {lab_pin.sym} 2180 -600 0 0 {name=l352 lab=vdd}
@@ -488,7 +468,145 @@ C {asap7/res.sym} 1400 100 0 0 {name=R7 value="\{1.3k*rscale\}"}
 C {lab_pin.sym} 1400 70 0 0 {name=l369 lab=vdd}
 C {lab_pin.sym} 1400 130 0 0 {name=l370 lab=vnb}
 T {R7 from vdd into the master, about a fifth of its current. It sets a supply term that does not move with temperature against the strongly starved ring's own negative one} 1400 180 0 0 0.2 0.2 {}
-C {asap7/res.sym} 1600 100 0 0 {name=R8 value="\{100k*rscale\}"}
-C {lab_pin.sym} 1600 70 0 0 {name=l371 lab=x}
-C {lab_pin.sym} 1600 130 0 0 {name=l372 lab=pbias}
-T {R8 gives x a DC path to pbias. Without it the operating point of a ring deck at ff_cold failed for one band, and it moves nbias by only 0.2 mV at tt} 1600 180 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 600 -450 0 0 {name=NNA5 model=nmos_lvt L=40n nfin=16}
+C {lab_pin.sym} 620 -480 0 0 {name=l2001 lab=nbias}
+C {lab_pin.sym} 580 -450 0 0 {name=l2002 lab=nbias}
+C {lab_pin.sym} 620 -420 0 0 {name=l2003 lab=vss}
+C {lab_pin.sym} 620 -450 0 0 {name=l2004 lab=vss}
+C {asap7/nfet.sym} 720 -450 0 0 {name=NNA6 model=nmos_lvt L=40n nfin=16}
+C {lab_pin.sym} 740 -480 0 0 {name=l2005 lab=nbias}
+C {lab_pin.sym} 700 -450 0 0 {name=l2006 lab=nbias}
+C {lab_pin.sym} 740 -420 0 0 {name=l2007 lab=vss}
+C {lab_pin.sym} 740 -450 0 0 {name=l2008 lab=vss}
+C {asap7/nfet.sym} 840 -450 0 0 {name=NNA7 model=nmos_lvt L=40n nfin=16}
+C {lab_pin.sym} 860 -480 0 0 {name=l2009 lab=nbias}
+C {lab_pin.sym} 820 -450 0 0 {name=l2010 lab=nbias}
+C {lab_pin.sym} 860 -420 0 0 {name=l2011 lab=vss}
+C {lab_pin.sym} 860 -450 0 0 {name=l2012 lab=vss}
+C {asap7/nfet.sym} 960 -450 0 0 {name=NNA8 model=nmos_lvt L=40n nfin=16}
+C {lab_pin.sym} 980 -480 0 0 {name=l2013 lab=nbias}
+C {lab_pin.sym} 940 -450 0 0 {name=l2014 lab=nbias}
+C {lab_pin.sym} 980 -420 0 0 {name=l2015 lab=vss}
+C {lab_pin.sym} 980 -450 0 0 {name=l2016 lab=vss}
+C {asap7/nfet.sym} 2400 100 0 0 {name=NND5 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 2420 70 0 0 {name=l2017 lab=vnb}
+C {lab_pin.sym} 2380 100 0 0 {name=l2018 lab=vnb}
+C {lab_pin.sym} 2420 130 0 0 {name=l2019 lab=vss}
+C {lab_pin.sym} 2420 100 0 0 {name=l2020 lab=vss}
+C {asap7/nfet.sym} 2520 100 0 0 {name=NND6 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 2540 70 0 0 {name=l2021 lab=vnb}
+C {lab_pin.sym} 2500 100 0 0 {name=l2022 lab=vnb}
+C {lab_pin.sym} 2540 130 0 0 {name=l2023 lab=vss}
+C {lab_pin.sym} 2540 100 0 0 {name=l2024 lab=vss}
+C {asap7/nfet.sym} 2640 100 0 0 {name=NND7 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 2660 70 0 0 {name=l2025 lab=vnb}
+C {lab_pin.sym} 2620 100 0 0 {name=l2026 lab=vnb}
+C {lab_pin.sym} 2660 130 0 0 {name=l2027 lab=vss}
+C {lab_pin.sym} 2660 100 0 0 {name=l2028 lab=vss}
+C {asap7/nfet.sym} 2760 100 0 0 {name=NND8 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 2780 70 0 0 {name=l2029 lab=vnb}
+C {lab_pin.sym} 2740 100 0 0 {name=l2030 lab=vnb}
+C {lab_pin.sym} 2780 130 0 0 {name=l2031 lab=vss}
+C {lab_pin.sym} 2780 100 0 0 {name=l2032 lab=vss}
+C {asap7/pfet.sym} 2400 300 0 0 {name=NPR5 model=pmos_lvt L=40n nfin=18}
+C {lab_pin.sym} 2420 270 0 0 {name=l2033 lab=vdd}
+C {lab_pin.sym} 2380 300 0 0 {name=l2034 lab=vpb}
+C {lab_pin.sym} 2420 330 0 0 {name=l2035 lab=rtop}
+C {lab_pin.sym} 2420 300 0 0 {name=l2036 lab=vdd}
+C {asap7/pfet.sym} 2520 300 0 0 {name=NPR6 model=pmos_lvt L=40n nfin=18}
+C {lab_pin.sym} 2540 270 0 0 {name=l2037 lab=vdd}
+C {lab_pin.sym} 2500 300 0 0 {name=l2038 lab=vpb}
+C {lab_pin.sym} 2540 330 0 0 {name=l2039 lab=rtop}
+C {lab_pin.sym} 2540 300 0 0 {name=l2040 lab=vdd}
+C {asap7/pfet.sym} 2640 300 0 0 {name=NPR7 model=pmos_lvt L=40n nfin=18}
+C {lab_pin.sym} 2660 270 0 0 {name=l2041 lab=vdd}
+C {lab_pin.sym} 2620 300 0 0 {name=l2042 lab=vpb}
+C {lab_pin.sym} 2660 330 0 0 {name=l2043 lab=rtop}
+C {lab_pin.sym} 2660 300 0 0 {name=l2044 lab=vdd}
+C {asap7/pfet.sym} 2760 300 0 0 {name=NPR8 model=pmos_lvt L=40n nfin=18}
+C {lab_pin.sym} 2780 270 0 0 {name=l2045 lab=vdd}
+C {lab_pin.sym} 2740 300 0 0 {name=l2046 lab=vpb}
+C {lab_pin.sym} 2780 330 0 0 {name=l2047 lab=rtop}
+C {lab_pin.sym} 2780 300 0 0 {name=l2048 lab=vdd}
+C {asap7/nfet.sym} 2400 600 0 0 {name=NNR5 model=nmos_lvt L=40n nfin=18}
+C {lab_pin.sym} 2420 570 0 0 {name=l2049 lab=rbot}
+C {lab_pin.sym} 2380 600 0 0 {name=l2050 lab=vnb}
+C {lab_pin.sym} 2420 630 0 0 {name=l2051 lab=vss}
+C {lab_pin.sym} 2420 600 0 0 {name=l2052 lab=vss}
+C {asap7/nfet.sym} 2520 600 0 0 {name=NNR6 model=nmos_lvt L=40n nfin=18}
+C {lab_pin.sym} 2540 570 0 0 {name=l2053 lab=rbot}
+C {lab_pin.sym} 2500 600 0 0 {name=l2054 lab=vnb}
+C {lab_pin.sym} 2540 630 0 0 {name=l2055 lab=vss}
+C {lab_pin.sym} 2540 600 0 0 {name=l2056 lab=vss}
+C {asap7/nfet.sym} 2640 600 0 0 {name=NNR7 model=nmos_lvt L=40n nfin=18}
+C {lab_pin.sym} 2660 570 0 0 {name=l2057 lab=rbot}
+C {lab_pin.sym} 2620 600 0 0 {name=l2058 lab=vnb}
+C {lab_pin.sym} 2660 630 0 0 {name=l2059 lab=vss}
+C {lab_pin.sym} 2660 600 0 0 {name=l2060 lab=vss}
+C {asap7/nfet.sym} 2760 600 0 0 {name=NNR8 model=nmos_lvt L=40n nfin=18}
+C {lab_pin.sym} 2780 570 0 0 {name=l2061 lab=rbot}
+C {lab_pin.sym} 2740 600 0 0 {name=l2062 lab=vnb}
+C {lab_pin.sym} 2780 630 0 0 {name=l2063 lab=vss}
+C {lab_pin.sym} 2780 600 0 0 {name=l2064 lab=vss}
+C {asap7/res.sym} 3000 -600 0 0 {name=RA value="\{400*rscale\}"}
+C {lab_pin.sym} 3000 -630 0 0 {name=l2065 lab=vdd}
+C {lab_pin.sym} 3000 -570 0 0 {name=l2066 lab=sa}
+C {asap7/res.sym} 3200 -600 0 0 {name=RB value="\{400*rscale\}"}
+C {lab_pin.sym} 3200 -630 0 0 {name=l2067 lab=vdd}
+C {lab_pin.sym} 3200 -570 0 0 {name=l2068 lab=sb}
+C {asap7/res.sym} 3000 -200 0 0 {name=RC value="\{142*rscale\}"}
+C {lab_pin.sym} 3000 -230 0 0 {name=l2069 lab=vdd}
+C {lab_pin.sym} 3000 -170 0 0 {name=l2070 lab=sc}
+C {asap7/res.sym} 3200 -200 0 0 {name=RD value="\{167*rscale\}"}
+C {lab_pin.sym} 3200 -230 0 0 {name=l2071 lab=vdd}
+C {lab_pin.sym} 3200 -170 0 0 {name=l2072 lab=sd}
+C {asap7/res.sym} 3400 -200 0 0 {name=RE value="\{167*rscale\}"}
+C {lab_pin.sym} 3400 -230 0 0 {name=l2073 lab=vdd}
+C {lab_pin.sym} 3400 -170 0 0 {name=l2074 lab=se}
+C {asap7/res.sym} 3000 800 0 0 {name=RT value="\{133*rscale\}"}
+C {lab_pin.sym} 3000 770 0 0 {name=l2075 lab=vdd}
+C {lab_pin.sym} 3000 830 0 0 {name=l2076 lab=st}
+C {asap7/res.sym} 3400 -600 0 0 {name=RU value="\{800*rscale\}"}
+C {lab_pin.sym} 3400 -630 0 0 {name=l2077 lab=vdd}
+C {lab_pin.sym} 3400 -570 0 0 {name=l2078 lab=su}
+C {asap7/nfet.sym} 2400 -50 0 0 {name=NND9 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 2420 -80 0 0 {name=l2001 lab=vnb}
+C {lab_pin.sym} 2380 -50 0 0 {name=l2002 lab=vnb}
+C {lab_pin.sym} 2420 -20 0 0 {name=l2003 lab=vss}
+C {lab_pin.sym} 2420 -50 0 0 {name=l2004 lab=vss}
+C {asap7/nfet.sym} 2520 -50 0 0 {name=NND10 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 2540 -80 0 0 {name=l2005 lab=vnb}
+C {lab_pin.sym} 2500 -50 0 0 {name=l2006 lab=vnb}
+C {lab_pin.sym} 2540 -20 0 0 {name=l2007 lab=vss}
+C {lab_pin.sym} 2540 -50 0 0 {name=l2008 lab=vss}
+C {asap7/nfet.sym} 2640 -50 0 0 {name=NND11 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 2660 -80 0 0 {name=l2009 lab=vnb}
+C {lab_pin.sym} 2620 -50 0 0 {name=l2010 lab=vnb}
+C {lab_pin.sym} 2660 -20 0 0 {name=l2011 lab=vss}
+C {lab_pin.sym} 2660 -50 0 0 {name=l2012 lab=vss}
+C {asap7/nfet.sym} 2760 -50 0 0 {name=NND12 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 2780 -80 0 0 {name=l2013 lab=vnb}
+C {lab_pin.sym} 2740 -50 0 0 {name=l2014 lab=vnb}
+C {lab_pin.sym} 2780 -20 0 0 {name=l2015 lab=vss}
+C {lab_pin.sym} 2780 -50 0 0 {name=l2016 lab=vss}
+C {asap7/nfet.sym} 2880 -50 0 0 {name=NND13 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 2900 -80 0 0 {name=l2017 lab=vnb}
+C {lab_pin.sym} 2860 -50 0 0 {name=l2018 lab=vnb}
+C {lab_pin.sym} 2900 -20 0 0 {name=l2019 lab=vss}
+C {lab_pin.sym} 2900 -50 0 0 {name=l2020 lab=vss}
+C {asap7/nfet.sym} 3000 -50 0 0 {name=NND14 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 3020 -80 0 0 {name=l2021 lab=vnb}
+C {lab_pin.sym} 2980 -50 0 0 {name=l2022 lab=vnb}
+C {lab_pin.sym} 3020 -20 0 0 {name=l2023 lab=vss}
+C {lab_pin.sym} 3020 -50 0 0 {name=l2024 lab=vss}
+C {asap7/nfet.sym} 3120 -50 0 0 {name=NND15 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 3140 -80 0 0 {name=l2025 lab=vnb}
+C {lab_pin.sym} 3100 -50 0 0 {name=l2026 lab=vnb}
+C {lab_pin.sym} 3140 -20 0 0 {name=l2027 lab=vss}
+C {lab_pin.sym} 3140 -50 0 0 {name=l2028 lab=vss}
+C {asap7/nfet.sym} 3240 -50 0 0 {name=NND16 model=nmos_lvt L=40n nfin=12}
+C {lab_pin.sym} 3260 -80 0 0 {name=l2029 lab=vnb}
+C {lab_pin.sym} 3220 -50 0 0 {name=l2030 lab=vnb}
+C {lab_pin.sym} 3260 -20 0 0 {name=l2031 lab=vss}
+C {lab_pin.sym} 3260 -50 0 0 {name=l2032 lab=vss}
+T {source resistors, about 0.1 V each at tt, band 0, vctrl 0.45 V: RA and RB 400 Ohm, RC 142 Ohm, RT 133 Ohm and RU 800 Ohm hold the pbias groups at one density, RD and RE 167 Ohm. The mirror ratios are then set by resistors, which carry no mismatch} 3000 -750 0 0 0.2 0.2 {}
