@@ -79,7 +79,7 @@ One ring bench deck (band 0, 0.45 V, tt, 6 ns at 2.5 ps, as the ring bench write
 
 ### Supply rejection
 
-The IP's ring cancels its supply term at 100 MHz with R7, the lag of pbias and pc (C4, C5) and the split of C1 and C3 (the design note on ring supply rejection). That balance was set for a ring whose stages charge vtop and vbot to the rails between edges, and it does not hold for the shared-source ring. A static check (band 2, vctrl 0.332 V, tt, vdd 0.700 and 0.707 V, ring bench deck, scratch netlists) gives a fractional frequency change per fractional supply change of 0.015 for the IP, 0.56 for bf83dbf and 0.26 for bf83dbf with R7 removed (at 3.44 GHz instead of 4.00 GHz). R7 is now most of the supply term, and the remainder comes from the starve sources' output conductance. A next attempt has to find a new cancellation, probably without R7 and with the lost current made up by NPC, and then size C1 to C5 again for the ring's much smaller gate load on vpb and vnb.
+The IP's ring cancels its supply term at 100 MHz with R7, the lag of pbias and pc (C4, C5) and the split of C1 and C3 (the design note on ring supply rejection). That balance was set for a ring whose stages charge vtop and vbot to the rails between edges, and it does not hold for the shared-source ring. A static check (band 2, vctrl 0.332 V, tt, vdd 0.700 and 0.707 V, ring bench deck, scratch netlists) gives a fractional frequency change per fractional supply change of 0.015 for the IP, 0.56 for bf83dbf and 0.26 for bf83dbf with R7 removed (at 3.44 GHz instead of 4.00 GHz). With R7 removed and NPC taken to 8 x nfin=59 on 108 Ohm to make up its current, the figure is 0.30 at 3.95 GHz. R7 is therefore about half of the supply term, and the other half comes from the starve sources' output conductance and the rest of the bias. A next attempt has to find a new cancellation for the shared-source ring and then size C1 to C5 again for its much smaller gate load on vpb and vnb.
 
 ### Second stable state
 
