@@ -206,9 +206,10 @@ to R20. A row whose fix is not built says open.
        seed 5 gives 2.986 GHz for 3.0.
      - blocks range_low and range_high for a mismatched part, and lock on its channel
      - Open. The ring seed bench confirms it: 8.7 to 17 % one sigma over 8 seeds, and seeds 1 and 8 miss
-       4.0 GHz at tt. A redesign of the bias and stages on the branch ringbias reached 3.1 to 6.3 % with 732
-       transistors in the ring, which runs each ring deck 3.8 times slower, and was not taken in (the design
-       note on the ring under mismatch).
+       4.0 GHz at tt. Three attempts are recorded in the design note on the ring under mismatch. The first
+       two reached 3.1 to 6.3 % with 732 transistors in the ring and 3.8 times the deck time. The third
+       (starve sources shared by the stages, commit bf83dbf) reached 3.5 to 5.1 % at 1.29 times the deck
+       time, but its supply TIE at tt is 11.6 ps against 6. None was taken into the IP.
      - ring_seeds and loop_seeds (seed_range_low, seed_range_high, seed_channels, pending).
    * - R12
      - The pump's current spreads 20 to 26 % one sigma under mismatch (0.72 to 1.34 of nominal at tt, 0.66
@@ -254,8 +255,9 @@ to R20. A row whose fix is not built says open.
      - The ring has a second stable state. At ff_cold, band 6, 0.322 V, the operating point has even nodes at
        0.487 V and odd at 0.180 V, and a 0.3 fC kick dies away.
      - start-up of the ring at some band, vctrl and corner
-     - Open. No stable state but oscillation at any band, vctrl, corner and seed, shown from that state.
-     - Open.
+     - Open. Started from that state as an initial condition, the IP's ring and the third mismatch attempt
+       both stay latched. A latch of nfin=256 left it in one scratch run, 18 % slower, and was not taken in.
+     - Open (pending ring_latched_state_ff_cold).
    * - R17
      - The ring's frequency goes as 1/(R squared C) of the passives, so at the crossings of transistor and
        passive corners the slowest band starts above 4 GHz (4.064 at ss_hot_fast_rc, 4.046 at ff_hot_low)
