@@ -16,18 +16,26 @@ def main(argv=()):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seeds", type=int, default=len(seeds.SEEDS), help="seeds 1 to N")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--keep-going", action="store_true",
+                        help="count a failed seed and take the spread over the others")
     options = parser.parse_args(argv)
     directory = workdir("ring_seeds")
     try:
         ends = seeds.each_part(seeds.range_ends, range(1, options.seeds + 1), directory,
-                               options.workers, "ring_seeds")
+                               options.workers, "ring_seeds", keep_going=options.keep_going)
         nominal = ends.pop(None)
+        failed = [seed for seed, end in ends.items() if isinstance(end, Exception)]
+        ends = {seed: end for seed, end in ends.items() if seed not in failed}
         slow = seeds.spread([e["slow"] for e in ends.values()], nominal["slow"])
         fast = seeds.spread([e["fast"] for e in ends.values()], nominal["fast"])
     except (SimulationError, MeasureError) as error:
         print(f"ring_seeds: {error}", file=sys.stderr)
         return 1
 
+    if options.keep_going:
+        for seed in failed:
+            print(f"s{seed}_failed = 1")
+        print(f"failed_seeds = {len(failed)}")
     for seed, end in ends.items():
         print(f"s{seed}_slow_ghz = {end['slow'] / 1e9:.4f}")
         print(f"s{seed}_fast_ghz = {end['fast'] / 1e9:.4f}")

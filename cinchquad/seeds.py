@@ -10,6 +10,7 @@ from pathlib import Path
 from cinchquad import blocks, plant
 from cinchquad.measure import MeasureError
 from cinchquad.blocks import NotSettled
+from cinchquad.spice import SimulationError
 
 SEEDS = tuple(range(1, 9))
 SLOW_END = (15, blocks.WINDOW_LOW)
@@ -117,17 +118,25 @@ def spread(values, nominal):
             "worst_pct": 100 * (worst / nominal - 1)}
 
 
-def each_part(work, seeds, directory, workers, name):
+def each_part(work, seeds, directory, workers, name, keep_going=False):
     """work(part) for the nominal part and every seed, on `workers` threads, in seed order.
 
     Each part runs in its own folder. A progress line goes to stderr as each
-    part starts and ends.
+    part starts and ends. With keep_going a seed whose work fails gives its
+    error in place of a result, and the other seeds run on; the nominal part
+    must never fail.
     """
     def one(seed):
         label = "nominal" if seed is None else f"seed {seed}"
         start = time.monotonic()
         print(f"{name}: {label} started", file=sys.stderr, flush=True)
-        result = work(Part(seed, directory))
+        try:
+            result = work(Part(seed, directory))
+        except (SimulationError, MeasureError) as error:
+            if seed is None or not keep_going:
+                raise
+            print(f"{name}: {label} failed: {error}", file=sys.stderr, flush=True)
+            return error
         print(f"{name}: {label} done in {time.monotonic() - start:.0f} s", file=sys.stderr,
               flush=True)
         return result

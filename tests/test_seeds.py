@@ -155,3 +155,24 @@ def test_retune_counts_at_the_held_vctrl():
     seeds.retune(part, 0.3024)
     counted = {vctrl for _, vctrl in part.read} - {blocks.WINDOW_LOW, blocks.WINDOW_HIGH}
     assert counted == {0.3024}
+
+
+def stopped_on_seed(failing):
+    def work(part):
+        if part.seed == failing:
+            raise MeasureError("only 0 rising edges")
+        return part.seed
+    return work
+
+
+def test_each_part_stops_on_a_failed_seed_unless_told_to_keep_going(tmp_path):
+    with pytest.raises(MeasureError):
+        seeds.each_part(stopped_on_seed(2), (1, 2, 3), tmp_path, 1, "test")
+    results = seeds.each_part(stopped_on_seed(2), (1, 2, 3), tmp_path, 1, "test", keep_going=True)
+    assert results[None] is None and results[1] == 1 and results[3] == 3
+    assert isinstance(results[2], MeasureError)
+
+
+def test_each_part_never_keeps_going_past_the_nominal_part(tmp_path):
+    with pytest.raises(MeasureError):
+        seeds.each_part(stopped_on_seed(None), (1,), tmp_path, 1, "test", keep_going=True)
