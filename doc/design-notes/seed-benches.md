@@ -46,6 +46,31 @@ The loop seed bench at tt, before and after the pump's redesign (the design note
 
 The three unreachable bands are seed 1's band 0 (3.891 GHz at the top of the window) and two of seed 8's, so those parts cannot make 4.0 GHz. That is the ring's spread, and the rows stay open until the ring's redesign lands. With the pump's new spread every seed that reaches its channels keeps its crossover inside 5 to 20 MHz at tt, with 0.27 MHz to spare at the low end (seed 6). ss_hot and ff_cold were not run by hand. Their figures are in the CI run.
 
+## Fifty seeds
+
+`benches/seeds_sweep.py --seeds 50 --workers 2 --bench ring_seeds` (the ring half of `make seeds`) ran once on
+commit 8c9e144, schematic, at tt, ss_hot and ff_cold. The loop half was not run: at about 25 minutes for 8 seeds
+it would take over two hours a corner. In this run the bench keeps going past a seed that fails (`--keep-going`)
+and gives the spread over the seeds that oscillate and settle. The sign-off bench stops on the first failed seed
+instead.
+
+| Corner | seeds failed | fast end: nominal, sigma, worst, lowest | fast ends under 4.0 GHz | slow end: nominal, sigma, highest | slow ends over 3.0 GHz |
+|---|---|---|---|---|---|
+| tt | 1 (25) | 5.235 GHz, 12.2 %, -34.0 %, 3.456 GHz | 10 of 49 | 2.252 GHz, 18.9 %, 2.974 GHz | 0 of 49 |
+| ss_hot | 0 | 5.748 GHz, 8.9 %, -21.6 %, 4.509 GHz | 0 of 50 | 2.578 GHz, 12.7 %, 3.237 GHz | 6 of 50 |
+| ff_cold | 6 (8, 19, 21, 25, 43, 50) | 5.036 GHz, 14.2 %, -47.5 %, 2.643 GHz | 12 of 44 | 2.160 GHz, 22.7 %, 2.908 GHz | 0 of 44 |
+
+The budget is 4 % one sigma, so the ring misses it by three to five times over 50 seeds, which is more than the 8
+seeds of the sign-off bench showed (8.7 to 17 %). Every failed seed failed in band 15 at 0.20 V. Seed 25 at tt,
+and seeds 19, 43 and 50 at ff_cold, do not oscillate at all. Seed 25's ring at tt sits in the common-mode
+latched state of the design review (R16): ph0 and ph4 at 0.449 V, ph1 and ph5 at 0.067 V, ph2 and ph6 at 0.55 V,
+ph3 and ph7 at 0.045 V after 9.75 ns, although the bench starts it with ph0 at vdd and ph4 at vss. Along the
+single-ended path ph0 to ph7 the crossed ring is a loop of eight inverters, which has a stable latched state
+once the cross-coupled latches are too weak to pull each pair apart. Seeds 8 and 21 at ff_cold jump between two
+frequencies within the window (1.45 and 1.70 GHz, 1.20 and 1.24 GHz), and seed 25 at ff_cold gave one edge.
+A mismatched part can therefore come up dead at the bottom of the window, which makes the latched state a
+failure of the ring and not only of one deck.
+
 ## Run time
 
 A ring run costs about 7 s, and a seed reads 11 to 45 of them, as many as its search leaves bands. The loop seed bench took 18.8 minutes at tt with two ngspice runs at once (32 minutes of processor time), and the ring seed bench 1.3 minutes.
