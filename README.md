@@ -83,6 +83,21 @@ also moves the ring's frequency at a fixed band and vctrl, by up to 36 % (1.911 
 seed 1) in runs by hand on the bias before its reference amplifier, and the bench measures every seed at its own frequency without retuning (the design note on the
 quadrature bench).
 
+Over 50 seeds (the ring half of `make seeds`, commit 8c9e144, schematic) the ring's frequency at a fixed band and
+vctrl spreads far past the 4 % budget of the architecture's Mismatch section:
+
+| Corner | fast end (band 0, 0.45 V): sigma, lowest | under 4.0 GHz | slow end (band 15, 0.20 V): sigma, highest | over 3.0 GHz | failed |
+|---|---|---|---|---|---|
+| tt | 12.2 %, 3.456 GHz | 10 of 49 | 18.9 %, 2.974 GHz | 0 | 1, latched |
+| ss_hot | 8.9 %, 4.509 GHz | 0 | 12.7 %, 3.237 GHz | 6 of 50 | 0 |
+| ff_cold | 14.2 %, 2.643 GHz | 12 of 44 | 22.7 %, 2.908 GHz | 0 | 6: 3 still, 3 unsettled |
+
+A failed seed failed at the slow end. Four of them do not oscillate there, and seed 25 at tt sits in the ring's
+common-mode latched state (design review, R16). The pump's current, the other half of the loop's spread, spreads
+2.2 to 3.4 % one sigma over 16 seeds (the design note on the charge pump); its 50-seed run, the loop half of
+`make seeds`, was not made. Three recorded attempts on the ring (the design note on the ring under mismatch)
+have not brought a design that meets the budget and the supply row together.
+
 The power figure is the analog IP alone; the logic's share comes with its flow. The ASAP7 model cards carry
 no noise parameters, so the jitter figures rest on the BSIM-CMG default noise parameters. 93 to 95 % of the
 jitter comes from the ring, whose phase noise is set by the replica bias (doc/design-notes/ring-bias-noise.md).
