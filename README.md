@@ -205,17 +205,28 @@ table is not yet of the present cell; the rerun at 2x on it is open (signoff/pen
 ### At the crossings
 
 `make crossings` runs the locked rows at the four crossings of the corner ranges, outside CI (the design note
-on the corners' crossings). Its one run, on the schematic at 3967121, ended SIGNOFF FAIL: the tuning range
-misses the band from 3.0 to 4.0 GHz at three crossings, and most benches gave no value there. The run is of the
-replica bias before its reference amplifier and R7 (b071d3a), and has not been repeated on the present cell.
+on the corners' crossings). Its last run, on the schematic at 931a3cf (the present ring, bias and pump, `signoff
+run` with four cores beside other work, 66 minutes), ended SIGNOFF FAIL with 0 of 13 rows passed. The ring's
+frequency still goes as about 1/(RC) of the passives, so the range misses 3.0 GHz with fast passives and hot
+silicon and 4.0 GHz with slow passives and cold silicon, and the searches that need those ends find no band.
 
 | Row | Limit | ss_cold | ff_hot_low | ss_hot_fast_rc | ff_cold_slow_rc |
 |---|---|---|---|---|---|
-| range_low | at most 3.0 GHz | no value | 4.046, missed | 4.064, missed | no value |
-| range_high | at least 4.0 GHz | no value | 7.493 | 7.445 | no value (band 0 reached 3.859) |
-| band_overlap | at least 10 % | no value | 92.17 | 86.89 | no value |
-| supply_tie | at most 6 ps | 1.345 | no value | no value | no value |
-| loop and model rows | | no value | no value | no value | no value |
+| range_low | at most 3.0 GHz | 1.519 (no value, start) | 3.716, missed | 3.904, missed | 1.422 |
+| range_high | at least 4.0 GHz | 4.153 (no value, start) | 7.064 | 7.222 | 3.945, missed |
+| band_overlap | at least 10 % | 91.76 (no value, start) | 92.87 | 87.48 | 94.73 |
+| supply_tie | at most 6 ps | 2.005 | 2.611 | 1.613 | no value (a) |
+| lock_corners | 1 | no value (b) | 1 | 1 | no value (c) |
+| agreement_rise | at most 20 % | no value (b) | 24.05, missed | 18.77 | no value (c) |
+| agreement_peak | at most 20 % | no value (b) | 17.72 | 8.99 | no value (c) |
+| bandwidth, margin, jitter, lock time | | no value (d) | no value (e) | no value (e) | no value (c) |
+
+At ss_cold the ring bench printed its range but stopped on start_order_ok = 0, so the ring did not start in
+order from its bias ramp there, and the rows take no value. (a) The supply bench's band for 4.0 GHz does not
+move with vctrl. (b) The loop's fitted band does not rise over its VCO table. (c) No band reaches 4.0 GHz (band
+0 spans 2.250 to 3.945 GHz). (d) The model bench stopped because the pump's charge leaves its straight line by
+0.177 fC, over 3 % of 4.525 fC. (e) No band reaches 3.0 GHz. These causes are read from the benches' logs and
+were not looked into further.
 
 The full list of open rows and parts, each with its reason, is signoff/pending, which CI prints.
 

@@ -15,6 +15,18 @@ into build/) and runs it through `signoff run`, outside CI. The corners are:
 Rows set at the typical corner only (power, lock_typical, the known-answer, logic and flow rows) are left
 out, and so are the quadrature rows, whose bench is not built.
 
+## What the run of 931a3cf gave
+
+The run on the present cells (replica bias with its reference amplifier and R7, the degenerated pump) used
+`signoff run build/crossings/cinch_quad_crossings.toml -j 4` beside other work and took 66 minutes. It ended
+SIGNOFF FAIL with 0 of 13 rows passed, and the README's crossings table gives every figure. The slowest band
+still starts at 3.72 GHz (ff_hot_low) and 3.90 GHz (ss_hot_fast_rc), and band 0 tops out at 3.945 GHz at
+ff_cold_slow_rc, so the range misses by about as much as before (the reference amplifier did not change the
+1/(RC) dependence). The windows now stretch with the period, so the ring bench gave its range at every
+crossing, but at ss_cold it stopped on start_order_ok = 0: the ring did not come up in order from its bias
+ramp there. Where a band for the channel exists (ff_hot_low and ss_hot_fast_rc) the loop locked, supply_tie
+was 2.611 and 1.613 ps, and agreement_rise was 24.05 % (missed) and 18.77 %.
+
 ## What the run of 3967121 gave
 
 One run on the schematic, with `signoff run ... -j 4` beside another sign-off run, took 28 minutes and ended
@@ -54,4 +66,4 @@ the passives' spread out of the frequency (for example a ring current set from t
 on-chip resistor, and band capacitors from devices rather than ideal capacitors) or widen the bands' span
 past it. That is not done yet, and the rows stand on the pending list as project rows. The benches'
 frequency windows now stretch to four periods on a slow band, so slow bands are measured instead of failing
-(the design note on measurement windows), but `make crossings` has not been run since.
+(the design note on measurement windows), and the run of 931a3cf above is on those windows.
