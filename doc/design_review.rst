@@ -196,8 +196,11 @@ to R20. A row whose fix is not built says open.
      - blocks lock at three crossings
      - Open. The passives' spread must come out of the ring's frequency (current from iref instead of an
        on-chip resistor, band capacitors from devices) or the bands must span past it. The benches' windows
-       must also hold a set number of cycles, since below about 2 GHz they stop with too few edges.
-     - make crossings, run of 3967121 (design note on the corners' crossings); pending crossings_range_low,
+       must also hold a set number of cycles, since below about 2 GHz they stop with too few edges. The
+       windows now stretch with the period. The rerun on 931a3cf gives 3.716 and 3.904 GHz for the slowest
+       band at ff_hot_low and ss_hot_fast_rc and 3.945 GHz for the fastest at ff_cold_slow_rc, so the range
+       still misses, and the ring did not start in order at ss_cold.
+     - make crossings, runs of 3967121 and 931a3cf (design note on the corners' crossings); pending crossings_range_low,
        crossings_range_high and crossings
    * - R11
      - Mismatch moves the ring's frequency at a band and vctrl by about 12 % one sigma, so some parts cannot
