@@ -493,7 +493,7 @@ C {asap7/res.sym} 1600 100 0 0 {name=R8 value="\{100k*rscale\}"}
 C {lab_pin.sym} 1600 70 0 0 {name=l371 lab=x}
 C {lab_pin.sym} 1600 130 0 0 {name=l372 lab=pbias}
 T {R8 gives x a DC path to pbias. Without it the operating point of a ring deck at ff_cold failed for one band, and it moves nbias by only 0.2 mV at tt} 1600 180 0 0 0.2 0.2 {}
-T {power-down, pd high: pbias, vpb to vdd and nbias, vnb, start, vcg to vss, with R2, R7 and the vctrl gate opened. Every clamp is off while running, and no switch sits where its threshold could set a current} 3000 -720 0 0 0.2 0.2 {}
+T {power-down, pd high: pbias and vpb to vdd, nbias, vnb, start, vcg, ob and oa to vss, and R2, R7 and the vctrl gate opened. Every clamp is off while running, and no switch sits where its threshold could set a current} 3000 -720 0 0 0.2 0.2 {}
 T {pd inverter, nfin=2} 3000 -660 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 3000 -600 0 0 {name=NQI1 model=pmos_lvt L=20n nfin=2}
 C {lab_pin.sym} 3020 -630 0 0 {name=l373 lab=vdd}
@@ -505,7 +505,7 @@ C {lab_pin.sym} 3020 -480 0 0 {name=l377 lab=pd_b}
 C {lab_pin.sym} 2980 -450 0 0 {name=l378 lab=pd}
 C {lab_pin.sym} 3020 -420 0 0 {name=l379 lab=vss}
 C {lab_pin.sym} 3020 -450 0 0 {name=l380 lab=vss}
-T {clamps, rvt nfin=2, L=40n: their leakage is some nA into nodes that carry tens of uA or more} 3200 -660 0 0 0.2 0.2 {}
+T {clamps rvt nfin=2, L=40n, where only leakage has to be held. The pbias pull-up (lvt nfin=8, L=20n) and the nbias clamp (lvt nfin=4, L=20n) are stronger, because with 2 rvt fins the reference held itself on at 1.2 mA} 3200 -660 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 3200 -600 0 0 {name=NQP1 model=pmos_lvt L=20n nfin=8}
 C {lab_pin.sym} 3220 -630 0 0 {name=l381 lab=vdd}
 C {lab_pin.sym} 3180 -600 0 0 {name=l382 lab=pd_b}
@@ -542,7 +542,7 @@ C {lab_pin.sym} 3020 -280 0 0 {name=l405 lab=vdd}
 C {lab_pin.sym} 2980 -250 0 0 {name=l406 lab=pd}
 C {lab_pin.sym} 3020 -220 0 0 {name=l407 lab=r2top}
 C {lab_pin.sym} 3020 -250 0 0 {name=l408 lab=vdd}
-T {R7 switch, nfin=1024, L=20n: 7 Ohm at tt (6 to 10 over the corners), a 2 mV drop. R7 is 7 Ohm short of 1.3k to match, so vnb is where it was to 1 uV at tt and 0.02 mV at the other corners. A 15 mV shift of the switch moves its resistance by 3 %, which is 0.02 % of R7's current} 3200 -300 0 0 0.2 0.2 {}
+T {R7 switch, 2 x nfin=512, L=20n (one device of 1024 fins gave a false operating point at ff_cold): 7 Ohm at tt (6 to 10 over the corners), a 2 mV drop. R7 is 7 Ohm short of 1.3k to match, so vnb is where it was to 1 uV at tt and 0.02 mV at the other corners. A 15 mV shift of the switch moves its resistance by 3 %, which is 0.02 % of R7's current} 3200 -300 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 3200 -250 0 0 {name=NQS2 model=pmos_lvt L=20n nfin=512}
 C {lab_pin.sym} 3220 -280 0 0 {name=l409 lab=vdd}
 C {lab_pin.sym} 3180 -250 0 0 {name=l410 lab=pd}
@@ -575,3 +575,9 @@ C {lab_pin.sym} 3820 -480 0 0 {name=l425 lab=oa}
 C {lab_pin.sym} 3780 -450 0 0 {name=l426 lab=pd}
 C {lab_pin.sym} 3820 -420 0 0 {name=l427 lab=vss}
 C {lab_pin.sym} 3820 -450 0 0 {name=l428 lab=vss}
+T {replica pull-up: with vpb at vdd and nbias at vss the OTA's pair would still conduct from vpb into oa whenever the floating replica node sat low, 13 uA at ff_cold} 3440 -700 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3440 -600 0 0 {name=NQP3 model=pmos_rvt L=40n nfin=2}
+C {lab_pin.sym} 3460 -630 0 0 {name=l433 lab=vdd}
+C {lab_pin.sym} 3420 -600 0 0 {name=l434 lab=pd_b}
+C {lab_pin.sym} 3460 -570 0 0 {name=l435 lab=replica}
+C {lab_pin.sym} 3460 -600 0 0 {name=l436 lab=vdd}
