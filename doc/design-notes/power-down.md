@@ -83,6 +83,10 @@ Powered down, the ring and bias draw 0.45 % of their running current at ss_hot a
 
 With pd low the ring bench at tt (`signoff sim signoff/cinch_quad.toml ring --corner tt`, on ba44561 and on 777da77) gives range_low 2.2516 GHz, range_high 5.2351 GHz, band_overlap 92.94 % and start_order_ok 1, the same as before pd was added (3c71c20). One ring bench deck (band 8 at 0.325 V, band 0 at 0.20 V and band 15 at 0.45 V, one after another on a shared machine) took 9.2, 9.2 and 8.2 s on ba44561 against 8.7, 7.8 and 10.4 s on fe7ff53 in the same session, so the 16 added devices do not change the run time beyond the machine's own spread. The frequencies of those decks agree to 0.001 %.
 
+### Ring released from power-down
+
+`.venv/bin/python benches/blocks/ring_release.py --corner tt` on the files of e7642d1 with this script added (schematic) starts the ring at band 7 and vctrl 0.325 V from its powered-down operating point and lets pd fall at 2 ns. A 0.3 fC kick into ph0 just after the release breaks the simulated ring's balance, as in the ring bench's start. Before the release the deck draws 1.34 uA, the ring's leakage plus the load inverters on its still phases. vnb is within 1 % of its final 0.3233 V 5.4 ns after the release, far inside the 128 ns bias wait, and vnb and vpb end where the bias's operating point puts them. The eight phases rise in order from 10 ns on, and the ring runs at 3.296 GHz, the ring bench's figure for band 7 at 0.325 V (3.2964 GHz).
+
 ### Pump and hold switch
 
 From the schematic with `make powerdown` on the files of e45ab97 (the run was made on the working tree that was committed as e45ab97 before this note). Supply currents are from vdd, iref is into the pin.
@@ -139,7 +143,7 @@ With `--seeds 16` on the files of e45ab97 the spread over seeds is Icp 2.75 % on
 ## Open points
 
 - No figure of the pump and hold switch at ff_cold (see Results).
-- The ring's and bias's figures are operating points. No transient from pd high to pd low has been run, so the ring's start after power-down and its time against the 128 ns bias wait are not known. The start-up path (R2, NS2) is the one the ring bench's supply-ramp start uses, with start released by its clamp instead of by the supply.
+- The ring's release from power-down has been run at tt only.
 - The hold switch's settling deck was not rerun with the new cell.
 - No transient of pd has been run. The pump is not used until the release, at least 284 reference cycles after pd falls, so its servo has over a microsecond to pull the up gate down from vdd. The hold switch must hold from the bias step, when pd falls and hold rises on the same cycle, and its pd_b inverter drives only a few fins. Neither has been measured.
 - The iref pin is opened in power-down, so the source outside the IP must stand an open load and settle again within the bias wait. Whatever feeds iref is outside the IP and not modelled beyond the bench's mirror.
