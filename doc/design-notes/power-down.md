@@ -85,7 +85,7 @@ With pd low the ring bench at tt (`signoff sim signoff/cinch_quad.toml ring --co
 
 ### Ring released from power-down
 
-`.venv/bin/python benches/blocks/ring_release.py --corner tt` on the files of e7642d1 with this script added (schematic) starts the ring at band 7 and vctrl 0.325 V from its powered-down operating point and lets pd fall at 2 ns. A 0.3 fC kick into ph0 just after the release breaks the simulated ring's balance, as in the ring bench's start. Before the release the deck draws 1.34 uA, the ring's leakage plus the load inverters on its still phases. vnb is within 1 % of its final 0.3233 V 5.4 ns after the release, far inside the 128 ns bias wait, and vnb and vpb end where the bias's operating point puts them. The eight phases rise in order from 10 ns on, and the ring runs at 3.296 GHz, the ring bench's figure for band 7 at 0.325 V (3.2964 GHz).
+`.venv/bin/python benches/blocks/ring_release.py --corner tt` (schematic, on the files of ab8b9e4; the run was made just before the script's argument handling was simplified for that commit, which does not touch the deck) starts the ring at band 7 and vctrl 0.325 V from its powered-down operating point and lets pd fall at 2 ns. A 0.3 fC kick into ph0 just after the release breaks the simulated ring's balance, as in the ring bench's start. Before the release the deck draws 1.34 uA, the ring's leakage plus the load inverters on its still phases. vnb is within 1 % of its final 0.3233 V 5.4 ns after the release, far inside the 128 ns bias wait, and vnb and vpb end where the bias's operating point puts them. The eight phases rise in order from 10 ns on, and the ring runs at 3.296 GHz, the ring bench's figure for band 7 at 0.325 V (3.2964 GHz).
 
 ### Pump and hold switch
 
