@@ -83,6 +83,8 @@ Powered down, the ring and bias draw 0.45 % of their running current at ss_hot a
 
 With pd low the ring bench at tt (`signoff sim signoff/cinch_quad.toml ring --corner tt`, on ba44561 and on 777da77) gives range_low 2.2516 GHz, range_high 5.2351 GHz, band_overlap 92.94 % and start_order_ok 1, the same as before pd was added (3c71c20). One ring bench deck (band 8 at 0.325 V, band 0 at 0.20 V and band 15 at 0.45 V, one after another on a shared machine) took 9.2, 9.2 and 8.2 s on ba44561 against 8.7, 7.8 and 10.4 s on fe7ff53 in the same session, so the 16 added devices do not change the run time beyond the machine's own spread. The frequencies of those decks agree to 0.001 %.
 
+The supply bench is the one figure that moved with pd low. `signoff sim signoff/cinch_quad.toml supply --corner tt` gives tie_added_pp_ps 1.676 ps on ba44561 against 1.776 ps on fe7ff53, run in the same session, and the ring's own figures moved with it (ring_tie_added_pp_ps 2.522 against 2.635 ps, ring_delay_ps_per_mv 0.2109 against 0.2197). f_clk0 (3.9992 GHz) and ring power (4.487 mW) are unchanged. The bias's DC operating point is unchanged to 1 uV at tt, so the change is in its response to supply ripple. We expect it comes from the new devices whose gates sit on pd_b, which follows vdd, and from the R7 switch and the transmission gate, but we have not traced it to a device. The TIE is 6 % lower, and the ring's cancellation at 100 MHz depends on the lags of pbias and pc, so any later change to these devices must be checked on this bench.
+
 ### Ring released from power-down
 
 `.venv/bin/python benches/blocks/ring_release.py --corner tt` (schematic, on the files of ab8b9e4; the run was made just before the script's argument handling was simplified for that commit, which does not touch the deck) starts the ring at band 7 and vctrl 0.325 V from its powered-down operating point and lets pd fall at 2 ns. A 0.3 fC kick into ph0 just after the release breaks the simulated ring's balance, as in the ring bench's start. Before the release the deck draws 1.34 uA, the ring's leakage plus the load inverters on its still phases. vnb is within 1 % of its final 0.3233 V 5.4 ns after the release, far inside the 128 ns bias wait, and vnb and vpb end where the bias's operating point puts them. The eight phases rise in order from 10 ns on, and the ring runs at 3.296 GHz, the ring bench's figure for band 7 at 0.325 V (3.2964 GHz).
@@ -144,6 +146,7 @@ With `--seeds 16` on the files of e45ab97 the spread over seeds is Icp 2.75 % on
 
 - No figure of the pump and hold switch at ff_cold (see Results).
 - The ring's release from power-down has been run at tt only.
+- The change of the supply bench's TIE with pd low (1.776 to 1.676 ps at tt) is not traced, and the supply bench has not been run at ss_hot or ff_cold.
 - The hold switch's settling deck was not rerun with the new cell.
 - No transient of pd has been run. The pump is not used until the release, at least 284 reference cycles after pd falls, so its servo has over a microsecond to pull the up gate down from vdd. The hold switch must hold from the bias step, when pd falls and hold rises on the same cycle, and its pd_b inverter drives only a few fins. Neither has been measured.
 - The iref pin is opened in power-down, so the source outside the IP must stand an open load and settle again within the bias wait. Whatever feeds iref is outside the IP and not modelled beyond the bench's mirror.
