@@ -241,8 +241,7 @@ From a fresh clone on a machine with ngspice, xschem, the ASAP7 kit under $PDK_R
 block's characterisation script at tt, ss_hot and ff_cold, `make bias` prints the replica OTA's tail headroom
 at each corner, `make hold` characterises the vctrl hold switch, `make hold-release` releases hold into lock
 at tt, ss_hot and ff_cold and compares the acquisition with the model's, `make powerdown` prints the ring's, the
-bias's, the pump's and the hold switch's supply currents with pd low and high at the three corners and then
-releases the ring from power-down, `make noise` prints the ring's and
+bias's, the pump's and the hold switch's supply currents with pd low and high at the three corners, `make noise` prints the ring's and
 pump's noise inputs at the three corners, `make phase-noise-plot` runs the model bench at tt and plots the
 worst channel's phase noise by source, `make loop-whole` runs the whole loop on transistors for 400 ns with
 its lock transient plotted, and `make behavioural` runs the behavioural loop. `make lint`, `make synth` and
