@@ -75,10 +75,9 @@ hold: setup netlists
 hold-release: setup netlists
 	$(PYTHON) benches/hold_release.py
 
-# supply currents with pd low and high, then the ring's release from power-down, at tt, ss_hot and ff_cold
+# pump and hold switch supply currents with pd low and high, at tt, ss_hot and ff_cold
 powerdown: setup netlists
 	$(PYTHON) benches/blocks/powerdown_char.py
-	$(PYTHON) benches/blocks/ring_release.py
 
 # ring ISF and phase noise, pump noise, at tt, ss_hot and ff_cold
 noise: setup netlists
