@@ -100,3 +100,9 @@ With `--seeds 16` on the files of e45ab97 the spread over seeds is Icp 2.75 % on
 - No transient of pd has been run. The pump is not used until the release, at least 284 reference cycles after pd falls, so its servo has over a microsecond to pull the up gate down from vdd. The hold switch must hold from the bias step, when pd falls and hold rises on the same cycle, and its pd_b inverter drives only a few fins. Neither has been measured.
 - The iref pin is opened in power-down, so the source outside the IP must stand an open load and settle again within the bias wait. Whatever feeds iref is outside the IP and not modelled beyond the bench's mirror.
 - In power-down vctrl is undriven, and the pump's and the hold switch's leakages meet on it with the filter. Where it settles and what the replica bias does with it have not been run.
+
+## Ring and replica bias: built, then taken out
+
+A pd input on the replica bias and the ring (16 devices: clamps at the rails, a transmission gate into the master's vctrl gates, and two series PMOS of 512 fins on R7) was merged as ce42b08 and reverted in a1cd088, so the ring and its bias again have no pd. With pd low it left the ring bench unchanged at tt and moved the supply bench's TIE at tt from 1.776 to 1.676 ps, and with pd high the ring and bias drew 1.07 uA at tt, 33.8 uA at ss_hot and 53.8 nA at ff_cold (schematic, `benches/blocks/powerdown_char.py` on ba44561).
+
+The clean-clone CI run of ce42b08 then gave no jitter figure at ff_cold. The model bench's ISF settling deck (band 0, vctrl 0.353 V, ff_cold) oscillated at full swing with vnb and vpb at 0.301 and 0.403 V, but ngspice reported -9 to -17 MA through the ring's supply, so its solution is not physical, and the bench found too few edges to judge the bias's settling. The same kind of false solution had shown up while the cell was built, with a single R7 switch of 1024 fins, whose internal drain converged at -5.8 kV at ff_cold. Splitting the switch in two did not remove it in every deck. The cause is most likely the node between the R7 switches and R7, which has no DC path but through those devices, but that was not run down. The next attempt should put R7's switch where the node it leaves is tied by the circuit (for example between R7 and the master), and run the model bench at ff_cold before it is merged.
