@@ -242,9 +242,10 @@ to R20. A row whose fix is not built says open.
      - power of a disabled or failed IP
      - Hold is high only from the bias wait to the release and for a retry's preset, and it clears the PFD
        through a new clear input, so the pump is idle. The logic drives power_down in reset, IDLE and
-       FAILED, but no analog cell has its port yet, so the power-down is open.
+       FAILED, and the pump and hold switch take it as pd. The ring and its bias do not: their pd was
+       reverted after a false operating point at ff_cold, so the power-down is open.
      - Logic cases for hold and power_down through bring-up, failure and retry (make logic, 21 cases), the
-       PFD script's clear check, make hold; pending power_down.
+       PFD script's clear check, make hold, make powerdown; pending power_down.
    * - R15
      - The lock time's calibration share rests on fixed typical figures, because the model bench's plant has
        no quadrature keys. With the measured 19 to 35 degree errors before trim the calibration would end in
