@@ -354,26 +354,27 @@ two cores for most of its time.
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 0964f47 (SIGNOFF OPEN,
-exit 0, 50.3 minutes), where `signoff run` runs up to eight bench runs at once on 8 cores, with nothing else
-running but reading files (the loop and loop seed benches run two ngspice processes for most of their time).
-Each bench's time-out in signoff/cinch_quad.toml is at least 2.5 times its longest corner here. The time-outs
-of loop, loop_seeds and model were raised to that after this run (from 75, 60 and 60 minutes), and no run
-followed. The pump's 372 transistors doubled the loop and power benches' time (15 and 10.5 minutes in the run
-of 2a1d81f), and the two seed benches are new, so CI is over the 45 minutes aimed at (pending ci_time).
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of ce42b08 (59.3 minutes),
+where `signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running. That commit
+carried a power-down input on the ring and its bias, which was reverted after the run because the model bench
+gave no jitter figure at ff_cold with it (the design note on power-down), so the run ended SIGNOFF FAIL and no
+clean-clone run of the present commit followed. Each figure is the time from a bench's start to its end in
+that run, read from its log files. Each bench's time-out in signoff/cinch_quad.toml is at least 2.5 times its
+longest corner here; those of supply, power, loop and loop_seeds were raised to that after the run. CI is
+over the 45 minutes aimed at (pending ci_time).
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 5.9 min | 5.6 min | 6.6 min | 40 min |
-| supply | 11.1 min | 10.3 min | 13.3 min | 45 min |
-| quadrature | 8.3 min | 7.8 min | 8.1 min | 30 min |
-| power | 18.7 min | | | 60 min |
-| loop | 31.7 min | 31.8 min | 32.4 min | 85 min |
-| model | 17.9 min | 16.9 min | 24.9 min | 65 min |
-| ring_seeds | 1.8 min | 1.8 min | 2.4 min | 20 min |
-| loop_seeds | 23.6 min | 25.0 min | 17.5 min (stopped on seed 6) | 65 min |
+| ring | 7.3 min | 6.4 min | 8.6 min | 40 min |
+| supply | 12.8 min | 12.5 min | 18.8 min | 48 min |
+| quadrature | 10.3 min | 9.9 min | 11.7 min | 30 min |
+| power | 26.7 min | | | 67 min |
+| loop | 38.1 min | 37.5 min | 37.5 min | 96 min |
+| model | 24.1 min | 22.3 min | 20.7 min | 65 min |
+| ring_seeds | 2.0 min | 2.9 min | 3.1 min | 20 min |
+| loop_seeds | 22.8 min | 28.7 min | 16.6 min (stopped) | 72 min |
 | model_kat, logic | 0.0 min, 0.2 min | | | 2 min, 3 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 50.3 min | | | |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 59.3 min | | | |
 
 The loop bench's preset takes 3 to 4 minutes of its time, and the twenty cycles of the whole IP most of the
 rest, with the settling run and the model's block runs beside them. In the run of 160486d, before the bias's
