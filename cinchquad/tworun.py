@@ -142,6 +142,13 @@ def _run(directory, name, **deck):
         spice.run(settling_deck(tstep="1p", **deck), directory, name)
 
 
+def timing_edges(directory, name, vdd):
+    """fb's rising edges and the ring-to-fb delay, read from a timing run's file."""
+    t, (fb, ring) = spice.read_wrdata(directory / f"{name}_timing.dat", 2, openloop.TIMING_STOP)
+    fb_edges = measure.rising_edges(t, fb, 0.5 * vdd)
+    return fb_edges, openloop.fb_delay(measure.rising_edges(t, ring, 0.5 * vdd), fb_edges)
+
+
 def timed_driver(directory, point, name, hold=None):
     """Timing run with the reference held low; returns fb's edges, the ring-to-fb delay and the driver delay.
 
@@ -155,10 +162,7 @@ def timed_driver(directory, point, name, hold=None):
         _run(directory, f"{name}_timing", point=point, title=title,
              stop=openloop.TIMING_STOP, data_file=f"{name}_timing.dat",
              saves=("v(fb)", "v(ring)"), driver_delay=driver_delay, hold=hold)
-        t, (fb, ring) = spice.read_wrdata(directory / f"{name}_timing.dat", 2,
-                                          openloop.TIMING_STOP)
-        fb_edges = measure.rising_edges(t, fb, 0.5 * vdd)
-        delay = openloop.fb_delay(measure.rising_edges(t, ring, 0.5 * vdd), fb_edges)
+        fb_edges, delay = timing_edges(directory, name, vdd)
         if abs(delay - point["fb_delay_s"]) <= DELAY_TOLERANCE:
             break
         driver_delay += delay - point["fb_delay_s"]
@@ -238,10 +242,7 @@ def hold_release_run(directory, point, phase, cycles, name="hold_release"):
 
 def hold_release_read(directory, phase, cycles, name="hold_release"):
     """What hold_release_run returned, read again from the files of its last run."""
-    vdd = spice.corner_value("vdd", 0.7)
-    t, (fb, ring) = spice.read_wrdata(directory / f"{name}_timing.dat", 2, openloop.TIMING_STOP)
-    fb_edges = measure.rising_edges(t, fb, 0.5 * vdd)
-    delay = openloop.fb_delay(measure.rising_edges(t, ring, 0.5 * vdd), fb_edges)
+    fb_edges, delay = timing_edges(directory, name, spice.corner_value("vdd", 0.7))
     _, _, first = release_edges(fb_edges, phase, cycles)
     stop = release_stop(first, cycles)
     t, waves = spice.read_wrdata(directory / f"{name}.dat", len(HELD_SAVES), stop)
