@@ -37,12 +37,17 @@ def main(argv=()):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seeds", type=int, default=len(seeds.SEEDS), help="seeds 1 to N")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--keep-going", action="store_true",
+                        help="count a failed seed and take the spread over the others")
     options = parser.parse_args(argv)
     directory = workdir("loop_seeds")
     try:
         held = blocks.held_vctrl(directory)
         parts = seeds.each_part(lambda part: part_plant(part, held), range(1, options.seeds + 1),
-                                directory, options.workers, "loop_seeds")
+                                directory, options.workers, "loop_seeds",
+                                keep_going=options.keep_going)
+        failed = [seed for seed, part in parts.items() if isinstance(part, Exception)]
+        parts = {seed: part for seed, part in parts.items() if seed not in failed}
         ratio = charge_gain_ratio(directory)
         record = {"fref": plant.FREF, "treset": blocks.pfd_reset_width(directory),
                   "tdiv": blocks.divider_delay(directory), **blocks.loop_filter()}
@@ -50,6 +55,10 @@ def main(argv=()):
     except (SimulationError, MeasureError) as error:
         print(f"loop_seeds: {error}", file=sys.stderr)
         return 1
+    if options.keep_going:
+        for seed in failed:
+            print(f"s{seed}_failed = 1")
+        print(f"failed_seeds = {len(failed)}")
     print(f"held_vctrl_v = {held:.4f}")
     print(f"charge_gain_ratio = {ratio:.4f}")
     for name, value in figures.items():

@@ -27,8 +27,7 @@ def main(argv=()):
             with corners.at_corner(corner, spice.ROOT / "build" / "runs" / "seeds" / bench) as path:
                 command = [sys.executable, str(spice.ROOT / "benches" / f"{bench}.py"),
                            "--seeds", str(options.seeds), "--workers", str(options.workers)]
-                if bench == "ring_seeds":
-                    command.append("--keep-going")
+                command.append("--keep-going")
                 result = subprocess.run(command, capture_output=True, text=True)
             (path / "figures.txt").write_text(result.stdout)
             (path / "progress.log").write_text(result.stderr)
