@@ -95,3 +95,25 @@ cycles of the settling run they differ by at most 0.44 ps, both runs lock, and t
 32 cycles is -1.42 ps at 2 ps and -1.06 ps at 1 ps, which is the -1.06 ps that the clean-clone run of 160486d
 gave when its settling deck had fallen back to 1 ps. Both stay inside the 0.5 ps allowed; the static offset
 at ff_cold moves with the step by about 0.36 ps.
+
+## Settling deck at a coarser step, for CI time
+
+The settling deck is the largest single cost of CI after the whole IP's twenty cycles: 1418 s at tt in the
+clean-clone run of ce42b08, because `.tran 2p` also caps the step at 2 ps for all 420 ns. Its fastest
+signal is the behavioural ring at 4 GHz, so 5 ps would be 50 points a cycle, and 20 ps would do for the
+250 MHz reference and fb. We ran that run's own decks (tt, ss_hot, ff_cold, the pump with pd as at HEAD) by
+hand with a maximum step of 3 to 5 ps, against its 2 ps output:
+
+| Corner | Maximum step | Run | Result |
+|---|---|---|---|
+| tt | 2 ps | 1418 s (in CI) | locked, offset -0.498 ps, spread 0.122 ps, 1 ps reached after 172 ns |
+| tt | 3 ps | 762 s | locked, offset -0.711 ps, spread 0.185 ps, 1 ps after 164 ns; errors within 0.56 ps of 2 ps |
+| tt | 5 ps | 132 s | stopped at 112 ns with "timestep too small" |
+| tt | 10 ps | 8 s | stopped at 0.41 ns |
+| ff_cold | 3 ps | 217 s | stopped at 100 ns |
+
+Over the first five cycles after the step a 1 ps run agreed with 2 ps within 0.07 ps, with 5 ps within
+0.34 ps. The stops come at or just after a reference edge, and ngspice's debug output names node iref as NaN
+first. The same stop at 5 ps came with the pump of 9331803, before pd and its transmission gate on iref, and
+with 20 fF on iref, with ring not bridged to an analog node, and under gear (at 2.3 ns). So the deck keeps 2 ps, which
+has run at every corner, and the CI time stays over its aim (signoff/pending, ci_time).
