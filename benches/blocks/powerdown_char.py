@@ -62,9 +62,8 @@ HOLDS += [(f"hold_off_{vctrl_label(v)}", 1, 0, v) for v in FORCED_VCTRL]
 HOLDS += [("hold_off_held", 1, 1, WINDOW_MID)]
 
 
-# The powered-down pumps' internal nodes sit on leakage alone, and their operating point
-# converges only through ngspice's transient start, which fails in a deck with the running
-# copies. Each group therefore gets its own deck.
+# One deck a group, because the three small decks take 2.7 s at tt and one deck with
+# every copy 11.6 s.
 GROUPS = {"pump_running": (PUMPS[:1], []), "pump_off": (PUMPS[1:], []), "hold": ([], HOLDS)}
 
 

@@ -241,7 +241,8 @@ From a fresh clone on a machine with ngspice, xschem, the ASAP7 kit under $PDK_R
 block's characterisation script at tt, ss_hot and ff_cold, `make bias` prints the replica OTA's tail headroom
 at each corner, `make hold` characterises the vctrl hold switch, `make hold-release` releases hold into lock
 at tt, ss_hot and ff_cold and compares the acquisition with the model's, `make powerdown` prints the pump's and
-hold switch's supply currents with pd low and high at the three corners, `make noise` prints the ring's and
+hold switch's supply currents with pd low and high at the three corners (powered down, the two draw 51.5 nA,
+2.10 uA and 2.0 nA together at tt, ss_hot and ff_cold, schematic, on 63a41c5), `make noise` prints the ring's and
 pump's noise inputs at the three corners, `make phase-noise-plot` runs the model bench at tt and plots the
 worst channel's phase noise by source, `make loop-whole` runs the whole loop on transistors for 400 ns with
 its lock transient plotted, and `make behavioural` runs the behavioural loop. `make lint`, `make synth` and
@@ -268,7 +269,7 @@ several schematics was done by small scripts that are not kept, and the .sch fil
 |---|---|---|---|
 | Phase detector | pfd | 38 | doc/design-notes/pfd.md |
 | Lock sampler | lock_sampler | 34 | doc/design-notes/lock_sampler.md |
-| Charge pump and filter | cp, lpf | 378 | doc/design-notes/cp.md, power-down.md |
+| Charge pump and filter | cp, lpf | 383 | doc/design-notes/cp.md, power-down.md |
 | vctrl hold switch | hold_switch | 20 | doc/design-notes/hold-switch.md, power-down.md |
 | Ring, band bank, replica bias | ring_stage, band_cell, replica_bias (spice/ring.sp) | 184 | doc/design-notes/vco.md |
 | Divider | tspc_23, tspc_dff, aoi21, swallow_decode, tap_buffer (spice/divider.sp) | 83 | doc/design-notes/divider.md |

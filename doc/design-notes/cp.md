@@ -19,7 +19,7 @@ iref is an external pin and Icp follows it one for one. We assume it arrives wit
 
 ## Devices
 
-The pump has 378 transistors, 15 resistors and 3 capacitors. Every transistor is L=40n unless the table says otherwise, and every resistor is written as `{value*rscale}`.
+The pump has 383 transistors, 15 resistors and 3 capacitors. Every transistor is L=40n unless the table says otherwise, and every resistor is written as `{value*rscale}`.
 
 | Group | Devices | Resistor | Reason |
 |---|---|---|---|
@@ -34,7 +34,7 @@ The pump has 378 transistors, 15 resistors and 3 capacitors. Every transistor is
 | servo loads and output mirrors | 4 groups of 8 x pmos_lvt nfin=1 | 16k each | 40 mV of degeneration cuts their share of the offset |
 | servo fold | 2 groups of 8 x nmos_lvt nfin=1 | 32k each | 80 mV of degeneration |
 | compensation | 1 pF dummy to vss, 0.4 pF source gate to dummy, 0.2 pF source gate to vdd | | ideal, scaled by cscale |
-| power-down | pd inverter (nfin=2), iref transmission gate (nfin=8 a side, L=20n), nmos_rvt clamp on the mirror gate and pmos_rvt pull-up on the source gate (nfin=2, L=40n) | | none of them sets a current, see the design note on power-down |
+| power-down | pd inverter (nfin=2), iref transmission gate (nfin=8 a side, L=20n), nmos_rvt clamp on the mirror gate and pmos_rvt pull-up on the source gate (nfin=2, L=40n), rvt clamps of nfin=1, L=40n on the dummy node, the servo's loads, tail and fold | | none of them sets a current, see the design note on power-down |
 
 The dn steering switches are named Ndn1 to Ndn4 and Ndnb1 to Ndnb4, and the rest-state measurement reads the sink current as the sum of their channel currents. Their gates now load each PFD output with about 1.9 fF (dn and dnb) and 2.6 fF (up and upb) at tt, against 0.36 and 0.54 fF before, as the BSIM-CMG gate capacitance of one operating point gives it. The model bench's charge run drives the real pump from the real PFD, so its figures include that load.
 
@@ -176,4 +176,4 @@ Along the way, single runs at 64 seeds of codes 0 and 15 at ss_hot and ff_cold c
 
 ## Open points
 
-The pump now has 372 transistors (378 with its power-down) against 69, and a transient of the pump alone takes about ten times as long. The loop, power and model benches, which include the pump, slow down by a share that the next CI run will show. The PFD bench loads each output with 1 fF, now below the steering switches' 1.9 and 2.6 fF, so its reset width and edges are optimistic against the real load until its load is raised. One seed in 16 still exceeds 3 % of up/down mismatch at ss_hot at the window's ends (3.9 % at most), which smaller sink drops at vctrl 0.2 V or a quieter servo would remove. The servo's step response on vctrl was not measured again after its pair and loads changed. The held currents and the charge curve above show no sign of a problem, but the step test (5 to 15 ns before) is still to be repeated, and a slow servo means the pump carries some mismatch while vctrl slews during acquisition.
+The pump now has 372 transistors (383 with its power-down) against 69, and a transient of the pump alone takes about ten times as long. The loop, power and model benches, which include the pump, slow down by a share that the next CI run will show. The PFD bench loads each output with 1 fF, now below the steering switches' 1.9 and 2.6 fF, so its reset width and edges are optimistic against the real load until its load is raised. One seed in 16 still exceeds 3 % of up/down mismatch at ss_hot at the window's ends (3.9 % at most), which smaller sink drops at vctrl 0.2 V or a quieter servo would remove. The servo's step response on vctrl was not measured again after its pair and loads changed. The held currents and the charge curve above show no sign of a problem, but the step test (5 to 15 ns before) is still to be repeated, and a slow servo means the pump carries some mismatch while vctrl slews during acquisition.

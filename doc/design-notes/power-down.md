@@ -6,13 +6,14 @@ The ring, the replica bias and its reference do not have the input yet, so in po
 
 ## Pump
 
-With pd high the pump is cut in three places:
+With pd high the pump is cut in three places, and the nodes that these cuts leave behind are clamped:
 
 - A transmission gate between the iref pin and the diode opens, so the 20 uA from outside has nowhere to go and the pin rises to the source's compliance.
 - An NMOS clamp pulls the mirror gate (iref_gate) to vss. That one node is the gate of the diode, of every sink and of the servo's tail, so the sinks and the servo amplifier stop together.
 - A PMOS pull-up holds the up source's gate at vdd. This is needed because in power-down hold is low, so the PFD is not cleared, and with fb stopped up stays high after the next ref edge. Without the pull-up the servo's output would float and the up source could push into vctrl.
+- Five small clamps hold the inner nodes that would otherwise sit on leakage alone. The dummy node goes to vss, and with it the sinks' drains through the dnb switches. The servo's two load nodes and its tail go to vdd, so every device of the servo's input stage has no voltage across it. The fold goes to vss. The tail is clamped to vdd and not to vss because at vss the pair's vctrl side would conduct from the clamped loads.
 
-None of these devices sets a current while pd is low. The transmission gate sits on the drain side of the diode, so its drop moves only the pin voltage (0.383 V at tt against the diode's own drain). The clamps are off and leak a few pA into nodes that carry 20 uA or sit on the servo's output. A switch in series with a degenerated group would have added its own 15 mV threshold shift to that group, which is why none was placed there.
+None of these devices sets a current while pd is low. The transmission gate sits on the drain side of the diode, so its drop moves only the pin voltage (0.383 V at tt against the diode's own drain). The clamps are off and leak a few pA into nodes that carry 20 uA or sit on the servo's output. The inner clamps leak into nodes that carry microamperes too (Icp through the dummy node at rest, 2.5 uA in each load and the fold, 5 uA in the tail). The two load clamps are equal, so their leakage adds no systematic offset, and a 15 mV shift of any clamp moves only its own leakage. A switch in series with a degenerated group would have added its own 15 mV threshold shift to that group, which is why none was placed there.
 
 | Device | Size | Reason |
 |---|---|---|
@@ -20,6 +21,8 @@ None of these devices sets a current while pd is low. The transmission gate sits
 | iref transmission gate | pmos_lvt and nmos_lvt nfin=8 a side, L=20n | the pin sits near 0.4 V, where a single device has little gate drive |
 | mirror gate clamp | nmos_rvt nfin=2, L=40n | the regular threshold keeps its leakage from the 20 uA small at ss_hot |
 | up gate pull-up | pmos_rvt nfin=2, L=40n | the same, on the servo's output |
+| dummy node and fold clamps | nmos_rvt nfin=1, L=40n | they hold a node against leakage only, so one regular-threshold fin is enough and leaks least into the running servo |
+| load and tail clamps | pmos_rvt nfin=1, L=40n | the same, to vdd |
 
 ## Hold switch
 
@@ -37,29 +40,31 @@ A hand run at ss_hot with the legs alone, before the cell was changed, showed wh
 
 Each pump takes iref from a PMOS mirror on the bench supply fed by 20 uA, so an opened input sees a real source that stops at its rail. The pump's supply current is that of vdd, and its iref current is read at the pin. Powered-down figures are the worst over the forced values of vctrl, and the currents into vctrl are positive from the cell into the node. The script prints `corner.name = value` lines and exits with 1 on a simulation error or when power-down leaves either cell more than 1 % of its running current.
 
-The powered-down pumps' inner nodes (the dummy node, the sinks' drains, the servo's tail and mirrors) sit on leakage alone. Their operating point converges only through ngspice's transient start after gmin and source stepping fail (48 s at tt), and it would not converge at all in one deck with the running pump, so each group has its own deck. A larger rshunt makes the operating point converge at once but adds its own current: with 1e9 Ohm on every node the powered-down pump drew 150 nA at tt and with 1e10 Ohm 25 nA, against 11 nA at the project's 1e12 Ohm. The bench keeps 1e12 Ohm.
+With the inner clamps the deck of three powered-down pumps converges by ngspice's dynamic gmin stepping, as the running pump's deck does, in 1.3, 0.7 and 1.5 s at tt, ss_hot and ff_cold. A whole `make powerdown` takes 7.3 s. Before the clamps it converged only through the transient start after gmin and source stepping had failed (48 s at tt), and not at all at ff_cold or in one deck with the running pump, which is why the groups have their own decks. One deck with every copy now converges at all three corners as well (11.6, 5.8 and 4.9 s, a hand run on 63a41c5). Before the clamps we also tried a larger rshunt, which made the operating point converge at once but added its own current: with 1e9 Ohm on every node the powered-down pump drew 150 nA at tt and with 1e10 Ohm 25 nA, against 11 nA at the project's 1e12 Ohm. The bench keeps 1e12 Ohm.
 
 ## Results
 
-From the schematic with `make powerdown` on the files of e45ab97 (the run was made on the working tree that was committed as e45ab97 before this note). Supply currents are from vdd, iref is into the pin.
+From the schematic with `make powerdown` on 63a41c5, the cell with its inner clamps. Supply currents are from vdd, iref is into the pin, and the figures in parentheses are those of e45ab97, before the inner clamps, where that run gave one.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| pump running, vdd | 153.2 uA | 151.1 uA | no value |
-| pump running, iref | 20.06 uA | 19.94 uA | no value |
-| pump running, iref pin voltage | 0.383 V | 0.390 V | no value |
-| pump powered down, vdd | 11.5 nA | 368 nA | no value |
-| pump powered down, iref | 2.6 nA | 67 nA | no value |
-| pump powered down, vdd and iref | 14.0 nA | 435 nA | no value |
-| pump powered down, into vctrl | 6.3 nA | 186 nA | no value |
-| hold switch released (pd low) | 0.216 uA | 5.68 uA | no value |
-| hold switch holding (pd low) | 5.25 mA | 3.93 mA | no value |
-| hold switch powered down | 40.8 nA | 1700 nA | no value |
-| hold switch powered down with hold high | 40.8 nA | 1671 nA | no value |
-| hold switch powered down, into vctrl | 14.9 nA | 1170 nA | no value |
-| both cells powered down | 54.8 nA | 2.14 uA | no value |
+| pump running, vdd | 153.2 uA (153.2) | 151.1 uA (151.1) | 155.2 uA |
+| pump running, iref | 20.06 uA (20.06) | 19.94 uA (19.94) | 20.24 uA |
+| pump running, iref pin voltage | 0.383 V (0.383) | 0.390 V (0.390) | 0.370 V |
+| pump powered down, vdd | 8.08 nA (11.5) | 337 nA (368) | 0.82 nA |
+| pump powered down, iref | 2.57 nA (2.6) | 67.0 nA (67) | 0.16 nA |
+| pump powered down, vdd and iref | 10.7 nA (14.0) | 404 nA (435) | 0.99 nA |
+| pump powered down, into vctrl | -30.3 nA (6.3) | -66.4 nA (186) | -3.11 nA |
+| hold switch released (pd low) | 0.216 uA | 5.68 uA | 0.017 uA |
+| hold switch holding (pd low) | 5.25 mA | 3.93 mA | 6.83 mA |
+| hold switch powered down | 40.8 nA | 1700 nA | 0.90 nA |
+| hold switch powered down with hold high | 40.8 nA | 1671 nA | 1.03 nA |
+| hold switch powered down, into vctrl | 14.9 nA | 1170 nA | -1.47 nA |
+| both cells powered down | 51.5 nA (54.8) | 2.10 uA (2.14) | 2.02 nA |
 
-At ff_cold the powered-down pumps' operating point did not converge (gmin and source stepping failed, then ngspice's transient start stopped with a time step too small), so the script exited with 1 there and printed nothing for that corner. Driving the pin from the bench supply instead of the mirror, a deck with one pump, and ngspice's optran settings did not help in the time we had. ff_cold is the corner of least leakage, but it has no figure.
+The hold switch's figures are the same as before to the digits shown, since the cell did not change. ff_cold is the corner of least leakage, and both cells together draw 2 nA there.
+
+The pump's current from vctrl changed sign. With the dummy node clamped to vss, the off steering switches on both sides of the pump (the dn switches from vctrl and the up switch from the source node, which the upb switch joins to vctrl while up is high) leak into it, and the figure is the worst over the forced vctrl, at 0.45 V. Before the clamps the dummy node floated at 45 mV (a hand run of one pump at tt and 0.45 V), which kept the dn switches' leakage several times lower, and the up source's leakage into vctrl nearly cancelled it (-0.8 nA in that run). In power-down vctrl is undriven, so this current only moves where vctrl settles (see the open points), and the hold switch presets vctrl before the pump is used again.
 
 The hold switch's powered-down figures are with vctrl forced. With vctrl free (the hand run above) the legs draw about a third of the forced figure at ss_hot, because vctrl floats close to vdd and only the lower leg carries the whole supply. The holding and released currents match the design note on the hold switch (5.25 and 3.93 mA, 0.22 and 5.7 uA), so pd low leaves the divider as it was.
 
@@ -79,27 +84,44 @@ The settling figures (vctrl when the first count opens) were not rerun.
 
 ### The pump with pd low
 
-`benches/blocks/cp_char.py --corner tt` on the files of 3c71c20 (before) and of e45ab97 (after), schematic, nominal part:
+`benches/blocks/cp_char.py --corner tt` on the files of 3c71c20 (before pd), of e45ab97 (with pd) and of 63a41c5 (with the inner clamps), schematic, nominal part:
 
-| Figure | before | after |
-|---|---|---|
-| Icp at 0.325 V, codes 0, 7, 15 | 69.61, 104.2, 143.7 uA | 69.61, 104.2, 143.7 uA |
-| largest held up/down mismatch | 0.781 % | 0.794 % |
-| largest tracking error (vctrl 0.20 V, code 0) | 1.658 mV | 1.583 mV |
-| charge gain at code 7 | 110.1 uA | 110.0 uA |
-| static offset at code 7 | -0.194 ps | -0.186 ps |
-| charge nonlinearity | 0.509 % | 0.514 % |
+| Figure | before pd | with pd | with the inner clamps |
+|---|---|---|---|
+| Icp at 0.325 V, codes 0, 7, 15 | 69.61, 104.2, 143.7 uA | 69.61, 104.2, 143.7 uA | 69.61, 104.2, 143.7 uA |
+| largest held up/down mismatch | 0.781 % | 0.794 % | 0.794 % |
+| largest tracking error (vctrl 0.20 V, code 0) | 1.658 mV | 1.583 mV | 1.583 mV |
+| charge gain at code 7 | 110.1 uA | 110.0 uA | 110.0 uA |
+| static offset at code 7 | -0.194 ps | -0.186 ps | -0.186 ps |
+| charge nonlinearity | 0.509 % | 0.514 % | 0.514 % |
+
+The inner clamps were also checked against a run of the same script on 370c30e, whose cell is that of e45ab97. Of the 58 figures it prints, the largest changes are 0.2 uV of tracking error and 0.0003 % of up/down mismatch, in the fourth digit.
 
 With `--seeds 16` on the files of e45ab97 the spread over seeds is Icp 2.75 % one sigma (worst seed +5.48 %), tracking 7.17 mV one sigma, up/down mismatch 0.69 % one sigma (worst seed +1.87 %), the same to the digits shown as the run in the pump's design note. The tracking error at 0.20 V moved by up to 0.075 mV at codes 0 and 7 and by +0.034 mV at code 15. We have not traced that to one device. It is a tenth of a millivolt on a figure that the servo's 7 mV offset spread dwarfs.
+
+### How the inner clamps were chosen
+
+The first try clamped only the dummy node and the fold to vss and the tail to vdd. At ff_cold the three-pump deck still failed after 181 s (gmin and source stepping, then the transient start), with NaN on every node. We then ran hand decks of one powered-down pump at ff_cold and vctrl 0.325 V on copies of the netlist, adding and removing ties. These runs have no commit of their own.
+
+| Ties on the inner nodes | One pump at ff_cold |
+|---|---|
+| dummy, tail and fold clamps | failed, 44 to 56 s, also with the pin driven from the bench supply |
+| the same and an ideal 1 MOhm from each load node to vdd | converged, 0.4 s |
+| load clamps alone | failed, 56 s |
+| load and dummy clamps | converged, 1.1 s, with the tail at 0.379 V and the fold at 12 mV on leakage |
+| load, dummy and fold clamps | converged, 0.4 s, with the tail at 0.379 V |
+| all five | converged, 0.5 s, every inner node within 15 uV of its rail |
+
+The load nodes matter most. Each is a PMOS diode that carries no current in power-down, and at -40 C its conductance is most likely too small for Newton's method to find the node. With the loads clamped, the dummy node is the next one. We kept the tail and fold clamps as well, so that no node of the powered-down pump rests on leakage, at a cost of two fins. With all five the same deck at code 0, where the bit groups' drains sit between off devices, converged in 0.4 s with those drains at 10 uV. For comparison, the cell before the inner clamps converged in 0.4 s in the one-pump deck at tt and 0.45 V, so the trouble was at ff_cold and in the three-pump deck.
 
 ## Open points
 
 - The ring, the replica bias and its reference are not powered down yet, and the IP in power-down still draws their running current.
-- No figure at ff_cold (see Results).
 - The hold switch's settling deck was not rerun with the new cell.
 - No transient of pd has been run. The pump is not used until the release, at least 284 reference cycles after pd falls, so its servo has over a microsecond to pull the up gate down from vdd. The hold switch must hold from the bias step, when pd falls and hold rises on the same cycle, and its pd_b inverter drives only a few fins. Neither has been measured.
 - The iref pin is opened in power-down, so the source outside the IP must stand an open load and settle again within the bias wait. Whatever feeds iref is outside the IP and not modelled beyond the bench's mirror.
-- In power-down vctrl is undriven, and the pump's and the hold switch's leakages meet on it with the filter. Where it settles and what the replica bias does with it have not been run.
+- In power-down vctrl is undriven, and the pump's and the hold switch's leakages meet on it with the filter. With its inner clamps the pump draws up to 30 nA from vctrl at tt and 66 nA at ss_hot, against at most 15 and 1170 nA that the hold switch drives into it. Where vctrl settles and what the replica bias does with it have not been run.
+- The bench powers the pump down at code 15 only. Code 0 was a hand run of one pump at ff_cold.
 
 ## Ring and replica bias: built, then taken out
 
