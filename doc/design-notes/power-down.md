@@ -99,6 +99,8 @@ The inner clamps were also checked against a run of the same script on 370c30e, 
 
 With `--seeds 16` on the files of e45ab97 the spread over seeds is Icp 2.75 % one sigma (worst seed +5.48 %), tracking 7.17 mV one sigma, up/down mismatch 0.69 % one sigma (worst seed +1.87 %), the same to the digits shown as the run in the pump's design note. The tracking error at 0.20 V moved by up to 0.075 mV at codes 0 and 7 and by +0.034 mV at code 15. We have not traced that to one device. It is a tenth of a millivolt on a figure that the servo's 7 mV offset spread dwarfs.
 
+The inner clamps leave the seeds and the loop as they were. The same comparison of 370c30e and 63a41c5 at ss_hot and ff_cold moves no figure by more than 2 uV of tracking error and 0.001 % of up/down mismatch, and one current at ff_cold (code 15, 0.20 V) rounds from 142.7 to 142.6 uA. With `--seeds 16` at tt on 63a41c5 the spread is Icp 2.75 % one sigma (worst seed +5.48 %), tracking 7.17 mV one sigma and up/down mismatch 0.69 % one sigma (worst seed +1.87 %), again the same to the digits shown (17 minutes on one core). `signoff sim signoff/cinch_quad.toml model --corner tt` on 63a41c5 (model, fed by the schematic benches) gave crossovers of 8.65 to 16.17 MHz, 61.5 deg of phase margin, a lock_time of 4.404 us and 2.973 ps of jitter, all as before (22 minutes on one core).
+
 ### How the inner clamps were chosen
 
 The first try clamped only the dummy node and the fold to vss and the tail to vdd. At ff_cold the three-pump deck still failed after 181 s (gmin and source stepping, then the transient start), with NaN on every node. We then ran hand decks of one powered-down pump at ff_cold and vctrl 0.325 V on copies of the netlist, adding and removing ties. These runs have no commit of their own.
