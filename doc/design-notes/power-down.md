@@ -64,7 +64,7 @@ From the schematic with `make powerdown` on 63a41c5, the cell with its inner cla
 
 The hold switch's figures are the same as before to the digits shown, since the cell did not change. ff_cold is the corner of least leakage, and both cells together draw 2 nA there.
 
-The pump's current from vctrl changed sign. With the dummy node clamped to vss, the off steering switches on both sides of the pump (the dn switches from vctrl and the up switch from the source node, which the upb switch joins to vctrl while up is high) leak into it, and the figure is the worst over the forced vctrl, at 0.45 V. Before the clamps the dummy node floated at 45 mV (a hand run of one pump at tt and 0.45 V), which kept the dn switches' leakage several times lower, and the up source's leakage into vctrl nearly cancelled it (-0.8 nA in that run). In power-down vctrl is undriven, so this current only moves where vctrl settles (see the open points), and the hold switch presets vctrl before the pump is used again.
+The pump's current from vctrl changed sign and is largest at vctrl 0.45 V at every corner. We have not split it by device, but its path is most likely the off steering switches (the dn switches from vctrl, and the dummy-side up switch from the source node, which the upb switch joins to vctrl while up is high) into the dummy node, which now sits at vss. Before the clamps the dummy node floated at 45 mV, and the pump drew only 0.8 nA from vctrl (a hand run of one pump at tt and 0.45 V). In power-down vctrl is undriven, so this current only moves where vctrl settles (see the open points), and the hold switch presets vctrl before the pump is used again.
 
 The hold switch's powered-down figures are with vctrl forced. With vctrl free (the hand run above) the legs draw about a third of the forced figure at ss_hot, because vctrl floats close to vdd and only the lower leg carries the whole supply. The holding and released currents match the design note on the hold switch (5.25 and 3.93 mA, 0.22 and 5.7 uA), so pd low leaves the divider as it was.
 
