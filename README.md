@@ -33,7 +33,7 @@ Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 
 layout). Every figure in this table comes from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
 clone of 0964f47 (50.3 minutes, SIGNOFF OPEN), on 8 cores with nothing else running. That version has the
 redesigned pump, the PFD with its clear input and the band searches at the held vctrl; the ring is unchanged.
-The versions after it change only this README, the notes and the bench time-outs. Model rows come from the z-domain
+The versions after it change the README, the notes and the bench time-outs, and then the band bank, whose ring rows at tt, ss_hot and ff_cold from single bench runs are in the design note on the corners' crossings. The other rows of this table have not been rerun on that band bank. Model rows come from the z-domain
 model with its parameters measured by the model bench at that corner. The quadrature bench's calibration
 part and the flow are not built yet, so their rows are open.
 
@@ -227,6 +227,8 @@ move with vctrl. (b) The loop's fitted band does not rise over its VCO table. (c
 0 spans 2.250 to 3.945 GHz). (d) The model bench stopped because the pump's charge leaves its straight line by
 0.177 fC, over 3 % of 4.525 fC. (e) No band reaches 3.0 GHz. These causes are read from the benches' logs and
 were not looked into further.
+
+The first design attempt against this widens the band bank (8 fF unit, 4 fins a fF). The ring bench alone, run at each crossing on 577bff6, then meets range_low at ff_hot_low (2.781 GHz) and ss_hot_fast_rc (2.830 GHz), and the design note on the corners' crossings gives every figure of that attempt. `make crossings` has not been rerun on it, so the table above is still that of 931a3cf.
 
 The full list of open rows and parts, each with its reason, is signoff/pending, which CI prints.
 
