@@ -274,7 +274,7 @@ to R20. A row whose fix is not built says open.
        of stopping its bench (the design note on measurement windows), which has not been run at the
        crossings yet. A first attempt widens the band bank to an 8 fF unit at 4 fins a fF, and the ring
        bench then meets range_low at ff_hot_low and ss_hot_fast_rc and band 0 reaches 4.124 GHz at
-       ff_cold_slow_rc (the design note on the corners' crossings). `make crossings` has not been rerun.
+       ff_cold_slow_rc (the design note on the corners' crossings). ``make crossings`` has not been rerun.
      - Open.
    * - R18
      - Lock on transistors is never shown settled. The whole IP runs 20 cycles from a 60 ps step and is still
