@@ -33,7 +33,7 @@ Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 
 layout). Every figure in this table comes from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
 clone of 0964f47 (50.3 minutes, SIGNOFF OPEN), on 8 cores with nothing else running. That version has the
 redesigned pump, the PFD with its clear input and the band searches at the held vctrl; the ring is unchanged.
-The versions after it change the README, the notes and the bench time-outs, and then the band bank, whose ring rows at tt, ss_hot and ff_cold from single bench runs are in the design note on the corners' crossings. The other rows of this table have not been rerun on that band bank. Model rows come from the z-domain
+The versions after it change the README, the notes and the bench time-outs, and then the band bank. The design note on the corners' crossings gives single bench runs on that band bank (ring at tt, ss_hot and ff_cold, supply and model at tt and ss_hot), and this table has not been rerun on it. Model rows come from the z-domain
 model with its parameters measured by the model bench at that corner. The quadrature bench's calibration
 part and the flow are not built yet, so their rows are open.
 

@@ -178,24 +178,26 @@ than the band bank, and neither was changed here.
 ### Supply and model
 
 The bands' gain and the bands that the search chooses both move with the bank, so the supply and model benches
-were run at some locked corners on 577bff6 (`signoff sim signoff/cinch_quad.toml supply --corner C` and
+were run at tt and ss_hot, and the model bench at ff_cold, on 577bff6 (`signoff sim signoff/cinch_quad.toml supply --corner C` and
 likewise model, schematic, one at a time beside one other bench). The figures before are from the README's
 results table.
 
-| Row | Limit | tt before | tt now |
-|---|---|---|---|
-| supply_tie | at most 6 ps | 1.776 | 1.752 |
-| bandwidth_low | at least 5 MHz | 8.65 | 9.48 |
-| bandwidth_high | at most 20 MHz | 16.17 | 11.86 |
-| phase_margin | at least 45 deg | 61.5 | 63.5 |
-| jitter | at most 4 ps | 2.973 | 2.874 |
-| lock_time | at most 5 us | 4.404 | 4.324 |
+| Row | Limit | tt before | tt now | ss_hot before | ss_hot now | ff_cold now |
+|---|---|---|---|---|---|---|
+| supply_tie | at most 6 ps | 1.776 | 1.752 | 1.093 | 1.016 | not run |
+| bandwidth_low | at least 5 MHz | 8.65 | 9.48 | 8.32 | 7.05 | no value |
+| bandwidth_high | at most 20 MHz | 16.17 | 11.86 | 13.49 | 10.07 | no value |
+| phase_margin | at least 45 deg | 61.5 | 63.5 | 61.4 | 63.8 | no value |
+| jitter | at most 4 ps | 2.973 | 2.874 | 2.733 | 2.921 | no value |
+| lock_time | at most 5 us | 4.404 | 4.324 | 4.380 | 4.416 | no value |
 
-At tt the supply bench's search chose band 1 at 0.3287 V for 3.998 GHz, with the ring and bias at 4.505 mW.
-The model's channels sit in bands 1 to 5, with local gains of 5.85 to 7.87 GHz/V. The crossover now spreads
+At tt the supply bench's search chose band 1 at 0.3287 V for 3.998 GHz, with the ring and bias at 4.505 mW,
+and at ss_hot band 2 at 0.2766 V, with 4.230 mW. The model's channels sit in bands 1 to 5 at tt, with local
+gains of 5.85 to 7.87 GHz/V, and in bands 2 to 7 at ss_hot, with 3.61 to 5.33 GHz/V. At tt the crossover now spreads
 over 9.48 to 11.86 MHz instead of 8.65 to 16.17 MHz. We read this as the pump's current, which steps with
 the band code, following the wider spread of the bands' gain more closely, but that was not checked band by
-band.
+band. At ss_hot the lowest crossover fell to 7.05 MHz (N = 16, band 2), and the jitter rose to 2.921 ps in
+that channel, still inside their limits.
 
 The model bench at ff_cold gave no figures. It stopped after 13 minutes with "charge leaves its line by
 0.166 fC, over 3% of 4.737 fC": the PFD and pump's charge against phase error, run at the top channel's band
