@@ -216,8 +216,11 @@ attempt is not complete against the crossings:
   the bench's curves run by hand.
 - 4.0 GHz at ff_cold_slow_rc is reached only by band 0, near the top of the window, with 3.1 % of margin.
 - The model bench stops on the pump's charge line at ff_cold.
-- The seed benches (ring_seeds, loop_seeds) and the quadrature, power and loop benches were not run on the new
-  bank.
+- The ring under mismatch still misses 4.0 GHz for some seeds. ring_seeds on 577bff6 (`signoff sim
+  signoff/cinch_quad.toml ring_seeds --corner C`, schematic) gave a fast end of 3.696 GHz at tt (3.588 GHz
+  in the run of 3840db1) and 3.326 GHz at ff_cold, against at least 4.0, with the fast end spreading 11.4 and
+  12.9 % one sigma. Its slow end is met at both (1.965 and 2.026 GHz).
+- loop_seeds and the quadrature, power and loop benches were not run on the new bank.
 
 The ring's frequency still goes as about 1/(RC) of the passives. The bank now spans that spread rather than
 removing it, at the cost of five or more bands that no channel uses at each corner.
