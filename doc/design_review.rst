@@ -271,8 +271,10 @@ to R20. A row whose fix is not built says open.
      - blocks lock at three crossings (R10)
      - Open. The passives' spread taken out of the frequency or covered by the bands, and the crossings met.
        The benches' windows now stretch to four periods on a slow band, so such a band is measured instead
-       of stopping its bench (the design note on measurement windows), which has not been run at the
-       crossings yet.
+       of stopping its bench (the design note on measurement windows), as in the crossings run of 931a3cf.
+       A first attempt widened the band bank (8 fF unit, 4 fins a fF) and met range_low at ff_hot_low and
+       ss_hot_fast_rc on the ring bench, but was not taken, because the model bench at ff_cold then stopped
+       on the pump's charge line (the design note on the corners' crossings).
      - Open.
    * - R18
      - Lock on transistors is never shown settled. The whole IP runs 20 cycles from a 60 ps step and is still

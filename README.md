@@ -228,6 +228,8 @@ move with vctrl. (b) The loop's fitted band does not rise over its VCO table. (c
 0.177 fC, over 3 % of 4.525 fC. (e) No band reaches 3.0 GHz. These causes are read from the benches' logs and
 were not looked into further.
 
+The first recorded design attempt against the crossings, a band bank at twice the capacitance with smaller switches, met range_low at ff_hot_low (2.781 GHz) and ss_hot_fast_rc (2.830 GHz) on the ring bench, but with it the model bench at ff_cold stopped on the pump's charge line, so it was not taken into the IP. The design note on the corners' crossings gives its figures.
+
 The full list of open rows and parts, each with its reason, is signoff/pending, which CI prints.
 
 ## Quick start

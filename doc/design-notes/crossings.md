@@ -64,6 +64,168 @@ with both at 1.15 and cold fast silicon band 0 topped out at 3.86 GHz. The locke
 passives with hot silicon or slow passives with cold, which is why they pass with margin. A fix must take
 the passives' spread out of the frequency (for example a ring current set from the iref pin instead of an
 on-chip resistor, and band capacitors from devices rather than ideal capacitors) or widen the bands' span
-past it. That is not done yet, and the rows stand on the pending list as project rows. The benches'
+past it. The first recorded attempt, below, widens the bands' span and was not taken. The rows stand on the pending list as project rows. The benches'
 frequency windows now stretch to four periods on a slow band, so slow bands are measured instead of failing
 (the design note on measurement windows), and the run of 931a3cf above is on those windows.
+
+## Attempt 1: a wider band bank (not taken)
+
+This attempt is kept in history (branch bandbank, commits 577bff6 to dec8d9a, merged without its changes in
+75f12ba) and is not in the IP, because with it the model bench at ff_cold stops on the pump's charge line
+(Supply and model, below), so that corner's model rows would lose their figures. The band cell in the IP is
+still the 4 fF bank. What the attempt found is kept here for the next one.
+
+The first design attempt against the crossings leaves the bias alone and widens the band bank
+(cells/band_cell.sch) until its span covers the passives' spread. The unit capacitor goes from 4 to 8 fF, so
+the slowest band carries twice the capacitance, and the switches go from 16 to 4 fins a fF, so band 0 carries
+less off-state capacitance. Every bit keeps the same RC.
+
+| Bit | Capacitor before | Capacitor now | Switch before | Switch now |
+|---|---|---|---|---|
+| b0 | 4 fF | 8 fF | nfin=64 | nfin=32 |
+| b1 | 8 fF | 16 fF | nfin=128 | nfin=64 |
+| b2 | 16 fF | 32 fF | nfin=256 | nfin=128 |
+| b3 | 32 fF | 64 fF | nfin=512 | nfin=256 |
+
+### Sizing
+
+The sizes were worked out from single points of the ring bench's deck at the two points that bind, band 15
+at 0.20 V at ss_hot_fast_rc and band 0 at 0.45 V at ff_cold_slow_rc. Each point was run by hand through the
+bench's own ring_frequency at the crossing (corners.at_corner), on the schematic of 965f30a with the band
+cell's values edited, about 9 s a point. The edited cells were not committed.
+
+At ss_hot_fast_rc the period of band 15 grows in a straight line with the unit capacitor:
+
+| Unit | 4 fF | 6 fF | 8 fF |
+|---|---|---|---|
+| band 15 at 0.20 V | 3.904 GHz | 3.275 GHz | 2.824 GHz |
+| period | 256.2 ps | 305.3 ps | 354.2 ps |
+
+That is 1.92 ps for every fF of band capacitance on a node (15 units at cscale 0.85), on top of about 158 ps.
+Reaching 333 ps (3.0 GHz) takes 91 fF on a node, a unit of 7.1 fF, and 8 fF leaves 5.7 % of margin. At
+ff_hot_low the same band ran at 3.716 GHz with the old bank, below ss_hot_fast_rc, so that crossing binds
+less.
+
+Band 0 is set by the switches' off-state capacitance, which sits in series with each capacitor. At
+ff_cold_slow_rc, with the 4 fF unit, band 0 at 0.45 V gave:
+
+| Switch fins a fF | 16 | 8 | 4 | 2 | about 0.26 (15 fins in all) |
+|---|---|---|---|---|---|
+| band 0 at 0.45 V | 3.945 GHz | 4.135 GHz | 4.251 GHz | 4.316 GHz | 4.377 GHz |
+
+The 960 fins of the old bank cost 25 ps of a 254 ps period. Doubling the unit at the old 16 fins a fF would
+have doubled that and moved band 0 further below 4.0 GHz, so the switches had to shrink. At 4 fins a fF the 8 fF bank has
+480 fins, as the 4 fF bank at 8 fins a fF, and band 0 gave 4.124 GHz (3.1 % over 4.0). The on-resistance, four
+times higher than before, costs little: band 15 at ss_hot_fast_rc went from 3.904 to 3.912 GHz when the 4 fF
+bank went from 16 to 4 fins a fF. With
+the chosen bank the hand points gave 2.830 GHz at ss_hot_fast_rc and 2.781 GHz at ff_hot_low.
+
+### Results
+
+Every figure below is from the schematic. The runs at 577bff6 are `signoff sim signoff/cinch_quad.toml ring
+--corner C` at the locked corners and `signoff sim build/crossings/cinch_quad_crossings.toml ring --corner C`
+at the crossings (configuration from tools/crossings_config.py), one bench at a time with two running side by
+side, each about 6.5 to 7 minutes. The figures before are from the README's results table (clean-clone CI
+run of 0964f47) at the locked corners and from the run of 931a3cf at the crossings.
+
+| Corner | range_low before | now | range_high before | now | band_overlap before | now |
+|---|---|---|---|---|---|---|
+| tt | 2.252 | 1.604 | 5.235 | 5.467 | 92.94 | 83.05 |
+| ss_hot | 2.578 | 1.777 | 5.748 | 6.012 | 86.86 | 69.35 |
+| ff_cold | 2.160 | 1.604 | 5.036 | 5.241 | 95.70 | 89.41 |
+| ff_hot_low | 3.716, missed | 2.781 | 7.064 | 7.332 | 92.87 | 82.63 |
+| ss_hot_fast_rc | 3.904, missed | 2.830 | 7.222 | 7.525 | 87.48 | 70.05 |
+| ff_cold_slow_rc | 1.422 | 1.005 (1) | 3.945, missed | 4.124 (1) | 94.73 | 87.40 (1) |
+| ss_cold | 1.519 (2) | 1.030 (1) | 4.153 (2) | 4.324 (1) | 91.76 (2) | 80.52 (1) |
+
+Frequencies are in GHz and overlaps in %.
+
+1. The bench stopped in its start-up check, whose window held one edge of ph0, and gave no range. The
+   figures are from the bench's own band curves (blocks.band_curve, the ring bench's band_summary) run by hand
+   at the crossing on the schematic of 577bff6, 48 points as the bench runs them, without the start-up. The
+   start is covered below.
+2. The bench printed these but stopped on start_order_ok = 0, so the rows took no value.
+
+The range now holds at ff_hot_low and ss_hot_fast_rc, with the slowest band 7.3 % and 5.7 % under 3.0 GHz,
+and band 0 reaches 4.124 GHz at ff_cold_slow_rc, 3.1 % over 4.0 GHz. That crossing is now the tightest: only
+band 0 reaches 4.0 GHz there, at about 0.436 V, near the top of the 0.20 to 0.45 V window, and band 1 tops out
+at 3.774 GHz. The ring's spread under mismatch (the design note on the ring under mismatch) is far larger than
+that margin.
+
+The span is wider everywhere, so fewer bands serve 3.0 to 4.0 GHz at each corner: bands 0 to 9 at tt, 2 to 9
+at ss_hot, 0 to 11 at ff_cold, 6 to 15 at ff_hot_low and 7 to 15 at ss_hot_fast_rc. The period grows by about
+the same step from code to code, so the least overlap is now between bands 0 and 1 at every corner. It fell to
+69 % at ss_hot, still far above 10 %. The bands' gain spreads more than before, from 7.39 GHz/V in band 0 to
+3.30 GHz/V in band 15 at tt (the bench's fit over the window), where the old bank gave about 6.7 to 4.4.
+
+### Start-up at the cold crossings
+
+At ff_cold_slow_rc and ss_cold the ring bench stopped in its start-up check with "frequency needs two edges
+or more", before it measured any band. The check runs band 7 at 0.325 V for 7 ns from a supply ramp and reads
+the phase order from 6 to 7 ns. The bench's start deck, run by hand to 12 ns at each crossing on the schematic
+of 965f30a (old bank) and 577bff6 (new bank), gives these rising edges of ph0:
+
+| Crossing | Bank | First edges of ph0 | Order from 11 to 12 ns |
+|---|---|---|---|
+| ff_cold_slow_rc | old | 4.81, 5.65, 6.19, 6.69, 7.16 ns | in order |
+| ff_cold_slow_rc | new | 4.88, 5.79, 6.43, 7.02, 7.58 ns | in order |
+| ss_cold | old | 7.20, 8.13, 8.65, 9.09 ns | in order |
+| ss_cold | new | 7.29, 8.30, 8.89, 9.45 ns | in order |
+
+The ring starts, in order, with either bank. The replica bias takes about 4.8 ns after the ramp to start it at
+ff_cold_slow_rc and 7.2 ns at ss_cold, and the old bank passed at ff_cold_slow_rc with two edges in the window.
+Band 7 of the new bank settles at 1.82 GHz at ff_cold_slow_rc (0.325 V), a period of 549 ps, so a window of
+1 ns cannot hold the two edges the check needs even once the bias has settled. The check's window would have
+to stretch with the period, as the settled windows already do (the design note on measurement windows), and
+the bias's start at ss_cold is later than the check's 7 ns. Both belong to the bench and the bias rather
+than the band bank, and neither was changed here.
+
+### Supply and model
+
+The bands' gain and the bands that the search chooses both move with the bank, so the supply and model benches
+were run at tt and ss_hot, and the model bench at ff_cold, on 577bff6 (`signoff sim signoff/cinch_quad.toml supply --corner C` and
+likewise model, schematic, one at a time beside one other bench). The figures before are from the README's
+results table.
+
+| Row | Limit | tt before | tt now | ss_hot before | ss_hot now | ff_cold now |
+|---|---|---|---|---|---|---|
+| supply_tie | at most 6 ps | 1.776 | 1.752 | 1.093 | 1.016 | not run |
+| bandwidth_low | at least 5 MHz | 8.65 | 9.48 | 8.32 | 7.05 | no value |
+| bandwidth_high | at most 20 MHz | 16.17 | 11.86 | 13.49 | 10.07 | no value |
+| phase_margin | at least 45 deg | 61.5 | 63.5 | 61.4 | 63.8 | no value |
+| jitter | at most 4 ps | 2.973 | 2.874 | 2.733 | 2.921 | no value |
+| lock_time | at most 5 us | 4.404 | 4.324 | 4.380 | 4.416 | no value |
+
+At tt the supply bench's search chose band 1 at 0.3287 V for 3.998 GHz, with the ring and bias at 4.505 mW,
+and at ss_hot band 2 at 0.2766 V, with 4.230 mW. The model's channels sit in bands 1 to 5 at tt, with local
+gains of 5.85 to 7.87 GHz/V, and in bands 2 to 7 at ss_hot, with 3.61 to 5.33 GHz/V. At tt the crossover now spreads
+over 9.48 to 11.86 MHz instead of 8.65 to 16.17 MHz. We read this as the pump's current, which steps with
+the band code, following the wider spread of the bands' gain more closely, but that was not checked band by
+band. At ss_hot the lowest crossover fell to 7.05 MHz (N = 16, band 2), and the jitter rose to 2.921 ps in
+that channel, still inside their limits.
+
+The model bench at ff_cold gave no figures. It stopped after 13 minutes with "charge leaves its line by
+0.166 fC, over 3% of 4.737 fC": the PFD and pump's charge against phase error, run at the top channel's band
+and vctrl (band 0 at 0.337 V on the new bank), is not straight enough for the bench. The run of 931a3cf stopped
+the same way at ss_cold (0.177 fC). The pump is not part of this attempt, so bandwidth, margin, jitter and
+lock time at ff_cold are not known for the new bank.
+
+### What is left
+
+The wider bank meets the range at ff_hot_low and ss_hot_fast_rc and keeps it at every corner run, but the
+attempt is not complete against the crossings:
+
+- `make crossings` has not been rerun on it, so the crossings' loop, supply and model rows have no figures
+  on the new bank.
+- The ring bench stops in its start-up check at ff_cold_slow_rc and ss_cold, and their range figures come from
+  the bench's curves run by hand.
+- 4.0 GHz at ff_cold_slow_rc is reached only by band 0, near the top of the window, with 3.1 % of margin.
+- The model bench stops on the pump's charge line at ff_cold.
+- The ring under mismatch still misses 4.0 GHz for some seeds. ring_seeds on 577bff6 (`signoff sim
+  signoff/cinch_quad.toml ring_seeds --corner C`, schematic) gave a fast end of 3.696 GHz at tt (3.588 GHz
+  in the run of 3840db1) and 3.326 GHz at ff_cold, against at least 4.0, with the fast end spreading 11.4 and
+  12.9 % one sigma. Its slow end is met at both (1.965 and 2.026 GHz).
+- loop_seeds and the quadrature, power and loop benches were not run on the new bank.
+
+The ring's frequency still goes as about 1/(RC) of the passives. The bank now spans that spread rather than
+removing it, at the cost of five or more bands that no channel uses at each corner.
