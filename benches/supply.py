@@ -65,7 +65,7 @@ def supply_deck(name, code, vctrl, stop, ripple=0.0, save=("clk0",), step=None):
 Vctrl vctrl 0 {vctrl:.6f}
 {bits}
 Ikick 0 ph0 PULSE(0 20u 150p 5p 5p 10p)
-Xring vctrl b0 b1 b2 b3 {phases} vring 0 ring
+Xring vctrl 0 b0 b1 b2 b3 {phases} vring 0 ring
 {buffers}
 .save {vectors}
 .tran {step or default_step():g} {stop:g}

@@ -37,7 +37,7 @@ def ring_lines(band, preset):
              spice.leaf_cells("ring_stage", "band_cell", "replica_bias", "qbuf", "tap_buffer",
                               "lpf", "pfd", "lock_sampler", "cp"),
              spice.levels("ring"), "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}",
-             f"xring vctrl {' '.join(ipdeck.bits(band, 4))} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring",
+             f"xring vctrl 0 {' '.join(ipdeck.bits(band, 4))} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring",
              "xfilter vctrl 0 lpf", f"Vpreset preset 0 {preset}",
              f"Rpreset preset vctrl {ipdeck.PRESET_OHMS:g}"]
     lines += ipdeck.ring_loads()

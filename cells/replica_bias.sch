@@ -6,6 +6,7 @@ S {}
 E {}
 T {replica-feedback bias for the ring starve gates} 0 -200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=vctrl}
+C {ipin.sym} -400 60 0 0 {name=p6 lab=pd}
 C {opin.sym} -400 80 0 0 {name=p2 lab=vnb}
 C {opin.sym} -400 120 0 0 {name=p3 lab=vpb}
 C {iopin.sym} -400 160 0 0 {name=p4 lab=vdd}
@@ -105,7 +106,7 @@ C {lab_pin.sym} 1580 -450 0 0 {name=l72 lab=start}
 C {lab_pin.sym} 1620 -420 0 0 {name=l73 lab=nbias}
 C {lab_pin.sym} 1620 -450 0 0 {name=l74 lab=vss}
 C {asap7/res.sym} 1400 -600 0 0 {name=R2 value="\{100k*rscale\}"}
-C {lab_pin.sym} 1400 -630 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 1400 -630 0 0 {name=l75 lab=r2top}
 C {lab_pin.sym} 1400 -570 0 0 {name=l76 lab=start}
 T {start-up, off once nbias is up. NS2 has 4 fins, because at 32 the operating point of the ring decks failed at ff_cold, and at tt a supply ramp starts the ring as fast with 4} 1400 -680 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 -200 0 0 {name=NPC1 model=pmos_lvt L=40n nfin=90}
@@ -125,7 +126,7 @@ C {lab_pin.sym} 1220 -170 0 0 {name=l87 lab=vnb}
 C {lab_pin.sym} 1220 -200 0 0 {name=l88 lab=vdd}
 C {asap7/nfet.sym} 600 -50 0 0 {name=NNC1 model=nmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 620 -80 0 0 {name=l89 lab=pc}
-C {lab_pin.sym} 580 -50 0 0 {name=l90 lab=vctrl}
+C {lab_pin.sym} 580 -50 0 0 {name=l90 lab=vcg}
 C {lab_pin.sym} 620 -20 0 0 {name=l91 lab=rc}
 C {lab_pin.sym} 620 -50 0 0 {name=l92 lab=vss}
 C {asap7/nfet.sym} 0 100 0 0 {name=NND1 model=nmos_lvt L=40n nfin=128}
@@ -150,7 +151,7 @@ C {lab_pin.sym} 1340 -170 0 0 {name=l107 lab=vnb}
 C {lab_pin.sym} 1340 -200 0 0 {name=l108 lab=vdd}
 C {asap7/nfet.sym} 720 -50 0 0 {name=NNC2 model=nmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 740 -80 0 0 {name=l109 lab=pc}
-C {lab_pin.sym} 700 -50 0 0 {name=l110 lab=vctrl}
+C {lab_pin.sym} 700 -50 0 0 {name=l110 lab=vcg}
 C {lab_pin.sym} 740 -20 0 0 {name=l111 lab=rc}
 C {lab_pin.sym} 740 -50 0 0 {name=l112 lab=vss}
 C {asap7/nfet.sym} 120 100 0 0 {name=NND2 model=nmos_lvt L=40n nfin=128}
@@ -175,7 +176,7 @@ C {lab_pin.sym} 1460 -170 0 0 {name=l127 lab=vnb}
 C {lab_pin.sym} 1460 -200 0 0 {name=l128 lab=vdd}
 C {asap7/nfet.sym} 840 -50 0 0 {name=NNC3 model=nmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 860 -80 0 0 {name=l129 lab=pc}
-C {lab_pin.sym} 820 -50 0 0 {name=l130 lab=vctrl}
+C {lab_pin.sym} 820 -50 0 0 {name=l130 lab=vcg}
 C {lab_pin.sym} 860 -20 0 0 {name=l131 lab=rc}
 C {lab_pin.sym} 860 -50 0 0 {name=l132 lab=vss}
 C {asap7/nfet.sym} 240 100 0 0 {name=NND3 model=nmos_lvt L=40n nfin=128}
@@ -200,7 +201,7 @@ C {lab_pin.sym} 1580 -170 0 0 {name=l147 lab=vnb}
 C {lab_pin.sym} 1580 -200 0 0 {name=l148 lab=vdd}
 C {asap7/nfet.sym} 960 -50 0 0 {name=NNC4 model=nmos_lvt L=40n nfin=64}
 C {lab_pin.sym} 980 -80 0 0 {name=l149 lab=pc}
-C {lab_pin.sym} 940 -50 0 0 {name=l150 lab=vctrl}
+C {lab_pin.sym} 940 -50 0 0 {name=l150 lab=vcg}
 C {lab_pin.sym} 980 -20 0 0 {name=l151 lab=rc}
 C {lab_pin.sym} 980 -50 0 0 {name=l152 lab=vss}
 C {asap7/nfet.sym} 360 100 0 0 {name=NND4 model=nmos_lvt L=40n nfin=128}
@@ -484,11 +485,99 @@ C {lab_pin.sym} 2740 -300 0 0 {name=l366 lab=ob}
 C {lab_pin.sym} 2780 -270 0 0 {name=l367 lab=vss}
 C {lab_pin.sym} 2780 -300 0 0 {name=l368 lab=vss}
 T {amplifier that holds x at nbias and drives pbias. Tail 4 x nfin=16, half a reference branch's current. slvt pair 4 x nfin=48 for the same headroom as the replica OTA at its common mode, mirror 4 x nfin=12} 1800 -720 0 0 0.2 0.2 {}
-C {asap7/res.sym} 1400 100 0 0 {name=R7 value="\{1.3k*rscale\}"}
-C {lab_pin.sym} 1400 70 0 0 {name=l369 lab=vdd}
+C {asap7/res.sym} 1400 100 0 0 {name=R7 value="\{1.293k*rscale\}"}
+C {lab_pin.sym} 1400 70 0 0 {name=l369 lab=r7top}
 C {lab_pin.sym} 1400 130 0 0 {name=l370 lab=vnb}
 T {R7 from vdd into the master, about a fifth of its current. It sets a supply term that does not move with temperature against the strongly starved ring's own negative one} 1400 180 0 0 0.2 0.2 {}
 C {asap7/res.sym} 1600 100 0 0 {name=R8 value="\{100k*rscale\}"}
 C {lab_pin.sym} 1600 70 0 0 {name=l371 lab=x}
 C {lab_pin.sym} 1600 130 0 0 {name=l372 lab=pbias}
 T {R8 gives x a DC path to pbias. Without it the operating point of a ring deck at ff_cold failed for one band, and it moves nbias by only 0.2 mV at tt} 1600 180 0 0 0.2 0.2 {}
+T {power-down, pd high: pbias and vpb to vdd, nbias, vnb, start, vcg, ob and oa to vss, and R2, R7 and the vctrl gate opened. Every clamp is off while running, and no switch sits where its threshold could set a current} 3000 -720 0 0 0.2 0.2 {}
+T {pd inverter, nfin=2} 3000 -660 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3000 -600 0 0 {name=NQI1 model=pmos_lvt L=20n nfin=2}
+C {lab_pin.sym} 3020 -630 0 0 {name=l373 lab=vdd}
+C {lab_pin.sym} 2980 -600 0 0 {name=l374 lab=pd}
+C {lab_pin.sym} 3020 -570 0 0 {name=l375 lab=pd_b}
+C {lab_pin.sym} 3020 -600 0 0 {name=l376 lab=vdd}
+C {asap7/nfet.sym} 3000 -450 0 0 {name=NQI2 model=nmos_lvt L=20n nfin=2}
+C {lab_pin.sym} 3020 -480 0 0 {name=l377 lab=pd_b}
+C {lab_pin.sym} 2980 -450 0 0 {name=l378 lab=pd}
+C {lab_pin.sym} 3020 -420 0 0 {name=l379 lab=vss}
+C {lab_pin.sym} 3020 -450 0 0 {name=l380 lab=vss}
+T {clamps rvt nfin=2, L=40n, where only leakage has to be held. The pbias pull-up (lvt nfin=8, L=20n) and the nbias clamp (lvt nfin=4, L=20n) are stronger, because with 2 rvt fins the reference held itself on at 1.2 mA} 3200 -660 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3200 -600 0 0 {name=NQP1 model=pmos_lvt L=20n nfin=8}
+C {lab_pin.sym} 3220 -630 0 0 {name=l381 lab=vdd}
+C {lab_pin.sym} 3180 -600 0 0 {name=l382 lab=pd_b}
+C {lab_pin.sym} 3220 -570 0 0 {name=l383 lab=pbias}
+C {lab_pin.sym} 3220 -600 0 0 {name=l384 lab=vdd}
+C {asap7/pfet.sym} 3320 -600 0 0 {name=NQP2 model=pmos_rvt L=40n nfin=2}
+C {lab_pin.sym} 3340 -630 0 0 {name=l385 lab=vdd}
+C {lab_pin.sym} 3300 -600 0 0 {name=l386 lab=pd_b}
+C {lab_pin.sym} 3340 -570 0 0 {name=l387 lab=vpb}
+C {lab_pin.sym} 3340 -600 0 0 {name=l388 lab=vdd}
+C {asap7/nfet.sym} 3200 -450 0 0 {name=NQN1 model=nmos_lvt L=20n nfin=4}
+C {lab_pin.sym} 3220 -480 0 0 {name=l389 lab=nbias}
+C {lab_pin.sym} 3180 -450 0 0 {name=l390 lab=pd}
+C {lab_pin.sym} 3220 -420 0 0 {name=l391 lab=vss}
+C {lab_pin.sym} 3220 -450 0 0 {name=l392 lab=vss}
+C {asap7/nfet.sym} 3320 -450 0 0 {name=NQN2 model=nmos_rvt L=40n nfin=2}
+C {lab_pin.sym} 3340 -480 0 0 {name=l393 lab=vnb}
+C {lab_pin.sym} 3300 -450 0 0 {name=l394 lab=pd}
+C {lab_pin.sym} 3340 -420 0 0 {name=l395 lab=vss}
+C {lab_pin.sym} 3340 -450 0 0 {name=l396 lab=vss}
+C {asap7/nfet.sym} 3440 -450 0 0 {name=NQN3 model=nmos_rvt L=40n nfin=2}
+C {lab_pin.sym} 3460 -480 0 0 {name=l397 lab=start}
+C {lab_pin.sym} 3420 -450 0 0 {name=l398 lab=pd}
+C {lab_pin.sym} 3460 -420 0 0 {name=l399 lab=vss}
+C {lab_pin.sym} 3460 -450 0 0 {name=l400 lab=vss}
+C {asap7/nfet.sym} 3560 -450 0 0 {name=NQN4 model=nmos_rvt L=40n nfin=2}
+C {lab_pin.sym} 3580 -480 0 0 {name=l401 lab=vcg}
+C {lab_pin.sym} 3540 -450 0 0 {name=l402 lab=pd}
+C {lab_pin.sym} 3580 -420 0 0 {name=l403 lab=vss}
+C {lab_pin.sym} 3580 -450 0 0 {name=l404 lab=vss}
+T {R2 switch, nfin=2: R2's 7 uA only has to hold start high or low} 3000 -300 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3000 -250 0 0 {name=NQS1 model=pmos_lvt L=20n nfin=2}
+C {lab_pin.sym} 3020 -280 0 0 {name=l405 lab=vdd}
+C {lab_pin.sym} 2980 -250 0 0 {name=l406 lab=pd}
+C {lab_pin.sym} 3020 -220 0 0 {name=l407 lab=r2top}
+C {lab_pin.sym} 3020 -250 0 0 {name=l408 lab=vdd}
+T {R7 switch, 2 x nfin=512, L=20n (one device of 1024 fins gave a false operating point at ff_cold): 7 Ohm at tt (6 to 10 over the corners), a 2 mV drop. R7 is 7 Ohm short of 1.3k to match, so vnb is where it was to 1 uV at tt and 0.02 mV at the other corners. A 15 mV shift of the switch moves its resistance by 3 %, which is 0.02 % of R7's current} 3200 -300 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3200 -250 0 0 {name=NQS2 model=pmos_lvt L=20n nfin=512}
+C {lab_pin.sym} 3220 -280 0 0 {name=l409 lab=vdd}
+C {lab_pin.sym} 3180 -250 0 0 {name=l410 lab=pd}
+C {lab_pin.sym} 3220 -220 0 0 {name=l411 lab=r7top}
+C {lab_pin.sym} 3220 -250 0 0 {name=l412 lab=vdd}
+C {asap7/pfet.sym} 3320 -250 0 0 {name=NQS3 model=pmos_lvt L=20n nfin=512}
+C {lab_pin.sym} 3340 -280 0 0 {name=l429 lab=vdd}
+C {lab_pin.sym} 3300 -250 0 0 {name=l430 lab=pd}
+C {lab_pin.sym} 3340 -220 0 0 {name=l431 lab=r7top}
+C {lab_pin.sym} 3340 -250 0 0 {name=l432 lab=vdd}
+T {vctrl gate, transmission gate nfin=4 a side, L=20n: it feeds only the gates of NNC, so it carries no DC current and drops nothing. vctrl floats in power-down} 3000 -100 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3000 -50 0 0 {name=NQT1 model=nmos_lvt L=20n nfin=4}
+C {lab_pin.sym} 3020 -80 0 0 {name=l413 lab=vcg}
+C {lab_pin.sym} 2980 -50 0 0 {name=l414 lab=pd_b}
+C {lab_pin.sym} 3020 -20 0 0 {name=l415 lab=vctrl}
+C {lab_pin.sym} 3020 -50 0 0 {name=l416 lab=vss}
+C {asap7/pfet.sym} 3120 -50 0 0 {name=NQT2 model=pmos_lvt L=20n nfin=4}
+C {lab_pin.sym} 3140 -80 0 0 {name=l417 lab=vctrl}
+C {lab_pin.sym} 3100 -50 0 0 {name=l418 lab=pd}
+C {lab_pin.sym} 3140 -20 0 0 {name=l419 lab=vcg}
+C {lab_pin.sym} 3140 -50 0 0 {name=l420 lab=vdd}
+T {mirror clamps, lvt nfin=4, L=20n: they turn off the sinks that drive pbias and vpb. Without them both amplifiers hold their outputs against the pull-ups, and the cell stayed on at 2 mA with pd high} 3680 -660 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3680 -450 0 0 {name=NQN5 model=nmos_lvt L=20n nfin=4}
+C {lab_pin.sym} 3700 -480 0 0 {name=l421 lab=ob}
+C {lab_pin.sym} 3660 -450 0 0 {name=l422 lab=pd}
+C {lab_pin.sym} 3700 -420 0 0 {name=l423 lab=vss}
+C {lab_pin.sym} 3700 -450 0 0 {name=l424 lab=vss}
+C {asap7/nfet.sym} 3800 -450 0 0 {name=NQN6 model=nmos_lvt L=20n nfin=4}
+C {lab_pin.sym} 3820 -480 0 0 {name=l425 lab=oa}
+C {lab_pin.sym} 3780 -450 0 0 {name=l426 lab=pd}
+C {lab_pin.sym} 3820 -420 0 0 {name=l427 lab=vss}
+C {lab_pin.sym} 3820 -450 0 0 {name=l428 lab=vss}
+T {replica pull-up: with vpb at vdd and nbias at vss the OTA's pair would still conduct from vpb into oa whenever the floating replica node sat low, 13 uA at ff_cold} 3440 -700 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3440 -600 0 0 {name=NQP3 model=pmos_rvt L=40n nfin=2}
+C {lab_pin.sym} 3460 -630 0 0 {name=l433 lab=vdd}
+C {lab_pin.sym} 3420 -600 0 0 {name=l434 lab=pd_b}
+C {lab_pin.sym} 3460 -570 0 0 {name=l435 lab=replica}
+C {lab_pin.sym} 3460 -600 0 0 {name=l436 lab=vdd}

@@ -61,7 +61,7 @@ def ring_deck(code, vctrl, stop, data_file, step=RING_STEP, ramp=False, phases=(
 {supply}
 Vctrl vctrl 0 {vctrl:g}
 {bits}
-Xring vctrl b0 b1 b2 b3 {every} vdd 0 ring
+Xring vctrl 0 b0 b1 b2 b3 {every} vdd 0 ring
 {loads}
 .save {vectors}
 .tran {step:g} {stop:g} 0 {step:g}

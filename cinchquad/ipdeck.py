@@ -189,7 +189,7 @@ def bias_state(directory, vctrl, name="bias_op"):
     deck = "\n".join([f"* replica bias operating point at vctrl {vctrl:.6f}",
                       spice.corner_header(), spice.leaf_cells("replica_bias"),
                       "Vdd vdd 0 {vdd}", f"Vforce vctrl 0 {vctrl:.6f}",
-                      "xbias vctrl vnb vpb vdd 0 replica_bias",
+                      "xbias vctrl 0 vnb vpb vdd 0 replica_bias",
                       ".control", "op", "print all", "quit", ".endc", ".end", ""])
     log = spice.run(deck, directory, name)
     state = {name: float(value) for name, value in BIAS_NODE.findall(log)}
@@ -238,7 +238,7 @@ def ring_deck(title, band, vctrl, tstop, data_file, tstep=STEP, bias=None, saves
              spice.levels("ring"), "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}",
              f"Vforce vctrl 0 {vctrl:.6f}"]
     band_bits = " ".join(bits(band, 4))
-    lines.append(f"xring vctrl {band_bits} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring")
+    lines.append(f"xring vctrl 0 {band_bits} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring")
     lines += ring_loads()
     # the spare taps' outputs carry their wire load in the IP
     lines += net_loads(wires=("tap3", "tap5", "tap7"), inputs=[f"{clk}_next" for clk in CLOCKS])

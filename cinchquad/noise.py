@@ -294,7 +294,7 @@ def ring_lines(band, vctrl):
              spice.leaf_cells("ring_stage", "band_cell", "replica_bias", "qbuf", "tap_buffer"),
              spice.levels("ring"), "Vdd vdd 0 {vdd}", "Vring vring 0 {vdd}",
              "Vbench vbench 0 {vdd}", f"Vforce vctrl 0 {vctrl:.6f}",
-             f"xring vctrl {' '.join(ipdeck.bits(band, 4))} "
+             f"xring vctrl 0 {' '.join(ipdeck.bits(band, 4))} "
              + " ".join(f"ph{k}" for k in range(NODES)) + " vring 0 ring"]
     lines += ipdeck.ring_loads()
     return lines
@@ -547,7 +547,7 @@ def bias_deck(vctrl, point, gains, data_stem):
     """
     lines = ["* replica bias noise weighed by the ring", spice.corner_header(),
              spice.leaf_cells("ring_stage", "replica_bias"), "Vdd vdd 0 {vdd}",
-             f"Vforce vctrl 0 dc {vctrl:.6f} ac 1", "Xbias vctrl vnb vpb vdd 0 replica_bias"]
+             f"Vforce vctrl 0 dc {vctrl:.6f} ac 1", "Xbias vctrl 0 vnb vpb vdd 0 replica_bias"]
     lines += [f"Vph{k} ph{k} 0 dc {point[f'ph{k}']:.6f}" for k in range(NODES)]
     for stage, (a, b, c, d) in enumerate(((0, 4, 1, 5), (1, 5, 2, 6), (2, 6, 3, 7), (3, 7, 4, 0))):
         lines.append(f"Xs{stage} ph{a} ph{b} ph{c} ph{d} vpb vnb vdd 0 ring_stage")

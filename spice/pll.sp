@@ -16,7 +16,7 @@ xfilter vctrl vss lpf
 xhold hold pd vctrl vdd vss hold_switch
 
 * oscillator
-xring vctrl b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
+xring vctrl pd b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
 
 * quadrature buffers; clk0 trim stays at mid-code
 xbuf0 ph0 clk0 vss vss vss vss vss vss vdd d0_0 d0_1 d0_2 vdd vss qbuf

@@ -1,6 +1,6 @@
 * four-stage ring with replica bias and band banks
-.subckt ring vctrl b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
-Xbias vctrl vnb vpb vdd vss replica_bias
+.subckt ring vctrl pd b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+Xbias vctrl pd vnb vpb vdd vss replica_bias
 
 * stages, crossed at the wrap
 Xs0 ph0 ph4 ph1 ph5 vpb vnb vdd vss ring_stage

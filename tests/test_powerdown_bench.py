@@ -86,3 +86,57 @@ def test_deck_ties_every_copy_and_reads_every_figure():
     assert "Xhold_holding vdd 0 vctrl_hold_holding vdd_hold_holding 0 hold_switch" in text
     for name in names:
         assert f"let {name} = " in text
+
+
+def ring_point(**changes):
+    """Readings of a ring drawing 7 mA, of which the bias 4 mA, and 1 uA each powered down."""
+    point = {name: 0.0 for name in powerdown.ring_readings()}
+    point.update({"ring_running_vdd_a": 7e-3, "bias_running_vdd_a": 4e-3})
+    for label in ("v200", "v325", "v450"):
+        point.update({f"ring_off_{label}_vdd_a": 1e-6, f"bias_off_{label}_vdd_a": 1e-6,
+                      f"ring_off_{label}_vctrl_a": -0.4e-9})
+    point.update(changes)
+    return point
+
+
+def test_ring_units_and_worst_values():
+    figures = powerdown.ring_figures_from(ring_point(ring_off_v450_vdd_a=3e-6))
+    assert figures["ring_running_ma"] == pytest.approx(7.0)
+    assert figures["bias_running_ma"] == pytest.approx(4.0)
+    assert figures["ring_off_vdd_na"] == pytest.approx(3000.0)
+    assert figures["ring_off_vctrl_na"] == pytest.approx(-0.4)
+    assert powerdown.ring_failures(figures) == []
+
+
+def test_a_ring_or_bias_left_running_fails():
+    assert powerdown.ring_failures(powerdown.ring_figures_from(ring_point(ring_off_v200_vdd_a=0.1e-3)))
+    assert powerdown.ring_failures(powerdown.ring_figures_from(ring_point(bias_off_v325_vdd_a=0.05e-3)))
+    with pytest.raises(MeasureError):
+        powerdown.ring_figures_from(ring_point(bias_running_vdd_a=0.0))
+
+
+def test_ring_deck_ties_pd_and_reads_every_figure():
+    names = []
+    text = ""
+    for rings in powerdown.RING_GROUPS.values():
+        deck, read = powerdown.ring_deck(rings)
+        text += deck
+        names += read
+    assert sorted(names) == sorted(powerdown.ring_readings())
+    assert "Xring_running vctrl_ring_running 0 0 0 0 vdd ph0_ring_running" in text
+    assert "Xring_off_v325 vctrl_ring_off_v325 vdd 0 0 0 vdd ph0_ring_off_v325" in text
+    assert "Xbias_off_v200 vctrl_bias_off_v200 vdd vnb_bias_off_v200 vpb_bias_off_v200" in text
+
+
+def test_one_part_failing_keeps_the_others_figures(monkeypatch, tmp_path):
+    def fail(*args, **kwargs):
+        raise powerdown.spice.SimulationError("no convergence")
+    monkeypatch.setattr(powerdown, "op_deck", fail)
+    monkeypatch.setattr(powerdown.spice, "workdir", lambda name: tmp_path)
+    monkeypatch.setattr(powerdown.spice, "run", lambda text, directory, name: "")
+    monkeypatch.setattr(powerdown.spice, "measures",
+                        lambda log, names: {name: ring_point()[name] for name in names})
+    figures = powerdown.characterise("tt")
+    assert figures["ring_running_ma"] == pytest.approx(7.0)
+    assert "pump_running_ua" not in figures
+    assert powerdown.checks("tt", figures)

@@ -21,7 +21,7 @@ def op_deck(vctrl):
     lines = [f"* replica bias at vctrl {vctrl}", spice.corner_header(),
              spice.leaf_cells("replica_bias"),
              "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:g}",
-             "xbias vctrl vnb vpb vdd 0 replica_bias",
+             "xbias vctrl 0 vnb vpb vdd 0 replica_bias",
              ".control", "op"]
     lines += [f"let {name} = v({node})" for name, node in NODES.items()]
     lines += ["print " + " ".join(NODES), "quit", ".endc", ".end", ""]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pump and hold switch supply currents with pd low and with pd high, by operating point."""
+"""Ring, replica bias, pump and hold switch supply currents with pd low and with pd high, by operating point."""
 
 import math
 import sys
@@ -8,10 +8,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from cinchquad import corners, spice  # noqa: E402
-from cinchquad.blocks import WINDOW_HIGH, WINDOW_LOW, WINDOW_MID  # noqa: E402
+from cinchquad.blocks import WINDOW_HIGH, WINDOW_LOW, WINDOW_MID, band_bits  # noqa: E402
 from cinchquad.measure import MeasureError  # noqa: E402
 
 PUMP_CODE = 15
+RING_CODE = 8
 FORCED_VCTRL = (WINDOW_LOW, WINDOW_MID, WINDOW_HIGH)
 IREF = 20e-6
 
@@ -169,17 +170,128 @@ def failures(figures):
     return found
 
 
+# ring and replica bias
+
+def ring_copy(name, pd, vctrl):
+    """One ring at band RING_CODE on its own supply meter, vctrl forced through a meter."""
+    level = {0: "0", 1: "vdd"}
+    bits = " ".join(level[bit] for bit in band_bits(RING_CODE))
+    phases = " ".join(f"ph{k}_{name}" for k in range(8))
+    return [f"Vsupply_{name} vdd vdd_{name} 0",
+            f"Vctrl_{name} vctrl_{name} 0 {vctrl:g}",
+            f"X{name} vctrl_{name} {level[pd]} {bits} {phases} vdd_{name} 0 ring"]
+
+
+def bias_copy(name, pd, vctrl):
+    """The replica bias alone, vnb and vpb unloaded, on its own supply meter."""
+    level = {0: "0", 1: "vdd"}
+    return [f"Vsupply_{name} vdd vdd_{name} 0",
+            f"Vctrl_{name} vctrl_{name} 0 {vctrl:g}",
+            f"X{name} vctrl_{name} {level[pd]} vnb_{name} vpb_{name} vdd_{name} 0 replica_bias"]
+
+
+# The running ring's operating point is its balanced state, where every stage
+# sits at mid-supply and draws what its starve devices allow.
+RINGS = [("ring_running", 0, WINDOW_MID), ("bias_running", 0, WINDOW_MID)]
+RINGS += [(f"ring_off_{vctrl_label(v)}", 1, v) for v in FORCED_VCTRL]
+RINGS += [(f"bias_off_{vctrl_label(v)}", 1, v) for v in FORCED_VCTRL]
+RING_GROUPS = {"ring_running": RINGS[:2], "ring_off": RINGS[2:]}
+
+
+def ring_readings(rings=RINGS):
+    names = {}
+    for name, *_ in rings:
+        names.update({f"{name}_vdd_a": f"i(Vsupply_{name})", f"{name}_vctrl_a": f"i(Vctrl_{name})"})
+    return names
+
+
+def ring_deck(rings):
+    """One deck of operating points of the given ring and bias copies."""
+    lines = ["* ring and replica bias, pd low and high", spice.corner_header(),
+             spice.leaf_cells("ring_stage", "band_cell", "replica_bias"), spice.levels("ring"),
+             ".option rshunt=1e12", "Vdd vdd 0 {vdd}"]
+    for name, pd, vctrl in rings:
+        lines += (ring_copy if name.startswith("ring") else bias_copy)(name, pd, vctrl)
+    names = ring_readings(rings)
+    lines += [".control", "op"] + [f"let {name} = {vector}" for name, vector in names.items()]
+    lines += ["print " + " ".join(names), "quit", ".endc", ".end", ""]
+    return "\n".join(lines), list(names)
+
+
+def ring_figures_from(point):
+    """Supply currents of the ring and of the bias alone, positive drawn from vdd.
+
+    The vctrl figures are positive from the ring into vctrl, and powered-down
+    figures are the worst over the forced vctrl.
+    """
+    missing = [name for name in ring_readings() if name not in point]
+    if missing:
+        raise MeasureError(f"readings missing: {', '.join(missing)}")
+    for name, value in point.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    if point["ring_running_vdd_a"] <= 0 or point["bias_running_vdd_a"] <= 0:
+        raise MeasureError("a running block draws no current")
+    figures = {"ring_running_ma": 1e3 * point["ring_running_vdd_a"],
+               "bias_running_ma": 1e3 * point["bias_running_vdd_a"]}
+    for block in ("ring", "bias"):
+        off = [f"{block}_off_{vctrl_label(v)}" for v in FORCED_VCTRL]
+        figures[f"{block}_off_vdd_na"] = 1e9 * largest(point[f"{name}_vdd_a"] for name in off)
+        figures[f"{block}_off_vctrl_na"] = 1e9 * largest(point[f"{name}_vctrl_a"] for name in off)
+    return figures
+
+
+def ring_failures(figures):
+    found = []
+    for block, label in (("ring", "ring"), ("bias", "replica bias")):
+        if abs(figures[f"{block}_off_vdd_na"]) * 1e-6 > CUT_LIMIT * figures[f"{block}_running_ma"]:
+            found.append(f"power-down leaves the {label} more than {100 * CUT_LIMIT:g} % of its "
+                         "running current")
+    return found
+
+
+# a corner's error in one part, kept so that the other part's figures still print
+PART_ERRORS = {}
+
+
 def characterise(corner):
+    """Figures of the ring part and of the pump part. A part that fails to run
+    leaves its error in PART_ERRORS and the other part's figures are returned."""
+    figures, errors = {}, []
     with corners.at_corner(corner, spice.workdir("powerdown_char")) as directory:
-        point = {}
-        for group, (pumps, holds) in GROUPS.items():
-            text, names = op_deck(pumps, holds)
-            point.update(spice.measures(spice.run(text, directory, group), names))
-    return figures_from(point)
+        try:
+            point = {}
+            for group, rings in RING_GROUPS.items():
+                text, names = ring_deck(rings)
+                point.update(spice.measures(spice.run(text, directory, group), names))
+            figures.update(ring_figures_from(point))
+        except (spice.SimulationError, MeasureError) as error:
+            errors.append(f"ring and bias: {error}")
+        try:
+            point = {}
+            for group, (pumps, holds) in GROUPS.items():
+                text, names = op_deck(pumps, holds)
+                point.update(spice.measures(spice.run(text, directory, group), names))
+            figures.update(figures_from(point))
+        except (spice.SimulationError, MeasureError) as error:
+            errors.append(f"pump and hold switch: {error}")
+    if not figures:
+        raise MeasureError("; ".join(errors))
+    PART_ERRORS[corner] = errors
+    return figures
+
+
+def checks(corner, figures):
+    found = list(PART_ERRORS.get(corner, []))
+    if "ring_running_ma" in figures:
+        found += ring_failures(figures)
+    if "pump_running_ua" in figures:
+        found += failures(figures)
+    return found
 
 
 def main(argv=None):
-    return corners.run_each(__doc__, characterise, argv, lambda corner, figures: failures(figures))
+    return corners.run_each(__doc__, characterise, argv, checks)
 
 
 if __name__ == "__main__":

@@ -240,8 +240,8 @@ From a fresh clone on a machine with ngspice, xschem, the ASAP7 kit under $PDK_R
 `make ring`, `make supply`, `make power` and `make model` run those benches at tt, `make blocks` runs every
 block's characterisation script at tt, ss_hot and ff_cold, `make bias` prints the replica OTA's tail headroom
 at each corner, `make hold` characterises the vctrl hold switch, `make hold-release` releases hold into lock
-at tt, ss_hot and ff_cold and compares the acquisition with the model's, `make powerdown` prints the pump's and
-hold switch's supply currents with pd low and high at the three corners, `make noise` prints the ring's and
+at tt, ss_hot and ff_cold and compares the acquisition with the model's, `make powerdown` prints the ring's, the
+bias's, the pump's and the hold switch's supply currents with pd low and high at the three corners, `make noise` prints the ring's and
 pump's noise inputs at the three corners, `make phase-noise-plot` runs the model bench at tt and plots the
 worst channel's phase noise by source, `make loop-whole` runs the whole loop on transistors for 400 ns with
 its lock transient plotted, and `make behavioural` runs the behavioural loop. `make lint`, `make synth` and
@@ -270,7 +270,7 @@ several schematics was done by small scripts that are not kept, and the .sch fil
 | Lock sampler | lock_sampler | 34 | doc/design-notes/lock_sampler.md |
 | Charge pump and filter | cp, lpf | 378 | doc/design-notes/cp.md, power-down.md |
 | vctrl hold switch | hold_switch | 20 | doc/design-notes/hold-switch.md, power-down.md |
-| Ring, band bank, replica bias | ring_stage, band_cell, replica_bias (spice/ring.sp) | 184 | doc/design-notes/vco.md |
+| Ring, band bank, replica bias | ring_stage, band_cell, replica_bias (spice/ring.sp) | 200 | doc/design-notes/vco.md, power-down.md |
 | Divider | tspc_23, tspc_dff, aoi21, swallow_decode, tap_buffer (spice/divider.sp) | 83 | doc/design-notes/divider.md |
 | Quadrature buffers and taps | qbuf, tap_buffer | 4 x 19 + 4 x 4 | doc/design-notes/qbuf.md |
 | Quadrature detector | qdet | 291 | doc/design-notes/qdet.md |
@@ -289,7 +289,7 @@ over the three corners, and judges the filter with the sampled z-domain model (d
 | ref | in | 250 MHz reference |
 | iref | in | 20 uA bias current into the pin |
 | hold | in | high holds vctrl at 0.46 vdd through the hold switch and clears the PFD, so the pump is idle; driven by the sequencer only from the bias wait to the release, and tied low in the benches |
-| pd | in | power-down from the logic's power_down, high in reset, IDLE and search failed; stops the pump and the hold switch (not yet the ring and its bias), and tied low in the benches |
+| pd | in | power-down from the logic's power_down, high in reset, IDLE and search failed; stops the ring, its replica bias, the pump and the hold switch, and tied low in the benches |
 | vctrl | inout | control voltage, an analog test point; the benches preset it here |
 | clk0, clk90, clk180, clk270 | out | quadrature clocks, each into 20 fF and the serializer's first gate |
 | fb, phase_ok, det_out | out | divided clock, lock sampler and detector decision, read by the logic |
@@ -298,6 +298,17 @@ over the three corners, and judges the filter with the sampled z-domain model (d
 | t90_0..t90_6, t180_*, t270_* | in | delay trims of clk90, clk180, clk270 (mid code 64); clk0's stays at mid code |
 | d0_*, d90_*, d180_*, d270_* | in | duty trims of each buffer (mid code 4) |
 | sel0, sel1, duty0, duty1, short, swap, o0..o4, det_clk | in | detector mode (det_sel), duty clock select (duty_sel), input short and swap, offset trim, decision clock |
+
+### Power-down leakage
+
+With pd high the analog blocks draw only leakage. From the schematic by operating point (`make powerdown`, the ring on ba44561, the pump and hold switch on e45ab97; the design note on power-down gives each figure):
+
+| Blocks powered down | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ring and replica bias | 1.07 uA | 33.8 uA | 53.8 nA |
+| pump and hold switch | 54.8 nA | 2.14 uA | no value |
+
+The pump's operating point in power-down does not converge at ff_cold, so that corner has no figure for it.
 
 ## Benches
 

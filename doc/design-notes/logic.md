@@ -62,11 +62,11 @@ Loss of lock sets the sticky bit. With auto-relock set the sequence restarts fro
 
 power_down is high in reset, in IDLE (en low) and in search failed, and low in every other state. It is active high so that a tie to vss in a testbench, or a logic output held low, leaves the analog running, while reset powers it down. It falls one cycle after the sequencer enters the bias step, so the analog has the 32 cycles (128 ns) of the bias wait to start before the first count. During the wait hold is already high, so vctrl is set while the ring and the bias come up. The sequencer does not power down on a loss of lock. Without auto-relock the loop stays released and running.
 
-With power_down high the analog blocks must draw no static current: the replica bias and its reference, the ring's starve devices, the pump's mirrors and servo, and the hold switch's divider (hold is low then, so its legs are already open). The ring stands still and fb has no edges, which the sequencer ignores in these states. The devices that do this belong to each cell. pll and cinch_quad carry the output as their pd input, which reaches the pump and the hold switch (the design note on power-down); the ring and the replica bias do not have it yet. Each cell needs:
+With power_down high the analog blocks must draw no static current: the replica bias and its reference, the ring's starve devices, the pump's mirrors and servo, and the hold switch's divider (hold is low then, so its legs are already open). The ring stands still and fb has no edges, which the sequencer ignores in these states. The devices that do this belong to each cell. pll and cinch_quad carry the output as their pd input, which reaches the ring, the replica bias, the pump and the hold switch (the design note on power-down). Each cell has:
 
 | Cell | Port | Devices |
 |---|---|---|
-| replica_bias | power_down and a local inverter | NMOS pull-downs on vnb, the reference's NMOS gates and both amplifier tails, PMOS pull-ups on vpb, pbias and the reference's PMOS gates, a series PMOS on R7, a series switch in the vctrl branch into the master (vctrl floats then), and the start-up device held off |
+| replica_bias | pd (built, through the ring's pd) | a local inverter, PMOS pull-ups on pbias (the reference's PMOS gates and both amplifier tails), vpb and the replica node, NMOS clamps on nbias, vnb and both amplifiers' mirror gates, a series PMOS on R7, a transmission gate from vctrl to the master's vctrl gates with a clamp behind it (vctrl floats then), and the start-up device held off |
 | cp | pd (built) | a transmission gate on the iref input, an NMOS clamp on the mirror gate, which also stops the servo's tail, and a PMOS pull-up on the up source's gate. The pump needs them because hold is low in power-down, so the PFD is not cleared, and with fb stopped up stays high |
 | ring_stage, band_cell | none | off once vnb is at vss and vpb at vdd |
 | hold_switch | pd (built) | hold is low, so only leakage flows, but pd also forces the legs open and turns the ties off, which cuts the leakage at ss_hot from 5.7 to 1.7 uA with vctrl forced |

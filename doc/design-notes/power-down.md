@@ -1,8 +1,29 @@
-# Power-down of the pump and hold switch
+# Power-down of the ring, replica bias, pump and hold switch
 
-The logic's power_down output is high in reset, in IDLE and after search failed. In the IP it drives pd, an input of pll and cinch_quad that reaches the pump (cp) and the hold switch (hold_switch). pd high stops every static current of both cells and leaves vctrl undriven. Every bench ties pd to vss, so the cells run as before.
+The logic's power_down output is high in reset, in IDLE and after search failed. In the IP it drives pd, an input of pll and cinch_quad that reaches the ring (and through it the replica bias), the pump (cp) and the hold switch (hold_switch). pd high stops every static current of these cells and leaves vctrl undriven. Every bench ties pd to vss, so the cells run as before.
 
-The ring, the replica bias and its reference do not have the input yet, so in power-down they still draw their running current (4.49 mW at tt for ring and bias, from the supply bench in the README). They belong to another block. Their devices are listed in the design note on the logic, section Power-down.
+## Ring and replica bias
+
+The ring's port list is `ring vctrl pd b0 b1 b2 b3 ph0 ... ph7 vdd vss`, and the replica bias's is `replica_bias vctrl pd vnb vpb vdd vss`. The stages and band banks have no devices of their own for power-down. With vnb at vss and vpb at vdd their starve devices are off, and the ring stands still.
+
+The bias is stopped by clamping each of its loops at a rail. The reference, its amplifier and the replica OTA are all self-biased, so a weak clamp on one node loses against the loop that drives it. Our first version had only the clamps on pbias, vpb, nbias and vnb, each rvt with 2 fins, and its operating point with pd high stayed on at 2.0 mA at tt. Clamping the two mirror gates (ob and oa) took the sinks that drive pbias and vpb out of the loops, but pbias still stopped at 0.41 V and the cell drew 1.2 mA, until the pbias pull-up and the nbias clamp were made stronger. Then at ff_cold the cell still drew 13 uA. With vpb high and nbias low the OTA's pair conducted from vpb into oa, because the replica node floated low, and a pull-up on the replica node closed that path.
+
+| Device | Size | Role |
+|---|---|---|
+| NQI1, NQI2 | pmos_lvt and nmos_lvt nfin=2, L=20n | pd inverter, makes pd_b |
+| NQP1 | pmos_lvt nfin=8, L=20n | pbias to vdd: the reference's PMOS, the master's NPC and both amplifier tails turn off |
+| NQN1 | nmos_lvt nfin=4, L=20n | nbias to vss |
+| NQN5, NQN6 | nmos_lvt nfin=4, L=20n | ob and oa to vss: the amplifier's and the OTA's output sinks turn off |
+| NQP2 | pmos_rvt nfin=2, L=40n | vpb to vdd |
+| NQP3 | pmos_rvt nfin=2, L=40n | replica node to vdd, so the OTA's input pair is off |
+| NQN2 | nmos_rvt nfin=2, L=40n | vnb to vss |
+| NQN3, NQS1 | nmos_rvt nfin=2, L=40n, and pmos_lvt nfin=2, L=20n | start-up held off: start to vss, and R2 opened from vdd |
+| NQS2, NQS3 | pmos_lvt 2 x nfin=512, L=20n | series switch on R7 |
+| NQT1, NQT2, NQN4 | nmos_lvt and pmos_lvt nfin=4 a side, L=20n, and nmos_rvt nfin=2, L=40n | transmission gate from vctrl to the master's NNC gates (vcg), and vcg to vss |
+
+None of these sets a current with pd low. The clamps are off and leak into nodes driven by an amplifier or carrying milliamps. The transmission gate feeds only gates, so it carries no DC current. R7's switch is the only device in series with a current. Its current is set by R7 and vnb, the switch has 7 Ohm at tt (6 to 10 Ohm over the corners) and drops 2 mV, and R7 was shortened from 1.3k to 1.293k to make up for it. A 15 mV threshold shift moves the switch's resistance by about 3 %, which is 0.02 % of R7's current. A single switch of 1024 fins gave a false operating point at ff_cold (ngspice converged with its internal drain at -5.8 kV), and two devices of 512 fins do not.
+
+The bias's operating point with pd low, against the cell before pd was added (benches ipdeck bias deck at vctrl 0.20, 0.325 and 0.45 V, schematic): vnb and vpb are within 1 uV at tt, and within 0.025 mV (vnb) and 0.04 mV (vpb) at ss_hot and ff_cold. nbias and pbias move by 6 uV at ss_hot, from the stronger pbias pull-up's leakage, and not at all at tt and ff_cold.
 
 ## Pump
 
@@ -29,17 +50,46 @@ A hand run at ss_hot with the legs alone, before the cell was changed, showed wh
 
 ## Measurement
 
-`make powerdown` runs benches/blocks/powerdown_char.py at tt, ss_hot and ff_cold. It runs three operating-point decks a corner, each copy of a cell on its own supply meter:
+`make powerdown` runs benches/blocks/powerdown_char.py at tt, ss_hot and ff_cold. It runs five operating-point decks a corner, each copy of a cell on its own supply meter:
+
+- the ring at band 8 and the replica bias alone, both running (pd low) with vctrl at 0.325 V;
+- three rings and three biases powered down with vctrl forced to 0.20, 0.325 and 0.45 V;
 
 - the pump at code 15 running (pd low, up and dn low) with vctrl at 0.325 V;
 - three pumps powered down (pd high, up high, dn low) with vctrl forced to 0.20, 0.325 and 0.45 V;
 - the hold switch released, holding into the filter, powered down with vctrl forced to the same three values, and powered down with hold high.
 
-Each pump takes iref from a PMOS mirror on the bench supply fed by 20 uA, so an opened input sees a real source that stops at its rail. The pump's supply current is that of vdd, and its iref current is read at the pin. Powered-down figures are the worst over the forced values of vctrl, and the currents into vctrl are positive from the cell into the node. The script prints `corner.name = value` lines and exits with 1 on a simulation error or when power-down leaves either cell more than 1 % of its running current.
+The running ring's operating point is its balanced state, where every stage sits at mid-supply and draws what its starve devices allow, so it stands for the running current and is not the oscillating ring's (the supply bench gives 4.49 mW for ring and bias at tt while oscillating). The ring and bias decks are the first part of a corner and the pump and hold switch decks the second. A part that does not run is reported with its error and fails the corner, but the other part's figures are still printed, so that the pump's missing operating point at ff_cold does not hide the ring's.
+
+Each pump takes iref from a PMOS mirror on the bench supply fed by 20 uA, so an opened input sees a real source that stops at its rail. The pump's supply current is that of vdd, and its iref current is read at the pin. Powered-down figures are the worst over the forced values of vctrl, and the currents into vctrl are positive from the cell into the node. The script prints `corner.name = value` lines and exits with 1 on a simulation error or when power-down leaves any of the ring, the bias, the pump or the hold switch more than 1 % of its running current.
 
 The powered-down pumps' inner nodes (the dummy node, the sinks' drains, the servo's tail and mirrors) sit on leakage alone. Their operating point converges only through ngspice's transient start after gmin and source stepping fail (48 s at tt), and it would not converge at all in one deck with the running pump, so each group has its own deck. A larger rshunt makes the operating point converge at once but adds its own current: with 1e9 Ohm on every node the powered-down pump drew 150 nA at tt and with 1e10 Ohm 25 nA, against 11 nA at the project's 1e12 Ohm. The bench keeps 1e12 Ohm.
 
 ## Results
+
+### Ring and replica bias
+
+From the schematic with `.venv/bin/python benches/blocks/powerdown_char.py` (the script behind `make powerdown`) on the files of ba44561. Supply currents are from vdd, and the vctrl figures are positive from the ring into vctrl. The bias's figures are of the bias alone, and the ring's include it.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ring running (balanced operating point) | 6.935 mA | 7.440 mA | 7.072 mA |
+| bias running | 3.827 mA | 4.213 mA | 3.771 mA |
+| ring powered down | 1.07 uA | 33.8 uA | 53.8 nA |
+| bias powered down | 1.00 uA | 29.0 uA | 52.4 nA |
+| ring powered down, into vctrl | -0.44 nA | -7.95 nA | -0.028 nA |
+
+Powered down, the ring and bias draw 0.45 % of their running current at ss_hot and less at the other corners. What is left is the off-state leakage of the bias's wide PMOS devices, mostly lvt and slvt with hundreds of fins each, and at ss_hot it also holds vpb 43 mV below vdd and vnb 45 mV above vss against the rvt clamps. The vctrl figure is the leakage of the transmission gate and of the master's NNC gates, and it is the same with the bias alone. The script exits with 1 on this run because the pump's powered-down operating point at ff_cold still does not converge (see below), and it printed the ring's figures at ff_cold all the same.
+
+With pd low the ring bench at tt (`signoff sim signoff/cinch_quad.toml ring --corner tt`, on ba44561 and on 777da77) gives range_low 2.2516 GHz, range_high 5.2351 GHz, band_overlap 92.94 % and start_order_ok 1, the same as before pd was added (3c71c20). One ring bench deck (band 8 at 0.325 V, band 0 at 0.20 V and band 15 at 0.45 V, one after another on a shared machine) took 9.2, 9.2 and 8.2 s on ba44561 against 8.7, 7.8 and 10.4 s on fe7ff53 in the same session, so the 16 added devices do not change the run time beyond the machine's own spread. The frequencies of those decks agree to 0.001 %.
+
+The supply bench is the one figure that moved with pd low. `signoff sim signoff/cinch_quad.toml supply --corner tt` gives tie_added_pp_ps 1.676 ps on ba44561 against 1.776 ps on fe7ff53, run in the same session, and the ring's own figures moved with it (ring_tie_added_pp_ps 2.522 against 2.635 ps, ring_delay_ps_per_mv 0.2109 against 0.2197). f_clk0 (3.9992 GHz) and ring power (4.487 mW) are unchanged. The bias's DC operating point is unchanged to 1 uV at tt, so the change is in its response to supply ripple. We expect it comes from the new devices whose gates sit on pd_b, which follows vdd, and from the R7 switch and the transmission gate, but we have not traced it to a device. The TIE is 6 % lower, and the ring's cancellation at 100 MHz depends on the lags of pbias and pc, so any later change to these devices must be checked on this bench.
+
+### Ring released from power-down
+
+`.venv/bin/python benches/blocks/ring_release.py --corner tt` (schematic, on the files of ab8b9e4; the run was made just before the script's argument handling was simplified for that commit, which does not touch the deck) starts the ring at band 7 and vctrl 0.325 V from its powered-down operating point and lets pd fall at 2 ns. A 0.3 fC kick into ph0 just after the release breaks the simulated ring's balance, as in the ring bench's start. Before the release the deck draws 1.34 uA, the ring's leakage plus the load inverters on its still phases. vnb is within 1 % of its final 0.3233 V 5.4 ns after the release, far inside the 128 ns bias wait, and vnb and vpb end where the bias's operating point puts them. The eight phases rise in order from 10 ns on, and the ring runs at 3.296 GHz, the ring bench's figure for band 7 at 0.325 V (3.2964 GHz).
+
+### Pump and hold switch
 
 From the schematic with `make powerdown` on the files of e45ab97 (the run was made on the working tree that was committed as e45ab97 before this note). Supply currents are from vdd, iref is into the pin.
 
@@ -94,12 +144,13 @@ With `--seeds 16` on the files of e45ab97 the spread over seeds is Icp 2.75 % on
 
 ## Open points
 
-- The ring, the replica bias and its reference are not powered down yet, and the IP in power-down still draws their running current.
-- No figure at ff_cold (see Results).
+- No figure of the pump and hold switch at ff_cold (see Results).
+- The ring's release from power-down has been run at tt only.
+- The change of the supply bench's TIE with pd low (1.776 to 1.676 ps at tt) is not traced, and the supply bench has not been run at ss_hot or ff_cold.
 - The hold switch's settling deck was not rerun with the new cell.
 - No transient of pd has been run. The pump is not used until the release, at least 284 reference cycles after pd falls, so its servo has over a microsecond to pull the up gate down from vdd. The hold switch must hold from the bias step, when pd falls and hold rises on the same cycle, and its pd_b inverter drives only a few fins. Neither has been measured.
 - The iref pin is opened in power-down, so the source outside the IP must stand an open load and settle again within the bias wait. Whatever feeds iref is outside the IP and not modelled beyond the bench's mirror.
-- In power-down vctrl is undriven, and the pump's and the hold switch's leakages meet on it with the filter. Where it settles and what the replica bias does with it have not been run.
+- In power-down vctrl is undriven, and the pump's, the hold switch's and the ring's leakages meet on it with the filter. Where it settles has not been run. The replica bias no longer draws current from it, since its vctrl input is opened.
 
 ## Ring and replica bias: built, then taken out
 
