@@ -485,9 +485,9 @@ C {lab_pin.sym} 2740 -300 0 0 {name=l366 lab=ob}
 C {lab_pin.sym} 2780 -270 0 0 {name=l367 lab=vss}
 C {lab_pin.sym} 2780 -300 0 0 {name=l368 lab=vss}
 T {amplifier that holds x at nbias and drives pbias. Tail 4 x nfin=16, half a reference branch's current. slvt pair 4 x nfin=48 for the same headroom as the replica OTA at its common mode, mirror 4 x nfin=12} 1800 -720 0 0 0.2 0.2 {}
-C {asap7/res.sym} 1400 100 0 0 {name=R7 value="\{1.293k*rscale\}"}
-C {lab_pin.sym} 1400 70 0 0 {name=l369 lab=r7top}
-C {lab_pin.sym} 1400 130 0 0 {name=l370 lab=vnb}
+C {asap7/res.sym} 1400 100 0 0 {name=R7 value="\{1.289k*rscale\}"}
+C {lab_pin.sym} 1400 70 0 0 {name=l369 lab=vdd}
+C {lab_pin.sym} 1400 130 0 0 {name=l370 lab=r7bot}
 T {R7 from vdd into the master, about a fifth of its current. It sets a supply term that does not move with temperature against the strongly starved ring's own negative one} 1400 180 0 0 0.2 0.2 {}
 C {asap7/res.sym} 1600 100 0 0 {name=R8 value="\{100k*rscale\}"}
 C {lab_pin.sym} 1600 70 0 0 {name=l371 lab=x}
@@ -542,17 +542,12 @@ C {lab_pin.sym} 3020 -280 0 0 {name=l405 lab=vdd}
 C {lab_pin.sym} 2980 -250 0 0 {name=l406 lab=pd}
 C {lab_pin.sym} 3020 -220 0 0 {name=l407 lab=r2top}
 C {lab_pin.sym} 3020 -250 0 0 {name=l408 lab=vdd}
-T {R7 switch, 2 x nfin=512, L=20n (one device of 1024 fins gave a false operating point at ff_cold): 7 Ohm at tt (6 to 10 over the corners), a 2 mV drop. R7 is 7 Ohm short of 1.3k to match, so vnb is where it was to 1 uV at tt and 0.02 mV at the other corners. A 15 mV shift of the switch moves its resistance by 3 %, which is 0.02 % of R7's current} 3200 -300 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 3200 -250 0 0 {name=NQS2 model=pmos_lvt L=20n nfin=512}
-C {lab_pin.sym} 3220 -280 0 0 {name=l409 lab=vdd}
-C {lab_pin.sym} 3180 -250 0 0 {name=l410 lab=pd}
-C {lab_pin.sym} 3220 -220 0 0 {name=l411 lab=r7top}
-C {lab_pin.sym} 3220 -250 0 0 {name=l412 lab=vdd}
-C {asap7/pfet.sym} 3320 -250 0 0 {name=NQS3 model=pmos_lvt L=20n nfin=512}
-C {lab_pin.sym} 3340 -280 0 0 {name=l429 lab=vdd}
-C {lab_pin.sym} 3300 -250 0 0 {name=l430 lab=pd}
-C {lab_pin.sym} 3340 -220 0 0 {name=l431 lab=r7top}
-C {lab_pin.sym} 3340 -250 0 0 {name=l432 lab=vdd}
+T {R7 switch, nfin=1024, L=20n. It sits between R7 and the master, so each of its nodes keeps a DC path through R7 or the master's diode. A series PMOS at vdd left R7's top to the switch alone, and the ISF deck at ff_cold found a false operating point there. 11 Ohm at tt (6 to 18 over the corners), so R7 is 11 Ohm short of 1.3k and vnb is within 0.05 mV of the cell without pd. A 15 mV shift of the switch moves vnb by 13 uV at most} 3200 -300 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3200 -250 0 0 {name=NQS2 model=nmos_lvt L=20n nfin=1024}
+C {lab_pin.sym} 3220 -280 0 0 {name=l409 lab=r7bot}
+C {lab_pin.sym} 3180 -250 0 0 {name=l410 lab=pd_b}
+C {lab_pin.sym} 3220 -220 0 0 {name=l411 lab=vnb}
+C {lab_pin.sym} 3220 -250 0 0 {name=l412 lab=vss}
 T {vctrl gate, transmission gate nfin=4 a side, L=20n: it feeds only the gates of NNC, so it carries no DC current and drops nothing. vctrl floats in power-down} 3000 -100 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 3000 -50 0 0 {name=NQT1 model=nmos_lvt L=20n nfin=4}
 C {lab_pin.sym} 3020 -80 0 0 {name=l413 lab=vcg}
