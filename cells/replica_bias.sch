@@ -106,8 +106,8 @@ C {lab_pin.sym} 1580 -450 0 0 {name=l72 lab=start}
 C {lab_pin.sym} 1620 -420 0 0 {name=l73 lab=nbias}
 C {lab_pin.sym} 1620 -450 0 0 {name=l74 lab=vss}
 C {asap7/res.sym} 1400 -600 0 0 {name=R2 value="\{100k*rscale\}"}
-C {lab_pin.sym} 1400 -630 0 0 {name=l75 lab=r2top}
-C {lab_pin.sym} 1400 -570 0 0 {name=l76 lab=start}
+C {lab_pin.sym} 1400 -630 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 1400 -570 0 0 {name=l76 lab=r2bot}
 T {start-up, off once nbias is up. NS2 has 4 fins, because at 32 the operating point of the ring decks failed at ff_cold, and at tt a supply ramp starts the ring as fast with 4} 1400 -680 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 -200 0 0 {name=NPC1 model=pmos_lvt L=40n nfin=90}
 C {lab_pin.sym} 20 -230 0 0 {name=l77 lab=vdd}
@@ -536,11 +536,11 @@ C {lab_pin.sym} 3580 -480 0 0 {name=l401 lab=vcg}
 C {lab_pin.sym} 3540 -450 0 0 {name=l402 lab=pd}
 C {lab_pin.sym} 3580 -420 0 0 {name=l403 lab=vss}
 C {lab_pin.sym} 3580 -450 0 0 {name=l404 lab=vss}
-T {R2 switch, nfin=2: R2's 7 uA only has to hold start high or low} 3000 -300 0 0 0.2 0.2 {}
+T {R2 switch, nfin=2, between R2 and start for the same reason as R7's. R2's few uA only have to hold start high or low, so the drop on the switch while running does not matter} 3000 -300 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 3000 -250 0 0 {name=NQS1 model=pmos_lvt L=20n nfin=2}
-C {lab_pin.sym} 3020 -280 0 0 {name=l405 lab=vdd}
+C {lab_pin.sym} 3020 -280 0 0 {name=l405 lab=r2bot}
 C {lab_pin.sym} 2980 -250 0 0 {name=l406 lab=pd}
-C {lab_pin.sym} 3020 -220 0 0 {name=l407 lab=r2top}
+C {lab_pin.sym} 3020 -220 0 0 {name=l407 lab=start}
 C {lab_pin.sym} 3020 -250 0 0 {name=l408 lab=vdd}
 T {R7 switch, nfin=1024, L=20n. It sits between R7 and the master, so each of its nodes keeps a DC path through R7 or the master's diode. A series PMOS at vdd left R7's top to the switch alone, and the ISF deck at ff_cold found a false operating point there. 11 Ohm at tt (6 to 18 over the corners), so R7 is 11 Ohm short of 1.3k and vnb is within 0.05 mV of the cell without pd. A 15 mV shift of the switch moves vnb by 13 uV at most} 3200 -300 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 3200 -250 0 0 {name=NQS2 model=nmos_lvt L=20n nfin=1024}
