@@ -542,25 +542,19 @@ C {lab_pin.sym} 3020 -280 0 0 {name=l405 lab=r2bot}
 C {lab_pin.sym} 2980 -250 0 0 {name=l406 lab=pd}
 C {lab_pin.sym} 3020 -220 0 0 {name=l407 lab=start}
 C {lab_pin.sym} 3020 -250 0 0 {name=l408 lab=vdd}
-T {R7 switch, nfin=1024, L=20n. It sits between R7 and the master, so each of its nodes keeps a DC path through R7 or the master's diode. A series PMOS at vdd left R7's top to the switch alone, and the ISF deck at ff_cold found a false operating point there. 11 Ohm at tt (6 to 18 over the corners), so R7 is 11 Ohm short of 1.3k and vnb is within 0.05 mV of the cell without pd. A 15 mV shift of the switch moves vnb by 13 uV at most. Its gate is fed from pd_b through R9 and held by C6, because its gate capacitance on vdd's ripple moved vnb's 100 MHz supply term by 4 % and the supply TIE with it} 3200 -300 0 0 0.2 0.2 {}
+T {R7 switch, nfin=1024, L=20n. It sits between R7 and the master, so each of its nodes keeps a DC path through R7 or the master's diode. A series PMOS at vdd left R7's top to the switch alone, and the ISF deck at ff_cold found a false operating point there. 11 Ohm at tt (6 to 18 over the corners), so R7 is 11 Ohm short of 1.3k and vnb is within 0.05 mV of the cell without pd. A 15 mV shift of the switch moves vnb by 13 uV at most.} 3200 -300 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 3200 -250 0 0 {name=NQS2 model=nmos_lvt L=20n nfin=1024}
 C {lab_pin.sym} 3220 -280 0 0 {name=l409 lab=r7bot}
-C {lab_pin.sym} 3180 -250 0 0 {name=l410 lab=sg}
+C {lab_pin.sym} 3180 -250 0 0 {name=l410 lab=pd_b}
 C {lab_pin.sym} 3220 -220 0 0 {name=l411 lab=vnb}
 C {lab_pin.sym} 3220 -250 0 0 {name=l412 lab=vss}
-C {asap7/res.sym} 3200 -150 0 0 {name=R9 value="\{100k*rscale\}"}
-C {lab_pin.sym} 3200 -180 0 0 {name=l437 lab=pd_b}
-C {lab_pin.sym} 3200 -120 0 0 {name=l438 lab=sg}
-C {asap7/capa.sym} 3300 -150 0 0 {name=C6 value="\{100f*cscale\}"}
-C {lab_pin.sym} 3300 -180 0 0 {name=l439 lab=sg}
-C {lab_pin.sym} 3300 -120 0 0 {name=l440 lab=vss}
-T {vctrl gate, transmission gate nfin=32 a side, L=20n. It feeds only the gates of NNC, so it carries no DC current and drops nothing, but its channel's thermal noise reaches vnb as vctrl noise would. With 4 fins a side that was 9 % of the bias noise at 1 MHz at ff_cold, and with 32 it is 1.2 %. vctrl floats in power-down} 3000 -100 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 3000 -50 0 0 {name=NQT1 model=nmos_lvt L=20n nfin=32}
+T {vctrl gate, transmission gate nfin=16 a side, L=20n. It feeds only the gates of NNC, so it carries no DC current and drops nothing, but its channel's thermal noise reaches vnb as vctrl noise would. With 4 fins a side that was 9 % of the bias noise at 1 MHz at ff_cold, and with 16 it is 2.4 %. With 32 one ring deck's operating point failed at ff_cold. vctrl floats in power-down} 3000 -100 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3000 -50 0 0 {name=NQT1 model=nmos_lvt L=20n nfin=16}
 C {lab_pin.sym} 3020 -80 0 0 {name=l413 lab=vcg}
 C {lab_pin.sym} 2980 -50 0 0 {name=l414 lab=pd_b}
 C {lab_pin.sym} 3020 -20 0 0 {name=l415 lab=vctrl}
 C {lab_pin.sym} 3020 -50 0 0 {name=l416 lab=vss}
-C {asap7/pfet.sym} 3120 -50 0 0 {name=NQT2 model=pmos_lvt L=20n nfin=32}
+C {asap7/pfet.sym} 3120 -50 0 0 {name=NQT2 model=pmos_lvt L=20n nfin=16}
 C {lab_pin.sym} 3140 -80 0 0 {name=l417 lab=vctrl}
 C {lab_pin.sym} 3100 -50 0 0 {name=l418 lab=pd}
 C {lab_pin.sym} 3140 -20 0 0 {name=l419 lab=vcg}
