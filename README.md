@@ -270,7 +270,7 @@ several schematics was done by small scripts that are not kept, and the .sch fil
 | Lock sampler | lock_sampler | 34 | doc/design-notes/lock_sampler.md |
 | Charge pump and filter | cp, lpf | 378 | doc/design-notes/cp.md, power-down.md |
 | vctrl hold switch | hold_switch | 20 | doc/design-notes/hold-switch.md, power-down.md |
-| Ring, band bank, replica bias | ring_stage, band_cell, replica_bias (spice/ring.sp) | 200 | doc/design-notes/vco.md, power-down.md |
+| Ring, band bank, replica bias | ring_stage, band_cell, replica_bias (spice/ring.sp) | 199 | doc/design-notes/vco.md, power-down.md |
 | Divider | tspc_23, tspc_dff, aoi21, swallow_decode, tap_buffer (spice/divider.sp) | 83 | doc/design-notes/divider.md |
 | Quadrature buffers and taps | qbuf, tap_buffer | 4 x 19 + 4 x 4 | doc/design-notes/qbuf.md |
 | Quadrature detector | qdet | 291 | doc/design-notes/qdet.md |
@@ -301,11 +301,11 @@ over the three corners, and judges the filter with the sampled z-domain model (d
 
 ### Power-down leakage
 
-With pd high the analog blocks draw only leakage. From the schematic by operating point (`make powerdown`, the ring on ba44561, the pump and hold switch on e45ab97; the design note on power-down gives each figure):
+With pd high the analog blocks draw only leakage. From the schematic by operating point (`make powerdown`, the ring on 00488fe, the pump and hold switch on e45ab97; the design note on power-down gives each figure):
 
 | Blocks powered down | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ring and replica bias | 1.07 uA | 33.8 uA | 53.8 nA |
+| ring and replica bias | 1.02 uA | 25.7 uA | 65.4 nA |
 | pump and hold switch | 54.8 nA | 2.14 uA | no value |
 
 The pump's operating point in power-down does not converge at ff_cold, so that corner has no figure for it.

@@ -66,7 +66,7 @@ With power_down high the analog blocks must draw no static current: the replica 
 
 | Cell | Port | Devices |
 |---|---|---|
-| replica_bias | pd (built, through the ring's pd) | a local inverter, PMOS pull-ups on pbias (the reference's PMOS gates and both amplifier tails), vpb and the replica node, NMOS clamps on nbias, vnb and both amplifiers' mirror gates, a series PMOS on R7, a transmission gate from vctrl to the master's vctrl gates with a clamp behind it (vctrl floats then), and the start-up device held off |
+| replica_bias | pd (built, through the ring's pd) | a local inverter, PMOS pull-ups on pbias (the reference's PMOS gates and both amplifier tails), vpb and the replica node, NMOS clamps on nbias, vnb and both amplifiers' mirror gates, switches that open R7 and R2 at their lower ends, a transmission gate from vctrl to the master's vctrl gates with a clamp behind it (vctrl floats then), and the start-up device held off |
 | cp | pd (built) | a transmission gate on the iref input, an NMOS clamp on the mirror gate, which also stops the servo's tail, and a PMOS pull-up on the up source's gate. The pump needs them because hold is low in power-down, so the PFD is not cleared, and with fb stopped up stays high |
 | ring_stage, band_cell | none | off once vnb is at vss and vpb at vdd |
 | hold_switch | pd (built) | hold is low, so only leakage flows, but pd also forces the legs open and turns the ties off, which cuts the leakage at ss_hot from 5.7 to 1.7 uA with vctrl forced |

@@ -17,13 +17,19 @@ The bias is stopped by clamping each of its loops at a rail. The reference, its 
 | NQP2 | pmos_rvt nfin=2, L=40n | vpb to vdd |
 | NQP3 | pmos_rvt nfin=2, L=40n | replica node to vdd, so the OTA's input pair is off |
 | NQN2 | nmos_rvt nfin=2, L=40n | vnb to vss |
-| NQN3, NQS1 | nmos_rvt nfin=2, L=40n, and pmos_lvt nfin=2, L=20n | start-up held off: start to vss, and R2 opened from vdd |
-| NQS2, NQS3 | pmos_lvt 2 x nfin=512, L=20n | series switch on R7 |
-| NQT1, NQT2, NQN4 | nmos_lvt and pmos_lvt nfin=4 a side, L=20n, and nmos_rvt nfin=2, L=40n | transmission gate from vctrl to the master's NNC gates (vcg), and vcg to vss |
+| NQN3, NQS1 | nmos_rvt nfin=2, L=40n, and pmos_lvt nfin=2, L=20n | start-up held off: start to vss, and R2 opened from start |
+| NQS2 | nmos_lvt nfin=1024, L=20n | R7 opened from the master (vnb) |
+| NQT1, NQT2, NQN4 | nmos_lvt and pmos_lvt nfin=16 a side, L=20n, and nmos_rvt nfin=2, L=40n | transmission gate from vctrl to the master's NNC gates (vcg), and vcg to vss |
 
-None of these sets a current with pd low. The clamps are off and leak into nodes driven by an amplifier or carrying milliamps. The transmission gate feeds only gates, so it carries no DC current. R7's switch is the only device in series with a current. Its current is set by R7 and vnb, the switch has 7 Ohm at tt (6 to 10 Ohm over the corners) and drops 2 mV, and R7 was shortened from 1.3k to 1.293k to make up for it. A 15 mV threshold shift moves the switch's resistance by about 3 %, which is 0.02 % of R7's current. A single switch of 1024 fins gave a false operating point at ff_cold (ngspice converged with its internal drain at -5.8 kV), and two devices of 512 fins do not.
+None of these sets a current with pd low. The clamps are off and leak into nodes driven by an amplifier or carrying milliamps. The transmission gate feeds only gates, so it carries no DC current. Its channel's thermal noise does reach vnb, as noise on vctrl would, and with 4 fins a side it was 8.9 % of the bias's noise at 1 MHz in the model bench's ff_cold deck, which raised the jitter from 2.604 to 2.698 ps. With 16 fins a side the share is 2.4 % (the same bias noise deck with the gate resized by hand). 32 fins a side would give 1.2 %, but then one ring deck of the model bench at ff_cold (band 10, vctrl 0.321 V) found no operating point.
 
-The bias's operating point with pd low, against the cell before pd was added (benches ipdeck bias deck at vctrl 0.20, 0.325 and 0.45 V, schematic): vnb and vpb are within 1 uV at tt, and within 0.025 mV (vnb) and 0.04 mV (vpb) at ss_hot and ff_cold. nbias and pbias move by 6 uV at ss_hot, from the stronger pbias pull-up's leakage, and not at all at tt and ff_cold.
+The two resistors that hang from vdd, R2 (start-up) and R7 (a fifth of the master's current), are opened at their lower end. R7 runs from vdd to r7bot, and NQS2 connects r7bot to vnb with its gate on pd_b. Each node of the switch then keeps a DC path that is not a switch, r7bot through R7 to vdd and vnb through the master's diode. In power-down r7bot sits at vdd and vnb at vss, and NQS2 leaks across the full supply. R2 is opened in the same way by NQS1, a PMOS from r2bot to start with its gate on pd. A PMOS passes start's full swing at start-up, and while the bias runs it sits with start near vss and only carries R2's few microamps, so its drop just lowers start (0.037 V against 0.080 V at tt), which keeps NS2 further off.
+
+NQS2 is the one device in series with a current that matters. It conducts with vnb at its source, so its gate drive is vdd minus vnb, and it has 10.6 Ohm at tt, 17.8 Ohm at ss_hot and 6.5 Ohm at ff_cold (3.1, 4.0 and 2.4 mV). R7 was shortened from 1.3k to 1.289k to make up the tt figure. A 15 mV threshold shift of NQS2 moves vnb by 8, 13 and 4 uV at tt, ss_hot and ff_cold (bias deck by hand, schematic), against 0.32 V.
+
+NQS2's gate sits on pd_b, which follows vdd, and its gate capacitance couples vdd's ripple into vnb. At 100 MHz the bias's vnb per volt of vdd goes from 0.0310 - 0.0111j without pd to 0.0321 - 0.0102j at tt (the bias alone by hand, schematic), and a switch of 2048 fins moves it further. This is why the supply bench's TIE moved (see Results). Feeding the gate from pd_b through 100k with 100 fF to vss brought the figure back to 0.0311 - 0.0112j, but then the switch lags a supply ramp by tens of nanoseconds, and the supply bench, which starts from a 100 ps ramp of vdd, settled in band 0 at 4.656 GHz instead of band 1 at 4.0 GHz (on a962c8a). We expect its search decks ran with R7 still open, but that was not run down. The filter was taken out again.
+
+The bias's operating point with pd low, against the cell before pd was added (the bias alone at vctrl 0.20, 0.325 and 0.45 V, schematic, on 00488fe): vnb and vpb are within 0.015 mV at tt, 0.055 and 0.084 mV at ss_hot and 0.042 and 0.051 mV at ff_cold, from the switch's resistance at the vctrl values away from the one R7 was trimmed at. nbias and pbias move by 7 uV at ss_hot, from the stronger pbias pull-up's leakage, and by 0.2 uV at tt and ff_cold. The bias draws 2.5 uA less at tt, because R2 now carries less current.
 
 ## Pump
 
@@ -69,25 +75,54 @@ The powered-down pumps' inner nodes (the dummy node, the sinks' drains, the serv
 
 ### Ring and replica bias
 
-From the schematic with `.venv/bin/python benches/blocks/powerdown_char.py` (the script behind `make powerdown`) on the files of ba44561. Supply currents are from vdd, and the vctrl figures are positive from the ring into vctrl. The bias's figures are of the bias alone, and the ring's include it.
+From the schematic with `make powerdown` (benches/blocks/powerdown_char.py) on 00488fe. Supply currents are from vdd, and the vctrl figures are positive from the ring into vctrl. The bias's figures are of the bias alone, and the ring's include it.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ring running (balanced operating point) | 6.935 mA | 7.440 mA | 7.072 mA |
-| bias running | 3.827 mA | 4.213 mA | 3.771 mA |
-| ring powered down | 1.07 uA | 33.8 uA | 53.8 nA |
-| bias powered down | 1.00 uA | 29.0 uA | 52.4 nA |
-| ring powered down, into vctrl | -0.44 nA | -7.95 nA | -0.028 nA |
+| ring running (balanced operating point) | 6.934 mA | 7.437 mA | 7.073 mA |
+| bias running | 3.825 mA | 4.210 mA | 3.770 mA |
+| ring powered down | 1.02 uA | 25.7 uA | 65.4 nA |
+| bias powered down | 0.95 uA | 23.4 uA | 64.0 nA |
+| ring powered down, into vctrl | -1.76 nA | -31.7 nA | -0.11 nA |
 
-Powered down, the ring and bias draw 0.45 % of their running current at ss_hot and less at the other corners. What is left is the off-state leakage of the bias's wide PMOS devices, mostly lvt and slvt with hundreds of fins each, and at ss_hot it also holds vpb 43 mV below vdd and vnb 45 mV above vss against the rvt clamps. The vctrl figure is the leakage of the transmission gate and of the master's NNC gates, and it is the same with the bias alone. The script exits with 1 on this run because the pump's powered-down operating point at ff_cold still does not converge (see below), and it printed the ring's figures at ff_cold all the same.
+Powered down, the ring and bias draw 0.35 % of their running current at ss_hot and less at the other corners. What is left is the off-state leakage of the bias's wide devices, mostly lvt and slvt with hundreds of fins each, and NQS2, which now leaks across the whole supply. The vctrl figure is the leakage of the transmission gate and of the master's NNC gates, and it is the same with the bias alone. It is four times that of the first attempt, because the gate has four times the fins. The script exits with 1 because the pump's powered-down operating point at ff_cold still does not converge (see below), and it printed the ring's figures at ff_cold all the same.
 
-With pd low the ring bench at tt (`signoff sim signoff/cinch_quad.toml ring --corner tt`, on ba44561 and on 777da77) gives range_low 2.2516 GHz, range_high 5.2351 GHz, band_overlap 92.94 % and start_order_ok 1, the same as before pd was added (3c71c20). One ring bench deck (band 8 at 0.325 V, band 0 at 0.20 V and band 15 at 0.45 V, one after another on a shared machine) took 9.2, 9.2 and 8.2 s on ba44561 against 8.7, 7.8 and 10.4 s on fe7ff53 in the same session, so the 16 added devices do not change the run time beyond the machine's own spread. The frequencies of those decks agree to 0.001 %.
+### The ring and the loop with pd low
 
-The supply bench is the one figure that moved with pd low. `signoff sim signoff/cinch_quad.toml supply --corner tt` gives tie_added_pp_ps 1.676 ps on ba44561 against 1.776 ps on fe7ff53, run in the same session, and the ring's own figures moved with it (ring_tie_added_pp_ps 2.522 against 2.635 ps, ring_delay_ps_per_mv 0.2109 against 0.2197). f_clk0 (3.9992 GHz) and ring power (4.487 mW) are unchanged. The bias's DC operating point is unchanged to 1 uV at tt, so the change is in its response to supply ripple. We expect it comes from the new devices whose gates sit on pd_b, which follows vdd, and from the R7 switch and the transmission gate, but we have not traced it to a device. The TIE is 6 % lower, and the ring's cancellation at 100 MHz depends on the lags of pbias and pc, so any later change to these devices must be checked on this bench.
+Every figure below is from the schematic, run with `signoff sim signoff/cinch_quad.toml BENCH --corner CORNER` on 00488fe. The figures before pd are those of the README's results table (clean-clone run of 0964f47, cells without pd), and the ring's are those of the design note on ring supply rejection.
+
+| Bench and figure | before | 00488fe |
+|---|---|---|
+| model at ff_cold, jitter | 2.604 ps | 2.624 ps |
+| model at ff_cold, bandwidth | 10.06 to 18.92 MHz | 10.04 to 18.90 MHz |
+| model at ff_cold, phase margin | 61.24 deg | 61.25 deg |
+| model at ff_cold, lock_time | 4.388 us | 4.376 us |
+| ring at tt, range_low | 2.2516 GHz | 2.2520 GHz |
+| ring at tt, range_high | 5.2351 GHz | 5.2346 GHz |
+| ring at tt, band_overlap | 92.94 % | 92.94 % |
+| ring at tt, start_order_ok | 1 | 1 |
+| supply at tt, tie_added_pp_ps | 1.776 ps | 1.405 ps |
+| supply at tt, ring_tie_added_pp_ps | 2.635 ps | 2.297 ps |
+| supply at tt, ring_delay_ps_per_mv | 0.2197 | 0.1973 |
+| supply at tt, f_clk0 and ring power | 3.9992 GHz, 4.487 mW | 3.9992 GHz, 4.486 mW |
+
+The model bench at ff_cold printed every figure. Its ISF decks (band 0, vctrl 0.3526 V) drew 4.59 to 7.34 mA from the ring's supply with every saved node between -0.037 and 0.775 V, and no operating point printed in any of the bench's ngspice logs holds a current over 1 A or a node voltage outside -0.1 to 0.8 V. The jitter is 0.8 % higher than without pd. We expect the rest of the rise to be the transmission gate's noise, 2.4 % of the bias noise, but the model bench was not run without it. The model bench at tt and ss_hot was not run.
+
+The supply bench's TIE at tt is 21 % lower than without pd, because NQS2's gate couples vdd into vnb (see the device section). The ring and the loop still meet the supply rows, but the ring's cancellation at 100 MHz was balanced without this term, and the supply bench has not been run at ss_hot or ff_cold on this cell.
 
 ### Ring released from power-down
 
-`.venv/bin/python benches/blocks/ring_release.py --corner tt` (schematic, on the files of ab8b9e4; the run was made just before the script's argument handling was simplified for that commit, which does not touch the deck) starts the ring at band 7 and vctrl 0.325 V from its powered-down operating point and lets pd fall at 2 ns. A 0.3 fC kick into ph0 just after the release breaks the simulated ring's balance, as in the ring bench's start. Before the release the deck draws 1.34 uA, the ring's leakage plus the load inverters on its still phases. vnb is within 1 % of its final 0.3233 V 5.4 ns after the release, far inside the 128 ns bias wait, and vnb and vpb end where the bias's operating point puts them. The eight phases rise in order from 10 ns on, and the ring runs at 3.296 GHz, the ring bench's figure for band 7 at 0.325 V (3.2964 GHz).
+`.venv/bin/python benches/blocks/ring_release.py --corner CORNER` (schematic, on 00488fe) starts the ring at band 7 and vctrl 0.325 V from its powered-down operating point and lets pd fall at 2 ns. A 0.3 fC kick into ph0 just after the release breaks the simulated ring's balance, as in the ring bench's start.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| supply current before the release | 1.25 uA | 25.9 uA | 65.9 nA |
+| vnb within 1 % of its final value, after the release | 5.5 ns | 6.6 ns | 4.2 ns |
+| final vnb, vpb | 0.3233, 0.3495 V | 0.3286, 0.3141 V | 0.3198, 0.3800 V |
+| phases in order from 10 ns | yes | yes | yes |
+| ring frequency | 3.297 GHz | 3.743 GHz | 3.124 GHz |
+
+The supply current before the release includes the load inverters on the ring's still phases. vnb settles far inside the 128 ns bias wait, and at tt the ring runs at the ring bench's figure for band 7 at 0.325 V (3.2965 GHz).
 
 ### Pump and hold switch
 
@@ -145,15 +180,30 @@ With `--seeds 16` on the files of e45ab97 the spread over seeds is Icp 2.75 % on
 ## Open points
 
 - No figure of the pump and hold switch at ff_cold (see Results).
-- The ring's release from power-down has been run at tt only.
-- The change of the supply bench's TIE with pd low (1.776 to 1.676 ps at tt) is not traced, and the supply bench has not been run at ss_hot or ff_cold.
+- The supply bench's TIE at tt moved from 1.776 to 1.405 ps with pd low, from NQS2's gate on pd_b. The ring's cancellation at 100 MHz was not balanced again for it, and the supply bench has not been run at ss_hot or ff_cold on this cell.
+- The model bench has been run at ff_cold only, and the ring bench at tt only, on this cell. The false point of the first attempt did not reproduce on this machine, so only a clean-clone CI run can show that it is gone.
 - The hold switch's settling deck was not rerun with the new cell.
 - No transient of pd has been run. The pump is not used until the release, at least 284 reference cycles after pd falls, so its servo has over a microsecond to pull the up gate down from vdd. The hold switch must hold from the bias step, when pd falls and hold rises on the same cycle, and its pd_b inverter drives only a few fins. Neither has been measured.
 - The iref pin is opened in power-down, so the source outside the IP must stand an open load and settle again within the bias wait. Whatever feeds iref is outside the IP and not modelled beyond the bench's mirror.
 - In power-down vctrl is undriven, and the pump's, the hold switch's and the ring's leakages meet on it with the filter. Where it settles has not been run. The replica bias no longer draws current from it, since its vctrl input is opened.
 
-## Ring and replica bias: built, then taken out
+## First attempt and its false operating point
 
-A pd input on the replica bias and the ring (16 devices: clamps at the rails, a transmission gate into the master's vctrl gates, and two series PMOS of 512 fins on R7) was merged as ce42b08 and reverted in a1cd088, so the ring and its bias again have no pd. With pd low it left the ring bench unchanged at tt and moved the supply bench's TIE at tt from 1.776 to 1.676 ps, and with pd high the ring and bias drew 1.07 uA at tt, 33.8 uA at ss_hot and 53.8 nA at ff_cold (schematic, `benches/blocks/powerdown_char.py` on ba44561).
+The first pd of the ring and replica bias (16 devices, with two series PMOS of 512 fins between vdd and R7) was merged as ce42b08 and reverted in a1cd088. With pd low it left the ring bench unchanged at tt and moved the supply bench's TIE at tt from 1.776 to 1.676 ps, and with pd high the ring and bias drew 1.07 uA at tt, 33.8 uA at ss_hot and 53.8 nA at ff_cold (schematic, `benches/blocks/powerdown_char.py` on ba44561).
 
-The clean-clone CI run of ce42b08 then gave no jitter figure at ff_cold. The model bench's ISF settling deck (band 0, vctrl 0.353 V, ff_cold) oscillated at full swing with vnb and vpb at 0.301 and 0.403 V, but ngspice reported -9 to -17 MA through the ring's supply, so its solution is not physical, and the bench found too few edges to judge the bias's settling. The same kind of false solution had shown up while the cell was built, with a single R7 switch of 1024 fins, whose internal drain converged at -5.8 kV at ff_cold. Splitting the switch in two did not remove it in every deck. The cause is most likely the node between the R7 switches and R7, which has no DC path but through those devices, but that was not run down. The next attempt should put R7's switch where the node it leaves is tied by the circuit (for example between R7 and the master), and run the model bench at ff_cold before it is merged.
+The clean-clone CI run of ce42b08 then gave no jitter figure at ff_cold. The model bench's ISF settling deck (band 0, vctrl 0.353 V, ff_cold) oscillated at full swing with vnb and vpb at 0.301 and 0.403 V, but ngspice reported -9 to -17 MA through the ring's supply, so its solution is not physical, and the bench found too few edges to judge the bias's settling. The same kind of false solution had shown up while the cell was built, with a single R7 switch of 1024 fins, whose internal drain converged at -5.8 kV at ff_cold. Splitting the switch in two did not remove it in every deck. The likely cause was taken to be the node between the switches and R7, which reached vdd only through those switches, but that was not run down.
+
+## Second attempt
+
+The present cell starts from the first (reapplied as a630224) and moves both resistor switches to the lower ends of their resistors, as described above. On this machine (ngspice-45) the first attempt's cell did not reproduce the false point: the ISF settling deck at ff_cold, at the CI run's vctrl of 0.352577 V and at 0.351 to 0.354 V, converged with vnb at 0.3235 V and 4.6 to 7.3 mA through the ring's supply. The fix can therefore be judged only by the next clean-clone CI run.
+
+The steps, each run from the schematic:
+
+| Commit | Change | Result |
+|---|---|---|
+| 6bd9ea5 | R7 from vdd, NQS2 (1024 fins) between R7 and vnb | no run of its own |
+| 22044d5 | R2 from vdd, NQS1 between R2 and start | model bench at ff_cold gives every figure, jitter 2.698 ps against 2.604; ring bench at tt as before; supply TIE at tt 1.341 ps against 1.776 |
+| a962c8a | transmission gate at 32 fins a side, NQS2's gate through 100k and 100 fF | model bench at ff_cold stopped at band 10, vctrl 0.321 V (no operating point); supply bench in band 0 at 4.656 GHz |
+| 00488fe | filter taken out, transmission gate at 16 fins a side | see Results |
+
+The jitter rise at 22044d5 was traced to the transmission gate's noise (8.9 % of the bias noise at 1 MHz, read from the bias noise deck of that run), and the TIE change to NQS2's gate, as described above. Before the model bench was run on 00488fe, the initial point of each of its 86 ring decks at ff_cold was run by hand with the gate at 16 and at 32 fins a side. With 32 the deck of band 10 at 0.321 V failed as in the bench, and with 16 none failed.
