@@ -89,7 +89,7 @@ Powered down, the ring and bias draw 0.35 % of their running current at ss_hot a
 
 ### The ring and the loop with pd low
 
-Every figure below is from the schematic, run with `signoff sim signoff/cinch_quad.toml BENCH --corner CORNER` on 00488fe. The figures before pd are those of the README's results table (clean-clone run of 0964f47, cells without pd), and the ring's are those of the design note on ring supply rejection.
+Every figure below is from the schematic, run with `signoff sim signoff/cinch_quad.toml BENCH --corner CORNER` on 00488fe. The figures before pd are those of the README's results table (clean-clone run of 0964f47, cells without pd), except the ring bench's, which are from the design note on ring supply rejection, and the supply bench's ring_tie_added_pp_ps and ring_delay_ps_per_mv, which are from the run of fe7ff53 that the first attempt was compared with.
 
 | Bench and figure | before | 00488fe |
 |---|---|---|
@@ -108,7 +108,7 @@ Every figure below is from the schematic, run with `signoff sim signoff/cinch_qu
 
 The model bench at ff_cold printed every figure. Its ISF decks (band 0, vctrl 0.3526 V) drew 4.59 to 7.34 mA from the ring's supply with every saved node between -0.037 and 0.775 V, and no operating point printed in any of the bench's ngspice logs holds a current over 1 A or a node voltage outside -0.1 to 0.8 V. The jitter is 0.8 % higher than without pd. We expect the rest of the rise to be the transmission gate's noise, 2.4 % of the bias noise, but the model bench was not run without it. The model bench at tt and ss_hot was not run.
 
-The supply bench's TIE at tt is 21 % lower than without pd, because NQS2's gate couples vdd into vnb (see the device section). The ring and the loop still meet the supply rows, but the ring's cancellation at 100 MHz was balanced without this term, and the supply bench has not been run at ss_hot or ff_cold on this cell.
+The supply bench's TIE at tt is 21 % lower than without pd. We attribute it to NQS2's gate, which couples vdd into vnb (see the device section), but the supply bench itself was never run with that gate filtered and a valid band search. The ring and the loop still meet the supply rows, but the ring's cancellation at 100 MHz was balanced without this term, and the supply bench has not been run at ss_hot or ff_cold on this cell.
 
 ### Ring released from power-down
 
@@ -180,7 +180,7 @@ With `--seeds 16` on the files of e45ab97 the spread over seeds is Icp 2.75 % on
 ## Open points
 
 - No figure of the pump and hold switch at ff_cold (see Results).
-- The supply bench's TIE at tt moved from 1.776 to 1.405 ps with pd low, from NQS2's gate on pd_b. The ring's cancellation at 100 MHz was not balanced again for it, and the supply bench has not been run at ss_hot or ff_cold on this cell.
+- The supply bench's TIE at tt moved from 1.776 to 1.405 ps with pd low, most likely from NQS2's gate on pd_b. The ring's cancellation at 100 MHz was not balanced again for it, and the supply bench has not been run at ss_hot or ff_cold on this cell.
 - The model bench has been run at ff_cold only, and the ring bench at tt only, on this cell. The false point of the first attempt did not reproduce on this machine, so only a clean-clone CI run can show that it is gone.
 - The hold switch's settling deck was not rerun with the new cell.
 - No transient of pd has been run. The pump is not used until the release, at least 284 reference cycles after pd falls, so its servo has over a microsecond to pull the up gate down from vdd. The hold switch must hold from the bias step, when pd falls and hold rises on the same cycle, and its pd_b inverter drives only a few fins. Neither has been measured.
