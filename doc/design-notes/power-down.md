@@ -97,6 +97,10 @@ Every figure below is from the schematic, run with `signoff sim signoff/cinch_qu
 | model at ff_cold, bandwidth | 10.06 to 18.92 MHz | 10.04 to 18.90 MHz |
 | model at ff_cold, phase margin | 61.24 deg | 61.25 deg |
 | model at ff_cold, lock_time | 4.388 us | 4.376 us |
+| model at tt, jitter | 2.973 ps | 3.004 ps |
+| model at tt, bandwidth | 8.65 to 16.17 MHz | 8.65 to 16.16 MHz |
+| model at tt, phase margin | 61.5 deg | 61.51 deg |
+| model at tt, lock_time | 4.404 us | 4.404 us |
 | ring at tt, range_low | 2.2516 GHz | 2.2520 GHz |
 | ring at tt, range_high | 5.2351 GHz | 5.2346 GHz |
 | ring at tt, band_overlap | 92.94 % | 92.94 % |
@@ -105,10 +109,11 @@ Every figure below is from the schematic, run with `signoff sim signoff/cinch_qu
 | supply at tt, ring_tie_added_pp_ps | 2.635 ps | 2.297 ps |
 | supply at tt, ring_delay_ps_per_mv | 0.2197 | 0.1973 |
 | supply at tt, f_clk0 and ring power | 3.9992 GHz, 4.487 mW | 3.9992 GHz, 4.486 mW |
+| supply at ff_cold, tie_added_pp_ps | 1.475 ps | 1.020 ps |
 
-The model bench at ff_cold printed every figure. Its ISF decks (band 0, vctrl 0.3526 V) drew 4.59 to 7.34 mA from the ring's supply with every saved node between -0.037 and 0.775 V, and no operating point printed in any of the bench's ngspice logs holds a current over 1 A or a node voltage outside -0.1 to 0.8 V. The jitter is 0.8 % higher than without pd. We expect the rest of the rise to be the transmission gate's noise, 2.4 % of the bias noise, but the model bench was not run without it. The model bench at tt and ss_hot was not run.
+The model bench printed every figure at both corners. Its ISF decks at ff_cold (band 0, vctrl 0.3526 V) drew 4.59 to 7.34 mA from the ring's supply with every saved node between -0.037 and 0.775 V, and those at tt (band 1, vctrl 0.327 V) drew 4.47 to 6.60 mA with every saved node between -0.031 and 0.733 V. No operating point printed in any ngspice log of these runs holds a current over 1 A or a node voltage outside -0.1 to 0.8 V. The jitter is 0.8 % higher than without pd at ff_cold and 1.0 % at tt. We expect the rest of the rise to be the transmission gate's noise, 2.4 % of the bias noise, but the model bench was not run without it. The model bench at ss_hot was not run.
 
-The supply bench's TIE at tt is 21 % lower than without pd. We attribute it to NQS2's gate, which couples vdd into vnb (see the device section), but the supply bench itself was never run with that gate filtered and a valid band search. The ring and the loop still meet the supply rows, but the ring's cancellation at 100 MHz was balanced without this term, and the supply bench has not been run at ss_hot or ff_cold on this cell.
+The supply bench's TIE is 21 % lower than without pd at tt and 31 % lower at ff_cold. We attribute it to NQS2's gate, which couples vdd into vnb (see the device section), but the supply bench itself was never run with that gate filtered and a valid band search. The ring and the loop still meet the supply rows, but the ring's cancellation at 100 MHz was balanced without this term, and the supply bench has not been run at ss_hot on this cell.
 
 ### Ring released from power-down
 
@@ -180,8 +185,8 @@ With `--seeds 16` on the files of e45ab97 the spread over seeds is Icp 2.75 % on
 ## Open points
 
 - No figure of the pump and hold switch at ff_cold (see Results).
-- The supply bench's TIE at tt moved from 1.776 to 1.405 ps with pd low, most likely from NQS2's gate on pd_b. The ring's cancellation at 100 MHz was not balanced again for it, and the supply bench has not been run at ss_hot or ff_cold on this cell.
-- The model bench has been run at ff_cold only, and the ring bench at tt only, on this cell. The false point of the first attempt did not reproduce on this machine, so only a clean-clone CI run can show that it is gone.
+- The supply bench's TIE moved from 1.776 to 1.405 ps at tt and from 1.475 to 1.020 ps at ff_cold with pd low, most likely from NQS2's gate on pd_b. The ring's cancellation at 100 MHz was not balanced again for it, and the supply bench has not been run at ss_hot on this cell.
+- The model bench has been run at tt and ff_cold only, and the ring bench at tt only, on this cell. The false point of the first attempt did not reproduce on this machine, so only a clean-clone CI run can show that it is gone.
 - The hold switch's settling deck was not rerun with the new cell.
 - No transient of pd has been run. The pump is not used until the release, at least 284 reference cycles after pd falls, so its servo has over a microsecond to pull the up gate down from vdd. The hold switch must hold from the bias step, when pd falls and hold rises on the same cycle, and its pd_b inverter drives only a few fins. Neither has been measured.
 - The iref pin is opened in power-down, so the source outside the IP must stand an open load and settle again within the bias wait. Whatever feeds iref is outside the IP and not modelled beyond the bench's mirror.
