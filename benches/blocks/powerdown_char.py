@@ -119,6 +119,16 @@ def largest(values):
     return max(values, key=abs)
 
 
+def check_readings(point, names):
+    """Every reading the figures need is there, and every one is finite."""
+    missing = [name for name in names if name not in point]
+    if missing:
+        raise MeasureError(f"readings missing: {', '.join(missing)}")
+    for name, value in point.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+
+
 def figures_from(point):
     """Currents of both blocks from the operating point's readings (A and V).
 
@@ -126,12 +136,7 @@ def figures_from(point):
     the vctrl figures positive from the block into vctrl. Powered-down figures
     are the worst over the forced vctrl (and, for the hold switch, hold high).
     """
-    missing = [name for name in readings() if name not in point]
-    if missing:
-        raise MeasureError(f"readings missing: {', '.join(missing)}")
-    for name, value in point.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite")
+    check_readings(point, readings())
     off = [f"pump_off_{vctrl_label(v)}" for v in FORCED_VCTRL]
     hold_off = [f"hold_off_{vctrl_label(v)}" for v in FORCED_VCTRL]
     running = point["pump_running_vdd_a"] + point["pump_running_iref_a"]
@@ -223,12 +228,7 @@ def ring_figures_from(point):
     The vctrl figures are positive from the ring into vctrl, and powered-down
     figures are the worst over the forced vctrl.
     """
-    missing = [name for name in ring_readings() if name not in point]
-    if missing:
-        raise MeasureError(f"readings missing: {', '.join(missing)}")
-    for name, value in point.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite")
+    check_readings(point, ring_readings())
     if point["ring_running_vdd_a"] <= 0 or point["bias_running_vdd_a"] <= 0:
         raise MeasureError("a running block draws no current")
     figures = {"ring_running_ma": 1e3 * point["ring_running_vdd_a"],
