@@ -94,8 +94,20 @@ vctrl spreads far past the 4 % budget of the architecture's Mismatch section:
 
 A failed seed failed at the slow end. Four of them do not oscillate there, and seed 25 at tt sits in the ring's
 common-mode latched state (design review, R16). The pump's current, the other half of the loop's spread, spreads
-2.2 to 3.4 % one sigma over 16 seeds (the design note on the charge pump); its 50-seed run, the loop half of
-`make seeds`, was not made. Three recorded attempts on the ring (the design note on the ring under mismatch)
+2.2 to 3.4 % one sigma over 16 seeds (the design note on the charge pump). The loop half of `make seeds` ran at
+tt and ff_cold on 285b396 (schematic, before the pump's inner clamps and the ring's pd, which are off while pd
+is low), each seed retuned by the band search at the held vctrl:
+
+| Corner | seeds that ran | bands that miss their channel | Icp: sigma at the worst code, worst seed | crossover over channels and seeds | least phase margin |
+|---|---|---|---|---|---|
+| tt | 47 of 50 | 15, in 9 seeds | 2.45 %, +7.25 % | 5.03 to 18.61 MHz | 57.5 deg |
+| ff_cold | 41 of 50 | 34, in 11 seeds | 2.59 %, +6.82 % | not computed | not computed |
+
+The pump stays inside its 4 % budget. Where a seed reaches its channel the loop keeps its crossover and margin
+inside the rows at tt, seed 47 with 0.03 MHz to spare at the low end. At ff_cold the bench stopped after the
+seeds, on the nominal part's charge against phase error at code 7 and 0.325 V, which leaves its straight line by
+0.242 fC, over 3 % of 7.317 fC, so it printed nothing and the crossover was not computed. The ff_cold row is
+read from that run's own ngspice outputs (the design note on the seed benches). ss_hot was not run. Three recorded attempts on the ring (the design note on the ring under mismatch)
 have not brought a design that meets the budget and the supply row together.
 
 The power figure is the analog IP alone; the logic's share comes with its flow. The ASAP7 model cards carry

@@ -71,6 +71,37 @@ frequencies within the window (1.45 and 1.70 GHz, 1.20 and 1.24 GHz), and seed 2
 A mismatched part can therefore come up dead at the bottom of the window, which makes the latched state a
 failure of the ring and not only of one deck.
 
+### The loop half
+
+`benches/seeds_sweep.py --seeds 50 --workers 3 --bench loop_seeds --corner C` ran once at tt and once at
+ff_cold on commit 285b396 (schematic), where loop_seeds first took `--keep-going` as ring_seeds does. It took
+70 minutes at tt and 61 at ff_cold with three ngspice runs at once. ss_hot was not run.
+
+| Figure | tt | ff_cold |
+|---|---|---|
+| seeds that failed | 3 (25, 43, 50) | 9 (6, 16, 18, 19, 21, 25, 42, 43, 50) |
+| bands the search can leave that miss their channel | 15 (seeds 1, 8, 16, 21, 26, 30, 42, 48, 49) | 34 (seeds 1, 4, 8, 22, 26, 29, 30, 45, 46, 48, 49) |
+| Icp, one sigma at the worst code | 2.45 % | 2.59 % |
+| Icp, worst seed | +7.25 % | +6.82 % |
+| crossover over locked channels and seeds | 5.03 to 18.61 MHz | not computed |
+| least phase margin | 57.5 deg (seed 47) | not computed |
+
+At tt seeds 25, 43 and 50 gave no or one edge in a ring run, as the ring half found for the same seeds at
+ff_cold. At ff_cold seven seeds gave no edge or did not settle, seed 6's band curve does not rise with vctrl
+(its second mode, as in the 8-seed run), and one of seed 42's ring runs stopped with "timestep too small".
+The pump's spread is inside the 4 % budget at both corners. The lowest crossover at tt, seed 47, has 0.03 MHz
+to spare against 5 MHz.
+
+At ff_cold the bench stopped once every seed had run: the nominal part's charge against phase error at code 7
+and 0.325 V, which gives the ratio of charge gain to held current, leaves its straight line by 0.242 fC, over
+3 % of 7.317 fC, so the bench printed nothing. The sign-off bench at ff_cold has so far stopped before that
+point, on a failed seed. The seeds' channels and currents in the table were then read again from that run's
+own ngspice outputs, by running the bench's functions with each ngspice call answered from the deck and log it
+had left (1265 decks the same to the letter, 37 that differed only in their stop time, where a run had been
+repeated with the longer settling). The same nine seeds failed in that reading. Without the ratio the
+crossovers at ff_cold were not computed. Why the charge line bends at code 7 and 0.325 V at ff_cold was not
+looked into; the model bench's own charge line at ff_cold, at its channel's band and vctrl, stays inside 3 %.
+
 ## Run time
 
 A ring run costs about 7 s, and a seed reads 11 to 45 of them, as many as its search leaves bands. The loop seed bench took 18.8 minutes at tt with two ngspice runs at once (32 minutes of processor time), and the ring seed bench 1.3 minutes.
