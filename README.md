@@ -31,29 +31,28 @@ voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.774 ps of 
 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
 layout). Every figure in this table comes from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
-clone of 0964f47 (50.3 minutes, SIGNOFF OPEN), on 8 cores with nothing else running. That version has the
-redesigned pump, the PFD with its clear input and the band searches at the held vctrl; the ring is unchanged.
-The versions after it change only this README, the notes and the bench time-outs. Model rows come from the z-domain
+clone of 82da8da (58.6 minutes, SIGNOFF OPEN), on 8 cores with nothing else running. That version has the
+ring's and replica bias's power-down and the pump's inner pd clamps. Model rows come from the z-domain
 model with its parameters measured by the model bench at that corner. The quadrature bench's calibration
 part and the flow are not built yet, so their rows are open.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low (lowest frequency of any band) | at most 3.0 GHz | 2.252 | 2.578 | 2.160 | schematic | ring |
-| range_high (highest frequency of any band) | at least 4.0 GHz | 5.235 | 5.748 | 5.036 | schematic | ring |
+| range_low (lowest frequency of any band) | at most 3.0 GHz | 2.252 | 2.577 | 2.162 | schematic | ring |
+| range_high (highest frequency of any band) | at least 4.0 GHz | 5.235 | 5.746 | 5.038 | schematic | ring |
 | band_overlap (least overlap of adjacent bands) | at least 10 % | 92.94 | 86.86 | 95.70 | schematic | ring |
-| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.776 | 1.093 | 1.475 | schematic | supply |
-| supply_tie_stretch (goal) | at most 4 ps | 1.776 | 1.093 | 1.475 | schematic | supply |
-| power (whole IP, 4.0 GHz) | at most 20 mW | 4.848 | | | schematic | power |
+| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.405 | 1.125 | 1.020 | schematic | supply |
+| supply_tie_stretch (goal) | at most 4 ps | 1.405 | 1.125 | 1.020 | schematic | supply |
+| power (whole IP, 4.0 GHz) | at most 20 mW | 4.845 |  |  | schematic | power |
 | lock_typical, lock_corners (two runs, see below) | 1 | 1 | 1 | 1 | schematic, settling run with behavioural ring and divider | loop |
-| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -89.80 | -87.09 | -91.57 | schematic estimate | loop |
-| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 5.82 | 9.96 | 3.96 | model against schematic | loop |
-| agreement_peak (overshoot, model against transistors) | at most 20 % | 13.61 | 17.68 | 11.13 | model against schematic | loop |
-| bandwidth_low (least crossover over channels) | at least 5 MHz | 8.65 | 8.32 | 10.06 | model | model |
-| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 16.17 | 13.49 | 18.92 | model | model |
+| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -89.79 | -86.94 | -91.57 | schematic estimate | loop |
+| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 5.84 | 9.50 | 3.96 | model against schematic | loop |
+| agreement_peak (overshoot, model against transistors) | at most 20 % | 13.81 | 17.54 | 11.11 | model against schematic | loop |
+| bandwidth_low (least crossover over channels) | at least 5 MHz | 8.65 | 8.32 | 10.04 | model | model |
+| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 16.16 | 13.49 | 18.90 | model | model |
 | phase_margin (least over channels) | at least 45 deg | 61.5 | 61.4 | 61.2 | model | model |
-| lock_time (enable to ready, worst channel) | at most 5 us | 4.404 | 4.380 | 4.388 | model with the logic in Icarus; calibration on assumed figures (below) | model |
-| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 2.973 | 2.733 | 2.604 | model from ISF and .noise, BSIM-CMG default noise | model |
+| lock_time (enable to ready, worst channel) | at most 5 us | 4.404 | 4.408 | 4.376 | model with the logic in Icarus; calibration on assumed figures (below) | model |
+| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 3.004 | 2.760 | 2.624 | model from ISF and .noise, BSIM-CMG default noise | model |
 | quadrature_after_trim | at most 2 deg | open | open | open | schematic, calibration part of the bench not built | quadrature |
 | kat_bandwidth (crossover against continuous time) | at most 5 % | 0.055 | | | model | model_kat |
 | kat_phase_margin | at most 3 deg | 0.066 | | | model | model_kat |
@@ -70,13 +69,14 @@ errors measured before trim (below) the calibration would not finish, so the loc
 whose spacings lie inside the trim range.
 
 The quadrature bench's before-trim part, from the same run, with 15 mV mismatch at seeds 1 to 4 and every
-trim at mid code:
+trim at mid code. The ring's and bias's pd devices draw their own threshold shifts from the same seeds, so each
+seed's part differs from that of the runs before them, and the figures move with it:
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| quadrature_before_trim (worst spacing from 90 deg) | none, reported | 29.415 | 19.449 | 35.083 | schematic | quadrature |
-| duty_low (least duty of the four clocks) | none, reported | 38.908 | 44.069 | 36.252 | schematic | quadrature |
-| duty_high (greatest duty of the four clocks) | none, reported | 63.466 | 60.861 | 63.139 | schematic | quadrature |
+| quadrature_before_trim (worst spacing from 90 deg) | none, reported | 21.972 | 17.115 | 35.625 | schematic | quadrature |
+| duty_low (least duty of the four clocks) | none, reported | 39.625 | 41.720 | 38.704 | schematic | quadrature |
+| duty_high (greatest duty of the four clocks) | none, reported | 66.311 | 63.520 | 72.371 | schematic | quadrature |
 
 These errors are more than the delay trim can correct, whose whole range is 9.6 degrees at 3 GHz at tt. Mismatch
 also moves the ring's frequency at a fixed band and vctrl, by up to 36 % (1.911 GHz at the 3.0 GHz point, ff_cold,
@@ -379,31 +379,31 @@ two cores for most of its time.
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of ce42b08 (59.3 minutes),
-where `signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running. That commit
-carried a power-down input on the ring and its bias, which was reverted after the run because the model bench
-gave no jitter figure at ff_cold with it (the design note on power-down), so the run ended SIGNOFF FAIL and no
-clean-clone run of the present commit followed. Each figure is the time from a bench's start to its end in
-that run, read from its log files. Each bench's time-out in signoff/cinch_quad.toml is at least 2.5 times its
-longest corner here; those of supply, power, loop and loop_seeds were raised to that after the run. CI is
-over the 45 minutes aimed at (pending ci_time).
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 82da8da (58.6 minutes,
+SIGNOFF OPEN), where `signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running.
+Each figure is the time from a bench's start to its end in that run, read from its log files. Each bench's
+time-out in signoff/cinch_quad.toml is at least 2.5 times its longest corner here; those of loop and model
+were raised to that after the run. CI is over the 45 minutes aimed at (pending ci_time).
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 7.3 min | 6.4 min | 8.6 min | 40 min |
-| supply | 12.8 min | 12.5 min | 18.8 min | 48 min |
-| quadrature | 10.3 min | 9.9 min | 11.7 min | 30 min |
-| power | 26.7 min | | | 67 min |
-| loop | 38.1 min | 37.5 min | 37.5 min | 96 min |
-| model | 24.1 min | 22.3 min | 20.7 min | 65 min |
-| ring_seeds | 2.0 min | 2.9 min | 3.1 min | 20 min |
-| loop_seeds | 22.8 min | 28.7 min | 16.6 min (stopped) | 72 min |
-| model_kat, logic | 0.0 min, 0.2 min | | | 2 min, 3 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 59.3 min | | | |
+| ring | 6.7 min | 6.2 min | 7.5 min | 40 min |
+| supply | 11.7 min | 11.4 min | 17.9 min | 48 min |
+| quadrature | 9.6 min | 9.3 min | 10.2 min | 30 min |
+| power | 22.3 min | | | 67 min |
+| loop | 38.6 min | 37.8 min | 38.1 min | 97 min |
+| model | 22.3 min | 19.4 min | 29.1 min | 73 min |
+| ring_seeds | 2.5 min | 2.6 min | 3.6 min (stopped) | 20 min |
+| loop_seeds | 21.7 min (stopped) | 28.7 min | 13.3 min (stopped) | 72 min |
+| model_kat, logic | 0.0 min, 0.4 min | | | 2 min, 3 min |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 58.6 min | | | |
 
-The loop bench's preset takes 3 to 4 minutes of its time, and the twenty cycles of the whole IP most of the
-rest, with the settling run and the model's block runs beside them. In the run of 160486d, before the bias's
-start state and the second process, the loop bench took 25.4, 25.3 and 41.8 minutes and the whole run 52.0.
+The loop bench's preset takes 6.5 to 9.9 minutes of its time, and the twenty cycles of the whole IP (26.7
+minutes at tt) most of the rest, with the settling run (24.5 minutes) and the model's block runs beside them
+as a second ngspice process. The loop benches start only after about 18 minutes, once the benches ahead of
+them in sign-off's order free their slots. A coarser step for the settling run was tried and does not hold
+(the design note on time steps). In the run of 160486d, before the bias's start state and the second
+process, the loop bench took 25.4, 25.3 and 41.8 minutes and the whole run 52.0.
 
 ## Design review
 
