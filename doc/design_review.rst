@@ -266,6 +266,8 @@ to R20. A row whose fix is not built says open.
        both stay latched. A latch of nfin=256 left it in one scratch run, 18 % slower, and was not taken in.
        Over 50 seeds the ring seed bench's own start (ph0 at vdd, ph4 at vss) ends in that state for seed 25
        at tt, and seeds 19, 43 and 50 at ff_cold do not oscillate in band 15 at 0.20 V.
+       In the clean-clone CI run of 82da8da, where the pd devices draw their own shifts, seed 6 at ff_cold
+       does not oscillate in band 0 at 0.45 V, with ph0 and ph4 both near 65 mV.
      - Open (pending ring_latched_state_ff_cold).
    * - R17
      - The ring's frequency goes as 1/(R squared C) of the passives, so at the crossings of transistor and

@@ -208,8 +208,8 @@ The load nodes matter most. Each is a PMOS diode that carries no current in powe
 
 ## Open points
 
-- The supply bench's TIE moved from 1.776 to 1.405 ps at tt and from 1.475 to 1.020 ps at ff_cold with pd low, most likely from NQS2's gate on pd_b. The ring's cancellation at 100 MHz was not balanced again for it, and the supply bench has not been run at ss_hot on this cell.
-- The model bench has been run at tt and ff_cold only, and the ring bench at tt only, on this cell. The false point of the first attempt did not reproduce on this machine, so only a clean-clone CI run can show that it is gone.
+- The supply bench's TIE moved from 1.776 to 1.405 ps at tt and from 1.475 to 1.020 ps at ff_cold with pd low, most likely from NQS2's gate on pd_b, and from 1.093 to 1.125 ps at ss_hot (clean-clone CI of 82da8da). The ring's cancellation at 100 MHz was not balanced again for it.
+- The false point of the first attempt did not reproduce on this machine with either cell. In the clean-clone CI run of 82da8da, with this cell, the model bench printed every figure at every corner (jitter 3.004, 2.760 and 2.624 ps at tt, ss_hot and ff_cold) and the ring, supply, loop and power rows were met. That run is one run, not a proof that no deck can reach the false point.
 - The hold switch's settling deck was not rerun with the new cell.
 - No transient of pd has been run. The pump is not used until the release, at least 284 reference cycles after pd falls, so its servo has over a microsecond to pull the up gate down from vdd. The hold switch must hold from the bias step, when pd falls and hold rises on the same cycle, and its pd_b inverter drives only a few fins. Neither has been measured.
 - The iref pin is opened in power-down, so the source outside the IP must stand an open load and settle again within the bias wait. Whatever feeds iref is outside the IP and not modelled beyond the bench's mirror.
