@@ -403,6 +403,9 @@ def pfd_reset_width(directory):
 CHARGE_SETTLE_CYCLES = 6
 CHARGE_ERRORS_PS = (0, 20, -20, 40, -40, 60, 0, -60, 30, -30)
 CHARGE_FIT_LIMIT = 0.03
+# the held source's series resistor and hold capacitor on vctrl (charge_deck)
+CHARGE_SENSE_R = 10.0
+CHARGE_HOLD_C = 10e-12
 
 
 def charge_deck(code, vctrl, errors_ps):
@@ -411,6 +414,12 @@ def charge_deck(code, vctrl, errors_ps):
     The first cycles run at zero error while the pump's servo settles from the
     ramped supplies. The charge of each cycle is the integral of the held
     source's current from 1 ns before the reference edge to 3 ns after it.
+
+    The source holds vctrl through CHARGE_SENSE_R onto CHARGE_HOLD_C. Straight
+    on the pump's output, trap leaves the source's current ringing from step to
+    step without decay, and the ringing grew each cycle at ff_cold until the
+    integral over a window drifted by 0.02 fC a cycle (design note on the pump).
+    The pair settles in 100 ps and moves vctrl by under 1 mV for a 60 ps error.
     """
     delays = [0.0] * CHARGE_SETTLE_CYCLES + [e * 1e-12 for e in errors_ps]
     stop = PFD_FIRST_EDGE + (len(delays) - 0.25) * REF_PERIOD
@@ -428,7 +437,9 @@ def charge_deck(code, vctrl, errors_ps):
 vdd vdd 0 pwl(0 0 100p {{vdd}})
 vbench vbench 0 pwl(0 0 100p {{vdd}})
 Iref vdd iref 20u
-Vctrl vctrl 0 {vctrl:.6f}
+Vctrl vhold 0 {vctrl:.6f}
+Rsense vhold vctrl {CHARGE_SENSE_R:g}
+Chold vctrl 0 {CHARGE_HOLD_C:g}
 {bits}
 {detector_inputs([0.0] * len(delays), delays)}
 
@@ -438,6 +449,7 @@ xcp up upb dn dnb b0 b1 b2 b3 iref 0 vctrl vdd 0 cp
 cok phase_ok 0 {{0.5f*cscale}}
 
 .save i(Vctrl)
+.ic v(vctrl)={vctrl:.6f}
 .tran 0.5p {stop:.6e} 0 2p uic
 {chr(10).join(measures)}
 .end
