@@ -16,8 +16,12 @@ from cinchquad.spice import SimulationError, read_wrdata, run, workdir  # noqa: 
 CODES = blocks.CODES
 POINTS = (("0p20", 0.20), ("0p325", 0.325), ("0p45", 0.45))
 START_CODE = 7
-START_STOP = 7e-9
-START_WINDOW = 1e-9
+# The bias starts the ring 4.8 ns after the ramp at ff_cold_slow_rc and 7.2 ns
+# at ss_cold (design note on the corners' crossings); the order is read over
+# the last START_CYCLES periods of ph0, after at least START_RUN_CYCLES.
+START_STOP = 16e-9
+START_CYCLES = 4
+START_RUN_CYCLES = 8
 
 
 def start_order_ok(time, phases, start):
@@ -34,6 +38,25 @@ def start_order_ok(time, phases, start):
         level = 0.5 * (wave[inside].max() + wave[inside].min())
         edges.append(rising_edges(time[inside], wave[inside], level))
     return phase_order_ok(edges, 1.0 / frequency(edges[0]))
+
+
+def start_window(time, ph0, cycles=START_CYCLES, run_cycles=START_RUN_CYCLES):
+    """Start of the window that holds the last `cycles` periods of ph0.
+
+    ph0 is cut at the middle of its swing over the run's second half. Fails
+    when ph0 has not run `run_cycles` periods, so a ring that starts late or
+    not at all is named rather than checked on a window without edges.
+    """
+    time = np.asarray(time, dtype=float)
+    ph0 = np.asarray(ph0, dtype=float)
+    late = time >= 0.5 * time[-1]
+    level = 0.5 * (ph0[late].max() + ph0[late].min())
+    edges = rising_edges(time, ph0, level)
+    if edges.size < run_cycles + 1:
+        raise MeasureError(f"the ring has not started: ph0 gave {edges.size} rising edges by "
+                           f"{time[-1] * 1e9:.1f} ns, fewer than the {run_cycles + 1} needed")
+    last = edges[-(cycles + 1):]
+    return float(last[0] - 0.25 * np.diff(last).mean())
 
 
 def band_summary(curves):
@@ -69,7 +92,7 @@ def measure_start(directory):
                             phases=phases)
     run(deck, directory, name)
     time, waves = read_wrdata(directory / f"{name}.txt", 8, START_STOP)
-    return start_order_ok(time, waves, START_STOP - START_WINDOW)
+    return start_order_ok(time, waves, start_window(time, waves[0]))
 
 
 def main():

@@ -50,6 +50,25 @@ def test_start_order_needs_eight_nodes():
         ring.start_order_ok(time, waves[:7], 1e-9)
 
 
+def test_start_window_holds_the_last_periods_of_a_slow_band():
+    # 1.8 GHz, the period of band 7 at ff_cold_slow_rc, starting 5 ns into the run
+    time, waves = ring_waves(1.8e9, 16e-9)
+    late = [np.where(time < 5e-9, 0.0, wave) for wave in waves]
+    start = ring.start_window(time, late[0])
+    period = 1 / 1.8e9
+    # rising edges at k periods; the last before 16 ns is k = 28, so the window
+    # opens a quarter period before k = 24
+    assert start == pytest.approx((24 - 0.25) * period, abs=period / 100)
+    assert ring.start_order_ok(time, late, start)
+
+
+def test_start_window_names_a_ring_that_has_not_started():
+    time, waves = ring_waves(1.8e9, 16e-9)
+    late = np.where(time < 13e-9, 0.0, waves[0])
+    with pytest.raises(MeasureError, match="has not started"):
+        ring.start_window(time, late)
+
+
 # band figures
 
 def test_band_summary_known_answer():
