@@ -27,7 +27,7 @@ lock sampler and pump together on transistors into a held vctrl, steps fb minus 
 +-60 and +-30 ps one cycle at a time after six settling cycles, integrates the current into vctrl over each
 cycle and fits a line. Its slope is the charge gain and its value at zero error is the pump's offset charge,
 which sets the static phase offset. The fit must stay within 3 % of the largest charge at every point, so a
-pump that bends over the loop's range of errors fails the run.
+pump that bends over the loop's range of errors fails the run. The held source reaches vctrl through 10 Ohm onto 10 pF, because straight on the pump's output trap's ringing on its current drifted the charge integral at ff_cold (the design note on the pump, Failures on the way).
 
 The bench measures the charge gain once, at the top channel's band and locked vctrl, and scales every
 channel's held Icp by its ratio to the held Icp there. At tt (band 2, 0.329 V, the clean-clone CI run of 4c1ef5e, schematic) the charge gain is 83.5 uA

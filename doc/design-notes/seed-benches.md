@@ -99,8 +99,10 @@ point, on a failed seed. The seeds' channels and currents in the table were then
 own ngspice outputs, by running the bench's functions with each ngspice call answered from the deck and log it
 had left (1265 decks the same to the letter, 37 that differed only in their stop time, where a run had been
 repeated with the longer settling). The same nine seeds failed in that reading. Without the ratio the
-crossovers at ff_cold were not computed. Why the charge line bends at code 7 and 0.325 V at ff_cold was not
-looked into; the model bench's own charge line at ff_cold, at its channel's band and vctrl, stays inside 3 %.
+crossovers at ff_cold were not computed. The bend was later traced to the charge run's bench: trap's ringing on the held source's
+current drifted ngspice's integral by 0.02 fC a cycle at ff_cold. With the source through 10 Ohm onto 10 pF
+(commit e37844f) the same point fits within 1.8 % (the design note on the pump, Failures on the way). The
+ff_cold loop half has not been run again since, so its crossovers are still not computed.
 
 ## Run time
 
