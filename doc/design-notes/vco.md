@@ -20,7 +20,7 @@ In ring_stage, outn is the inverse of inp and outp the inverse of inn. phK lags 
 | starve, per stage | 4 x pmos_lvt and 4 x nmos_lvt, nfin=96, L=40n | matched groups, no bigger than needed, since charge left on vtop and vbot adds supply sensitivity |
 | switches, per stage | nfin=512, L=20n | with full gate drive they carry over ten times the starve current |
 | latch, per stage | nfin=128, L=20n | keeps outp and outn complementary, on the starved rails |
-| band bank, per node | 4, 8, 16, 32 fF behind nmos_lvt nfin=64, 128, 256, 512 | every bit has the same RC |
+| band bank, per node | 8, 16, 32, 64 fF behind nmos_lvt nfin=32, 64, 128, 256 | the span covers passives at 0.85 and 1.15 on either silicon, and every bit has the same RC (the design note on the corners' crossings) |
 | reference | constant-gm, 4 x nfin=32 against 4 x nfin=256, L=40n, 312.5 Ohm | a ratio of 8 puts about 0.1 V on the resistor |
 | control | 4 x nmos_lvt nfin=64 on vctrl with 156.25 Ohm degeneration, PMOS mirror 4 x nfin=64 | adds to 4 x nfin=128 from the reference into the master |
 | master | 4 x nmos_lvt nfin=128, L=40n, diode, 15.8 pF to vss | drives every NMOS starve gate |
@@ -60,6 +60,8 @@ The ring testbench runs every band at vctrl 0.20, 0.325 and 0.45 V, each point i
 The ring figures in the table above and the Kvco below came from the first ring bench, which read two of its three points before the replica bias had settled. The present bench reads settled points only: f_low, f_high and overlap are then 2.325, 5.380 GHz and 92.9 % at tt, and band 2's slope is 6.74 GHz/V rather than 6.18 (signoff sim of the ring bench, schematic). The first bench gave Kvco from 6.7 GHz/V in band 0 to 4.4 GHz/V in band 15 at tt. Each band spans about plus and minus 20 % of its middle, so adjacent bands overlap by far more than 10 %, and the loop must be designed for that gain. ss_hot is the fast corner of this ring and ff_cold the slow one, because the reference current rises with temperature and that outweighs the slower devices.
 
 With the bias at 32 times its current, the ring bench gives 2.325 to 5.381 GHz and 92.85 % at tt, 2.786 to 6.075 GHz and 85.62 % at ss_hot, and 2.065 to 4.970 GHz and 96.02 % at ff_cold, with the start-up check passing at each. The supply bench gives 0.83, 4.863 and 2.84 ps of added TIE, with the ring and bias drawing 4.56, 4.69 and 5.18 mW (signoff sim of each bench at each corner, schematic).
+
+With the band bank at an 8 fF unit and 4 fins a fF, the ring bench gives 1.604 to 5.467 GHz and 83.05 % at tt, 1.777 to 6.012 GHz and 69.35 % at ss_hot, and 1.604 to 5.241 GHz and 89.41 % at ff_cold, with the start-up check passing at each (`signoff sim signoff/cinch_quad.toml ring` at each corner on 577bff6, schematic). The design note on the corners' crossings gives the reasons and the figures at the crossings.
 
 ## Open
 
