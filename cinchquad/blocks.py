@@ -19,6 +19,9 @@ RING_SETTLE = 3.5e-9
 RING_WINDOW = 2.5e-9
 RING_CYCLES = 4
 HALVES_LIMIT = 5e-4
+# seed 6 at tt, band 3 at 0.20 V, was still 0.3 % slow 3.5 ns after its start, and
+# band 0 at 0.428 V at ss_cold drifted 0.07 % across its window
+LONG_SETTLE = 10e-9
 
 RING_LOAD = """.subckt ring_load a vdd vss
 Nlp y a vdd vdd pmos_lvt L=20n nfin=2
@@ -101,6 +104,22 @@ def settled_frequency(time, plus, minus, start, stop, limit=HALVES_LIMIT):
 def ring_frequency(code, vctrl, directory, step=RING_STEP, settle=RING_SETTLE,
                    window=RING_WINDOW, cycles=RING_CYCLES, seed=None):
     """Settled ring frequency (ph0 - ph4) of one band at one held vctrl.
+
+    The bias can still be drifting at the window, most on a mismatched part or
+    at a cold crossing, so a point that has not settled is run again with
+    LONG_SETTLE before its window, and fails if it still drifts.
+    """
+    try:
+        return ring_frequency_after(code, vctrl, directory, settle, step, window, cycles, seed)
+    except NotSettled:
+        if settle >= LONG_SETTLE:
+            raise
+    return ring_frequency_after(code, vctrl, directory, LONG_SETTLE, step, window, cycles, seed)
+
+
+def ring_frequency_after(code, vctrl, directory, settle, step=RING_STEP, window=RING_WINDOW,
+                         cycles=RING_CYCLES, seed=None):
+    """Ring frequency over a window that starts settle after the run's start.
 
     A band too slow to give `cycles` periods in the window is run again with
     the window stretched to hold them, at the period of the first run. With a

@@ -9,7 +9,6 @@ from pathlib import Path
 
 from cinchquad import blocks, plant
 from cinchquad.measure import MeasureError
-from cinchquad.blocks import NotSettled
 from cinchquad.spice import SimulationError
 
 SEEDS = tuple(range(1, 9))
@@ -19,9 +18,6 @@ FAST_END = (0, blocks.WINDOW_HIGH)
 # Mismatch can pull the slow end well below its nominal 2.2 to 2.6 GHz, and the
 # settled check needs five edges or more, so its window holds ten cycles at 1.6 GHz.
 SLOW_WINDOW = 6.25e-9
-
-# seed 6 at tt, band 3 at 0.20 V, was still 0.3 % slow 3.5 ns after its start
-LONG_SETTLE = 10e-9
 
 
 class Part:
@@ -34,21 +30,11 @@ class Part:
         self.runs = {}
 
     def frequency(self, code, vctrl, window=blocks.RING_WINDOW):
-        """Settled frequency of one band at one vctrl.
-
-        The bias of a mismatched part can still be drifting at the window, most
-        at the bottom of the window, so a point that has not settled is run
-        again with LONG_SETTLE before the window, and fails if it still drifts.
-        """
+        """Settled frequency of one band at one vctrl, run once."""
         key = (int(code), round(float(vctrl), 6), window)
         if key not in self.runs:
-            try:
-                found = blocks.ring_frequency(key[0], key[1], self.directory, seed=self.seed,
-                                              window=window)
-            except NotSettled:
-                found = blocks.ring_frequency(key[0], key[1], self.directory, seed=self.seed,
-                                              window=window, settle=LONG_SETTLE)
-            self.runs[key] = found
+            self.runs[key] = blocks.ring_frequency(key[0], key[1], self.directory,
+                                                   seed=self.seed, window=window)
         return self.runs[key]
 
 

@@ -93,6 +93,29 @@ def test_ring_frequency_stretches_the_window_of_a_slow_band(monkeypatch):
     assert runs[1] == pytest.approx(blocks.RING_SETTLE + (blocks.RING_CYCLES + 2) / 1.4e9, rel=1e-3)
 
 
+def test_ring_frequency_waits_longer_for_a_drifting_bias(monkeypatch):
+    # 20 % fast at the start, decaying in 0.8 ns: the halves of the first window
+    # differ by about 0.1 %, and 10 ns after the start by far less than the limit
+    def drifting(time):
+        return 3.0e9 * (1 + 0.2 * np.exp(-time / 0.8e-9))
+
+    runs = []
+
+    def run(deck, directory, name):
+        runs.append(blocks.spice.tran_stop(deck))
+        return ""
+
+    def read(path, count, stop):
+        time, plus, minus = pair(drifting, stop + PS)
+        return time, [plus, minus]
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    monkeypatch.setattr(blocks.spice, "read_wrdata", read)
+    assert blocks.ring_frequency(3, 0.2, Path(".")) == pytest.approx(3.0e9, rel=1e-4)
+    assert runs == [pytest.approx(blocks.RING_SETTLE + blocks.RING_WINDOW),
+                    pytest.approx(blocks.LONG_SETTLE + blocks.RING_WINDOW)]
+
+
 def test_band_bits_and_codes():
     assert blocks.band_bits(0) == [0, 0, 0, 0]
     assert blocks.band_bits(11) == [1, 1, 0, 1]
@@ -312,4 +335,7 @@ def test_charge_deck_measures_every_cycle_after_the_settling():
     assert len(measures) == 3
     first = blocks.PFD_FIRST_EDGE + blocks.CHARGE_SETTLE_CYCLES * blocks.REF_PERIOD
     assert f"from={first - 1e-9:.6e}" in measures[0]
-    assert "Vctrl vctrl 0 0.330000" in deck and "xcp up upb dn dnb b0 b1 b2 b3 iref 0 vctrl" in deck
+    assert "Vctrl vhold 0 0.330000" in deck and "xcp up upb dn dnb b0 b1 b2 b3 iref 0 vctrl" in deck
+    # the held source reaches vctrl through its resistor, onto the hold capacitor
+    assert "Rsense vhold vctrl 10" in deck and "Chold vctrl 0 1e-11" in deck
+    assert ".ic v(vctrl)=0.330000" in deck

@@ -129,23 +129,23 @@ def test_loop_spread_needs_seeds():
 def test_part_waits_longer_for_a_drifting_bias_and_then_fails(monkeypatch, tmp_path):
     calls = []
 
-    def drifting(code, vctrl, directory, seed=None, window=None, settle=blocks.RING_SETTLE):
+    def drifting(code, vctrl, directory, settle, step=None, window=None, cycles=None, seed=None):
         calls.append(settle)
-        if settle < seeds.LONG_SETTLE:
+        if settle < blocks.LONG_SETTLE:
             raise blocks.NotSettled("not settled")
         return 3.0e9
 
-    monkeypatch.setattr(blocks, "ring_frequency", drifting)
+    monkeypatch.setattr(blocks, "ring_frequency_after", drifting)
     part = seeds.Part(6, tmp_path)
     assert part.frequency(3, 0.2) == 3.0e9
-    assert calls == [blocks.RING_SETTLE, seeds.LONG_SETTLE]
+    assert calls == [blocks.RING_SETTLE, blocks.LONG_SETTLE]
     # a run made once is not made again
     assert part.frequency(3, 0.2) == 3.0e9 and len(calls) == 2
 
-    def never(code, vctrl, directory, seed=None, window=None, settle=blocks.RING_SETTLE):
+    def never(code, vctrl, directory, settle, step=None, window=None, cycles=None, seed=None):
         raise blocks.NotSettled("not settled")
 
-    monkeypatch.setattr(blocks, "ring_frequency", never)
+    monkeypatch.setattr(blocks, "ring_frequency_after", never)
     with pytest.raises(MeasureError):
         seeds.Part(6, tmp_path).frequency(3, 0.2)
 
