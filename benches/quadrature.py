@@ -24,6 +24,8 @@ STEP = openloop.STEP
 # the bias inside the mismatched ring draws other offsets, so the run waits
 # well past the open-loop lead before it measures.
 LEAD = 10e-9
+# band 0 of seed 1 at ff_cold_slow_rc still drifted 2.4 % across its cycles after LEAD
+LONG_LEAD = 30e-9
 
 # The search's window is 10 cycles of its target, so the low end of a band's
 # curve for 3 GHz (2.44 GHz at ff_cold) still gives five edges, which 2 ns did not.
@@ -66,38 +68,50 @@ def phase_figures(times, waves, level, start, cycles=CYCLES):
     return spacing, duty, frequency
 
 
-def stop_time(target):
-    return LEAD + (CYCLES + 2) / (SLOWEST * target)
+def stop_time(target, lead=LEAD):
+    return lead + (CYCLES + 2) / (SLOWEST * target)
 
 
-def seed_deck(point, seed, step, name):
+def seed_deck(point, seed, step, name, lead=LEAD):
     """The ring deck at the point's band and vctrl with the seed's mismatch, saving every clock.
 
     Seed None gives the deck without mismatch.
     """
     title = f"quadrature before trim, {point['target'] / 1e9:g} GHz, seed {seed}"
-    deck = ipdeck.ring_deck(title, point["band"], point["vctrl"], stop_time(point["target"]),
+    deck = ipdeck.ring_deck(title, point["band"], point["vctrl"], stop_time(point["target"], lead),
                             f"{name}.dat", tstep=step, bias=point["bias"], saves=SAVES)
     return deck if seed is None else spice.with_mismatch(deck, seed)
 
 
 def run_seed(directory, point, seed, step, name):
-    """One mismatched ring deck: spacings, duties and clk0 frequency."""
+    """One mismatched ring deck: spacings, duties and clk0 frequency.
+
+    A run whose clk0 has not settled over the measured cycles is run again
+    with LONG_LEAD before them, and fails if it still drifts.
+    """
+    try:
+        return run_seed_after(directory, point, seed, step, name, LEAD)
+    except blocks.NotSettled as error:
+        print(f"note: {name} {error} after {LEAD * 1e9:g} ns, rerun with {LONG_LEAD * 1e9:g} ns")
+    return run_seed_after(directory, point, seed, step, name, LONG_LEAD)
+
+
+def run_seed_after(directory, point, seed, step, name, lead):
     vdd = spice.corner_value("vdd", 0.7)
     try:
-        spice.run(seed_deck(point, seed, step, name), directory, name)
+        spice.run(seed_deck(point, seed, step, name, lead), directory, name)
     except spice.SimulationError as error:
         if "Timestep too small" not in str(error):
             raise
         print(f"note: {name} stopped on a collapsed time step at {step}, rerun at 1 ps")
-        spice.run(seed_deck(point, seed, "1p", name), directory, name)
+        spice.run(seed_deck(point, seed, "1p", name, lead), directory, name)
     t, waves = spice.read_wrdata(directory / f"{name}.dat", len(SAVES),
-                                stop_time(point["target"]))
+                                stop_time(point["target"], lead))
 
-    spacing, duty, frequency = phase_figures(t, waves, 0.5 * vdd, LEAD)
+    spacing, duty, frequency = phase_figures(t, waves, 0.5 * vdd, lead)
     # the settled check covers the measured cycles and a quarter period past them
-    blocks.settled_frequency(t, waves[0], np.full_like(waves[0], 0.5 * vdd), LEAD,
-                             LEAD + (CYCLES + 1.25) / frequency)
+    blocks.settled_frequency(t, waves[0], np.full_like(waves[0], 0.5 * vdd), lead,
+                             lead + (CYCLES + 1.25) / frequency)
     return spacing, duty, frequency
 
 

@@ -159,3 +159,24 @@ def test_ring_preset_searches_at_the_held_vctrl(monkeypatch):
     assert searched == {0.3024}
     # the curve through the held point and the window's ends still meets the target
     assert band_curve(chosen["band"], chosen["vctrl"]) == pytest.approx(3.0e9, rel=1e-9)
+
+
+def test_a_seed_that_has_not_settled_waits_longer_and_then_fails(monkeypatch):
+    leads = []
+
+    def drifting(directory, point, seed, step, name, lead):
+        leads.append(lead)
+        if lead < quadrature.LONG_LEAD:
+            raise quadrature.blocks.NotSettled("not settled")
+        return "figures"
+
+    monkeypatch.setattr(quadrature, "run_seed_after", drifting)
+    assert quadrature.run_seed(None, {}, 1, "2p", "3ghz_seed1") == "figures"
+    assert leads == [quadrature.LEAD, quadrature.LONG_LEAD]
+
+    def never(directory, point, seed, step, name, lead):
+        raise quadrature.blocks.NotSettled("not settled")
+
+    monkeypatch.setattr(quadrature, "run_seed_after", never)
+    with pytest.raises(quadrature.measure.MeasureError):
+        quadrature.run_seed(None, {}, 1, "2p", "3ghz_seed1")
