@@ -13,7 +13,56 @@ into build/) and runs it through `signoff run`, outside CI. The corners are:
 | ff_cold_slow_rc | ff | 0.735 V | -40 C | 1.15 |
 
 Rows set at the typical corner only (power, lock_typical, the known-answer, logic and flow rows) are left
-out, and so are the quadrature rows, whose bench is not built.
+out.
+
+## What the run of b6b20e5 gave
+
+The first design attempt below, the band bank at an 8 fF unit and 4 fins a fF, is now in the IP. It had been
+held back because the model bench at ff_cold stopped on the pump's charge line, and that stop turned out to be
+the charge run's own: trap's ringing on the held source's current drifted ngspice's integral (the design note
+on the pump, Failures on the way). With the source through 10 Ohm onto 10 pF (e37844f) the charge line holds
+within 1.8 % at that point. The ring bench's start-up check now reads the phase order over the last four
+periods of a 16 ns run instead of the last nanosecond of 7 ns (the design note on the ring testbench's start).
+
+`make crossings` on b6b20e5 (schematic, `signoff run` on 8 cores with one other ngspice run beside it) took
+56 minutes and ended SIGNOFF FAIL with 6 of 13 rows passed. The ring_frequency retry of ef951b6 (a point that
+has not settled runs again with 10 ns of settling) was committed while it ran, so the loop benches, which
+started later, ran with it; it changes nothing for a point that settles.
+
+| Row | Limit | ss_cold | ff_hot_low | ss_hot_fast_rc | ff_cold_slow_rc |
+|---|---|---|---|---|---|
+| range_low | at most 3.0 GHz | 1.029 | 2.781 | 2.827 | 1.007 |
+| range_high | at least 4.0 GHz | 4.320 | 7.331 | 7.517 | 4.126 |
+| band_overlap | at least 10 % | 80.50 | 82.62 | 70.05 | 87.38 |
+| supply_tie | at most 6 ps | 2.044 | 2.794 | 2.277 | 2.388 |
+| bandwidth_low | at least 5 MHz | no value (1) | 8.94 | 6.35 | 11.93 |
+| bandwidth_high | at most 20 MHz | no value (1) | 11.72 | 8.80 | 14.52 |
+| phase_margin | at least 45 deg | no value (1) | 60.25 | 55.44 | 60.60 |
+| jitter | at most 4 ps | no value (1) | 2.182 | 2.796 | 2.370 |
+| lock_time | at most 5 us | no value (1) | 4.380 | 4.408 | 4.384 |
+| lock_corners | 1 | 1 | 1 | 1 | 1 |
+| agreement_rise | at most 20 % | 7.39 | 10.98 | 8.30 | 5.33 |
+| agreement_peak | at most 20 % | 27.33, missed | 12.31 | 11.57 | 20.22, missed |
+| quadrature_before_trim, duty (stretch) | | measured | measured | measured | no value (2) |
+
+Frequencies are in GHz. The start-up check passed at every crossing, and the range now holds at all four, with
+the slowest band 7.3 and 5.8 % under 3.0 GHz at ff_hot_low and ss_hot_fast_rc and band 0 3.2 % over 4.0 GHz at
+ff_cold_slow_rc. supply_tie also meets its 4 ps stretch goal at every crossing.
+
+1. In the run, band 0 at 0.428 V drifted 0.07 % across its window ("not settled", 4.13985 against 4.14285 GHz).
+   Run again by itself on ef951b6 (`signoff sim build/crossings/cinch_quad_crossings.toml model --corner
+   ss_cold`, 22 minutes), the search got past that point, and the bench then stopped in the jitter's frozen
+   bias points: at the 13th of 16 points of band 0 at 0.412 V the operating point with the ring nodes held
+   failed ("Timestep too small", singular matrix at a tap buffer's thermal node). Not looked into further.
+2. Seed 1 at the 3.0 GHz point (band 1 at 0.361 V) did not settle. Run again by itself on 94de2bc, which
+   waits 30 ns instead of 10 before measuring an unsettled seed, it still drifted (2.719 against 2.753 GHz).
+   Its clk0 period wanders from 307 to 460 ps from one cycle to the next for the whole 35 ns, around a mean of
+   about 2.7 GHz, so the ring of that part does not run in one clean mode at that crossing. Not looked into
+   further.
+
+The transistor loop overshoots more than the model at every crossing (9.25 against 6.72 ps at ss_cold, 9.94
+against 7.93 ps at ff_cold_slow_rc), and the two cold crossings miss agreement_peak. Why the model's
+overshoot falls short most at cold was not looked into.
 
 ## What the run of 931a3cf gave
 
@@ -64,16 +113,16 @@ with both at 1.15 and cold fast silicon band 0 topped out at 3.86 GHz. The locke
 passives with hot silicon or slow passives with cold, which is why they pass with margin. A fix must take
 the passives' spread out of the frequency (for example a ring current set from the iref pin instead of an
 on-chip resistor, and band capacitors from devices rather than ideal capacitors) or widen the bands' span
-past it. The first recorded attempt, below, widens the bands' span and was not taken. The rows stand on the pending list as project rows. The benches'
+past it. The first recorded attempt, below, widens the bands' span and is now in the IP. The rows stand on the pending list as project rows. The benches'
 frequency windows now stretch to four periods on a slow band, so slow bands are measured instead of failing
 (the design note on measurement windows), and the run of 931a3cf above is on those windows.
 
-## Attempt 1: a wider band bank (not taken)
+## Attempt 1: a wider band bank (taken)
 
-This attempt is kept in history (branch bandbank, commits 577bff6 to dec8d9a, merged without its changes in
-75f12ba) and is not in the IP, because with it the model bench at ff_cold stops on the pump's charge line
-(Supply and model, below), so that corner's model rows would lose their figures. The band cell in the IP is
-still the 4 fF bank. What the attempt found is kept here for the next one.
+This attempt was first kept out of the IP (branch bandbank, commits 577bff6 to dec8d9a, merged without its
+changes in 75f12ba), because with it the model bench at ff_cold stopped on the pump's charge line (Supply and
+model, below). That stop was the charge run's own, and the band cell went into the IP in bf1106a, the same
+change as 577bff6. The figures below are from the branch.
 
 The first design attempt against the crossings leaves the bias alone and widens the band bank
 (cells/band_cell.sch) until its span covers the passives' spread. The unit capacitor goes from 4 to 8 fF, so
@@ -212,15 +261,13 @@ lock time at ff_cold are not known for the new bank.
 
 ### What is left
 
-The wider bank meets the range at ff_hot_low and ss_hot_fast_rc and keeps it at every corner run, but the
-attempt is not complete against the crossings:
+When the branch was written, the wider bank met the range at ff_hot_low and ss_hot_fast_rc and kept it at
+every corner run, and these were left (the first two and the fourth are answered in the run of b6b20e5 above):
 
-- `make crossings` has not been rerun on it, so the crossings' loop, supply and model rows have no figures
-  on the new bank.
-- The ring bench stops in its start-up check at ff_cold_slow_rc and ss_cold, and their range figures come from
-  the bench's curves run by hand.
+- `make crossings` had not been rerun on it.
+- The ring bench stopped in its start-up check at ff_cold_slow_rc and ss_cold.
 - 4.0 GHz at ff_cold_slow_rc is reached only by band 0, near the top of the window, with 3.1 % of margin.
-- The model bench stops on the pump's charge line at ff_cold.
+- The model bench stopped on the pump's charge line at ff_cold.
 - The ring under mismatch still misses 4.0 GHz for some seeds. ring_seeds on 577bff6 (`signoff sim
   signoff/cinch_quad.toml ring_seeds --corner C`, schematic) gave a fast end of 3.696 GHz at tt (3.588 GHz
   in the run of 3840db1) and 3.326 GHz at ff_cold, against at least 4.0, with the fast end spreading 11.4 and
