@@ -274,13 +274,13 @@ to R20. A row whose fix is not built says open.
        passive corners the slowest band starts above 4 GHz (4.064 at ss_hot_fast_rc, 4.046 at ff_hot_low)
        and band 0 tops out at 3.859 GHz (ff_cold_slow_rc).
      - blocks lock at three crossings (R10)
-     - Open. The passives' spread taken out of the frequency or covered by the bands, and the crossings met.
-       The benches' windows now stretch to four periods on a slow band, so such a band is measured instead
-       of stopping its bench (the design note on measurement windows), as in the crossings run of 931a3cf.
-       A first attempt widened the band bank (8 fF unit, 4 fins a fF) and met range_low at ff_hot_low and
-       ss_hot_fast_rc on the ring bench, but was not taken, because the model bench at ff_cold then stopped
-       on the pump's charge line (the design note on the corners' crossings).
-     - Open.
+     - The band bank (8 fF unit, 4 fins a fF) covers the passives' spread. In the crossings run of b6b20e5
+       the range, band overlap, supply TIE, lock and agreement_rise rows are met at all four crossings, and
+       the model rows at three. The charge line that had kept the bank out was the charge run's own (the
+       design note on the pump). agreement_peak misses at ss_cold and ff_cold_slow_rc, the model bench gives
+       no figures at ss_cold and the quadrature bench none at ff_cold_slow_rc (the design note on the
+       corners' crossings).
+     - Range met at the crossings; the crossings as a whole open (pending crossings).
    * - R18
      - Lock on transistors is never shown settled. The whole IP runs 20 cycles from a 60 ps step and is still
        10 to 15 ps off in its undershoot, loop.locked joins that run's count and sign with the behavioural

@@ -217,30 +217,28 @@ table is not yet of the present cell; the rerun at 2x on it is open (signoff/pen
 ### At the crossings
 
 `make crossings` runs the locked rows at the four crossings of the corner ranges, outside CI (the design note
-on the corners' crossings). Its last run, on the schematic at 931a3cf (the present ring, bias and pump, `signoff
-run` with four cores beside other work, 66 minutes), ended SIGNOFF FAIL with 0 of 13 rows passed. The ring's
-frequency still goes as about 1/(RC) of the passives, so the range misses 3.0 GHz with fast passives and hot
-silicon and 4.0 GHz with slow passives and cold silicon, and the searches that need those ends find no band.
+on the corners' crossings). Its last run, on the schematic at b6b20e5 (the 8 fF band bank, `signoff run` on 8
+cores, 56 minutes), ended SIGNOFF FAIL with 6 of 13 rows passed. The range now holds at every crossing, and
+every row with a value is met except agreement_peak at the two cold crossings.
 
 | Row | Limit | ss_cold | ff_hot_low | ss_hot_fast_rc | ff_cold_slow_rc |
 |---|---|---|---|---|---|
-| range_low | at most 3.0 GHz | 1.519 (no value, start) | 3.716, missed | 3.904, missed | 1.422 |
-| range_high | at least 4.0 GHz | 4.153 (no value, start) | 7.064 | 7.222 | 3.945, missed |
-| band_overlap | at least 10 % | 91.76 (no value, start) | 92.87 | 87.48 | 94.73 |
-| supply_tie | at most 6 ps | 2.005 | 2.611 | 1.613 | no value (a) |
-| lock_corners | 1 | no value (b) | 1 | 1 | no value (c) |
-| agreement_rise | at most 20 % | no value (b) | 24.05, missed | 18.77 | no value (c) |
-| agreement_peak | at most 20 % | no value (b) | 17.72 | 8.99 | no value (c) |
-| bandwidth, margin, jitter, lock time | | no value (d) | no value (e) | no value (e) | no value (c) |
+| range_low | at most 3.0 GHz | 1.029 | 2.781 | 2.827 | 1.007 |
+| range_high | at least 4.0 GHz | 4.320 | 7.331 | 7.517 | 4.126 |
+| band_overlap | at least 10 % | 80.50 | 82.62 | 70.05 | 87.38 |
+| supply_tie | at most 6 ps | 2.044 | 2.794 | 2.277 | 2.388 |
+| bandwidth_low / high | 5 to 20 MHz | no value (a) | 8.94 / 11.72 | 6.35 / 8.80 | 11.93 / 14.52 |
+| phase_margin | at least 45 deg | no value (a) | 60.25 | 55.44 | 60.60 |
+| jitter | at most 4 ps | no value (a) | 2.182 | 2.796 | 2.370 |
+| lock_time | at most 5 us | no value (a) | 4.380 | 4.408 | 4.384 |
+| lock_corners | 1 | 1 | 1 | 1 | 1 |
+| agreement_rise | at most 20 % | 7.39 | 10.98 | 8.30 | 5.33 |
+| agreement_peak | at most 20 % | 27.33, missed | 12.31 | 11.57 | 20.22, missed |
 
-At ss_cold the ring bench printed its range but stopped on start_order_ok = 0, so the ring did not start in
-order from its bias ramp there, and the rows take no value. (a) The supply bench's band for 4.0 GHz does not
-move with vctrl. (b) The loop's fitted band does not rise over its VCO table. (c) No band reaches 4.0 GHz (band
-0 spans 2.250 to 3.945 GHz). (d) The model bench stopped because the pump's charge leaves its straight line by
-0.177 fC, over 3 % of 4.525 fC. (e) No band reaches 3.0 GHz. These causes are read from the benches' logs and
-were not looked into further.
-
-The first recorded design attempt against the crossings, a band bank at twice the capacitance with smaller switches, met range_low at ff_hot_low (2.781 GHz) and ss_hot_fast_rc (2.830 GHz) on the ring bench, but with it the model bench at ff_cold stopped on the pump's charge line, so it was not taken into the IP. The design note on the corners' crossings gives its figures.
+(a) The model bench stopped at ss_cold, first on a band point that had not settled and, run again with the
+longer settling, in the jitter's frozen bias points, where one operating point failed. The quadrature bench's
+before-trim rows (stretch) have values at three crossings; at ff_cold_slow_rc seed 1 does not settle, and its
+period wanders from cycle to cycle. The design note on the corners' crossings gives the details.
 
 The full list of open rows and parts, each with its reason, is signoff/pending, which CI prints.
 
