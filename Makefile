@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test bias hold hold-release loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic crossings signoff-wire2 seeds powerdown
+.PHONY: all setup netlists test bias hold hold-release loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic crossings signoff-wire2 seeds powerdown ring-escape
 
 all: netlists
 
@@ -66,6 +66,10 @@ blocks: setup netlists
 # replica OTA tail headroom at the sign-off corners and the slow-cold crossing
 bias: setup netlists
 	$(PYTHON) benches/blocks/bias_char.py
+
+# the ring started from both common-mode latched states at bands 0, 6 and 15, outside CI
+ring-escape: setup netlists
+	$(PYTHON) benches/blocks/ring_escape.py --corner $(BLOCK_CORNERS)
 
 # vctrl hold switch at tt, ss_hot and ff_cold
 hold: setup netlists

@@ -14,6 +14,7 @@ WINDOW_MID = 0.5 * (WINDOW_LOW + WINDOW_HIGH)
 CODES = range(16)
 
 # ring runs
+RING_CELLS = ("ring_stage", "band_cell", "replica_bias")
 RING_STEP = 2.5e-12
 RING_SETTLE = 3.5e-9
 RING_WINDOW = 2.5e-9
@@ -54,7 +55,7 @@ def ring_deck(code, vctrl, stop, data_file, step=RING_STEP, ramp=False, phases=(
     vectors = " ".join(f"v({name})" for name in phases)
     return f"""ring band {code} at vctrl {vctrl:g}
 {spice.corner_header()}
-{spice.leaf_cells('ring_stage', 'band_cell', 'replica_bias')}
+{spice.leaf_cells(*RING_CELLS)}
 {spice.levels('ring')}
 {RING_LOAD}
 .option method=trap
