@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from cinchquad import corners, spice  # noqa: E402
-from cinchquad.blocks import WINDOW_HIGH, WINDOW_LOW, WINDOW_MID, band_bits  # noqa: E402
+from cinchquad.blocks import RING_CELLS, WINDOW_HIGH, WINDOW_LOW, WINDOW_MID, band_bits  # noqa: E402
 from cinchquad.measure import MeasureError  # noqa: E402
 
 PUMP_CODE = 15
@@ -212,7 +212,7 @@ def ring_readings(rings=RINGS):
 def ring_deck(rings):
     """One deck of operating points of the given ring and bias copies."""
     lines = ["* ring and replica bias, pd low and high", spice.corner_header(),
-             spice.leaf_cells("ring_stage", "band_cell", "replica_bias"), spice.levels("ring"),
+             spice.leaf_cells(*RING_CELLS), spice.levels("ring"),
              ".option rshunt=1e12", "Vdd vdd 0 {vdd}"]
     for name, pd, vctrl in rings:
         lines += (ring_copy if name.startswith("ring") else bias_copy)(name, pd, vctrl)

@@ -34,7 +34,7 @@ def release_deck(data_file):
     vectors = " ".join(VECTORS)
     return f"""* ring released from power-down
 {spice.corner_header()}
-{spice.leaf_cells('ring_stage', 'band_cell', 'replica_bias')}
+{spice.leaf_cells(*blocks.RING_CELLS)}
 {spice.levels('ring')}
 {blocks.RING_LOAD}
 .option method=trap rshunt=1e12
