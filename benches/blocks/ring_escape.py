@@ -86,8 +86,8 @@ def level_deck(code, vctrl, polarity):
 """
 
 
-def escape_deck(code, vctrl, levels, data_file):
-    initial = " ".join(f"v({name})={levels[name]:.6g}" for name in PHASES)
+def escape_deck(code, vctrl, levels, data_file, digits=6):
+    initial = " ".join(f"v({name})={levels[name]:.{digits}g}" for name in PHASES)
     if "ring_kick" in blocks.RING_CELLS:
         initial += " " + KICKER_IC.format(vdd=spice.corner_value("vdd", 0.7))
     vectors = " ".join(f"v({name})" for name in PHASES)
@@ -154,7 +154,13 @@ def run_point(code, vctrl, polarity, directory, seed=None):
         # no latched operating point to start from, so the ring starts from the rails
         levels = guess(polarity, spice.corner_value("vdd", 0.7))
 
-    spice.run(mismatched(escape_deck(code, vctrl, levels, f"{name}.txt")), directory, name)
+    # ngspice can stop at the first time point from one set of held levels
+    # (ff_cold, band 15, 0.322 V) and not from levels 0.1 mV away, so a failed
+    # run is tried once more with the levels rounded
+    try:
+        spice.run(mismatched(escape_deck(code, vctrl, levels, f"{name}.txt")), directory, name)
+    except spice.SimulationError:
+        spice.run(mismatched(escape_deck(code, vctrl, levels, f"{name}.txt", digits=4)), directory, name)
     time, waves = spice.read_wrdata(Path(directory) / f"{name}.txt", len(PHASES), STOP)
     figures.update(escape_figures(time, waves))
     return figures
@@ -165,15 +171,25 @@ def characterise(corner, points, seed=None):
     with corners.at_corner(corner, spice.workdir("ring_escape")) as directory:
         for code, vctrl in points:
             for polarity in POLARITIES:
-                found = run_point(code, vctrl, polarity, directory, seed)
+                try:
+                    found = run_point(code, vctrl, polarity, directory, seed)
+                except (spice.SimulationError, MeasureError) as error:
+                    print(f"{corner}: {point_name(code, vctrl, polarity)}: {error}", file=sys.stderr)
+                    found = {"run_failed": 1.0, "escaped": 0.0}
                 for key, value in found.items():
                     figures[f"{point_name(code, vctrl, polarity)}.{key}"] = value
     return figures
 
 
 def checks(corner, figures):
-    return [f"{key[:-len('.escaped')]} stays latched"
-            for key, value in figures.items() if key.endswith(".escaped") and value != 1.0]
+    found = []
+    for key, value in figures.items():
+        point, _, figure = key.rpartition(".")
+        if figure == "run_failed":
+            found.append(f"{point} did not run")
+        elif figure == "escaped" and value != 1.0 and f"{point}.run_failed" not in figures:
+            found.append(f"{point} stays latched")
+    return found
 
 
 def parse_point(text):
