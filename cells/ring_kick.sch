@@ -5,10 +5,11 @@ V {}
 S {}
 E {}
 T {common-mode detector and kicker for the ring's latched states} 0 -200 0 0 0.3 0.3 {}
-C {ipin.sym} -400 40 0 0 {name=p1 lab=ph0}
+C {iopin.sym} -400 40 0 0 {name=p1 lab=ph0}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=ph4}
-C {iopin.sym} -400 120 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -400 160 0 0 {name=p4 lab=vss}
+C {iopin.sym} -400 120 0 0 {name=p3 lab=ph1}
+C {iopin.sym} -400 160 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 200 0 0 {name=p5 lab=vss}
 C {asap7/pfet.sym} 0 0 0 0 {name=NDP1 model=pmos_lvt L=20n nfin=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ph0}
@@ -59,39 +60,29 @@ C {lab_pin.sym} 180 370 0 0 {name=l37 lab=ka}
 C {lab_pin.sym} 140 400 0 0 {name=l38 lab=fa}
 C {lab_pin.sym} 180 430 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 180 400 0 0 {name=l40 lab=vss}
-C {asap7/pfet.sym} 320 400 0 0 {name=NIP2 model=pmos_lvt L=20n nfin=1}
-C {lab_pin.sym} 340 370 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 300 400 0 0 {name=l42 lab=fb}
-C {lab_pin.sym} 340 430 0 0 {name=l43 lab=kb}
-C {lab_pin.sym} 340 400 0 0 {name=l44 lab=vdd}
-C {asap7/nfet.sym} 480 400 0 0 {name=NIN2 model=nmos_lvt L=20n nfin=1}
-C {lab_pin.sym} 500 370 0 0 {name=l45 lab=kb}
+C {asap7/nfet.sym} 320 400 0 0 {name=NKA model=nmos_lvt L=20n nfin=32}
+C {lab_pin.sym} 340 370 0 0 {name=l41 lab=ph0}
+C {lab_pin.sym} 300 400 0 0 {name=l42 lab=ka}
+C {lab_pin.sym} 340 430 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 340 400 0 0 {name=l44 lab=vss}
+C {asap7/nfet.sym} 480 400 0 0 {name=NKB model=nmos_lvt L=20n nfin=32}
+C {lab_pin.sym} 500 370 0 0 {name=l45 lab=ph1}
 C {lab_pin.sym} 460 400 0 0 {name=l46 lab=fb}
 C {lab_pin.sym} 500 430 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 500 400 0 0 {name=l48 lab=vss}
-C {asap7/nfet.sym} 0 600 0 0 {name=NKA model=nmos_lvt L=20n nfin=4}
-C {lab_pin.sym} 20 570 0 0 {name=l49 lab=ph0}
-C {lab_pin.sym} -20 600 0 0 {name=l50 lab=ka}
-C {lab_pin.sym} 20 630 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 20 600 0 0 {name=l52 lab=vss}
-C {asap7/pfet.sym} 160 600 0 0 {name=NKB model=pmos_lvt L=20n nfin=4}
-C {lab_pin.sym} 180 570 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 140 600 0 0 {name=l54 lab=kb}
-C {lab_pin.sym} 180 630 0 0 {name=l55 lab=ph0}
-C {lab_pin.sym} 180 600 0 0 {name=l56 lab=vdd}
 C {asap7/res.sym} 0 1000 0 0 {name=RA value="\{100k*rscale\}"}
-C {lab_pin.sym} 0 970 0 0 {name=l57 lab=nd}
-C {lab_pin.sym} 0 1030 0 0 {name=l58 lab=fa}
+C {lab_pin.sym} 0 970 0 0 {name=l49 lab=nd}
+C {lab_pin.sym} 0 1030 0 0 {name=l50 lab=fa}
 C {asap7/capa.sym} 160 1000 0 0 {name=CA value="\{10f*cscale\}"}
-C {lab_pin.sym} 160 970 0 0 {name=l59 lab=fa}
-C {lab_pin.sym} 160 1030 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 160 970 0 0 {name=l51 lab=fa}
+C {lab_pin.sym} 160 1030 0 0 {name=l52 lab=vss}
 C {asap7/res.sym} 320 1000 0 0 {name=RB value="\{100k*rscale\}"}
-C {lab_pin.sym} 320 970 0 0 {name=l61 lab=nr}
-C {lab_pin.sym} 320 1030 0 0 {name=l62 lab=fb}
+C {lab_pin.sym} 320 970 0 0 {name=l53 lab=nr}
+C {lab_pin.sym} 320 1030 0 0 {name=l54 lab=fb}
 C {asap7/capa.sym} 480 1000 0 0 {name=CB value="\{10f*cscale\}"}
-C {lab_pin.sym} 480 970 0 0 {name=l63 lab=fb}
-C {lab_pin.sym} 480 1030 0 0 {name=l64 lab=vss}
+C {lab_pin.sym} 480 970 0 0 {name=l55 lab=fb}
+C {lab_pin.sym} 480 1030 0 0 {name=l56 lab=vss}
 T {NAND of ph0 and ph4, NMOS nfin=2 against PMOS nfin=1: nd falls only while both are high, which in normal running happens only at a crossing} 0 -120 0 0 0.2 0.2 {}
 T {NOR of ph0 and ph4, PMOS nfin=2 against NMOS nfin=1: nr rises only while both are low} 0 80 0 0 0.2 0.2 {}
 T {100 kOhm and 10 fF, about 1 ns: a crossing moves fa or fb by a few mV, a latched state takes it past the inverter} 0 900 0 0 0.2 0.2 {}
-T {kick nfin=4 on ph0: pulls ph0 toward the other level until ph0 and ph4 part and the stage latches take over. Off in normal running} 0 520 0 0 0.2 0.2 {}
+T {kick nfin=32 on ph0 and on ph4: pulls them apart, ph0 toward the other level and ph4 further on, until the stage latches take over. nfin=4 on ph0 alone only moved ph0 by 48 mV at ss_hot. Off in normal running} 0 520 0 0 0.2 0.2 {}

@@ -32,7 +32,7 @@ SWING_MIN = 0.1
 # The detector and kicker would leave the latched state within the level run,
 # so that run has them replaced by a cell that does nothing, and the escape run
 # starts them as in normal running (kicker off).
-STUB = ".subckt ring_kick ph0 ph4 vdd vss\n.ends"
+STUB = ".subckt ring_kick ph0 ph4 ph1 vdd vss\n.ends"
 KICKER_IC = "v(xring.xkick.fa)={vdd} v(xring.xkick.fb)=0"
 
 # 0.3 fC into ph0 at the start, as in the ring's other decks, because the
