@@ -84,5 +84,5 @@ C {lab_pin.sym} 480 970 0 0 {name=l55 lab=fb}
 C {lab_pin.sym} 480 1030 0 0 {name=l56 lab=vss}
 T {NAND of ph0 and ph4, NMOS nfin=2 against PMOS nfin=1: nd falls only while both are high, which in normal running happens only at a crossing} 0 -120 0 0 0.2 0.2 {}
 T {NOR of ph0 and ph4, PMOS nfin=2 against NMOS nfin=1: nr rises only while both are low} 0 80 0 0 0.2 0.2 {}
-T {100 kOhm and 10 fF, about 1 ns: a crossing moves fa or fb by a few mV, a latched state takes it past the inverter} 0 900 0 0 0.2 0.2 {}
-T {kick nfin=32 on ph0 and on ph4: pulls them apart, ph0 toward the other level and ph4 further on, until the stage latches take over. nfin=4 on ph0 alone only moved ph0 by 48 mV at ss_hot. Off in normal running} 0 520 0 0 0.2 0.2 {}
+T {100 kOhm and 10 fF, about 1 ns: a crossing moves fa or fb by a few mV, while a latched state takes fa below the inverter's threshold or fb above NKB's} 0 900 0 0 0.2 0.2 {}
+T {kick NMOS nfin=32: NKA pulls ph0 down while ph0 and ph4 rest high, NKB pulls ph1 down while they rest low, until the stage latches take over. At ss_hot nfin=4 on ph0 moved it by only 48 mV, and nfin=8 on ph0 and ph4 by 66 mV, without leaving the state. Off in normal running} 0 520 0 0 0.2 0.2 {}
