@@ -4,7 +4,7 @@ The settled ring runs first started from the plain operating point and left it b
 
 Each run now solves its operating point with ph0 held at vdd and ph4 at vss by .ic, and releases them at the start of the transient. The ring then starts in every run without the kick. The failed point read 3.081 GHz, and band 6 at 0.297 V read 2.88646 GHz against 2.88632 GHz from the kick start, which is within the settling spread of the window. The start-up check from a supply ramp is unchanged and still uses the kick.
 
-The latched state is stable in simulation, so the ring itself could rest there if something put it there. The testbench change does not address that. The supply ramp start, which is how the IP starts, gave the eight phases in order at every corner, but the ring's escape from the latched state at ff_cold has not been studied.
+The latched state is stable in simulation, so the ring itself could rest there if something put it there. The testbench change does not address that. The supply ramp start, which is how the IP starts, gave the eight phases in order at every corner, and the ring's escape from the latched state is covered in the design note on the ring's common-mode latched state.
 
 ## The start-up check's window in periods
 

@@ -1,0 +1,156 @@
+# Ring common-mode latched state
+
+The ring is four pseudo-differential stages crossed at the wrap, so along the single-ended path ph0, ph1, ..., ph7 and back to ph0 it is a loop of eight inverters. Such a loop has two latched states besides oscillation: the even nodes high and the odd nodes low, or the reverse. In both states each pair (ph0 and ph4, ph1 and ph5, ...) sits at one level, and the cross-coupled latch in each stage acts only on the difference between its two outputs, so it does nothing to pull the pair apart. Whether the state is stable depends on how strong the latches are against the inverters. At tt the ring left such states within 5 ns in earlier runs (the design note on the ring start in simulation), but at ff_cold it stays at every point run here, and under mismatch some parts reach it from an ordinary start (the design notes on the seed benches and on the ring under mismatch, design review R16).
+
+A small detector and kicker on ph0, ph4 and ph1 (cell ring_kick, one per ring) takes the nominal ring out of both states at tt, ss_hot and ff_cold. It is off in normal running and slows the ring by 0.07 to 0.18 %. It does not yet free every mismatched part: seed 6 at ff_cold stays latched (see the results under mismatch), so the requirement that the ring has no stable state but oscillation is not met yet.
+
+## Detector and kicker
+
+| Port | Direction | Use |
+|---|---|---|
+| ph0, ph4 | in (ph0 also out) | the pair that the detector watches. ph0 is kicked when both rest high |
+| ph1 | out | kicked when ph0 and ph4 rest low |
+| vdd, vss | supply | |
+
+In wanted running ph0 and ph4 are complementary and swing rail to rail, and they are both high or both low only for a moment at each crossing. In the latched states they sit together near 0.46 to 0.49 V or near 0.16 to 0.18 V.
+
+| Group | Devices | Why |
+|---|---|---|
+| NAND of ph0 and ph4 (nd) | NMOS nfin=2 in series, PMOS nfin=1 in parallel | skewed so that nd falls with both inputs at 0.45 V, while one low input holds it at vdd |
+| NOR of ph0 and ph4 (nr) | PMOS nfin=2 in series, NMOS nfin=1 in parallel | the dual, nr rises when both inputs are low |
+| filters (fa, fb) | 100 kOhm and 10 fF on each, about 1 ns | the short pulses at the crossings move fa and fb by a few mV |
+| inverter (ka) | nfin=1 | ka rises when fa falls |
+| kicks | NMOS nfin=32 from ph0 to vss (NKA, gate ka) and from ph1 to vss (NKB, gate fb) | pull a high node down until the stage latches take over |
+
+When the ring rests with ph0 and ph4 high, nd falls, fa follows within about a nanosecond, ka rises and NKA pulls ph0 down. Once ph0 is low enough for stage 0 to see ph0 and ph4 apart, the stage latches regenerate, the ring runs, and nd returns to vdd. fa recharges through its 100 kOhm and the kick turns off again. When the ring rests with ph0 and ph4 low, ph1 and ph5 are high, and NKB pulls ph1 down through nr and fb in the same way. Both kicks are NMOS because the kick must sink about as much as a stage sources in the latched state, and a PMOS of the same strength would need several times the fins.
+
+## The escape testbench
+
+`make ring-escape` runs benches/blocks/ring_escape.py at tt, ss_hot and ff_cold. For bands 0, 6 and 15 at vctrl 0.20, 0.322 and 0.45 V it starts the ring in each latched state and checks that it leaves.
+
+1. A 3 ns run from the even nodes at one rail and the odd at the other, without a kick, gives the latched levels. The ring is symmetric, so each pair stays alike and the run ends on the latched levels whether they are stable or not. The kicker is replaced by an empty cell in this run, because it would already leave the state there. An operating point with the same nodes as a nodeset converged to the balanced point (every node at 0.345 V at ff_cold, band 6, 0.322 V), so it was not used.
+2. A 10 ns run starts with the eight nodes at those levels by .ic and fa at vdd and fb at vss (the kicker off, as in normal running), with 0.3 fC into ph0 at 50 ps as in the ring's other decks.
+3. The ring has escaped if ph0 swings at least 0.1 V over the run's second half, gives nine rising edges or more (eight periods), and the eight phases run in order over its last four periods (the ring bench's start_window and start_order_ok).
+
+The script exits 1 if any point stays latched. `--seed N` puts that seed's mismatch on every device, and `--point band:vctrl` runs chosen points.
+
+## Results
+
+Every figure here is from the schematic.
+
+### The present cell
+
+`benches/blocks/ring_escape.py --corner ff_cold` on commit bbc6954. Every one of the 18 points stayed latched, both polarities at every band and vctrl, with ph0 swinging under 11 uV over the second half of the run. The two polarities mirror each other, and the levels hardly depend on the band:
+
+| vctrl | high nodes | low nodes |
+|---|---|---|
+| 0.20 V | 0.487 to 0.489 V | 0.179 to 0.181 V |
+| 0.322 V | 0.488 to 0.490 V | 0.177 to 0.178 V |
+| 0.45 V | 0.494 to 0.496 V | 0.169 V |
+
+tt and ss_hot were not run on the present cell. Attempt 1 suggests that at tt band 0 at 0.45 V would stay latched as well.
+
+### Attempt 1: kicks of 4 fins on ph0 (commit fb67f63)
+
+The first cell had the same detector, with an NMOS of 4 fins pulling ph0 down when both nodes rest high and a PMOS of 4 fins (through a second inverter) pulling ph0 up when both rest low. Runs of `benches/blocks/ring_escape.py --corner C`, with the retry of 3996d42:
+
+| Corner | Escaped | ph0 and ph4 more than 0.35 V apart after |
+|---|---|---|
+| ff_cold | 18 of 18 | 0.67 to 0.90 ns |
+| ss_hot | 0 of 18 | |
+| tt | 9 of the 10 points run | 1.00 to 1.38 ns |
+
+At ss_hot the kicker fired at every point, but at band 6 and 0.322 V it only moved ph0 from 0.457 to 0.409 V, and the state held there. The tt run was stopped after ten points once ss_hot had failed. Band 0 at 0.45 V with the even nodes low stayed latched there (read from the saved waveforms). Its frequency was 0.03 to 0.09 % under the present cell's at tt and ff_cold in the grid of the table below, and its nodes showed the kick off in normal running.
+
+### Attempt 2: kicks of 8 fins on ph0 and ph4 (not committed)
+
+To pull the pair apart from both sides, ph0 got an NMOS and a PMOS of 8 fins as before, and ph4 a PMOS gated by fa and an NMOS gated by fb. `ring_escape.py --corner ss_hot --point 6:0.322 0:0.45` left none of the four states. After 10 ns at band 6 and 0.322 V, ph0 sat at 0.391 V and ph4 at 0.444 V with the even nodes high, and at 0.175 and 0.156 V with them low. The state holds until stage 0 sees ph0 well below its switching point, so the kick must sink about as much as the stage drives into ph0. A PMOS kick would need several times the fins of an NMOS, which led to attempt 3.
+
+### Attempt 3: NMOS kicks of 32 fins on ph0 and ph1 (commit c27c1b8, notes beside the devices in afa982a)
+
+Runs of `benches/blocks/ring_escape.py --corner C`, in which every point started from its latched levels:
+
+| Corner | Escaped | ph0 and ph4 more than 0.35 V apart after | fewest rising edges of ph0 in 10 ns | latched levels, high and low |
+|---|---|---|---|---|
+| tt | 18 of 18 | 0.79 to 1.28 ns | 15 | 0.472 to 0.481 V, 0.160 to 0.177 V |
+| ss_hot | 18 of 18 | 1.41 to 1.90 ns | 16 | 0.453 to 0.463 V, 0.155 to 0.172 V |
+| ff_cold | 18 of 18 | 0.54 to 0.93 ns | 15 | 0.487 to 0.496 V, 0.169 to 0.181 V |
+
+Every level run ended in its latched state, so every escape run started from the state's own levels. The slowest parting was at ss_hot, band 15, 0.45 V, with the even nodes low (1.90 ns).
+
+Frequency against the present cell (blocks.ring_frequency, the ring bench's settled run, one point a run, by hand under cinchquad.corners.at_corner, the present cell on bbc6954):
+
+| Band | vctrl | tt present | tt attempt 3 | change | ff_cold present | ff_cold attempt 3 | change |
+|---|---|---|---|---|---|---|---|
+| 0 | 0.2 V | 3.6199 | 3.6135 | -0.176 % | 3.1834 | 3.1775 | -0.183 % |
+| 0 | 0.325 V | 4.3129 | 4.3054 | -0.174 % | 3.8841 | 3.8770 | -0.183 % |
+| 0 | 0.45 V | 5.4667 | 5.4573 | -0.172 % | 5.2431 | 5.2338 | -0.178 % |
+| 7 | 0.2 V | 2.2694 | 2.2671 | -0.103 % | 2.1674 | 2.1649 | -0.115 % |
+| 7 | 0.325 V | 2.7074 | 2.7046 | -0.103 % | 2.6513 | 2.6483 | -0.115 % |
+| 7 | 0.45 V | 3.4373 | 3.4338 | -0.102 % | 3.5930 | 3.5889 | -0.114 % |
+| 15 | 0.2 V | 1.6038 | 1.6027 | -0.072 % | 1.6055 | 1.6042 | -0.083 % |
+| 15 | 0.325 V | 1.9133 | 1.9120 | -0.072 % | 1.9654 | 1.9637 | -0.083 % |
+| 15 | 0.45 V | 2.4288 | 2.4271 | -0.071 % | 2.6656 | 2.6634 | -0.082 % |
+
+Frequencies are in GHz. The shift falls with the band's capacitance as a fixed load would. Taken as one, the kicker adds about 1.2 fF in all to ph0, ph1 and ph4, mostly the kicks' drains on ph0 and ph1. This is an estimate from the frequencies and not an extraction. The extra load on ph0 and ph1 delays their stages by up to about 0.6 % at band 0, which would move their phases by a few tenths of a degree. The quadrature bench was not run to confirm it.
+
+In normal running the kicks stay off. The ring bench's deck (started with ph0 high and ph4 low, 8 ns, read after 2 ns) was run at band 15 and 0.20 V, band 7 and 0.325 V and band 0 and 0.45 V at each corner, with the cell's nodes saved. The table gives the worst of the three points:
+
+| Corner | nd lowest | fa lowest | fb highest (NKB gate) | ka highest (NKA gate) | nr highest |
+|---|---|---|---|---|---|
+| tt | 0.630 V | 0.690 V | 19 mV | 25 mV | 51 mV |
+| ss_hot | 0.590 V | 0.651 V | 22 mV | 32 mV | 70 mV |
+| ff_cold | 0.656 V | 0.725 V | 20 mV | 21 mV | 43 mV |
+
+The crossings never take fa near the inverter's threshold or fb near NKB's. The few tens of mV on ka and fb are the ring's edges coupled through the kicks' gate-drain capacitance, rising with frequency, and stay far below threshold. The cell's own supply current was not measured.
+
+### Attempt 3 under mismatch
+
+`benches/blocks/ring_escape.py --corner ff_cold --seed N --point B:V` at the points where the seed benches found parts that did not run (the design note on the seed benches), on c27c1b8. A level run marked "no" below did not end in a latched state, because the mismatched ring already left it in the 3 ns without the kicker, and that run then started from the rails.
+
+| Seed | Point | Latched level from the level run (even high, even low) | Escape run | Phase of ph0 to ph7 over the last periods |
+|---|---|---|---|---|
+| 6 | band 0, 0.45 V | no (it fell into the other state), yes | stays latched in both, with ph0 and ph4 near 62 mV | |
+| 19 | band 15, 0.20 V | no, yes | runs, 17 and 16 edges, order check fails | 0, 23, 84, 107, 175, 201, 268, 290 degrees |
+| 25 | band 15, 0.20 V | yes, no | runs, 9 and 10 edges, order check fails | 0, 8, 45, 44, 56, 286, 170, 12 degrees |
+| 43 | band 15, 0.20 V | no, no | runs, 12 edges, order check fails | 0, 49, 75, 135, 176, 225, 250, 316 degrees |
+| 50 | band 15, 0.20 V | no, no | runs, 12 and 11 edges, order check fails | 0, 61, 104, 126, 179, 242, 280, 307 degrees |
+
+The phases were read from the saved waveforms after 5 ns, both polarities giving the same figures. Seeds 19, 43 and 50 leave the latched state and run in the wanted sequence, but with their eight phases up to about 30 degrees off their places, which the order check (within 0.4 of an eighth) rejects. That is the ring's own mismatch at the bottom of the window and not the latched state. Seed 25 at ff_cold runs in another mode. Seed 6 stays latched. Its even nodes sit at 62 to 68 mV and its odd nodes at 0.42 to 0.65 V, deeper than the nominal part's state. NKB pulls ph1 down from 0.65 to about 0.44 V, but ph5 follows it to about 0.46 V, because both are the outputs of stage 0 and share its starve rail vtop. A kick on one output of a starved stage therefore acts mostly on the pair's common mode, and that limits every attempt here.
+
+Started as the ring bench starts (ph0 high and ph4 low, blocks.ring_frequency with the seed, by hand), the same parts give:
+
+| Seed | Corner | Point | Result |
+|---|---|---|---|
+| 6 | ff_cold | band 0, 0.45 V | oscillates, not settled (4.815 and 4.514 GHz in the window's halves) |
+| 19 | ff_cold | band 15, 0.20 V | 1.7906 GHz |
+| 43 | ff_cold | band 15, 0.20 V | 1.2652 GHz |
+| 50 | ff_cold | band 15, 0.20 V | 1.2265 GHz |
+| 25 | ff_cold | band 15, 0.20 V | oscillates, not settled (1.0183 and 1.0196 GHz) |
+| 25 | tt | band 15, 0.20 V | oscillates, not settled (1.2552 and 1.4536 GHz) |
+
+So none of these parts came up dead from the bench's own start, where the seed benches found seeds 19, 25, 43 and 50 not oscillating. Seed 25 still moves between modes, as seeds 8 and 21 did in the seed benches.
+
+### Ring bench
+
+`signoff sim signoff/cinch_quad.toml ring --corner C` on afa982a (schematic, not a sign-off). The present cell's range ends are from the runs of the frequency table above (bbc6954), its band overlap from the design note on the corners' crossings (577bff6, the same ring cells) and its start-up order from the design note on the ring testbench's start (b6b20e5).
+
+| Row | tt present | tt attempt 3 | ff_cold present | ff_cold attempt 3 |
+|---|---|---|---|---|
+| range_low | 1.6038 GHz | 1.6027 GHz | 1.6055 GHz | 1.6042 GHz |
+| range_high | 5.4667 GHz | 5.4573 GHz | 5.2431 GHz | 5.2338 GHz |
+| band_overlap | 83.05 % | 83.08 % | 89.41 % | 89.42 % |
+| start_order_ok | 1 | 1 | 1 | 1 |
+
+## Next
+
+The kicks act on one output of a starved stage, whose pair shares the stage's starve rails, so most of the kick goes into the pair's common mode. Two ways remain. Kicks of equal strength that pull ph0 down and ph4 up together (attempt 2 at 8 fins, which was too weak) would cancel on the shared rail and drive only the difference. A stronger stage latch acts on the difference directly, at a cost in frequency that the earlier scratch run put at 18 % for nfin=256, so a size between 128 and 256 together with the kicker may be enough. Seed 6 at ff_cold, band 0, 0.45 V is the case to beat.
+
+## Not run
+
+- The stronger latch (the other way out, nfin=256 in a scratch run recorded in the design note on the ring under mismatch, 18 % slower) was not tried here.
+- The escape testbench was run on the present cell at ff_cold only.
+- The supply, quadrature, power, loop, model, noise and seed benches were not run with the kicker, nor any bench at the corners' crossings. The kicker loads ph0 and ph1 more than the other phases, which the quadrature bench would show.
+- The ring's start from a supply ramp and from power-down (benches/blocks/ring_release.py) was not run with the kicker. In power-down ph0 and ph4 can rest at one level, and the kicker's current there was not measured.
+- The cell's own supply current in normal running was not measured. Its nodes show both kicks off, and the detector draws current only at the crossings.
+- No layout was drawn, so every figure is from the schematic.
