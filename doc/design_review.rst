@@ -262,13 +262,13 @@ to R20. A row whose fix is not built says open.
      - The ring has a second stable state. At ff_cold, band 6, 0.322 V, the operating point has even nodes at
        0.487 V and odd at 0.180 V, and a 0.3 fC kick dies away.
      - start-up of the ring at some band, vctrl and corner
-     - Open. Started from that state as an initial condition, the IP's ring and the third mismatch attempt
-       both stay latched. A latch of nfin=256 left it in one scratch run, 18 % slower, and was not taken in.
-       Over 50 seeds the ring seed bench's own start (ph0 at vdd, ph4 at vss) ends in that state for seed 25
-       at tt, and seeds 19, 43 and 50 at ff_cold do not oscillate in band 15 at 0.20 V.
-       In the clean-clone CI run of 82da8da, where the pd devices draw their own shifts, seed 6 at ff_cold
-       does not oscillate in band 0 at 0.45 V, with ph0 and ph4 both near 65 mV.
-     - Open (pending ring_latched_state_ff_cold).
+     - A common-mode detector and kicker (ring_kick) pulls ph0 or ph1 down while ph0 and ph4 rest at one
+       level. benches/blocks/ring_escape.py (make ring-escape) starts the ring in both latched states at
+       bands 0, 6 and 15 and vctrl 0.20, 0.322 and 0.45 V: without the kicker every point at ff_cold stays
+       latched, and with it every point leaves at tt, ss_hot and ff_cold, at 0.07 to 0.18 % less frequency.
+       Under mismatch seed 6 at ff_cold (band 0, 0.45 V) still stays latched and seed 25 moves between
+       modes (the design note on the ring's latched state).
+     - Met for the nominal part; open under mismatch (pending ring_latched_state_ff_cold).
    * - R17
      - The ring's frequency goes as 1/(R squared C) of the passives, so at the crossings of transistor and
        passive corners the slowest band starts above 4 GHz (4.064 at ss_hot_fast_rc, 4.046 at ff_hot_low)
