@@ -31,28 +31,29 @@ voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.774 ps of 
 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
 layout). Every figure in this table comes from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
-clone of 82da8da (58.6 minutes, SIGNOFF OPEN), on 8 cores with nothing else running. That version has the
-ring's and replica bias's power-down and the pump's inner pd clamps. Model rows come from the z-domain
+clone of 8b0f953 (39.9 minutes, SIGNOFF OPEN), on 8 cores with nothing else running. That version has the
+band bank at an 8 fF unit (the design note on the corners' crossings) and the ring's common-mode detector and
+kicker (the design note on the ring's latched state). Model rows come from the z-domain
 model with its parameters measured by the model bench at that corner. The quadrature bench's calibration
 part and the flow are not built yet, so their rows are open.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low (lowest frequency of any band) | at most 3.0 GHz | 2.252 | 2.577 | 2.162 | schematic | ring |
-| range_high (highest frequency of any band) | at least 4.0 GHz | 5.235 | 5.746 | 5.038 | schematic | ring |
-| band_overlap (least overlap of adjacent bands) | at least 10 % | 92.94 | 86.86 | 95.70 | schematic | ring |
-| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.405 | 1.125 | 1.020 | schematic | supply |
-| supply_tie_stretch (goal) | at most 4 ps | 1.405 | 1.125 | 1.020 | schematic | supply |
-| power (whole IP, 4.0 GHz) | at most 20 mW | 4.845 |  |  | schematic | power |
+| range_low (lowest frequency of any band) | at most 3.0 GHz | 1.603 | 1.775 | 1.604 | schematic | ring |
+| range_high (highest frequency of any band) | at least 4.0 GHz | 5.457 | 5.999 | 5.234 | schematic | ring |
+| band_overlap (least overlap of adjacent bands) | at least 10 % | 83.08 | 69.40 | 89.42 | schematic | ring |
+| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.388 | 1.016 | 1.089 | schematic | supply |
+| supply_tie_stretch (goal) | at most 4 ps | 1.388 | 1.016 | 1.089 | schematic | supply |
+| power (whole IP, 4.0 GHz) | at most 20 mW | 4.873 |  |  | schematic | power |
 | lock_typical, lock_corners (two runs, see below) | 1 | 1 | 1 | 1 | schematic, settling run with behavioural ring and divider | loop |
-| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -89.79 | -86.94 | -91.57 | schematic estimate | loop |
-| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 5.84 | 9.50 | 3.96 | model against schematic | loop |
-| agreement_peak (overshoot, model against transistors) | at most 20 % | 13.81 | 17.54 | 11.11 | model against schematic | loop |
-| bandwidth_low (least crossover over channels) | at least 5 MHz | 8.65 | 8.32 | 10.04 | model | model |
-| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 16.16 | 13.49 | 18.90 | model | model |
-| phase_margin (least over channels) | at least 45 deg | 61.5 | 61.4 | 61.2 | model | model |
-| lock_time (enable to ready, worst channel) | at most 5 us | 4.404 | 4.408 | 4.376 | model with the logic in Icarus; calibration on assumed figures (below) | model |
-| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 3.004 | 2.760 | 2.624 | model from ISF and .noise, BSIM-CMG default noise | model |
+| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -89.48 | -89.82 | -94.79 | schematic estimate | loop |
+| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 6.13 | 9.30 | 4.55 | model against schematic | loop |
+| agreement_peak (overshoot, model against transistors) | at most 20 % | 13.58 | 15.28 | 11.90 | model against schematic | loop |
+| bandwidth_low (least crossover over channels) | at least 5 MHz | 9.51 | 7.09 | 10.17 | model | model |
+| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 11.86 | 10.07 | 14.30 | model | model |
+| phase_margin (least over channels) | at least 45 deg | 63.5 | 63.8 | 61.4 | model | model |
+| lock_time (enable to ready, worst channel) | at most 5 us | 4.356 | 4.448 | 4.380 | model with the logic in Icarus; calibration on assumed figures (below) | model |
+| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 2.919 | 2.950 | 2.849 | model from ISF and .noise, BSIM-CMG default noise | model |
 | quadrature_after_trim | at most 2 deg | open | open | open | schematic, calibration part of the bench not built | quadrature |
 | kat_bandwidth (crossover against continuous time) | at most 5 % | 0.055 | | | model | model_kat |
 | kat_phase_margin | at most 3 deg | 0.066 | | | model | model_kat |
@@ -69,14 +70,14 @@ errors measured before trim (below) the calibration would not finish, so the loc
 whose spacings lie inside the trim range.
 
 The quadrature bench's before-trim part, from the same run, with 15 mV mismatch at seeds 1 to 4 and every
-trim at mid code. The ring's and bias's pd devices draw their own threshold shifts from the same seeds, so each
-seed's part differs from that of the runs before them, and the figures move with it:
+trim at mid code. At ff_cold seed 1 at the 4.0 GHz point (band 0) did not settle, even when run again from
+30 ns (3.456 against 3.544 GHz in the halves of its window), so that corner has no figures:
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| quadrature_before_trim (worst spacing from 90 deg) | none, reported | 21.972 | 17.115 | 35.625 | schematic | quadrature |
-| duty_low (least duty of the four clocks) | none, reported | 39.625 | 41.720 | 38.704 | schematic | quadrature |
-| duty_high (greatest duty of the four clocks) | none, reported | 66.311 | 63.520 | 72.371 | schematic | quadrature |
+| quadrature_before_trim (worst spacing from 90 deg) | none, reported | 19.328 | 15.840 | no value | schematic | quadrature |
+| duty_low (least duty of the four clocks) | none, reported | 41.318 | 43.381 | no value | schematic | quadrature |
+| duty_high (greatest duty of the four clocks) | none, reported | 64.688 | 62.184 | no value | schematic | quadrature |
 
 These errors are more than the delay trim can correct, whose whole range is 9.6 degrees at 3 GHz at tt. Mismatch
 also moves the ring's frequency at a fixed band and vctrl, by up to 36 % (1.911 GHz at the 3.0 GHz point, ff_cold,
@@ -105,20 +106,22 @@ is low), each seed retuned by the band search at the held vctrl:
 
 The pump stays inside its 4 % budget. Where a seed reaches its channel the loop keeps its crossover and margin
 inside the rows at tt, seed 47 with 0.03 MHz to spare at the low end. At ff_cold the bench stopped after the
-seeds, on the nominal part's charge against phase error at code 7 and 0.325 V, which leaves its straight line by
-0.242 fC, over 3 % of 7.317 fC, so it printed nothing and the crossover was not computed. The ff_cold row is
+seeds, on the nominal part's charge against phase error at code 7 and 0.325 V, which left its straight line by
+0.242 fC, over 3 % of 7.317 fC, so it printed nothing and the crossover was not computed. That bend was the
+charge run's own (trap's ringing on its held source's current, mended in e37844f; the design note on the pump),
+and the ff_cold loop half has not been run again since. The ff_cold row is
 read from that run's own ngspice outputs (the design note on the seed benches). ss_hot was not run. Three recorded attempts on the ring (the design note on the ring under mismatch)
 have not brought a design that meets the budget and the supply row together.
 
 The power figure is the analog IP alone; the logic's share comes with its flow. The ASAP7 model cards carry
-no noise parameters, so the jitter figures rest on the BSIM-CMG default noise parameters. 93 to 95 % of the
+no noise parameters, so the jitter figures rest on the BSIM-CMG default noise parameters. 94 to 96 % of the
 jitter comes from the ring, whose phase noise is set by the replica bias (doc/design-notes/ring-bias-noise.md).
-Every branch of the bias carries 32 times the current it was first sized for (L(1 MHz) -78.8 dBc/Hz at tt in
+Every branch of the bias carries 32 times the current it was first sized for (L(1 MHz) -78.6 dBc/Hz at tt in
 this run). The bias's reference now holds its two drains equal with a small amplifier, and R7 from vdd into
 the master sets the ring's own supply term against a share that does not move with temperature, which
 brought the supply TIE from 0.83, 4.863 and 2.84 ps to 1.774, 1.195 and 1.459 ps (the design note on ring
-supply rejection, section "Holding the reference's drains"). The ring and bias draw 4.49 mW at tt and 5.18 mW
-at ff_cold (supply bench). The divider drives fb through an inverter pair, which brought agreement_peak under
+supply rejection, section "Holding the reference's drains"). The ring and bias draw 4.512 mW at tt and 4.979 mW
+at ff_cold (supply bench, this run). The divider drives fb through an inverter pair, which brought agreement_peak under
 its limit (see the design note on closing the loop in two runs), and the loop bench's decks start with the
 supply and the replica bias at its operating point (the design note on starting the closed loop).
 
@@ -126,17 +129,17 @@ The loop bench's two runs, from the same CI run:
 
 | Loop at 4.0 GHz (N = 16) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, preset vctrl | 1, 0.328 V | 5, 0.323 V | 0, 0.354 V |
-| local Kvco at the preset (two settled points 25 mV apart) | 7.85 GHz/V | 5.24 GHz/V | 10.18 GHz/V |
-| free-running offset at the preset | +0.15 MHz | +0.16 MHz | +0.30 MHz |
-| settling run: settling to within 1 ps of the final error | 184 ns | 220 ns | 136 ns |
-| settling run: static offset and spread over the last 32 cycles (limit 2 ps) | -1.47, 0.12 ps | -1.67, 0.35 ps | -1.44, 0.01 ps |
-| whole IP: error at the first edge and at cycle 10 | 61.3, -10.8 ps | 60.1, -10.1 ps | 62.0, -13.9 ps |
+| band, preset vctrl | 1, 0.330 V | 2, 0.279 V | 0, 0.338 V |
+| local Kvco at the preset (two settled points 25 mV apart) | 7.87 GHz/V | 4.75 GHz/V | 10.04 GHz/V |
+| free-running offset at the preset | -0.11 MHz | +0.22 MHz | -0.01 MHz |
+| settling run: settling to within 1 ps of the final error | 172 ns | 228 ns | 148 ns |
+| settling run: static offset and spread over the last 32 cycles (limit 2 ps) | -0.48, 0.05 ps | -0.84, 0.40 ps | -0.18, 0.00 ps |
+| whole IP: error at the first edge and at cycle 10 | 60.9, -8.9 ps | 60.1, -5.7 ps | 61.3, -12.2 ps |
 | whole IP: N clk0 cycles in every fb cycle, correction of the right sign | 1, 1 | 1, 1 | 1, 1 |
-| largest difference from the settling run over cycles 0 to 10 | 1.7 ps | 2.9 ps | 1.5 ps |
-| Icp held and as the loop sees it (charge against phase error) | 74.8, 78.2 uA | 93.4, 97.4 uA | 70.7, 74.8 uA |
-| 10-90 % rise, whole IP and model | 20.5, 20.0 ns | 20.9, 21.4 ns | 18.3, 17.6 ns |
-| overshoot past the final error, whole IP and model | 12.4, 11.0 ps | 11.5, 9.7 ps | 14.0, 13.1 ps |
+| largest difference from the settling run over cycles 0 to 10 | 2.3 ps | 2.7 ps | 2.6 ps |
+| Icp held and as the loop sees it (charge against phase error) | 74.6, 78.6 uA | 78.5, 82.3 uA | 69.9, 74.1 uA |
+| 10-90 % rise, whole IP and model | 21.6, 20.3 ns | 24.7, 27.0 ns | 19.3, 18.4 ns |
+| overshoot past the final error, whole IP and model | 11.6, 10.1 ps | 13.2, 11.2 ps | 14.0, 12.3 ps |
 
 ![lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -377,31 +380,29 @@ two cores for most of its time.
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 82da8da (58.6 minutes,
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 8b0f953 (39.9 minutes,
 SIGNOFF OPEN), where `signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running.
 Each figure is the time from a bench's start to its end in that run, read from its log files. Each bench's
-time-out in signoff/cinch_quad.toml is at least 2.5 times its longest corner here; those of loop and model
-were raised to that after the run. CI is over the 45 minutes aimed at (pending ci_time).
+time-out in signoff/cinch_quad.toml is at least 2.5 times its longest corner here. Four bench runs stopped
+early on a mismatched part (marked), so a run in which they finish will take longer (pending ci_time).
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 6.7 min | 6.2 min | 7.5 min | 40 min |
-| supply | 11.7 min | 11.4 min | 17.9 min | 48 min |
-| quadrature | 9.6 min | 9.3 min | 10.2 min | 30 min |
-| power | 22.3 min | | | 67 min |
-| loop | 38.6 min | 37.8 min | 38.1 min | 97 min |
-| model | 22.3 min | 19.4 min | 29.1 min | 73 min |
-| ring_seeds | 2.5 min | 2.6 min | 3.6 min (stopped) | 20 min |
-| loop_seeds | 21.7 min (stopped) | 28.7 min | 13.3 min (stopped) | 72 min |
-| model_kat, logic | 0.0 min, 0.4 min | | | 2 min, 3 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 58.6 min | | | |
+| ring | 5.5 min | 5.0 min | 5.9 min | 40 min |
+| supply | 8.9 min | 8.5 min | 13.2 min | 48 min |
+| quadrature | 7.1 min | 6.6 min | 8.0 min (stopped) | 30 min |
+| power | 19.5 min | | | 67 min |
+| loop | 26.1 min | 25.9 min | 26.3 min | 97 min |
+| model | 12.6 min | 12.1 min | 16.1 min | 73 min |
+| ring_seeds | 1.6 min | 1.4 min | 2.3 min (stopped) | 20 min |
+| loop_seeds | 12.6 min (stopped) | 15.2 min | 5.9 min (stopped) | 72 min |
+| model_kat, logic | 0.0 min, 0.2 min | | | 2 min, 3 min |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 39.9 min | | | |
 
-The loop bench's preset takes 6.5 to 9.9 minutes of its time, and the twenty cycles of the whole IP (26.7
-minutes at tt) most of the rest, with the settling run (24.5 minutes) and the model's block runs beside them
-as a second ngspice process. The loop benches start only after about 18 minutes, once the benches ahead of
-them in sign-off's order free their slots. A coarser step for the settling run was tried and does not hold
-(the design note on time steps). In the run of 160486d, before the bias's start state and the second
-process, the loop bench took 25.4, 25.3 and 41.8 minutes and the whole run 52.0.
+In this run the loop benches started 12 minutes in and took 26 minutes a corner, against 38 minutes from
+18 minutes in for 82da8da (58.6 minutes in all). The whole IP's twenty cycles and the settling run still run
+side by side as two ngspice processes. A coarser step for the settling run was tried and does not hold (the
+design note on time steps).
 
 ## Design review
 
