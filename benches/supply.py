@@ -58,7 +58,7 @@ def supply_deck(name, code, vctrl, stop, ripple=0.0, save=("clk0",), step=None):
     buffers = "\n".join(buffers)
     return f"""supply rejection, band {code}
 {corner_header()}
-{leaf_cells('ring_stage', 'band_cell', 'replica_bias', 'ring_kick', 'qbuf', 'tap_buffer')}
+{leaf_cells('ring_stage', 'band_cell', 'replica_bias', 'qbuf', 'tap_buffer')}
 {levels('ring')}
 .option method=trap
 {supply}

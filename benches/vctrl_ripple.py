@@ -34,7 +34,7 @@ POINTS = {"tt": (2, 0.330, 83.5e-6, 0.136e-15), "ss_hot": (7, 0.325, 107.4e-6, 0
 def ring_lines(band, preset):
     """Ring with its IP loads, the loop filter on vctrl, preset through the bench's 1 Ohm."""
     lines = [spice.corner_header(),
-             spice.leaf_cells("ring_stage", "band_cell", "replica_bias", "ring_kick", "qbuf", "tap_buffer",
+             spice.leaf_cells("ring_stage", "band_cell", "replica_bias", "qbuf", "tap_buffer",
                               "lpf", "pfd", "lock_sampler", "cp"),
              spice.levels("ring"), "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}",
              f"xring vctrl 0 {' '.join(ipdeck.bits(band, 4))} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring",

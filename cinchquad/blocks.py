@@ -14,7 +14,7 @@ WINDOW_MID = 0.5 * (WINDOW_LOW + WINDOW_HIGH)
 CODES = range(16)
 
 # ring runs
-RING_CELLS = ("ring_stage", "band_cell", "replica_bias", "ring_kick")
+RING_CELLS = ("ring_stage", "band_cell", "replica_bias")
 RING_STEP = 2.5e-12
 RING_SETTLE = 3.5e-9
 RING_WINDOW = 2.5e-9

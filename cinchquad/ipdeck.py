@@ -8,7 +8,7 @@ REF_FREQUENCY = 250e6
 REF_PERIOD = 1 / REF_FREQUENCY
 REF_EDGE = 15e-12
 LEAVES = ("pfd", "lock_sampler", "cp", "lpf", "hold_switch", "ring_stage", "band_cell",
-          "replica_bias", "ring_kick", "tspc_dff", "tspc_23", "aoi21", "swallow_decode", "qbuf", "tap_buffer",
+          "replica_bias", "tspc_dff", "tspc_23", "aoi21", "swallow_decode", "qbuf", "tap_buffer",
           "qdet")
 LEVELS = ("ring", "divider", "pll", "cinch_quad")
 
@@ -234,7 +234,7 @@ def ring_deck(title, band, vctrl, tstop, data_file, tstep=STEP, bias=None, saves
     vectors are written to data_file in the order given.
     """
     lines = [f"* {title}", spice.corner_header(),
-             spice.leaf_cells("ring_stage", "band_cell", "replica_bias", "ring_kick", "qbuf", "tap_buffer"),
+             spice.leaf_cells("ring_stage", "band_cell", "replica_bias", "qbuf", "tap_buffer"),
              spice.levels("ring"), "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}",
              f"Vforce vctrl 0 {vctrl:.6f}"]
     band_bits = " ".join(bits(band, 4))

@@ -291,7 +291,7 @@ def gated_noise(white, flicker, duty):
 def ring_lines(band, vctrl):
     """The ring with its IP loads, vctrl held from vss and the ring on its own supply."""
     lines = [spice.corner_header(),
-             spice.leaf_cells("ring_stage", "band_cell", "replica_bias", "ring_kick", "qbuf", "tap_buffer"),
+             spice.leaf_cells("ring_stage", "band_cell", "replica_bias", "qbuf", "tap_buffer"),
              spice.levels("ring"), "Vdd vdd 0 {vdd}", "Vring vring 0 {vdd}",
              "Vbench vbench 0 {vdd}", f"Vforce vctrl 0 {vctrl:.6f}",
              f"xring vctrl 0 {' '.join(ipdeck.bits(band, 4))} "

@@ -262,13 +262,12 @@ to R20. A row whose fix is not built says open.
      - The ring has a second stable state. At ff_cold, band 6, 0.322 V, the operating point has even nodes at
        0.487 V and odd at 0.180 V, and a 0.3 fC kick dies away.
      - start-up of the ring at some band, vctrl and corner
-     - A common-mode detector and kicker (ring_kick) pulls ph0 or ph1 down while ph0 and ph4 rest at one
-       level. benches/blocks/ring_escape.py (make ring-escape) starts the ring in both latched states at
-       bands 0, 6 and 15 and vctrl 0.20, 0.322 and 0.45 V: without the kicker every point at ff_cold stays
-       latched, and with it every point leaves at tt, ss_hot and ff_cold, at 0.07 to 0.18 % less frequency.
-       Under mismatch seed 6 at ff_cold (band 0, 0.45 V) still stays latched and seed 25 moves between
-       modes (the design note on the ring's latched state).
-     - Met for the nominal part; open under mismatch (pending ring_latched_state_ff_cold).
+     - benches/blocks/ring_escape.py (make ring-escape) starts the ring in both latched states at bands 0, 6
+       and 15 and vctrl 0.20, 0.322 and 0.45 V. On the IP's ring every point at ff_cold stays latched. A
+       common-mode detector and kicker (ring_kick, commit 8b0f953) freed every point at tt, ss_hot and
+       ff_cold at 0.07 to 0.18 % less frequency, but not seed 6 at ff_cold, and without a pd input it broke
+       the ring's power-down, so it was taken out again (the design note on the ring's latched state).
+     - Open (pending ring_latched_state_ff_cold).
    * - R17
      - The ring's frequency goes as 1/(R squared C) of the passives, so at the crossings of transistor and
        passive corners the slowest band starts above 4 GHz (4.064 at ss_hot_fast_rc, 4.046 at ff_hot_low)

@@ -8,9 +8,6 @@ Xs1 ph1 ph5 ph2 ph6 vpb vnb vdd vss ring_stage
 Xs2 ph2 ph6 ph3 ph7 vpb vnb vdd vss ring_stage
 Xs3 ph3 ph7 ph4 ph0 vpb vnb vdd vss ring_stage
 
-* common-mode latched states: detector and kicker on ph0
-Xkick ph0 ph4 ph1 vdd vss ring_kick
-
 * band banks
 Xband0 ph0 b0 b1 b2 b3 vdd vss band_cell
 Xband1 ph1 b0 b1 b2 b3 vdd vss band_cell

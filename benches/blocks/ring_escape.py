@@ -29,12 +29,6 @@ ORDER_PERIODS = 4
 # a ring that has left the state swings far more than this
 SWING_MIN = 0.1
 
-# The detector and kicker would leave the latched state within the level run,
-# so that run has them replaced by a cell that does nothing, and the escape run
-# starts them as in normal running (kicker off).
-STUB = ".subckt ring_kick ph0 ph4 ph1 vdd vss\n.ends"
-KICKER_IC = "v(xring.xkick.fa)={vdd} v(xring.xkick.fb)=0"
-
 # 0.3 fC into ph0 at the start, as in the ring's other decks, because the
 # latched state is an exact solution and a noiseless run would stay in it
 KICK = "Ikick 0 ph0 PULSE(0 20u 50p 5p 5p 10p)"
@@ -49,14 +43,11 @@ def guess(polarity, vdd):
     return {name: high if k % 2 == 0 else low for k, name in enumerate(PHASES)}
 
 
-def body(code, vctrl, kicker=True):
-    cells = [cell for cell in blocks.RING_CELLS if kicker or cell != "ring_kick"]
-    stub = "" if kicker or "ring_kick" not in blocks.RING_CELLS else STUB
+def body(code, vctrl):
     bits = "\n".join(f"Vb{k} b{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(blocks.band_bits(code)))
     loads = "\n".join(f"Xload{k} ph{k} vdd 0 ring_load" for k in range(8))
     return f"""{spice.corner_header()}
-{spice.leaf_cells(*cells)}
-{stub}
+{spice.leaf_cells(*blocks.RING_CELLS)}
 {spice.levels('ring')}
 {blocks.RING_LOAD}
 .option method=trap
@@ -78,7 +69,7 @@ def level_deck(code, vctrl, polarity):
     initial = " ".join(f"v({name})={value:g}" for name, value in guess(polarity, vdd).items())
     measures = "\n".join(f".meas tran level_{name} find v({name}) at={LEVEL_STOP:g}" for name in PHASES)
     return f"""ring latched level, band {code} at vctrl {vctrl:g}
-{body(code, vctrl, kicker=False)}
+{body(code, vctrl)}
 .ic {initial}
 {measures}
 .tran {blocks.RING_STEP:g} {LEVEL_STOP:g} 0 {blocks.RING_STEP:g}
@@ -88,8 +79,6 @@ def level_deck(code, vctrl, polarity):
 
 def escape_deck(code, vctrl, levels, data_file, digits=6):
     initial = " ".join(f"v({name})={levels[name]:.{digits}g}" for name in PHASES)
-    if "ring_kick" in blocks.RING_CELLS:
-        initial += " " + KICKER_IC.format(vdd=spice.corner_value("vdd", 0.7))
     vectors = " ".join(f"v({name})" for name in PHASES)
     return f"""ring from its latched state, band {code} at vctrl {vctrl:g}
 {body(code, vctrl)}

@@ -287,7 +287,7 @@ several schematics was done by small scripts that are not kept, and the .sch fil
 | Lock sampler | lock_sampler | 34 | doc/design-notes/lock_sampler.md |
 | Charge pump and filter | cp, lpf | 383 | doc/design-notes/cp.md, power-down.md |
 | vctrl hold switch | hold_switch | 20 | doc/design-notes/hold-switch.md, power-down.md |
-| Ring, band bank, replica bias, latched-state kicker | ring_stage, band_cell, replica_bias, ring_kick (spice/ring.sp) | 211 | doc/design-notes/vco.md, power-down.md, ring-latched-state.md |
+| Ring, band bank, replica bias | ring_stage, band_cell, replica_bias (spice/ring.sp) | 199 | doc/design-notes/vco.md, power-down.md, ring-latched-state.md |
 | Divider | tspc_23, tspc_dff, aoi21, swallow_decode, tap_buffer (spice/divider.sp) | 83 | doc/design-notes/divider.md |
 | Quadrature buffers and taps | qbuf, tap_buffer | 4 x 19 + 4 x 4 | doc/design-notes/qbuf.md |
 | Quadrature detector | qdet | 291 | doc/design-notes/qdet.md |

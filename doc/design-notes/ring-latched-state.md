@@ -2,7 +2,7 @@
 
 The ring is four pseudo-differential stages crossed at the wrap, so along the single-ended path ph0, ph1, ..., ph7 and back to ph0 it is a loop of eight inverters. Such a loop has two latched states besides oscillation: the even nodes high and the odd nodes low, or the reverse. In both states each pair (ph0 and ph4, ph1 and ph5, ...) sits at one level, and the cross-coupled latch in each stage acts only on the difference between its two outputs, so it does nothing to pull the pair apart. Whether the state is stable depends on how strong the latches are against the inverters. At tt the ring left such states within 5 ns in earlier runs (the design note on the ring start in simulation), but at ff_cold it stays at every point run here, and under mismatch some parts reach it from an ordinary start (the design notes on the seed benches and on the ring under mismatch, design review R16).
 
-A small detector and kicker on ph0, ph4 and ph1 (cell ring_kick, one per ring) takes the nominal ring out of both states at tt, ss_hot and ff_cold. It is off in normal running and slows the ring by 0.07 to 0.18 %. It does not yet free every mismatched part: seed 6 at ff_cold stays latched (see the results under mismatch), so the requirement that the ring has no stable state but oscillation is not met yet.
+A small detector and kicker on ph0, ph4 and ph1 (cell ring_kick, one per ring) takes the nominal ring out of both states at tt, ss_hot and ff_cold. It is off in normal running and slows the ring by 0.07 to 0.18 %. It does not free every mismatched part (seed 6 at ff_cold stays latched, see the results under mismatch), and it breaks the ring's power-down (below), so it is not in the IP. The cell and its wiring are in commit 8b0f953 and were taken out again after the power-down run. The requirement that the ring has no stable state but oscillation is not met.
 
 ## Detector and kicker
 
@@ -141,6 +141,16 @@ So none of these parts came up dead from the bench's own start, where the seed b
 | range_high | 5.4667 GHz | 5.4573 GHz | 5.2431 GHz | 5.2338 GHz |
 | band_overlap | 83.05 % | 83.08 % | 89.41 % | 89.42 % |
 | start_order_ok | 1 | 1 | 1 | 1 |
+
+## Power-down with the kicker
+
+The kicker has no pd input. `make powerdown` on the IP with the kicker (commit 8b0f953 with its README and pending
+updates, schematic) could not solve the powered-down ring's operating point at tt and ff_cold ("Timestep too
+small" in ring_off), and at ss_hot the powered-down ring drew 40.7 uA against 25.7 uA without the kicker. The
+same script on 94de2bc, the band bank without the kicker, solved every point in 16 s and gave 1.02 uA, 25.7 uA
+and 65.4 nA, as the README's leakage table. With the ring's nodes parked by pd, the detector sees ph0 and ph4 at
+one level and turns a 32-fin kick on against them. A kicker for the IP needs pd to hold both kicks off and to
+park the detector. The clean-clone CI run of 8b0f953, with the kicker, met every row that it met before.
 
 ## Next
 

@@ -9,7 +9,6 @@ The oscillator is a ring of four pseudo-differential current-starved stages. Eac
 | ring_stage | `.subckt ring_stage inp inn outp outn vpb vnb vdd vss` |
 | band_cell | `.subckt band_cell node b0 b1 b2 b3 vdd vss` |
 | replica_bias | `.subckt replica_bias vctrl vnb vpb vdd vss` |
-| ring_kick | `.subckt ring_kick ph0 ph4 vdd vss` |
 | ring | `.subckt ring vctrl b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss` |
 
 In ring_stage, outn is the inverse of inp and outp the inverse of inn. phK lags ph0 by K times 45 degrees. b3 is the MSB, and a high bit adds capacitance, so code 0 is the fastest band. The ring has no loads of its own. In the IP every node drives one buffer input (pmos_lvt and nmos_lvt, nfin=2, L=20n), and the ring testbench loads every node with exactly that inverter.
@@ -30,7 +29,7 @@ In ring_stage, outn is the inverse of inp and outp the inverse of inn. phK lags 
 | decoupling | 8.3 pF from vpb to vdd, 1.23 pF from vpb to vss | dominant pole of the replica loop |
 | ripple phase | 4.7 fF from pbias and from pc to vss | holds the reference's lag on supply ripple |
 
-The ring holds 211 transistors: 64 in the stages, 32 in the band banks, 103 in the bias and 12 in the common-mode detector and kicker (ring_kick, described in the design note on the ring's common-mode latched state), counted in build/netlist.
+The ring holds 199 transistors: 64 in the stages, 32 in the band banks and 103 in the bias (counted in build/netlist). The common-mode detector and kicker of the design note on the ring's latched state is not in the IP.
 
 The OTA drives vpb until the replica's PMOS current equals its NMOS current with the replica node at nbias, an NMOS gate voltage above vss. The stage and its replica share that condition, so the rising and falling edges are matched. The ring devices are 64 times the size at which the ring was first sized, so that the ring and bias draw about 2 mW at 4 GHz. Phase noise falls with power, and the smaller ring drew only 0.12 mW. The bias noise on vnb and vpb set the ring's phase noise even then, so every branch of the bias now runs at 32 times its first current, and the ring and bias draw about 4.6 mW (see the design note on the replica bias noise).
 
