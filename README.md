@@ -265,7 +265,10 @@ its lock transient plotted, and `make behavioural` runs the behavioural loop. `m
 `make logic` lint the logic in Verilator, synthesise it in Yosys (failing on any latch) and run its cocotb
 bench in Icarus, and `make model_kat` runs the model's known-answer loop. `make netlists WIRE=2` rebuilds
 every netlist with the wire loads doubled. `make seeds` runs the two seed benches at 50 seeds and every corner
-(SEEDS sets the count), with figures in build/runs/seeds.
+(SEEDS sets the count), with figures in build/runs/seeds. `make ring-escape` starts the ring in both of its
+common-mode latched states at bands 0, 6 and 15 and three vctrl at tt, ss_hot and ff_cold, and fails while
+any point stays latched, which every point at ff_cold does on the present ring (pending
+ring_latched_state_ff_cold).
 
 The sign-off is `signoff`, a tool this project needs and does not contain. `make signoff` (or `.ci/run`,
 which also sets up and tests) runs `signoff run` on each configuration in signoff/. Its last line is the
@@ -318,7 +321,7 @@ over the three corners, and judges the filter with the sampled z-domain model (d
 
 ### Power-down leakage
 
-With pd high the analog blocks draw only leakage. From the schematic by operating point (`make powerdown` on the merge of the ring's pd, 00488fe, and the pump's inner clamps, 63a41c5; the design note on power-down gives each figure):
+With pd high the analog blocks draw only leakage. From the schematic by operating point (`make powerdown` on f53aa13, with the 8 fF band bank, which gave the same figures to the digits below as the merge of the ring's pd, 00488fe, and the pump's inner clamps, 63a41c5; the design note on power-down gives each figure):
 
 | Blocks powered down | tt | ss_hot | ff_cold |
 |---|---|---|---|
