@@ -24,7 +24,7 @@ STEP = openloop.STEP
 # the bias inside the mismatched ring draws other offsets, so the run waits
 # well past the open-loop lead before it measures.
 LEAD = 10e-9
-# band 0 of seed 1 at ff_cold_slow_rc still drifted 2.4 % across its cycles after LEAD
+# seed 1 at the 3.0 GHz point at ff_cold_slow_rc still drifted 2.4 % across its cycles after LEAD
 LONG_LEAD = 30e-9
 
 # The search's window is 10 cycles of its target, so the low end of a band's
