@@ -224,7 +224,7 @@ def block_runs(directory, figures):
     held = blocks.held_vctrl(directory)
     chosen = openloop.ring_preset(directory, TARGET)
     kvco = fit_slope(chosen["fit"], chosen["vctrl"])
-    parameters, held_icp, _ = model_parameters(
+    parameters, held_icp, _, _ = model_parameters(
         directory, {"band": chosen["band"], "ndiv": NDIV, "vctrl": chosen["vctrl"],
                     "kvco_hz_per_v": kvco})
     point = held_point(chosen, held, parameters.tdiv)

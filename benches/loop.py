@@ -152,8 +152,9 @@ def model_parameters(directory, point):
     """The z-domain model's parameters from this corner's block runs and the preset.
 
     The model takes this corner's detector and pump charge against phase error,
-    divider and filter from their block runs, and the preset's local Kvco.
-    Returns the parameters, the pump's held current and the charge fit.
+    divider and filter from their block runs, the preset's local Kvco, and the
+    ring's control lag at the preset. Returns the parameters, the pump's held
+    current, the charge fit and the lag run.
     """
     from cinchquad.model import LoopParameters
 
@@ -161,13 +162,14 @@ def model_parameters(directory, point):
     filter_values = blocks.loop_filter()
     held = blocks.pump_icp([band], directory, vctrl=point["vctrl"])[band]
     charge = blocks.pump_charge_gain(band, point["vctrl"], directory)
+    lag = blocks.ring_lag(band, point["vctrl"], directory)
     parameters = LoopParameters(
         fref=REF_FREQUENCY, ndiv=int(point["ndiv"]), icp=charge["gain"],
         kvco=point["kvco_hz_per_v"], r=filter_values["r"], c1=filter_values["c1"],
         c2=filter_values["c2"], treset=blocks.pfd_reset_width(directory),
-        tdiv=blocks.divider_delay(directory),
+        tdiv=blocks.divider_delay(directory), tlag=lag["lag"],
         temperature=spice.corner_value("temp", 25.0) + 273.15, offset_charge=charge["offset"])
-    return parameters, held, charge
+    return parameters, held, charge, lag
 
 
 def agreement(measured, point, times, errors, final):
@@ -180,7 +182,7 @@ def agreement(measured, point, times, errors, final):
     """
     from cinchquad.model import phase_step_response
 
-    parameters, held, charge = measured
+    parameters, held, charge, lag = measured
     count = RESPONSE_CYCLES + 1
     if errors.size < count:
         raise measure.MeasureError(f"the transistor run holds {errors.size} cycles, not {count}")
@@ -196,6 +198,8 @@ def agreement(measured, point, times, errors, final):
     print(f"model_charge_fit_worst_fc = {1e15 * charge['worst']:.4f}")
     print(f"model_treset_ps = {1e12 * parameters.treset:.3f}")
     print(f"model_tdiv_ps = {1e12 * parameters.tdiv:.3f}")
+    print(f"model_lag_ns = {1e9 * parameters.tlag:.4f}")
+    print(f"lag_kvco_hz_per_v = {lag['kvco']:.5g}")
     print(f"transistor_final_ps = {1e12 * final:.3f}")
     print(f"model_final_ps = {1e12 * parameters.static_offset:.3f}")
     print(f"transistor_rise_ns = {1e9 * transistor.rise_time:.3f}")

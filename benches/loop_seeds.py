@@ -17,6 +17,8 @@ from cinchquad.spice import SimulationError, workdir  # noqa: E402
 # held current. Their ratio is measured on the nominal part at one point and
 # scales every seed's held Icp, as the model bench scales the nominal part's.
 CHARGE_POINT = (7, blocks.WINDOW_MID)
+# the ring's control lag of the nominal part, at the window's ends and middle
+LAG_VOLTAGES = (blocks.WINDOW_LOW, blocks.WINDOW_MID, blocks.WINDOW_HIGH)
 
 
 def part_plant(part, held):
@@ -49,8 +51,10 @@ def main(argv=()):
         failed = [seed for seed, part in parts.items() if isinstance(part, Exception)]
         parts = {seed: part for seed, part in parts.items() if seed not in failed}
         ratio = charge_gain_ratio(directory)
+        # the nominal part's control lag serves every seed; its spread is not measured
         record = {"fref": plant.FREF, "treset": blocks.pfd_reset_width(directory),
-                  "tdiv": blocks.divider_delay(directory), **blocks.loop_filter()}
+                  "tdiv": blocks.divider_delay(directory), **blocks.loop_filter(),
+                  "lag": blocks.lag_curve(CHARGE_POINT[0], LAG_VOLTAGES, directory)}
         figures = seeds.loop_spread(parts, record, ratio)
     except (SimulationError, MeasureError) as error:
         print(f"loop_seeds: {error}", file=sys.stderr)
@@ -61,6 +65,8 @@ def main(argv=()):
         print(f"failed_seeds = {len(failed)}")
     print(f"held_vctrl_v = {held:.4f}")
     print(f"charge_gain_ratio = {ratio:.4f}")
+    for vctrl, lag in record["lag"]:
+        print(f"lag_v{round(vctrl * 1000):03d}_ns = {lag * 1e9:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

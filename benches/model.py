@@ -94,6 +94,22 @@ def charge_gain_ratio(channels, directory):
             "static_phase_offset_ps": -charge["offset"] / charge["gain"] * 1e12}
 
 
+def measure_lag(record, channels, directory):
+    """The ring's control lag at the window's ends and the held vctrl, at the noise's band.
+
+    The lag is the replica bias's, so it follows vctrl and hardly the band
+    (0.703 and 0.707 ns at bands 0 and 7, 0.325 V, tt); each channel's loop
+    takes it at its locked vctrl, between these points.
+    """
+    band = ring_point(channels)["band"]
+    voltages = (blocks.WINDOW_LOW, record["vctrl_preset"], blocks.WINDOW_HIGH)
+    record["lag"] = blocks.lag_curve(band, voltages, directory)
+    figures = {"lag_band": band}
+    for name, (vctrl, lag) in zip(("low", "held", "high"), record["lag"]):
+        figures[f"lag_{name}_ns"] = lag * 1e9
+    return figures
+
+
 def loop_figures(record, channels):
     """Bandwidth and phase margin of every channel's loop, and the worst of them."""
     from cinchquad.model import crossover
@@ -214,12 +230,14 @@ def main(argv=()):
     try:
         record = measure_plant(directory)
         channels = locked_channels(record, directory)
-        plant.write_plant(record, directory / "plant.json")
         charge = charge_gain_ratio(channels, directory)
+        lag = measure_lag(record, channels, directory)
+        plant.write_plant(record, directory / "plant.json")
     except (SimulationError, MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     show(charge)
+    show(lag)
     show(plant_figures(record, channels))
 
     # loop figures

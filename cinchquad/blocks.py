@@ -37,8 +37,11 @@ def band_bits(code):
     return [(code >> k) & 1 for k in range(4)]
 
 
-def ring_deck(code, vctrl, stop, data_file, step=RING_STEP, ramp=False, phases=("ph0", "ph4")):
+def ring_deck(code, vctrl, stop, data_file, step=RING_STEP, ramp=False, phases=("ph0", "ph4"),
+              vctrl_step=None):
     """Ring with its band code and a held vctrl, each phase into one inverter.
+
+    vctrl_step, a pair (time, change), steps vctrl by change at that time, in 10 ps.
 
     Without ramp the run starts from an operating point solved with ph0 held
     high and ph4 low. A balanced ring would stay balanced in simulation, and at
@@ -53,6 +56,12 @@ def ring_deck(code, vctrl, stop, data_file, step=RING_STEP, ramp=False, phases=(
     else:
         high = spice.corner_value("vdd", 0.7)
         supply = f"Vdd vdd 0 {{vdd}}\n.ic v(ph0)={high:g} v(ph4)=0"
+    if vctrl_step is None:
+        control = f"Vctrl vctrl 0 {vctrl:g}"
+    else:
+        at, change = vctrl_step
+        control = (f"Vctrl vctrl 0 PWL(0 {vctrl:g} {at:g} {vctrl:g} {at + 10e-12:g} "
+                   f"{vctrl + change:g})")
     loads = "\n".join(f"Xload{k} ph{k} vdd 0 ring_load" for k in range(8))
     every = " ".join(f"ph{k}" for k in range(8))
     vectors = " ".join(f"v({name})" for name in phases)
@@ -63,7 +72,7 @@ def ring_deck(code, vctrl, stop, data_file, step=RING_STEP, ramp=False, phases=(
 {RING_LOAD}
 .option method=trap
 {supply}
-Vctrl vctrl 0 {vctrl:g}
+{control}
 {bits}
 Xring vctrl 0 b0 b1 b2 b3 {every} vdd 0 ring
 {loads}
@@ -140,6 +149,72 @@ def ring_frequency_after(code, vctrl, directory, settle, step=RING_STEP, window=
         window = stretched
         time, plus, minus = simulate(settle + window)
     return settled_frequency(time, plus, minus, settle, settle + window)
+
+
+# The ring's control lag: vctrl steps by LAG_STEP after LONG_SETTLE, and the
+# frequency is read over LAG_WINDOW before the step and over LAG_WINDOW after
+# LAG_SETTLE from it. 10 mV moves the ring by 0.5 to 2 %, where its curve is still
+# straight; the bias settles within about 2.5 ns of a step at ss_cold.
+LAG_STEP = 0.01
+LAG_SETTLE = 10e-9
+LAG_WINDOW = 5e-9
+LAG_CYCLES = 8
+
+
+def lag_from_edges(edges, at, before, after):
+    """Lag (s) of a frequency step at `at`: the cycles it falls behind an instant step, over the step.
+
+    before and after are the (start, stop) windows where the ring runs settled
+    at its old and new frequency. A line through the edge count in each gives
+    the two frequencies; the count an instant step would reach, less the count
+    reached, divided by the change of frequency, is the step response's first
+    moment, which acts on the loop as a delay.
+    """
+    edges = np.asarray(edges, dtype=float)
+    count = np.arange(edges.size)
+    fits = []
+    for start, stop in (before, after):
+        inside = (edges >= start) & (edges <= stop)
+        if np.count_nonzero(inside) < LAG_CYCLES + 1:
+            raise MeasureError(f"only {np.count_nonzero(inside)} rising edges between {start:g} and "
+                               f"{stop:g} s, not {LAG_CYCLES + 1}")
+        fits.append(np.polyfit(edges[inside], count[inside], 1))
+    (f0, b0), (f1, b1) = fits
+    if not abs(f1 / f0 - 1.0) > 4 * HALVES_LIMIT:
+        raise MeasureError(f"the step moved the ring only from {f0 / 1e9:.5f} to {f1 / 1e9:.5f} GHz")
+    return ((f0 - f1) * at + b0 - b1) / (f1 - f0), f0, f1
+
+
+def ring_lag(code, vctrl, directory, step=RING_STEP, seed=None):
+    """The ring's control lag at one band and vctrl: its frequency against a LAG_STEP step of vctrl.
+
+    The step goes down in the window's upper half. Both windows must have
+    settled (their halves within HALVES_LIMIT), and the lag must lie between
+    zero and LAG_SETTLE. Returns the lag (s), the Kvco of the step (Hz/V) and
+    the frequencies before and after it.
+    """
+    change = -LAG_STEP if vctrl > WINDOW_MID else LAG_STEP
+    at = LONG_SETTLE + LAG_WINDOW
+    before = (LONG_SETTLE, at)
+    after = (at + LAG_SETTLE, at + LAG_SETTLE + LAG_WINDOW)
+    stop = after[1]
+    name = f"lag_b{code}_v{round(vctrl * 1e4):04d}" + ("" if seed is None else f"_s{seed}")
+    deck = ring_deck(code, vctrl, stop, f"{name}.txt", step, vctrl_step=(at, change))
+    spice.run(deck if seed is None else spice.with_mismatch(deck, seed), directory, name)
+    time, (plus, minus) = spice.read_wrdata(Path(directory) / f"{name}.txt", 2, stop)
+    for window in (before, after):
+        settled_frequency(time, plus, minus, *window)
+    lag, f0, f1 = lag_from_edges(crossings(time, plus - minus, 0.0), at, before, after)
+    if not 0.0 <= lag < LAG_SETTLE:
+        raise MeasureError(f"the ring's lag of {lag * 1e9:.3f} ns at band {code} and {vctrl:g} V "
+                           f"lies outside 0 to {LAG_SETTLE * 1e9:g} ns")
+    return {"lag": float(lag), "kvco": float((f1 - f0) / change), "before": float(f0),
+            "after": float(f1)}
+
+
+def lag_curve(code, voltages, directory, **options):
+    """[[vctrl, lag in s], ...] of one band, one ring_lag run a point."""
+    return [[float(v), ring_lag(code, v, directory, **options)["lag"]] for v in voltages]
 
 
 def band_curve(code, voltages, directory, **options):

@@ -20,6 +20,9 @@ class LoopParameters:
     c2: float
     treset: float = 0.0
     tdiv: float = 0.0
+    # the ring's control lag: how long its frequency trails a step of vctrl,
+    # taken as a delay (the first moment of the step response, blocks.ring_lag)
+    tlag: float = 0.0
     temperature: float = 300.15
     offset_charge: float = 0.0
 
@@ -29,7 +32,7 @@ class LoopParameters:
             if not isinstance(value, (int, float, np.floating, np.integer)) or not np.isfinite(value) \
                     or value <= 0:
                 raise ValueError(f"{name} must be a finite positive number, got {value!r}")
-        for name in ("treset", "tdiv"):
+        for name in ("treset", "tdiv", "tlag"):
             value = getattr(self, name)
             if not isinstance(value, (int, float, np.floating, np.integer)) or not np.isfinite(value) \
                     or value < 0:
@@ -58,8 +61,15 @@ class LoopParameters:
 
     @property
     def delay(self):
-        """Loop delay: divider edge delay plus the PFD's reset width."""
-        return self.treset + self.tdiv
+        """Loop delay: divider edge delay, the PFD's reset width and the ring's control lag.
+
+        The replica bias makes the ring's frequency trail vctrl. Below the
+        bias's own bandwidth (some 200 MHz against a crossover near 10 MHz)
+        that lag acts on the loop as a delay of its first moment, so it joins
+        the delay here. The cycle-by-cycle acquisition (acquire) does not
+        carry it: there treset and tdiv time the PFD's edges.
+        """
+        return self.treset + self.tdiv + self.tlag
 
     @property
     def fout(self):

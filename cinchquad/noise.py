@@ -465,8 +465,12 @@ def frozen_deck(band, voltages, data_stem):
     for k in range(NODES):
         lines.append(f"Xband{k} ph{k} b0 b1 b2 b3 vdd 0 band_cell")
     lines += ipdeck.ring_loads()
-    # KLU breaks .noise in this ngspice, so the sparse solver is asked for
-    lines += [".option sparse rshunt=1e12", ".control", "set filetype=ascii"]
+    # KLU breaks .noise in this ngspice, so the sparse solver is asked for. The
+    # model cards set shmod=0, so each device's thermal node has no path but
+    # rshunt: at 1e12 Ohm one forced point at ss, -40 C and 0.665 V (band 0,
+    # 0.412 V) went to NaN and failed its operating point; at 1e9 Ohm it solves,
+    # and the noise at three other points moved by under 3e-5 of itself
+    lines += [".option sparse rshunt=1e9", ".control", "set filetype=ascii"]
     low, high, per_decade = RING_SWEEP
     for index, point in enumerate(voltages):
         for node, value in point.items():

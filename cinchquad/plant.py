@@ -188,13 +188,35 @@ def write_plant(record, path):
         handle.write("\n")
 
 
+def lag_at(record, vctrl):
+    """The ring's control lag at vctrl, linear between the points of record["lag"].
+
+    record["lag"] holds [vctrl, lag in s] points from blocks.ring_lag, measured
+    at one band, since the lag is the replica bias's and hardly moves with the
+    band. Outside its points the nearest end holds.
+    """
+    if "lag" not in record:
+        raise MeasureError("the plant record holds no control lag of the ring")
+    points = np.array(record["lag"], dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or points.shape[0] < 1:
+        raise MeasureError("the ring's control lag must be a list of [vctrl, lag] points")
+    if not np.all(np.isfinite(points)) or np.any(points[:, 1] < 0):
+        raise MeasureError("the ring's control lag must be finite and not negative")
+    order = np.argsort(points[:, 0])
+    return float(np.interp(_finite(vctrl, "vctrl"), points[order, 0], points[order, 1]))
+
+
 def loop_parameters(record, channels):
-    """The z-domain loop of each channel from the plant record and the channel's own Kvco and Icp."""
+    """The z-domain loop of each channel from the plant record and the channel's own Kvco and Icp.
+
+    Each channel's loop carries the ring's control lag at its locked vctrl.
+    """
     from cinchquad.model import LoopParameters
     from cinchquad.spice import corner_value
 
     temperature = corner_value("temp", 25.0) + 273.15
     return [LoopParameters(fref=record["fref"], ndiv=channel["ndiv"], icp=channel["icp"],
                            kvco=channel["kvco"], r=record["r"], c1=record["c1"], c2=record["c2"],
-                           treset=record["treset"], tdiv=record["tdiv"], temperature=temperature)
+                           treset=record["treset"], tdiv=record["tdiv"],
+                           tlag=lag_at(record, channel["vctrl"]), temperature=temperature)
             for channel in channels]

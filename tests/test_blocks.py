@@ -339,3 +339,48 @@ def test_charge_deck_measures_every_cycle_after_the_settling():
     # the held source reaches vctrl through its resistor, onto the hold capacitor
     assert "Rsense vhold vctrl 10" in deck and "Chold vctrl 0 1e-11" in deck
     assert ".ic v(vctrl)=0.330000" in deck
+
+
+# the ring's control lag
+
+def test_ring_deck_steps_vctrl_when_asked():
+    deck = blocks.ring_deck(5, 0.325, 30e-9, "x.txt", vctrl_step=(15e-9, -0.01))
+    assert "Vctrl vctrl 0 PWL(0 0.325 1.5e-08 0.325 1.501e-08 0.315)" in deck
+    assert "Vctrl vctrl 0 0.325\n" not in deck
+
+
+def lagged_edges(f0, f1, at, lag, stop, shape="pole"):
+    """Rising edges of a ring whose frequency steps from f0 to f1 at `at`, trailing by `lag`.
+
+    A first-order pole of time constant lag, or a pure delay of lag; both have
+    the first moment lag.
+    """
+    time = np.arange(0.0, stop, 0.1e-12)
+    after = np.clip(time - at, 0.0, None)
+    if shape == "pole":
+        share = 1.0 - np.exp(-after / lag)
+    else:
+        share = (after > lag).astype(float)
+    frequency = f0 + (f1 - f0) * share
+    cycles = np.cumsum(frequency) * 0.1e-12
+    return np.interp(np.arange(1, int(cycles[-1])), cycles, time)
+
+
+@pytest.mark.parametrize("shape", ["pole", "delay"])
+@pytest.mark.parametrize("f0, f1, lag", [(4.0e9, 4.04e9, 0.8e-9), (2.27e9, 2.2826e9, 1.0e-9),
+                                         (3.4e9, 3.37e9, 0.6e-9)])
+def test_lag_from_edges_gives_the_first_moment(shape, f0, f1, lag):
+    at = 15e-9
+    edges = lagged_edges(f0, f1, at, lag, 30e-9, shape)
+    found, g0, g1 = blocks.lag_from_edges(edges, at, (10e-9, at), (25e-9, 30e-9))
+    assert found == pytest.approx(lag, abs=5e-12)
+    assert g0 == pytest.approx(f0, rel=1e-6) and g1 == pytest.approx(f1, rel=1e-6)
+
+
+def test_lag_from_edges_refuses_few_edges_or_no_step():
+    edges = lagged_edges(4.0e9, 4.04e9, 15e-9, 0.8e-9, 30e-9)
+    with pytest.raises(MeasureError, match="rising edges"):
+        blocks.lag_from_edges(edges, 15e-9, (13e-9, 15e-9), (25e-9, 30e-9))
+    flat = lagged_edges(4.0e9, 4.0e9 * (1 + 1e-4), 15e-9, 0.8e-9, 30e-9)
+    with pytest.raises(MeasureError, match="moved the ring only"):
+        blocks.lag_from_edges(flat, 15e-9, (10e-9, 15e-9), (25e-9, 30e-9))

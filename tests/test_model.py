@@ -369,3 +369,20 @@ def test_garbled_runs_fail():
         jitter(p, {"ring": white, "pump": white}, f_high=200e6)
     with pytest.raises(ValueError):
         crossover(LoopParameters(**{**TYPICAL, "icp": 1e-15}))
+
+
+def test_control_lag_acts_as_a_delay():
+    lagged = LoopParameters(**{**TYPICAL, "tdiv": 50 * PS, "tlag": 0.8 * NS})
+    delayed = LoopParameters(**{**TYPICAL, "tdiv": 50 * PS + 0.8 * NS})
+    assert lagged.delay == pytest.approx(delayed.delay)
+    frequencies = np.geomspace(1e6, 100e6, 7)
+    assert np.allclose(loop_gain(lagged, frequencies), loop_gain(delayed, frequencies))
+    # the lag costs margin, at most the 360 degrees times crossover times lag of a
+    # continuous loop, since the sampled loop's delay moves its gain as well
+    plain = crossover(LoopParameters(**{**TYPICAL, "tdiv": 50 * PS}))
+    bandwidth, margin = crossover(lagged)
+    assert bandwidth == pytest.approx(plain[0], rel=0.02)
+    assert 0.3 * 360 * bandwidth * 0.8 * NS < plain[1] - margin < 360 * bandwidth * 0.8 * NS
+    for bad in (-1e-12, float("nan")):
+        with pytest.raises(ValueError):
+            LoopParameters(**{**TYPICAL, "tlag": bad})

@@ -36,9 +36,18 @@ RING_WHITE = 2 * 10 ** (-9.0) * (2 * math.pi * 1e6) ** 2
 PUMP_WHITE = 1e-24
 
 
+LOOPS = []
+
+
 def crossover(p):
     """Stand-in: the classic type-II crossover estimate and a margin that falls with N."""
+    LOOPS.append(p)
     return p.icp * p.r * p.kvco / (2 * math.pi * p.ndiv), 70.0 - p.ndiv
+
+
+def lag(vctrl):
+    """Stand-in control lag: 0.6 ns at the window's top, 0.2 ns more a 0.1 V below it."""
+    return 0.6e-9 + 2e-9 * (0.45 - vctrl)
 
 
 @pytest.fixture
@@ -71,6 +80,14 @@ def stand_ins(monkeypatch, tmp_path):
         return ring(code, vctrl)
 
     monkeypatch.setattr(blocks, "ring_frequency", ring_frequency)
+
+    def ring_lag(code, vctrl, directory, **options):
+        runs.append(("lag", code, vctrl))
+        return {"lag": lag(vctrl), "kvco": 1.6 * ring(code, vctrl), "before": ring(code, vctrl),
+                "after": ring(code, vctrl + 0.01)}
+
+    monkeypatch.setattr(blocks, "ring_lag", ring_lag)
+    LOOPS.clear()
     monkeypatch.setattr(blocks, "pump_icp",
                         lambda codes, directory, vctrl=0.325: {c: (14 + c) * 5e-6 for c in codes})
     monkeypatch.setattr(blocks, "loop_filter", lambda: {"r": 1600.0, "c1": 40e-12, "c2": 2e-12})
@@ -116,6 +133,35 @@ def test_model_bench_known_answer(stand_ins, capsys):
     assert record["icp"]["15"] == pytest.approx(145e-6)
     assert figures["charge_gain_ratio"] == pytest.approx(1.05)
     assert figures["static_phase_offset_ps"] == pytest.approx(-0.1e-15 / (1.05 * (14 + figures["charge_gain_band"]) * 5e-6) * 1e12)
+
+
+def test_model_bench_loops_carry_the_control_lag(stand_ins, capsys):
+    directory, runs = stand_ins
+    assert model_bench.main() == 0
+    figures = figures_of(capsys.readouterr().out)
+
+    # three lag runs at the noise's band: the window's ends and the held vctrl
+    lags = [run for run in runs if run[0] == "lag"]
+    assert [run[2] for run in lags] == pytest.approx([0.20, figures["held_vctrl_v"], 0.45])
+    assert {run[1] for run in lags} == {figures["ring_noise_band"]} == {figures["lag_band"]}
+    assert figures["lag_low_ns"] == pytest.approx(1.1) and figures["lag_high_ns"] == pytest.approx(0.6)
+    record = json.loads((directory / "plant.json").read_text())
+    assert [v for v, _ in record["lag"]] == pytest.approx([0.20, record["vctrl_preset"], 0.45])
+
+    # the stand-in lag is linear in vctrl, so each loop carries it exactly at its locked vctrl
+    for code in (4, 5):
+        vctrl = figures[f"n16_b{code}_vctrl_v"]
+        carried = [p.tlag for p in LOOPS if p.ndiv == 16 and p.kvco == pytest.approx(
+            figures[f"n16_b{code}_kvco_ghz_per_v"] * 1e9)]
+        assert carried and all(t == pytest.approx(lag(vctrl), rel=1e-4) for t in carried)
+
+
+def test_model_bench_fails_on_a_failed_lag_run(stand_ins, monkeypatch, capsys):
+    def unsettled(code, vctrl, directory, **options):
+        raise MeasureError("not settled: the window's halves run at 3.1 and 3.2 GHz")
+    monkeypatch.setattr(blocks, "ring_lag", unsettled)
+    assert model_bench.main() == 1
+    assert "not settled" in capsys.readouterr().err
 
 
 def test_model_bench_fails_on_a_block_failure(stand_ins, monkeypatch, capsys):

@@ -172,3 +172,30 @@ def test_curve_slope_refuses_a_falling_or_garbled_curve():
         plant.curve_slope([[0.2, 5e9], [0.45, 4e9]], 0.3)
     with pytest.raises(MeasureError):
         plant.curve_slope([[0.2, 4e9], [0.45, float("nan")]], 0.3)
+
+
+def test_lag_at_interpolates_between_its_points_and_holds_the_ends():
+    record = {"lag": [[0.45, 0.6e-9], [0.2, 1.1e-9], [0.325, 0.75e-9]]}
+    assert plant.lag_at(record, 0.325) == pytest.approx(0.75e-9)
+    assert plant.lag_at(record, 0.2625) == pytest.approx(0.925e-9)
+    assert plant.lag_at(record, 0.1) == pytest.approx(1.1e-9)
+    assert plant.lag_at(record, 0.5) == pytest.approx(0.6e-9)
+
+
+def test_lag_at_refuses_a_missing_or_garbled_lag():
+    for record in ({}, {"lag": []}, {"lag": [[0.2, -1e-9]]}, {"lag": [[0.2, float("nan")]]},
+                   {"lag": [0.2, 1e-9]}):
+        with pytest.raises(MeasureError):
+            plant.lag_at(record, 0.3)
+
+
+def test_loop_parameters_carry_each_channel_lag():
+    record = {"fref": 250e6, "r": 1600.0, "c1": 40e-12, "c2": 2e-12, "treset": 40e-12,
+              "tdiv": 50e-12, "lag": [[0.2, 1.0e-9], [0.45, 0.5e-9]]}
+    channels = [{"ndiv": 16, "icp": 70e-6, "kvco": 6e9, "vctrl": 0.2},
+                {"ndiv": 12, "icp": 70e-6, "kvco": 6e9, "vctrl": 0.325}]
+    first, second = plant.loop_parameters(record, channels)
+    assert first.tlag == pytest.approx(1.0e-9) and second.tlag == pytest.approx(0.75e-9)
+    assert first.delay == pytest.approx(1.09e-9)
+    with pytest.raises(MeasureError):
+        plant.loop_parameters({k: v for k, v in record.items() if k != "lag"}, channels)

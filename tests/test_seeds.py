@@ -24,7 +24,7 @@ class CurvePart:
 
 
 RECORD = {"fref": plant.FREF, "r": 1.6e3, "c1": 40e-12, "c2": 2e-12, "treset": 40e-12,
-          "tdiv": 60e-12}
+          "tdiv": 60e-12, "lag": [[blocks.WINDOW_LOW, 1.0e-9], [blocks.WINDOW_HIGH, 0.6e-9]]}
 
 
 # spread

@@ -343,15 +343,15 @@ switch in the same bench.
 | Bench | What it runs |
 |---|---|
 | ring | every band at vctrl 0.20, 0.325 and 0.45 V, each point its own 6 ns run at a 2.5 ps step read once the bias has settled (the bench fails when a window's halves differ by more than 0.05 % in period), run again with a longer window where a slow band gives fewer than four periods in 2.5 ns, and a start-up from a supply ramp that must give the eight phases in order |
-| model | every band's settled curve, Icp of every band code and the PFD and pump's charge against phase error, the PFD's reset width, the divider's delay and the filter, then for each channel N = 12 to 16 every band the search may leave, its locked vctrl and local Kvco, the z-domain loop's crossover and margin, the logic's lock time against that plant in Icarus, and the jitter of every channel from the ring's ISF and device noise and the pump's noise |
+| model | every band's settled curve, Icp of every band code and the PFD and pump's charge against phase error, the PFD's reset width, the divider's delay, the filter and the ring's control lag (how long its frequency trails a 10 mV step of vctrl, at 0.20 V, the held vctrl and 0.45 V), then for each channel N = 12 to 16 every band the search may leave, its locked vctrl and local Kvco, the z-domain loop's crossover and margin, the logic's lock time against that plant in Icarus, and the jitter of every channel from the ring's ISF and device noise and the pump's noise |
 | model_kat | the specification's 10 MHz known-answer loop through the z-domain model and a continuous-time analysis |
 | logic | 18 cocotb cases of the logic in Icarus against a plant built on the model, and a reset test |
 | quadrature | before trim: the band and vctrl for 3.0 and 4.0 GHz by the sequencer's search on the ring with its IP loads, without mismatch, then that deck without mismatch and with seeds 1 to 4 at 15 mV, trims at mid code, each run 10 ns from the bias's operating point at a 2 ps step and read over the next 8 clk0 cycles: the four rising-edge spacings clk0 to clk90 to clk180 to clk270 to clk0 and each clock's duty at half supply. The calibration part is not built |
 | supply | ring and buffers with vctrl held from vss at 4.0 GHz, 120 ns with and without 5 mV at 100 MHz on vdd, at a 2 ps step (1.5 ps on ff models) |
 | power | whole IP released into lock at 4.0 GHz, mean vdd power over the last 8 of 10 reference cycles |
 | ring_seeds | the ring bench's deck at band 15 and 0.20 V and at band 0 and 0.45 V, nominal and with seeds 1 to 8 at 15 mV: the highest slow end and the lowest fast end over seeds, and their spread |
-| loop_seeds | seeds 1 to 8, each retuned as the loop would retune it: the band search at the held vctrl, every band it can leave run at 0.20 V and 0.45 V for its locked vctrl and local Kvco, the pump's Icp of every code at rest, and the z-domain loop of every channel; the worst crossover and margin over channels and seeds, the bands that miss their channel, and the pump's spread (doc/design-notes/seed-benches.md) |
-| loop | open-loop runs for the band and vctrl preset, then two runs released from the preset into a 60 ps phase error: 400 ns of the loop with behavioural ring and divider, and twenty reference cycles of the whole IP on transistors, whose first ten judge lock and whose response is compared with the z-domain model's from the same start |
+| loop_seeds | seeds 1 to 8, each retuned as the loop would retune it: the band search at the held vctrl, every band it can leave run at 0.20 V and 0.45 V for its locked vctrl and local Kvco, the pump's Icp of every code at rest, and the z-domain loop of every channel with the nominal part's control lag; the worst crossover and margin over channels and seeds, the bands that miss their channel, and the pump's spread (doc/design-notes/seed-benches.md) |
+| loop | open-loop runs for the band and vctrl preset, then two runs released from the preset into a 60 ps phase error: 400 ns of the loop with behavioural ring and divider, and twenty reference cycles of the whole IP on transistors, whose first ten judge lock and whose response is compared with the z-domain model's from the same start, the model carrying the ring's control lag measured at the preset |
 
 The loop bench chooses the band by the sequencer's binary search with the neighbour check, on the ring with its
 IP loads, solves vctrl on that band's curve, and refines it on the IP. Every open-loop run starts with the

@@ -34,6 +34,48 @@ channel's held Icp by its ratio to the held Icp there. At tt (band 2, 0.329 V, t
 against 79.7 uA held, a ratio of 1.047, and the offset charge is 0.137 fC, a static offset of -1.64 ps. The
 ideal-pulse figure of the pump's own note (109.0 against 103.9 uA at code 7) is the same 5 %. The model's bandwidths move up by the same ratio at every channel.
 
+## The ring's control lag
+
+The replica bias stands between vctrl and the ring, so the ring's frequency trails a step of vctrl by about a
+nanosecond. `blocks.ring_lag` runs the ring bench's deck for 10 ns, reads the settled frequency over 5 ns,
+steps vctrl by 10 mV (down in the window's upper half), waits 10 ns and reads it again over 5 ns; both windows
+must have settled. A line through the edge count in each window gives the two frequencies, and the cycles the
+ring falls behind a ring that stepped at once, over the change of frequency, is the step response's first
+moment. Below the bias's own bandwidth that lag acts on the loop as a delay, so the model adds it to the
+PFD's reset width and the divider's delay (LoopParameters.tlag). The cycle-by-cycle acquisition behind the
+lock time does not carry it.
+
+The model bench measures the lag at the window's ends and the held vctrl, at the band of the ring's noise
+point, and each channel's loop takes it at its locked vctrl, linearly between those points. The lag is the
+bias's and follows vctrl, not the band: at tt and 0.325 V it is 0.703 ns in band 0 and 0.707 ns in band 7
+(5 mV steps, runs by hand on 3aa602a). The loop bench measures it at its preset, and the loop seed bench
+takes the nominal part's at band 7 for every seed, whose own lags were not measured.
+
+| Point | tt | ss_hot | ff_cold | ss_cold crossing |
+|---|---|---|---|---|
+| 0.20 V | 0.823 ns (band 1) | 1.158 ns (band 7) | 0.582 ns (band 0) | |
+| held, about 0.325 V | 0.709 ns (band 1) | | | |
+| 0.413 V | | | | 0.845 ns (band 0, the loop bench's preset) |
+| 0.45 V | 0.622 ns (band 1) | 0.957 ns (band 7) | 0.397 ns (band 0) | |
+
+The tt column is the model bench through `signoff sim signoff/cinch_quad.toml model --corner tt`, the ss_cold
+figure the loop bench through `signoff sim build/crossings/cinch_quad_crossings.toml loop --corner ss_cold`,
+and the ss_hot and ff_cold figures are `blocks.ring_lag` run by hand; all are from the schematic, before this
+commit's sign-off run. At tt the lag took the model's least margin from 63.5 to 61.8 deg and the crossover
+from 9.51 to 11.86 MHz to 9.41 to 11.76 MHz; the jitter moved from 2.919 to 2.954 ps and the lock time from
+4.356 to 4.324 us (the earlier figures are from the clean-clone CI run of 8b0f953, whose ring also had the
+common-mode kicker, 0.07 to 0.18 % slower).
+
+It was found at the ss_cold crossing, where the transistor loop overshot the model by 27.33 %. The whole IP on
+transistors corrected less than the model in its first cycle (8.8 against 11.0 ps) and more after, as a loop
+with more delay does, while the settling run with its behavioural ring, which follows vctrl at once, agreed
+with the model. With the lag the loop bench's model overshoots 7.36 ps against the transistors' 9.25 ps, a
+peak error of 20.45 %, still over the 20 % limit, and the rise error fell from 7.39 to 4.36 %. At tt the peak
+error fell from 13.58 to 10.39 % and the rise error rose from 6.13 to 7.75 %. What makes up the rest at
+ss_cold was not found. A fit of an extra delay and a Kvco scale to the whole IP's 21 cycles there (by hand)
+wanted 1.25 to 1.5 ns and 1.00 to 1.025 of the preset's Kvco, more delay than the 0.845 ns measured; the ring
+deck's Kvco over the lag's step, 9.35 GHz/V, is 1.2 % over the preset's 9.24 GHz/V.
+
 ## Jitter at every channel
 
 The bench measures the ring's phase noise once, at the top channel's band and locked vctrl (of the bands the

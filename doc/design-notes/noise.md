@@ -76,6 +76,15 @@ Lumping the devices together would let the pull-up's noise in the rising half ca
 falling half, since Gamma has opposite signs there. The factor 8 takes every node as ph0's twin, with
 independent noise.
 
+The frozen decks shunt every node to ground through 1 GOhm (`.option rshunt=1e9`). The ASAP7 cards set shmod=0,
+so each device's thermal node has no path but that shunt. At 1 TOhm, as the project's other decks use, the
+operating point of one frozen instant at the ss_cold crossing (band 0 at 0.412 V, instant 12 of 16) went to
+NaN and failed ("Timestep too small", singular matrix at a tap buffer's thermal node), so the model bench gave
+no jitter there. The same instant, cut out of that deck and run alone, failed at 1 TOhm and solved at 1 GOhm.
+At three instants that solve either way (0, 5 and 11 of the same deck) the summed white and flicker noise
+moved by at most 2.3e-5 of itself, and the capacitance and bias-line gains by at most 1.7e-5. Those
+comparisons were run by hand with ngspice on the bench's own deck; no other corner was compared.
+
 ## Bias lines
 
 vnb and vpb are common to all four stages, so their noise moves every edge coherently. The frozen decks also
