@@ -17,8 +17,11 @@ from cinchquad.spice import SimulationError, workdir  # noqa: E402
 # held current. Their ratio is measured on the nominal part at one point and
 # scales every seed's held Icp, as the model bench scales the nominal part's.
 CHARGE_POINT = (7, blocks.WINDOW_MID)
-# the ring's control lag of the nominal part, at the window's ends and middle
-LAG_VOLTAGES = (blocks.WINDOW_LOW, blocks.WINDOW_MID, blocks.WINDOW_HIGH)
+# the ring's control lag of the nominal part at three points of the window; a
+# seed locked outside 0.25 to 0.40 V takes the nearer end's lag. The window's
+# own ends are left out, since Kvco falls to 0.54 GHz/V at 0.20 V at the ss_cold
+# crossing, too little for the lag's step to read
+LAG_VOLTAGES = (0.25, blocks.WINDOW_MID, 0.40)
 
 
 def part_plant(part, held):

@@ -94,18 +94,24 @@ def charge_gain_ratio(channels, directory):
             "static_phase_offset_ps": -charge["offset"] / charge["gain"] * 1e12}
 
 
+# locked vctrl closer than this share one lag run
+LAG_SPAN = 0.005
+
+
 def measure_lag(record, channels, directory):
-    """The ring's control lag at the window's ends and the held vctrl, at the noise's band.
+    """The ring's control lag at the lowest and highest locked vctrl, at the noise's band.
 
     The lag is the replica bias's, so it follows vctrl and hardly the band
     (0.703 and 0.707 ns at bands 0 and 7, 0.325 V, tt); each channel's loop
-    takes it at its locked vctrl, between these points.
+    takes it at its locked vctrl, between these two points.
     """
     band = ring_point(channels)["band"]
-    voltages = (blocks.WINDOW_LOW, record["vctrl_preset"], blocks.WINDOW_HIGH)
+    locked = sorted(channel["vctrl"] for channel in channels)
+    voltages = (locked[0], locked[-1]) if locked[-1] - locked[0] > LAG_SPAN else (locked[0],)
     record["lag"] = blocks.lag_curve(band, voltages, directory)
     figures = {"lag_band": band}
-    for name, (vctrl, lag) in zip(("low", "held", "high"), record["lag"]):
+    for name, (vctrl, lag) in zip(("low", "high"), record["lag"]):
+        figures[f"lag_{name}_v"] = vctrl
         figures[f"lag_{name}_ns"] = lag * 1e9
     return figures
 

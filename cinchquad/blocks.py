@@ -153,9 +153,11 @@ def ring_frequency_after(code, vctrl, directory, settle, step=RING_STEP, window=
 
 # The ring's control lag: vctrl steps by LAG_STEP after LONG_SETTLE, and the
 # frequency is read over LAG_WINDOW before the step and over LAG_WINDOW after
-# LAG_SETTLE from it. 10 mV moves the ring by 0.5 to 2 %, where its curve is still
-# straight; the bias settles within about 2.5 ns of a step at ss_cold.
-LAG_STEP = 0.01
+# LAG_SETTLE from it. The bias settles within about 2.7 ns of a step at
+# ss_cold. Where the loops lock (Kvco 3 to 11 GHz/V) 20 mV moves the ring by
+# 1.5 to 5 %; at 0.20 V and the ss_cold crossing Kvco falls to 0.54 GHz/V, where
+# 10 mV moved it by only 0.19 %.
+LAG_STEP = 0.02
 LAG_SETTLE = 10e-9
 LAG_WINDOW = 5e-9
 LAG_CYCLES = 8

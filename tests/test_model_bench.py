@@ -140,13 +140,17 @@ def test_model_bench_loops_carry_the_control_lag(stand_ins, capsys):
     assert model_bench.main() == 0
     figures = figures_of(capsys.readouterr().out)
 
-    # three lag runs at the noise's band: the window's ends and the held vctrl
+    # two lag runs at the noise's band: the lowest and highest locked vctrl
     lags = [run for run in runs if run[0] == "lag"]
-    assert [run[2] for run in lags] == pytest.approx([0.20, figures["held_vctrl_v"], 0.45])
+    locked = [v for k, v in figures.items() if k.startswith("n") and k.endswith("_vctrl_v")]
+    # the printed vctrl carry six digits
+    assert [run[2] for run in lags] == pytest.approx([min(locked), max(locked)], abs=1e-5)
     assert {run[1] for run in lags} == {figures["ring_noise_band"]} == {figures["lag_band"]}
-    assert figures["lag_low_ns"] == pytest.approx(1.1) and figures["lag_high_ns"] == pytest.approx(0.6)
+    assert figures["lag_low_v"] == pytest.approx(min(locked), abs=1e-5)
+    assert figures["lag_low_ns"] == pytest.approx(lag(min(locked)) * 1e9, rel=1e-4)
+    assert figures["lag_high_ns"] == pytest.approx(lag(max(locked)) * 1e9, rel=1e-4)
     record = json.loads((directory / "plant.json").read_text())
-    assert [v for v, _ in record["lag"]] == pytest.approx([0.20, record["vctrl_preset"], 0.45])
+    assert [v for v, _ in record["lag"]] == pytest.approx([min(locked), max(locked)], abs=1e-5)
 
     # the stand-in lag is linear in vctrl, so each loop carries it exactly at its locked vctrl
     for code in (4, 5):

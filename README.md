@@ -343,7 +343,7 @@ switch in the same bench.
 | Bench | What it runs |
 |---|---|
 | ring | every band at vctrl 0.20, 0.325 and 0.45 V, each point its own 6 ns run at a 2.5 ps step read once the bias has settled (the bench fails when a window's halves differ by more than 0.05 % in period), run again with a longer window where a slow band gives fewer than four periods in 2.5 ns, and a start-up from a supply ramp that must give the eight phases in order |
-| model | every band's settled curve, Icp of every band code and the PFD and pump's charge against phase error, the PFD's reset width, the divider's delay, the filter and the ring's control lag (how long its frequency trails a 10 mV step of vctrl, at 0.20 V, the held vctrl and 0.45 V), then for each channel N = 12 to 16 every band the search may leave, its locked vctrl and local Kvco, the z-domain loop's crossover and margin, the logic's lock time against that plant in Icarus, and the jitter of every channel from the ring's ISF and device noise and the pump's noise |
+| model | every band's settled curve, Icp of every band code and the PFD and pump's charge against phase error, the PFD's reset width, the divider's delay, the filter and the ring's control lag (how long its frequency trails a 20 mV step of vctrl, at the lowest and highest locked vctrl), then for each channel N = 12 to 16 every band the search may leave, its locked vctrl and local Kvco, the z-domain loop's crossover and margin, the logic's lock time against that plant in Icarus, and the jitter of every channel from the ring's ISF and device noise and the pump's noise |
 | model_kat | the specification's 10 MHz known-answer loop through the z-domain model and a continuous-time analysis |
 | logic | 18 cocotb cases of the logic in Icarus against a plant built on the model, and a reset test |
 | quadrature | before trim: the band and vctrl for 3.0 and 4.0 GHz by the sequencer's search on the ring with its IP loads, without mismatch, then that deck without mismatch and with seeds 1 to 4 at 15 mV, trims at mid code, each run 10 ns from the bias's operating point at a 2 ps step and read over the next 8 clk0 cycles: the four rising-edge spacings clk0 to clk90 to clk180 to clk270 to clk0 and each clock's duty at half supply. The calibration part is not built |

@@ -38,43 +38,49 @@ ideal-pulse figure of the pump's own note (109.0 against 103.9 uA at code 7) is 
 
 The replica bias stands between vctrl and the ring, so the ring's frequency trails a step of vctrl by about a
 nanosecond. `blocks.ring_lag` runs the ring bench's deck for 10 ns, reads the settled frequency over 5 ns,
-steps vctrl by 10 mV (down in the window's upper half), waits 10 ns and reads it again over 5 ns; both windows
-must have settled. A line through the edge count in each window gives the two frequencies, and the cycles the
-ring falls behind a ring that stepped at once, over the change of frequency, is the step response's first
-moment. Below the bias's own bandwidth that lag acts on the loop as a delay, so the model adds it to the
-PFD's reset width and the divider's delay (LoopParameters.tlag). The cycle-by-cycle acquisition behind the
-lock time does not carry it.
+steps vctrl by 20 mV (down in the window's upper half), waits 10 ns and reads it again over 5 ns; both windows
+must have settled, and the step must move the ring by more than 0.2 %. A line through the edge count in each
+window gives the two frequencies, and the cycles the ring falls behind a ring that stepped at once, over the
+change of frequency, is the step response's first moment. Below the bias's own bandwidth that lag acts on the
+loop as a delay, so the model adds it to the PFD's reset width and the divider's delay (LoopParameters.tlag).
+The cycle-by-cycle acquisition behind the lock time does not carry it.
 
-The model bench measures the lag at the window's ends and the held vctrl, at the band of the ring's noise
-point, and each channel's loop takes it at its locked vctrl, linearly between those points. The lag is the
-bias's and follows vctrl, not the band: at tt and 0.325 V it is 0.703 ns in band 0 and 0.707 ns in band 7
-(5 mV steps, runs by hand on 3aa602a). The loop bench measures it at its preset, and the loop seed bench
-takes the nominal part's at band 7 for every seed, whose own lags were not measured.
+The model bench measures the lag at the lowest and the highest locked vctrl of its channels, at the band of
+the ring's noise point, and each channel's loop takes it at its locked vctrl, linearly between those points.
+The lag is the bias's and follows vctrl, not the band: at tt and 0.325 V it is 0.703 ns in band 0 and 0.707 ns
+in band 7 (5 mV steps, runs by hand on 3aa602a). The loop bench measures it at its preset, and the loop seed
+bench takes the nominal part's at band 7 and 0.25, 0.325 and 0.40 V for every seed, whose own lags were not
+measured. The window's ends are left out: at 0.20 V and the ss_cold crossing Kvco falls to 0.54 GHz/V, and a
+10 mV step there moved the ring by only 0.195 %, so the model bench stopped on it in its first run.
 
-| Point | tt | ss_hot | ff_cold | ss_cold crossing |
+`blocks.ring_lag` by hand on the schematic (f9e8e42 with the 20 mV step, and the 10 mV step of f9e8e42 where
+marked):
+
+| Corner | Band | vctrl | Lag | Kvco of the step |
 |---|---|---|---|---|
-| 0.20 V | 0.823 ns (band 1) | 1.158 ns (band 7) | 0.582 ns (band 0) | |
-| held, about 0.325 V | 0.709 ns (band 1) | | | |
-| 0.413 V | | | | 0.845 ns (band 0, the loop bench's preset) |
-| 0.45 V | 0.622 ns (band 1) | 0.957 ns (band 7) | 0.397 ns (band 0) | |
+| tt | 1 | 0.303 V | 0.725 ns | 7.45 GHz/V |
+| tt | 1 | 0.346 V | 0.709 ns | 8.00 GHz/V |
+| tt | 1 | 0.20, 0.325, 0.45 V (10 mV) | 0.823, 0.709, 0.622 ns | |
+| ss_hot | 7 | 0.20, 0.45 V (10 mV) | 1.158, 0.957 ns | 1.82, 3.99 GHz/V |
+| ff_cold | 0 | 0.20, 0.45 V (10 mV) | 0.582, 0.397 ns | 1.20, 11.33 GHz/V |
+| ss_cold crossing | 0 | 0.413 V | 0.852 ns (0.845 ns with 10 mV) | 9.32 GHz/V |
 
-The tt column is the model bench through `signoff sim signoff/cinch_quad.toml model --corner tt`, the ss_cold
-figure the loop bench through `signoff sim build/crossings/cinch_quad_crossings.toml loop --corner ss_cold`,
-and the ss_hot and ff_cold figures are `blocks.ring_lag` run by hand; all are from the schematic, before this
-commit's sign-off run. At tt the lag took the model's least margin from 63.5 to 61.8 deg and the crossover
-from 9.51 to 11.86 MHz to 9.41 to 11.76 MHz; the jitter moved from 2.919 to 2.954 ps and the lock time from
-4.356 to 4.324 us (the earlier figures are from the clean-clone CI run of 8b0f953, whose ring also had the
-common-mode kicker, 0.07 to 0.18 % slower).
+The tt figures at 10 mV are the model bench's own (`signoff sim signoff/cinch_quad.toml model --corner tt`
+on f9e8e42). With the lag at tt the model's least margin went from 63.5 to 61.8 deg and the crossover from
+9.51 to 11.86 MHz to 9.41 to 11.76 MHz; the jitter moved from 2.919 to 2.954 ps and the lock time from 4.356 to
+4.324 us (the earlier figures are from the clean-clone CI run of 8b0f953, whose ring also had the common-mode
+kicker, 0.07 to 0.18 % slower).
 
 It was found at the ss_cold crossing, where the transistor loop overshot the model by 27.33 %. The whole IP on
 transistors corrected less than the model in its first cycle (8.8 against 11.0 ps) and more after, as a loop
 with more delay does, while the settling run with its behavioural ring, which follows vctrl at once, agreed
-with the model. With the lag the loop bench's model overshoots 7.36 ps against the transistors' 9.25 ps, a
-peak error of 20.45 %, still over the 20 % limit, and the rise error fell from 7.39 to 4.36 %. At tt the peak
-error fell from 13.58 to 10.39 % and the rise error rose from 6.13 to 7.75 %. What makes up the rest at
-ss_cold was not found. A fit of an extra delay and a Kvco scale to the whole IP's 21 cycles there (by hand)
-wanted 1.25 to 1.5 ns and 1.00 to 1.025 of the preset's Kvco, more delay than the 0.845 ns measured; the ring
-deck's Kvco over the lag's step, 9.35 GHz/V, is 1.2 % over the preset's 9.24 GHz/V.
+with the model. With the lag (0.845 ns, 10 mV step) the loop bench's model overshoots 7.36 ps against the
+transistors' 9.25 ps, a peak error of 20.45 %, still over the 20 % limit, and the rise error fell from 7.39 to
+4.36 %. At tt the peak error fell from 13.58 to 10.39 % and the rise error rose from 6.13 to 7.75 %. Both are
+`signoff sim ... loop --corner C` on f9e8e42. What makes up the rest at ss_cold was not found. A fit of an
+extra delay and a Kvco scale to the whole IP's 21 cycles there (by hand) wanted 1.25 to 1.5 ns and 1.00 to
+1.025 of the preset's Kvco, more delay than the lag measured; the ring deck's Kvco over the lag's step,
+9.35 GHz/V, is 1.2 % over the preset's 9.24 GHz/V.
 
 ## Jitter at every channel
 
