@@ -276,9 +276,10 @@ to R20. A row whose fix is not built says open.
      - The band bank (8 fF unit, 4 fins a fF) covers the passives' spread. In the crossings run of b6b20e5
        the range, band overlap, supply TIE, lock and agreement_rise rows are met at all four crossings, and
        the model rows at three. The charge line that had kept the bank out was the charge run's own (the
-       design note on the pump). agreement_peak misses at ss_cold and ff_cold_slow_rc, the model bench gives
-       no figures at ss_cold and the quadrature bench none at ff_cold_slow_rc (the design note on the
-       corners' crossings).
+       design note on the pump). With the ring's control lag in the model, and the loop and model benches run
+       again alone at the cold crossings (f9e8e42, 5ec793a), agreement_peak is met at ff_cold_slow_rc (14.72 %)
+       and misses at ss_cold (20.45 %), the model bench meets every model row at ss_cold, and the quadrature
+       bench gives no figures at ff_cold_slow_rc (the design note on the corners' crossings).
      - Range met at the crossings; the crossings as a whole open (pending crossings).
    * - R18
      - Lock on transistors is never shown settled. The whole IP runs 20 cycles from a 60 ps step and is still

@@ -220,9 +220,12 @@ table is not yet of the present cell; the rerun at 2x on it is open (signoff/pen
 ### At the crossings
 
 `make crossings` runs the locked rows at the four crossings of the corner ranges, outside CI (the design note
-on the corners' crossings). Its last run, on the schematic at b6b20e5 (the 8 fF band bank, `signoff run` on 8
-cores, 56 minutes), ended SIGNOFF FAIL with 6 of 13 rows passed. The range now holds at every crossing, and
-every row with a value is met except agreement_peak at the two cold crossings.
+on the corners' crossings). Its last whole run, on the schematic at b6b20e5 (the 8 fF band bank, `signoff run`
+on 8 cores, 56 minutes), ended SIGNOFF FAIL with 6 of 13 rows passed. Since then the model carries the ring's
+control lag, and the loop bench at the two cold crossings and the model bench at ss_cold were run again by
+themselves (`signoff sim build/crossings/cinch_quad_crossings.toml BENCH --corner C`, schematic, on f9e8e42
+for the loop and 5ec793a for the model, marked * below). The range holds at every crossing, and every row with
+a value is met except agreement_peak at ss_cold.
 
 | Row | Limit | ss_cold | ff_hot_low | ss_hot_fast_rc | ff_cold_slow_rc |
 |---|---|---|---|---|---|
@@ -230,18 +233,20 @@ every row with a value is met except agreement_peak at the two cold crossings.
 | range_high | at least 4.0 GHz | 4.320 | 7.331 | 7.517 | 4.126 |
 | band_overlap | at least 10 % | 80.50 | 82.62 | 70.05 | 87.38 |
 | supply_tie | at most 6 ps | 2.044 | 2.794 | 2.277 | 2.388 |
-| bandwidth_low / high | 5 to 20 MHz | no value (a) | 8.94 / 11.72 | 6.35 / 8.80 | 11.93 / 14.52 |
-| phase_margin | at least 45 deg | no value (a) | 60.25 | 55.44 | 60.60 |
-| jitter | at most 4 ps | no value (a) | 2.182 | 2.796 | 2.370 |
-| lock_time | at most 5 us | no value (a) | 4.380 | 4.408 | 4.384 |
-| lock_corners | 1 | 1 | 1 | 1 | 1 |
-| agreement_rise | at most 20 % | 7.39 | 10.98 | 8.30 | 5.33 |
-| agreement_peak | at most 20 % | 27.33, missed | 12.31 | 11.57 | 20.22, missed |
+| bandwidth_low / high | 5 to 20 MHz | 9.64 / 12.52 * | 8.94 / 11.72 | 6.35 / 8.80 | 11.93 / 14.52 |
+| phase_margin | at least 45 deg | 59.41 * | 60.25 | 55.44 | 60.60 |
+| jitter | at most 4 ps | 2.867 * | 2.182 | 2.796 | 2.370 |
+| lock_time | at most 5 us | 4.368 * | 4.380 | 4.408 | 4.384 |
+| lock_corners | 1 | 1 * | 1 | 1 | 1 * |
+| agreement_rise | at most 20 % | 4.36 * | 10.98 | 8.30 | 6.90 * |
+| agreement_peak | at most 20 % | 20.45, missed * | 12.31 | 11.57 | 14.72 * |
 
-(a) The model bench stopped at ss_cold, first on a band point that had not settled and, run again with the
-longer settling, in the jitter's frozen bias points, where one operating point failed. The quadrature bench's
-before-trim rows (stretch) have values at three crossings; at ff_cold_slow_rc seed 1 does not settle, and its
-period wanders from cycle to cycle. The design note on the corners' crossings gives the details.
+The figures of ff_hot_low and ss_hot_fast_rc, and the ring and supply rows, are from b6b20e5, before the model
+carried the lag, so their model and agreement rows were not run on the present model. At ss_cold the model
+bench now solves the jitter's frozen bias points (every node shunted by 1 GOhm instead of 1 TOhm, the design
+note on the noise inputs). The quadrature bench's before-trim rows (stretch) have values at three crossings;
+at ff_cold_slow_rc seed 1 does not settle, and its period wanders from cycle to cycle. The design note on the
+corners' crossings gives the details.
 
 The full list of open rows and parts, each with its reason, is signoff/pending, which CI prints.
 

@@ -15,6 +15,34 @@ into build/) and runs it through `signoff run`, outside CI. The corners are:
 Rows set at the typical corner only (power, lock_typical, the known-answer, logic and flow rows) are left
 out.
 
+## The cold crossings' benches run again on f9e8e42 and 5ec793a
+
+Two of the three causes below were looked into on their own benches, by `signoff sim
+build/crossings/cinch_quad_crossings.toml BENCH --corner C` (schematic, not a sign-off), with the rest of the
+crossings not run again.
+
+- **agreement_peak.** The whole IP on transistors overshot the model at every crossing, and it corrected less
+  than the model in its first cycle and more after, as a loop with more delay does. The ring's frequency trails
+  vctrl through the replica bias by 0.6 to 1.2 ns, which the model did not carry. It now does, as a delay
+  measured at each corner (the design note on the model bench, The ring's control lag). Attempt 1 on this row:
+
+  | Crossing | lag at the preset | peak error before, after | rise error before, after | transistor and model overshoot |
+  |---|---|---|---|---|
+  | ss_cold | 0.845 ns (band 0, 0.413 V) | 27.33, 20.45 % (missed) | 7.39, 4.36 % | 9.252, 7.359 ps |
+  | ff_cold_slow_rc | 0.634 ns (band 0, 0.438 V) | 20.22, 14.72 % | 5.33, 6.90 % | 9.937, 8.474 ps |
+
+  The loop bench took 27.4 and 29.3 minutes, two runs side by side with one model bench. lock_corners and
+  reference_spur were met in both (spur -80.65 and -81.66 dBc). ss_cold still misses by 0.45 points. What
+  makes up the rest there was not found; an extra delay fitted to the whole IP's cycles wanted 1.25 to 1.5 ns.
+- **Model bench at ss_cold.** The frozen bias point that failed (band 0 at 0.412 V, instant 12 of 16) went to NaN
+  in its operating point with every node shunted by 1 TOhm; the ASAP7 cards set shmod=0, so the devices'
+  thermal nodes have no path but that shunt. Run alone it failed the same way and solved with 1 GOhm, which
+  moved the noise at three other instants by under 3e-5 (the design note on the noise inputs). The frozen decks
+  now use 1 GOhm. The bench's first run after that stopped on the new control-lag run at 0.20 V, where a 10 mV
+  step moved the ring by only 0.195 %; the lag is now read with 20 mV at the locked vctrl. Run again on 5ec793a (21.4 minutes, alone), the bench met every model row at ss_cold: crossover 9.64 to 12.52 MHz, least margin 59.41 deg, jitter 2.867 ps, lock time 4.368 us, with a lag of 0.989 ns at 0.291 V and 0.853 ns at 0.412 V (band 0).
+- **Quadrature at ff_cold_slow_rc** was not run again; seed 1's ring wanders between modes there, as some
+  mismatched parts do at ff_cold (the design note on the ring's latched state).
+
 ## What the run of b6b20e5 gave
 
 The first design attempt below, the band bank at an 8 fF unit and 4 fins a fF, is now in the IP. It had been
