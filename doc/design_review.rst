@@ -266,7 +266,8 @@ to R20. A row whose fix is not built says open.
        and 15 and vctrl 0.20, 0.322 and 0.45 V. On the IP's ring every point at ff_cold stays latched. A
        common-mode detector and kicker (ring_kick, commit 8b0f953) freed every point at tt, ss_hot and
        ff_cold at 0.07 to 0.18 % less frequency, but not seed 6 at ff_cold, and without a pd input it broke
-       the ring's power-down, so it was taken out again (the design note on the ring's latched state).
+       the ring's power-down, so it was taken out again (the design note on the ring's latched state). A
+       stronger stage latch (nfin 192 and 256, scratch copies) left seed 6 at ff_cold latched as well.
      - Open (pending ring_latched_state_ff_cold).
    * - R17
      - The ring's frequency goes as 1/(R squared C) of the passives, so at the crossings of transistor and

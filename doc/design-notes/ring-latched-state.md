@@ -152,13 +152,38 @@ and 65.4 nA, as the README's leakage table. With the ring's nodes parked by pd, 
 one level and turns a 32-fin kick on against them. A kicker for the IP needs pd to hold both kicks off and to
 park the detector. The clean-clone CI run of 8b0f953, with the kicker, met every row that it met before.
 
+## A stronger stage latch (scratch copies, not committed)
+
+The latch of every stage was made nfin=192 and nfin=256 instead of 128 in two scratch copies of the stage, and
+`benches/blocks/ring_escape.py --corner ff_cold --seed 6 --point 0:0.45` ran on each (3aa602a with that one
+change, schematic). Seed 6 stayed latched in both polarities at both sizes. With the even nodes started high
+the level run did not end in that state (ph0 at 64 mV at nfin=192 and 228 mV at nfin=256, ph1 at 0.649 and
+0.644 V); from the even nodes low, ph0 sat at 64 and 68 mV and ph1 at 0.649 V. In every escape run ph0 swung
+22 uV or less over the second half of the 10 ns. The levels are
+near the rails, where the stage's main inverters (nfin=512) are fully on and the latch acts only through its
+own small current, so a stronger latch alone does not take this part out. The frequency cost of the larger
+latches was not measured here (18 % at nfin=256 in the earlier scratch run of the design note on the ring
+under mismatch).
+
+## A second oscillation mode
+
+Seed 8 at ff_cold, band 0 at 0.45 V, is the part the ring seed bench could not settle (4.179 and 4.814 GHz in
+the halves of its window in the clean-clone CI run of 8b0f953). Run by hand for 40 ns from the bench's own
+start (blocks.ring_deck with that seed, ph0, ph4, ph1, ph5 and the bias lines saved, 3aa602a, schematic), it
+ran at 3.0 GHz from its first cycle to its last, with a pattern that repeats every three periods (2.985, 3.008,
+3.008 GHz), ph0 pausing near 0.49 V on each rise, and vpb and vnb steady at 0.3974 and 0.3234 V. The bias is
+therefore settled, and the part has at least two ways of running at that point, one near 3.0 GHz and one
+near 4.2 to 4.8 GHz; which one a run falls into depends on the run (the bench's run is 6 and then 12.5 ns
+long, the hand run 40 ns). The 0.49 V pause is the level of the high nodes in the latched state, so the slow
+mode seems to pass close to that state on every edge. This was not taken further.
+
 ## Next
 
 The kicks act on one output of a starved stage, whose pair shares the stage's starve rails, so most of the kick goes into the pair's common mode. Two ways remain. Kicks of equal strength that pull ph0 down and ph4 up together (attempt 2 at 8 fins, which was too weak) would cancel on the shared rail and drive only the difference. A stronger stage latch acts on the difference directly, at a cost in frequency that the earlier scratch run put at 18 % for nfin=256, so a size between 128 and 256 together with the kicker may be enough. Seed 6 at ff_cold, band 0, 0.45 V is the case to beat.
 
 ## Not run
 
-- The stronger latch (the other way out, nfin=256 in a scratch run recorded in the design note on the ring under mismatch, 18 % slower) was not tried here.
+- The stronger latch was tried only on seed 6 at ff_cold (above), not on the nominal part's points or at tt and ss_hot.
 - The escape testbench was run on the present cell at ff_cold only.
 - The supply, quadrature, power, loop, model, noise and seed benches were not run with the kicker, nor any bench at the corners' crossings. The kicker loads ph0 and ph1 more than the other phases, which the quadrature bench would show.
 - The ring's start from a supply ramp and from power-down (benches/blocks/ring_release.py) was not run with the kicker. In power-down ph0 and ph4 can rest at one level, and the kicker's current there was not measured.
