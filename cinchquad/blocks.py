@@ -135,13 +135,8 @@ def ring_frequency_after(code, vctrl, directory, settle, step=RING_STEP, window=
     the window stretched to hold them, at the period of the first run. With a
     seed every device of the deck carries that seed's threshold shifts.
     """
-    name = f"ring_b{code}_v{round(vctrl * 1e4):04d}" + ("" if seed is None else f"_s{seed}")
-
     def simulate(stop):
-        deck = ring_deck(code, vctrl, stop, f"{name}.txt", step)
-        spice.run(deck if seed is None else spice.with_mismatch(deck, seed), directory, name)
-        time, (plus, minus) = spice.read_wrdata(Path(directory) / f"{name}.txt", 2, stop)
-        return time, plus, minus
+        return ring_run("ring", code, vctrl, directory, stop, step, seed)
 
     time, plus, minus = simulate(settle + window)
     stretched = cycles_window(crossings(time, plus - minus, 0.0), settle, window, cycles)
@@ -149,6 +144,15 @@ def ring_frequency_after(code, vctrl, directory, settle, step=RING_STEP, window=
         window = stretched
         time, plus, minus = simulate(settle + window)
     return settled_frequency(time, plus, minus, settle, settle + window)
+
+
+def ring_run(kind, code, vctrl, directory, stop, step=RING_STEP, seed=None, **deck_options):
+    """One ring_deck run, with the seed's mismatch if one is given: time, ph0 and ph4."""
+    name = f"{kind}_b{code}_v{round(vctrl * 1e4):04d}" + ("" if seed is None else f"_s{seed}")
+    deck = ring_deck(code, vctrl, stop, f"{name}.txt", step, **deck_options)
+    spice.run(deck if seed is None else spice.with_mismatch(deck, seed), directory, name)
+    time, (plus, minus) = spice.read_wrdata(Path(directory) / f"{name}.txt", 2, stop)
+    return time, plus, minus
 
 
 # The ring's control lag: vctrl steps by LAG_STEP after LONG_SETTLE, and the
@@ -199,11 +203,8 @@ def ring_lag(code, vctrl, directory, step=RING_STEP, seed=None):
     at = LONG_SETTLE + LAG_WINDOW
     before = (LONG_SETTLE, at)
     after = (at + LAG_SETTLE, at + LAG_SETTLE + LAG_WINDOW)
-    stop = after[1]
-    name = f"lag_b{code}_v{round(vctrl * 1e4):04d}" + ("" if seed is None else f"_s{seed}")
-    deck = ring_deck(code, vctrl, stop, f"{name}.txt", step, vctrl_step=(at, change))
-    spice.run(deck if seed is None else spice.with_mismatch(deck, seed), directory, name)
-    time, (plus, minus) = spice.read_wrdata(Path(directory) / f"{name}.txt", 2, stop)
+    time, plus, minus = ring_run("lag", code, vctrl, directory, after[1], step, seed,
+                                 vctrl_step=(at, change))
     for window in (before, after):
         settled_frequency(time, plus, minus, *window)
     lag, f0, f1 = lag_from_edges(crossings(time, plus - minus, 0.0), at, before, after)
