@@ -31,29 +31,30 @@ voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.774 ps of 
 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
 layout). Every figure in this table comes from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
-clone of 8b0f953 (39.9 minutes, SIGNOFF OPEN), on 8 cores with nothing else running. That version has the
-band bank at an 8 fF unit (the design note on the corners' crossings) and the ring's common-mode detector and
-kicker (the design note on the ring's latched state). Model rows come from the z-domain
-model with its parameters measured by the model bench at that corner. The quadrature bench's calibration
-part and the flow are not built yet, so their rows are open.
+clone of 1f69f39 (53.1 minutes, SIGNOFF OPEN, 19 of 29 items), on 8 cores with nothing else running. That
+version has the band bank at an 8 fF unit (the design note on the corners' crossings), no common-mode kicker
+(the design note on the ring's latched state), and a loop model that carries the ring's control lag (the
+design note on the model bench). Model rows come from the z-domain model with its parameters measured by the
+model bench at that corner. The quadrature bench's calibration part and the flow are not built yet, so their
+rows are open.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low (lowest frequency of any band) | at most 3.0 GHz | 1.603 | 1.775 | 1.604 | schematic | ring |
-| range_high (highest frequency of any band) | at least 4.0 GHz | 5.457 | 5.999 | 5.234 | schematic | ring |
-| band_overlap (least overlap of adjacent bands) | at least 10 % | 83.08 | 69.40 | 89.42 | schematic | ring |
-| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.388 | 1.016 | 1.089 | schematic | supply |
-| supply_tie_stretch (goal) | at most 4 ps | 1.388 | 1.016 | 1.089 | schematic | supply |
-| power (whole IP, 4.0 GHz) | at most 20 mW | 4.873 |  |  | schematic | power |
+| range_low (lowest frequency of any band) | at most 3.0 GHz | 1.604 | 1.776 | 1.606 | schematic | ring |
+| range_high (highest frequency of any band) | at least 4.0 GHz | 5.467 | 6.009 | 5.243 | schematic | ring |
+| band_overlap (least overlap of adjacent bands) | at least 10 % | 83.04 | 69.34 | 89.40 | schematic | ring |
+| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.412 | 0.992 | 1.083 | schematic | supply |
+| supply_tie_stretch (goal) | at most 4 ps | 1.412 | 0.992 | 1.083 | schematic | supply |
+| power (whole IP, 4.0 GHz) | at most 20 mW | 4.864 |  |  | schematic | power |
 | lock_typical, lock_corners (two runs, see below) | 1 | 1 | 1 | 1 | schematic, settling run with behavioural ring and divider | loop |
-| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -89.48 | -89.82 | -94.79 | schematic estimate | loop |
-| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 6.13 | 9.30 | 4.55 | model against schematic | loop |
-| agreement_peak (overshoot, model against transistors) | at most 20 % | 13.58 | 15.28 | 11.90 | model against schematic | loop |
-| bandwidth_low (least crossover over channels) | at least 5 MHz | 9.51 | 7.09 | 10.17 | model | model |
-| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 11.86 | 10.07 | 14.30 | model | model |
-| phase_margin (least over channels) | at least 45 deg | 63.5 | 63.8 | 61.4 | model | model |
-| lock_time (enable to ready, worst channel) | at most 5 us | 4.356 | 4.448 | 4.380 | model with the logic in Icarus; calibration on assumed figures (below) | model |
-| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 2.919 | 2.950 | 2.849 | model from ISF and .noise, BSIM-CMG default noise | model |
+| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -89.58 | -89.93 | -94.97 | schematic estimate | loop |
+| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 7.76 | 5.97 | 5.18 | model against schematic | loop |
+| agreement_peak (overshoot, model against transistors) | at most 20 % | 10.36 | 11.65 | 10.03 | model against schematic | loop |
+| bandwidth_low (least crossover over channels) | at least 5 MHz | 9.41 | 7.02 | 10.10 | model | model |
+| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 11.76 | 9.99 | 14.19 | model | model |
+| phase_margin (least over channels) | at least 45 deg | 61.8 | 61.2 | 60.5 | model | model |
+| lock_time (enable to ready, worst channel) | at most 5 us | 4.324 | 4.420 | 4.368 | model with the logic in Icarus; calibration on assumed figures (below) | model |
+| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 2.953 | 3.022 | 2.796 | model from ISF and .noise, BSIM-CMG default noise | model |
 | quadrature_after_trim | at most 2 deg | open | open | open | schematic, calibration part of the bench not built | quadrature |
 | kat_bandwidth (crossover against continuous time) | at most 5 % | 0.055 | | | model | model_kat |
 | kat_phase_margin | at most 3 deg | 0.066 | | | model | model_kat |
@@ -70,14 +71,15 @@ errors measured before trim (below) the calibration would not finish, so the loc
 whose spacings lie inside the trim range.
 
 The quadrature bench's before-trim part, from the same run, with 15 mV mismatch at seeds 1 to 4 and every
-trim at mid code. At ff_cold seed 1 at the 4.0 GHz point (band 0) did not settle, even when run again from
-30 ns (3.456 against 3.544 GHz in the halves of its window), so that corner has no figures:
+trim at mid code. At ff_cold seed 1 at the 4.0 GHz point (band 0) did not settle (3.383 against 3.536 GHz in
+the halves of its window), so that corner has no figures. The figures differ from earlier runs because taking
+the kicker out changed every device's random draw:
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| quadrature_before_trim (worst spacing from 90 deg) | none, reported | 19.328 | 15.840 | no value | schematic | quadrature |
-| duty_low (least duty of the four clocks) | none, reported | 41.318 | 43.381 | no value | schematic | quadrature |
-| duty_high (greatest duty of the four clocks) | none, reported | 64.688 | 62.184 | no value | schematic | quadrature |
+| quadrature_before_trim (worst spacing from 90 deg) | none, reported | 21.875 | 17.977 | no value | schematic | quadrature |
+| duty_low (least duty of the four clocks) | none, reported | 39.653 | 41.431 | no value | schematic | quadrature |
+| duty_high (greatest duty of the four clocks) | none, reported | 66.204 | 64.059 | no value | schematic | quadrature |
 
 These errors are more than the delay trim can correct, whose whole range is 9.6 degrees at 3 GHz at tt. Mismatch
 also moves the ring's frequency at a fixed band and vctrl, by up to 36 % (1.911 GHz at the 3.0 GHz point, ff_cold,
@@ -114,13 +116,13 @@ read from that run's own ngspice outputs (the design note on the seed benches). 
 have not brought a design that meets the budget and the supply row together.
 
 The power figure is the analog IP alone; the logic's share comes with its flow. The ASAP7 model cards carry
-no noise parameters, so the jitter figures rest on the BSIM-CMG default noise parameters. 94 to 96 % of the
+no noise parameters, so the jitter figures rest on the BSIM-CMG default noise parameters. 93.7 to 96.1 % of the
 jitter comes from the ring, whose phase noise is set by the replica bias (doc/design-notes/ring-bias-noise.md).
 Every branch of the bias carries 32 times the current it was first sized for (L(1 MHz) -78.6 dBc/Hz at tt in
 this run). The bias's reference now holds its two drains equal with a small amplifier, and R7 from vdd into
 the master sets the ring's own supply term against a share that does not move with temperature, which
 brought the supply TIE from 0.83, 4.863 and 2.84 ps to 1.774, 1.195 and 1.459 ps (the design note on ring
-supply rejection, section "Holding the reference's drains"). The ring and bias draw 4.512 mW at tt and 4.979 mW
+supply rejection, section "Holding the reference's drains"). The ring and bias draw 4.504 mW at tt and 4.968 mW
 at ff_cold (supply bench, this run). The divider drives fb through an inverter pair, which brought agreement_peak under
 its limit (see the design note on closing the loop in two runs), and the loop bench's decks start with the
 supply and the replica bias at its operating point (the design note on starting the closed loop).
@@ -129,17 +131,18 @@ The loop bench's two runs, from the same CI run:
 
 | Loop at 4.0 GHz (N = 16) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, preset vctrl | 1, 0.330 V | 2, 0.279 V | 0, 0.338 V |
-| local Kvco at the preset (two settled points 25 mV apart) | 7.87 GHz/V | 4.75 GHz/V | 10.04 GHz/V |
-| free-running offset at the preset | -0.11 MHz | +0.22 MHz | -0.01 MHz |
+| band, preset vctrl | 1, 0.330 V | 2, 0.278 V | 0, 0.337 V |
+| local Kvco at the preset (two settled points 25 mV apart) | 7.86 GHz/V | 4.73 GHz/V | 10.03 GHz/V |
+| free-running offset at the preset | -0.08 MHz | +0.30 MHz | -0.00 MHz |
 | settling run: settling to within 1 ps of the final error | 172 ns | 228 ns | 148 ns |
-| settling run: static offset and spread over the last 32 cycles (limit 2 ps) | -0.48, 0.05 ps | -0.84, 0.40 ps | -0.18, 0.00 ps |
-| whole IP: error at the first edge and at cycle 10 | 60.9, -8.9 ps | 60.1, -5.7 ps | 61.3, -12.2 ps |
+| settling run: static offset and spread over the last 32 cycles (limit 2 ps) | -0.49, 0.07 ps | -0.85, 0.41 ps | -0.18, 0.00 ps |
+| whole IP: error at the first edge and at cycle 10 | 60.9, -8.9 ps | 60.1, -6.0 ps | 61.3, -12.2 ps |
 | whole IP: N clk0 cycles in every fb cycle, correction of the right sign | 1, 1 | 1, 1 | 1, 1 |
-| largest difference from the settling run over cycles 0 to 10 | 2.3 ps | 2.7 ps | 2.6 ps |
+| largest difference from the settling run over cycles 0 to 10 | 2.3 ps | 2.6 ps | 2.5 ps |
 | Icp held and as the loop sees it (charge against phase error) | 74.6, 78.6 uA | 78.5, 82.3 uA | 69.9, 74.1 uA |
-| 10-90 % rise, whole IP and model | 21.6, 20.3 ns | 24.7, 27.0 ns | 19.3, 18.4 ns |
-| overshoot past the final error, whole IP and model | 11.6, 10.1 ps | 13.2, 11.2 ps | 14.0, 12.3 ps |
+| the ring's control lag at the preset | 0.723 ns | 1.085 ns | 0.474 ns |
+| 10-90 % rise, whole IP and model (model with the control lag) | 21.6, 19.9 ns | 24.5, 26.0 ns | 19.3, 18.3 ns |
+| overshoot past the final error, whole IP and model (model with the control lag) | 11.7, 10.5 ps | 13.5, 11.9 ps | 14.0, 12.6 ps |
 
 ![lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -388,7 +391,7 @@ two cores for most of its time.
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 8b0f953 (39.9 minutes,
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 1f69f39 (53.1 minutes,
 SIGNOFF OPEN), where `signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running.
 Each figure is the time from a bench's start to its end in that run, read from its log files. Each bench's
 time-out in signoff/cinch_quad.toml is at least 2.5 times its longest corner here. Four bench runs stopped
@@ -396,19 +399,22 @@ early on a mismatched part (marked), so a run in which they finish will take lon
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 5.5 min | 5.0 min | 5.9 min | 40 min |
-| supply | 8.9 min | 8.5 min | 13.2 min | 48 min |
-| quadrature | 7.1 min | 6.6 min | 8.0 min (stopped) | 30 min |
-| power | 19.5 min | | | 67 min |
-| loop | 26.1 min | 25.9 min | 26.3 min | 97 min |
-| model | 12.6 min | 12.1 min | 16.1 min | 73 min |
-| ring_seeds | 1.6 min | 1.4 min | 2.3 min (stopped) | 20 min |
-| loop_seeds | 12.6 min (stopped) | 15.2 min | 5.9 min (stopped) | 72 min |
+| ring | 7.2 min | 6.4 min | 8.2 min | 40 min |
+| supply | 12.2 min | 11.8 min | 16.3 min | 48 min |
+| quadrature | 10.1 min | 9.3 min | 10.1 min (stopped) | 30 min |
+| power | 22.0 min | | | 67 min |
+| loop | 33.7 min | 33.8 min | 33.4 min | 97 min |
+| model | 18.4 min | 18.3 min | 22.6 min | 73 min |
+| ring_seeds | 1.8 min | 1.7 min | 2.7 min (stopped) | 20 min |
+| loop_seeds | 13.4 min (stopped) | 19.0 min | 5.8 min (stopped) | 72 min |
 | model_kat, logic | 0.0 min, 0.2 min | | | 2 min, 3 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 39.9 min | | | |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 53.1 min | | | |
 
-In this run the loop benches started 12 minutes in and took 26 minutes a corner, against 38 minutes from
-18 minutes in for 82da8da (58.6 minutes in all). The whole IP's twenty cycles and the settling run still run
+In this run the loop benches started 18 minutes in and took 34 minutes a corner, against 26 minutes from
+12 minutes in for 8b0f953 (39.9 minutes in all), before the model's control-lag runs. Every bench ran longer
+than in that run, by 13 to 46 %, including benches the lag did not touch (ring 31 %, supply 37 %, quadrature
+42 %), so the lag runs do not explain it all; the cause was not measured. The lag runs add one ring run to the
+loop bench and two or three to the model and loop seed benches. The whole IP's twenty cycles and the settling run still run
 side by side as two ngspice processes. A coarser step for the settling run was tried and does not hold (the
 design note on time steps).
 
