@@ -391,30 +391,34 @@ two cores for most of its time.
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 1f69f39 (53.1 minutes,
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 7fd92ec (64.7 minutes,
 SIGNOFF OPEN), where `signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running.
-Each figure is the time from a bench's start to its end in that run, read from its log files. Each bench's
-time-out in signoff/cinch_quad.toml is at least 2.5 times its longest corner here. Four bench runs stopped
-early on a mismatched part (marked), so a run in which they finish will take longer (pending ci_time).
+It gave the same figures as the run of 1f69f39 above (53.1 minutes), and every bench but ring_seeds took 13 to
+25 % longer;
+the code between the two differs only by a refactor of the ring runs. Each figure is the time from a bench's
+start to its end, read from its log files. Each bench's time-out in signoff/cinch_quad.toml is at least 2.5
+times its longest corner in either run. Four bench runs stopped early on a mismatched part (marked), so a run
+in which they finish will take longer (pending ci_time).
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 7.2 min | 6.4 min | 8.2 min | 40 min |
-| supply | 12.2 min | 11.8 min | 16.3 min | 48 min |
-| quadrature | 10.1 min | 9.3 min | 10.1 min (stopped) | 30 min |
-| power | 22.0 min | | | 67 min |
-| loop | 33.7 min | 33.8 min | 33.4 min | 97 min |
-| model | 18.4 min | 18.3 min | 22.6 min | 73 min |
-| ring_seeds | 1.8 min | 1.7 min | 2.7 min (stopped) | 20 min |
-| loop_seeds | 13.4 min (stopped) | 19.0 min | 5.8 min (stopped) | 72 min |
+| ring | 9.2 min | 8.8 min | 10.1 min | 40 min |
+| supply | 15.4 min | 14.7 min | 20.3 min | 51 min |
+| quadrature | 12.6 min | 10.8 min | 11.3 min (stopped) | 32 min |
+| power | 24.8 min | | | 67 min |
+| loop | 39.4 min | 39.3 min | 40.0 min | 100 min |
+| model | 22.8 min | 22.8 min | 27.6 min | 73 min |
+| ring_seeds | 2.0 min | 2.0 min | 2.5 min (stopped) | 20 min |
+| loop_seeds | 15.6 min (stopped) | 23.7 min | 7.5 min (stopped) | 72 min |
 | model_kat, logic | 0.0 min, 0.2 min | | | 2 min, 3 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 53.1 min | | | |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 64.7 min | | | |
 
-In this run the loop benches started 18 minutes in and took 34 minutes a corner, against 26 minutes from
+In this run the loop benches started 22 minutes in and took 40 minutes a corner, against 26 minutes from
 12 minutes in for 8b0f953 (39.9 minutes in all), before the model's control-lag runs. Every bench ran longer
-than in that run, by 13 to 46 %, including benches the lag did not touch (ring 31 %, supply 37 %, quadrature
-42 %), so the lag runs do not explain it all; the cause was not measured. The lag runs add one ring run to the
-loop bench and two or three to the model and loop seed benches. The whole IP's twenty cycles and the settling run still run
+than in that run, including benches the lag does not touch (ring 71 %, supply 54 %, quadrature 57 % at their
+longest corner), and the tree before the refactor took 18 % less time in the run of 1f69f39 three hours earlier, so much of it
+is this machine's speed, whose cause was not measured. The lag runs add one ring run to the loop bench and two or
+three to the model and loop seed benches. The whole IP's twenty cycles and the settling run still run
 side by side as two ngspice processes. A coarser step for the settling run was tried and does not hold (the
 design note on time steps).
 
