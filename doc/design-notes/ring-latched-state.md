@@ -177,9 +177,45 @@ near 4.2 to 4.8 GHz; which one a run falls into depends on the run (the bench's 
 long, the hand run 40 ns). The 0.49 V pause is the level of the high nodes in the latched state, so the slow
 mode seems to pass close to that state on every edge. This was not taken further.
 
-## Next
+## The switches sized against the latch
 
-The kicks act on one output of a starved stage, whose pair shares the stage's starve rails, so most of the kick goes into the pair's common mode. Two ways remain. Kicks of equal strength that pull ph0 down and ph4 up together (attempt 2 at 8 fins, which was too weak) would cancel on the shared rail and drive only the difference. A stronger stage latch acts on the difference directly, at a cost in frequency that the earlier scratch run put at 18 % for nfin=256, so a size between 128 and 256 together with the kicker may be enough. Seed 6 at ff_cold, band 0, 0.45 V is the case to beat.
+The cure that works is on the other side of the ratio. A cross-coupled latch is a negative conductance for the pair's difference and a positive one (a diode load) for its common mode. With the switches four times the latch (nfin=512 against 128) each stage still has a common-mode gain of about four, so the eight-inverter loop has gain to hold a common-mode state and to run in common-mode modes (the latched states, the 9.2 GHz mode of seed 7, and the beating mode in which the pair's two edges drift apart). With the switches as strong as the latch, a stage has no common-mode gain to speak of, and only the differential mode can grow. We got there by making the switches smaller (nfin=128), not the latch larger, because a larger latch fights every edge and slows the ring, while smaller switches take capacitance off every node and off vtop and vbot. The replica half-stage's switches follow the stage's (nfin=128), so the replica keeps the stage's current density.
+
+Every run in the table below is a scratch copy of the stage netlist (and, for the last line, of the bias) run by hand through blocks.ring_deck's deck with all eight phases saved, started as the ring bench starts (ph0 high, ph4 low), 16 ns, read over the last 8 ns, on 57a67b3, schematic. Columns are ff_cold, band 0, with 15 mV mismatch at the seeds given.
+
+| Attempt | Stage | nominal f at 0.45 V | seeds that fail of 1, 6, 7, 8 at 0.45 and 0.325 V | How they fail |
+|---|---|---|---|---|
+| present cell | switches 512, latch 128 | 5.243 GHz | 1, 6, 7 | 1 beats at 0.325 V (periods spread 32 %), 6 latched at both, 7 at 0.325 V swings 0.48 V with ph4 159 degrees after ph0 |
+| 4a | latch 256 | 4.363 GHz | 1, 6, 7 | 1 and 7 out of order at 0.325 V (spread 81 and 128 %), 6 latched |
+| 4b | latch 384 | 3.757 GHz | 1, 6, 7 | 1 beats at 0.325 V, 6 and 7 out of order |
+| 4c | latch 512 | 3.302 GHz | 1, 6, 7 | as 4b |
+| 5 | latch on vdd and vss, nfin 128 or 64 | none | every part | no part oscillates, the unstarved latch holds every stage |
+| 6 | starve groups split between the halves | none | every part | two to six edges in 16 ns, then still |
+| 7a | switches 256 | 7.247 GHz | 6 | 6 latched at 0.325 V and out of order at 0.45 V |
+| 7b | switches 192 | 7.889 GHz | 6 | 6 out of order at 0.325 V (ph1 rises 11 degrees before ph0), in order at 0.45 V |
+| 7c | switches 256, latch 192 | 6.209 GHz | 6 | 6 out of order at both |
+| 7d | switches 128 | 8.391 GHz | none | |
+| 7e | switches 96 | 8.389 GHz | (seeds 6 and 25 only) | as 7d |
+| 7f | switches 128, replica's switches 128 (taken) | 8.433 GHz | none | |
+
+Attempts 4 to 6 are the latch ratio the obvious way, an unstarved latch and independent starve per half. A larger latch costs 17 % of the frequency at nfin=256 and 37 % at 512 and still leaves the same parts out of their mode. With the taken cell (7f) seeds 1 to 8 at band 15 at 0.20 V, band 0 at 0.45 V and band 4 at 0.325 V (4.272 GHz nominal) all run in order, with ph0's period spread at most 0.16 % and the ph0 to ph4 delay moving by at most 0.5 degrees over the last 8 ns. The cell without the replica change (7d) gave the same over seeds 1 to 16 at those three points.
+
+Started with the eight nodes in a common-mode latched state (even nodes at vdd and odd at vss, or the reverse, by .ic), 7d left both states and ran in order for the nominal part and seed 6 at band 0 at 0.45 V and band 15 at 0.20 V. Seed 25 did not. From the even nodes high it stayed still at both points, and from the even nodes low it ran with ph5 and ph6 out of order. Seed 25 is the part that sat in the latched state at tt in the 50-seed run of 8c9e144, and it has the largest stage skews seen here (ph1 about 45 degrees late). So the latched state is no longer stable for the parts tried except the most skewed one, and whether such a part reaches it from the release of power-down is what the ring seed bench now shows.
+
+### What it costs
+
+Smaller switches raise the ring's frequency by about 60 % at band 0 and 14 % at band 15, so the bands now cover 1.83 to 8.39 GHz at ff_cold (ring bench on the stage of 7d, schematic) and 4.0 GHz sits in band 4 or 5 rather than band 0 to 2. That spends the spare range at the top, which is the faster ring of the architecture's Mismatch section, so every seed run here reaches 4.0 GHz. The pump's current steps with the band code, so the loop gain at 4.0 GHz hardly moves (Kvco 7.26 GHz/V in band 5 against 10.03 in band 0 at ff_cold, Icp 95 against 70 uA).
+
+The supply rejection is the price. With the latch as strong as the switch, each edge is a contest between two devices on the same starved rails, and the contest depends on how far vtop has recharged towards vdd. The supply bench gave:
+
+| Stage | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| present cell (clean-clone CI of 1f69f39) | 1.412 ps | 0.992 ps | 1.083 ps |
+| switches 256, replica 256 (7a) | 3.026 ps | | |
+| switches 128, replica 512 (7d) | 5.884 ps | | |
+| switches 128, replica 128 (7f, taken) | 5.242 ps | 5.407 ps | |
+
+These are `signoff sim ... supply` runs by hand on 57a67b3 with the cells changed, schematic. The row (6 ps) holds, with little margin, and the stretch goal of 4 ps is lost. A ring that keeps its mode and its supply rejection together needs the common-mode gain taken out some other way than by the latch's fight, for example a common-mode load that does not act on the difference. That was not tried.
 
 ## Not run
 
