@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from cinchquad import ipdeck, spice
-from cinchquad.measure import MeasureError, crossings, cycles_window, frequency, rising_edges
+from cinchquad.measure import (MeasureError, Unsettled, crossings, cycles_window, frequency,
+                               ring_mode, rising_edges)
 
 WINDOW_LOW, WINDOW_HIGH = 0.20, 0.45
 WINDOW_MID = 0.5 * (WINDOW_LOW + WINDOW_HIGH)
@@ -38,20 +39,33 @@ def band_bits(code):
 
 
 def ring_deck(code, vctrl, stop, data_file, step=RING_STEP, ramp=False, phases=("ph0", "ph4"),
-              vctrl_step=None):
+              vctrl_step=None, release=None):
     """Ring with its band code and a held vctrl, each phase into one inverter.
 
     vctrl_step, a pair (time, change), steps vctrl by change at that time, in 10 ps.
+    phases names the nodes saved, which may include the ring's own (xring.vnb).
 
-    Without ramp the run starts from an operating point solved with ph0 held
-    high and ph4 low. A balanced ring would stay balanced in simulation, and at
-    some points (band 6 at 0.322 V and ff_cold) the operating point without
-    them is a balanced state that a 0.3 fC kick does not leave. With ramp, vdd
-    rises from zero in 100 ps, the bias starts from nothing and a 0.3 fC kick
-    into ph0 starts the ring.
+    Without ramp or release the run starts from an operating point solved with
+    ph0 held high and ph4 low. A balanced ring would stay balanced in
+    simulation, and at some points (band 6 at 0.322 V and ff_cold) the
+    operating point without them is a balanced state that a 0.3 fC kick does
+    not leave. With ramp, vdd rises from zero in 100 ps, the bias starts from
+    nothing and a 0.3 fC kick into ph0 starts the ring. With release, the ring
+    starts as the IP starts it: the supply is up and pd high from the start,
+    and pd falls in 20 ps at that time.
     """
     bits = "\n".join(f"Vb{k} b{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(band_bits(code)))
-    if ramp:
+    power_down = "0"
+    options = "method=trap"
+    if release is not None:
+        # A noiseless nominal ring stays balanced after the release, so 0.3 fC
+        # into ph0 just after it breaks the balance, as a real ring's noise would.
+        power_down = "pd"
+        options += " rshunt=1e12"
+        supply = (f"Vdd vdd 0 {{vdd}}\n"
+                  f"Vpd pd 0 PWL(0 {{vdd}} {release:g} {{vdd}} {release + 20e-12:g} 0)\n"
+                  f"Ikick 0 ph0 PULSE(0 20u {release + 50e-12:g} 5p 5p 10p)")
+    elif ramp:
         supply = "Vdd vdd 0 PWL(0 0 100p {vdd})\nIkick 0 ph0 PULSE(0 20u 150p 5p 5p 10p)"
     else:
         high = spice.corner_value("vdd", 0.7)
@@ -70,11 +84,11 @@ def ring_deck(code, vctrl, stop, data_file, step=RING_STEP, ramp=False, phases=(
 {spice.leaf_cells(*RING_CELLS)}
 {spice.levels('ring')}
 {RING_LOAD}
-.option method=trap
+.option {options}
 {supply}
 {control}
 {bits}
-Xring vctrl 0 b0 b1 b2 b3 {every} vdd 0 ring
+Xring vctrl {power_down} b0 b1 b2 b3 {every} vdd 0 ring
 {loads}
 .save {vectors}
 .tran {step:g} {stop:g} 0 {step:g}
@@ -153,6 +167,45 @@ def ring_run(kind, code, vctrl, directory, stop, step=RING_STEP, seed=None, **de
     spice.run(deck if seed is None else spice.with_mismatch(deck, seed), directory, name)
     time, (plus, minus) = spice.read_wrdata(Path(directory) / f"{name}.txt", 2, stop)
     return time, plus, minus
+
+
+# The ring released from power-down, as the IP starts it. The bias must settle
+# to MODE_TOLERANCE of its final level within MODE_SETTLE of the release, and
+# 32 cycles of ph0 are then read. At 1 mV the bias still drifts enough to
+# spread the nominal ring's period by 0.5 to 0.7 % over the window at tt,
+# most of the 1 % that a beating part is judged by; at 0.1 mV the drift
+# leaves 0.05 %.
+MODE_RELEASE = 1e-9
+MODE_SETTLE = 20e-9
+MODE_TOLERANCE = 1e-4
+MODE_CYCLES = 32
+MODE_SWING = 0.1
+MODE_NODES = tuple(f"ph{k}" for k in range(8)) + ("xring.vnb", "xring.vpb")
+
+
+def ring_mode_run(code, vctrl, directory, settle, floor, step=RING_STEP, seed=None):
+    """How the ring runs after the release at one band and held vctrl (measure.ring_mode).
+
+    The first run stops once the bias has had settle and ph0 MODE_CYCLES + 2
+    periods at the floor frequency. A ring slower than that whose bias settled
+    within MODE_SETTLE is run once more, long enough for its window.
+    """
+    name = f"mode_b{code}_v{round(vctrl * 1e4):04d}" + ("" if seed is None else f"_s{seed}")
+
+    def simulate(stop):
+        deck = ring_deck(code, vctrl, stop, f"{name}.txt", step, phases=MODE_NODES,
+                         release=MODE_RELEASE)
+        spice.run(deck if seed is None else spice.with_mismatch(deck, seed), directory, name)
+        time, waves = spice.read_wrdata(Path(directory) / f"{name}.txt", len(MODE_NODES), stop)
+        return ring_mode(time, waves[:8], waves[8:], MODE_RELEASE, MODE_CYCLES, MODE_TOLERANCE,
+                         MODE_SWING)
+
+    try:
+        return simulate(MODE_RELEASE + settle + (MODE_CYCLES + 2) / floor)
+    except Unsettled as error:
+        if error.period is None or error.settled > MODE_RELEASE + MODE_SETTLE:
+            raise
+        return simulate(error.settled + (MODE_CYCLES + 3) * error.period)
 
 
 # The ring's control lag: vctrl steps by LAG_STEP after LONG_SETTLE, and the

@@ -440,3 +440,149 @@ def mean_power(time, current, vdd, start, stop):
         raise MeasureError("supply current has non-finite samples")
     t, i = time[inside], current[inside]
     return vdd * float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+class Still(MeasureError):
+    """A ring that does not oscillate."""
+
+
+class Latched(Still):
+    """A ring at rest with ph0 and ph4 at one level, the common-mode latched state."""
+
+
+class Unsettled(MeasureError):
+    """A ring whose bias has not settled with a whole window of cycles left after it."""
+
+    def __init__(self, message, settled=None, period=None):
+        super().__init__(message)
+        self.settled = settled
+        self.period = period
+
+
+def settle_time(time, value, tolerance, start):
+    """First time after start from which value stays within tolerance of its last sample."""
+    time, value = _waveform(time, value)
+    tolerance = _positive(tolerance, "tolerance")
+    after = np.nonzero(time >= start)[0]
+    if after.size < 2:
+        raise MeasureError(f"fewer than two samples after {start:.4e} s")
+    outside = after[np.abs(value[after] - value[-1]) > tolerance]
+    if outside.size == 0:
+        return float(time[after[0]])
+    return float(time[outside[-1] + 1])
+
+
+def pair_delays_deg(first, second, start, stop):
+    """Delay from each rising edge of first in [start, stop) to the next of second, in degrees of first's cycle.
+
+    Every cycle of first must hold exactly one edge of second.
+    """
+    first = _edges(first, "first", 2)
+    second = _edges(second, "second", 1)
+    inside = np.nonzero((first[:-1] >= start) & (first[:-1] < stop))[0]
+    if inside.size < 2:
+        raise MeasureError(f"fewer than two whole cycles of the first node between {start:.4e} "
+                           f"and {stop:.4e} s")
+    starts, ends = first[inside], first[inside + 1]
+    lower = np.searchsorted(second, starts, side="left")
+    upper = np.searchsorted(second, ends, side="left")
+    if np.any(upper - lower != 1):
+        raise MeasureError("some cycle of the first node does not hold exactly one edge of the second")
+    return 360.0 * (second[lower] - starts) / (ends - starts)
+
+
+def in_order(edge_lists, start, stop):
+    """True when every cycle of the first list in [start, stop) holds exactly one edge of each other, in list order."""
+    lists = [_edges(e, f"phase {k}", 0) for k, e in enumerate(edge_lists)]
+    if len(lists) < 2:
+        raise MeasureError("an order needs two edge lists or more")
+    reference = lists[0][(lists[0] >= start) & (lists[0] <= stop)]
+    if reference.size < 2:
+        raise MeasureError("the first list needs two edges or more in the window")
+    _, _, matrix = _cycle_edges(reference, lists[1:])
+    if matrix is None:
+        return False
+    times = np.column_stack([reference[:-1], matrix, reference[1:]])
+    return bool(np.all(np.diff(times, axis=1) > 0))
+
+
+def _swing(value):
+    return float(value.max() - value.min())
+
+
+def ring_mode(time, phases, bias, start, cycles=32, tolerance=1e-3, still_swing=0.1):
+    """How eight ring phases run after start, read over `cycles` periods of phases[0] once bias has settled.
+
+    The ring is still when phases[0] swings less than still_swing or rises
+    fewer than twice over the second half of the run after start, and latched
+    when phases[0] and phases[4] then rest within still_swing of each other.
+    The bias has settled once each of its nodes stays within tolerance of its
+    last sample, and the window opens at the first rising edge of phases[0]
+    after that. Every node is cut at the middle of its own swing over the
+    window.
+    """
+    if len(phases) != 8:
+        raise MeasureError(f"a ring mode needs eight phases, got {len(phases)}")
+    if len(bias) < 1:
+        raise MeasureError("a ring mode needs the bias nodes")
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 2:
+        raise MeasureError(f"cycles must be a whole number of 2 or more, not {cycles!r}")
+    waves = [_waveform(time, value)[1] for value in list(phases) + list(bias)]
+    time = _waveform(time, waves[0])[0]
+    phases, bias = waves[:8], waves[8:]
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:.4e} s lies outside the run")
+
+    # still or latched
+    tail = time >= 0.5 * (start + time[-1])
+    ph0 = phases[0]
+    swing = _swing(ph0[tail])
+    count = crossings(time[tail], ph0[tail], ph0[tail].min() + 0.5 * swing).size
+    if swing < still_swing or count < 2:
+        rest = (float(ph0[tail].mean()), float(phases[4][tail].mean()))
+        if abs(rest[0] - rest[1]) < still_swing:
+            raise Latched(f"latched: ph0 and ph4 rest at {rest[0]:.3f} and {rest[1]:.3f} V")
+        raise Still(f"still: ph0 swings {1e3 * swing:.1f} mV with {count} rising edges over the "
+                    f"run's second half")
+
+    # bias settled
+    settled = max(settle_time(time, value, tolerance, start) for value in bias)
+    after = time >= settled
+    level = ph0[after].min() + 0.5 * _swing(ph0[after])
+    edges = crossings(time[after], ph0[after], level)
+    period = float(np.median(np.diff(edges))) if edges.size >= 2 else None
+    if edges.size < cycles + 1:
+        raise Unsettled(f"unsettled: the bias settles {1e9 * (settled - start):.2f} ns after the "
+                        f"start, leaving {max(edges.size - 1, 0)} cycles of ph0, not {cycles}",
+                        settled, period)
+
+    # every node cut at the middle of its swing over the window
+    span = (time >= edges[0]) & (time <= edges[cycles])
+    lists, swings = [], []
+    for wave in phases:
+        swings.append(_swing(wave[span]))
+        lists.append(crossings(time[after], wave[after], wave[span].min() + 0.5 * swings[-1]))
+    window = lists[0][lists[0] >= edges[0] - 0.25 * period][:cycles + 1]
+    if window.size < cycles + 1:
+        raise Unsettled(f"unsettled: {window.size - 1} cycles of ph0 after the bias settles, "
+                        f"not {cycles}", settled, period)
+    lengths = np.diff(window)
+    ordered = in_order(lists, window[0], window[-1]) and min(swings) >= still_swing
+    spaced = ordered and phase_order_ok(lists, float(lengths.mean()))
+
+    # complementary pairs
+    pairs = []
+    for k in range(4):
+        try:
+            delays = pair_delays_deg(lists[k], lists[k + 4], window[0] - 0.25 * period,
+                                     window[-1] - 0.25 * period)
+        except MeasureError:
+            pairs.append(None)
+            continue
+        pairs.append({"mean": float(delays.mean()), "move": float(delays.max() - delays.min())})
+
+    return {"frequency": float(cycles / (window[-1] - window[0])),
+            "period_spread_pct": float(100 * (lengths.max() - lengths.min()) / lengths.mean()),
+            "pairs": pairs, "in_order": bool(ordered), "spaced": bool(spaced),
+            "swing_min": float(min(swings)), "settled": float(settled - start),
+            "window": (float(window[0]), float(window[-1]))}

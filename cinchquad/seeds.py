@@ -8,12 +8,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from cinchquad import blocks, plant
-from cinchquad.measure import MeasureError
+from cinchquad.measure import Latched, MeasureError, Still, Unsettled
 from cinchquad.spice import SimulationError
 
 SEEDS = tuple(range(1, 9))
 SLOW_END = (15, blocks.WINDOW_LOW)
 FAST_END = (0, blocks.WINDOW_HIGH)
+MIDDLE_TARGET = 4.0e9
 
 # Mismatch can pull the slow end well below its nominal 2.2 to 2.6 GHz, and the
 # settled check needs five edges or more, so its window holds ten cycles at 1.6 GHz.
@@ -35,6 +36,15 @@ class Part:
         if key not in self.runs:
             self.runs[key] = blocks.ring_frequency(key[0], key[1], self.directory,
                                                    seed=self.seed, window=window)
+        return self.runs[key]
+
+
+    def mode(self, code, vctrl, settle, floor, step=blocks.RING_STEP):
+        """How the part runs after the release at one band and vctrl, run once."""
+        key = ("mode", int(code), round(float(vctrl), 6))
+        if key not in self.runs:
+            self.runs[key] = blocks.ring_mode_run(key[1], key[2], self.directory, settle, floor,
+                                                  step, self.seed)
         return self.runs[key]
 
 
@@ -84,6 +94,74 @@ def retune(part, held, fref=plant.FREF):
                              "vctrl": None if point is None else point["vctrl"],
                              "kvco": None if point is None else point["kvco"]})
     return channels
+
+
+def middle_band(part, target=MIDDLE_TARGET, held=blocks.WINDOW_MID):
+    """The band that the search leaves for target at held, the nearest to it where it can leave two."""
+    codes = plant.search_bands(LazyMiddle(part, held), target)
+    if not codes:
+        raise MeasureError(f"the search leaves no band for {target / 1e9:g} GHz")
+    return min(codes, key=lambda code: abs(part.frequency(code, held) - target))
+
+
+# Each point: its band and vctrl, the bias's usual settling and the lowest
+# frequency that the first run is made long enough for. The slow point runs at
+# 5 ps, 125 steps a cycle at its 1.6 GHz, which read nominal tt within 0.01 %
+# of a 2.5 ps run and the same settling.
+MODE_POINTS = {"slow": {"vctrl": blocks.WINDOW_LOW, "settle": 10e-9, "floor": 1.5e9, "step": 5e-12},
+               "mid": {"vctrl": blocks.WINDOW_MID, "settle": 7e-9, "floor": 3.6e9,
+                       "step": blocks.RING_STEP},
+               "fast": {"vctrl": blocks.WINDOW_HIGH, "settle": 7e-9, "floor": 4.5e9,
+                        "step": blocks.RING_STEP}}
+PERIOD_SPREAD_LIMIT = 1.0
+PAIR_MOVE_LIMIT = 2.0
+
+
+def mode_faults(mode):
+    """Why a read ring mode is not the wanted one: out of order, beating, or nothing."""
+    faults = []
+    if not mode["in_order"] or any(pair is None for pair in mode["pairs"]):
+        faults.append("out of order")
+    moves = [pair["move"] for pair in mode["pairs"] if pair is not None]
+    if mode["period_spread_pct"] > PERIOD_SPREAD_LIMIT or any(m > PAIR_MOVE_LIMIT for m in moves):
+        faults.append("beating")
+    return faults
+
+
+def mode_point(part, code, point):
+    """One point of a part: its mode where it could be read, and every reason it fails.
+
+    A seed whose run fails is named and counted, while the nominal part's
+    failure stops the bench.
+    """
+    try:
+        mode = part.mode(code, point["vctrl"], point["settle"], point["floor"], point["step"])
+    except Latched as error:
+        return {"mode": None, "faults": ["latched"], "detail": str(error)}
+    except Still as error:
+        return {"mode": None, "faults": ["still"], "detail": str(error)}
+    except Unsettled as error:
+        return {"mode": None, "faults": ["unsettled"], "detail": str(error)}
+    except (SimulationError, MeasureError) as error:
+        if part.seed is None:
+            raise
+        return {"mode": None, "faults": ["not run"], "detail": str(error)}
+    return {"mode": mode, "faults": mode_faults(mode), "detail": ""}
+
+
+def mode_figures(results, points):
+    """Worst figures over every part and point. results maps seed to {point: mode_point}."""
+    every = [result for part in results.values() for result in part.values()]
+    if len(every) != len(results) * len(points):
+        raise MeasureError("some part has no result at some point")
+    read = [result["mode"] for result in every if result["mode"] is not None]
+    figures = {"mode_failures": sum(1 for result in every if result["faults"])}
+    if read:
+        figures["period_spread_max_pct"] = max(mode["period_spread_pct"] for mode in read)
+        moves = [pair["move"] for mode in read for pair in mode["pairs"] if pair is not None]
+        if moves:
+            figures["pair_move_max_deg"] = max(moves)
+    return figures
 
 
 def range_ends(part):
