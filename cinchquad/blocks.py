@@ -51,19 +51,21 @@ def ring_deck(code, vctrl, stop, data_file, step=RING_STEP, ramp=False, phases=(
     operating point without them is a balanced state that a 0.3 fC kick does
     not leave. With ramp, vdd rises from zero in 100 ps, the bias starts from
     nothing and a 0.3 fC kick into ph0 starts the ring. With release, the ring
-    starts as the IP starts it: the supply is up and pd high from the start,
-    and pd falls in 20 ps at that time.
+    starts as the IP starts it: the supply comes up with pd high, and pd falls
+    in 20 ps at that time.
     """
     bits = "\n".join(f"Vb{k} b{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(band_bits(code)))
     power_down = "0"
     options = "method=trap"
     if release is not None:
+        # The supply and pd rise together in 100 ps, because the powered-down
+        # ring's operating point did not converge under mismatch (seed 1 at tt).
         # A noiseless nominal ring stays balanced after the release, so 0.3 fC
         # into ph0 just after it breaks the balance, as a real ring's noise would.
         power_down = "pd"
         options += " rshunt=1e12"
-        supply = (f"Vdd vdd 0 {{vdd}}\n"
-                  f"Vpd pd 0 PWL(0 {{vdd}} {release:g} {{vdd}} {release + 20e-12:g} 0)\n"
+        supply = ("Vdd vdd 0 PWL(0 0 100p {vdd})\n"
+                  f"Vpd pd 0 PWL(0 0 100p {{vdd}} {release:g} {{vdd}} {release + 20e-12:g} 0)\n"
                   f"Ikick 0 ph0 PULSE(0 20u {release + 50e-12:g} 5p 5p 10p)")
     elif ramp:
         supply = "Vdd vdd 0 PWL(0 0 100p {vdd})\nIkick 0 ph0 PULSE(0 20u 150p 5p 5p 10p)"

@@ -510,7 +510,7 @@ def _swing(value):
     return float(value.max() - value.min())
 
 
-def ring_mode(time, phases, bias, start, cycles=32, tolerance=1e-3, still_swing=0.1):
+def ring_mode(time, phases, bias, start, cycles=32, tolerance=1e-4, still_swing=0.1):
     """How eight ring phases run after start, read over `cycles` periods of phases[0] once bias has settled.
 
     The ring is still when phases[0] swings less than still_swing or rises

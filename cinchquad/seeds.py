@@ -109,9 +109,9 @@ def middle_band(part, target=MIDDLE_TARGET, held=blocks.WINDOW_MID):
 # 5 ps, 125 steps a cycle at its 1.6 GHz, which read nominal tt within 0.01 %
 # of a 2.5 ps run and the same settling.
 MODE_POINTS = {"slow": {"vctrl": blocks.WINDOW_LOW, "settle": 10e-9, "floor": 1.5e9, "step": 5e-12},
-               "mid": {"vctrl": blocks.WINDOW_MID, "settle": 7e-9, "floor": 3.6e9,
+               "mid": {"vctrl": blocks.WINDOW_MID, "settle": 9e-9, "floor": 3.6e9,
                        "step": blocks.RING_STEP},
-               "fast": {"vctrl": blocks.WINDOW_HIGH, "settle": 7e-9, "floor": 4.5e9,
+               "fast": {"vctrl": blocks.WINDOW_HIGH, "settle": 9e-9, "floor": 4.5e9,
                         "step": blocks.RING_STEP}}
 PERIOD_SPREAD_LIMIT = 1.0
 PAIR_MOVE_LIMIT = 2.0
