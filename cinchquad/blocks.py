@@ -171,9 +171,9 @@ def ring_run(kind, code, vctrl, directory, stop, step=RING_STEP, seed=None, **de
     return time, plus, minus
 
 
-# The ring released from power-down, as the IP starts it. The bias must settle
-# to MODE_TOLERANCE of its final level within MODE_SETTLE of the release, and
-# 32 cycles of ph0 are then read. At 1 mV the bias still drifts enough to
+# The ring released from power-down, as the IP starts it. The bias, averaged
+# over each cycle of ph0, must settle to MODE_TOLERANCE of its final level
+# within MODE_SETTLE of the release, and 32 cycles of ph0 are then read. At 1 mV the bias still drifts enough to
 # spread the nominal ring's period by 0.5 to 0.7 % over the window at tt,
 # most of the 1 % that a beating part is judged by; at 0.1 mV the drift
 # leaves 0.05 %.

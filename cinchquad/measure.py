@@ -459,17 +459,29 @@ class Unsettled(MeasureError):
         self.period = period
 
 
-def settle_time(time, value, tolerance, start):
-    """First time after start from which value stays within tolerance of its last sample."""
+def cycle_means(time, value, edges):
+    """Mean of value over each interval between successive edges, by the trapezoid rule."""
     time, value = _waveform(time, value)
+    edges = _edges(edges, "edges", 2)
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("the edges run outside the waveform")
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
+    return np.diff(np.interp(edges, time, integral)) / np.diff(edges)
+
+
+def settle_time(time, value, edges, tolerance):
+    """Edge from which the mean of value over every later cycle stays within tolerance of the last cycle's.
+
+    Taking the mean of each cycle removes the ripple at the ring's own
+    frequency, which a mismatched ring puts on its bias.
+    """
     tolerance = _positive(tolerance, "tolerance")
-    after = np.nonzero(time >= start)[0]
-    if after.size < 2:
-        raise MeasureError(f"fewer than two samples after {start:.4e} s")
-    outside = after[np.abs(value[after] - value[-1]) > tolerance]
+    edges = _edges(edges, "edges", 3)
+    means = cycle_means(time, value, edges)
+    outside = np.nonzero(np.abs(means - means[-1]) > tolerance)[0]
     if outside.size == 0:
-        return float(time[after[0]])
-    return float(time[outside[-1] + 1])
+        return float(edges[0])
+    return float(edges[outside[-1] + 1])
 
 
 def pair_delays_deg(first, second, start, stop):
@@ -516,9 +528,9 @@ def ring_mode(time, phases, bias, start, cycles=32, tolerance=1e-4, still_swing=
     The ring is still when phases[0] swings less than still_swing or rises
     fewer than twice over the second half of the run after start, and latched
     when phases[0] and phases[4] then rest within still_swing of each other.
-    The bias has settled once each of its nodes stays within tolerance of its
-    last sample, and the window opens at the first rising edge of phases[0]
-    after that. Every node is cut at the middle of its own swing over the
+    The bias has settled once the mean of each of its nodes over every cycle
+    of phases[0] stays within tolerance of the last cycle's, and the window
+    opens at the first rising edge of phases[0] after that. Every node is cut at the middle of its own swing over the
     window.
     """
     if len(phases) != 8:
@@ -545,11 +557,19 @@ def ring_mode(time, phases, bias, start, cycles=32, tolerance=1e-4, still_swing=
         raise Still(f"still: ph0 swings {1e3 * swing:.1f} mV with {count} rising edges over the "
                     f"run's second half")
 
-    # bias settled
-    settled = max(settle_time(time, value, tolerance, start) for value in bias)
-    after = time >= settled
+    # bias settled, read over the cycles of ph0
+    cycles_after = crossings(time, ph0, ph0[tail].min() + 0.5 * swing)
+    cycles_after = cycles_after[cycles_after >= start]
+    if cycles_after.size < 3:
+        raise Unsettled(f"unsettled: ph0 gives {cycles_after.size} rising edges after the start")
+    settled = max(settle_time(time, value, cycles_after, tolerance) for value in bias)
+
+    # settled falls on an edge of ph0, so the window's edges are taken from a quarter period before it
+    period = float(np.median(np.diff(cycles_after)))
+    after = time >= settled - 0.25 * period
     level = ph0[after].min() + 0.5 * _swing(ph0[after])
     edges = crossings(time[after], ph0[after], level)
+    edges = edges[edges >= settled - 0.25 * period]
     period = float(np.median(np.diff(edges))) if edges.size >= 2 else None
     if edges.size < cycles + 1:
         raise Unsettled(f"unsettled: the bias settles {1e9 * (settled - start):.2f} ns after the "
@@ -562,7 +582,7 @@ def ring_mode(time, phases, bias, start, cycles=32, tolerance=1e-4, still_swing=
     for wave in phases:
         swings.append(_swing(wave[span]))
         lists.append(crossings(time[after], wave[after], wave[span].min() + 0.5 * swings[-1]))
-    window = lists[0][lists[0] >= edges[0] - 0.25 * period][:cycles + 1]
+    window = lists[0][lists[0] >= settled - 0.25 * period][:cycles + 1]
     if window.size < cycles + 1:
         raise Unsettled(f"unsettled: {window.size - 1} cycles of ph0 after the bias settles, "
                         f"not {cycles}", settled, period)

@@ -16,10 +16,6 @@ SLOW_END = (15, blocks.WINDOW_LOW)
 FAST_END = (0, blocks.WINDOW_HIGH)
 MIDDLE_TARGET = 4.0e9
 
-# Mismatch can pull the slow end well below its nominal 2.2 to 2.6 GHz, and the
-# settled check needs five edges or more, so its window holds ten cycles at 1.6 GHz.
-SLOW_WINDOW = 6.25e-9
-
 
 class Part:
     """One part: a seed (None for the nominal part) and its ring runs, each made once."""
@@ -162,10 +158,6 @@ def mode_figures(results, points):
         if moves:
             figures["pair_move_max_deg"] = max(moves)
     return figures
-
-
-def range_ends(part):
-    return {"slow": part.frequency(*SLOW_END, window=SLOW_WINDOW), "fast": part.frequency(*FAST_END)}
 
 
 def spread(values, nominal):

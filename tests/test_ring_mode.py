@@ -39,22 +39,41 @@ def bias(time, settle_tau=1e-9, start=START):
 
 # settling
 
-def test_settle_time_of_an_exponential():
+def settled_at(period, tolerance, tau=1e-9, amplitude=0.05):
+    """First ph0 edge after START from which every cycle mean of the bias lies within tolerance."""
+    edges = 0.5e-9 + period * np.arange(200)
+    edges = edges[(edges >= START) & (edges < 30e-9 - period)]
+    means = amplitude * tau / period * (np.exp(-(edges[:-1] - START) / tau) -
+                                        np.exp(-(edges[1:] - START) / tau))
+    return edges[np.nonzero(means > tolerance)[0][-1] + 1]
+
+
+def test_settle_time_of_an_exponential_under_ripple():
     time = np.arange(0.0, 30e-9, STEP)
+    edges = 0.5e-9 + 250e-12 * np.arange(1, 118)
     vnb = bias(time)[0]
-    # within 0.1 mV of the end once 0.05 V * exp(-t / 1 ns) falls below it
-    assert settle_time(time, vnb, 1e-4, START) == pytest.approx(START + np.log(500) * 1e-9, abs=2e-12)
-    assert settle_time(time, vnb, 1e-3, START) == pytest.approx(START + np.log(50) * 1e-9, abs=2e-12)
+    # ripple of 1 mV at the ring's frequency, which a sample-by-sample tolerance would never pass
+    rippled = vnb + 1e-3 * np.sin(2 * np.pi * 4e9 * time)
+    for tolerance in (1e-4, 1e-3):
+        expected = settled_at(250e-12, tolerance)
+        assert settle_time(time, vnb, edges, tolerance) == pytest.approx(expected, abs=1e-12)
+        assert settle_time(time, rippled, edges, tolerance) == pytest.approx(expected, abs=1e-12)
+    assert settled_at(250e-12, 1e-4) > settled_at(250e-12, 1e-3) + 2e-9
 
 
 def test_settle_time_refuses_garbled_input():
     time = np.arange(0.0, 1e-9, STEP)
+    edges = [0.1e-9, 0.3e-9, 0.5e-9, 0.7e-9]
     with pytest.raises(MeasureError):
-        settle_time(time, np.ones(time.size - 1), 1e-4, 0.0)
+        settle_time(time, np.ones(time.size - 1), edges, 1e-4)
     with pytest.raises(MeasureError):
-        settle_time(time, np.full(time.size, np.nan), 1e-4, 0.0)
+        settle_time(time, np.full(time.size, np.nan), edges, 1e-4)
     with pytest.raises(MeasureError):
-        settle_time(time, np.ones(time.size), 0.0, 0.0)
+        settle_time(time, np.ones(time.size), edges, 0.0)
+    with pytest.raises(MeasureError):
+        settle_time(time, np.ones(time.size), edges[:2], 1e-4)
+    with pytest.raises(MeasureError):
+        settle_time(time, np.ones(time.size), [0.1e-9, 0.5e-9, 2e-9], 1e-4)
 
 
 # complementary pairs
@@ -118,9 +137,9 @@ def test_ring_mode_of_the_wanted_mode():
         assert pair["mean"] == pytest.approx(180.0, abs=0.1)
         assert pair["move"] < 0.1
     # the window opens at the first ph0 edge after the bias settles
-    settled = START + np.log(500) * 1e-9
+    settled = settled_at(250e-12, 1e-4)
     assert mode["settled"] == pytest.approx(settled - START, abs=2e-12)
-    assert settled <= mode["window"][0] < settled + 250e-12
+    assert mode["window"][0] == pytest.approx(settled, abs=2e-12)
     assert mode["window"][1] - mode["window"][0] == pytest.approx(32 * 250e-12, rel=1e-4)
 
 
@@ -173,7 +192,7 @@ def test_ring_mode_names_a_bias_that_settles_too_late():
     with pytest.raises(Unsettled) as error:
         ring_mode(time, waves, bias(time), START)
     assert error.value.period == pytest.approx(250e-12, rel=1e-3)
-    assert error.value.settled == pytest.approx(START + np.log(500) * 1e-9, abs=2e-12)
+    assert error.value.settled == pytest.approx(settled_at(250e-12, 1e-4), abs=2e-12)
     # the same run read with a 1 mV tolerance leaves enough cycles
     assert ring_mode(time, waves, bias(time), START, tolerance=1e-3)["in_order"]
 

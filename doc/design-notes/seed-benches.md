@@ -4,10 +4,39 @@ Every part must reach every channel, so the range and the loop's rows are also j
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| ring_seeds | the ring bench's deck at band 15 and 0.20 V and at band 0 and 0.45 V, nominal and each seed | seed_range_low, seed_range_high, seed_ring_spread (stretch) |
+| ring_seeds | the ring released from power-down at band 15 and 0.20 V, at the 4.0 GHz band and 0.325 V, and at band 0 and 0.45 V, nominal and each seed | seed_range_low, seed_range_high, seed_ring_spread (stretch), and the mode rows |
 | loop_seeds | each seed's band search and locked points, its pump's Icp of every code, and the z-domain loop of every channel | seed_channels, seed_bandwidth_low, seed_bandwidth_high, seed_phase_margin, seed_pump_spread (stretch) |
 
 The spread rows are stretch rows because the plan's budgets (4 % one sigma of ring frequency and of pump current) are set over 50 seeds, and 8 seeds only estimate a sigma. `make seeds` runs both benches at 50 seeds and every corner outside CI, with figures in build/runs/seeds.
+
+## How the ring seed bench reads a part's mode
+
+Under mismatch some parts do not run in the ring's one wanted mode: they beat, rest in the common-mode latched state (the design note on the ring's latched state) or run in a higher mode. The ring seed bench therefore reads the mode of every part at every point, and it starts each point as the IP starts the ring. The supply and pd rise together in 100 ps, pd falls in 20 ps at 1 ns, and 0.3 fC goes into ph0 50 ps later (blocks.ring_deck with release). A noiseless nominal ring would otherwise stay balanced. With the supply already up at the start, the powered-down ring's operating point did not converge for seed 1 at tt, which is why the supply ramps.
+
+The three points are band 15 at 0.20 V (slow), band 0 at 0.45 V (fast), and the band that the sequencer's search with the neighbour check leaves for 4.0 GHz at 0.325 V on the nominal part (mid). Where the search can leave two bands, the one nearer 4.0 GHz is taken. Every seed runs at that band, so the mid point is not retuned per seed.
+
+The run saves the eight phases and the replica bias's vnb and vpb. The point is read as follows (measure.ring_mode):
+
+1. The ring is still when ph0 swings less than 0.1 V or rises fewer than twice over the second half of the run, and latched when ph0 and ph4 then rest within 0.1 V of each other.
+2. The bias has settled once vnb and vpb each stay within 0.1 mV of their last sample. At 1 mV the nominal ring at tt still drifted enough to spread its period over the window by 0.5 to 0.7 %, most of the 1 % limit below. At 0.1 mV the drift leaves 0.05 %. A bias that takes more than 20 ns, or leaves fewer than 32 cycles in the run, makes the point unsettled.
+3. The window is the 32 cycles of ph0 from its first rising edge after settling. Every node is cut at the middle of its own swing over the window.
+4. The figures are the mean frequency, the period spread of ph0 ((max - min) / mean), and for each pair (ph0 and ph4, ..., ph3 and ph7) the delay from the rising edge of ph_k to the next of ph_k+4 in degrees of ph_k's own cycle, as its mean and its move (max - min over the window).
+5. The phases run in order when every cycle of ph0 holds exactly one rising edge of each other phase, in the order ph1 to ph7. A steady skew of the spacing is allowed. The ring bench's check of an eighth of a cycle within 0.4 is printed as `evenly_spaced` but not judged.
+
+A part at a point fails when it is still, latched, unsettled, out of order, or beating (period spread over 1 % or a pair moving by more than 2 degrees). The bench runs every seed and every point and names each failure on stderr with its reason. It exits 1 only when the nominal part cannot be run or the output cannot be read.
+
+| Figure | Meaning |
+|---|---|
+| `mode_failures` | part-points that fail, over nominal, seeds and the three points |
+| `period_spread_max_pct` | worst period spread over the part-points that were read |
+| `pair_move_max_deg` | worst pair move over the same |
+| `slow_end_max_ghz`, `fast_end_min_ghz` | highest slow-point and lowest fast-point frequency over the seeds |
+| `slow_sigma_pct`, `mid_sigma_pct`, `fast_sigma_pct` and the `worst_pct` of each | spread of the seeds' frequency against nominal at each point |
+| `<part>_<point>_...` | each part's figures at each point (`nominal_mid_ghz`, `s3_slow_pair0_move_deg`) |
+
+A part that was not read at a point (still, latched or unsettled) has no frequency there, so that point's frequency figures are not printed and the parts are named. A part that is read but out of order or beating keeps its frequency in those figures, and is counted in `mode_failures`.
+
+The slow point runs at a maximum step of 5 ps, 125 steps a cycle at 1.6 GHz, and the others at 2.5 ps. At tt the nominal slow point read 1.60324 GHz at 5 ps and 1.60336 GHz at 2.5 ps, with the same settling. The first run of a point is long enough for the bias to settle (10 ns at slow, 9 ns otherwise) and for 34 cycles at 1.5, 3.6 and 4.5 GHz. A part slower than that is run once more, long enough for its window.
 
 ## How a seed is retuned
 
