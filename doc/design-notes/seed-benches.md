@@ -18,7 +18,7 @@ The three points are band 15 at 0.20 V (slow), band 0 at 0.45 V (fast), and the 
 The run saves the eight phases and the replica bias's vnb and vpb. The point is read as follows (measure.ring_mode):
 
 1. The ring is still when ph0 swings less than 0.1 V or rises fewer than twice over the second half of the run, and latched when ph0 and ph4 then rest within 0.1 V of each other.
-2. The bias has settled once vnb and vpb each stay within 0.1 mV of their last sample. At 1 mV the nominal ring at tt still drifted enough to spread its period over the window by 0.5 to 0.7 %, most of the 1 % limit below. At 0.1 mV the drift leaves 0.05 %. A bias that takes more than 20 ns, or leaves fewer than 32 cycles in the run, makes the point unsettled.
+2. The bias has settled once the means of vnb and vpb over each cycle of ph0 stay within 0.1 mV of their means over the last cycle. The mean over a cycle is needed because a mismatched ring ripples its bias by 0.1 to 0.2 mV at its own frequency, while the nominal ring's bias is flat. At 1 mV the nominal ring at tt still drifted enough to spread its period over the window by 0.5 to 0.7 %, most of the 1 % limit below. At 0.1 mV the drift leaves under 0.1 %. A bias that takes more than 20 ns, or leaves fewer than 32 cycles in the run, makes the point unsettled.
 3. The window is the 32 cycles of ph0 from its first rising edge after settling. Every node is cut at the middle of its own swing over the window.
 4. The figures are the mean frequency, the period spread of ph0 ((max - min) / mean), and for each pair (ph0 and ph4, ..., ph3 and ph7) the delay from the rising edge of ph_k to the next of ph_k+4 in degrees of ph_k's own cycle, as its mean and its move (max - min over the window).
 5. The phases run in order when every cycle of ph0 holds exactly one rising edge of each other phase, in the order ph1 to ph7. A steady skew of the spacing is allowed. The ring bench's check of an eighth of a cycle within 0.4 is printed as `evenly_spaced` but not judged.
@@ -51,6 +51,36 @@ A mismatched bias can still be drifting 3.5 ns after the start, most at the bott
 ## Results
 
 All figures are from the schematic, each from `signoff sim signoff/cinch_quad.toml BENCH --corner C` on the commit named.
+
+### The ring's mode after the release
+
+`signoff sim signoff/cinch_quad.toml ring_seeds --corner C` on commit a0b0bc1 (schematic, nominal and seeds 1 to 8), on the ring cells as they stand there. ss_hot was not run.
+
+| Figure | tt | ff_cold |
+|---|---|---|
+| mid band (nominal, 0.325 V) | 1 (3.970 GHz) | 0 (3.884 GHz) |
+| mode_failures | 2 | 6 |
+| period_spread_max_pct | 0.122 | 34.370 |
+| pair_move_max_deg | 0.197 | 101.033 |
+| slow_end_max_ghz | 1.9215 | 1.9623 |
+| slow_sigma_pct, slow_worst_pct | 17.215, -26.454 | 22.585, -34.638 |
+| mid and fast figures, fast_end_min_ghz | not printed (seed 6) | not printed (seed 6) |
+| pair delay means | 171.8 to 186.6 deg | 159.1 to 188.7 deg |
+
+The failing part-points are:
+
+| Corner | Seed | Point | Reason | What was read |
+|---|---|---|---|---|
+| tt | 6 | mid, fast | latched | ph0 and ph4 at 0.073 and 0.077 V (mid), 0.083 and 0.087 V (fast) |
+| ff_cold | 6 | mid, fast | latched | ph0 and ph4 at 0.052 and 0.057 V, 0.062 and 0.067 V |
+| ff_cold | 1 | mid | out of order, beating | 3.261 GHz, period spread 34.4 %, pair moves up to 101 deg |
+| ff_cold | 4 | mid | out of order | 2.854 GHz, steady (period spread 0.20 %, pair moves under 0.7 deg) |
+| ff_cold | 7 | mid | out of order | 4.546 GHz, least swing 0.32 V, pair 0 at 159.5 deg |
+| ff_cold | 7 | fast | out of order, beating | 5.250 GHz, period spread 2.9 %, pair moves up to 7.6 deg |
+
+Every other part-point runs in order with its period spread within 0.13 % at tt and its pairs moving by under 0.2 deg. Among the parts that were read, the lowest fast-point frequency is seed 8's (3.754 GHz at tt, 3.000 GHz at ff_cold), so seed_range_high would fail on the frequency alone as well. Many parts that run in order are not evenly spaced by the ring bench's check (10 part-points at tt, 12 at ff_cold), which is the steady skew that is printed but not judged.
+
+The tables below are from the former ring seed bench, which started each point from an operating point with ph0 high and ph4 low, read only the frequency and stopped on the first failed seed.
 
 The ring seed bench on the ring as it stands (ring cells unchanged since b071d3a):
 
@@ -136,3 +166,5 @@ ff_cold loop half has not been run again since, so its crossovers are still not 
 ## Run time
 
 A ring run costs about 7 s, and a seed reads 11 to 45 of them, as many as its search leaves bands. The loop seed bench took 18.8 minutes at tt with two ngspice runs at once (32 minutes of processor time), and the ring seed bench 1.3 minutes.
+
+The ring seed bench with the mode reading took 14.4 minutes at tt and at ff_cold alike (a0b0bc1, two workers, on a machine shared with other runs). The nominal part's search reads five bands in about 80 s. The rest is 27 points of 17 to 34 ns each, of which 6 to 12 ns are the bias settling after the release. Each run cost 2.5 to 3 s a simulated nanosecond at 2.5 ps. The slow point's 32 cycles at 1.2 to 1.9 GHz make it the longest run, and a part slower than the first run allows is run again (6 reruns at tt, 5 at ff_cold).
