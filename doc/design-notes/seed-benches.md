@@ -78,6 +78,8 @@ The failing part-points are:
 | ff_cold | 7 | mid | out of order | 4.546 GHz, least swing 0.32 V, pair 0 at 159.5 deg |
 | ff_cold | 7 | fast | out of order, beating | 5.250 GHz, period spread 2.9 %, pair moves up to 7.6 deg |
 
+Read by hand over the last 5 ns of the same runs, seed 4 at ff_cold's mid point runs with its phases at 0, 12, 54, 87, 184, 183, 231 and 266 degrees, so ph4 and ph5 rise together and swap from cycle to cycle. Seed 7's mid point runs in another sequence altogether (ph0, ph7, ph2, ph1, ph4, ph3, ph6, ph5 at 0, 38, 77, 108, 160, 237, 263 and 297 degrees).
+
 Every other part-point runs in order with its period spread within 0.13 % at tt and its pairs moving by under 0.2 deg. Among the parts that were read, the lowest fast-point frequency is seed 8's (3.754 GHz at tt, 3.000 GHz at ff_cold), so seed_range_high would fail on the frequency alone as well. Many parts that run in order are not evenly spaced by the ring bench's check (10 part-points at tt, 12 at ff_cold), which is the steady skew that is printed but not judged.
 
 The tables below are from the former ring seed bench, which started each point from an operating point with ph0 high and ph4 low, read only the frequency and stopped on the first failed seed.
