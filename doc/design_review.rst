@@ -7,7 +7,8 @@ could show with a failing case. The plan was then fixed. A second reading of the
 cases (R1 to R4 below), each of which was then checked by the shortest simulation that shows it, or put on the
 pending list where its part is not built yet. Reviews of the landed design added R5 to R10, and the review of
 the third landing (f312fa0, with a clean-clone CI run and runs of the ring and pump under mismatch) added R11
-to R20. A row whose fix is not built says open.
+to R20. The review after the loop under mismatch (57a67b3) added R21 to R28, of which R26 and R27 are
+carried here with their cover. A row whose fix is not built says open.
 
 .. list-table::
    :header-rows: 1
@@ -313,3 +314,26 @@ to R20. A row whose fix is not built says open.
        run lengths, device count and Kvco are mended.
      - reading the files against build/netlist and the runs, and make logic at d6abcfc (18 cases, 0
        failures)
+   * - R26
+     - CI took 65 minutes against the 45 aimed at, and the loop bench most of it. The loop bench ran 39 to 40
+       minutes a corner and started 21 minutes in. Its settling run alone took over 20 minutes, because the
+       pump grew from 69 to 383 transistors for matching and the run carries it at a 2 ps step over 420 ns.
+     - CI time, and a bench that times out on a slower machine
+     - Sign-off was seen to start the benches in the order of their rows, and the locked rows fix that order
+       up to the loop bench, so only the project's own rows can be ordered: the loop seed rows now stand
+       before the ring seed rows. The loop bench's own cut is described in the design note on time steps.
+     - The README's minutes table, from a clean-clone CI run, and pending ci_time while it is over 45 minutes.
+   * - R27
+     - The mismatched ring does not keep one mode at ff_cold. In the quadrature bench's deck seed 1 beats
+       (ph0's periods alternate between about 250 and 340 ps), seed 6 rests in the common-mode latched state
+       and seed 7 runs near 9.2 GHz with a small swing, three of eight parts at one point.
+     - every figure taken from the ring's edges on such a part
+     - The stage's switches are now as strong as its latch (nfin 128 each, and 128 in the replica), so a
+       stage has no common-mode gain and the common-mode states and modes lose their loop gain. The ring
+       runs faster, and 4.0 GHz moves from band 0 to 2 into band 4 or 5. The supply TIE rises from about
+       1.1 to about 5.3 ps against the 6 ps row. The attempts and their figures are in the design note on
+       the ring's latched state.
+     - The ring seed bench (rows seed_mode, seed_period_spread and seed_pair_move): nominal and seeds 1 to 8
+       at tt, ss_hot and ff_cold, at band 15 and 0.20 V, band 0 and 0.45 V and the band near 4.0 GHz at
+       0.325 V, each started from the release of power-down and read over 32 cycles once the bias has
+       settled.
