@@ -23,6 +23,8 @@ CYCLES = 10
 RESPONSE_CYCLES = 20
 # the model's slower response peaks near cycle 16
 MODEL_CYCLES = 40
+# ngspice runs at once, one thread each
+WORKERS = 3
 
 
 def step_stop(stop_ns):
@@ -95,26 +97,27 @@ def two_runs(directory, point, fb_edges, args, vdd):
 
     The transistor run's count and correction are judged over its first ten
     cycles, and it runs on to RESPONSE_CYCLES for the step response's peak.
-    The whole IP's run shares nothing with the settling run and the block runs
-    of the model, so it runs beside them as a second ngspice process.
+    The whole IP's run, the settling run and the model's block runs share
+    nothing, so each runs as its own ngspice process beside the others.
     """
     # reference cycles of the whole IP from the same preset and step
     stop = openloop.TIMING_STOP + (RESPONSE_CYCLES + 0.25) * ipdeck.REF_PERIOD
     saves = ("v(ref)", "v(fb)", "v(clk0)")
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         whole_ip = pool.submit(closed_loop, directory, point, fb_edges, PHASE_ERROR, stop, saves,
                                "cycles", top="cinch_quad", fallback=True)
+        blocks_run = pool.submit(model_parameters, directory, point)
         try:
             t, (ref, fb, ring, vctrl), release, step, delay = tworun.settling_run(
                 directory, point, PHASE_ERROR, step_stop(args.stop_ns))
+        finally:
+            # the other runs are waited for even when the settling run fails
+            cycles = whole_ip.result()
             # the agreement rows fail on their own when the model's block runs fail
             try:
-                parameters = model_parameters(directory, point)
+                parameters = blocks_run.result()
             except (spice.SimulationError, measure.MeasureError, ValueError) as error:
                 parameters = error
-        finally:
-            # the whole IP's run is waited for even when the settling run fails
-            cycles = whole_ip.result()
 
     print(f"settling_fb_delay_ps = {1e12 * delay:.3f}")
     settled, times, errors = settled_figures(
@@ -234,7 +237,7 @@ def main(argv=None):
         point = json.loads(saved.read_text())
         print(f"note: preset read from {saved.name}")
     else:
-        point = preset(directory, target, args.ndiv)
+        point = preset(directory, target, args.ndiv, workers=WORKERS)
         if saved:
             saved.write_text(json.dumps(point, default=list))
     fb_edges = np.asarray(point.pop("fb_edges"))

@@ -1,6 +1,7 @@
 """Open-loop runs of the whole IP with vctrl forced: band choice and vctrl preset."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -95,7 +96,26 @@ def free_frequency_ip(directory, band, ndiv, vctrl, name):
     return settled_run(simulate, WINDOW)
 
 
-def ring_preset(directory, target, prefix="", window=WINDOW):
+def in_parallel(calls, workers):
+    """Results of the given argument-free calls, run on up to workers threads, in order."""
+    calls = list(calls)
+    if workers <= 1 or len(calls) <= 1:
+        return [call() for call in calls]
+    with ThreadPoolExecutor(max_workers=min(workers, len(calls))) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
+
+
+def search_trials(code, bits):
+    """Codes that the next len(bits) steps of the binary search from code can try, in order."""
+    trials, reached = [], [code]
+    for bit in bits:
+        trials += [start | bit for start in reached]
+        reached = [start | extra for start in reached for extra in (0, bit)]
+    return trials
+
+
+def ring_preset(directory, target, prefix="", window=WINDOW, workers=1):
     """Band and vctrl that put the ring with its IP loads on target, as the band search would.
 
     A binary search at the vctrl that the hold switch holds at this corner
@@ -103,28 +123,43 @@ def ring_preset(directory, target, prefix="", window=WINDOW):
     solved on that band's curve through the held point and the window's ends.
     Returns the band, vctrl and the band's quadratic fit. A target that no
     band reaches is reported with the corner's name.
+
+    With three workers or more, each round runs two steps of the search at
+    once, the second step's trial on either side of the first, and the
+    curve's ends run side by side. The band and the figures are those of the
+    one-at-a-time search.
     """
     middle = blocks.held_vctrl(directory)
-    code = 0
     found = {}
-    for bit in (8, 4, 2, 1):
-        trial = code | bit
-        found[trial] = free_frequency(directory, trial, middle, f"{prefix}search{trial}", window)
-        # a higher code adds capacitance and lowers the frequency
-        if found[trial] > target:
-            code = trial
-    if code not in found:
-        found[code] = free_frequency(directory, code, middle, f"{prefix}search{code}", window)
+
+    def measure_bands(codes):
+        codes = [code for code in dict.fromkeys(codes) if code not in found]
+        runs = [lambda code=code: free_frequency(directory, code, middle, f"{prefix}search{code}",
+                                                 window) for code in codes]
+        found.update(zip(codes, in_parallel(runs, workers)))
+
+    depth = 2 if workers >= 3 else 1
+    code = 0
+    bits = [8, 4, 2, 1]
+    while bits:
+        steps, bits = bits[:depth], bits[depth:]
+        measure_bands(search_trials(code, steps))
+        for bit in steps:
+            # a higher code adds capacitance and lowers the frequency
+            if found[code | bit] > target:
+                code |= bit
+    measure_bands([code])
     neighbour = code + 1 if found[code] > target else code - 1
     if 0 <= neighbour <= 15:
-        if neighbour not in found:
-            found[neighbour] = free_frequency(directory, neighbour, middle,
-                                              f"{prefix}search{neighbour}", window)
+        measure_bands([neighbour])
         if abs(found[neighbour] - target) < abs(found[code] - target):
             code = neighbour
 
-    curve = [free_frequency(directory, code, WINDOW_LOW, f"{prefix}curve_low", window), found[code],
-             free_frequency(directory, code, WINDOW_HIGH, f"{prefix}curve_high", window)]
+    low, high = in_parallel(
+        [lambda: free_frequency(directory, code, WINDOW_LOW, f"{prefix}curve_low", window),
+         lambda: free_frequency(directory, code, WINDOW_HIGH, f"{prefix}curve_high", window)],
+        workers)
+    curve = [low, found[code], high]
     missed = f"no band reaches {target / 1e9:.3f} GHz at {spice.corner_name()}"
     if not curve[0] <= target <= curve[-1]:
         raise spice.SimulationError(
@@ -139,24 +174,29 @@ def ring_preset(directory, target, prefix="", window=WINDOW):
     return {"band": code, "vctrl": roots[0], "fit": fit}
 
 
-def preset(directory, target, ndiv):
+def preset(directory, target, ndiv, workers=1):
     """Band and vctrl that put clk0 on target, as the band search would choose.
 
     The ring with its loads gives the band and a first vctrl (ring_preset),
-    and one step on the whole IP refines vctrl.
+    and one step on the whole IP refines vctrl. The whole IP's run at the
+    first vctrl runs beside the two runs of the local slope when workers
+    allow.
     """
-    chosen = ring_preset(directory, target)
+    chosen = ring_preset(directory, target, workers=workers)
     code, vctrl, fit = chosen["band"], chosen["vctrl"], chosen["fit"]
 
     # local slope from two settled points 25 mV apart; the three-point
     # quadratic's slope was 12 % low at tt, band 2, 0.33 V
-    pair = [free_frequency(directory, code, vctrl + sign * PAIR_HALF_SPAN, f"pair{k}")
-            for k, sign in enumerate((-1, 1))]
-    slope = (pair[1] - pair[0]) / (2 * PAIR_HALF_SPAN)
+    low, high, refined = in_parallel(
+        [lambda: free_frequency(directory, code, vctrl - PAIR_HALF_SPAN, "pair0"),
+         lambda: free_frequency(directory, code, vctrl + PAIR_HALF_SPAN, "pair1"),
+         lambda: free_frequency_ip(directory, code, ndiv - 12, vctrl, "refine")],
+        workers)
+    slope = (high - low) / (2 * PAIR_HALF_SPAN)
 
     # one step on the whole IP with the local slope: the IP's ring runs about
     # 0.15 % away from the ring with its loads alone
-    vctrl += (target - free_frequency_ip(directory, code, ndiv - 12, vctrl, "refine")) / slope
+    vctrl += (target - refined) / slope
     final, fb_edges, clk0_edges = timing_run(directory, code, ndiv - 12, vctrl)
     return {"band": code, "ndiv": ndiv, "vctrl": vctrl, "kvco_hz_per_v": slope,
             "curvature_hz_per_v2": fit[0],

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -124,6 +125,22 @@ def stale_outputs(deck, directory, name):
     return paths
 
 
+def write_spiceinit(directory):
+    """Write the folder's .spiceinit unless it already holds the same text.
+
+    Benches start runs in one folder from several threads, and an ngspice that
+    starts while another thread rewrites the file can read it empty, so the
+    file is only replaced whole.
+    """
+    path = Path(directory) / ".spiceinit"
+    text = SPICEINIT.format(osdi=osdi_path())
+    if path.exists() and path.read_text() == text:
+        return
+    spare = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    spare.write_text(text)
+    os.replace(spare, path)
+
+
 def run(deck, directory, name, timeout=None):
     """Run one deck in batch mode and return its log text.
 
@@ -134,7 +151,7 @@ def run(deck, directory, name, timeout=None):
     directory = Path(directory)
     for path in stale_outputs(deck, directory, name):
         path.unlink(missing_ok=True)
-    (directory / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi_path()))
+    write_spiceinit(directory)
     deck_path = directory / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = directory / f"{name}.log"

@@ -293,3 +293,113 @@ def test_ring_preset_names_the_target_and_corner_it_misses(monkeypatch):
     monkeypatch.setattr(openloop.blocks, "held_vctrl", lambda directory: 0.325)
     with pytest.raises(SimulationError, match="no band reaches 4.000 GHz at ff_cold_slow_rc"):
         openloop.ring_preset(Path("."), 4.0e9)
+
+
+PUMP = """.subckt cp up dn vctrl vdd vss
++ extra
+N1 a g s vss nmos_lvt L=40n nfin=1 delvtrand={mismatch_sigma*agauss(0,1,1)}
+N2 a g s vss nmos_lvt L=40n nfin=1 delvtrand={mismatch_sigma*agauss(0,1,1)}
+N3 b g s vss nmos_lvt L=40n nfin=1 delvtrand={mismatch_sigma*agauss(0,1,1)}
+N4 a g s vss nmos_lvt L=40n nfin=3 delvtrand={mismatch_sigma*agauss(0,1,1)}
+N5 a g s vss nmos_lvt L=20n nfin=1 delvtrand={mismatch_sigma*agauss(0,1,1)}
+N6 a g s vss pmos_lvt L=40n nfin=1 delvtrand={mismatch_sigma*agauss(0,1,1)}
+N7 a g s vss nmos_lvt L=40n nfin={2*k}
+N8 a g s vss nmos_lvt L=40n nfin={2*k}
+R1 a b 1k
+R2 a b 1k
+.ends
+"""
+
+
+def test_merged_parallel_sums_the_fins_of_identical_devices(tmp_path):
+    (tmp_path / "cells.spice").write_text(f'.include "cp.sp"\n')
+    (tmp_path / "cp.sp").write_text("* pump\n.param mismatch_sigma=0\n" + PUMP)
+    lines = tworun.cell_lines("cp", tmp_path / "cells.spice")
+    assert lines[0] == ".subckt cp up dn vctrl vdd vss extra"
+    merged = tworun.merged_parallel(lines, "cp_merged")
+    devices = {line.split()[0]: line.split() for line in merged if line.startswith("N")}
+    assert merged[0] == ".subckt cp_merged up dn vctrl vdd vss extra"
+    # N1, N2 and N4 share nodes, model and L: five fins in N1's place
+    assert devices["N1"][7] == "nfin=5"
+    assert devices["N1"][1:6] == ["a", "g", "s", "vss", "nmos_lvt"]
+    assert sorted(devices) == ["N1", "N3", "N5", "N6", "N7", "N8"]
+    # another drain, length or model, or fins not given as a number, stay apart
+    assert devices["N3"][7] == devices["N5"][7] == devices["N6"][7] == "nfin=1"
+    assert [line for line in merged if line.startswith("R")] == ["R1 a b 1k", "R2 a b 1k"]
+    assert merged[-1] == ".ends"
+
+
+def test_merged_pump_keeps_every_fin_of_the_cell():
+    def fins(lines):
+        total = {}
+        for line in lines:
+            words = line.split()
+            if words and words[0].startswith("N"):
+                key = words[1], words[5]
+                count = int(next(w for w in words if w.startswith("nfin=")).split("=")[1])
+                total[key] = total.get(key, 0) + count
+        return total
+
+    cell = tworun.cell_lines("cp")
+    merged = tworun.merged_pump().splitlines()
+    assert fins(merged) == fins(cell)
+    assert sum(1 for line in merged if line.startswith("N")) < sum(
+        1 for line in cell if line.startswith("N")) // 4
+
+
+def test_cell_lines_refuse_a_missing_or_open_subcircuit(tmp_path):
+    (tmp_path / "cells.spice").write_text(PUMP.replace(".ends\n", ""))
+    with pytest.raises(SimulationError):
+        tworun.cell_lines("cp", tmp_path / "cells.spice")
+    with pytest.raises(SimulationError):
+        tworun.cell_lines("lpf", tmp_path / "cells.spice")
+    with pytest.raises(ValueError):
+        tworun.merged_parallel(["N1 a g s vss nmos_lvt nfin=1"], "cp_merged")
+
+
+def test_settling_deck_carries_the_merged_pump():
+    point = {"band": 2, "ndiv": 16, "vctrl": 0.33, "kvco_hz_per_v": 7.8e9,
+             "curvature_hz_per_v2": 1.3e10, "free_frequency_hz": 4.0004e9, "fb_delay_s": 60e-12}
+    text = tworun.settling_deck(point, "settling", 60e-9, pump=tworun.MERGED_PUMP)
+    assert ".subckt cp_merged " in text
+    assert any(line.startswith("xpump ") and line.endswith(" cp_merged")
+               for line in text.splitlines())
+    plain = tworun.settling_deck(point, "settling", 60e-9)
+    assert "cp_merged" not in plain
+    with pytest.raises(ValueError):
+        tworun.settling_deck(point, "settling", 60e-9, pump="cp_fast")
+
+
+def test_search_trials_cover_the_next_steps():
+    assert openloop.search_trials(0, [8]) == [8]
+    assert openloop.search_trials(0, [8, 4]) == [8, 4, 12]
+    assert openloop.search_trials(4, [2, 1]) == [6, 5, 7]
+
+
+def test_in_parallel_keeps_the_order_of_the_calls():
+    calls = [lambda k=k: k * k for k in range(5)]
+    assert openloop.in_parallel(calls, 3) == [0, 1, 4, 9, 16]
+    assert openloop.in_parallel(calls, 1) == [0, 1, 4, 9, 16]
+
+
+@pytest.mark.parametrize("target", [2.9e9, 3.0e9, 3.6e9, 4.1e9, 4.6e9])
+def test_ring_preset_in_parallel_chooses_as_one_at_a_time(monkeypatch, target):
+    def band_curve(band, vctrl):
+        return 5.0e9 - 0.21e9 * band + 8e9 * (vctrl - 0.325)
+
+    chosen = {}
+    for workers in (1, 3):
+        names = []
+
+        def fake(directory, band, vctrl, name, window=openloop.WINDOW):
+            names.append(name)
+            return band_curve(band, vctrl)
+
+        monkeypatch.setattr(openloop, "free_frequency", fake)
+        monkeypatch.setattr(openloop.blocks, "held_vctrl", lambda directory: 0.325)
+        chosen[workers] = openloop.ring_preset(Path("."), target, workers=workers), names
+    (one, one_names), (three, three_names) = chosen[1], chosen[3]
+    assert three["band"] == one["band"]
+    assert three["vctrl"] == one["vctrl"]
+    assert set(one_names) <= set(three_names)
+    assert len(three_names) == len(set(three_names))
