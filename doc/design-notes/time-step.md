@@ -117,3 +117,66 @@ Over the first five cycles after the step a 1 ps run agreed with 2 ps within 0.0
 first. The same stop at 5 ps came with the pump of 9331803, before pd and its transmission gate on iref, and
 with 20 fF on iref, with ring not bridged to an analog node, and under gear (at 2.3 ns). So the deck keeps 2 ps, which
 has run at every corner, and the CI time stays over its aim (signoff/pending, ci_time).
+
+## Loop bench run time: merged pump devices and three runs at once
+
+The settling deck still runs at 2 ps. What made it slow was the number of devices, not the step: in every
+deck of the loop bench ngspice spends over 90 % of its time evaluating BSIM-CMG devices (3.1 Newton
+iterations a time point, ring deck at tt, `rusage`). KLU in place of Sparse did not shorten a ring deck,
+and a looser reltol, abstol or chgtol cut its iterations by at most 2 %. The pump is 383 of the settling deck's
+about 460 devices, and most of them are one device repeated on the same four nodes (112 in the base
+mirror, 64, 32, 16 and 8 in the code mirrors). The settling run now carries the pump as `cp_merged`
+(tworun.merged_pump), in which every group of devices with the same nodes, model and parameters is one
+device with the group's fins: 35 devices. The cell is read from the sign-off netlist, so a changed pump
+is merged as it is drawn. This is only for the nominal deck, because a merged group takes one threshold
+draw. The hold-release bench still runs the cell.
+
+The bench also runs its block runs side by side, on at most three ngspice processes of one thread each:
+
+| Part | Before | Now |
+|---|---|---|
+| band search | one trial a run | two steps of the search a round (the trial and both trials after it), same band |
+| curve ends, local slope, first IP run | one after another | curve ends together, then both slope points and the first IP run together |
+| model's block runs (held Icp, charge, lag, reset, divider) | after the settling run | beside the settling run and the whole IP's twenty cycles |
+
+The timing run and the whole IP's twenty cycles are unchanged and still run on the cell.
+
+### Figures
+
+Both runs are `signoff sim signoff/cinch_quad.toml loop --corner tt` on the schematic, before on 57a67b3
+and after on 3475273, on this machine while five other simulations shared its eight cores. The settling
+run and the twenty cycles took about twice as long as in an earlier `make loop` on an idle machine (1012 and
+1081 s), so the minutes compare with each other and not with CI. Every figure that the bench prints is the
+same to its last digit in both runs. Of the 162 trajectory lines, two (settling cycles 83 and 84) moved by
+0.001 ps.
+
+| Figure | 57a67b3 (before) | after |
+|---|---|---|
+| band, preset vctrl | 1, 0.329695 V | the same |
+| local Kvco, free-running offset | 7.86405 GHz/V, -78705.2 Hz | the same |
+| settling run: locked, static offset, spread | 1, -0.487 ps, 0.067 ps | the same |
+| settling run: settling to 1 ps, final frequency | 172.00 ns, 3.999999 GHz | the same |
+| reference spur | -89.58 dBc | the same |
+| whole IP: count, correction, error at the first edge and at cycle 10 | 1, 1, 60.882 ps, -8.927 ps | the same |
+| largest difference from the settling run, cycles 0 to 10 | 2.252 ps | the same |
+| rise, whole IP and model (agreement_rise) | 21.612, 19.935 ns (7.76 %) | the same |
+| overshoot, whole IP and model (agreement_peak) | 11.703, 10.490 ps (10.36 %) | the same |
+| loop.locked | 1 | 1 |
+| settling run (with its timing runs) | 2349 s | 531 s |
+| preset | 12.03 min | 9.90 min |
+| loop bench | 58.85 min | 44.89 min |
+
+The settling deck of the before run (schematic, tt), run again by hand with only the pump replaced by
+`cp_merged`, gave
+fb-minus-ref errors within 0.16 fs of the cell's over all 101 cycles and vctrl within 0.03 uV, and every
+printed figure the same. At ff_cold a settling run by hand on 3475273 (schematic) with the merged pump (band 0,
+vctrl 0.337 V and Kvco from the README's ff_cold column, not a preset of its own) ran at 2 ps to its end without the 1 ps
+fallback, in 464 s, and locked (offset -0.188 ps, spread 0.003 ps). A deck of the PFD driving the cell and
+the merged pump side by side into their own filters (ideal clocks 60 ps apart, bias from zero) kept the two
+vctrl within 11 nV over 40 ns at ss_hot. The same deck stopped on its own ideal clock sources at 7 ns at tt and
+17 ns at ff_cold, with the two vctrl within 63 nV until then. The bench was not run at ss_hot or ff_cold.
+
+The whole IP's twenty cycles (101 ns of the whole IP at 2 ps) now set the bench's time, after the preset:
+2099 s here (2235 s before), and 1081 s on an idle machine. The bench therefore stays over 15 minutes a corner.
+Merging the pump in the whole IP's deck too would take about a third of its devices out, but that run is the
+IP's own netlist on trial, so we left it as drawn.
