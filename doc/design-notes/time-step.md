@@ -174,7 +174,15 @@ vctrl 0.337 V and Kvco from the README's ff_cold column, not a preset of its own
 fallback, in 464 s, and locked (offset -0.188 ps, spread 0.003 ps). A deck of the PFD driving the cell and
 the merged pump side by side into their own filters (ideal clocks 60 ps apart, bias from zero) kept the two
 vctrl within 11 nV over 40 ns at ss_hot. The same deck stopped on its own ideal clock sources at 7 ns at tt and
-17 ns at ff_cold, with the two vctrl within 63 nV until then. The bench was not run at ss_hot or ff_cold.
+17 ns at ff_cold, with the two vctrl within 63 nV until then.
+
+At ff_cold the bench on 3475273 (schematic) was stopped by hand during the whole IP's twenty cycles, for
+want of time, so it printed no figures and has no minutes. Its preset (10.11 minutes) gave band 0, vctrl
+0.337316 V, Kvco 10.0281 GHz/V and an offset of -1.4 kHz, and its settling run ran at 2 ps without the 1 ps
+fallback, in 697 s with its timing runs. Read by hand with the bench's own settled_figures, that run locked
+with a static offset of -0.183 ps, a spread of 0.003 ps, settling to 1 ps after 148.00 ns, a final 4.000001
+GHz and a spur of -94.97 dBc. The README's ff_cold column gives -0.18 ps, 0.00 ps, 148 ns and -94.97 dBc
+for the cell. The bench was not run at ss_hot.
 
 The whole IP's twenty cycles (101 ns of the whole IP at 2 ps) now set the bench's time, after the preset:
 2099 s here (2235 s before), and 1081 s on an idle machine. The bench therefore stays over 15 minutes a corner.
