@@ -258,12 +258,12 @@ C {lab_pin.sym} 380 570 0 0 {name=l189 lab=rbot}
 C {lab_pin.sym} 340 600 0 0 {name=l190 lab=vnb}
 C {lab_pin.sym} 380 630 0 0 {name=l191 lab=vss}
 C {lab_pin.sym} 380 600 0 0 {name=l192 lab=vss}
-C {asap7/pfet.sym} 600 400 0 0 {name=NPR5 model=pmos_lvt L=20n nfin=128}
+C {asap7/pfet.sym} 600 400 0 0 {name=NPR5 model=pmos_lvt L=20n nfin=512}
 C {lab_pin.sym} 620 370 0 0 {name=l193 lab=rtop}
 C {lab_pin.sym} 580 400 0 0 {name=l194 lab=vss}
 C {lab_pin.sym} 620 430 0 0 {name=l195 lab=replica}
 C {lab_pin.sym} 620 400 0 0 {name=l196 lab=vdd}
-C {asap7/nfet.sym} 600 500 0 0 {name=NNR5 model=nmos_lvt L=20n nfin=128}
+C {asap7/nfet.sym} 600 500 0 0 {name=NNR5 model=nmos_lvt L=20n nfin=512}
 C {lab_pin.sym} 620 470 0 0 {name=l197 lab=replica}
 C {lab_pin.sym} 580 500 0 0 {name=l198 lab=vdd}
 C {lab_pin.sym} 620 530 0 0 {name=l199 lab=rbot}

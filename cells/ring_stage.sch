@@ -55,27 +55,27 @@ C {lab_pin.sym} 380 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 380 300 0 0 {name=l32 lab=vss}
 T {4 x nfin=96, L=40n: PMOS starve shared by both halves, matched. No bigger than needed, since charge left on vtop between edges adds supply sensitivity} 0 -380 0 0 0.2 0.2 {}
 T {4 x nfin=96, L=40n: NMOS starve shared by both halves, matched. No bigger than needed, since charge left on vbot between edges adds supply sensitivity} 0 360 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 -100 0 0 {name=NA1 model=pmos_lvt L=20n nfin=128}
+C {asap7/pfet.sym} 0 -100 0 0 {name=NA1 model=pmos_lvt L=20n nfin=512}
 C {lab_pin.sym} 20 -130 0 0 {name=l33 lab=vtop}
 C {lab_pin.sym} -20 -100 0 0 {name=l34 lab=inp}
 C {lab_pin.sym} 20 -70 0 0 {name=l35 lab=outn}
 C {lab_pin.sym} 20 -100 0 0 {name=l36 lab=vdd}
-C {asap7/nfet.sym} 0 100 0 0 {name=NA2 model=nmos_lvt L=20n nfin=128}
+C {asap7/nfet.sym} 0 100 0 0 {name=NA2 model=nmos_lvt L=20n nfin=512}
 C {lab_pin.sym} 20 70 0 0 {name=l37 lab=outn}
 C {lab_pin.sym} -20 100 0 0 {name=l38 lab=inp}
 C {lab_pin.sym} 20 130 0 0 {name=l39 lab=vbot}
 C {lab_pin.sym} 20 100 0 0 {name=l40 lab=vss}
-C {asap7/pfet.sym} 200 -100 0 0 {name=NB1 model=pmos_lvt L=20n nfin=128}
+C {asap7/pfet.sym} 200 -100 0 0 {name=NB1 model=pmos_lvt L=20n nfin=512}
 C {lab_pin.sym} 220 -130 0 0 {name=l41 lab=vtop}
 C {lab_pin.sym} 180 -100 0 0 {name=l42 lab=inn}
 C {lab_pin.sym} 220 -70 0 0 {name=l43 lab=outp}
 C {lab_pin.sym} 220 -100 0 0 {name=l44 lab=vdd}
-C {asap7/nfet.sym} 200 100 0 0 {name=NB2 model=nmos_lvt L=20n nfin=128}
+C {asap7/nfet.sym} 200 100 0 0 {name=NB2 model=nmos_lvt L=20n nfin=512}
 C {lab_pin.sym} 220 70 0 0 {name=l45 lab=outp}
 C {lab_pin.sym} 180 100 0 0 {name=l46 lab=inn}
 C {lab_pin.sym} 220 130 0 0 {name=l47 lab=vbot}
 C {lab_pin.sym} 220 100 0 0 {name=l48 lab=vss}
-T {switches nfin=128, L=20n: as strong as the latch, so a pair has no gain for common mode and only the differential mode can run; with full gate drive they still carry several times the starve current} 0 -160 0 0 0.2 0.2 {}
+T {switches nfin=512, L=20n: with full gate drive they carry over ten times the starve current, so the starve devices set each edge} 0 -160 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 400 -100 0 0 {name=NL1 model=pmos_lvt L=20n nfin=128}
 C {lab_pin.sym} 420 -130 0 0 {name=l49 lab=vtop}
 C {lab_pin.sym} 380 -100 0 0 {name=l50 lab=outp}

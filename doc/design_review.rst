@@ -328,11 +328,11 @@ carried here with their cover. A row whose fix is not built says open.
        (ph0's periods alternate between about 250 and 340 ps), seed 6 rests in the common-mode latched state
        and seed 7 runs near 9.2 GHz with a small swing, three of eight parts at one point.
      - every figure taken from the ring's edges on such a part
-     - The stage's switches are now as strong as its latch (nfin 128 each, and 128 in the replica), so a
-       stage has no common-mode gain and the common-mode states and modes lose their loop gain. The ring
-       runs faster, and 4.0 GHz moves from band 0 to 2 into band 4 or 5. The supply TIE rises from about
-       1.1 to about 5.3 ps against the 6 ps row. The attempts and their figures are in the design note on
-       the ring's latched state.
+     - Open. Seven recorded attempts are in the design note on the ring's latched state. Switches as
+       strong as the latch (nfin 128, and 128 in the replica) take every part tried but one out of the
+       common-mode states and modes, but raise the supply TIE from about 1.1 to 5.2 and 5.4 ps at tt and
+       ss_hot against the 6 ps row and about double the ring benches' run time, so that stage is not in
+       the IP. The mode rows are pending with the failing parts named.
      - The ring seed bench (rows seed_mode, seed_period_spread and seed_pair_move): nominal and seeds 1 to 8
        at tt, ss_hot and ff_cold, at band 15 and 0.20 V, band 0 and 0.45 V and the band near 4.0 GHz at
        0.325 V, each started from the release of power-down and read over 32 cycles once the bias has

@@ -2,7 +2,7 @@
 
 The ring is four pseudo-differential stages crossed at the wrap, so along the single-ended path ph0, ph1, ..., ph7 and back to ph0 it is a loop of eight inverters. Such a loop has two latched states besides oscillation: the even nodes high and the odd nodes low, or the reverse. In both states each pair (ph0 and ph4, ph1 and ph5, ...) sits at one level, and the cross-coupled latch in each stage acts only on the difference between its two outputs, so it does nothing to pull the pair apart. Whether the state is stable depends on how strong the latches are against the inverters. At tt the ring left such states within 5 ns in earlier runs (the design note on the ring start in simulation), but at ff_cold it stays at every point run here, and under mismatch some parts reach it from an ordinary start (the design notes on the seed benches and on the ring under mismatch, design review R16).
 
-A small detector and kicker on ph0, ph4 and ph1 (cell ring_kick, one per ring) takes the nominal ring out of both states at tt, ss_hot and ff_cold. It is off in normal running and slows the ring by 0.07 to 0.18 %. It does not free every mismatched part (seed 6 at ff_cold stays latched, see the results under mismatch), and it breaks the ring's power-down (below), so it is not in the IP. The cell and its wiring are in commit 8b0f953 and were taken out again after the power-down run. The requirement that the ring has no stable state but oscillation is not met.
+A small detector and kicker on ph0, ph4 and ph1 (cell ring_kick, one per ring) takes the nominal ring out of both states at tt, ss_hot and ff_cold. It is off in normal running and slows the ring by 0.07 to 0.18 %. It does not free every mismatched part (seed 6 at ff_cold stays latched, see the results under mismatch), and it breaks the ring's power-down (below), so it is not in the IP. The cell and its wiring are in commit 8b0f953 and were taken out again after the power-down run. The requirement that the ring has no stable state but oscillation is not met. Smaller switches meet it for every part tried but one (see The switches sized against the latch), at a cost in supply rejection and run time that kept them out of the IP.
 
 ## Detector and kicker
 
@@ -179,7 +179,7 @@ mode seems to pass close to that state on every edge. This was not taken further
 
 ## The switches sized against the latch
 
-The cure that works is on the other side of the ratio. A cross-coupled latch is a negative conductance for the pair's difference and a positive one (a diode load) for its common mode. With the switches four times the latch (nfin=512 against 128) each stage still has a common-mode gain of about four, so the eight-inverter loop has gain to hold a common-mode state and to run in common-mode modes (the latched states, the 9.2 GHz mode of seed 7, and the beating mode in which the pair's two edges drift apart). With the switches as strong as the latch, a stage has no common-mode gain to speak of, and only the differential mode can grow. We got there by making the switches smaller (nfin=128), not the latch larger, because a larger latch fights every edge and slows the ring, while smaller switches take capacitance off every node and off vtop and vbot. The replica half-stage's switches follow the stage's (nfin=128), so the replica keeps the stage's current density.
+The cure that works is on the other side of the ratio. A cross-coupled latch is a negative conductance for the pair's difference and a positive one (a diode load) for its common mode. With the switches four times the latch (nfin=512 against 128) each stage still has a common-mode gain of about four, so the eight-inverter loop has gain to hold a common-mode state and to run in common-mode modes (the latched states, the 9.2 GHz mode of seed 7, and the beating mode in which the pair's two edges drift apart). With the switches as strong as the latch, a stage has no common-mode gain to speak of, and only the differential mode can grow. We got there by making the switches smaller (nfin=128), not the latch larger, because a larger latch fights every edge and slows the ring, while smaller switches take capacitance off every node and off vtop and vbot. The replica half-stage's switches follow the stage's (nfin=128), so the replica keeps the stage's current density. This stage is not in the IP (see What it costs), and the committed stage still has nfin=512 switches. Its two cells are in commit abb62d2 and were taken out again in the next commit to the ring.
 
 Every run in the table below is a scratch copy of the stage netlist (and, for the last line, of the bias) run by hand through blocks.ring_deck's deck with all eight phases saved, started as the ring bench starts (ph0 high, ph4 low), 16 ns, read over the last 8 ns, on 57a67b3, schematic. Columns are ff_cold, band 0, with 15 mV mismatch at the seeds given.
 
@@ -196,9 +196,9 @@ Every run in the table below is a scratch copy of the stage netlist (and, for th
 | 7c | switches 256, latch 192 | 6.209 GHz | 6 | 6 out of order at both |
 | 7d | switches 128 | 8.391 GHz | none | |
 | 7e | switches 96 | 8.389 GHz | (seeds 6 and 25 only) | as 7d |
-| 7f | switches 128, replica's switches 128 (taken) | 8.433 GHz | none | |
+| 7f | switches 128, replica's switches 128 | 8.433 GHz | none | |
 
-Attempts 4 to 6 are the latch ratio the obvious way, an unstarved latch and independent starve per half. A larger latch costs 17 % of the frequency at nfin=256 and 37 % at 512 and still leaves the same parts out of their mode. With the taken cell (7f) seeds 1 to 8 at band 15 at 0.20 V, band 0 at 0.45 V and band 4 at 0.325 V (4.272 GHz nominal) all run in order, with ph0's period spread at most 0.16 % and the ph0 to ph4 delay moving by at most 0.5 degrees over the last 8 ns. The cell without the replica change (7d) gave the same over seeds 1 to 16 at those three points.
+Attempts 4 to 6 are the latch ratio the obvious way, an unstarved latch and independent starve per half. A larger latch costs 17 % of the frequency at nfin=256 and 37 % at 512 and still leaves the same parts out of their mode. With 7f seeds 1 to 8 at band 15 at 0.20 V, band 0 at 0.45 V and band 4 at 0.325 V (4.272 GHz nominal) all run in order, with ph0's period spread at most 0.16 % and the ph0 to ph4 delay moving by at most 0.5 degrees over the last 8 ns. The cell without the replica change (7d) gave the same over seeds 1 to 16 at those three points.
 
 Started with the eight nodes in a common-mode latched state (even nodes at vdd and odd at vss, or the reverse, by .ic), 7d left both states and ran in order for the nominal part and seed 6 at band 0 at 0.45 V and band 15 at 0.20 V. Seed 25 did not. From the even nodes high it stayed still at both points, and from the even nodes low it ran with ph5 and ph6 out of order. Seed 25 is the part that sat in the latched state at tt in the 50-seed run of 8c9e144, and it has the largest stage skews seen here (ph1 about 45 degrees late). So the latched state is no longer stable for the parts tried except the most skewed one, and whether such a part reaches it from the release of power-down is what the ring seed bench now shows.
 
@@ -216,6 +216,12 @@ The supply rejection is the price. With the latch as strong as the switch, each 
 | switches 128, replica 128 (7f, taken) | 5.242 ps | 5.407 ps | |
 
 These are `signoff sim ... supply` runs by hand on 57a67b3 with the cells changed, schematic. The row (6 ps) holds, with little margin, and the stretch goal of 4 ps is lost. A ring that keeps its mode and its supply rejection together needs the common-mode gain taken out some other way than by the latch's fight, for example a common-mode load that does not act on the difference. That was not tried.
+
+It also costs run time. In a sign-off run of every bench on abb62d2 (stopped after 35 minutes, 8 cores), the ring bench took 22 to 27 minutes a corner against 9 to 10, and one 120 ns run of the supply bench took 1029 s at tt against about 7 minutes, so we estimate the whole CI at about 90 minutes or more. With the supply row at 5.4 of its 6 ps, the stretch goal lost, ff_cold's supply TIE not measured and CI near its limit, the stage was not taken into the IP. The ring seed bench therefore still finds the parts of the design review's R27 out of their mode (the design note on the seed benches), and the mode rows stay pending.
+
+Figures of that stopped run (schematic, abb62d2): range_low 1.6106, 1.4865 and 1.8333 GHz, range_high 8.0263, 7.6409 and 8.4333 GHz, band_overlap 58.30, 22.36 and 74.70 % at tt, ss_hot and ff_cold, and the start from a supply ramp in order at all three.
+
+The next step is a stage that keeps its switches large for supply rejection and still has no common-mode gain, so that neither the edge rate nor the run time moves. A common-mode load on each pair (two equal devices from outp and outn to one node that only the common mode moves) is the first candidate, together with a power-down that parks the ring in one differential state.
 
 ## Not run
 

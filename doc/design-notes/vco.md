@@ -18,13 +18,13 @@ In ring_stage, outn is the inverse of inp and outp the inverse of inn. phK lags 
 | Group | Devices | Why |
 |---|---|---|
 | starve, per stage | 4 x pmos_lvt and 4 x nmos_lvt, nfin=96, L=40n | matched groups, no bigger than needed, since charge left on vtop and vbot adds supply sensitivity |
-| switches, per stage | nfin=128, L=20n | as strong as the latch, so a stage has no gain for the pair's common mode and only the differential mode can run (the design note on the ring's latched state). With full gate drive they still carry several times the starve current |
-| latch, per stage | nfin=128, L=20n | keeps outp and outn complementary, on the starved rails. A larger latch slows every edge |
+| switches, per stage | nfin=512, L=20n | with full gate drive they carry over ten times the starve current |
+| latch, per stage | nfin=128, L=20n | keeps outp and outn complementary, on the starved rails |
 | band bank, per node | 8, 16, 32, 64 fF behind nmos_lvt nfin=32, 64, 128, 256 | the span covers passives at 0.85 and 1.15 on either silicon, and every bit has the same RC (the design note on the corners' crossings) |
 | reference | constant-gm, 4 x nfin=32 against 4 x nfin=256, L=40n, 312.5 Ohm | a ratio of 8 puts about 0.1 V on the resistor |
 | control | 4 x nmos_lvt nfin=64 on vctrl with 156.25 Ohm degeneration, PMOS mirror 4 x nfin=64 | adds to 4 x nfin=128 from the reference into the master |
 | master | 4 x nmos_lvt nfin=128, L=40n, diode, 15.8 pF to vss | drives every NMOS starve gate |
-| replica | a half-stage as large as one half of a stage (starve 4 x nfin=96, switches nfin=128), both switches on | same current density as the ring |
+| replica | a half-stage as large as one half of a stage (starve 4 x nfin=96, switches nfin=512), both switches on | same current density as the ring |
 | OTA | pmos_slvt pair 4 x nfin=256 a side, tail 4 x nfin=96, NMOS mirror 4 x nfin=64, all L=40n | holds the replica node at nbias |
 | decoupling | 8.3 pF from vpb to vdd, 1.23 pF from vpb to vss | dominant pole of the replica loop |
 | ripple phase | 4.7 fF from pbias and from pc to vss | holds the reference's lag on supply ripple |
@@ -38,8 +38,6 @@ The OTA drives vpb until the replica's PMOS current equals its NMOS current with
 The ring's frequency follows vdd far less than a bare ring does, for three reasons. Every edge is set by the starve current. The next stage switches a threshold away from the rail that the edge starts from, so the swing does not enter the period. The NMOS current is mirrored from vctrl and a reference, both referenced to vss. The remaining terms, and the capacitor on vnb that removes the bias's edge shift at 100 MHz, are in doc/design-notes/ring-supply-rejection.md.
 
 ## Results
-
-The table below is of the first ring, whose switches were four times the latch (nfin=512). The present ring runs about 60 % faster at band 0 and 14 % faster at band 15, puts 4.0 GHz in band 4 or 5, and adds about 5.3 ps of supply TIE where the first added about 1.1 ps. Its figures are in the README and in the design note on the ring's latched state.
 
 The ring testbench runs every band at vctrl 0.20, 0.325 and 0.45 V, each point its own 6 ns run read over its last 2.5 ns (longer for a band too slow to give four periods there), and a start-up from a 100 ps supply ramp in band 7, a 7 ns run checked from 6 to 7 ns. The supply testbench picks the band by the same binary search as the sequencer, counting at the vctrl that the hold switch holds, finds the vctrl that gives 4.0 GHz, and compares two 120 ns runs with and without 5 mV at 100 MHz on the ring and buffer supply.
 
