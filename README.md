@@ -86,6 +86,21 @@ also moves the ring's frequency at a fixed band and vctrl, by up to 36 % (1.911 
 seed 1) in runs by hand on the bias before its reference amplifier, and the bench measures every seed at its own frequency without retuning (the design note on the
 quadrature bench).
 
+The ring seed bench reads every part's mode at three points, each started from the release of power-down and
+read over 32 cycles once the bias has settled (the design note on the seed benches). In the clean-clone CI run
+of acaecef (schematic, nominal and seeds 1 to 8) the ring does not run in its one wanted mode on every part:
+
+| Corner | band near 4.0 GHz at 0.325 V | part-points that fail | worst period spread | worst pair move | failing parts |
+|---|---|---|---|---|---|
+| tt | 1 | 2 | 0.122 % | 0.197 deg | seed 6 latched at the mid and fast points |
+| ss_hot | 3 | 3 | 0.080 % | 0.078 deg | seed 6 latched at the mid and fast points, seed 7 latched at the fast point |
+| ff_cold | 0 | 6 | 34.37 % | 101.0 deg | seed 6 latched at the mid and fast points, seed 1 beating and seed 4 out of order at the mid point, seed 7 out of order at both |
+
+The mode rows (seed_mode, seed_period_spread, seed_pair_move) are pending. Switches as strong as the stage latch
+take every part tried but one into the wanted mode, but raise the supply TIE to 5.2 and 5.4 ps at tt and ss_hot
+and about double the ring benches' run time, so they are not in the IP (the design note on the ring's latched
+state, seven recorded attempts). The 50-seed run of the new bench has not been made.
+
 Over 50 seeds (the ring half of `make seeds`, commit 8c9e144, schematic) the ring's frequency at a fixed band and
 vctrl spreads far past the 4 % budget of the architecture's Mismatch section:
 
@@ -357,7 +372,7 @@ switch in the same bench.
 | quadrature | before trim: the band and vctrl for 3.0 and 4.0 GHz by the sequencer's search on the ring with its IP loads, without mismatch, then that deck without mismatch and with seeds 1 to 4 at 15 mV, trims at mid code, each run 10 ns from the bias's operating point at a 2 ps step and read over the next 8 clk0 cycles: the four rising-edge spacings clk0 to clk90 to clk180 to clk270 to clk0 and each clock's duty at half supply. The calibration part is not built |
 | supply | ring and buffers with vctrl held from vss at 4.0 GHz, 120 ns with and without 5 mV at 100 MHz on vdd, at a 2 ps step (1.5 ps on ff models) |
 | power | whole IP released into lock at 4.0 GHz, mean vdd power over the last 8 of 10 reference cycles |
-| ring_seeds | the ring bench's deck at band 15 and 0.20 V and at band 0 and 0.45 V, nominal and with seeds 1 to 8 at 15 mV: the highest slow end and the lowest fast end over seeds, and their spread |
+| ring_seeds | nominal and seeds 1 to 8 at 15 mV, at band 15 and 0.20 V, band 0 and 0.45 V, and the band that the search finds for 4.0 GHz at 0.325 V on the nominal part, each started from the release of power-down and read over 32 cycles of ph0 once vnb and vpb have settled within 0.1 mV: the frequency, the spread of ph0's period, each complementary pair's delay and how far it moves from cycle to cycle, and whether the eight phases rise in order; every failing part is named, and the range ends and their spread come from the same runs (the design note on the seed benches) |
 | loop_seeds | seeds 1 to 8, each retuned as the loop would retune it: the band search at the held vctrl, every band it can leave run at 0.20 V and 0.45 V for its locked vctrl and local Kvco, the pump's Icp of every code at rest, and the z-domain loop of every channel with the nominal part's control lag; the worst crossover and margin over channels and seeds, the bands that miss their channel, and the pump's spread (doc/design-notes/seed-benches.md) |
 | loop | open-loop runs for the band and vctrl preset, then two runs released from the preset into a 60 ps phase error: 400 ns of the loop with behavioural ring and divider, and twenty reference cycles of the whole IP on transistors, whose first ten judge lock and whose response is compared with the z-domain model's from the same start, the model carrying the ring's control lag measured at the preset |
 
@@ -386,41 +401,40 @@ stopped at 2 ps, because an inverter output in the bench's deck that drove nothi
 at ff and -40 C; every such net now carries a wire or pin load, and the whole IP's deck at ff_cold still
 stops at 3 ps and above, so the plan's 4 ps step is out of reach there (the time-step design note). The
 supply bench and the model bench's noise runs of the ring still take 1.5 ps on ff models. The whole IP's twenty cycles
-run as a second ngspice process beside the settling run and the model's block runs, so the loop bench uses
-two cores for most of its time.
+run as a second ngspice process beside the settling run, and the model's block runs as a third, so the loop
+bench uses three cores for most of its time. The settling run carries the pump with each group of repeated
+devices merged into one device of the group's fins (35 devices against 383), which gives the same figures
+without mismatch; the whole IP's run keeps the pump as drawn (the design note on time steps).
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 7fd92ec (64.7 minutes,
-SIGNOFF OPEN), where `signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running.
-It gave the same figures as the run of 1f69f39 above (53.1 minutes), and every bench but ring_seeds took 13 to
-25 % longer;
-the code between the two differs only by a refactor of the ring runs. Each figure is the time from a bench's
-start to its end, read from its log files. Each bench's time-out in signoff/cinch_quad.toml is at least 2.5
-times its longest corner in either run. Four bench runs stopped early on a mismatched part (marked), so a run
-in which they finish will take longer (pending ci_time).
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of acaecef (107.6 minutes,
+SIGNOFF OPEN, 571 tests passed), where `signoff run` runs up to eight bench runs at once on 8 cores, with nothing
+else running. Each figure is the time from a bench's start to its end, read from its run folder. Every bench
+took about twice as long as in the run of 7fd92ec (64.7 minutes), benches whose decks did not change too, and
+three loop benches of three ngspice processes each shared the 8 cores with the rest, so much of the rise is
+this machine and the load, which were not measured apart. Each bench's time-out in signoff/cinch_quad.toml is
+2.5 times its longest corner here.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 9.2 min | 8.8 min | 10.1 min | 40 min |
-| supply | 15.4 min | 14.7 min | 20.3 min | 51 min |
-| quadrature | 12.6 min | 10.8 min | 11.3 min (stopped) | 32 min |
-| power | 24.8 min | | | 67 min |
-| loop | 39.4 min | 39.3 min | 40.0 min | 100 min |
-| model | 22.8 min | 22.8 min | 27.6 min | 73 min |
-| ring_seeds | 2.0 min | 2.0 min | 2.5 min (stopped) | 20 min |
-| loop_seeds | 15.6 min (stopped) | 23.7 min | 7.5 min (stopped) | 72 min |
-| model_kat, logic | 0.0 min, 0.2 min | | | 2 min, 3 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 64.7 min | | | |
+| ring | 16.7 min | 16.9 min | 21.1 min | 53 min |
+| supply | 30.4 min | 29.2 min | 40.7 min | 102 min |
+| quadrature | 21.3 min | 19.4 min | 22.8 min | 57 min |
+| power | 50.7 min | | | 127 min |
+| loop | 62.9 min | 59.6 min | 61.5 min | 160 min |
+| model | 44.0 min | 43.2 min | 56.0 min | 140 min |
+| ring_seeds | 26.5 min | 16.1 min | 16.8 min | 67 min |
+| loop_seeds | 34.5 min (stopped) | 45.3 min | 17.8 min (stopped) | 114 min |
+| model_kat, logic | 0.0 min, 0.5 min | | | 2 min, 3 min |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 107.6 min | | | |
 
-In this run the loop benches started 22 minutes in and took 40 minutes a corner, against 26 minutes from
-12 minutes in for 8b0f953 (39.9 minutes in all), before the model's control-lag runs. Every bench ran longer
-than in that run, including benches the lag does not touch (ring 71 %, supply 54 %, quadrature 57 % at their
-longest corner), and the tree before the refactor took 18 % less time in the run of 1f69f39 three hours earlier, so much of it
-is this machine's speed, whose cause was not measured. The lag runs add one ring run to the loop bench and two or
-three to the model and loop seed benches. The whole IP's twenty cycles and the settling run still run
-side by side as two ngspice processes. A coarser step for the settling run was tried and does not hold (the
-design note on time steps).
+Sign-off starts the benches in the order of their rows, and the locked rows put the loop bench after the ring,
+model, supply, quadrature and power benches, so it started 41 to 45 minutes in and the seed benches later still.
+The loop bench's settling run now carries the merged pump (the design note on time steps), which took a loop
+bench at tt from 58.85 to 44.89 minutes with every figure the same in runs by hand on a shared machine, so the
+whole IP's twenty cycles are now its floor. The whole run is over the 45 minutes aimed at and near the
+120-minute limit of a CI run (pending ci_time).
 
 ## Design review
 
