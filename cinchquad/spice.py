@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from cinchquad import parallel
+
 
 class SimulationError(Exception):
     pass
@@ -141,17 +143,63 @@ def write_spiceinit(directory):
     os.replace(spare, path)
 
 
+def cell_netlist(path):
+    """Whether an included file is a netlist of the cells: sign-off's, or one under build/netlist."""
+    path = Path(path)
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist and path == Path(netlist):
+        return True
+    return path.parent == ROOT / "build" / "netlist" and path.suffix == ".sp"
+
+
+def merged_cells(deck, directory):
+    """The deck on copies of its cell netlists with parallel devices merged, where it may be.
+
+    Each merged copy is written into the run's folder, whole, since several
+    threads may run decks there at once. A deck with mismatch or a device
+    probe comes back as it was (parallel.mergeable).
+    """
+    if not parallel.mergeable(deck, os.environ.get("SIGNOFF_HEADER")):
+        return deck
+    if os.environ.get("SIGNOFF_MISMATCH_SIGMA"):
+        return deck
+    lines = deck.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == ".control":
+            break
+        if len(words) < 2 or words[0].lower() != ".include":
+            continue
+        source = Path(words[1].strip("'\""))
+        if not cell_netlist(source):
+            continue
+        cells = parallel.inlined_lines(source)
+        merged = parallel.merged_parallel(cells)
+        if parallel.device_count(merged) == parallel.device_count(cells):
+            continue
+        text = f"* {source.name} with its parallel devices merged\n" + "\n".join(merged) + "\n"
+        target = Path(directory) / f"merged_{source.stem}.spice"
+        if not target.exists() or target.read_text() != text:
+            spare = target.with_name(f"{target.name}.{os.getpid()}.{threading.get_ident()}")
+            spare.write_text(text)
+            os.replace(spare, target)
+        lines[index] = f'.include "{target}"'
+    return "\n".join(lines) + ("\n" if deck.endswith("\n") else "")
+
+
 def run(deck, directory, name, timeout=None):
     """Run one deck in batch mode and return its log text.
 
     ASAP7 runs can stop early and still exit 0, so callers must check that
     every measure they need is present (see measures()) and read waveforms
-    through read_wrdata, which checks the stop time.
+    through read_wrdata, which checks the stop time. A deck without mismatch
+    runs on its cells with parallel devices merged (merged_cells).
     """
     directory = Path(directory)
     for path in stale_outputs(deck, directory, name):
         path.unlink(missing_ok=True)
     write_spiceinit(directory)
+    deck = merged_cells(deck, directory)
     deck_path = directory / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = directory / f"{name}.log"

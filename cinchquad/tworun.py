@@ -1,9 +1,7 @@
 """Settling run of the two-run method: pump, detector and filter on transistors, ring and divider behavioural."""
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -25,10 +23,6 @@ STEP = "2p"
 HOLD_DELAY = 50e-12
 HOLD_EDGE = 15e-12
 
-# The pump's mirrors repeat one device up to 112 times on the same nodes. The
-# settling run carries each such group as one device of their summed fins,
-# which BSIM-CMG scales exactly, at about a third of the run's time.
-MERGED_PUMP = "cp_merged"
 
 
 def vco_table(point):
@@ -49,97 +43,13 @@ def vco_table(point):
     return voltages, frequencies
 
 
-def cell_lines(name, path=None):
-    """Lines of one subcircuit, .subckt to .ends, with continuation lines joined.
-
-    The subcircuit is looked for in path, the sign-off netlist or
-    build/netlist/<name>.sp, following .include lines.
-    """
-    if path is None:
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        path = Path(netlist) if netlist else spice.ROOT / "build" / "netlist" / f"{name}.sp"
-    found = _cell_lines(Path(path), name.lower(), set())
-    if found is None:
-        raise spice.SimulationError(f"no subcircuit {name} in {path}")
-    return found
-
-
-def _cell_lines(path, name, seen):
-    if path in seen or not path.exists():
-        return None
-    seen.add(path)
-    joined = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    inside = []
-    for line in joined:
-        words = line.split()
-        key = words[0].lower() if words else ""
-        if key == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            inside = [line]
-        elif inside:
-            inside.append(line)
-            if key == ".ends":
-                return inside
-        elif key == ".include" and len(words) > 1:
-            found = _cell_lines(path.parent / words[1].strip("'\""), name, seen)
-            if found is not None:
-                return found
-    if inside:
-        raise spice.SimulationError(f"subcircuit {name} in {path} has no .ends")
-    return None
-
-
-def merged_parallel(lines, name):
-    """A subcircuit renamed to name, with every group of parallel devices as one.
-
-    Devices (N lines) that share all four nodes, the model and every parameter
-    but an integer nfin become one device with the group's summed fins, in the
-    place of the group's first. For decks without mismatch only, since the
-    group then takes one threshold draw instead of one each.
-    """
-    header = lines[0].split()
-    if len(header) < 2 or header[0].lower() != ".subckt":
-        raise ValueError("the lines do not begin with a .subckt line")
-    merged = [" ".join([header[0], name] + header[2:])]
-    groups = {}
-    for line in lines[1:]:
-        words = line.split()
-        fins = [k for k, word in enumerate(words) if word.lower().startswith("nfin=")]
-        key = None
-        if words and words[0][0] in "Nn" and len(words) > 6 and len(fins) == 1:
-            count = words[fins[0]].split("=", 1)[1]
-            if count.isdigit() and int(count) > 0:
-                key = tuple(words[1:fins[0]] + words[fins[0] + 1:])
-        if key is None:
-            merged.append(line)
-        elif key in groups:
-            index = groups[key]
-            first = merged[index].split()
-            first[fins[0]] = f"nfin={int(first[fins[0]].split('=', 1)[1]) + int(count)}"
-            merged[index] = " ".join(first)
-        else:
-            groups[key] = len(merged)
-            merged.append(" ".join(words))
-    return merged
-
-
-def merged_pump():
-    """The pump cell with its parallel devices merged, as subcircuit MERGED_PUMP."""
-    return "\n".join(merged_parallel(cell_lines("cp"), MERGED_PUMP))
-
-
 def settling_deck(point, title, stop, ref_edges=(), release=None, data_file=None,
-                  saves=(), tstep=STEP, driver_delay=DRIVER_DELAY, hold=None, pump="cp"):
+                  saves=(), tstep=STEP, driver_delay=DRIVER_DELAY, hold=None):
     """Deck of the settling run, from the same preset and reference as the transistor loop.
 
     With hold given, the transistor hold switch holds vctrl from point["vctrl"]
     in place of the bench's preset, and hold clears the PFD as in pll. hold is
     then the time at which hold's source falls, or math.inf to hold throughout.
-    pump is the pump's subcircuit, the cell or MERGED_PUMP.
     """
     vdd = spice.corner_value("vdd", 0.7)
     voltages, frequencies = vco_table(point)
@@ -153,10 +63,6 @@ def settling_deck(point, title, stop, ref_edges=(), release=None, data_file=None
     cells = ("pfd", "lock_sampler", "cp", "lpf") + (() if hold is None else ("hold_switch",))
 
     lines = [f"* {title}", spice.corner_header(), spice.leaf_cells(*cells)]
-    if pump == MERGED_PUMP:
-        lines.append(merged_pump())
-    elif pump != "cp":
-        raise ValueError(f"no pump subcircuit {pump}")
     lines += ["Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", "Iref vdd iref 20u"]
     lines += ipdeck.reference_driver(ref_edges, vdd)
 
@@ -164,7 +70,7 @@ def settling_deck(point, title, stop, ref_edges=(), release=None, data_file=None
     clear = "0" if hold is None else "hold"
     lines += [f"xpfd ref fb {clear} up upb dn dnb vdd 0 pfd",
               "xsampler ref fb up dn phase_ok vdd 0 lock_sampler",
-              f"xpump up upb dn dnb {band} iref 0 vctrl vdd 0 {pump}",
+              f"xpump up upb dn dnb {band} iref 0 vctrl vdd 0 cp",
               "xfilter vctrl 0 lpf"]
 
     # behavioural ring and divider, fitted to this corner's runs
@@ -244,7 +150,7 @@ def timing_edges(directory, name, vdd):
     return fb_edges, openloop.fb_delay(measure.rising_edges(t, ring, 0.5 * vdd), fb_edges)
 
 
-def timed_driver(directory, point, name, hold=None, pump="cp"):
+def timed_driver(directory, point, name, hold=None):
     """Timing run with the reference held low; returns fb's edges, the ring-to-fb delay and the driver delay.
 
     The timing run is repeated once with the fb driver's own delay where the
@@ -256,7 +162,7 @@ def timed_driver(directory, point, name, hold=None, pump="cp"):
     for attempt in range(2):
         _run(directory, f"{name}_timing", point=point, title=title,
              stop=openloop.TIMING_STOP, data_file=f"{name}_timing.dat",
-             saves=("v(fb)", "v(ring)"), driver_delay=driver_delay, hold=hold, pump=pump)
+             saves=("v(fb)", "v(ring)"), driver_delay=driver_delay, hold=hold)
         fb_edges, delay = timing_edges(directory, name, vdd)
         if abs(delay - point["fb_delay_s"]) <= DELAY_TOLERANCE:
             break
@@ -264,14 +170,13 @@ def timed_driver(directory, point, name, hold=None, pump="cp"):
     return fb_edges, delay, driver_delay
 
 
-def settling_run(directory, point, phase_error, stop, name="settling", pump=MERGED_PUMP):
+def settling_run(directory, point, phase_error, stop, name="settling"):
     """Timing run, then the loop released into the phase step; as closed_loop returns it."""
-    fb_edges, delay, driver_delay = timed_driver(directory, point, name, pump=pump)
+    fb_edges, delay, driver_delay = timed_driver(directory, point, name)
     edges, release, step = openloop.reference_edges(fb_edges, phase_error, stop)
     saves = ("v(ref)", "v(fb)", "v(ring)", "v(vctrl)")
     _run(directory, name, point=point, title="settling", stop=stop, ref_edges=edges,
-         release=release, data_file=f"{name}.dat", saves=saves, driver_delay=driver_delay,
-         pump=pump)
+         release=release, data_file=f"{name}.dat", saves=saves, driver_delay=driver_delay)
     t, waves = spice.read_wrdata(directory / f"{name}.dat", len(saves), stop)
     return t, waves, release, step, delay
 
