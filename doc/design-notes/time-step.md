@@ -188,3 +188,88 @@ The whole IP's twenty cycles (101 ns of the whole IP at 2 ps) now set the bench'
 2099 s here (2235 s before), and 1081 s on an idle machine. The bench therefore stays over 15 minutes a corner.
 Merging the pump in the whole IP's deck too would take about a third of its devices out, but that run is the
 IP's own netlist on trial, so we left it as drawn.
+
+## Whole-IP decks at 4 and 5 ps
+
+The loop and power benches still run every deck of the whole IP at 2 ps, because `.tran 2p` also caps
+ngspice's step. At 4 GHz, 5 ps would give 50 points a cycle and cut the
+cycles deck, the longest run in CI, to a fraction of its time. We tried it on the decks that the clean-clone
+CI run of acaecef wrote (schematic; the netlists of b2ab277 are the same), run by hand with the `.tran` line changed and nothing else unless the table says so,
+one thread each, while six other simulations shared the machine. ipdeck.FF_STEP (1.5 ps) reaches none of these
+decks, since run_ip always passes openloop.STEP. It is used only by ip_deck without a step, the vctrl ripple
+bench and the noise kicks.
+
+| Deck | Corner | Step | Change | Result | Run |
+|---|---|---|---|---|---|
+| cycles | tt | 5 ps | none | stopped at 0.316 ns | 42 s |
+| cycles | ff_cold | 5 ps | none | stopped at 0.198 ns | 32 s |
+| timing | tt | 5 ps | none | stopped at 0.316 ns | 14 s |
+| timing | ff_cold | 5 ps | none | stopped at 0.198 ns | 13 s |
+| timing | tt, ff_cold | 5 ps | `.option itl4=100` | stopped at 0.316 and 0.198 ns | 8, 15 s |
+| cycles, to 0.6 ns (two runs) | tt | 5 ps | every vector saved, ngspice debug output | stopped at 0.316 ns | |
+| cycles, to 1.5 ns | tt | 5 ps | 0.15 fF on iref | stopped at 1.021 ns | 48 s |
+| cycles, to 1.5 ns | tt | 5 ps | 0.15 fF on iref, fb, ref and refb | stopped at 1.021 ns | 41 s |
+| timing | ff_cold | 4 ps | none | stopped at 0.524 ns | 16 s |
+| cycles | ff_cold | 5 ps | reference source given a flat point every 10 ps up to 3 ns | stopped at 0.594 ns | 61 s |
+| cycles | tt | 4 ps | none | ran through the release, stopped at 33.656 ns | 470 s |
+
+So the step constants stay at 2 ps. Every stop was "timestep too small ... trouble with node iref".
+
+### Why every retry fails
+
+iref is the first free node of the deck (the current source is its third line), so ngspice names it whenever
+the solution is NaN everywhere. It is not the cause. The last point that ngspice accepted before the stop is
+clean: in the tt run that saved every vector, all 2707 node voltages (the devices' internal nodes included)
+are finite and lie between -0.36 and 1.03 V. From that point ngspice cut the step by eight each time, down
+to 6e-24 s, and every retry gave NaN. A step that short cannot go wrong from a clean start, so the retries do not start from
+that point. ngspice's OSDI interface, which runs BSIM-CMG, evaluates every device at the previous Newton
+iterate, and it does nothing of its own on the first iteration after a rejected step, where ngspice's built-in
+models take their voltages from the accepted states. So a NaN, or a runaway iterate that later gives NaN, in
+one failed Newton attempt is carried into every retry. ngspice-45's convergence test does flag a NaN node
+(its debug output prints "node iref is nan" on each attempt), so the NaN is not accepted as converged, as we
+had suspected. It is carried, not accepted. Allowing 100 Newton iterations a point in place of 10 did not move
+the stop, so the first attempt does not fail for want of iterations.
+
+### What gives the first NaN
+
+This was not found. What the runs show:
+
+- Every stop at tt and ff_cold came within the first nanosecond of the `uic` start at 4 and 5 ps, except the
+  4 ps run at tt, which stopped 84 ps after the fifth reference edge past the release.
+- The timing deck (pll, reference held low) and the cycles deck (cinch_quad) stopped at the same instant, so
+  neither the quadrature detector nor the reference edges take part at the start.
+- 0.15 fF on iref moved the stop at tt from 0.316 to 1.021 ns. The same wire on fb, ref and refb as well
+  changed nothing more, so those three nets play no part at the start.
+- With a flat point on the reference source every 10 ps over the first 3 ns, ngspice's breakpoints cut the
+  step to 1 ps after each point and keep every step inside the 10 ps, and ff_cold still stopped, at
+  0.594 ns. So it is not one long step over a fast edge. Together with the tap buffer that stopped at 3 ps but not at 2 or 5 ps (the section on the ff
+  decks above), this suggests a Newton matrix that turns nearly singular at particular steps, on a node
+  with little linear capacitance, followed by the carried NaN above. We have not shown this.
+- A single nmos_lvt and pmos_lvt at ff_cold gave finite currents at DC with gate and drain anywhere from
+  -100 to 100 V, so an ordinary overshoot of a few volts does not give the NaN.
+
+Two things seen at the start are worth knowing for a later attempt. The replica bias's pd_b, which is in the
+start state at 0.7 V, is at 1.03 V at the first point and still at 0.78 V at 0.32 ns (tt). The devices'
+internal nodes start at zero because `.ic` cannot reach them, and pd_b drives the 1024 fins of NQS2 from a
+two-fin inverter, so it recovers slowly. And at 5 ps the trapezoidal rule rings on every logic node after its
+edge (spare5 gives 0.51, 0.74, 0.68, 0.72 and 0.69 V on successive points).
+
+### Accuracy at 4 ps
+
+The 4 ps run at tt also shows that a coarser step moves the figures. Over 6 to 14 ns, before the release,
+clk0 ran at 3.999543 GHz against 4.000499 GHz in the CI run's 2 ps deck, 0.024 % apart, which is over the
+0.01 % allowed for the preset (the earlier 4 ps run gave 0.035 %, section on the ff decks above). The
+fb-minus-ref errors at the five edges before the stop are 4.6 to 5.4 ps later than at 2 ps (65.86 against
+60.88 ps at the first edge). Part of that comes from placing the reference from the 2 ps timing run. In the
+bench both runs would use one step, but the frequency error stays. The 4 ps run took 470 s for 33.7 ns
+(14 s/ns), and the CI run's 2 ps deck 3011 s for 101 ns (30 s/ns) under CI's own load, which is not a like
+for like comparison.
+
+### What was not run
+
+Nothing ran at ss_hot. The power deck, the preset's ring decks (search, curve and pair), the refine deck and
+the settling deck were not tried at a coarser step, and no 2 ps deck was run on this machine for a fair time
+comparison. A later attempt could cut pll down block by block at 5 ps, since a stop now comes within a
+nanosecond (under a minute a run), and would also need to bring the frequency within 0.01 % of 2 ps. Note that
+ipdeck.STEP also sets the quadrature bench's step (through openloop.STEP) and the noise kicks, so the loop and
+power benches would need a step constant of their own.
