@@ -34,7 +34,6 @@ class Part:
                                                    seed=self.seed, window=window)
         return self.runs[key]
 
-
     def mode(self, code, vctrl, settle, floor, step=blocks.RING_STEP):
         """How the part runs after the release at one band and vctrl, run once."""
         key = ("mode", int(code), round(float(vctrl), 6))

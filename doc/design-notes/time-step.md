@@ -273,3 +273,43 @@ comparison. A later attempt could cut pll down block by block at 5 ps, since a s
 nanosecond (under a minute a run), and would also need to bring the frequency within 0.01 % of 2 ps. Note that
 ipdeck.STEP also sets the quadrature bench's step (through openloop.STEP) and the noise kicks, so the loop and
 power benches would need a step constant of their own.
+
+## Parallel devices merged in every deck without mismatch
+
+Since the step could not be coarsened, we took the devices out instead. ngspice spends most of its time
+evaluating BSIM-CMG devices, and many of the cells repeat one device on the same four nodes: the pump's
+mirrors (383 devices, 35 once merged), the replica bias's branches (103, 40) and the ring stage's starve
+devices (16, 10). Every deck that `spice.run` starts without mismatch now includes a copy of its cell
+netlists in which each such group is one device with the group's summed fins (cinchquad/parallel.py). The
+settling run's merged pump was the first case of this, and the whole IP's decks, the ring decks and the
+pump's charge runs now take the same path. The whole IP goes from about 1140 devices to about 700.
+
+A device merges only with devices that share its four nodes and model, and whose only other parameters are
+L and the threshold-shift expression, each the same. An m= or an area, which are totals, keeps a device apart,
+and so does a device outside a subcircuit. A deck keeps every device when it sets mismatch_sigma (every seed
+deck does, through `spice.with_mismatch`), when the sign-off header or environment sets it, when it reads a
+device by an @ probe (the pump's rest deck), or when it runs a noise analysis, whose output names each
+device. A layout-extracted netlist gives parallel devices their own nets, so they would stay apart there.
+
+Decks from the clean-clone CI run of acaecef (schematic), run by hand on the cells as drawn and merged, one
+thread each on a shared machine:
+
+| Deck | Cells | Merged | Time (user) | Figure |
+|---|---|---|---|---|
+| ring, band 0 at 0.45 V, tt | 199 devices in the ring | 112 | 14.0 s, 9.6 s | 5.466656 and 5.466663 GHz, the same 2408 time points |
+| pump charge against phase error, code 1, tt | 383 in the pump | 35 | 320 s, 64 s | the ten charges within 0.01 aC |
+| whole IP's timing deck, 20 ns, tt | about 1140 | about 700 | 278 s, 136 s | clk0 and fb edges within 6 fs |
+
+Then the benches at tt on 736896a (schematic, `signoff sim signoff/cinch_quad.toml BENCH --corner tt`, four
+at once beside a 50-seed run of six ngspice processes, so the minutes compare only roughly with CI's):
+
+| Bench | Minutes (CI run of acaecef) | Minutes, merged | Rows |
+|---|---|---|---|
+| ring | 16.7 | 8.9 | range_low 1.6038, range_high 5.4667 GHz, overlap 83.04 %, all the same |
+| model | 44.0 | 14.4 | jitter 2.95338 and 2.95367 ps, crossover and margin the same to 0.0001, lock time the same |
+| supply | 30.4 | 11.0 | supply_tie 1.412 and 1.407 ps |
+| loop | 62.9 | 28.3 | agreement_rise 7.76 %, agreement_peak 10.36 %, spur -89.58 dBc, all the same |
+
+In the loop bench the preset's vctrl is the same to its six digits and Kvco moves by 0.001 %. The whole IP's
+twenty cycles moved by at most 8 fs at the first edge and cycle 10 (60.877 and -8.935 against 60.882 and
+-8.927 ps), and its rise and overshoot by 6 fs. The twenty cycles took 22.2 minutes, the preset 6.0.

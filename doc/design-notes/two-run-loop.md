@@ -15,10 +15,10 @@ next fb edge, and the preset keeps the band curve's slope and curvature at the p
 ## Settling run
 
 The phase detector, lock sampler, charge pump and loop filter are the transistor cells. The pump's mirrors
-repeat one device on the same four nodes up to 112 times, and the settling run carries each such group as
-one device with the group's fins (`tworun.merged_pump`, 383 devices down to 35). BSIM-CMG scales a device's
-currents and charges with nfin, and the run's trajectory is the cell's within 0.2 fs (the time-step note).
-The deck has no mismatch, which the merged devices could not carry. The ring is an
+repeat one device on the same four nodes up to 112 times, and the settling run, like every deck without
+mismatch, carries each such group as one device with the group's fins (383 devices down to 35 in the pump).
+BSIM-CMG scales a device's currents and charges with nfin, and the run's trajectory is the cell's within
+0.2 fs (the time-step note, section on parallel devices). The ring is an
 XSPICE `d_osc` whose table is the band's quadratic over the control window, moved to pass exactly through the
 frequency the whole IP ran at in its timing run, so the run starts with the transistor loop's own frequency
 offset. A `d_fdiv` divides by N with the IP's divider delay, and fb reaches the detector through an inverter
