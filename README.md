@@ -99,7 +99,17 @@ of acaecef (schematic, nominal and seeds 1 to 8) the ring does not run in its on
 The mode rows (seed_mode, seed_period_spread, seed_pair_move) are pending. Switches as strong as the stage latch
 take every part tried but one into the wanted mode, but raise the supply TIE to 5.2 and 5.4 ps at tt and ss_hot
 and about double the ring benches' run time, so they are not in the IP (the design note on the ring's latched
-state, seven recorded attempts). The 50-seed run of the new bench has not been made.
+state, seven recorded attempts). Over 50 seeds (the ring half of `make seeds` on b2ab277, schematic) the
+failures are the same among seeds 1 to 8, and more parts fail than the 8 seeds show:
+
+| Corner | parts that fail | part-points that fail: latched, out of order, beating | worst period spread, pair move of those that run |
+|---|---|---|---|
+| tt | 8 of 50 | 17 of 150: 13, 4, 0 | 0.153 %, 0.232 deg |
+| ss_hot | 6 of 50 | 11 of 150: 11, 0, 0 | 0.094 %, 0.186 deg |
+| ff_cold | 19 of 50 | 37 of 150: 18, 17, 9 | 0.494 %, 1.975 deg |
+
+The design note on the seed benches names every failing part and gives the frequency spread at the window's
+ends from the same run.
 
 Over 50 seeds (the ring half of `make seeds`, commit 8c9e144, schematic) the ring's frequency at a fixed band and
 vctrl spreads far past the 4 % budget of the architecture's Mismatch section:

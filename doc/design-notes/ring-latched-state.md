@@ -223,6 +223,12 @@ Figures of that stopped run (schematic, abb62d2): range_low 1.6106, 1.4865 and 1
 
 The next step is a stage that keeps its switches large for supply rejection and still has no common-mode gain, so that neither the edge rate nor the run time moves. A common-mode load on each pair (two equal devices from outp and outn to one node that only the common mode moves) is the first candidate, together with a power-down that parks the ring in one differential state.
 
+Over 50 seeds from the release of power-down (the ring half of `make seeds` on b2ab277, schematic, the design
+note on the seed benches), the present cell leaves 8, 6 and 19 of 50 parts out of their mode at tt, ss_hot and
+ff_cold. Of the 65 failing part-points over the three corners, 42 are latched, with ph0 and ph4 resting
+together anywhere from 0.04 to 0.66 V, and the rest run out of order or beat at ff_cold, apart from four out of
+order at tt.
+
 ## Not run
 
 - The stronger latch was tried only on seed 6 at ff_cold (above), not on the nominal part's points or at tt and ss_hot.

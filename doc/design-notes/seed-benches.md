@@ -109,6 +109,46 @@ The three unreachable bands are seed 1's band 0 (3.891 GHz at the top of the win
 
 ## Fifty seeds
 
+### The ring's mode over fifty seeds
+
+`benches/seeds_sweep.py --seeds 50 --workers 2 --bench ring_seeds --corner C` (the ring half of `make seeds`)
+ran once at each corner on commit b2ab277 (schematic), the three corners side by side with other simulations
+on the machine, in 66 to 67 minutes each. It reads every part at the bench's three points, each from the release of power-down, and keeps going
+past a failed part. The counts are of part-points (three a part) and of parts; the spread, move and frequency
+columns are over the part-points that run in the wanted mode.
+
+| Corner | band near 4.0 GHz | part-points that fail | parts that fail | worst period spread | worst pair move |
+|---|---|---|---|---|---|
+| tt | 1 | 17 of 150 | 8 of 50 | 0.153 % | 0.232 deg |
+| ss_hot | 3 | 11 of 150 | 6 of 50 | 0.094 % | 0.186 deg |
+| ff_cold | 0 | 37 of 150 | 19 of 50 | 0.494 % | 1.975 deg |
+
+| Corner | latched | out of order | beating | failing parts |
+|---|---|---|---|---|
+| tt | 13 | 4 | 0 | seeds 6, 12, 16, 19, 25, 31, 37, 49 |
+| ss_hot | 11 | 0 | 0 | seeds 6, 7, 12, 16, 25, 37 |
+| ff_cold | 18 | 17 | 9 | seeds 1, 4, 6, 7, 12, 16, 19, 22, 25, 26, 27, 31, 33, 37, 39, 42, 43, 46, 49 |
+
+A part-point can fail for more than one reason, so the reasons at ff_cold add up to more than 37. Seeds 12
+and 25 are latched at all three points at tt, seed 25 at ss_hot too, and seeds 12, 16 and 25 at ff_cold.
+The latched parts rest with ph0 and ph4 together anywhere from 0.04 to 0.66 V over the three corners, so the
+common-mode state is not one level but a family of them. Every part that fails at the slow point fails at the
+mid point too, and all of them but seed 22 at ff_cold at the fast point as well. The part-points that run in
+order keep within the spread row with room (0.49 % against 1 % at ff_cold), but not always within the pair
+move's: seed 8's mid point at ff_cold passes with 1.975 deg against 2 deg.
+
+| Corner | fast point (band 0, 0.45 V): parts that run, sigma, lowest, under 4.0 GHz | slow point (band 15, 0.20 V): parts that run, sigma, highest, over 3.0 GHz |
+|---|---|---|
+| tt | 42, 13.4 %, 3.136 GHz, 6 | 48, 20.3 %, 2.291 GHz, 0 |
+| ss_hot | 44, 10.0 %, 4.508 GHz, 0 | 49, 13.1 %, 2.241 GHz, 0 |
+| ff_cold | 37, 15.8 %, 2.777 GHz, 6 | 45, 25.7 %, 2.554 GHz, 0 |
+
+Among seeds 1 to 8 the same part-points fail as in the clean-clone CI run of acaecef, and over 50 seeds
+about one part in seven fails at tt and ss_hot and two in five at ff_cold. So the ring's mode is the ring's
+weakness and not a few unlucky seeds (the design note on the ring's latched state).
+
+### The ring's frequency over fifty seeds, before the mode reading
+
 `benches/seeds_sweep.py --seeds 50 --workers 2 --bench ring_seeds` (the ring half of `make seeds`) ran once on
 commit 8c9e144, schematic, at tt, ss_hot and ff_cold. The loop half was not run: at about 25 minutes for 8 seeds
 it would take over two hours a corner. In this run the bench keeps going past a seed that fails (`--keep-going`)
