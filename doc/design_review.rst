@@ -321,7 +321,10 @@ carried here with their cover. A row whose fix is not built says open.
      - CI time, and a bench that times out on a slower machine
      - Sign-off was seen to start the benches in the order of their rows, and the locked rows fix that order
        up to the loop bench, so only the project's own rows can be ordered: the loop seed rows now stand
-       before the ring seed rows. The loop bench's own cut is described in the design note on time steps.
+       before the ring seed rows. The loop bench's settling run carried the pump with its parallel devices
+       merged, and now every deck without mismatch runs on cells merged that way, which BSIM-CMG scales
+       exactly: the whole IP's decks take about half their time and the pump's charge runs a fifth. A
+       coarser step was tried and stops ngspice within the first nanosecond (the design note on time steps).
      - The README's minutes table, from a clean-clone CI run, and pending ci_time while it is over 45 minutes.
    * - R27
      - The mismatched ring does not keep one mode at ff_cold. In the quadrature bench's deck seed 1 beats
@@ -336,4 +339,4 @@ carried here with their cover. A row whose fix is not built says open.
      - The ring seed bench (rows seed_mode, seed_period_spread and seed_pair_move): nominal and seeds 1 to 8
        at tt, ss_hot and ff_cold, at band 15 and 0.20 V, band 0 and 0.45 V and the band near 4.0 GHz at
        0.325 V, each started from the release of power-down and read over 32 cycles once the bias has
-       settled.
+       settled. ``make seeds`` runs the same at 50 seeds (the design note on the seed benches).

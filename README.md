@@ -412,9 +412,10 @@ at ff and -40 C; every such net now carries a wire or pin load, and the whole IP
 stops at 3 ps and above, so the plan's 4 ps step is out of reach there (the time-step design note). The
 supply bench and the model bench's noise runs of the ring still take 1.5 ps on ff models. The whole IP's twenty cycles
 run as a second ngspice process beside the settling run, and the model's block runs as a third, so the loop
-bench uses three cores for most of its time. The settling run carries the pump with each group of repeated
-devices merged into one device of the group's fins (35 devices against 383), which gives the same figures
-without mismatch; the whole IP's run keeps the pump as drawn (the design note on time steps).
+bench uses three cores for most of its time. Every deck without mismatch runs on its cells with each group of
+parallel devices (the same nodes, model and length) merged into one device of the group's summed fins, which
+BSIM-CMG scales exactly: the whole IP goes from about 1140 devices to about 700 and the pump from 383 to 35.
+Decks with mismatch, device probes or noise analyses keep every device (the design note on time steps).
 
 ## Run times
 
