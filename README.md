@@ -31,7 +31,8 @@ voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.774 ps of 
 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
 layout). Every figure in this table comes from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
-clone of 1f69f39 (53.1 minutes, SIGNOFF OPEN, 19 of 29 items), on 8 cores with nothing else running. That
+clone of 2f7c3b6 (64.0 minutes, SIGNOFF OPEN, 20 of 32 items), on 8 cores with nothing else running, where
+every deck without mismatch runs on its cells with parallel devices merged (the design note on time steps). That
 version has the band bank at an 8 fF unit (the design note on the corners' crossings), no common-mode kicker
 (the design note on the ring's latched state), and a loop model that carries the ring's control lag (the
 design note on the model bench). Model rows come from the z-domain model with its parameters measured by the
@@ -43,18 +44,18 @@ rows are open.
 | range_low (lowest frequency of any band) | at most 3.0 GHz | 1.604 | 1.776 | 1.606 | schematic | ring |
 | range_high (highest frequency of any band) | at least 4.0 GHz | 5.467 | 6.009 | 5.243 | schematic | ring |
 | band_overlap (least overlap of adjacent bands) | at least 10 % | 83.04 | 69.34 | 89.40 | schematic | ring |
-| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.412 | 0.992 | 1.083 | schematic | supply |
-| supply_tie_stretch (goal) | at most 4 ps | 1.412 | 0.992 | 1.083 | schematic | supply |
+| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.407 | 0.993 | 1.085 | schematic | supply |
+| supply_tie_stretch (goal) | at most 4 ps | 1.407 | 0.993 | 1.085 | schematic | supply |
 | power (whole IP, 4.0 GHz) | at most 20 mW | 4.864 |  |  | schematic | power |
 | lock_typical, lock_corners (two runs, see below) | 1 | 1 | 1 | 1 | schematic, settling run with behavioural ring and divider | loop |
 | reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -89.58 | -89.93 | -94.97 | schematic estimate | loop |
-| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 7.76 | 5.97 | 5.18 | model against schematic | loop |
-| agreement_peak (overshoot, model against transistors) | at most 20 % | 10.36 | 11.65 | 10.03 | model against schematic | loop |
+| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 7.76 | 5.98 | 5.11 | model against schematic | loop |
+| agreement_peak (overshoot, model against transistors) | at most 20 % | 10.36 | 11.65 | 10.20 | model against schematic | loop |
 | bandwidth_low (least crossover over channels) | at least 5 MHz | 9.41 | 7.02 | 10.10 | model | model |
 | bandwidth_high (greatest crossover over channels) | at most 20 MHz | 11.76 | 9.99 | 14.19 | model | model |
 | phase_margin (least over channels) | at least 45 deg | 61.8 | 61.2 | 60.5 | model | model |
 | lock_time (enable to ready, worst channel) | at most 5 us | 4.324 | 4.420 | 4.368 | model with the logic in Icarus; calibration on assumed figures (below) | model |
-| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 2.953 | 3.022 | 2.796 | model from ISF and .noise, BSIM-CMG default noise | model |
+| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 2.954 | 3.022 | 2.788 | model from ISF and .noise, BSIM-CMG default noise | model |
 | quadrature_after_trim | at most 2 deg | open | open | open | schematic, calibration part of the bench not built | quadrature |
 | kat_bandwidth (crossover against continuous time) | at most 5 % | 0.055 | | | model | model_kat |
 | kat_phase_margin | at most 3 deg | 0.066 | | | model | model_kat |
@@ -71,8 +72,8 @@ errors measured before trim (below) the calibration would not finish, so the loc
 whose spacings lie inside the trim range.
 
 The quadrature bench's before-trim part, from the same run, with 15 mV mismatch at seeds 1 to 4 and every
-trim at mid code. At ff_cold seed 1 at the 4.0 GHz point (band 0) did not settle (3.383 against 3.536 GHz in
-the halves of its window), so that corner has no figures. The figures differ from earlier runs because taking
+trim at mid code. At ff_cold seed 1 at the 4.0 GHz point (band 0) did not settle (3.389 against 3.468 GHz in
+the halves of its window, 30 ns after its start), so that corner has no figures. The figures differ from earlier runs because taking
 the kicker out changed every device's random draw:
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
@@ -158,7 +159,7 @@ The loop bench's two runs, from the same CI run:
 |---|---|---|---|
 | band, preset vctrl | 1, 0.330 V | 2, 0.278 V | 0, 0.337 V |
 | local Kvco at the preset (two settled points 25 mV apart) | 7.86 GHz/V | 4.73 GHz/V | 10.03 GHz/V |
-| free-running offset at the preset | -0.08 MHz | +0.30 MHz | -0.00 MHz |
+| free-running offset at the preset | -0.08 MHz | +0.29 MHz | -0.00 MHz |
 | settling run: settling to within 1 ps of the final error | 172 ns | 228 ns | 148 ns |
 | settling run: static offset and spread over the last 32 cycles (limit 2 ps) | -0.49, 0.07 ps | -0.85, 0.41 ps | -0.18, 0.00 ps |
 | whole IP: error at the first edge and at cycle 10 | 60.9, -8.9 ps | 60.1, -6.0 ps | 61.3, -12.2 ps |
@@ -419,33 +420,33 @@ Decks with mismatch, device probes or noise analyses keep every device (the desi
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of acaecef (107.6 minutes,
-SIGNOFF OPEN, 571 tests passed), where `signoff run` runs up to eight bench runs at once on 8 cores, with nothing
-else running. Each figure is the time from a bench's start to its end, read from its run folder. Every bench
-took about twice as long as in the run of 7fd92ec (64.7 minutes), benches whose decks did not change too, and
-three loop benches of three ngspice processes each shared the 8 cores with the rest, so much of the rise is
-this machine and the load, which were not measured apart. Each bench's time-out in signoff/cinch_quad.toml is
-2.5 times its longest corner here.
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 2f7c3b6 (64.0 minutes,
+SIGNOFF OPEN, 577 tests passed), where `signoff run` runs up to eight bench runs at once on 8 cores, with nothing
+else running. Each figure is the time from a bench's start to its end, read from its run folder. Each bench's
+time-out in signoff/cinch_quad.toml is 2.5 times its longest corner here, rounded up to a whole minute.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 16.7 min | 16.9 min | 21.1 min | 53 min |
-| supply | 30.4 min | 29.2 min | 40.7 min | 102 min |
-| quadrature | 21.3 min | 19.4 min | 22.8 min | 57 min |
-| power | 50.7 min | | | 127 min |
-| loop | 62.9 min | 59.6 min | 61.5 min | 160 min |
-| model | 44.0 min | 43.2 min | 56.0 min | 140 min |
-| ring_seeds | 26.5 min | 16.1 min | 16.8 min | 67 min |
-| loop_seeds | 34.5 min (stopped) | 45.3 min | 17.8 min (stopped) | 114 min |
-| model_kat, logic | 0.0 min, 0.5 min | | | 2 min, 3 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 107.6 min | | | |
+| ring | 6.4 min | 5.9 min | 6.9 min | 18 min |
+| supply | 13.9 min | 12.9 min | 25.1 min | 63 min |
+| quadrature | 15.0 min | 14.3 min | 20.2 min | 51 min |
+| power | 28.7 min | | | 72 min |
+| loop | 39.1 min | 37.5 min | 39.6 min | 99 min |
+| model | 19.0 min | 18.2 min | 23.2 min | 58 min |
+| ring_seeds | 21.0 min | 16.6 min | 17.5 min | 53 min |
+| loop_seeds | 30.2 min (stopped) | 37.3 min | 13.6 min (stopped) | 94 min |
+| model_kat, logic | 0.1 min, 0.6 min | | | 1 min, 2 min |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 64.0 min | | | |
 
-Sign-off starts the benches in the order of their rows, and the locked rows put the loop bench after the ring,
-model, supply, quadrature and power benches, so it started 41 to 45 minutes in and the seed benches later still.
-The loop bench's settling run now carries the merged pump (the design note on time steps), which took a loop
-bench at tt from 58.85 to 44.89 minutes with every figure the same in runs by hand on a shared machine, so the
-whole IP's twenty cycles are now its floor. The whole run is over the 45 minutes aimed at and near the
-120-minute limit of a CI run (pending ci_time).
+Every deck without mismatch now runs on its cells with parallel devices merged (the design note on time
+steps). The whole run took 64.0 minutes against 107.6 on acaecef. Decks that did not change, such as the
+quadrature bench's mismatched ones at 1.0 to 1.4 minutes each, ran about as fast in both, so most of the cut
+comes from the merging. Every locked row is met, and the nominal figures moved by at most 0.005 ps of supply TIE and 0.17 points of agreement_peak (10.03 to 10.20 % at
+ff_cold). Sign-off starts the benches in the order of their rows, and the locked rows put the loop bench after
+the ring, model, supply, quadrature and power benches, so it started 18 to 21 minutes in and ended 56 to 61
+minutes in, with the whole IP's twenty cycles as its floor (31 to 33 minutes under this load). The ring seed
+bench at ff_cold ended last, at 62 minutes. The seed benches, whose decks carry mismatch and keep every device,
+now take about 30 % of the bench time. The run is over the 45 minutes aimed at (pending ci_time).
 
 ## Design review
 
