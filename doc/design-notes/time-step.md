@@ -125,8 +125,8 @@ deck of the loop bench ngspice spends over 90 % of its time evaluating BSIM-CMG 
 iterations a time point, ring deck at tt, `rusage`). KLU in place of Sparse did not shorten a ring deck,
 and a looser reltol, abstol or chgtol cut its iterations by at most 2 %. The pump is 383 of the settling deck's
 about 460 devices, and most of them are one device repeated on the same four nodes (112 in the base
-mirror, 64, 32, 16 and 8 in the code mirrors). The settling run now carries the pump as `cp_merged`
-(tworun.merged_pump), in which every group of devices with the same nodes, model and parameters is one
+mirror, 64, 32, 16 and 8 in the code mirrors). The settling run then carried the pump as `cp_merged`
+(tworun.merged_pump, since replaced by the merging of every deck without mismatch, below), in which every group of devices with the same nodes, model and parameters is one
 device with the group's fins: 35 devices. The cell is read from the sign-off netlist, so a changed pump
 is merged as it is drawn. This is only for the nominal deck, because a merged group takes one threshold
 draw. The hold-release bench still runs the cell.
