@@ -254,6 +254,13 @@ internal nodes start at zero because `.ic` cannot reach them, and pd_b drives th
 two-fin inverter, so it recovers slowly. And at 5 ps the trapezoidal rule rings on every logic node after its
 edge (spare5 gives 0.51, 0.74, 0.68, 0.72 and 0.69 V on successive points).
 
+Two later runs by hand on the same tt timing deck, with the cells merged as in the section on parallel devices
+below (commit 2f7c3b6): at 5 ps it still stopped at 0.316 ns, so the merged devices do not move the stop. Without
+`uic`, so that ngspice solves the start state with the `.ic` values held and every internal node consistent,
+the operating point failed at 5 ps on a singular matrix at an internal node of the lock sampler
+(n.xdut.xsampler.n1#t) and the run gave no point. A consistent start would need that node given a DC path or a
+nodeset first, which was not tried.
+
 ### Accuracy at 4 ps
 
 The 4 ps run at tt also shows that a coarser step moves the figures. Over 6 to 14 ns, before the release,
