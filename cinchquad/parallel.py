@@ -47,7 +47,10 @@ def inlined_lines(path, seen=None):
 
 
 def group_key(words):
-    """What a device must share with another to merge: nodes, model and parameters but nfin."""
+    """What a device must share with another to merge, and its fins; None for a device that stays.
+
+    The key holds the nodes, the model and every parameter but nfin.
+    """
     if not words or words[0][0] not in "Nn" or len(words) < 7:
         return None
     fins = None
@@ -63,7 +66,7 @@ def group_key(words):
             return None
     if fins is None:
         return None
-    return tuple(words[1:6]) + tuple(sorted(rest))
+    return tuple(words[1:6]) + tuple(sorted(rest)), fins
 
 
 def merged_parallel(lines):
@@ -81,11 +84,11 @@ def merged_parallel(lines):
             groups = {}
         elif key == ".ends":
             groups = None
-        device = group_key(words) if groups is not None else None
-        if device is None:
+        found = group_key(words) if groups is not None else None
+        if found is None:
             merged.append(line)
             continue
-        fins = next(int(word.split("=", 1)[1]) for word in words if word.lower().startswith("nfin="))
+        device, fins = found
         if device not in groups:
             groups[device] = len(merged)
             merged.append(" ".join(words))
@@ -98,7 +101,7 @@ def merged_parallel(lines):
 
 
 def device_count(lines):
-    return sum(1 for line in lines if line.split() and line.split()[0][0] in "Nn")
+    return sum(1 for line in lines if line.lstrip()[:1] in ("N", "n"))
 
 
 def mergeable(deck, header=None):

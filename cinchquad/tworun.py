@@ -24,7 +24,6 @@ HOLD_DELAY = 50e-12
 HOLD_EDGE = 15e-12
 
 
-
 def vco_table(point):
     """Control voltages and frequencies of the fitted band, through the preset exactly.
 
