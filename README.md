@@ -31,7 +31,7 @@ voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.774 ps of 
 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
 layout). Every figure in this table comes from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
-clone of 2f7c3b6 (64.0 minutes, SIGNOFF OPEN, 20 of 32 items), on 8 cores with nothing else running, where
+clone of 2f7c3b6 (64.0 minutes, SIGNOFF OPEN, 20 of 32 items; the run of 6bff736 gave every figure the same), on 8 cores with nothing else running, where
 every deck without mismatch runs on its cells with parallel devices merged (the design note on time steps). That
 version has the band bank at an 8 fF unit (the design note on the corners' crossings), no common-mode kicker
 (the design note on the ring's latched state), and a loop model that carries the ring's control lag (the
@@ -420,33 +420,36 @@ Decks with mismatch, device probes or noise analyses keep every device (the desi
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 2f7c3b6 (64.0 minutes,
-SIGNOFF OPEN, 577 tests passed), where `signoff run` runs up to eight bench runs at once on 8 cores, with nothing
-else running. Each figure is the time from a bench's start to its end, read from its run folder. Each bench's
-time-out in signoff/cinch_quad.toml is 2.5 times its longest corner here, rounded up to a whole minute.
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 6bff736 (72.6 minutes,
+SIGNOFF OPEN, 577 tests passed, every figure the same as in the run of 2f7c3b6), where `signoff run` runs up to
+eight bench runs at once on 8 cores, with nothing else running. Each figure is the time from a bench's start to
+its end, read from its run folder. Each bench's time-out in signoff/cinch_quad.toml is 2.5 times its longest
+corner here, rounded up to a whole minute. The run of 2f7c3b6, an hour earlier on the same machine with the same
+decks, took 64.0 minutes, and each bench took 5 to 41 % longer below than there, so the machine's speed moved
+that much between two runs.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 6.4 min | 5.9 min | 6.9 min | 18 min |
-| supply | 13.9 min | 12.9 min | 25.1 min | 63 min |
-| quadrature | 15.0 min | 14.3 min | 20.2 min | 51 min |
-| power | 28.7 min | | | 72 min |
-| loop | 39.1 min | 37.5 min | 39.6 min | 99 min |
-| model | 19.0 min | 18.2 min | 23.2 min | 58 min |
-| ring_seeds | 21.0 min | 16.6 min | 17.5 min | 53 min |
-| loop_seeds | 30.2 min (stopped) | 37.3 min | 13.6 min (stopped) | 94 min |
-| model_kat, logic | 0.1 min, 0.6 min | | | 1 min, 2 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 64.0 min | | | |
+| ring | 9.0 min | 7.8 min | 8.7 min | 23 min |
+| supply | 17.0 min | 16.4 min | 26.3 min | 66 min |
+| quadrature | 16.9 min | 16.5 min | 23.5 min | 59 min |
+| power | 31.2 min | | | 78 min |
+| loop | 45.4 min | 42.7 min | 45.0 min | 114 min |
+| model | 22.1 min | 22.0 min | 26.8 min | 67 min |
+| ring_seeds | 23.7 min | 20.1 min | 20.1 min | 60 min |
+| loop_seeds | 34.3 min (stopped) | 42.1 min | 16.0 min (stopped) | 106 min |
+| model_kat, logic | 0.1 min, 0.7 min | | | 1 min, 2 min |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 72.6 min | | | |
 
 Every deck without mismatch now runs on its cells with parallel devices merged (the design note on time
-steps). The whole run took 64.0 minutes against 107.6 on acaecef. Decks that did not change, such as the
-quadrature bench's mismatched ones at 1.0 to 1.4 minutes each, ran about as fast in both, so most of the cut
-comes from the merging. Every locked row is met, and the nominal figures moved by at most 0.005 ps of supply TIE and 0.17 points of agreement_peak (10.03 to 10.20 % at
-ff_cold). Sign-off starts the benches in the order of their rows, and the locked rows put the loop bench after
-the ring, model, supply, quadrature and power benches, so it started 18 to 21 minutes in and ended 56 to 61
-minutes in, with the whole IP's twenty cycles as its floor (31 to 33 minutes under this load). The ring seed
-bench at ff_cold ended last, at 62 minutes. The seed benches, whose decks carry mismatch and keep every device,
-now take about 30 % of the bench time. The run is over the 45 minutes aimed at (pending ci_time).
+steps). The whole run took 64.0 and 72.6 minutes against 107.6 on acaecef. Decks that did not change, such as
+the quadrature bench's mismatched ones at 1.0 to 1.4 minutes each, ran about as fast in those runs, so most of
+the cut comes from the merging. Every locked row is met, and the nominal figures moved by at most 0.005 ps of
+supply TIE and 0.17 points of agreement_peak (10.03 to 10.20 % at ff_cold). Sign-off starts the benches in the
+order of their rows, and the locked rows put the loop bench after the ring, model, supply, quadrature and power
+benches, so it started 22 to 26 minutes in and ended 65 to 71 minutes in, with the whole IP's twenty cycles as
+its floor (36 to 38 minutes under this load). The seed benches, whose decks carry mismatch and keep every
+device, take about 30 % of the bench time. The run is over the 45 minutes aimed at (pending ci_time).
 
 ## Design review
 
