@@ -325,6 +325,9 @@ carried here with their cover. A row whose fix is not built says open.
        merged, and now every deck without mismatch runs on cells merged that way, which BSIM-CMG scales
        exactly: the whole IP's decks take about half their time and the pump's charge runs a fifth. A
        coarser step was tried and stops ngspice within the first nanosecond (the design note on time steps).
+       Its cause was then found, nets that carry little more than drain capacitance (a tap buffer alone
+       stops at 6 ps at ff_cold), but at 5 ps the twenty cycles' undershoot moves by 18 % and ff_cold
+       holds only 3 ps, so the step stays at 2 ps; the run's work is about 510 CPU-minutes.
      - The README's minutes table, from a clean-clone CI run, and pending ci_time while it is over 45 minutes.
    * - R27
      - The mismatched ring does not keep one mode at ff_cold. In the quadrature bench's deck seed 1 beats

@@ -450,6 +450,11 @@ order of their rows, and the locked rows put the loop bench after the ring, mode
 benches, so it started 22 to 26 minutes in and ended 65 to 71 minutes in, with the whole IP's twenty cycles as
 its floor (36 to 38 minutes under this load). The seed benches, whose decks carry mismatch and keep every
 device, take about 30 % of the bench time. The run is over the 45 minutes aimed at (pending ci_time).
+Its ngspice runs add up to about 510 CPU-minutes (688 process-minutes, with 10 to 15 runs at once on the 8 cores
+from minute 23 to 64), so even a perfect packing needs about 64. The stop of the whole IP's decks at steps over
+2 ps has a cause now, nets that carry little more than drain capacitance (the spare taps' outputs first), but
+at 5 ps the twenty cycles' undershoot moves by 18 % and clk0 by 0.04 to 0.11 %, and ff_cold holds only 3 ps,
+so the step stays at 2 ps (runs by hand on the decks of 6bff736, design note on time steps).
 
 ## Design review
 

@@ -1,6 +1,6 @@
 # Time steps of the supply and loop benches
 
-The ring bench's step is in ring-bench-step.md. This note covers the supply bench and the loop bench's
+The ring bench's step is in the design note on the ring bench's step. This note covers the supply bench and the loop bench's
 decks. Every figure is from the schematic, in runs made by hand outside sign-off with
 `cinchquad.corners.at_corner` and the netlists in build/netlist, on this machine while other runs shared it.
 
@@ -320,3 +320,85 @@ at once beside a 50-seed run of six ngspice processes, so the minutes compare on
 In the loop bench the preset's vctrl is the same to its six digits and Kvco moves by 0.001 %. The whole IP's
 twenty cycles moved by at most 8 fs at the first edge and cycle 10 (60.877 and -8.935 against 60.882 and
 -8.927 ps), and its rise and overshoot by 6 fs. The twenty cycles took 22.2 minutes, the preset 6.0.
+
+## What stops the whole IP at 5 ps, and why the step still stays
+
+The decks here are the loop bench's timing and cycles decks from the clean-clone CI run of 6bff736
+(schematic, merged cells), run by hand with the `.tran` or `.option` line changed, one thread each, while up
+to eleven other simulations shared the machine, so times compare only roughly.
+
+### Nets that carry little more than drains
+
+Replacing one cell's body by 1 fF on each of its ports in the timing deck at tt (3 ns, steps of 4, 5, 6 and
+8 ps; the plain deck runs at 4 ps and stops at 0.316, 0.199 and 0.128 ns at the others) found one cell that
+matters: without the five tap buffers the deck ran at 5 and 6 ps. Without the PFD, lock sampler, pump, hold
+switch, band cells, quadrature buffers or any divider cell the stops stayed or moved. The tap buffer alone
+(its four devices, a 4 GHz sine at its input, 5 ns at ff_cold) reproduces it:
+
+| Circuit at ff_cold | Trap | Gear |
+|---|---|---|
+| tap buffer, 0.15 fF on inner and out, as in the IP's spare taps | runs at 2 to 5 ps, stops at 6, 7, 8, 10, 15 and 20 ps | the same |
+| tap buffer, 1 fF on out | runs at 4 to 10 ps, stops at 12 ps | |
+| tap buffer, 0.3 or 0.5 fF on inner and 1 fF on out | runs at 4 to 12 ps | |
+| one inverter of 3 fins from an ideal source, nothing on out | stops at 6 ps only | runs at 3 to 20 ps |
+| the same with 0.15 fF on out | stops at 20 ps only | runs at 3 to 20 ps |
+
+Before such a stop ngspice warns "singular matrix: check nodes inner", and out rings from point to point
+above the supply before the edge (0.7378, 0.7366, 0.7378, 0.7313 V at 6 ps with a 0.735 V supply). At one
+bias the BSIM-CMG card gives a 3-fin device cdg = 62.9 aF against cgd = 37.4 aF and cdd = 37.7 aF, so the
+charges are not reciprocal, and a net whose capacitance is little more than its drains' then makes the
+Newton matrix singular at some steps. That is where the NaN that the earlier section could not place comes
+from. The spare taps' outputs (spare3, spare5 and spare7) drive nothing and carry only the 0.15 fF wire.
+
+With 1 fF on each of the three spare outputs, added in the deck and not in the IP:
+
+| Deck | Corner | Step | Result | Run | 2 ps run | clk0 over 6 to 14 ns against 2 ps |
+|---|---|---|---|---|---|---|
+| timing, 20 ns | tt | 5 ps | ran | 63 s | 132 s | -0.043 % |
+| timing, 20 ns | ss_hot | 5 ps | ran | 54 s | 102 s | -0.107 % |
+| timing, 20 ns | ff_cold | 5 ps | stopped at 0.618 ns | | | |
+| timing, 20 ns | ff_cold | 4 ps | stopped at 3.888 ns | | | |
+| timing, 20 ns | ff_cold | 3 ps | ran (stopped at 1.110 ns without the 1 fF) | 99 s | 113 s | +0.004 % |
+| cycles, 101 ns | tt | 5 ps | ran | 701 s | 1083 s | -0.044 % |
+
+At ff_cold no one cell removed let both 4 and 5 ps run (4 ns, with the 1 fF in): without the prescaler
+4 ps ran, and every other stop moved between 0.16 and 3.9 ns, so more nets than the spare taps' are that
+close.
+
+### Option changes, without the 1 fF
+
+| Deck, tt | Step | Option | Result | Run |
+|---|---|---|---|---|
+| timing, 3 ns | 5 ps | rshunt 1e9 or 1e12, gmin 1e-9, itl4 4, pivrel 0.1, pivtol 1e-20, KLU | stopped at 0.316 ns, as without | |
+| timing, 20 ns | 5 ps | trtol 1 | ran, 4472 points against 10016 at 2 ps, clk0 -0.028 % | 95 s |
+| timing, 20 ns | 2 ps | KLU | ran | 141 s against 133 s |
+| cycles, 101 ns | 5 ps | trtol 1 | stopped at 9.750 ns (the power deck too) | |
+| cycles, 101 ns | 5 ps | trtol 1, vntol 1e-5 | stopped at 5.749 ns | |
+| cycles, 101 ns | 5 ps | vntol 1e-5 | stopped at 0.641 ns | |
+| cycles, 101 ns | 5 ps | chgtol 1e-16 | ran | 1333 s |
+| cycles, 101 ns | 4 ps | none | stopped at 17.70 ns | |
+| cycles, 101 ns | 4 ps | trtol 1 | ran | 832 s |
+| cycles, 101 ns | 3 ps | trtol 1 | ran | 897 s |
+| settling, 420 ns | 5 ps | trtol 1 | stopped at 36.13 ns | |
+
+The ring deck (band 0 at 0.45 V, tt) at 5 ps with trtol 1 took 8.8 s against 11.4 s at 2.5 ps and read
+-0.122 % in frequency, and a seed's ring deck 10.9 s against 15.7 s.
+
+### Why the step stays
+
+The cycles deck at 5 ps with the spare outputs loaded ran 1.5 times faster, but its figures moved. Its
+fb-minus-ref errors differ from the 2 ps run by up to 9.0 ps (68.66 against 60.88 ps at the first edge,
+partly from the reference placed by the 2 ps timing run), and its deepest undershoot is -9.98 against
+-12.20 ps, 18 % less, which agreement_peak (limit 20 %) compares with the model. clk0 moves by 0.04 to
+0.11 %, over the 0.01 % that the preset allows, and ff_cold, the corner that ends CI last, holds only 3 ps,
+where the timing deck gained 13 %. Steps of 3 and 4 ps with trtol 1 shortened the cycles deck by at most a
+factor of 1.3 at tt. So the loop and power benches keep 2 ps, and the spare taps keep their load as drawn:
+giving them a dummy load is a sound change of its own, but it would not buy CI time while the step stays.
+
+### Where CI's time goes
+
+In the clean-clone CI run of 6bff736 the ngspice runs add up to 688 process-minutes (from their decks' and
+logs' times). From minute 23 to minute 64 between 10 and 15 of them ran at once on the 8 cores, so the work
+is about 510 CPU-minutes, and even packed perfectly it needs about 64 minutes. The largest parts are the seed
+benches' ring decks (loop_seeds 145 process-minutes over 309 runs, ring_seeds 82 over 72), the whole IP's
+twenty cycles (111, three runs) and the settling runs (46).
