@@ -123,7 +123,7 @@ signoff: setup netlists
 	    case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; \
 	done
 
-# the seed benches at 50 seeds and every corner, outside CI; figures in build/runs/seeds
+# the three seed benches at 50 seeds and every corner, outside CI; figures in build/runs/seeds
 SEEDS ?= 50
 
 seeds: setup netlists

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cinchquad import corners, spice  # noqa: E402
 
-BENCHES = ("ring_seeds", "loop_seeds")
+BENCHES = ("ring_seeds", "loop_seeds", "quadrature_seeds")
 
 
 def main(argv=()):
