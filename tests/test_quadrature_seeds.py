@@ -196,3 +196,30 @@ def test_every_run_of_a_part_draws_its_own_seed(tmp_path):
                for lines in (search, split)]
     assert devices[0] == devices[1]
     assert "wrdata split_4ghz.dat " + " ".join(bench.SAVES) in split
+
+
+def test_a_failed_target_is_kept_and_the_other_still_runs(monkeypatch):
+    def retune(part, held, target):
+        if target == 3.0e9:
+            raise bench.measure.MeasureError("only 3 rising edges")
+        return {"target": target}
+
+    monkeypatch.setattr(bench, "retune", retune)
+    monkeypatch.setattr(bench, "measure_point", lambda part, point: "figures")
+    work = bench.part_work(0.325, (3.0e9, 4.0e9), bench.Slots(1), keep_going=True)
+
+    class Seeded:
+        seed = 5
+
+    found = work(Seeded())
+    assert isinstance(found[3.0e9], bench.measure.MeasureError)
+    assert found[4.0e9]["figures"] == "figures"
+
+    # the nominal part, or any part without keep_going, stops the bench
+    class Nominal:
+        seed = None
+
+    with pytest.raises(MeasureError):
+        work(Nominal())
+    with pytest.raises(MeasureError):
+        bench.part_work(0.325, (3.0e9,), bench.Slots(1), keep_going=False)(Seeded())
