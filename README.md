@@ -141,6 +141,27 @@ and the ff_cold loop half has not been run again since. The ff_cold row is
 read from that run's own ngspice outputs (the design note on the seed benches). ss_hot was not run. Three recorded attempts on the ring (the design note on the ring under mismatch)
 have not brought a design that meets the budget and the supply row together.
 
+The quadrature half of `make seeds` retunes every seed to 3.0 and 4.0 GHz by the band search and vctrl, on the
+ring with its buffers, and splits each clock's spacing and duty error into the ring's share, read at ph0, ph2,
+ph4 and ph6, and the buffers' share (the design note on the quadrature spread over seeds). Its first run, 8 seeds
+at each corner on 3da80e9 (`benches/seeds_sweep.py --seeds 8 --workers 2 --bench quadrature_seeds --corner C`,
+schematic), gives these one-sigma errors over the measured seeds and their four spacings or duties:
+
+| Corner | Target | Seeds measured | Spacing (deg): total, ring, buffers | Duty (%): total, ring, buffers |
+|---|---|---|---|---|
+| tt | 3.0 GHz | 8 | 10.04, 9.28, 4.75 | 7.07, 6.08, 2.00 |
+| tt | 4.0 GHz | 7 | 9.68, 8.09, 4.92 | 6.85, 5.45, 2.48 |
+| ss_hot | 3.0 GHz | 8 | 7.69, 5.06, 4.48 | 4.82, 3.79, 1.62 |
+| ss_hot | 4.0 GHz | 8 | 8.96, 6.10, 5.10 | 6.26, 5.26, 2.12 |
+| ff_cold | 3.0 GHz | 5 | 17.99, 17.25, 5.07 | 10.03, 8.38, 2.30 |
+| ff_cold | 4.0 GHz | 5 | 13.35, 13.90, 5.30 | 9.43, 8.01, 2.44 |
+
+The worst spacing is seed 4's at every corner (+22.1 deg at tt, +41.1 deg at ff_cold, both at 3.0 GHz), and the
+ring makes most of it. The buffers' worst is 8.4 to 9.4 deg of spacing and 3.7 to 5.4 % of duty. Seeds 1 and 8 at
+tt and seed 8 at ff_cold cannot reach 4.0 GHz and were measured at band 0 and 0.45 V. Seed 6 at tt (4.0 GHz) and
+seeds 1, 6 and 7 at ff_cold (both targets) failed, their ring stopping or not settling in a search or curve run.
+The 50-seed run at tt was not run.
+
 The power figure is the analog IP alone; the logic's share comes with its flow. The ASAP7 model cards carry
 no noise parameters, so the jitter figures rest on the BSIM-CMG default noise parameters. 93.7 to 96.1 % of the
 jitter comes from the ring, whose phase noise is set by the replica bias (doc/design-notes/ring-bias-noise.md).
@@ -298,7 +319,7 @@ worst channel's phase noise by source, `make loop-whole` runs the whole loop on 
 its lock transient plotted, and `make behavioural` runs the behavioural loop. `make lint`, `make synth` and
 `make logic` lint the logic in Verilator, synthesise it in Yosys (failing on any latch) and run its cocotb
 bench in Icarus, and `make model_kat` runs the model's known-answer loop. `make netlists WIRE=2` rebuilds
-every netlist with the wire loads doubled. `make seeds` runs the two seed benches at 50 seeds and every corner
+every netlist with the wire loads doubled. `make seeds` runs the three seed benches at 50 seeds and every corner
 (SEEDS sets the count), with figures in build/runs/seeds. `make ring-escape` starts the ring in both of its
 common-mode latched states at bands 0, 6 and 15 and three vctrl at tt, ss_hot and ff_cold, and fails while
 any point stays latched, which every point at ff_cold does on the present ring (pending

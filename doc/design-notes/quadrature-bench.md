@@ -25,7 +25,7 @@ Mismatch moves the ring's frequency at a fixed band and vctrl by tens of percent
 
 The first version of the bench failed on this at both points at tt. Its stop time allowed only 3 % below the target frequency, so seed 1 gave 8 clk0 edges after 10 ns where 9 are needed. The stop time now allows 8 cycles at 60 % of the target.
 
-The bench keeps the band and vctrl found without mismatch, so each seed's figures are at that seed's own frequency, which it prints, and not at exactly 3.0 or 4.0 GHz. In the IP the loop would move vctrl, and the band if needed, to put the mismatched ring on its channel. A retune for every seed was not built. It would need several more runs a seed, and a ring 28 % slow at the 4.0 GHz point may not reach 4.0 GHz in any band. This bears on the range rows, which are measured without mismatch.
+The bench keeps the band and vctrl found without mismatch, so each seed's figures are at that seed's own frequency, which it prints, and not at exactly 3.0 or 4.0 GHz. In the IP the loop would move vctrl, and the band if needed, to put the mismatched ring on its channel. The quadrature seed bench retunes every seed to its channel and splits its spread into the ring's and the buffers' share (the design note on the quadrature spread over seeds). This bears on the range rows, which are measured without mismatch.
 
 ## Search window at 3 GHz
 

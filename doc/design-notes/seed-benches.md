@@ -7,7 +7,7 @@ Every part must reach every channel, so the range and the loop's rows are also j
 | ring_seeds | the ring released from power-down at band 15 and 0.20 V, at the 4.0 GHz band and 0.325 V, and at band 0 and 0.45 V, nominal and each seed | seed_range_low, seed_range_high, seed_ring_spread (stretch), and the mode rows |
 | loop_seeds | each seed's band search and locked points, its pump's Icp of every code, and the z-domain loop of every channel | seed_channels, seed_bandwidth_low, seed_bandwidth_high, seed_phase_margin, seed_pump_spread (stretch) |
 
-The spread rows are stretch rows because the plan's budgets (4 % one sigma of ring frequency and of pump current) are set over 50 seeds, and 8 seeds only estimate a sigma. `make seeds` runs both benches at 50 seeds and every corner outside CI, with figures in build/runs/seeds.
+The spread rows are stretch rows because the plan's budgets (4 % one sigma of ring frequency and of pump current) are set over 50 seeds, and 8 seeds only estimate a sigma. `make seeds` runs both benches at 50 seeds and every corner outside CI, with figures in build/runs/seeds, and with them a third, quadrature_seeds, which has no row and runs only there. It retunes each seed to 3.0 and 4.0 GHz on the ring with its buffers and reads the quadrature spread (the design note on the quadrature spread over seeds).
 
 ## How the ring seed bench reads a part's mode
 
