@@ -37,7 +37,7 @@ SLOWEST = 0.8
 
 # The measuring run is the retune runs' deck at the chosen band and vctrl, so
 # its clk0 must come out on the retune's frequency. The quadratic through three
-# points of the band leaves up to about 1.5 %, while a ring with other draws
+# points of the band left at most 1.2 % over the first runs, while a ring with other draws
 # runs tens of percent away at the same settings.
 FREQUENCY_TOLERANCE = 0.02
 
@@ -58,6 +58,13 @@ class Slots:
             finally:
                 with self.lock:
                     self.seconds[seed] = self.seconds.get(seed, 0.0) + time.monotonic() - began
+
+
+def named(error, where):
+    """The error with the run it came from in front of its message."""
+    if isinstance(error, spice.SimulationError):
+        return spice.SimulationError(f"{where}: {error}")
+    return measure.MeasureError(f"{where}: {error}")
 
 
 class LoadedPart(seeds.Part):
@@ -96,13 +103,23 @@ class LoadedPart(seeds.Part):
         return spice.read_wrdata(self.directory / f"{name}.dat", len(saves), stop)
 
     def frequency(self, code, vctrl, window=SEARCH_WINDOW):
+        """Settled clk0 frequency of one band at one vctrl, run once.
+
+        A failed run is kept as its error, so the other target's search, which
+        may read the same band, fails on it without running it again.
+        """
         key = (int(code), round(float(vctrl), 6), window)
         if key not in self.runs:
-            self.runs[key] = self.free_run(key[0], key[1], window)
+            try:
+                self.runs[key] = self.free_run(key[0], key[1], window)
+            except (spice.SimulationError, measure.MeasureError) as error:
+                self.runs[key] = named(error, f"band {key[0]} at {key[1]:.4f} V")
+        if isinstance(self.runs[key], Exception):
+            raise self.runs[key]
         return self.runs[key]
 
     def free_run(self, code, vctrl, window):
-        """Settled clk0 frequency of one band at one vctrl, with a longer lead where it drifts."""
+        """Settled clk0 frequency, with a longer lead where it drifts."""
         try:
             return self.free_run_after(code, vctrl, window, SEARCH_LEAD)
         except blocks.NotSettled:
@@ -235,7 +252,12 @@ def part_work(held, targets, slots, keep_going):
         for target in targets:
             try:
                 point = retune(part, held, target)
-                found[target] = {"point": point, "figures": measure_point(part, point)}
+                try:
+                    figures = measure_point(part, point)
+                except (spice.SimulationError, measure.MeasureError) as error:
+                    raise named(error, f"measuring run, band {point['band']} at "
+                                       f"{point['vctrl']:.4f} V") from error
+                found[target] = {"point": point, "figures": figures}
             except (spice.SimulationError, measure.MeasureError) as error:
                 if part.seed is None or not keep_going:
                     raise
@@ -272,7 +294,8 @@ def main(argv=()):
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--keep-going", action="store_true",
                         help="name and count a failed seed and take the spread over the others")
-    parser.add_argument("--target-ghz", type=float, nargs="+", help="frequencies, default 3.0 and 4.0")
+    parser.add_argument("--target-ghz", type=float, nargs="+",
+                        help="frequencies, default 3.0 and 4.0")
     options = parser.parse_args(argv)
     targets = tuple(1e9 * value for value in options.target_ghz) if options.target_ghz else TARGETS
     if options.seeds < 2 or options.workers < 1:

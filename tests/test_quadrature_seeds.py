@@ -1,4 +1,4 @@
-"""Known answers for the quadrature seed bench's split of spacing and duty, its retune and spread."""
+"""Known answers for the quadrature seed bench: the split of spacing and duty, retune and spread."""
 
 import importlib.util
 from pathlib import Path
@@ -223,3 +223,18 @@ def test_a_failed_target_is_kept_and_the_other_still_runs(monkeypatch):
         work(Nominal())
     with pytest.raises(MeasureError):
         bench.part_work(0.325, (3.0e9,), bench.Slots(1), keep_going=False)(Seeded())
+
+
+def test_a_failed_run_is_named_and_not_run_again(tmp_path, monkeypatch):
+    part = bench.LoadedPart(6, tmp_path, bench.Slots(1))
+    calls = []
+
+    def stopped(code, vctrl, window):
+        calls.append((code, vctrl))
+        raise MeasureError("only 0 rising edges between 6e-09 and 8e-09 s")
+
+    monkeypatch.setattr(part, "free_run", stopped)
+    for _ in range(2):
+        with pytest.raises(MeasureError, match=r"^band 4 at 0\.3450 V: only 0 rising edges"):
+            part.frequency(4, 0.345)
+    assert calls == [(4, 0.345)]

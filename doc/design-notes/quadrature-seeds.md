@@ -42,7 +42,7 @@ For each target the bench prints the mean, the one-sigma and the worst error (wi
 | `failed`, `unreachable`, `off_target` | counts, each seed and target also named |
 | `<part>_ngspice_minutes` | wall time of the part's own ngspice runs |
 
-With `--keep-going` a seed that fails at one target (an ngspice error, too few edges, or a run that does not settle) is named and counted, and its other target still runs. The spread is taken over the others. The nominal part must not fail. `--workers` sets how many ngspice runs go at once. Every part has its own thread, and the runs wait for a free slot, so every slot stays busy while a part's search waits on its last run.
+With `--keep-going` a seed that fails at one target (an ngspice error, too few edges, or a run that does not settle) is named and counted, and its other target still runs. The message names the run that failed (its band and vctrl, or the measuring run), and a failed run is not run again when the other target's search reads the same band. The spread is taken over the others. The nominal part must not fail. `--workers` sets how many ngspice runs go at once. Every part has its own thread, and the runs wait for a free slot, so every slot stays busy while a part's search waits on its last run.
 
 ## Results
 
@@ -95,7 +95,7 @@ Seeds that cannot reach 4.0 GHz in band 0 inside the window are measured at band
 | tt | 8 | 3.754 GHz |
 | ff_cold | 8 | 3.000 GHz |
 
-Every seed that was measured reaches 3.0 GHz, and every seed at ss_hot reaches both targets. The failing seeds and targets are the following, each with the run that stopped it:
+Every seed that was measured reaches 3.0 GHz, and every seed at ss_hot reaches both targets. The failing seeds and targets are the following, each with the run that stopped it. On 3da80e9 the bench's messages named only the seed and the target, so the runs were found from their own outputs in the run's folder.
 
 | Corner | Seed | Target | Run | What happened |
 |---|---|---|---|---|
