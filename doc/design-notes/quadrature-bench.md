@@ -69,7 +69,7 @@ The spacings and duties at tt, from the same run:
 
 Spacings are in degrees and duties in percent.
 
-The errors are far larger than the plan's 1.5 degree sigma and than the delay trim, which spans 9.6 degrees at 3 GHz at tt (the design note on the quadrature buffer). They come in pairs. clk0 to clk90 moves with clk180 to clk270, and clk0's duty with clk180's, so the even and odd stages of the ring and their buffers are mismatched as two groups. A run by hand of the seed 2 deck at tt (band 2 at 0.329873 V, the 4.0 GHz point of an earlier search) that also saved ph0, ph2, ph4 and ph6 gave spacings of 85.26, 97.09, 83.05 and 94.60 degrees at the ring nodes (their falling edges) against 76.56, 107.26, 75.52 and 100.66 at the buffer outputs, and duties of 47.8 to 51.4 % against 42.2 to 49.3 %. The buffers therefore add more error than the ring. Their devices are single instances (2 to 28 fins), each with its own 15 mV, and the first inverter is driven by the ring's starved edges. Sizing them against the 50-seed spread is pending, as is the trim range that follows from it.
+The errors are far larger than the plan's 1.5 degree sigma and than the delay trim, which spans 9.6 degrees at 3 GHz at tt (the design note on the quadrature buffer). They come in pairs. clk0 to clk90 moves with clk180 to clk270, and clk0's duty with clk180's, so the even and odd stages of the ring and their buffers are mismatched as two groups. A run by hand of the seed 2 deck at tt (band 2 at 0.329873 V, the 4.0 GHz point of an earlier search) that also saved ph0, ph2, ph4 and ph6 gave spacings of 85.26, 97.09, 83.05 and 94.60 degrees at the ring nodes (their falling edges) against 76.56, 107.26, 75.52 and 100.66 at the buffer outputs, and duties of 47.8 to 51.4 % against 42.2 to 49.3 %. The buffers therefore add more error than the ring for that seed. Over eight seeds, each retuned to its channel, the ring's share is the larger at every corner (the design note on the quadrature spread over seeds). Their devices are single instances (2 to 28 fins), each with its own 15 mV, and the first inverter is driven by the ring's starved edges. Sizing them against the 50-seed spread is pending, as is the trim range that follows from it.
 
 ## Time step
 
