@@ -441,37 +441,36 @@ Decks with mismatch, device probes or noise analyses keep every device (the desi
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 6bff736 (72.6 minutes,
-SIGNOFF OPEN, 577 tests passed, every figure the same as in the run of 2f7c3b6), where `signoff run` runs up to
-eight bench runs at once on 8 cores, with nothing else running. Each figure is the time from a bench's start to
-its end, read from its run folder. Each bench's time-out in signoff/cinch_quad.toml is 2.5 times its longest
-corner here, rounded up to a whole minute. The run of 2f7c3b6, an hour earlier on the same machine with the same
-decks, took 64.0 minutes, and each bench took 5 to 41 % longer below than there, so the machine's speed moved
-that much between two runs.
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of b453465 (75.8 minutes,
+SIGNOFF OPEN, 590 tests passed, every figure the same as in the runs of 2f7c3b6 and 6bff736), where `signoff run`
+runs up to eight bench runs at once on 8 cores, with nothing else running. Each figure is the time from a bench's
+start to its end, read from its run folder. Each bench's time-out in signoff/cinch_quad.toml is 2.5 times its
+longest corner here, rounded up to a whole minute. The same decks took 64.0 minutes in the run of 2f7c3b6 and
+72.6 in that of 6bff736 on the same machine, so its speed moves by that much between runs.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 9.0 min | 7.8 min | 8.7 min | 23 min |
-| supply | 17.0 min | 16.4 min | 26.3 min | 66 min |
-| quadrature | 16.9 min | 16.5 min | 23.5 min | 59 min |
-| power | 31.2 min | | | 78 min |
-| loop | 45.4 min | 42.7 min | 45.0 min | 114 min |
-| model | 22.1 min | 22.0 min | 26.8 min | 67 min |
-| ring_seeds | 23.7 min | 20.1 min | 20.1 min | 60 min |
-| loop_seeds | 34.3 min (stopped) | 42.1 min | 16.0 min (stopped) | 106 min |
+| ring | 8.7 min | 7.9 min | 9.3 min | 24 min |
+| supply | 17.6 min | 16.5 min | 26.9 min | 68 min |
+| quadrature | 16.6 min | 16.5 min | 24.3 min | 61 min |
+| power | 30.5 min | | | 77 min |
+| loop | 46.4 min | 45.2 min | 46.9 min | 118 min |
+| model | 22.5 min | 22.5 min | 27.6 min | 69 min |
+| ring_seeds | 25.9 min | 22.1 min | 21.9 min | 65 min |
+| loop_seeds | 36.3 min (stopped) | 45.3 min | 16.9 min (stopped) | 114 min |
 | model_kat, logic | 0.1 min, 0.7 min | | | 1 min, 2 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 72.6 min | | | |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 75.8 min | | | |
 
 Every deck without mismatch now runs on its cells with parallel devices merged (the design note on time
-steps). The whole run took 64.0 and 72.6 minutes against 107.6 on acaecef. Decks that did not change, such as
+steps). The whole run took 64.0, 72.6 and 75.8 minutes against 107.6 on acaecef. Decks that did not change, such as
 the quadrature bench's mismatched ones at 1.0 to 1.4 minutes each, ran about as fast in those runs, so most of
 the cut comes from the merging. Every locked row is met, and the nominal figures moved by at most 0.005 ps of
 supply TIE and 0.17 points of agreement_peak (10.03 to 10.20 % at ff_cold). Sign-off starts the benches in the
 order of their rows, and the locked rows put the loop bench after the ring, model, supply, quadrature and power
-benches, so it started 22 to 26 minutes in and ended 65 to 71 minutes in, with the whole IP's twenty cycles as
-its floor (36 to 38 minutes under this load). The seed benches, whose decks carry mismatch and keep every
+benches, so in the run of b453465 it started 22 to 25 minutes in and ended 68 to 72 minutes in, with the whole
+IP's twenty cycles as its floor. The seed benches, whose decks carry mismatch and keep every
 device, take about 30 % of the bench time. The run is over the 45 minutes aimed at (pending ci_time).
-Its ngspice runs add up to about 510 CPU-minutes (688 process-minutes, with 10 to 15 runs at once on the 8 cores
+The ngspice runs of 6bff736's CI add up to about 510 CPU-minutes (688 process-minutes, with 10 to 15 runs at once on the 8 cores
 from minute 23 to 64), so even a perfect packing needs about 64. The stop of the whole IP's decks at steps over
 2 ps has a cause now, nets that carry little more than drain capacitance (the spare taps' outputs first), but
 at 5 ps the twenty cycles' undershoot moves by 18 % and clk0 by 0.04 to 0.11 %, and ff_cold holds only 3 ps,
