@@ -19,17 +19,17 @@ C {ipin.sym} -400 200 0 0 {name=p11 lab=d1}
 C {ipin.sym} -400 240 0 0 {name=p12 lab=d2}
 C {iopin.sym} -400 280 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -400 320 0 0 {name=p14 lab=vss}
-C {asap7/pfet.sym} 0 -60 0 0 {name=N1 model=pmos_lvt L=20n nfin=2}
+C {asap7/pfet.sym} 0 -60 0 0 {name=N1[1:0] model=pmos_lvt L=20n nfin=1}
 C {lab_pin.sym} 20 -90 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=inner}
 C {lab_pin.sym} 20 -60 0 0 {name=l4 lab=vdd}
-C {asap7/nfet.sym} 0 60 0 0 {name=N2 model=nmos_lvt L=20n nfin=2}
+C {asap7/nfet.sym} 0 60 0 0 {name=N2[1:0] model=nmos_lvt L=20n nfin=1}
 C {lab_pin.sym} 20 30 0 0 {name=l5 lab=inner}
 C {lab_pin.sym} -20 60 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 90 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 60 0 0 {name=l8 lab=vss}
-T {nfin=2 / 2, L=20n: fixed ring node load} -40 120 0 0 0.2 0.2 {}
+T {nfin=2 / 2 as 2 instances of nfin=1 each, L=20n: fixed ring node load. More fins would load the ring node, so the split gives only a factor of 1.4 on this stage's offset} -40 120 0 0 0.2 0.2 {}
 C {asap7/capa.sym} 260 -20 0 0 {name=C1 value="\{0.0458f*cscale\}"}
 C {lab_pin.sym} 260 -50 0 0 {name=l9 lab=inner}
 C {lab_pin.sym} 260 10 0 0 {name=l10 lab=trim0}
@@ -87,17 +87,17 @@ C {lab_pin.sym} 1140 100 0 0 {name=l48 lab=t6}
 C {lab_pin.sym} 1180 130 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1180 100 0 0 {name=l50 lab=vss}
 T {delay trim: series caps sized for binary steps with the 0.15 fF wire load on each trim node} 200 220 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 200 -400 0 0 {name=N10 model=pmos_lvt L=20n nfin=3}
+C {asap7/pfet.sym} 200 -400 0 0 {name=N10[2:0] model=pmos_lvt L=20n nfin=1}
 C {lab_pin.sym} 220 -430 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 180 -400 0 0 {name=l52 lab=inner}
 C {lab_pin.sym} 220 -370 0 0 {name=l53 lab=mid}
 C {lab_pin.sym} 220 -400 0 0 {name=l54 lab=vdd}
-C {asap7/nfet.sym} 200 -280 0 0 {name=N11 model=nmos_lvt L=20n nfin=6}
+C {asap7/nfet.sym} 200 -280 0 0 {name=N11[5:0] model=nmos_lvt L=20n nfin=1}
 C {lab_pin.sym} 220 -310 0 0 {name=l55 lab=mid}
 C {lab_pin.sym} 180 -280 0 0 {name=l56 lab=inner}
 C {lab_pin.sym} 220 -250 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 220 -280 0 0 {name=l58 lab=vss}
-T {pull-up 3 fins sets the late end of the duty trim} 160 -220 0 0 0.2 0.2 {}
+T {pull-up 3 fins sets the late end of the duty trim. Second stage as 3 and 6 instances of nfin=1} 160 -220 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 400 -520 0 0 {name=N12 model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 420 -550 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 380 -520 0 0 {name=l60 lab=d0}

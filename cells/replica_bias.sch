@@ -11,82 +11,82 @@ C {opin.sym} -400 80 0 0 {name=p2 lab=vnb}
 C {opin.sym} -400 120 0 0 {name=p3 lab=vpb}
 C {iopin.sym} -400 160 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p5 lab=vss}
-C {asap7/pfet.sym} 0 -600 0 0 {name=NPA1 model=pmos_lvt L=40n nfin=32}
+C {asap7/pfet.sym} 0 -600 0 0 {name=NPA1[31:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 -570 0 0 {name=l3 lab=nbias}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=vdd}
-C {asap7/pfet.sym} 600 -600 0 0 {name=NPB1 model=pmos_lvt L=40n nfin=32}
+C {asap7/pfet.sym} 600 -600 0 0 {name=NPB1[31:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 620 -630 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 580 -600 0 0 {name=l6 lab=pbias}
 C {lab_pin.sym} 620 -570 0 0 {name=l7 lab=x}
 C {lab_pin.sym} 620 -600 0 0 {name=l8 lab=vdd}
-C {asap7/nfet.sym} 0 -450 0 0 {name=NNA1 model=nmos_lvt L=40n nfin=32}
+C {asap7/nfet.sym} 0 -450 0 0 {name=NNA1[31:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 20 -480 0 0 {name=l9 lab=nbias}
 C {lab_pin.sym} -20 -450 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 20 -420 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -450 0 0 {name=l12 lab=vss}
-C {asap7/nfet.sym} 600 -450 0 0 {name=NNB1 model=nmos_lvt L=40n nfin=256}
+C {asap7/nfet.sym} 600 -450 0 0 {name=NNB1[63:0] model=nmos_lvt L=40n nfin=4}
 C {lab_pin.sym} 620 -480 0 0 {name=l13 lab=x}
 C {lab_pin.sym} 580 -450 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 620 -420 0 0 {name=l15 lab=rs}
 C {lab_pin.sym} 620 -450 0 0 {name=l16 lab=vss}
-C {asap7/pfet.sym} 120 -600 0 0 {name=NPA2 model=pmos_lvt L=40n nfin=32}
+C {asap7/pfet.sym} 120 -600 0 0 {name=NPA2[31:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 140 -630 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 100 -600 0 0 {name=l18 lab=pbias}
 C {lab_pin.sym} 140 -570 0 0 {name=l19 lab=nbias}
 C {lab_pin.sym} 140 -600 0 0 {name=l20 lab=vdd}
-C {asap7/pfet.sym} 720 -600 0 0 {name=NPB2 model=pmos_lvt L=40n nfin=32}
+C {asap7/pfet.sym} 720 -600 0 0 {name=NPB2[31:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 740 -630 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 700 -600 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} 740 -570 0 0 {name=l23 lab=x}
 C {lab_pin.sym} 740 -600 0 0 {name=l24 lab=vdd}
-C {asap7/nfet.sym} 120 -450 0 0 {name=NNA2 model=nmos_lvt L=40n nfin=32}
+C {asap7/nfet.sym} 120 -450 0 0 {name=NNA2[31:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 140 -480 0 0 {name=l25 lab=nbias}
 C {lab_pin.sym} 100 -450 0 0 {name=l26 lab=nbias}
 C {lab_pin.sym} 140 -420 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 140 -450 0 0 {name=l28 lab=vss}
-C {asap7/nfet.sym} 720 -450 0 0 {name=NNB2 model=nmos_lvt L=40n nfin=256}
+C {asap7/nfet.sym} 720 -450 0 0 {name=NNB2[63:0] model=nmos_lvt L=40n nfin=4}
 C {lab_pin.sym} 740 -480 0 0 {name=l29 lab=x}
 C {lab_pin.sym} 700 -450 0 0 {name=l30 lab=nbias}
 C {lab_pin.sym} 740 -420 0 0 {name=l31 lab=rs}
 C {lab_pin.sym} 740 -450 0 0 {name=l32 lab=vss}
-C {asap7/pfet.sym} 240 -600 0 0 {name=NPA3 model=pmos_lvt L=40n nfin=32}
+C {asap7/pfet.sym} 240 -600 0 0 {name=NPA3[31:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 260 -630 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 220 -600 0 0 {name=l34 lab=pbias}
 C {lab_pin.sym} 260 -570 0 0 {name=l35 lab=nbias}
 C {lab_pin.sym} 260 -600 0 0 {name=l36 lab=vdd}
-C {asap7/pfet.sym} 840 -600 0 0 {name=NPB3 model=pmos_lvt L=40n nfin=32}
+C {asap7/pfet.sym} 840 -600 0 0 {name=NPB3[31:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 860 -630 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 820 -600 0 0 {name=l38 lab=pbias}
 C {lab_pin.sym} 860 -570 0 0 {name=l39 lab=x}
 C {lab_pin.sym} 860 -600 0 0 {name=l40 lab=vdd}
-C {asap7/nfet.sym} 240 -450 0 0 {name=NNA3 model=nmos_lvt L=40n nfin=32}
+C {asap7/nfet.sym} 240 -450 0 0 {name=NNA3[31:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 260 -480 0 0 {name=l41 lab=nbias}
 C {lab_pin.sym} 220 -450 0 0 {name=l42 lab=nbias}
 C {lab_pin.sym} 260 -420 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 260 -450 0 0 {name=l44 lab=vss}
-C {asap7/nfet.sym} 840 -450 0 0 {name=NNB3 model=nmos_lvt L=40n nfin=256}
+C {asap7/nfet.sym} 840 -450 0 0 {name=NNB3[63:0] model=nmos_lvt L=40n nfin=4}
 C {lab_pin.sym} 860 -480 0 0 {name=l45 lab=x}
 C {lab_pin.sym} 820 -450 0 0 {name=l46 lab=nbias}
 C {lab_pin.sym} 860 -420 0 0 {name=l47 lab=rs}
 C {lab_pin.sym} 860 -450 0 0 {name=l48 lab=vss}
-C {asap7/pfet.sym} 360 -600 0 0 {name=NPA4 model=pmos_lvt L=40n nfin=32}
+C {asap7/pfet.sym} 360 -600 0 0 {name=NPA4[31:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 380 -630 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 340 -600 0 0 {name=l50 lab=pbias}
 C {lab_pin.sym} 380 -570 0 0 {name=l51 lab=nbias}
 C {lab_pin.sym} 380 -600 0 0 {name=l52 lab=vdd}
-C {asap7/pfet.sym} 960 -600 0 0 {name=NPB4 model=pmos_lvt L=40n nfin=32}
+C {asap7/pfet.sym} 960 -600 0 0 {name=NPB4[31:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 980 -630 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 940 -600 0 0 {name=l54 lab=pbias}
 C {lab_pin.sym} 980 -570 0 0 {name=l55 lab=x}
 C {lab_pin.sym} 980 -600 0 0 {name=l56 lab=vdd}
-C {asap7/nfet.sym} 360 -450 0 0 {name=NNA4 model=nmos_lvt L=40n nfin=32}
+C {asap7/nfet.sym} 360 -450 0 0 {name=NNA4[31:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 380 -480 0 0 {name=l57 lab=nbias}
 C {lab_pin.sym} 340 -450 0 0 {name=l58 lab=nbias}
 C {lab_pin.sym} 380 -420 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 380 -450 0 0 {name=l60 lab=vss}
-C {asap7/nfet.sym} 960 -450 0 0 {name=NNB4 model=nmos_lvt L=40n nfin=256}
+C {asap7/nfet.sym} 960 -450 0 0 {name=NNB4[63:0] model=nmos_lvt L=40n nfin=4}
 C {lab_pin.sym} 980 -480 0 0 {name=l61 lab=x}
 C {lab_pin.sym} 940 -450 0 0 {name=l62 lab=nbias}
 C {lab_pin.sym} 980 -420 0 0 {name=l63 lab=rs}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 980 -450 0 0 {name=l64 lab=vss}
 C {asap7/res.sym} 1200 -350 0 0 {name=R1 value="\{312.5*rscale\}"}
 C {lab_pin.sym} 1200 -380 0 0 {name=l65 lab=rs}
 C {lab_pin.sym} 1200 -320 0 0 {name=l66 lab=vss}
-T {constant-gm reference, 4 x nfin=32 against 4 x nfin=256, L=40n, about 0.1 V on R1. The amplifier below holds the drain of NNB (x) at nbias, so neither NNB's DIBL nor the PMOS output resistance moves the current with vdd. Every branch of the cell runs at 32 times its first current, so the bias noise on vnb and vpb is 15 dB lower} 0 -680 0 0 0.2 0.2 {}
+T {constant-gm reference, 128 fins against 1024, L=40n, about 0.1 V on R1. vnb moves by 0.40 to 0.85 mV for each mV of offset in NPA, NPB and NNA, so each is 4 x 32 instances of nfin=1 (1.3 mV for the group), and NNB 4 x 64 of nfin=4. The amplifier below holds the drain of NNB (x) at nbias, so neither NNB's DIBL nor the PMOS output resistance moves the current with vdd. Every branch of the cell runs at 32 times its first current, so the bias noise on vnb and vpb is 15 dB lower} 0 -680 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1400 -450 0 0 {name=NS1 model=nmos_lvt L=40n nfin=4}
 C {lab_pin.sym} 1420 -480 0 0 {name=l67 lab=start}
 C {lab_pin.sym} 1380 -450 0 0 {name=l68 lab=nbias}
@@ -109,102 +109,102 @@ C {asap7/res.sym} 1400 -600 0 0 {name=R2 value="\{100k*rscale\}"}
 C {lab_pin.sym} 1400 -630 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 1400 -570 0 0 {name=l76 lab=r2bot}
 T {start-up, off once nbias is up. NS2 has 4 fins, because at 32 the operating point of the ring decks failed at ff_cold, and at tt a supply ramp starts the ring as fast with 4} 1400 -680 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 -200 0 0 {name=NPC1 model=pmos_lvt L=40n nfin=90}
+C {asap7/pfet.sym} 0 -200 0 0 {name=NPC1[89:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 20 -230 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l78 lab=pbias}
 C {lab_pin.sym} 20 -170 0 0 {name=l79 lab=vnb}
 C {lab_pin.sym} 20 -200 0 0 {name=l80 lab=vdd}
-C {asap7/pfet.sym} 600 -200 0 0 {name=NPD1 model=pmos_lvt L=40n nfin=64}
+C {asap7/pfet.sym} 600 -200 0 0 {name=NPD1[63:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 620 -230 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l82 lab=pc}
 C {lab_pin.sym} 620 -170 0 0 {name=l83 lab=pc}
 C {lab_pin.sym} 620 -200 0 0 {name=l84 lab=vdd}
-C {asap7/pfet.sym} 1200 -200 0 0 {name=NPE1 model=pmos_lvt L=40n nfin=64}
+C {asap7/pfet.sym} 1200 -200 0 0 {name=NPE1[63:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 1220 -230 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1180 -200 0 0 {name=l86 lab=pc}
 C {lab_pin.sym} 1220 -170 0 0 {name=l87 lab=vnb}
 C {lab_pin.sym} 1220 -200 0 0 {name=l88 lab=vdd}
-C {asap7/nfet.sym} 600 -50 0 0 {name=NNC1 model=nmos_lvt L=40n nfin=64}
+C {asap7/nfet.sym} 600 -50 0 0 {name=NNC1[63:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 620 -80 0 0 {name=l89 lab=pc}
 C {lab_pin.sym} 580 -50 0 0 {name=l90 lab=vcg}
 C {lab_pin.sym} 620 -20 0 0 {name=l91 lab=rc}
 C {lab_pin.sym} 620 -50 0 0 {name=l92 lab=vss}
-C {asap7/nfet.sym} 0 100 0 0 {name=NND1 model=nmos_lvt L=40n nfin=128}
+C {asap7/nfet.sym} 0 100 0 0 {name=NND1[127:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 20 70 0 0 {name=l93 lab=vnb}
 C {lab_pin.sym} -20 100 0 0 {name=l94 lab=vnb}
 C {lab_pin.sym} 20 130 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l96 lab=vss}
-C {asap7/pfet.sym} 120 -200 0 0 {name=NPC2 model=pmos_lvt L=40n nfin=90}
+C {asap7/pfet.sym} 120 -200 0 0 {name=NPC2[89:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 140 -230 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 100 -200 0 0 {name=l98 lab=pbias}
 C {lab_pin.sym} 140 -170 0 0 {name=l99 lab=vnb}
 C {lab_pin.sym} 140 -200 0 0 {name=l100 lab=vdd}
-C {asap7/pfet.sym} 720 -200 0 0 {name=NPD2 model=pmos_lvt L=40n nfin=64}
+C {asap7/pfet.sym} 720 -200 0 0 {name=NPD2[63:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 740 -230 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 700 -200 0 0 {name=l102 lab=pc}
 C {lab_pin.sym} 740 -170 0 0 {name=l103 lab=pc}
 C {lab_pin.sym} 740 -200 0 0 {name=l104 lab=vdd}
-C {asap7/pfet.sym} 1320 -200 0 0 {name=NPE2 model=pmos_lvt L=40n nfin=64}
+C {asap7/pfet.sym} 1320 -200 0 0 {name=NPE2[63:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 1340 -230 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 1300 -200 0 0 {name=l106 lab=pc}
 C {lab_pin.sym} 1340 -170 0 0 {name=l107 lab=vnb}
 C {lab_pin.sym} 1340 -200 0 0 {name=l108 lab=vdd}
-C {asap7/nfet.sym} 720 -50 0 0 {name=NNC2 model=nmos_lvt L=40n nfin=64}
+C {asap7/nfet.sym} 720 -50 0 0 {name=NNC2[63:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 740 -80 0 0 {name=l109 lab=pc}
 C {lab_pin.sym} 700 -50 0 0 {name=l110 lab=vcg}
 C {lab_pin.sym} 740 -20 0 0 {name=l111 lab=rc}
 C {lab_pin.sym} 740 -50 0 0 {name=l112 lab=vss}
-C {asap7/nfet.sym} 120 100 0 0 {name=NND2 model=nmos_lvt L=40n nfin=128}
+C {asap7/nfet.sym} 120 100 0 0 {name=NND2[127:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 140 70 0 0 {name=l113 lab=vnb}
 C {lab_pin.sym} 100 100 0 0 {name=l114 lab=vnb}
 C {lab_pin.sym} 140 130 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 140 100 0 0 {name=l116 lab=vss}
-C {asap7/pfet.sym} 240 -200 0 0 {name=NPC3 model=pmos_lvt L=40n nfin=90}
+C {asap7/pfet.sym} 240 -200 0 0 {name=NPC3[89:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 260 -230 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 220 -200 0 0 {name=l118 lab=pbias}
 C {lab_pin.sym} 260 -170 0 0 {name=l119 lab=vnb}
 C {lab_pin.sym} 260 -200 0 0 {name=l120 lab=vdd}
-C {asap7/pfet.sym} 840 -200 0 0 {name=NPD3 model=pmos_lvt L=40n nfin=64}
+C {asap7/pfet.sym} 840 -200 0 0 {name=NPD3[63:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 860 -230 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 820 -200 0 0 {name=l122 lab=pc}
 C {lab_pin.sym} 860 -170 0 0 {name=l123 lab=pc}
 C {lab_pin.sym} 860 -200 0 0 {name=l124 lab=vdd}
-C {asap7/pfet.sym} 1440 -200 0 0 {name=NPE3 model=pmos_lvt L=40n nfin=64}
+C {asap7/pfet.sym} 1440 -200 0 0 {name=NPE3[63:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 1460 -230 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 1420 -200 0 0 {name=l126 lab=pc}
 C {lab_pin.sym} 1460 -170 0 0 {name=l127 lab=vnb}
 C {lab_pin.sym} 1460 -200 0 0 {name=l128 lab=vdd}
-C {asap7/nfet.sym} 840 -50 0 0 {name=NNC3 model=nmos_lvt L=40n nfin=64}
+C {asap7/nfet.sym} 840 -50 0 0 {name=NNC3[63:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 860 -80 0 0 {name=l129 lab=pc}
 C {lab_pin.sym} 820 -50 0 0 {name=l130 lab=vcg}
 C {lab_pin.sym} 860 -20 0 0 {name=l131 lab=rc}
 C {lab_pin.sym} 860 -50 0 0 {name=l132 lab=vss}
-C {asap7/nfet.sym} 240 100 0 0 {name=NND3 model=nmos_lvt L=40n nfin=128}
+C {asap7/nfet.sym} 240 100 0 0 {name=NND3[127:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 260 70 0 0 {name=l133 lab=vnb}
 C {lab_pin.sym} 220 100 0 0 {name=l134 lab=vnb}
 C {lab_pin.sym} 260 130 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 260 100 0 0 {name=l136 lab=vss}
-C {asap7/pfet.sym} 360 -200 0 0 {name=NPC4 model=pmos_lvt L=40n nfin=90}
+C {asap7/pfet.sym} 360 -200 0 0 {name=NPC4[89:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 380 -230 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 340 -200 0 0 {name=l138 lab=pbias}
 C {lab_pin.sym} 380 -170 0 0 {name=l139 lab=vnb}
 C {lab_pin.sym} 380 -200 0 0 {name=l140 lab=vdd}
-C {asap7/pfet.sym} 960 -200 0 0 {name=NPD4 model=pmos_lvt L=40n nfin=64}
+C {asap7/pfet.sym} 960 -200 0 0 {name=NPD4[63:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 980 -230 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 940 -200 0 0 {name=l142 lab=pc}
 C {lab_pin.sym} 980 -170 0 0 {name=l143 lab=pc}
 C {lab_pin.sym} 980 -200 0 0 {name=l144 lab=vdd}
-C {asap7/pfet.sym} 1560 -200 0 0 {name=NPE4 model=pmos_lvt L=40n nfin=64}
+C {asap7/pfet.sym} 1560 -200 0 0 {name=NPE4[63:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 1580 -230 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 1540 -200 0 0 {name=l146 lab=pc}
 C {lab_pin.sym} 1580 -170 0 0 {name=l147 lab=vnb}
 C {lab_pin.sym} 1580 -200 0 0 {name=l148 lab=vdd}
-C {asap7/nfet.sym} 960 -50 0 0 {name=NNC4 model=nmos_lvt L=40n nfin=64}
+C {asap7/nfet.sym} 960 -50 0 0 {name=NNC4[63:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 980 -80 0 0 {name=l149 lab=pc}
 C {lab_pin.sym} 940 -50 0 0 {name=l150 lab=vcg}
 C {lab_pin.sym} 980 -20 0 0 {name=l151 lab=rc}
 C {lab_pin.sym} 980 -50 0 0 {name=l152 lab=vss}
-C {asap7/nfet.sym} 360 100 0 0 {name=NND4 model=nmos_lvt L=40n nfin=128}
+C {asap7/nfet.sym} 360 100 0 0 {name=NND4[127:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 380 70 0 0 {name=l153 lab=vnb}
 C {lab_pin.sym} 340 100 0 0 {name=l154 lab=vnb}
 C {lab_pin.sym} 380 130 0 0 {name=l155 lab=vss}
@@ -213,62 +213,62 @@ C {asap7/res.sym} 800 50 0 0 {name=R3 value="\{156.25*rscale\}"}
 C {lab_pin.sym} 800 20 0 0 {name=l157 lab=rc}
 C {lab_pin.sym} 800 80 0 0 {name=l158 lab=vss}
 T {reference current plus a degenerated vctrl current into the master, which sets the band span} 0 -280 0 0 0.2 0.2 {}
-T {master 4 x nfin=128, L=40n: mirrors into every starve NMOS. NPC is 4 x nfin=90, so with R7's current the master carries what it did with 4 x nfin=128 at tt} 0 160 0 0 0.2 0.2 {}
+T {master 512 fins, L=40n: mirrors into every starve NMOS. NPC is 360 fins, so with R7's current the master carries what it did with 4 x nfin=128 at tt. An offset in the master moves vnb one for one and the ring's frequency 1.4 % a mV, so master, NPC, NPD, NPE and NNC are built of nfin=1 instances (4 x 128, 4 x 90, 4 x 64 each)} 0 160 0 0 0.2 0.2 {}
 C {asap7/capa.sym} 700 130 0 0 {name=C2 value="\{15.8p*cscale\}"}
 C {lab_pin.sym} 700 100 0 0 {name=l159 lab=vnb}
 C {lab_pin.sym} 700 160 0 0 {name=l160 lab=vss}
 T {15.8p on vnb: 32 times the 400f that brought the bias response to 100 MHz supply ripple into phase, plus 31 times the ring's own gate load. vctrl to vnb stays flat to 230 MHz} 700 200 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 300 0 0 {name=NPR1 model=pmos_lvt L=40n nfin=96}
+C {asap7/pfet.sym} 0 300 0 0 {name=NPR1[95:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 20 270 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l162 lab=vpb}
 C {lab_pin.sym} 20 330 0 0 {name=l163 lab=rtop}
 C {lab_pin.sym} 20 300 0 0 {name=l164 lab=vdd}
-C {asap7/nfet.sym} 0 600 0 0 {name=NNR1 model=nmos_lvt L=40n nfin=96}
+C {asap7/nfet.sym} 0 600 0 0 {name=NNR1[95:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 20 570 0 0 {name=l165 lab=rbot}
 C {lab_pin.sym} -20 600 0 0 {name=l166 lab=vnb}
 C {lab_pin.sym} 20 630 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l168 lab=vss}
-C {asap7/pfet.sym} 120 300 0 0 {name=NPR2 model=pmos_lvt L=40n nfin=96}
+C {asap7/pfet.sym} 120 300 0 0 {name=NPR2[95:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 140 270 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 100 300 0 0 {name=l170 lab=vpb}
 C {lab_pin.sym} 140 330 0 0 {name=l171 lab=rtop}
 C {lab_pin.sym} 140 300 0 0 {name=l172 lab=vdd}
-C {asap7/nfet.sym} 120 600 0 0 {name=NNR2 model=nmos_lvt L=40n nfin=96}
+C {asap7/nfet.sym} 120 600 0 0 {name=NNR2[95:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 140 570 0 0 {name=l173 lab=rbot}
 C {lab_pin.sym} 100 600 0 0 {name=l174 lab=vnb}
 C {lab_pin.sym} 140 630 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 140 600 0 0 {name=l176 lab=vss}
-C {asap7/pfet.sym} 240 300 0 0 {name=NPR3 model=pmos_lvt L=40n nfin=96}
+C {asap7/pfet.sym} 240 300 0 0 {name=NPR3[95:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 260 270 0 0 {name=l177 lab=vdd}
 C {lab_pin.sym} 220 300 0 0 {name=l178 lab=vpb}
 C {lab_pin.sym} 260 330 0 0 {name=l179 lab=rtop}
 C {lab_pin.sym} 260 300 0 0 {name=l180 lab=vdd}
-C {asap7/nfet.sym} 240 600 0 0 {name=NNR3 model=nmos_lvt L=40n nfin=96}
+C {asap7/nfet.sym} 240 600 0 0 {name=NNR3[95:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 260 570 0 0 {name=l181 lab=rbot}
 C {lab_pin.sym} 220 600 0 0 {name=l182 lab=vnb}
 C {lab_pin.sym} 260 630 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 260 600 0 0 {name=l184 lab=vss}
-C {asap7/pfet.sym} 360 300 0 0 {name=NPR4 model=pmos_lvt L=40n nfin=96}
+C {asap7/pfet.sym} 360 300 0 0 {name=NPR4[95:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 380 270 0 0 {name=l185 lab=vdd}
 C {lab_pin.sym} 340 300 0 0 {name=l186 lab=vpb}
 C {lab_pin.sym} 380 330 0 0 {name=l187 lab=rtop}
 C {lab_pin.sym} 380 300 0 0 {name=l188 lab=vdd}
-C {asap7/nfet.sym} 360 600 0 0 {name=NNR4 model=nmos_lvt L=40n nfin=96}
+C {asap7/nfet.sym} 360 600 0 0 {name=NNR4[95:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 380 570 0 0 {name=l189 lab=rbot}
 C {lab_pin.sym} 340 600 0 0 {name=l190 lab=vnb}
 C {lab_pin.sym} 380 630 0 0 {name=l191 lab=vss}
 C {lab_pin.sym} 380 600 0 0 {name=l192 lab=vss}
-C {asap7/pfet.sym} 600 400 0 0 {name=NPR5 model=pmos_lvt L=20n nfin=512}
+C {asap7/pfet.sym} 600 400 0 0 {name=NPR5[63:0] model=pmos_lvt L=20n nfin=8}
 C {lab_pin.sym} 620 370 0 0 {name=l193 lab=rtop}
 C {lab_pin.sym} 580 400 0 0 {name=l194 lab=vss}
 C {lab_pin.sym} 620 430 0 0 {name=l195 lab=replica}
 C {lab_pin.sym} 620 400 0 0 {name=l196 lab=vdd}
-C {asap7/nfet.sym} 600 500 0 0 {name=NNR5 model=nmos_lvt L=20n nfin=512}
+C {asap7/nfet.sym} 600 500 0 0 {name=NNR5[63:0] model=nmos_lvt L=20n nfin=8}
 C {lab_pin.sym} 620 470 0 0 {name=l197 lab=replica}
 C {lab_pin.sym} 580 500 0 0 {name=l198 lab=vdd}
 C {lab_pin.sym} 620 530 0 0 {name=l199 lab=rbot}
 C {lab_pin.sym} 620 500 0 0 {name=l200 lab=vss}
-T {replica half-stage with a stage's starve groups and switch size, same current density, both switches on} 0 220 0 0 0.2 0.2 {}
+T {replica half-stage with a stage's starve groups and switch size, same current density, both switches on. Its starve groups move vpb one for one, so they are split like the ring's (384 instances of nfin=1, switches 64 x nfin=8)} 0 220 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 800 0 0 {name=NPT1 model=pmos_lvt L=40n nfin=96}
 C {lab_pin.sym} 20 770 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l202 lab=pbias}
@@ -369,7 +369,7 @@ C {lab_pin.sym} 980 1070 0 0 {name=l277 lab=vpb}
 C {lab_pin.sym} 940 1100 0 0 {name=l278 lab=oa}
 C {lab_pin.sym} 980 1130 0 0 {name=l279 lab=vss}
 C {lab_pin.sym} 980 1100 0 0 {name=l280 lab=vss}
-T {OTA holds the replica node at nbias, an NMOS threshold above vss. slvt input pair 4 x nfin=256, so the tail sits low enough to keep its own drain-source headroom at the slow, cold, low supply crossing. Tail 4 x nfin=96, mirror 4 x nfin=64} 0 720 0 0 0.2 0.2 {}
+T {OTA holds the replica node at nbias, an NMOS threshold above vss. slvt input pair 4 x nfin=256, so the tail sits low enough to keep its own drain-source headroom at the slow, cold, low supply crossing. Tail 4 x nfin=96, mirror 4 x nfin=64. An offset here moves vpb by 0.04 mV a mV, so four instances a group are enough} 0 720 0 0 0.2 0.2 {}
 C {asap7/capa.sym} 1200 950 0 0 {name=C1 value="\{8.3p*cscale\}"}
 C {lab_pin.sym} 1200 920 0 0 {name=l281 lab=vdd}
 C {lab_pin.sym} 1200 980 0 0 {name=l282 lab=vpb}
@@ -484,7 +484,7 @@ C {lab_pin.sym} 2780 -330 0 0 {name=l365 lab=pbias}
 C {lab_pin.sym} 2740 -300 0 0 {name=l366 lab=ob}
 C {lab_pin.sym} 2780 -270 0 0 {name=l367 lab=vss}
 C {lab_pin.sym} 2780 -300 0 0 {name=l368 lab=vss}
-T {amplifier that holds x at nbias and drives pbias. Tail 4 x nfin=16, half a reference branch's current. slvt pair 4 x nfin=48 for the same headroom as the replica OTA at its common mode, mirror 4 x nfin=12} 1800 -720 0 0 0.2 0.2 {}
+T {amplifier that holds x at nbias and drives pbias. Tail 4 x nfin=16, half a reference branch's current. slvt pair 4 x nfin=48 for the same headroom as the replica OTA at its common mode, mirror 4 x nfin=12. Its offsets move vnb by 0.03 mV a mV, so four instances a group are enough} 1800 -720 0 0 0.2 0.2 {}
 C {asap7/res.sym} 1400 100 0 0 {name=R7 value="\{1.289k*rscale\}"}
 C {lab_pin.sym} 1400 70 0 0 {name=l369 lab=vdd}
 C {lab_pin.sym} 1400 130 0 0 {name=l370 lab=r7bot}

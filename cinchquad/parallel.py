@@ -1,5 +1,6 @@
-"""Parallel devices of the cell netlists merged into one, for decks without mismatch."""
+"""Parallel devices of the cell netlists merged into one device of the summed fins."""
 
+import os
 import re
 from pathlib import Path
 
@@ -9,11 +10,17 @@ from pathlib import Path
 # total and would not add up.
 MERGED_PARAMETERS = ("l", "delvtrand")
 
-# A deck that draws a threshold shift keeps every device, as does one that
-# reads a device's own values (an @ probe, or a noise analysis, which names
-# each device's share).
-MISMATCH = re.compile(r"^\s*\.param\s.*\bmismatch_sigma\b", re.I | re.M)
+# The symbols' own threshold draw. A group of N instances that each carry it
+# merges into one device whose draw is scaled by 1/sqrt(N), the spread of the
+# group's mean offset to first order. Any other random delvtrand stays apart.
+DRAW = "{mismatch_sigma*agauss(0,1,1)}"
+RANDOM = re.compile(r"gauss|unif|limit", re.I)
+
+# A deck that reads a device's own values (an @ probe, or a noise analysis,
+# which names each device's share) keeps every device, and so does every deck
+# while EVERY_INSTANCE is set, for runs that compare the two.
 DEVICE_PROBE = re.compile(r"@[nm]\.|^\s*\.?noise\s", re.I | re.M)
+EVERY_INSTANCE = "CINCHQUAD_EVERY_INSTANCE"
 
 
 def joined_lines(path):
@@ -61,6 +68,8 @@ def group_key(words):
         if name == "nfin" and value.isdigit() and int(value) > 0 and fins is None:
             fins = int(value)
         elif name in MERGED_PARAMETERS and value:
+            if name == "delvtrand" and value != DRAW and RANDOM.search(value):
+                return None
             rest.append(f"{name}={value}")
         else:
             return None
@@ -69,34 +78,42 @@ def group_key(words):
     return tuple(words[1:6]) + tuple(sorted(rest)), fins
 
 
+def scaled_draw(words, count):
+    """A merged device's words with the symbols' draw scaled to a group of count instances."""
+    if count < 2:
+        return words
+    return [f"delvtrand={DRAW[:-1]}/sqrt({count})}}" if word.lower() == f"delvtrand={DRAW}"
+            else word for word in words]
+
+
 def merged_parallel(lines):
     """Netlist lines with every group of parallel devices inside a .subckt as its first device.
 
     The first device of a group takes the group's summed fins and keeps its
-    name and place. Devices outside a subcircuit and every other line stay.
+    name and place, and its threshold draw is scaled by 1/sqrt(N) for a group
+    of N instances (scaled_draw). Devices outside a subcircuit and every other
+    line stay.
     """
     merged = []
     groups = None
     for line in lines:
         words = line.split()
-        key = words[0].lower() if words else ""
-        if key == ".subckt":
-            groups = {}
-        elif key == ".ends":
-            groups = None
         found = group_key(words) if groups is not None else None
         if found is None:
             merged.append(line)
-            continue
-        device, fins = found
-        if device not in groups:
-            groups[device] = len(merged)
-            merged.append(" ".join(words))
-            continue
-        first = merged[groups[device]].split()
-        index = next(k for k, word in enumerate(first) if word.lower().startswith("nfin="))
-        first[index] = f"nfin={int(first[index].split('=', 1)[1]) + fins}"
-        merged[groups[device]] = " ".join(first)
+        elif found[0] in groups:
+            groups[found[0]][1] += found[1]
+            groups[found[0]][2] += 1
+        else:
+            groups[found[0]] = [len(merged), found[1], 1]
+            merged.append(words)
+        key = words[0].lower() if words else ""
+        if key == ".subckt" or key == ".ends":
+            for place, fins, count in (groups or {}).values():
+                first = [f"nfin={fins}" if word.lower().startswith("nfin=") else word
+                         for word in merged[place]]
+                merged[place] = " ".join(scaled_draw(first, count))
+            groups = {} if key == ".subckt" else None
     return merged
 
 
@@ -104,8 +121,6 @@ def device_count(lines):
     return sum(1 for line in lines if line.lstrip()[:1] in ("N", "n"))
 
 
-def mergeable(deck, header=None):
-    """Whether a deck may run on merged cells: no mismatch anywhere and no device probe."""
-    if MISMATCH.search(deck) or DEVICE_PROBE.search(deck):
-        return False
-    return not (header and Path(header).exists() and "mismatch_sigma" in Path(header).read_text())
+def mergeable(deck):
+    """Whether a deck may run on merged cells: no device probe, and EVERY_INSTANCE not set."""
+    return not (DEVICE_PROBE.search(deck) or os.environ.get(EVERY_INSTANCE))

@@ -156,12 +156,12 @@ def merged_cells(deck, directory):
     """The deck on copies of its cell netlists with parallel devices merged, where it may be.
 
     Each merged copy is written into the run's folder, whole, since several
-    threads may run decks there at once. A deck with mismatch or a device
-    probe comes back as it was (parallel.mergeable).
+    threads may run decks there at once. A merged group of N instances draws
+    its threshold shift at 1/sqrt(N) of a device's sigma. A deck with a device
+    probe, or any deck while parallel.EVERY_INSTANCE is set, comes back as it
+    was (parallel.mergeable).
     """
-    if not parallel.mergeable(deck, os.environ.get("SIGNOFF_HEADER")):
-        return deck
-    if os.environ.get("SIGNOFF_MISMATCH_SIGMA"):
+    if not parallel.mergeable(deck):
         return deck
     lines = deck.splitlines()
     for index, line in enumerate(lines):
@@ -192,8 +192,8 @@ def run(deck, directory, name, timeout=None):
 
     ASAP7 runs can stop early and still exit 0, so callers must check that
     every measure they need is present (see measures()) and read waveforms
-    through read_wrdata, which checks the stop time. A deck without mismatch
-    runs on its cells with parallel devices merged (merged_cells).
+    through read_wrdata, which checks the stop time. A deck runs on its cells
+    with parallel devices merged (merged_cells).
     """
     directory = Path(directory)
     for path in stale_outputs(deck, directory, name):

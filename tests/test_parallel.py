@@ -1,5 +1,6 @@
-"""Parallel devices merged for decks without mismatch."""
+"""Parallel devices merged into one device, with the group's threshold draw scaled."""
 
+import statistics
 from pathlib import Path
 
 import pytest
@@ -85,40 +86,59 @@ def deck(netlist, *extra):
 def test_a_deck_without_mismatch_runs_on_merged_cells(tmp_path, monkeypatch):
     cells(tmp_path)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.delenv("SIGNOFF_MISMATCH_SIGMA", raising=False)
+    monkeypatch.delenv(parallel.EVERY_INSTANCE, raising=False)
     text = spice.merged_cells(deck(tmp_path / "cells.spice"), tmp_path)
     target = tmp_path / "merged_cells.spice"
     assert f'.include "{target}"' in text.splitlines()
     assert devices(target.read_text().splitlines())["N1"][7] == "nfin=5"
 
 
-@pytest.mark.parametrize("extra", [".param mismatch_sigma=0.015",
-                                   ".control\nlet i = @n.xp.n1[ids]\n.endc",
+@pytest.mark.parametrize("extra", [".control\nlet i = @n.xp.n1[ids]\n.endc",
                                    ".noise v(a) vin dec 10 1 1e9"])
-def test_mismatch_or_a_device_probe_keeps_every_device(tmp_path, monkeypatch, extra):
+def test_a_device_probe_keeps_every_device(tmp_path, monkeypatch, extra):
     cells(tmp_path)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.delenv("SIGNOFF_MISMATCH_SIGMA", raising=False)
+    monkeypatch.delenv(parallel.EVERY_INSTANCE, raising=False)
     text = deck(tmp_path / "cells.spice", extra)
     assert spice.merged_cells(text, tmp_path) == text
     assert not (tmp_path / "merged_cells.spice").exists()
 
 
-def test_a_seeded_deck_keeps_every_device(tmp_path, monkeypatch):
+def test_every_instance_keeps_every_device(tmp_path, monkeypatch):
     cells(tmp_path)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv(parallel.EVERY_INSTANCE, "1")
     text = spice.with_mismatch(deck(tmp_path / "cells.spice"), 3)
     assert spice.merged_cells(text, tmp_path) == text
+
+
+def test_a_seeded_deck_runs_merged_with_scaled_draws(tmp_path, monkeypatch):
+    cells(tmp_path)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.delenv(parallel.EVERY_INSTANCE, raising=False)
+    text = spice.merged_cells(spice.with_mismatch(deck(tmp_path / "cells.spice"), 3), tmp_path)
+    assert ".option seed=3" in text.splitlines()
+    found = devices((tmp_path / "merged_cells.spice").read_text().splitlines())
+    # three instances in N1's group, one alone in N3's
+    assert found["N1"][-1] == "delvtrand={mismatch_sigma*agauss(0,1,1)/sqrt(3)}"
+    assert found["N3"][-1] == "delvtrand={mismatch_sigma*agauss(0,1,1)}"
+
+
+def test_another_random_shift_stays_apart():
+    lines = [".subckt c a g s",
+             "N1 a g s s nmos_lvt L=40n nfin=1 delvtrand={0.01*agauss(0,1,1)}",
+             "N2 a g s s nmos_lvt L=40n nfin=1 delvtrand={0.01*agauss(0,1,1)}",
+             "N3 a g s s nmos_lvt L=40n nfin=1 delvtrand=0.002",
+             "N4 a g s s nmos_lvt L=40n nfin=1 delvtrand=0.002", ".ends"]
+    found = devices(parallel.merged_parallel(lines))
+    assert sorted(found) == ["N1", "N2", "N3"]
+    assert found["N3"][-2:] == ["nfin=2", "delvtrand=0.002"]
 
 
 def test_other_includes_stay(tmp_path, monkeypatch):
     cells(tmp_path)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "elsewhere.spice"))
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.delenv("SIGNOFF_MISMATCH_SIGMA", raising=False)
+    monkeypatch.delenv(parallel.EVERY_INSTANCE, raising=False)
     text = deck(tmp_path / "cells.spice")
     assert spice.merged_cells(text, tmp_path) == text
 
@@ -131,3 +151,25 @@ def test_the_settling_deck_names_the_pump_cell():
     text = tworun.settling_deck(point, "settling", 60e-9)
     assert any(line.startswith("xpump ") and line.endswith(" cp") for line in text.splitlines())
     assert Path(spice.ROOT / "build" / "netlist" / "cp.sp").exists()
+
+
+def test_a_merged_group_draws_its_mean_offset_in_ngspice(tmp_path, monkeypatch):
+    # 100 cells of one 16-instance group: the merged device's shift spreads by 15 mV / 4
+    (tmp_path / "cell.sp").write_text(
+        ".param mismatch_sigma=0\n.subckt group d g s\n"
+        + "".join(f"N{k} d g s s nmos_lvt L=20n nfin=1 delvtrand={{mismatch_sigma*agauss(0,1,1)}}\n"
+                  for k in range(1, 17))
+        + ".ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cell.sp"))
+    monkeypatch.delenv(parallel.EVERY_INSTANCE, raising=False)
+    pdk = spice.osdi_path().split("/asap7/")[0]
+    lines = ["* merged group draws", f".include {pdk}/asap7/models/ngspice/7nm_TT.pm",
+             f'.include "{tmp_path / "cell.sp"}"', "vd d 0 0.7", "vg g 0 0.35"]
+    lines += [f"X{k} d g 0 group" for k in range(100)]
+    # merged ahead of the probes, which would keep every device
+    deck = spice.merged_cells(spice.with_mismatch("\n".join(lines) + "\n", 11), tmp_path)
+    probes = [".control", "op"] + [f"print @n.x{k}.n1[delvtrand]" for k in range(100)]
+    log = spice.run(deck + "\n".join(probes + [".endc", ".end", ""]), tmp_path, "group")
+    shifts = [float(line.split("=")[1]) for line in log.splitlines() if "[delvtrand]" in line]
+    assert len(shifts) == 100
+    assert statistics.stdev(shifts) == pytest.approx(15e-3 / 4, abs=0.8e-3)
