@@ -11,6 +11,7 @@ C {opin.sym} -400 120 0 0 {name=p3 lab=outp}
 C {opin.sym} -400 160 0 0 {name=p4 lab=outn}
 C {ipin.sym} -400 200 0 0 {name=p5 lab=vpb}
 C {ipin.sym} -400 240 0 0 {name=p6 lab=vnb}
+C {ipin.sym} -400 260 0 0 {name=p9 lab=pd}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 320 0 0 {name=p8 lab=vss}
 C {asap7/pfet.sym} 0 -300 0 0 {name=NP1[95:0] model=pmos_lvt L=40n nfin=1}
@@ -97,3 +98,14 @@ C {lab_pin.sym} 580 100 0 0 {name=l62 lab=outn}
 C {lab_pin.sym} 620 130 0 0 {name=l63 lab=vbot}
 C {lab_pin.sym} 620 100 0 0 {name=l64 lab=vss}
 T {latch 16 x nfin=8, L=20n: holds outp and outn complementary, on the starved rails. 0.01 deg/mV a device, so 16 instances (3.75 mV) are plenty} 400 -160 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 800 100 0 0 {name=NC1 model=nmos_lvt L=20n nfin=1}
+C {lab_pin.sym} 820 70 0 0 {name=l65 lab=outp}
+C {lab_pin.sym} 780 100 0 0 {name=l66 lab=pd}
+C {lab_pin.sym} 820 130 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 820 100 0 0 {name=l68 lab=vss}
+C {asap7/nfet.sym} 920 100 0 0 {name=NC2 model=nmos_lvt L=20n nfin=1}
+C {lab_pin.sym} 940 70 0 0 {name=l69 lab=outn}
+C {lab_pin.sym} 900 100 0 0 {name=l70 lab=pd}
+C {lab_pin.sym} 940 130 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 940 100 0 0 {name=l72 lab=vss}
+T {power-down clamps nfin=1, L=20n: pd holds both outputs at vss, so a restart starts every stage from the same state as at power-up. Without them the floating outputs keep the common-mode latched levels through power-down, and the nominal ring at ff_cold came back latched} 800 160 0 0 0.2 0.2 {}

@@ -461,7 +461,7 @@ def frozen_deck(band, voltages, data_stem):
     lines += [f"Vph{k} ph{k} 0 dc {first[f'ph{k}']:.6f}" for k in range(1, NODES)]
     lines += [f"Vvpb vpb 0 dc {first['vpb']:.6f} ac 0", f"Vvnb vnb 0 dc {first['vnb']:.6f} ac 0"]
     for stage, (a, b, c, d) in enumerate(((0, 4, 1, 5), (1, 5, 2, 6), (2, 6, 3, 7), (3, 7, 4, 0))):
-        lines.append(f"Xs{stage} ph{a} ph{b} ph{c} ph{d} vpb vnb vdd 0 ring_stage")
+        lines.append(f"Xs{stage} ph{a} ph{b} ph{c} ph{d} vpb vnb 0 vdd 0 ring_stage")
     for k in range(NODES):
         lines.append(f"Xband{k} ph{k} b0 b1 b2 b3 vdd 0 band_cell")
     lines += ipdeck.ring_loads()
@@ -554,7 +554,7 @@ def bias_deck(vctrl, point, gains, data_stem):
              f"Vforce vctrl 0 dc {vctrl:.6f} ac 1", "Xbias vctrl 0 vnb vpb vdd 0 replica_bias"]
     lines += [f"Vph{k} ph{k} 0 dc {point[f'ph{k}']:.6f}" for k in range(NODES)]
     for stage, (a, b, c, d) in enumerate(((0, 4, 1, 5), (1, 5, 2, 6), (2, 6, 3, 7), (3, 7, 4, 0))):
-        lines.append(f"Xs{stage} ph{a} ph{b} ph{c} ph{d} vpb vnb vdd 0 ring_stage")
+        lines.append(f"Xs{stage} ph{a} ph{b} ph{c} ph{d} vpb vnb 0 vdd 0 ring_stage")
     lines.append(f"Ephase phase 0 poly(2) vnb 0 vpb 0 0 {gains[0]:.6e} {gains[1]:.6e}")
     low, high, per_decade = PUMP_SWEEP
     lines += [f".nodeset v(vnb)={point['vnb']:.4f} v(vpb)={point['vpb']:.4f}",

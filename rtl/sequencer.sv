@@ -2,8 +2,9 @@
 // by a binary search on fb counts, then counts the chosen band and its neighbour towards the target
 // and keeps the nearer. It releases hold and waits for the lock detector. A lock that does not come
 // in time steps the band once towards the target, and a second miss reports search failed. The analog
-// is powered down while the IP is disabled or has failed, and hold is high only from the bias wait
-// to the release.
+// is powered down while the IP is disabled or has failed, and for PARK_CYCLES on every restart, so a
+// ring that has fallen into a latched state starts again from its cleared nodes. hold is high only
+// from the bias wait to the release.
 module sequencer #(
     parameter int BIAS_CYCLES    = 32,
     parameter int SETTLE_CYCLES  = 4,
@@ -11,7 +12,8 @@ module sequencer #(
     parameter int REFINE_WINDOW  = 64,
     parameter int READ_CYCLES    = 8,
     parameter int PRESET_CYCLES  = 32,
-    parameter int LOCK_TIMEOUT   = 500
+    parameter int LOCK_TIMEOUT   = 500,
+    parameter int PARK_CYCLES    = 64
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -55,7 +57,8 @@ module sequencer #(
         ACQUIRE,
         LOCKED,
         LOST,
-        FAILED
+        FAILED,
+        PARK
     } state_t;
 
     typedef enum logic [1:0] {
@@ -99,7 +102,7 @@ module sequencer #(
             window     <= state == COUNT;
             hold       <= state == BIAS || state == SETTLE || state == PRESET ||
                           ((state == COUNT || state == READ) && purpose != RETRY);
-            power_down <= state == IDLE || state == FAILED;
+            power_down <= state == IDLE || state == FAILED || state == PARK;
             lock       <= state == LOCKED;
         end
     end
@@ -124,7 +127,7 @@ module sequencer #(
             timer     <= timer + 1'b1;
 
             if (!enable || restart) begin
-                state     <= state_t'(enable ? BIAS : IDLE);
+                state     <= state_t'(enable ? PARK : IDLE);
                 timer     <= '0;
                 retried   <= 1'b0;
                 band      <= band_override ? band_forced : 4'b1000;
@@ -251,12 +254,21 @@ module sequencer #(
                             cal_abort <= 1'b1;
                             timer     <= '0;
                             retried   <= 1'b0;
-                            state     <= state_t'(auto_relock ? BIAS : LOST);
+                            state     <= state_t'(auto_relock ? PARK : LOST);
                         end
                     end
 
                     LOST: begin
                         if (auto_relock) begin
+                            timer <= '0;
+                            state <= PARK;
+                        end
+                    end
+
+                    // The bias's decoupling takes about 250 ns to discharge at ff_cold, and the
+                    // ring's clamps hold its nodes at vss meanwhile.
+                    PARK: begin
+                        if (timer == 10'(PARK_CYCLES - 1)) begin
                             timer <= '0;
                             state <= BIAS;
                         end

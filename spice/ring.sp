@@ -3,10 +3,10 @@
 Xbias vctrl pd vnb vpb vdd vss replica_bias
 
 * stages, crossed at the wrap
-Xs0 ph0 ph4 ph1 ph5 vpb vnb vdd vss ring_stage
-Xs1 ph1 ph5 ph2 ph6 vpb vnb vdd vss ring_stage
-Xs2 ph2 ph6 ph3 ph7 vpb vnb vdd vss ring_stage
-Xs3 ph3 ph7 ph4 ph0 vpb vnb vdd vss ring_stage
+Xs0 ph0 ph4 ph1 ph5 vpb vnb pd vdd vss ring_stage
+Xs1 ph1 ph5 ph2 ph6 vpb vnb pd vdd vss ring_stage
+Xs2 ph2 ph6 ph3 ph7 vpb vnb pd vdd vss ring_stage
+Xs3 ph3 ph7 ph4 ph0 vpb vnb pd vdd vss ring_stage
 
 * band banks
 Xband0 ph0 b0 b1 b2 b3 vdd vss band_cell

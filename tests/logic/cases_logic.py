@@ -15,7 +15,8 @@ LOCK_TIME_LIMIT_US = 5.0
 QUADRATURE_LIMIT_DEG = 1.0
 
 # sequencer states, in the order of their encoding
-IDLE, BIAS, SETTLE, COUNT, READ, PRESET, ACQUIRE, LOCKED, LOST_STATE, FAILED = range(10)
+IDLE, BIAS, SETTLE, COUNT, READ, PRESET, ACQUIRE, LOCKED, LOST_STATE, FAILED, PARK = range(11)
+PARK_CYCLES = 64
 
 
 def record(name, bench, **figures):
@@ -293,7 +294,8 @@ async def write_n_during_calibration(dut):
     written = bench.plant.cycle
     await bench.write(DIVIDER, 13)
     await bench.cycles(3)
-    bench.check(bench.inputs["lock"] == 0 and bench.inputs["hold"] == 1, "write of N did not restart")
+    bench.check(bench.inputs["lock"] == 0 and bench.inputs["power_down"] == 1,
+                "write of N did not restart through power-down")
     bench.check(not any(bench.inputs[name] != RESET_VALUES[name] for name in
                         ("trim_90", "trim_180", "trim_270", "det_offset")), "trims not back at mid code")
     ready = await bench.wait_for("ready", 1, 6000)
@@ -510,10 +512,33 @@ async def hold_after_failure(dut):
                 "hold on or the analog powered up in the failed state")
 
     await bench.write(DIVIDER, 15)
-    restart = await trace(bench, 40, lambda row: row[1] == 1)
+    restart = await trace(bench, PARK_CYCLES + 40, lambda row: row[1] == 1)
     bench.check(restart[-1][1] == 1 and restart[-1][2] == 0,
                 "a restart from failed did not power up and hold")
     await finish("hold_after_failure", bench)
+
+
+@cocotb.test()
+async def restart_through_power_down(dut):
+    """A loss of lock with auto-relock powers the analog down for PARK_CYCLES before the bias wait,
+    so a ring stuck in a latched state starts again from its cleared nodes, and the loop relocks."""
+    bench = await begin(dut, tt_figures())
+    await bring_up(bench, 16)
+    bench.plant.disturb = {"cycle": bench.plant.cycle + 5, "vctrl_step": -0.15}
+    rows = await trace(bench, 600, lambda row: row[0] == SETTLE)
+    states = [row[0] for row in rows]
+    if not bench.check(PARK in states and BIAS in states and states.index(PARK) < states.index(BIAS),
+                       f"no restart through power-down, states {sorted(set(states))}"):
+        await finish("restart_through_power_down", bench)
+        return
+    down = runs(rows, 2)
+    bench.check([value for value, _ in down] == [0, 1, 0] and down[1][1] == PARK_CYCLES,
+                f"power_down after the loss of lock: {down}, one run of {PARK_CYCLES} expected")
+    bench.check(all(hold == 0 for state, hold, _, _ in rows if state == PARK), "hold on while parked")
+    relock = await bench.wait_for("ready", 1, 6000)
+    bench.check(relock is not None, "no relock after the restart")
+    check_locked_channel(bench, 16, None)
+    await finish("restart_through_power_down", bench, relock_us=relock and relock * CYCLE_US)
 
 
 @cocotb.test()
