@@ -269,107 +269,107 @@ C {lab_pin.sym} 580 500 0 0 {name=l198 lab=vdd}
 C {lab_pin.sym} 620 530 0 0 {name=l199 lab=rbot}
 C {lab_pin.sym} 620 500 0 0 {name=l200 lab=vss}
 T {replica half-stage with a stage's starve groups and switch size, same current density, both switches on. Its starve groups move vpb one for one, so they are split like the ring's (384 instances of nfin=1, switches 64 x nfin=8)} 0 220 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 800 0 0 {name=NPT1 model=pmos_lvt L=40n nfin=96}
+C {asap7/pfet.sym} 0 800 0 0 {name=NPT1[23:0] model=pmos_lvt L=40n nfin=4}
 C {lab_pin.sym} 20 770 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l202 lab=pbias}
 C {lab_pin.sym} 20 830 0 0 {name=l203 lab=tail}
 C {lab_pin.sym} 20 800 0 0 {name=l204 lab=vdd}
-C {asap7/pfet.sym} 0 950 0 0 {name=NPI1 model=pmos_slvt L=40n nfin=256}
+C {asap7/pfet.sym} 0 950 0 0 {name=NPI1[63:0] model=pmos_slvt L=40n nfin=4}
 C {lab_pin.sym} 20 920 0 0 {name=l205 lab=tail}
 C {lab_pin.sym} -20 950 0 0 {name=l206 lab=replica}
 C {lab_pin.sym} 20 980 0 0 {name=l207 lab=oa}
 C {lab_pin.sym} 20 950 0 0 {name=l208 lab=vdd}
-C {asap7/pfet.sym} 600 950 0 0 {name=NPJ1 model=pmos_slvt L=40n nfin=256}
+C {asap7/pfet.sym} 600 950 0 0 {name=NPJ1[63:0] model=pmos_slvt L=40n nfin=4}
 C {lab_pin.sym} 620 920 0 0 {name=l209 lab=tail}
 C {lab_pin.sym} 580 950 0 0 {name=l210 lab=nbias}
 C {lab_pin.sym} 620 980 0 0 {name=l211 lab=vpb}
 C {lab_pin.sym} 620 950 0 0 {name=l212 lab=vdd}
-C {asap7/nfet.sym} 0 1100 0 0 {name=NNL1 model=nmos_lvt L=40n nfin=64}
+C {asap7/nfet.sym} 0 1100 0 0 {name=NNL1[63:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 20 1070 0 0 {name=l213 lab=oa}
 C {lab_pin.sym} -20 1100 0 0 {name=l214 lab=oa}
 C {lab_pin.sym} 20 1130 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 20 1100 0 0 {name=l216 lab=vss}
-C {asap7/nfet.sym} 600 1100 0 0 {name=NNM1 model=nmos_lvt L=40n nfin=64}
+C {asap7/nfet.sym} 600 1100 0 0 {name=NNM1[63:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 620 1070 0 0 {name=l217 lab=vpb}
 C {lab_pin.sym} 580 1100 0 0 {name=l218 lab=oa}
 C {lab_pin.sym} 620 1130 0 0 {name=l219 lab=vss}
 C {lab_pin.sym} 620 1100 0 0 {name=l220 lab=vss}
-C {asap7/pfet.sym} 120 800 0 0 {name=NPT2 model=pmos_lvt L=40n nfin=96}
+C {asap7/pfet.sym} 120 800 0 0 {name=NPT2[23:0] model=pmos_lvt L=40n nfin=4}
 C {lab_pin.sym} 140 770 0 0 {name=l221 lab=vdd}
 C {lab_pin.sym} 100 800 0 0 {name=l222 lab=pbias}
 C {lab_pin.sym} 140 830 0 0 {name=l223 lab=tail}
 C {lab_pin.sym} 140 800 0 0 {name=l224 lab=vdd}
-C {asap7/pfet.sym} 120 950 0 0 {name=NPI2 model=pmos_slvt L=40n nfin=256}
+C {asap7/pfet.sym} 120 950 0 0 {name=NPI2[63:0] model=pmos_slvt L=40n nfin=4}
 C {lab_pin.sym} 140 920 0 0 {name=l225 lab=tail}
 C {lab_pin.sym} 100 950 0 0 {name=l226 lab=replica}
 C {lab_pin.sym} 140 980 0 0 {name=l227 lab=oa}
 C {lab_pin.sym} 140 950 0 0 {name=l228 lab=vdd}
-C {asap7/pfet.sym} 720 950 0 0 {name=NPJ2 model=pmos_slvt L=40n nfin=256}
+C {asap7/pfet.sym} 720 950 0 0 {name=NPJ2[63:0] model=pmos_slvt L=40n nfin=4}
 C {lab_pin.sym} 740 920 0 0 {name=l229 lab=tail}
 C {lab_pin.sym} 700 950 0 0 {name=l230 lab=nbias}
 C {lab_pin.sym} 740 980 0 0 {name=l231 lab=vpb}
 C {lab_pin.sym} 740 950 0 0 {name=l232 lab=vdd}
-C {asap7/nfet.sym} 120 1100 0 0 {name=NNL2 model=nmos_lvt L=40n nfin=64}
+C {asap7/nfet.sym} 120 1100 0 0 {name=NNL2[63:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 140 1070 0 0 {name=l233 lab=oa}
 C {lab_pin.sym} 100 1100 0 0 {name=l234 lab=oa}
 C {lab_pin.sym} 140 1130 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 140 1100 0 0 {name=l236 lab=vss}
-C {asap7/nfet.sym} 720 1100 0 0 {name=NNM2 model=nmos_lvt L=40n nfin=64}
+C {asap7/nfet.sym} 720 1100 0 0 {name=NNM2[63:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 740 1070 0 0 {name=l237 lab=vpb}
 C {lab_pin.sym} 700 1100 0 0 {name=l238 lab=oa}
 C {lab_pin.sym} 740 1130 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} 740 1100 0 0 {name=l240 lab=vss}
-C {asap7/pfet.sym} 240 800 0 0 {name=NPT3 model=pmos_lvt L=40n nfin=96}
+C {asap7/pfet.sym} 240 800 0 0 {name=NPT3[23:0] model=pmos_lvt L=40n nfin=4}
 C {lab_pin.sym} 260 770 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} 220 800 0 0 {name=l242 lab=pbias}
 C {lab_pin.sym} 260 830 0 0 {name=l243 lab=tail}
 C {lab_pin.sym} 260 800 0 0 {name=l244 lab=vdd}
-C {asap7/pfet.sym} 240 950 0 0 {name=NPI3 model=pmos_slvt L=40n nfin=256}
+C {asap7/pfet.sym} 240 950 0 0 {name=NPI3[63:0] model=pmos_slvt L=40n nfin=4}
 C {lab_pin.sym} 260 920 0 0 {name=l245 lab=tail}
 C {lab_pin.sym} 220 950 0 0 {name=l246 lab=replica}
 C {lab_pin.sym} 260 980 0 0 {name=l247 lab=oa}
 C {lab_pin.sym} 260 950 0 0 {name=l248 lab=vdd}
-C {asap7/pfet.sym} 840 950 0 0 {name=NPJ3 model=pmos_slvt L=40n nfin=256}
+C {asap7/pfet.sym} 840 950 0 0 {name=NPJ3[63:0] model=pmos_slvt L=40n nfin=4}
 C {lab_pin.sym} 860 920 0 0 {name=l249 lab=tail}
 C {lab_pin.sym} 820 950 0 0 {name=l250 lab=nbias}
 C {lab_pin.sym} 860 980 0 0 {name=l251 lab=vpb}
 C {lab_pin.sym} 860 950 0 0 {name=l252 lab=vdd}
-C {asap7/nfet.sym} 240 1100 0 0 {name=NNL3 model=nmos_lvt L=40n nfin=64}
+C {asap7/nfet.sym} 240 1100 0 0 {name=NNL3[63:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 260 1070 0 0 {name=l253 lab=oa}
 C {lab_pin.sym} 220 1100 0 0 {name=l254 lab=oa}
 C {lab_pin.sym} 260 1130 0 0 {name=l255 lab=vss}
 C {lab_pin.sym} 260 1100 0 0 {name=l256 lab=vss}
-C {asap7/nfet.sym} 840 1100 0 0 {name=NNM3 model=nmos_lvt L=40n nfin=64}
+C {asap7/nfet.sym} 840 1100 0 0 {name=NNM3[63:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 860 1070 0 0 {name=l257 lab=vpb}
 C {lab_pin.sym} 820 1100 0 0 {name=l258 lab=oa}
 C {lab_pin.sym} 860 1130 0 0 {name=l259 lab=vss}
 C {lab_pin.sym} 860 1100 0 0 {name=l260 lab=vss}
-C {asap7/pfet.sym} 360 800 0 0 {name=NPT4 model=pmos_lvt L=40n nfin=96}
+C {asap7/pfet.sym} 360 800 0 0 {name=NPT4[23:0] model=pmos_lvt L=40n nfin=4}
 C {lab_pin.sym} 380 770 0 0 {name=l261 lab=vdd}
 C {lab_pin.sym} 340 800 0 0 {name=l262 lab=pbias}
 C {lab_pin.sym} 380 830 0 0 {name=l263 lab=tail}
 C {lab_pin.sym} 380 800 0 0 {name=l264 lab=vdd}
-C {asap7/pfet.sym} 360 950 0 0 {name=NPI4 model=pmos_slvt L=40n nfin=256}
+C {asap7/pfet.sym} 360 950 0 0 {name=NPI4[63:0] model=pmos_slvt L=40n nfin=4}
 C {lab_pin.sym} 380 920 0 0 {name=l265 lab=tail}
 C {lab_pin.sym} 340 950 0 0 {name=l266 lab=replica}
 C {lab_pin.sym} 380 980 0 0 {name=l267 lab=oa}
 C {lab_pin.sym} 380 950 0 0 {name=l268 lab=vdd}
-C {asap7/pfet.sym} 960 950 0 0 {name=NPJ4 model=pmos_slvt L=40n nfin=256}
+C {asap7/pfet.sym} 960 950 0 0 {name=NPJ4[63:0] model=pmos_slvt L=40n nfin=4}
 C {lab_pin.sym} 980 920 0 0 {name=l269 lab=tail}
 C {lab_pin.sym} 940 950 0 0 {name=l270 lab=nbias}
 C {lab_pin.sym} 980 980 0 0 {name=l271 lab=vpb}
 C {lab_pin.sym} 980 950 0 0 {name=l272 lab=vdd}
-C {asap7/nfet.sym} 360 1100 0 0 {name=NNL4 model=nmos_lvt L=40n nfin=64}
+C {asap7/nfet.sym} 360 1100 0 0 {name=NNL4[63:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 380 1070 0 0 {name=l273 lab=oa}
 C {lab_pin.sym} 340 1100 0 0 {name=l274 lab=oa}
 C {lab_pin.sym} 380 1130 0 0 {name=l275 lab=vss}
 C {lab_pin.sym} 380 1100 0 0 {name=l276 lab=vss}
-C {asap7/nfet.sym} 960 1100 0 0 {name=NNM4 model=nmos_lvt L=40n nfin=64}
+C {asap7/nfet.sym} 960 1100 0 0 {name=NNM4[63:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 980 1070 0 0 {name=l277 lab=vpb}
 C {lab_pin.sym} 940 1100 0 0 {name=l278 lab=oa}
 C {lab_pin.sym} 980 1130 0 0 {name=l279 lab=vss}
 C {lab_pin.sym} 980 1100 0 0 {name=l280 lab=vss}
-T {OTA holds the replica node at nbias, an NMOS threshold above vss. slvt input pair 4 x nfin=256, so the tail sits low enough to keep its own drain-source headroom at the slow, cold, low supply crossing. Tail 4 x nfin=96, mirror 4 x nfin=64. An offset here moves vpb by 0.04 mV a mV, so four instances a group are enough} 0 720 0 0 0.2 0.2 {}
+T {OTA holds the replica node at nbias, an NMOS threshold above vss. slvt input pair 4 x nfin=256, so the tail sits low enough to keep its own drain-source headroom at the slow, cold, low supply crossing. Tail 4 x nfin=96, mirror 4 x nfin=64. An offset here moves vpb by 0.02 to 0.09 mV a mV, which at four instances a group was a third of vpb's spread at ss_hot, so the pair is 4 x 64 instances of nfin=4, the mirror 4 x 64 of nfin=1 and the tail 4 x 24 of nfin=4} 0 720 0 0 0.2 0.2 {}
 C {asap7/capa.sym} 1200 950 0 0 {name=C1 value="\{8.3p*cscale\}"}
 C {lab_pin.sym} 1200 920 0 0 {name=l281 lab=vdd}
 C {lab_pin.sym} 1200 980 0 0 {name=l282 lab=vpb}
@@ -384,107 +384,107 @@ C {asap7/capa.sym} 1200 -50 0 0 {name=C5 value="\{4.7f*cscale\}"}
 C {lab_pin.sym} 1200 -80 0 0 {name=l287 lab=pc}
 C {lab_pin.sym} 1200 -20 0 0 {name=l288 lab=vss}
 T {C4 and C5 keep the lag of pbias and pc behind supply ripple that their 0.15 fF of wiring gave at 1/32 of the current. The ring's cancellation at 100 MHz counts on that lag} 1200 -150 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1800 -600 0 0 {name=NPU1 model=pmos_lvt L=40n nfin=16}
+C {asap7/pfet.sym} 1800 -600 0 0 {name=NPU1[15:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 1820 -630 0 0 {name=l289 lab=vdd}
 C {lab_pin.sym} 1780 -600 0 0 {name=l290 lab=pbias}
 C {lab_pin.sym} 1820 -570 0 0 {name=l291 lab=ta}
 C {lab_pin.sym} 1820 -600 0 0 {name=l292 lab=vdd}
-C {asap7/pfet.sym} 1800 -450 0 0 {name=NPK1 model=pmos_slvt L=40n nfin=48}
+C {asap7/pfet.sym} 1800 -450 0 0 {name=NPK1[47:0] model=pmos_slvt L=40n nfin=1}
 C {lab_pin.sym} 1820 -480 0 0 {name=l293 lab=ta}
 C {lab_pin.sym} 1780 -450 0 0 {name=l294 lab=x}
 C {lab_pin.sym} 1820 -420 0 0 {name=l295 lab=ob}
 C {lab_pin.sym} 1820 -450 0 0 {name=l296 lab=vdd}
-C {asap7/nfet.sym} 1800 -300 0 0 {name=NNK1 model=nmos_lvt L=40n nfin=12}
+C {asap7/nfet.sym} 1800 -300 0 0 {name=NNK1[11:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 1820 -330 0 0 {name=l297 lab=ob}
 C {lab_pin.sym} 1780 -300 0 0 {name=l298 lab=ob}
 C {lab_pin.sym} 1820 -270 0 0 {name=l299 lab=vss}
 C {lab_pin.sym} 1820 -300 0 0 {name=l300 lab=vss}
-C {asap7/pfet.sym} 2400 -450 0 0 {name=NPL1 model=pmos_slvt L=40n nfin=48}
+C {asap7/pfet.sym} 2400 -450 0 0 {name=NPL1[47:0] model=pmos_slvt L=40n nfin=1}
 C {lab_pin.sym} 2420 -480 0 0 {name=l301 lab=ta}
 C {lab_pin.sym} 2380 -450 0 0 {name=l302 lab=nbias}
 C {lab_pin.sym} 2420 -420 0 0 {name=l303 lab=pbias}
 C {lab_pin.sym} 2420 -450 0 0 {name=l304 lab=vdd}
-C {asap7/nfet.sym} 2400 -300 0 0 {name=NNN1 model=nmos_lvt L=40n nfin=12}
+C {asap7/nfet.sym} 2400 -300 0 0 {name=NNN1[11:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 2420 -330 0 0 {name=l305 lab=pbias}
 C {lab_pin.sym} 2380 -300 0 0 {name=l306 lab=ob}
 C {lab_pin.sym} 2420 -270 0 0 {name=l307 lab=vss}
 C {lab_pin.sym} 2420 -300 0 0 {name=l308 lab=vss}
-C {asap7/pfet.sym} 1920 -600 0 0 {name=NPU2 model=pmos_lvt L=40n nfin=16}
+C {asap7/pfet.sym} 1920 -600 0 0 {name=NPU2[15:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 1940 -630 0 0 {name=l309 lab=vdd}
 C {lab_pin.sym} 1900 -600 0 0 {name=l310 lab=pbias}
 C {lab_pin.sym} 1940 -570 0 0 {name=l311 lab=ta}
 C {lab_pin.sym} 1940 -600 0 0 {name=l312 lab=vdd}
-C {asap7/pfet.sym} 1920 -450 0 0 {name=NPK2 model=pmos_slvt L=40n nfin=48}
+C {asap7/pfet.sym} 1920 -450 0 0 {name=NPK2[47:0] model=pmos_slvt L=40n nfin=1}
 C {lab_pin.sym} 1940 -480 0 0 {name=l313 lab=ta}
 C {lab_pin.sym} 1900 -450 0 0 {name=l314 lab=x}
 C {lab_pin.sym} 1940 -420 0 0 {name=l315 lab=ob}
 C {lab_pin.sym} 1940 -450 0 0 {name=l316 lab=vdd}
-C {asap7/nfet.sym} 1920 -300 0 0 {name=NNK2 model=nmos_lvt L=40n nfin=12}
+C {asap7/nfet.sym} 1920 -300 0 0 {name=NNK2[11:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 1940 -330 0 0 {name=l317 lab=ob}
 C {lab_pin.sym} 1900 -300 0 0 {name=l318 lab=ob}
 C {lab_pin.sym} 1940 -270 0 0 {name=l319 lab=vss}
 C {lab_pin.sym} 1940 -300 0 0 {name=l320 lab=vss}
-C {asap7/pfet.sym} 2520 -450 0 0 {name=NPL2 model=pmos_slvt L=40n nfin=48}
+C {asap7/pfet.sym} 2520 -450 0 0 {name=NPL2[47:0] model=pmos_slvt L=40n nfin=1}
 C {lab_pin.sym} 2540 -480 0 0 {name=l321 lab=ta}
 C {lab_pin.sym} 2500 -450 0 0 {name=l322 lab=nbias}
 C {lab_pin.sym} 2540 -420 0 0 {name=l323 lab=pbias}
 C {lab_pin.sym} 2540 -450 0 0 {name=l324 lab=vdd}
-C {asap7/nfet.sym} 2520 -300 0 0 {name=NNN2 model=nmos_lvt L=40n nfin=12}
+C {asap7/nfet.sym} 2520 -300 0 0 {name=NNN2[11:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 2540 -330 0 0 {name=l325 lab=pbias}
 C {lab_pin.sym} 2500 -300 0 0 {name=l326 lab=ob}
 C {lab_pin.sym} 2540 -270 0 0 {name=l327 lab=vss}
 C {lab_pin.sym} 2540 -300 0 0 {name=l328 lab=vss}
-C {asap7/pfet.sym} 2040 -600 0 0 {name=NPU3 model=pmos_lvt L=40n nfin=16}
+C {asap7/pfet.sym} 2040 -600 0 0 {name=NPU3[15:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 2060 -630 0 0 {name=l329 lab=vdd}
 C {lab_pin.sym} 2020 -600 0 0 {name=l330 lab=pbias}
 C {lab_pin.sym} 2060 -570 0 0 {name=l331 lab=ta}
 C {lab_pin.sym} 2060 -600 0 0 {name=l332 lab=vdd}
-C {asap7/pfet.sym} 2040 -450 0 0 {name=NPK3 model=pmos_slvt L=40n nfin=48}
+C {asap7/pfet.sym} 2040 -450 0 0 {name=NPK3[47:0] model=pmos_slvt L=40n nfin=1}
 C {lab_pin.sym} 2060 -480 0 0 {name=l333 lab=ta}
 C {lab_pin.sym} 2020 -450 0 0 {name=l334 lab=x}
 C {lab_pin.sym} 2060 -420 0 0 {name=l335 lab=ob}
 C {lab_pin.sym} 2060 -450 0 0 {name=l336 lab=vdd}
-C {asap7/nfet.sym} 2040 -300 0 0 {name=NNK3 model=nmos_lvt L=40n nfin=12}
+C {asap7/nfet.sym} 2040 -300 0 0 {name=NNK3[11:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 2060 -330 0 0 {name=l337 lab=ob}
 C {lab_pin.sym} 2020 -300 0 0 {name=l338 lab=ob}
 C {lab_pin.sym} 2060 -270 0 0 {name=l339 lab=vss}
 C {lab_pin.sym} 2060 -300 0 0 {name=l340 lab=vss}
-C {asap7/pfet.sym} 2640 -450 0 0 {name=NPL3 model=pmos_slvt L=40n nfin=48}
+C {asap7/pfet.sym} 2640 -450 0 0 {name=NPL3[47:0] model=pmos_slvt L=40n nfin=1}
 C {lab_pin.sym} 2660 -480 0 0 {name=l341 lab=ta}
 C {lab_pin.sym} 2620 -450 0 0 {name=l342 lab=nbias}
 C {lab_pin.sym} 2660 -420 0 0 {name=l343 lab=pbias}
 C {lab_pin.sym} 2660 -450 0 0 {name=l344 lab=vdd}
-C {asap7/nfet.sym} 2640 -300 0 0 {name=NNN3 model=nmos_lvt L=40n nfin=12}
+C {asap7/nfet.sym} 2640 -300 0 0 {name=NNN3[11:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 2660 -330 0 0 {name=l345 lab=pbias}
 C {lab_pin.sym} 2620 -300 0 0 {name=l346 lab=ob}
 C {lab_pin.sym} 2660 -270 0 0 {name=l347 lab=vss}
 C {lab_pin.sym} 2660 -300 0 0 {name=l348 lab=vss}
-C {asap7/pfet.sym} 2160 -600 0 0 {name=NPU4 model=pmos_lvt L=40n nfin=16}
+C {asap7/pfet.sym} 2160 -600 0 0 {name=NPU4[15:0] model=pmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 2180 -630 0 0 {name=l349 lab=vdd}
 C {lab_pin.sym} 2140 -600 0 0 {name=l350 lab=pbias}
 C {lab_pin.sym} 2180 -570 0 0 {name=l351 lab=ta}
 C {lab_pin.sym} 2180 -600 0 0 {name=l352 lab=vdd}
-C {asap7/pfet.sym} 2160 -450 0 0 {name=NPK4 model=pmos_slvt L=40n nfin=48}
+C {asap7/pfet.sym} 2160 -450 0 0 {name=NPK4[47:0] model=pmos_slvt L=40n nfin=1}
 C {lab_pin.sym} 2180 -480 0 0 {name=l353 lab=ta}
 C {lab_pin.sym} 2140 -450 0 0 {name=l354 lab=x}
 C {lab_pin.sym} 2180 -420 0 0 {name=l355 lab=ob}
 C {lab_pin.sym} 2180 -450 0 0 {name=l356 lab=vdd}
-C {asap7/nfet.sym} 2160 -300 0 0 {name=NNK4 model=nmos_lvt L=40n nfin=12}
+C {asap7/nfet.sym} 2160 -300 0 0 {name=NNK4[11:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 2180 -330 0 0 {name=l357 lab=ob}
 C {lab_pin.sym} 2140 -300 0 0 {name=l358 lab=ob}
 C {lab_pin.sym} 2180 -270 0 0 {name=l359 lab=vss}
 C {lab_pin.sym} 2180 -300 0 0 {name=l360 lab=vss}
-C {asap7/pfet.sym} 2760 -450 0 0 {name=NPL4 model=pmos_slvt L=40n nfin=48}
+C {asap7/pfet.sym} 2760 -450 0 0 {name=NPL4[47:0] model=pmos_slvt L=40n nfin=1}
 C {lab_pin.sym} 2780 -480 0 0 {name=l361 lab=ta}
 C {lab_pin.sym} 2740 -450 0 0 {name=l362 lab=nbias}
 C {lab_pin.sym} 2780 -420 0 0 {name=l363 lab=pbias}
 C {lab_pin.sym} 2780 -450 0 0 {name=l364 lab=vdd}
-C {asap7/nfet.sym} 2760 -300 0 0 {name=NNN4 model=nmos_lvt L=40n nfin=12}
+C {asap7/nfet.sym} 2760 -300 0 0 {name=NNN4[11:0] model=nmos_lvt L=40n nfin=1}
 C {lab_pin.sym} 2780 -330 0 0 {name=l365 lab=pbias}
 C {lab_pin.sym} 2740 -300 0 0 {name=l366 lab=ob}
 C {lab_pin.sym} 2780 -270 0 0 {name=l367 lab=vss}
 C {lab_pin.sym} 2780 -300 0 0 {name=l368 lab=vss}
-T {amplifier that holds x at nbias and drives pbias. Tail 4 x nfin=16, half a reference branch's current. slvt pair 4 x nfin=48 for the same headroom as the replica OTA at its common mode, mirror 4 x nfin=12. Its offsets move vnb by 0.03 mV a mV, so four instances a group are enough} 1800 -720 0 0 0.2 0.2 {}
+T {amplifier that holds x at nbias and drives pbias. Tail 4 x nfin=16, half a reference branch's current. slvt pair 4 x nfin=48 for the same headroom as the replica OTA at its common mode, mirror 4 x nfin=12. Its offsets move vnb and vpb by 0.01 to 0.08 mV a mV, so each group is built of nfin=1 instances (pair 4 x 48, mirror 4 x 12, tail 4 x 16)} 1800 -720 0 0 0.2 0.2 {}
 C {asap7/res.sym} 1400 100 0 0 {name=R7 value="\{1.289k*rscale\}"}
 C {lab_pin.sym} 1400 70 0 0 {name=l369 lab=vdd}
 C {lab_pin.sym} 1400 130 0 0 {name=l370 lab=r7bot}
