@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test bias hold hold-release loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic crossings signoff-wire2 seeds powerdown ring-escape
+.PHONY: all setup netlists test bias hold hold-release loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic crossings signoff-wire2 seeds powerdown ring-escape ring-restart merge-check bias-groups
 
 all: netlists
 
@@ -71,6 +71,14 @@ bias: setup netlists
 ring-escape: setup netlists
 	$(PYTHON) benches/blocks/ring_escape.py --corner $(BLOCK_CORNERS)
 
+# the ring started latched and taken through the restart's power-down, outside CI
+ring-restart: setup netlists
+	$(PYTHON) benches/blocks/ring_restart.py --corner $(BLOCK_CORNERS)
+
+# each replica bias group's move of vnb and vpb, and its share at its instance count
+bias-groups: setup netlists
+	$(PYTHON) benches/blocks/bias_groups.py --corner $(BLOCK_CORNERS)
+
 # vctrl hold switch at tt, ss_hot and ff_cold
 hold: setup netlists
 	$(PYTHON) benches/blocks/hold_char.py
@@ -128,6 +136,10 @@ SEEDS ?= 50
 
 seeds: setup netlists
 	$(PYTHON) benches/seeds_sweep.py --seeds $(SEEDS)
+
+# the ring seed bench merged and with every instance, on cells regrouped to 16 instances a group
+merge-check: setup netlists
+	$(PYTHON) benches/merge_check.py --seeds 16 --corner tt ff_cold
 
 # the crossings' own corners, outside CI (tools/crossings_config.py)
 crossings: setup netlists
