@@ -4,14 +4,18 @@
 import argparse
 import math
 import os
+import re
 import statistics
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cinchquad import corners, parallel, spice  # noqa: E402
+from cinchquad import blocks, corners, parallel, spice  # noqa: E402
+from cinchquad.measure import ring_mode  # noqa: E402
 
 # Every instance of the IP's groups (up to 384 a group) makes a ring deck over a
 # hundred times slower than the merged one, so both ways run on a copy of the
@@ -145,6 +149,95 @@ def compare(merged, every, seeds):
     return lines
 
 
+# Same draws both ways: every instance gets an explicit shift from numpy's generator,
+# and the merged deck takes each group at the mean of its instances' shifts, so one
+# part is run both ways and only the merging differs.
+SAME_POINT = {"code": 0, "vctrl": blocks.WINDOW_HIGH, "settle": 9e-9, "floor": 4.5e9}
+
+
+def subcircuits(lines):
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1]
+            found[current] = [line]
+        elif current:
+            found[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    return found
+
+
+def drawn(lines, name, generator):
+    """A subcircuit with an explicit shift on every device, and the same merged at each group's mean."""
+    every = []
+    for line in lines:
+        if parallel.DRAW in line:
+            line = line.replace(f"delvtrand={parallel.DRAW}",
+                                f"delvtrand={spice.MISMATCH_SIGMA * generator.standard_normal():.6e}")
+        every.append(line)
+    every[0] = re.sub(r"^\.subckt \S+", f".subckt {name}", every[0])
+    merged, groups = [], {}
+    for line in every:
+        words = line.split()
+        shift = next((w.split("=", 1)[1] for w in words if w.lower().startswith("delvtrand=")), None)
+        found = parallel.group_key([w for w in words if not w.lower().startswith("delvtrand=")])
+        if found is None or shift is None:
+            merged.append(line)
+        elif found[0] in groups:
+            groups[found[0]][1] += found[1]
+            groups[found[0]][2].append(float(shift))
+        else:
+            groups[found[0]] = [len(merged), found[1], [float(shift)], words]
+            merged.append(None)
+    for place, fins, shifts, words in groups.values():
+        kept = [w for w in words if not w.lower().startswith(("nfin=", "delvtrand="))]
+        merged[place] = " ".join(kept + [f"nfin={fins}", f"delvtrand={statistics.fmean(shifts):.6e}"])
+    return every, merged
+
+
+def same_draws(corner, seed, netlist, directory):
+    """One part's frequency and pair delays at SAME_POINT, with every instance and merged."""
+    generator = np.random.default_rng(seed)
+    cells = subcircuits(parallel.inlined_lines(netlist))
+    text = {"every": list(cells["band_cell"]), "merged": list(cells["band_cell"])}
+    for name in [f"ring_stage{k}" for k in range(4)] + ["replica_bias"]:
+        every, merged = drawn(cells[name.rstrip("0123")], name, generator)
+        text["every"] += every
+        text["merged"] += merged
+    ring = [re.sub(r"^(Xs(\d) .*) ring_stage$", r"\1 ring_stage\2", line)
+            for line in (spice.ROOT / "build" / "netlist" / "ring.sp").read_text().splitlines()]
+    found = {}
+    with corners.at_corner(corner, directory) as path:
+        for way, lines in text.items():
+            cell_file = path / f"s{seed}_{way}_cells.sp"
+            cell_file.write_text("\n".join([".param mismatch_sigma=0"] + lines + ring) + "\n")
+            saved = os.environ.get("SIGNOFF_NETLIST")
+            os.environ["SIGNOFF_NETLIST"] = str(cell_file)
+            os.environ[parallel.EVERY_INSTANCE] = "1"
+            try:
+                stop = (blocks.MODE_RELEASE + SAME_POINT["settle"]
+                        + (blocks.MODE_CYCLES + 2) / SAME_POINT["floor"])
+                deck = blocks.ring_deck(SAME_POINT["code"], SAME_POINT["vctrl"], stop, f"s{seed}_{way}.txt",
+                                        blocks.RING_STEP, phases=blocks.MODE_NODES,
+                                        release=blocks.MODE_RELEASE)
+                # the ring level is in the cell file, with a subcircuit for each stage
+                deck = "\n".join(line for line in deck.splitlines()
+                                 if not line.endswith('/ring.sp"')) + "\n"
+                spice.run(deck, path, f"s{seed}_{way}")
+            finally:
+                os.environ.pop(parallel.EVERY_INSTANCE, None)
+                os.environ.pop("SIGNOFF_NETLIST", None)
+                if saved is not None:
+                    os.environ["SIGNOFF_NETLIST"] = saved
+            time, waves = spice.read_wrdata(path / f"s{seed}_{way}.txt", len(blocks.MODE_NODES), stop)
+            mode = ring_mode(time, waves[:8], waves[8:], blocks.MODE_RELEASE, blocks.MODE_CYCLES,
+                             blocks.MODE_TOLERANCE, blocks.MODE_SWING)
+            found[way] = (mode["frequency"], [pair["mean"] for pair in mode["pairs"]])
+    return found
+
+
 def main(argv=()):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seeds", type=int, default=16)
@@ -152,11 +245,24 @@ def main(argv=()):
     parser.add_argument("--instances", type=int, default=INSTANCES)
     parser.add_argument("--corner", nargs="+", choices=list(corners.corners()),
                         default=["tt", "ff_cold"])
+    parser.add_argument("--same-draws", type=int, nargs="+", metavar="SEED",
+                        help="instead, run these parts both ways with the same draws at band 0 and 0.45 V")
     options = parser.parse_args(argv)
     top = spice.ROOT / "build" / "runs" / "merge_check"
     top.mkdir(parents=True, exist_ok=True)
     netlist, count = write_cells(top, options.instances)
     print(f"regrouped cells: at most {options.instances} instances a group, {count} devices")
+    if options.same_draws:
+        for corner in options.corner:
+            for seed in options.same_draws:
+                found = same_draws(corner, seed, netlist, top / "same")
+                (every, pairs_every), (merged, pairs_merged) = found["every"], found["merged"]
+                moved = max(abs(a - b) for a, b in zip(pairs_merged, pairs_every))
+                print(f"{corner}: part {seed}: every instance {every / 1e9:.4f} GHz, merged "
+                      f"{merged / 1e9:.4f} GHz ({100 * (merged / every - 1):+.2f} %), pair delays "
+                      f"apart by at most {moved:.3f} deg")
+                sys.stdout.flush()
+        return 0
     for corner in options.corner:
         merged = run_bench(corner, top / "merged", netlist, options.seeds, options.workers, False)
         every = run_bench(corner, top / "every", netlist, options.seeds, options.workers, True)

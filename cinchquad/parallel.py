@@ -16,10 +16,11 @@ MERGED_PARAMETERS = ("l", "delvtrand")
 DRAW = "{mismatch_sigma*agauss(0,1,1)}"
 RANDOM = re.compile(r"gauss|unif|limit", re.I)
 
-# A deck that reads a device's own values (an @ probe, or a noise analysis,
-# which names each device's share) keeps every device, and so does every deck
-# while EVERY_INSTANCE is set, for runs that compare the two.
-DEVICE_PROBE = re.compile(r"@[nm]\.|^\s*\.?noise\s", re.I | re.M)
+# A deck that reads a device's own values through an @ probe keeps every
+# device, and so does every deck while EVERY_INSTANCE is set, for runs that
+# compare the two. A noise analysis merges: BSIM-CMG's noise scales with nfin
+# as its currents do, so a merged group's share is the sum of its instances'.
+DEVICE_PROBE = re.compile(r"@[nm]\.", re.I)
 EVERY_INSTANCE = "CINCHQUAD_EVERY_INSTANCE"
 
 

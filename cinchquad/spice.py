@@ -157,9 +157,9 @@ def merged_cells(deck, directory):
 
     Each merged copy is written into the run's folder, whole, since several
     threads may run decks there at once. A merged group of N instances draws
-    its threshold shift at 1/sqrt(N) of a device's sigma. A deck with a device
-    probe, or any deck while parallel.EVERY_INSTANCE is set, comes back as it
-    was (parallel.mergeable).
+    its threshold shift at 1/sqrt(N) of a device's sigma. A deck with an @
+    device probe, or any deck while parallel.EVERY_INSTANCE is set, comes back
+    as it was (parallel.mergeable).
     """
     if not parallel.mergeable(deck):
         return deck

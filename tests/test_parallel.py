@@ -93,15 +93,22 @@ def test_a_deck_without_mismatch_runs_on_merged_cells(tmp_path, monkeypatch):
     assert devices(target.read_text().splitlines())["N1"][7] == "nfin=5"
 
 
-@pytest.mark.parametrize("extra", [".control\nlet i = @n.xp.n1[ids]\n.endc",
-                                   ".noise v(a) vin dec 10 1 1e9"])
-def test_a_device_probe_keeps_every_device(tmp_path, monkeypatch, extra):
+def test_a_device_probe_keeps_every_device(tmp_path, monkeypatch):
     cells(tmp_path)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.delenv(parallel.EVERY_INSTANCE, raising=False)
-    text = deck(tmp_path / "cells.spice", extra)
+    text = deck(tmp_path / "cells.spice", ".control\nlet i = @n.xp.n1[ids]\n.endc")
     assert spice.merged_cells(text, tmp_path) == text
     assert not (tmp_path / "merged_cells.spice").exists()
+
+
+@pytest.mark.parametrize("extra", [".noise v(a) vin dec 10 1 1e9", ".control\nnoise v(a) vin dec 10 1 1e9\n.endc"])
+def test_a_noise_analysis_runs_merged(tmp_path, monkeypatch, extra):
+    cells(tmp_path)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.delenv(parallel.EVERY_INSTANCE, raising=False)
+    text = spice.merged_cells(deck(tmp_path / "cells.spice", extra), tmp_path)
+    assert f'.include "{tmp_path / "merged_cells.spice"}"' in text.splitlines()
 
 
 def test_every_instance_keeps_every_device(tmp_path, monkeypatch):
