@@ -155,19 +155,26 @@ def run_point(code, vctrl, polarity, directory, seed=None):
     return figures
 
 
-def characterise(corner, points, seed=None):
+def each_point(corner, points, run, folder):
+    """run(code, vctrl, polarity, directory) at every point and polarity, a failed run named and counted."""
     figures = {}
-    with corners.at_corner(corner, spice.workdir("ring_escape")) as directory:
+    with corners.at_corner(corner, spice.workdir(folder)) as directory:
         for code, vctrl in points:
             for polarity in POLARITIES:
                 try:
-                    found = run_point(code, vctrl, polarity, directory, seed)
+                    found = run(code, vctrl, polarity, directory)
                 except (spice.SimulationError, MeasureError) as error:
                     print(f"{corner}: {point_name(code, vctrl, polarity)}: {error}", file=sys.stderr)
                     found = {"run_failed": 1.0, "escaped": 0.0}
                 for key, value in found.items():
                     figures[f"{point_name(code, vctrl, polarity)}.{key}"] = value
     return figures
+
+
+def characterise(corner, points, seed=None):
+    return each_point(corner, points,
+                      lambda code, vctrl, polarity, directory: run_point(code, vctrl, polarity, directory, seed),
+                      "ring_escape")
 
 
 def checks(corner, figures):

@@ -12,8 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from cinchquad import blocks, corners, spice  # noqa: E402
-from cinchquad.measure import Latched, MeasureError, Still, Unsettled, ring_mode  # noqa: E402
-from ring_escape import PHASES, POLARITIES, body, guess, latched, point_name  # noqa: E402
+from cinchquad.measure import Latched, Still, Unsettled, ring_mode  # noqa: E402
+from ring_escape import (PHASES, body, each_point, guess, latched, level_deck,  # noqa: E402
+                         parse_point, point_name)
 
 # The sequencer holds power_down for PARK_CYCLES reference cycles on every
 # restart (rtl/sequencer.sv), and the release comes after the ring has sat
@@ -50,8 +51,6 @@ wrdata {data_file} {vectors}
 
 
 def run_point(code, vctrl, polarity, directory, cycles):
-    from ring_escape import level_deck
-
     name = point_name(code, vctrl, polarity)
     log = spice.run(level_deck(code, vctrl, polarity), directory, f"{name}_level")
     found = spice.measures(log, [f"level_{phase}" for phase in PHASES])
@@ -86,18 +85,9 @@ def run_point(code, vctrl, polarity, directory, cycles):
 
 
 def characterise(corner, points, cycles):
-    figures = {}
-    with corners.at_corner(corner, spice.workdir("ring_restart")) as directory:
-        for code, vctrl in points:
-            for polarity in POLARITIES:
-                try:
-                    found = run_point(code, vctrl, polarity, directory, cycles)
-                except (spice.SimulationError, MeasureError) as error:
-                    print(f"{corner}: {point_name(code, vctrl, polarity)}: {error}", file=sys.stderr)
-                    found = {"run_failed": 1.0, "escaped": 0.0}
-                for key, value in found.items():
-                    figures[f"{point_name(code, vctrl, polarity)}.{key}"] = value
-    return figures
+    return each_point(corner, points,
+                      lambda code, vctrl, polarity, directory: run_point(code, vctrl, polarity, directory, cycles),
+                      "ring_restart")
 
 
 def checks(corner, figures):
@@ -111,11 +101,6 @@ def checks(corner, figures):
         elif figure == "escaped" and value != 1.0 and f"{point}.run_failed" not in figures:
             found.append(f"{point} does not run in order after the restart")
     return found
-
-
-def parse_point(text):
-    code, vctrl = text.split(":")
-    return int(code), float(vctrl)
 
 
 def main(argv=None):
