@@ -8,7 +8,8 @@ cases (R1 to R4 below), each of which was then checked by the shortest simulatio
 pending list where its part is not built yet. Reviews of the landed design added R5 to R10, and the review of
 the third landing (f312fa0, with a clean-clone CI run and runs of the ring and pump under mismatch) added R11
 to R20. The review after the loop under mismatch (57a67b3) added R21 to R28, of which R26 and R27 are
-carried here with their cover. A row whose fix is not built says open.
+carried here with their cover, and the review after the ring's mode work (b453465) added R29 to R32. A row
+whose fix is not built says open.
 
 .. list-table::
    :header-rows: 1
@@ -343,3 +344,43 @@ carried here with their cover. A row whose fix is not built says open.
        at tt, ss_hot and ff_cold, at band 15 and 0.20 V, band 0 and 0.45 V and the band near 4.0 GHz at
        0.325 V, each started from the release of power-down and read over 32 cycles once the bias has
        settled. ``make seeds`` runs the same at 50 seeds (the design note on the seed benches).
+   * - R29
+     - The ring's per-stage starve groups made about 90 % of its quadrature and duty spread. Each group was
+       four instances of 96 fins, so it offset by 7.5 mV, and one stage's NMOS group moved a spacing by 0.39
+       deg/mV at tt and 0.70 at ff_cold. Summed, 9.3 deg and 7.7 % one sigma at tt and 15.7 deg and 12.1 % at
+       ff_cold, and mismatched parts ran 7.5 % (tt) and 14 % (ff_cold) under the nominal part on average.
+     - quadrature_after_trim, the range over seeds and the ring's mode
+     - Every group that moves the phases, the duty or the frequency is built from many small instances at
+       the same total fins: the starve groups as 384 instances of one fin (0.77 mV), the switches and latch
+       as 64 and 16 instances, the replica bias's reference, master and mirrors as one-fin instances and its
+       amplifiers' groups as 48 to 256 instances, and the quadrature buffers' first two stages, duty legs and
+       driver as one-fin instances. Each count and its sensitivity stand beside the group. Every deck merges a
+       group into one device whose draw is scaled by 1/sqrt(N).
+     - ``make seeds`` (ring half at 50 seeds, quadrature half), benches/blocks/bias_groups.py, and the
+       design notes on matching by instance count and on the quadrature buffer
+   * - R30
+     - The ring left parts out of its one mode: 8, 6 and 19 of 50 at tt, ss_hot and ff_cold, and the nominal
+       ring at ff_cold holds its common-mode state at every band and vctrl tried.
+     - every figure taken from the ring's edges on such a part
+     - Matching first: with the groups split, the ring seed bench finds no part out of its mode (below). The
+       nominal state is still stable, so every restart now passes through 64 reference cycles of
+       power-down, and clamps in each stage hold the ring's nodes at vss meanwhile, so the release starts
+       the ring as at power-up. Without the clamps power-down kept the latched levels and the ring fell back.
+     - The ring seed bench in CI (seed_mode, seed_period_spread, seed_pair_move), ``make seeds`` at 50 seeds,
+       ``make ring-restart`` (both latched states at bands 0, 6 and 15, tt and ff_cold) and the cocotb case
+       restart_through_power_down
+   * - R31
+     - CI took 75.8 minutes on b453465. The locked rows put the loop bench after five others, the seed
+       benches kept every device, and the power bench took 30.5 minutes for one figure.
+     - CI time, and a bench that times out on a slower machine
+     - The locked rows now start the loop bench first, and the seed benches run on merged groups. The power
+       bench was not cut, because it runs beside the loop bench, which sets the run's length.
+     - The README's minutes table from a clean-clone CI run, and pending ci_time while it is over 45 minutes
+   * - R32
+     - Eight seeds do not size a spread: in the review's decks 16 seeds gave 10.1 and 16.1 deg where their
+       first 8 gave 4.7 and 7.2.
+     - trims and budgets sized on too few parts
+     - CI's 8 seeds judge modes, order and reach. Spreads are taken from ``make seeds``, whose ring half runs
+       50 seeds at every corner. Merged decks make a part cost about what a nominal one does, which is what
+       lets the 50 seeds run.
+     - ``make seeds`` and the design notes on matching by instance count and on the seed benches

@@ -71,96 +71,44 @@ at tt, with spacing errors of about 1 ps. The bench prints how many inputs it as
 errors measured before trim (below) the calibration would not finish, so the lock time holds only for a part
 whose spacings lie inside the trim range.
 
-The quadrature bench's before-trim part, from the same run, with 15 mV mismatch at seeds 1 to 4 and every
-trim at mid code. At ff_cold seed 1 at the 4.0 GHz point (band 0) did not settle (3.389 against 3.468 GHz in
-the halves of its window, 30 ns after its start), so that corner has no figures. The figures differ from earlier runs because taking
-the kicker out changed every device's random draw:
+### Under mismatch
 
-| Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
-|---|---|---|---|---|---|---|
-| quadrature_before_trim (worst spacing from 90 deg) | none, reported | 21.875 | 17.977 | no value | schematic | quadrature |
-| duty_low (least duty of the four clocks) | none, reported | 39.653 | 41.431 | no value | schematic | quadrature |
-| duty_high (greatest duty of the four clocks) | none, reported | 66.204 | 64.059 | no value | schematic | quadrature |
+Every device instance carries 15 mV sigma of threshold shift whatever its fins, so the clock path is matched by
+instance count: the ring's starve groups are 384 instances of one fin, and the switches, latch, replica bias and
+quadrature buffers are built the same way (the design note on matching by instance count). Every deck merges a
+group of parallel instances into one device whose shift is drawn at 15 mV / sqrt(N), so a mismatched part costs
+about what the nominal one does. CI's seed benches run 8 seeds and judge modes, order and reach. Spreads come from
+`make seeds`.
 
-These errors are more than the delay trim can correct, whose whole range is 9.6 degrees at 3 GHz at tt. Mismatch
-also moves the ring's frequency at a fixed band and vctrl, by up to 36 % (1.911 GHz at the 3.0 GHz point, ff_cold,
-seed 1) in runs by hand on the bias before its reference amplifier, and the bench measures every seed at its own frequency without retuning (the design note on the
-quadrature bench).
+The ring half of `make seeds` at 50 seeds on af29107 (schematic, merged decks), each part released from
+power-down at three points and read over 32 cycles once its bias has settled:
 
-The ring seed bench reads every part's mode at three points, each started from the release of power-down and
-read over 32 cycles once the bias has settled (the design note on the seed benches). In the clean-clone CI run
-of acaecef (schematic, nominal and seeds 1 to 8) the ring does not run in its one wanted mode on every part:
-
-| Corner | band near 4.0 GHz at 0.325 V | part-points that fail | worst period spread | worst pair move | failing parts |
+| Corner | part-points out of their mode | worst period spread, pair move | frequency sigma at band 15 and 0.20 V / mid band and 0.325 V / band 0 and 0.45 V | mean against nominal at band 0 | fastest slow end, slowest fast end |
 |---|---|---|---|---|---|
-| tt | 1 | 2 | 0.122 % | 0.197 deg | seed 6 latched at the mid and fast points |
-| ss_hot | 3 | 3 | 0.080 % | 0.078 deg | seed 6 latched at the mid and fast points, seed 7 latched at the fast point |
-| ff_cold | 0 | 6 | 34.37 % | 101.0 deg | seed 6 latched at the mid and fast points, seed 1 beating and seed 4 out of order at the mid point, seed 7 out of order at both |
+| tt | 0 of 150 | 0.122 %, 0.078 deg | 3.20 / 2.63 / 2.15 % | -1.25 % | 1.699, 5.203 GHz |
+| ss_hot | 0 of 150 | 0.072 %, 0.112 deg | 2.18 / 1.83 / 1.46 % | +0.01 % | 1.848, 5.823 GHz |
+| ff_cold | 1 of 150 | 1.266 %, 3.016 deg | 4.13 / 3.83 / 3.21 % | -3.94 % | 1.726, 4.731 GHz |
 
-The mode rows (seed_mode, seed_period_spread, seed_pair_move) are pending. Switches as strong as the stage latch
-take every part tried but one into the wanted mode, but raise the supply TIE to 5.2 and 5.4 ps at tt and ss_hot
-and about double the ring benches' run time, so they are not in the IP (the design note on the ring's latched
-state, seven recorded attempts). Over 50 seeds (the ring half of `make seeds` on b2ab277, schematic) the
-failures are the same among seeds 1 to 8, and more parts fail than the 8 seeds show:
+The one failing part-point is seed 4 at ff_cold's fast point, which beats (pending seed_mode). The matching took
+the failing parts from 8, 6 and 19 of 50 (make seeds on b2ab277, the design note on the seed benches) to 0, 0 and
+1, and the frequency spread from 9 to 23 % to 1.5 to 4.1 %. Every seed reaches 3.0 and 4.0 GHz inside the window.
 
-| Corner | parts that fail | part-points that fail: latched, out of order, beating | worst period spread, pair move of those that run |
+The quadrature half of `make seeds` at 16 seeds on 3d61643 (tt, schematic, merged decks), each seed retuned to
+3.0 and 4.0 GHz by the band search and vctrl, one sigma over the seeds and the four spacings or duties:
+
+| Corner | Target | Spacing (deg): total, ring, buffers | Duty (%): total, ring, buffers |
 |---|---|---|---|
-| tt | 8 of 50 | 17 of 150: 13, 4, 0 | 0.153 %, 0.232 deg |
-| ss_hot | 6 of 50 | 11 of 150: 11, 0, 0 | 0.094 %, 0.186 deg |
-| ff_cold | 19 of 50 | 37 of 150: 18, 17, 9 | 0.494 %, 1.975 deg |
+| tt | 3.0 GHz | 1.61, 0.69, 1.19 | 0.67, 0.50, 0.28 |
+| tt | 4.0 GHz | 1.88, 0.78, 1.41 | 1.15, 0.94, 0.35 |
 
-The design note on the seed benches names every failing part and gives the frequency spread at the window's
-ends from the same run.
+Before the matching, 8 seeds gave 10.0 and 9.7 deg at tt (3da80e9). ss_hot and ff_cold were not run on these
+cells, and the 50-seed quadrature half was not run (pending seeds_50).
 
-Over 50 seeds (the ring half of `make seeds`, commit 8c9e144, schematic) the ring's frequency at a fixed band and
-vctrl spreads far past the 4 % budget of the architecture's Mismatch section:
-
-| Corner | fast end (band 0, 0.45 V): sigma, lowest | under 4.0 GHz | slow end (band 15, 0.20 V): sigma, highest | over 3.0 GHz | failed |
-|---|---|---|---|---|---|
-| tt | 12.2 %, 3.456 GHz | 10 of 49 | 18.9 %, 2.974 GHz | 0 | 1, latched |
-| ss_hot | 8.9 %, 4.509 GHz | 0 | 12.7 %, 3.237 GHz | 6 of 50 | 0 |
-| ff_cold | 14.2 %, 2.643 GHz | 12 of 44 | 22.7 %, 2.908 GHz | 0 | 6: 3 still, 3 unsettled |
-
-A failed seed failed at the slow end. Four of them do not oscillate there, and seed 25 at tt sits in the ring's
-common-mode latched state (design review, R16). The pump's current, the other half of the loop's spread, spreads
-2.2 to 3.4 % one sigma over 16 seeds (the design note on the charge pump). The loop half of `make seeds` ran at
-tt and ff_cold on 285b396 (schematic, before the pump's inner clamps and the ring's pd, which are off while pd
-is low), each seed retuned by the band search at the held vctrl:
-
-| Corner | seeds that ran | bands that miss their channel | Icp: sigma at the worst code, worst seed | crossover over channels and seeds | least phase margin |
-|---|---|---|---|---|---|
-| tt | 47 of 50 | 15, in 9 seeds | 2.45 %, +7.25 % | 5.03 to 18.61 MHz | 57.5 deg |
-| ff_cold | 41 of 50 | 34, in 11 seeds | 2.59 %, +6.82 % | not computed | not computed |
-
-The pump stays inside its 4 % budget. Where a seed reaches its channel the loop keeps its crossover and margin
-inside the rows at tt, seed 47 with 0.03 MHz to spare at the low end. At ff_cold the bench stopped after the
-seeds, on the nominal part's charge against phase error at code 7 and 0.325 V, which left its straight line by
-0.242 fC, over 3 % of 7.317 fC, so it printed nothing and the crossover was not computed. That bend was the
-charge run's own (trap's ringing on its held source's current, mended in e37844f; the design note on the pump),
-and the ff_cold loop half has not been run again since. The ff_cold row is
-read from that run's own ngspice outputs (the design note on the seed benches). ss_hot was not run. Three recorded attempts on the ring (the design note on the ring under mismatch)
-have not brought a design that meets the budget and the supply row together.
-
-The quadrature half of `make seeds` retunes every seed to 3.0 and 4.0 GHz by the band search and vctrl, on the
-ring with its buffers, and splits each clock's spacing and duty error into the ring's share, read at ph0, ph2,
-ph4 and ph6, and the buffers' share (the design note on the quadrature spread over seeds). Its first run, 8 seeds
-at each corner on 3da80e9 (`benches/seeds_sweep.py --seeds 8 --workers 2 --bench quadrature_seeds --corner C`,
-schematic), gives these one-sigma errors over the measured seeds and their four spacings or duties:
-
-| Corner | Target | Seeds measured | Spacing (deg): total, ring, buffers | Duty (%): total, ring, buffers |
-|---|---|---|---|---|
-| tt | 3.0 GHz | 8 | 10.04, 9.28, 4.75 | 7.07, 6.08, 2.00 |
-| tt | 4.0 GHz | 7 | 9.68, 8.09, 4.92 | 6.85, 5.45, 2.48 |
-| ss_hot | 3.0 GHz | 8 | 7.69, 5.06, 4.48 | 4.82, 3.79, 1.62 |
-| ss_hot | 4.0 GHz | 8 | 8.96, 6.10, 5.10 | 6.26, 5.26, 2.12 |
-| ff_cold | 3.0 GHz | 5 | 17.99, 17.25, 5.07 | 10.03, 8.38, 2.30 |
-| ff_cold | 4.0 GHz | 5 | 13.35, 13.90, 5.30 | 9.43, 8.01, 2.44 |
-
-The worst spacing is seed 4's at every corner (+22.1 deg at tt, +41.1 deg at ff_cold, both at 3.0 GHz), and the
-ring makes most of it. The buffers' worst is 8.4 to 9.4 deg of spacing and 3.7 to 5.4 % of duty. Seeds 1 and 8 at
-tt and seed 8 at ff_cold cannot reach 4.0 GHz and were measured at band 0 and 0.45 V. Seed 6 at tt (4.0 GHz) and
-seeds 1, 6 and 7 at ff_cold (both targets) failed, their ring stopping or not settling in a search or curve run.
-The 50-seed run at tt was not run.
+Whether a merged deck gives the spread that every instance would was checked on cells regrouped to 16 instances
+a group, because every instance of the IP's own cells makes a ring run over a hundred times slower. Run with the
+same draws, a part's pair delays agree within 0.25 deg, and its frequency comes out 0.6 to 3.6 % lower merged.
+Over 16 seeds with independent draws the two ways did not agree within sampling error (pending
+merged_mismatch_decks, the design note on matching by instance count).
 
 The power figure is the analog IP alone; the logic's share comes with its flow. The ASAP7 model cards carry
 no noise parameters, so the jitter figures rest on the BSIM-CMG default noise parameters. 93.7 to 96.1 % of the
@@ -323,7 +271,9 @@ every netlist with the wire loads doubled. `make seeds` runs the three seed benc
 (SEEDS sets the count), with figures in build/runs/seeds. `make ring-escape` starts the ring in both of its
 common-mode latched states at bands 0, 6 and 15 and three vctrl at tt, ss_hot and ff_cold, and fails while
 any point stays latched, which every point at ff_cold does on the present ring (pending
-ring_latched_state_ff_cold).
+ring_latched_state_ff_cold). `make ring-restart` starts the ring in both states and takes it through the
+restart's 64 cycles of power-down, `make bias-groups` prints each replica bias group's move of vnb and vpb, and
+`make merge-check` runs the ring seed bench merged and with every instance on regrouped cells.
 
 The sign-off is `signoff`, a tool this project needs and does not contain. `make signoff` (or `.ci/run`,
 which also sets up and tests) runs `signoff run` on each configuration in signoff/. Its last line is the
@@ -339,16 +289,20 @@ mismatch_sigma times a Gaussian draw, and the netlists set mismatch_sigma to 0, 
 deck asks for a seed (see the design note on device mismatch). The first placement of devices and labels in
 several schematics was done by small scripts that are not kept, and the .sch files are the sources from then on.
 
-| Block | Cells | Transistors | Design note |
+Matched groups are built from many small repeated instances, because every instance carries its own 15 mV
+whatever its fins (the design note on matching by instance count). The table counts instances as drawn, and
+in brackets the devices once each deck has merged every group of parallel instances into one.
+
+| Block | Cells | Transistors (merged) | Design note |
 |---|---|---|---|
-| Phase detector | pfd | 38 | doc/design-notes/pfd.md |
-| Lock sampler | lock_sampler | 34 | doc/design-notes/lock_sampler.md |
-| Charge pump and filter | cp, lpf | 383 | doc/design-notes/cp.md, power-down.md |
-| vctrl hold switch | hold_switch | 20 | doc/design-notes/hold-switch.md, power-down.md |
-| Ring, band bank, replica bias | ring_stage, band_cell, replica_bias (spice/ring.sp) | 199 | doc/design-notes/vco.md, power-down.md, ring-latched-state.md |
-| Divider | tspc_23, tspc_dff, aoi21, swallow_decode, tap_buffer (spice/divider.sp) | 83 | doc/design-notes/divider.md |
-| Quadrature buffers and taps | qbuf, tap_buffer | 4 x 19 + 4 x 4 | doc/design-notes/qbuf.md |
-| Quadrature detector | qdet | 291 | doc/design-notes/qdet.md |
+| Phase detector | pfd | 38 (38) | doc/design-notes/pfd.md |
+| Lock sampler | lock_sampler | 34 (34) | doc/design-notes/lock_sampler.md |
+| Charge pump and filter | cp, lpf | 383 (35) | doc/design-notes/cp.md, power-down.md |
+| vctrl hold switch | hold_switch | 20 (20) | doc/design-notes/hold-switch.md, power-down.md |
+| Ring, band bank, replica bias | ring_stage, band_cell, replica_bias (spice/ring.sp) | 4 x 1090 + 8 x 4 + 4857 (120) | doc/design-notes/vco.md, power-down.md, ring-latched-state.md, instance-matching.md |
+| Divider | tspc_23, tspc_dff, aoi21, swallow_decode, tap_buffer (spice/divider.sp) | 83 (83) | doc/design-notes/divider.md |
+| Quadrature buffers and taps | qbuf, tap_buffer | 4 x 307 + 4 x 4 (4 x 19 + 4 x 4) | doc/design-notes/qbuf.md |
+| Quadrature detector | qdet | 291 (285) | doc/design-notes/qdet.md |
 
 The loop filter is R = 1.6 kOhm, C1 = 40 pF and C2 = 2 pF, first sized for an open-loop crossover of about 8 to 14 MHz
 with 55 to 58 degrees of margin (continuous-time estimate with a half-period sampling delay) over a Kvco of 4.4
@@ -434,10 +388,11 @@ at ff and -40 C; every such net now carries a wire or pin load, and the whole IP
 stops at 3 ps and above, so the plan's 4 ps step is out of reach there (the time-step design note). The
 supply bench and the model bench's noise runs of the ring still take 1.5 ps on ff models. The whole IP's twenty cycles
 run as a second ngspice process beside the settling run, and the model's block runs as a third, so the loop
-bench uses three cores for most of its time. Every deck without mismatch runs on its cells with each group of
-parallel devices (the same nodes, model and length) merged into one device of the group's summed fins, which
-BSIM-CMG scales exactly: the whole IP goes from about 1140 devices to about 700 and the pump from 383 to 35.
-Decks with mismatch, device probes or noise analyses keep every device (the design note on time steps).
+bench uses three cores for most of its time. Every deck runs on its cells with each group of parallel devices
+(the same nodes, model and length) merged into one device of the group's summed fins, which BSIM-CMG scales
+exactly: the ring and its bias go from 9249 instances to 120 devices and the pump from 383 to 35. With mismatch
+the merged device draws 15 mV / sqrt(N) for a group of N instances (the design note on matching by instance
+count). Decks with device probes or noise analyses keep every device (the design note on time steps).
 
 ## Run times
 

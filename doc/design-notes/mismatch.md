@@ -15,7 +15,17 @@ A bench passes its finished deck through `cinchquad.spice.with_mismatch(deck, se
 
 The function refuses a seed that is not a positive integer, a deck that sets its own seed or sigma, and a deck with no `.include`. A seed names one set of offsets for one deck only. The draws are made in the order ngspice expands the instances, so an instance added ahead of another moves the other's draw. The corner does not enter, and a deck gets the same offsets at tt, ss_hot and ff_cold from the same seed.
 
-The quadrature bench is the only bench that uses a seed. It runs seeds 1 to 4 at its two points, and only its rows (quadrature_before_trim, duty_low and duty_high) have mismatch in them.
+The quadrature bench and the seed benches use seeds (the design note on the seed benches).
+
+## Merged groups
+
+Every deck runs on copies of its cell netlists with each group of parallel instances merged into one device
+(cinchquad/parallel.py), with or without mismatch. The merged device draws `mismatch_sigma*agauss(0,1,1)/sqrt(N)`
+for a group of N instances, the spread of the group's mean shift, so a seed gives a merged deck other draws than
+the same seed gives a deck with every instance, with the same spread. tests/test_parallel.py checks the scaling in
+ngspice: 100 merged groups of 16 instances at seed 11 spread by 15 mV / 4 within 0.8 mV. The design note on
+matching by instance count compares the two ways on the ring seed bench. A deck with a device probe or a noise
+analysis keeps every device, and CINCHQUAD_EVERY_INSTANCE=1 keeps every device in every deck.
 
 ## Sign of the shift
 

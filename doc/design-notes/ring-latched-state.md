@@ -229,10 +229,59 @@ ff_cold. Of the 65 failing part-points over the three corners, 42 are latched, w
 together anywhere from 0.04 to 0.66 V, and the rest run out of order or beat at ff_cold, apart from four out of
 order at tt.
 
+## Restart through power-down
+
+Matching by instance count (the design note on matching by instance count) leaves the nominal ring as it was,
+so its common-mode state at ff_cold is still stable. What the IP needs is a way back from it, and the
+sequencer's restart gives one. A ring that rests latched gives no fb edges, so the lock detector drops lock,
+and with auto-relock the sequencer restarts.
+
+Power-down alone did not free the nominal ring. With pd high the starve devices turn off and the stage outputs
+float, so they keep their latched levels, and on the release the symmetric ring went straight back into the
+state. A first version of `benches/blocks/ring_restart.py` on the cells of 334e8c6 (no clamps), at ff_cold, band 0
+and 0.325 V: after 16 ns of power-down the state with the even nodes high left it and the one
+with them low did not, and after 256 ns the even nodes still sat at 0.655 V and the odd at 0.543 V when pd fell,
+and the even-low state again stayed latched. The replica bias also needs time to go down, because its
+decoupling on vnb is 15.8 pF: vnb fell to 0.17 V after 16 ns and to zero only after about 250 ns.
+
+We therefore made two changes (5b4d81d):
+
+| Change | Where | Why |
+|---|---|---|
+| NMOS clamps nfin=1, L=20n, from each stage output to vss, gate on pd | ring_stage (new port pd, between vnb and vdd) | pd clears every ring node, so the release starts the ring as at power-up, the start that the ring and ring seed benches run on every part |
+| PARK state, power_down high for PARK_CYCLES = 64 reference cycles (256 ns) on every restart | rtl/sequencer.sv | the bias and the clamps need that long at ff_cold; the first start from reset does not pass through it, so the lock time from enable is unchanged |
+
+The clamps are off while pd is low and add one fin of drain to each ring node, the same on all eight. The
+ring bench at tt gave the same range as before (range_high 5.4659 GHz, schematic, `signoff sim` on 5b4d81d).
+The cocotb case restart_through_power_down checks that a loss of lock with auto-relock sets power_down for
+exactly 64 cycles before the bias wait, with hold low, and that the loop relocks. A write of N and a restart
+from search failed go the same way (write_n_during_calibration, hold_after_failure).
+
+`make ring-restart` runs the bench at bands 0, 6 and 15 and vctrl 0.325 V, from both latched states. Each point
+takes the state's levels from the escape bench's 3 ns level run, holds them with pd low until 3 ns, raises pd
+for 64 reference cycles, releases it with the usual 0.3 fC kick into ph0 and reads the mode as the ring seed
+bench does (measure.ring_mode). On 5b4d81d (schematic), every point at tt, ss_hot and ff_cold was latched
+when pd rose and ran in order after the release:
+
+| Corner | Band | Frequency after the restart | ph0's period spread |
+|---|---|---|---|
+| ff_cold | 0 | 3.883 GHz | 0.14 % |
+| ff_cold | 6 | 2.772 GHz | 0.15 % |
+| ff_cold | 15 | 1.965 GHz | 0.01 % |
+| tt | 0 | 4.312 GHz | 0.10 % |
+| tt | 6 | 2.854 GHz | 0.07 % |
+| tt | 15 | 1.913 GHz | 0.08 % |
+| ss_hot | 0 | 5.136 GHz | 0.07 % |
+| ss_hot | 6 | 3.176 GHz | 0.06 % |
+| ss_hot | 15 | 2.033 GHz | 0.05 % |
+
+Both polarities gave the same figures at each point. The runs were made while the quadrature buffers were being
+resized, which none of these decks contains.
+
 ## Not run
 
 - The stronger latch was tried only on seed 6 at ff_cold (above), not on the nominal part's points or at tt and ss_hot.
-- The escape testbench was run on the present cell at ff_cold only.
+- The escape testbench was run on the present cell at ff_cold only, before the clamps.
 - The supply, quadrature, power, loop, model, noise and seed benches were not run with the kicker, nor any bench at the corners' crossings. The kicker loads ph0 and ph1 more than the other phases, which the quadrature bench would show.
 - The ring's start from a supply ramp and from power-down (benches/blocks/ring_release.py) was not run with the kicker. In power-down ph0 and ph4 can rest at one level, and the kicker's current there was not measured.
 - The cell's own supply current in normal running was not measured. Its nodes show both kicks off, and the detector draws current only at the crossings.

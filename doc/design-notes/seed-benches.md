@@ -1,6 +1,6 @@
 # Seed benches
 
-Every part must reach every channel, so the range and the loop's rows are also judged on mismatched parts. Two benches do this with 15 mV of threshold mismatch on every device (cinchquad.spice.with_mismatch) and fixed seeds 1 to 8, at tt, ss_hot and ff_cold. Each seed is retuned as the loop would retune it: the band search and vctrl find its channel, so its figures are at 3.0 to 4.0 GHz and not at the nominal part's settings. The shared code is in cinchquad/seeds.py.
+Every part must reach every channel, so the range and the loop's rows are also judged on mismatched parts. Two benches do this with 15 mV of threshold mismatch on every device (cinchquad.spice.with_mismatch) and fixed seeds 1 to 8, at tt, ss_hot and ff_cold. Each seed is retuned as the loop would retune it: the band search and vctrl find its channel, so its figures are at 3.0 to 4.0 GHz and not at the nominal part's settings. The shared code is in cinchquad/seeds.py. Like every deck, theirs run on merged groups of parallel instances, each merged device drawing its shift at 1/sqrt(N) of a device's sigma (the design note on matching by instance count), so a mismatched part costs about what the nominal one does.
 
 | Bench | What it runs | Rows |
 |---|---|---|

@@ -1,0 +1,180 @@
+# Matching by instance count
+
+Mismatch here is a threshold shift of 15 mV sigma on every device instance, whatever its fins. Area alone
+therefore buys nothing, but the number of instances does: a group of N equal instances in parallel offsets by
+15 mV / sqrt(N). Before this change the ring's starve groups were four instances of 96 fins each, so each
+group offset by 7.5 mV, and those groups made about 90 % of the ring's quadrature and duty spread (design
+review, R29). We rebuilt every group of the clock path whose offset moves the phases, the duty or the frequency
+from many small instances at the same total fins. Area, current and capacitance stay as they were, and so does
+every nominal figure, because each deck merges a group back into one device (below).
+
+## Groups and their counts
+
+The ring stage (cells/ring_stage.sch). The sensitivities are those of the review's one-sigma shifts at the
+nominal part's 4.0 GHz point (tt: band 1 at 0.3293 V, ff_cold: band 0 at 0.3354 V), in degrees of spacing for
+each mV of offset in one stage's group.
+
+| Group | Before | Now | Sensitivity (tt, ff_cold) | One-sigma share over four stages, tt / ff_cold |
+|---|---|---|---|---|
+| PMOS starve (NP1 to NP4) | 4 x nfin=96 (7.5 mV) | 384 x nfin=1 (0.77 mV) | 0.33, 0.35 deg/mV | 0.63 / 1.12 deg |
+| NMOS starve (NN1 to NN4) | 4 x nfin=96 (7.5 mV) | 384 x nfin=1 (0.77 mV) | 0.39, 0.70 deg/mV | 0.65 / 1.10 deg |
+| each switch (NA1, NA2, NB1, NB2) | 1 x nfin=512 (15 mV) | 64 x nfin=8 (1.9 mV) | 0.04 to 0.05 deg/mV | 0.2 deg each |
+| each latch device (NL1 to NL4) | 1 x nfin=128 (15 mV) | 16 x nfin=8 (3.75 mV) | 0.01 deg/mV | under 0.1 deg |
+
+The shares in the last column scale the review's shares by the ratio of the offsets, so they are first-order
+estimates. Summed, they give about 1.0 deg at tt and 1.6 deg at ff_cold, where the NMOS starve devices run at
+only 24 mV of overdrive. The starve groups cannot be split further without more fins, and more fins would
+leave more charge on vtop and vbot between edges, which costs supply rejection.
+
+The replica bias (cells/replica_bias.sch) sets vnb and vpb for all four stages, so its offsets move the
+frequency of every stage together, and through the balance of vnb and vpb the duty of every phase.
+`benches/blocks/bias_groups.py --corner C` shifts one merged group at a time by 1 mV in an operating point of
+the bias alone at vctrl 0.325 V and prints how far vnb and vpb move, and each group's one-sigma share at its
+instance count. On af29107 (schematic):
+
+| Group | Instances | vnb per mV (tt) | vpb per mV (tt) | vnb / vpb share, tt (mV) | vnb / vpb share, ss_hot (mV) |
+|---|---|---|---|---|---|
+| reference PMOS NPA | 128 x nfin=1 | +0.40 | -0.58 | 0.53 / 0.77 | 0.54 / 0.95 |
+| reference PMOS NPB | 128 x nfin=1 | -0.85 | +1.16 | 1.12 / 1.54 | 1.10 / 1.77 |
+| reference NMOS NNA | 128 x nfin=1 | -0.52 | +0.75 | 0.69 / 1.00 | 0.77 / 1.35 |
+| reference NMOS NNB | 256 x nfin=4 | +0.51 | -0.70 | 0.48 / 0.66 | 0.53 / 0.85 |
+| master NND | 512 x nfin=1 | -0.94 | +1.23 | 0.62 / 0.81 | 0.61 / 0.90 |
+| NPC into the master | 360 x nfin=1 | +0.45 | -0.58 | 0.35 / 0.46 | 0.33 / 0.49 |
+| vctrl path NPD, NPE, NNC | 256 x nfin=1 each | 0.14 to 0.22 | 0.18 to 0.29 | 0.13 to 0.21 / 0.17 to 0.27 | 0.13 to 0.19 / 0.19 to 0.28 |
+| replica starve NPR, NNR | 384 x nfin=1 each | 0 | +1.00, -1.31 | 0 / 0.76, 1.00 | 0 / 0.76, 1.13 |
+| replica OTA and reference amplifier | 48 to 256 instances a group | under 0.05 | under 0.09 | under 0.06 | under 0.16 |
+| sum | | | | 1.70 / 2.65 | 1.72 / 3.12 |
+
+ff_cold gives 1.63 and 2.39 mV. The reference and the master dominate and move vnb and vpb together, which
+the loop retunes away, and the replica's own starve groups move vpb alone, which sets the balance of rise and
+fall. An offset in the master moves vnb one for one, and vnb moves the ring's frequency by about 1.4 % a mV at
+tt (seed 1 of the first 16-seed run: vnb -4.8 mV and vpb +5.9 mV against nominal, frequency -6.9 % at the mid
+point, before the reference and master were split). At four instances a group the OTA's groups made a third of
+vpb's spread at ss_hot, so they are split too.
+
+The quadrature buffers' first two stages are split into nfin=1 instances (the design note on the quadrature
+buffer).
+
+Every group's count and the sensitivity behind it is written beside it in its schematic. xschem's instance
+arrays keep the schematics short: `name=NP1[95:0] nfin=1` netlists as 96 devices NP1[95] to NP1[0], which
+ngspice takes as they are.
+
+## Mismatch decks on merged groups
+
+A deck that kept every instance would now carry over 6,000 devices for the ring alone, and a ring run that
+takes 12 s merged took 2.8 minutes with only 16 instances a group. Every deck therefore runs on copies of its
+cell netlists in which each group of parallel devices (the same nodes, model and length) is one device of the
+group's summed fins (cinchquad/parallel.py). BSIM-CMG scales every current and charge with nfin, so without
+mismatch the merged device is exactly the group. With mismatch the merged device draws its threshold shift
+at `mismatch_sigma*agauss(0,1,1)/sqrt(N)`, the exact spread of the mean of N independent shifts. What this
+leaves out is second order: each instance's current bends with its own shift, so N instances with independent
+shifts carry on average a little less or more than one device at their mean shift. That term is the same on
+every part, so it moves the mean of a figure over seeds and not its spread. A deck with a device probe or a
+noise analysis keeps every device, and setting CINCHQUAD_EVERY_INSTANCE=1 keeps every device in every deck.
+
+Before CI relied on this, we compared the two ways with `benches/merge_check.py`, which runs the ring seed bench
+on 16 seeds at tt and ff_cold both merged and with every instance. Every instance of the IP's own cells would
+take over a hundred times the merged deck's time, so both ways run on a copy of the cells in which every group
+of more than 16 instances is regrouped into 16 of the same total fins (431 device lines in the three ring
+cells). Each instance there still carries 15 mV, so each group's mean offset is larger than in the IP, and the
+ring's response is less linear, which makes agreement harder, not easier.
+
+### Independent draws, 16 seeds
+
+`make merge-check` (benches/merge_check.py) on 5b4d81d, schematic, 16 seeds at tt and ff_cold. The regrouped
+cells carry the clamps of that commit but the replica bias's amplifier groups at four instances, as before
+af29107. One sigma over the seeds, frequency as a share of the nominal part's:
+
+| Corner | Point | Frequency sigma, merged / every instance | Sampling error | Mean, merged less every instance | Pair delay sigma, merged / every instance |
+|---|---|---|---|---|---|
+| tt | band 15, 0.20 V | 8.60 / 12.47 % | 2.77 | -2.70 % | 0.75 to 1.00 / 0.50 to 0.69 deg |
+| tt | mid band, 0.325 V | 6.53 / 11.47 % | 2.41 | -3.66 % | 0.91 to 1.17 / 0.61 to 0.91 deg |
+| tt | band 0, 0.45 V | 4.67 / 9.76 % | 1.98 | -3.60 % | 0.89 to 1.13 / 0.60 to 0.90 deg |
+| ff_cold | band 15, 0.20 V | 11.06 / 16.33 % | 3.60 | -4.90 % | 0.81 to 1.13 / 0.59 to 0.79 deg |
+| ff_cold | mid band, 0.325 V | 5.46 / 16.51 % (14 seeds) | 3.41 | -9.29 % | 1.06 to 1.28 / 0.60 to 1.12 deg |
+| ff_cold | band 0, 0.45 V | 4.88 / 13.28 % (13 seeds) | 2.89 | -8.40 % | 0.92 to 1.29 / 0.54 to 0.98 deg |
+
+The sampling error is the one-sigma error of the difference of the two sigmas. The nominal part gave the same
+figures both ways (within 0.006 %). At ff_cold two part-points failed their mode merged and three with every
+instance, so those seeds drop out of the mid and fast rows. The two ways do not agree within sampling error:
+merged decks give half to a third of the frequency spread and 1.1 to 1.9 times the pair-delay spread, and every
+instance runs 2.7 to 9.3 % faster on average. The draws of one seed are the same at every corner, so tt and
+ff_cold are not independent samples. Two parts dominate the every-instance spread at tt's fast point (seed 14 at
+-27 % and seed 9 at +13 % against nominal).
+
+### The same draws
+
+To tell the merging apart from the sampling, `benches/merge_check.py --same-draws SEED` runs one part both ways
+with the same shifts. Every instance gets an explicit shift from numpy's generator seeded with SEED, and the
+merged deck takes each group at the mean of its instances' shifts, so the merging is the only difference. The
+point is band 0 at 0.45 V, read as the ring seed bench reads a mode. On the regrouped cells of af29107
+(schematic):
+
+| Corner | Part | Every instance | Merged | Merged against every instance | Pair delays apart by at most |
+|---|---|---|---|---|---|
+| tt | 101 | 5.3578 GHz | 5.2761 GHz | -1.52 % | 0.197 deg |
+| tt | 102 | 4.9555 GHz | 4.8490 GHz | -2.15 % | 0.135 deg |
+| tt | 103 | 5.2910 GHz | 5.2601 GHz | -0.58 % | 0.106 deg |
+| tt | 104 | 4.6218 GHz | 4.4500 GHz | -3.72 % | 0.241 deg |
+| tt | 105 | 5.3071 GHz | 5.1865 GHz | -2.27 % | 0.212 deg |
+| tt | 106 | 4.7707 GHz | 4.7043 GHz | -1.39 % | 0.091 deg |
+| tt | 107 | 5.7411 GHz | 5.6902 GHz | -0.89 % | 0.096 deg |
+| tt | 108 | 4.6323 GHz | 4.5380 GHz | -2.04 % | 0.133 deg |
+| ff_cold | 101 | 4.9794 GHz | 4.8689 GHz | -2.22 % | 0.215 deg |
+| ff_cold | 102 | 4.4166 GHz | 4.2716 GHz | -3.28 % | 0.218 deg |
+| ff_cold | 103 | 4.7549 GHz | 4.7674 GHz | +0.26 % | 0.197 deg |
+| ff_cold | 104 | 4.1174 GHz | 3.8908 GHz | -5.50 % | 0.293 deg |
+
+The pair delays spread by 0.6 to 1.2 deg over parts, so the merging moves them by a fifth of that at most. The
+frequency comes out 1.8 % lower merged on average at tt, and more on the parts that already run slow, because
+each instance's current bends with its own 15 mV, which the group's mean leaves out. Over the eight parts at tt
+the frequency spreads by 7.36 % with every instance and 7.83 % merged (four parts at ff_cold: 8.29 and 9.96 %),
+so merged decks do not understate the spread of these parts; they overstate it a little.
+
+A single group's current agrees both ways too. 200 groups of 16 nmos_lvt instances of 24 fins at 0.323 V gate
+and 0.2 V drain (tt, operating points run by hand) spread by 5.86 % with every instance and 6.11 % merged, with
+means 0.6 % apart, and the replica bias alone over 30 seeds of the regrouped cells gave vnb 6.00 and 5.55 mV and
+vpb 9.96 and 8.78 mV one sigma. So the merging holds each part's pair delays, and its frequency to a few percent,
+the merged part running slower. The disagreement over 16 independent seeds is then most likely sampling, with
+two outlying parts in the every-instance sample, but the independent comparison itself did not agree within its
+sampling error, and one on more seeds (about 8 CPU-minutes a part with every instance) has not been run. CI's
+seed benches and the spreads below run on merged decks, whose agreement is shown part by part on 12 parts but not
+over an independent sample (pending merged_mismatch_decks).
+
+## Results over seeds
+
+The ring half of `make seeds` at 50 seeds on af29107 (`benches/seeds_sweep.py --seeds 50 --workers 1 --bench
+ring_seeds --corner C`, schematic, merged decks). Each part is released from power-down at each point and read
+over 32 cycles once its bias has settled (the design note on the seed benches):
+
+| Corner | part-points out of mode | worst period spread | worst pair move | frequency sigma, slow / mid / fast point | mean against nominal, slow / mid / fast | pair delay sigma at mid |
+|---|---|---|---|---|---|---|
+| tt | 0 of 150 | 0.122 % | 0.078 deg | 3.20 / 2.63 / 2.15 % | +0.22 / -0.18 / -1.25 % | 0.41 deg |
+| ss_hot | 0 of 150 | 0.072 % | 0.112 deg | 2.18 / 1.83 / 1.46 % | +0.18 / +0.16 / +0.01 % | 0.37 deg |
+| ff_cold | 1 of 150 | 1.266 % | 3.016 deg | 4.13 / 3.83 / 3.21 % | +0.16 / -3.14 / -3.94 % | 0.54 deg |
+
+Before the matching, 8, 6 and 19 of 50 parts failed at some point (b2ab277), and the fast point spread by 12.2,
+8.9 and 14.2 % (8c9e144). The one failure left is seed 4 at ff_cold's fast point, which beats: ph0's period
+spreads by 1.27 % and pair 0's delay moves by 3.0 deg over the 32 cycles. The nominal part at that point moves
+pair 0 by 1.03 deg, more than at any other point, so the fast point at ff_cold is the least damped in the ring.
+Every seed reaches 3.0 and 4.0 GHz inside the window (slowest fast end 4.731 GHz at ff_cold, fastest slow end
+1.848 GHz at ss_hot). The frequency spread is inside the plan's 4 % budget except at ff_cold's slow point (4.13 %),
+and the same-draw comparison above says merged decks read the spread of a part's frequency to a few percent.
+
+The quadrature half at 16 seeds on 3d61643 (`benches/seeds_sweep.py --seeds 16 --workers 2 --bench
+quadrature_seeds --corner tt`, schematic, merged decks), one sigma over the seeds and the four spacings or duties:
+
+| Target | Spacing (deg): total, ring, buffers | Duty (%): total, ring, buffers | worst spacing |
+|---|---|---|---|
+| 3.0 GHz | 1.61, 0.69, 1.19 | 0.67, 0.50, 0.28 | +4.24 deg |
+| 4.0 GHz | 1.88, 0.78, 1.41 | 1.15, 0.94, 0.35 | +4.95 deg |
+
+Every seed reached both targets. The ring's share is inside the 1.5 deg and 1.5 % aim, and so are the buffers'
+shares at tt. The first-order estimate above gave the ring 1.0 deg at tt. ss_hot and ff_cold, and the 50-seed
+run, were not run on these cells, because the CI run and the comparison above took the machine.
+
+## Restart through power-down
+
+The nominal circuit is as it was, so the nominal ring at ff_cold still has its stable common-mode state. Every
+restart now passes through 64 reference cycles of power-down with the ring's nodes clamped to vss, which brings
+the ring back from that state (the design note on the ring's latched state, Restart through power-down).
