@@ -362,10 +362,12 @@ whose fix is not built says open.
      - The ring left parts out of its one mode: 8, 6 and 19 of 50 at tt, ss_hot and ff_cold, and the nominal
        ring at ff_cold holds its common-mode state at every band and vctrl tried.
      - every figure taken from the ring's edges on such a part
-     - Matching first: with the groups split, the ring seed bench finds no part out of its mode (below). The
-       nominal state is still stable, so every restart now passes through 64 reference cycles of
-       power-down, and clamps in each stage hold the ring's nodes at vss meanwhile, so the release starts
-       the ring as at power-up. Without the clamps power-down kept the latched levels and the ring fell back.
+     - Matching first. With the groups split, 0, 0 and 1 of 150 part-points fail over 50 seeds at tt, ss_hot
+       and ff_cold (af29107), the one being seed 4 beating at ff_cold's fast point, so the mode rows stay
+       open at ff_cold. The nominal state is still stable, so every restart now passes through 64 reference
+       cycles of power-down, and clamps in each stage hold the ring's nodes at vss meanwhile, so the release
+       starts the ring as at power-up. Without the clamps power-down kept the latched levels and the ring
+       fell back.
      - The ring seed bench in CI (seed_mode, seed_period_spread, seed_pair_move), ``make seeds`` at 50 seeds,
        ``make ring-restart`` (both latched states at bands 0, 6 and 15, tt and ff_cold) and the cocotb case
        restart_through_power_down

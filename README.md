@@ -93,16 +93,21 @@ The one failing part-point is seed 4 at ff_cold's fast point, which beats (pendi
 the failing parts from 8, 6 and 19 of 50 (make seeds on b2ab277, the design note on the seed benches) to 0, 0 and
 1, and the frequency spread from 9 to 23 % to 1.5 to 4.1 %. Every seed reaches 3.0 and 4.0 GHz inside the window.
 
-The quadrature half of `make seeds` at 16 seeds on 3d61643 (tt, schematic, merged decks), each seed retuned to
+The quadrature half of `make seeds` at 16 seeds on 3d61643 (schematic, merged decks), each seed retuned to
 3.0 and 4.0 GHz by the band search and vctrl, one sigma over the seeds and the four spacings or duties:
 
 | Corner | Target | Spacing (deg): total, ring, buffers | Duty (%): total, ring, buffers |
 |---|---|---|---|
 | tt | 3.0 GHz | 1.61, 0.69, 1.19 | 0.67, 0.50, 0.28 |
 | tt | 4.0 GHz | 1.88, 0.78, 1.41 | 1.15, 0.94, 0.35 |
+| ss_hot | 3.0 GHz | 1.52, 0.55, 1.25 | 0.51, 0.33, 0.30 |
+| ss_hot | 4.0 GHz | 1.75, 0.58, 1.47 | 0.66, 0.46, 0.35 |
+| ff_cold | 3.0 GHz | 1.79, 0.95, 1.14 | 0.89, 0.76, 0.28 |
+| ff_cold | 4.0 GHz | 2.23, 1.28, 1.33 | 2.06, 1.93, 0.35 |
 
-Before the matching, 8 seeds gave 10.0 and 9.7 deg at tt (3da80e9). ss_hot and ff_cold were not run on these
-cells, and the 50-seed quadrature half was not run (pending seeds_50).
+Before the matching, 8 seeds gave 7.7 to 18.0 deg and 4.8 to 10.0 % (3da80e9). Every share is inside the 1.5 deg
+and 1.5 % aim but the ring's duty at ff_cold and 4.0 GHz (1.93 %). The 50-seed quadrature half was not run
+(pending seeds_50).
 
 Whether a merged deck gives the spread that every instance would was checked on cells regrouped to 16 instances
 a group, because every instance of the IP's own cells makes a ring run over a hundred times slower. Run with the

@@ -47,13 +47,15 @@ instance count. On af29107 (schematic):
 
 ff_cold gives 1.63 and 2.39 mV. The reference and the master dominate and move vnb and vpb together, which
 the loop retunes away, and the replica's own starve groups move vpb alone, which sets the balance of rise and
-fall. An offset in the master moves vnb one for one, and vnb moves the ring's frequency by about 1.4 % a mV at
-tt (seed 1 of the first 16-seed run: vnb -4.8 mV and vpb +5.9 mV against nominal, frequency -6.9 % at the mid
-point, before the reference and master were split). At four instances a group the OTA's groups made a third of
+fall. An offset in the master moves vnb almost one for one, and vnb moves the ring's frequency by about 1.4 % a mV
+at tt (seed 1 in a ring seed run on 334e8c6, before the reference and master were built of one-fin instances:
+vnb -4.8 mV and vpb +5.9 mV against nominal, frequency -6.9 % at the mid point). At four instances a group the OTA's groups made a third of
 vpb's spread at ss_hot, so they are split too.
 
-The quadrature buffers' first two stages are split into nfin=1 instances (the design note on the quadrature
-buffer).
+The quadrature buffers' first two stages were only 2 / 2 and 3 / 6 fins, so splitting them alone gained little.
+They are now 16 / 16 and 24 / 48 instances of one fin, with the duty legs and the driver split the same way and
+the trims resized to keep their ranges, and the tap buffer's first stage matches so that every ring node keeps
+one load (the design note on the quadrature buffer).
 
 Every group's count and the sensitivity behind it is written beside it in its schematic. xschem's instance
 arrays keep the schematics short: `name=NP1[95:0] nfin=1` netlists as 96 devices NP1[95] to NP1[0], which
@@ -61,18 +63,20 @@ ngspice takes as they are.
 
 ## Mismatch decks on merged groups
 
-A deck that kept every instance would now carry over 6,000 devices for the ring alone, and a ring run that
-takes 12 s merged took 2.8 minutes with only 16 instances a group. Every deck therefore runs on copies of its
+A deck that kept every instance would now carry 9,249 devices for the ring and its bias, and a ring run that
+takes 12 s merged took 2.8 minutes even on cells with only 16 instances a group. Every deck therefore runs on copies of its
 cell netlists in which each group of parallel devices (the same nodes, model and length) is one device of the
 group's summed fins (cinchquad/parallel.py). BSIM-CMG scales every current and charge with nfin, so without
 mismatch the merged device is exactly the group. With mismatch the merged device draws its threshold shift
 at `mismatch_sigma*agauss(0,1,1)/sqrt(N)`, the exact spread of the mean of N independent shifts. What this
 leaves out is second order: each instance's current bends with its own shift, so N instances with independent
-shifts carry on average a little less or more than one device at their mean shift. That term is the same on
-every part, so it moves the mean of a figure over seeds and not its spread. A deck with a device probe or a
-noise analysis keeps every device, and setting CINCHQUAD_EVERY_INSTANCE=1 keeps every device in every deck.
+shifts carry on average a little less or more than one device at their mean shift. That term is much the same
+on every part, so it moves the mean of a figure over seeds more than its spread. A noise analysis merges too,
+because BSIM-CMG's noise scales with nfin as its currents do (16 devices of one fin and one of 16 fins gave the
+same output noise to seven digits in a .noise by hand). A deck with an @ device probe keeps every device, and
+setting CINCHQUAD_EVERY_INSTANCE=1 keeps every device in every deck.
 
-Before CI relied on this, we compared the two ways with `benches/merge_check.py`, which runs the ring seed bench
+We compared the two ways with `benches/merge_check.py`, which runs the ring seed bench
 on 16 seeds at tt and ff_cold both merged and with every instance. Every instance of the IP's own cells would
 take over a hundred times the merged deck's time, so both ways run on a copy of the cells in which every group
 of more than 16 instances is regrouped into 16 of the same total fins (431 device lines in the three ring
@@ -107,8 +111,8 @@ ff_cold are not independent samples. Two parts dominate the every-instance sprea
 To tell the merging apart from the sampling, `benches/merge_check.py --same-draws SEED` runs one part both ways
 with the same shifts. Every instance gets an explicit shift from numpy's generator seeded with SEED, and the
 merged deck takes each group at the mean of its instances' shifts, so the merging is the only difference. The
-point is band 0 at 0.45 V, read as the ring seed bench reads a mode. On the regrouped cells of af29107
-(schematic):
+point is band 0 at 0.45 V, read as the ring seed bench reads a mode. On the regrouped cells of af29107 (551
+device lines, the amplifiers' groups now split too), schematic:
 
 | Corner | Part | Every instance | Merged | Merged against every instance | Pair delays apart by at most |
 |---|---|---|---|---|---|
@@ -162,16 +166,26 @@ Every seed reaches 3.0 and 4.0 GHz inside the window (slowest fast end 4.731 GHz
 and the same-draw comparison above says merged decks read the spread of a part's frequency to a few percent.
 
 The quadrature half at 16 seeds on 3d61643 (`benches/seeds_sweep.py --seeds 16 --workers 2 --bench
-quadrature_seeds --corner tt`, schematic, merged decks), one sigma over the seeds and the four spacings or duties:
+quadrature_seeds --corner C`, schematic, merged decks), one sigma over the seeds and the four spacings or duties,
+and the worst spacing's distance from 90 deg:
 
-| Target | Spacing (deg): total, ring, buffers | Duty (%): total, ring, buffers | worst spacing |
-|---|---|---|---|
-| 3.0 GHz | 1.61, 0.69, 1.19 | 0.67, 0.50, 0.28 | +4.24 deg |
-| 4.0 GHz | 1.88, 0.78, 1.41 | 1.15, 0.94, 0.35 | +4.95 deg |
+| Corner | Target | Spacing (deg): total, ring, buffers | Duty (%): total, ring, buffers | worst spacing |
+|---|---|---|---|---|
+| tt | 3.0 GHz | 1.61, 0.69, 1.19 | 0.67, 0.50, 0.28 | 4.24 deg |
+| tt | 4.0 GHz | 1.88, 0.78, 1.41 | 1.15, 0.94, 0.35 | 4.95 deg |
+| ss_hot | 3.0 GHz | 1.52, 0.55, 1.25 | 0.51, 0.33, 0.30 | 4.17 deg |
+| ss_hot | 4.0 GHz | 1.75, 0.58, 1.47 | 0.66, 0.46, 0.35 | 4.80 deg |
+| ff_cold | 3.0 GHz | 1.79, 0.95, 1.14 | 0.89, 0.76, 0.28 | 4.49 deg |
+| ff_cold | 4.0 GHz | 2.23, 1.28, 1.33 | 2.06, 1.93, 0.35 | 5.71 deg |
 
-Every seed reached both targets. The ring's share is inside the 1.5 deg and 1.5 % aim, and so are the buffers'
-shares at tt. The first-order estimate above gave the ring 1.0 deg at tt. ss_hot and ff_cold, and the 50-seed
-run, were not run on these cells, because the CI run and the comparison above took the machine.
+Every seed reached both targets at every corner, and none failed. Before the matching, 8 seeds gave 7.7 to 18.0
+deg of spacing and 4.8 to 10.0 % of duty one sigma (3da80e9, the design note on the quadrature spread over
+seeds). The ring's spacing share is now inside the 1.5 deg aim at every corner and target, with ff_cold at
+4.0 GHz the largest at 1.28 deg, where the first-order estimate above gave 1.6. Its duty share is inside 1.5 %
+except at ff_cold and 4.0 GHz (1.93 %), where the NMOS starve devices run at the least overdrive. The buffers'
+shares are 1.14 to 1.47 deg and 0.28 to 0.35 %, inside the aim at every corner. The tt, ss_hot and ff_cold runs
+were made one after another on the same commit, tt with two ngspice runs at once and the others with three. The
+50-seed quadrature half was not run, because the CI run and the comparison above took the machine.
 
 ## Restart through power-down
 

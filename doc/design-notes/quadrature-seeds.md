@@ -110,3 +110,11 @@ These are the parts that the ring seed bench finds latched or out of order (the 
 ### Run time
 
 Each part's own ngspice runs took 7.0 to 13.1 minutes (10.4 on average) at tt and ss_hot and 8.6 to 14.1 minutes at ff_cold, apart from seed 6 there (2.6 minutes, failing early), with six runs on the machine at once. A part that runs both targets needs 9 to 17 runs of 8 to 15 ns, most of them search runs at the held vctrl. Each corner took 46 to 48 minutes with two ngspice runs at once, so 50 seeds at one corner take about 85 minutes with six.
+
+## On the matched clock path
+
+The figures above are of the ring and buffers before their groups were built from one-fin instances. On 3d61643
+the same bench at 16 seeds and every corner gives 1.52 to 2.23 deg of spacing and 0.51 to 2.06 % of duty one
+sigma, the ring's share 0.55 to 1.28 deg and 0.33 to 1.93 % and the buffers' 1.14 to 1.47 deg and 0.28 to
+0.35 %, with every seed retuned to both targets and none failing (the design note on matching by instance count,
+which has the table). Its decks run on merged groups, and a part's own ngspice runs took 3.4 to 5.5 minutes against 7.0 to 14.1 above.
