@@ -25,10 +25,12 @@ HALVES_LIMIT = 5e-4
 # band 0 at 0.428 V at ss_cold drifted 0.07 % across its window
 LONG_SETTLE = 10e-9
 
+# the first inverter of qbuf and tap_buffer (16 / 16 fins), so every ring bench
+# loads the ring nodes as the IP does
 RING_LOAD = """.subckt ring_load a vdd vss
-Nlp y a vdd vdd pmos_lvt L=20n nfin=2
-Nln y a vss vss nmos_lvt L=20n nfin=2
-Cl y vss {1f*cscale}
+Nlp y a vdd vdd pmos_lvt L=20n nfin=16
+Nln y a vss vss nmos_lvt L=20n nfin=16
+Cl y vss {8f*cscale}
 .ends"""
 
 
