@@ -368,16 +368,18 @@ whose fix is not built says open.
        cycles of power-down, and clamps in each stage hold the ring's nodes at vss meanwhile, so the release
        starts the ring as at power-up. Without the clamps power-down kept the latched levels and the ring
        fell back.
-     - The ring seed bench in CI (seed_mode, seed_period_spread, seed_pair_move), ``make seeds`` at 50 seeds,
+     - The ring seed bench in CI (seed_mode, seed_period_spread, seed_pair_move, met at every corner in the
+       clean-clone CI run of c60c7d7), ``make seeds`` at 50 seeds,
        ``make ring-restart`` (both latched states at bands 0, 6 and 15, tt and ff_cold) and the cocotb case
        restart_through_power_down
    * - R31
      - CI took 75.8 minutes on b453465. The locked rows put the loop bench after five others, the seed
        benches kept every device, and the power bench took 30.5 minutes for one figure.
      - CI time, and a bench that times out on a slower machine
-     - The locked rows now start the loop bench first, and the seed benches run on merged groups. The power
-       bench was not cut, because it runs beside the loop bench, which sets the run's length.
-     - The README's minutes table from a clean-clone CI run, and pending ci_time while it is over 45 minutes
+     - The locked rows now start the loop bench first, and every mismatch deck and noise analysis runs on
+       merged groups. The power bench was not cut, because it runs beside the loop bench and ends first. The
+       clean-clone CI run of c60c7d7 took 34.1 minutes, the loop bench 14.7 to 16.1 minutes a corner.
+     - The README's minutes table from that run, with every time-out at 2.5 times its bench's longest corner
    * - R32
      - Eight seeds do not size a spread: in the review's decks 16 seeds gave 10.1 and 16.1 deg where their
        first 8 gave 4.7 and 7.2.

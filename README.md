@@ -12,8 +12,8 @@ of the ring is set by a starve current, and the next stage switches a threshold 
 edge started from, so the supply swing does not enter the period. A replica-feedback bias sets the NMOS
 starve gate from vctrl and a reference that are both referenced to vss, and holds a replica half-stage at its
 threshold with an amplifier on the PMOS starve gate, which is decoupled to vdd so that its gate-source
-voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.774 ps of time-interval error at clk0
-(supply bench, schematic, the clean-clone CI run of b071d3a), where a bare ring would add about 23 ps.
+voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.585 ps of time-interval error at clk0
+(supply bench, schematic, the clean-clone CI run of c60c7d7), where a bare ring would add about 23 ps.
 
 ```
  ref ─►┌─────┐ up/dn ┌──────────┐ vctrl ┌───────────────────────────┐  8 phases  ┌──────────┐ clk0..clk270
@@ -31,37 +31,45 @@ voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.774 ps of 
 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
 layout). Every figure in this table comes from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
-clone of 2f7c3b6 (64.0 minutes, SIGNOFF OPEN, 20 of 32 items; the run of 6bff736 gave every figure the same), on 8 cores with nothing else running, where
-every deck without mismatch runs on its cells with parallel devices merged (the design note on time steps). That
-version has the band bank at an 8 fF unit (the design note on the corners' crossings), no common-mode kicker
-(the design note on the ring's latched state), and a loop model that carries the ring's control lag (the
-design note on the model bench). Model rows come from the z-domain model with its parameters measured by the
-model bench at that corner. The quadrature bench's calibration part and the flow are not built yet, so their
-rows are open.
+clone of c60c7d7 (34.1 minutes, 601 tests passed, 28 of 35 items), on 8 cores with nothing else running. That
+run ended SIGNOFF FAIL only because the three mode rows, then still on the pending list, were met; 5c336dd
+takes them off it. That version has the clock path matched by instance count (the design note on matching by
+instance count), the quadrature buffers' first stages at 16 / 16 and 24 / 48 fins (the design note on the
+quadrature buffer) and the ring's power-down clamps (the design note on the ring's latched state). Every deck
+runs on its cells with parallel devices merged. Model rows come from the z-domain model with its parameters
+measured by the model bench at that corner. The quadrature bench's calibration part and the flow are not built
+yet, so their rows are open.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low (lowest frequency of any band) | at most 3.0 GHz | 1.604 | 1.776 | 1.606 | schematic | ring |
-| range_high (highest frequency of any band) | at least 4.0 GHz | 5.467 | 6.009 | 5.243 | schematic | ring |
-| band_overlap (least overlap of adjacent bands) | at least 10 % | 83.04 | 69.34 | 89.40 | schematic | ring |
-| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.407 | 0.993 | 1.085 | schematic | supply |
-| supply_tie_stretch (goal) | at most 4 ps | 1.407 | 0.993 | 1.085 | schematic | supply |
-| power (whole IP, 4.0 GHz) | at most 20 mW | 4.864 |  |  | schematic | power |
+| range_low (lowest frequency of any band) | at most 3.0 GHz | 1.590 | 1.764 | 1.586 | schematic | ring |
+| range_high (highest frequency of any band) | at least 4.0 GHz | 5.377 | 5.923 | 5.140 | schematic | ring |
+| band_overlap (least overlap of adjacent bands) | at least 10 % | 83.40 | 69.83 | 89.74 | schematic | ring |
+| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.585 | 0.981 | 1.521 | schematic | supply |
+| supply_tie_stretch (goal) | at most 4 ps | 1.585 | 0.981 | 1.521 | schematic | supply |
+| power (whole IP, 4.0 GHz) | at most 20 mW | 5.279 |  |  | schematic | power |
 | lock_typical, lock_corners (two runs, see below) | 1 | 1 | 1 | 1 | schematic, settling run with behavioural ring and divider | loop |
-| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -89.58 | -89.93 | -94.97 | schematic estimate | loop |
-| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 7.76 | 5.98 | 5.11 | model against schematic | loop |
-| agreement_peak (overshoot, model against transistors) | at most 20 % | 10.36 | 11.65 | 10.20 | model against schematic | loop |
-| bandwidth_low (least crossover over channels) | at least 5 MHz | 9.41 | 7.02 | 10.10 | model | model |
-| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 11.76 | 9.99 | 14.19 | model | model |
-| phase_margin (least over channels) | at least 45 deg | 61.8 | 61.2 | 60.5 | model | model |
-| lock_time (enable to ready, worst channel) | at most 5 us | 4.324 | 4.420 | 4.368 | model with the logic in Icarus; calibration on assumed figures (below) | model |
-| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 2.954 | 3.022 | 2.788 | model from ISF and .noise, BSIM-CMG default noise | model |
+| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -88.29 | -88.47 | -92.86 | schematic estimate | loop |
+| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 7.74 | 4.15 | 5.14 | model against schematic | loop |
+| agreement_peak (overshoot, model against transistors) | at most 20 % | 10.26 | 12.38 | 10.18 | model against schematic | loop |
+| bandwidth_low (least crossover over channels) | at least 5 MHz | 9.05 | 7.26 | 10.23 | model | model |
+| bandwidth_high (greatest crossover over channels) | at most 20 MHz | 11.91 | 9.99 | 13.60 | model | model |
+| phase_margin (least over channels) | at least 45 deg | 61.7 | 61.1 | 60.6 | model | model |
+| lock_time (enable to ready, worst channel) | at most 5 us | 4.368 | 4.352 | 4.324 | model with the logic in Icarus; calibration on assumed figures (below) | model |
+| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 2.950 | 3.234 | 2.685 | model from ISF and .noise, BSIM-CMG default noise | model |
 | quadrature_after_trim | at most 2 deg | open | open | open | schematic, calibration part of the bench not built | quadrature |
+| seed_range_low, seed_range_high (8 seeds) | at most 3.0, at least 4.0 GHz | 1.669, 5.259 | 1.828, 5.811 | 1.684, 4.934 | schematic, merged mismatch decks | ring_seeds |
+| seed_mode, seed_period_spread, seed_pair_move (nominal and 8 seeds, three points) | 0, at most 1 %, at most 2 deg | 0, 0.121, 0.078 | 0, 0.069, 0.105 | 0, 0.285, 1.148 | schematic, merged mismatch decks | ring_seeds |
+| seed_channels, seed_bandwidth_low / high, seed_phase_margin (8 seeds) | 0, 5 to 20 MHz, at least 45 deg | 0, 7.48 / 11.79, 61.1 | 0, 5.93 / 9.44, 61.4 | 0, 8.01 / 13.38, 58.3 | model on each seed's measured Kvco and Icp | loop_seeds |
 | kat_bandwidth (crossover against continuous time) | at most 5 % | 0.055 | | | model | model_kat |
 | kat_phase_margin | at most 3 deg | 0.066 | | | model | model_kat |
-| logic_failures, logic_cases | 0, at least 6 | 0 of 21 | | | RTL in Icarus against the model | logic |
+| logic_failures, logic_cases | 0, at least 6 | 0 of 22 | | | RTL in Icarus against the model | logic |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | RTL in Icarus | logic |
 | flow rows | | open | | | not built | flow |
+
+The quadrature bench's before-trim part (seeds 1 to 4 at the nominal part's 3.0 and 4.0 GHz points, trims at mid
+code, reported without a limit) gave a worst spacing of 2.49, 1.91 and 3.80 deg from 90 at tt, ss_hot and
+ff_cold in the same run, against 21.9 and 18.0 deg at tt and ss_hot before the matching.
 
 The lock time's calibration share does not yet run on figures measured at its corner. The model bench measures the
 loop's own inputs (bands, Kvco, Icp, filter, held vctrl) at each corner, but the quadrature detector's gain, offsets
@@ -81,7 +89,8 @@ about what the nominal one does. CI's seed benches run 8 seeds and judge modes, 
 `make seeds`.
 
 The ring half of `make seeds` at 50 seeds on af29107 (schematic, merged decks), each part released from
-power-down at three points and read over 32 cycles once its bias has settled:
+power-down at three points and read over 32 cycles once its bias has settled. Each ring node was then loaded
+by a 2 / 2-fin inverter, before the ring benches took the buffers' new 16 / 16 first stage as their load:
 
 | Corner | part-points out of their mode | worst period spread, pair move | frequency sigma at band 15 and 0.20 V / mid band and 0.325 V / band 0 and 0.45 V | mean against nominal at band 0 | fastest slow end, slowest fast end |
 |---|---|---|---|---|---|
@@ -401,40 +410,32 @@ count). Decks with device probes or noise analyses keep every device (the design
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of b453465 (75.8 minutes,
-SIGNOFF OPEN, 590 tests passed, every figure the same as in the runs of 2f7c3b6 and 6bff736), where `signoff run`
-runs up to eight bench runs at once on 8 cores, with nothing else running. Each figure is the time from a bench's
-start to its end, read from its run folder. Each bench's time-out in signoff/cinch_quad.toml is 2.5 times its
-longest corner here, rounded up to a whole minute. The same decks took 64.0 minutes in the run of 2f7c3b6 and
-72.6 in that of 6bff736 on the same machine, so its speed moves by that much between runs.
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of c60c7d7 (34.1 minutes,
+601 tests passed), where `signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running.
+Each figure is the time from a bench's start to its end, read from its run folder. Each bench's time-out in
+signoff/cinch_quad.toml is 2.5 times its longest corner here, rounded up to a whole minute.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 8.7 min | 7.9 min | 9.3 min | 24 min |
-| supply | 17.6 min | 16.5 min | 26.9 min | 68 min |
-| quadrature | 16.6 min | 16.5 min | 24.3 min | 61 min |
-| power | 30.5 min | | | 77 min |
-| loop | 46.4 min | 45.2 min | 46.9 min | 118 min |
-| model | 22.5 min | 22.5 min | 27.6 min | 69 min |
-| ring_seeds | 25.9 min | 22.1 min | 21.9 min | 65 min |
-| loop_seeds | 36.3 min (stopped) | 45.3 min | 16.9 min (stopped) | 114 min |
-| model_kat, logic | 0.1 min, 0.7 min | | | 1 min, 2 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 75.8 min | | | |
+| ring | 4.3 min | 4.3 min | 5.1 min | 13 min |
+| supply | 10.9 min | 7.6 min | 12.3 min | 31 min |
+| quadrature | 6.5 min | 6.3 min | 7.8 min | 20 min |
+| power | 12.2 min | | | 31 min |
+| loop | 16.1 min | 14.7 min | 16.0 min | 41 min |
+| model | 13.6 min | 11.9 min | 14.1 min | 36 min |
+| ring_seeds | 5.6 min | 5.5 min | 5.4 min | 14 min |
+| loop_seeds | 12.5 min | 11.4 min | 13.1 min | 33 min |
+| model_kat, logic | 0.0 min, 0.3 min | | | 1 min, 1 min |
+| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 34.1 min | | | |
 
-Every deck without mismatch now runs on its cells with parallel devices merged (the design note on time
-steps). The whole run took 64.0, 72.6 and 75.8 minutes against 107.6 on acaecef. Decks that did not change, such as
-the quadrature bench's mismatched ones at 1.0 to 1.4 minutes each, ran about as fast in those runs, so most of
-the cut comes from the merging. Every locked row is met, and the nominal figures moved by at most 0.005 ps of
-supply TIE and 0.17 points of agreement_peak (10.03 to 10.20 % at ff_cold). Sign-off starts the benches in the
-order of their rows, and the locked rows put the loop bench after the ring, model, supply, quadrature and power
-benches, so in the run of b453465 it started 22 to 25 minutes in and ended 68 to 72 minutes in, with the whole
-IP's twenty cycles as its floor. The seed benches, whose decks carry mismatch and keep every
-device, take about 30 % of the bench time. The run is over the 45 minutes aimed at (pending ci_time).
-The ngspice runs of 6bff736's CI add up to about 510 CPU-minutes (688 process-minutes, with 10 to 15 runs at once on the 8 cores
-from minute 23 to 64), so even a perfect packing needs about 64. The stop of the whole IP's decks at steps over
-2 ps has a cause now, nets that carry little more than drain capacitance (the spare taps' outputs first), but
-at 5 ps the twenty cycles' undershoot moves by 18 % and clk0 by 0.04 to 0.11 %, and ff_cold holds only 3 ps,
-so the step stays at 2 ps (runs by hand on the decks of 6bff736, design note on time steps).
+The run of b453465 took 75.8 minutes. Since then the locked rows start the loop bench first, every mismatch deck
+and noise analysis runs on merged groups (the design note on matching by instance count), and the seed benches,
+which kept every device and took about 30 % of the bench time, now take 5 to 13 minutes a corner. The loop bench
+ran 14.7 to 16.1 minutes a corner against 45 to 47 in that run, where it started 22 to 25 minutes in beside 10 to
+15 other ngspice runs. A first clean-clone run of ed1a05e took 36.5 minutes, and its model bench gave no jitter figure,
+because the ring benches' load no longer matched the IP's (mended in c60c7d7). The whole IP's decks still run at a 2 ps
+step, because at 5 ps the twenty cycles' undershoot moves by 18 % and ff_cold holds only 3 ps (the design note
+on time steps).
 
 ## Design review
 

@@ -149,7 +149,9 @@ over an independent sample (pending merged_mismatch_decks).
 
 The ring half of `make seeds` at 50 seeds on af29107 (`benches/seeds_sweep.py --seeds 50 --workers 1 --bench
 ring_seeds --corner C`, schematic, merged decks). Each part is released from power-down at each point and read
-over 32 cycles once its bias has settled (the design note on the seed benches):
+over 32 cycles once its bias has settled (the design note on the seed benches). In these runs each ring node
+was still loaded by an inverter of 2 / 2 fins, the buffers' first stage before it grew to 16 / 16 (c60c7d7
+matched the ring benches' load to it, which slows each band by about 1 to 2 %):
 
 | Corner | part-points out of mode | worst period spread | worst pair move | frequency sigma, slow / mid / fast point | mean against nominal, slow / mid / fast | pair delay sigma at mid |
 |---|---|---|---|---|---|---|

@@ -275,7 +275,8 @@ when pd rose and ran in order after the release:
 | ss_hot | 6 | 3.176 GHz | 0.06 % |
 | ss_hot | 15 | 2.033 GHz | 0.05 % |
 
-Both polarities gave the same figures at each point. The runs were made while the quadrature buffers were being
+Both polarities gave the same figures at each point. These decks load each ring node with a 2 / 2-fin
+inverter, as the ring benches did before c60c7d7. The runs were made while the quadrature buffers were being
 resized, which none of these decks contains.
 
 ## Not run
