@@ -88,19 +88,19 @@ group of parallel instances into one device whose shift is drawn at 15 mV / sqrt
 about what the nominal one does. CI's seed benches run 8 seeds and judge modes, order and reach. Spreads come from
 `make seeds`.
 
-The ring half of `make seeds` at 50 seeds on af29107 (schematic, merged decks), each part released from
-power-down at three points and read over 32 cycles once its bias has settled. Each ring node was then loaded
-by a 2 / 2-fin inverter, before the ring benches took the buffers' new 16 / 16 first stage as their load:
+The ring half of `make seeds` at 50 seeds on 8fd16de (schematic, merged decks), each part released from
+power-down at three points and read over 32 cycles once its bias has settled:
 
 | Corner | part-points out of their mode | worst period spread, pair move | frequency sigma at band 15 and 0.20 V / mid band and 0.325 V / band 0 and 0.45 V | mean against nominal at band 0 | fastest slow end, slowest fast end |
 |---|---|---|---|---|---|
-| tt | 0 of 150 | 0.122 %, 0.078 deg | 3.20 / 2.63 / 2.15 % | -1.25 % | 1.699, 5.203 GHz |
-| ss_hot | 0 of 150 | 0.072 %, 0.112 deg | 2.18 / 1.83 / 1.46 % | +0.01 % | 1.848, 5.823 GHz |
-| ff_cold | 1 of 150 | 1.266 %, 3.016 deg | 4.13 / 3.83 / 3.21 % | -3.94 % | 1.726, 4.731 GHz |
+| tt | 0 of 150 | 0.121 %, 0.078 deg | 3.21 / 2.63 / 2.09 % | -0.91 % | 1.684, 5.137 GHz |
+| ss_hot | 0 of 150 | 0.072 %, 0.105 deg | 2.18 / 1.84 / 1.46 % | +0.03 % | 1.836, 5.741 GHz |
+| ff_cold | 1 of 150 | 1.162 %, 2.779 deg | 4.14 / 3.72 / 3.02 % | -2.94 % | 1.706, 4.709 GHz |
 
-The one failing part-point is seed 4 at ff_cold's fast point, which beats (pending seed_mode). The matching took
-the failing parts from 8, 6 and 19 of 50 (make seeds on b2ab277, the design note on the seed benches) to 0, 0 and
-1, and the frequency spread from 9 to 23 % to 1.5 to 4.1 %. Every seed reaches 3.0 and 4.0 GHz inside the window.
+The one failing part-point is seed 20 at ff_cold's fast point, which beats (pending seed_mode_50). CI's eight
+seeds do not include it, and the mode rows are met there. The matching took the failing parts from 8, 6 and 19 of
+50 (make seeds on b2ab277, the design note on the seed benches) to 0, 0 and 1, and the frequency spread from 9 to
+23 % to 1.5 to 4.1 %. Every seed reaches 3.0 and 4.0 GHz inside the window.
 
 The quadrature half of `make seeds` at 16 seeds on 3d61643 (schematic, merged decks), each seed retuned to
 3.0 and 4.0 GHz by the band search and vctrl, one sigma over the seeds and the four spacings or duties:

@@ -147,25 +147,27 @@ over an independent sample (pending merged_mismatch_decks).
 
 ## Results over seeds
 
-The ring half of `make seeds` at 50 seeds on af29107 (`benches/seeds_sweep.py --seeds 50 --workers 1 --bench
-ring_seeds --corner C`, schematic, merged decks). Each part is released from power-down at each point and read
-over 32 cycles once its bias has settled (the design note on the seed benches). In these runs each ring node
-was still loaded by an inverter of 2 / 2 fins, the buffers' first stage before it grew to 16 / 16 (c60c7d7
-matched the ring benches' load to it, which slows each band by about 1 to 2 %):
+The ring half of `make seeds` at 50 seeds on 8fd16de (`benches/seeds_sweep.py --seeds 50 --workers 3 --bench
+ring_seeds --corner C`, the three corners side by side, schematic, merged decks). Each part is released from
+power-down at each point and read over 32 cycles once its bias has settled (the design note on the seed
+benches), with each ring node loaded by the buffers' 16 / 16 first stage:
 
 | Corner | part-points out of mode | worst period spread | worst pair move | frequency sigma, slow / mid / fast point | mean against nominal, slow / mid / fast | pair delay sigma at mid |
 |---|---|---|---|---|---|---|
-| tt | 0 of 150 | 0.122 % | 0.078 deg | 3.20 / 2.63 / 2.15 % | +0.22 / -0.18 / -1.25 % | 0.41 deg |
-| ss_hot | 0 of 150 | 0.072 % | 0.112 deg | 2.18 / 1.83 / 1.46 % | +0.18 / +0.16 / +0.01 % | 0.37 deg |
-| ff_cold | 1 of 150 | 1.266 % | 3.016 deg | 4.13 / 3.83 / 3.21 % | +0.16 / -3.14 / -3.94 % | 0.54 deg |
+| tt | 0 of 150 | 0.121 % | 0.078 deg | 3.21 / 2.63 / 2.09 % | +0.22 / -0.13 / -0.91 % | 0.41 deg |
+| ss_hot | 0 of 150 | 0.072 % | 0.105 deg | 2.18 / 1.84 / 1.46 % | +0.18 / +0.16 / +0.03 % | 0.37 deg |
+| ff_cold | 1 of 150 | 1.162 % | 2.779 deg | 4.14 / 3.72 / 3.02 % | +0.17 / -2.45 / -2.94 % | 0.52 deg |
 
 Before the matching, 8, 6 and 19 of 50 parts failed at some point (b2ab277), and the fast point spread by 12.2,
-8.9 and 14.2 % (8c9e144). The one failure left is seed 4 at ff_cold's fast point, which beats: ph0's period
-spreads by 1.27 % and pair 0's delay moves by 3.0 deg over the 32 cycles. The nominal part at that point moves
-pair 0 by 1.03 deg, more than at any other point, so the fast point at ff_cold is the least damped in the ring.
-Every seed reaches 3.0 and 4.0 GHz inside the window (slowest fast end 4.731 GHz at ff_cold, fastest slow end
-1.848 GHz at ss_hot). The frequency spread is inside the plan's 4 % budget except at ff_cold's slow point (4.13 %),
-and the same-draw comparison above says merged decks read the spread of a part's frequency to a few percent.
+8.9 and 14.2 % (8c9e144). The one failure left is seed 20 at ff_cold's fast point (5.226 GHz), which beats: ph0's
+period spreads by 1.16 % and pair 0's delay moves by 2.8 deg over the 32 cycles, against limits of 1 % and
+2 deg. CI's eight seeds do not include it. The same run on af29107, whose ring benches still loaded each node
+with the old 2 / 2-fin inverter, gave the same counts with seed 4 as the failing part at that point (period
+spread 1.27 %, pair move 3.0 deg) and seed 20 within its limits, so the fast point at ff_cold is the least
+damped in the ring and the part that fails there depends on a few percent of load. Every seed reaches 3.0 and
+4.0 GHz inside the window (slowest fast end 4.709 GHz at ff_cold, fastest slow end 1.836 GHz at ss_hot). The
+frequency spread is inside the plan's 4 % budget except at ff_cold's slow point (4.14 %), and the same-draw
+comparison above says merged decks read the spread of a part's frequency to a few percent.
 
 The quadrature half at 16 seeds on 3d61643 (`benches/seeds_sweep.py --seeds 16 --workers 2 --bench
 quadrature_seeds --corner C`, schematic, merged decks), one sigma over the seeds and the four spacings or duties,
