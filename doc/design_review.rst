@@ -363,7 +363,7 @@ whose fix is not built says open.
        ring at ff_cold holds its common-mode state at every band and vctrl tried.
      - every figure taken from the ring's edges on such a part
      - Matching first. With the groups split, 0, 0 and 1 of 150 part-points fail over 50 seeds at tt, ss_hot
-       and ff_cold (8fd16de), the one being seed 20 beating at ff_cold's fast point, which CI's eight seeds
+       and ff_cold (c60c7d7), the one being seed 20 beating at ff_cold's fast point, which CI's eight seeds
        do not include. The nominal state is still stable, so every restart now passes through 64 reference
        cycles of power-down, and clamps in each stage hold the ring's nodes at vss meanwhile, so the release
        starts the ring as at power-up. Without the clamps power-down kept the latched levels and the ring

@@ -88,7 +88,7 @@ group of parallel instances into one device whose shift is drawn at 15 mV / sqrt
 about what the nominal one does. CI's seed benches run 8 seeds and judge modes, order and reach. Spreads come from
 `make seeds`.
 
-The ring half of `make seeds` at 50 seeds on 8fd16de (schematic, merged decks), each part released from
+The ring half of `make seeds` at 50 seeds on c60c7d7 (schematic, merged decks), each part released from
 power-down at three points and read over 32 cycles once its bias has settled:
 
 | Corner | part-points out of their mode | worst period spread, pair move | frequency sigma at band 15 and 0.20 V / mid band and 0.325 V / band 0 and 0.45 V | mean against nominal at band 0 | fastest slow end, slowest fast end |

@@ -147,7 +147,7 @@ over an independent sample (pending merged_mismatch_decks).
 
 ## Results over seeds
 
-The ring half of `make seeds` at 50 seeds on 8fd16de (`benches/seeds_sweep.py --seeds 50 --workers 3 --bench
+The ring half of `make seeds` at 50 seeds on c60c7d7 (`benches/seeds_sweep.py --seeds 50 --workers 3 --bench
 ring_seeds --corner C`, the three corners side by side, schematic, merged decks). Each part is released from
 power-down at each point and read over 32 cycles once its bias has settled (the design note on the seed
 benches), with each ring node loaded by the buffers' 16 / 16 first stage:
