@@ -112,7 +112,7 @@ To tell the merging apart from the sampling, `benches/merge_check.py --same-draw
 with the same shifts. Every instance gets an explicit shift from numpy's generator seeded with SEED, and the
 merged deck takes each group at the mean of its instances' shifts, so the merging is the only difference. The
 point is band 0 at 0.45 V, read as the ring seed bench reads a mode. On the regrouped cells of af29107 (551
-device lines, the amplifiers' groups now split too), schematic:
+device lines, the amplifiers' groups now split too, ring nodes loaded by the 2 / 2-fin inverter), schematic:
 
 | Corner | Part | Every instance | Merged | Merged against every instance | Pair delays apart by at most |
 |---|---|---|---|---|---|
@@ -129,7 +129,7 @@ device lines, the amplifiers' groups now split too), schematic:
 | ff_cold | 103 | 4.7549 GHz | 4.7674 GHz | +0.26 % | 0.197 deg |
 | ff_cold | 104 | 4.1174 GHz | 3.8908 GHz | -5.50 % | 0.293 deg |
 
-The pair delays spread by 0.6 to 1.2 deg over parts, so the merging moves them by a fifth of that at most. The
+The pair delays spread by 0.5 to 1.3 deg one sigma over parts, and the merging moves them by at most 0.29 deg. The
 frequency comes out 1.8 % lower merged on average at tt, and more on the parts that already run slow, because
 each instance's current bends with its own 15 mV, which the group's mean leaves out. Over the eight parts at tt
 the frequency spreads by 7.36 % with every instance and 7.83 % merged (four parts at ff_cold: 8.29 and 9.96 %),
