@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from cinchquad import blocks, corners, spice  # noqa: E402
-from cinchquad.measure import Latched, Still, Unsettled, ring_mode  # noqa: E402
+from cinchquad.measure import Latched, MeasureError, Still, Unsettled, ring_mode  # noqa: E402
 from ring_escape import (PHASES, body, each_point, guess, latched, level_deck,  # noqa: E402
                          parse_point, point_name)
 
@@ -30,9 +30,11 @@ VECTORS = tuple(f"v({name})" for name in PHASES) + ("v(xring.vnb)", "v(xring.vpb
 def restart_deck(code, vctrl, levels, release, stop, data_file):
     """The ring held in its latched levels with pd low, pd high from PARK_AT to release, then a kick."""
     initial = " ".join(f"v({name})={levels[name]:.6g}" for name in PHASES)
-    text = body(code, vctrl)
     # the body ties pd low; here pd is a source of its own
-    text = text.replace(f"Xring vctrl 0 b0", "Xring vctrl pd b0")
+    text = body(code, vctrl)
+    if text.count("Xring vctrl 0 b0") != 1:
+        raise MeasureError("the escape bench's ring line has changed, so pd cannot be driven")
+    text = text.replace("Xring vctrl 0 b0", "Xring vctrl pd b0")
     vectors = " ".join(VECTORS)
     return f"""ring restarted through power-down from its latched state, band {code} at vctrl {vctrl:g}
 {text}
