@@ -413,17 +413,19 @@ count). Decks with device probes or noise analyses keep every device (the design
 CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of c60c7d7 (34.1 minutes,
 601 tests passed), where `signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running.
 Each figure is the time from a bench's start to its end, read from its run folder. Each bench's time-out in
-signoff/cinch_quad.toml is 2.5 times its longest corner here, rounded up to a whole minute.
+signoff/cinch_quad.toml is 2.5 times its longest corner here or in the clean-clone run of 8fd16de (34.4
+minutes, SIGNOFF OPEN, exit 0), rounded up to a whole minute; that run took power 13.3, quadrature 8.1 and
+ring_seeds 6.0 minutes at their longest.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
 | ring | 4.3 min | 4.3 min | 5.1 min | 13 min |
 | supply | 10.9 min | 7.6 min | 12.3 min | 31 min |
-| quadrature | 6.5 min | 6.3 min | 7.8 min | 20 min |
-| power | 12.2 min | | | 31 min |
+| quadrature | 6.5 min | 6.3 min | 7.8 min | 21 min |
+| power | 12.2 min | | | 34 min |
 | loop | 16.1 min | 14.7 min | 16.0 min | 41 min |
 | model | 13.6 min | 11.9 min | 14.1 min | 36 min |
-| ring_seeds | 5.6 min | 5.5 min | 5.4 min | 14 min |
+| ring_seeds | 5.6 min | 5.5 min | 5.4 min | 15 min |
 | loop_seeds | 12.5 min | 11.4 min | 13.1 min | 33 min |
 | model_kat, logic | 0.0 min, 0.3 min | | | 1 min, 1 min |
 | whole `.ci/run` (setup, netlists, tests and `signoff run`) | 34.1 min | | | |
