@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test bias hold hold-release loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic crossings signoff-wire2 seeds powerdown ring-escape ring-restart merge-check bias-groups
+.PHONY: all setup netlists test bias hold hold-release loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic crossings signoff-wire2 seeds powerdown ring-escape ring-restart merge-check bias-groups flow flow-clean layout-plot pump-check
 
 all: netlists
 
@@ -125,6 +125,40 @@ build/logic/synth.json: $(RTL)
 
 logic: setup lint synth
 	$(PYTHON) benches/logic.py
+
+# the logic through the stock OpenROAD flow on asap7, then its power at tt from the routed result;
+# a change of the RTL, the constraints or the settings reruns it from synthesis
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_CORES ?= $(shell nproc)
+FLOW_WORK := build/flow
+FLOW_RESULT := $(FLOW_WORK)/results/asap7/cinch_quad_logic/base
+FLOW_MAKE = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+    WORK_HOME=$(CURDIR)/$(FLOW_WORK) PROJECT_ROOT=$(CURDIR) NUM_CORES=$(FLOW_CORES)
+
+flow: $(FLOW_WORK)/done
+
+$(FLOW_WORK)/done: $(RTL) flow/config.mk flow/constraint.sdc flow/power.tcl
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	TMPDIR=/tmp $(FLOW_MAKE) > $(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; exit 1; }
+	$(FLOW_MAKE) run RUN_SCRIPT=$(CURDIR)/flow/power.tcl RUN_LOG_NAME_STEM=power_tt > $(FLOW_WORK)/power.log 2>&1 \
+	    || { tail -n 20 $(FLOW_WORK)/power.log; exit 1; }
+	touch $@
+
+flow-clean:
+	rm -rf $(FLOW_WORK)
+
+# the routed logic's metals, M1 to M5
+PYTHON_EXE ?= python3
+
+layout-plot: flow
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) tools/layout_png.py $(FLOW_RESULT)/6_final.gds $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp \
+	    doc/plots/logic_layout.png --size 480
+
+# held pump current at each corner against its design value
+pump-check: setup netlists
+	$(PYTHON) benches/blocks/pump_check.py --corner $(BLOCK_CORNERS)
 
 signoff: setup netlists
 	for config in signoff/*.toml; do \

@@ -388,3 +388,19 @@ whose fix is not built says open.
        50 seeds at every corner. Merged decks make a part cost about what a nominal one does, which is what
        lets the 50 seeds run.
      - ``make seeds`` and the design notes on matching by instance count and on the seed benches
+   * - R33
+     - Timed at its locked 250 MHz, the fb counter would be untimed for the band search, where the fastest
+       band over N = 12 gives fb up to 494 MHz (5.92 GHz at ss_hot).
+     - a count that misses edges during the search, and a band chosen on it
+     - The flow's SDC times fb at 2000 ps, with ref and fb in asynchronous groups, and every exception is
+       written beside its constraint with its reason.
+     - The flow bench (flow_setup, flow_hold, flow_violations) and the design note on the logic's physical
+       flow
+   * - R34
+     - A planted fault named by its row reruns that row's bench at every corner, and the model bench takes
+       12 to 14 minutes a corner.
+     - CI time
+     - The pump fault is caught by the pump's held current at tt (benches/blocks/pump_check.py, seconds),
+       and its move of the model's rows was shown once by hand. The ring fault reruns the ring bench, the
+       logic fault the logic bench and the layout fault the flow.
+     - The faults check in CI and the design note on planted faults

@@ -561,3 +561,32 @@ def test_hold_main_prints_figures_and_fails(monkeypatch, capsys):
         raise SimulationError("measures missing from the log: held_v")
     monkeypatch.setattr(hold, "characterise", missing)
     assert hold.main(["--corner", "tt"]) == 1
+
+
+pump_check = script("pump_check")
+
+
+def pump_figures(errors):
+    figures = {}
+    for code, error in zip(pump_check.CODES, errors):
+        current = pump_check.design_current(code) * (1 + error / 100)
+        figures[f"c{code}.icp_ua"] = current * 1e6
+        figures[f"c{code}.error_pct"] = error
+    return figures
+
+
+def test_pump_design_currents_follow_the_band_code():
+    assert pump_check.design_current(0) == pytest.approx(70e-6)
+    assert pump_check.design_current(15) == pytest.approx(145e-6)
+
+
+@pytest.mark.parametrize("errors, flagged", [
+    ((-0.6, -0.7, -0.9), []),
+    ((9.0, -9.0, 0.0), []),
+    ((11.0, 0.0, -11.0), [0, 15]),
+    ((0.0, -65.2, 0.0), [7]),
+])
+def test_pump_off_design_flags_only_codes_past_the_tolerance(errors, flagged):
+    texts = pump_check.off_design("tt", pump_figures(errors))
+    assert [int(re.search(r"code (\d+)", text).group(1)) for text in texts] == flagged
+    assert all(text.startswith("pump current off its design value") for text in texts)

@@ -1,0 +1,47 @@
+# Planted faults
+
+Sign-off plants four faults, each a slip that a designer could make, in a copy of the project and its build,
+and each must turn a passing item into a failing one. Every fault is a patch under tests/faults/ whose first
+lines say that it is a deliberate test bug, and none is a switch in the product. Each is aimed at the shortest
+run that catches it, because a fault named by its row reruns that row's bench at every corner.
+
+| Fault | Slip | Caught by | Figure with the fault |
+|---|---|---|---|
+| pump_resistor_unit | the degeneration resistor under the pump's iref diode written as 5 Ohm instead of 5 kOhm | `benches/blocks/pump_check.py --corner tt`, which holds the held Icp of codes 0, 7 and 15 within 10 % of (14 + code) x 5 uA | Icp 24.4, 36.5 and 50.4 uA, 65 % low |
+| ring_starve_count | the ring stage's NMOS starve arrays drawn at 48 instances instead of 96 | range_high on the ring bench, every corner | 3.160 GHz at ff_cold against 4.0 (5.140 without it) |
+| band_search_inverted | the band search's comparison of the count with its window inverted | logic_failures on the logic bench | 11 of 22 cases fail |
+| route_iterations | a quick-trial setting, DETAILED_ROUTE_END_ITERATION = 1, left in the flow's configuration | flow_violations on the flow bench | 22 end-of-line spacing violations on M2 |
+
+## The pump fault and the model
+
+The pump's iref diode carries 100 mV on its 5 kOhm resistor, and every sink carries the same 100 mV on its own
+resistor, so that the mirror ratio holds at any rscale. With 5 Ohm the diode's gate sits 100 mV lower and the
+sinks, still degenerated, run at about a third of their current. The fault is aimed at a block bench because
+the model bench takes 12 to 14 minutes a corner and would run at three. That the fault does move the model's
+rows was checked once by hand: `signoff sim signoff/cinch_quad.toml model --corner tt` on a copy of 3bece2d
+with the patch applied (schematic) gave bandwidth_low 3.63 MHz against 5 (9.05 without the fault) and jitter
+4.85 ps against 4 (2.95), with the phase margin and lock time still met. The check's 10 % is wide of every
+corner's pump (within 1 % of its design current at tt, ss_hot and ff_cold in the model bench) and narrow
+enough for a slip: at ss_hot a pump 31 % low takes the lowest crossover under 5 MHz.
+
+## The ring fault
+
+The replica in the bias keeps its full count, so the bias sets vnb for 96 instances a stage side and the ring's
+falling edges run on half of it. The ring still starts and runs in its mode, and every band slows. On the ring
+bench at ff_cold alone (`signoff sim`, schematic, on a copy of 3bece2d with the patch), band 0 reached 3.160 GHz
+at 0.45 V, so range_high fails there, while range_low and band_overlap are still met.
+
+## The logic fault
+
+With the comparison inverted, a band that counts too few fb edges is taken as fast, and the binary search steps
+away from its channel. On the logic bench (benches/logic.py on a copy with the patch) 11 of the 22 cases fail:
+every case that needs the search to find its band, and the restarts and retries that run through it.
+
+## The layout fault
+
+Detailed routing normally ends at zero violations after three iterations (414, 22, 4, 0). The quick-trial
+setting stops it after iteration 1 with 22 violations left, all of them end-of-line keep-out on M2, and the flow
+still runs to its final GDS, so the flow bench reads 22 violations from the route metrics and the router's list
+(a run of the flow with the setting, on this landing's RTL). The fault's build removes build/flow and reruns
+`make flow`, because make's time stamps in a copy of the project cannot be relied on to see the changed
+setting.
