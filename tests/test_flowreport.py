@@ -64,22 +64,16 @@ def test_a_missing_report_fails(work, key):
         flowreport.figures(work)
 
 
-def test_a_missing_metric_fails(work):
-    flowreport.paths(work)["final"].write_text('{"finish__timing__setup__ws": 1184.41}')
-    with pytest.raises(flowreport.ReportError, match="hold"):
-        flowreport.figures(work)
-
-
-def test_garbled_reports_fail(work):
-    files = flowreport.paths(work)
-    files["route"].write_text("detailedroute__route__drc_errors 0")
-    with pytest.raises(flowreport.ReportError, match="JSON"):
-        flowreport.figures(work)
-
-
-def test_a_drc_report_without_entries_fails(work):
-    flowreport.paths(work)["drc"].write_text("some text the router never writes\n")
-    with pytest.raises(flowreport.ReportError, match="lists no violation"):
+@pytest.mark.parametrize("key, text, message", [
+    ("final", '{"finish__timing__setup__ws": 1184.41}', "hold"),
+    ("final", '{"finish__timing__setup__ws": "1184.41", "finish__timing__hold__ws": 23.8}', "setup"),
+    ("route", "detailedroute__route__drc_errors 0", "JSON"),
+    ("drc", "some text the router never writes\n", "lists no violation"),
+    ("finish", "worst slack max met\n", "not a number"),
+])
+def test_a_missing_or_garbled_entry_fails(work, key, text, message):
+    flowreport.paths(work)[key].write_text(text)
+    with pytest.raises(flowreport.ReportError, match=message):
         flowreport.figures(work)
 
 

@@ -30,15 +30,15 @@ voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.585 ps of 
 ## Results
 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
-layout). Every figure in this table comes from `signoff run signoff/cinch_quad.toml` in `.ci/run` on a clean
-clone of c60c7d7 (34.1 minutes, 601 tests passed, 28 of 35 items), on 8 cores with nothing else running. That
-run ended SIGNOFF FAIL only because the three mode rows, then still on the pending list, were met; 5c336dd
-takes them off it. That version has the clock path matched by instance count (the design note on matching by
-instance count), the quadrature buffers' first stages at 16 / 16 and 24 / 48 fins (the design note on the
-quadrature buffer) and the ring's power-down clamps (the design note on the ring's latched state). Every deck
-runs on its cells with parallel devices merged. Model rows come from the z-domain model with its parameters
-measured by the model bench at that corner. The quadrature bench's calibration part and the flow are not built
-yet, so their rows are open.
+layout), and the flow's from the routed layout of the logic. Every figure in this table comes from `signoff run
+signoff/cinch_quad.toml` in `.ci/run` on a clean clone of d2f0d2c (46.4 minutes, 620 tests passed, SIGNOFF OPEN
+with 31 of 32 spec items and 4 of 4 planted faults caught), on 8 cores with nothing else running. Its transistor
+figures are the same as in the clean-clone runs of c60c7d7 and 8fd16de, because no circuit changed since. That
+version has the clock path matched by instance count (the design note on matching by instance count), the
+quadrature buffers' first stages at 16 / 16 and 24 / 48 fins (the design note on the quadrature buffer) and the
+ring's power-down clamps (the design note on the ring's latched state). Every deck runs on its cells with
+parallel devices merged. Model rows come from the z-domain model with its parameters measured by the model
+bench at that corner. The quadrature bench's calibration part is not built yet, so its row is open.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ yet, so their rows are open.
 | band_overlap (least overlap of adjacent bands) | at least 10 % | 83.40 | 69.83 | 89.74 | schematic | ring |
 | supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.585 | 0.981 | 1.521 | schematic | supply |
 | supply_tie_stretch (goal) | at most 4 ps | 1.585 | 0.981 | 1.521 | schematic | supply |
-| power (whole IP, 4.0 GHz) | at most 20 mW | 5.279 |  |  | schematic (analog IP alone in that run) | power |
+| power (whole IP, 4.0 GHz) | at most 20 mW | 5.402 |  |  | schematic (analog IP, 5.279) and routed layout of the logic (0.123) | power |
 | lock_typical, lock_corners (two runs, see below) | 1 | 1 | 1 | 1 | schematic, settling run with behavioural ring and divider | loop |
 | reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -88.29 | -88.47 | -92.86 | schematic estimate | loop |
 | agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 7.74 | 4.15 | 5.14 | model against schematic | loop |
@@ -125,8 +125,8 @@ same draws, a part's pair delays agree within 0.25 deg, and its frequency comes 
 Over 16 seeds with independent draws the two ways did not agree within sampling error (pending
 merged_mismatch_decks, the design note on matching by instance count).
 
-The power figure of that run is the analog IP alone. The power bench now adds the routed logic's power at tt
-(below) to the analog IP's transistor figure. The ASAP7 model cards carry
+The power figure is the analog IP's transistor figure (5.279 mW) plus the routed logic's power at tt (0.123
+mW, below). The ASAP7 model cards carry
 no noise parameters, so the jitter figures rest on the BSIM-CMG default noise parameters. 93.7 to 96.1 % of the
 jitter comes from the ring, whose phase noise is set by the replica bias (doc/design-notes/ring-bias-noise.md).
 Every branch of the bias carries 32 times the current it was first sized for (L(1 MHz) -78.6 dBc/Hz at tt in
@@ -268,7 +268,7 @@ The full list of open rows and parts, each with its reason, is signoff/pending, 
 
 The control logic goes through the stock OpenROAD flow on asap7 (`make flow`, flow/config.mk and
 flow/constraint.sdc), synthesised on the slow Liberty and repaired and reported at the slow and fast corners
-together, with the 5 % derate in its SDC. In the clean-clone CI run of CIRUN (routed layout of the logic) it
+together, with the 5 % derate in its SDC. In the clean-clone CI run of d2f0d2c (routed layout of the logic) it
 gave 1804 cells (205 um2 at 45 % utilisation), a worst setup slack of 1.184 ns at the slow corner (det_out into
 the phase trims), a worst hold slack of 23.8 ps at the fast corner, no violation after detailed routing and 0.123
 mW at tt. The flow's own minutes are in the run times below. The constraints, with the reason for every exception
@@ -289,8 +289,9 @@ Sign-off plants four faults in a copy of the project (tests/faults/, the design 
 pump's iref degeneration written as 5 Ohm, which takes every code's current 65 % low and is caught by
 `benches/blocks/pump_check.py` at tt, and which took bandwidth_low to 3.63 MHz and jitter to 4.85 ps in the model
 bench at tt (a run by hand on a copy of 3bece2d with the patch); the ring's NMOS starve arrays at half their
-count, which takes range_high to 3.160 GHz at ff_cold; the band search's comparison inverted, which fails 11 of
-the 22 logic cases; and a quick-trial routing setting left in the flow, which leaves 22 violations on M2.
+count, which takes range_high to 3.665 and 3.160 GHz at tt and ff_cold; the band search's comparison inverted,
+which fails 11 of the 22 logic cases; and a quick-trial routing setting left in the flow, which leaves 22
+violations on M2. Each figure but the model's is from the faults check of the clean-clone CI run of d2f0d2c.
 
 ## Quick start
 
@@ -444,25 +445,45 @@ count). Decks with device probes or noise analyses keep every device (the design
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of c60c7d7 (34.1 minutes,
-601 tests passed), where `signoff run` runs up to eight bench runs at once on 8 cores, with nothing else running.
-Each figure is the time from a bench's start to its end, read from its run folder. Each bench's time-out in
-signoff/cinch_quad.toml is 2.5 times its longest corner here or in the clean-clone run of 8fd16de (34.4
-minutes, SIGNOFF OPEN, exit 0), rounded up to a whole minute; that run took power 13.3, quadrature 8.1 and
-ring_seeds 6.0 minutes at their longest.
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of d2f0d2c (46.4 minutes,
+620 tests passed, exit 0), where `make flow` runs first on 8 cores and `signoff run` then runs up to eight bench
+runs at once, with nothing else running. Each figure is the time from a bench's start to its end, read from its
+run folder. Each bench's time-out in signoff/cinch_quad.toml is 2.5 times its longest corner in this run or in
+the clean-clone runs of c60c7d7 and 8fd16de (34.1 and 34.4 minutes, before the flow and the faults), rounded up
+to a whole minute; that run of 8fd16de took power 13.3, quadrature 8.1 and ring_seeds 6.0 minutes at their
+longest. The flow bench's time-out is set from `make flow`, because the bench runs the flow itself when its
+result is older than the RTL or the flow's files.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 4.3 min | 4.3 min | 5.1 min | 13 min |
-| supply | 10.9 min | 7.6 min | 12.3 min | 31 min |
-| quadrature | 6.5 min | 6.3 min | 7.8 min | 21 min |
+| ring | 3.8 min | 3.7 min | 4.6 min | 13 min |
+| supply | 10.6 min | 7.1 min | 12.4 min | 31 min |
+| quadrature | 6.3 min | 5.8 min | 7.9 min | 21 min |
 | power | 12.2 min | | | 34 min |
-| loop | 16.1 min | 14.7 min | 16.0 min | 41 min |
-| model | 13.6 min | 11.9 min | 14.1 min | 36 min |
-| ring_seeds | 5.6 min | 5.5 min | 5.4 min | 15 min |
-| loop_seeds | 12.5 min | 11.4 min | 13.1 min | 33 min |
+| loop | 15.2 min | 14.4 min | 15.4 min | 41 min |
+| model | 13.1 min | 11.9 min | 13.8 min | 36 min |
+| ring_seeds | 5.5 min | 5.7 min | 5.5 min | 15 min |
+| loop_seeds | 11.5 min | 10.8 min | 12.3 min | 33 min |
 | model_kat, logic | 0.0 min, 0.3 min | | | 1 min, 1 min |
-| whole `.ci/run` (setup, netlists, tests and `signoff run`) | 34.1 min | | | |
+| flow (reading the result of `make flow`) | 0.0 min | | | 8 min |
+
+| Step of `.ci/run` | Minutes |
+|---|---|
+| `make flow` (the logic through the stock flow and its tt power, 8 cores) | 3.1 |
+| `make test` | 1.7 |
+| `signoff run`, spec | 30.9 |
+| `signoff run`, faults (all four together) | 10.2 |
+| whole `.ci/run` (setup, netlists, flow, tests and `signoff run`) | 46.4 |
+
+| Planted fault | What it runs | Minutes |
+|---|---|---|
+| pump_resistor_unit | `make netlists`, then the pump's held current at tt | 0.0 |
+| ring_starve_count | `make netlists`, then the ring bench at every corner, two at a time | 10.1 |
+| band_search_inverted | the logic bench | 0.3 |
+| route_iterations | `make flow-clean flow`, then the flow bench | 5.2 |
+
+The run before the flow and the faults, of 8fd16de, took 34.4 minutes. This one took 12.0 minutes longer, against
+the flow's 3.1 and the faults' 10.2 minutes.
 
 The run of b453465 took 75.8 minutes. Since then the locked rows start the loop bench first, every mismatch deck
 and noise analysis runs on merged groups (the design note on matching by instance count), and the seed benches,

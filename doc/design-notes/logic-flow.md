@@ -35,8 +35,9 @@ Times are in ps and loads in fF, as the platform's Liberty has them.
 
 ## Results
 
-From `make flow` on the RTL of this landing (the routed layout of the logic, flow/config.mk as committed).
-The run took 3.1 minutes on 8 cores with nothing else running.
+From `make flow` in the clean-clone CI run of d2f0d2c (the routed layout of the logic), which took 3.1 minutes
+on 8 cores before sign-off started. The flow is deterministic at OR_SEED 1, and earlier runs of the same files
+gave the same figures.
 
 | Figure | Value |
 |---|---|

@@ -8,7 +8,7 @@ run that catches it, because a fault named by its row reruns that row's bench at
 | Fault | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
 | pump_resistor_unit | the degeneration resistor under the pump's iref diode written as 5 Ohm instead of 5 kOhm | `benches/blocks/pump_check.py --corner tt`, which holds the held Icp of codes 0, 7 and 15 within 10 % of (14 + code) x 5 uA | Icp 24.4, 36.5 and 50.4 uA, 65 % low |
-| ring_starve_count | the ring stage's NMOS starve arrays drawn at 48 instances instead of 96 | range_high on the ring bench, every corner | 3.160 GHz at ff_cold against 4.0 (5.140 without it) |
+| ring_starve_count | the ring stage's NMOS starve arrays drawn at 48 instances instead of 96 | range_high on the ring bench, every corner | 3.665, 4.391 and 3.160 GHz at tt, ss_hot and ff_cold against 4.0 (5.377, 5.923 and 5.140 without it) |
 | band_search_inverted | the band search's comparison of the count with its window inverted | logic_failures on the logic bench | 11 of 22 cases fail |
 | route_iterations | a quick-trial setting, DETAILED_ROUTE_END_ITERATION = 1, left in the flow's configuration | flow_violations on the flow bench | 22 end-of-line spacing violations on M2 |
 
@@ -27,21 +27,25 @@ enough for a slip: at ss_hot a pump 31 % low takes the lowest crossover under 5 
 ## The ring fault
 
 The replica in the bias keeps its full count, so the bias sets vnb for 96 instances a stage side and the ring's
-falling edges run on half of it. The ring still starts and runs in its mode, and every band slows. On the ring
-bench at ff_cold alone (`signoff sim`, schematic, on a copy of 3bece2d with the patch), band 0 reached 3.160 GHz
-at 0.45 V, so range_high fails there, while range_low and band_overlap are still met.
+falling edges run on half of it. The ring still starts from the supply ramp with its eight phases in order,
+and every band slows. In the faults check of the clean-clone CI run of d2f0d2c (schematic) band 0 reached 3.665,
+4.391 and 3.160 GHz at 0.45 V at tt, ss_hot and ff_cold, so range_high fails at tt and ff_cold, while range_low
+and band_overlap are still met.
 
 ## The logic fault
 
 With the comparison inverted, a band that counts too few fb edges is taken as fast, and the binary search steps
-away from its channel. On the logic bench (benches/logic.py on a copy with the patch) 11 of the 22 cases fail:
-every case that needs the search to find its band, and the restarts and retries that run through it.
+away from its channel. On the logic bench 11 of the 22 cases fail (the faults check of the clean-clone CI run of
+d2f0d2c). A run by hand on a copy with the patch named them: channels N = 14, 15 and 16, the band edge, the
+channel outside the bands, loss and relock, reset in every state, the retry into the next band, hold after a
+failure, the restart through power-down and the retry's preset hold.
 
 ## The layout fault
 
 Detailed routing normally ends at zero violations after three iterations (414, 22, 4, 0). The quick-trial
 setting stops it after iteration 1 with 22 violations left, all of them end-of-line keep-out on M2, and the flow
 still runs to its final GDS, so the flow bench reads 22 violations from the route metrics and the router's list
-(a run of the flow with the setting, on this landing's RTL). The fault's build removes build/flow and reruns
+(the faults check of the clean-clone CI run of d2f0d2c, where the fault's rebuild and bench took 5.2
+minutes). The fault's build removes build/flow and reruns
 `make flow`, because make's time stamps in a copy of the project cannot be relied on to see the changed
 setting.
