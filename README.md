@@ -483,7 +483,9 @@ result is older than the RTL or the flow's files.
 | route_iterations | `make flow-clean flow`, then the flow bench | 5.2 |
 
 The run before the flow and the faults, of 8fd16de, took 34.4 minutes. This one took 12.0 minutes longer, against
-the flow's 3.1 and the faults' 10.2 minutes.
+the flow's 3.1 and the faults' 10.2 minutes. A second clean-clone run, of 3b84884 (the same circuits, benches and flow, with
+the flow bench's time-out and these docs), took 45.6 minutes, with `make flow` 2.8, the spec 30.5 and the faults
+10.5 minutes, every bench inside its time-out and every figure the same.
 
 The run of b453465 took 75.8 minutes. Since then the locked rows start the loop bench first, every mismatch deck
 and noise analysis runs on merged groups (the design note on matching by instance count), and the seed benches,

@@ -27,7 +27,7 @@ Times are in ps and loads in fF, as the platform's Liberty has them.
 | fb | 2000 ps | the counter sees the fastest band during the search, up to 494 MHz (5.92 GHz at ss_hot over N = 12), not only the locked 250 MHz |
 | ref_clk and fb | asynchronous groups | unrelated until lock. Only the gate crosses into fb, through one two-flop synchroniser, and the count is read in ref after the gate has been shut for longer than that synchroniser's latency |
 | rst_n, en, phase_ok | false path from the port | each enters through its own two-flop synchroniser |
-| det_out | input delay 2000 ps | the comparator decides on det_clk's rising edge, which leaves a flop on a ref edge, and det_out is read on the next one. Half the cycle is left for det_clk's wire and the comparator |
+| det_out | input delay 2000 ps | the comparator decides on det_clk's rising edge, which leaves a flop on a ref edge, and det_out is read on the next one. Half the cycle is left for det_clk's wire and the comparator, which the detector's bench reads 0.35 ns after det_clk's edge. The 2000 ps is a budget, not a path timed through the detector |
 | register port, lock, ready, codes to the analog | 800 ps in and out | a fifth of the cycle. The codes settle the analog over many cycles, so this is generous |
 | every output | 1 fF | |
 | every input | BUFx2 drive | |
