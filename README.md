@@ -287,10 +287,10 @@ cycle, which overstates a locked loop. The plan gives the logic 1 mW.
 ### Planted faults
 
 Sign-off plants four faults in a copy of the project (tests/faults/, the design note on planted faults): the
-pump's iref degeneration written as 5 Ohm, which takes every code's current 65 % low and is caught by
+pump's iref degeneration written as 5 Ohm, which takes every code's current 65 % low (schematic) and is caught by
 `benches/blocks/pump_check.py` at tt, and which took bandwidth_low to 3.63 MHz and jitter to 4.85 ps in the model
 bench at tt (a run by hand on a copy of 3bece2d with the patch); the ring's NMOS starve arrays at half their
-count, which takes range_high to 3.665 and 3.160 GHz at tt and ff_cold; the band search's comparison inverted,
+count, which takes range_high to 3.665 and 3.160 GHz at tt and ff_cold (schematic); the band search's comparison inverted,
 which fails 11 of the 22 logic cases; and a quick-trial routing setting left in the flow, which leaves 22
 violations on M2. Each figure but the model's is from the faults check of the clean-clone CI run of d2f0d2c.
 
@@ -483,8 +483,10 @@ result is older than the RTL or the flow's files.
 | band_search_inverted | the logic bench | 0.3 |
 | route_iterations | `make flow-clean flow`, then the flow bench | 5.2 |
 
-The run before the flow and the faults, of 8fd16de, took 34.4 minutes. This one took 12.0 minutes longer, against
-the flow's 3.1 and the faults' 10.2 minutes. A second clean-clone run, of 3b84884 (the same circuits, benches and flow, with
+The run is over CI's 45-minute aim. The run before the flow and the faults, of 8fd16de, took 34.4 minutes. This
+one took 12.0 minutes longer, against the flow's 3.1 and the faults' 10.2 minutes. Most of the faults' time is the
+ring fault (10.1 minutes), whose row reruns the ring bench at every corner, two corners at a time, after the spec
+benches have ended. A second clean-clone run, of 3b84884 (the same circuits, benches and flow, with
 the flow bench's time-out and these docs), took 45.6 minutes, with `make flow` 2.8, the spec 30.5 and the faults
 10.5 minutes, every bench inside its time-out and every figure the same.
 

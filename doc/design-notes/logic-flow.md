@@ -35,7 +35,8 @@ Times are in ps and loads in fF, as the platform's Liberty has them.
 
 ## Results
 
-From `make flow` in the clean-clone CI run of d2f0d2c (the routed layout of the logic), which took 3.1 minutes
+From `make flow` in the clean-clone CI run of d2f0d2c (the routed layout of the logic, with the parasitics of
+OpenROAD's own extraction in its SPEF), which took 3.1 minutes
 on 8 cores before sign-off started. The flow is deterministic at OR_SEED 1, and earlier runs of the same files
 gave the same figures.
 
@@ -53,6 +54,11 @@ both corners, and the bench checks the setup figure against the finish report's 
 violations are the route metrics' count, checked against the router's own list. The per-corner figures in
 brackets come from reloading 6_final.odb with its SPEF in OpenROAD and asking each scene for its worst slack.
 No path needs hold repair: the repair after the clock tree found no hold violation at 20 ps of margin.
+
+Loading both corners, OpenSTA warns (STA-1111) that the XOR, XNOR and half-adder cells of the platform's fast
+Liberty have timing groups that its slow Liberty lacks (the two files come from different releases of the
+cells). Which arcs the slow corner then times for those cells was not looked into. The worst setup path, det_out
+into the phase trims, has 1.18 ns of slack at the slow corner.
 
 `make layout-plot` draws M1 to M5 of the final GDS into doc/plots/logic_layout.png.
 

@@ -5,6 +5,9 @@ and each must turn a passing item into a failing one. Every fault is a patch und
 lines say that it is a deliberate test bug, and none is a switch in the product. Each is aimed at the shortest
 run that catches it, because a fault named by its row reruns that row's bench at every corner.
 
+Figures are from the faults check of the clean-clone CI run of d2f0d2c: the pump's and the ring's on the
+schematic, the logic's in RTL simulation and the layout's from the routed layout of the logic.
+
 | Fault | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
 | pump_resistor_unit | the degeneration resistor under the pump's iref diode written as 5 Ohm instead of 5 kOhm | `benches/blocks/pump_check.py --corner tt`, which holds the held Icp of codes 0, 7 and 15 within 10 % of (14 + code) x 5 uA | Icp 24.4, 36.5 and 50.4 uA, 65 % low |
@@ -23,6 +26,11 @@ with the patch applied (schematic) gave bandwidth_low 3.63 MHz against 5 (9.05 w
 4.85 ps against 4 (2.95), with the phase margin and lock time still met. The check's 10 % is wide of every
 corner's pump (within 1 % of its design current at tt, ss_hot and ff_cold in the model bench) and narrow
 enough for a slip: at ss_hot a pump 31 % low takes the lowest crossover under 5 MHz.
+
+The first slip tried was the diode's 32 devices drawn at two fins instead of one. On `pump_check.py` at tt
+(schematic, a copy of 3bece2d with that change) it moved every code's current by only -17 %, because the 100 mV
+on the diode's resistor and on each sink's resistor hold most of the ratio whatever the fins. That is caught by
+the 10 % check but would not take a model row out of its limit, so the resistor's unit slip was taken instead.
 
 ## The ring fault
 
