@@ -21,7 +21,7 @@ def main():
         print("flow: make flow failed", file=sys.stderr)
         return 1
     try:
-        figures = flowreport.figures(ROOT / flowreport.WORK)
+        figures = flowreport.figures()
     except flowreport.ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

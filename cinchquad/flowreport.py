@@ -4,7 +4,7 @@ import json
 import re
 from pathlib import Path
 
-WORK = Path("build/flow")
+WORK = Path(__file__).resolve().parent.parent / "build" / "flow"
 DESIGN = "asap7/cinch_quad_logic/base"
 
 

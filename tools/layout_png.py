@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""PNG of a routed GDS with the platform's layer colours."""
+"""PNG of a routed GDS, its chosen metal layers each in a fixed colour."""
 
 import argparse
 import sys
@@ -19,6 +19,8 @@ def main(argv=None):
     parser.add_argument("--metals", type=int, nargs="+", default=[19, 20, 30, 40, 50],
                         help="GDS layer numbers to show, datatype 0")
     args = parser.parse_args(argv)
+    if len(args.metals) > len(PALETTE):
+        parser.error(f"at most {len(PALETTE)} layers, one a colour")
 
     view = lay.LayoutView()
     view.load_layout(args.gds, True)
