@@ -32,7 +32,8 @@ voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.585 ps of 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
 layout), and the flow's from the routed layout of the logic. Every figure in this table comes from `signoff run
 signoff/cinch_quad.toml` in `.ci/run` on a clean clone of d2f0d2c (46.4 minutes, 620 tests passed, SIGNOFF OPEN
-with 31 of 32 spec items and 4 of 4 planted faults caught), on 8 cores with nothing else running. Its transistor
+with 31 of 32 spec items and 4 of 4 planted faults caught), on 8 cores with nothing else running. The later
+clean-clone runs of 3b84884 and 20a656a gave the same figures. Its transistor
 figures are the same as in the clean-clone runs of c60c7d7 and 8fd16de, because no circuit changed since. That
 version has the clock path matched by instance count (the design note on matching by instance count), the
 quadrature buffers' first stages at 16 / 16 and 24 / 48 fins (the design note on the quadrature buffer) and the
@@ -446,49 +447,48 @@ count). Decks with device probes or noise analyses keep every device (the design
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of d2f0d2c (46.4 minutes,
-620 tests passed, exit 0), where `make flow` runs first on 8 cores and `signoff run` then runs up to eight bench
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 20a656a (45.4 minutes,
+622 tests passed, exit 0), where `make flow` runs first on 8 cores and `signoff run` then runs up to eight bench
 runs at once, with nothing else running. Each figure is the time from a bench's start to its end, read from its
-run folder. Each bench's time-out in signoff/cinch_quad.toml is 2.5 times its longest corner in this run or in
-the clean-clone runs of c60c7d7 and 8fd16de (34.1 and 34.4 minutes, before the flow and the faults), rounded up
-to a whole minute; that run of 8fd16de took power 13.3, quadrature 8.1 and ring_seeds 6.0 minutes at their
-longest. The flow bench's time-out is set from `make flow`, because the bench runs the flow itself when its
-result is older than the RTL or the flow's files.
+run folder. Each bench's time-out in signoff/cinch_quad.toml is at least 2.5 times its longest corner in this run
+and in the clean-clone runs of d2f0d2c and 3b84884 (46.4 and 45.6 minutes) and of c60c7d7 and 8fd16de (34.1 and
+34.4 minutes, before the flow and the faults), rounded up to a whole minute; the run of 8fd16de took power 13.3,
+quadrature 8.1 and ring_seeds 6.0 minutes at their longest. The flow bench's time-out is set from `make flow`,
+because the bench runs the flow itself when its result is older than the RTL or the flow's files.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 3.8 min | 3.7 min | 4.6 min | 13 min |
-| supply | 10.6 min | 7.1 min | 12.4 min | 31 min |
-| quadrature | 6.3 min | 5.8 min | 7.9 min | 21 min |
-| power | 12.2 min | | | 34 min |
-| loop | 15.2 min | 14.4 min | 15.4 min | 41 min |
-| model | 13.1 min | 11.9 min | 13.8 min | 36 min |
-| ring_seeds | 5.5 min | 5.7 min | 5.5 min | 15 min |
-| loop_seeds | 11.5 min | 10.8 min | 12.3 min | 33 min |
+| ring | 3.9 min | 3.7 min | 4.5 min | 13 min |
+| supply | 10.6 min | 7.3 min | 12.4 min | 31 min |
+| quadrature | 6.3 min | 6.1 min | 7.8 min | 21 min |
+| power | 12.1 min | | | 34 min |
+| loop | 15.2 min | 14.2 min | 14.8 min | 41 min |
+| model | 13.3 min | 11.6 min | 13.7 min | 36 min |
+| ring_seeds | 5.7 min | 5.4 min | 5.4 min | 15 min |
+| loop_seeds | 11.4 min | 11.0 min | 12.5 min | 33 min |
 | model_kat, logic | 0.0 min, 0.3 min | | | 1 min, 1 min |
 | flow (reading the result of `make flow`) | 0.0 min | | | 8 min |
 
 | Step of `.ci/run` | Minutes |
 |---|---|
-| `make flow` (the logic through the stock flow and its tt power, 8 cores) | 3.1 |
-| `make test` | 1.7 |
-| `signoff run`, spec | 30.9 |
-| `signoff run`, faults (all four together) | 10.2 |
-| whole `.ci/run` (setup, netlists, flow, tests and `signoff run`) | 46.4 |
+| `make flow` (the logic through the stock flow and its tt power, 8 cores) | 2.7 |
+| `make test` | 1.3 |
+| `signoff run`, spec | 31.0 |
+| `signoff run`, faults (all four together, after the spec) | 10.1 |
+| whole `.ci/run` (setup, netlists, flow, tests and `signoff run`) | 45.4 |
 
 | Planted fault | What it runs | Minutes |
 |---|---|---|
 | pump_resistor_unit | `make netlists`, then the pump's held current at tt | 0.0 |
-| ring_starve_count | `make netlists`, then the ring bench at every corner, two at a time | 10.1 |
+| ring_starve_count | `make netlists`, then the ring bench at every corner, two at a time | 10.0 |
 | band_search_inverted | the logic bench | 0.3 |
-| route_iterations | `make flow-clean flow`, then the flow bench | 5.2 |
+| route_iterations | `make flow-clean flow`, then the flow bench | 5.3 |
 
 The run is over CI's 45-minute aim. The run before the flow and the faults, of 8fd16de, took 34.4 minutes. This
-one took 12.0 minutes longer, against the flow's 3.1 and the faults' 10.2 minutes. Most of the faults' time is the
-ring fault (10.1 minutes), whose row reruns the ring bench at every corner, two corners at a time, after the spec
-benches have ended. A second clean-clone run, of 3b84884 (the same circuits, benches and flow, with
-the flow bench's time-out and these docs), took 45.6 minutes, with `make flow` 2.8, the spec 30.5 and the faults
-10.5 minutes, every bench inside its time-out and every figure the same.
+one took 11.0 minutes longer, against the flow's 2.7 and the faults' 10.1 minutes. Most of the faults' time is the
+ring fault (10.0 minutes), whose row reruns the ring bench at every corner, two corners at a time, after the spec
+benches have ended. The clean-clone runs of d2f0d2c and 3b84884 took 46.4 and 45.6 minutes, and every figure of
+the three runs is the same.
 
 The run of b453465 took 75.8 minutes. Since then the locked rows start the loop bench first, every mismatch deck
 and noise analysis runs on merged groups (the design note on matching by instance count), and the seed benches,
