@@ -50,7 +50,7 @@ def supply_deck(name, code, vctrl, stop, ripple=0.0, save=("clk0",), step=None):
     phases = " ".join(f"ph{k}" for k in range(8))
     buffers = []
     for k, clock in zip((0, 2, 4, 6), ("clk0", "clk90", "clk180", "clk270")):
-        buffers.append(f"Xbuf{k} ph{k} {clock} 0 0 0 0 0 0 vdd 0 0 vdd vdd 0 qbuf")
+        buffers.append(f"Xbuf{k} ph{k} {clock} 0 0 0 0 0 0 0 vdd 0 0 vdd vdd 0 qbuf")
         buffers.append(f"Cout{k} {clock} 0 {{20f*cscale}}")
     for k in (1, 3, 5, 7):
         buffers.append(f"Xtap{k} ph{k} tap{k} vdd 0 tap_buffer")

@@ -14,6 +14,7 @@ C {ipin.sym} -400 0 0 0 {name=p6 lab=t3}
 C {ipin.sym} -400 40 0 0 {name=p7 lab=t4}
 C {ipin.sym} -400 80 0 0 {name=p8 lab=t5}
 C {ipin.sym} -400 120 0 0 {name=p9 lab=t6}
+C {ipin.sym} -400 140 0 0 {name=p15 lab=t7}
 C {ipin.sym} -400 160 0 0 {name=p10 lab=d0}
 C {ipin.sym} -400 200 0 0 {name=p11 lab=d1}
 C {ipin.sym} -400 240 0 0 {name=p12 lab=d2}
@@ -86,6 +87,14 @@ C {lab_pin.sym} 1180 70 0 0 {name=l47 lab=trim6}
 C {lab_pin.sym} 1140 100 0 0 {name=l48 lab=t6}
 C {lab_pin.sym} 1180 130 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1180 100 0 0 {name=l50 lab=vss}
+C {asap7/capa.sym} 1380 -20 0 0 {name=C30 value="\{11.3f*cscale\}"}
+C {lab_pin.sym} 1380 -50 0 0 {name=l300 lab=inner}
+C {lab_pin.sym} 1380 10 0 0 {name=l301 lab=trim7}
+C {asap7/nfet.sym} 1320 100 0 0 {name=N30 model=nmos_lvt L=20n nfin=128}
+C {lab_pin.sym} 1340 70 0 0 {name=l302 lab=trim7}
+C {lab_pin.sym} 1300 100 0 0 {name=l303 lab=t7}
+C {lab_pin.sym} 1340 130 0 0 {name=l304 lab=vss}
+C {lab_pin.sym} 1340 100 0 0 {name=l305 lab=vss}
 T {delay trim: series caps sized for equal carry steps with the 0.15 fF wire load on each trim node, switches 8 to 64 fins} 200 220 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 200 -400 0 0 {name=N10[23:0] model=pmos_lvt L=20n nfin=1}
 C {lab_pin.sym} 220 -430 0 0 {name=l51 lab=vdd}

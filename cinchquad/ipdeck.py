@@ -26,7 +26,7 @@ FF_STEP = "1.5p"
 def default_step():
     return FF_STEP if spice.corner_value_text("process", "tt") == "ff" else STEP
 
-TRIM_MID = ["0"] * 6 + ["vdd"]
+TRIM_MID = ["0"] * 7 + ["vdd"]
 DUTY_MID = ["0", "0", "vdd"]
 
 # Delay of the bench's reference inverter pair, used only to place reference

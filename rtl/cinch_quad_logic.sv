@@ -20,9 +20,9 @@ module cinch_quad_logic (
     output logic [2:0] ndiv,
     output logic       hold,
     output logic       power_down,
-    output logic [6:0] trim_90,
-    output logic [6:0] trim_180,
-    output logic [6:0] trim_270,
+    output logic [7:0] trim_90,
+    output logic [7:0] trim_180,
+    output logic [7:0] trim_270,
     output logic [2:0] duty_0,
     output logic [2:0] duty_90,
     output logic [2:0] duty_180,
@@ -48,9 +48,9 @@ module cinch_quad_logic (
     logic       band_override;
     logic       trim_override;
     logic [3:0] band_forced;
-    logic [6:0] trim_90_forced;
-    logic [6:0] trim_180_forced;
-    logic [6:0] trim_270_forced;
+    logic [7:0] trim_90_forced;
+    logic [7:0] trim_180_forced;
+    logic [7:0] trim_270_forced;
     logic       window;
     logic [7:0] count;
     logic       locked;
@@ -62,9 +62,9 @@ module cinch_quad_logic (
     logic       lock_lost;
     logic       cal_done;
     logic       cal_failed;
-    logic [6:0] cal_trim_90;
-    logic [6:0] cal_trim_180;
-    logic [6:0] cal_trim_270;
+    logic [7:0] cal_trim_90;
+    logic [7:0] cal_trim_180;
+    logic [7:0] cal_trim_270;
     logic       calibrated;
 
     // reset and inputs

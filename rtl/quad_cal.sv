@@ -1,8 +1,8 @@
 // Quadrature calibration: the comparator offset with the detector inputs shorted, the duty of each
-// buffer, clk90 and clk270 against clk0, and clk180 between them. Each is a successive approximation
-// with one comparator decision per bit, and all but the offset run once direct and once swapped and
-// keep the rounded mean. A search that ends at a range end with the comparator still one-sided stops
-// the calibration with that end code kept and reports failed.
+// buffer, clk180 half a period from clk0, then clk90 and clk270 each midway between their neighbours.
+// Each is a successive approximation with one comparator decision per bit, and all but the offset run
+// once direct and once chopped and keep the rounded mean. A search that ends at a range end with the
+// comparator still one-sided stops the calibration with that end code kept and reports failed.
 module quad_cal #(
     parameter int SETTLE_CYCLES = 8
 ) (
@@ -21,9 +21,9 @@ module quad_cal #(
     output logic       det_clk,
 
     // trims
-    output logic [6:0] trim_90,
-    output logic [6:0] trim_180,
-    output logic [6:0] trim_270,
+    output logic [7:0] trim_90,
+    output logic [7:0] trim_180,
+    output logic [7:0] trim_270,
     output logic [2:0] duty_0,
     output logic [2:0] duty_90,
     output logic [2:0] duty_180,
@@ -39,9 +39,9 @@ module quad_cal #(
     localparam logic [2:0] DUTY_90   = 3'd2;
     localparam logic [2:0] DUTY_180  = 3'd3;
     localparam logic [2:0] DUTY_270  = 3'd4;
-    localparam logic [2:0] PHASE_90  = 3'd5;
-    localparam logic [2:0] PHASE_270 = 3'd6;
-    localparam logic [2:0] PHASE_180 = 3'd7;
+    localparam logic [2:0] PHASE_180 = 3'd5;
+    localparam logic [2:0] PHASE_90  = 3'd6;
+    localparam logic [2:0] PHASE_270 = 3'd7;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -55,46 +55,46 @@ module quad_cal #(
     logic [2:0] step;
     logic       pass;
     logic [2:0] bit_index;
-    logic [6:0] code;
-    logic [6:0] first_code;
+    logic [7:0] code;
+    logic [7:0] first_code;
     logic       end_check;
     logic [3:0] timer;
 
     // per-search settings
-    logic [2:0] width;
+    logic [3:0] width;
     logic       invert;
     logic       two_passes;
-    logic [6:0] top_code;
+    logic [7:0] top_code;
     logic       go_up;
 
     // outcome of the decision in hand
-    logic [6:0] kept;
+    logic [7:0] kept;
     logic       search_over;
-    logic [6:0] result;
-    logic [7:0] code_sum;
-    logic [6:0] mean;
+    logic [7:0] result;
+    logic [8:0] code_sum;
+    logic [7:0] mean;
     logic [2:0] next_step;
     logic       busy;
 
-    function automatic logic [2:0] width_of(input logic [2:0] search);
+    function automatic logic [3:0] width_of(input logic [2:0] search);
         case (search)
-            OFFSET:                              width_of = 3'd5;
-            DUTY_0, DUTY_90, DUTY_180, DUTY_270: width_of = 3'd3;
-            default:                             width_of = 3'd7;
+            OFFSET:                              width_of = 4'd5;
+            DUTY_0, DUTY_90, DUTY_180, DUTY_270: width_of = 4'd3;
+            default:                             width_of = 4'd8;
         endcase
     endfunction
 
-    function automatic logic [6:0] mid_of(input logic [2:0] search);
-        mid_of = 7'(8'd1 << (width_of(search) - 3'd1));
+    function automatic logic [7:0] mid_of(input logic [2:0] search);
+        mid_of = 8'(9'd1 << (width_of(search) - 4'd1));
     endfunction
 
     assign width      = width_of(step);
     assign two_passes = step != OFFSET;
-    assign top_code   = 7'((8'd1 << width) - 8'd1);
+    assign top_code   = 8'((9'd1 << width) - 9'd1);
     assign next_step  = step + 3'd1;
 
-    // det_out high asks for a higher code only for the offset trim and for clk270
-    assign invert = !(step == OFFSET || step == PHASE_270);
+    // det_out high asks for a higher code only for the offset trim
+    assign invert = step != OFFSET;
     assign go_up  = det_out ^ det_swap ^ invert;
 
     always_comb begin
@@ -104,9 +104,9 @@ module quad_cal #(
     end
 
     // a search ends on its last bit, or on the extra check made at code 0
-    assign search_over = end_check ? go_up : bit_index == 3'd0 && kept != 7'd0 && kept != top_code;
-    assign code_sum    = {1'b0, first_code} + {1'b0, kept} + 8'd1;
-    assign mean        = 7'(code_sum >> 1);
+    assign search_over = end_check ? go_up : bit_index == 3'd0 && kept != 8'd0 && kept != top_code;
+    assign code_sum    = {1'b0, first_code} + {1'b0, kept} + 9'd1;
+    assign mean        = 8'(code_sum >> 1);
     assign result      = (two_passes && pass) ? mean : kept;
 
     // detector settings
@@ -120,9 +120,9 @@ module quad_cal #(
             DUTY_90:   begin det_sel = 2'b11; duty_sel = 2'd1; end
             DUTY_180:  begin det_sel = 2'b11; duty_sel = 2'd2; end
             DUTY_270:  begin det_sel = 2'b11; duty_sel = 2'd3; end
+            PHASE_180: det_sel = 2'b10;
             PHASE_90:  det_sel = 2'b00;
             PHASE_270: det_sel = 2'b01;
-            PHASE_180: det_sel = 2'b10;
         endcase
     end
 
@@ -131,16 +131,16 @@ module quad_cal #(
     assign done     = state == FINISHED;
     assign failed   = state == STOPPED;
 
-    task automatic apply(input logic [2:0] target, input logic [6:0] value);
+    task automatic apply(input logic [2:0] target, input logic [7:0] value);
         case (target)
             OFFSET:    det_offset <= value[4:0];
             DUTY_0:    duty_0     <= value[2:0];
             DUTY_90:   duty_90    <= value[2:0];
             DUTY_180:  duty_180   <= value[2:0];
             DUTY_270:  duty_270   <= value[2:0];
+            PHASE_180: trim_180   <= value;
             PHASE_90:  trim_90    <= value;
             PHASE_270: trim_270   <= value;
-            PHASE_180: trim_180   <= value;
         endcase
     endtask
 
@@ -167,9 +167,9 @@ module quad_cal #(
             duty_90    <= 3'd4;
             duty_180   <= 3'd4;
             duty_270   <= 3'd4;
-            trim_90    <= 7'd64;
-            trim_180   <= 7'd64;
-            trim_270   <= 7'd64;
+            trim_90    <= 8'd128;
+            trim_180   <= 8'd128;
+            trim_270   <= 8'd128;
         end else if (abort) begin
             state      <= IDLE;
             step       <= OFFSET;
@@ -179,9 +179,9 @@ module quad_cal #(
             duty_90    <= 3'd4;
             duty_180   <= 3'd4;
             duty_270   <= 3'd4;
-            trim_90    <= 7'd64;
-            trim_180   <= 7'd64;
-            trim_270   <= 7'd64;
+            trim_90    <= 8'd128;
+            trim_180   <= 8'd128;
+            trim_270   <= 8'd128;
         end else begin
             case (state)
                 IDLE, FINISHED, STOPPED: begin
@@ -189,10 +189,10 @@ module quad_cal #(
                         step      <= OFFSET;
                         pass      <= 1'b0;
                         bit_index <= 3'd4;
-                        code      <= 7'd16;
+                        code      <= 8'd16;
                         end_check <= 1'b0;
                         timer     <= '0;
-                        apply(OFFSET, 7'd16);
+                        apply(OFFSET, 8'd16);
                         state     <= SETTLE;
                     end
                 end
@@ -213,30 +213,30 @@ module quad_cal #(
                         state <= STOPPED;
                     end else if (!end_check && bit_index == 3'd0 && go_up && kept == top_code) begin
                         state <= STOPPED;
-                    end else if (!end_check && bit_index == 3'd0 && kept == 7'd0) begin
+                    end else if (!end_check && bit_index == 3'd0 && kept == 8'd0) begin
                         end_check <= 1'b1;
                         code      <= kept;
                         apply(step, kept);
                     end else if (!search_over) begin
                         bit_index <= bit_index - 3'd1;
-                        code      <= kept | (7'd1 << (bit_index - 3'd1));
-                        apply(step, kept | (7'd1 << (bit_index - 3'd1)));
+                        code      <= kept | (8'd1 << (bit_index - 3'd1));
+                        apply(step, kept | (8'd1 << (bit_index - 3'd1)));
                     end else if (two_passes && !pass) begin
                         first_code <= kept;
                         pass       <= 1'b1;
                         end_check  <= 1'b0;
-                        bit_index  <= width - 3'd1;
+                        bit_index  <= 3'(width - 4'd1);
                         code       <= mid_of(step);
                         apply(step, mid_of(step));
                     end else begin
                         apply(step, result);
                         end_check <= 1'b0;
-                        if (step == PHASE_180) begin
+                        if (step == PHASE_270) begin
                             state <= FINISHED;
                         end else begin
                             step      <= next_step;
                             pass      <= 1'b0;
-                            bit_index <= width_of(next_step) - 3'd1;
+                            bit_index <= 3'(width_of(next_step) - 4'd1);
                             code      <= mid_of(next_step);
                             apply(next_step, mid_of(next_step));
                         end

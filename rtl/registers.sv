@@ -16,9 +16,9 @@ module registers (
     output logic       band_override,
     output logic       trim_override,
     output logic [3:0] band_forced,
-    output logic [6:0] trim_90_forced,
-    output logic [6:0] trim_180_forced,
-    output logic [6:0] trim_270_forced,
+    output logic [7:0] trim_90_forced,
+    output logic [7:0] trim_180_forced,
+    output logic [7:0] trim_270_forced,
 
     // status and readback
     input  logic       lock,
@@ -28,9 +28,9 @@ module registers (
     input  logic       cal_failed,
     input  logic       ready,
     input  logic [3:0] band,
-    input  logic [6:0] trim_90,
-    input  logic [6:0] trim_180,
-    input  logic [6:0] trim_270,
+    input  logic [7:0] trim_90,
+    input  logic [7:0] trim_180,
+    input  logic [7:0] trim_270,
     input  logic [4:0] det_offset
 );
 
@@ -57,9 +57,9 @@ module registers (
             band_override   <= 1'b0;
             trim_override   <= 1'b0;
             band_forced     <= 4'd8;
-            trim_90_forced  <= 7'd64;
-            trim_180_forced <= 7'd64;
-            trim_270_forced <= 7'd64;
+            trim_90_forced  <= 8'd128;
+            trim_180_forced <= 8'd128;
+            trim_270_forced <= 8'd128;
             lost_sticky     <= 1'b0;
             bad_write       <= 1'b0;
         end else begin
@@ -94,9 +94,9 @@ module registers (
                     end
 
                     BAND:     band_forced     <= write_data[3:0];
-                    TRIM_90:  trim_90_forced  <= write_data[6:0];
-                    TRIM_180: trim_180_forced <= write_data[6:0];
-                    TRIM_270: trim_270_forced <= write_data[6:0];
+                    TRIM_90:  trim_90_forced  <= write_data;
+                    TRIM_180: trim_180_forced <= write_data;
+                    TRIM_270: trim_270_forced <= write_data;
                     OFFSET: ;
                 endcase
             end
@@ -110,9 +110,9 @@ module registers (
             STATUS:   read_data = {1'b0, ready, bad_write, cal_failed, cal_done, search_failed,
                                    lost_sticky, lock};
             BAND:     read_data = {4'd0, band};
-            TRIM_90:  read_data = {1'b0, trim_90};
-            TRIM_180: read_data = {1'b0, trim_180};
-            TRIM_270: read_data = {1'b0, trim_270};
+            TRIM_90:  read_data = trim_90;
+            TRIM_180: read_data = trim_180;
+            TRIM_270: read_data = trim_270;
             OFFSET:   read_data = {3'd0, det_offset};
         endcase
     end

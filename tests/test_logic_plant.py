@@ -12,7 +12,7 @@ import plant  # noqa: E402
 from cinchquad.logicsim import lock_run, lock_time_us  # noqa: E402
 
 RING_HZ = 4e9
-MID = {"trim_90": 64, "trim_180": 64, "trim_270": 64, "duty_0": 4, "duty_90": 4, "duty_180": 4,
+MID = {"trim_90": 128, "trim_180": 128, "trim_270": 128, "duty_0": 4, "duty_90": 4, "duty_180": 4,
        "duty_270": 4, "det_sel": 0, "duty_sel": 0, "det_short": 0, "det_swap": 0, "det_offset": 16}
 
 
@@ -38,16 +38,18 @@ def test_late_clk90_widens_its_leading_spacing():
 
 
 def test_trim_code_moves_by_its_step():
-    inputs = dict(MID, trim_90=54)
+    inputs = dict(MID, trim_90=118)
     errors = plant.quadrature_errors(inputs, ideal(trim_step_ps=0.1), RING_HZ)
     assert errors["spacing_deg"]["0_90"] == pytest.approx(-1.44, abs=1e-6)
 
 
 def test_duty_moves_the_falling_edge_only():
-    # +1 % of 250 ps is 2.5 ps on the falling edge, half of it in the averaged spacing
+    # +1 % of 250 ps is 2.5 ps on the falling edge, which no rising-edge spacing sees
     errors = plant.quadrature_errors(MID, ideal(duty_error_pct={"90": 1.0}), RING_HZ)
     assert errors["duty_pct"]["90"] == pytest.approx(1.0, abs=1e-9)
-    assert errors["spacing_deg"]["0_90"] == pytest.approx(1.8, abs=1e-6)
+    assert errors["spacing_deg"]["0_90"] == pytest.approx(0.0, abs=1e-9)
+    inputs = dict(MID, det_sel=0)
+    assert plant.detector_input_mv(inputs, ideal(duty_error_pct={"90": 1.0}), RING_HZ) == pytest.approx(0.0, abs=1e-9)
     inputs = dict(MID, duty_90=6)
     errors = plant.quadrature_errors(inputs, ideal(duty_step_ps=1.25), RING_HZ)
     assert errors["duty_pct"]["90"] == pytest.approx(1.0, abs=1e-9)
@@ -60,11 +62,28 @@ def test_worst_keeps_the_largest_magnitude_in_either_order():
     assert plant.worst(second) == (-0.9, 0.2)
 
 
-@pytest.mark.parametrize("mode, clock, sign", [(0, "90", 1), (1, "270", -1), (2, "180", 1)])
-def test_detector_sign_of_each_mode(mode, clock, sign):
+@pytest.mark.parametrize("mode, clock", [(0, "90"), (1, "270"), (2, "180")])
+def test_detector_reads_its_own_clock_late(mode, clock):
+    # 1 ps late is 1.44 degrees of the moved clock at 4 GHz, and the others do not move the pair modes
     inputs = dict(MID, det_sel=mode)
     late = plant.detector_input_mv(inputs, ideal(spacing_error_ps={clock: 1.0}), RING_HZ)
-    assert late == pytest.approx(sign * 8.05 * 1.44, rel=1e-6)
+    assert late == pytest.approx(3.9 * 1.44, rel=1e-6)
+    chopped = plant.detector_input_mv(dict(inputs, det_swap=1), ideal(spacing_error_ps={clock: 1.0}), RING_HZ)
+    assert chopped == pytest.approx(-late, rel=1e-6)
+
+
+@pytest.mark.parametrize("mode, other", [(0, "270"), (1, "90")])
+def test_pair_modes_ignore_the_other_pair(mode, other):
+    inputs = dict(MID, det_sel=mode)
+    assert plant.detector_input_mv(inputs, ideal(spacing_error_ps={other: 1.0}), RING_HZ) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_chop_keeps_the_gates_offset():
+    offset = ideal(systematic_offset_deg={"00": 1.0, "01": 0.0, "10": 0.0})
+    direct = plant.detector_input_mv(dict(MID, det_sel=0), offset, RING_HZ)
+    chopped = plant.detector_input_mv(dict(MID, det_sel=0, det_swap=1), offset, RING_HZ)
+    assert direct == pytest.approx(3.9, rel=1e-6)
+    assert chopped == pytest.approx(3.9, rel=1e-6)
 
 
 def test_swap_inverts_and_short_zeroes_the_decision():

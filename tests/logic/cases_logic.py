@@ -331,9 +331,10 @@ async def comparator_offset_minus_3sigma(dut):
 
 @cocotb.test()
 async def trim_range_end(dut):
-    """clk90 7 ps late, beyond the trim's reach: calibration failed, code 0 kept, lock held."""
+    """clk90 a fifth beyond the trim's reach below mid code: calibration failed, code 0 kept, lock held."""
     figures = tt_figures()
-    figures["spacing_error_ps"] = {"90": 7.0, "180": -0.9, "270": 0.7}
+    reach = plant.TRIM_MID * plant.figure(figures, "trim_step_ps")
+    figures["spacing_error_ps"] = {"90": 1.2 * reach, "180": -0.9, "270": 0.7}
     bench = await begin(dut, figures)
     await bench.enable(16)
     for _ in range(60):

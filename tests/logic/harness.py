@@ -11,8 +11,8 @@ OUTPUTS = ("hold", "power_down", "band", "ndiv", "trim_90", "trim_180", "trim_27
            "duty_180", "duty_270", "det_sel", "duty_sel", "det_short", "det_swap", "det_offset", "det_clk",
            "lock", "ready")
 
-RESET_VALUES = {"hold": 0, "power_down": 1, "band": 8, "ndiv": 4, "trim_90": 64, "trim_180": 64,
-                "trim_270": 64, "duty_0": 4, "duty_90": 4, "duty_180": 4, "duty_270": 4, "det_sel": 0,
+RESET_VALUES = {"hold": 0, "power_down": 1, "band": 8, "ndiv": 4, "trim_90": 128, "trim_180": 128,
+                "trim_270": 128, "duty_0": 4, "duty_90": 4, "duty_180": 4, "duty_270": 4, "det_sel": 0,
                 "duty_sel": 0, "det_short": 0, "det_swap": 0, "det_offset": 16, "det_clk": 0, "lock": 0,
                 "ready": 0}
 

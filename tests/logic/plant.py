@@ -11,15 +11,16 @@ RETRY_SHIFT_S = 0.1e-12
 
 # Defaults of the plant, from the cell notes at tt and 4 GHz (quadrature buffer and detector) and from
 # the design review (21 mV comparator offset sigma). Spacing and duty errors are one fixed draw of
-# about one sigma of the planned spread.
+# about one sigma of the planned spread, and the detector's own offsets about two sigma of the
+# detector's before chopping.
 QUADRATURE_DEFAULTS = {
     "spacing_error_ps": {"90": 1.2, "180": -0.9, "270": 0.7},
     "duty_error_pct": {"0": 0.6, "90": -0.4, "180": 0.3, "270": -0.7},
     "trim_step_ps": 0.070,
     "duty_step_ps": 1.3,
-    "detector_gain_mv_per_deg": 8.05,
+    "detector_gain_mv_per_deg": 3.9,
     "duty_gain_mv_per_pct": 14.0,
-    "systematic_offset_deg": {"00": 0.44, "01": 0.29, "10": -0.08},
+    "systematic_offset_deg": {"00": 1.1, "01": -0.8, "10": 1.4},
     "comparator_offset_mv": 10.0,
     "offset_step_mv": 5.2,
     "comparator_noise_mv": 0.3,
@@ -30,6 +31,8 @@ QUADRATURE_DEFAULTS = {
 }
 
 PHASES = ("0", "90", "180", "270")
+TRIM_MID = 128
+DUTY_MID = 4
 
 
 def tt_figures():
@@ -94,25 +97,24 @@ def edge_times(inputs, figures, ring_hz):
     duty_step = figure(figures, "duty_step_ps") * 1e-12
     times = {}
     for index, name in enumerate(PHASES):
-        trim = 64 if name == "0" else inputs["trim_" + name]
-        rise = index * period / 4 + spacing.get(name, 0.0) * 1e-12 + (trim - 64) * step
+        trim = TRIM_MID if name == "0" else inputs["trim_" + name]
+        rise = index * period / 4 + spacing.get(name, 0.0) * 1e-12 + (trim - TRIM_MID) * step
         fall = (rise + period / 2 + duty.get(name, 0.0) / 100 * period
-                + (inputs["duty_" + name] - 4) * duty_step)
+                + (inputs["duty_" + name] - DUTY_MID) * duty_step)
         times[name] = (rise, fall)
     return times
 
 
 def quadrature_errors(inputs, figures, ring_hz):
-    """Spacing errors (deg) of the four adjacent spacings, each the mean of the rising and falling
-    spacings as the averaging detector sees it, and the duty errors (% of the period)."""
+    """Errors (deg) of the four adjacent rising-edge spacings, which the serializer uses and the
+    detector's gates see, and the duty errors (% of the period)."""
     period = 1.0 / ring_hz
     times = edge_times(inputs, figures, ring_hz)
     spacings = {}
     for name, after in zip(PHASES, PHASES[1:] + PHASES[:1]):
         wrap = period if after == "0" else 0.0
         rise = times[after][0] + wrap - times[name][0]
-        fall = times[after][1] + wrap - times[name][1]
-        spacings[f"{name}_{after}"] = ((rise + fall) / 2 / period * 360) - 90
+        spacings[f"{name}_{after}"] = rise / period * 360 - 90
     duty = {name: ((times[name][1] - times[name][0]) / period - 0.5) * 100 for name in PHASES}
     return {"spacing_deg": spacings, "duty_pct": duty}
 
@@ -125,25 +127,27 @@ def worst(errors):
 
 
 def detector_input_mv(inputs, figures, ring_hz):
-    """First-minus-second averager difference (mV) that the comparator sees before swap and offset."""
+    """First-minus-second averager difference (mV) that the comparator sees, before its own offset.
+
+    Each phase mode reads how late its clock sits in degrees of rising-edge spacing: clk180 against
+    half a period after clk0, clk90 and clk270 against the midpoint of their neighbours. det_swap
+    chops at the gate inputs, so the signal changes sign and the gates' own offset does not."""
     if inputs["det_short"]:
         return 0.0
     errors = quadrature_errors(inputs, figures, ring_hz)
+    spacing = errors["spacing_deg"]
     gain = figure(figures, "detector_gain_mv_per_deg")
     systematic = figure(figures, "systematic_offset_deg")
+    sign = -1.0 if inputs["det_swap"] else 1.0
     mode = inputs["det_sel"]
     if mode == 0:
-        return gain * (errors["spacing_deg"]["0_90"] + systematic["00"])
+        return gain * (sign * (spacing["0_90"] - spacing["90_180"]) / 2 + systematic["00"])
     if mode == 1:
-        return gain * (errors["spacing_deg"]["270_0"] + systematic["01"])
+        return gain * (sign * (spacing["180_270"] - spacing["270_0"]) / 2 + systematic["01"])
     if mode == 2:
-        period = 1.0 / ring_hz
-        times = edge_times(inputs, figures, ring_hz)
-        centre = {name: (rise + fall) / 2 for name, (rise, fall) in times.items()}
-        displacement = centre["180"] - (centre["90"] + centre["270"]) / 2
-        return gain * (displacement / period * 360 + systematic["10"])
+        return gain * (sign * (spacing["0_90"] + spacing["90_180"]) + systematic["10"])
     name = PHASES[inputs["duty_sel"]]
-    return figure(figures, "duty_gain_mv_per_pct") * errors["duty_pct"][name]
+    return sign * figure(figures, "duty_gain_mv_per_pct") * errors["duty_pct"][name]
 
 
 class Plant:
@@ -285,8 +289,6 @@ class Plant:
     def decide(self, inputs):
         """Comparator decision on a rising edge of det_clk."""
         difference = detector_input_mv(inputs, self.figures, self.ring_hz)
-        if inputs["det_swap"]:
-            difference = -difference
         trip = (inputs["det_offset"] - 15.5) * figure(self.figures, "offset_step_mv")
         noise = self.rng.normal(0.0, figure(self.figures, "comparator_noise_mv"))
         return difference + figure(self.figures, "comparator_offset_mv") + noise > trip
