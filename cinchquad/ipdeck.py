@@ -225,13 +225,14 @@ def start_state(vctrl=None, top="pll", bias=None):
     return state
 
 
-def ring_deck(title, band, vctrl, tstop, data_file, tstep=STEP, bias=None, saves=("v(clk0)",)):
+def ring_deck(title, band, vctrl, tstop, data_file, tstep=STEP, bias=None, saves=("v(clk0)",), codes=None):
     """The ring with the IP's buffers and loads on its eight phases, vctrl forced.
 
     The ring sees the loads it has in the IP, so its frequency is within about
     0.2 % of the IP's, at under half the devices of the whole IP. bias is
     bias_state()'s result, or None to start the bias from zero. The saved
-    vectors are written to data_file in the order given.
+    vectors are written to data_file in the order given. codes maps a clock
+    to its buffer's (delay, duty) codes; the others stay at mid code.
     """
     lines = [f"* {title}", spice.corner_header(),
              spice.leaf_cells("ring_stage", "band_cell", "replica_bias", "qbuf", "tap_buffer"),
@@ -239,7 +240,7 @@ def ring_deck(title, band, vctrl, tstop, data_file, tstep=STEP, bias=None, saves
              f"Vforce vctrl 0 {vctrl:.6f}"]
     band_bits = " ".join(bits(band, 4))
     lines.append(f"xring vctrl 0 {band_bits} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring")
-    lines += ring_loads()
+    lines += ring_loads(codes)
     # the spare taps' outputs carry their wire load in the IP
     lines += net_loads(wires=("tap3", "tap5", "tap7"), inputs=[f"{clk}_next" for clk in CLOCKS])
     vdd = spice.corner_value("vdd", 0.7)
@@ -255,12 +256,23 @@ def ring_deck(title, band, vctrl, tstop, data_file, tstep=STEP, bias=None, saves
     return "\n".join(lines)
 
 
-def ring_loads():
-    """The ring's loads in the IP: a qbuf at mid trim on every even phase, a tap buffer on every odd one."""
+def buffer_codes(delay, duty):
+    """Tie nodes of a qbuf's delay and duty codes."""
+    return bits(delay, len(TRIM_MID)) + bits(duty, len(DUTY_MID))
+
+
+def ring_loads(codes=None):
+    """The ring's loads in the IP: a qbuf on every even phase, at mid trim unless codes says
+    otherwise, and a tap buffer on every odd one."""
+    codes = codes or {}
+    unknown = set(codes) - set(CLOCKS)
+    if unknown:
+        raise ValueError(f"no buffer for {', '.join(sorted(unknown))}")
     lines = []
     for phase, clk in ((0, "clk0"), (2, "clk90"), (4, "clk180"), (6, "clk270")):
+        ties = buffer_codes(*codes[clk]) if clk in codes else TRIM_MID + DUTY_MID
         lines += [
-            f"xbuf{phase} ph{phase} {clk} " + " ".join(TRIM_MID + DUTY_MID) + " vdd 0 qbuf",
+            f"xbuf{phase} ph{phase} {clk} " + " ".join(ties) + " vdd 0 qbuf",
             f"Cload_{clk} {clk} 0 {{20f*cscale}}",
             f"Nload_{clk}_p {clk}_next {clk} vbench vbench pmos_lvt L=20n nfin=2",
             f"Nload_{clk}_n {clk}_next {clk} 0 0 nmos_lvt L=20n nfin=2",
