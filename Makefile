@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 SCHEMATIC := $(CELLS:%=build/schematic/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.sp) $(LEVELS:%=build/netlist/%.sp)
 
-.PHONY: all setup netlists test bias hold hold-release loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic crossings signoff-wire2 seeds powerdown ring-escape ring-restart merge-check bias-groups flow flow-clean layout-plot pump-check
+.PHONY: all setup netlists test bias hold hold-release loop loop-whole ring supply power model blocks noise phase-noise-plot behavioural model_kat signoff clean lint synth logic crossings signoff-wire2 seeds powerdown ring-escape ring-restart merge-check bias-groups flow flow-clean layout-plot pump-check ring-check trims detector
 
 all: netlists
 
@@ -62,6 +62,10 @@ blocks: setup netlists
 	    $(PYTHON) benches/blocks/qbuf_char.py --corner $$corner || exit 1; \
 	    $(PYTHON) benches/blocks/qdet_char.py --corner $$corner || exit 1; \
 	done
+
+# the trims measured in place and the detector's null over eight parts, one corner after another
+trims detector: setup netlists
+	for corner in $(BLOCK_CORNERS); do signoff sim signoff/cinch_quad.toml $@ --corner $$corner || exit 1; done
 
 # replica OTA tail headroom at the sign-off corners and the slow-cold crossing
 bias: setup netlists
@@ -159,6 +163,9 @@ layout-plot: flow
 # held pump current at each corner against its design value
 pump-check: setup netlists
 	$(PYTHON) benches/blocks/pump_check.py --corner $(BLOCK_CORNERS)
+
+ring-check: setup netlists
+	$(PYTHON) benches/blocks/ring_check.py --corner $(BLOCK_CORNERS)
 
 signoff: setup netlists
 	for config in signoff/*.toml; do \
