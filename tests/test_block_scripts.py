@@ -392,17 +392,18 @@ def test_edge_delays_refuse_missing_edges():
         qbuf.edge_delays(time, source, output, VDD / 2, 6 * 250 * PS)
 
 
-def trim(step=0.07 * PS, duty_step=0.5 * PS):
-    rise = {(c, qbuf.DUTY_MID): 30 * PS + c * step for c in range(128)}
+def trim(step=0.07 * PS, duty_step=7 * PS):
+    rise = {(c, qbuf.DUTY_MID): 30 * PS + c * step for c in range(256)}
+    rise.update({(qbuf.DELAY_MID, d): rise[(qbuf.DELAY_MID, qbuf.DUTY_MID)] for d in range(8)})
     fall = {(qbuf.DELAY_MID, d): 36 * PS + d * duty_step for d in range(8)}
     return rise, fall
 
 
 def test_trim_failures_pass_and_catch_each_carry_and_sign():
     assert qbuf.failures("3ghz", *trim()) == []
-    for code, shift in ((64, 0.2 * PS), (8, 0.2 * PS), (1, -0.1 * PS)):
+    for code, shift in ((128, 0.2 * PS), (64, 0.2 * PS), (8, 0.2 * PS), (1, -0.1 * PS)):
         rise, fall = trim()
-        for c in range(code, 128):
+        for c in range(code, 256):
             rise[(c, qbuf.DUTY_MID)] += shift
         assert len(qbuf.failures("3ghz", rise, fall)) == 1
     assert len(qbuf.failures("3ghz", *trim(step=-0.07 * PS))) == 1
@@ -410,6 +411,17 @@ def test_trim_failures_pass_and_catch_each_carry_and_sign():
     rise, fall = trim()
     fall[(qbuf.DELAY_MID, 5)] = fall[(qbuf.DELAY_MID, 4)]
     assert len(qbuf.failures("3ghz", rise, fall)) == 1
+
+
+def test_trim_failures_catch_a_duty_step_over_twice_another():
+    rise, fall = trim()
+    for d in range(4, 8):
+        fall[(qbuf.DELAY_MID, d)] += 7.5 * PS
+    assert qbuf.failures("4ghz", rise, fall) == ["4ghz: duty steps differ by more than 2 times"]
+    rise, fall = trim()
+    for d in range(4, 8):
+        fall[(qbuf.DELAY_MID, d)] += 6.5 * PS
+    assert qbuf.failures("4ghz", rise, fall) == []
 
 
 def test_finish_exits_non_zero_on_failures_or_errors(capsys):
@@ -431,8 +443,17 @@ def test_finish_exits_non_zero_on_failures_or_errors(capsys):
 
 # quadrature detector
 
+def test_spacings_follow_the_mode_table():
+    assert qdet.spacings("10", 2.0, 0) == (182.0, 178.0)
+    assert qdet.spacings("00", 2.0, 0) == (92.0, 88.0)
+    assert qdet.spacings("01", -2.0, 1) == (92.0, 88.0)
+    first, second = qdet.averages(0.7, *qdet.spacings("00", 0.0, 0))
+    assert first == pytest.approx(0.525) and second == pytest.approx(0.525)
+    assert sorted(move for move, _, _ in qdet.MODES.values()) == [90, 180, 270]
+
+
 def test_gain_and_offset_known_answer_both_signs():
-    for gain in (8.05e-3, -8.03e-3):
+    for gain in (3.9e-3, -3.9e-3):
         low, high = gain * (-2.0 - 0.44), gain * (2.0 - 0.44)
         found, offset = qdet.gain_and_offset(low, high)
         assert found == pytest.approx(gain)

@@ -13,10 +13,13 @@ from cinchquad import corners, spice  # noqa: E402
 from cinchquad.measure import MeasureError, crossings  # noqa: E402
 
 LOAD_FF = 20
-DELAY_MID = 64
+DELAY_MID = 128
+DELAY_TOP = 255
+CARRIES = (1, 2, 4, 8, 16, 32, 64, 128)
 DUTY_MID = 4
 CYCLES = 6
 STEP_LIMIT = 0.25e-12
+DUTY_RATIO = 2.0
 SETTLE_CYCLES = 3
 
 
@@ -26,7 +29,7 @@ def header(corner):
 
 
 def code_pins(delay, duty):
-    bits = [(delay >> k) & 1 for k in range(7)] + [(duty >> k) & 1 for k in range(3)]
+    bits = [(delay >> k) & 1 for k in range(8)] + [(duty >> k) & 1 for k in range(3)]
     return " ".join("hi" if bit else "lo" for bit in bits)
 
 
@@ -74,15 +77,18 @@ def edge_delays(time, source, output, level, start):
 
 
 def failures(tag, rise, fall):
-    """Delay trim steps outside (0, STEP_LIMIT] and a duty trim that does not rise with its code."""
+    """Delay trim steps outside (0, STEP_LIMIT], a duty trim that does not rise with its code,
+    and duty steps more than DUTY_RATIO apart."""
     found = []
-    carries = [rise[(c, DUTY_MID)] - rise[(c - 1, DUTY_MID)] for c in (1, 2, 4, 8, 16, 32, 64)]
-    full = rise[(127, DUTY_MID)] - rise[(0, DUTY_MID)]
+    carries = [rise[(c, DUTY_MID)] - rise[(c - 1, DUTY_MID)] for c in CARRIES]
+    full = rise[(DELAY_TOP, DUTY_MID)] - rise[(0, DUTY_MID)]
     if max(carries) > STEP_LIMIT or min(carries) <= 0 or full <= 0:
         found.append(f"{tag}: delay trim step outside (0, {STEP_LIMIT * 1e12:g}] ps")
-    duty_falls = [fall[(DELAY_MID, d)] for d in range(8)]
-    if not all(np.diff(duty_falls) > 0):
+    duty_steps = np.diff([fall[(DELAY_MID, d)] - rise[(DELAY_MID, d)] for d in range(8)])
+    if not all(duty_steps > 0):
         found.append(f"{tag}: duty trim is not monotonic")
+    elif duty_steps.max() > DUTY_RATIO * duty_steps.min():
+        found.append(f"{tag}: duty steps differ by more than {DUTY_RATIO:g} times")
     return found
 
 
@@ -122,7 +128,7 @@ def main():
 
 def measure(args):
 
-    delay_codes = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, DELAY_MID, 65, 96, 127]
+    delay_codes = sorted({0, DELAY_TOP, DELAY_MID + 1} | {c for k in CARRIES for c in (k - 1, k)})
     duty_codes = list(range(8))
     codes = [(d, DUTY_MID) for d in delay_codes] + [(DELAY_MID, d) for d in duty_codes if d != DUTY_MID]
 
@@ -136,23 +142,23 @@ def measure(args):
         period = 1 / frequency
 
         # delay trim, rising edge at the output
-        steps = [rise[(c, DUTY_MID)] - rise[(0, DUTY_MID)] for c in (1, 2, 4, 8, 16, 32, 64)]
-        full = rise[(127, DUTY_MID)] - rise[(0, DUTY_MID)]
+        steps = [rise[(c, DUTY_MID)] - rise[(0, DUTY_MID)] for c in CARRIES]
+        full = rise[(DELAY_TOP, DUTY_MID)] - rise[(0, DUTY_MID)]
         weights = [s / 2 ** k for k, s in enumerate(steps)]
         print(f"qbuf.{tag}.delay_rise_ps = {rise[mid] * 1e12:.3f}")
         print(f"qbuf.{tag}.delay_fall_ps = {fall[mid] * 1e12:.3f}")
         print(f"qbuf.{tag}.trim_range_ps = {full * 1e12:.3f}")
         print(f"qbuf.{tag}.trim_below_mid_ps = {(rise[mid] - rise[(0, DUTY_MID)]) * 1e12:.3f}")
-        print(f"qbuf.{tag}.trim_above_mid_ps = {(rise[(127, DUTY_MID)] - rise[mid]) * 1e12:.3f}")
-        print(f"qbuf.{tag}.trim_step_mean_ps = {full / 127 * 1e12:.4f}")
-        print(f"qbuf.{tag}.trim_step_mid_ps = {(rise[(65, DUTY_MID)] - rise[(63, DUTY_MID)]) / 2 * 1e12:.4f}")
-        print(f"qbuf.{tag}.trim_step_64_ps = {(rise[mid] - rise[(63, DUTY_MID)]) * 1e12:.4f}")
-        for c in (4, 8, 16, 32):
+        print(f"qbuf.{tag}.trim_above_mid_ps = {(rise[(DELAY_TOP, DUTY_MID)] - rise[mid]) * 1e12:.3f}")
+        print(f"qbuf.{tag}.trim_step_mean_ps = {full / DELAY_TOP * 1e12:.4f}")
+        print(f"qbuf.{tag}.trim_step_mid_ps = "
+              f"{(rise[(DELAY_MID + 1, DUTY_MID)] - rise[(DELAY_MID - 1, DUTY_MID)]) / 2 * 1e12:.4f}")
+        for c in CARRIES[2:]:
             print(f"qbuf.{tag}.trim_step_{c}_ps = {(rise[(c, DUTY_MID)] - rise[(c - 1, DUTY_MID)]) * 1e12:.4f}")
         for k, w in enumerate(weights):
             print(f"qbuf.{tag}.bit{k}_per_lsb_ps = {w * 1e12:.4f}")
         print(f"qbuf.{tag}.trim_range_deg = {full / period * 360:.3f}")
-        fall_shift = (fall[(127, DUTY_MID)] - fall[(0, DUTY_MID)]) - full
+        fall_shift = (fall[(DELAY_TOP, DUTY_MID)] - fall[(0, DUTY_MID)]) - full
         print(f"qbuf.{tag}.trim_duty_shift_ps = {fall_shift * 1e12:.3f}")
 
         # duty trim, falling edge against rising edge
@@ -162,8 +168,8 @@ def measure(args):
             print(f"qbuf.{tag}.duty{d}_rise_shift_ps = {(rise[code] - rise[mid]) * 1e12:.3f}")
         low = (fall[(DELAY_MID, 0)] - rise[(DELAY_MID, 0)]) - (fall[mid] - rise[mid])
         high = (fall[(DELAY_MID, 7)] - rise[(DELAY_MID, 7)]) - (fall[mid] - rise[mid])
-        print(f"qbuf.{tag}.duty_low_pct = {low / 250e-12 * 100:.3f}")
-        print(f"qbuf.{tag}.duty_high_pct = {high / 250e-12 * 100:.3f}")
+        print(f"qbuf.{tag}.duty_low_pct = {low / period * 100:.3f}")
+        print(f"qbuf.{tag}.duty_high_pct = {high / period * 100:.3f}")
         print(f"qbuf.{tag}.power_uw = {power * 1e6:.2f}")
         found += failures(tag, rise, fall)
     return found

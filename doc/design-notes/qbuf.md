@@ -1,81 +1,94 @@
 # Quadrature buffer and tap buffer
 
-Each ring node drives exactly one inverter of pmos_lvt and nmos_lvt nfin=16 at L=20n, whichever buffer hangs on it, so every node carries the same load. In qbuf this inverter drives the inner node, which carries the delay trim. A second inverter (24 / 48 fins) drives mid, which carries the duty trim and a 20 fF capacitor, and a 28 / 24 fin driver takes mid into the serializer's 20 fF. The buffer has three inversions, so its output is the complement of its ring node. tap_buffer is the same first inverter followed by a 3 / 3 fin inverter. It is non-inverting and drives the divider from ph1, and it is also the matching load on ph3, ph5 and ph7.
+Each ring node drives exactly one inverter of pmos_lvt and nmos_lvt nfin=16 at L=20n, whichever buffer hangs on it, so every node carries the same load. In qbuf this inverter drives node drive, and a 3 kΩ resistor takes drive into inner, which carries the delay trim. inner feeds two half-stages. Stage A pulls gp up hard and down through 3 kΩ into a fixed 17.7 fF, so gp falls slowly and sets the rising edge at out. Stage B pulls gn down hard and up through 3 kΩ into the duty trim capacitors, so gn rises slowly and sets the falling edge at out. The driver has split gates (pmos on gp, nmos on gn), so each output edge has its own path and the duty trim moves only the falling edge. The buffer has three inversions, so its output is the complement of its ring node.
 
-## Sizes and mismatch
+Both trims are now RC delays on ideal resistors and capacitors (which stand for poly resistors and MOM capacitors and scale with rscale and cscale), so their range in ps follows the RC corner rather than the devices. The range from ff_cold to ss_hot grows by about 2 times, where the old capacitor trim on the first inverter's output grew by 3.1 times.
 
-Every qbuf transistor in the signal path is built from nfin=1 instances, because each instance carries its own 15 mV of threshold offset (doc/design-notes/mismatch.md). The ring node's edge is slow (about 70 ps from 20 % to 80 % on the nominal part of the seed run below, at 3 GHz and tt), so the first inverter turns a threshold offset into far more delay than the later stages do. We measured each group's sensitivity on the schematic of 0bc6b30 at tt and 4 GHz, shifting the whole group by 10 mV in a deck of qbuf_char's form driven by a 110 ps ramp (the deck is not kept):
-
-| Group | Instances of nfin=1 | Edge moved (ps/mV) | Group offset (mV) |
-|---|---|---|---|
-| First inverter, pmos / nmos | 16 / 16 | 0.13 / 0.13 | 3.75 |
-| Second inverter, pmos / nmos | 24 / 48 | 0.032 / 0.043 | 3.06 / 2.17 |
-| Duty legs at mid code, data devices | 8 + 16 | 0.012 | 3.06 |
-| Driver, pmos / nmos | 28 / 24 | 0.030 / 0.042 | 2.83 / 3.06 |
-
-The first inverter therefore still sets most of the error, about 0.5 ps on each edge. Its 32 fins add about 2.5 % to the 1280 gate fins that the ring stages put on the node, so the ring's bands move down a little in frequency. tap_buffer keeps single devices of the same fins, since only the divider's delay sees their offset.
-
-The larger second inverter would make mid switch several times faster than the driver's gates alone allow, and the duty trim, which works by speeding the rise of mid, then spans only -0.73 % to +0.82 % (qbuf_char at tt on the resized schematic before the capacitor was added). The 20 fF capacitor on mid restores the old edge and the old range. It is an ideal capacitor that stands for a MOM capacitor, so it scales with cscale. It and the larger stages roughly double the buffer's power.
+tap_buffer is the same first inverter followed by a 3 / 3 fin inverter. It is non-inverting and drives the divider from ph1, and it is also the matching load on ph3, ph5 and ph7.
 
 ## Ports
 
 | Cell | .subckt line |
 |---|---|
-| qbuf | `.subckt qbuf in out t0 t1 t2 t3 t4 t5 t6 d0 d1 d2 vdd vss` |
+| qbuf | `.subckt qbuf in out t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 vdd vss` |
 | tap_buffer | `.subckt tap_buffer in out vdd vss` |
 
-t6 and d2 are the MSBs. The mid codes are t = 64 and d = 4. A higher t delays both output edges. A higher d delays only the falling edge, so it raises the duty cycle.
+t7 and d2 are the MSBs. The mid codes are t = 128 and d = 4. A higher t delays both output edges. A higher d delays only the falling edge, so it raises the duty cycle.
 
-qbuf has 307 transistor instances, which the decks merge into 19 devices, and 8 capacitors. tap_buffer has 4 transistors.
+## Sizes
+
+Every transistor group that times an edge is built from nfin=1 instances, because each instance carries its own 15 mV of threshold offset. The trim switches are single multi-fin devices, since their offset only changes an on-resistance that is small against 3 kΩ.
+
+| Group | Instances of nfin=1 | Reason |
+|---|---|---|
+| First inverter, pmos / nmos | 16 / 16 | Same ring node load as tap_buffer, must not change |
+| Stage A pull-up (gp) | 16 | Resets gp quickly when inner falls |
+| Stage A pull-down (through R2) | 32 | Times the rising edge on the slow edge of inner |
+| Stage B pull-up (through R3) | 32 | Times the falling edge on the slow edge of inner |
+| Stage B pull-down (gn) | 16 | Resets gn quickly when inner rises |
+| Driver, pmos / nmos | 48 / 48 | Drive 20 fF and the serializer's gate, low offset on slow gates |
+| Regeneration, pmos on gn / nmos on gp (gate out) | 2 / 2 | Finish gn and gp once out has switched |
+| Keeper, forward / back-drive | 1 / 1 fin, back-drive at L=40n | Holds out while both driver halves are off |
+
+qbuf has 243 transistor instances, which the decks merge into 25 devices, and 12 capacitors and 3 resistors. The netlister adds 18 wire loads.
 
 ## Delay trim
 
-Each bit is a capacitor from inner to a trim node and an NMOS switch from that node to vss (nfin 8, 8, 8, 8, 16, 32, 64). The usual arrangement with the switch on the signal side could not be used, because every local net carries 0.15 fF of wire load, and that alone is several LSBs. With the capacitor on the signal side, the switch sees the wire load in series, and a bit changes the load by C^2 / (C + Cp), where Cp is the wire load and about 0.005 fF for each fin of the switch. The capacitors were solved from that expression for a first inverter 8 times larger and then adjusted over three runs until every carry step is close to the mean step:
+Each bit is a capacitor from inner to a trim node and an NMOS switch from that node to vss (2, 2, 2, 2, 4, 8, 16 and 32 fins). The capacitor sits on the signal side, because every local net carries 0.15 fF of wire load, which would be several LSBs on the switch side. A bit then changes the load by C^2 / (C + Cp), where Cp is the wire load plus about 0.005 fF for each fin of the switch, and each capacitor is solved from that expression for 2^k times 0.052 fF.
 
-| Bit | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
-|---|---|---|---|---|---|---|---|
-| Capacitor (fF) | 0.180 | 0.284 | 0.466 | 0.803 | 1.49 | 2.88 | 5.65 |
-| Switch fins | 8 | 8 | 8 | 8 | 16 | 32 | 64 |
+| Bit | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Capacitor (fF) | 0.121 | 0.191 | 0.314 | 0.539 | 0.977 | 1.84 | 3.54 | 6.95 |
+| Switch fins | 2 | 2 | 2 | 2 | 4 | 8 | 16 | 32 |
 
-The delay through the second inverter grows faster than linearly with the load on inner, because the 20 fF on mid makes that stage slow to follow a slow input. The upper bits are therefore a little lighter than binary. Weights measured one bit at a time from code 0 are no guide to this, so the carry steps were matched instead. An ideal capacitor stands for a MOM or MOS capacitor, so it scales with cscale.
+The delay grows a little less than linearly with the load, because inner does not settle fully at ss_hot and 4 GHz, so the range above mid code is about two thirds of the range below it.
 
 ## Duty trim
 
-Three PMOS legs (8, 16 and 48 fins, each device as nfin=1 instances) sit in parallel with the pull-up of the second inverter. Each leg is an enable device at vdd (L=40n, gate d0..d2, active low) in series with a data device (L=20n, gate inner) at mid. The data device is on the mid side, so a disabled leg leaves the load on mid unchanged. A leg therefore speeds up only the rise of mid, which is the falling edge at out. The rise time goes as one over the pull-up current, so binary legs give a range that is lopsided about d = 4 (-1.5 % to +2.6 % at tt with the first sizes). The MSB leg is therefore 48 fins rather than 32, which balances the range at the cost of a larger step between codes 3 and 4. Enabled legs also fight the pull-down of mid for a moment, which moves the rising edge by up to 0.19 ps over the full duty range. The delay trim covers that if the duty code is set first.
+The duty capacitors hang on gn in the same way (effective 6.2, 12.4 and 24.8 fF, switches of 8, 16 and 32 fins). gn rises through R3, so each step adds the same R times C to the falling edge. The seven steps stay within 1.6 times of each other at every corner except ss_hot at 4 GHz (see the figures below). gp falls through R2 of the same value into 17.7 fF, which is about gn's load at mid code, so the rising and falling paths have equal delays at d = 4 at every corner, and the trim stays centred on the buffer's own duty. gn's reset device is strong and fast, so the capacitors on gn barely touch the rising edge.
 
-## Figures
+## Figures measured in place
 
-Measured on the schematic with `benches/blocks/qbuf_char.py --corner CORNER` (each buffer driven from an ideal 15 ps edge through a tap_buffer, 20 fF load, 6 cycles with the first 3 dropped). The figures before the resizing are from the cells of 334e8c6 (2 / 2, 3 / 6 and 28 / 24 fins), those after from the cells of 0bc6b30. Delays and trims are the same at 3 and 4 GHz to within 0.1 ps, and the 4 GHz figures are given.
+`benches/trims.py` runs the ring with the IP's buffers and loads, without mismatch, at the 3.0 and 4.0 GHz points that the band search finds. It moves the trims of clk90, clk180 and clk270 three codes a run against clk0 at mid code, and the duty trims of all four buffers four codes a run. The rising edges are compared with clk0 and the falling edges with each clock's own rising edge, at 0.5 vdd over 8 cycles after 4 ns, and a run whose clk0 has not settled is run again after 10 ns. Every figure is a move from mid code. The figures below are from the uncommitted tree on top of 5619131 (schematic of this note).
 
-| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+| Figure | tt 3.0 GHz | tt 4.0 GHz | ss_hot 3.0 GHz | ss_hot 4.0 GHz | ff_cold 3.0 GHz | ff_cold 4.0 GHz |
 |---|---|---|---|---|---|---|
-| Delay in to out at mid codes, rising / falling output (ps) | 36.1 / 36.8 | 35.2 / 36.9 | 52.9 / 52.1 | 52.1 / 55.2 | 25.6 / 26.7 | 24.5 / 25.3 |
-| Delay trim range, below / above mid code (ps) | -4.55 / +4.32 | -4.58 / +4.24 | -7.83 / +7.36 | -8.17 / +7.50 | -2.58 / +2.47 | -2.48 / +2.31 |
-| Delay trim mean step (ps) | 0.070 | 0.069 | 0.120 | 0.123 | 0.040 | 0.038 |
-| Delay trim carry steps at 4, 8, 16, 32 and 64 (ps) | 0.051 to 0.091 | 0.059 to 0.073 | 0.124 to 0.159 | 0.098 to 0.130 | 0.010 to 0.051 | 0.033 to 0.043 |
-| Trim range at 4 GHz (degrees) | 12.8 | 12.7 | 21.9 | 22.6 | 7.3 | 6.9 |
-| Change of the falling edge against the rising edge over the full delay trim (ps) | -0.71 | -0.64 | -2.54 | -2.52 | -0.04 | +0.11 |
-| Duty trim range at d = 0 / d = 7 (% of 250 ps) | -1.90 / +1.97 | -1.85 / +2.10 | -2.98 / +2.94 | -3.20 / +3.51 | -1.34 / +1.47 | -1.09 / +1.29 |
-| Power at 4 GHz into 20 fF (uW) | 53 | 119 | 48 | 112 | 61 | 130 |
+| Delay trim reach below / above mid code (ps) | 15.95 / 12.44 | 12.95 / 8.81 | 21.90 / 14.82 | 15.41 / 8.40 | 11.20 / 9.85 | 9.81 / 7.71 |
+| Delay trim mean step (ps) | 0.111 | 0.085 | 0.144 | 0.093 | 0.083 | 0.069 |
+| Largest carry step (ps) | 0.152 | 0.127 | 0.214 | 0.173 | 0.109 | 0.097 |
+| Falling edge against rising edge, code 0 to 255 (ps) | -0.91 | -0.42 | -4.55 | -5.95 | +0.30 | +0.40 |
+| Duty trim reach below / above mid code (ps) | 45.6 / 33.8 | 46.7 / 34.6 | 62.8 / 40.5 | 64.1 / 95.1 | 29.8 / 23.1 | 30.2 / 24.2 |
+| Duty trim reach below / above mid code (% of the period) | 13.7 / 10.2 | 18.8 / 13.9 | 18.8 / 12.1 | 25.6 / 38.0 | 8.9 / 6.9 | 12.1 / 9.7 |
+| Duty steps, smallest / largest (ps) | 10.5 / 13.6 | 10.9 / 13.7 | 13.5 / 20.8 | 13.6 / 56.0 | 6.9 / 7.8 | 7.0 / 8.1 |
+| Largest rising edge move over the duty codes (ps) | -1.10 | -1.71 | -2.12 | -46.2 | +1.49 | -0.44 |
+| Bench run time, both targets (minutes) | 6.66 | | 6.14 | | 7.55 | |
 
-Both trims are set by a delay ratio, so they scale with the corner's speed. The delay trim spans a factor of three between ff_cold and ss_hot. At ff_cold it covers only +-2.4 ps, so the capacitors must grow by about 1.7 times if +-4 ps is needed at every corner. That still keeps the ss_hot step near 0.2 ps. The duty trim lost 0.2 points at ff_cold in the resizing.
+The delay trim covers ±7.7 ps at ff_cold and 4 GHz against 6.6 ps for 4 sigma of the provisional spacing spread, a little short of the ±8 ps we designed for. Its largest carry step is 0.21 ps at ss_hot. The duty trim reaches 24.2 ps above mid code at ff_cold and 4 GHz, against 20.6 ps for 4 sigma, and its range grows 2.1 times from ff_cold to ss_hot. The carry steps measured in place scatter by a few hundredths of a ps from run to run, so they sit above the mean step at every corner.
 
-The buffers' share of the clock error comes from `benches/quadrature_seeds.py --seeds 8` on the schematic of 0bc6b30 at tt, where the buffers' share is each spacing or duty at the clocks less the same figure at the ring nodes that feed them. One sigma over seeds 1 to 8 and the four spacings or clocks:
+At ss_hot and 4 GHz the duty trim fails at codes 6 and 7. gn reaches the driver's threshold only just before inner resets it, out does not fall fully, and the next rising edge comes 46 ps early (step of 56 ps from code 6 to 7). Codes 0 to 5 work there, and they cover 4 sigma of the duty spread at ss_hot (6.6 ps) many times over. See the open problems below.
 
-| Figure | 3.0 GHz | 4.0 GHz |
-|---|---|---|
-| Spacing error, buffers' share (degrees) | 1.09 | 1.28 |
-| Spacing error, ring's share (degrees) | 0.56 | 0.63 |
-| Spacing error, total (degrees) | 1.39 | 1.59 |
-| Duty error, buffers' share (%) | 0.26 | 0.32 |
-| Duty error, total (%) | 0.58 | 0.98 |
+## Power and supply
 
-Before the resizing, two seeds at tt gave the buffers 3.7 to 4.7 degrees of spacing error and about 0.8 % of duty error. The buffers also shift every duty by -0.77 % on the nominal part at 3 GHz, which is the same for all four clocks and within the duty trim's range. ss_hot and ff_cold have not been run with seeds on these sizes.
+One buffer draws 179 uW at tt and 4 GHz (162 uW at ss_hot, 192 uW at ff_cold), at delay code 0 and duty code 4 into 20 fF and a 2 / 2 fin inverter. This was measured in a design deck that drives the buffer from a 4 GHz sine from 0 to vdd, close to a ring node's edge (the deck is not kept). The four buffers take about 0.72 mW at tt, against 3 mW in the plan and about 0.48 mW for the previous cell. Most of the rise is the duty capacitors on gn and the 17.7 fF on gp.
 
-The supply bench (`signoff sim signoff/cinch_quad.toml supply --corner tt`) on the schematic of 0bc6b30 gives 1.585 ps of added TIE peak to peak at 4.0 GHz, against 1.407 ps before and a limit of 6 ps. The 1.407 ps came from the cells of 334e8c6, and the ring stage and replica bias have changed since, so not all of the rise is the buffers'.
+The supply bench (`signoff sim signoff/cinch_quad.toml supply --corner tt`) on this cell gives 1.416 ps of added TIE peak to peak at 4.0 GHz, against 1.585 ps for the previous cell and a limit of 6 ps. The same run gives 2.402 ps at the ring node, so the buffers do not add to the ring's own supply error at tt.
+
+## Mismatch
+
+The rising edge now passes two RC edges (inner and gp), and the devices that sense them are groups of 32 and 48 instances. The buffers' share of the spacing error has not been measured on these sizes. `benches/quadrature_seeds.py` at tt should be run before the sizes are frozen, and compared with the 1.09 and 1.28 degrees of the previous cell (buffers' share at 3.0 and 4.0 GHz, seeds 1 to 8).
 
 ## Problems found and fixed
 
-- The first delay trim put the capacitor behind the switch. The 0.15 fF wire load on each trim node then set the smallest step to about 0.5 ps. We moved the capacitor to the signal side as described above.
-- With 19 buffers in one deck the operating point failed on near-zero pivots at the idle trim nodes and duty legs (singular matrix at internal nodes of the devices). The bench now starts the transient from zero with `uic` and drops the first three cycles. Benches that hold many qbuf instances may need the same.
-- Binary duty legs gave -1.5 % / +2.6 %. The 6-fin MSB leg and a larger driver (which slows mid) brought this to -1.9 % / +2.0 %.
+- A capacitor trim on the first inverter's output scaled with the devices (3.1 times from ff_cold to ss_hot), so a range of ±8 ps at ff_cold would give steps of about 0.2 ps at ss_hot with no margin. We moved both trims to RC sections of ideal resistors and capacitors.
+- The first duty trim delayed only the fall of a single node (pull-up through a resistor, strong pull-down) in front of an ordinary driver. At mid code it added 25 ps or more to the falling edge alone, so the duty sat far from 50 %. We split the second stage into a rising path and a falling path with equal RC at mid code and gave the driver split gates.
+- Large resistors (6 kΩ on gp and gn) with the capacitors to match left gn crossing the driver's threshold only just before inner reset it at ss_hot and 4 GHz, so out did not fall fully at duty codes 6 and 7 and the next rising edge came 45 ps early in the design deck. Lowering both resistors to 3 kΩ with the capacitors scaled by two and adding the regeneration devices (gate on out) brought this to 26 ps in the design deck, but in place it is still 46 ps, so this problem stays open (below).
+- Heavier weights on the upper delay bits, meant to undo their small shortfall, gave carry steps of up to 1.5 ps at ff_cold, since a carry is the difference of a bit and all bits below it. The bits are now plain binary.
+- With the split driver, out floats while both halves are off (between the fast reset of one gate and the slow edge of the other). A keeper of one fin holds it.
+
+## Open problems
+
+- At ss_hot and 4 GHz, duty codes 6 and 7 do not work (above). The duty steps grow with the RC corner, while the range needed at ss_hot is small, so the top codes ask gn for more delay than half a period allows. Candidates are a smaller fixed delay on gn, stronger regeneration, or lower resistors with the capacitors to match. A block-deck variant with 2 kΩ into inner (0.078 fF LSB) and a 5.6 fF duty unit brought the early rising edge at code 7 down to 7.9 ps, but it doubled the falling-edge move of the delay trim, so it was not taken.
+- The delay trim moves the falling edge against the rising edge by up to 6.0 ps over its range at ss_hot and 4 GHz (the previous cell moved it by 2.5 ps). inner does not settle at ss_hot and 4 GHz, and stages A and B sense it at different levels. Because the calibration sets the duty first, a delay trim near an end code shifts the duty again by up to about 3 ps at ss_hot.
+- The delay trim covers ±7.7 ps at ff_cold and 4 GHz, short of the ±8 ps we aimed at, though above 4 sigma of the provisional spread.
+- The buffers' share of the spacing and duty error has not been measured on these sizes (see Mismatch). `benches/blocks/qbuf_char.py` has been moved to eight delay bits and the new duty checks, but it has not been run on this cell.
+- The sign-off file has no trims bench yet, so `signoff sim signoff/cinch_quad.toml trims` and `make trims` cannot run until one is added. The figures above come from `benches/trims.py` run directly under each corner's settings (`cinchquad.corners.at_corner`).

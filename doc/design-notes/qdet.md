@@ -1,75 +1,105 @@
 # Quadrature detector
 
-Two identical exclusive-or gates each drive a two-pole RC averager, and a StrongARM comparator clocked by det_clk compares the two averages. In the single-pair modes the second gate has its b pair crossed, so it is an XNOR of the same pair and the difference of the averages is zero at exactly 90 degrees. In pair mode the crossing is undone at its input, so both gates are XORs, one of (clk90, clk180) and one of (clk180, clk270), and the difference is zero when clk180 sits midway. Either way the gain is about 2 vdd / 180 per degree, 8 mV a degree at tt.
+The detector compares rising-edge spacings of the four clocks. Each of its two paths has a gate, an edge-set edge-reset latch whose output falls on a rising edge at its set input and rises on a rising edge at its reset input. Each gate output drives a two-pole RC averager, and a StrongARM comparator clocked by det_clk compares the two averages. The average of a path is vdd (1 - s / 360) for a set-to-reset spacing of s degrees, so it depends on the rising edges alone and a duty difference between the clocks does not move the null. The gate is still an exclusive-or of two rising-edge toggles, so the block works like the XOR detector it replaces, with half its gain (2 vdd / 360 a degree, 3.9 mV at tt).
 
-In duty mode the two gates pass one clock and its complement. The first gate is an XOR with one input tied low, so its output is the selected clock, and the second is an XNOR with one input tied low, so its output is the complement. The difference of the averages is vdd (2 D - 1) for a duty D, zero at exactly 50 %, and the gain is 2 vdd / 100 per % of duty, 14 mV at tt. The calibration nulls each buffer's duty this way before it measures any spacing.
+The swap pin is a chop. It exchanges the clock assignments of the two gates at their inputs, so every decision inverts while the offsets of the gates, averagers and comparator keep their sign. The logic nulls each quantity once in each pass and keeps the mean code, and those offsets cancel in that mean. Only what sits ahead of the gate inputs is left (the splitters and mux legs), and those are built from many small instances.
 
-Every clock is split into true and complement by its own inverter pair for every mux input it can reach, and each transmission-gate mux output carries exactly four gate pairs. Each enabled path from a clock to a gate input then carries the same load in every mode. The duty mode reuses the clock pairs of the other modes and adds only pairs that tie an input low (the true side to vss and the complement to vdd). The first and second a inputs had a spare pair that now does this, and each b input gained one. The a inputs also gained a pair that is always off, so that all four outputs carry four pairs. Each clock drives three splitter inputs, and clk0 and clk180 have a spare inverter to make up the third. The XOR is a static complementary gate of eight devices, nfin=2. The skew between a clock's true and complement shifts its two output pulses in opposite directions and cancels in the average.
-
-The detector has 291 transistors: 44 in the splitters, 112 in the decoder and control inverters, 64 in the muxes, 16 in the gates, 10 in the short and swap switches, 17 in the comparator, 10 in the offset banks, 10 in their inverters and 8 in the output latch. The duty decoder makes a one-hot select for each clock and an enable with its complement for every mux pair. Its gates are static, so they are all nfin=1.
-
-## Ports and codes
+## Ports and modes
 
 `.subckt qdet clk0 clk90 clk180 clk270 sel0 sel1 duty0 duty1 short swap o0 o1 o2 o3 o4 det_clk det_out vdd vss`
 
-| sel1 sel0 | First averager | Second averager | det_out = 1 with swap = 0 means |
+sel0 and sel1 are det_sel[0] and det_sel[1], duty0 and duty1 are duty_sel[0] and duty_sel[1]. The numbers below are the clocks whose rising edges drive each gate input.
+
+| sel1 sel0 | swap = 0: set1, reset1 / set2, reset2 | swap = 1 | det_out = 1 with swap = 0 means | Calibration step |
+|---|---|---|---|---|
+| 10 | 0, 180 / 180, 0 | 180, 0 / 0, 180 | clk180 is more than half a period after clk0 (clk180 late) | first, trim_180 |
+| 00 | 0, 90 / 90, 180 | 90, 180 / 0, 90 | clk0 to clk90 is longer than clk90 to clk180 (clk90 late) | second, trim_90 |
+| 01 | 180, 270 / 270, 0 | 270, 0 / 180, 270 | clk180 to clk270 is longer than clk270 to clk0 (clk270 late) | third, trim_270 |
+| 11 | duty mode | | the clock picked by duty1 duty0 has a duty above 50 % | duty searches |
+
+det_out is high when the first average is below the second, that is when the first gate spends longer low. The first path therefore goes to the comparator's inverting side, and swap = 1 inverts every decision. In mode 10 both paths sit near vdd / 2, and in the pair modes near 3 vdd / 4, which keeps the NMOS input pair well inside its range.
+
+In duty mode (sel1 sel0 = 11) each gate's output stage passes the duty clock instead of its latch. duty1 duty0 pick the clock (00 clk0, 01 clk90, 10 clk180, 11 clk270). The first path gets its complement and the second path the clock, exchanged by swap, so det_out = 1 means a duty above 50 %. The gates keep running on the mode 10 assignment, which sel1 selects alone. The duty mux takes the clock pins themselves through single-fin tristate legs, because the splitters are built to pass rising edges and delay falling edges by tens of picoseconds. The selected clock then passes three inverters, and transmission gates controlled by swap pick the clock or its complement for each path.
+
+short = 1 joins the two averager outputs through a transmission gate for the offset search. A higher offset code raises the trip point (the second average minus the first at which det_out rises), so det_out = 1 with short set asks for a higher code. The comparator evaluates while det_clk is high, and a NAND latch holds det_out from one rising edge of det_clk to the next.
+
+## Clock paths
+
+Every clock drives one splitter and one leg of the duty mux, and the splitter drives one tristate leg into each of the four gate inputs. The legs are static loads, so each clock pin sees the same load in every mode and swap state, 22 fins (the splitter's 16 NMOS and 4 PMOS and the duty leg's two) against 12 on the XOR detector. A rising clock edge reaches a gate input through three devices that matter: the splitter's first NMOS, its second-stage PMOS and the data NMOS of the enabled leg. The opposite devices carry only the falling edge, which the gates ignore, so they are small. Every matching device is an array of nfin=1 instances.
+
+Each group was sized from its sensitivity, found by shifting the group's threshold in a small deck of one clock path at tt (a splitter, five legs and a gate input load, driven by a 12 ps edge into 20 fF). The one-sigma spread of a group is its sensitivity times 15 mV / sqrt(N).
+
+| Group | Instances | Sensitivity (fs/mV) | One sigma (fs) |
 |---|---|---|---|
-| 00 | XOR(clk0, clk90) | XNOR(clk0, clk90) | clk0 to clk90 is more than 90 degrees (clk90 late) |
-| 01 | XOR(clk0, clk270) | XNOR(clk0, clk270) | clk270 to clk0 is more than 90 degrees (clk270 early) |
-| 10 | XOR(clk90, clk180) | XOR(clk180, clk270) | clk180 is late, nearer clk270 than clk90 |
-| 11 | the clock selected by duty1 duty0 | its complement | the selected clock's duty is above 50 % |
+| Splitter first stage, NMOS | 16 | 17 | 64 |
+| Splitter second stage, PMOS | 48 | 6.7 | 15 |
+| Leg data NMOS | 24 | 8.7 | 27 |
+| Leg enable NMOS | 8 | 3.0 | 16 |
+| Others (first-stage PMOS, second-stage NMOS, leg PMOS) | 4, 8, 4 + 4 | 0.3 to 0.7 | 2 to 3 each |
+| Whole path from one clock pin to one gate input | | | 72 |
 
-duty1 duty0 are ignored in the other modes. In duty mode they pick the clock, and each clock reaches the gates through inputs that the other modes already use:
+The first stage dominates because its input is the slow clock pin. More instances there would load the quadrature buffers further, so 16 was taken as the limit. A splitter's spread acts like an error of its clock, while a leg's spread enters once in each pass and is halved by the mean. The null of a pair mode then carries about 80 fs one sigma of the middle clock, 0.12 degree at 4 GHz, and mode 10 about 95 fs. These are estimates from the sensitivities and have not been checked with seeds.
 
-| duty1 duty0 | Clock | First gate (XOR) | Second gate (XNOR) |
-|---|---|---|---|
-| 00 | clk0 | a = clk0, b low | a = clk0, b low |
-| 01 | clk90 | a = clk90, b low | a low, b = clk90 |
-| 10 | clk180 | a low, b = clk180 | a = clk180, b low |
-| 11 | clk270 | a low, b = clk270 | a low, b = clk270 |
+Each leg has its own pair of enable inverters. The decoder's enable nets first went to two legs each, and a static net driven by a minimum inverter bounces when the legs it drives switch. The clock driving two legs in a pair mode then arrived 0.9 ps late. The mode decode itself only sets static levels, so its mismatch moves no edge, and it uses minimum devices.
 
-The pins map one to one onto the logic's outputs: sel0 and sel1 are det_sel[0] and det_sel[1], duty0 and duty1 are duty_sel[0] and duty_sel[1]. The logic's encoding (0 for clk0 up to 3 for clk270) and its reading of det_out high as a duty above 50 %, which moves the duty code down, are what the cell does, so no inversion or reordering is needed at the top. XOR(clk0, clk180) is flat at 180 degrees and gives no sign, so it is not offered. With swap = 1 the averagers reach the comparator the other way round and every decision inverts. short = 1 joins the two averager outputs through a transmission gate, so both comparator inputs see the same voltage near vdd / 2 for the offset search.
+The detector has 1305 transistors, 435 once parallel instances are merged: 304 in the splitters, 640 in the gate legs, 64 in their enable inverters, 30 in the duty mux, its inverters and swap gates, 104 in the two gates and their output stages, 2 in the short switch, 17 in the comparator, 10 in the offset banks and 10 in their inverters, 8 in the decision latch and 116 in the mode, enable and duty decoders.
 
-The comparator evaluates while det_clk is high and precharges while it is low. A NAND set-reset latch holds det_out from one rising edge of det_clk to the next. det_out goes high when the comparator's plus input is above its minus input.
+## Gates
 
-## Offset trim
+A falling gate input (the leg inverts, so this is the rising clock edge) drives an inverter and a chain of four inverters, and a NAND of the two gives a low pulse about three inverter delays long. The set and reset pulses drive a NAND latch. A pulse starts from the rising clock edge only, and a falling clock edge gives no pulse. The pulse is 16 ps at tt, 24 ps at ss_hot and 11 ps at ff_cold, and it reaches the rail at every corner. It must stay below the smallest spacing a gate sees (70 degrees at 4 GHz is 48 ps), because a set and a reset pulse that overlap leave the latch in neither state.
 
-o0..o4 (o4 the MSB) switch series capacitors onto the drain node of the plus input pair, and their complements switch an identical bank onto the minus side. The total load on the two nodes is therefore the same at every code, and the trim stays close to linear. The capacitors were sized like the qbuf delay trim to allow for the wire load on each trim node. A higher code raises the trip point, which is the first-minus-second difference at which det_out flips.
+The latch output reaches the averager through a NAND mux that also carries the duty clock. The gates and the output stage sit past the chop, so they use single devices. The unused latch output drives a dummy NAND, so both latch nodes carry the same load.
 
 ## Averager and comparator
 
-Each averager is 50 kOhm, 15 fF, 20 kOhm, 40 fF. The first resistor must be large against the gate's output resistance (about 7 kOhm for two stacked fins). Otherwise the gate output does not swing rail to rail, each edge starts from a level set by the previous pulse, and the gain comes out 36 % high. The second capacitor absorbs the comparator's kickback. The slow pole is near 3 ns at tt and 4 ns at ss_hot, so a full-range trim step settles within 8 reference cycles at every corner. The input pair is 4 x nmos_lvt nfin=2, L=40n on each side, so each side averages four mismatch draws.
+Each averager is 30 kOhm, 70 fF, 350 kOhm, 7.5 fF. The first resistor is about ten times the output stage's resistance (nfin=4). The averager must settle to 0.1 degree in 8 reference cycles (32 ns) after a step of the whole delay trim range. The figure used here is 25 degrees, a little above the capacitor trim's 22.6 degrees at ss_hot and 4 GHz. The residual scales with the step, so an RC trim of +-8 ps at ff_cold, about twice that at ss_hot (46 degrees), would leave about 0.1 degree. Its ripple, as the comparator samples it at a fixed phase, does not cancel in the chop mean, because the two passes' waveforms differ.
+
+These two needs conflict. A ladder of two RC sections has poles that split by the load of the second capacitor on the first resistor, so for a given slow pole it rejects most ripple when the first capacitor is large and the second small. A search over the four values, with the slow pole limited by the settling figure at ss_hot (rscale and cscale of 1.15 stretch both poles by 1.32), found no passive two-pole averager that gives less than 0.09 degree of ripple in mode 10 at 3 GHz, even with the residual allowed to reach 0.08 degree. The chosen values have poles at 1.7 and 3.3 ns at tt. With the output stage's resistance added to the first resistor, the linear model leaves 0.045 degree of a 25 degree step after 32 ns at ss_hot, and the bench measured 0.052. Mode 10 ripple is twice that of the pair modes, because its two gate outputs are complementary square waves.
+
+The 7.5 fF second capacitor is small against the 40 fF used before, and the comparator's kickback is larger. The kickback is common to both sides and ends with the decision.
+
+The comparator is unchanged: the input pair is 4 x nmos_lvt nfin=2, L=40n on each side, with the latch, precharge and decision latch as before. The swap switches at its inputs are gone, since the chop now sits at the gate inputs.
+
+## Offset trim
+
+o0..o4 (o4 the MSB) switch series capacitors onto the drain node of the input pair that the second average drives, and their complements switch an identical bank onto the other side. The total load on the two nodes is the same at every code. The capacitors are those of the XOR detector (0.311 to 3.11 fF). Because the chop cancels the comparator's offset, the trim now only keeps each pass's search inside the delay trim's range. The offset search runs with det_sel = 00, where the averages sit near 3 vdd / 4, so the trim is characterised there.
 
 ## Figures
 
-All figures are from the schematic, measured with `benches/blocks/qdet_char.py --corner CORNER` at 4 GHz. Clocks come from ideal 15 ps edges through tap_buffers, and det_clk also goes through a tap_buffer. The averagers are preset by .ic to the ideal mean and run 12 ns before the decision. Gain and systematic offset come from the averaged difference at -2 and +2 degrees of the moved clock. In duty mode the selected clock's source is set to 48 % and 52 % duty, and the duty is read at the detector's pin over the last eight periods, so the tap_buffer's own duty error does not enter the offset. Settling starts with the averagers preset 12.8 degrees away (the full qbuf trim range at 4 GHz) and reads the residual after 32 ns. The offset trim is measured with the clocks held low and the averagers preset apart, bisecting the trip point to 1 mV.
+All figures are from the schematic, with `benches/blocks/qdet_char.py` run by hand on an uncommitted tree on top of 32f9942, three decks at a time at most on a shared machine. Clocks come from ideal 15 ps edges through tap_buffers, and det_clk also goes through a tap_buffer. Each run starts from an operating point with the averagers and latches held by .ic at their running levels (ff_cold needs `--zero-start`, since its operating point does not converge). The settled level of an averager is read as the mean of its gate output over six whole periods, because nothing draws a steady current from the averager, and the decision is taken at 3 ns (3.5 ns at 3 GHz). Gain and null come from the moved clock at -2 and +2 degrees, once with each swap. The null is the error of the moved clock at which the second average minus the first is zero. Ripple is the largest departure of the averaged difference from its trend over the last two periods, which bounds what the comparator can sample at any fixed phase. Power is the detector's supply alone.
 
-Each column was made by one run of the whole script on the present cell, after the offset bank was widened (see the last item under the problems below), the three corners side by side on a shared machine.
+The averager was changed last, from 30 kOhm, 80 fF, 400 kOhm, 7.5 fF to the present 30 kOhm, 70 fF, 350 kOhm, 7.5 fF, after the settling run at ss_hot read 0.115 degree. Means, gains, nulls, common modes and power do not depend on the averager, and the phase-mode decks were not rerun. The ripple figures marked with an asterisk are from the earlier averager, and the present one passes about 1.3 times as much at 3 GHz in the linear model.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Run (command and corner) | `--corner tt` | `--corner ss_hot` | `--corner ff_cold` |
-| Duty gain, clk0 / clk90 / clk180 / clk270 (mV per %) | 14.28 / 14.29 / 14.26 / 14.28 | 13.71 / 13.71 / 13.67 / 13.69 | 14.89 / 14.91 / 14.88 / 14.89 |
-| Duty systematic offset, clk0 / clk90 / clk180 / clk270 (% of duty) | 0.13 / 0.09 / 0.01 / -0.02 | 0.26 / 0.16 / 0.11 / 0.02 | 0.10 / 0.10 / -0.05 / -0.02 |
-| Duty decision sign at +-2 %, direct and swapped, every clock | correct | correct | correct |
-| Gain, modes 00 / 01 / 10 (mV per degree) | 8.05 / -8.04 / 8.03 | 7.91 / -7.90 / 7.90 | 8.22 / -8.26 / 8.19 |
-| Systematic offset, modes 00 / 01 / 10 (degrees) | 0.34 / 0.17 / -0.03 | 0.30 / 0.15 / -0.03 | 0.37 / 0.22 / 0.02 |
-| Decision sign at +-2 degrees, direct and swapped, modes 00 / 01 / 10 | correct | correct | correct |
-| Residual 32 ns after a 12.8 degree step (degrees) | 0.004 | 0.039 | 0.000 |
-| Offset trip point at code 0 / 15 / 16 / 31 (mV) | -80.1 / -1.1 / 2.5 / 81.5 | -90.0 / 0.1 / 3.7 / 92.0 | -66.0 / -0.5 / 2.1 / 67.7 |
-| Offset step at mid code / mean (mV) | 4.0 / 5.2 | 4.5 / 5.9 | 3.5 / 4.3 |
+| Gain at 4 GHz, modes 10 / 00 / 01 (mV per degree) | 3.892 / 3.846 / 3.838 | 3.740 / 3.724 / 3.713 | not run |
+| Gain at 3 GHz, modes 10 / 00 / 01 (mV per degree) | 3.868 / 3.819 / 3.814 | not run | 4.011 / 3.955 / 3.949 |
+| Null at 4 GHz, swap 0 and swap 1 alike, modes 10 / 00 / 01 (degrees) | 0.110 / -0.096 / 0.050 | 0.077 / -0.109 / 0.114 | not run |
+| Null at 3 GHz, swap 0 and swap 1 alike, modes 10 / 00 / 01 (degrees) | -0.009 / -0.080 / 0.050 | not run | -0.049 / -0.095 / -0.017 |
+| Decision sign at +-2 degrees, both swaps, every mode and frequency run | correct | correct | mode 01 at +2 degrees with swap 0 wrong, the rest correct (3 GHz) |
+| Common mode at 4 GHz, modes 10 / 00 / 01 (V) | 0.376 / 0.551 / 0.551 | 0.365 / 0.533 / 0.532 | 0.385 / 0.568 / 0.568 (3 GHz) |
+| Null move for the moved clock at 48 % and 52 % duty, modes 10 / 00 / 01 (degrees) | 0.016 / 0.011 / 0.011 | 0.029 / -0.013 / -0.013 | not run |
+| Ripple at 4 GHz, modes 10 / 00 / 01 (degrees) | 0.049* / 0.023* / 0.031 | 0.027* / 0.013* / 0.014* | not run |
+| Ripple at 3 GHz, modes 10 / 00 / 01 (degrees) | 0.091* / 0.048* / 0.048* | not run | 0.228 / 0.124 / 0.124 |
+| Residual 32 ns after a 25 degree step (degrees) | not run | 0.052 | not run |
+| Detector power at 4 GHz, modes 10 / 00 / 01 (uW) | 146 / 143 / 143 | 129 / 127 / 126 | not run |
+| Duty gain at 4 GHz, clk0 / clk90 (mV per %) | 14.19 / 14.19 | not run | not run |
+| Duty offset at 4 GHz, swap 0 / swap 1 (% of duty), clk0 | -0.63 / -0.67 | not run | not run |
+| Duty offset at 4 GHz, swap 0 / swap 1 (% of duty), clk90 | -0.59 / -0.64 | not run | not run |
+| Duty decision sign at +-2 %, both swaps, clk0 and clk90 | correct | not run | not run |
+The null move is the chopped null at 52 % minus that at 48 % on the moved clock, with its rising edges at quadrature. That run started every node at zero and used the schematic with the duty mux still on the splitters, which does not change the phase paths. The XOR detector moved 1.8 degrees for each percent, 7.2 degrees over the same range.
 
-The cell before the duty mode read 8.05 / -8.03 / 8.02 mV a degree and 0.44 / 0.29 / -0.08 degrees at tt. The fourth pair on each mux output left the gains within 0.01 mV a degree and moved the offsets by 0.12 degree at most, each toward zero. With the detector idle, `signoff sim signoff/cinch_quad.toml power --corner tt` read 2.299 mW for the whole IP on the present cell, the same as before the duty mode. A whole corner run of the script now takes about 24 minutes on one thread on a shared machine, most of it in the seven decks with four detectors.
+The nulls are the same in both passes to 0.003 degree, so what remains is ahead of the chop or in the clocks' loading, not in the gates, averagers or comparator. They stay within 0.12 degree. The null of a run changed by up to 0.27 degree with the way the run started (see the last problem below), so figures from runs that start at zero carry about that much doubt. The wrong decision at ff_cold comes from a run that started every node at zero. In such a run at tt, the averaged difference was still about 3 degrees off its settled value at 3 ns, which is more than the 2 degree test step, so it has not been shown to be a fault of the cell. The common mode of mode 10 at ss_hot, 0.365 V, is the lowest the comparator sees, and every decision was correct there.
 
-The gain of mode 01 is negative because a late clk270 shortens the spacing that its XOR measures. The systematic offset is not removed by swapping, so it adds to the quadrature error after trim. It comes from the unequal pull-up and pull-down stacks of the gates and from the different loads of true and complement. The mean offset step of 5.2 mV at tt is 0.65 degree, so half a step, the residual after nulling, is about 0.3 degree, and 0.37 degree at ss_hot (5.9 mV against 7.9 mV a degree). The range covers 3.8 sigma of the 21 mV input-pair offset from the design review at tt, 4.3 sigma at ss_hot and 3.1 sigma at ff_cold, so the logic's 3 sigma case stays inside it at every corner, with less than one step to spare at ff_cold.
+The duty offset is the other figure out of line. The duty path reads every duty about 0.6 % high, so the duty search would end about one duty step (0.55 % at tt) low. The swap does not remove it, because it comes from the duty mux leg and the inverters ahead of the swap gates, whose rise and fall differ. clk180 and clk270 were not run.
 
-The duty gain is close to the ideal 2 vdd / 100. The duty offset has a cause of its own. The first gate's output follows the clock through one splitter inverter and the second gate's through two, so the rise-fall imbalance of one inverter stays in the difference. The offset also differs between clocks, because clk0 uses the a inputs of both gates, clk270 both b inputs, and the rail-side and output-side devices of the XOR stacks are not alike. The duty trim step is about 0.55 % at tt and 0.84 % at ss_hot (the quadrature buffer's duty range over seven steps). The largest offset measured, 0.26 % for clk0 at ss_hot, is under a third of that corner's step, so it moves the duty search by one code at most.
+The ripple of mode 10 is out of line too. The present averager passes about 0.12 degree at 3 GHz and tt in mode 10 and about 0.06 degree in the pair modes (0.091 and 0.048 measured on the earlier averager, times 1.3). At ff_cold, where rscale and cscale of 0.85 shorten both poles, it reads 0.23 degree in mode 10 and 0.12 in the pair modes at 3 GHz. Meeting 0.05 degree in mode 10 would need a third pole or more settling time than 8 reference cycles. Offset trim and mismatch over seeds were not run on this design. The comparator and its banks are unchanged, so the trim's steps should stay near those of the XOR detector (5.2 mV at tt, now 1.3 degree at the halved gain, which the chop removes from the mean).
 
 ## Problems found and fixed
 
-- With 10 kOhm into the averagers and nfin=1 splitters, the gate outputs swung only 0.1 to 0.54 V and the gain was 10.6 mV a degree against 7.8 ideal. Raising the first resistor to 50 kOhm and strengthening the splitters brought it to 8.0.
-- One splitter per clock, shared by every mux, left clk180 carrying two enabled paths in pair mode while clk90 and clk270 carried one. clk180 arrived late at both gates, and mode 10 read -2.7 degrees at zero error. A splitter for every mux input brought this to -0.1 degree.
-- With 20 fF and 50 fF in the averager, the residual at ss_hot was 0.13 degree after 32 ns, because rscale and cscale of 1.15 stretch the time constants by a third. 15 fF and 40 fF brought it to 0.04 degree.
-- A single offset bank against a fixed replica at code 16 gave -41 to +19 mV with a 7 mV carry step. The complementary bank doubled the range and made it symmetric. Sizing the capacitors for the wire load evened out the carry steps.
-- The offset bank of 0.239 to 2.39 fF spanned only -58 to +60 mV at ff_cold, 2.8 sigma. Each bank capacitor sits in series with its switch's node, so the range grows more slowly than the capacitance. Raising every capacitor by 1.3 times (0.311 to 3.11 fF) brought ff_cold to -66 to +68 mV. 1.6 times gave -72 to +74 mV at ff_cold (offset trim alone), but its larger steps at ss_hot would have left the residual near the 0.5 degree budget, so 1.3 was kept. The gain, duty and settling figures did not move.
-- After duty0 and duty1 were added, the first power run on the whole IP stopped with "Too many parameters for subcircuit type cinch_quad". The cell's netlist had been rebuilt but the top's had not, and the sign-off tool reads the built netlists without rebuilding them. `make netlists` after every edit of the SPICE levels fixed it.
+- The enable nets of the first schematic each drove the legs of one clock into two gate inputs. In pair mode the middle clock drives two legs at once, and the enable net's bounce made its edges 0.9 ps late (about 1.2 degrees at 4 GHz, the same in both passes). A pair of enable inverters in every leg brought the spread of the four paths at the gate inputs to 0.04 ps.
+- The first averager, two equal sections of about 3 ns (100 kOhm, 30 fF, 75 kOhm, 40 fF), settled far too slowly. The second capacitor loads the first resistor, and the slow pole was near 12 ns at ss_hot. The large-then-small averager replaced it.
+- The duty mux first took the splitter outputs. The splitters pass rising edges in about 6 ps but falling ones in tens of picoseconds, and duty mode read every duty 9.5 % high at tt. Taking the duty legs from the clock pins brought this to 0.6 %.
+- The averager of 30 kOhm, 80 fF, 400 kOhm, 7.5 fF left 0.115 degree of a 25 degree step after 32 ns at ss_hot, where the linear model without the output stage had promised 0.07. The output stage adds about 4 kOhm at ss_hot. 70 fF and 350 kOhm brought the residual to 0.052 degree, at about 1.3 times the ripple.
+- Decks at a 2 ps maximum step stopped with "timestep too small" in a tap_buffer driving the detector, so the bench uses 1 ps.
+- With every node starting at zero (uic), both pulse generators of a gate start active, the latch falls into either state, and the averagers carry that first wrong pulse for nanoseconds. The mode 10 null moved by 0.27 degree at ss_hot between that start and one from an operating point with the latches held by .ic in their running state, which the bench now uses.
