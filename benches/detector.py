@@ -51,15 +51,16 @@ CONDITIONS = {"quadrature": (0.0, 0), "late_wide": (2.0, +1), "early_narrow": (-
 STEP_CODES = 16
 
 # The ring runs from the bias's operating point for LEAD. Each condition is a block of windows with
-# one guard cycle at its start while the buffers take their new codes. Each window is two clk0
-# cycles: the mode pins switch shortly after a clk0 rising edge, the gates take the new clocks
-# before the next one, and the cycle from that edge is read.
+# one guard cycle at its start while the buffers take their new codes. Each window is three clk0
+# cycles. The mode pins switch between the rising edges of clk180 and clk270, every gate input then
+# takes at least one edge of its new clock, and the cycle from the second clk0 edge after the switch
+# is read. A window of two cycles read a latch whose reset edge came during the switch, still set.
 LEAD = 3.5e-9
 GUARD_CYCLES = 1
-WINDOW_CYCLES = 2
-SWITCH_PHASE = 0.15
+WINDOW_CYCLES = 3
+SWITCH_PHASE = 0.55
 SETTLED_SPREAD = 5e-4
-EDGE = 50e-12
+EDGE = 20e-12
 
 # With the detector on the pins, trap stopped every seed's deck at 2 ps within 2.5 ns and gear
 # within 6 ns; gear at 1.5 ps runs through.
@@ -247,7 +248,7 @@ def read_part(directory, name, stop, window_list, edge0, period, vdd):
     records = []
     for window in window_list:
         switched = switch_time(window["cycle"], edge0, period)
-        first, last = window_cycle(rising["clk0"], switched + 0.5 * period, period)
+        first, last = window_cycle(rising["clk0"], switched + period, period)
         if last > switched + WINDOW_CYCLES * period:
             raise MeasureError(f"{name}: the read cycle of {window['name']} ends after its window")
         if window["mode"] == "11":

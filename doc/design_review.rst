@@ -7,8 +7,8 @@ could show with a failing case. The plan was then fixed. A second reading of the
 cases (R1 to R4 below), each of which was then checked by the shortest simulation that shows it, or put on the
 pending list where its part is not built yet. Reviews of the landed design added R5 to R10, and the review of
 the third landing (f312fa0, with a clean-clone CI run and runs of the ring and pump under mismatch) added R11
-to R20. The review after the loop under mismatch (57a67b3) added R21 to R28, of which R26 and R27 are
-carried here with their cover, and the review after the ring's mode work (b453465) added R29 to R32. A row
+to R20. The review after the loop under mismatch (57a67b3) added R21 to R28, of which R21, R23, R24, R26 and
+R27 are carried here with their cover, and the review after the ring's mode work (b453465) added R29 to R32. A row
 whose fix is not built says open.
 
 .. list-table::
@@ -315,6 +315,48 @@ whose fix is not built says open.
        run lengths, device count and Kvco are mended.
      - reading the files against build/netlist and the runs, and make logic at d6abcfc (18 cases, 0
        failures)
+   * - R21
+     - The delay trim covered a quarter to a half of the spacing spread: -4.55 to +4.32 ps at tt, -7.84 to
+       +7.41 at ss_hot and -2.58 to +2.47 at ff_cold, measured from ideal edges, where seed 3 at tt and 4 GHz
+       needed clk270 to move -12.3 ps.
+     - quadrature_after_trim
+     - The trims are now RC sections of ideal resistors and capacitors behind the buffer's first inverter,
+       whose range moves about 2 times from ff_cold to ss_hot instead of 3.1, and the delay trim has eight
+       bits. Both are sized against 4 sigma of the spacing and duty spread of the matched clock path over 50
+       seeds, and both are measured in place, from the ring's own edges through the buffers: the delay trim
+       reaches 8.81, 8.40 and 7.71 ps against 5.98, 5.38 and 7.05 ps for 4 sigma at tt, ss_hot and ff_cold, with
+       a largest step of 0.21 ps at ss_hot, and the duty trim 33.8, 40.5 and 23.1 ps against 14.4, 7.9 and
+       22.7 ps (benches/trims.py run by hand on the cell of a4e30f3, schematic). The eighth bit costs 0.22 us of lock time, which the
+       measured acquisition leaves (the design note on the logic). Open within the fix: the duty trim's top
+       two codes fail at ss_hot and 4 GHz, so its steps there are 4.1 times apart against 2.
+     - The trims bench (trim_delay_range and trim_duty_range at each corner, trim_delay_step,
+       trim_duty_steps) and make seeds' quadrature half at 50 seeds (the design notes on matching by instance
+       count and on the quadrature buffer)
+   * - R23
+     - A duty difference moved the XOR's null off the rising-edge spacing, 1.8 degrees a percent, and the
+       delay trim moved the falling edge against the rising edge by 2.46 ps over its range at ss_hot.
+     - quadrature_after_trim
+     - Each of the detector's gates is now a latch that a rising edge sets and another rising edge resets, so
+       its mean is a rising-edge spacing alone. The phase searches then compare spacings instead of one spacing
+       with a quarter period: clk180 against half a period from clk0 first, then clk90 and clk270 each midway
+       between their neighbours. With the moved clock at 48 % and 52 % duty the null moved by at most 0.03
+       degree against 7.2 for the XOR (qdet_char, ideal edges), and the delay trim's move of the falling edge
+       (now up to 6.0 ps at ss_hot) no longer reaches the null. The duty steps of the new trim are equal
+       within 1.16 to 1.55 times except at ss_hot and 4 GHz (R21).
+     - The detector bench (detector_residual), whose seeds 1 and 2 also run with clk90, clk180 and clk270
+       moved 2 degrees and one duty code together, and the logic cases, whose plant scores rising edges
+   * - R24
+     - The detector's own mismatch sat ahead of the swap: 0.53 and 0.68 degrees one sigma over 8 seeds at tt
+       and ss_hot, seed 7 at -1.14 and -1.38 degrees.
+     - quadrature_after_trim
+     - The swap is now a chop at the gate inputs, so the gates, averagers and comparator keep their offsets
+       while the signal inverts, and the mean of the two passes cancels them: per pass the seeds spread 0.92
+       degree one sigma at tt, their chopped means 0.35. A third averager section cuts the sampled ripple,
+       which the chop does not cancel. The splitters, mux legs and enables ahead of the chop are repeated
+       instances. Open: the chopped null is still 0.75 degree at worst at tt (detector bench, three recorded
+       attempts on the splitters in the design note on the detector), from the splitters' first stage and a
+       systematic -0.3 degree in mode 10 whose cause was not found.
+     - The detector bench (detector_residual, pending while it is missed)
    * - R26
      - CI took 65 minutes against the 45 aimed at, and the loop bench most of it. The loop bench ran 39 to 40
        minutes a corner and started 21 minutes in. Its settling run alone took over 20 minutes, because the

@@ -126,3 +126,11 @@ def test_control_sources_switch_at_each_window():
     assert swap.startswith("Vswap swap 0 PWL(0.000000e+00 0 ")
     switched = 1e-9 + (listed[1]["cycle"] + detector.SWITCH_PHASE) * PERIOD
     assert swap.rstrip(")").endswith(f"{switched:.6e} 0.7")
+
+
+def test_quadrature_only_windows_skip_the_moved_blocks():
+    listed, total = detector.windows(False)
+    assert {window["block"] for window in listed} == {"quadrature"}
+    assert len(listed) == 3 * 2 + 2
+    lines = detector.code_sources(listed, 1e-9, PERIOD, 0.7, two_degrees=12.4)
+    assert levels(lines, "t_clk90_7") == [0.7] and levels(lines, "d_clk90_2") == [0.7]

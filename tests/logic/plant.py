@@ -16,8 +16,8 @@ RETRY_SHIFT_S = 0.1e-12
 QUADRATURE_DEFAULTS = {
     "spacing_error_ps": {"90": 1.2, "180": -0.9, "270": 0.7},
     "duty_error_pct": {"0": 0.6, "90": -0.4, "180": 0.3, "270": -0.7},
-    "trim_step_ps": 0.070,
-    "duty_step_ps": 1.3,
+    "trim_step_ps": 0.085,
+    "duty_step_ps": 10.0,
     "detector_gain_mv_per_deg": 3.9,
     "duty_gain_mv_per_pct": 14.0,
     "systematic_offset_deg": {"00": 1.1, "01": -0.8, "10": 1.4},

@@ -291,9 +291,11 @@ Sign-off plants four faults in a copy of the project (tests/faults/, the design 
 pump's iref degeneration written as 5 Ohm, which takes every code's current 65 % low (schematic) and is caught by
 `benches/blocks/pump_check.py` at tt, and which took bandwidth_low to 3.63 MHz and jitter to 4.85 ps in the model
 bench at tt (a run by hand on a copy of 3bece2d with the patch); the ring's NMOS starve arrays at half their
-count, which takes range_high to 3.665 and 3.160 GHz at tt and ff_cold (schematic); the band search's comparison inverted,
+count, which takes every even ring node to 55.9 % duty and is caught by `benches/blocks/ring_check.py` at tt
+(a run by hand on a copy of 5619131 with the patch), and which took range_high to 3.665 and 3.160 GHz at tt and
+ff_cold in the faults check of d2f0d2c (schematic); the band search's comparison inverted,
 which fails 11 of the 22 logic cases; and a quick-trial routing setting left in the flow, which leaves 22
-violations on M2. Each figure but the model's is from the faults check of the clean-clone CI run of d2f0d2c.
+violations on M2. The other figures are from the faults check of the clean-clone CI run of d2f0d2c.
 
 ## Quick start
 
@@ -351,8 +353,8 @@ in brackets the devices once each deck has merged every group of parallel instan
 | vctrl hold switch | hold_switch | 20 (20) | doc/design-notes/hold-switch.md, power-down.md |
 | Ring, band bank, replica bias | ring_stage, band_cell, replica_bias (spice/ring.sp) | 4 x 1090 + 8 x 4 + 4857 (120) | doc/design-notes/vco.md, power-down.md, ring-latched-state.md, instance-matching.md |
 | Divider | tspc_23, tspc_dff, aoi21, swallow_decode, tap_buffer (spice/divider.sp) | 83 (83) | doc/design-notes/divider.md |
-| Quadrature buffers and taps | qbuf, tap_buffer | 4 x 307 + 4 x 4 (4 x 19 + 4 x 4) | doc/design-notes/qbuf.md |
-| Quadrature detector | qdet | 291 (285) | doc/design-notes/qdet.md |
+| Quadrature buffers and taps | qbuf, tap_buffer | 4 x 243 + 4 x 4 (4 x 25 + 4 x 4) | doc/design-notes/qbuf.md |
+| Quadrature detector | qdet | 1545 (435) | doc/design-notes/qdet.md |
 
 The loop filter is R = 1.6 kOhm, C1 = 40 pF and C2 = 2 pF, first sized for an open-loop crossover of about 8 to 14 MHz
 with 55 to 58 degrees of margin (continuous-time estimate with a half-period sampling delay) over a Kvco of 4.4
@@ -374,9 +376,9 @@ over the three corners, and judges the filter with the sampled z-domain model (d
 | fb, phase_ok, det_out | out | divided clock, lock sampler and detector decision, read by the logic |
 | b0..b3 | in | band code (b3 MSB); code 0 is the fastest band and the lowest pump current |
 | s0..s2 | in | N minus 12 |
-| t90_0..t90_6, t180_*, t270_* | in | delay trims of clk90, clk180, clk270 (mid code 64); clk0's stays at mid code |
+| t90_0..t90_7, t180_*, t270_* | in | delay trims of clk90, clk180, clk270 (mid code 128); clk0's stays at mid code |
 | d0_*, d90_*, d180_*, d270_* | in | duty trims of each buffer (mid code 4) |
-| sel0, sel1, duty0, duty1, short, swap, o0..o4, det_clk | in | detector mode (det_sel), duty clock select (duty_sel), input short and swap, offset trim, decision clock |
+| sel0, sel1, duty0, duty1, short, swap, o0..o4, det_clk | in | detector mode (det_sel), duty clock select (duty_sel), input short, chop at the gate inputs, offset trim, decision clock |
 
 ### Power-down leakage
 
@@ -409,6 +411,8 @@ switch in the same bench.
 | supply | ring and buffers with vctrl held from vss at 4.0 GHz, 120 ns with and without 5 mV at 100 MHz on vdd, at a 2 ps step (1.5 ps on ff models) |
 | power | whole IP released into lock at 4.0 GHz, mean vdd power over the last 8 of 10 reference cycles (analog_mw), plus the routed logic's power at tt from `make flow` (logic_mw); total_mw is their sum |
 | flow | `make flow` (the logic through the stock OpenROAD flow, rerun only when the RTL, constraints or settings change), then the worst setup and hold slack over the slow and fast corners and the detailed router's violations, from the flow's final reports (doc/design-notes/logic-flow.md) |
+| trims | both trims in place on the nominal part at its 3.0 and 4.0 GHz points, driven by the ring's own edges through the buffers (eight ring runs a target, three or four buffers' codes a run): the delay trim's reach from mid code to codes 0 and 255, its carry steps and mean step, the move of the falling edge against the rising edge over the delay range, the duty trim's reach and every one of its seven steps, and the rising edge's move over the duty range (the design note on the quadrature buffer) |
+| detector | the detector on the nominal ring and buffers at the nominal part's 4 GHz point, with 15 mV on the detector's devices alone, seeds 1 to 8, one deck each: every phase mode with both chop settings and the duty mode, each read over one clk0 cycle against the rising-edge spacing at the pins, and on seeds 1 and 2 also with clk90, clk180 and clk270 moved 2 degrees late and one duty code wider, and 2 degrees early and one code narrower; the worst chopped-mean null (the design note on the quadrature detector) |
 | ring_seeds | nominal and seeds 1 to 8 at 15 mV, at band 15 and 0.20 V, band 0 and 0.45 V, and the band that the search finds for 4.0 GHz at 0.325 V on the nominal part, each started from the release of power-down and read over 32 cycles of ph0 once vnb and vpb have settled within 0.1 mV: the frequency, the spread of ph0's period, each complementary pair's delay and how far it moves from cycle to cycle, and whether the eight phases rise in order; every failing part is named, and the range ends and their spread come from the same runs (the design note on the seed benches) |
 | loop_seeds | seeds 1 to 8, each retuned as the loop would retune it: the band search at the held vctrl, every band it can leave run at 0.20 V and 0.45 V for its locked vctrl and local Kvco, the pump's Icp of every code at rest, and the z-domain loop of every channel with the nominal part's control lag; the worst crossover and margin over channels and seeds, the bands that miss their channel, and the pump's spread (doc/design-notes/seed-benches.md) |
 | loop | open-loop runs for the band and vctrl preset, then two runs released from the preset into a 60 ps phase error: 400 ns of the loop with behavioural ring and divider, and twenty reference cycles of the whole IP on transistors, whose first ten judge lock and whose response is compared with the z-domain model's from the same start, the model carrying the ring's control lag measured at the preset |

@@ -191,6 +191,27 @@ shares are 1.14 to 1.47 deg and 0.28 to 0.35 %, inside the aim at every corner. 
 were made one after another on the same commit, tt with two ngspice runs at once and the others with three. The
 50-seed quadrature half was not run, because the CI run and the comparison above took the machine.
 
+The quadrature half at 50 seeds on 32f9942 (`benches/seeds_sweep.py --seeds 50 --workers 2 --bench
+quadrature_seeds --corner C`, the three corners side by side in a clone, schematic, merged decks). These cells
+still carry the quadrature buffer of before the trims were resized, so the buffers' share below is that of the
+16 / 16 and 24 / 48 instance stages with the capacitor trim on the first stage's output:
+
+| Corner | Target | Spacing (deg): total, ring, buffers | Duty (%): total mean, total, ring, buffers | worst spacing |
+|---|---|---|---|---|
+| tt | 3.0 GHz | 1.613, 0.787, 1.156 | -0.13, 0.803, 0.581, 0.353 | 4.24 deg (seed 12) |
+| tt | 4.0 GHz | 1.899, 0.922, 1.353 | +0.02, 1.437, 1.159, 0.448 | 4.95 deg (seed 12) |
+| ss_hot | 3.0 GHz | 1.452, 0.564, 1.198 | +0.81, 0.593, 0.375, 0.365 | 4.17 deg (seed 12) |
+| ss_hot | 4.0 GHz | 1.657, 0.602, 1.396 | +1.17, 0.752, 0.505, 0.424 | 4.80 deg (seed 12) |
+| ff_cold | 3.0 GHz | 1.902, 1.123, 1.152 | -0.83, 1.081, 0.889, 0.354 | 4.49 deg (seed 12) |
+| ff_cold | 4.0 GHz | 2.222, 1.333, 1.327 | -0.84, 2.268, 2.060, 0.438 | 5.71 deg (seed 12) |
+
+Every one of the 50 seeds reached both targets at every corner, and none failed or came out off target. A
+part's own ngspice runs took 5.0 minutes on average at tt. The 50 seeds give nearly the 16-seed figures above,
+the largest changes being the ring's spacing share at tt (0.69 and 0.78 deg at 16 seeds, 0.79 and 0.92 at 50)
+and the duty at tt and 4.0 GHz (1.15 % at 16 seeds, 1.44 % at 50). The ring's duty at ff_cold and 4.0 GHz is
+still over the plan's 1.5 %, and the spacing spreads 1.45 to 2.22 deg one sigma against the plan's 1.5. The
+trims are sized against 4 sigma of these figures (the design note on the quadrature buffer).
+
 ## Restart through power-down
 
 The nominal circuit is as it was, so the nominal ring at ff_cold still has its stable common-mode state. Every

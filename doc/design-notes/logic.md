@@ -24,7 +24,7 @@ The control logic is SystemVerilog in rtl/, one module a file, and runs on ref a
 | lock, ready | out | locked, and locked and calibrated |
 | band[3:0], ndiv[2:0], hold | out | band code, N minus 12, vctrl preset switch (high holds vctrl and clears the PFD) |
 | power_down | out | high stops the analog (ring, bias, pump and hold switch), see Power-down |
-| trim_90, trim_180, trim_270 [6:0] | out | delay trims, mid code 64 |
+| trim_90, trim_180, trim_270 [7:0] | out | delay trims, mid code 128 |
 | duty_0, duty_90, duty_180, duty_270 [2:0] | out | duty trims, mid code 4 |
 | det_sel[1:0], duty_sel[1:0], det_short, det_swap, det_offset[4:0], det_clk | out | detector mode, duty clock select, input short and swap, offset trim (mid code 16), decision clock |
 | fb, phase_ok, det_out | in | divided clock, lock sampler, detector decision |
@@ -80,11 +80,11 @@ Each search is a successive approximation with one comparator decision per bit. 
 |---|---|---|---|---|---|---|
 | comparator offset | 00 | det_short | 5 | 1 | plus side above the trip point | up |
 | duty of clk0, clk90, clk180, clk270 | 11 | duty_sel 0 to 3 | 3 each | 2 | duty above 50 % | down |
-| clk90 against clk0 | 00 | | 7 | 2 | clk90 late | down |
-| clk270 against clk0 | 01 | | 7 | 2 | clk270 early | up |
-| clk180 between clk90 and clk270 | 10 | | 7 | 2 | clk180 late | down |
+| clk180 half a period after clk0 | 10 | | 8 | 2 | clk180 late | down |
+| clk90 midway between clk0 and clk180 | 00 | | 8 | 2 | clk90 late | down |
+| clk270 midway between clk180 and clk0 | 01 | | 8 | 2 | clk270 late | down |
 
-The second pass runs with det_swap high, which inverts every decision, so the logic inverts it back. The rounded mean of the two passes is kept, which cancels what is left of the comparator offset after the offset search. The offset search runs once, since with the inputs shorted the swap changes nothing.
+The detector reads rising edges only, so a phase search cannot compare one spacing with a quarter period. clk180 is therefore set first against half a period, and clk90 and clk270 are each centred between their neighbours after it. The second pass runs with det_swap high, which chops the detector at its gate inputs and inverts every decision, so the logic inverts it back. The rounded mean of the two passes is kept, which cancels the offsets of the detector's gates, averagers and comparator. The offset search runs once, since with the inputs shorted the swap changes nothing. The delay trims have eight bits since the trims were sized to the spread of the matched clock path, and each added bit costs 6 decisions, 0.22 us of the lock time.
 
 A search whose every decision went up ends at its top code, and that code was itself the last trial, so the comparator is known to be one-sided there. A search that ends at code 0 has not tried 0, so one more decision is made there. Either case stops the calibration with calibration failed, keeps the range-end code and leaves lock asserted, and ready stays low.
 
@@ -100,14 +100,14 @@ With det_sel = 11 the detector compares the average of the clock picked by duty_
 | 1 | divider | N, 12 to 16 | 16 | read, write. Another value is refused, sets bad write and keeps N. An accepted write restarts the sequence in any state |
 | 2 | status | 0 lock, 1 loss of lock (sticky), 2 search failed, 3 calibration done, 4 calibration failed, 5 bad write (sticky), 6 ready | 0x00 | read. Writing 1 clears bits 1 and 5 |
 | 3 | band | band in use. A write sets the forced band | 8 | read, write |
-| 4, 5, 6 | trim_90, trim_180, trim_270 | trim in use. A write sets the forced trim | 64 | read, write |
+| 4, 5, 6 | trim_90, trim_180, trim_270 | trim in use, 8 bits. A write sets the forced trim | 128 | read, write |
 | 7 | offset | det_offset in use | 16 | read |
 
 With band override the search is skipped and the forced band is released directly, and a lock timeout then reports search failed. With trim override the forced delay trims drive the buffers, the calibration is skipped and ready follows lock. Search failed, calibration done and calibration failed clear when the sequence restarts.
 
 ## Reset
 
-Every flop has an asynchronous reset. det_clk, hold, power_down, lock and the count window come straight from flops, because a decode of several state bits can glitch, and a glitch on det_clk makes a decision while one on the window reaches another clock domain. ready is the AND of lock and a flop that follows it, which cannot glitch either. The fb-domain flops take the reset that is released on ref, which is safe because the count window is low for several cycles after release. Outputs after reset: hold 0, power_down 1, band 8, N 16 (ndiv 4), trims 64, duty 4, det_offset 16, and all else 0.
+Every flop has an asynchronous reset. det_clk, hold, power_down, lock and the count window come straight from flops, because a decode of several state bits can glitch, and a glitch on det_clk makes a decision while one on the window reaches another clock domain. ready is the AND of lock and a flop that follows it, which cannot glitch either. The fb-domain flops take the reset that is released on ref, which is safe because the count window is low for several cycles after release. Outputs after reset: hold 0, power_down 1, band 8, N 16 (ndiv 4), trims 128, duty 4, det_offset 16, and all else 0.
 
 ## Lint and synthesis
 
@@ -123,18 +123,18 @@ The typical plant has bands from 2.38 to 5.72 GHz with Kvco from 10.7 GHz/V (ban
 |---|---|---|
 | clk90, clk180, clk270 rising-edge errors | +1.2, -0.9, +0.7 ps | about one sigma of the planned 1.5 degree spread |
 | duty errors of clk0 to clk270 | +0.6, -0.4, +0.3, -0.7 % | a draw of the same size |
-| delay trim step | 0.070 ps | quadrature buffer note, tt |
-| duty trim step | 1.3 ps on the falling edge | quadrature buffer note, about 1.9 % over 4 codes |
-| detector gain | 8.05 mV a degree, 14 mV per % of duty | detector note, tt |
-| systematic offset, modes 00, 01, 10 | 0.44, 0.29, -0.08 degrees | detector note, tt |
+| delay trim step | 0.085 ps | quadrature buffer note, tt at 4 GHz, in place |
+| duty trim step | 10 ps on the falling edge | quadrature buffer note, tt at 4 GHz, in place |
+| detector gain | 3.9 mV a degree of the moved clock, 14 mV per % of duty | detector note, tt |
+| detector's own offset, modes 00, 01, 10 | 1.1, -0.8, 1.4 degrees, the same in both passes | about the per-pass spread of the detector bench's seeds |
 | comparator offset | 10 mV (63 mV in the 3 sigma cases) | design review, 21 mV sigma |
 | offset trim | 5.2 mV a code (mean over the range), trip point 0 between codes 15 and 16 | detector note, tt |
 
-Results of `make lint synth logic` with the plant's Kvco at the model bench's measured range and the hold cases, on the merge of both (RTL simulation, model plant, 21 of 21 cases, 14 s). The outside-bands and hold-after-failure cases scale every band by 0.45, because with that plant band 0 runs on to 8.4 GHz at the rail and half of it still reaches 4 GHz:
+The plant scores the rising-edge spacings, as the serializer and the detector's gates see them, and its detector chops at the gate inputs, so its own offsets keep their sign while the signal inverts. Results of `make lint synth logic` with the plant's Kvco at the model bench's measured range and the hold cases (RTL simulation, model plant, 22 of 22 cases, on a4e30f3 with these defaults). The outside-bands and hold-after-failure cases scale every band by 0.45, because with that plant band 0 runs on to 8.4 GHz at the rail and half of it still reaches 4 GHz:
 
 | Case | Result | Figures |
 |---|---|---|
-| channel N = 12, 13, 14, 15, 16 | pass | lock time 4.312, 4.312, 4.280, 4.284, 4.356 us, quadrature after trim 0.46 to 0.52 degree, duty 0.18 to 0.25 % |
+| channel N = 12, 13, 14, 15, 16 | pass | lock time 4.528, 4.528, 4.496, 4.500, 4.572 us, quadrature after trim 0.03 to 0.11 degree, duty 2.7 to 3.7 % (one duty code is 4 %) |
 | target at a band edge (narrow bands, channel at the top of band 6) | pass | band 5 chosen, 4.46 us |
 | target outside every band | pass | search failed read by 3.71 us (status polled every 0.4 us), no lock, hold low and power_down high |
 | 3 % frequency error | pass | no lock, search failed |
@@ -143,7 +143,7 @@ Results of `make lint synth logic` with the plant's Kvco at the model bench's me
 | bad write (N = 11, 17, 0, 255) | pass | N kept, bad write set and cleared, no restart |
 | write of N during calibration | pass | restart, trims at mid, ready again on N = 13 |
 | comparator offset +63 mV and -63 mV | pass | offset codes 27 and 3 |
-| trim at its range end (clk90 7 ps late) | pass | calibration failed, trim_90 at 0, lock held, ready low |
+| trim at its range end (clk90 a fifth beyond the trim's reach below mid code) | pass | calibration failed, trim_90 at 0, lock held, ready low |
 | reset in every state | pass | bias, search, count, read, forced-band preset, acquisition, calibration, ready, lost and search failed |
 | band and trim overrides | pass | |
 | band step after a lock timeout | pass | band 2 cannot reach 4.0 GHz, band 1 locks, 6.72 us |
@@ -151,7 +151,7 @@ Results of `make lint synth logic` with the plant's Kvco at the model bench's me
 | hold after a failure | pass | hold low and power_down high over 100 cycles in search failed, and a write of N powers up and holds again |
 | hold on a retry | pass | hold low for 540 cycles from the release (timeout and retry count), high for exactly the 32-cycle preset on band 1, then released, with power_down low throughout, and lock on band 1 |
 
-The lock time splits into 0.13 us of bias, 0.70 us of search, 0.61 us of neighbour check, 0.28 to 0.36 us of acquisition and lock detect, and 2.56 us of calibration, so at least 0.64 us is left against the 5 us limit. The lock times differ from the earlier run by up to 0.07 us because the plant's ring now stands still until the bias step, so fb starts from another phase at the release. Reset from an all-unknown start leaves no output unknown. The bench took 14 s on this run and 45 to 55 s before on a loaded machine (8 cores, load 8), most of it Python start-up in the simulator.
+The lock time splits into 0.13 us of bias, 0.70 us of search, 0.61 us of neighbour check, 0.28 to 0.36 us of acquisition and lock detect, and 2.78 us of calibration, so at least 0.43 us is left against the 5 us limit. The eighth delay bit added 0.22 us to every channel (4.312 to 4.356 us with seven bits); the time came out of the margin the measured acquisition leaves, which is 0.28 to 0.36 us against the plan's 1.0 us. The lock times differ from the earlier run by up to 0.07 us because the plant's ring now stands still until the bias step, so fb starts from another phase at the release. Reset from an all-unknown start leaves no output unknown. The bench took 14 s on this run and 45 to 55 s before on a loaded machine (8 cores, load 8), most of it Python start-up in the simulator.
 
 `cinchquad.logicsim.lock_time_us(plant, ndiv)` runs the same bench from enable to ready on one channel and returns the time in us. It fails when ready does not come within 5000 cycles (20 us). One call takes 20 to 30 s on a loaded machine.
 

@@ -5,13 +5,14 @@ and each must turn a passing item into a failing one. Every fault is a patch und
 lines say that it is a deliberate test bug, and none is a switch in the product. Each is aimed at the shortest
 run that catches it, because a fault named by its row reruns that row's bench at every corner.
 
-Figures are from the faults check of the clean-clone CI run of d2f0d2c: the pump's and the ring's on the
-schematic, the logic's in RTL simulation and the layout's from the routed layout of the logic.
+Figures are from the faults check of the clean-clone CI run of d2f0d2c: the pump's on the schematic, the logic's
+in RTL simulation and the layout's from the routed layout of the logic. The ring fault's figures are from
+`ring_check.py` run by hand on a copy of 5619131 with the patch applied (schematic).
 
 | Fault | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
 | pump_resistor_unit | the degeneration resistor under the pump's iref diode written as 5 Ohm instead of 5 kOhm | `benches/blocks/pump_check.py --corner tt`, which holds the held Icp of codes 0, 7 and 15 within 10 % of (14 + code) x 5 uA | Icp 24.4, 36.5 and 50.4 uA, 65 % low |
-| ring_starve_count | the ring stage's NMOS starve arrays drawn at 48 instances instead of 96 | range_high on the ring bench, every corner | 3.665, 4.391 and 3.160 GHz at tt, ss_hot and ff_cold against 4.0 (5.377, 5.923 and 5.140 without it) |
+| ring_starve_count | the ring stage's NMOS starve arrays drawn at 48 instances instead of 96 | `benches/blocks/ring_check.py --corner tt`, which holds the duty of ph0, ph2, ph4 and ph6 within 3 % of 50 at the nominal part's 4 GHz point | duty 55.9 % on every even node (49.6 % without it), ring at 2.667 GHz against 3.919 |
 | band_search_inverted | the band search's comparison of the count with its window inverted | logic_failures on the logic bench | 11 of 22 cases fail |
 | route_iterations | a quick-trial setting, DETAILED_ROUTE_END_ITERATION = 1, left in the flow's configuration | flow_violations on the flow bench | 22 end-of-line spacing violations on M2 |
 
@@ -37,8 +38,17 @@ the 10 % check but would not take a model row out of its limit, so the resistor'
 The replica in the bias keeps its full count, so the bias sets vnb for 96 instances a stage side and the ring's
 falling edges run on half of it. The ring still starts from the supply ramp with its eight phases in order,
 and every band slows. In the faults check of the clean-clone CI run of d2f0d2c (schematic) band 0 reached 3.665,
-4.391 and 3.160 GHz at 0.45 V at tt, ss_hot and ff_cold, so range_high fails at tt and ff_cold, while range_low
-and band_overlap are still met.
+4.391 and 3.160 GHz at 0.45 V at tt, ss_hot and ff_cold, so range_high failed at tt and ff_cold, while range_low
+and band_overlap were still met.
+
+That catch reran the ring bench at every corner, two corners at a time, after the spec benches, and took 10.0
+of the faults' 10.1 minutes. The fault is now caught by the ring's balance instead. The replica bias sets the
+pull-up and pull-down starve currents alike, so a balanced stage keeps each node near 50 % duty (49.6 %, 49.9 %
+and 49.5 % at tt, ss_hot and ff_cold on 5619131 without the fault), and a stage whose groups differ from their
+replica moves every node's duty. `benches/blocks/ring_check.py --corner tt` runs the ring with its IP loads once
+at the nominal part's 4 GHz point (band 1, 0.3293 V) for about 16 s and fails at more than 3 % from 50. With
+the fault each even node sits at 55.9 % and the ring runs at 2.667 GHz against 3.919. The range rows still move
+as above, but they are no longer what the faults check runs.
 
 ## The logic fault
 

@@ -63,9 +63,28 @@ The duty capacitors hang on gn in the same way (effective 6.2, 12.4 and 24.8 fF,
 | Largest rising edge move over the duty codes (ps) | -1.10 | -1.71 | -2.12 | -46.2 | +1.49 | -0.44 |
 | Bench run time, both targets (minutes) | 6.66 | | 6.14 | | 7.55 | |
 
-The delay trim covers ±7.7 ps at ff_cold and 4 GHz against 6.6 ps for 4 sigma of the provisional spacing spread, a little short of the ±8 ps we designed for. Its largest carry step is 0.21 ps at ss_hot. The duty trim reaches 24.2 ps above mid code at ff_cold and 4 GHz, against 20.6 ps for 4 sigma, and its range grows 2.1 times from ff_cold to ss_hot. The carry steps measured in place scatter by a few hundredths of a ps from run to run, so they sit above the mean step at every corner.
+The carry steps measured in place scatter by a few hundredths of a ps from run to run, so they sit above the mean step at every corner. The largest is 0.21 ps at ss_hot and 3.0 GHz, against 0.25 ps.
 
-At ss_hot and 4 GHz the duty trim fails at codes 6 and 7. gn reaches the driver's threshold only just before inner resets it, out does not fall fully, and the next rising edge comes 46 ps early (step of 56 ps from code 6 to 7). Codes 0 to 5 work there, and they cover 4 sigma of the duty spread at ss_hot (6.6 ps) many times over. See the open problems below.
+## Against the spread
+
+The trims are sized against 4 sigma of the clocks' spread over 50 seeds (the quadrature half of `make seeds` on
+32f9942, the design note on matching by instance count), taken in ps at the target where it is larger. Those
+cells still had the previous buffer, so the spread carries its share (1.15 to 1.40 deg of spacing and 0.35 to
+0.45 % of duty one sigma). The smaller reach from mid code over both targets, from the table above:
+
+| Corner | Spacing sigma, 3.0 / 4.0 GHz | 4 sigma | Delay trim reach | Duty sigma, 3.0 / 4.0 GHz | 4 sigma | Duty trim reach |
+|---|---|---|---|---|---|---|
+| tt | 1.613 / 1.899 deg | 5.98 ps | 8.81 ps | 0.803 / 1.437 % | 14.4 ps | 33.8 ps |
+| ss_hot | 1.452 / 1.657 deg | 5.38 ps | 8.40 ps | 0.593 / 0.752 % | 7.9 ps | 40.5 ps |
+| ff_cold | 1.902 / 2.222 deg | 7.05 ps | 7.71 ps | 1.081 / 2.268 % | 22.7 ps | 23.1 ps |
+
+Both trims cover 4 sigma at every corner, with the least margin at ff_cold (9 % on the delay trim, 2 % on the
+duty trim). The duty figures leave out the spread's mean, which is within 1.2 % at every corner and target, and
+the new buffer's own duty at mid code, which the duty search removes as it does any other offset. Each of these
+is a row of the sign-off (trim_delay_range and trim_duty_range at each corner, trim_delay_step and
+trim_duty_steps), measured by `benches/trims.py` in CI.
+
+At ss_hot and 4 GHz the duty trim fails at codes 6 and 7. gn reaches the driver's threshold only just before inner resets it, out does not fall fully, and the next rising edge comes 46 ps early (step of 56 ps from code 6 to 7). Codes 0 to 5 work there, and they cover 4 sigma of the duty spread at ss_hot (7.9 ps over 50 seeds) many times over, but the step from code 6 to 7 makes the steps' ratio 4.1 against 2 there. See the open problems below.
 
 ## Power and supply
 
@@ -89,6 +108,6 @@ The rising edge now passes two RC edges (inner and gp), and the devices that sen
 
 - At ss_hot and 4 GHz, duty codes 6 and 7 do not work (above). The duty steps grow with the RC corner, while the range needed at ss_hot is small, so the top codes ask gn for more delay than half a period allows. Candidates are a smaller fixed delay on gn, stronger regeneration, or lower resistors with the capacitors to match. A block-deck variant with 2 kΩ into inner (0.078 fF LSB) and a 5.6 fF duty unit brought the early rising edge at code 7 down to 7.9 ps, but it doubled the falling-edge move of the delay trim, so it was not taken.
 - The delay trim moves the falling edge against the rising edge by up to 6.0 ps over its range at ss_hot and 4 GHz (the previous cell moved it by 2.5 ps). inner does not settle at ss_hot and 4 GHz, and stages A and B sense it at different levels. Because the calibration sets the duty first, a delay trim near an end code shifts the duty again by up to about 3 ps at ss_hot.
-- The delay trim covers ±7.7 ps at ff_cold and 4 GHz, short of the ±8 ps we aimed at, though above 4 sigma of the provisional spread.
+- The delay trim covers ±7.7 ps at ff_cold and 4 GHz, short of the ±8 ps we aimed at, though above 4 sigma of the 50-seed spread (7.05 ps).
 - The buffers' share of the spacing and duty error has not been measured on these sizes (see Mismatch). `benches/blocks/qbuf_char.py` has been moved to eight delay bits and the new duty checks, but it has not been run on this cell.
-- The sign-off file has no trims bench yet, so `signoff sim signoff/cinch_quad.toml trims` and `make trims` cannot run until one is added. The figures above come from `benches/trims.py` run directly under each corner's settings (`cinchquad.corners.at_corner`).
+- The figures above come from `benches/trims.py` run directly under each corner's settings (`cinchquad.corners.at_corner`). The sign-off now has the trims bench, and CI's figures are in the README.

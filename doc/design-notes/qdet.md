@@ -25,9 +25,9 @@ short = 1 joins the two averager outputs through a transmission gate for the off
 
 ## Clock paths
 
-Every clock drives one splitter and one leg of the duty mux, and the splitter drives one tristate leg into each of the four gate inputs. The legs are static loads, so each clock pin sees the same load in every mode and swap state, 22 fins (the splitter's 16 NMOS and 4 PMOS and the duty leg's two) against 12 on the XOR detector. A rising clock edge reaches a gate input through three devices that matter: the splitter's first NMOS, its second-stage PMOS and the data NMOS of the enabled leg. The opposite devices carry only the falling edge, which the gates ignore, so they are small. Every matching device is an array of nfin=1 instances.
+Every clock drives one splitter and one leg of the duty mux, and the splitter drives one tristate leg into each of the four gate inputs. The legs are static loads, so each clock pin sees the same load in every mode and swap state, 82 fins (the splitter's first stage of 40 NMOS and 40 PMOS and the duty leg's two) against 12 on the XOR detector. A rising clock edge reaches a gate input through the splitter's first stage, its second-stage PMOS and the data NMOS of the enabled leg. Every matching device is an array of nfin=1 instances.
 
-Each group was sized from its sensitivity, found by shifting the group's threshold in a small deck of one clock path at tt (a splitter, five legs and a gate input load, driven by a 12 ps edge into 20 fF). The one-sigma spread of a group is its sensitivity times 15 mV / sqrt(N).
+The first stage is balanced, so it switches near mid-swing, where the pin's edge is steepest and where the bench takes the 0.5 vdd crossing. The first design had 16 NMOS and 4 PMOS there, which switches near the NMOS threshold, low on the buffers' edge (32 ps from 20 to 80 % at tt), and the detector bench found that group alone made the spread of the chopped null (below). Each group was first sized from its sensitivity, found by shifting the group's threshold in a small deck of one clock path at tt (a splitter, five legs and a gate input load, driven by a 12 ps edge into 20 fF). The one-sigma spread of a group is its sensitivity times 15 mV / sqrt(N). The 12 ps edge made these estimates about three times too small for the first stage.
 
 | Group | Instances | Sensitivity (fs/mV) | One sigma (fs) |
 |---|---|---|---|
@@ -38,11 +38,11 @@ Each group was sized from its sensitivity, found by shifting the group's thresho
 | Others (first-stage PMOS, second-stage NMOS, leg PMOS) | 4, 8, 4 + 4 | 0.3 to 0.7 | 2 to 3 each |
 | Whole path from one clock pin to one gate input | | | 72 |
 
-The first stage dominates because its input is the slow clock pin. More instances there would load the quadrature buffers further, so 16 was taken as the limit. A splitter's spread acts like an error of its clock, while a leg's spread enters once in each pass and is halved by the mean. The null of a pair mode then carries about 80 fs one sigma of the middle clock, 0.12 degree at 4 GHz, and mode 10 about 95 fs. These are estimates from the sensitivities and have not been checked with seeds.
+The first stage dominates because its input is the slow clock pin. A splitter's spread acts like an error of its clock, while a leg's spread enters once in each pass and is halved by the mean. The estimate from the table was 80 fs one sigma of the middle clock in a pair mode, 0.12 degree at 4 GHz, and about 95 fs in mode 10. The detector bench measured about three times that (below).
 
 Each leg has its own pair of enable inverters. The decoder's enable nets first went to two legs each, and a static net driven by a minimum inverter bounces when the legs it drives switch. The clock driving two legs in a pair mode then arrived 0.9 ps late. The mode decode itself only sets static levels, so its mismatch moves no edge, and it uses minimum devices.
 
-The detector has 1305 transistors, 435 once parallel instances are merged: 304 in the splitters, 640 in the gate legs, 64 in their enable inverters, 30 in the duty mux, its inverters and swap gates, 104 in the two gates and their output stages, 2 in the short switch, 17 in the comparator, 10 in the offset banks and 10 in their inverters, 8 in the decision latch and 116 in the mode, enable and duty decoders.
+The detector has 1545 transistors, 435 once parallel instances are merged: 544 in the splitters, 640 in the gate legs, 64 in their enable inverters, 30 in the duty mux, its inverters and swap gates, 104 in the two gates and their output stages, 2 in the short switch, 17 in the comparator, 10 in the offset banks and 10 in their inverters, 8 in the decision latch and 116 in the mode, enable and duty decoders.
 
 ## Gates
 
@@ -52,11 +52,13 @@ The latch output reaches the averager through a NAND mux that also carries the d
 
 ## Averager and comparator
 
-Each averager is 30 kOhm, 70 fF, 350 kOhm, 7.5 fF. The first resistor is about ten times the output stage's resistance (nfin=4). The averager must settle to 0.1 degree in 8 reference cycles (32 ns) after a step of the whole delay trim range. The figure used here is 25 degrees, a little above the capacitor trim's 22.6 degrees at ss_hot and 4 GHz. The residual scales with the step, so an RC trim of +-8 ps at ff_cold, about twice that at ss_hot (46 degrees), would leave about 0.1 degree. Its ripple, as the comparator samples it at a fixed phase, does not cancel in the chop mean, because the two passes' waveforms differ.
+Each averager is 30 kOhm, 70 fF, 350 kOhm, 7.5 fF, 100 kOhm, 10 fF. The first resistor is about ten times the output stage's resistance (nfin=4). The averager must settle to 0.1 degree in 8 reference cycles (32 ns) after a step of the whole delay trim range. The figure used here is 25 degrees, a little above the capacitor trim's 22.6 degrees at ss_hot and 4 GHz. The residual scales with the step, so an RC trim of +-8 ps at ff_cold, about twice that at ss_hot (46 degrees), would leave about 0.1 degree. Its ripple, as the comparator samples it at a fixed phase, does not cancel in the chop mean, because the two passes' waveforms differ.
 
 These two needs conflict. A ladder of two RC sections has poles that split by the load of the second capacitor on the first resistor, so for a given slow pole it rejects most ripple when the first capacitor is large and the second small. A search over the four values, with the slow pole limited by the settling figure at ss_hot (rscale and cscale of 1.15 stretch both poles by 1.32), found no passive two-pole averager that gives less than 0.09 degree of ripple in mode 10 at 3 GHz, even with the residual allowed to reach 0.08 degree. The chosen values have poles at 1.7 and 3.3 ns at tt. With the output stage's resistance added to the first resistor, the linear model leaves 0.045 degree of a 25 degree step after 32 ns at ss_hot, and the bench measured 0.052. Mode 10 ripple is twice that of the pair modes, because its two gate outputs are complementary square waves.
 
 The 7.5 fF second capacitor is small against the 40 fF used before, and the comparator's kickback is larger. The kickback is common to both sides and ends with the decision.
+
+The two sections alone left 0.12 degree of mode 10 ripple at tt and 3 GHz and 0.23 degree at ff_cold, which the chop does not cancel, so a third section of 100 kOhm and 10 fF (1 ns) follows them into the comparator. It passes about a twentieth of the ripple at 3 GHz, by the linear model, and adds about 1 ns to the settling. The ripple and the settling have not been measured again with it.
 
 The comparator is unchanged: the input pair is 4 x nmos_lvt nfin=2, L=40n on each side, with the latch, precharge and decision latch as before. The swap switches at its inputs are gone, since the chop now sits at the gate inputs.
 
