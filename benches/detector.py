@@ -55,7 +55,7 @@ STEP_CODES = 16
 # cycles. The mode pins switch between the rising edges of clk180 and clk270, every gate input then
 # takes at least one edge of its new clock, and the cycle from the second clk0 edge after the switch
 # is read. A window of two cycles read a latch whose reset edge came during the switch, still set.
-LEAD = 3.5e-9
+LEAD = 5e-9
 GUARD_CYCLES = 1
 WINDOW_CYCLES = 3
 SWITCH_PHASE = 0.55
@@ -63,8 +63,13 @@ SETTLED_SPREAD = 5e-4
 EDGE = 20e-12
 
 # With the detector on the pins, trap stopped every seed's deck at 2 ps within 2.5 ns and gear
-# within 6 ns; gear at 1.5 ps runs through.
+# within 6 ns; gear at 1.5 ps runs through at tt and ss_hot, and ff_cold needs 1 ps.
+STEPS = {"ff": "1p"}
 STEP = "1.5p"
+
+
+def max_step():
+    return STEPS.get(spice.corner_value_text("process", "tt"), STEP)
 
 
 def windows(conditions=True):
@@ -230,7 +235,7 @@ def deck(netlist, seed, window_list, total, edge0, period, bias, two_degrees, co
     saves = [f"v({clock})" for clock in CLOCKS] + [f"v(xdetector.{node})" for node in AVERAGER_INPUTS]
     vectors = " ".join(saves)
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items()),
-              ".option method=gear", f".tran {STEP} {stop:.6e} uic", f".save {vectors}",
+              ".option method=gear", f".tran {max_step()} {stop:.6e} uic", f".save {vectors}",
               ".control", "run", f"wrdata {data_file} {vectors}", "quit", ".endc", ".end", ""]
     return spice.with_mismatch("\n".join(lines), seed, sigma=0.0), stop
 
@@ -374,8 +379,10 @@ def main(argv=None):
         except spice.SimulationError as error:
             if "Timestep too small" not in str(error):
                 raise
+            if max_step() == "1p":
+                raise
             print(f"note: {name} stopped on a collapsed time step, rerun at 1 ps")
-            spice.run(text.replace(f".tran {STEP} ", ".tran 1p "), directory, name)
+            spice.run(text.replace(f".tran {max_step()} ", ".tran 1p "), directory, name)
         return read_part(directory, name, stop, window_list, edge0, period, vdd)
 
     with ThreadPoolExecutor(max_workers=args.workers) as pool:

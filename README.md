@@ -104,21 +104,23 @@ seeds do not include it, and the mode rows are met there. The matching took the 
 50 (make seeds on b2ab277, the design note on the seed benches) to 0, 0 and 1, and the frequency spread from 9 to
 23 % to 1.5 to 4.1 %. Every seed reaches 3.0 and 4.0 GHz inside the window.
 
-The quadrature half of `make seeds` at 16 seeds on 3d61643 (schematic, merged decks), each seed retuned to
-3.0 and 4.0 GHz by the band search and vctrl, one sigma over the seeds and the four spacings or duties:
+The quadrature half of `make seeds` at 50 seeds on 32f9942 (schematic, merged decks), each seed retuned to
+3.0 and 4.0 GHz by the band search and vctrl, one sigma over the seeds and the four spacings or duties. Those
+cells carry the quadrature buffer of before its trims were resized:
 
-| Corner | Target | Spacing (deg): total, ring, buffers | Duty (%): total, ring, buffers |
-|---|---|---|---|
-| tt | 3.0 GHz | 1.61, 0.69, 1.19 | 0.67, 0.50, 0.28 |
-| tt | 4.0 GHz | 1.88, 0.78, 1.41 | 1.15, 0.94, 0.35 |
-| ss_hot | 3.0 GHz | 1.52, 0.55, 1.25 | 0.51, 0.33, 0.30 |
-| ss_hot | 4.0 GHz | 1.75, 0.58, 1.47 | 0.66, 0.46, 0.35 |
-| ff_cold | 3.0 GHz | 1.79, 0.95, 1.14 | 0.89, 0.76, 0.28 |
-| ff_cold | 4.0 GHz | 2.23, 1.28, 1.33 | 2.06, 1.93, 0.35 |
+| Corner | Target | Spacing (deg): total, ring, buffers | Duty (%): total, ring, buffers | worst spacing |
+|---|---|---|---|---|
+| tt | 3.0 GHz | 1.613, 0.787, 1.156 | 0.803, 0.581, 0.353 | 4.24 deg |
+| tt | 4.0 GHz | 1.899, 0.922, 1.353 | 1.437, 1.159, 0.448 | 4.95 deg |
+| ss_hot | 3.0 GHz | 1.452, 0.564, 1.198 | 0.593, 0.375, 0.365 | 4.17 deg |
+| ss_hot | 4.0 GHz | 1.657, 0.602, 1.396 | 0.752, 0.505, 0.424 | 4.80 deg |
+| ff_cold | 3.0 GHz | 1.902, 1.123, 1.152 | 1.081, 0.889, 0.354 | 4.49 deg |
+| ff_cold | 4.0 GHz | 2.222, 1.333, 1.327 | 2.268, 2.060, 0.438 | 5.71 deg |
 
-Before the matching, 8 seeds gave 7.7 to 18.0 deg and 4.8 to 10.0 % (3da80e9). Every share is inside the 1.5 deg
-and 1.5 % aim but the ring's duty at ff_cold and 4.0 GHz (1.93 %). The 50-seed quadrature half was not run
-(pending seeds_50).
+Every seed reached both targets at every corner. Before the matching, 8 seeds gave 7.7 to 18.0 deg and 4.8 to
+10.0 % (3da80e9). The spacing spreads 1.45 to 2.22 deg against the plan's 1.5, and the ring's duty at ff_cold and
+4.0 GHz (2.06 %) is over its 1.5 % aim. The trims are sized against 4 sigma of these figures at each corner
+(rows trim_delay_range and trim_duty_range, the design note on the quadrature buffer).
 
 Whether a merged deck gives the spread that every instance would was checked on cells regrouped to 16 instances
 a group, because every instance of the IP's own cells makes a ring run over a hundred times slower. Run with the

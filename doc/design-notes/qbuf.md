@@ -45,7 +45,7 @@ The delay grows a little less than linearly with the load, because inner does no
 
 ## Duty trim
 
-The duty capacitors hang on gn in the same way (effective 6.2, 12.4 and 24.8 fF, switches of 8, 16 and 32 fins). gn rises through R3, so each step adds the same R times C to the falling edge. The seven steps stay within 1.6 times of each other at every corner except ss_hot at 4 GHz (see the figures below). gp falls through R2 of the same value into 17.7 fF, which is about gn's load at mid code, so the rising and falling paths have equal delays at d = 4 at every corner, and the trim stays centred on the buffer's own duty. gn's reset device is strong and fast, so the capacitors on gn barely touch the rising edge.
+The duty capacitors hang on gn in the same way (effective 6.2, 12.4 and 24.8 fF, switches of 8, 16 and 32 fins). gn rises through R3, so each step adds the same R times C to the falling edge. The seven steps stay within 1.6 times of each other at every corner except ss_hot at 4 GHz (see the figures below). gp falls through R2 of the same value into 17.7 fF, which is about gn's load at mid code, so that the rising and falling paths have about equal delays at d = 4. In place they do not quite: at tt and 4 GHz the clocks sit at 54.5 % duty at mid code while the ring nodes sit at 49.6 % (the detector bench's deck and the ring check, by hand on b06cd29), so the falling path is about 11 ps the slower there. The duty search takes that out with about one code, and the cause was not traced. gn's reset device is strong and fast, so the capacitors on gn barely touch the rising edge.
 
 ## Figures measured in place
 

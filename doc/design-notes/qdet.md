@@ -97,6 +97,44 @@ The duty offset is the other figure out of line. The duty path reads every duty 
 
 The ripple of mode 10 is out of line too. The present averager passes about 0.12 degree at 3 GHz and tt in mode 10 and about 0.06 degree in the pair modes (0.091 and 0.048 measured on the earlier averager, times 1.3). At ff_cold, where rscale and cscale of 0.85 shorten both poles, it reads 0.23 degree in mode 10 and 0.12 in the pair modes at 3 GHz. Meeting 0.05 degree in mode 10 would need a third pole or more settling time than 8 reference cycles. Offset trim and mismatch over seeds were not run on this design. The comparator and its banks are unchanged, so the trim's steps should stay near those of the XOR detector (5.2 mV at tt, now 1.3 degree at the halved gain, which the chop removes from the mean).
 
+## Over seeds, through the buffers
+
+`benches/detector.py` (the detector bench) runs the detector on the clk pins of the nominal ring and buffers at
+the nominal part's 4 GHz point, with 15 mV on the detector's own devices alone, so the clocks sit at the nominal
+part's quadrature. Each of seeds 1 to 8 is one deck: the ring from its bias's operating point, the four buffers
+with their 20 fF and next stage, and one detector, run with gear at 1.5 ps (1 ps at ff_cold), because trap
+stopped these decks within a few nanoseconds. The mode pins switch every three clk0 cycles, between the rising
+edges of clk180 and clk270, so every gate input takes an edge of its new clock before the cycle that is read.
+In that cycle the bench takes the true offset of the mode's own clock from the rising edges at the pins (0.5
+vdd) and the detector's reading from the mean of its two averager inputs. The averagers are linear, so their
+settled difference is that mean difference, and the bench does not wait for them. The null of a pass is where
+the reading would balance, and the chopped null is the mean of the two passes. Seeds 1 and 2 also run with
+clk90, clk180 and clk270 moved by their delay trims 2 degrees late with one duty code more, and 2 degrees early
+with one code less (the duty code moves the duty by about 4.6 and 4.5 % at tt, from 54.5 % at mid code). The comparator's decisions are not
+simulated, and its offset, like the averagers', is past the chop.
+
+On the cells of b06cd29 at tt (run by hand, schematic), the per-pass nulls spread 0.92 degree one sigma and reach
+2.33 degrees, and the chopped nulls spread 0.35 degree over 8 seeds, three modes and the three conditions, with a
+worst of -0.75 degree (seed 1, mode 10, early clocks). Mode 10 sits at -0.35 degree on average and the pair modes
+near zero. The moved and widened clocks move a seed's null by at most 0.27 degree. CI's figures at every corner are
+in the README.
+
+The spread came from the splitters. On seeds 1 to 6 at tt, with mismatch on one group at a time, the splitters
+alone gave the chopped nulls of the whole detector to within 0.1 degree, their first-stage NMOS alone nearly as
+much, and the legs and enables alone, like the gates, averagers and comparator alone, moved no seed by more than
+0.1 degree from the nominal detector's -0.32, -0.14 and -0.02 degree in modes 10, 00 and 01. That nominal offset
+is ahead of the chop too, since the chop cancels what lies past it, and its cause has not been found. Three
+attempts on the splitters are recorded:
+
+| Splitter first stage | Worst chopped null at tt | Spread of the chopped nulls |
+|---|---|---|
+| 16 NMOS, 4 PMOS, eight detectors sharing the pins | 1.23 deg | 0.46 deg |
+| 64 NMOS, 4 PMOS, one detector a deck | 1.01 deg | 0.42 deg |
+| 40 NMOS, 40 PMOS, one detector a deck | 0.75 deg | 0.35 deg |
+
+The first was an early form of the bench in which eight detectors hung on one ring's pins, which slowed the edges,
+so it overstates. The row asks for 0.5 degree, so it stays open.
+
 ## Problems found and fixed
 
 - The enable nets of the first schematic each drove the legs of one clock into two gate inputs. In pair mode the middle clock drives two legs at once, and the enable net's bounce made its edges 0.9 ps late (about 1.2 degrees at 4 GHz, the same in both passes). A pair of enable inverters in every leg brought the spread of the four paths at the gate inputs to 0.04 ps.
