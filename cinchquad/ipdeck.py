@@ -23,6 +23,16 @@ STEP = "2p"
 FF_STEP = "1.5p"
 
 
+WHOLE_IP_STEP = "1.5p"
+
+
+def spice_seconds(text):
+    """A step written as ngspice writes it (2p, 1.5p) in seconds."""
+    if not text.endswith("p"):
+        raise ValueError(f"step {text} is not in ps")
+    return float(text[:-1]) * 1e-12
+
+
 def default_step():
     return FF_STEP if spice.corner_value_text("process", "tt") == "ff" else STEP
 
@@ -145,7 +155,13 @@ def ip_deck(title, band, ndiv, tstop, ref_edges=(), vctrl=None, release=None, ic
     # The operating point of the whole IP does not converge (at ff, -40 C it
     # gives NaN), so every run starts with uic from the given node voltages,
     # supply and bias included (start_state), and every other node at zero.
-    lines += [".option method=trap", f".tran {tstep or default_step()} {tstop:.6e} uic"]
+    # With the detector in the deck, trap stops the run within a nanosecond at
+    # 2 ps at tt, so the whole IP runs with gear at 1.5 ps at most.
+    method, step = "trap", tstep or default_step()
+    if top == "cinch_quad":
+        method = "gear"
+        step = step if spice_seconds(step) <= spice_seconds(WHOLE_IP_STEP) else WHOLE_IP_STEP
+    lines += [f".option method={method}", f".tran {step} {tstop:.6e} uic"]
     return "\n".join(lines + run_control(saves, release, data_file))
 
 
