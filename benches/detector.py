@@ -359,10 +359,10 @@ def main(argv=None):
     bias = ipdeck.bias_state(directory, vctrl)
     period, step, edge0 = step_run(directory, corner, bias)
     two_degrees = 2.0 / step
-    print(f"detector.band = {band}")
-    print(f"detector.vctrl_v = {vctrl:.4f}")
-    print(f"detector.frequency_ghz = {1 / period / 1e9:.4f}")
-    print(f"detector.trim_step_deg = {step:.5f}")
+    print(f"band = {band}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"frequency_ghz = {1 / period / 1e9:.4f}")
+    print(f"trim_step_deg = {step:.5f}")
     if not FREQUENCY_RANGE[0] <= 1 / period <= FREQUENCY_RANGE[1]:
         raise MeasureError(f"the nominal part runs at {1 / period / 1e9:.3f} GHz at band {band}, {vctrl} V, "
                            f"outside {FREQUENCY_RANGE[0] / 1e9:g} to {FREQUENCY_RANGE[1] / 1e9:g} GHz")
@@ -392,37 +392,37 @@ def main(argv=None):
     first_part = results[0]
     for record in first_part:
         if record["mode"] != "11":
-            print(f"detector.{record['window']}.true_deg = {record['true']:.4f}")
+            print(f"{record['window']}.true_deg = {record['true']:.4f}")
     for block in CONDITIONS:
         record = next(record for record in first_part if record["condition"] == block)
         for clock, duty in record["duties"].items():
-            print(f"detector.{block}.{clock}_duty_pct = {duty:.3f}")
+            print(f"{block}.{clock}_duty_pct = {duty:.3f}")
 
     phase = [record for record in records if record["mode"] != "11"]
     nulls = residuals(phase)
     duty_nulls = residuals([record for record in records if record["mode"] == "11"])
     for (name, mode, condition), value in sorted(nulls.items()):
-        print(f"detector.{name}.mode{mode}.{condition}.null_deg = {value['null']:.4f}")
-        print(f"detector.{name}.mode{mode}.{condition}.direct_deg = {value['direct']:.4f}")
-        print(f"detector.{name}.mode{mode}.{condition}.chopped_deg = {value['chopped']:.4f}")
+        print(f"{name}.mode{mode}.{condition}.null_deg = {value['null']:.4f}")
+        print(f"{name}.mode{mode}.{condition}.direct_deg = {value['direct']:.4f}")
+        print(f"{name}.mode{mode}.{condition}.chopped_deg = {value['chopped']:.4f}")
     for (name, mode, condition), value in sorted(duty_nulls.items()):
-        print(f"detector.{name}.duty_{condition}.null_pct = {value['null']:.4f}")
-        print(f"detector.{name}.duty_{condition}.direct_pct = {value['direct']:.4f}")
+        print(f"{name}.duty_{condition}.null_pct = {value['null']:.4f}")
+        print(f"{name}.duty_{condition}.direct_pct = {value['direct']:.4f}")
     values = {key: value["null"] for key, value in nulls.items()}
     passes = [value[which] for value in nulls.values() for which in ("direct", "chopped")]
     worst = max(values, key=lambda key: abs(values[key]))
-    print(f"detector.residual_deg = {abs(values[worst]):.4f}")
-    print(f"detector.residual_mean_deg = {np.mean(list(values.values())):.4f}")
-    print(f"detector.residual_sigma_deg = {np.std(list(values.values()), ddof=1):.4f}")
+    print(f"residual_deg = {abs(values[worst]):.4f}")
+    print(f"residual_mean_deg = {np.mean(list(values.values())):.4f}")
+    print(f"residual_sigma_deg = {np.std(list(values.values()), ddof=1):.4f}")
     print(f"note: worst residual {values[worst]:+.4f} deg, {worst[0]}, mode {worst[1]}, {worst[2]}")
-    print(f"detector.pass_sigma_deg = {np.std(passes, ddof=1):.4f}")
-    print(f"detector.pass_worst_deg = {max(abs(value) for value in passes):.4f}")
+    print(f"pass_sigma_deg = {np.std(passes, ddof=1):.4f}")
+    print(f"pass_worst_deg = {max(abs(value) for value in passes):.4f}")
     for mode in MODES:
         moves = [values[key] - values[(key[0], mode, "quadrature")]
                  for key in values if key[1] == mode and key[2] != "quadrature"]
-        print(f"detector.mode{mode}.condition_move_deg = {max(abs(value) for value in moves):.4f}")
-    print(f"detector.duty_residual_pct = {max(abs(value['null']) for value in duty_nulls.values()):.4f}")
-    print(f"detector.minutes = {(time.time() - began) / 60:.2f}")
+        print(f"mode{mode}.condition_move_deg = {max(abs(value) for value in moves):.4f}")
+    print(f"duty_residual_pct = {max(abs(value['null']) for value in duty_nulls.values()):.4f}")
+    print(f"minutes = {(time.time() - began) / 60:.2f}")
     return 0
 
 

@@ -192,33 +192,33 @@ def main():
     for target in TARGETS:
         tag = quadrature.label(target)
         point = quadrature.operating_point(directory, target)
-        print(f"trims.{tag}.band = {point['band']}")
-        print(f"trims.{tag}.vctrl = {point['vctrl']:.6f}")
+        print(f"{tag}.band = {point['band']}")
+        print(f"{tag}.vctrl = {point['vctrl']:.6f}")
         sys.stdout.flush()
         results = [settled_run(directory, point, run, f"{tag}_trims{index}")
                    for index, run in enumerate(codes)]
         delay, duty, period = target_figures(results, codes)
         found[tag] = (delay, duty)
 
-        print(f"trims.{tag}.frequency_ghz = {1e-9 / period:.4f}")
-        print(f"trims.{tag}.delay_below_ps = {delay['below'] * 1e12:.3f}")
-        print(f"trims.{tag}.delay_above_ps = {delay['above'] * 1e12:.3f}")
-        print(f"trims.{tag}.delay_step_mean_ps = {delay['step_mean'] * 1e12:.4f}")
+        print(f"{tag}.frequency_ghz = {1e-9 / period:.4f}")
+        print(f"{tag}.delay_below_ps = {delay['below'] * 1e12:.3f}")
+        print(f"{tag}.delay_above_ps = {delay['above'] * 1e12:.3f}")
+        print(f"{tag}.delay_step_mean_ps = {delay['step_mean'] * 1e12:.4f}")
         for carry, step in delay["carries"].items():
-            print(f"trims.{tag}.delay_step_{carry}_ps = {step * 1e12:.4f}")
-        print(f"trims.{tag}.delay_fall_move_ps = {delay['fall_move'] * 1e12:.3f}")
-        print(f"trims.{tag}.duty_below_ps = {duty['below'] * 1e12:.3f}")
-        print(f"trims.{tag}.duty_above_ps = {duty['above'] * 1e12:.3f}")
-        print(f"trims.{tag}.duty_below_pct = {duty['below_pct']:.3f}")
-        print(f"trims.{tag}.duty_above_pct = {duty['above_pct']:.3f}")
-        print(f"trims.{tag}.duty_step_min_ps = {duty['step_min'] * 1e12:.3f}")
-        print(f"trims.{tag}.duty_step_max_ps = {duty['step_max'] * 1e12:.3f}")
-        print(f"trims.{tag}.duty_rise_move_ps = {duty['rise_move'] * 1e12:.3f}")
+            print(f"{tag}.delay_step_{carry}_ps = {step * 1e12:.4f}")
+        print(f"{tag}.delay_fall_move_ps = {delay['fall_move'] * 1e12:.3f}")
+        print(f"{tag}.duty_below_ps = {duty['below'] * 1e12:.3f}")
+        print(f"{tag}.duty_above_ps = {duty['above'] * 1e12:.3f}")
+        print(f"{tag}.duty_below_pct = {duty['below_pct']:.3f}")
+        print(f"{tag}.duty_above_pct = {duty['above_pct']:.3f}")
+        print(f"{tag}.duty_step_min_ps = {duty['step_min'] * 1e12:.3f}")
+        print(f"{tag}.duty_step_max_ps = {duty['step_max'] * 1e12:.3f}")
+        print(f"{tag}.duty_rise_move_ps = {duty['rise_move'] * 1e12:.3f}")
         sys.stdout.flush()
 
     for name, value in summary(found).items():
-        print(f"trims.{name} = {value:.4f}")
-    print(f"trims.ngspice_minutes = {(time.time() - began) / 60:.2f}")
+        print(f"{name} = {value:.4f}")
+    print(f"ngspice_minutes = {(time.time() - began) / 60:.2f}")
     return 0
 
 

@@ -41,6 +41,15 @@ ring's power-down clamps (the design note on the ring's latched state). Every de
 parallel devices merged. Model rows come from the z-domain model with its parameters measured by the model
 bench at that corner. The quadrature bench's calibration part is not built yet, so its row is open.
 
+The trims and detector work changed the quadrature buffers, the detector, the calibration's order and the whole
+IP's time step, and its clean-clone CI run of d3741dd failed. There the loop bench at ff_cold stopped on a collapsed
+time step in its whole-IP run, so lock_corners and the agreement rows have no value at ff_cold, and agreement_peak
+missed at ss_hot with 21.46 % against 20, because the whole IP now runs with gear (the design note on time steps,
+pending whole_ip_with_detector). The rows it changed otherwise, all met: supply_tie 1.416, 0.909 and 1.500 ps;
+power 5.836 mW (5.708 analog, 0.128 logic); lock_time 4.584, 4.552 and 4.540 us; agreement_rise 12.08 and 10.45 %
+at tt and ss_hot; flow_setup 1.153 ns and flow_hold 23.3 ps on 1866 cells; the logic bench 0 of 22 failures. The
+table below is still that of d2f0d2c.
+
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
 | range_low (lowest frequency of any band) | at most 3.0 GHz | 1.590 | 1.764 | 1.586 | schematic | ring |
@@ -170,6 +179,33 @@ reference spur is -89.88 dBc. It took 89.7 minutes on one core, so it stays outs
 doc/plots/phase_noise_tt.png is written by `make phase-noise-plot` (the model bench at tt, run by hand on the
 scaled bias before the fb buffer, which does not enter the noise) and committed as its output. It shows the worst channel (N = 16, band 1, 3.46 ps), where the ring's
 curve lies under the total.
+
+### Trims and detector
+
+The trims are measured in place by the trims bench, on the nominal part at its 3.0 and 4.0 GHz points, from the
+ring's own edges through the buffers (the design note on the quadrature buffer). Each range is the smaller reach
+from mid code over both targets, against 4 sigma of the 50-seed spread above at that corner:
+
+| Corner | Delay trim reach (4 sigma) | Largest delay step | Falling edge over the delay range | Duty trim reach (4 sigma) | Duty steps, largest over smallest |
+|---|---|---|---|---|---|
+| tt | 8.81 ps (5.98) | 0.152 ps | -0.91 ps | 33.8 ps (14.4) | 1.30 |
+| ss_hot | 8.40 ps (5.38) | 0.214 ps | -5.95 ps | 40.5 ps (7.9) | 4.12 |
+| ff_cold | 7.71 ps (7.05) | 0.109 ps | +0.40 ps | 23.1 ps (22.7) | 1.16 |
+
+At ss_hot and 4.0 GHz the duty trim's codes 6 and 7 push the falling edge to where out no longer falls fully,
+which makes its steps 4.1 times apart there (pending trim_duty_steps).
+
+The detector's gates are latches that rising edges set and reset, and its swap is a chop at the gate inputs (the
+design note on the quadrature detector). The detector bench reads its chopped-mean null against the rising-edge
+spacing at the pins over seeds 1 to 8 at 4 GHz, every phase mode, on the nominal ring and buffers:
+
+| Corner | Worst chopped null | Spread of the chopped nulls | Spread of one pass | Worst move with the clocks moved and widened (seeds 1, 2) |
+|---|---|---|---|---|
+| tt | 0.741 deg (seed 1, mode 10) | 0.370 deg | 0.969 deg | 0.133 deg |
+| ss_hot | 1.090 deg (seed 1, mode 10) | 0.498 deg | 1.299 deg | 0.214 deg |
+| ff_cold | 0.665 deg (seed 1, mode 10) | 0.327 deg | 0.662 deg | 0.174 deg |
+
+The row asks for 0.5 degree, so it stays pending (detector_residual). The figures in both tables are from the clean-clone CI run of d3741dd, schematic.
 
 ### With every wire load doubled
 

@@ -402,3 +402,24 @@ logs' times). From minute 23 to minute 64 between 10 and 15 of them ran at once 
 is about 510 CPU-minutes, and even packed perfectly it needs about 64 minutes. The largest parts are the seed
 benches' ring decks (loop_seeds 145 process-minutes over 309 runs, ring_seeds 82 over 72), the whole IP's
 twenty cycles (111, three runs) and the settling runs (46).
+
+## The whole IP with the chopped detector
+
+With the rising-edge detector in the deck, trap stopped the whole IP within a nanosecond at 2 ps: the power
+bench at tt failed at 0.38 and 0.89 ns, and the loop bench's cycles run at tt and ff_cold fell back to 1 ps
+(the clean-clone CI run of 7de0018, stopped before its end). The detector bench's own decks (ring, buffers and
+one detector) stopped with trap at 2 ps within 2.5 ns, with gear at 2 ps within 6 ns, and ran through with gear
+at 1.5 ps at tt and ss_hot; at ff_cold they need 1 ps. Every deck whose top is cinch_quad (the power bench and
+the loop bench's whole-IP runs) therefore runs with gear at 1.5 ps at most (cinchquad.ipdeck), and the detector
+bench with gear at 1.5 ps, 1 ps at ff_cold. The decks without the detector keep trap at 2 ps. Which of the
+detector's nodes starts the collapse was not found; ngspice names a node of the replica bias or iref, far from it.
+
+That did not hold at ff_cold. In the clean-clone CI run of d3741dd the loop bench's cycles run at ff_cold (the
+whole IP, 101 ns) stopped at 1.5 ps with gear, was run again at 1 ps with gear, and stopped again at 14.2 ns after
+2297 s (ngspice named the reference source's branch), so the loop bench failed there and CI with it. The power
+bench at tt ran through at 1.5 ps with gear (total 5.836 mW, 18.1 minutes). Gear also damps the whole IP's response: in
+the same run the loop bench's agreement_rise came to 12.08 and 10.45 % at tt and ss_hot (7.74 and 4.15 % with
+trap in the clean-clone CI run of d2f0d2c) and agreement_peak to 21.46 % at ss_hot against its 20 % limit (12.38 %
+with trap). The whole IP with the new detector therefore does not yet run at ff_cold, gear is no answer for the
+loop bench's comparison with the model, and the numerical cause must be found in the detector so that the whole
+IP runs with trap again.
