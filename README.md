@@ -42,11 +42,16 @@ parallel devices merged. Model rows come from the z-domain model with its parame
 bench at that corner. The quadrature bench's calibration part is not built yet, so its row is open.
 
 The trims and detector work changed the quadrature buffers, the detector, the calibration's order and the whole
-IP's time step, and its clean-clone CI run of d3741dd failed. There the loop bench at ff_cold stopped on a collapsed
+IP's time step, and its clean-clone CI run of d3741dd failed (59.2 minutes, exit 1, SIGNOFF FAIL with 23 of 41
+spec items passed, and 4 of 4 planted faults caught in 5.2 minutes, the ring fault now by the ring's balance at
+tt). There the loop bench at ff_cold stopped on a collapsed
 time step in its whole-IP run, so lock_corners and the agreement rows have no value at ff_cold, and agreement_peak
 missed at ss_hot with 21.46 % against 20, because the whole IP now runs with gear (the design note on time steps,
-pending whole_ip_with_detector). The rows it changed otherwise, all met: supply_tie 1.416, 0.909 and 1.500 ps;
-power 5.836 mW (5.708 analog, 0.128 logic); lock_time 4.584, 4.552 and 4.540 us; agreement_rise 12.08 and 10.45 %
+pending whole_ip_with_detector). The model bench at ss_hot stopped in its jitter part, whose frozen-bias ring deck
+carries the new buffers (pending model_jitter_ss_hot), so its rows have no value at ss_hot. The trims and detector
+rows gave no value, because those benches printed their figures under the bench's name (mended since, not yet run
+in CI). The rows it changed otherwise, all met: supply_tie 1.416, 0.909 and 1.500 ps;
+power 5.836 mW (5.708 analog, 0.128 logic); lock_time 4.584 and 4.540 us at tt and ff_cold; agreement_rise 12.08 and 10.45 %
 at tt and ss_hot; flow_setup 1.153 ns and flow_hold 23.3 ps on 1866 cells; the logic bench 0 of 22 failures. The
 table below is still that of d2f0d2c.
 
