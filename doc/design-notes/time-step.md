@@ -423,3 +423,9 @@ trap in the clean-clone CI run of d2f0d2c) and agreement_peak to 21.46 % at ss_h
 with trap). The whole IP with the new detector therefore does not yet run at ff_cold, gear is no answer for the
 loop bench's comparison with the model, and the numerical cause must be found in the detector so that the whole
 IP runs with trap again.
+
+A first bisection, by hand on the power bench's deck of d3741dd at tt with trap at 2 ps over 3 ns: the deck as
+it is stops at 0.38 ns; the same deck with the detector's instance left out runs through; and the detector
+without its third averager section (R13 and R23 shorted, C13 and C23 left out) still stops, at 1.15 ns. So the
+collapse comes from the detector, and not from that section. The detector's first schematic already stopped at 2
+ps in its own design decks, before the splitters and averager were changed (the design note on the detector).
