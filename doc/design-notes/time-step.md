@@ -427,5 +427,10 @@ IP runs with trap again.
 A first bisection, by hand on the power bench's deck of d3741dd at tt with trap at 2 ps over 3 ns: the deck as
 it is stops at 0.38 ns; the same deck with the detector's instance left out runs through; and the detector
 without its third averager section (R13 and R23 shorted, C13 and C23 left out) still stops, at 1.15 ns. So the
-collapse comes from the detector, and not from that section. The detector's first schematic already stopped at 2
+collapse comes from the detector, and not from that section. Cutting the comparator with its offset banks, or the
+duty mux, leaves the collapse; cutting the pulse generators' input devices leaves it too; cutting the tristate legs
+into the four gate inputs (their data and enable devices and the gate inputs' loads) removes it, and so does
+cutting the gates with their inputs. The legs are the likeliest source: each is a data device in series with an
+enable device, and in the fifteen disabled legs the node between them floats on little more than its wire load
+while the data device's gate follows the clock. The detector's first schematic already stopped at 2
 ps in its own design decks, before the splitters and averager were changed (the design note on the detector).
