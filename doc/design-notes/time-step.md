@@ -432,5 +432,8 @@ duty mux, leaves the collapse; cutting the pulse generators' input devices leave
 into the four gate inputs (their data and enable devices and the gate inputs' loads) removes it, and so does
 cutting the gates with their inputs. The legs are the likeliest source: each is a data device in series with an
 enable device, and in the fifteen disabled legs the node between them floats on little more than its wire load
-while the data device's gate follows the clock. The detector's first schematic already stopped at 2
+while the data device's gate follows the clock. The same deck with each leg's two gates exchanged in the merged
+netlist (the data device at the output and the enable device at the rail, with the third section also cut) ran
+through 3 ns with trap at 2 ps. That order has not been put into the cell, and its timing and matching have not
+been measured. The detector's first schematic already stopped at 2
 ps in its own design decks, before the splitters and averager were changed (the design note on the detector).
