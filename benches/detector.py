@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cinchquad import ipdeck, parallel, spice  # noqa: E402
+from cinchquad import blocks, ipdeck, parallel, spice  # noqa: E402
 from cinchquad.measure import MeasureError, falling_edges, rising_edges  # noqa: E402
 
 CLOCKS = ipdeck.CLOCKS
@@ -23,7 +23,7 @@ CONDITION_SEEDS = (1, 2)
 
 # Nominal part near 4.0 GHz at each corner, where a degree is the fewest ps; the bench
 # checks the frequency it gets instead of searching for it.
-POINTS = {"tt": (1, 0.3293), "ss_hot": (2, 0.2737), "ff_cold": (0, 0.3354)}
+POINTS = blocks.NOMINAL_4GHZ
 FREQUENCY_RANGE = (3.8e9, 4.2e9)
 
 # averager inputs inside qdet, first and second

@@ -11,6 +11,10 @@ from cinchquad.measure import (MeasureError, Unsettled, crossings, cycles_window
                                ring_mode, rising_edges)
 
 WINDOW_LOW, WINDOW_HIGH = 0.20, 0.45
+
+# band and vctrl of the nominal part near 4.0 GHz at each sign-off corner, the ring check's and
+# the detector bench's point; each bench checks the frequency it gets
+NOMINAL_4GHZ = {"tt": (1, 0.3293), "ss_hot": (2, 0.2737), "ff_cold": (0, 0.3354)}
 WINDOW_MID = 0.5 * (WINDOW_LOW + WINDOW_HIGH)
 CODES = range(16)
 

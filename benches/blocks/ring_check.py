@@ -8,10 +8,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from cinchquad import corners, ipdeck, spice  # noqa: E402
+from cinchquad import blocks, corners, ipdeck, spice  # noqa: E402
 from cinchquad.measure import MeasureError, duty_pct, falling_edges, rising_edges  # noqa: E402
 
-POINTS = {"tt": (1, 0.3293), "ss_hot": (2, 0.2737), "ff_cold": (0, 0.3354)}
+POINTS = blocks.NOMINAL_4GHZ
 NODES = ("ph0", "ph2", "ph4", "ph6")
 LEAD = 3.5e-9
 CYCLES = 6
