@@ -494,6 +494,14 @@ count). Decks with device probes or noise analyses keep every device (the design
 
 ## Run times
 
+The clean-clone CI run of d3741dd failed and took 59.2 minutes: `make flow` 3.1, `make test` 1.4, the spec 49.2 and
+the faults 5.2 minutes. The longest corner of each bench in that run, from its run folder: loop 42.9 (ff_cold,
+which stopped on a collapsed time step; tt and ss_hot about 24), power 18.1, model 16.2, loop_seeds 15.7, detector
+13.4, supply 13.0, trims 11.5, quadrature 9.0, ring_seeds 5.9 and ring 5.7 minutes. The whole IP's decks at 1.5 ps
+with gear and the two new benches took the time. The time-outs in signoff/cinch_quad.toml are at least 2.5 times
+these. The table below is still that of the last passing run, 20a656a.
+
+
 CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 20a656a (45.4 minutes,
 622 tests passed, exit 0), where `make flow` runs first on 8 cores and `signoff run` then runs up to eight bench
 runs at once, with nothing else running. Each figure is the time from a bench's start to its end, read from its
