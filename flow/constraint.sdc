@@ -24,7 +24,7 @@ set_output_delay $io_budget -clock ref_clk [get_ports {reg_rdata[*] lock ready}]
 
 # Codes and controls to the analog blocks, which settle over many reference cycles
 set_output_delay $io_budget -clock ref_clk [get_ports {band[*] ndiv[*] hold power_down trim_90[*] trim_180[*] trim_270[*]
-    duty_0[*] duty_90[*] duty_180[*] duty_270[*] det_sel[*] duty_sel[*] det_short det_swap det_offset[*] det_clk}]
+    duty_0[*] duty_90[*] duty_180[*] duty_270[*] det_sel[*] duty_sel[*] det_short det_swap det_offset[*] det_clk det_en}]
 
 # det_out is the comparator's decision on det_clk's rising edge and is read on the next ref edge.
 # Half the cycle is left for det_clk's wire and the comparator.

@@ -33,6 +33,7 @@ module cinch_quad_logic (
     output logic       det_swap,
     output logic [4:0] det_offset,
     output logic       det_clk,
+    output logic       det_en,
 
     // from the analog
     input  logic       fb,
@@ -171,6 +172,7 @@ module cinch_quad_logic (
         .det_swap  (det_swap),
         .det_offset(det_offset),
         .det_clk   (det_clk),
+        .det_en    (det_en),
         .trim_90   (cal_trim_90),
         .trim_180  (cal_trim_180),
         .trim_270  (cal_trim_270),

@@ -3,6 +3,8 @@
 // Each is a successive approximation with one comparator decision per bit, and all but the offset run
 // once direct and once chopped and keep the rounded mean. A search that ends at a range end with the
 // comparator still one-sided stops the calibration with that end code kept and reports failed.
+// det_en enables the detector's splitters from the start of a calibration to its end, and is a flop
+// of its own that is high exactly while the searches run (SETTLE and DECIDE).
 module quad_cal #(
     parameter int SETTLE_CYCLES = 8
 ) (
@@ -19,6 +21,7 @@ module quad_cal #(
     output logic       det_swap,
     output logic [4:0] det_offset,
     output logic       det_clk,
+    output logic       det_en,
 
     // trims
     output logic [7:0] trim_90,
@@ -162,6 +165,7 @@ module quad_cal #(
             first_code <= '0;
             end_check  <= 1'b0;
             timer      <= '0;
+            det_en     <= 1'b0;
             det_offset <= 5'd16;
             duty_0     <= 3'd4;
             duty_90    <= 3'd4;
@@ -174,6 +178,7 @@ module quad_cal #(
             state      <= IDLE;
             step       <= OFFSET;
             pass       <= 1'b0;
+            det_en     <= 1'b0;
             det_offset <= 5'd16;
             duty_0     <= 3'd4;
             duty_90    <= 3'd4;
@@ -194,6 +199,7 @@ module quad_cal #(
                         timer     <= '0;
                         apply(OFFSET, 8'd16);
                         state     <= SETTLE;
+                        det_en    <= 1'b1;
                     end
                 end
 
@@ -210,9 +216,11 @@ module quad_cal #(
                 DECIDE: begin
                     state <= SETTLE;
                     if (end_check && !go_up) begin
-                        state <= STOPPED;
+                        state  <= STOPPED;
+                        det_en <= 1'b0;
                     end else if (!end_check && bit_index == 3'd0 && go_up && kept == top_code) begin
-                        state <= STOPPED;
+                        state  <= STOPPED;
+                        det_en <= 1'b0;
                     end else if (!end_check && bit_index == 3'd0 && kept == 8'd0) begin
                         end_check <= 1'b1;
                         code      <= kept;
@@ -232,7 +240,8 @@ module quad_cal #(
                         apply(step, result);
                         end_check <= 1'b0;
                         if (step == PHASE_270) begin
-                            state <= FINISHED;
+                            state  <= FINISHED;
+                            det_en <= 1'b0;
                         end else begin
                             step      <= next_step;
                             pass      <= 1'b0;
@@ -243,7 +252,10 @@ module quad_cal #(
                     end
                 end
 
-                default: state <= IDLE;
+                default: begin
+                    state  <= IDLE;
+                    det_en <= 1'b0;
+                end
             endcase
         end
     end

@@ -140,7 +140,7 @@ def test_dut_line_ties_hold_and_pd_low(top):
 
 def test_dut_line_leaves_the_detector_idle():
     nodes = dict(zip(top_ports("cinch_quad"), ipdeck.dut_line(3, 4).split()[1:-1]))
-    for port in ("sel0", "sel1", "duty0", "duty1", "short", "swap"):
+    for port in ("sel0", "sel1", "duty0", "duty1", "short", "swap", "det_en"):
         assert nodes[port] == "0"
 
 

@@ -111,7 +111,7 @@ class Deck:
                     level(short), swap if isinstance(swap, str) else level(swap)]
         controls += [level(b) for b in bits(code, 5)]
         self.lines.append(f"Xdetector{i} {' '.join(clocks)} {' '.join(controls)} det_clk{i} "
-                          f"det_out{i} detector_supply 0 qdet")
+                          f"detector_supply det_out{i} detector_supply 0 qdet")
         self.lines.append(f"Cout{i} det_out{i} 0 1f")
         for node, value in (("filter1", first), ("average1", first),
                             ("filter2", second), ("average2", second)):

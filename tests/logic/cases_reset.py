@@ -9,7 +9,7 @@ from cocotb.triggers import Timer
 INPUTS = ("ref_clk", "rst_n", "en", "reg_addr", "reg_wdata", "reg_we", "fb", "phase_ok", "det_out")
 OUTPUTS = ("reg_rdata", "lock", "ready", "band", "ndiv", "hold", "power_down", "trim_90", "trim_180",
            "trim_270", "duty_0", "duty_90", "duty_180", "duty_270", "det_sel", "duty_sel", "det_short",
-           "det_swap", "det_offset", "det_clk")
+           "det_swap", "det_offset", "det_clk", "det_en")
 
 
 def unknown(dut):

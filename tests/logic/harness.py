@@ -9,12 +9,12 @@ from plant import Plant
 
 OUTPUTS = ("hold", "power_down", "band", "ndiv", "trim_90", "trim_180", "trim_270", "duty_0", "duty_90",
            "duty_180", "duty_270", "det_sel", "duty_sel", "det_short", "det_swap", "det_offset", "det_clk",
-           "lock", "ready")
+           "det_en", "lock", "ready")
 
 RESET_VALUES = {"hold": 0, "power_down": 1, "band": 8, "ndiv": 4, "trim_90": 128, "trim_180": 128,
                 "trim_270": 128, "duty_0": 4, "duty_90": 4, "duty_180": 4, "duty_270": 4, "det_sel": 0,
-                "duty_sel": 0, "det_short": 0, "det_swap": 0, "det_offset": 16, "det_clk": 0, "lock": 0,
-                "ready": 0}
+                "duty_sel": 0, "det_short": 0, "det_swap": 0, "det_offset": 16, "det_clk": 0, "det_en": 0,
+                "lock": 0, "ready": 0}
 
 # register map
 CONTROL, DIVIDER, STATUS, BAND, TRIM_90, TRIM_180, TRIM_270, OFFSET = range(8)
@@ -45,6 +45,7 @@ class Bench:
         self.misses = []
         self.lock_seen = False
         self.ready_seen = False
+        self.det_en_reported = False
         self.running = True
         self.stopped = False
 
@@ -109,7 +110,14 @@ class Bench:
                         self.inputs = sampled
                         self.lock_seen |= bool(sampled["lock"])
                         self.ready_seen |= bool(sampled["ready"])
+                        # once ready the calibration is over and the detector must be idle
+                        if sampled["ready"] and sampled["det_en"] and not self.det_en_reported:
+                            self.det_en_reported = not self.check(
+                                False, f"cycle {self.plant.cycle}: det_en high with ready")
                         if sampled["det_clk"] and not self.det_clk:
+                            # with det_en low the splitters hold still and the averagers read nothing
+                            self.check(bool(sampled["det_en"]),
+                                       f"cycle {self.plant.cycle}: det_clk rose with det_en low")
                             self.dut.det_out.value = int(self.plant.decide(sampled))
                         self.det_clk = sampled["det_clk"]
                     self.dut.phase_ok.value = int(value)

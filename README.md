@@ -422,6 +422,7 @@ over the three corners, and judges the filter with the sampled z-domain model (d
 | t90_0..t90_7, t180_*, t270_* | in | delay trims of clk90, clk180, clk270 (mid code 128); clk0's stays at mid code |
 | d0_*, d90_*, d180_*, d270_* | in | duty trims of each buffer (mid code 4) |
 | sel0, sel1, duty0, duty1, short, swap, o0..o4, det_clk | in | detector mode (det_sel), duty clock select (duty_sel), input short, chop at the gate inputs, offset trim, decision clock |
+| det_en | in | detector enable from the logic, high only while the calibration runs; low holds the splitters' second stages still, so in lock only their first stages (the clock pins' load) switch, and the benches of the locked IP tie it low |
 
 ### Power-down leakage
 

@@ -27,6 +27,7 @@ The control logic is SystemVerilog in rtl/, one module a file, and runs on ref a
 | trim_90, trim_180, trim_270 [7:0] | out | delay trims, mid code 128 |
 | duty_0, duty_90, duty_180, duty_270 [2:0] | out | duty trims, mid code 4 |
 | det_sel[1:0], duty_sel[1:0], det_short, det_swap, det_offset[4:0], det_clk | out | detector mode, duty clock select, input short and swap, offset trim (mid code 16), decision clock |
+| det_en | out | detector enable, a flop high exactly while the searches run (from the start of a calibration to its end, failed or finished) |
 | fb, phase_ok, det_out | in | divided clock, lock sampler, detector decision |
 
 det_sel[1:0] and duty_sel[1:0] drive the IP's sel1 sel0 and duty1 duty0 pins bit for bit.
@@ -107,7 +108,7 @@ With band override the search is skipped and the forced band is released directl
 
 ## Reset
 
-Every flop has an asynchronous reset. det_clk, hold, power_down, lock and the count window come straight from flops, because a decode of several state bits can glitch, and a glitch on det_clk makes a decision while one on the window reaches another clock domain. ready is the AND of lock and a flop that follows it, which cannot glitch either. The fb-domain flops take the reset that is released on ref, which is safe because the count window is low for several cycles after release. Outputs after reset: hold 0, power_down 1, band 8, N 16 (ndiv 4), trims 128, duty 4, det_offset 16, and all else 0.
+Every flop has an asynchronous reset. det_clk, det_en, hold, power_down, lock and the count window come straight from flops, because a decode of several state bits can glitch, and a glitch on det_clk makes a decision while one on the window reaches another clock domain. ready is the AND of lock and a flop that follows it, which cannot glitch either. The fb-domain flops take the reset that is released on ref, which is safe because the count window is low for several cycles after release. Outputs after reset: hold 0, power_down 1, band 8, N 16 (ndiv 4), trims 128, duty 4, det_offset 16, and all else 0.
 
 ## Lint and synthesis
 

@@ -6,7 +6,7 @@ The swap pin is a chop. It exchanges the clock assignments of the two gates at t
 
 ## Ports and modes
 
-`.subckt qdet clk0 clk90 clk180 clk270 sel0 sel1 duty0 duty1 short swap o0 o1 o2 o3 o4 det_clk det_out vdd vss`
+`.subckt qdet clk0 clk90 clk180 clk270 sel0 sel1 duty0 duty1 short swap o0 o1 o2 o3 o4 det_clk det_en det_out vdd vss`
 
 sel0 and sel1 are det_sel[0] and det_sel[1], duty0 and duty1 are duty_sel[0] and duty_sel[1]. The numbers below are the clocks whose rising edges drive each gate input.
 
@@ -40,9 +40,22 @@ The first stage is balanced, so it switches near mid-swing, where the pin's edge
 
 The first stage dominates because its input is the slow clock pin. A splitter's spread acts like an error of its clock, while a leg's spread enters once in each pass and is halved by the mean. The estimate from the table was 80 fs one sigma of the middle clock in a pair mode, 0.12 degree at 4 GHz, and about 95 fs in mode 10. The detector bench measured about three times that (below).
 
+Each disabled leg's stack node (between its data device at the rail and its enable device at the output) is held at
+its rail by a single-fin clamp, gated by the leg's enable. Without the clamps those nodes floated under toggling
+data gates, and their state decided where ngspice's time step collapsed (the design note on time steps). In the
+enabled leg the clamp is off, and it adds only its drain's capacitance to a node that the data device drives.
+
+det_en (high only while the calibration runs) gates each splitter's second stage: it is a NAND of the first stage's
+output and det_en, with the second stage's 48 PMOS unchanged, an enable PMOS of two instances beside them, and an
+enable NMOS of 16 instances under the 8 data NMOS. With det_en low every second stage holds its output high, so
+nothing past the first stages switches in lock. The first stages keep running, so each clock pin's load is the
+same in calibration as in lock, and a trim code found in calibration sees the load it will run with. The rising
+edge still comes through the 48 PMOS alone. The falling edge, which the gates ignore, goes through the stack. det_en
+passes two inverters, the second of 4 instances, before the 72 enable fins.
+
 Each leg has its own pair of enable inverters. The decoder's enable nets first went to two legs each, and a static net driven by a minimum inverter bounces when the legs it drives switch. The clock driving two legs in a pair mode then arrived 0.9 ps late. The mode decode itself only sets static levels, so its mismatch moves no edge, and it uses minimum devices.
 
-The detector has 1545 transistors, 435 once parallel instances are merged: 544 in the splitters, 640 in the gate legs, 64 in their enable inverters, 30 in the duty mux, its inverters and swap gates, 104 in the two gates and their output stages, 2 in the short switch, 17 in the comparator, 10 in the offset banks and 10 in their inverters, 8 in the decision latch and 116 in the mode, enable and duty decoders.
+The detector has 1545 transistors, 435 once parallel instances are merged: 544 in the splitters, 640 in the gate legs, 64 in their enable inverters, 30 in the duty mux, its inverters and swap gates, 104 in the two gates and their output stages, 2 in the short switch, 17 in the comparator, 10 in the offset banks and 10 in their inverters, 8 in the decision latch and 116 in the mode, enable and duty decoders. The clamps and the splitter enable above added 40 clamps, 72 enable devices in the second stages and 10 in det_en's buffer, so the cell now has 1667 transistors.
 
 ## Gates
 
@@ -102,8 +115,8 @@ The ripple of mode 10 is out of line too. The present averager passes about 0.12
 `benches/detector.py` (the detector bench) runs the detector on the clk pins of the nominal ring and buffers at
 the nominal part's 4 GHz point, with 15 mV on the detector's own devices alone, so the clocks sit at the nominal
 part's quadrature. Each of seeds 1 to 8 is one deck: the ring from its bias's operating point, the four buffers
-with their 20 fF and next stage, and one detector, run with gear at 1.5 ps (1 ps at ff_cold), because trap
-stopped these decks within a few nanoseconds. The mode pins switch every three clk0 cycles, between the rising
+with their 20 fF and next stage, and one detector with det_en high, run with trap at 2 ps (1 ps at ff_cold,
+where trap at 1.5 ps stopped every seed; the design note on time steps). The mode pins switch every three clk0 cycles, between the rising
 edges of clk180 and clk270, so every gate input takes an edge of its new clock before the cycle that is read.
 In that cycle the bench takes the true offset of the mode's own clock from the rising edges at the pins (0.5
 vdd) and the detector's reading from the mean of its two averager inputs. The averagers are linear, so their
