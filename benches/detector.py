@@ -62,10 +62,11 @@ SWITCH_PHASE = 0.55
 SETTLED_SPREAD = 5e-4
 EDGE = 20e-12
 
-# With the detector on the pins, trap stopped every seed's deck at 2 ps within 2.5 ns and gear
-# within 6 ns; gear at 1.5 ps runs through at tt and ss_hot, and ff_cold needs 1 ps.
+
+# trap at 2 ps; on ff models trap stopped every seed at 1.5 ps within 12 s of its start, with the
+# detector running, so ff runs at 1 ps (design note on time steps)
 STEPS = {"ff": "1p"}
-STEP = "1.5p"
+STEP = "2p"
 
 
 def max_step():
@@ -228,14 +229,14 @@ def deck(netlist, seed, window_list, total, edge0, period, bias, two_degrees, co
     lines += code_sources(window_list, edge0, period, vdd, two_degrees)
     lines += control_sources(window_list, edge0, period, vdd)
     offset = " ".join(ipdeck.bits(16, 5))
-    lines.append(f"xdetector clk0 clk90 clk180 clk270 sel0 sel1 duty0 duty1 0 swap {offset} 0 det_out vdd 0 qdet")
+    lines.append(f"xdetector clk0 clk90 clk180 clk270 sel0 sel1 duty0 duty1 0 swap {offset} 0 vdd det_out vdd 0 qdet")
     state = ipdeck.supply_state(vdd)
     state.update(ipdeck.ring_start(vdd))
     state.update({f"xring.{node}": value for node, value in bias.items()})
     saves = [f"v({clock})" for clock in CLOCKS] + [f"v(xdetector.{node})" for node in AVERAGER_INPUTS]
     vectors = " ".join(saves)
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items()),
-              ".option method=gear", f".tran {max_step()} {stop:.6e} uic", f".save {vectors}",
+              ".option method=trap", f".tran {max_step()} {stop:.6e} uic", f".save {vectors}",
               ".control", "run", f"wrdata {data_file} {vectors}", "quit", ".endc", ".end", ""]
     return spice.with_mismatch("\n".join(lines), seed, sigma=0.0), stop
 

@@ -23,18 +23,9 @@ STEP = "2p"
 FF_STEP = "1.5p"
 
 
-WHOLE_IP_STEP = "1.5p"
-
-
-def spice_seconds(text):
-    """A step written as ngspice writes it (2p, 1.5p) in seconds."""
-    if not text.endswith("p"):
-        raise ValueError(f"step {text} is not in ps")
-    return float(text[:-1]) * 1e-12
-
-
 def default_step():
     return FF_STEP if spice.corner_value_text("process", "tt") == "ff" else STEP
+
 
 TRIM_MID = ["0"] * 7 + ["vdd"]
 DUTY_MID = ["0", "0", "vdd"]
@@ -63,8 +54,9 @@ def dut_line(band, ndiv, top="cinch_quad", det_clk="0"):
     ports += bits(band, 4) + bits(ndiv, 3)
     ports += TRIM_MID * 3 + DUTY_MID * 4
     if top == "cinch_quad":
-        # detector idle: sel0, sel1, duty0, duty1, short and swap low
-        ports += ["0"] * 6 + bits(16, 5) + [det_clk]
+        # detector idle, as in lock: sel0, sel1, duty0, duty1, short and swap
+        # low, det_en low
+        ports += ["0"] * 6 + bits(16, 5) + [det_clk, "0"]
     elif top != "pll":
         raise ValueError(f"no deck for top {top}")
     ports += ["vdd", "0"]
@@ -155,13 +147,8 @@ def ip_deck(title, band, ndiv, tstop, ref_edges=(), vctrl=None, release=None, ic
     # The operating point of the whole IP does not converge (at ff, -40 C it
     # gives NaN), so every run starts with uic from the given node voltages,
     # supply and bias included (start_state), and every other node at zero.
-    # With the detector in the deck, trap stops the run within a nanosecond at
-    # 2 ps at tt, so the whole IP runs with gear at 1.5 ps at most.
-    method, step = "trap", tstep or default_step()
-    if top == "cinch_quad":
-        method = "gear"
-        step = step if spice_seconds(step) <= spice_seconds(WHOLE_IP_STEP) else WHOLE_IP_STEP
-    lines += [f".option method={method}", f".tran {step} {tstop:.6e} uic"]
+    step = tstep or default_step()
+    lines += [".option method=trap", f".tran {step} {tstop:.6e} uic"]
     return "\n".join(lines + run_control(saves, release, data_file))
 
 

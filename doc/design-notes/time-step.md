@@ -437,3 +437,51 @@ netlist (the data device at the output and the enable device at the rail, with t
 through 3 ns with trap at 2 ps. That order has not been put into the cell, and its timing and matching have not
 been measured. The detector's first schematic already stopped at 2
 ps in its own design decks, before the splitters and averager were changed (the design note on the detector).
+
+## The cause narrowed, and the detector held still in lock
+
+These runs were made by hand on the schematic, on an uncommitted tree on top of 257187b, one deck at a time and
+each cut short.
+
+The merged-netlist trial above did not find the cause. On the detector bench's deck of seed 1 at tt (trap at 2 ps):
+
+- The cell as it stood ran 8 ns, and so did seeds 2 and 3.
+- With every gate-input leg in the trial's order (the data device at the output), the deck stopped at 0.32 ns.
+- Changing that order in one leg alone (set1's clk90 NMOS leg) was enough to stop it, at the same instant.
+- That leg's stack node floated at 0.20 V. When clk90 rose, the 24-fin data device's gate pushed it to 0.37 V.
+
+So the collapse follows the state of the legs' floating stack nodes. Any change to those nodes moves it, which is
+why the trial ran on the power bench's deck and not here.
+
+On the loop bench's whole-IP cycles deck at ff_cold (trap at 1.5 ps), the deck stopped at 0.49 ns, with ngspice
+naming iref. Each of the following was tried alone, and each stopped within 2 ns:
+
+- itl4 = 100, gmin = 1e-10, reltol = 1e-4, vntol = 1e-5 with abstol = 1e-11, or xmu = 0.3;
+- rshunt at 1e9 or at 1e12 Ohm;
+- the sparse solver, or trtol = 1;
+- gear, or maxord = 1 (backward Euler);
+- the cards with igcmod and gidlmod set to 0.
+
+Gear and backward Euler stopped at the same instant as trap, so this is not trap ringing. A step of 1 ps ran 3 ns.
+Without the detector, the same deck ran 20 ns. With the splitters' second stages held still (their gates tied in
+a copy of the merged netlist), it ran 3 ns, and then the whole 101 ns of the cycles run at 1.5 ps with no collapse.
+
+Two changes to the cell followed:
+
+- **Clamps.** Every tristate leg (the gate inputs and the duty mux) now has a single-fin clamp. It holds the leg's
+  stack node at its rail while the leg is disabled, and is off in the enabled leg. With the clamps, the power bench
+  at tt ran through with trap at 2 ps (5.836 mW, 12.8 minutes), and the detector bench at tt ran every seed at
+  2 ps. The loop bench's cycles at ff_cold still stopped at 0.49 ns.
+- **det_en.** The logic now holds det_en high only while the calibration runs. When det_en is low, a NAND in each
+  splitter's second stage holds its output high, so in lock nothing past the first stages switches. The first
+  stages keep running, so each clock pin sees the same load in calibration as in lock. A designer would want the
+  detector idle in lock anyway, for its power and for the supply noise it makes on the ring's rail.
+
+Every deck of the locked IP ties det_en low. The whole IP runs with trap again, at 2 ps, and at 1.5 ps on ff
+models (cinchquad.ipdeck). Gear is gone from every deck.
+
+The detector bench runs the detector itself, so det_en is high there. At ff_cold, trap at 1.5 ps stopped every
+seed within 12 seconds of its start, so that bench runs ff at 1 ps, and tt and ss_hot at 2 ps.
+
+The device or node that starts the collapse while the detector runs was not found. Only the detector bench and
+the calibration run it, and the calibration runs on the plant in CI.
