@@ -469,8 +469,12 @@ def frozen_deck(band, voltages, data_stem):
     # model cards set shmod=0, so each device's thermal node has no path but
     # rshunt: at 1e12 Ohm one forced point at ss, -40 C and 0.665 V (band 0,
     # 0.412 V) went to NaN and failed its operating point; at 1e9 Ohm it solves,
-    # and the noise at three other points moved by under 3e-5 of itself
-    lines += [".option sparse rshunt=1e9", ".control", "set filetype=ascii"]
+    # and the noise at three other points moved by under 3e-5 of itself. With
+    # the RC-trimmed buffers as loads, point 4 of band 2 at ss_hot (0.287 V)
+    # failed its operating point at 1e9 Ohm (the buffers' keepers and switched
+    # trim nodes); at 1e8 Ohm it solves, and the other fifteen points' output
+    # noise moved by under 1e-5 of itself
+    lines += [".option sparse rshunt=1e8", ".control", "set filetype=ascii"]
     low, high, per_decade = RING_SWEEP
     for index, point in enumerate(voltages):
         for node, value in point.items():
