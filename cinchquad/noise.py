@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -439,7 +440,16 @@ def settled_period(edges, end, window=SETTLE_WINDOW, tolerance=SETTLE_TOLERANCE)
 
 # frozen bias points
 
-def frozen_deck(band, voltages, data_stem):
+# rshunt of the frozen decks, the second taken when a forced point's operating
+# point fails at the first. With the RC-trimmed buffers as loads, point 4 of
+# band 2 at ss_hot (0.287 V) failed at 1e9 Ohm and solved at 1e8, while a point
+# of band 1 at tt failed at 1e8 and solved at 1e9 (the buffers' keepers and tap
+# buffers on forced mid-swing inputs); at ss_hot the other fifteen points'
+# output noise moved by under 1e-5 of itself from one shunt to the other
+FROZEN_SHUNTS = (1e9, 1e8)
+
+
+def frozen_deck(band, voltages, data_stem, shunt=FROZEN_SHUNTS[0]):
     """The four stages with their band banks and loads, every ring node and both bias lines forced.
 
     Each point of `voltages` holds ph0..ph7, vpb and vnb at one instant of the
@@ -470,11 +480,9 @@ def frozen_deck(band, voltages, data_stem):
     # rshunt: at 1e12 Ohm one forced point at ss, -40 C and 0.665 V (band 0,
     # 0.412 V) went to NaN and failed its operating point; at 1e9 Ohm it solves,
     # and the noise at three other points moved by under 3e-5 of itself. With
-    # the RC-trimmed buffers as loads, point 4 of band 2 at ss_hot (0.287 V)
-    # failed its operating point at 1e9 Ohm (the buffers' keepers and switched
-    # trim nodes); at 1e8 Ohm it solves, and the other fifteen points' output
-    # noise moved by under 1e-5 of itself
-    lines += [".option sparse rshunt=1e8", ".control", "set filetype=ascii"]
+    # the RC-trimmed buffers as loads some forced points fail at one shunt and
+    # solve at the other (FROZEN_SHUNTS)
+    lines += [f".option sparse rshunt={shunt:g}", ".control", "set filetype=ascii"]
     low, high, per_decade = RING_SWEEP
     for index, point in enumerate(voltages):
         for node, value in point.items():
@@ -667,7 +675,14 @@ def ring_phase_noise(directory, band, vctrl, frequency_guess=None, kicks=KICKS, 
     reference = series[0][series[0] < times[0] - 1.5 * period][-1]
     instants, voltages = frozen_points(t, waves[:NODES + 2], reference, period, points)
     frozen = f"frozen_b{band}_v{round(vctrl * 1000)}"
-    log = spice.run(frozen_deck(band, voltages, f"{frozen}_"), directory, frozen)
+    try:
+        log = spice.run(frozen_deck(band, voltages, f"{frozen}_"), directory, frozen)
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"note: {frozen}: an operating point failed at rshunt {FROZEN_SHUNTS[0]:g}, "
+              f"run again at {FROZEN_SHUNTS[1]:g}", file=sys.stderr)
+        log = spice.run(frozen_deck(band, voltages, f"{frozen}_", FROZEN_SHUNTS[1]), directory, frozen)
     capacitance = np.array(list(spice.measures(log, [f"cap{k}" for k in range(points)]).values()))
     bias_current = {line: np.array(list(spice.measures(log, [f"g{line}{k}" for k in range(points)]).values()))
                     for line in ("vnb", "vpb")}
