@@ -31,46 +31,43 @@ voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.585 ps of 
 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
 layout), and the flow's from the routed layout of the logic. Every figure in this table comes from `signoff run
-signoff/cinch_quad.toml` in `.ci/run` on a clean clone of d2f0d2c (46.4 minutes, 620 tests passed, SIGNOFF OPEN
-with 31 of 32 spec items and 4 of 4 planted faults caught), on 8 cores with nothing else running. The later
-clean-clone runs of 3b84884 and 20a656a gave the same figures. Its transistor
-figures are the same as in the clean-clone runs of c60c7d7 and 8fd16de, because no circuit changed since. That
-version has the clock path matched by instance count (the design note on matching by instance count), the
-quadrature buffers' first stages at 16 / 16 and 24 / 48 fins (the design note on the quadrature buffer) and the
-ring's power-down clamps (the design note on the ring's latched state). Every deck runs on its cells with
-parallel devices merged. Model rows come from the z-domain model with its parameters measured by the model
-bench at that corner. The quadrature bench's calibration part is not built yet, so its row is open.
+signoff/cinch_quad.toml` in `.ci/run` on a clean clone of @CI2@, on 8 cores with nothing else running. That version
+has the clock path matched by instance count (the design note on matching by instance count), the quadrature
+buffers with their eight-bit RC delay trims and their duty trims on the falling edge alone (the design note on the
+quadrature buffer), the rising-edge detector with its chop at the gate inputs, its clamped legs and its splitter
+enable, which holds it still in lock (the design note on the quadrature detector), and the ring's power-down clamps
+(the design note on the ring's latched state). Every deck runs on its cells with parallel devices merged. Model
+rows come from the z-domain model with its parameters measured by the model bench at that corner. The quadrature
+bench's calibration part is not built yet, so its row is open, and two of the new rows are missed and pending:
+trim_duty_steps at ss_hot and detector_residual at every corner (below).
 
-The trims and detector work changed the quadrature buffers, the detector, the calibration's order and the whole
-IP's time step, and its clean-clone CI run of d3741dd failed (59.2 minutes, exit 1, SIGNOFF FAIL with 23 of 41
-spec items passed, and 4 of 4 planted faults caught in 5.2 minutes, the ring fault now by the ring's balance at
-tt). There the loop bench at ff_cold stopped on a collapsed
-time step in its whole-IP run, so lock_corners and the agreement rows have no value at ff_cold, and agreement_peak
-missed at ss_hot with 21.46 % against 20, because the whole IP now runs with gear (the design note on time steps,
-pending whole_ip_with_detector). The model bench at ss_hot stopped in its jitter part, whose frozen-bias ring deck
-carries the new buffers (pending model_jitter_ss_hot), so its rows have no value at ss_hot. The trims and detector
-rows gave no value, because those benches printed their figures under the bench's name (mended since, not yet run
-in CI). The rows it changed otherwise, all met: supply_tie 1.416, 0.909 and 1.500 ps;
-power 5.836 mW (5.708 analog, 0.128 logic); lock_time 4.584 and 4.540 us at tt and ff_cold; agreement_rise 12.08 and 10.45 %
-at tt and ss_hot; flow_setup 1.153 ns and flow_hold 23.3 ps on 1866 cells; the logic bench 0 of 22 failures. The
-table below is still that of d2f0d2c.
+Against the last run before the trims and detector (20a656a) the rows moved as follows:
+- power rose from 5.402 to 5.720 mW, with the larger buffers;
+- lock_time rose by 0.216 us at every corner, as the delay searches now take eight bits;
+- supply_tie fell by up to 0.17 ps, and the loop's agreement rows moved by at most 0.33 points;
+- flow_setup fell from 1.184 to 1.059 ns, with det_en added to the logic.
+
+The first clean-clone run of this work (d3741dd) had the whole IP run with gear, because the detector stopped trap
+within a nanosecond. That damped the step response and missed agreement_peak at ss_hot. Since the detector is held
+still in lock and its legs are clamped, every deck of the locked IP runs with trap again (the design note on time
+steps).
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
 | range_low (lowest frequency of any band) | at most 3.0 GHz | 1.590 | 1.764 | 1.586 | schematic | ring |
 | range_high (highest frequency of any band) | at least 4.0 GHz | 5.377 | 5.923 | 5.140 | schematic | ring |
 | band_overlap (least overlap of adjacent bands) | at least 10 % | 83.40 | 69.83 | 89.74 | schematic | ring |
-| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.585 | 0.981 | 1.521 | schematic | supply |
-| supply_tie_stretch (goal) | at most 4 ps | 1.585 | 0.981 | 1.521 | schematic | supply |
-| power (whole IP, 4.0 GHz) | at most 20 mW | 5.402 |  |  | schematic (analog IP, 5.279) and routed layout of the logic (0.123) | power |
+| supply_tie (TIE added by 5 mV at 100 MHz) | at most 6 ps | 1.416 | 0.909 | 1.500 | schematic | supply |
+| supply_tie_stretch (goal) | at most 4 ps | 1.416 | 0.909 | 1.500 | schematic | supply |
+| power (whole IP, 4.0 GHz) | at most 20 mW | 5.720 |  |  | schematic (analog IP, 5.594) and routed layout of the logic (0.126) | power |
 | lock_typical, lock_corners (two runs, see below) | 1 | 1 | 1 | 1 | schematic, settling run with behavioural ring and divider | loop |
-| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -88.29 | -88.47 | -92.86 | schematic estimate | loop |
-| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 7.74 | 4.15 | 5.14 | model against schematic | loop |
-| agreement_peak (overshoot, model against transistors) | at most 20 % | 10.26 | 12.38 | 10.18 | model against schematic | loop |
+| reference_spur (goal, from the locked vctrl ripple) | at most -35 dBc | -88.01 | -88.46 | -92.56 | schematic estimate | loop |
+| agreement_rise (10-90 % rise, model against transistors) | at most 20 % | 7.71 | 3.84 | 5.00 | model against schematic | loop |
+| agreement_peak (overshoot, model against transistors) | at most 20 % | 10.31 | 12.43 | 10.51 | model against schematic | loop |
 | bandwidth_low (least crossover over channels) | at least 5 MHz | 9.05 | 7.26 | 10.23 | model | model |
 | bandwidth_high (greatest crossover over channels) | at most 20 MHz | 11.91 | 9.99 | 13.60 | model | model |
 | phase_margin (least over channels) | at least 45 deg | 61.7 | 61.1 | 60.6 | model | model |
-| lock_time (enable to ready, worst channel) | at most 5 us | 4.368 | 4.352 | 4.324 | model with the logic in Icarus; calibration on assumed figures (below) | model |
+| lock_time (enable to ready, worst channel) | at most 5 us | 4.584 | 4.568 | 4.540 | model with the logic in Icarus; calibration on assumed figures (below) | model |
 | jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 2.950 | 3.234 | 2.685 | model from ISF and .noise, BSIM-CMG default noise | model |
 | quadrature_after_trim | at most 2 deg | open | open | open | schematic, calibration part of the bench not built | quadrature |
 | seed_range_low, seed_range_high (8 seeds) | at most 3.0, at least 4.0 GHz | 1.669, 5.259 | 1.828, 5.811 | 1.684, 4.934 | schematic, merged mismatch decks | ring_seeds |
@@ -80,12 +77,13 @@ table below is still that of d2f0d2c.
 | kat_phase_margin | at most 3 deg | 0.066 | | | model | model_kat |
 | logic_failures, logic_cases | 0, at least 6 | 0 of 22 | | | RTL in Icarus against the model | logic |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | RTL in Icarus | logic |
-| flow_setup, flow_hold (worst slack, slow and fast Liberty, 5 % derate) | at least 0 ns | 1.184, 0.0238 | | | routed layout of the logic | flow |
+| flow_setup, flow_hold (worst slack, slow and fast Liberty, 5 % derate) | at least 0 ns | 1.059, 0.0226 | | | routed layout of the logic | flow |
 | flow_violations (after detailed routing) | 0 | 0 | | | routed layout of the logic | flow |
 
 The quadrature bench's before-trim part (seeds 1 to 4 at the nominal part's 3.0 and 4.0 GHz points, trims at mid
-code, reported without a limit) gave a worst spacing of 2.49, 1.91 and 3.80 deg from 90 at tt, ss_hot and
-ff_cold in the same run, against 21.9 and 18.0 deg at tt and ss_hot before the matching.
+code, reported without a limit) gave a worst spacing of 3.88, 5.03 and 3.86 deg from 90 at tt, ss_hot and
+ff_cold in the same run. With the buffers before their trims were rebuilt (20a656a) it gave 2.49, 1.91 and 3.80 deg,
+and before the matching 21.9 and 18.0 deg at tt and ss_hot.
 
 The lock time's calibration share does not yet run on figures measured at its corner. The model bench measures the
 loop's own inputs (bands, Kvco, Icp, filter, held vctrl) at each corner, but the quadrature detector's gain, offsets
@@ -206,11 +204,14 @@ spacing at the pins over seeds 1 to 8 at 4 GHz, every phase mode, on the nominal
 
 | Corner | Worst chopped null | Spread of the chopped nulls | Spread of one pass | Worst move with the clocks moved and widened (seeds 1, 2) |
 |---|---|---|---|---|
-| tt | 0.741 deg (seed 1, mode 10) | 0.370 deg | 0.969 deg | 0.133 deg |
-| ss_hot | 1.090 deg (seed 1, mode 10) | 0.498 deg | 1.299 deg | 0.214 deg |
-| ff_cold | 0.665 deg (seed 1, mode 10) | 0.327 deg | 0.662 deg | 0.174 deg |
+| tt | 0.785 deg (seed 1, mode 10) | 0.373 deg | 0.890 deg | 0.189 deg |
+| ss_hot | 1.148 deg (seed 1, mode 10) | 0.533 deg | 1.290 deg | 0.309 deg |
+| ff_cold | 0.753 deg (seed 1, mode 10) | 0.328 deg | 0.698 deg | 0.192 deg |
 
-The row asks for 0.5 degree, so it stays pending (detector_residual). The figures in both tables are from the clean-clone CI run of d3741dd, schematic.
+The row asks for 0.5 degree, so it stays pending (detector_residual). The trims table is from the clean-clone CI
+run of d3741dd and the detector table from that of @CI2@ (schematic). Between the two the detector gained its
+legs' clamps and its splitter enable, and its bench went from gear to trap; its worst null moved by 0.04 to 0.09
+degree at each corner. The trims bench's figures were the same to the digits in the run of 5099bd9.
 
 ### With every wire load doubled
 
