@@ -107,6 +107,25 @@ The rising edge now passes two RC edges (inner and gp), and the devices that sen
 ## Open problems
 
 - At ss_hot and 4 GHz, duty codes 6 and 7 do not work (above). The duty steps grow with the RC corner, while the range needed at ss_hot is small, so the top codes ask gn for more delay than half a period allows. Candidates are a smaller fixed delay on gn, stronger regeneration, or lower resistors with the capacitors to match. A block-deck variant with 2 kΩ into inner (0.078 fF LSB) and a 5.6 fF duty unit brought the early rising edge at code 7 down to 7.9 ps, but it doubled the falling-edge move of the delay trim, so it was not taken.
+
+  Those are the two recorded attempts. The limit is in the kind of trim. The duty trim moves the falling edge
+  alone, by the RC of gn. The smaller reach from mid code must cover 4 sigma at ff_cold (22.7 ps), so:
+  - gn must carry about that much delay at mid code, and about twice it at code 7;
+  - at ss_hot the RC corner and the slower devices stretch that delay to about 40 ps a side.
+
+  The buffer's own falling delay at mid code is already 132 ps at ss_hot and 4 GHz. That leaves too little of the
+  125 ps half period for the added delay.
+
+  The block deck at ss_hot and 4 GHz (`benches/blocks/qbuf_char.py --corner ss_hot --frequencies 4e9`, by hand on
+  the cell of ba44d47, ideal clock through a tap buffer) gives:
+  - the falling edge moves by -61.8 to +44.6 ps over the codes;
+  - codes 6 and 7 pull the next rising edge 10.3 and 39.9 ps early;
+  - the steps of the duty are 13.4 to 49.4 ps, 3.7 times apart.
+
+  Other values of R and C with the same reach keep the same RC, so they do not help. Moving part of the trim onto
+  the rising path would move the rising edge by up to the whole reach, about three times what the delay trim can
+  take back. A fix needs a duty trim whose range does not come from gn's RC, for example one that moves the
+  driver's switching threshold. That trim is not built.
 - The delay trim moves the falling edge against the rising edge by up to 6.0 ps over its range at ss_hot and 4 GHz (the previous cell moved it by 2.5 ps). inner does not settle at ss_hot and 4 GHz, and stages A and B sense it at different levels. Because the calibration sets the duty first, a delay trim near an end code shifts the duty again by up to about 3 ps at ss_hot.
 - The delay trim covers ±7.7 ps at ff_cold and 4 GHz, short of the ±8 ps we aimed at, though above 4 sigma of the 50-seed spread (7.05 ps).
 - The buffers' share of the spacing and duty error has not been measured on these sizes (see Mismatch). `benches/blocks/qbuf_char.py` has been moved to eight delay bits and the new duty checks, but it has not been run on this cell.
