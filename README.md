@@ -31,7 +31,8 @@ voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.585 ps of 
 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
 layout), and the flow's from the routed layout of the logic. Every figure in this table comes from `signoff run
-signoff/cinch_quad.toml` in `.ci/run` on a clean clone of @CI2@, on 8 cores with nothing else running. That version
+signoff/cinch_quad.toml` in `.ci/run` on a clean clone of c84d160 (57.4 minutes, 645 tests passed, exit 0, SIGNOFF
+OPEN with 38 of 41 spec items and 4 of 4 planted faults caught), on 8 cores with nothing else running. That version
 has the clock path matched by instance count (the design note on matching by instance count), the quadrature
 buffers with their eight-bit RC delay trims and their duty trims on the falling edge alone (the design note on the
 quadrature buffer), the rising-edge detector with its chop at the gate inputs, its clamped legs and its splitter
@@ -44,7 +45,8 @@ trim_duty_steps at ss_hot and detector_residual at every corner (below).
 Against the last run before the trims and detector (20a656a) the rows moved as follows:
 - power rose from 5.402 to 5.720 mW, with the larger buffers;
 - lock_time rose by 0.216 us at every corner, as the delay searches now take eight bits;
-- supply_tie fell by up to 0.17 ps, and the loop's agreement rows moved by at most 0.33 points;
+- supply_tie fell by up to 0.17 ps, jitter rose by up to 0.043 ps, and the loop's agreement rows moved by at
+  most 0.33 points;
 - flow_setup fell from 1.184 to 1.059 ns, with det_en added to the logic.
 
 The first clean-clone run of this work (d3741dd) had the whole IP run with gear, because the detector stopped trap
@@ -68,7 +70,7 @@ steps).
 | bandwidth_high (greatest crossover over channels) | at most 20 MHz | 11.91 | 9.99 | 13.60 | model | model |
 | phase_margin (least over channels) | at least 45 deg | 61.7 | 61.1 | 60.6 | model | model |
 | lock_time (enable to ready, worst channel) | at most 5 us | 4.584 | 4.568 | 4.540 | model with the logic in Icarus; calibration on assumed figures (below) | model |
-| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 2.950 | 3.234 | 2.685 | model from ISF and .noise, BSIM-CMG default noise | model |
+| jitter (100 kHz to 125 MHz, worst channel) | at most 4 ps | 2.955 | 3.240 | 2.728 | model from ISF and .noise, BSIM-CMG default noise | model |
 | quadrature_after_trim | at most 2 deg | open | open | open | schematic, calibration part of the bench not built | quadrature |
 | seed_range_low, seed_range_high (8 seeds) | at most 3.0, at least 4.0 GHz | 1.669, 5.259 | 1.828, 5.811 | 1.684, 4.934 | schematic, merged mismatch decks | ring_seeds |
 | seed_mode, seed_period_spread, seed_pair_move (nominal and 8 seeds, three points) | 0, at most 1 %, at most 2 deg | 0, 0.121, 0.078 | 0, 0.069, 0.105 | 0, 0.285, 1.148 | schematic, merged mismatch decks | ring_seeds |
@@ -209,7 +211,7 @@ spacing at the pins over seeds 1 to 8 at 4 GHz, every phase mode, on the nominal
 | ff_cold | 0.753 deg (seed 1, mode 10) | 0.328 deg | 0.698 deg | 0.192 deg |
 
 The row asks for 0.5 degree, so it stays pending (detector_residual). The trims table is from the clean-clone CI
-run of d3741dd and the detector table from that of @CI2@ (schematic). Between the two the detector gained its
+run of d3741dd and the detector table from that of c84d160 (schematic). Between the two the detector gained its
 legs' clamps and its splitter enable, and its bench went from gear to trap; its worst null moved by 0.04 to 0.09
 degree at each corner. The trims bench's figures were the same to the digits in the run of 5099bd9.
 
@@ -496,56 +498,50 @@ count). Decks with device probes or noise analyses keep every device (the design
 
 ## Run times
 
-The clean-clone CI run of d3741dd failed and took 59.2 minutes: `make flow` 3.1, `make test` 1.4, the spec 49.2 and
-the faults 5.2 minutes. The longest corner of each bench in that run, from its run folder: loop 42.9 (ff_cold,
-which stopped on a collapsed time step; tt and ss_hot about 24), power 18.1, model 16.2, loop_seeds 15.7, detector
-13.4, supply 13.0, trims 11.5, quadrature 9.0, ring_seeds 5.9 and ring 5.7 minutes. The whole IP's decks at 1.5 ps
-with gear and the two new benches took the time. The time-outs in signoff/cinch_quad.toml are at least 2.5 times
-these. The table below is still that of the last passing run, 20a656a.
-
-
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 20a656a (45.4 minutes,
-622 tests passed, exit 0), where `make flow` runs first on 8 cores and `signoff run` then runs up to eight bench
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of c84d160 (57.4 minutes,
+645 tests passed, exit 0), where `make flow` runs first on 8 cores and `signoff run` then runs up to eight bench
 runs at once, with nothing else running. Each figure is the time from a bench's start to its end, read from its
-run folder. Each bench's time-out in signoff/cinch_quad.toml is at least 2.5 times its longest corner in this run
-and in the clean-clone runs of d2f0d2c and 3b84884 (46.4 and 45.6 minutes) and of c60c7d7 and 8fd16de (34.1 and
-34.4 minutes, before the flow and the faults), rounded up to a whole minute; the run of 8fd16de took power 13.3,
-quadrature 8.1 and ring_seeds 6.0 minutes at their longest. The flow bench's time-out is set from `make flow`,
-because the bench runs the flow itself when its result is older than the RTL or the flow's files.
+run folder. Each bench's time-out in signoff/cinch_quad.toml is 2.5 times its longest corner in this run and in
+the clean-clone run of 5099bd9 (57.6 minutes), rounded up to a whole minute. In that run the loop bench took 21.7
+minutes at ff_cold, and the model bench stopped in its frozen-bias decks at tt and ff_cold (mended since). The flow
+bench's time-out is set from `make flow` (3.7 minutes at most), because the bench runs the flow itself when its
+result is older than the RTL or the flow's files.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 3.9 min | 3.7 min | 4.5 min | 13 min |
-| supply | 10.6 min | 7.3 min | 12.4 min | 31 min |
-| quadrature | 6.3 min | 6.1 min | 7.8 min | 21 min |
-| power | 12.1 min | | | 34 min |
-| loop | 15.2 min | 14.2 min | 14.8 min | 41 min |
-| model | 13.3 min | 11.6 min | 13.7 min | 36 min |
-| ring_seeds | 5.7 min | 5.4 min | 5.4 min | 15 min |
-| loop_seeds | 11.4 min | 11.0 min | 12.5 min | 33 min |
+| ring | 4.2 min | 4.4 min | 5.1 min | 14 min |
+| supply | 12.6 min | 8.3 min | 13.5 min | 34 min |
+| quadrature | 7.1 min | 6.7 min | 8.5 min | 22 min |
+| power | 15.0 min | | | 39 min |
+| loop | 18.9 min | 17.7 min | 20.0 min | 55 min |
+| model | 13.9 min | 14.0 min | 15.5 min | 39 min |
+| trims | 10.0 min | 8.8 min | 12.7 min | 32 min |
+| detector | 11.3 min | 10.6 min | 14.3 min | 36 min |
+| ring_seeds | 5.6 min | 4.7 min | 4.4 min | 14 min |
+| loop_seeds | 14.5 min | 12.9 min | 16.1 min | 41 min |
 | model_kat, logic | 0.0 min, 0.3 min | | | 1 min, 1 min |
-| flow (reading the result of `make flow`) | 0.0 min | | | 8 min |
+| flow (reading the result of `make flow`) | 0.0 min | | | 10 min |
 
 | Step of `.ci/run` | Minutes |
 |---|---|
-| `make flow` (the logic through the stock flow and its tt power, 8 cores) | 2.7 |
-| `make test` | 1.3 |
-| `signoff run`, spec | 31.0 |
-| `signoff run`, faults (all four together, after the spec) | 10.1 |
-| whole `.ci/run` (setup, netlists, flow, tests and `signoff run`) | 45.4 |
+| `make flow` (the logic through the stock flow and its tt power, 8 cores) | 3.2 |
+| `make test` | 1.4 |
+| `signoff run`, spec | 46.3 |
+| `signoff run`, faults (all four together, after the spec) | 6.1 |
+| whole `.ci/run` (setup, netlists, flow, tests and `signoff run`) | 57.4 |
 
 | Planted fault | What it runs | Minutes |
 |---|---|---|
 | pump_resistor_unit | `make netlists`, then the pump's held current at tt | 0.0 |
-| ring_starve_count | `make netlists`, then the ring bench at every corner, two at a time | 10.0 |
+| ring_starve_count | `make netlists`, then the ring check at tt | 0.2 |
 | band_search_inverted | the logic bench | 0.3 |
-| route_iterations | `make flow-clean flow`, then the flow bench | 5.3 |
+| route_iterations | `make flow-clean flow`, then the flow bench | 6.1 |
 
-The run is over CI's 45-minute aim. The run before the flow and the faults, of 8fd16de, took 34.4 minutes. This
-one took 11.0 minutes longer, against the flow's 2.7 and the faults' 10.1 minutes. Most of the faults' time is the
-ring fault (10.0 minutes), whose row reruns the ring bench at every corner, two corners at a time, after the spec
-benches have ended. The clean-clone runs of d2f0d2c and 3b84884 took 46.4 and 45.6 minutes, and every figure of
-the three runs is the same.
+The run is 12 minutes over CI's 45-minute aim, and over the 45.4 minutes of 20a656a, the last run before the
+trims and detector (pending ci_time). The spec's bench runs add up to 312 minutes. Even packed perfectly, eight at
+a time, they need 39 minutes. The trims and detector benches are 68 of those minutes. The detector bench runs ff
+at 1 ps, because its decks stop at 1.5 ps there (the design note on time steps). The loop bench is back to 18 to
+20 minutes a corner with trap. In the failed run of d3741dd it took 42.9 minutes at ff_cold, with gear at 1 ps.
 
 The run of b453465 took 75.8 minutes. Since then the locked rows start the loop bench first, every mismatch deck
 and noise analysis runs on merged groups (the design note on matching by instance count), and the seed benches,
