@@ -32,7 +32,8 @@ voltage holds at 100 MHz. At tt, 5 mV at 100 MHz on the supply adds 1.585 ps of 
 Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 fF on every local net, no
 layout), and the flow's from the routed layout of the logic. Every figure in this table comes from `signoff run
 signoff/cinch_quad.toml` in `.ci/run` on a clean clone of c84d160 (57.4 minutes, 645 tests passed, exit 0, SIGNOFF
-OPEN with 38 of 41 spec items and 4 of 4 planted faults caught), on 8 cores with nothing else running. That version
+OPEN with 38 of 41 spec items and 4 of 4 planted faults caught), on 8 cores with nothing else running. The
+clean-clone run of d720068, which changed only the README and the time-outs, gave the same figures. That version
 has the clock path matched by instance count (the design note on matching by instance count), the quadrature
 buffers with their eight-bit RC delay trims and their duty trims on the falling edge alone (the design note on the
 quadrature buffer), the rising-edge detector with its chop at the gate inputs, its clamped legs and its splitter
@@ -502,23 +503,26 @@ CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clo
 645 tests passed, exit 0), where `make flow` runs first on 8 cores and `signoff run` then runs up to eight bench
 runs at once, with nothing else running. Each figure is the time from a bench's start to its end, read from its
 run folder. Each bench's time-out in signoff/cinch_quad.toml is 2.5 times its longest corner in this run and in
-the clean-clone run of 5099bd9 (57.6 minutes), rounded up to a whole minute. In that run the loop bench took 21.7
-minutes at ff_cold, and the model bench stopped in its frozen-bias decks at tt and ff_cold (mended since). The flow
+the clean-clone runs of 5099bd9 (57.6 minutes) and d720068 (61.6 minutes, exit 0, the same SIGNOFF OPEN), rounded up to a whole minute. In 5099bd9
+the model bench stopped in its frozen-bias decks at tt and ff_cold (mended since). d720068 ran its benches 5 to 24 %
+slower than c84d160, with the same figures, so most time-outs come from it: ring 6.3, supply 15.1, quadrature 9.4,
+power 15.7, loop 21.8, model 16.3, trims 13.6, detector 15.3, ring_seeds 5.9 and loop_seeds 17.3 minutes at their
+longest. The flow
 bench's time-out is set from `make flow` (3.7 minutes at most), because the bench runs the flow itself when its
 result is older than the RTL or the flow's files.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 4.2 min | 4.4 min | 5.1 min | 14 min |
-| supply | 12.6 min | 8.3 min | 13.5 min | 34 min |
-| quadrature | 7.1 min | 6.7 min | 8.5 min | 22 min |
-| power | 15.0 min | | | 39 min |
+| ring | 4.2 min | 4.4 min | 5.1 min | 16 min |
+| supply | 12.6 min | 8.3 min | 13.5 min | 38 min |
+| quadrature | 7.1 min | 6.7 min | 8.5 min | 24 min |
+| power | 15.0 min | | | 40 min |
 | loop | 18.9 min | 17.7 min | 20.0 min | 55 min |
-| model | 13.9 min | 14.0 min | 15.5 min | 39 min |
-| trims | 10.0 min | 8.8 min | 12.7 min | 32 min |
-| detector | 11.3 min | 10.6 min | 14.3 min | 36 min |
-| ring_seeds | 5.6 min | 4.7 min | 4.4 min | 14 min |
-| loop_seeds | 14.5 min | 12.9 min | 16.1 min | 41 min |
+| model | 13.9 min | 14.0 min | 15.5 min | 41 min |
+| trims | 10.0 min | 8.8 min | 12.7 min | 34 min |
+| detector | 11.3 min | 10.6 min | 14.3 min | 39 min |
+| ring_seeds | 5.6 min | 4.7 min | 4.4 min | 15 min |
+| loop_seeds | 14.5 min | 12.9 min | 16.1 min | 44 min |
 | model_kat, logic | 0.0 min, 0.3 min | | | 1 min, 1 min |
 | flow (reading the result of `make flow`) | 0.0 min | | | 10 min |
 
