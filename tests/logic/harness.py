@@ -112,8 +112,8 @@ class Bench:
                         self.ready_seen |= bool(sampled["ready"])
                         # once ready the calibration is over and the detector must be idle
                         if sampled["ready"] and sampled["det_en"] and not self.det_en_reported:
-                            self.det_en_reported = not self.check(
-                                False, f"cycle {self.plant.cycle}: det_en high with ready")
+                            self.check(False, f"cycle {self.plant.cycle}: det_en high with ready")
+                            self.det_en_reported = True
                         if sampled["det_clk"] and not self.det_clk:
                             # with det_en low the splitters hold still and the averagers read nothing
                             self.check(bool(sampled["det_en"]),
