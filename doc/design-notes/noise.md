@@ -85,6 +85,22 @@ At three instants that solve either way (0, 5 and 11 of the same deck) the summe
 moved by at most 2.3e-5 of itself, and the capacitance and bias-line gains by at most 1.7e-5. Those
 comparisons were run by hand with ngspice on the bench's own deck; no other corner was compared.
 
+With the RC-trimmed quadrature buffers as the ring's loads, one shunt no longer served every corner. These are
+schematic figures from the model bench:
+
+- In the clean-clone CI run of d3741dd, instant 4 of band 2 at ss_hot (0.287 V) failed its operating point at
+  1 GOhm. The log showed a singular matrix at a buffer's keeper node. The buffers' keepers and switched trim nodes
+  sit on forced mid-swing inputs, which leaves the solution ill-conditioned.
+- Run by hand on that deck, the instant solved at 100 MOhm. The other fifteen instants' output noise moved by
+  under 1e-5 of itself from one shunt to the other.
+- In the clean-clone CI run of 5099bd9, where every frozen deck used 100 MOhm, band 1 at tt and band 0 at ff_cold
+  failed instead.
+
+The fix is in cinchquad.noise (FROZEN_SHUNTS). A frozen deck runs at 1 GOhm, and only when an operating point
+fails there does it run again at 100 MOhm, with a note on stderr. In the clean-clone CI runs of c84d160 and
+d720068, ss_hot took the second shunt, tt and ff_cold solved at the first, and the model rows had values at every
+corner. The cause of the ill-conditioning was not traced further.
+
 ## Bias lines
 
 vnb and vpb are common to all four stages, so their noise moves every edge coherently. The frozen decks also

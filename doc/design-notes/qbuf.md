@@ -117,7 +117,7 @@ The rising edge now passes two RC edges (inner and gp), and the devices that sen
   125 ps half period for the added delay.
 
   The block deck at ss_hot and 4 GHz (`benches/blocks/qbuf_char.py --corner ss_hot --frequencies 4e9`, by hand on
-  the cell of ba44d47, ideal clock through a tap buffer) gives:
+  the cell of ba44d47, schematic, ideal clock through a tap buffer) gives:
   - the falling edge moves by -61.8 to +44.6 ps over the codes;
   - codes 6 and 7 pull the next rising edge 10.3 and 39.9 ps early;
   - the steps of the duty are 13.4 to 49.4 ps, 3.7 times apart.
