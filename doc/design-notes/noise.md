@@ -88,8 +88,8 @@ comparisons were run by hand with ngspice on the bench's own deck; no other corn
 With the RC-trimmed quadrature buffers as the ring's loads, one shunt no longer served every corner. These are
 schematic figures from the model bench:
 
-- In the clean-clone CI run of d3741dd, instant 4 of band 2 at ss_hot (0.287 V) failed its operating point at
-  1 GOhm. The log showed a singular matrix at a buffer's keeper node. The buffers' keepers and switched trim nodes
+- In the clean-clone CI run of d3741dd, the frozen deck of band 2 at ss_hot (0.287 V) stopped the model bench. A
+  run of the bench by hand on the tree of 257187b showed that instant 4 failed its operating point at 1 GOhm. The log showed a singular matrix at a buffer's keeper node. The buffers' keepers and switched trim nodes
   sit on forced mid-swing inputs, which leaves the solution ill-conditioned.
 - Run by hand on that deck, the instant solved at 100 MOhm. The other fifteen instants' output noise moved by
   under 1e-5 of itself from one shunt to the other.
