@@ -265,12 +265,13 @@ whose fix is not built says open.
        0.487 V and odd at 0.180 V, and a 0.3 fC kick dies away.
      - start-up of the ring at some band, vctrl and corner
      - benches/blocks/ring_escape.py (make ring-escape) starts the ring in both latched states at bands 0, 6
-       and 15 and vctrl 0.20, 0.322 and 0.45 V. On the IP's ring every point at ff_cold stays latched. A
-       common-mode detector and kicker (ring_kick, commit 8b0f953) freed every point at tt, ss_hot and
-       ff_cold at 0.07 to 0.18 % less frequency, but not seed 6 at ff_cold, and without a pd input it broke
-       the ring's power-down, so it was taken out again (the design note on the ring's latched state). A
-       stronger stage latch (nfin 192 and 256, scratch copies) left seed 6 at ff_cold latched as well.
-     - Open (pending ring_latched_state_ff_cold).
+       and 15 and vctrl 0.20, 0.322 and 0.45 V. On the IP's ring every point at tt, ss_hot and ff_cold stays
+       latched (27b0112). A common-mode detector and kicker (ring_kick, commit 8b0f953) freed every point at
+       tt, ss_hot and ff_cold at 0.07 to 0.18 % less frequency, but not seed 6 at ff_cold, and without a pd
+       input it broke the ring's power-down, so it was taken out again (the design note on the ring's
+       latched state). A stronger stage latch (nfin 192 and 256, scratch copies) left seed 6 at ff_cold
+       latched as well.
+     - Open (pending ring_latched_state).
    * - R17
      - The ring's frequency goes as 1/(R squared C) of the passives, so at the crossings of transistor and
        passive corners the slowest band starts above 4 GHz (4.064 at ss_hot_fast_rc, 4.046 at ff_hot_low)

@@ -356,8 +356,8 @@ block's characterisation script at tt, ss_hot and ff_cold, `make bias` prints th
 at each corner, `make hold` characterises the vctrl hold switch, `make hold-release` releases hold into lock
 at tt, ss_hot and ff_cold and compares the acquisition with the model's, `make powerdown` prints the ring's, the
 bias's, the pump's and the hold switch's supply currents with pd low and high at the three corners (powered
-down, the pump and hold switch draw 51.5 nA, 2.10 uA and 2.0 nA together at tt, ss_hot and ff_cold, schematic,
-on 63a41c5), `make noise` prints the ring's and
+down, the pump and hold switch draw 51.4 nA, 2.10 uA and 1.9 nA together at tt, ss_hot and ff_cold, schematic,
+on 27b0112), `make noise` prints the ring's and
 pump's noise inputs at the three corners, `make phase-noise-plot` runs the model bench at tt and plots the
 worst channel's phase noise by source, `make loop-whole` runs the whole loop on transistors for 400 ns with
 its lock transient plotted, and `make behavioural` runs the behavioural loop. `make lint`, `make synth` and
@@ -369,8 +369,8 @@ and 15 to its design value at each corner. `make netlists WIRE=2` rebuilds
 every netlist with the wire loads doubled. `make seeds` runs the three seed benches at 50 seeds and every corner
 (SEEDS sets the count), with figures in build/runs/seeds. `make ring-escape` starts the ring in both of its
 common-mode latched states at bands 0, 6 and 15 and three vctrl at tt, ss_hot and ff_cold, and fails while
-any point stays latched, which every point at ff_cold does on the present ring (pending
-ring_latched_state_ff_cold). `make ring-restart` starts the ring in both states and takes it through the
+any point stays latched, which every point at all three corners does on the present ring (27b0112,
+schematic; pending ring_latched_state). `make ring-restart` starts the ring in both states and takes it through the
 restart's 64 cycles of power-down, `make bias-groups` prints each replica bias group's move of vnb and vpb, and
 `make merge-check` runs the ring seed bench merged and with every instance on regrouped cells.
 
@@ -430,12 +430,12 @@ over the three corners, and judges the filter with the sampled z-domain model (d
 
 ### Power-down leakage
 
-With pd high the analog blocks draw only leakage. From the schematic by operating point (`make powerdown` on f53aa13, with the 8 fF band bank, which gave the same figures to the digits below as the merge of the ring's pd, 00488fe, and the pump's inner clamps, 63a41c5; the design note on power-down gives each figure):
+With pd high the analog blocks draw only leakage. From the schematic by operating point (`make powerdown` on 27b0112, the present cells; the design note on power-down gives each figure):
 
 | Blocks powered down | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ring and replica bias | 1.02 uA | 25.7 uA | 65.4 nA |
-| pump and hold switch | 51.5 nA | 2.10 uA | 2.02 nA |
+| ring and replica bias | 1.05 uA | 35.3 uA | 65.4 nA |
+| pump and hold switch | 51.4 nA | 2.10 uA | 1.90 nA |
 
 ## Benches
 

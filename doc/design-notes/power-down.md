@@ -78,17 +78,17 @@ With the inner clamps the deck of three powered-down pumps converges by ngspice'
 
 ### Ring and replica bias
 
-From the schematic with `make powerdown` (benches/blocks/powerdown_char.py) on 00488fe. Supply currents are from vdd, and the vctrl figures are positive from the ring into vctrl. The bias's figures are of the bias alone, and the ring's include it.
+From the schematic with `make powerdown` (benches/blocks/powerdown_char.py) on 27b0112, the present cells. Supply currents are from vdd, and the vctrl figures are positive from the ring into vctrl. The bias's figures are of the bias alone, and the ring's include it.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | ring running (balanced operating point) | 6.934 mA | 7.437 mA | 7.073 mA |
 | bias running | 3.825 mA | 4.210 mA | 3.770 mA |
-| ring powered down | 1.02 uA | 25.7 uA | 65.4 nA |
-| bias powered down | 0.95 uA | 23.4 uA | 64.0 nA |
+| ring powered down | 1.05 uA | 35.3 uA | 65.4 nA |
+| bias powered down | 0.95 uA | 23.4 uA | 63.9 nA |
 | ring powered down, into vctrl | -1.76 nA | -31.7 nA | -0.11 nA |
 
-Powered down, the ring and bias draw 0.35 % of their running current at ss_hot and less at the other corners. What is left is the off-state leakage of the bias's wide devices, mostly lvt and slvt with hundreds of fins each, and NQS2, which now leaks across the whole supply. The vctrl figure is the leakage of the transmission gate and of the master's NNC gates, and it is the same with the bias alone. It is four times that of the first attempt, because the gate has four times the fins.
+Powered down, the ring and bias draw 0.47 % of their running current at ss_hot and less at the other corners. Most of it is the off-state leakage of the bias's wide devices, mostly lvt and slvt with hundreds of fins each, and NQS2, which leaks across the whole supply. The rest, 11.9 uA at ss_hot and under 0.1 uA at tt and ff_cold, is the ring's own stages and band banks with their pd clamps; it has not been split by device. The vctrl figure is the leakage of the transmission gate and of the master's NNC gates, and it is the same with the bias alone. It is four times that of the first attempt, because the gate has four times the fins.
 
 ### The ring and the loop with pd low
 
@@ -151,6 +151,8 @@ From the schematic with `make powerdown` on 63a41c5, the cell with its inner cla
 | hold switch powered down with hold high | 40.8 nA | 1671 nA | 1.03 nA |
 | hold switch powered down, into vctrl | 14.9 nA | 1170 nA | -1.47 nA |
 | both cells powered down | 51.5 nA (54.8) | 2.10 uA (2.14) | 2.02 nA |
+
+The same script on 27b0112, the present cells, gives every figure of this table to the digits shown or within 1.2 %, except the powered-down pump at ff_cold, which draws 0.70 nA from vdd and 0.86 nA with iref, so that both cells draw 1.90 nA there. The README's leakage table gives the figures of 27b0112.
 
 The hold switch's figures are the same as before to the digits shown, since the cell did not change. ff_cold is the corner of least leakage, and both cells together draw 2 nA there.
 

@@ -1,6 +1,6 @@
 # Ring common-mode latched state
 
-The ring is four pseudo-differential stages crossed at the wrap, so along the single-ended path ph0, ph1, ..., ph7 and back to ph0 it is a loop of eight inverters. Such a loop has two latched states besides oscillation: the even nodes high and the odd nodes low, or the reverse. In both states each pair (ph0 and ph4, ph1 and ph5, ...) sits at one level, and the cross-coupled latch in each stage acts only on the difference between its two outputs, so it does nothing to pull the pair apart. Whether the state is stable depends on how strong the latches are against the inverters. At tt the ring left such states within 5 ns in earlier runs (the design note on the ring start in simulation), but at ff_cold it stays at every point run here, and under mismatch some parts reach it from an ordinary start (the design notes on the seed benches and on the ring under mismatch, design review R16).
+The ring is four pseudo-differential stages crossed at the wrap, so along the single-ended path ph0, ph1, ..., ph7 and back to ph0 it is a loop of eight inverters. Such a loop has two latched states besides oscillation: the even nodes high and the odd nodes low, or the reverse. In both states each pair (ph0 and ph4, ph1 and ph5, ...) sits at one level, and the cross-coupled latch in each stage acts only on the difference between its two outputs, so it does nothing to pull the pair apart. Whether the state is stable depends on how strong the latches are against the inverters. At tt an earlier ring left such states within 5 ns (the design note on the ring start in simulation), but the present nominal ring stays in them at every point run here at tt, ss_hot and ff_cold, and under mismatch some parts reach it from an ordinary start (the design notes on the seed benches and on the ring under mismatch, design review R16).
 
 A small detector and kicker on ph0, ph4 and ph1 (cell ring_kick, one per ring) takes the nominal ring out of both states at tt, ss_hot and ff_cold. It is off in normal running and slows the ring by 0.07 to 0.18 %. It does not free every mismatched part (seed 6 at ff_cold stays latched, see the results under mismatch), and it breaks the ring's power-down (below), so it is not in the IP. The cell and its wiring are in commit 8b0f953 and were taken out again after the power-down run. The requirement that the ring has no stable state but oscillation is not met. Smaller switches meet it for every part tried but one (see The switches sized against the latch), at a cost in supply rejection and run time that kept them out of the IP.
 
@@ -48,7 +48,15 @@ Every figure here is from the schematic.
 | 0.322 V | 0.488 to 0.490 V | 0.177 to 0.178 V |
 | 0.45 V | 0.494 to 0.496 V | 0.169 V |
 
-tt and ss_hot were not run on the present cell. Attempt 1 suggests that at tt band 0 at 0.45 V would stay latched as well.
+The same script on the present cells (27b0112, schematic: the ring with its pd clamps and pd low, vctrl from the deck's source, each node loaded by the first inverter of the IP's buffers, 10 ns from the latched levels with the 0.3 fC kick) ran at tt, ss_hot and ff_cold, and every one of the 18 points stayed latched at each corner:
+
+| Corner | Points latched | High nodes | Low nodes | ph0's largest swing over the run's second half |
+|---|---|---|---|---|
+| tt | 18 of 18 | 0.472 to 0.481 V | 0.160 to 0.177 V | 0.6 uV |
+| ss_hot | 18 of 18 | 0.453 to 0.463 V | 0.155 to 0.172 V | 10.0 uV |
+| ff_cold | 18 of 18 | 0.487 to 0.496 V | 0.169 to 0.181 V | 11.2 uV |
+
+So the nominal ring's latched state is stable at every corner run, and not at ff_cold alone.
 
 ### Attempt 1: kicks of 4 fins on ph0 (commit fb67f63)
 
@@ -148,7 +156,7 @@ The kicker has no pd input. `make powerdown` on the IP with the kicker (commit 8
 updates, schematic) could not solve the powered-down ring's operating point at tt and ff_cold ("Timestep too
 small" in ring_off), and at ss_hot the powered-down ring drew 40.7 uA against 25.7 uA without the kicker. The
 same script on 94de2bc, the band bank without the kicker, solved every point in 16 s and gave 1.02 uA, 25.7 uA
-and 65.4 nA, as the README's leakage table. With the ring's nodes parked by pd, the detector sees ph0 and ph4 at
+and 65.4 nA at tt, ss_hot and ff_cold. With the ring's nodes parked by pd, the detector sees ph0 and ph4 at
 one level and turns a 32-fin kick on against them. A kicker for the IP needs pd to hold both kicks off and to
 park the detector. The clean-clone CI run of 8b0f953, with the kicker, met every row that it met before.
 
@@ -232,7 +240,7 @@ order at tt.
 ## Restart through power-down
 
 Matching by instance count (the design note on matching by instance count) leaves the nominal ring as it was,
-so its common-mode state at ff_cold is still stable. What the IP needs is a way back from it, and the
+so its common-mode state is still stable at tt, ss_hot and ff_cold. What the IP needs is a way back from it, and the
 sequencer's restart gives one. A ring that rests latched gives no fb edges, so the lock detector drops lock,
 and with auto-relock the sequencer restarts.
 
@@ -282,7 +290,6 @@ resized, which none of these decks contains.
 ## Not run
 
 - The stronger latch was tried only on seed 6 at ff_cold (above), not on the nominal part's points or at tt and ss_hot.
-- The escape testbench was run on the present cell at ff_cold only, before the clamps.
 - The supply, quadrature, power, loop, model, noise and seed benches were not run with the kicker, nor any bench at the corners' crossings. The kicker loads ph0 and ph1 more than the other phases, which the quadrature bench would show.
 - The ring's start from a supply ramp and from power-down (benches/blocks/ring_release.py) was not run with the kicker. In power-down ph0 and ph4 can rest at one level, and the kicker's current there was not measured.
 - The cell's own supply current in normal running was not measured. Its nodes show both kicks off, and the detector draws current only at the crossings.
