@@ -56,7 +56,7 @@ The same script on the present cells (27b0112, schematic: the ring with its pd c
 | ss_hot | 18 of 18 | 0.453 to 0.463 V | 0.155 to 0.172 V | 10.0 uV |
 | ff_cold | 18 of 18 | 0.487 to 0.496 V | 0.169 to 0.181 V | 11.2 uV |
 
-So the nominal ring's latched state is stable at every corner run, and not at ff_cold alone.
+So the nominal ring's latched state is stable at all three corners.
 
 ### Attempt 1: kicks of 4 fins on ph0 (commit fb67f63)
 
@@ -240,8 +240,8 @@ order at tt.
 ## Restart through power-down
 
 Matching by instance count (the design note on matching by instance count) leaves the nominal ring as it was,
-so its common-mode state is still stable at tt, ss_hot and ff_cold. What the IP needs is a way back from it, and the
-sequencer's restart gives one. A ring that rests latched gives no fb edges, so the lock detector drops lock,
+so its common-mode state is still stable at tt, ss_hot and ff_cold. What the IP needs is a way back from it, and
+the sequencer's restart gives one. A ring that rests latched gives no fb edges, so the lock detector drops lock,
 and with auto-relock the sequencer restarts.
 
 Power-down alone did not free the nominal ring. With pd high the starve devices turn off and the stage outputs
