@@ -33,8 +33,8 @@ Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 
 layout), and the flow's from the routed layout of the logic. Every figure in this table comes from `signoff run
 signoff/cinch_quad.toml` in `.ci/run` on a clean clone of c84d160 (57.4 minutes, 645 tests passed, exit 0, SIGNOFF
 OPEN with 38 of 41 spec items and 4 of 4 planted faults caught), on 8 cores with nothing else running. The
-clean-clone runs of d720068, which changed only the README and the time-outs, and of aa5fb8a, which changed only
-documents, gave the same figures. That version
+clean-clone runs of d720068, which changed only the README and the time-outs, and of aa5fb8a and eb3f14f, which
+changed only documents and time-outs, gave the same figures. That version
 has the clock path matched by instance count (the design note on matching by instance count), the quadrature
 buffers with their eight-bit RC delay trims and their duty trims on the falling edge alone (the design note on the
 quadrature buffer), the rising-edge detector with its chop at the gate inputs, its clamped legs and its splitter
@@ -500,53 +500,51 @@ count). Decks with device probes or noise analyses keep every device (the design
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of aa5fb8a (58.4 minutes,
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of eb3f14f (69.2 minutes,
 645 tests passed, exit 0, SIGNOFF OPEN with the figures of c84d160), where `make flow` runs first on 8 cores and
 `signoff run` then runs up to eight bench runs at once, with nothing else running. Each figure is the time from a
-bench's start to its end, read from its run folder. Each bench's time-out in signoff/cinch_quad.toml is 2.5 times its longest corner in this run and in
-the clean-clone runs of 5099bd9 (57.6 minutes), c84d160 (57.4 minutes, exit 0) and d720068 (61.6 minutes, exit 0,
-the same SIGNOFF OPEN), rounded up to a whole minute. In 5099bd9 the model bench stopped in its frozen-bias decks at
-tt and ff_cold (mended since). d720068 ran its benches 5 to 24 % slower than c84d160, with the same figures, so most
-time-outs come from it: ring 6.3, supply 15.1, quadrature 9.4, power 15.7, loop 21.8, model 16.3 and loop_seeds
-17.3 minutes at their longest. The trims, detector and ring_seeds time-outs come from this run: 14.1, 15.5 and 6.4
-minutes at their longest. The flow bench's time-out is set from `make flow` (3.7 minutes at most), because the
-bench runs the flow itself when its result is older than the RTL or the flow's files.
+bench's start to its end, read from its run folder. This run was the slowest so far: its bench runs took 3 % less
+to 41 % more than in the clean-clone run of aa5fb8a (58.4 minutes), with the same figures. Each bench's time-out in
+signoff/cinch_quad.toml is 2.5 times its longest corner in this run, rounded up to a whole minute, which is also
+2.5 times or more its longest corner in the clean-clone runs of 5099bd9, c84d160, d720068 and aa5fb8a. The flow
+bench's time-out is set from `make flow` (3.9 minutes at most), because the bench runs the flow itself when its
+result is older than the RTL or the flow's files.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 4.1 min | 4.5 min | 5.3 min | 16 min |
-| supply | 12.9 min | 8.0 min | 13.3 min | 38 min |
-| quadrature | 7.0 min | 6.5 min | 8.4 min | 24 min |
-| power | 15.4 min | | | 40 min |
-| loop | 19.8 min | 18.3 min | 20.6 min | 55 min |
-| model | 14.2 min | 14.5 min | 15.7 min | 41 min |
-| trims | 9.7 min | 8.9 min | 14.1 min | 36 min |
-| detector | 12.5 min | 11.8 min | 15.5 min | 39 min |
-| ring_seeds | 6.4 min | 5.8 min | 5.7 min | 16 min |
-| loop_seeds | 13.9 min | 12.7 min | 16.8 min | 44 min |
-| model_kat, logic | 0.0 min, 0.3 min | | | 1 min, 1 min |
+| ring | 4.8 min | 4.8 min | 7.5 min | 19 min |
+| supply | 13.9 min | 9.0 min | 15.9 min | 40 min |
+| quadrature | 7.9 min | 7.4 min | 10.1 min | 26 min |
+| power | 16.3 min | | | 41 min |
+| loop | 21.1 min | 20.1 min | 23.5 min | 59 min |
+| model | 15.3 min | 15.6 min | 17.1 min | 43 min |
+| trims | 12.4 min | 11.2 min | 14.8 min | 37 min |
+| detector | 13.4 min | 13.3 min | 18.9 min | 48 min |
+| ring_seeds | 6.8 min | 5.6 min | 5.8 min | 17 min |
+| loop_seeds | 16.8 min | 16.1 min | 19.5 min | 49 min |
+| model_kat, logic | 0.0 min, 0.4 min | | | 1 min, 1 min |
 | flow (reading the result of `make flow`) | 0.0 min | | | 10 min |
 
 | Step of `.ci/run` | Minutes |
 |---|---|
-| `make flow` (the logic through the stock flow and its tt power, 8 cores) | 3.1 |
-| `make test` | 1.4 |
-| `signoff run`, spec | 47.6 |
-| `signoff run`, faults (all four together, after the spec) | 6.0 |
-| whole `.ci/run` (setup, netlists, flow, tests and `signoff run`) | 58.4 |
+| `make flow` (the logic through the stock flow and its tt power, 8 cores) | 3.9 |
+| `make test` | 1.7 |
+| `signoff run`, spec | 56.0 |
+| `signoff run`, faults (all four together, after the spec) | 7.3 |
+| whole `.ci/run` (setup, netlists, flow, tests and `signoff run`) | 69.2 |
 
 | Planted fault | What it runs | Minutes |
 |---|---|---|
 | pump_resistor_unit | `make netlists`, then the pump's held current at tt | 0.0 |
 | ring_starve_count | `make netlists`, then the ring check at tt | 0.2 |
-| band_search_inverted | the logic bench | 0.3 |
-| route_iterations | `make flow-clean flow`, then the flow bench | 5.9 |
+| band_search_inverted | the logic bench | 0.4 |
+| route_iterations | `make flow-clean flow`, then the flow bench | 7.2 |
 
-The run is 13 minutes over CI's 45-minute aim, and over the 45.4 minutes of 20a656a, the last run before the
-trims and detector (pending ci_time). The spec's bench runs add up to 323 minutes. Even packed perfectly, eight at
-a time, they need 40 minutes. The trims and detector benches are 73 of those minutes. The detector bench runs ff
-at 1 ps, because its decks stop at 1.5 ps there (the design note on time steps). The loop bench is back to 18 to
-20 minutes a corner with trap. In the failed run of d3741dd it took 42.9 minutes at ff_cold, with gear at 1 ps.
+The run is 24 minutes over CI's 45-minute aim, and over the 45.4 minutes of 20a656a, the last run before the
+trims and detector (pending ci_time). The spec's bench runs add up to 365 minutes. Even packed perfectly, eight at
+a time, they need 46 minutes. The trims and detector benches are 84 of those minutes. The detector bench runs ff
+at 1 ps, because its decks stop at 1.5 ps there (the design note on time steps). The loop bench takes 20 to 24
+minutes a corner with trap. In the failed run of d3741dd it took 42.9 minutes at ff_cold, with gear at 1 ps.
 
 The run of b453465 took 75.8 minutes. Since then the locked rows start the loop bench first, every mismatch deck
 and noise analysis runs on merged groups (the design note on matching by instance count), and the seed benches,
