@@ -33,8 +33,8 @@ Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 
 layout), and the flow's from the routed layout of the logic. Every figure in this table comes from `signoff run
 signoff/cinch_quad.toml` in `.ci/run` on a clean clone of c84d160 (57.4 minutes, 645 tests passed, exit 0, SIGNOFF
 OPEN with 38 of 41 spec items and 4 of 4 planted faults caught), on 8 cores with nothing else running. The
-clean-clone runs of d720068, which changed only the README and the time-outs, and of aa5fb8a and eb3f14f, which
-changed only documents and time-outs, gave the same figures. That version
+clean-clone runs of d720068, which changed only the README and the time-outs, and of aa5fb8a, eb3f14f and
+08fe630, which changed only documents and time-outs, gave the same figures. That version
 has the clock path matched by instance count (the design note on matching by instance count), the quadrature
 buffers with their eight-bit RC delay trims and their duty trims on the falling edge alone (the design note on the
 quadrature buffer), the rising-edge detector with its chop at the gate inputs, its clamped legs and its splitter
@@ -505,8 +505,10 @@ CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clo
 `signoff run` then runs up to eight bench runs at once, with nothing else running. Each figure is the time from a
 bench's start to its end, read from its run folder. This run was the slowest so far: its bench runs took 3 % less
 to 41 % more than in the clean-clone run of aa5fb8a (58.4 minutes), with the same figures. Each bench's time-out in
-signoff/cinch_quad.toml is 2.5 times its longest corner in this run, rounded up to a whole minute, which is also
-2.5 times or more its longest corner in the clean-clone runs of 5099bd9, c84d160, d720068 and aa5fb8a. The flow
+signoff/cinch_quad.toml is 2.5 times its longest corner in this run or in the clean-clone run of 08fe630 (64.8
+minutes, exit 0, the same figures), rounded up to a whole minute. The model and power benches took longest in
+08fe630, 17.3 minutes at ff_cold and 16.5 minutes, and every other bench in this run. Each time-out is also 2.5
+times or more the longest corner in the clean-clone runs of 5099bd9, c84d160, d720068 and aa5fb8a. The flow
 bench's time-out is set from `make flow` (3.9 minutes at most), because the bench runs the flow itself when its
 result is older than the RTL or the flow's files.
 
@@ -515,9 +517,9 @@ result is older than the RTL or the flow's files.
 | ring | 4.8 min | 4.8 min | 7.5 min | 19 min |
 | supply | 13.9 min | 9.0 min | 15.9 min | 40 min |
 | quadrature | 7.9 min | 7.4 min | 10.1 min | 26 min |
-| power | 16.3 min | | | 41 min |
+| power | 16.3 min | | | 42 min |
 | loop | 21.1 min | 20.1 min | 23.5 min | 59 min |
-| model | 15.3 min | 15.6 min | 17.1 min | 43 min |
+| model | 15.3 min | 15.6 min | 17.1 min | 44 min |
 | trims | 12.4 min | 11.2 min | 14.8 min | 37 min |
 | detector | 13.4 min | 13.3 min | 18.9 min | 48 min |
 | ring_seeds | 6.8 min | 5.6 min | 5.8 min | 17 min |
