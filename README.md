@@ -33,8 +33,8 @@ Transistor figures are from the schematic (leaf cells netlisted by xschem, 0.15 
 layout), and the flow's from the routed layout of the logic. Every figure in this table comes from `signoff run
 signoff/cinch_quad.toml` in `.ci/run` on a clean clone of c84d160 (57.4 minutes, 645 tests passed, exit 0, SIGNOFF
 OPEN with 38 of 41 spec items and 4 of 4 planted faults caught), on 8 cores with nothing else running. The
-clean-clone runs of d720068, which changed only the README and the time-outs, and of aa5fb8a, eb3f14f and
-08fe630, which changed only documents and time-outs, gave the same figures. That version
+clean-clone runs of d720068, which changed only the README and the time-outs, and of aa5fb8a, eb3f14f,
+08fe630 and 1473903, which changed only documents and time-outs, gave the same figures. That version
 has the clock path matched by instance count (the design note on matching by instance count), the quadrature
 buffers with their eight-bit RC delay trims and their duty trims on the falling edge alone (the design note on the
 quadrature buffer), the rising-edge detector with its chop at the gate inputs, its clamped legs and its splitter
@@ -500,53 +500,54 @@ count). Decks with device probes or noise analyses keep every device (the design
 
 ## Run times
 
-CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of eb3f14f (69.2 minutes,
+CI runs the ngspice on PATH. The minutes below are from `.ci/run` on a clean clone of 1473903 (77.4 minutes,
 645 tests passed, exit 0, SIGNOFF OPEN with the figures of c84d160), where `make flow` runs first on 8 cores and
 `signoff run` then runs up to eight bench runs at once, with nothing else running. Each figure is the time from a
-bench's start to its end, read from its run folder. This run was the slowest so far: its bench runs took 3 % less
-to 41 % more than in the clean-clone run of aa5fb8a (58.4 minutes), with the same figures. Each bench's time-out in
-signoff/cinch_quad.toml is 2.5 times its longest corner in this run or in the clean-clone run of 08fe630 (64.8
-minutes, exit 0, the same figures), rounded up to a whole minute. The model and power benches took longest in
-08fe630, 17.3 minutes at ff_cold and 16.5 minutes, and every other bench in this run. Each time-out is also 2.5
-times or more the longest corner in the clean-clone runs of 5099bd9, c84d160, d720068 and aa5fb8a. The flow
-bench's time-out is set from `make flow` (3.9 minutes at most), because the bench runs the flow itself when its
-result is older than the RTL or the flow's files.
+bench's start to its end, read from its run folder. This run was the slowest so far. The same tree, with only
+documents and time-outs changed, ran in 58.4 minutes on aa5fb8a, 69.2 on eb3f14f and 64.8 on 08fe630, with the
+same figures each time, and a bench took up to about 40 % longer in one of these runs than in another. Each
+bench's time-out in signoff/cinch_quad.toml is 2.5 times its longest corner in this run, rounded up to a whole
+minute, except the ring's, which is 2.5 times its 7.5 minutes at ff_cold in the run of eb3f14f. Each time-out is
+also 2.5 times or more the longest corner in the clean-clone runs of 5099bd9, c84d160, d720068, aa5fb8a, eb3f14f
+and 08fe630. The flow bench's time-out is set from `make flow` (3.9 minutes at most), because the bench runs the
+flow itself when its result is older than the RTL or the flow's files.
 
 | Bench | tt | ss_hot | ff_cold | time-out |
 |---|---|---|---|---|
-| ring | 4.8 min | 4.8 min | 7.5 min | 19 min |
-| supply | 13.9 min | 9.0 min | 15.9 min | 40 min |
-| quadrature | 7.9 min | 7.4 min | 10.1 min | 26 min |
-| power | 16.3 min | | | 42 min |
-| loop | 21.1 min | 20.1 min | 23.5 min | 59 min |
-| model | 15.3 min | 15.6 min | 17.1 min | 44 min |
-| trims | 12.4 min | 11.2 min | 14.8 min | 37 min |
-| detector | 13.4 min | 13.3 min | 18.9 min | 48 min |
-| ring_seeds | 6.8 min | 5.6 min | 5.8 min | 17 min |
-| loop_seeds | 16.8 min | 16.1 min | 19.5 min | 49 min |
-| model_kat, logic | 0.0 min, 0.4 min | | | 1 min, 1 min |
+| ring | 5.5 min | 6.2 min | 7.3 min | 19 min |
+| supply | 15.6 min | 10.9 min | 17.7 min | 45 min |
+| quadrature | 9.6 min | 8.7 min | 11.2 min | 28 min |
+| power | 19.2 min | | | 49 min |
+| loop | 25.8 min | 24.1 min | 27.7 min | 70 min |
+| model | 17.5 min | 17.4 min | 19.5 min | 49 min |
+| trims | 13.3 min | 11.5 min | 15.6 min | 39 min |
+| detector | 15.5 min | 15.0 min | 20.7 min | 52 min |
+| ring_seeds | 6.8 min | 6.6 min | 6.6 min | 18 min |
+| loop_seeds | 18.5 min | 16.1 min | 21.2 min | 54 min |
+| model_kat, logic | 0.0 min, 0.3 min | | | 1 min, 1 min |
 | flow (reading the result of `make flow`) | 0.0 min | | | 10 min |
 
 | Step of `.ci/run` | Minutes |
 |---|---|
 | `make flow` (the logic through the stock flow and its tt power, 8 cores) | 3.9 |
-| `make test` | 1.7 |
-| `signoff run`, spec | 56.0 |
-| `signoff run`, faults (all four together, after the spec) | 7.3 |
-| whole `.ci/run` (setup, netlists, flow, tests and `signoff run`) | 69.2 |
+| `make test` | 1.8 |
+| `signoff run`, spec | 62.9 |
+| `signoff run`, faults (all four together, after the spec) | 8.4 |
+| whole `.ci/run` (setup, netlists, flow, tests and `signoff run`) | 77.4 |
 
 | Planted fault | What it runs | Minutes |
 |---|---|---|
 | pump_resistor_unit | `make netlists`, then the pump's held current at tt | 0.0 |
 | ring_starve_count | `make netlists`, then the ring check at tt | 0.2 |
 | band_search_inverted | the logic bench | 0.4 |
-| route_iterations | `make flow-clean flow`, then the flow bench | 7.2 |
+| route_iterations | `make flow-clean flow`, then the flow bench | 8.4 |
 
-The run is 24 minutes over CI's 45-minute aim, and over the 45.4 minutes of 20a656a, the last run before the
-trims and detector (pending ci_time). The spec's bench runs add up to 365 minutes. Even packed perfectly, eight at
-a time, they need 46 minutes. The trims and detector benches are 84 of those minutes. The detector bench runs ff
-at 1 ps, because its decks stop at 1.5 ps there (the design note on time steps). The loop bench takes 20 to 24
-minutes a corner with trap. In the failed run of d3741dd it took 42.9 minutes at ff_cold, with gear at 1 ps.
+The run is 32 minutes over CI's 45-minute aim, and over the 45.4 minutes of 20a656a, the last run before the
+trims and detector (pending ci_time). The spec's bench runs add up to 412 minutes. Even packed perfectly, eight at
+a time, they need 52 minutes. The loop, detector, loop_seeds and model benches take the most, 77, 51, 56 and 54 of
+those minutes, and the trims and detector benches together 92. The detector bench runs ff at 1 ps, because its
+decks stop at 1.5 ps there (the design note on time steps). The loop bench takes 24 to 28 minutes a corner with
+trap. In the failed run of d3741dd it took 42.9 minutes at ff_cold, with gear at 1 ps.
 
 The run of b453465 took 75.8 minutes. Since then the locked rows start the loop bench first, every mismatch deck
 and noise analysis runs on merged groups (the design note on matching by instance count), and the seed benches,
