@@ -544,7 +544,7 @@ flow itself when its result is older than the RTL or the flow's files.
 
 The run is 32 minutes over CI's 45-minute aim, and over the 45.4 minutes of 20a656a, the last run before the
 trims and detector (pending ci_time). The spec's bench runs add up to 412 minutes. Even packed perfectly, eight at
-a time, they need 52 minutes. The loop, detector, loop_seeds and model benches take the most, 77, 51, 56 and 54 of
+a time, they need 52 minutes. The loop, loop_seeds, model and detector benches take the most, 77, 56, 54 and 51 of
 those minutes, and the trims and detector benches together 92. The detector bench runs ff at 1 ps, because its
 decks stop at 1.5 ps there (the design note on time steps). The loop bench takes 24 to 28 minutes a corner with
 trap. In the failed run of d3741dd it took 42.9 minutes at ff_cold, with gear at 1 ps.
